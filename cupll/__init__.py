@@ -1,0 +1,1 @@
+# cupll support package

@@ -1,0 +1,133 @@
+# ngspice runner
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+OSDI_MODEL = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+FAILURE_PATTERNS = [
+    re.compile(r"^\s*(error|fatal)", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"aborted", re.IGNORECASE),
+    re.compile(r"simulation interrupted", re.IGNORECASE),
+    re.compile(r"^\s*doAnalyses:", re.IGNORECASE),
+]
+
+# A failed measurement is reported by printed(), for the names the caller needs.
+MEASURE_FAILURE = re.compile(r"^\s*(error: measure\b|\.meas\S*\s.*failed!)", re.IGNORECASE)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*(" + NUMBER + r")\b")
+FAILED_MEASURE = re.compile(r"^\s*\.meas\S*\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header_and_netlist():
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path:
+            raise SimulationError(
+                f"{variable} is not set; run this bench through signoff sim, which sets it")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def _with_control(deck_text, raw_name):
+    # Write the raw file from a control block, because ngspice -b -r skips every .meas.
+    if re.search(r"^\s*\.control\b", deck_text, re.IGNORECASE | re.MULTILINE):
+        return deck_text
+    control = f".control\nrun\nwrite {raw_name}\nquit\n.endc\n"
+    lines = deck_text.rstrip("\n").split("\n")
+    for index in range(len(lines) - 1, 0, -1):
+        if lines[index].strip().lower() == ".end":
+            return "\n".join(lines[:index]) + "\n" + control + ".end\n"
+    return "\n".join(lines) + "\n" + control + ".end\n"
+
+
+def _write_startup(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    startup = folder / ".spiceinit"
+    if not startup.exists():
+        startup.write_text(f"set num_threads=1\nosdi {OSDI_MODEL}\n")
+
+
+def log_failures(log_text):
+    failures = []
+    for line in log_text.splitlines():
+        if MEASURE_FAILURE.search(line):
+            continue
+        if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
+            failures.append(line.strip())
+    return failures
+
+
+def run(deck_text, folder, name, timeout_minutes=30):
+    """Run one deck in batch mode and return (log text, raw path).
+
+    A deck without a .control block gets one that runs it and writes folder/name.raw.
+    A deck with its own .control block must write its raw file itself.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _write_startup(folder)
+
+    deck_path = folder / f"{name}.sp"
+    raw_path = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(_with_control(deck_text, raw_path.name))
+    if raw_path.exists():
+        raw_path.unlink()
+
+    # Run with one thread and stop on the time limit
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen(
+        ["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    try:
+        log_text, _ = process.communicate(timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        log_text, _ = process.communicate()
+        log_path.write_text(log_text)
+        raise SimulationError(f"{deck_path} ran longer than {timeout_minutes} min; log in {log_path}")
+    log_path.write_text(log_text)
+
+    # Check exit code and log
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {deck_path}; log in {log_path}")
+    failures = log_failures(log_text)
+    if failures:
+        raise SimulationError(f"ngspice failed on {deck_path}: {failures[0]} (log in {log_path})")
+    return log_text, raw_path
+
+
+def printed(log_text, names=None):
+    """Return the 'name = number' values of a log; raise if a name in names failed or is absent."""
+    values = {}
+    failed = set()
+    for line in log_text.splitlines():
+        match = FAILED_MEASURE.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+            continue
+        match = PRINTED_VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if names is None:
+        return values
+    result = {}
+    for name in names:
+        key = name.lower()
+        if key in failed:
+            raise SimulationError(f"measurement {name} failed")
+        if key not in values:
+            raise SimulationError(f"measurement {name} not found in the log")
+        result[name] = values[key]
+    return result

@@ -1,0 +1,142 @@
+# cupll loop bench
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cupll import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+REF_PERIOD = 4e-9
+REF_EDGE = 20e-12
+DIVIDE = 15
+RELEASE = 10e-9
+INITIAL_LAG = 200e-12
+STEP_AT = 650e-9
+STEP = 100e-12
+STOP = 1.0e-6
+HOLD_CYCLES = 32
+LOAD = 20e-15
+
+# Band and code that calibration leaves for N = 15. The band holds 3.75 GHz between v_lo and v_hi
+# in the ring bench, and the code scales I_cp inversely to that band's gain from code 0 at 27.3 GHz/V.
+PRESETS = {
+    "tt_0v70_25c": {"band": 1, "code": 1},
+    "ss_0v665_125c": {"band": 0, "code": 6},
+    "ff_0v735_m40c": {"band": 3, "code": 0},
+}
+
+
+def reference_pwl(vdd):
+    """Reference edges at 250 MHz, the first ones before the divider is released, then 100 ps late from STEP_AT."""
+    points = [(0.0, 0.0)]
+    start = RELEASE - INITIAL_LAG
+    while start - REF_PERIOD > 1e-9:
+        start -= REF_PERIOD
+    cycle = 0
+    while True:
+        rise = start + cycle * REF_PERIOD + (STEP if start + cycle * REF_PERIOD >= STEP_AT else 0.0)
+        if rise + REF_PERIOD > STOP:
+            break
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+        cycle += 1
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def control(name, level_before, level_after, vdd, at=RELEASE):
+    """A controller output that changes once, at the divider's release."""
+    before, after = (vdd if level_before else 0.0), (vdd if level_after else 0.0)
+    return f"v{name} {name} 0 PWL(0 {before:.4g} {at:.6e} {before:.4g} {at + REF_EDGE:.6e} {after:.4g})"
+
+
+def loop_deck(corner, vdd):
+    preset = PRESETS[corner]
+    band = [(preset["band"] >> bit) & 1 for bit in range(3)]
+    code = [(preset["code"] >> bit) & 1 for bit in range(3)]
+    divide = [((DIVIDE - 8) >> bit) & 1 for bit in range(3)]
+    static = {"bias_en": 1, "sel_lo": 0, "sel_hi": 0, "sel_pll": 1, "sel_ref": 0, "dead_pll": 0, "dead_ref": 0,
+              **{f"band{bit}": band[bit] for bit in range(3)}, **{f"code{bit}": code[bit] for bit in range(3)},
+              **{f"p{bit}": divide[bit] for bit in range(3)}}
+    lines = ["* cupll closed loop", ngspice.header_and_netlist(),
+             f".include {ROOT}/spice/ring.sp", f".include {ROOT}/spice/divider.sp", f".include {ROOT}/spice/cupll.sp", "",
+             "vdd vdd 0 {vdd}"]
+    lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in static.items()]
+
+    # controller steps at the release: close the loop
+    lines += [control("sel_mid", 1, 0, vdd), control("sel_loop", 0, 1, vdd), control("pre_en", 1, 0, vdd),
+              control("div_rst", 1, 0, vdd), control("cp_en", 0, 1, vdd)]
+
+    # reference through its source impedance
+    lines += [f"vrefsrc refsrc 0 PWL({reference_pwl(vdd)})", "rref refsrc ref_clk 100"]
+
+    lines += ["xpll vdd 0 ref_clk bias_en band0 band1 band2 code0 code1 code2 cp_en",
+              "+ sel_lo sel_mid sel_hi sel_loop pre_en div_rst p0 p1 p2 sel_pll sel_ref dead_pll dead_ref",
+              "+ clk_div clk_out cupll",
+              f"cload clk_out 0 {LOAD:.3g}", "",
+              ".options rshunt=1e9",
+              ".save v(ref_clk) v(clk_div) v(clk_out) v(xpll.vctrl) i(vdd)",
+              f".tran 1p {STOP:.4g} 0 2p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_figures(waves, vdd):
+    """Lock, power and spur in the window before the step, and the step's settling."""
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    div = measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise")
+    out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
+    ref = ref[ref > RELEASE + REF_PERIOD / 2]
+    errors = measure.phase_errors(ref, div)
+
+    before = ref < STEP_AT - REF_PERIOD / 2
+    if before.sum() < HOLD_CYCLES + 2:
+        raise RuntimeError("too few reference cycles before the step")
+    window = np.flatnonzero(before)[-HOLD_CYCLES:]
+    start, stop = ref[window[0]], ref[window[-1]] + REF_PERIOD
+    held = errors[window]
+    figures = {
+        "lock_pp_ps": (held.max() - held.min()) * 1e12,
+        "mean_phase_ps": held.mean() * 1e12,
+        "power_mw": measure.average_power(t, waves["i(vdd)"], vdd, start, stop) * 1e3,
+        "spur_dbc": measure.spur_dbc(out[(out >= start) & (out < stop)], 1 / REF_PERIOD),
+        "f_out_ghz": 1e-9 / np.mean(measure.periods(out[(out >= start) & (out < stop)])),
+        "vctrl_v": float(np.mean(waves["v(xpll.vctrl)"][(t >= start) & (t < stop)])),
+    }
+
+    # settling after the phase step, within 5 ps of the final error
+    after = ref >= STEP_AT
+    final = errors[after][-HOLD_CYCLES // 2:].mean()
+    outside = np.flatnonzero(np.abs(errors[after] - final) > 5e-12)
+    settled = ref[after][outside[-1] + 1] if outside.size and outside[-1] + 1 < after.sum() else ref[after][0]
+    figures["step_settle_ns"] = (settled - STEP_AT) * 1e9
+    figures["step_peak_ps"] = float(np.max(np.abs(errors[after] - final))) * 1e12
+    return figures
+
+
+def run_loop():
+    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"loop: corner {corner}, N {DIVIDE}, {STOP * 1e6:g} us of loop time", flush=True)
+    _, raw = ngspice.run(loop_deck(corner, vdd), folder, "loop", timeout_minutes=45)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    waves = measure.read_raw(raw, ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"])
+    figures = loop_figures(waves, vdd)
+    figures["cpu_minutes"] = cpu / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cupll.pll")
+    parser.add_argument("bench", choices=["loop"])
+    parser.parse_args(argv)
+    run_loop()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan of cupll was reviewed before design work by readers who had only the requirements and the
+plan, and the plan was changed where a failing case could be shown. Cases DR-18 to DR-20 come from a
+second reading of the plan. The table keeps each case, the fix, and the test or run that covers it.
+Where that test is not built yet, the column names the entry of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With fixed load resistors a five-stage ring tunes about 1.3:1 a band, so eight bands cover
+       about 3.0:1 against the 3.4:1 that the passive spread needs.
+     - serious
+     - Replica-biased triode NMOS load beside each load resistor, so the frequency follows the tail
+       current. Bank sized from the measured ring at ss and ff (see ``doc/ring.rst``).
+     - ``ring`` bench at every corner: rows output_low, output_high, band_overlap, and the
+       per-band range printed.
+   * - DR-2
+     - Counting reference edges in a fixed number of divided cycles, and a concave tuning curve,
+       spread the calibrated bandwidth from about 4 to 15 MHz.
+     - serious
+     - Count windows in reference cycles, and linear tuning, so the v_lo to v_hi secant equals the
+       local slope.
+     - ``ring`` bench prints kvco_dev_pct at every corner. Bandwidth rows: ``cupll:spec:bandwidth_low``
+       and ``cupll:spec:bandwidth_high`` (pending, model not built).
+   * - DR-3
+     - The open-loop crossover was placed at 8 MHz, which gives a closed-loop -3 dB bandwidth of
+       about 13 MHz once the zero, pole and T_ref/2 delay are counted.
+     - serious
+     - Crossover near 5.1 MHz, zero near 1 MHz, pole near 25 MHz. The loop function computes the
+       closed-loop -3 dB frequency with the delay included.
+     - ``tests/test_loopgain.py`` against a loop with a known -3 dB frequency. Rows
+       ``cupll:spec:bandwidth_low``, ``cupll:spec:phase_margin`` (pending, model not built).
+   * - DR-4
+     - Presets through resistors into vctrl and C1 settled with a 0.3 us time constant at ss, so
+       the v_lo and v_hi counts read 13 to 40% short.
+     - serious
+     - Presets drive vtune, the V-to-I input, through transmission gates. A unity-gain buffer
+       precharges vctrl to v_mid through its own switch.
+     - ``tests/test_preset.py`` (vtune settling, vctrl precharge). Preset bench at every corner:
+       ``preset_bench`` (pending).
+   * - DR-5
+     - v_mid as I_bias*R moved 0.78 to 1.34 times typical over corners and left the V-to-I range at
+       ff and ss.
+     - serious
+     - v_mid from a replica of the V-to-I input device plus I_bias*R. A band is accepted only when
+       its v_lo and v_hi counts bracket the target.
+     - ``tests/test_preset.py``. ``preset_bench`` and the logic case with a target at a band edge,
+       ``controller`` (pending).
+   * - DR-6
+     - A lost reference was flagged 8.3 to 8.6 cycles late in LOCKED and not at all outside it.
+     - serious
+     - In LOCKED, dn still high at the falling clk_div edge twice raises lor. Gray-count watch in
+       other states, and a window with no reference movement goes to NOREF.
+     - ``cupll:spec:loss_of_reference``, ``cupll:spec:logic_bench`` and ``controller`` (pending).
+   * - DR-7
+     - Each mux enable cleared only on its own clock, so a reference stopped high left clk_out
+       high, and a dead PLL clock blocked bypass.
+     - serious
+     - Dead flags clear the enables asynchronously. The ring keeps running in bypass.
+     - ``tests/test_outmux.py`` at the typical corner. Mux bench with clocks stopped high and low:
+       ``cupll:spec:mux_pulse`` and ``mux_bench`` (pending).
+   * - DR-8
+     - Entering DIVRST on a rising clk_div edge cut that high pulse to a few tens of ps.
+     - serious
+     - div_rst is launched on a falling edge of clk_div with the retiming flop reset to 0, and
+       released on a reference edge.
+     - ``divider`` bench enters and leaves the reset and counts a short clk_div pulse as a miscount
+       (row divider_modulus, every corner).
+   * - DR-9
+     - The Gray count sampled on the rising clk_div edge could read 31, 32 or 33 in lock.
+     - minor
+     - Sample on the falling edge of clk_div, half a period from the aligned edges.
+     - ``controller`` and ``cupll:spec:logic_bench`` (pending).
+   * - DR-10
+     - No block owned the selection of v_lo, v_mid and v_hi.
+     - minor
+     - The preset block, a leaf cell.
+     - ``tests/test_preset.py``. ``preset_bench`` (pending).
+   * - DR-11
+     - Windows in divided cycles took 1.4 us of band search at ss, and the pull-in from v_hi was
+       not budgeted.
+     - minor
+     - Windows in reference cycles, a starting band from a table by N, vctrl held at v_mid before
+       the loop closes.
+     - ``cupll:spec:cold_start`` and ``model`` (pending).
+   * - DR-12
+     - The buffer was held to 45 to 55% while the row measures 45% at clk_out.
+     - minor
+     - cml2cmos 47 to 53%, mux path at most 1.5%.
+     - ``cupll:spec:mux_pulse`` and ``mux_bench`` (pending).
+   * - DR-13
+     - LOCKWAIT had no exit but lock, and the divider was tested only at the three corners.
+     - minor
+     - LOCKWAIT timeout. The divider row runs at every corner with the fast passive spread.
+     - Row divider_modulus. The LOCKWAIT case is in ``controller`` (pending).
+   * - DR-14
+     - DIVN had 4 bits for a 3-bit divider, and settings could change while running.
+     - minor
+     - DIVN holds N - 8 in 3 bits, and writes while enabled are ignored and flagged.
+     - ``controller`` (pending).
+   * - DR-15
+     - The worst of 20 seeds stands near 2.1 sigma, and the systematic up/down difference was
+       left out of the static phase error.
+     - minor
+     - 3 sigma from the 95% upper bound of sigma (1.37 times the sample sigma for 20 seeds), and
+       the systematic term budgeted.
+     - ``cupll:spec:static_phase_error`` and ``pump_mismatch`` (pending).
+   * - DR-16
+     - The CI estimate was 45 minutes, and a circuit fault on a loop row would rerun three loop
+       corners.
+     - minor
+     - Loop run budgeted at 1.0 us of loop time, and planted circuit faults aim at the ring,
+       divider or model benches.
+     - CPU time per corner recorded in the README. The divider fault reruns the divider bench
+       only.
+   * - DR-17
+     - A 32-cycle window with a tolerance of a count cannot see a 2% frequency error, so lock could
+       be declared while the loop slipped.
+     - serious
+     - Lock on four windows of exactly M, lol on any difference. The cold-start time also needs
+       the phase error settled within 10 ps.
+     - ``controller`` and ``cupll:spec:logic_bench`` (pending).
+   * - DR-18
+     - With the reference dead at power-up, BIAS waits for a Gray count that never moves and lor
+       stays low. A reference lost during DIVRST leaves the divider in reset, which stops clk_div,
+       and no clock is left to raise lor.
+     - serious
+     - Watch the Gray count from BIAS on. Time the divider reset with a few flops on a ring clock
+       rather than a reference edge, so clk_div always returns.
+     - ``controller_ref_loss_start`` (pending): logic bench cases with the reference dead at
+       power-up and lost during DIVRST.
+   * - DR-19
+     - lor can be read only through STATUS, whose port is clocked by the reference that was lost.
+     - serious
+     - Bring lor out as a pin driven from the divided-clock domain, and measure ref_loss_cycles at
+       that pin with ref_clk stopped.
+     - ``controller_lor_pin`` (pending).
+   * - DR-20
+     - Outside LOCKED at ss, clk_div near 198 MHz, two periods of synchroniser and five unmoved
+       periods take 35 ns, 8.9 reference cycles, before the flag's own register.
+     - serious
+     - Clock the watch from a fixed divide-by-four of the ring with a limit of eight counts, and
+       test reference loss in bypass and BAND with the slow-corner model.
+     - ``controller_watchdog_slow`` (pending).

@@ -1,0 +1,198 @@
+Design failures
+===============
+
+Each note gives a failure met while the first loop was built, its cause and the fix. They are grouped
+by block, in the order the blocks were brought up.
+
+Bias
+----
+
+Start-up kick stuck half on
+   The first pull-up of the start-up circuit had its gate at vss, so the kick never released and the
+   core ran at 25 uA. The pull-up is now gated by nbias, and the detector NMOS has 8 fins, so the
+   kick turns off at every corner.
+
+Zero-current state at ff, -40 C
+   Without the kick the core stayed off after en toggled. The kick restarts it in 1.4 ns, and the
+   start-up test fails on a copy with the kick removed.
+
+Timestep too small at ff, -40 C
+   Runs stopped at the enable edges because the default charge tolerance (1e-14 C) exceeds every
+   node charge, so step control never saw the fast edges. The bias decks run with
+   ``chgtol=1e-16 reltol=1e-4``.
+
+Preset
+------
+
+Slow precharge at ss
+   An 8-fin output stage sinking 20 uA took 480 ns to bring vctrl within 1% at ss, because the
+   output PMOS ran out of current. A 64-fin output at the load's current density, a larger switch and
+   feedback taken from vctrl itself bring it to 173 ns.
+
+Buffer offset at ss
+   An l=20n output PMOS at another current density than its mirror load gave 5 mV of offset.
+   Matching length and density leaves 0.2 mV.
+
+Switch leakage at 125 C
+   A transmission gate whose buffer side floated leaked 25 nA into vctrl, because the output PMOS
+   pulled that side to about 0.6 V. The buffer side is now grounded while the switch is off.
+
+Preset levels above the V-to-I range
+   The first preset followed an early V-to-I and put v_mid at 0.43 V at tt, above the final top of
+   the range (0.39 V). Its replica was rebuilt as half the final input device plus one fin, with its
+   own degeneration and pre-bias, which lands v_lo, v_mid and v_hi within 2.2 mV of the lock range
+   at every corner.
+
+Step 7% low at ss
+   With a 3-fin ib diode the string mirror's drain sat 0.12 V below the diode and lost current at
+   125 C. A 6-fin l=100n diode keeps the step within -1.4 to +2.1% of 8/30 of vswing.
+
+Precharge could not pull vctrl down at ff
+   A lone PMOS switch cannot pass levels near its threshold, so vctrl stopped near 0.27 V. An NMOS
+   beside it completes a transmission gate, and the pair leaks at most 0.46 nA at ss, 125 C.
+
+Charge pump
+-----------
+
+Up and down currents could not match at 0.665 V
+   Plain degenerated mirrors lost 12 to 27% of the up current at the top of vctrl at ss, and each
+   unit varied by 20 to 35% with 15 mV offsets. The down sources now set the current, and a servo
+   trims the up bias until the dummy node, which takes both currents while the pump is idle, sits at
+   vctrl. The dummy node is therefore held by this servo and not by a unity-gain follower.
+
+Servo stuck at 0 V
+   One servo input transistor had gate and source swapped. The pin order was fixed.
+
+Servo offset of 20 to 58 mV
+   One input-pair drain went to vss and the other to its load, and drain sensitivity at l=20n turned
+   that into offset. Equal loads and l=40n fixed it.
+
+Servo lost control at vctrl = 0.30 V at ss
+   The followers shifted vctrl down by 0.22 V and left the pair no drain headroom. Lower-density
+   slvt followers and a resistor across the mirror load lower the servo node.
+
+A 1 ns up pulse moved vctrl 2.1 times the nominal step
+   The step on vctrl during the pulse raised the up current through the servo. A 20 ns filter on
+   the servo's vctrl input and a 16 pF dummy capacitor leave 9% excess.
+
+Pump current spread of 25% sigma
+   The reference chain was barely degenerated. 120 mV of degeneration brings it to 8 to 14%.
+
+Abort at the last time point
+   A long pump run aborted with "timestep too small" and ngspice still exited 0. The runner now
+   reads the log for the abort as well as the exit code.
+
+Oscillator
+----------
+
+Swing amplifier out of range
+   Near vload = 0.59 V the amplifier ran out of output range, the swing rose to 0.33 V and the
+   tuning curve flattened. Wider slvt triode loads (40 fins) keep vload under about 0.45 V.
+
+Ring nearly stopped at high current
+   A twice-scaled stage with a dense pair fell to 0.04 V of swing. A 320-fin tail and 144-fin pair
+   lower the current density and restore the gain.
+
+Convex tuning curve
+   The input device's knee gave a gain 10 to 15% low at v_lo. A 16-fin input with 5 uA of pre-bias
+   drawn from its source, and v_lo at 0.26 V, keep the gain within 4.9% of the secant.
+
+Slow swing loop at ss
+   100 fF on vload and a 20 uA amplifier took 3 ns to settle. 20 fF and 40 uA bring it to 0.4 ns.
+
+Gain off the secant in band 0
+   The first ring strayed 8.2% (ss) and 6.7% (ff) from the secant near v_hi. 37 fF of fixed
+   capacitance, the pair back at 144 fins and a narrower lock range fixed it.
+
+Tap settling drift
+   The 10 fF coupling capacitors of the taps settle in about 2 ns, so early periods drifted by
+   0.3 to 0.6%. The bench kicks the ring differentially at start and waits 5 ns before its first two
+   points.
+
+Divider and buffers
+-------------------
+
+Charge sharing in the TSPC first stage
+   When a flop's output switched in the high phase, its low node shared charge with a precharged
+   PMOS node and rose to 0.37 V, so the divider counted 9 in place of 15. The clocked PMOS now sits
+   next to that node in every first-stage network.
+
+Reset lost against the keeper at ff
+   A 1-fin reset PMOS could lose to the 1-fin keeper, leaving a second stable state in reset. The
+   reset PMOS has 2 fins.
+
+Operating point at -40 C
+   Nodes between two off devices left the matrix ill-conditioned and the operating point NaN. The
+   divider and loop decks shunt every node with ``rshunt=1e9``.
+
+Stalled time step in cml2cmos
+   An 8-fin dummy inverter driving 0.15 fF stalled the time step. 2 fF on the dummy node, the load
+   of the real output, fixed it.
+
+cml2cmos duty under mismatch
+   A single output inverter gave a duty-cycle sigma of 1.14% at ss and 6.5 GHz, with a worst seed
+   of 46.1%. 2-fin units and a stronger output stage give 0.86%.
+
+Short clk_div pulse at N = 12
+   The plain retimed output gave a 33% pulse. Adding p2 and the second modulus to the retiming
+   flop's input raises N >= 12 to 40 to 50%, so 36% at N = 11 is the shortest.
+
+cml2cmos_tap missing from the cell netlist
+   The dummy was a second subcircuit in the file of cml2cmos, and the netlist of a listed cell holds
+   only that cell's own tree, so decks stopped on an unknown subcircuit. The dummy is now its own
+   cell in its own file.
+
+PFD
+---
+
+Transmission gate pins swapped
+   up never rose. The pin order was fixed.
+
+Operating point fails with en high
+   With en high and both clocks low the TSPC evaluate node is held only by leakage inside the reset
+   loop. Decks that hold the PFD start with en low.
+
+Reset pulse of 62 ps at ss
+   A two-inverter delay chain in the reset path also broke convergence at ff, -40 C. The chain was
+   removed and the reset NAND gates sized instead, giving 45.5 ps at ss.
+
+up led upb by 3 ps
+   A 2-fin transmission gate was faster than the inverter of the other path. A 1-fin gate brings the
+   lead under 1.4 ps.
+
+Output mux
+----------
+
+Master latch cleared to the wrong level
+   A NOR clear made the master hold a 1, so releasing dead would have turned the enable on again. The
+   master now uses a NAND with the inverted dead flag and holds 0.
+
+Operating point fails at ss, -40 C
+   The decks ramp vdd from 0 V with both dead flags high.
+
+Duty cycle error of -1.5% at ss
+   The rising edge was 4 ps slower where the hot PMOS is weak. The NAND, driver and last stage were
+   resized, leaving at most 0.7%.
+
+Behavioural model
+-----------------
+
+Output jump at t = 0
+   OpenVAF applies the initial condition of ``idt`` only at the operating point, so the transient
+   integral restarted from zero. The phase is written as ``phase0 + idt(f, 0)``.
+
+Singular operating point
+   ``idt`` without an initial condition left the DC matrix singular and ngspice in gmin stepping. An
+   initial condition is always given.
+
+Edges late by a time step
+   An adc_bridge fires at the first time point past its threshold. A bound on the time step near
+   each zero crossing cuts the error to 10 fs.
+
+Reference period jitter
+   A pulse source through an adc_bridge gave up to 0.2 ps of period jitter. The references are
+   d_osc sources, whose edges are events.
+
+Phase step of the wrong size
+   Stepping the reference by modulating a d_osc gave 222 ps in place of 100 ps. Two references
+   100 ps apart and a select that switches while both are low make the step.

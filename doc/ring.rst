@@ -1,0 +1,474 @@
+Oscillator
+==========
+
+The oscillator is a five-stage differential ring of PMOS switching pairs. Each stage has a PMOS
+tail, and each output is loaded by a resistor to vss in parallel with an NMOS device in triode whose
+gate is vload, the load of Monolithic Low Phase Noise Oscillators for Moderate Frequency
+Applications, section 4.2. The V-to-I block turns vtune into the tail current and holds the load
+swing at vswing through a replica half stage, so the frequency follows the tail current and the gain
+in MHz/V stays nearly constant across a band. A 3-bit capacitor bank on every ring node sets eight
+overlapping bands, and band 0 (no capacitor switched in) is the fastest.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Ports
+   * - ``ring_stage``
+     - ``vdd vss inp inn outp outn vtail vload b0 b1 b2``. A bit high switches its capacitors in.
+   * - ``ring``
+     - ``vdd vss vtail vload b0 b1 b2 o1p o1n ... o5p o5n``. Five stages, stage 1 fed crossed from
+       stage 5, every node a port. Band = 4·b2 + 2·b1 + b0. ``spice/ring.sp`` has no ``.include``, so
+       a deck includes the cells first and then the ring.
+   * - ``vtoi``
+     - ``vdd vss vtune ib vswing vtail vload``. ``ib`` must sink about 10 uA from the diode at that
+       pin, and ``vswing`` (about 0.3 V) drives gates only.
+
+In the top and in every bench the taps load each stage alike: ``cml2cmos`` on stage 5 for the
+divider, ``cml2cmos`` on stage 3 for ``clk_out``, and ``cml2cmos_tap`` on stages 1, 2 and 4.
+
+Ring stage
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Device
+     - Size
+     - Reason
+   * - Tail
+     - pmos_slvt, l = 40 nm, 320 fins
+     - Twice the minimum length against flicker noise, 16 times the V-to-I diode. Wide, so vtail
+       stays above 0.4 V and the V-to-I input stays saturated.
+   * - Switching pair
+     - pmos_slvt, l = 20 nm, 144 fins each
+     - Pair to tail strength 0.9 in fins/l, near the jitter optimum of section 4.1 of the thesis.
+       The ratio is a starting point for the jitter sweep.
+   * - Load resistor
+     - 2 kΩ · res_scale
+     - Sets the swing alone near the floor. Above it the triode device takes the rest of the
+       current, and the resistor keeps the load close to linear.
+   * - Triode load
+     - nmos_slvt, l = 20 nm, 40 fins
+     - Carries the tail current above the floor. Wide enough that vload stays under about 0.45 V,
+       inside the output range of the swing amplifier at every corner.
+   * - Fixed capacitor
+     - 37 fF · cap_scale
+     - Sets band 0 with the device capacitance.
+   * - Bank
+     - 10, 22, 48 fF · cap_scale with nmos_lvt switches of 8, 18, 40 fins
+     - Weights 1 : 2.2 : 4.8. Each switch gives about 1 ps of on resistance times capacitance.
+
+V-to-I and swing loop
+---------------------
+
+The input device (nmos_slvt, l = 40 nm, 16 fins) has 5 kΩ · res_scale of degeneration and feeds a
+diode of 20 fins whose gate is ``vtail``. Two small currents copied from ``ib`` shape the curve. A
+5 uA floor goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each
+tail). A further 5 uA is drawn from the source of the input device, so that the device stays off
+its knee over the lock range. Without it the tuning curve is convex, and with 10 uA or more it is
+concave.
+
+The replica is a quarter of a stage with its pair fully switched. A PMOS-input amplifier compares
+the replica output with ``vswing`` and drives ``vload``. For a 5 mV step of vswing over the lock
+range, the replica output rises (10 to 90%) in about 0.4 ns at ss, 0.11 ns at tt and 60 ps at ff,
+with no more than 3% overshoot, so the loop is far faster than the 8 MHz loop bandwidth.
+
+Note that the ring swing itself stays under vswing (about 0.2 V at tt), because a node never
+settles fully within half a period.
+
+Lock range
+----------
+
+The presets put v_lo and v_hi on vtune during calibration, and a band is used only when its counts
+at v_lo and v_hi bracket the target. The ring bench therefore reports each band's range as the
+frequencies at v_lo and v_hi, and it judges the gain only between them. The bench cannot run the
+preset block, so it holds the values below. v_lo sits at the same input current at every corner,
+and v_hi − v_lo is the bias current times 8 kΩ · res_scale, as the preset makes them. The sweep runs
+from the floor to the top in eight points, five steps of them inside the lock range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Floor (V)
+     - v_lo (V)
+     - v_hi (V)
+     - Top (V)
+   * - tt_0v70_25c
+     - 0.200
+     - 0.260
+     - 0.340
+     - 0.390
+   * - ss_0v665_125c
+     - 0.200
+     - 0.260
+     - 0.360
+     - 0.410
+   * - ff_0v735_m40c
+     - 0.200
+     - 0.255
+     - 0.318
+     - 0.360
+
+Note that the slow bands bend upward near the floor and the fast bands bend over near the top, so
+a wider lock range takes the gain out of the ±6% window. If the preset moves v_lo or v_hi, the
+table in ``cupll/ring_bench.py`` must follow it.
+
+Sizing the bank
+---------------
+
+The first transistor ring had a 216-fin pair, 40 fF of fixed capacitance and the bank at 10, 22 and
+48 fF, with the switches' off capacitance included. Its lock range was 0.25 to 0.40 V at ss and
+0.245 to 0.34 V at ff. Every band tuned well over 1.4:1 at both temperature ends, so the
+weights 1 : 2.2 : 4.8 were kept.
+
+.. list-table:: First ring, ss_0v665_125c
+   :header-rows: 1
+
+   * - Band
+     - fmin (GHz)
+     - fmax (GHz)
+     - Ratio
+   * - 0
+     - 2.423
+     - 4.334
+     - 1.79
+   * - 1
+     - 2.088
+     - 3.838
+     - 1.84
+   * - 2
+     - 1.775
+     - 3.318
+     - 1.87
+   * - 3
+     - 1.578
+     - 2.972
+     - 1.88
+   * - 4
+     - 1.330
+     - 2.515
+     - 1.89
+   * - 5
+     - 1.213
+     - 2.297
+     - 1.89
+   * - 6
+     - 1.096
+     - 2.074
+     - 1.89
+   * - 7
+     - 1.014
+     - 1.921
+     - 1.89
+
+.. list-table:: First ring, ff_0v735_m40c
+   :header-rows: 1
+
+   * - Band
+     - fmin (GHz)
+     - fmax (GHz)
+     - Ratio
+   * - 0
+     - 3.728
+     - 7.590
+     - 2.04
+   * - 1
+     - 3.211
+     - 6.729
+     - 2.10
+   * - 2
+     - 2.728
+     - 5.823
+     - 2.13
+   * - 3
+     - 2.424
+     - 5.227
+     - 2.16
+   * - 4
+     - 2.042
+     - 4.442
+     - 2.17
+   * - 5
+     - 1.863
+     - 4.068
+     - 2.18
+   * - 6
+     - 1.681
+     - 3.683
+     - 2.19
+   * - 7
+     - 1.556
+     - 3.417
+     - 2.20
+
+The first ring reached 4.33 GHz at ss (15% over 3.75 GHz) and 1.56 GHz at ff (22% under 2.0 GHz),
+with at least 79% overlap. Its gain strayed 8.2% from the secant at ss and 6.7% at ff, both in
+band 0 near v_hi. Three changes followed. The fixed capacitor went from 40 to 37 fF to centre the
+margins, the pair went back to 144 fins (0.9) because 216 fins hardly moved the range or the
+linearity, and the lock range was narrowed to the values above.
+
+Results
+-------
+
+The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER``. Every
+band tunes at least 1.5:1 over its lock range at every corner, the range and overlap rows hold,
+and the gain stays within 5% of the secant. The margins are 9% at ss (4.09 GHz against 3.75 GHz)
+and 10% at ff (1.79 GHz against 2.0 GHz). Supply pushing misses the stretch row.
+
+.. list-table:: Summary
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - Overlap (%)
+     - Gain against secant (%)
+     - Pushing (%/%)
+     - 3.75 GHz at
+     - Ring and vtoi power (mW)
+   * - tt_0v70_25c
+     - 1.319
+     - 5.584
+     - 71.8
+     - 4.87
+     - 0.307
+     - band 1, 0.295 V
+     - 1.50
+   * - ss_0v665_125c
+     - 1.057
+     - 4.090
+     - 64.3
+     - 4.47
+     - 0.387
+     - band 0, 0.334 V
+     - 1.73
+   * - ff_0v735_m40c
+     - 1.793
+     - 7.419
+     - 71.4
+     - 3.21
+     - 0.278
+     - band 3, 0.283 V
+     - 1.50
+
+.. list-table:: Bands, tt_0v70_25c
+   :header-rows: 1
+
+   * - Band
+     - fmin (GHz)
+     - fmax (GHz)
+     - Ratio
+     - K_VCO (MHz/V)
+   * - 0
+     - 3.403
+     - 5.584
+     - 1.64
+     - 27258
+   * - 1
+     - 2.888
+     - 4.854
+     - 1.68
+     - 24576
+   * - 2
+     - 2.414
+     - 4.116
+     - 1.71
+     - 21275
+   * - 3
+     - 2.122
+     - 3.643
+     - 1.72
+     - 19014
+   * - 4
+     - 1.763
+     - 3.038
+     - 1.72
+     - 15943
+   * - 5
+     - 1.597
+     - 2.757
+     - 1.73
+     - 14506
+   * - 6
+     - 1.432
+     - 2.474
+     - 1.73
+     - 13027
+   * - 7
+     - 1.319
+     - 2.280
+     - 1.73
+     - 12016
+
+.. list-table:: Bands, ss_0v665_125c
+   :header-rows: 1
+
+   * - Band
+     - fmin (GHz)
+     - fmax (GHz)
+     - Ratio
+     - K_VCO (MHz/V)
+   * - 0
+     - 2.717
+     - 4.090
+     - 1.51
+     - 13726
+   * - 1
+     - 2.306
+     - 3.548
+     - 1.54
+     - 12414
+   * - 2
+     - 1.930
+     - 3.005
+     - 1.56
+     - 10753
+   * - 3
+     - 1.697
+     - 2.656
+     - 1.57
+     - 9595
+   * - 4
+     - 1.411
+     - 2.213
+     - 1.57
+     - 8018
+   * - 5
+     - 1.279
+     - 2.007
+     - 1.57
+     - 7280
+   * - 6
+     - 1.147
+     - 1.800
+     - 1.57
+     - 6524
+   * - 7
+     - 1.057
+     - 1.658
+     - 1.57
+     - 6008
+
+.. list-table:: Bands, ff_0v735_m40c
+   :header-rows: 1
+
+   * - Band
+     - fmin (GHz)
+     - fmax (GHz)
+     - Ratio
+     - K_VCO (MHz/V)
+   * - 0
+     - 4.578
+     - 7.419
+     - 1.62
+     - 45091
+   * - 1
+     - 3.894
+     - 6.461
+     - 1.66
+     - 40748
+   * - 2
+     - 3.262
+     - 5.490
+     - 1.68
+     - 35361
+   * - 3
+     - 2.873
+     - 4.870
+     - 1.70
+     - 31704
+   * - 4
+     - 2.391
+     - 4.076
+     - 1.70
+     - 26746
+   * - 5
+     - 2.168
+     - 3.706
+     - 1.71
+     - 24413
+   * - 6
+     - 1.945
+     - 3.331
+     - 1.71
+     - 22002
+   * - 7
+     - 1.793
+     - 3.075
+     - 1.71
+     - 20349
+
+.. figure:: img/tuning_tt.png
+
+   Tuning curves at tt_0v70_25c, schematic, from ``signoff sim signoff/cupll.toml ring --corner tt_0v70_25c``
+   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_tt.png``.
+
+.. figure:: img/tuning_ss.png
+
+   Tuning curves at ss_0v665_125c, schematic, from ``signoff sim signoff/cupll.toml ring --corner ss_0v665_125c``
+   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_ss.png``.
+
+.. figure:: img/tuning_ff.png
+
+   Tuning curves at ff_0v735_m40c, schematic, from ``signoff sim signoff/cupll.toml ring --corner ff_0v735_m40c``
+   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_ff.png``.
+
+Running the bench
+-----------------
+
+Run the bench one corner at a time from the project root, for example::
+
+   signoff sim signoff/cupll.toml ring --corner tt_0v70_25c
+
+It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``, loads
+every stage with a cml2cmos input, and runs one transient a band with vtune stepped through the
+eight points. The first two points wait 5 ns, because the coupling capacitors of the tap inputs
+settle with a time constant of about 2 ns. Each later point waits 2 ns, and the frequency is the
+mean of the last six periods of stage 3, which must agree within 0.5%. The 3.75 GHz point is then
+run at the nominal supply and 1% above and below it, with both cml2cmos buffers driving an inverter
+each. A corner takes 5.5 to 8.5 minutes on one core, ff being the slowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``fmin_ghz``, ``fmax_ghz``
+     - lowest v_lo frequency and highest v_hi frequency over the bands
+   * - ``overlap_pct``
+     - least overlap of neighbouring bands as a share of the narrower one
+   * - ``pushing``
+     - frequency change in % per 1% of supply at the 3.75 GHz point
+   * - ``kvco_dev_pct``
+     - largest departure of the gain between neighbouring points from the v_lo to v_hi secant,
+       over every band (project limit ±6%)
+   * - ``band<k>_fmin_ghz``, ``band<k>_fmax_ghz``, ``band<k>_ratio``, ``kvco<k>_mhz_per_v``
+     - each band's range over the lock range and its secant gain
+
+The bench writes ``tuning.csv`` into its run folder. To redraw a figure, run for example::
+
+   python3 -m cupll.ring_bench plot build/signoff/cupll.sim.ring/spec/ring/tt_0v70_25c/tuning.csv doc/img/tuning_tt.png
+
+Limits and known issues
+-----------------------
+
+- Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
+  their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
+  block also moves by about 0.33% for 1% of supply (DC, tt), and the frequency scales as 1/vswing.
+- ``vswing`` from the bias block is PTAT (about 0.24 V at ff −40 °C, 0.30 V at tt and 0.38 V at
+  ss 125 °C). The frequency scales as 1/vswing, so the corner spread is wider than the passives
+  alone give, and the bank covers it.
+- Transients with both cml2cmos buffers can stop with "timestep too small" at ff when the step
+  limit is 4 ps. The bench reruns such a transient with half the step and fails after four tries.
+- The netlist that signoff writes carries ``cml2cmos`` but not ``cml2cmos_tap``, so the bench reads
+  the dummy from ``spice/cml2cmos.sp`` when the netlist lacks it.
+- The sweep puts ``cml2cmos_tap`` on stages 3 and 5 as well. At ss band 1 this moved no frequency
+  by more than 0.01% against the full buffers, and it avoids those aborts and a fifth of the run time.

@@ -1,0 +1,172 @@
+* charge pump
+
+* matched up and down source pair
+.subckt chargepump_unit vdd vss pgate ngate pdrain ndrain
+Rp vdd psource {1.5k*res_scale}
+Np pdrain pgate psource vdd pmos_lvt l=40n nfin=8 $ weak inversion, least vdsat under vctrl near the top
+Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=8 $ long l and 120 mV degeneration for output resistance and matching
+Rn nsource vss {18k*res_scale}
+Cw_psource psource vss {wire_cap}
+Cw_nsource nsource vss {wire_cap}
+.ends chargepump_unit
+
+* reference element at half the unit current
+.subckt chargepump_half vdd vss gate drain
+Rp vdd source {36k*res_scale}
+Np drain gate source vdd pmos_lvt l=40n nfin=4 $ 120 mV degeneration against threshold offset
+Cw_source source vss {wire_cap}
+.ends chargepump_half
+
+.subckt chargepump vdd vss up upb dn dnb c0 c1 c2 en ib vctrl
+
+* reference
+Xref1 vdd vss ib ib chargepump_half
+Xref2 vdd vss ib ib chargepump_half
+Xref3 vdd vss ib ib chargepump_half
+
+* down bias
+Nchain vbn ib chain_source vdd pmos_lvt l=40n nfin=8 $ two reference elements in one, one unit current
+Rchain vdd chain_source {18k*res_scale}
+Nbias_n vbn vbn nbias_source vss nmos_lvt l=40n nfin=8 $ copy of the down unit
+Rbias_n nbias_source vss {18k*res_scale}
+
+* up bias servo
+* The down sources set the pump current. The up bias is trimmed until the dummy node, which takes
+* both sources while the pump is idle, sits at vctrl, so up matches down at the present vctrl and
+* offsets in the sources cancel. During a one-sided up pulse the dummy node sags and the up current
+* grows, by about 1% after 100 ps and 9% after 1 ns at code 7.
+* Only the vctrl input is filtered, so the servo ignores the step that each pulse puts on C2.
+* The dummy input closes the loop and stays unfiltered.
+Rsmooth vctrl smooth {200k*res_scale}
+Csmooth smooth vss {100f*cap_scale}
+Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=4 $ low current density keeps the level shift small
+Rfollow_out sense_out vss {150k*res_scale}
+Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=4 $ matches Nfollow_out
+Rfollow_dummy sense_dummy vss {150k*res_scale}
+Ntail tail ib tail_source vdd pmos_lvt l=40n nfin=2 $ about one unit current with little degeneration, for headroom at the top of vctrl
+Rtail vdd tail_source {1.5k*res_scale}
+Npair_out servo_ref sense_out tail vdd pmos_slvt l=40n nfin=8 $ low vsg keeps the tail saturated at the top of vctrl
+Npair_dummy servo sense_dummy tail vdd pmos_slvt l=40n nfin=8 $ matches Npair_out
+Nload_ref servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=4 $ half of Nservo at its current density
+Rload_ref load_ref_source vss {10k*res_scale}
+Nload servo servo_ref load_source vss nmos_slvt l=40n nfin=4 $ matches Nload_ref
+Rload load_source vss {10k*res_scale}
+* The resistor across the load sets the servo gain and bounds the up current when the pair is fully steered.
+Rgain servo servo_ref {100k*res_scale}
+Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pair its drain headroom
+Rservo_source servo_source vss {5k*res_scale}
+Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ copy of the up unit
+Rbias_p vdd pbias_source {1.5k*res_scale}
+Cdummy dummy vss {16p*cap_scale}
+
+* code inverters
+Nc0b_p c0b c0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Nc0b_n c0b c0 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Nc1b_p c1b c1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Nc1b_n c1b c1 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Nc2b_p c2b c2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Nc2b_n c2b c2 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+
+* coded group gates
+Npass_p0 pgate0 c0b vbp vdd pmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_p0 pgate0 c0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Npass_n0 ngate0 c0 vbn vss nmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_n0 ngate0 c0b vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Npass_p1 pgate1 c1b vbp vdd pmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_p1 pgate1 c1 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Npass_n1 ngate1 c1 vbn vss nmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_n1 ngate1 c1b vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Npass_p2 pgate2 c2b vbp vdd pmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_p2 pgate2 c2 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Npass_n2 ngate2 c2 vbn vss nmos_lvt l=20n nfin=1 $ passes a bias, no dc current
+Noff_n2 ngate2 c2b vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+
+* six fixed units
+Xfixed1 vdd vss vbp vbn pdrain ndrain chargepump_unit
+Xfixed2 vdd vss vbp vbn pdrain ndrain chargepump_unit
+Xfixed3 vdd vss vbp vbn pdrain ndrain chargepump_unit
+Xfixed4 vdd vss vbp vbn pdrain ndrain chargepump_unit
+Xfixed5 vdd vss vbp vbn pdrain ndrain chargepump_unit
+Xfixed6 vdd vss vbp vbn pdrain ndrain chargepump_unit
+
+* coded units, 1, 2 and 4
+Xcode0 vdd vss pgate0 ngate0 pdrain ndrain chargepump_unit
+Xcode1a vdd vss pgate1 ngate1 pdrain ndrain chargepump_unit
+Xcode1b vdd vss pgate1 ngate1 pdrain ndrain chargepump_unit
+Xcode2a vdd vss pgate2 ngate2 pdrain ndrain chargepump_unit
+Xcode2b vdd vss pgate2 ngate2 pdrain ndrain chargepump_unit
+Xcode2c vdd vss pgate2 ngate2 pdrain ndrain chargepump_unit
+Xcode2d vdd vss pgate2 ngate2 pdrain ndrain chargepump_unit
+
+* enable inverter
+Nenb_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+
+* up switch drivers
+* With en low both sources are steered into the dummy node, so the output switches hold
+* almost no voltage and vctrl keeps its charge.
+Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
+Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
+Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
+Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
+Nud_p1 ud_mid upb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Nud_p2 pswitch_dummy enb ud_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Nud_n2 pswitch_dummy enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+
+* down switch drivers
+Ndo_p1 do_mid dnb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Ndo_p2 nswitch_out enb do_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Ndo_n1 nswitch_out dnb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Ndo_n2 nswitch_out enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
+Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
+Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
+Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
+
+* steering switches
+Nsw_up_out vctrl pswitch_out pdrain vdd pmos_slvt l=20n nfin=32 $ 30 mV drop at 85 uA leaves the up sources headroom
+Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_slvt l=20n nfin=32 $ matches Nsw_up_out
+Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=16 $ small drop at the bottom of vctrl
+Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=16 $ matches Nsw_dn_out
+
+* wire loads
+Cw_vbn vbn vss {wire_cap}
+Cw_vbp vbp vss {wire_cap}
+Cw_chain_source chain_source vss {wire_cap}
+Cw_nbias_source nbias_source vss {wire_cap}
+Cw_pbias_source pbias_source vss {wire_cap}
+Cw_smooth smooth vss {wire_cap}
+Cw_sense_out sense_out vss {wire_cap}
+Cw_sense_dummy sense_dummy vss {wire_cap}
+Cw_tail tail vss {wire_cap}
+Cw_tail_source tail_source vss {wire_cap}
+Cw_servo servo vss {wire_cap}
+Cw_servo_ref servo_ref vss {wire_cap}
+Cw_load_ref_source load_ref_source vss {wire_cap}
+Cw_load_source load_source vss {wire_cap}
+Cw_servo_source servo_source vss {wire_cap}
+Cw_dummy dummy vss {wire_cap}
+Cw_c0b c0b vss {wire_cap}
+Cw_c1b c1b vss {wire_cap}
+Cw_c2b c2b vss {wire_cap}
+Cw_pgate0 pgate0 vss {wire_cap}
+Cw_pgate1 pgate1 vss {wire_cap}
+Cw_pgate2 pgate2 vss {wire_cap}
+Cw_ngate0 ngate0 vss {wire_cap}
+Cw_ngate1 ngate1 vss {wire_cap}
+Cw_ngate2 ngate2 vss {wire_cap}
+Cw_enb enb vss {wire_cap}
+Cw_pswitch_out pswitch_out vss {wire_cap}
+Cw_pswitch_dummy pswitch_dummy vss {wire_cap}
+Cw_nswitch_out nswitch_out vss {wire_cap}
+Cw_nswitch_dummy nswitch_dummy vss {wire_cap}
+Cw_uo_mid uo_mid vss {wire_cap}
+Cw_ud_mid ud_mid vss {wire_cap}
+Cw_do_mid do_mid vss {wire_cap}
+Cw_dd_mid dd_mid vss {wire_cap}
+Cw_pdrain pdrain vss {wire_cap}
+Cw_ndrain ndrain vss {wire_cap}
+Cw_vctrl vctrl vss {wire_cap}
+
+.ends chargepump

@@ -1,0 +1,97 @@
+* tuning presets and vctrl precharge
+
+.subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
+
+* bias input
+Nib ib ib vdd vdd pmos_lvt l=100n nfin=6 $ takes the 10 uA bias sink, at a density that keeps ib near vhi for Ntop
+
+* preset string
+Ntop vhi ib vdd vdd pmos_lvt l=100n nfin=4 $ two thirds of ib, about half the V-to-I input current at v_lo
+Rhi vhi vmid {6k*res_scale} $ half of dV, 4k at the full ib
+Rlo vmid vlo {6k*res_scale} $ as Rhi
+* Nrep has one fin over half size, which trims v_lo 3 to 6 mV down onto the lock range.
+Nrep vlo vlo deg vss nmos_slvt l=40n nfin=9 $ half of the V-to-I input
+Rdeg deg vss {10k*res_scale} $ V-to-I degeneration at half size
+Chi vhi vss {20f*cap_scale} $ absorbs the vtune charge on a select change
+Cmid vmid vss {20f*cap_scale} $ as Chi
+Clo vlo vss {20f*cap_scale} $ as Chi
+
+* replica pre-bias
+Nfloor_p fl ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
+Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ same device and density as the V-to-I floor reference
+Nrep_pre deg fl vss vss nmos_lvt l=40n nfin=1 $ half of the V-to-I pre-bias, in triode near v_lo as there
+
+* select inverters
+Nlo_p lob sel_lo vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nlo_n lob sel_lo vss vss nmos_lvt l=20n nfin=1 $ logic only
+Nmid_p midb sel_mid vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nmid_n midb sel_mid vss vss nmos_lvt l=20n nfin=1 $ logic only
+Nhi_p hib sel_hi vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nhi_n hib sel_hi vss vss nmos_lvt l=20n nfin=1 $ logic only
+Nloop_p loopb sel_loop vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nloop_n loopb sel_loop vss vss nmos_lvt l=20n nfin=1 $ logic only
+Npre_p preb pre_en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Npre_n preb pre_en vss vss nmos_lvt l=20n nfin=1 $ logic only
+
+* vtune selects
+Nslo_n vtune sel_lo vlo vss nmos_lvt l=20n nfin=2 $ settles a few fF well inside a cycle
+Nslo_p vtune lob vlo vdd pmos_lvt l=20n nfin=2 $ matches the nmos
+Nsmid_n vtune sel_mid vmid vss nmos_lvt l=20n nfin=2 $ as the lo switch
+Nsmid_p vtune midb vmid vdd pmos_lvt l=20n nfin=2 $ as the lo switch
+Nshi_n vtune sel_hi vhi vss nmos_lvt l=20n nfin=2 $ as the lo switch
+Nshi_p vtune hib vhi vdd pmos_lvt l=20n nfin=2 $ as the lo switch
+Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
+Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
+
+* buffer bias, off without pre_en
+Nbref_p bref ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
+Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
+Nbref_d nb nb vss vss nmos_lvt l=100n nfin=16 $ low vdsat for the tail
+Nbpass nbb pre_en nb vss nmos_lvt l=20n nfin=1 $ passes the bias when enabled
+Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tail and sink off when idle
+
+* buffer first stage
+Ntail tail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
+Nin_fb xd vctrl tail vss nmos_slvt l=100n nfin=8 $ slvt keeps the pair working at a 0.2 V common mode
+Nin_ref x1 vmid tail vss nmos_slvt l=100n nfin=8 $ matches Nin_fb
+Nld_d xd xd vdd vdd pmos_lvt l=40n nfin=8 $ mirror load in weak inversion
+Nld_o x1 xd vdd vdd pmos_lvt l=40n nfin=8 $ matches Nld_d
+Nx1_off x1 pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the output stage off when idle
+
+* buffer output stage
+Nout_p pout x1 vdd vdd pmos_lvt l=40n nfin=64 $ load's current density at 40 uA, sources over 150 uA at ss
+Nout_n pout nbb vss vss nmos_lvt l=100n nfin=64 $ 40 uA sink
+Rz x1 zc {2k*res_scale} $ moves the Miller zero into the left half plane
+Cc zc pout {200f*cap_scale} $ Miller compensation against the filter's C2
+
+* precharge switch
+* The NMOS is needed because a lone PMOS cannot pull vctrl down to v_mid, which lies near its
+* threshold at ff. pout is grounded when idle, so the pair leaks under 0.5 nA at 125 C over 0.2 to 0.4 V.
+Nsw vctrl preb pout vdd pmos_rvt l=20n nfin=48 $ carries the filter's charging current near v_mid
+Nsw_n vctrl pre_en pout vss nmos_rvt l=40n nfin=4 $ discharges the filter from above v_mid, l=40n against leakage
+Npout_clamp pout preb vss vss nmos_lvt l=20n nfin=1 $ parks pout at vss when idle
+
+* wire loads
+Cw_ib ib vss {wire_cap}
+Cw_vhi vhi vss {wire_cap}
+Cw_vmid vmid vss {wire_cap}
+Cw_vlo vlo vss {wire_cap}
+Cw_deg deg vss {wire_cap}
+Cw_fl fl vss {wire_cap}
+Cw_lob lob vss {wire_cap}
+Cw_midb midb vss {wire_cap}
+Cw_hib hib vss {wire_cap}
+Cw_loopb loopb vss {wire_cap}
+Cw_preb preb vss {wire_cap}
+Cw_vtune vtune vss {wire_cap}
+Cw_vctrl vctrl vss {wire_cap}
+Cw_bref bref vss {wire_cap}
+Cw_nb nb vss {wire_cap}
+Cw_nbb nbb vss {wire_cap}
+Cw_tail tail vss {wire_cap}
+Cw_xd xd vss {wire_cap}
+Cw_x1 x1 vss {wire_cap}
+Cw_zc zc vss {wire_cap}
+Cw_pout pout vss {wire_cap}
+
+.ends preset

@@ -1,0 +1,49 @@
+* tail current and load bias
+
+.subckt vtoi vdd vss vtune ib vswing vtail vload
+
+* input with degeneration
+Nin vtail vtune deg vss nmos_slvt l=40n nfin=16 $ wide for weak inversion, so its gm stays high against Rdeg
+Rdeg deg vss {5k*res_scale}
+
+* tail mirror reference
+Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=20 $ one sixteenth of a ring tail
+
+* floor current
+Nib ib ib vdd vdd pmos_lvt l=40n nfin=2 $ takes the 10 uA of the bias sink
+Nfloor_p fl ib vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA reference for the floor and Npre
+Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ mirror reference for the sink
+Nfloor_s vtail fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
+* Nin always carries 5 uA besides the degeneration current, which keeps it off its knee over the lock range.
+Npre deg fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, sized with the floor for a straight tuning curve
+
+* replica half stage at a quarter of a ring stage
+Nrep_tail rs vtail vdd vdd pmos_slvt l=40n nfin=80 $ quarter of a ring tail
+Nrep_on rep vss rs vdd pmos_slvt l=20n nfin=36 $ quarter of a pair device, fully on
+Nrep_off repoff vswing rs vdd pmos_slvt l=20n nfin=36 $ off side, gate at the high level
+Rrep rep vss {8k*res_scale}
+Nrep_load rep vload vss vss nmos_slvt l=20n nfin=10 $ quarter of a ring load device
+Rrep_off repoff vss {8k*res_scale}
+Nrep_load_off repoff vload vss vss nmos_slvt l=20n nfin=10 $ matches the on side
+
+* swing amplifier
+Namp_tail at ib vdd vdd pmos_lvt l=40n nfin=8 $ 40 uA, keeps the swing loop near 700 MHz at ss
+Namp_rep am rep at vdd pmos_slvt l=40n nfin=4 $ slvt leaves room for the tail with inputs near 0.3 V
+Namp_ref vload vswing at vdd pmos_slvt l=40n nfin=4 $ matches Namp_rep
+Namp_mir am am vss vss nmos_lvt l=40n nfin=2 $ mirror load
+Namp_out vload am vss vss nmos_lvt l=40n nfin=2 $ matches Namp_mir
+* Cvload and the load gates set the dominant pole of the swing loop.
+Cvload vload vss {20f*cap_scale}
+
+Cw_deg deg vss {wire_cap}
+Cw_vtail vtail vss {wire_cap}
+Cw_fl fl vss {wire_cap}
+Cw_ib ib vss {wire_cap}
+Cw_rs rs vss {wire_cap}
+Cw_rep rep vss {wire_cap}
+Cw_repoff repoff vss {wire_cap}
+Cw_at at vss {wire_cap}
+Cw_am am vss {wire_cap}
+Cw_vload vload vss {wire_cap}
+
+.ends vtoi

@@ -1,0 +1,151 @@
+# bias start-up tests
+
+import string
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cupll import measure, ngspice  # noqa: E402
+
+MODELS = Path("/opt/pdk/asap7/models/ngspice")
+CORNERS = {
+    "tt_0v70_25c": {"models": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0},
+    "ss_0v665_125c": {"models": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "res_scale": 1.15, "cap_scale": 1.1},
+    "ff_0v735_m40c": {"models": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "res_scale": 0.85, "cap_scale": 0.9},
+}
+
+# Limits
+START_LIMIT = 100e-9
+SETTLE_BAND = 0.05
+IB_WINDOW = (8e-6, 13e-6)
+VSWING_WINDOW = (0.20, 0.42)
+COMPLIANCE_RATIO = 0.88
+OFF_CURRENT = 0.1e-6
+OFF_VSWING = 0.01
+POWER_LIMIT = 0.2e-3
+
+# Deck timing
+ENABLE_LOW = 150e-9
+ENABLE_HIGH = 250e-9
+STOP = 400e-9
+AVERAGE_SPAN = 1e-9
+
+
+def window_mean(t, values, start, stop):
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start} to {stop} lies outside the waveform")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.trapezoid(np.interp(grid, t, values), grid) / (stop - start))
+
+
+def moving_mean(t, values, span, step=0.1e-9):
+    """Mean over the preceding span at each point of a uniform grid; trap ringing alternates each step and cancels."""
+    t, values = np.asarray(t, dtype=float), np.asarray(values, dtype=float)
+    if t.size < 2 or t.size != values.size or not np.all(np.isfinite(values)):
+        raise ValueError("moving_mean needs matching finite waveforms")
+    grid = np.arange(t[0] + span, t[-1], step)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(t))))
+    return grid, (np.interp(grid, t, charge) - np.interp(grid - span, t, charge)) / span
+
+
+def settle_time(t, values, final, band, start, stop):
+    """Time from start until values stay within band (a fraction) of final up to stop."""
+    if final == 0 or not start < stop:
+        raise ValueError("settle_time needs a nonzero final value and a window")
+    inside = (t >= start) & (t <= stop)
+    outside = np.abs(values[inside] - final) > band * abs(final)
+    if not outside.any():
+        raise ValueError("the waveform never leaves the band, so no start is seen")
+    if outside[-1]:
+        return float("inf")
+    return float(t[inside][np.nonzero(outside)[0][-1] + 1] - start)
+
+
+def corner_deck(corner):
+    settings = CORNERS[corner]
+    template = string.Template((ROOT / "tests/cases/bias_startup.sp").read_text())
+    return template.substitute(
+        models=MODELS / settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
+        temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
+        wire_cap="0.15f")
+
+
+def test_window_mean_known_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    ramp = t / 10e-9
+    assert window_mean(t, ramp, 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-6)
+    assert window_mean(t, 2 * ramp, 2e-9, 6e-9) == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(ValueError):
+        window_mean(t, ramp, 6e-9, 12e-9)
+
+
+def test_moving_mean_cancels_ringing():
+    t = np.linspace(0, 10e-9, 1001)
+    ringing = 1e-5 + 1e-6 * (-1) ** np.arange(t.size)
+    grid, mean = moving_mean(t, ringing, 1e-9)
+    assert np.allclose(mean, 1e-5, rtol=2e-3)
+    with pytest.raises(ValueError):
+        moving_mean(t, np.full(t.size, np.nan), 1e-9)
+
+
+def test_settle_time_known_exponential():
+    t = np.linspace(0, 100e-9, 10001)
+    rising = 1 - np.exp(-t / 10e-9)
+    assert settle_time(t, rising, 1.0, 0.05, 0, 100e-9) == pytest.approx(30e-9, rel=0.01)
+    assert settle_time(t, rising, 1.0, 0.05, 0, 100e-9) < settle_time(t, rising, 1.0, 0.01, 0, 100e-9)
+    assert settle_time(t, rising, 2.0, 0.05, 0, 100e-9) == float("inf")
+    with pytest.raises(ValueError):
+        settle_time(t, np.ones_like(t), 1.0, 0.05, 0, 100e-9)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_startup(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: running the start-up deck")
+    log, raw = ngspice.run(corner_deck(corner), tmp_path, "bias_startup", timeout_minutes=2)
+    names = ["i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)", "vswing", "i(vdd)"]
+    wave = measure.read_raw(raw, names)
+    t = wave["time"]
+
+    # Read settled values before the enable drops
+    settled = (ENABLE_LOW - 40e-9, ENABLE_LOW - 5e-9)
+    ib_vtoi = window_mean(t, wave["i(vs_vtoi)"], *settled)
+    ib_pre = window_mean(t, wave["i(vs_pre)"], *settled)
+    ib_cp = window_mean(t, wave["i(vs_cp)"], *settled)
+    vswing = window_mean(t, wave["vswing"], *settled)
+    power = measure.average_power(t, wave["i(vdd)"], vdd, *settled)
+    print(f"{corner}: ib_vtoi {ib_vtoi * 1e6:.2f} uA, ib_pre {ib_pre * 1e6:.2f} uA, "
+          f"ib_cp at 0.15 V {ib_cp * 1e6:.2f} uA, vswing {vswing:.3f} V, power {power * 1e6:.1f} uW")
+
+    # Time the start from 0 V and the restart after the enable
+    starts = []
+    for begin, end in ((0.0, ENABLE_LOW), (ENABLE_HIGH, STOP)):
+        slowest = 0.0
+        for name, final in (("i(vs_vtoi)", ib_vtoi), ("i(vs_pre)", ib_pre), ("i(vs_cp)", ib_cp), ("vswing", vswing)):
+            grid, mean = moving_mean(t, wave[name], AVERAGE_SPAN)
+            slowest = max(slowest, settle_time(grid, mean, final, SETTLE_BAND, begin, end))
+        starts.append(slowest)
+    print(f"{corner}: start from 0 V {starts[0] * 1e9:.1f} ns, restart after enable {starts[1] * 1e9:.1f} ns")
+
+    # Read the disabled state
+    disabled = (ENABLE_HIGH - 40e-9, ENABLE_HIGH - 5e-9)
+    off_current = max(abs(window_mean(t, wave[name], *disabled)) for name in ("i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)"))
+    off_vswing = window_mean(t, wave["vswing"], *disabled)
+    print(f"{corner}: disabled ib {off_current * 1e9:.2f} nA, vswing {off_vswing * 1e3:.2f} mV")
+
+    assert starts[0] < START_LIMIT
+    assert starts[1] < START_LIMIT
+    for current in (ib_vtoi, ib_pre):
+        assert IB_WINDOW[0] < current < IB_WINDOW[1]
+    assert ib_cp > COMPLIANCE_RATIO * ib_vtoi
+    assert VSWING_WINDOW[0] < vswing < VSWING_WINDOW[1]
+    assert power < POWER_LIMIT
+    assert off_current < OFF_CURRENT
+    assert abs(off_vswing) < OFF_VSWING
