@@ -22,6 +22,10 @@ STOP = 1.0e-6
 HOLD_CYCLES = 32
 LOAD = 20e-15
 
+# A 4 ps step limit gives 67 points a period at 3.75 GHz. At 5 ps the transient aborts at the release,
+# and at 2 ps a microsecond takes about 90 minutes.
+MAX_STEP = 4e-12
+
 # Band and code that calibration leaves for N = 15. The band holds 3.75 GHz between v_lo and v_hi
 # in the ring bench, and the code scales I_cp inversely to that band's gain from code 0 at 27.3 GHz/V.
 PRESETS = {
@@ -74,13 +78,16 @@ def loop_deck(corner, vdd):
     # reference through its source impedance
     lines += [f"vrefsrc refsrc 0 PWL({reference_pwl(vdd)})", "rref refsrc ref_clk 100"]
 
+    # macro and its output load
     lines += ["xpll vdd 0 ref_clk bias_en band0 band1 band2 code0 code1 code2 cp_en",
               "+ sel_lo sel_mid sel_hi sel_loop pre_en div_rst p0 p1 p2 sel_pll sel_ref dead_pll dead_ref",
               "+ clk_div clk_out cupll",
-              f"cload clk_out 0 {LOAD:.3g}", "",
-              ".options rshunt=1e9",
+              f"cload clk_out 0 {LOAD:.3g}", ""]
+
+    # Shunt every node, because stacked TSPC nodes leave the operating point singular at ff, -40 C.
+    lines += [".options rshunt=1e9",
               ".save v(ref_clk) v(clk_div) v(clk_out) v(xpll.vctrl) i(vdd)",
-              f".tran 1p {STOP:.4g} 0 2p", ".end"]
+              f".tran 1p {STOP:.4g} 0 {MAX_STEP:.3g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -122,7 +129,7 @@ def run_loop():
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"loop: corner {corner}, N {DIVIDE}, {STOP * 1e6:g} us of loop time", flush=True)
-    _, raw = ngspice.run(loop_deck(corner, vdd), folder, "loop", timeout_minutes=45)
+    _, raw = ngspice.run(loop_deck(corner, vdd), folder, "loop", timeout_minutes=95)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     waves = measure.read_raw(raw, ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"])
     figures = loop_figures(waves, vdd)
