@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-OSDI_MODEL = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+from cupll.corners import OSDI_MODEL
 
 FAILURE_PATTERNS = [
     re.compile(r"^\s*(error|fatal)", re.IGNORECASE),

@@ -16,7 +16,7 @@ REF_EDGE = 20e-12
 DIVIDE = 15
 RELEASE = 10e-9
 INITIAL_LAG = 200e-12
-STEP_AT = 650e-9
+STEP_AT = 750e-9
 STEP = 100e-12
 STOP = 1.0e-6
 HOLD_CYCLES = 32
@@ -94,6 +94,8 @@ def loop_deck(corner, vdd):
 def loop_figures(waves, vdd):
     """Lock, power and spur in the window before the step, and the step's settling."""
     t = waves["time"]
+    if t[-1] < STOP * 0.999:
+        raise RuntimeError(f"the run ended at {t[-1] * 1e9:.1f} ns, before its stop time")
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
     div = measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise")
     out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
@@ -117,11 +119,17 @@ def loop_figures(waves, vdd):
 
     # settling after the phase step, within 5 ps of the final error
     after = ref >= STEP_AT
-    final = errors[after][-HOLD_CYCLES // 2:].mean()
-    outside = np.flatnonzero(np.abs(errors[after] - final) > 5e-12)
-    settled = ref[after][outside[-1] + 1] if outside.size and outside[-1] + 1 < after.sum() else ref[after][0]
+    stepped = errors[after]
+    final = stepped[-HOLD_CYCLES // 2:].mean()
+    outside = np.flatnonzero(np.abs(stepped - final) > 5e-12)
+    if not outside.size:
+        settled = STEP_AT
+    elif outside[-1] + 1 < stepped.size:
+        settled = ref[after][outside[-1] + 1]
+    else:
+        settled = STOP
     figures["step_settle_ns"] = (settled - STEP_AT) * 1e9
-    figures["step_peak_ps"] = float(np.max(np.abs(errors[after] - final))) * 1e12
+    figures["step_peak_ps"] = float(np.max(np.abs(stepped - final))) * 1e12
     return figures
 
 
@@ -138,11 +146,48 @@ def run_loop():
         print(f"{name} = {value:.6g}")
 
 
+def plot(raw_path, image_path, corner):
+    """Phase error and vctrl of a finished loop run, for the documentation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    vdd = {"tt_0v70_25c": 0.7, "ss_0v665_125c": 0.665, "ff_0v735_m40c": 0.735}[corner]
+    waves = measure.read_raw(raw_path, ["v(ref_clk)", "v(clk_div)", "v(xpll.vctrl)"])
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    ref = ref[ref > RELEASE + REF_PERIOD / 2]
+    errors = measure.phase_errors(ref, measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise"))
+
+    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    phase.plot(ref * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
+    phase.axvline(STEP_AT * 1e9, color="0.5", linestyle="--", linewidth=0.8)
+    phase.set_ylabel("phase error (ps)")
+    phase.set_title(f"Closed loop on transistors, schematic, {corner}, N = {DIVIDE}")
+    phase.grid(True, linewidth=0.3)
+    control.plot(t * 1e9, waves["v(xpll.vctrl)"], linewidth=0.6)
+    control.set_xlabel("time (ns)")
+    control.set_ylabel("vctrl (V)")
+    control.grid(True, linewidth=0.3)
+    figure.text(0.01, 0.01, f"signoff sim signoff/cupll.toml loop --corner {corner}; python3 -m cupll.pll plot", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(image_path, dpi=110)
+    print(f"wrote {image_path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cupll.pll")
-    parser.add_argument("bench", choices=["loop"])
-    parser.parse_args(argv)
-    run_loop()
+    commands = parser.add_subparsers(dest="bench", required=True)
+    commands.add_parser("loop", help="closed loop on transistors at the corner that signoff gives")
+    drawing = commands.add_parser("plot", help="plot a finished loop run")
+    drawing.add_argument("raw")
+    drawing.add_argument("image")
+    drawing.add_argument("--corner", default="tt_0v70_25c")
+    arguments = parser.parse_args(argv)
+    if arguments.bench == "plot":
+        plot(arguments.raw, arguments.image, arguments.corner)
+    else:
+        run_loop()
 
 
 if __name__ == "__main__":

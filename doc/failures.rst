@@ -196,3 +196,38 @@ Reference period jitter
 Phase step of the wrong size
    Stepping the reference by modulating a d_osc gave 222 ps in place of 100 ps. Two references
    100 ps apart and a select that switches while both are low make the step.
+
+Closed loop
+-----------
+
+Reference edges out of order
+   The first reference edge of the loop bench was placed before t = 0, so the PWL source had
+   non-increasing time points. The first edge is now the earliest one after 1 ns that keeps the
+   200 ps lag at the release.
+
+Transient aborts with a 5 ps step limit
+   With a step limit of 4 ps or more and the older buffer, and with 5 ps on the final circuit, the
+   loop run stopped with "timestep too small" near the divider release, reported on ``ref_clk`` or
+   the bias enable node. A 2 ps limit ran, but took about 90 minutes for 1 us of loop time. The
+   bench runs with a 4 ps limit, 67 points a period at 3.75 GHz, which ran 884 ns without an abort
+   before the development harness stopped it.
+
+Loop filter sized for the planned gain
+   The first filter (3 kohm, 53 pF, 2.1 pF) was sized for a K_VCO of 3 GHz/V, and the ring's
+   measured gain in the lock range is 12 to 27 GHz/V at tt. The filter was resized with the loop
+   function for 27.3 GHz/V at 40 uA: 460 ohm, 338 pF and 14.1 pF.
+
+Lock window still settling at tt
+   With the step at 650 ns the typical loop read 5.9 ps peak to peak in the 32 cycles before it,
+   against 5 ps. The divider's first edge comes 0.5 ns after its release and the pump is enabled at
+   the same moment, so the loop starts from about 0.8 ns of error in place of 200 ps, and the slow
+   closed-loop pole (about 130 ns) was still decaying. The step was moved to 750 ns. The start is
+   still open: the controller will enable the pump a few cycles after the release, and the bench
+   should do the same.
+
+No operating point at ff, -40 C
+   The whole loop found no operating point at ff, because the mux selected a clock that was not
+   running yet. Parking the mux until the release, as after reset, gives an operating point, but the
+   transient then aborts with "timestep too small" on ``ref_clk`` at the first reference edge, and a
+   3 ps step limit, 100 ohm drivers on the controller pins or 20 to 50 fF on ``ref_clk`` only move
+   the abort to the release. This is still open, and the loop rows have no figure at ff.

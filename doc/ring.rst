@@ -468,7 +468,5 @@ Limits and known issues
   alone give, and the bank covers it.
 - Transients with both cml2cmos buffers can stop with "timestep too small" at ff when the step
   limit is 4 ps. The bench reruns such a transient with half the step and fails after four tries.
-- The netlist that signoff writes carries ``cml2cmos`` but not ``cml2cmos_tap``, so the bench reads
-  the dummy from ``spice/cml2cmos.sp`` when the netlist lacks it.
 - The sweep puts ``cml2cmos_tap`` on stages 3 and 5 as well. At ss band 1 this moved no frequency
   by more than 0.01% against the full buffers, and it avoids those aborts and a fifth of the run time.

@@ -11,13 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
-
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-CORNERS = {
-    "tt_0v70_25c": {"models": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0},
-    "ss_0v665_125c": {"models": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "res_scale": 1.15, "cap_scale": 1.1},
-    "ff_0v735_m40c": {"models": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "res_scale": 0.85, "cap_scale": 0.9},
-}
+from cupll.corners import CORNERS, TYPICAL  # noqa: E402
 
 # Limits
 START_LIMIT = 100e-9
@@ -72,7 +66,7 @@ def corner_deck(corner):
     settings = CORNERS[corner]
     template = string.Template((ROOT / "tests/cases/bias_startup.sp").read_text())
     return template.substitute(
-        models=MODELS / settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
         temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
         wire_cap="0.15f")
 

@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
+from cupll.corners import TYPICAL  # noqa: E402
 
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-CORNER = {"models": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0}
 IB = 10e-6
 
 # ib feeds three half-unit reference elements, so a unit carries two thirds of it
@@ -46,8 +45,8 @@ START = 0.425
 def deck(name, **extra):
     template = string.Template((ROOT / "tests/cases" / name).read_text())
     return template.substitute(
-        models=MODELS / CORNER["models"], spice=ROOT / "spice", vdd=CORNER["vdd"], temp=CORNER["temp"],
-        res_scale=CORNER["res_scale"], cap_scale=CORNER["cap_scale"], wire_cap="0.15f", ib=IB,
+        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"], temp=TYPICAL["temp"],
+        res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"], wire_cap="0.15f", ib=IB,
         low=VCTRL["low"], mid=VCTRL["mid"], high=VCTRL["high"], **extra)
 
 
@@ -142,7 +141,7 @@ def test_currents_and_switching(tmp_path):
 
     # Time the switches on the mid-level pumps
     wave = measure.read_raw(raw, ["v(up)", "v(dn)", "i(vctrl_c0_mid)", "i(vctrl_c7_mid)"])
-    threshold = CORNER["vdd"] / 2
+    threshold = TYPICAL["vdd"] / 2
     switching = {}
     for code in (0, 7):
         current = wave[f"i(vctrl_c{code}_mid)"]
@@ -152,7 +151,7 @@ def test_currents_and_switching(tmp_path):
                                            for (side, code), value in switching.items()))
 
     # Read the supply power at the mid level
-    power = {code: -values[f"supply_c{code}_mid"] * CORNER["vdd"] for code in (0, 7)}
+    power = {code: -values[f"supply_c{code}_mid"] * TYPICAL["vdd"] for code in (0, 7)}
     print(f"power: code 0 {power[0] * 1e6:.1f} uW, code 7 {power[7] * 1e6:.1f} uW")
 
     for (code, level), current in down.items():

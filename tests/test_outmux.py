@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
+from cupll.corners import TYPICAL  # noqa: E402
 
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-TYPICAL = {"models": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0}
 
 # Limits
 MIN_PULSE = 0.45
@@ -45,7 +44,7 @@ def edge_source(time, sources):
 def run_case(name, folder):
     template = string.Template((ROOT / f"tests/cases/{name}.sp").read_text())
     deck = template.substitute(
-        models=MODELS / TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
+        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
         temp=TYPICAL["temp"], res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"],
         wire_cap="0.15f")
     log, raw = ngspice.run(deck, folder, name, timeout_minutes=2)

@@ -11,9 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
+from cupll.corners import TYPICAL  # noqa: E402
 
-MODELS = Path("/opt/pdk/asap7/models/ngspice")
-TYPICAL = {"models": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0}
 
 # The reset pulse must be 40 to 50 ps at ss, and tt runs it about 1.35 times faster.
 RESET_WIDTH = (25e-12, 45e-12)
@@ -44,7 +43,7 @@ def high_pulses(t, v, level, start, stop):
 def run_phase(offset, folder):
     template = string.Template((ROOT / "tests/cases/pfd_phase.sp").read_text())
     deck = template.substitute(
-        models=MODELS / TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
+        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
         temp=TYPICAL["temp"], res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"],
         wire_cap="0.15f", offset=f"{offset:.4e}")
     log, raw = ngspice.run(deck, folder, "pfd_phase", timeout_minutes=2)
