@@ -33,11 +33,11 @@ and nothing analog is drawn. Rows without a value are not built yet and stand in
 | band_overlap | at least 10% | 64.3% (tt 71.8, ff 71.4) | ss_0v665_125c | schematic | ring bench, CI run |
 | supply_pushing (stretch) | at most 0.2%/% | 0.387%/% (tt 0.307, ff 0.278), missed | ss_0v665_125c | schematic | ring bench, CI run |
 | divider_modulus | 0 miscounts | 0 at every corner, shortest clk_div pulse 433 ps | all three, fast passives | schematic | divider bench, CI run |
-| lock_typical | at most 5 ps | LOCK_TT ps | tt_0v70_25c | schematic | loop bench, LOOP_RUN |
-| lock | at most 5 ps | tt LOCK_TT; ss 96.9 ps with the step at 650 ns; ff no figure (open) | every corner | schematic | loop bench |
-| reference_spur | at most -35 dBc | tt SPUR_TT; ss -45.3 dBc; ff no figure (open) | every corner | schematic | loop bench |
-| power | at most 20 mW | POWER_TT mW | tt_0v70_25c | schematic | loop bench, LOOP_RUN |
-| static_phase_error | at most 30 ps | not built: mean offset MEAN_TT ps at tt, without the pump's 3-sigma term | | | |
+| lock_typical | at most 5 ps | 2.78 ps | tt_0v70_25c | schematic | loop bench, signoff sim at tt |
+| lock | at most 5 ps | tt 2.78 ps; ss 96.9 ps with the step at 650 ns; ff no figure (open) | every corner | schematic | loop bench |
+| reference_spur | at most -35 dBc | tt -78.6 dBc; ss -45.3 dBc; ff no figure (open) | every corner | schematic | loop bench |
+| power | at most 20 mW | 1.75 mW | tt_0v70_25c | schematic | loop bench, signoff sim at tt |
+| static_phase_error | at most 30 ps | not built: mean offset 2.86 ps at tt, without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
@@ -48,14 +48,16 @@ and nothing analog is drawn. Rows without a value are not built yet and stand in
 "CI run" is the run of `.ci/run` on a clean clone made for this commit's loop and blocks, in which
 each bench ran once at each corner through `signoff run signoff/cupll.toml`. The worst corner is
 named, and the other corners are given in parentheses. The loop figures at ss come from that run,
-when the phase step stood at 650 ns.
+when the phase step stood at 650 ns. The tt loop figures come from `signoff sim signoff/cupll.toml
+loop --corner tt_0v70_25c` on this commit, with the step at 750 ns (52 minutes of CPU), and
+`doc/img/lock_tt.png` is drawn from that run with `python3 -m cupll.pll plot`.
 
 The transistor loop (N = 15, about 640 transistors) costs about 48 minutes of CPU a corner for
 1 us of loop time with a 4 ps step limit: 48.3 minutes at tt and 46.4 at ss in the CI run, with
 nine benches sharing eight cores. That is over the 30 minutes a corner that the specification
 allows for a single run, so the two-run form (a settling run on the fitted model and ten reference
 cycles on transistors) must replace it once the model is fitted. The whole CI run took about
-CI_MINUTES minutes.
+72 minutes, of which the loop at tt and ss took 48 and the planted divider fault 17.
 
 ## Getting started
 
