@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cupll import measure, ngspice
+from cupll.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 4e-9
@@ -91,16 +92,21 @@ def loop_deck(corner, vdd):
     return "\n".join(lines) + "\n"
 
 
+def reference_errors(waves, vdd):
+    """Reference edges after the release and the divided clock's phase error at each."""
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    ref = ref[ref > RELEASE + REF_PERIOD / 2]
+    return ref, measure.phase_errors(ref, measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise"))
+
+
 def loop_figures(waves, vdd):
     """Lock, power and spur in the window before the step, and the step's settling."""
     t = waves["time"]
     if t[-1] < STOP * 0.999:
         raise RuntimeError(f"the run ended at {t[-1] * 1e9:.1f} ns, before its stop time")
-    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
-    div = measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise")
+    ref, errors = reference_errors(waves, vdd)
     out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
-    ref = ref[ref > RELEASE + REF_PERIOD / 2]
-    errors = measure.phase_errors(ref, div)
 
     before = ref < STEP_AT - REF_PERIOD / 2
     if before.sum() < HOLD_CYCLES + 2:
@@ -152,12 +158,9 @@ def plot(raw_path, image_path, corner):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    vdd = {"tt_0v70_25c": 0.7, "ss_0v665_125c": 0.665, "ff_0v735_m40c": 0.735}[corner]
     waves = measure.read_raw(raw_path, ["v(ref_clk)", "v(clk_div)", "v(xpll.vctrl)"])
     t = waves["time"]
-    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
-    ref = ref[ref > RELEASE + REF_PERIOD / 2]
-    errors = measure.phase_errors(ref, measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise"))
+    ref, errors = reference_errors(waves, CORNERS[corner]["vdd"])
 
     figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     phase.plot(ref * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
