@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
-from cupll.corners import CORNERS, TYPICAL  # noqa: E402
+from cupll.corners import CORNERS  # noqa: E402
 
 # Limits
 START_LIMIT = 100e-9
