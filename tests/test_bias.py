@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cupll import measure, ngspice  # noqa: E402
+from cupll import measure, mismatch, ngspice, ring_mismatch  # noqa: E402
 from cupll.corners import CORNERS  # noqa: E402
 
 # Limits
@@ -18,10 +18,12 @@ START_LIMIT = 100e-9
 SETTLE_BAND = 0.05
 IB_WINDOW = (8e-6, 13e-6)
 VSWING_WINDOW = (0.20, 0.42)
-COMPLIANCE_RATIO = 0.88
+COMPLIANCE_RATIO = 0.9
+HOLD_ERROR = 0.005
 OFF_CURRENT = 0.1e-6
 OFF_VSWING = 0.01
 POWER_LIMIT = 0.2e-3
+IB_SIGMA_LIMIT_PCT = 5.0
 
 # Deck timing
 ENABLE_LOW = 150e-9
@@ -71,6 +73,17 @@ def corner_deck(corner):
         wire_cap="0.15f")
 
 
+def typical_header():
+    settings = CORNERS["tt_0v70_25c"]
+    return "\n".join([
+        f".include {settings['models']}",
+        f".temp {settings['temp']}",
+        f".param vdd={settings['vdd']} res_scale={settings['res_scale']} "
+        f"cap_scale={settings['cap_scale']} wire_cap=0.15f",
+        f".include {ROOT / 'spice/bias.sp'}",
+    ])
+
+
 def test_window_mean_known_ramp():
     t = np.linspace(0, 10e-9, 101)
     ramp = t / 10e-9
@@ -104,7 +117,7 @@ def test_bias_startup(corner, tmp_path):
     vdd = CORNERS[corner]["vdd"]
     print(f"\n{corner}: running the start-up deck")
     log, raw = ngspice.run(corner_deck(corner), tmp_path, "bias_startup", timeout_minutes=2)
-    names = ["i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)", "vswing", "i(vdd)"]
+    names = ["i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)", "vswing", "v(x1.swing)", "i(vdd)"]
     wave = measure.read_raw(raw, names)
     t = wave["time"]
 
@@ -116,7 +129,11 @@ def test_bias_startup(corner, tmp_path):
     vswing = window_mean(t, wave["vswing"], *settled)
     power = measure.average_power(t, wave["i(vdd)"], vdd, *settled)
     print(f"{corner}: ib_vtoi {ib_vtoi * 1e6:.2f} uA, ib_pre {ib_pre * 1e6:.2f} uA, "
-          f"ib_cp at 0.15 V {ib_cp * 1e6:.2f} uA, vswing {vswing:.3f} V, power {power * 1e6:.1f} uW")
+          f"ib_cp at 0.2 V {ib_cp * 1e6:.2f} uA, vswing {vswing:.3f} V, power {power * 1e6:.1f} uW")
+
+    # Compare the held vswing with its unfiltered source at the end
+    held = wave["vswing"][-1] / wave["v(x1.swing)"][-1] - 1
+    print(f"{corner}: vswing held {100 * held:+.3f}% from its source")
 
     # Time the start from 0 V and the restart after the enable
     starts = []
@@ -143,3 +160,16 @@ def test_bias_startup(corner, tmp_path):
     assert power < POWER_LIMIT
     assert off_current < OFF_CURRENT
     assert abs(off_vswing) < OFF_VSWING
+    assert abs(held) < HOLD_ERROR
+
+
+def test_bias_mismatch_typical(tmp_path):
+    print(f"\nbias at tt, outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
+          f"delvtrand sigma {mismatch.SIGMA * 1e3:.0f} mV, 20 seeds")
+    header = typical_header()
+    runs = mismatch.run_seeds(lambda seed: ring_mismatch.bias_deck(header, seed), mismatch.SEEDS,
+                              tmp_path, workers=2, name="bias", timeout_minutes=2)
+    figures = ring_mismatch.bias_figures({seed: ring_mismatch.bias_values(log) for seed, (log, _) in runs.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+    assert figures["ib_sigma_pct"] < IB_SIGMA_LIMIT_PCT

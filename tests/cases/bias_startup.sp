@@ -16,7 +16,7 @@ Ven en_drive 0 PWL(0 0 10n {vdd} 150n {vdd} 150.02n 0 250n 0 250.02n {vdd})
 * drive the enable through two inverters
 Ndrive1_p en_mid en_drive vdd vdd pmos_lvt l=20n nfin=2
 Ndrive1_n en_mid en_drive 0 0 nmos_lvt l=20n nfin=2
-Cw_en_mid en_mid 0 {wire_cap}
+Cw_en_mid en_mid 0 {4*wire_cap}
 Ndrive2_p en en_mid vdd vdd pmos_lvt l=20n nfin=2
 Ndrive2_n en en_mid 0 0 nmos_lvt l=20n nfin=2
 
@@ -38,7 +38,7 @@ Nd_pre load_pre load_pre vload vload pmos_lvt l=100n nfin=4
 
 * ib_cp held at its lowest working voltage
 Vs_cp low_cp ib_cp 0
-Vlow low_cp 0 0.15
+Vlow low_cp 0 0.2
 
 * vswing drives gates only
 Ng_swing 0 vswing 0 0 nmos_lvt l=20n nfin=4
