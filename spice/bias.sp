@@ -53,23 +53,15 @@ Xnd14 nbias vss bias_ndiode
 Xnd15 nbias vss bias_ndiode
 Xnd16 nbias vss bias_ndiode
 
-* PMOS reference, 16 units of 1 fin at 10 uA
-Xpd1 pbias vdd bias_pdiode
-Xpd2 pbias vdd bias_pdiode
-Xpd3 pbias vdd bias_pdiode
-Xpd4 pbias vdd bias_pdiode
-Xpd5 pbias vdd bias_pdiode
-Xpd6 pbias vdd bias_pdiode
-Xpd7 pbias vdd bias_pdiode
-Xpd8 pbias vdd bias_pdiode
-Xpd9 pbias vdd bias_pdiode
-Xpd10 pbias vdd bias_pdiode
-Xpd11 pbias vdd bias_pdiode
-Xpd12 pbias vdd bias_pdiode
-Xpd13 pbias vdd bias_pdiode
-Xpd14 pbias vdd bias_pdiode
-Xpd15 pbias vdd bias_pdiode
-Xpd16 pbias vdd bias_pdiode
+* PMOS reference, 8 units of 2 fins at 10 uA
+Xpd1 pbias vdd bias_pdiode fins=2
+Xpd2 pbias vdd bias_pdiode fins=2
+Xpd3 pbias vdd bias_pdiode fins=2
+Xpd4 pbias vdd bias_pdiode fins=2
+Xpd5 pbias vdd bias_pdiode fins=2
+Xpd6 pbias vdd bias_pdiode fins=2
+Xpd7 pbias vdd bias_pdiode fins=2
+Xpd8 pbias vdd bias_pdiode fins=2
 
 * core loop
 * Each side feeds the other's reference, so the loop gain is large at low current and falls to one
@@ -130,23 +122,15 @@ Xpump6 ib_cp nbias vss bias_ncell fins=2 res=105k
 Xpump7 ib_cp nbias vss bias_ncell fins=2 res=105k
 Xpump8 ib_cp nbias vss bias_ncell fins=2 res=105k
 
-* swing reference, 16 units into Rswing
-Xsw1 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw2 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw3 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw4 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw5 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw6 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw7 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw8 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw9 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw10 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw11 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw12 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw13 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw14 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw15 swing pbias vdd vss bias_pcell fins=15 res=16.7k
-Xsw16 swing pbias vdd vss bias_pcell fins=15 res=16.7k
+* swing reference, 8 units into Rswing
+Xsw1 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw2 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw3 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw4 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw5 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw6 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw7 swing pbias vdd vss bias_pcell fins=30 res=8.35k
+Xsw8 swing pbias vdd vss bias_pcell fins=30 res=8.35k
 Rswing swing vss {2k*res_scale} $ 150 uA, so the filter is precharged in 12 ns
 Nswing_off swing enb vss vss nmos_lvt l=20n nfin=8 $ sinks the leakage of the swing cells at 125 C
 

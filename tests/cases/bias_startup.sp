@@ -16,6 +16,7 @@ Ven en_drive 0 PWL(0 0 10n {vdd} 150n {vdd} 150.02n 0 250n 0 250.02n {vdd})
 * drive the enable through two inverters
 Ndrive1_p en_mid en_drive vdd vdd pmos_lvt l=20n nfin=2
 Ndrive1_n en_mid en_drive 0 0 nmos_lvt l=20n nfin=2
+* en_mid carries the load of a wire between blocks. With 0.15 fF one mismatch seed aborted here at ff.
 Cw_en_mid en_mid 0 {4*wire_cap}
 Ndrive2_p en en_mid vdd vdd pmos_lvt l=20n nfin=2
 Ndrive2_n en en_mid 0 0 nmos_lvt l=20n nfin=2

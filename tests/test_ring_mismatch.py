@@ -1,0 +1,121 @@
+# ring mismatch bench arithmetic
+
+import numpy as np
+import pytest
+
+from cupll import ring_mismatch
+
+# 20 seeds whose sample sigma is exactly 0.1 GHz around 4 GHz
+OFFSETS = np.array([1, -1] * 10, dtype=float)
+SCALE = 0.1e9 / np.std(OFFSETS, ddof=1)
+
+
+def ring(frequency, amplitude, stop=12e-9, decay=0.0, step=2e-12):
+    t = np.linspace(0, stop, int(round(stop / step)) + 1)
+    return t, amplitude * np.exp(-decay * t) * np.sin(2 * np.pi * frequency * t + 0.3)
+
+
+def test_spread_and_range_known_answer():
+    print("range figures of two known spreads")
+    top = 4e9 + SCALE * OFFSETS
+    bottom = 1.5e9 + SCALE * OFFSETS
+    mean, sigma, upper = ring_mismatch.spread(top)
+    assert mean == pytest.approx(4e9)
+    assert sigma == pytest.approx(0.1e9)
+    assert upper == pytest.approx(0.1e9 * 1.3704, rel=1e-3)
+    low, high = ring_mismatch.range_figures(top, bottom)
+    assert low == pytest.approx(4e9 - 3 * 0.13704e9, rel=1e-4)
+    assert high == pytest.approx(1.5e9 + 3 * 0.13704e9, rel=1e-4)
+    assert ring_mismatch.sigma_pct(top) == pytest.approx(2.5)
+
+
+def test_stopped_seed_enters_as_zero():
+    print("one stopped seed at band 0 pulls the figure down")
+    top = 4e9 + SCALE * OFFSETS
+    stopped = top.copy()
+    stopped[5] = 0.0
+    low, _ = ring_mismatch.range_figures(top, top)
+    low_stopped, high_stopped = ring_mismatch.range_figures(stopped, stopped)
+    assert low_stopped < low - 1e9
+    assert high_stopped > 4e9
+    states = {"band0_vhi": {seed: "ok" for seed in range(1, 21)},
+              "f375": {seed: "ok" for seed in range(1, 21)}}
+    states["band0_vhi"][6] = "stopped"
+    states["f375"][6] = "unsettled"
+    states["f375"][9] = "unsettled"
+    assert ring_mismatch.count_stopped(states) == [6, 9]
+
+
+def test_least_swing_in_both_orders():
+    print("least swing found wherever it lies")
+    first = {"band0_vhi": {1: 0.12, 2: 0.20}, "band7_vlo": {1: 0.25, 2: 0.21}}
+    second = {"band0_vhi": {1: 0.25, 2: 0.21}, "band7_vlo": {1: 0.12, 2: 0.20}}
+    assert ring_mismatch.least_swing(first) == (0.12, "band0_vhi", 1)
+    assert ring_mismatch.least_swing(second) == (0.12, "band7_vlo", 1)
+
+
+def test_point_result_of_a_known_ring():
+    print("frequency and swing of a clean sine")
+    t, v = ring(3.75e9, 0.2)
+    frequency, swing, state = ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
+    assert state == "ok"
+    assert frequency == pytest.approx(3.75e9, rel=1e-4)
+    assert swing == pytest.approx(0.2, rel=2e-3)
+    frequency, swing, state = ring_mismatch.point_result(t, 2 * v, 1.5e-9, 12e-9)
+    assert swing == pytest.approx(0.4, rel=2e-3)
+
+
+def test_point_result_flags_stopped_and_decaying_rings():
+    print("a dead ring is stopped, a dying one unsettled")
+    t, v = ring(3.75e9, 0.2, decay=2e9)
+    assert ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)[2] == "stopped"
+    t, v = ring(3.75e9, 0.2, decay=0.1e9)
+    frequency, _, state = ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
+    assert state == "unsettled"
+    assert frequency == 0.0
+    t, v = ring(0.3e9, 0.2)
+    assert ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)[2] == "unsettled"
+
+
+def test_bias_values_and_figures():
+    print("bias currents parsed from a log")
+    log = ("i_ib_vtoi = -1.000000e-05\ni_ib_pre = -1.100000e-05\n"
+           "i_ib_cp = -9.000000e-06\nvswing_level = 3.000000e-01\n")
+    values = ring_mismatch.bias_values(log)
+    assert values["ib_vtoi"] == pytest.approx(10e-6)
+    assert values["ib_pre"] == pytest.approx(11e-6)
+    assert values["vswing"] == pytest.approx(0.3)
+    runs = {seed: {"ib_vtoi": 10e-6, "ib_pre": 10e-6 * (1 + 0.05 * offset),
+                   "ib_cp": 10e-6 * (1 + 0.02 * offset), "vswing": 0.3}
+            for seed, offset in enumerate(OFFSETS / np.std(OFFSETS, ddof=1), start=1)}
+    runs[1]["ib_vtoi"] = 10.001e-6
+    figures = ring_mismatch.bias_figures(runs)
+    assert figures["ib_pre_sigma_pct"] == pytest.approx(5.0)
+    assert figures["ib_cp_sigma_pct"] == pytest.approx(2.0)
+    assert figures["ib_sigma_pct"] == pytest.approx(5.0)
+
+
+def test_garbled_inputs_fail():
+    print("missing and garbled inputs raise")
+    with pytest.raises(ValueError):
+        ring_mismatch.spread([4e9])
+    with pytest.raises(ValueError):
+        ring_mismatch.spread([4e9, float("nan"), 3e9])
+    with pytest.raises(ValueError):
+        ring_mismatch.least_swing({})
+    with pytest.raises(ValueError):
+        ring_mismatch.least_swing({"f375": {1: float("nan")}})
+    with pytest.raises(ValueError):
+        ring_mismatch.count_stopped({"f375": {1: "fine"}})
+    with pytest.raises(Exception):
+        ring_mismatch.bias_values("i_ib_vtoi = -1e-05\n")
+    with pytest.raises(ValueError):
+        ring_mismatch.bias_values("i_ib_vtoi = 1e-05\ni_ib_pre = -1e-05\ni_ib_cp = -1e-05\nvswing_level = 0.3\n")
+    t, v = ring(3.75e9, 0.2)
+    with pytest.raises(ValueError):
+        ring_mismatch.point_result(t, v, 1.5e-9, 20e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
+    with pytest.raises(ValueError):
+        ring_mismatch.plan(0.0)
