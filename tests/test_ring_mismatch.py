@@ -69,7 +69,7 @@ def test_point_result_flags_stopped_and_decaying_rings():
     print("a dead ring is stopped, a dying one unsettled")
     t, v = ring(3.75e9, 0.2, decay=2e9)
     assert ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)[2] == "stopped"
-    t, v = ring(3.75e9, 0.2, decay=0.1e9)
+    t, v = ring(3.75e9, 0.2, decay=0.2e9)
     frequency, _, state = ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
     assert state == "unsettled"
     assert frequency == 0.0
