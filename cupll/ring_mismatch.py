@@ -9,8 +9,6 @@ import numpy as np
 from cupll import mismatch, ngspice, ring_bench, tuning
 from cupll.measure import read_raw
 
-ROOT = Path(__file__).resolve().parents[1]
-
 TARGET = 3.75e9
 TARGET_TOLERANCE = 0.005
 PERIODS = 5
