@@ -46,30 +46,75 @@ Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.
 * buffer bias, off without pre_en
 Nbref_p bref ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
 Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
-Nbref_d nb nb vss vss nmos_lvt l=100n nfin=16 $ low vdsat for the tail
+Nbref_d nb nb vss vss nmos_lvt l=100n nfin=16 $ low vdsat for the tails
+Nnb_off nb preb vss vss nmos_lvt l=20n nfin=1 $ defines nb when idle, for the operating point at -40 C
 Nbpass nbb pre_en nb vss nmos_lvt l=20n nfin=1 $ passes the bias when enabled
-Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tail and sink off when idle
+Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tails and sinks off when idle
 
 * buffer first stage
 Ntail tail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
-Nin_fb xd vctrl tail vss nmos_slvt l=100n nfin=8 $ slvt keeps the pair working at a 0.2 V common mode
-Nin_ref x1 vmid tail vss nmos_slvt l=100n nfin=8 $ matches Nin_fb
-Nld_d xd xd vdd vdd pmos_lvt l=40n nfin=8 $ mirror load in weak inversion
-Nld_o x1 xd vdd vdd pmos_lvt l=40n nfin=8 $ matches Nld_d
-Nx1_off x1 pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the output stage off when idle
+Nin_fb1 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb2 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb3 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb4 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb5 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb6 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb7 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb8 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_ref1 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb1
+Nin_ref2 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb2
+Nin_ref3 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb3
+Nin_ref4 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb4
+Nin_ref5 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb5
+Nin_ref6 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb6
+Nin_ref7 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb7
+Nin_ref8 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb8
+Nld_d1 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d2 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d3 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d4 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_o1 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d1
+Nld_o2 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d2
+Nld_o3 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d3
+Nld_o4 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d4
+
+* idle clamps
+Nx1_off x1 pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the output stage off
+Nxd_off xd pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Ntail_off tail pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the input pair off
 
 * buffer output stage
-Nout_p pout x1 vdd vdd pmos_lvt l=40n nfin=64 $ load's current density at 40 uA, sources over 150 uA at ss
+Nout_p pout x1 vdd vdd pmos_lvt l=40n nfin=64 $ load's current density at 40 uA
 Nout_n pout nbb vss vss nmos_lvt l=100n nfin=64 $ 40 uA sink
 Rz x1 zc {2k*res_scale} $ moves the Miller zero into the left half plane
 Cc zc pout {200f*cap_scale} $ Miller compensation against the filter's C2
 
+* pull-down path
+* The output PMOS only sources, and the 40 uA sink alone took microseconds to bring vctrl down.
+* When vctrl lies above v_mid, x1 rises above xq, the gate of a replica of the output PMOS at its
+* quiescent density. The pair then steers its tail into pa, and whatever exceeds 6.25 uA is mirrored
+* 120 times onto pout. At balance the pair splits 5 to 5 uA and the path is off.
+Nq xq xq vdd vdd pmos_lvt l=40n nfin=8 $ an eighth of Nout_p at 5 uA
+Nq_s xq nbb vss vss nmos_lvt l=100n nfin=8 $ 5 uA
+Natail atail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
+Nax pa x1 atail vss nmos_lvt l=40n nfin=2 $ lvt, inputs sit 0.3 to 0.5 V
+Naq vdd xq atail vss nmos_lvt l=40n nfin=2 $ matches Nax
+Npa pa pa vdd vdd pmos_lvt l=40n nfin=2 $ mirror of the steered current
+Npm z pa vdd vdd pmos_lvt l=40n nfin=2 $ matches Npa
+Nthresh z nbb vss vss nmos_lvt l=100n nfin=10 $ 6.25 uA, half the tail plus a dead zone
+Nzd z z vss vss nmos_lvt l=40n nfin=2 $ takes the excess
+Npull pout z vss vss nmos_lvt l=40n nfin=240 $ 120 times Nzd, 450 uA at full steering
+Nz_off z preb vss vss nmos_lvt l=20n nfin=1 $ holds the pull-down off when idle
+Npa_off pa pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Nxq_off xq pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Natail_off atail pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+
 * precharge switch
-* The NMOS is needed because a lone PMOS cannot pull vctrl down to v_mid, which lies near its
-* threshold at ff. pout is grounded when idle, so the pair leaks under 0.5 nA at 125 C over 0.2 to 0.4 V.
-Nsw vctrl preb pout vdd pmos_rvt l=20n nfin=48 $ carries the filter's charging current near v_mid
-Nsw_n vctrl pre_en pout vss nmos_rvt l=40n nfin=4 $ discharges the filter from above v_mid, l=40n against leakage
-Npout_clamp pout preb vss vss nmos_lvt l=20n nfin=1 $ parks pout at vss when idle
+* While idle, pout is parked at v_mid, so both switch devices see a reverse gate bias and little
+* drain voltage over the lock range. The string's levels are not used while pre_en is low.
+Nsw vctrl preb pout vdd pmos_rvt l=20n nfin=64 $ carries the filter's charging current near v_mid
+Nsw_n vctrl pre_en pout vss nmos_rvt l=20n nfin=16 $ completes the gate below the PMOS threshold at ff
+Npark pout preb vmid vss nmos_lvt l=20n nfin=1 $ parks pout at v_mid when idle
 
 * wire loads
 Cw_ib ib vss {wire_cap}
@@ -93,5 +138,9 @@ Cw_xd xd vss {wire_cap}
 Cw_x1 x1 vss {wire_cap}
 Cw_zc zc vss {wire_cap}
 Cw_pout pout vss {wire_cap}
+Cw_xq xq vss {wire_cap}
+Cw_atail atail vss {wire_cap}
+Cw_pa pa vss {wire_cap}
+Cw_z z vss {wire_cap}
 
 .ends preset
