@@ -39,20 +39,22 @@ Rbias_n nbias_source vss {18k*res_scale}
 * The dummy input closes the loop and stays unfiltered.
 Rsmooth vctrl smooth {200k*res_scale}
 Csmooth smooth vss {100f*cap_scale}
-Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=4 $ low current density keeps the level shift small
+Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=12 $ low current density keeps the level shift small
 Rfollow_out sense_out vss {150k*res_scale}
-Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=4 $ matches Nfollow_out
+Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=12 $ matches Nfollow_out
 Rfollow_dummy sense_dummy vss {150k*res_scale}
 Ntail tail ib tail_source vdd pmos_lvt l=40n nfin=2 $ about one unit current with little degeneration, for headroom at the top of vctrl
 Rtail vdd tail_source {1.5k*res_scale}
 Npair_out servo_ref sense_out tail vdd pmos_slvt l=40n nfin=8 $ low vsg keeps the tail saturated at the top of vctrl
 Npair_dummy servo sense_dummy tail vdd pmos_slvt l=40n nfin=8 $ matches Npair_out
 Nload_ref servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=4 $ half of Nservo at its current density
-Rload_ref load_ref_source vss {10k*res_scale}
+Rload_ref load_ref_source vss {3k*res_scale}
 Nload servo servo_ref load_source vss nmos_slvt l=40n nfin=4 $ matches Nload_ref
-Rload load_source vss {10k*res_scale}
+Rload load_source vss {3k*res_scale}
 * The resistor across the load sets the servo gain and bounds the up current when the pair is fully steered.
-Rgain servo servo_ref {100k*res_scale}
+Rgain servo gain_mid {100k*res_scale}
+Rgain_dc gain_mid servo_ref {900k*res_scale}
+Cgain gain_mid servo_ref {30f*cap_scale}
 Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pair its drain headroom
 Rservo_source servo_source vss {5k*res_scale}
 Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ copy of the up unit
@@ -127,8 +129,8 @@ Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
 * steering switches
 Nsw_up_out vctrl pswitch_out pdrain vdd pmos_slvt l=20n nfin=32 $ 30 mV drop at 85 uA leaves the up sources headroom
 Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_slvt l=20n nfin=32 $ matches Nsw_up_out
-Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=16 $ small drop at the bottom of vctrl
-Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=16 $ matches Nsw_dn_out
+Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=32 $ 25 mV drop at 85 uA leaves the down sources headroom
+Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=32 $ matches Nsw_dn_out
 
 * wire loads
 Cw_vbn vbn vss {wire_cap}

@@ -1,5 +1,6 @@
 # charge pump and loop filter tests
 
+import re
 import string
 import sys
 from pathlib import Path
@@ -11,42 +12,72 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
-from cupll.corners import TYPICAL  # noqa: E402
+from cupll.corners import CORNERS, TYPICAL  # noqa: E402
 
-IB = 10e-6
-
-# ib feeds three half-unit reference elements, so a unit carries two thirds of it
-UNIT = IB * 2 / 3
-
-# vctrl levels across the V-to-I input range
-VCTRL = {"low": 0.30, "mid": 0.425, "high": 0.55}
+# vctrl levels that bracket the lock range of every corner with margin
+VCTRL = {"low": 0.22, "mid": 0.31, "high": 0.42}
+SERVO_RANGE = (0.22, 0.45)
 
 # Limits
-CURRENT_WINDOW = {0: (36e-6, 44e-6), 7: (78e-6, 96e-6)}
+CURRENT_WINDOW = {0: (32e-6, 46e-6), 7: (70e-6, 98e-6)}
 CODE_RATIO = 13 / 6
 CODE_RATIO_TOLERANCE = 0.05
-MISMATCH_LIMIT = 0.04
+MISMATCH_LIMIT = 0.03
+SERVO_LIMIT = 4e-3
 SWITCH_LIMIT = 40e-12
 HOLD_LIMIT = 1e-9
 ENABLED_MINIMUM = 20e-6
-PULSE_RATIO = (0.8, 1.5)
 POWER_LIMIT = 150e-6
 
-# Loop filter values and their zero and pole
-R1, C1, C2 = 460, 338e-12, 14.1e-12
+# A one-sided up pulse lets the dummy node sag, and the servo moves the up current while it lasts.
+# The servo then recovers through its lag network over about 100 ns.
+UP_PULSE_RATIO = (0.9, 1.25)
+DOWN_PULSE_RATIO = (0.97, 1.03)
+SERVO_RECOVERY = 8e-3
+
+# Loop filter zero and pole of the architecture
 ZERO_WINDOW = (0.8e6, 1.25e6)
 POLE_WINDOW = (20e6, 32e6)
 
-# Pulse deck
-CLOAD = 2e-12
-START = 0.425
+# Pulse deck timing: up from 2 to 3 ns, dn from 12 to 13 ns, dn from 22 to 25 ns
+UP_WINDOW = (1.8e-9, 6e-9)
+DOWN_WINDOW = (11.8e-9, 16e-9)
+STEADY_DOWN = (24e-9, 25e-9)
+PULSE_START = 0.31
+RECOVERY_TIME = 35e-9
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FILTER_LINE = re.compile(r"^\s*(R1|C1|C2)\s+\S+\s+\S+\s+\{([^}]*)\}", re.IGNORECASE | re.MULTILINE)
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
-def deck(name, **extra):
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def filter_values(netlist):
+    """Nominal R1, C1 and C2 of the loop filter netlist, before the corner scale factors."""
+    values = {}
+    for name, expression in FILTER_LINE.findall(netlist):
+        factor, _, scale = expression.partition("*")
+        if scale.strip() not in ("res_scale", "cap_scale"):
+            raise ValueError(f"{name} is not written as value*scale: {expression}")
+        values[name.upper()] = spice_number(factor)
+    missing = {"R1", "C1", "C2"} - set(values)
+    if missing:
+        raise ValueError(f"the loop filter netlist lacks {', '.join(sorted(missing))}")
+    return values
+
+
+def deck(name, corner, **extra):
+    settings = CORNERS[corner]
     template = string.Template((ROOT / "tests/cases" / name).read_text())
     return template.substitute(
-        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"], temp=TYPICAL["temp"],
-        res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"], wire_cap="0.15f", ib=IB,
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"], temp=settings["temp"],
+        res_scale=settings["res_scale"], cap_scale=settings["cap_scale"], wire_cap="0.15f",
         low=VCTRL["low"], mid=VCTRL["mid"], high=VCTRL["high"], **extra)
 
 
@@ -67,10 +98,34 @@ def switch_time(t, drive, current, threshold, final, after):
     return float(arrivals[0] - starts[0])
 
 
-def filter_impedance(f):
+def window_charge(t, current, start, stop):
+    """Charge of current between start and stop, integrated on a fine grid."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.size != current.size or not np.all(np.isfinite(current)):
+        raise ValueError("window_charge needs matching finite waveforms")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start} to {stop} lies outside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.trapezoid(np.interp(grid, t, current), grid))
+
+
+def filter_impedance(f, values):
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    series = R1 + 1 / (s * C1)
-    return series / (1 + s * C2 * series)
+    series = values["R1"] + 1 / (s * values["C1"])
+    return series / (1 + s * values["C2"] * series)
+
+
+def test_filter_values_known_netlist():
+    netlist = ("R1 vctrl mid {460*res_scale} $ zero\nC1 mid vss {338p*cap_scale}\n"
+               "C2 vctrl vss {14.1p*cap_scale}\nCw_mid mid vss {wire_cap}\n")
+    assert filter_values(netlist) == pytest.approx({"R1": 460, "C1": 338e-12, "C2": 14.1e-12})
+    assert spice_number("1.5meg") == pytest.approx(1.5e6) and spice_number("2k") == 2000
+    with pytest.raises(ValueError):
+        filter_values(netlist.replace("C2 vctrl", "Cx vctrl"))
+    with pytest.raises(ValueError):
+        filter_values(netlist.replace("338p*cap_scale", "338q*cap_scale"))
+    with pytest.raises(ValueError):
+        filter_values(netlist.replace("460*res_scale", "460"))
 
 
 def test_switch_time_known_edges():
@@ -99,66 +154,93 @@ def test_switch_time_rejects_bad_input():
         switch_time(t, drive, np.full(t.size, np.nan), 0.35, 80e-6, 0.5e-9)
 
 
+def test_window_charge_known_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((t > 2e-9) & (t < 3e-9), 80e-6, 0.0)
+    assert window_charge(t, pulse, 1e-9, 5e-9) == pytest.approx(80e-15, rel=1e-3)
+    assert window_charge(t, 2 * pulse, 1e-9, 5e-9) == pytest.approx(160e-15, rel=1e-3)
+    assert window_charge(t, -pulse, 1e-9, 2.5e-9) == pytest.approx(-40e-15, rel=1e-2)
+    with pytest.raises(ValueError):
+        window_charge(t, pulse, 5e-9, 12e-9)
+    with pytest.raises(ValueError):
+        window_charge(t, pulse[:-1], 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        window_charge(t, np.full(t.size, np.nan), 1e-9, 5e-9)
+
+
 def test_filter_model_known_corners():
-    # Check the closed form far below the zero and far above the pole
-    assert abs(filter_impedance(1e3)) == pytest.approx(1 / (2 * np.pi * 1e3 * (C1 + C2)), rel=1e-3)
-    assert abs(filter_impedance(10e9)) == pytest.approx(1 / (2 * np.pi * 10e9 * C2), rel=1e-3)
+    values = {"R1": 460, "C1": 338e-12, "C2": 14.1e-12}
+    assert abs(filter_impedance(1e3, values)) == pytest.approx(1 / (2 * np.pi * 1e3 * 352.1e-12), rel=1e-3)
+    assert abs(filter_impedance(10e9, values)) == pytest.approx(1 / (2 * np.pi * 10e9 * 14.1e-12), rel=1e-3)
 
 
 def test_loop_filter(tmp_path):
     print("\nloop filter: running the ac deck")
-    log, raw = ngspice.run(deck("chargepump_filter.sp"), tmp_path, "chargepump_filter", timeout_minutes=1)
+    values = filter_values((ROOT / "spice/loopfilter.sp").read_text())
+    log, raw = ngspice.run(deck("chargepump_filter.sp", "tt_0v70_25c"), tmp_path, "chargepump_filter",
+                           timeout_minutes=1)
     wave = measure.read_raw(raw, ["frequency", "vctrl"])
     f = np.real(wave["frequency"])
     z = wave["vctrl"]
 
     # Compare with the closed form over the whole sweep
-    error = np.max(np.abs(np.abs(z) / np.abs(filter_impedance(f)) - 1))
-    zero = 1 / (2 * np.pi * R1 * C1)
-    pole = 1 / (2 * np.pi * R1 * C1 * C2 / (C1 + C2))
-    print(f"loop filter: largest impedance error {error * 100:.3f}%, zero {zero / 1e6:.2f} MHz, pole {pole / 1e6:.1f} MHz")
+    error = np.max(np.abs(np.abs(z) / np.abs(filter_impedance(f, values)) - 1))
+    r1, c1, c2 = values["R1"], values["C1"], values["C2"]
+    zero = 1 / (2 * np.pi * r1 * c1)
+    pole = 1 / (2 * np.pi * r1 * c1 * c2 / (c1 + c2))
+    print(f"loop filter: R1 {r1:.0f} ohm, C1 {c1 * 1e12:.1f} pF, C2 {c2 * 1e12:.2f} pF, "
+          f"largest impedance error {error * 100:.3f}%, zero {zero / 1e6:.2f} MHz, pole {pole / 1e6:.1f} MHz")
     assert error < 0.01
     assert ZERO_WINDOW[0] < zero < ZERO_WINDOW[1]
     assert POLE_WINDOW[0] < pole < POLE_WINDOW[1]
 
 
-def test_currents_and_switching(tmp_path):
-    print("\ncharge pump: running the current deck (codes 0 and 7, three vctrl levels)")
-    log, raw = ngspice.run(deck("chargepump_currents.sp"), tmp_path, "chargepump_currents", timeout_minutes=2)
-    names = [f"{kind}_c{code}_{level}" for kind in ("both", "down") for code in (0, 7) for level in VCTRL]
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_currents_and_switching(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: running the current deck (codes 0 and 7, three vctrl levels)")
+    log, raw = ngspice.run(deck("chargepump_currents.sp", corner), tmp_path, "chargepump_currents",
+                           timeout_minutes=3)
+    keys = [f"c{code}_{level}" for code in (0, 7) for level in VCTRL]
+    names = [f"{kind}_{key}" for kind in ("both", "down", "servo") for key in keys]
     values = ngspice.printed(log, names + ["supply_c0_mid", "supply_c7_mid"])
 
-    # Read each current and the mismatch with up and down on together
-    down, up = {}, {}
+    # Read each current, the mismatch with up and down on together and the idle dummy node
+    down, up, mismatch = {}, {}, {}
     for code in (0, 7):
         for level, vctrl in VCTRL.items():
             key = (code, level)
             down[key] = -values[f"down_c{code}_{level}"]
             up[key] = down[key] + values[f"both_c{code}_{level}"]
-            mismatch = (up[key] - down[key]) / down[key]
-            print(f"code {code}, vctrl {vctrl:.3f} V: up {up[key] * 1e6:.2f} uA, down {down[key] * 1e6:.2f} uA, "
-                  f"mismatch {mismatch * 100:+.2f}%")
+            mismatch[key] = (up[key] - down[key]) / down[key]
+            servo = values[f"servo_c{code}_{level}"] - vctrl
+            print(f"{corner}: code {code}, vctrl {vctrl:.3f} V: up {up[key] * 1e6:.2f} uA, "
+                  f"down {down[key] * 1e6:.2f} uA, mismatch {mismatch[key] * 100:+.2f}%, "
+                  f"dummy {servo * 1e3:+.2f} mV from vctrl")
+            assert abs(servo) < SERVO_LIMIT, f"dummy node {servo * 1e3:.2f} mV off at code {code}, {level}"
 
     # Time the switches on the mid-level pumps
     wave = measure.read_raw(raw, ["v(up)", "v(dn)", "i(vctrl_c0_mid)", "i(vctrl_c7_mid)"])
-    threshold = TYPICAL["vdd"] / 2
     switching = {}
     for code in (0, 7):
         current = wave[f"i(vctrl_c{code}_mid)"]
-        switching[("up", code)] = switch_time(wave["time"], wave["v(up)"], current, threshold, up[(code, "mid")], 1.9e-9)
-        switching[("dn", code)] = switch_time(wave["time"], wave["v(dn)"], current, threshold, -down[(code, "mid")], 2.5e-9)
-    print("switching to 90%: " + ", ".join(f"{side} code {code} {value * 1e12:.1f} ps"
-                                           for (side, code), value in switching.items()))
+        switching[("up", code)] = switch_time(wave["time"], wave["v(up)"], current, vdd / 2,
+                                              up[(code, "mid")], 1.9e-9)
+        switching[("dn", code)] = switch_time(wave["time"], wave["v(dn)"], current, vdd / 2,
+                                              -down[(code, "mid")], 2.5e-9)
+    print(f"{corner}: switching to 90%: " + ", ".join(
+        f"{side} code {code} {value * 1e12:.1f} ps" for (side, code), value in switching.items()))
 
     # Read the supply power at the mid level
-    power = {code: -values[f"supply_c{code}_mid"] * TYPICAL["vdd"] for code in (0, 7)}
-    print(f"power: code 0 {power[0] * 1e6:.1f} uW, code 7 {power[7] * 1e6:.1f} uW")
+    power = {code: -values[f"supply_c{code}_mid"] * vdd for code in (0, 7)}
+    print(f"{corner}: power code 0 {power[0] * 1e6:.1f} uW, code 7 {power[7] * 1e6:.1f} uW, "
+          f"largest mismatch {max(abs(value) for value in mismatch.values()) * 100:.2f}%")
 
     for (code, level), current in down.items():
         low, high = CURRENT_WINDOW[code]
         assert low < current < high, f"down current {current} at code {code}, {level}"
         assert low < up[(code, level)] < high, f"up current {up[(code, level)]} at code {code}, {level}"
-        assert abs(up[(code, level)] - current) / current < MISMATCH_LIMIT
+        assert abs(mismatch[(code, level)]) < MISMATCH_LIMIT
     for level in VCTRL:
         ratio = down[(7, level)] / down[(0, level)]
         assert abs(ratio / CODE_RATIO - 1) < CODE_RATIO_TOLERANCE, f"code 7 to code 0 ratio {ratio} at {level}"
@@ -168,32 +250,55 @@ def test_currents_and_switching(tmp_path):
         assert 0 < value < POWER_LIMIT
 
 
-def test_pulse_moves_capacitor(tmp_path):
-    print("\ncharge pump: running the pulse deck (code 7 into 2 pF)")
-    text = deck("chargepump_pulse.sp", cload=CLOAD, start=START)
-    log, raw = ngspice.run(text, tmp_path, "chargepump_pulse", timeout_minutes=1)
-    wave = measure.read_raw(raw, ["v(vctrl)"])
-    t, vctrl = wave["time"], wave["v(vctrl)"]
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_servo_tracks_vctrl(corner, tmp_path):
+    first, last = SERVO_RANGE
+    print(f"\n{corner}: sweeping vctrl from {first} to {last} V with the pump idle")
+    log, raw = ngspice.run(deck("chargepump_servo.sp", corner, first=first, last=last), tmp_path,
+                           "chargepump_servo", timeout_minutes=1)
+    wave = measure.read_raw(raw, ["v(vctrl)", "v(x_c0.dummy)", "v(x_c7.dummy)"])
+    vctrl = wave["v(vctrl)"]
+    assert vctrl.min() == pytest.approx(first) and vctrl.max() == pytest.approx(last)
 
-    # Compare each step with the nominal code 7 current for 1 ns
-    expected = 13 * UNIT * 1e-9 / CLOAD
-    before_up, after_up = np.interp([0.9e-9, 3e-9], t, vctrl)
-    before_dn, after_dn = np.interp([3.9e-9, 6e-9], t, vctrl)
-    step_up, step_dn = after_up - before_up, after_dn - before_dn
-    print(f"start {before_up:.4f} V, up step {step_up * 1e3:+.2f} mV, dn step {step_dn * 1e3:+.2f} mV, "
-          f"nominal {expected * 1e3:.2f} mV")
-    assert PULSE_RATIO[0] < step_up / expected < PULSE_RATIO[1]
-    assert PULSE_RATIO[0] < -step_dn / expected < PULSE_RATIO[1]
+    # Find the largest distance of each dummy node from vctrl
+    for code in (0, 7):
+        error = wave[f"v(x_c{code}.dummy)"] - vctrl
+        worst = int(np.argmax(np.abs(error)))
+        print(f"{corner}: code {code}: dummy node within {abs(error[worst]) * 1e3:.2f} mV of vctrl "
+              f"(worst {error[worst] * 1e3:+.2f} mV at {vctrl[worst]:.3f} V)")
+        assert abs(error[worst]) < SERVO_LIMIT
 
 
-def test_enable_low_holds(tmp_path):
-    print("\ncharge pump: running the hold deck (en low with up or dn held high)")
-    log, _ = ngspice.run(deck("chargepump_hold.sp"), tmp_path, "chargepump_hold", timeout_minutes=1)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_pulse_into_filter(corner, tmp_path):
+    print(f"\n{corner}: running the pulse deck (code 7 into the loop filter from {PULSE_START} V)")
+    text = deck("chargepump_pulse.sp", corner, code=7, bits="vdd vdd vdd", start=PULSE_START)
+    log, raw = ngspice.run(text, tmp_path, "chargepump_pulse", timeout_minutes=2)
+    wave = measure.read_raw(raw, ["v(vctrl)", "v(x1.dummy)", "i(vsense)"])
+    t, current = wave["time"], wave["i(vsense)"]
+
+    # Compare the charge of each 1 ns pulse with the steady down current for 1 ns
+    steady = -window_charge(t, current, *STEADY_DOWN) / (STEADY_DOWN[1] - STEADY_DOWN[0])
+    up_ratio = window_charge(t, current, *UP_WINDOW) / (steady * 1e-9)
+    down_ratio = -window_charge(t, current, *DOWN_WINDOW) / (steady * 1e-9)
+    error = wave["v(x1.dummy)"] - wave["v(vctrl)"]
+    late = np.max(np.abs(error[t > RECOVERY_TIME]))
+    print(f"{corner}: steady down current {steady * 1e6:.2f} uA, up pulse {up_ratio:.3f} and dn pulse "
+          f"{down_ratio:.3f} of it, dummy node at most {np.max(np.abs(error)) * 1e3:.1f} mV from vctrl, "
+          f"{late * 1e3:.2f} mV after {RECOVERY_TIME * 1e9:.0f} ns")
+    assert UP_PULSE_RATIO[0] < up_ratio < UP_PULSE_RATIO[1]
+    assert DOWN_PULSE_RATIO[0] < down_ratio < DOWN_PULSE_RATIO[1]
+    assert late < SERVO_RECOVERY
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_enable_low_holds(corner, tmp_path):
+    print(f"\n{corner}: running the hold deck (en low with up or dn held high)")
+    log, _ = ngspice.run(deck("chargepump_hold.sp", corner), tmp_path, "chargepump_hold", timeout_minutes=1)
     names = [f"{side}_{level}" for side in ("up", "dn") for level in VCTRL]
     values = ngspice.printed(log, names + ["enabled"])
-    for name in names:
-        print(f"{name}: {values[name] * 1e9:+.3f} nA into vctrl")
-    print(f"en high with dn held: {values['enabled'] * 1e6:+.2f} uA")
+    print(f"{corner}: " + ", ".join(f"{name} {values[name] * 1e9:+.3f} nA" for name in names)
+          + f" into vctrl, en high with dn held {values['enabled'] * 1e6:+.2f} uA")
     for name in names:
         assert abs(values[name]) < HOLD_LIMIT
     assert -values["enabled"] > ENABLED_MINIMUM

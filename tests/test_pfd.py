@@ -11,20 +11,25 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
-from cupll.corners import TYPICAL  # noqa: E402
+from cupll.corners import CORNERS  # noqa: E402
 
 
-# The reset pulse must be 40 to 50 ps at ss, and tt runs it about 1.35 times faster.
-RESET_WIDTH = (25e-12, 45e-12)
+# The reset pulse must be 40 to 50 ps at ss and outlast the pump's switching (about 10 ps at ff).
+RESET_WIDTH = {
+    "tt_0v70_25c": (25e-12, 45e-12),
+    "ss_0v665_125c": (40e-12, 50e-12),
+    "ff_0v735_m40c": (15e-12, 45e-12),
+}
 WIDTH_ERROR = 3e-12
 SYMMETRY = 1e-12
 COMPLEMENT_SKEW = 2e-12
 OFF_LEVEL = 0.1
 
-# Reference edges whose pulses are checked, and the span held with en low
-CHECKED_EDGES = (1e-9, 5e-9)
+# Reference edges with the divided clock's offset from each, and the span held with en low
+CHECKED_EDGES = ((1e-9, 0.0), (5e-9, 100e-12), (9e-9, -100e-12))
 EDGE_WINDOW = 0.6e-9
-EN_LOW_SPAN = (7.2e-9, 10e-9)
+EN_LOW_SPAN = (11.2e-9, 14e-9)
+PUMP_START = 0.31
 
 
 def high_pulses(t, v, level, start, stop):
@@ -40,13 +45,14 @@ def high_pulses(t, v, level, start, stop):
     return widths
 
 
-def run_phase(offset, folder):
+def run_phase(corner, folder):
+    settings = CORNERS[corner]
     template = string.Template((ROOT / "tests/cases/pfd_phase.sp").read_text())
     deck = template.substitute(
-        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
-        temp=TYPICAL["temp"], res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"],
-        wire_cap="0.15f", offset=f"{offset:.4e}")
-    log, raw = ngspice.run(deck, folder, "pfd_phase", timeout_minutes=2)
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
+        temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
+        wire_cap="0.15f", start=PUMP_START)
+    log, raw = ngspice.run(deck, folder, "pfd_phase", timeout_minutes=3)
     return measure.read_raw(raw, ["up", "upb", "dn", "dnb"])
 
 
@@ -63,15 +69,15 @@ def test_high_pulses_known_signal():
         high_pulses(t[:-1], wave.astype(float), 0.5, 1e-9, 9e-9)
 
 
-@pytest.mark.parametrize("offset", [0.0, 100e-12, -100e-12], ids=["equal", "ref_leads", "ref_lags"])
-def test_pfd_pulses(offset, tmp_path):
-    vdd = TYPICAL["vdd"]
-    print(f"\ntt_0v70_25c: divided clock {offset * 1e12:+.0f} ps after the reference")
-    wave = run_phase(offset, tmp_path)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_pfd_pulses(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: divided clock 0, +100 and -100 ps from the reference, pump at code 7 as load")
+    wave = run_phase(corner, tmp_path)
     t = wave["time"]
 
-    # Measure both outputs at two reference edges
-    for edge in CHECKED_EDGES:
+    # Measure both outputs at each reference edge
+    for edge, offset in CHECKED_EDGES:
         start, stop = edge - 0.1e-9 + min(offset, 0), edge + EDGE_WINDOW
         up = high_pulses(t, wave["up"], vdd / 2, start, stop)
         dn = high_pulses(t, wave["dn"], vdd / 2, start, stop)
@@ -79,16 +85,17 @@ def test_pfd_pulses(offset, tmp_path):
         dnb = high_pulses(t, vdd - wave["dnb"], vdd / 2, start, stop)
         assert len(up) == len(dn) == len(upb) == len(dnb) == 1, (up, dn, upb, dnb)
         up, dn, upb, dnb = up[0], dn[0], upb[0], dnb[0]
-        print(f"  edge at {edge * 1e9:.0f} ns: up {up * 1e12:.2f} ps, dn {dn * 1e12:.2f} ps, "
+        print(f"{corner}: divided clock {offset * 1e12:+.0f} ps: up {up * 1e12:.2f} ps, dn {dn * 1e12:.2f} ps, "
               f"upb {upb * 1e12:.2f} ps, dnb {dnb * 1e12:.2f} ps")
 
         # Check the width difference and the reset pulse
         assert up - dn == pytest.approx(offset, abs=WIDTH_ERROR if offset else SYMMETRY)
-        assert RESET_WIDTH[0] < min(up, dn) < RESET_WIDTH[1]
+        low, high = RESET_WIDTH[corner]
+        assert low < min(up, dn) < high
         assert abs(upb - up) < COMPLEMENT_SKEW and abs(dnb - dn) < COMPLEMENT_SKEW
 
     # Check that en low holds both outputs off
     held = (t >= EN_LOW_SPAN[0]) & (t <= EN_LOW_SPAN[1])
-    print(f"  en low: up peaks at {wave['up'][held].max():.4f} V, dn at {wave['dn'][held].max():.4f} V")
+    print(f"{corner}: en low, up peaks at {wave['up'][held].max():.4f} V, dn at {wave['dn'][held].max():.4f} V")
     assert wave["up"][held].max() < OFF_LEVEL * vdd and wave["dn"][held].max() < OFF_LEVEL * vdd
     assert wave["upb"][held].min() > (1 - OFF_LEVEL) * vdd and wave["dnb"][held].min() > (1 - OFF_LEVEL) * vdd

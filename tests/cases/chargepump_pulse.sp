@@ -1,30 +1,39 @@
 * charge pump pulse testbench
 .include $models
+.include $spice/bias.sp
 .include $spice/chargepump.sp
+.include $spice/loopfilter.sp
 .param vdd=$vdd res_scale=$res_scale cap_scale=$cap_scale wire_cap=$wire_cap
 .temp $temp
 .options method=trap
 
-* up alone from 1 to 2 ns, dn alone from 4 to 5 ns
-Vup up_drive 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0)
-Vupb upb_drive 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 2n 0 2.02n {vdd})
-Vdn dn_drive 0 PWL(0 0 4n 0 4.02n {vdd} 5n {vdd} 5.02n 0)
-Vdnb dnb_drive 0 PWL(0 {vdd} 4n {vdd} 4.02n 0 5n 0 5.02n {vdd})
+* up alone from 2 to 3 ns, dn alone from 12 to 13 ns, then dn alone from 22 to 25 ns
+Vup up_drive 0 PWL(0 0 2n 0 2.02n {vdd} 3n {vdd} 3.02n 0)
+Vupb upb_drive 0 PWL(0 {vdd} 2n {vdd} 2.02n 0 3n 0 3.02n {vdd})
+Vdn dn_drive 0 PWL(0 0 12n 0 12.02n {vdd} 13n {vdd} 13.02n 0 22n 0 22.02n {vdd} 25n {vdd} 25.02n 0)
+Vdnb dnb_drive 0 PWL(0 {vdd} 12n {vdd} 12.02n 0 13n 0 13.02n {vdd} 22n {vdd} 22.02n 0 25n 0 25.02n {vdd})
 Rup up_drive up 100
 Rupb upb_drive upb 100
 Rdn dn_drive dn 100
 Rdnb dnb_drive dnb 100
 Vdd vdd 0 {vdd}
-Iib ib 0 $ib
+Vdd_bias vdd_bias 0 {vdd}
 
-* code 7, enabled
-X1 vdd 0 up upb dn dnb vdd vdd vdd vdd ib vctrl chargepump
+* wire loads between blocks
+Cw_up up 0 {4*wire_cap}
+Cw_upb upb 0 {4*wire_cap}
+Cw_dn dn 0 {4*wire_cap}
+Cw_dnb dnb 0 {4*wire_cap}
+Cw_ib ib 0 {4*wire_cap}
+Cw_vctrl vctrl 0 {4*wire_cap}
 
-* The 1 Mohm bleed sets the start voltage and is slow against the pulses.
-Cload vctrl 0 $cload
-Rbleed vctrl start 1meg
-Vstart start 0 $start
+* bias, pump at code $code and the loop filter, which starts at $start
+Xbias vdd_bias 0 vdd_bias vdd_bias vdd_bias ib vswing bias
+X1 vdd 0 up upb dn dnb $bits vdd ib vctrl chargepump
+Vsense vctrl filter 0
+Xfilter filter 0 loopfilter
+.ic v(vctrl)=$start v(filter)=$start v(xfilter.mid)=$start v(x1.dummy)=$start v(x1.smooth)=$start
 
-.save v(vctrl) v(up) v(dn)
-.tran 1p 7n 0 5p
+.save v(vctrl) v(x1.dummy) i(vsense)
+.tran 1p 40n 0 5p
 .end
