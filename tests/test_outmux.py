@@ -11,16 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
-from cupll.corners import TYPICAL  # noqa: E402
+from cupll.corners import CORNERS  # noqa: E402
 
 
 # Limits
 MIN_PULSE = 0.45
 PARK_LEVEL = 0.1
+DUTY_ERROR = 0.015
+
+# Second PLL span of the switching deck, away from its select edges
+DUTY_SPAN = (9.6e-9, 11.9e-9)
 
 # An output edge belongs to the input clock that made the same edge this long before it
-# (the mux delay is about 37 ps at tt).
-MUX_DELAY = (20e-12, 60e-12)
+# (the mux delay is about 37 ps at tt, and slower at ss).
+MUX_DELAY = (15e-12, 80e-12)
 
 
 def output_pulses(t, v, level):
@@ -41,11 +45,31 @@ def edge_source(time, sources):
     return found[0]
 
 
-def run_case(name, folder):
+def duty_cycle(t, v, level, start, stop):
+    """Mean high fraction of the whole periods of v, rising edge to rising edge, inside start to stop."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise ValueError(f"fewer than two whole periods between {start} and {stop}")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise ValueError(f"irregular periods between {start} and {stop}, a glitch or a clock change")
+    fractions = []
+    for first, second in zip(rises, rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise ValueError(f"period starting at {first:.4e} s has {inside.size} falling edges")
+        fractions.append((inside[0] - first) / (second - first))
+    return float(np.mean(fractions))
+
+
+def run_case(name, corner, folder):
+    settings = CORNERS[corner]
     template = string.Template((ROOT / f"tests/cases/{name}.sp").read_text())
     deck = template.substitute(
-        models=TYPICAL["models"], spice=ROOT / "spice", vdd=TYPICAL["vdd"],
-        temp=TYPICAL["temp"], res_scale=TYPICAL["res_scale"], cap_scale=TYPICAL["cap_scale"],
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
+        temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
         wire_cap="0.15f")
     log, raw = ngspice.run(deck, folder, name, timeout_minutes=2)
     return measure.read_raw(raw, ["clk_pll", "clk_ref", "clk_out"])
@@ -102,34 +126,59 @@ def test_edge_source_known_edges():
         edge_source(1.04e-9, {"fast": sources["fast"], "copy": sources["fast"]})
 
 
-def test_switching(tmp_path):
-    vdd = TYPICAL["vdd"]
-    print("\ntt_0v70_25c: PLL, park, reference, PLL, park")
-    wave = run_case("outmux_switch", tmp_path)
+def test_duty_cycle_known_clock():
+    t = np.linspace(0, 10e-9, 100001)
+    clock = ((t % 1e-9) < 0.4e-9).astype(float)
+    assert duty_cycle(t, clock, 0.5, 0.5e-9, 9.5e-9) == pytest.approx(0.4, abs=1e-3)
+    assert duty_cycle(t, 1.0 - clock, 0.5, 0.5e-9, 9.5e-9) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(ValueError):
+        duty_cycle(t, clock, 0.5, 0.5e-9, 1.5e-9)
+    with pytest.raises(ValueError):
+        duty_cycle(t, np.full_like(t, np.nan), 0.5, 0.5e-9, 9.5e-9)
+    glitch = clock.copy()
+    glitch[(t > 2.6e-9) & (t < 2.7e-9)] = 1.0
+    with pytest.raises(ValueError):
+        duty_cycle(t, glitch, 0.5, 0.5e-9, 9.5e-9)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_switching(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: PLL, park, reference, PLL, park")
+    wave = run_case("outmux_switch", corner, tmp_path)
 
     # Check every pulse against the period of its clock
     counts, shortest = check_pulses(wave, vdd)
-    print(f"  {counts['clk_pll']} PLL and {counts['clk_ref']} reference pulses, "
+    print(f"{corner}: {counts['clk_pll']} PLL and {counts['clk_ref']} reference pulses, "
           f"shortest {shortest * 100:.1f}% of its period")
     assert counts["clk_pll"] >= 12 and counts["clk_ref"] == 1
 
+    # Compare the output duty cycle with the PLL clock's at the mux input
+    t = wave["time"]
+    duty_in = duty_cycle(t, wave["clk_pll"], vdd / 2, *DUTY_SPAN)
+    duty_out = duty_cycle(t, wave["clk_out"], vdd / 2, *DUTY_SPAN)
+    print(f"{corner}: duty cycle {duty_in * 100:.2f}% at clk_pll, {duty_out * 100:.2f}% at clk_out, "
+          f"added {(duty_out - duty_in) * 100:+.2f}%")
+    assert abs(duty_out - duty_in) < DUTY_ERROR
+
     # Check the park spans, both selects low
     for start, stop in ((0.6e-9, 1.0e-9), (3.4e-9, 4.0e-9), (12.4e-9, 13.5e-9)):
-        print(f"  parked from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        print(f"{corner}: parked from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
         assert parked(wave, vdd, start, stop)
 
 
-def test_dead_clocks(tmp_path):
-    vdd = TYPICAL["vdd"]
-    print("\ntt_0v70_25c: PLL clock stops low, reference stops high, each then flagged dead")
-    wave = run_case("outmux_dead", tmp_path)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_dead_clocks(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: PLL clock stops low, reference stops high, each then flagged dead")
+    wave = run_case("outmux_dead", corner, tmp_path)
 
     # Check that the reference takes over after the dead PLL clock
     counts, shortest = check_pulses(wave, vdd)
-    print(f"  {counts['clk_pll']} PLL and {counts['clk_ref']} reference pulses, "
+    print(f"{corner}: {counts['clk_pll']} PLL and {counts['clk_ref']} reference pulses, "
           f"shortest {shortest * 100:.1f}% of its period")
     assert counts["clk_pll"] >= 3 and counts["clk_ref"] == 1
 
     # Check that the dead reference parks the output low
-    print("  parked after the reference is flagged dead")
+    print(f"{corner}: parked after the reference is flagged dead")
     assert parked(wave, vdd, 11.3e-9, 12e-9)
