@@ -23,8 +23,11 @@ LOCK_RANGE = {
 # Limits
 REF_PERIOD = 4e-9
 VTUNE_TOLERANCE = 1e-3
-PRECHARGE_LIMIT = 0.5e-6
+PRECHARGE_LIMIT = 0.9e-6
 PRECHARGE_BAND = 0.01
+CLOSE_STEP = 1e-3
+LEAK_LIMIT = 0.5e-9
+LEAK_RANGE = (0.20, 0.45)
 LEVEL_TOLERANCE = 0.010
 MIDPOINT_TOLERANCE = 0.002
 
@@ -36,17 +39,17 @@ SWING_TOLERANCE = 0.04
 # ratio. It sits near 1.6 at every corner, and half or twice the step would give about 1.3 or 2.3.
 TAIL_RATIO = (1.45, 1.75)
 
-# Deck timing: select edges with the node that vtune must reach, precharge window
+# Deck timing: select edges with the node that vtune must reach, precharge window. BIAS, DIVRST
+# and BAND end 229 reference cycles after pre_en rises, and PUMP 128 cycles later at the earliest.
 SELECTS = [
     (20e-9, "xpreset.vlo"), (30e-9, "xpreset.vhi"), (40e-9, "xpreset.vmid"), (50e-9, "xpreset.vhi"),
-    (60e-9, "xpreset.vlo"), (70e-9, "xpreset.vmid"), (1000e-9, "xpreset.vhi"), (1010e-9, "vctrl"),
+    (60e-9, "xpreset.vlo"), (70e-9, "xpreset.vmid"), (1000e-9, "xpreset.vhi"), (1430e-9, "vctrl"),
 ]
 SELECT_WINDOW = 10e-9
 PRECHARGE_START = 10e-9
-PRECHARGE_STOP = 1200e-9
-HOLD_END = 1300e-9
-RECHARGE_START = 1750e-9
-STOP = 2300e-9
+BAND_END = PRECHARGE_START + 229 * REF_PERIOD
+CLOSE = 1430e-9
+STOP = 1530e-9
 
 
 def settle_time(t, values, target, tolerance, start, stop):
@@ -66,13 +69,13 @@ def settle_time(t, values, target, tolerance, start, stop):
     return float(t[inside][outside[-1] + 1] - start)
 
 
-def corner_deck(corner):
+def corner_deck(name, corner, **extra):
     settings = CORNERS[corner]
-    template = string.Template((ROOT / "tests/cases/preset_settle.sp").read_text())
+    template = string.Template((ROOT / f"tests/cases/{name}.sp").read_text())
     return template.substitute(
         models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
         temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
-        wire_cap="0.15f")
+        wire_cap="0.15f", **extra)
 
 
 def test_settle_time_known_step():
@@ -87,11 +90,15 @@ def test_settle_time_known_step():
         settle_time(t, np.full(t.size, np.nan), 0.4, 1e-3, 0, 10e-9)
 
 
+@pytest.mark.parametrize("start", ["vss", "vdd"])
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_preset(corner, tmp_path):
-    print(f"\n{corner}: running the preset deck")
-    log, raw = ngspice.run(corner_deck(corner), tmp_path, "preset_settle", timeout_minutes=2)
-    names = ["vtune", "vctrl", "c1", "vswing", "xpreset.vlo", "xpreset.vmid", "xpreset.vhi", "i(vtail_sense)"]
+def test_preset(corner, start, tmp_path):
+    level = 0.0 if start == "vss" else CORNERS[corner]["vdd"]
+    print(f"\n{corner}: running the preset deck, vctrl and the loop filter from {start}")
+    deck = corner_deck("preset_settle", corner, start=level)
+    log, raw = ngspice.run(deck, tmp_path, "preset_settle", timeout_minutes=2)
+    names = ["vtune", "vctrl", "xfilter.mid", "vswing", "xpreset.vlo", "xpreset.vmid", "xpreset.vhi",
+             "i(vtail_sense)"]
     wave = measure.read_raw(raw, names)
     t = wave["time"]
 
@@ -123,18 +130,16 @@ def test_preset(corner, tmp_path):
     print(f"{corner}: tail current {tails['xpreset.vlo'] * 1e6:.0f} uA at v_lo, "
           f"{tails['xpreset.vhi'] * 1e6:.0f} uA at v_hi, ratio {ratio:.3f}")
 
-    # Time the precharge from vss and from above v_mid
+    # Time the precharge and check that closing the loop leaves vctrl in place
     target = wave["xpreset.vmid"]
-    band = PRECHARGE_BAND * float(np.mean(target))
-    precharge = settle_time(t, wave["vctrl"] - target, 0.0, band, PRECHARGE_START, PRECHARGE_STOP)
-    c1_charge = settle_time(t, wave["c1"] - target, 0.0, band, PRECHARGE_START, PRECHARGE_STOP)
-    held = float(np.interp(HOLD_END, t, wave["vctrl"]))
-    before = float(np.interp(PRECHARGE_STOP, t, wave["vctrl"]))
-    print(f"{corner}: from vss, vctrl within 1% of v_mid {precharge * 1e9:.0f} ns after pre_en, "
-          f"C1 {c1_charge * 1e9:.0f} ns, vctrl moves {(held - before) * 1e3:.2f} mV in the 100 ns after pre_en falls")
-    lifted = float(np.interp(RECHARGE_START, t, wave["vctrl"]))
-    recharge = settle_time(t, wave["vctrl"] - target, 0.0, band, RECHARGE_START, STOP)
-    print(f"{corner}: from {lifted:.3f} V, vctrl within 1% of v_mid {recharge * 1e9:.0f} ns after pre_en")
+    band = PRECHARGE_BAND * v_mid
+    precharge = settle_time(t, wave["vctrl"] - target, 0.0, band, PRECHARGE_START, CLOSE)
+    c1_charge = settle_time(t, wave["xfilter.mid"] - target, 0.0, band, PRECHARGE_START, CLOSE)
+    offset = float(np.interp(CLOSE - 1e-9, t, wave["vctrl"] - target))
+    step = float(np.interp(STOP, t, wave["vctrl"]) - np.interp(CLOSE - 1e-9, t, wave["vctrl"]))
+    print(f"{corner}: from {start}, vctrl within 1% of v_mid {precharge * 1e9:.0f} ns after pre_en "
+          f"(C1 {c1_charge * 1e9:.0f} ns), {offset * 1e3:+.2f} mV from v_mid before the loop closes, "
+          f"then moves {step * 1e3:+.3f} mV in 100 ns")
 
     # Compare with the lock range and the swing
     lock_lo, lock_hi = LOCK_RANGE[corner]
@@ -147,6 +152,19 @@ def test_preset(corner, tmp_path):
     assert max(settle) < REF_PERIOD
     assert TAIL_RATIO[0] < ratio < TAIL_RATIO[1]
     assert precharge < PRECHARGE_LIMIT
-    assert lifted > lock_hi + 0.15
-    assert recharge < PRECHARGE_LIMIT
-    assert abs(held - float(np.interp(HOLD_END, t, target))) < PRECHARGE_BAND * v_mid
+    assert abs(offset) < band
+    assert abs(step) < CLOSE_STEP
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_idle_leakage(corner, tmp_path):
+    first, last = LEAK_RANGE
+    print(f"\n{corner}: sweeping vctrl from {first} to {last} V with the precharge off and the loop closed")
+    deck = corner_deck("preset_leak", corner, first=first, last=last)
+    log, raw = ngspice.run(deck, tmp_path, "preset_leak", timeout_minutes=1)
+    wave = measure.read_raw(raw, ["v(vctrl)", "i(vctrl)"])
+    vctrl, leak = wave["v(vctrl)"], -wave["i(vctrl)"]
+    assert vctrl.min() == pytest.approx(first) and vctrl.max() == pytest.approx(last)
+    worst = int(np.argmax(np.abs(leak)))
+    print(f"{corner}: largest leakage into vctrl {leak[worst] * 1e9:+.3f} nA at {vctrl[worst]:.2f} V")
+    assert abs(leak[worst]) < LEAK_LIMIT

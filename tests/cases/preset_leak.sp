@@ -1,0 +1,18 @@
+* preset idle leakage testbench
+.include $models
+.include $spice/bias.sp
+.include $spice/preset.sp
+.param vdd=$vdd res_scale=$res_scale cap_scale=$cap_scale wire_cap=$wire_cap
+.temp $temp
+
+Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+
+* closed loop, precharge off: vtune follows vctrl through the loop switch
+Xbias vdd_bias 0 vdd_bias vdd_bias ib_pre vdd_bias vswing bias
+Xpreset vdd 0 ib_pre vctrl 0 0 0 vdd 0 vtune preset
+Cw_vtune vtune 0 {4*wire_cap}
+Vctrl vctrl 0 0.3
+
+.dc Vctrl $first $last 10m
+.end
