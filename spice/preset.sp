@@ -1,25 +1,78 @@
 * tuning presets and vctrl precharge
 
+* degenerated PMOS source unit
+.subckt preset_source vdd gate drain
+Np drain gate source vdd pmos_lvt l=100n nfin=1 $ 0.42 uA in weak inversion
+Rs vdd source {200k*res_scale} $ 83 mV, which divides the unit's threshold offset by about three
+Cw_source source vdd {wire_cap}
+.ends preset_source
+
 .subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
 
-* bias input
-Nib ib ib vdd vdd pmos_lvt l=100n nfin=6 $ takes the 10 uA bias sink, at a density that keeps ib near vhi for Ntop
+* bias input, 24 units for the 10 uA sink
+Xib1 vdd ib ib preset_source
+Xib2 vdd ib ib preset_source
+Xib3 vdd ib ib preset_source
+Xib4 vdd ib ib preset_source
+Xib5 vdd ib ib preset_source
+Xib6 vdd ib ib preset_source
+Xib7 vdd ib ib preset_source
+Xib8 vdd ib ib preset_source
+Xib9 vdd ib ib preset_source
+Xib10 vdd ib ib preset_source
+Xib11 vdd ib ib preset_source
+Xib12 vdd ib ib preset_source
+Xib13 vdd ib ib preset_source
+Xib14 vdd ib ib preset_source
+Xib15 vdd ib ib preset_source
+Xib16 vdd ib ib preset_source
+Xib17 vdd ib ib preset_source
+Xib18 vdd ib ib preset_source
+Xib19 vdd ib ib preset_source
+Xib20 vdd ib ib preset_source
+Xib21 vdd ib ib preset_source
+Xib22 vdd ib ib preset_source
+Xib23 vdd ib ib preset_source
+Xib24 vdd ib ib preset_source
+
+* string current, 16 units for two thirds of ib
+Xtop1 vdd ib vhi preset_source
+Xtop2 vdd ib vhi preset_source
+Xtop3 vdd ib vhi preset_source
+Xtop4 vdd ib vhi preset_source
+Xtop5 vdd ib vhi preset_source
+Xtop6 vdd ib vhi preset_source
+Xtop7 vdd ib vhi preset_source
+Xtop8 vdd ib vhi preset_source
+Xtop9 vdd ib vhi preset_source
+Xtop10 vdd ib vhi preset_source
+Xtop11 vdd ib vhi preset_source
+Xtop12 vdd ib vhi preset_source
+Xtop13 vdd ib vhi preset_source
+Xtop14 vdd ib vhi preset_source
+Xtop15 vdd ib vhi preset_source
+Xtop16 vdd ib vhi preset_source
 
 * preset string
-Ntop vhi ib vdd vdd pmos_lvt l=100n nfin=4 $ two thirds of ib, about half the V-to-I input current at v_lo
-Rhi vhi vmid {6k*res_scale} $ half of dV, 4k at the full ib
+Rhi vhi vmid {6k*res_scale} $ half of dV
 Rlo vmid vlo {6k*res_scale} $ as Rhi
-* Nrep has one fin over half size, which trims v_lo 3 to 6 mV down onto the lock range.
-Nrep vlo vlo deg vss nmos_slvt l=40n nfin=9 $ half of the V-to-I input
-Rdeg deg vss {10k*res_scale} $ V-to-I degeneration at half size
+
+* V-to-I input replica at half size
+* The V-to-I draws a pre-bias from its input's source. Here the pre-bias is folded into a larger
+* degeneration resistor, because a pre-bias sink would add a single device's offset to v_lo.
+Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
+Rdeg deg vss {8k*res_scale} $ V-to-I degeneration at half size with the pre-bias folded in, trimmed onto v_lo
 Chi vhi vss {20f*cap_scale} $ absorbs the vtune charge on a select change
 Cmid vmid vss {20f*cap_scale} $ as Chi
 Clo vlo vss {20f*cap_scale} $ as Chi
-
-* replica pre-bias
-Nfloor_p fl ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
-Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ same device and density as the V-to-I floor reference
-Nrep_pre deg fl vss vss nmos_lvt l=40n nfin=1 $ half of the V-to-I pre-bias, in triode near v_lo as there
 
 * select inverters
 Nlo_p lob sel_lo vdd vdd pmos_lvt l=20n nfin=1 $ logic only
@@ -44,9 +97,10 @@ Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans
 Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
-Nbref_p bref ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
+Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=12 $ twelve source units in one, 5 uA, needs no matching
+Rbref vdd bref_source {16.7k*res_scale}
 Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
-Nbref_d nb nb vss vss nmos_lvt l=100n nfin=16 $ low vdsat for the tails
+Nbref_d nb nb vss vss nmos_lvt l=100n nfin=8 $ 5 uA, twice over into the 16-fin tails
 Nnb_off nb preb vss vss nmos_lvt l=20n nfin=1 $ defines nb when idle, for the operating point at -40 C
 Nbpass nbb pre_en nb vss nmos_lvt l=20n nfin=1 $ passes the bias when enabled
 Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tails and sinks off when idle
@@ -122,7 +176,6 @@ Cw_vhi vhi vss {wire_cap}
 Cw_vmid vmid vss {wire_cap}
 Cw_vlo vlo vss {wire_cap}
 Cw_deg deg vss {wire_cap}
-Cw_fl fl vss {wire_cap}
 Cw_lob lob vss {wire_cap}
 Cw_midb midb vss {wire_cap}
 Cw_hib hib vss {wire_cap}
@@ -131,6 +184,7 @@ Cw_preb preb vss {wire_cap}
 Cw_vtune vtune vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 Cw_bref bref vss {wire_cap}
+Cw_bref_source bref_source vss {wire_cap}
 Cw_nb nb vss {wire_cap}
 Cw_nbb nbb vss {wire_cap}
 Cw_tail tail vss {wire_cap}

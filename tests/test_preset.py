@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cupll import measure, ngspice  # noqa: E402
+from cupll import measure, mismatch, ngspice  # noqa: E402
 from cupll.corners import CORNERS  # noqa: E402
 
 # Lock range of the V-to-I and ring (v_lo, v_hi)
@@ -30,6 +30,11 @@ LEAK_LIMIT = 0.5e-9
 LEAK_RANGE = (0.20, 0.45)
 LEVEL_TOLERANCE = 0.010
 MIDPOINT_TOLERANCE = 0.002
+
+# Largest 3 sigma of the preset's own mismatch: tail current at v_lo and v_hi, and v_hi - v_lo
+MISMATCH_LIMITS = {"tail_lo": 0.20, "tail_hi": 0.20, "step": 0.15}
+MISMATCH_BLOCKS = ("bias", "vtoi", "preset")
+SEED_WORKERS = 2
 
 # v_hi - v_lo is the bias current times 8k, and vswing the same current times 30k.
 SWING_RATIO = 8 / 30
@@ -168,3 +173,74 @@ def test_idle_leakage(corner, tmp_path):
     worst = int(np.argmax(np.abs(leak)))
     print(f"{corner}: largest leakage into vctrl {leak[worst] * 1e9:+.3f} nA at {vctrl[worst]:.2f} V")
     assert abs(leak[worst]) < LEAK_LIMIT
+
+
+def level_figures(log_text):
+    """Tail currents at v_lo and v_hi, the levels and the buffer offset printed by the mismatch deck."""
+    values = ngspice.printed(log_text, ["tail_lo", "tail_hi", "level_lo", "level_mid", "level_hi", "offset"])
+    if min(values["tail_lo"], values["tail_hi"]) <= 0:
+        raise ngspice.SimulationError("the tail current must flow out of vdd")
+    return {"tail_lo": values["tail_lo"], "tail_hi": values["tail_hi"],
+            "step": values["level_hi"] - values["level_lo"], "level_mid": values["level_mid"],
+            "offset": values["offset"]}
+
+
+def relative_spread(nominal, samples, name):
+    """Three times the upper bound of sigma of samples[name] relative to the nominal value."""
+    if not samples or nominal[name] == 0:
+        raise ValueError(f"no samples or a zero nominal value for {name}")
+    return 3 * mismatch.upper_sigma([sample[name] / nominal[name] - 1 for sample in samples])
+
+
+def mismatch_deck(corner, with_mismatch):
+    blocks = []
+    for name in MISMATCH_BLOCKS + ("loopfilter",):
+        text = mismatch.inline_includes(f".include {ROOT / 'spice' / name}.sp")
+        blocks.append(mismatch.add_mismatch(text) if name in with_mismatch else text)
+    return corner_deck("preset_mismatch", corner, blocks="\n".join(blocks))
+
+
+def test_level_figures_known_log():
+    log = ("tail_lo = 1.6e-03\nlevel_lo = 2.6e-01\nlevel_mid = 3.0e-01\noffset = 1.0e-04\n"
+           "tail_hi = 2.6e-03\nlevel_hi = 3.4e-01\n")
+    figures = level_figures(log)
+    assert figures["step"] == pytest.approx(0.08) and figures["tail_hi"] == pytest.approx(2.6e-3)
+    with pytest.raises(ngspice.SimulationError):
+        level_figures(log.replace("level_hi = 3.4e-01\n", ""))
+    with pytest.raises(ngspice.SimulationError):
+        level_figures(log.replace("tail_lo = 1.6e-03", "tail_lo = -1.6e-03"))
+
+
+def test_relative_spread_known_samples():
+    nominal = {"tail_lo": 2.0}
+    samples = [{"tail_lo": 2.0 * (1 + 0.1 * sign)} for sign in (1, -1) * 10]
+    spread = relative_spread(nominal, samples, "tail_lo")
+    assert spread == pytest.approx(3 * 0.1 * np.sqrt(20 / 19) * 1.37, rel=0.02)
+    assert relative_spread({"tail_lo": 4.0}, samples, "tail_lo") == pytest.approx(spread / 2, rel=1e-6)
+    with pytest.raises(ValueError):
+        relative_spread(nominal, [], "tail_lo")
+    with pytest.raises(ValueError):
+        relative_spread({"tail_lo": 0.0}, samples, "tail_lo")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_level_mismatch(corner, tmp_path):
+    print(f"\n{corner}: preset levels over {len(mismatch.SEEDS)} seeds, sigma {mismatch.SIGMA * 1e3:.0f} mV")
+    log, _ = ngspice.run(mismatch_deck(corner, ()), tmp_path / "nominal", "preset_mismatch", timeout_minutes=1)
+    nominal = level_figures(log)
+
+    # Run the preset alone with mismatch, then bias, V-to-I and preset together
+    spreads = {}
+    for label, blocks in (("preset", ("preset",)), ("together", MISMATCH_BLOCKS)):
+        runs = mismatch.run_seeds(lambda seed: mismatch_deck(corner, blocks), mismatch.SEEDS,
+                                  tmp_path / label, SEED_WORKERS, name="preset_mismatch", timeout_minutes=1)
+        samples = [level_figures(runs[seed][0]) for seed in mismatch.SEEDS]
+        spreads[label] = {name: relative_spread(nominal, samples, name) for name in MISMATCH_LIMITS}
+        offset = 3 * mismatch.upper_sigma([sample["offset"] for sample in samples])
+        mid = 3 * mismatch.upper_sigma([sample["level_mid"] - nominal["level_mid"] for sample in samples])
+        print(f"{corner}: mismatch on {' and '.join(blocks)}: 3 sigma of the tail current "
+              f"{spreads[label]['tail_lo'] * 100:.1f}% at v_lo, {spreads[label]['tail_hi'] * 100:.1f}% at v_hi, "
+              f"of v_hi - v_lo {spreads[label]['step'] * 100:.1f}%, of v_mid {mid * 1e3:.1f} mV, "
+              f"buffer offset {offset * 1e3:.1f} mV")
+    for name, limit in MISMATCH_LIMITS.items():
+        assert spreads["preset"][name] < limit, f"{name} spreads {spreads['preset'][name] * 100:.1f}%"
