@@ -2,14 +2,21 @@
 
 * degenerated PMOS source unit
 .subckt preset_source vdd gate drain
-Np drain gate source vdd pmos_lvt l=100n nfin=1 $ 0.42 uA in weak inversion
-Rs vdd source {200k*res_scale} $ 83 mV, which divides the unit's threshold offset by about three
+Np drain gate source vdd pmos_lvt l=100n nfin=1 $ 0.63 uA in weak inversion
+Rs vdd source {112k*res_scale} $ 70 mV, which divides the unit's threshold offset by three
 Cw_source source vdd {wire_cap}
 .ends preset_source
 
+* the same at twice the current
+.subckt preset_source2 vdd gate drain
+Np drain gate source vdd pmos_lvt l=100n nfin=2 $ density of preset_source
+Rs vdd source {56k*res_scale} $ as in preset_source
+Cw_source source vdd {wire_cap}
+.ends preset_source2
+
 .subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
 
-* bias input, 24 units for the 10 uA sink
+* bias input, 16 units for the 10 uA sink
 Xib1 vdd ib ib preset_source
 Xib2 vdd ib ib preset_source
 Xib3 vdd ib ib preset_source
@@ -26,50 +33,54 @@ Xib13 vdd ib ib preset_source
 Xib14 vdd ib ib preset_source
 Xib15 vdd ib ib preset_source
 Xib16 vdd ib ib preset_source
-Xib17 vdd ib ib preset_source
-Xib18 vdd ib ib preset_source
-Xib19 vdd ib ib preset_source
-Xib20 vdd ib ib preset_source
-Xib21 vdd ib ib preset_source
-Xib22 vdd ib ib preset_source
-Xib23 vdd ib ib preset_source
-Xib24 vdd ib ib preset_source
 
-* string current, 16 units for two thirds of ib
-Xtop1 vdd ib vhi preset_source
-Xtop2 vdd ib vhi preset_source
-Xtop3 vdd ib vhi preset_source
-Xtop4 vdd ib vhi preset_source
-Xtop5 vdd ib vhi preset_source
-Xtop6 vdd ib vhi preset_source
-Xtop7 vdd ib vhi preset_source
-Xtop8 vdd ib vhi preset_source
-Xtop9 vdd ib vhi preset_source
-Xtop10 vdd ib vhi preset_source
-Xtop11 vdd ib vhi preset_source
-Xtop12 vdd ib vhi preset_source
-Xtop13 vdd ib vhi preset_source
-Xtop14 vdd ib vhi preset_source
-Xtop15 vdd ib vhi preset_source
-Xtop16 vdd ib vhi preset_source
+* string current, 2.5 ib from 20 double units
+Xtop1 vdd ib vhi preset_source2
+Xtop2 vdd ib vhi preset_source2
+Xtop3 vdd ib vhi preset_source2
+Xtop4 vdd ib vhi preset_source2
+Xtop5 vdd ib vhi preset_source2
+Xtop6 vdd ib vhi preset_source2
+Xtop7 vdd ib vhi preset_source2
+Xtop8 vdd ib vhi preset_source2
+Xtop9 vdd ib vhi preset_source2
+Xtop10 vdd ib vhi preset_source2
+Xtop11 vdd ib vhi preset_source2
+Xtop12 vdd ib vhi preset_source2
+Xtop13 vdd ib vhi preset_source2
+Xtop14 vdd ib vhi preset_source2
+Xtop15 vdd ib vhi preset_source2
+Xtop16 vdd ib vhi preset_source2
+Xtop17 vdd ib vhi preset_source2
+Xtop18 vdd ib vhi preset_source2
+Xtop19 vdd ib vhi preset_source2
+Xtop20 vdd ib vhi preset_source2
 
-* preset string
-Rhi vhi vmid {6k*res_scale} $ half of dV
-Rlo vmid vlo {6k*res_scale} $ as Rhi
+* preset string, dV = 15k * ib
+Rhi vhi vmid {3k*res_scale}
+Rlo vmid vlo {3k*res_scale}
 
-* V-to-I input replica at half size
-* The V-to-I draws a pre-bias from its input's source. Here the pre-bias is folded into a larger
-* degeneration resistor, because a pre-bias sink would add a single device's offset to v_lo.
-Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=1 $ one of nine units, half the V-to-I input plus one fin
-Rdeg deg vss {8k*res_scale} $ V-to-I degeneration at half size with the pre-bias folded in, trimmed onto v_lo
+* V-to-I input replica
+* 64 fins of the V-to-I's input at its current density (2.5 ib), split into 16 units. v_lo is where
+* the V-to-I's source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 2.5 ib
+* (28 * 110 ohm), so that no second current has to be injected.
+Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep10 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep11 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep12 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep13 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep14 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep15 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep16 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Rdeg deg vss {2816*res_scale} $ 25.6 times the V-to-I degeneration of 110 ohm
 Chi vhi vss {20f*cap_scale} $ absorbs the vtune charge on a select change
 Cmid vmid vss {20f*cap_scale} $ as Chi
 Clo vlo vss {20f*cap_scale} $ as Chi
@@ -97,8 +108,8 @@ Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans
 Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
-Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=12 $ twelve source units in one, 5 uA, needs no matching
-Rbref vdd bref_source {16.7k*res_scale}
+Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=8 $ eight source units in one, 5 uA, needs no matching
+Rbref vdd bref_source {14k*res_scale}
 Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
 Nbref_d nb nb vss vss nmos_lvt l=100n nfin=8 $ 5 uA, twice over into the 16-fin tails
 Nnb_off nb preb vss vss nmos_lvt l=20n nfin=1 $ defines nb when idle, for the operating point at -40 C
