@@ -39,7 +39,7 @@ Rbias_n nbias_source vss {18k*res_scale}
 * The dummy input closes the loop and stays unfiltered.
 Rsmooth vctrl smooth {200k*res_scale}
 Csmooth smooth vss {100f*cap_scale}
-Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=12 $ low current density keeps the level shift small
+Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=12 $ low density, so the pair keeps its drain headroom at vctrl = 0.22 V
 Rfollow_out sense_out vss {150k*res_scale}
 Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=12 $ matches Nfollow_out
 Rfollow_dummy sense_dummy vss {150k*res_scale}
@@ -48,10 +48,11 @@ Rtail vdd tail_source {1.5k*res_scale}
 Npair_out servo_ref sense_out tail vdd pmos_slvt l=40n nfin=8 $ low vsg keeps the tail saturated at the top of vctrl
 Npair_dummy servo sense_dummy tail vdd pmos_slvt l=40n nfin=8 $ matches Npair_out
 Nload_ref servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=4 $ half of Nservo at its current density
-Rload_ref load_ref_source vss {3k*res_scale}
+Rload_ref load_ref_source vss {3k*res_scale} $ light, keeps servo_ref low for the pair's headroom
 Nload servo servo_ref load_source vss nmos_slvt l=40n nfin=4 $ matches Nload_ref
 Rload load_source vss {3k*res_scale}
-* The resistor across the load sets the servo gain and bounds the up current when the pair is fully steered.
+* The network across the load sets the servo gain: 1 Mohm at dc holds the dummy node within 3 mV of
+* vctrl, and 100 kohm above about 5 MHz keeps a 1 ns one-sided pulse from pulling the up current far.
 Rgain servo gain_mid {100k*res_scale}
 Rgain_dc gain_mid servo_ref {900k*res_scale}
 Cgain gain_mid servo_ref {30f*cap_scale}
@@ -127,8 +128,8 @@ Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin
 Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
 
 * steering switches
-Nsw_up_out vctrl pswitch_out pdrain vdd pmos_slvt l=20n nfin=32 $ 30 mV drop at 85 uA leaves the up sources headroom
-Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_slvt l=20n nfin=32 $ matches Nsw_up_out
+Nsw_up_out vctrl pswitch_out pdrain vdd pmos_lvt l=20n nfin=32 $ lvt, slvt leaked 1.4 nA into vctrl at 125 C with en low
+Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_lvt l=20n nfin=32 $ matches Nsw_up_out
 Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=32 $ 25 mV drop at 85 uA leaves the down sources headroom
 Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=32 $ matches Nsw_dn_out
 
