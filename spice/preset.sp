@@ -1,25 +1,89 @@
 * tuning presets and vctrl precharge
 
+* degenerated PMOS source unit
+.subckt preset_source vdd gate drain
+Np drain gate source vdd pmos_lvt l=100n nfin=1 $ 0.63 uA in weak inversion
+Rs vdd source {112k*res_scale} $ 70 mV, which divides the unit's threshold offset by three
+Cw_source source vdd {wire_cap}
+.ends preset_source
+
+* the same at twice the current
+.subckt preset_source2 vdd gate drain
+Np drain gate source vdd pmos_lvt l=100n nfin=2 $ density of preset_source
+Rs vdd source {56k*res_scale} $ as in preset_source
+Cw_source source vdd {wire_cap}
+.ends preset_source2
+
 .subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
 
-* bias input
-Nib ib ib vdd vdd pmos_lvt l=100n nfin=6 $ takes the 10 uA bias sink, at a density that keeps ib near vhi for Ntop
+* bias input, 16 units for the 10 uA sink
+Xib1 vdd ib ib preset_source
+Xib2 vdd ib ib preset_source
+Xib3 vdd ib ib preset_source
+Xib4 vdd ib ib preset_source
+Xib5 vdd ib ib preset_source
+Xib6 vdd ib ib preset_source
+Xib7 vdd ib ib preset_source
+Xib8 vdd ib ib preset_source
+Xib9 vdd ib ib preset_source
+Xib10 vdd ib ib preset_source
+Xib11 vdd ib ib preset_source
+Xib12 vdd ib ib preset_source
+Xib13 vdd ib ib preset_source
+Xib14 vdd ib ib preset_source
+Xib15 vdd ib ib preset_source
+Xib16 vdd ib ib preset_source
 
-* preset string
-Ntop vhi ib vdd vdd pmos_lvt l=100n nfin=4 $ two thirds of ib, about half the V-to-I input current at v_lo
-Rhi vhi vmid {6k*res_scale} $ half of dV, 4k at the full ib
-Rlo vmid vlo {6k*res_scale} $ as Rhi
-* Nrep has one fin over half size, which trims v_lo 3 to 6 mV down onto the lock range.
-Nrep vlo vlo deg vss nmos_slvt l=40n nfin=9 $ half of the V-to-I input
-Rdeg deg vss {10k*res_scale} $ V-to-I degeneration at half size
+* string current, 2.5 ib from 20 double units
+Xtop1 vdd ib vhi preset_source2
+Xtop2 vdd ib vhi preset_source2
+Xtop3 vdd ib vhi preset_source2
+Xtop4 vdd ib vhi preset_source2
+Xtop5 vdd ib vhi preset_source2
+Xtop6 vdd ib vhi preset_source2
+Xtop7 vdd ib vhi preset_source2
+Xtop8 vdd ib vhi preset_source2
+Xtop9 vdd ib vhi preset_source2
+Xtop10 vdd ib vhi preset_source2
+Xtop11 vdd ib vhi preset_source2
+Xtop12 vdd ib vhi preset_source2
+Xtop13 vdd ib vhi preset_source2
+Xtop14 vdd ib vhi preset_source2
+Xtop15 vdd ib vhi preset_source2
+Xtop16 vdd ib vhi preset_source2
+Xtop17 vdd ib vhi preset_source2
+Xtop18 vdd ib vhi preset_source2
+Xtop19 vdd ib vhi preset_source2
+Xtop20 vdd ib vhi preset_source2
+
+* preset string, dV = 15k * ib
+Rhi vhi vmid {3k*res_scale}
+Rlo vmid vlo {3k*res_scale}
+
+* V-to-I input replica
+* 64 fins of the V-to-I's input at its current density (2.5 ib), split into 16 units. v_lo is where
+* the V-to-I's source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 2.5 ib
+* (28 * 110 ohm), so that no second current has to be injected.
+Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep10 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep11 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep12 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep13 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep14 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep15 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Nrep16 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
+Rdeg deg vss {2816*res_scale} $ 25.6 times the V-to-I degeneration of 110 ohm
 Chi vhi vss {20f*cap_scale} $ absorbs the vtune charge on a select change
 Cmid vmid vss {20f*cap_scale} $ as Chi
 Clo vlo vss {20f*cap_scale} $ as Chi
-
-* replica pre-bias
-Nfloor_p fl ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
-Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ same device and density as the V-to-I floor reference
-Nrep_pre deg fl vss vss nmos_lvt l=40n nfin=1 $ half of the V-to-I pre-bias, in triode near v_lo as there
 
 * select inverters
 Nlo_p lob sel_lo vdd vdd pmos_lvt l=20n nfin=1 $ logic only
@@ -44,32 +108,78 @@ Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans
 Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
-Nbref_p bref ib vdd vdd pmos_lvt l=100n nfin=6 $ 10 uA reference
+Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=8 $ eight source units in one, 5 uA, needs no matching
+Rbref vdd bref_source {14k*res_scale}
 Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
-Nbref_d nb nb vss vss nmos_lvt l=100n nfin=16 $ low vdsat for the tail
+Nbref_d nb nb vss vss nmos_lvt l=100n nfin=8 $ 5 uA, twice over into the 16-fin tails
+Nnb_off nb preb vss vss nmos_lvt l=20n nfin=1 $ defines nb when idle, for the operating point at -40 C
 Nbpass nbb pre_en nb vss nmos_lvt l=20n nfin=1 $ passes the bias when enabled
-Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tail and sink off when idle
+Nbclamp nbb preb vss vss nmos_lvt l=20n nfin=1 $ holds tails and sinks off when idle
 
 * buffer first stage
 Ntail tail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
-Nin_fb xd vctrl tail vss nmos_slvt l=100n nfin=8 $ slvt keeps the pair working at a 0.2 V common mode
-Nin_ref x1 vmid tail vss nmos_slvt l=100n nfin=8 $ matches Nin_fb
-Nld_d xd xd vdd vdd pmos_lvt l=40n nfin=8 $ mirror load in weak inversion
-Nld_o x1 xd vdd vdd pmos_lvt l=40n nfin=8 $ matches Nld_d
-Nx1_off x1 pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the output stage off when idle
+Nin_fb1 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb2 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb3 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb4 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb5 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb6 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb7 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_fb8 xd vctrl tail vss nmos_slvt l=100n nfin=1 $ eight units a side average the pair's offset
+Nin_ref1 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb1
+Nin_ref2 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb2
+Nin_ref3 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb3
+Nin_ref4 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb4
+Nin_ref5 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb5
+Nin_ref6 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb6
+Nin_ref7 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb7
+Nin_ref8 x1 vmid tail vss nmos_slvt l=100n nfin=1 $ matches Nin_fb8
+Nld_d1 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d2 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d3 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_d4 xd xd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load in weak inversion, four units a side
+Nld_o1 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d1
+Nld_o2 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d2
+Nld_o3 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d3
+Nld_o4 x1 xd vdd vdd pmos_lvt l=40n nfin=2 $ matches Nld_d4
+
+* idle clamps
+Nx1_off x1 pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the output stage off
+Nxd_off xd pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Ntail_off tail pre_en vdd vdd pmos_lvt l=20n nfin=1 $ turns the input pair off
 
 * buffer output stage
-Nout_p pout x1 vdd vdd pmos_lvt l=40n nfin=64 $ load's current density at 40 uA, sources over 150 uA at ss
+Nout_p pout x1 vdd vdd pmos_lvt l=40n nfin=64 $ load's current density at 40 uA
 Nout_n pout nbb vss vss nmos_lvt l=100n nfin=64 $ 40 uA sink
 Rz x1 zc {2k*res_scale} $ moves the Miller zero into the left half plane
 Cc zc pout {200f*cap_scale} $ Miller compensation against the filter's C2
 
+* pull-down path
+* The output PMOS only sources, and the 40 uA sink alone took microseconds to bring vctrl down.
+* When vctrl lies above v_mid, x1 rises above xq, the gate of a replica of the output PMOS at its
+* quiescent density. The pair then steers its tail into pa, and whatever exceeds 6.25 uA is mirrored
+* 120 times onto pout. At balance the pair splits 5 to 5 uA and the path is off.
+Nq xq xq vdd vdd pmos_lvt l=40n nfin=8 $ an eighth of Nout_p at 5 uA
+Nq_s xq nbb vss vss nmos_lvt l=100n nfin=8 $ 5 uA
+Natail atail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
+Nax pa x1 atail vss nmos_lvt l=40n nfin=2 $ lvt, inputs sit 0.3 to 0.5 V
+Naq vdd xq atail vss nmos_lvt l=40n nfin=2 $ matches Nax
+Npa pa pa vdd vdd pmos_lvt l=40n nfin=2 $ mirror of the steered current
+Npm z pa vdd vdd pmos_lvt l=40n nfin=2 $ matches Npa
+Nthresh z nbb vss vss nmos_lvt l=100n nfin=10 $ 6.25 uA, half the tail plus a dead zone
+Nzd z z vss vss nmos_lvt l=40n nfin=2 $ takes the excess
+Npull pout z vss vss nmos_lvt l=40n nfin=240 $ 120 times Nzd, 450 uA at full steering
+Nz_off z preb vss vss nmos_lvt l=20n nfin=1 $ holds the pull-down off when idle
+Npa_off pa pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Nxq_off xq pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+Natail_off atail pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
+
 * precharge switch
-* The NMOS is needed because a lone PMOS cannot pull vctrl down to v_mid, which lies near its
-* threshold at ff. pout is grounded when idle, so the pair leaks under 0.5 nA at 125 C over 0.2 to 0.4 V.
-Nsw vctrl preb pout vdd pmos_rvt l=20n nfin=48 $ carries the filter's charging current near v_mid
-Nsw_n vctrl pre_en pout vss nmos_rvt l=40n nfin=4 $ discharges the filter from above v_mid, l=40n against leakage
-Npout_clamp pout preb vss vss nmos_lvt l=20n nfin=1 $ parks pout at vss when idle
+* While idle, pout is parked at v_mid, so both switch devices see a reverse gate bias and little
+* drain voltage over the lock range. The string's levels are not used while pre_en is low.
+Nsw vctrl preb pout vdd pmos_rvt l=20n nfin=64 $ carries the filter's charging current near v_mid
+Nsw_n vctrl pre_en pout vss nmos_rvt l=20n nfin=16 $ completes the gate below the PMOS threshold at ff
+Npark pout preb vmid vss nmos_lvt l=20n nfin=1 $ parks pout at v_mid when idle
 
 * wire loads
 Cw_ib ib vss {wire_cap}
@@ -77,7 +187,6 @@ Cw_vhi vhi vss {wire_cap}
 Cw_vmid vmid vss {wire_cap}
 Cw_vlo vlo vss {wire_cap}
 Cw_deg deg vss {wire_cap}
-Cw_fl fl vss {wire_cap}
 Cw_lob lob vss {wire_cap}
 Cw_midb midb vss {wire_cap}
 Cw_hib hib vss {wire_cap}
@@ -86,6 +195,7 @@ Cw_preb preb vss {wire_cap}
 Cw_vtune vtune vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
 Cw_bref bref vss {wire_cap}
+Cw_bref_source bref_source vss {wire_cap}
 Cw_nb nb vss {wire_cap}
 Cw_nbb nbb vss {wire_cap}
 Cw_tail tail vss {wire_cap}
@@ -93,5 +203,9 @@ Cw_xd xd vss {wire_cap}
 Cw_x1 x1 vss {wire_cap}
 Cw_zc zc vss {wire_cap}
 Cw_pout pout vss {wire_cap}
+Cw_xq xq vss {wire_cap}
+Cw_atail atail vss {wire_cap}
+Cw_pa pa vss {wire_cap}
+Cw_z z vss {wire_cap}
 
 .ends preset
