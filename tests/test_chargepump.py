@@ -19,6 +19,7 @@ VCTRL = {"low": 0.22, "mid": 0.31, "high": 0.42}
 SERVO_RANGE = (0.22, 0.45)
 
 # Limits
+# The pump current follows ib, which scales as 1/res_scale, so the windows are the typical ones over res_scale
 CURRENT_WINDOW = {0: (32e-6, 46e-6), 7: (70e-6, 98e-6)}
 CODE_RATIO = 13 / 6
 CODE_RATIO_TOLERANCE = 0.05
@@ -237,7 +238,7 @@ def test_currents_and_switching(corner, tmp_path):
           f"largest mismatch {max(abs(value) for value in mismatch.values()) * 100:.2f}%")
 
     for (code, level), current in down.items():
-        low, high = CURRENT_WINDOW[code]
+        low, high = (limit / CORNERS[corner]["res_scale"] for limit in CURRENT_WINDOW[code])
         assert low < current < high, f"down current {current} at code {code}, {level}"
         assert low < up[(code, level)] < high, f"up current {up[(code, level)]} at code {code}, {level}"
         assert abs(mismatch[(code, level)]) < MISMATCH_LIMIT
