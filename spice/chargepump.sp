@@ -57,7 +57,7 @@ Rgain servo gain_mid {100k*res_scale}
 Rgain_dc gain_mid servo_ref {900k*res_scale}
 Cgain gain_mid servo_ref {30f*cap_scale}
 Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pair its drain headroom
-Rservo_source servo_source vss {4k*res_scale}
+Rservo_source servo_source vss {4k*res_scale} $ matches the servo to servo_ref at the present ib
 Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ copy of the up unit
 Rbias_p vdd pbias_source {1.5k*res_scale}
 Cdummy dummy vss {16p*cap_scale}
