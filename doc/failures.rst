@@ -78,6 +78,20 @@ A 1 ns up pulse moved vctrl 2.1 times the nominal step
 Pump current spread of 25% sigma
    The reference chain was barely degenerated. 120 mV of degeneration brings it to 8 to 14%.
 
+Servo offset after the bias redesign
+   The new bias lowered ib at ss to 8.59 uA, so the servo's output device needed a gate voltage
+   20 mV above its load's diode, and the dummy node sat 4.4 mV below vctrl at 0.22 V. Cutting the
+   servo source resistor from 5 to 4 kohm brought the worst offset under 2.4 mV at every corner.
+
+Short up pulse at ss
+   The same offset left the servo settling when the first up pulse came, so the pulse carried 0.852
+   of the steady charge. The resistor change above raised it to 0.905. At ff the up pulse now
+   carries 1.275 against 1.25, which is still open.
+
+Current window fixed before the bias redesign
+   The code 7 window was a fixed 70 to 98 uA, and the pump gives 98.1 uA at ff as designed,
+   because its current follows ib. The windows now scale as 1/res_scale.
+
 Abort at the last time point
    A long pump run aborted with "timestep too small" and ngspice still exited 0. The runner now
    reads the log for the abort as well as the exit code.
