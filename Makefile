@@ -17,7 +17,7 @@ build/model/vco.osdi: model/vco.va
 
 # unit tests and block testbenches
 test: model
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # typical closed loop on transistors
 lock:

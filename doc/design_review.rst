@@ -3,7 +3,8 @@ Design review
 
 The plan of cupll was reviewed before design work by readers who had only the requirements and the
 plan, and the plan was changed where a failing case could be shown. Cases DR-18 to DR-20 come from a
-second reading of the plan. The table keeps each case, the fix, and the test or run that covers it.
+second reading of the plan, and DR-21 to DR-30 from a reading of the first transistor loop, its
+netlists and its benches. The table keeps each case, the fix, and the test or run that covers it.
 Where that test is not built yet, the column names the entry of ``signoff/pending`` that stands for it.
 
 .. list-table::
@@ -151,3 +152,83 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Clock the watch from a fixed divide-by-four of the ring with a limit of eight counts, and
        test reference loss in bypass and BAND with the slow-corner model.
      - ``controller_watchdog_slow`` (pending).
+   * - DR-21
+     - The control path (bias, V-to-I with the five tails as load, filter resistor) gave about
+       527 Hz/√Hz of white frequency noise at 3.75 GHz, tt, in a .noise estimate with an ideal ib.
+       Through the loop function that is about 14 ps rms from 1 to 125 MHz against the 4 ps row,
+       before the ring's own devices. The tails were a ×16 copy of a 24 µA reference, and each band
+       tuned 1.5 to 1.7:1 where 10% overlap needs about 1.3:1.
+     - serious
+     - Planned: a larger V-to-I reference, RC filtering of the fixed currents, a narrower per-band
+       range and more pump current in place of R1. Budget about 75 Hz/√Hz, about 2 ps of the row.
+     - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares), and
+       ``control_path_noise`` in ``signoff/pending`` until the budget is met. Row jitter.
+   * - DR-22
+     - One 80-fin replica tail sets the load of all five stages. At tt, band 1, +12 mV on it raises
+       vload enough to stop the ring, and −15 mV drops the ring to 2.46 GHz.
+     - serious
+     - Planned: replica, loads and tails from repeated unit instances, with more swing margin.
+     - ``ring_mismatch`` bench over 20 fixed seeds (least swing, seeds stopped);
+       ``ring_stage_units`` and ``ring_mismatch_rows`` in ``signoff/pending``.
+   * - DR-23
+     - The lock range hangs on single devices of the preset and the V-to-I. +15 mV on the preset's
+       top mirror widens v_hi − v_lo from 79.8 to 93.8 mV. The ring bench used a typed-in table of
+       v_lo and v_hi rather than the preset block.
+     - serious
+     - Planned: unit instances in the preset and V-to-I, and the ring bench driven by the preset
+       block.
+     - ``ring_preset_levels`` and ``ring_mismatch_rows`` in ``signoff/pending``.
+   * - DR-24
+     - The first bias block spread ib by 53% σ over 20 seeds, because a 15 mV offset is about 44%
+       of the current in weak inversion and does not shrink with area.
+     - serious
+     - Bias redesigned with repeated unit instances, degeneration and overdrive. ib's σ was 2.8 to
+       4.3% over 20 seeds in the ring mismatch bench (schematic).
+     - ``ring_mismatch`` bench prints ib's σ at every corner; ``tests/test_bias.py`` at every
+       corner.
+   * - DR-25
+     - The preset test loaded the preset with the filter from before its resize, from vss only, and
+       the pump, PFD, preset and mux tests ran at tt only.
+     - serious
+     - The preset test loads the real ``spice/loopfilter.sp`` and starts vctrl from vss and from
+       vdd. The pump, PFD, preset and mux tests run at every corner.
+     - ``tests/test_preset.py`` (vctrl within 1% of v_mid by the end of BAND, both rails, every
+       corner), ``tests/test_chargepump.py``, ``tests/test_pfd.py``, ``tests/test_outmux.py``.
+   * - DR-26
+     - With 460 Ω, 338 pF, 14.1 pF and I_cp = (6 + code)·I_unit, code 0 already gave more loop gain
+       than several (N, band) pairs need at tt and ff.
+     - serious
+     - Planned: resize R1, C1, C2 and I_unit from the repaired gains, with margin at both ends of
+       the code range.
+     - ``filter_pump_resize`` in ``signoff/pending``; rows bandwidth_low and bandwidth_high.
+   * - DR-27
+     - The loop bench scaled the pump code by 1/K_VCO only, so at ss it ran code 6 where the count
+       rule gives about code 3, and its lock and spur figures described a loop with about 1.3 times
+       the calibrated gain.
+     - moderate
+     - CAL_FIX
+     - CAL_COVER
+   * - DR-28
+     - The closed transistor loop cost about 48 CPU minutes a corner for 1 µs, over the 30 minutes
+       that one run may take. At ss the pull-in had not settled by 650 ns, and at ff the transient
+       aborted at the first reference edge.
+     - serious
+     - LOOP_FIX
+     - LOOP_COVER
+   * - DR-29
+     - vswing is PTAT, 0.24 V at ff −40 °C to 0.38 V at ss 125 °C, and the frequency scales as
+       1/vswing, so the gain at the lock point spans about 7 to 32 GHz/V.
+     - moderate
+     - Planned with DR-21: a swing reference flatter over temperature, or a tail current that
+       tracks it.
+     - ``ring`` bench at every corner prints each band's range and gain;
+       ``control_path_noise`` in ``signoff/pending``.
+   * - DR-30
+     - The pump's amplifier trims the up source until the dummy node sits at vctrl. The review
+       asked whether this is the specification's unity-gain replica amplifier.
+     - accepted
+     - Kept. In closed loop the dummy node follows vctrl and the replica matches up to down at the
+       present vctrl. The servo source resistor is 4 kΩ since the bias redesign.
+     - ``tests/test_chargepump.py`` at every corner: dummy node within a few mV of vctrl over the
+       lock range, up and down matched there. The ff one-sided pulse is a listed miss
+       (``pump_pulse_ff``).
