@@ -123,7 +123,7 @@ print ring_kvco ring_gain lock_tune lock_tail lock_node
 alter vfeed dc = $&lock_tune
 alter vdrain dc = $&lock_node
 op
-let tail_dc = -i(vdrain)
+let tail_dc = i(vdrain)
 let vtune_dc = v(vtune)
 print tail_dc vtune_dc
 
