@@ -457,6 +457,101 @@ The bench writes ``tuning.csv`` into its run folder. To redraw a figure, run for
 
    python3 -m cupll.ring_bench plot build/signoff/cupll.sim.ring/spec/ring/tt_0v70_25c/tuning.csv doc/img/tuning_tt.png
 
+Control path noise
+------------------
+
+The ``vtoi_noise`` bench finds the frequency noise that the control path puts on the ring. It is a
+plain deck, ``benches/vtoi_noise.sp``, with the post script ``cupll/vtoi_noise.py``. No row of the
+specification reads it, so ``signoff run`` skips it. Run it one corner at a time::
+
+   signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c
+
+The deck first runs the ring twice with the bias block, the V-to-I and the taps, in the band of the
+3.75 GHz point (band 1 at tt, 0 at ss and 3 at ff, as in the loop bench's presets). The first run
+holds vtune at 0.30 V, and the second sits 10 to 40 mV toward 3.75 GHz. Each run measures eight
+periods after 6 ns, the mean supply current of the five tails and the mean tail node of stage 1.
+The lock point, K_VCO and df/dI_tail come from the line through the two runs.
+
+A second copy of the control path then runs ``.noise`` at that vtune. It holds the bias block, the
+preset with ``sel_loop`` high, the V-to-I and the loop filter, and five copies of the stage's tail
+device, whose drains sit at the ring's mean tail node. The output is the current of the five tails,
+referred to frequency through df/dI_tail. The loop filter's ground carries the noise input, so the
+input-referred noise is that at vctrl. A 1 GH inductor sets vctrl to the lock point without adding
+noise. The deck uses ``.options sparse``, because KLU breaks ``.noise``.
+
+The post script sums each device's noise by group and prints the figures below. A missing or
+truncated table, a total that its parts do not add up to, or ring runs more than 20% from 3.75 GHz
+make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known resistor noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``control_white_hz``
+     - frequency noise of the control path in Hz/sqrt(Hz), root of the mean power from 1 to 10 MHz
+   * - ``control_thermal_hz``
+     - the same without the flicker generators
+   * - ``flicker_corner_hz``
+     - where the flicker part of the control path meets its thermal part
+   * - ``share_<group>_pct``
+     - share of the 1 to 10 MHz power from ``bias``, ``vtoi``, ``r1``, ``switch`` (the preset's
+       loop gate) and ``preset`` (the rest of the preset)
+   * - ``tails_white_hz``
+     - the five tail devices' own noise, which is left out of the control path
+   * - ``vctrl_referred_hz``
+     - input-referred noise at vctrl times K_VCO, a check on the line through the ring runs
+
+Schematic figures from the command above at each corner. Between 1 and 10 MHz the spectrum is flat
+within 7%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - Band, lock point vtune
+     - 1, 0.296 V
+     - 0, 0.292 V
+     - 3, 0.305 V
+   * - K_VCO, df/dI_tail
+     - 24.7 GHz/V, 2.07 MHz/uA
+     - 18.4 GHz/V, 1.87 MHz/uA
+     - 28.3 GHz/V, 1.92 MHz/uA
+   * - Control path, 1 to 10 MHz
+     - 595 Hz/sqrt(Hz)
+     - 536 Hz/sqrt(Hz)
+     - 583 Hz/sqrt(Hz)
+   * - The same, at 10 kHz
+     - 2311 Hz/sqrt(Hz)
+     - 2011 Hz/sqrt(Hz)
+     - 2219 Hz/sqrt(Hz)
+   * - Flicker corner
+     - 150 kHz
+     - 138 kHz
+     - 143 kHz
+   * - Share of V-to-I, switch, bias, R1
+     - 83.5, 11.5, 3.8, 1.2%
+     - 80.8, 14.5, 3.5, 1.2%
+     - 86.3, 8.7, 3.8, 1.1%
+   * - Tail devices alone
+     - 40 Hz/sqrt(Hz)
+     - 35 Hz/sqrt(Hz)
+     - 40 Hz/sqrt(Hz)
+
+The V-to-I sets the level. Its diode, degeneration resistor and floor mirror each give 120 to
+370 Hz/sqrt(Hz), because the diode's current noise reaches the tails 80 times over. The loop gate's
+NMOS gives about 180 Hz/sqrt(Hz), and R1 gives 65 Hz/sqrt(Hz) at tt, as its 2.8 nV/sqrt(Hz) times
+K_VCO predicts. The level is about eight times the 75 Hz/sqrt(Hz) of the design plan.
+
+The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
+pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
+set no noise parameters.
+
 Limits and known issues
 -----------------------
 
