@@ -503,8 +503,8 @@ make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known res
    * - ``vctrl_referred_hz``
      - input-referred noise at vctrl times K_VCO, a check on the line through the ring runs
 
-Schematic figures from the command above at each corner. Between 1 and 10 MHz the spectrum is flat
-within 7%.
+Schematic figures from the command above at each corner. From 1 to 10 MHz the density falls by 6 to
+7% at every corner, as the last of the flicker noise fades.
 
 .. list-table::
    :header-rows: 1
@@ -543,10 +543,10 @@ within 7%.
      - 35 Hz/sqrt(Hz)
      - 40 Hz/sqrt(Hz)
 
-The V-to-I sets the level. Its diode, degeneration resistor and floor mirror each give 120 to
+The V-to-I sets the level. Its diode, degeneration resistor and floor mirror each give 115 to
 370 Hz/sqrt(Hz), because the diode's current noise reaches the tails 80 times over. The loop gate's
 NMOS gives about 180 Hz/sqrt(Hz), and R1 gives 65 Hz/sqrt(Hz) at tt, as its 2.8 nV/sqrt(Hz) times
-K_VCO predicts. The level is about eight times the 75 Hz/sqrt(Hz) of the design plan.
+K_VCO predicts. The level is about eight times the 75 Hz/sqrt(Hz) target.
 
 The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
 pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
