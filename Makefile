@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model test lock ring divider loop signoff pending clean
+.PHONY: all model test lock ring divider loop vtoi_noise signoff pending clean
 
 all: model
 
@@ -23,7 +23,7 @@ test: model
 lock:
 	signoff sim $(CONFIG) loop --corner tt_0v70_25c
 
-ring divider loop:
+ring divider loop vtoi_noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 pending:
