@@ -44,6 +44,8 @@ class Calibration:
     code: int | None
     counts: dict = field(default_factory=dict)
     clamped: bool = False
+    frequencies: dict = field(default_factory=dict)
+    cpu_minutes: float = 0.0
 
     @property
     def noband(self):
@@ -150,8 +152,8 @@ def search(n, counts, start=None):
 def calibrate(corner, vdd, folder, n=DESIGN_N):
     """Band and code at a corner, from short ring runs at v_lo and v_hi of the bands the search visits."""
     _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
-    frequencies = {}
     guess = 0.5 * n * F_REF
+    frequencies = {}
 
     def counts(band):
         results = ring_bench.run_band(folder, vdd, band, [v_lo, v_hi], [guess, guess], f"calibration_band{band}")
@@ -162,24 +164,37 @@ def calibrate(corner, vdd, folder, n=DESIGN_N):
         return low, high
 
     result = search(n, counts)
-    return result, frequencies
+    result.frequencies = frequencies
+    return result
 
 
-def main():
+def calibrate_corner(n=DESIGN_N):
+    """Band and code at the corner that signoff gives, with the CPU minutes of its ring runs."""
     corner = os.environ.get("SIGNOFF_CORNER")
     folder = os.environ.get("SIGNOFF_DIR")
     if corner not in ring_bench.RANGES or not folder:
-        raise SystemExit(f"calibration: unknown corner {corner!r} or no SIGNOFF_DIR")
+        raise CountError(f"calibration: unknown corner {corner!r} or no SIGNOFF_DIR")
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
-    print(f"calibration at {corner}: N {DESIGN_N}, counts of clk_div in {WINDOW} reference cycles "
-          f"at {v_lo} and {v_hi} V", flush=True)
+    print(f"calibration at {corner}: N {n}, clk_div edges in {WINDOW} reference cycles at {v_lo} and {v_hi} V",
+          flush=True)
 
-    result, _ = calibrate(corner, vdd, folder)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # Time the ring runs alone, because the caller may have run others before
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = calibrate(corner, vdd, folder, n)
+    result.cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     if result.noband:
-        print("NOBAND: no band brackets the target")
+        print(f"  NOBAND: no band brackets {n * F_REF / 1e9:.3f} GHz", flush=True)
     else:
+        low, high = result.counts[result.band]
+        print(f"  band {result.band}, code {result.code}, counts {low} and {high}"
+              f"{', code clamped' if result.clamped else ''}", flush=True)
+    return result
+
+
+def main():
+    result = calibrate_corner()
+    if not result.noband:
         low, high = result.counts[result.band]
         print(f"band = {result.band}")
         print(f"code = {result.code}")
@@ -187,7 +202,7 @@ def main():
         print(f"count_hi = {high}")
         print(f"clamped = {int(result.clamped)}")
     print(f"bands_counted = {len(result.counts)}")
-    print(f"cpu_minutes = {cpu / 60:.4g}")
+    print(f"cpu_minutes = {result.cpu_minutes:.4g}")
     if result.noband:
         sys.exit(1)
 

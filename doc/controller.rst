@@ -29,7 +29,8 @@ states below.
      - count at v_mid from the table's band, step toward the target
      - 3 counts of 64 reference cycles
    * - PUMP
-     - count at v_lo and v_hi, check the bracket, set the code from their difference
+     - count at v_lo and v_hi, check the bracket, set the code from their difference (see
+       Calibration)
      - 2 counts of 256 reference cycles
    * - CLOSE
      - vtune to vctrl, precharge off, pump on
@@ -46,6 +47,128 @@ states below.
    * - NOREF
      - reference lost: pump off, mux parked low, restart when edges return
      -
+
+Calibration
+-----------
+
+Every count is the number of rising edges of clk_div while the reference Gray count advances by a
+window of W reference cycles (64 in BAND, 256 in PUMP). At the target frequency N * f_ref a window
+therefore holds exactly W divided edges, whatever N is. The counter has 10 bits and stops at 1023.
+The window opens at an arbitrary phase of clk_div, so a count can read one above the whole number of
+divided periods. ``cupll/calibration.py`` holds the reference arithmetic, and the controller must
+give the same band and code for the same counts.
+
+The band search starts from the band in the table below and steps toward the target, to the next
+slower band (band + 1) while the count at v_mid lies above W and to the next faster band while it
+lies below. It stops when the count crosses W or the bank ends, and it keeps whichever of the last
+two bands has its v_mid count nearer W, the earlier one on a tie. The reference arithmetic steers
+on c_lo + c_hi against 2 * 256 in place of the v_mid count, because v_mid lies halfway between v_lo
+and v_hi and the tuning is linear over the lock range. The table holds the band whose
+lock range is centred nearest N * 250 MHz in the ring bench at tt_0v70_25c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - start band
+     - 6
+     - 5
+     - 4
+     - 3
+     - 3
+     - 2
+     - 2
+     - 1
+
+In PUMP the controller counts 256 reference cycles at v_lo (c_lo) and at v_hi (c_hi). The band is
+accepted only when c_lo < 256 < c_hi. The strict comparisons are needed because a count can read one
+high. Otherwise the controller goes to NOBAND and keeps no band, so a band that does not tune upward
+(c_hi <= c_lo) ends there too.
+
+The code comes from D = c_hi - c_lo, which equals 256 * K_VCO * (v_hi - v_lo) / (N * f_ref). The
+loop crossover follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code) and I_unit two thirds
+of ib. v_hi - v_lo is ib times a resistance of the same kind as R1, so holding (6 + code) * D at a
+constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner, and the
+controller needs no knowledge of ib or res_scale. P comes from the point for which the loop filter
+was sized (27.3 GHz/V over the 0.08 V lock range at tt, 6 units, N = 15):
+
+P = 6 * 256 * 27.3 GHz/V * 0.08 V / (15 * 250 MHz) = 894.5, taken as 895.
+
+The code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
+6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
+The logic can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - D
+     - code
+     - 6 + code against P / D
+   * - 138 and above
+     - 0
+     - 6.5 and below, clamped from D = 163 (P / D under 5.5)
+   * - 120 to 137
+     - 1
+     - 6.5 to 7.5
+   * - 106 to 119
+     - 2
+     - 7.5 to 8.4
+   * - 95 to 105
+     - 3
+     - 8.5 to 9.4
+   * - 86 to 94
+     - 4
+     - 9.5 to 10.4
+   * - 78 to 85
+     - 5
+     - 10.5 to 11.5
+   * - 72 to 77
+     - 6
+     - 11.6 to 12.4
+   * - 71 and below
+     - 7
+     - 12.6 and above, clamped from D = 66 down (P / D of 13.5 or more)
+
+Between D = 67 and 162 the loop gain stays within 8% of the design. Outside it the code stops at 0
+or 7. P must be recomputed whenever the loop filter, the pump unit or the lock range changes.
+
+Calibration at N = 15 from ``signoff sim signoff/cupll.toml calibration --corner CORNER``, schematic
+ring runs at v_lo and v_hi turned into counts. The bandwidth column is an estimate from
+``cupll/loopgain.py`` with the gain of the chosen band, the code 0 pump current of the pump bench at
+0.31 V and the filter scaled to the corner. Each corner took about 0.55 CPU minutes, two ring runs
+of two points each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands counted
+     - c_lo, c_hi
+     - Band, code
+     - Closed-loop -3 dB (estimate)
+   * - tt_0v70_25c
+     - 1, 2
+     - 196, 329
+     - 1, 1
+     - 8.2 MHz
+   * - ss_0v665_125c
+     - 1, 0
+     - 184, 302
+     - 1, 2
+     - 8.0 MHz
+   * - ff_0v735_m40c
+     - 1, 2
+     - 186, 318
+     - 2, 1
+     - 8.2 MHz
 
 Reference watch
 ---------------

@@ -191,3 +191,47 @@ def test_search_rejects_a_bad_n(n):
 def test_count_rejects_a_bad_frequency(frequency):
     with pytest.raises(CountError):
         calibration.count_edges(frequency, 15)
+
+
+# corner calibration with the ring runs replaced
+
+def fake_ring(table, runs):
+    def run_band(folder, vdd, band, points, guesses, tag):
+        runs.append((band, tuple(points), tag))
+        return [(table[band][0] * 1e9, 1e-3), (table[band][1] * 1e9, 1e-3)]
+    return run_band
+
+
+def test_corner_calibration_runs_only_the_visited_bands(monkeypatch, tmp_path):
+    print("corner calibration on recorded frequencies")
+    runs = []
+    monkeypatch.setattr(calibration.ring_bench, "run_band", fake_ring(TYPICAL, runs))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0v70_25c")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = calibration.calibrate_corner()
+    assert (result.band, result.code) == (1, 1)
+    assert result.counts == {1: (196, 330), 2: (163, 279)}
+    assert [(band, points) for band, points, _ in runs] == [(1, (0.26, 0.34)), (2, (0.26, 0.34))]
+
+
+def test_corner_calibration_fails_without_its_corner(monkeypatch):
+    print("corner calibration with no corner given")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(CountError, match="unknown corner"):
+        calibration.calibrate_corner()
+
+
+def test_corner_calibration_passes_a_failed_run_on(monkeypatch, tmp_path):
+    print("corner calibration when a ring run fails")
+
+    def failing(*arguments):
+        raise calibration.ngspice.SimulationError("no settled result")
+
+    monkeypatch.setattr(calibration.ring_bench, "run_band", failing)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_0v665_125c")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(calibration.ngspice.SimulationError):
+        calibration.calibrate_corner()
