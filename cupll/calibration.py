@@ -26,10 +26,10 @@ DESIGN_N = 15
 # Pump units times count difference at the design point, 6 * 256 * 27.3e9 * 0.08 / (15 * 250e6) = 894.5
 PRODUCT = 895
 
-# Code k + 1 is taken when (2k + 13) * D <= 2 * PRODUCT, so each threshold is a constant of the logic
+# The code reaches k + 1 when (2k + 13) * D <= 2 * PRODUCT, so each threshold is a constant of the logic
 THRESHOLDS = tuple(2 * PRODUCT // (2 * k + 2 * FIXED_UNITS + 1) for k in range(CODE_MAX))
 
-# Band whose lock range is centred nearest N * 250 MHz at tt, from the ring bench at tt
+# Band whose lock range is centred nearest N * 250 MHz, from signoff sim ring at tt_0v70_25c
 START_BAND = {8: 6, 9: 5, 10: 4, 11: 3, 12: 3, 13: 2, 14: 2, 15: 1}
 
 
@@ -105,9 +105,10 @@ def pump_code(low, high):
         raise CountError(f"the count at v_hi ({high}) must exceed the count at v_lo ({low})")
     code = sum(1 for threshold in THRESHOLDS if difference <= threshold)
 
-    # The ideal unit count rounds below 6 or above 13
-    clamped = 11 * difference > 2 * PRODUCT or (2 * (FIXED_UNITS + CODE_MAX) + 1) * difference <= 2 * PRODUCT
-    return code, clamped
+    # Flag an ideal unit count that rounds below 6 or above 13
+    below = (2 * FIXED_UNITS - 1) * difference > 2 * PRODUCT
+    above = (2 * (FIXED_UNITS + CODE_MAX) + 1) * difference <= 2 * PRODUCT
+    return code, below or above
 
 
 def search(n, counts, start=None):
