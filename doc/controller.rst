@@ -143,7 +143,7 @@ or 7. P must be recomputed whenever the loop filter, the pump unit or the lock r
 Calibration at N = 15 from ``signoff sim signoff/cupll.toml calibration --corner CORNER``, schematic
 ring runs at v_lo and v_hi turned into counts. The bandwidth column is an estimate from
 ``cupll/loopgain.py`` with the gain of the chosen band, the code 0 pump current of the pump bench at
-0.31 V and the filter scaled to the corner. Each corner took about 0.55 CPU minutes, two ring runs
+0.31 V and the filter scaled to the corner. Each corner took 0.48 to 0.56 CPU minutes for two ring runs
 of two points each.
 
 .. list-table::
