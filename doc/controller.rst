@@ -170,6 +170,12 @@ of two points each.
      - 2, 1
      - 8.2 MHz
 
+With the v_lo and v_hi frequencies of the ring bench (``signoff sim signoff/cupll.toml ring`` at each
+corner, schematic), the search for N = 8 to 15 counts two bands, and three for N = 13 at ff. It gives
+D from 118 to 148 and codes 0 to 2, none clamped. Band 7 at ff entered with an estimated v_hi
+frequency (1.73 times its v_lo frequency, as in bands 4 to 6). Codes 3 to 7 are therefore left for
+mismatch and for a resized filter.
+
 Reference watch
 ---------------
 
