@@ -206,8 +206,12 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        rule gives about code 3, and its lock and spur figures described a loop with about 1.3 times
        the calibrated gain.
      - moderate
-     - CAL_FIX
-     - CAL_COVER
+     - A calibration function in the product, ``cupll/calibration.py``. The band is the one whose
+       counts at v_lo and v_hi bracket the target, and the code holds (6 + code) times the count
+       difference near a constant, so I_cp·K_VCO·R1/N stays at the design value. The loop bench
+       takes its band and code from it.
+     - ``tests/test_calibration.py``; the loop bench prints the band, code and counts at every
+       corner.
    * - DR-28
      - The closed transistor loop cost about 48 CPU minutes a corner for 1 µs, over the 30 minutes
        that one run may take. At ss the pull-in had not settled by 650 ns, and at ff the transient
