@@ -82,8 +82,11 @@ def hold_deck(corner, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
               "ikick_n xpll.o1n 0 pwl(0 0 5p 100u 25p 100u 30p 0)"]
 
     # filter charged to the lock voltage
-    lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.xfilter.mid)={vtune:.6f}",
-              ".options rshunt=1e9",
+    lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.xfilter.mid)={vtune:.6f}"]
+
+    # Tighten the truncation tolerance, so that the step shrinks across the fast clock edges
+    # at ff, -40 C. With the default of 7 the step stays at its limit there and Newton fails.
+    lines += [".options rshunt=1e9 trtol=1",
               ".save " + " ".join(SAVED),
               f".tran 1p {stop:.6e} 0 {max_step:.3g}", ".end"]
     return "\n".join(lines) + "\n"

@@ -1,0 +1,163 @@
+# loop hold figures
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cupll import loop_hold  # noqa: E402
+
+VDD = 0.7
+EDGE = 20e-12
+RING_PERIOD = loop_hold.REF_PERIOD / loop_hold.DIVIDE
+GRID = 0.5e-12
+
+
+def clock(t, rises, high):
+    """A clock with linear 20 ps edges, rising at the given times."""
+    times, levels = [0.0], [0.0]
+    for rise in rises:
+        times += [rise, rise + EDGE, rise + high, rise + high + EDGE]
+        levels += [0.0, VDD, VDD, 0.0]
+    return np.interp(t, times, levels)
+
+
+def test_ring_frequency_known():
+    print("ring frequency: 3.75 GHz clock with 0.3 ps alternating edge error")
+    t = np.arange(0.0, 6e-9, GRID)
+    rises = 0.1e-9 + np.arange(20) * RING_PERIOD + 0.3e-12 * (-1.0) ** np.arange(20)
+    frequency = loop_hold.ring_frequency(t, clock(t, rises, RING_PERIOD / 2), VDD, 1e-9, 5e-9)
+    assert frequency == pytest.approx(loop_hold.TARGET, rel=2e-4)
+
+
+def test_ring_frequency_missing():
+    print("ring frequency: a stopped ring must fail")
+    t = np.arange(0.0, 6e-9, GRID)
+    with pytest.raises(ValueError):
+        loop_hold.ring_frequency(t, np.zeros(t.size), VDD, 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        loop_hold.ring_frequency(t, np.full(t.size, np.nan), VDD, 1e-9, 5e-9)
+
+
+def edges(first, cycles, divide=loop_hold.DIVIDE, slip=None):
+    """Reference, divider and ring edges of a locked loop, the divider one ring edge early from period slip."""
+    ref = first + np.arange(cycles) * loop_hold.REF_PERIOD
+    ring = first + np.arange(cycles * divide) * RING_PERIOD + 10e-12
+    index = np.arange(cycles) * divide
+    if slip is not None:
+        index[slip:] -= 1
+    div = ring[index] - 10e-12
+    return ref, div, ring
+
+
+def test_count_errors_known():
+    print("count errors: a locked loop counts none, a period of N - 1 counts on ring and output")
+    ref, div, ring = edges(1e-9, 12)
+    assert loop_hold.count_errors(ref, div, ring, ring + 5e-12) == 0
+    ref, div, ring = edges(1e-9, 12, slip=3)
+    assert loop_hold.count_errors(ref, div, ring, ring + 5e-12) == 2
+    ref, div, ring = edges(1e-9, 12, divide=14)
+    assert loop_hold.count_errors(ref, div, ring, ring) > 10
+
+
+def test_count_errors_missing():
+    print("count errors: an empty divider must fail")
+    ref, _, ring = edges(1e-9, 12)
+    with pytest.raises(ValueError):
+        loop_hold.count_errors(ref, np.array([]), ring, ring)
+
+
+def decay(start, count, time_constant):
+    return start * np.exp(-np.arange(count) / time_constant)
+
+
+def test_correction_known():
+    print("correction: 100 ps late reference recovering over 6 cycles")
+    hold = 2e-12
+    errors = hold + decay(-loop_hold.STEP, 25, 6)
+    sign, recovered = loop_hold.correction(errors, hold, loop_hold.STEP)
+    assert sign == 1
+    assert recovered == pytest.approx(100 * (1 - np.exp(-22 / 6)), abs=1.0)
+
+
+def test_correction_wrong_sign():
+    print("correction: an error that grows after the step gives -1")
+    hold = 0.0
+    errors = -loop_hold.STEP * (1 + 0.05 * np.arange(25))
+    sign, recovered = loop_hold.correction(errors, hold, loop_hold.STEP)
+    assert sign == -1
+    assert recovered < 0
+
+
+def test_correction_garbled():
+    print("correction: a missing step, a step of the wrong polarity and NaN must fail")
+    with pytest.raises(ValueError):
+        loop_hold.correction(np.full(25, 1e-12), 0.0, loop_hold.STEP)
+    with pytest.raises(ValueError):
+        loop_hold.correction(decay(loop_hold.STEP, 25, 6), 0.0, loop_hold.STEP)
+    with pytest.raises(ValueError):
+        loop_hold.correction(np.full(25, np.nan), 0.0, loop_hold.STEP)
+    with pytest.raises(ValueError):
+        loop_hold.correction(np.full(3, -loop_hold.STEP), 0.0, loop_hold.STEP)
+
+
+def hold_waves(hold_error):
+    """A loop held for 10 cycles with alternating error, then a late reference recovering."""
+    first = 3e-9
+    planned = loop_hold.reference_edges(first)
+    cycles = planned.size
+    errors = hold_error + 1.5e-12 * (-1.0) ** np.arange(cycles)
+    errors[loop_hold.HOLD_CYCLES:] = hold_error + decay(-loop_hold.STEP, loop_hold.STEP_CYCLES, 6)
+    divided = planned + errors
+    stop = planned[-1] + 0.75 * loop_hold.REF_PERIOD
+    t = np.arange(0.0, stop, GRID)
+
+    # ring edges follow the divider, N to a period
+    ring = np.concatenate([start + np.arange(loop_hold.DIVIDE) * (end - start) / loop_hold.DIVIDE
+                           for start, end in zip(divided[:-1], divided[1:])])
+    ring = np.concatenate([ring, divided[-1] + np.arange(3) * RING_PERIOD])
+    return first, errors, {
+        "time": t,
+        "v(ref_clk)": clock(t, planned, loop_hold.REF_PERIOD / 2),
+        "v(clk_div)": clock(t, divided, loop_hold.REF_PERIOD / 2),
+        "v(xpll.clk_ring)": clock(t, ring - 10e-12, RING_PERIOD / 2 - EDGE),
+        "v(clk_out)": clock(t, ring, RING_PERIOD / 2 - EDGE),
+        "i(vdd)": np.full(t.size, -5e-3),
+    }
+
+
+@pytest.mark.parametrize("offset", [2e-12, -2e-12])
+def test_hold_figures_known(offset):
+    print(f"hold figures: synthetic loop held with a {offset * 1e12:+.0f} ps offset")
+    first, errors, waves = hold_waves(offset)
+    figures, ref, measured = loop_hold.hold_figures(waves, VDD, first)
+    assert figures["hold_pp_ps"] == pytest.approx(3.0, abs=0.1)
+    assert figures["mean_phase_ps"] == pytest.approx(offset * 1e12, abs=0.2)
+    assert figures["count_errors"] == 0
+    assert figures["correction_sign"] == 1
+    assert figures["power_mw"] == pytest.approx(3.5, rel=1e-3)
+    assert measured[loop_hold.HOLD_CYCLES] * 1e12 == pytest.approx(offset * 1e12 - 100, abs=0.2)
+
+
+def test_hold_figures_short_run():
+    print("hold figures: a run that stops early must fail")
+    first, _, waves = hold_waves(0.0)
+    cut = waves["time"] < waves["time"][-1] * 0.8
+    with pytest.raises(ValueError):
+        loop_hold.hold_figures({name: wave[cut] for name, wave in waves.items()}, VDD, first)
+
+
+def test_step_table(tmp_path):
+    print("step table: one row a reference cycle from the step on")
+    first, _, waves = hold_waves(0.0)
+    _, ref, errors = loop_hold.hold_figures(waves, VDD, first)
+    path = tmp_path / "hold_step.csv"
+    loop_hold.write_step_table(path, ref, errors)
+    rows = path.read_text().strip().split("\n")
+    assert rows[0] == "ref_edge_ns,since_step_ns,error_ps"
+    assert len(rows) == 1 + loop_hold.STEP_CYCLES
+    assert float(rows[1].split(",")[2]) == pytest.approx(-100, abs=0.5)
