@@ -16,6 +16,7 @@ HOLD_CYCLES = 10
 STEP_CYCLES = 25
 STEP = 100e-12
 PUMP_ENABLE = 0.5e-9
+MUX_RELEASE = 1e-9
 RING_SETTLE = 1e-9
 DIVIDER_RELEASE = 3e-9
 PRE_STOP = DIVIDER_RELEASE + 1.5e-9
@@ -56,7 +57,7 @@ def hold_deck(corner, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
     divide = [((DIVIDE - 8) >> bit) & 1 for bit in range(3)]
     static = {"bias_en": 1, "sel_lo": 0, "sel_mid": 0, "sel_hi": 0, "sel_loop": 1, "pre_en": 0,
-              "sel_pll": 1, "sel_ref": 0, "dead_pll": 0, "dead_ref": 0,
+              "sel_pll": 1, "sel_ref": 0, "dead_ref": 0,
               **{f"band{bit}": band[bit] for bit in range(3)}, **{f"code{bit}": code[bit] for bit in range(3)},
               **{f"p{bit}": divide[bit] for bit in range(3)}}
     lines = ["* cupll loop held in lock", ngspice.header_and_netlist(),
@@ -64,8 +65,11 @@ def hold_deck(corner, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
              "vdd vdd 0 {vdd}"]
     lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in static.items()]
 
-    # enable the PFD after the operating point, release the divider once the ring has settled
-    lines += [step_source("cp_en", 0, 1, vdd, PUMP_ENABLE), step_source("div_rst", 1, 0, vdd, DIVIDER_RELEASE)]
+    # Park the mux for the operating point, because at ff, -40 C its synchroniser on the stopped
+    # ring clock leaves Newton without a solution. Then enable the PFD and release the mux, and
+    # release the divider once the ring has settled.
+    lines += [step_source("dead_pll", 1, 0, vdd, MUX_RELEASE), step_source("cp_en", 0, 1, vdd, PUMP_ENABLE),
+              step_source("div_rst", 1, 0, vdd, DIVIDER_RELEASE)]
 
     # reference through its source impedance
     wave = reference_pwl(vdd, first, cycles) if cycles else "0 0"
