@@ -24,7 +24,10 @@ FIT_LIMIT = 6
 FIT_TOLERANCE = 1e-4
 GAIN_GUESS = 20e9
 MAX_STEP = 4e-12
-STEP_LIMITS = {}
+
+# At ff, -40 C a 4 ps limit stops the run at the first ring clock edge that the divider evaluates
+# after its reset, and 3 ps runs through. The other corners keep 4 ps.
+STEP_LIMITS = {"ff_0v735_m40c": 3e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
 
 # Lock range per corner, the start of the lock-voltage search
@@ -88,8 +91,8 @@ def hold_deck(corner, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
     # filter charged to the lock voltage
     lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.xfilter.mid)={vtune:.6f}"]
 
-    # Tighten the truncation tolerance, so that the step shrinks across the fast clock edges
-    # at ff, -40 C. With the default of 7 the step stays at its limit there and Newton fails.
+    # Tighten the truncation tolerance, so that the step shrinks across the clock edges and
+    # does not stay at its limit through them.
     lines += [".options rshunt=1e9 trtol=1",
               ".save " + " ".join(SAVED),
               f".tran 1p {stop:.6e} 0 {max_step:.3g}", ".end"]
