@@ -241,7 +241,31 @@ Lock window still settling at tt
 
 No operating point at ff, -40 C
    The whole loop found no operating point at ff, because the mux selected a clock that was not
-   running yet. Parking the mux until the release, as after reset, gives an operating point, but the
-   transient then aborts with "timestep too small" on ``ref_clk`` at the first reference edge, and a
-   3 ps step limit, 100 ohm drivers on the controller pins or 20 to 50 fF on ``ref_clk`` only move
-   the abort to the release. This is still open, and the loop rows have no figure at ff.
+   running yet. In the hold run (filter charged to the lock voltage by ``.ic``) the unparked mux
+   converged at vtune = 0.29 V only after gmin stepping and failed every stepping method at
+   0.2865 V, with NaN on most nodes. The hold run parks the mux (``dead_pll`` high) for the
+   operating point and releases it 1 ns later, as the controller does after reset, and then finds
+   an operating point at 0.2865 V.
+
+Transient abort at ff, -40 C
+   With the mux parked, the transient still stopped with "timestep too small". The node named in
+   the message (``ref_clk``, ``xbias.enb`` once ``ref_clk`` was driven without its resistor,
+   ``xpreset.loopb``) is a static node and not the source. At a 4 ps limit the hold run stopped on
+   a rising edge of the ring clock, in the full runs on the first edge that the divider evaluates
+   after its reset (5.33 and 3.34 ns). ``chgtol=1e-16``, ``itl4=100``, ``method=gear`` and
+   trapezoidal damping did not help, and the last two stopped earlier. At 3 ps the pre-runs passed,
+   but the main run stopped 26 ps after the first reference edge, when the PFD reset and pulsed the
+   pump's down driver.
+
+   At -40 C dynamic and stacked nodes that no device drives keep whatever charge coupling gives
+   them, because leakage is too small to restore it. The middle node of the pump's down-driver NOR
+   (``xcp.do_mid``) sat 0.17 to 0.21 V below ground from the PFD enable onwards, and several divider
+   nodes sat up to 90 mV above vdd. The step that pulls such a node back to a rail fails to converge
+   when it is as long as the edge. With a 10 Mohm bleed from ``xcp.do_mid`` to ground (a diagnosis
+   only) the 3 ps run passed the first reference edge.
+
+   The hold run uses a 2 ps step limit at ff, which runs the whole 143 ns, and 4 ps at tt and ss.
+   It also uses ``trtol=1``, so that the step shrinks on the clock edges and does not stay at its
+   limit through them. A pump driver that never leaves ``do_mid`` floating would allow the 4 ps
+   limit at ff as well and cut the ff run from 18 to about 10 CPU minutes. That change is still
+   open.
