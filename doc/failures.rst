@@ -250,9 +250,9 @@ No operating point at ff, -40 C
 Transient abort at ff, -40 C
    With the mux parked, the transient still stopped with "timestep too small". The node named in
    the message (``ref_clk``, ``xbias.enb`` once ``ref_clk`` was driven without its resistor,
-   ``xpreset.loopb``) is a static node and not the source. At a 4 ps limit the hold run stopped on
-   a rising edge of the ring clock, in the full runs on the first edge that the divider evaluates
-   after its reset (5.33 and 3.34 ns). ``chgtol=1e-16``, ``itl4=100``, ``method=gear`` and
+   ``xpreset.loopb``) is a static node and not the source. At a 4 ps limit the hold run's pre-runs
+   stopped on a rising edge of the ring clock within 0.35 ns of the divider's release (5.33 and
+   3.34 ns, release at 5.0 and 3.0 ns). ``chgtol=1e-16``, ``itl4=100``, ``method=gear`` and
    trapezoidal damping did not help, and the last two stopped earlier. At 3 ps the pre-runs passed,
    but the main run stopped 26 ps after the first reference edge, when the PFD reset and pulsed the
    pump's down driver.
