@@ -25,8 +25,8 @@ FIT_TOLERANCE = 1e-4
 GAIN_GUESS = 20e9
 MAX_STEP = 4e-12
 
-# At ff, -40 C the run stopped at a 4 ps limit on the first ring clock edge that the divider
-# evaluates after its reset, and at 3 ps just after the first reference edge. 2 ps runs through.
+# At ff, -40 C the run stopped at a 4 ps limit on a ring clock edge just after the divider's
+# release, and at 3 ps just after the first reference edge. 2 ps runs through.
 STEP_LIMITS = {"ff_0v735_m40c": 2e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
 
