@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model test lock ring divider loop vtoi_noise signoff pending clean
+.PHONY: all model test lock lock-full ring divider loop vtoi_noise signoff pending clean
 
 all: model
 
@@ -19,9 +19,13 @@ build/model/vco.osdi: model/vco.va
 test: model
 	$(PYTHON) -m pytest -q -n auto tests
 
-# typical closed loop on transistors
+# typical closed loop, two-run form
 lock:
 	signoff sim $(CONFIG) loop --corner tt_0v70_25c
+
+# typical closed loop, 1 us on transistors
+lock-full:
+	signoff sim $(CONFIG) loop_full --corner tt_0v70_25c
 
 ring divider loop vtoi_noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

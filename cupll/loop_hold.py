@@ -3,13 +3,12 @@
 import csv
 import os
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from cupll import measure, ngspice
-from cupll.pll import DIVIDE, LOAD, PRESETS, REF_EDGE, REF_PERIOD, ROOT
+from cupll.pll import DIVIDE, LOAD, REF_EDGE, REF_PERIOD, ROOT
 
 TARGET = DIVIDE / REF_PERIOD
 HOLD_CYCLES = 10
@@ -53,9 +52,8 @@ def step_source(name, level_before, level_after, vdd, at):
     return f"v{name} {name} 0 PWL(0 {before:.4g} {at:.6e} {before:.4g} {at + REF_EDGE:.6e} {after:.4g})"
 
 
-def hold_deck(corner, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP):
+def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP):
     """The whole macro in loop mode, filter charged to vtune, reference low until first."""
-    preset = PRESETS[corner]
     band = [(preset["band"] >> bit) & 1 for bit in range(3)]
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
     divide = [((DIVIDE - 8) >> bit) & 1 for bit in range(3)]
@@ -112,9 +110,9 @@ def ring_frequency(t, clock, vdd, start, stop):
     return 1.0 / period
 
 
-def pre_run(corner, vdd, vtune, folder, tag, max_step=MAX_STEP):
+def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP):
     """Ring frequency before the divider's first edge and the time of that edge, reference held low."""
-    _, raw = ngspice.run(hold_deck(corner, vdd, vtune, PRE_STOP, max_step=max_step), folder, tag, timeout_minutes=10)
+    _, raw = ngspice.run(hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step), folder, tag, timeout_minutes=10)
     waves = measure.read_raw(raw, SAVED)
     t = waves["time"]
     if t[-1] < PRE_STOP * 0.999:
@@ -126,13 +124,13 @@ def pre_run(corner, vdd, vtune, folder, tag, max_step=MAX_STEP):
     return ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, divided[0]), float(divided[0])
 
 
-def lock_voltage(corner, vdd, folder, max_step=MAX_STEP):
+def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP):
     """Secant search for the vtune that puts the ring at N f_ref, from the middle of the lock range."""
     low, high = LOCK_RANGE[corner]
     volts, freqs, firsts = [], [], []
     volt = 0.5 * (low + high)
     for count in range(FIT_LIMIT):
-        frequency, first = pre_run(corner, vdd, volt, folder, f"fit{count}", max_step)
+        frequency, first = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step)
         volts.append(volt)
         freqs.append(frequency)
         firsts.append(first)
@@ -237,13 +235,13 @@ def write_step_table(path, ref, errors):
             writer.writerow([f"{edge * 1e9:.6f}", f"{(edge - step_at) * 1e9:.6f}", f"{error * 1e12:.4f}"])
 
 
-def main_run(corner, vdd, vtune, first, folder, max_step=MAX_STEP):
+def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     planned = reference_edges(first)
     stop = planned[-1] + 0.75 * REF_PERIOD
 
     # Start the reference ramp half an edge early, so that its mid-level crossing lands on the divider's
     lead = 0.5 * REF_EDGE
-    deck = hold_deck(corner, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
+    deck = hold_deck(preset, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
     _, raw = ngspice.run(deck, folder, "hold", timeout_minutes=30)
     return measure.read_raw(raw, SAVED)
 
@@ -253,31 +251,23 @@ def cpu_minutes():
     return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
-def run_hold():
-    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def run_hold(corner, vdd, folder, preset, offset=0.0):
+    """Transistor run started in lock: the reference sits offset ahead of the divider's first edge."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
-    print(f"loop hold: corner {corner}, N {DIVIDE}, {max_step * 1e12:g} ps step limit", flush=True)
+    print(f"loop hold: corner {corner}, band {preset['band']}, code {preset['code']}, N {DIVIDE}, "
+          f"{max_step * 1e12:g} ps step limit", flush=True)
 
     # lock voltage from pre-runs of the same deck, reference held low
-    vtune, error, first = lock_voltage(corner, vdd, folder, max_step)
+    vtune, error, first = lock_voltage(corner, preset, vdd, folder, max_step)
     print(f"  lock voltage {vtune:.6f} V, ring {error * 100:+.4f}% from {TARGET / 1e9:g} GHz, "
           f"first divider edge {first * 1e9:.4f} ns", flush=True)
 
-    # main run and its figures
-    waves = main_run(corner, vdd, vtune, first, folder, max_step)
-    figures, ref, errors = hold_figures(waves, vdd, first)
-    write_step_table(folder / "hold_step.csv", ref, errors)
+    # Place the reference at the loop's own phase offset in lock, so that the held cycles start in lock.
+    first_reference = first - offset
+    waves = main_run(preset, vdd, vtune, first_reference, folder, max_step)
+    figures, ref, errors = hold_figures(waves, vdd, first_reference)
+    write_step_table(Path(folder) / "hold_step.csv", ref, errors)
     figures["lock_vtune_v"] = vtune
     figures["ring_error_pct"] = error * 100
-    figures["cpu_minutes"] = cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        run_hold()
-    except (ngspice.SimulationError, ValueError, KeyError, FileNotFoundError) as failure:
-        print(f"loop hold failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    figures["start_offset_ps"] = offset * 1e12
+    return figures

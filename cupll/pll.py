@@ -27,15 +27,6 @@ LOAD = 20e-15
 # and at 2 ps a microsecond takes about 90 minutes.
 MAX_STEP = 4e-12
 
-# Band and code that calibration leaves for N = 15. The band holds 3.75 GHz between v_lo and v_hi
-# in the ring bench, and the code scales I_cp inversely to that band's gain from code 0 at 27.3 GHz/V.
-PRESETS = {
-    "tt_0v70_25c": {"band": 1, "code": 1},
-    "ss_0v665_125c": {"band": 0, "code": 6},
-    "ff_0v735_m40c": {"band": 3, "code": 0},
-}
-
-
 def reference_pwl(vdd):
     """Reference edges at 250 MHz, the first ones before the divider is released, then 100 ps late from STEP_AT."""
     points = [(0.0, 0.0)]
@@ -59,8 +50,7 @@ def control(name, level_before, level_after, vdd, at=RELEASE):
     return f"v{name} {name} 0 PWL(0 {before:.4g} {at:.6e} {before:.4g} {at + REF_EDGE:.6e} {after:.4g})"
 
 
-def loop_deck(corner, vdd):
-    preset = PRESETS[corner]
+def loop_deck(preset, vdd):
     band = [(preset["band"] >> bit) & 1 for bit in range(3)]
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
     divide = [((DIVIDE - 8) >> bit) & 1 for bit in range(3)]
@@ -139,15 +129,70 @@ def loop_figures(waves, vdd):
     return figures
 
 
+def calibrated_preset():
+    """Band and code from the product's calibration function at this corner."""
+    from cupll import calibration
+
+    result = calibration.calibrate_corner(n=DIVIDE)
+    if result.noband:
+        raise RuntimeError("calibration found no band that brackets the target")
+    print(f"calibration: band {result.band}, code {result.code}, counts {result.counts}, "
+          f"{result.cpu_minutes:.2f} CPU minutes", flush=True)
+    return {"band": result.band, "code": result.code}
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
 def run_loop():
+    """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
+    from cupll import loop_hold, loop_settle
+
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
-    print(f"loop: corner {corner}, N {DIVIDE}, {STOP * 1e6:g} us of loop time", flush=True)
-    _, raw = ngspice.run(loop_deck(corner, vdd), folder, "loop", timeout_minutes=95)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"loop: corner {corner}, N {DIVIDE}, two runs", flush=True)
+    preset = calibrated_preset()
+
+    # settling run and the fitted model's step
+    start = cpu_minutes()
+    settle = loop_settle.settle_corner(folder, corner, vdd, preset)
+    settle_cpu = cpu_minutes() - start
+
+    # transistor run, started at the settled phase offset
+    start = cpu_minutes()
+    hold = loop_hold.run_hold(corner, vdd, folder, preset, offset=settle["settle_mean_ps"] * 1e-12)
+    hold_cpu = cpu_minutes() - start
+    step_error = loop_settle.step_error_pct(loop_settle.read_rows(folder / "model_step.csv"),
+                                            loop_settle.read_rows(folder / "hold_step.csv"), STEP * 1e12)
+
+    print("settling run (fitted oscillator and divider, other blocks transistors):")
+    for name, value in settle.items():
+        print(f"{name} = {value:.6g}")
+    print(f"settle_cpu_minutes = {settle_cpu:.6g}")
+    print("transistor run, started in lock (spur, power and phase figures):")
+    for name, value in hold.items():
+        print(f"{name} = {value:.6g}")
+    print(f"hold_cpu_minutes = {hold_cpu:.6g}")
+    print("both runs (lock_pp_ps is the larger held window; step_error_pct is the fitted model against the transistor run):")
+    print(f"band = {preset['band']}")
+    print(f"code = {preset['code']}")
+    print(f"lock_pp_ps = {max(settle['settle_pp_ps'], hold['hold_pp_ps']):.6g}")
+    print(f"step_error_pct = {step_error:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.6g}")
+
+
+def run_full():
+    """The whole acquisition on transistors for 1 us, outside CI."""
+    corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    preset = calibrated_preset()
+    print(f"loop: corner {corner}, N {DIVIDE}, {STOP * 1e6:g} us of loop time on transistors", flush=True)
+    _, raw = ngspice.run(loop_deck(preset, vdd), folder, "loop", timeout_minutes=120)
     waves = measure.read_raw(raw, ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"])
     figures = loop_figures(waves, vdd)
-    figures["cpu_minutes"] = cpu / 60
+    figures["cpu_minutes"] = cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -181,7 +226,8 @@ def plot(raw_path, image_path, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cupll.pll")
     commands = parser.add_subparsers(dest="bench", required=True)
-    commands.add_parser("loop", help="closed loop on transistors at the corner that signoff gives")
+    commands.add_parser("loop", help="two-run closed loop at the corner that signoff gives")
+    commands.add_parser("full", help="1 us closed loop on transistors at the corner that signoff gives")
     drawing = commands.add_parser("plot", help="plot a finished loop run")
     drawing.add_argument("raw")
     drawing.add_argument("image")
@@ -189,6 +235,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.bench == "plot":
         plot(arguments.raw, arguments.image, arguments.corner)
+    elif arguments.bench == "full":
+        run_full()
     else:
         run_loop()
 
