@@ -363,11 +363,14 @@ def settle_figures(waves, vdd):
 
 def run_settling(folder, corner, vdd, fit, delay, rise, osdi):
     """Settling run, lengthened until it holds the band for HOLD_CYCLES after settling."""
+    v_mid, _ = operating_point(folder, corner, vdd, fit, delay, rise, osdi)
+    print(f"  vtune at v_mid {v_mid:.4f} V, {fitted_frequency(fit, v_mid) / TARGET * 100 - 100:+.1f}% from "
+          f"{TARGET / 1e9:g} GHz", flush=True)
     stop = FIRST_STOP
     while True:
         name = f"settle_{stop * 1e6:.1f}us".replace(".", "p")
         print(f"settling run of {stop * 1e6:.1f} us", flush=True)
-        _, raw = ngspice.run(settle_deck(corner, vdd, fit, delay, rise, osdi, stop, f"{name}.raw"), folder, name,
+        _, raw = ngspice.run(settle_deck(corner, vdd, fit, delay, rise, osdi, stop, f"{name}.raw", v_mid), folder, name,
                              timeout_minutes=60)
         waves = measure.read_raw(raw, SETTLE_SAVES)
         if waves["time"][-1] < stop * 0.999:
@@ -401,8 +404,8 @@ def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP):
     f_lock = float(fitted_frequency(fit, v_lock))
 
     # The eighth oscillator edge clocks the first divided edge, so the first reference edge is
-    # placed there, with the divider's own delay.
-    first = 7.25 / f_lock + delay + 1e-12
+    # placed there, with the divider's delay less the reference's own ramp and bridge.
+    first = 7.25 / f_lock + delay - 0.5e-12 - BRIDGE_DELAY
     stop = first + (LOCK_CYCLES + STEP_CYCLES + 0.5) * REF_PERIOD
     lines = [
         "* cupll behavioural loop, phase step",
