@@ -33,7 +33,8 @@ FIRST_REF = RELEASE + 1.5e-9
 INITIAL_LAG = 230e-12
 SETTLE_BAND = 2e-12
 HOLD_CYCLES = 32
-FIRST_STOP = 1.2e-6
+MIN_STOP = 0.4e-6
+MODEL_MARGIN = 1.1
 STOP_LIMIT = 4.8e-6
 MAX_STEP = 100e-12
 EDGE_STEP = 4e-12
@@ -361,12 +362,15 @@ def settle_figures(waves, vdd):
     return ref, errors, start, figures
 
 
-def run_settling(folder, corner, vdd, fit, delay, rise, osdi):
-    """Settling run, lengthened until it holds the band for HOLD_CYCLES after settling."""
+def run_settling(folder, corner, vdd, fit, delay, rise, osdi, pump):
+    """Settling run, as long as the behavioural loop needs with a margin, lengthened until it holds
+    the band for HOLD_CYCLES after settling."""
     v_mid, _ = operating_point(folder, corner, vdd, fit, delay, rise, osdi)
     print(f"  vtune at v_mid {v_mid:.4f} V, {fitted_frequency(fit, v_mid) / TARGET * 100 - 100:+.1f}% from "
           f"{TARGET / 1e9:g} GHz", flush=True)
-    stop = FIRST_STOP
+    predicted = model_settling(folder, fit, *pump, delay, osdi, v_mid, INITIAL_LAG)
+    stop = min(STOP_LIMIT, max(MIN_STOP, RELEASE + MODEL_MARGIN * predicted + 1.5 * HOLD_CYCLES * REF_PERIOD))
+    print(f"  behavioural loop settles in {predicted * 1e6:.3f} us", flush=True)
     while True:
         name = f"settle_{stop * 1e6:.1f}us".replace(".", "p")
         print(f"settling run of {stop * 1e6:.1f} us", flush=True)
@@ -384,33 +388,38 @@ def run_settling(folder, corner, vdd, fit, delay, rise, osdi):
             return figures
         print(f"  not settled within {SETTLE_BAND * 1e12:g} ps for {HOLD_CYCLES} cycles "
               f"(last error {errors[-1] * 1e12:.1f} ps)", flush=True)
-        if stop * 2 > STOP_LIMIT:
+        if stop >= STOP_LIMIT:
             raise RuntimeError(f"the loop had not settled after {stop * 1e6:.1f} us")
-        stop *= 2
+        stop = min(STOP_LIMIT, 1.5 * stop)
 
 
-def reference_pwl(first, step_at, step):
+def reference_pwl(first, step_at, step, cycles=LOCK_CYCLES + STEP_CYCLES + 1):
     points = [(0.0, 0.0)]
-    for cycle in range(LOCK_CYCLES + STEP_CYCLES + 1):
+    for cycle in range(cycles):
         rise = first + cycle * REF_PERIOD + (step if cycle >= step_at else 0.0)
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + 1e-12, 1.0), (fall, 1.0), (fall + 1e-12, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP):
-    """Behavioural loop started in lock, the reference stepped late after LOCK_CYCLES cycles."""
-    v_lock = lock_voltage(fit)
+def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP, v_start=None, lag=0.0, cycles=None):
+    """Behavioural loop started in lock, the reference stepped late after LOCK_CYCLES cycles.
+
+    With v_start and lag it starts there instead, the divided clock lag behind the reference,
+    and runs cycles reference periods without a step.
+    """
+    v_lock = lock_voltage(fit) if v_start is None else v_start
     f_lock = float(fitted_frequency(fit, v_lock))
+    cycles = cycles or LOCK_CYCLES + STEP_CYCLES + 1
 
     # The eighth oscillator edge clocks the first divided edge, so the first reference edge is
     # placed there, with the divider's delay less the reference's own ramp and bridge.
-    first = 7.25 / f_lock + delay - 0.5e-12 - BRIDGE_DELAY
-    stop = first + (LOCK_CYCLES + STEP_CYCLES + 0.5) * REF_PERIOD
+    first = 7.25 / f_lock + delay - 0.5e-12 - BRIDGE_DELAY - lag
+    stop = first + (cycles - 0.5) * REF_PERIOD
     lines = [
         "* cupll behavioural loop, phase step",
         ngspice.header_and_netlist(),
-        f"Vref ref_in 0 PWL({reference_pwl(first, LOCK_CYCLES, step)})",
+        f"Vref ref_in 0 PWL({reference_pwl(first, LOCK_CYCLES, step, cycles)})",
         "Aref [ref_in] [ref] ref_bridge",
         f".model ref_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay={BRIDGE_DELAY:.3g} "
         f"fall_delay={BRIDGE_DELAY:.3g})",
@@ -462,6 +471,21 @@ def step_rows(ref, errors, step_at):
     window = slice(index, index + STEP_CYCLES)
     return [((edge - ref[index]) * 1e9, (error - baseline) * 1e12)
             for edge, error in zip(ref[window], errors[window])]
+
+
+def model_settling(folder, fit, up, down, delay, osdi, v_mid, lag):
+    """Settling time of the behavioural loop from v_mid and lag, to size the settling run."""
+    cycles = int(STOP_LIMIT / REF_PERIOD)
+    deck = model_deck(fit, up, down, delay, osdi, "model_settle.raw", step=0.0, v_start=v_mid, lag=lag,
+                      cycles=cycles)
+    _, raw = ngspice.run(deck, folder, "model_settle", timeout_minutes=10)
+    waves = measure.read_raw(raw, ["v(ref_mon)", "v(div_mon)"])
+    ref = measure.crossings(waves["time"], waves["v(ref_mon)"], 0.5, "rise")
+    errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["v(div_mon)"], 0.5, "rise"))
+    start = settling(ref, errors)
+    if start is None:
+        raise RuntimeError(f"the behavioural loop had not settled after {STOP_LIMIT * 1e6:.1f} us")
+    return ref[start] - ref[0]
 
 
 def run_model(folder, fit, up, down, delay, osdi):
@@ -548,7 +572,7 @@ def main():
 
     # settle from v_mid
     start = used()
-    figures.update(run_settling(folder, corner, vdd, fit, delay, rise, osdi))
+    figures.update(run_settling(folder, corner, vdd, fit, delay, rise, osdi, (up, down)))
     cpu["settle"] = used() - start
 
     # step the behavioural loop
