@@ -592,9 +592,17 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
+def compare(model_path, transistor_path):
+    value = step_error_pct(read_rows(model_path), read_rows(transistor_path), STEP * 1e12)
+    print(f"step_error_pct = {value:.6g}")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) == 4 and sys.argv[1] == "compare":
+            compare(sys.argv[2], sys.argv[3])
+        else:
+            main()
     except (ngspice.SimulationError, ValueError, KeyError, FileNotFoundError, RuntimeError) as error:
         print(f"loop settling failed: {error}", file=sys.stderr)
         sys.exit(1)
