@@ -30,6 +30,8 @@ DIVIDER_SKIP = 3e-9
 # settling run
 RELEASE = 10e-9
 FIRST_REF = RELEASE + 1.5e-9
+# The oscillator is placed from the reference source, whose edge reaches half supply about 10 ps
+# later, so the measured start error comes to at least 220 ps.
 INITIAL_LAG = 230e-12
 SETTLE_BAND = 2e-12
 HOLD_CYCLES = 32
@@ -37,6 +39,9 @@ MIN_STOP = 0.4e-6
 MODEL_MARGIN = 1.1
 STOP_LIMIT = 4.8e-6
 MAX_STEP = 100e-12
+
+# The transistor PFD and the release abort the transient ("timestep too small") when a step of
+# 8 ps or more meets their edges, so the oscillator model holds 4 ps steps around each of them.
 EDGE_STEP = 4e-12
 FALL_WINDOW = 60e-12
 EDGE_WINDOW = 150e-12
