@@ -26,6 +26,8 @@ FIT_LIMIT_PCT = 0.5
 DIVIDER_EDGE = 15e-12
 DIVIDER_STOP = 14.5e-9
 DIVIDER_SKIP = 3e-9
+# The reset release aborts the transient at ff, -40 C with 5 ps steps, so the step is the divider bench's.
+DIVIDER_STEP = 1.5e-12
 
 # settling run
 RELEASE = 10e-9
@@ -116,7 +118,7 @@ def divider_deck(vdd, raw_name):
         "* divider delay",
         ngspice.header_and_netlist(),
         f".include {ROOT}/spice/divider.sp",
-        ".options rshunt=1e9",
+        ".options chgtol=1e-16 rshunt=1e9",
         f"vdd vdd 0 {vdd}",
         f"vclk clk 0 pulse(0 {vdd} 0.2n {DIVIDER_EDGE:.3g} {DIVIDER_EDGE:.3g} "
         f"{period / 2 - DIVIDER_EDGE:.6g} {period:.6g})",
@@ -127,7 +129,7 @@ def divider_deck(vdd, raw_name):
         "Cmacro_clk_div clk_div 0 {10*wire_cap}",
         ".control",
         "save v(clk) v(clk_div)",
-        f"tran 1p {DIVIDER_STOP:.4g} 0 5p",
+        f"tran 1p {DIVIDER_STOP:.4g} 0 {DIVIDER_STEP:.3g}",
         f"write {raw_name}",
         "quit",
         ".endc",
