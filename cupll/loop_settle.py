@@ -44,7 +44,9 @@ MAX_STEP = 100e-12
 
 # The transistor PFD and the release abort the transient ("timestep too small") when a step of
 # 8 ps or more meets their edges, so the oscillator model holds 4 ps steps around each of them.
+# At ff, -40 C a PFD reset in lock still aborted at 4 ps, after 735 ns of a 1.1 us run.
 EDGE_STEP = 4e-12
+EDGE_STEPS = {"ff_0v735_m40c": 2e-12}
 FALL_WINDOW = 60e-12
 EDGE_WINDOW = 150e-12
 EDGE_LEAD = 10e-12
@@ -219,12 +221,12 @@ def compile_oscillator(folder):
 
 
 def oscillator_model(fit, phase0=-0.25, fine_offset=0, divide=1, window=0.0, name="vco_model", step_min=10e-15,
-                     step_max=MAX_STEP, window_step=None, window_fall=-1):
+                     step_max=MAX_STEP, window_step=EDGE_STEP, window_fall=-1):
     fine_every = DIVIDE if divide == 1 and window == 0 else 1
     return (f".model {name} vco f0={fit['f0']:.8g} kvco={fit['kvco']:.8g} kvco2={fit['kvco2']:.8g} "
             f"v0={fit['v0']:.6g} phase0={phase0:.9f} step_min={step_min:.3g} step_max={step_max:.3g} "
             f"divide={divide} fine_every={fine_every} fine_offset={fine_offset} window={window:.4g} "
-            f"window_fall={window_fall:.4g} window_step={window_step or EDGE_STEP:.3g}")
+            f"window_fall={window_fall:.4g} window_step={window_step:.3g}")
 
 
 def control(name, before, after, vdd, at=RELEASE):
@@ -275,6 +277,7 @@ def settle_deck(corner, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None)
     # Place a divided edge INITIAL_LAG after the first reference edge past the release, from the
     # oscillator frequency at v_mid. Without v_mid the deck serves the operating point alone.
     bridge_delay = max(delay - rise / 0.6 / 2, 1e-12)
+    edge_step = EDGE_STEPS.get(corner, EDGE_STEP)
     phase0 = -0.25 if v_mid is None else start_phase(float(fitted_frequency(fit, v_mid)),
                                                       FIRST_REF + INITIAL_LAG - delay)
 
@@ -283,7 +286,7 @@ def settle_deck(corner, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None)
     lines += [
         "Nvco vtune vco_out vco_model",
         oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + EDGE_WINDOW,
-                         window_fall=delay + FALL_WINDOW),
+                         window_fall=delay + FALL_WINDOW, window_step=edge_step),
         "Avco [vco_out] [div] vco_bridge",
         f".model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay={bridge_delay:.4g} "
         f"fall_delay={bridge_delay:.4g})",
@@ -298,7 +301,7 @@ def settle_deck(corner, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None)
         "Ntimer 0 timer_out timer_model",
         oscillator_model(timer, phase0=start_phase(1 / REF_PERIOD, first - EDGE_LEAD, 1), divide=1,
                          window=EDGE_LEAD + EDGE_WINDOW, name="timer_model", step_min=1e-12,
-                         window_fall=EDGE_LEAD + FALL_WINDOW),
+                         window_fall=EDGE_LEAD + FALL_WINDOW, window_step=edge_step),
         "Rtimer timer_out 0 1k",
     ]
 
