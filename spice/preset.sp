@@ -104,9 +104,8 @@ Nsmid_n vtune sel_mid vmid vss nmos_lvt l=20n nfin=2 $ as the lo switch
 Nsmid_p vtune midb vmid vdd pmos_lvt l=20n nfin=2 $ as the lo switch
 Nshi_n vtune sel_hi vhi vss nmos_lvt l=20n nfin=2 $ as the lo switch
 Nshi_p vtune hib vhi vdd pmos_lvt l=20n nfin=2 $ as the lo switch
-* The loop gate carries no current, but its on resistance adds thermal noise in series with vctrl.
-Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=32 $ about 0.25 kohm, half the noise power of R1
-Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=32 $ full gate, vctrl spans 0.15 to 0.6 V
+Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
+Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
 Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=8 $ eight source units in one, 5 uA, needs no matching

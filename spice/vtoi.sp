@@ -3,23 +3,19 @@
 .subckt vtoi vdd vss vtune ib vswing vtail vload
 
 * input with degeneration
-Nin vtail vtune deg vss nmos_slvt l=40n nfin=1024 $ 64 times the first input, at the density that keeps its gm high against Rdeg
-Rdeg deg vss {78*res_scale} $ 5 kohm over 64, so the gain from vtune to the tails is unchanged
+Nin vtail vtune deg vss nmos_slvt l=40n nfin=16 $ wide for weak inversion, so its gm stays high against Rdeg
+Rdeg deg vss {5k*res_scale}
 
 * tail mirror reference
-Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=1280 $ four ring tails, so its noise reaches the five tails at 1.25 times and not 80 times
+Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=20 $ one sixteenth of a ring tail
 
 * floor current
 Nib ib ib vdd vdd pmos_lvt l=40n nfin=2 $ takes the 10 uA of the bias sink
 Nfloor_p fl ib vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA reference for the floor and Npre
 Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ mirror reference for the sink
-* The floor and pre-bias are fixed, so their gates are filtered, which removes the noise of ib and of
-* its mirrors above 8 kHz. The filter settles in about 20 us after ib starts.
-Rfl fl flf {2meg*res_scale}
-Cfl flf vss {10p*cap_scale}
-Nfloor_s vtail flf vss vss nmos_lvt l=40n nfin=128 $ 320 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
-* Nin always carries 320 uA besides the degeneration current, which keeps it off its knee over the lock range.
-Npre deg flf vss vss nmos_lvt l=40n nfin=128 $ 320 uA, sized with the floor for a straight tuning curve
+Nfloor_s vtail fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
+* Nin always carries 5 uA besides the degeneration current, which keeps it off its knee over the lock range.
+Npre deg fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, sized with the floor for a straight tuning curve
 
 * replica half stage at a quarter of a ring stage
 Nrep_tail rs vtail vdd vdd pmos_slvt l=40n nfin=80 $ quarter of a ring tail
@@ -42,7 +38,6 @@ Cvload vload vss {20f*cap_scale}
 Cw_deg deg vss {wire_cap}
 Cw_vtail vtail vss {wire_cap}
 Cw_fl fl vss {wire_cap}
-Cw_flf flf vss {wire_cap}
 Cw_ib ib vss {wire_cap}
 Cw_rs rs vss {wire_cap}
 Cw_rep rep vss {wire_cap}
