@@ -552,6 +552,129 @@ The bench leaves out the path from ``vswing`` through the swing loop to the freq
 pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
 set no noise parameters.
 
+Lowering the control path noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above are those of the first V-to-I, with a 20-fin diode copied 16 times into every
+tail and a 2-fin loop gate. Three sizings followed, each built on the one before and each measured at
+tt with ``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
+of CPU). The budget is about 75 Hz/sqrt(Hz).
+
+For a fixed gain from vtune to the tail current, the noise power of the input device, its
+degeneration and the diode grows with the mirror ratio from the diode to the tails. The attempts
+therefore scale the input's fins, the diode's fins, the floor and the pre-bias by one factor and
+divide the degeneration by it. The input runs at its old current density, so the lock range and the
+shape of the curve stay where the preset puts them, and the extra current is what the scaled
+reference draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 46
+
+   * - Attempt
+     - Diode to five tails
+     - Control path, 1 to 10 MHz
+     - Largest sources (Hz/sqrt(Hz))
+   * - First V-to-I
+     - 1 : 80
+     - 595 Hz/sqrt(Hz)
+     - diode 365, Rdeg 207, loop gate NMOS 181, Nfloor_d 167, Nfloor_s 167
+   * - 1. Reference ×16, 16-fin loop gate
+     - 1 : 5
+     - 319 Hz/sqrt(Hz)
+     - Nfloor_d 168, Nfloor_p 140, Nib 131, diode 91, R1 65, loop gate NMOS 64
+   * - 2. As 1, fixed currents filtered
+     - 1 : 5
+     - 155 Hz/sqrt(Hz)
+     - diode 91, R1 65, loop gate NMOS 64, Rdeg 52, Nfloor_s 42
+   * - 3. Reference ×64, 32-fin loop gate, filtered
+     - 1 : 1.25
+     - 103 Hz/sqrt(Hz)
+     - R1 65, diode 46, loop gate NMOS 45, Rdeg 26, loop gate PMOS 22, Nfloor_s 21
+
+Attempt 1, reference ×16 and a 16-fin loop gate
+   The diode went from 20 to 320 fins, the size of one ring tail, the input from 16 to 256 fins,
+   Rdeg from 5 kΩ to 312.5 Ω, and the floor and the pre-bias from 5 to 80 uA each (Nfloor_s and Npre
+   from 2 to 32 fins). The loop gate (Nsloop_n, Nsloop_p) went from 2 to 16 fins, about 0.5 kΩ,
+   because its on resistance lies in series with vctrl and its thermal noise reaches vtune
+   unfiltered. The control path fell from 595 to 319 Hz/sqrt(Hz), with the lock point (0.2963 V)
+   and K_VCO (24.73 GHz/V) unchanged. The noise of ``ib`` and of its mirrors (Nib, Nfloor_p,
+   Nfloor_d, and the bias block at 13% of the total) did not move, because the floor and the
+   pre-bias grow with the factor and carry that noise into the diode at the old ratio. The cost is
+   about 0.37 mA more in the V-to-I at the lock point, about 0.26 mW at tt (estimate, from the tail
+   current of the noise deck).
+
+Attempt 2, the fixed currents filtered
+   The gates of Nfloor_s and Npre were taken from Nfloor_d through 2 MΩ · res_scale with 10 pF ·
+   cap_scale to vss, a corner at 8 kHz. Above 100 kHz the noise of ``ib`` and its mirrors is gone,
+   and the control path fell to 155 Hz/sqrt(Hz). The filter needs a large capacitance, because the
+   resistor's own noise on the gates falls only as 1/(2πfC·sqrt(R)). It costs 10 pF, and it costs
+   time: with 20 us of time constant the floor and the pre-bias take about 90 us to come within 1%
+   after ``ib`` starts (estimate), while the controller ends its BAND step 229 reference cycles
+   (0.92 us) after pre_en. Below
+   the corner the resistor adds its own noise, so the figure at 10 kHz rose from 1696 to
+   2688 Hz/sqrt(Hz). That lies deep inside the 8 MHz loop bandwidth, where the loop suppresses it.
+   No benches run a start-up of the V-to-I, so none catches the slow start. The filter must get a
+   bypass while the bias block starts, as the swing filter has, before it can be relied on.
+
+Attempt 3, reference ×64 and a 32-fin loop gate
+   The diode went to 1280 fins (four ring tails), the input to 1024 fins, Rdeg to 78 Ω · res_scale,
+   the floor and the pre-bias to 320 uA each (Nfloor_s and Npre at 128 fins), and the loop gate to
+   32 fins, about 0.25 kΩ. The filter of attempt 2 stays. The control path fell to 103 Hz/sqrt(Hz),
+   and without R1 it is 80 Hz/sqrt(Hz). R1 now gives 40% of it, the loop gate 24% and the V-to-I
+   36%. The lock point moved to 0.2962 V and K_VCO to 24.75 GHz/V (+0.1%). The ring bench at tt
+   (``signoff sim signoff/cupll.toml ring --corner tt_0v70_25c``, schematic, 7.9 minutes of CPU)
+   gave the figures below, next to a run of the same command on the first V-to-I (8.3 minutes).
+   Range, overlap, gain and linearity move by 0.2% or less, and ring and V-to-I power rose by
+   1.04 mW.
+
+   The preset tests do not pass with it. In ``python3 -m pytest -q tests/test_preset.py
+   tests/test_bias.py`` (2.8 minutes of CPU) the six ``test_preset`` cases fail, and the rest pass.
+   vctrl comes within 1% of v_mid 991 ns after pre_en at every corner, against 0.9 us, because the
+   select change at 1000 ns loads the string with the gate of the 1024-fin input and pulls v_mid
+   down by 15 mV for a few ns. vtune still settles in 3.4 ns (tt) and 3.7 ns (ss) against 4 ns.
+   With 100 fF in place of 20 fF on each string node, vtune took 6.0 ns at tt and v_mid still
+   missed, so the circuit is not used. The input's gate capacitance has to be kept off the string,
+   for example with a buffer on vtune or with a smaller input at a higher density and a preset
+   replica that follows it. Attempts 1 and 2 did not run the tests. Their 256-fin input puts a
+   quarter of that gate load on the string.
+
+.. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
+   :header-rows: 1
+
+   * - Figure
+     - First V-to-I
+     - Attempt 3
+   * - fmin, fmax (GHz)
+     - 1.313, 5.565
+     - 1.313, 5.570
+   * - Overlap (%)
+     - 71.9
+     - 71.9
+   * - Gain against secant, kvco_dev_pct (%)
+     - 4.95
+     - 4.95
+   * - Band 1, fmin to fmax (GHz)
+     - 2.874 to 4.837
+     - 2.876 to 4.841
+   * - Band 1, K_VCO (MHz/V)
+     - 24531
+     - 24563
+   * - 3.75 GHz at
+     - band 1, 0.2961 V
+     - band 1, 0.2960 V
+   * - Pushing (%/%)
+     - 0.446
+     - 0.447
+   * - Ring and V-to-I power at 3.75 GHz (mW)
+     - 1.50
+     - 2.54
+
+The rest of the budget lies outside the V-to-I. R1 alone gives 65 Hz/sqrt(Hz) at 460 Ω, so the
+75 Hz/sqrt(Hz) target needs a smaller R1 (more pump current, as planned) as well as a larger
+reference and a wider loop gate. None of the three attempts is in the netlists, which still hold
+the first V-to-I and the 2-fin loop gate.
+
 Limits and known issues
 -----------------------
 
