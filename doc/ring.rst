@@ -637,8 +637,8 @@ Attempt 3, reference ×64 and a 32-fin loop gate
    missed, so the circuit is not used. The input's gate capacitance has to be kept off the string,
    for example with a buffer on vtune or with a smaller input at a higher density and a preset
    replica that follows it. On the first V-to-I the same command passes (20 passed, 2 expected
-   failures, 3.2 minutes). With the circuit of attempt 1 the ``test_preset`` cases at tt and ss fail
-   in the same way (991 ns), although vtune settles in 2.1 ns, so a 256-fin input is already too
+   failures, 3.2 minutes). With the circuit of attempt 1 the six ``test_preset`` cases fail
+   in the same way (990 to 991 ns), although vtune settles in 2.1 ns, so a 256-fin input is already too
    large for the string.
 
 .. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
