@@ -24,10 +24,12 @@ FIT_TOLERANCE = 1e-4
 GAIN_GUESS = 20e9
 MAX_STEP = 4e-12
 
-# At ff, -40 C the run stopped at a 4 ps limit on a ring clock edge just after the divider's
-# release, and at 3 ps just after the first reference edge. 2 ps runs through.
-STEP_LIMITS = {"ff_0v735_m40c": 2e-12}
+# At ff, -40 C the run stops at a 4 ps limit on a ring clock edge just after the divider's release.
+STEP_LIMITS = {"ff_0v735_m40c": 3e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
+PROBED = SAVED + ["v(xpll.up)", "v(xpll.dn)"]
+# The probe edge of the pre-run follows the divider edge of the run before it by this much.
+PROBE_LAG = 100e-12
 
 # Lock range per corner, the start of the lock-voltage search
 LOCK_RANGE = {
@@ -52,7 +54,7 @@ def step_source(name, level_before, level_after, vdd, at):
     return f"v{name} {name} 0 PWL(0 {before:.4g} {at:.6e} {before:.4g} {at + REF_EDGE:.6e} {after:.4g})"
 
 
-def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP):
+def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP, probe=None):
     """The whole macro in loop mode, filter charged to vtune, reference low until first."""
     band = [(preset["band"] >> bit) & 1 for bit in range(3)]
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
@@ -73,7 +75,13 @@ def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
               step_source("div_rst", 1, 0, vdd, DIVIDER_RELEASE)]
 
     # reference through its source impedance
-    wave = reference_pwl(vdd, first, cycles) if cycles else "0 0"
+    if cycles:
+        wave = reference_pwl(vdd, first, cycles)
+    elif probe is not None:
+        wave = f"0 0 {probe:.6e} 0 {probe + REF_EDGE:.6e} {vdd:.4g} {probe + REF_PERIOD / 2:.6e} {vdd:.4g} " \
+               f"{probe + REF_PERIOD / 2 + REF_EDGE:.6e} 0"
+    else:
+        wave = "0 0"
     lines += [f"vrefsrc refsrc 0 PWL({wave})", "rref refsrc ref_clk 100"]
 
     # macro and its output load
@@ -92,7 +100,7 @@ def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP)
     # Tighten the truncation tolerance, so that the step shrinks across the clock edges and
     # does not stay at its limit through them.
     lines += [".options rshunt=1e9 trtol=1",
-              ".save " + " ".join(SAVED),
+              ".save " + " ".join(PROBED if probe is not None else SAVED),
               f".tran 1p {stop:.6e} 0 {max_step:.3g}", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -110,10 +118,26 @@ def ring_frequency(t, clock, vdd, start, stop):
     return 1.0 / period
 
 
-def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP):
-    """Ring frequency before the divider's first edge and the time of that edge, reference held low."""
-    _, raw = ngspice.run(hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step), folder, tag, timeout_minutes=10)
-    waves = measure.read_raw(raw, SAVED)
+def pfd_delays(t, waves, vdd, first):
+    """Delays from the divider's first edge to dn and from the next reference edge to up."""
+    reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    up = measure.crossings(t, waves["v(xpll.up)"], vdd / 2, "rise")
+    down = measure.crossings(t, waves["v(xpll.dn)"], vdd / 2, "rise")
+    reference = reference[reference > first]
+    if not reference.size:
+        raise ValueError("no probe reference edge after the divider's first edge")
+    up, down = up[up > reference[0]], down[down > first]
+    if not up.size or not down.size:
+        raise ValueError("the PFD gave no up or no dn edge on the probe")
+    return up[0] - reference[0], down[0] - first
+
+
+def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
+    """Ring frequency before the divider's first edge and the time of that edge, reference held low
+    until an optional probe edge, which gives the PFD's delays from reference and divider."""
+    deck = hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step, probe=probe)
+    _, raw = ngspice.run(deck, folder, tag, timeout_minutes=10)
+    waves = measure.read_raw(raw, PROBED if probe is not None else SAVED)
     t = waves["time"]
     if t[-1] < PRE_STOP * 0.999:
         raise ngspice.SimulationError(f"{tag} ended at {t[-1] * 1e9:.2f} ns")
@@ -121,23 +145,35 @@ def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP):
     divided = divided[divided > DIVIDER_RELEASE]
     if not divided.size:
         raise ngspice.SimulationError(f"{tag}: no divider edge after the release")
-    return ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, divided[0]), float(divided[0])
+    first = float(divided[0])
+    frequency = ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, first)
+    if probe is None:
+        return frequency, first, None
+    if not first < probe < PRE_STOP - REF_PERIOD / 8:
+        raise ValueError(f"{tag}: probe at {probe * 1e9:.4f} ns does not follow the divider edge at {first * 1e9:.4f} ns")
+    to_up, to_down = pfd_delays(t, waves, vdd, first)
+    return frequency, first, to_up - to_down
 
 
 def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP):
-    """Secant search for the vtune that puts the ring at N f_ref, from the middle of the lock range."""
+    """Secant search for the vtune that puts the ring at N f_ref, from the middle of the lock range.
+
+    Each run after the first probes the PFD with a reference edge just after the divider's edge, and
+    the difference of its delays is the divider's lead over the reference in lock."""
     low, high = LOCK_RANGE[corner]
-    volts, freqs, firsts = [], [], []
-    volt = 0.5 * (low + high)
-    for count in range(FIT_LIMIT):
-        frequency, first = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step)
+    volts, freqs = [], []
+    volt, first, offset = 0.5 * (low + high), None, None
+    for count in range(FIT_LIMIT + 1):
+        probe = None if first is None else first + PROBE_LAG
+        frequency, first, offset = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step, probe)
         volts.append(volt)
         freqs.append(frequency)
-        firsts.append(first)
         error = frequency / TARGET - 1
         print(f"  fit {count}: vtune {volt:.6f} V, {frequency / 1e9:.6f} GHz, error {error * 100:+.4f}%", flush=True)
+        if abs(error) <= FIT_TOLERANCE and offset is not None:
+            return volt, error, first, offset
         if abs(error) <= FIT_TOLERANCE:
-            return volt, error, first
+            continue
         if count == 0:
             slope = GAIN_GUESS
         else:
@@ -251,23 +287,24 @@ def cpu_minutes():
     return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
-def run_hold(corner, vdd, folder, preset, offset=0.0):
-    """Transistor run started in lock: the reference sits offset ahead of the divider's first edge."""
+def run_hold(corner, vdd, folder, preset):
+    """Transistor run started in lock: the reference edges sit where the PFD sees no phase error."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
     print(f"loop hold: corner {corner}, band {preset['band']}, code {preset['code']}, N {DIVIDE}, "
           f"{max_step * 1e12:g} ps step limit", flush=True)
 
-    # lock voltage from pre-runs of the same deck, reference held low
-    vtune, error, first = lock_voltage(corner, preset, vdd, folder, max_step)
+    # lock voltage and PFD offset from pre-runs of the same deck
+    vtune, error, first, offset = lock_voltage(corner, preset, vdd, folder, max_step)
     print(f"  lock voltage {vtune:.6f} V, ring {error * 100:+.4f}% from {TARGET / 1e9:g} GHz, "
-          f"first divider edge {first * 1e9:.4f} ns", flush=True)
+          f"first divider edge {first * 1e9:.4f} ns, PFD offset {offset * 1e12:+.2f} ps", flush=True)
 
-    # Place the reference at the loop's own phase offset in lock, so that the held cycles start in lock.
+    # main run and its figures
     first_reference = first - offset
     waves = main_run(preset, vdd, vtune, first_reference, folder, max_step)
     figures, ref, errors = hold_figures(waves, vdd, first_reference)
     write_step_table(Path(folder) / "hold_step.csv", ref, errors)
     figures["lock_vtune_v"] = vtune
     figures["ring_error_pct"] = error * 100
-    figures["start_offset_ps"] = offset * 1e12
+    figures["pfd_offset_ps"] = offset * 1e12
+    figures["step_baseline_ps"] = float(errors[2:HOLD_CYCLES].mean()) * 1e12
     return figures

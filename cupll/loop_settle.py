@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 from cupll import measure, ngspice, ring_bench
-from cupll.pll import PRESETS
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = 4e-9
@@ -244,8 +243,7 @@ def start_phase(frequency, t_edge, divide=DIVIDE):
     return (np.floor(travel - 0.25) - travel) * divide
 
 
-def settle_deck(corner, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None):
-    preset = PRESETS[corner]
+def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None):
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
     static = {"bias_en": 1, "sel_lo": 0, "sel_hi": 0, **{f"code{bit}": code[bit] for bit in range(3)}}
     first = FIRST_REF - REF_PERIOD * np.ceil((FIRST_REF - 1e-9) / REF_PERIOD)
@@ -326,9 +324,9 @@ def settle_deck(corner, vdd, fit, delay, rise, osdi, stop, raw_name, v_mid=None)
     return "\n".join(lines) + "\n"
 
 
-def operating_point(folder, corner, vdd, fit, delay, rise, osdi):
+def operating_point(folder, corner, preset, vdd, fit, delay, rise, osdi):
     """vtune that the preset holds before the release."""
-    log, _ = ngspice.run(settle_deck(corner, vdd, fit, delay, rise, osdi, 0, None), folder, "settle_op",
+    log, _ = ngspice.run(settle_deck(corner, preset, vdd, fit, delay, rise, osdi, 0, None), folder, "settle_op",
                          timeout_minutes=5)
     values = ngspice.printed(log, ["v(vtune)", "v(vctrl)"])
     return values["v(vtune)"], values["v(vctrl)"]
@@ -372,10 +370,10 @@ def settle_figures(waves, vdd):
     return ref, errors, start, figures
 
 
-def run_settling(folder, corner, vdd, fit, delay, rise, osdi, pump):
+def run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, pump):
     """Settling run, as long as the behavioural loop needs with a margin, lengthened until it holds
     the band for HOLD_CYCLES after settling."""
-    v_mid, _ = operating_point(folder, corner, vdd, fit, delay, rise, osdi)
+    v_mid, _ = operating_point(folder, corner, preset, vdd, fit, delay, rise, osdi)
     print(f"  vtune at v_mid {v_mid:.4f} V, {fitted_frequency(fit, v_mid) / TARGET * 100 - 100:+.1f}% from "
           f"{TARGET / 1e9:g} GHz", flush=True)
     predicted = model_settling(folder, fit, *pump, delay, osdi, v_mid, INITIAL_LAG)
@@ -384,7 +382,7 @@ def run_settling(folder, corner, vdd, fit, delay, rise, osdi, pump):
     while True:
         name = f"settle_{stop * 1e6:.1f}us".replace(".", "p")
         print(f"settling run of {stop * 1e6:.1f} us", flush=True)
-        _, raw = ngspice.run(settle_deck(corner, vdd, fit, delay, rise, osdi, stop, f"{name}.raw", v_mid), folder, name,
+        _, raw = ngspice.run(settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, f"{name}.raw", v_mid), folder, name,
                              timeout_minutes=60)
         waves = measure.read_raw(raw, SETTLE_SAVES)
         if waves["time"][-1] < stop * 0.999:
@@ -547,14 +545,9 @@ def step_error_pct(model_rows, transistor_rows, step_ps=100):
     return float(np.max(np.abs(model[:, 1] - transistor[:, 1])) / step_ps * 100)
 
 
-def main():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if corner not in PRESETS or not folder:
-        raise SystemExit(f"loop settling: unknown corner {corner!r} or no SIGNOFF_DIR")
+def settle_corner(folder, corner, vdd, preset):
+    """Fits, settling run and the fitted model's step at one corner; writes model_step.csv."""
     folder = Path(folder)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    preset = PRESETS[corner]
     print(f"loop settling at {corner}: band {preset['band']}, code {preset['code']}, N {DIVIDE}", flush=True)
     figures = {}
     cpu = {}
@@ -582,7 +575,7 @@ def main():
 
     # settle from v_mid
     start = used()
-    figures.update(run_settling(folder, corner, vdd, fit, delay, rise, osdi, (up, down)))
+    figures.update(run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, (up, down)))
     cpu["settle"] = used() - start
 
     # step the behavioural loop
@@ -597,9 +590,7 @@ def main():
 
     for part, seconds in cpu.items():
         print(f"  {part}: {seconds / 60:.2f} CPU minutes", flush=True)
-    figures["cpu_minutes"] = used() / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 def compare(model_path, transistor_path):
@@ -612,7 +603,7 @@ if __name__ == "__main__":
         if len(sys.argv) == 4 and sys.argv[1] == "compare":
             compare(sys.argv[2], sys.argv[3])
         else:
-            main()
+            raise SystemExit("usage: python3 -m cupll.loop_settle compare MODEL.csv TRANSISTOR.csv")
     except (ngspice.SimulationError, ValueError, KeyError, FileNotFoundError, RuntimeError) as error:
         print(f"loop settling failed: {error}", file=sys.stderr)
         sys.exit(1)

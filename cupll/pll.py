@@ -1,6 +1,7 @@
 # cupll loop bench
 
 import argparse
+import csv
 import os
 import resource
 import sys
@@ -146,6 +147,15 @@ def cpu_minutes():
     return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
+def read_table(path):
+    """Rows of a CSV table of numbers, by column name."""
+    with open(path, newline="") as table:
+        rows = [{name: float(value) for name, value in row.items()} for row in csv.DictReader(table)]
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
 def run_loop():
     """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
     from cupll import loop_hold, loop_settle
@@ -160,12 +170,15 @@ def run_loop():
     settle = loop_settle.settle_corner(folder, corner, vdd, preset)
     settle_cpu = cpu_minutes() - start
 
-    # transistor run, started at the settled phase offset
+    # transistor run, started in lock
     start = cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset, offset=settle["settle_mean_ps"] * 1e-12)
+    hold = loop_hold.run_hold(corner, vdd, folder, preset)
     hold_cpu = cpu_minutes() - start
-    step_error = loop_settle.step_error_pct(loop_settle.read_rows(folder / "model_step.csv"),
-                                            loop_settle.read_rows(folder / "hold_step.csv"), STEP * 1e12)
+
+    # fitted model against transistors after the same step, each from its own lock baseline
+    transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
+                  for row in read_table(folder / "hold_step.csv")]
+    step_error = loop_settle.step_error_pct(loop_settle.read_rows(folder / "model_step.csv"), transistor, STEP * 1e12)
 
     print("settling run (fitted oscillator and divider, other blocks transistors):")
     for name, value in settle.items():

@@ -161,3 +161,32 @@ def test_step_table(tmp_path):
     assert rows[0] == "ref_edge_ns,since_step_ns,error_ps"
     assert len(rows) == 1 + loop_hold.STEP_CYCLES
     assert float(rows[1].split(",")[2]) == pytest.approx(-100, abs=0.5)
+
+
+def probe_waves(first, probe, to_down, to_up):
+    """Probe reference edge and PFD outputs, with first the divider edge's mid-level crossing."""
+    t = np.arange(0.0, 6e-9, GRID)
+    return t, {"v(ref_clk)": clock(t, [probe], 2e-9), "v(xpll.up)": clock(t, [probe + to_up], 40e-12),
+               "v(xpll.dn)": clock(t, [first + to_down - EDGE / 2], 40e-12 + probe + to_up - first - to_down)}
+
+
+def test_pfd_delays_known():
+    print("PFD delays: dn 31 ps after the divider edge, up 18 ps after the probe")
+    t, waves = probe_waves(3.7e-9, 3.8e-9, 31e-12, 18e-12)
+    to_up, to_down = loop_hold.pfd_delays(t, waves, VDD, 3.7e-9)
+    assert to_up == pytest.approx(18e-12, abs=0.3e-12)
+    assert to_down == pytest.approx(31e-12, abs=0.3e-12)
+    t, waves = probe_waves(3.7e-9, 3.8e-9, 18e-12, 31e-12)
+    to_up, to_down = loop_hold.pfd_delays(t, waves, VDD, 3.7e-9)
+    assert to_up - to_down == pytest.approx(13e-12, abs=0.5e-12)
+
+
+def test_pfd_delays_missing():
+    print("PFD delays: no probe edge or no up edge must fail")
+    t, waves = probe_waves(3.7e-9, 3.8e-9, 31e-12, 18e-12)
+    with pytest.raises(ValueError):
+        loop_hold.pfd_delays(t, dict(waves, **{"v(ref_clk)": np.zeros(t.size)}), VDD, 3.7e-9)
+    with pytest.raises(ValueError):
+        loop_hold.pfd_delays(t, dict(waves, **{"v(xpll.up)": np.zeros(t.size)}), VDD, 3.7e-9)
+    with pytest.raises(KeyError):
+        loop_hold.pfd_delays(t, {"v(ref_clk)": waves["v(ref_clk)"]}, VDD, 3.7e-9)
