@@ -30,6 +30,8 @@ SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.v
 PROBED = SAVED + ["v(xpll.up)", "v(xpll.dn)"]
 # The probe edge of the pre-run follows the divider edge of the run before it by this much.
 PROBE_LAG = 100e-12
+# Probe only once the ring is this close, so that the divider's edge moves far less than PROBE_LAG.
+PROBE_ERROR = 2e-3
 
 # Lock range per corner, the start of the lock-voltage search
 LOCK_RANGE = {
@@ -162,9 +164,9 @@ def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP):
     the difference of its delays is the divider's lead over the reference in lock."""
     low, high = LOCK_RANGE[corner]
     volts, freqs = [], []
-    volt, first, offset = 0.5 * (low + high), None, None
+    volt, first, offset, error = 0.5 * (low + high), None, None, 1.0
     for count in range(FIT_LIMIT + 1):
-        probe = None if first is None else first + PROBE_LAG
+        probe = first + PROBE_LAG if first is not None and abs(error) <= PROBE_ERROR else None
         frequency, first, offset = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step, probe)
         volts.append(volt)
         freqs.append(frequency)

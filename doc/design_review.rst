@@ -217,8 +217,13 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        that one run may take. At ss the pull-in had not settled by 650 ns, and at ff the transient
        aborted at the first reference edge.
      - serious
-     - LOOP_FIX
-     - LOOP_COVER
+     - The loop bench runs the specification's two-run form. The settling run has the fitted
+       oscillator and divider and every other block on transistors, and starts from v_mid with
+       about 220 ps of lag. The transistor run starts in lock, holds 10 reference cycles, takes a
+       100 ps step and runs 25 more. The ff abort came from floating middle nodes in the pump's NOR
+       drivers, whose stacks were reordered (``doc/failures.rst``).
+     - ``loop`` bench at every corner: rows lock_typical, lock, reference_spur, power and
+       model_agreement. ``make lock-full`` keeps the 1 µs transistor run at tt.
    * - DR-29
      - vswing is PTAT, 0.24 V at ff −40 °C to 0.38 V at ss 125 °C, and the frequency scales as
        1/vswing, so the gain at the lock point spans about 7 to 32 GHz/V.

@@ -264,8 +264,18 @@ Transient abort at ff, -40 C
    when it is as long as the edge. With a 10 Mohm bleed from ``xcp.do_mid`` to ground (a diagnosis
    only) the 3 ps run passed the first reference edge.
 
-   The hold run uses a 2 ps step limit at ff, which runs the whole 143 ns, and 4 ps at tt and ss.
-   It also uses ``trtol=1``, so that the step shrinks on the clock edges and does not stay at its
-   limit through them. A pump driver that never leaves ``do_mid`` floating would allow the 4 ps
-   limit at ff as well and cut the ff run from 18 to about 10 CPU minutes. That change is still
-   open.
+   The stacks of the pump's two NOR drivers now have the static enable at the rail and the pulse
+   input at the output, as the NAND drivers already had, so their middle nodes sit at vdd while the
+   pump is on. With that change the ff hold run passes the first reference edge at a 3 ps limit
+   (16.3 CPU minutes, against 17.8 at 2 ps), and ``tests/test_chargepump.py`` passes as before at
+   every corner. The pre-runs still stop at 4 ps on the ring clock edge after the divider's release,
+   so the hold run uses 3 ps at ff and 4 ps at tt and ss, with ``trtol=1`` so that the step shrinks
+   on the clock edges and does not stay at its limit through them.
+
+Hold run drifting from its start
+   With the first reference edge placed on the divider's first edge (both at half supply), the
+   typical hold run read 7.75 ps peak to peak over its 10 held cycles, against 5 ps. The error
+   climbed steadily from 0 to 7.5 ps while vctrl moved 27 uV, because the PFD's delays from its
+   two inputs differ, so the loop was not in lock at the start. The last pre-run now sends one
+   probe reference edge 100 ps after the divider's edge and measures both delays to the PFD's up
+   and dn outputs. The main run places the reference edges by their difference.
