@@ -16,8 +16,10 @@ STEP_CYCLES = 25
 STEP = 100e-12
 PUMP_ENABLE = 0.5e-9
 MUX_RELEASE = 1e-9
-RING_SETTLE = 1e-9
-DIVIDER_RELEASE = 3e-9
+# Measure the ring once the taps' coupling capacitors have settled, because its frequency still
+# moves by about 0.04% over the first 5 ns, and the hold run then drifts off lock.
+RING_SETTLE = 6e-9
+DIVIDER_RELEASE = 9e-9
 PRE_STOP = DIVIDER_RELEASE + 1.5e-9
 FIT_LIMIT = 6
 FIT_TOLERANCE = 1e-4

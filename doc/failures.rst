@@ -278,4 +278,11 @@ Hold run drifting from its start
    climbed steadily from 0 to 7.5 ps while vctrl moved 27 uV, because the PFD's delays from its
    two inputs differ, so the loop was not in lock at the start. The last pre-run now sends one
    probe reference edge 100 ps after the divider's edge and measures both delays to the PFD's up
-   and dn outputs. The main run places the reference edges by their difference.
+   and dn outputs. The main run places the reference edges by their difference, but that
+   difference was only 0.15 ps at tt and the hold still read 8.92 ps (33.3 ps at ss).
+
+   The cause was the pre-runs' frequency window, 1 ns to the divider's first edge at about 3.5 ns.
+   The taps' coupling capacitors settle over about 5 ns, and the ring's frequency moved by about
+   0.04% after the window, which the loop then had to pull in. The pre-runs now release the divider
+   at 9 ns and fit the ring's edges from 6 ns on. The hold run then read 0.58 ps at tt and 3.96 ps
+   at ss, with the lock voltage 54 uV higher at tt.

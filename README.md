@@ -23,42 +23,54 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, run by `signoff sim signoff/cupll.toml BENCH
---corner CORNER` on the commit that carries this README. No figure comes from an extracted layout,
-and nothing analog is drawn. Rows without a value are not built yet and stand in `signoff/pending`.
+--corner CORNER` on the commit that carries this README, unless the Run column says otherwise. The
+settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
+so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
+not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| output_low | at most 2.0 GHz | 1.793 GHz (tt 1.319, ss 1.057) | ff_0v735_m40c | schematic | ring bench, CI run |
-| output_high | at least 3.75 GHz | 4.090 GHz (tt 5.584, ff 7.419) | ss_0v665_125c | schematic | ring bench, CI run |
-| band_overlap | at least 10% | 64.3% (tt 71.8, ff 71.4) | ss_0v665_125c | schematic | ring bench, CI run |
-| supply_pushing (stretch) | at most 0.2%/% | 0.387%/% (tt 0.307, ff 0.278), missed | ss_0v665_125c | schematic | ring bench, CI run |
-| divider_modulus | 0 miscounts | 0 at every corner, shortest clk_div pulse 433 ps | all three, fast passives | schematic | divider bench, CI run |
-| lock_typical | at most 5 ps | 2.78 ps | tt_0v70_25c | schematic | loop bench, signoff sim at tt |
-| lock | at most 5 ps | tt 2.78 ps; ss 96.9 ps with the step at 650 ns; ff no figure (open) | every corner | schematic | loop bench |
-| reference_spur | at most -35 dBc | tt -78.6 dBc; ss -45.3 dBc; ff no figure (open) | every corner | schematic | loop bench |
-| power | at most 20 mW | 1.75 mW | tt_0v70_25c | schematic | loop bench, signoff sim at tt |
-| static_phase_error | at most 30 ps | not built: mean offset 2.86 ps at tt, without the pump's 3-sigma term | | | |
+| output_low | at most 2.0 GHz | 1.498 GHz (tt 1.313, ss 1.248) | ff_0v735_m40c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 4.956 GHz (tt 5.565, ff 6.378) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 71.8% (tt 71.9, ss 72.2) | ff_0v735_m40c | schematic | ring bench |
+| supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
+| divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
+LOOP_ROWS
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
-| model_agreement | 20% | not built (fitted model) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
 | logic_bench, logic_reset, loss_of_reference, flow_* | | not built (controller) | | | |
 
-"CI run" is the run of `.ci/run` on a clean clone made for this commit's loop and blocks, in which
-each bench ran once at each corner through `signoff run signoff/cupll.toml`. The worst corner is
-named, and the other corners are given in parentheses. The loop figures at ss come from that run,
-when the phase step stood at 650 ns. The tt loop figures come from `signoff sim signoff/cupll.toml
-loop --corner tt_0v70_25c` on this commit, with the step at 750 ns (52 minutes of CPU), and
-`doc/img/lock_tt.png` is drawn from that run with `python3 -m cupll.pll plot`.
+The ring and divider figures come from runs made before the pump's driver change of this commit,
+on circuits that are otherwise the same; neither bench contains the pump. CI reruns every bench.
 
-The transistor loop (N = 15, about 640 transistors) costs about 48 minutes of CPU a corner for
-1 us of loop time with a 4 ps step limit: 48.3 minutes at tt and 46.4 at ss in the CI run, with
-nine benches sharing eight cores. That is over the 30 minutes a corner that the specification
-allows for a single run, so the two-run form (a settling run on the fitted model and ten reference
-cycles on transistors) must replace it once the model is fitted. The whole CI run took about
-72 minutes, of which the loop at tt and ss took 48 and the planted divider fault 17.
+## Loop bench
 
+A closed loop of about 640 transistors costs about 48 minutes of CPU a corner for 1 us of loop time,
+so the loop bench runs the specification's two-run form at every corner.
+
+1. The calibration function (`cupll/calibration.py`) counts clk_div edges at v_lo and v_hi in the
+   bands it needs and gives the band and the pump code, as the controller will.
+2. The settling run fits the oscillator (f against vtune in that band, from short ring runs) and
+   the divider's delay at the corner, and runs them as an OpenVAF model. Bias, preset, PFD, pump
+   and filter stay transistors. It starts from v_mid with about 220 ps of phase error, runs until
+   the error stays within 2 ps, and holds 32 reference cycles (settle_pp_ps).
+3. The transistor run starts in lock. Short pre-runs of the whole macro find the vtune at which
+   the ring runs at 3.75 GHz within 0.01%, and a probe edge measures the PFD's delays, so that the
+   reference edges can be placed where the PFD sees no error. The run holds 10 reference cycles
+   (hold_pp_ps), takes a 100 ps phase step and runs 25 more cycles. It prints count_errors, the
+   sign of the correction, the spur, the power and the mean phase.
+4. The fitted, fully behavioural model (OpenVAF oscillator, filter, XSPICE divider and PFD, the
+   pump current measured at the code) takes the same step, and step_error_pct is the largest
+   difference of the two responses as a share of the step.
+
+lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at typical, and
+`make lock-full` runs the old 1 us acquisition on transistors at typical.
+
+LOOP_CPU
+
+## Getting started
 ## Getting started
 
 You need the tools of this machine's image: ngspice 45 with OSDI, OpenVAF, GNU make, Python 3.11 and
@@ -66,7 +78,7 @@ the ASAP7 kit under `$PDK_ROOT`. The project's sign-off tool, `signoff`, must be
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/cupll.toml` is signed off, and
 `SIGNOFF OPEN` means that every failed item is on the pending list.
 
-Run the main job, the typical closed loop on transistors, with its figures:
+Run the main job, the typical closed loop in its two-run form, with its figures:
 
 ```
 python3 -m pip install -r requirements.txt && make lock
@@ -79,7 +91,8 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `.ci/run` runs the tests, prints `signoff/pending` and then runs `signoff run signoff/cupll.toml`
-whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`, `make pending`.
+whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`, `make lock-full`,
+`make vtoi_noise`, `make pending`.
 
 ## Blocks
 
