@@ -35,7 +35,12 @@ not built yet and stand in `signoff/pending`.
 | band_overlap | at least 10% | 71.8% (tt 71.9, ss 72.2) | ff_0v735_m40c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
-LOOP_ROWS
+| lock_typical | at most 5 ps | 0.58 ps (settling run 0.145 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
+| lock | at most 5 ps | 3.96 ps (tt 0.58, ff 0.28); settling runs 0.15 to 0.26 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -65.6 dBc (ss -72.3, ff -86.4) | tt_0v70_25c | schematic | loop bench, transistor run |
+| power | at most 20 mW | 1.85 mW | tt_0v70_25c | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 9.5% (tt 2.4, ff 1.4) | ss_0v665_125c | model against schematic | loop bench |
+| static_phase_error | at most 30 ps | not built: mean offset 0.56 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
@@ -68,7 +73,20 @@ so the loop bench runs the specification's two-run form at every corner.
 lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at typical, and
 `make lock-full` runs the old 1 us acquisition on transistors at typical.
 
-LOOP_CPU
+The loop figures at ff come from `signoff sim signoff/cupll.toml loop --corner ff_0v735_m40c` on
+this commit (31.8 CPU minutes). At tt and ss the settling run and the fitted model come from the
+same command one commit earlier (8.7 and 9.7 CPU minutes), and the transistor run and
+step_error_pct from `cupll.loop_hold.run_hold` with this commit's pre-runs, at the band and code
+that calibration gave (tt band 1 code 1, ss band 1 code 2, ff band 2 code 1). Every corner counted
+15 ring and output edges in every divided period and corrected the step with the right sign. The
+bench takes about 23 CPU minutes a corner at tt and ss and 31.8 at ff, over the 15 minutes it
+should, because the settling run pulls in for about 1 us from v_mid and ff needs a 3 ps step limit
+(see `signoff/pending`).
+
+`make lock-full` ran once on the commit before this one: 72.6 CPU minutes at tt. It starts from
+v_mid, 19.8% above 3.75 GHz in band 1, and read 80.1 ps peak to peak (mean -74.0 ps) in the 32
+cycles before its step at 750 ns, because that pull-in takes about 1.05 us (settling run). Its
+spur was -48.9 dBc and its power 1.85 mW in that window.
 
 ## Getting started
 ## Getting started
