@@ -131,7 +131,7 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 | loopfilter | vctrl vss | R1 in series with C1, and C2. |
 | outmux | vdd vss clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out | Glitch-free mux with falling-edge synchronised selects and asynchronous dead flags. |
 
-The controller, the fitted model and the jitter budget are not built yet. Until the controller
+The controller, the model bench and the jitter budget are not built yet. Until the controller
 exists, the loop bench drives its outputs from the testbench at the moments that the controller
 would change them (see `doc/controller.rst`).
 
@@ -140,8 +140,9 @@ would change them (see `doc/controller.rst`).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top |
-| cupll/ | measurements, the loop function, the bench scripts (`ring_bench`, `divider_bench`, `pll`) |
+| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `divider_bench`, `pll` with `loop_settle` and `loop_hold`, `vtoi_noise`) |
 | model/ | the behavioural loop: Verilog-A oscillator and the XSPICE deck |
+| benches/ | plain ngspice decks of the benches that need no Python driver |
 | tests/ | pytest files, decks in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, oscillator range, controller rules, design failures |
@@ -155,7 +156,8 @@ divider. The PFD is two d_dff flops with a 45 ps reset through an and gate, and 
 behavioural current form the pump into an ideal R1, C1 and C2 filter. Every gate, flop and bridge
 delay is set in the deck. `make model` compiles the oscillator into `build/model/vco.osdi`, and
 `tests/test_model_loop.py` runs 1 µs of loop time (about 6 s of CPU) and checks the lock and the
-response to a 100 ps phase step. Its parameters are not fitted to the transistor benches yet.
+response to a 100 ps phase step. The loop bench fits its oscillator, divider delay and pump
+current to transistor runs at each corner (`cupll/loop_settle.py`).
 
 ## Packages
 
