@@ -22,6 +22,11 @@ MIN_PULSE_SHARE = 0.3
 # Windows are sized for a ring this much slower than the one measured in the short first run
 RING_MARGIN = 0.95
 PROBE_STOP = 3e-9
+# Solve the operating point at 0.30 V and ramp vtune to the top, because at ff, -40 C Newton
+# finds no operating point with vtune at 0.36 V.
+OP_VTUNE = 0.30
+RAMP_START = 0.2e-9
+RAMP_END = 0.5e-9
 # Divisors after which the divider goes through reset, the others change on the fly
 RESET_AFTER = (11, 15)
 EDGE = 20e-12
@@ -91,7 +96,7 @@ def deck(corner, vdd, windows, requests, raw_name, stop=None):
         "* oscillator at band 0, vtune at the top of the V-to-I range",
         f"vosc vosc 0 {vdd}",
         f"vdiv vdiv 0 {vdd}",
-        f"vt vtune 0 {top}",
+        f"vt vtune 0 pwl(0 {OP_VTUNE} {RAMP_START:.3g} {OP_VTUNE} {RAMP_END:.3g} {top})",
         "Xbias vosc 0 vosc ib ib_pre ib_cp vswing bias",
         "vpre ib_pre vosc 0",
         "vcp ib_cp vosc 0",
