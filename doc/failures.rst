@@ -151,6 +151,13 @@ Short clk_div pulse at N = 12
    The plain retimed output gave a 33% pulse. Adding p2 and the second modulus to the retiming
    flop's input raises N >= 12 to 40 to 50%, so 36% at N = 11 is the shortest.
 
+No operating point for the divider bench at ff
+   After the bias redesign the divider bench's first deck at ff, -40 C found no operating point,
+   with every node NaN, and no gmin, source-stepping or integration option helped. It converged
+   with vtune at 0.30 V. The bench now solves the operating point at 0.30 V and ramps vtune to the
+   top of the range between 0.2 and 0.5 ns, well before its first window, so the ring still runs at
+   its fastest setting.
+
 cml2cmos_tap missing from the cell netlist
    The dummy was a second subcircuit in the file of cml2cmos, and the netlist of a listed cell holds
    only that cell's own tree, so decks stopped on an unknown subcircuit. The dummy is now its own
