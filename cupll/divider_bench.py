@@ -22,6 +22,8 @@ MIN_PULSE_SHARE = 0.3
 # Windows are sized for a ring this much slower than the one measured in the short first run
 RING_MARGIN = 0.95
 PROBE_STOP = 3e-9
+# The run takes about 9 CPU minutes; the limit leaves room for a CI that shares its cores.
+RUN_MINUTES = 80
 # Solve the operating point at 0.30 V and ramp vtune to the top, because at ff, -40 C Newton
 # finds no operating point with vtune at 0.36 V.
 OP_VTUNE = 0.30
@@ -268,7 +270,8 @@ def main():
     # Measure the ring in a short run held in reset
     print(f"divider bench at {corner}: ring frequency first")
     windows, requests = schedule(6e9)
-    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "probe.raw", PROBE_STOP), folder, "probe")
+    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "probe.raw", PROBE_STOP), folder, "probe",
+                              timeout_minutes=RUN_MINUTES)
     probe = read_raw(raw_path, SAVED)
     rises = crossings(probe["time"], probe["v(clk)"], vdd / 2, "rise")
     rises = rises[rises > PROBE_STOP / 2]
@@ -281,7 +284,8 @@ def main():
     print(f"ring near {ring_frequency / 1e9:.2f} GHz, N 8 to 15 in one run of {stop * 1e9:.0f} ns")
 
     # Count every divisor and pass through reset twice
-    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "divider.raw"), folder, "divider")
+    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "divider.raw"), folder, "divider",
+                              timeout_minutes=RUN_MINUTES)
     data = read_raw(raw_path, SAVED)
     miscounts, shortest = evaluate(data, vdd, windows, requests)
     t = data["time"]

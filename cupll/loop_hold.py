@@ -140,7 +140,7 @@ def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
     """Ring frequency before the divider's first edge and the time of that edge, reference held low
     until an optional probe edge, which gives the PFD's delays from reference and divider."""
     deck = hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step, probe=probe)
-    _, raw = ngspice.run(deck, folder, tag, timeout_minutes=10)
+    _, raw = ngspice.run(deck, folder, tag, timeout_minutes=30)
     waves = measure.read_raw(raw, PROBED if probe is not None else SAVED)
     t = waves["time"]
     if t[-1] < PRE_STOP * 0.999:
@@ -282,7 +282,7 @@ def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     # Start the reference ramp half an edge early, so that its mid-level crossing lands on the divider's
     lead = 0.5 * REF_EDGE
     deck = hold_deck(preset, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
-    _, raw = ngspice.run(deck, folder, "hold", timeout_minutes=30)
+    _, raw = ngspice.run(deck, folder, "hold", timeout_minutes=80)
     return measure.read_raw(raw, SAVED)
 
 
