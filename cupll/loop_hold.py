@@ -1,8 +1,6 @@
 # loop held in lock on transistors
 
 import csv
-import os
-import resource
 from pathlib import Path
 
 import numpy as np
@@ -284,11 +282,6 @@ def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     deck = hold_deck(preset, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
     _, raw = ngspice.run(deck, folder, "hold", timeout_minutes=80)
     return measure.read_raw(raw, SAVED)
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
 
 
 def run_hold(corner, vdd, folder, preset):

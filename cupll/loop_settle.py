@@ -1,7 +1,6 @@
 # loop settling and step model
 
 import csv
-import os
 import resource
 import subprocess
 import sys
@@ -10,11 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from cupll import measure, ngspice, ring_bench
+from cupll.pll import DIVIDE, REF_EDGE, REF_PERIOD, ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
-REF_PERIOD = 4e-9
-REF_EDGE = 20e-12
-DIVIDE = 15
 TARGET = DIVIDE / REF_PERIOD
 
 # oscillator fit
