@@ -17,17 +17,21 @@ N_RANGE = range(8, 16)
 FIXED_UNITS = 6
 CODE_MAX = 7
 
-# Design point of the loop filter: band 0 at tt, 27.3 GHz/V over the 0.08 V lock range of the ring
-# bench, 6 pump units (code 0) and N = 15.
-DESIGN_KVCO = 27.3e9
-DESIGN_LOCK_RANGE = 0.08
 DESIGN_N = 15
 
-# Pump units times count difference at the design point, 6 * 256 * 27.3e9 * 0.08 / (15 * 250e6) = 894.5
-PRODUCT = 895
+# Pump units times count difference, centred so that the hottest and coolest (N, band, corner) of the
+# ring run lie equally far inside 6 to 13 units: sqrt(6 * 13 * 99 * 179) = 1176, from
+# python3 -m cupll.loopgain RING --range-follows-pump
+PRODUCT = 1176
+
+
+def thresholds(product):
+    """Count differences at or below which the code passes 0, 1, ... 6: floor(2 P / (2k + 13))."""
+    return tuple(2 * product // (2 * k + 2 * FIXED_UNITS + 1) for k in range(CODE_MAX))
+
 
 # The code reaches k + 1 when (2k + 13) * D <= 2 * PRODUCT, so each threshold is a constant of the logic
-THRESHOLDS = tuple(2 * PRODUCT // (2 * k + 2 * FIXED_UNITS + 1) for k in range(CODE_MAX))
+THRESHOLDS = thresholds(PRODUCT)
 
 # Band whose lock range is centred nearest N * 250 MHz, from signoff sim ring at tt_0v70_25c
 START_BAND = {8: 6, 9: 5, 10: 4, 11: 3, 12: 3, 13: 2, 14: 2, 15: 1}
@@ -97,17 +101,19 @@ def brackets(low, high):
     return low < WINDOW < high
 
 
-def pump_code(low, high):
+def pump_code(low, high, product=PRODUCT):
     """Code from the v_lo and v_hi counts of the chosen band, and whether it hit an end of the range."""
     low, high = check_count(low, "count at v_lo"), check_count(high, "count at v_hi")
+    if isinstance(product, bool) or not isinstance(product, numbers.Integral) or product <= 0:
+        raise CountError(f"the product must be a positive integer, not {product!r}")
     difference = high - low
     if difference <= 0:
         raise CountError(f"the count at v_hi ({high}) must exceed the count at v_lo ({low})")
-    code = sum(1 for threshold in THRESHOLDS if difference <= threshold)
+    code = sum(1 for threshold in thresholds(product) if difference <= threshold)
 
     # Flag an ideal unit count that rounds below 6 or above 13
-    below = (2 * FIXED_UNITS - 1) * difference > 2 * PRODUCT
-    above = (2 * (FIXED_UNITS + CODE_MAX) + 1) * difference <= 2 * PRODUCT
+    below = (2 * FIXED_UNITS - 1) * difference > 2 * product
+    above = (2 * (FIXED_UNITS + CODE_MAX) + 1) * difference <= 2 * product
     return code, below or above
 
 

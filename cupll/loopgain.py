@@ -2,10 +2,16 @@
 
 import argparse
 import math
+import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
+
+from cupll import calibration
+from cupll.corners import CORNERS
 
 
 def _positive(value, label, allow_zero=False):
@@ -130,22 +136,293 @@ def size_filter(kvco_hz_per_v, n, f3db_target_hz, icp=60e-6, f_ref=250e6,
     return loop_for(brentq(miss, low, high, xtol=1e-6, rtol=1e-12))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Size the loop filter for a closed-loop bandwidth.")
-    parser.add_argument("--kvco", type=float, default=3e9, help="VCO gain in Hz/V")
-    parser.add_argument("--n", type=float, default=15, help="divider modulus")
-    parser.add_argument("--f3db", type=float, default=8e6, help="closed-loop -3 dB frequency in Hz")
-    parser.add_argument("--icp", type=float, default=60e-6, help="pump current in A")
-    arguments = parser.parse_args()
+# Closed-loop limits after pump calibration, and the bandwidth the sizing aims at
+BANDWIDTH_LIMITS = (5.6e6, 10.4e6)
+PHASE_MARGIN_MIN = 55.0
+TARGET_F3DB = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
 
-    print(f"sizing for K_VCO = {arguments.kvco:.4g} Hz/V, N = {arguments.n:g}, "
-          f"I_cp = {arguments.icp:.3g} A, f3db = {arguments.f3db:.4g} Hz")
-    loop = size_filter(arguments.kvco, arguments.n, arguments.f3db, icp=arguments.icp)
-    print(f"R1 = {loop.r1:.4g} ohm, C1 = {loop.c1:.4g} F, C2 = {loop.c2:.4g} F, I_cp = {loop.icp:.3g} A")
-    print(f"f_c = {loop.crossover() / 1e6:.3f} MHz, zero = {loop.zero_hz / 1e6:.3f} MHz, "
-          f"pole = {loop.pole_hz / 1e6:.2f} MHz")
-    print(f"f3db = {loop.f3db() / 1e6:.3f} MHz, phase margin = {loop.phase_margin():.2f} deg")
+# Pump unit at vctrl = 0.31 V, a sixth of the code 0 current in tests/test_chargepump.py
+PUMP_UNIT = {"tt_0v70_25c": 17.68e-6, "ss_0v665_125c": 15.48e-6, "ff_0v735_m40c": 20.73e-6}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+FILTER_LINE = re.compile(r"^\s*(R1|C1|C2)\s+\S+\s+\S+\s+\{([^}]*)\}", re.IGNORECASE | re.MULTILINE)
+RING_LINE = re.compile(r"^(band(\d+)_fmin_ghz|band(\d+)_fmax_ghz|kvco(\d+)_mhz_per_v) = (\S+)\s*$", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Band:
+    f_lo: float
+    f_hi: float
+    kvco: float
+
+    @property
+    def lock_range(self):
+        return (self.f_hi - self.f_lo) / self.kvco
+
+
+@dataclass(frozen=True)
+class Filter:
+    r1: float
+    c1: float
+    c2: float
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    n: int
+    band: int
+    difference: int
+    code: int
+    clamped: bool
+    units: float
+    f3db: float
+    phase_margin: float
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def read_filter(netlist):
+    """Nominal R1, C1 and C2 of the loop filter netlist, before the corner scale factors."""
+    values = {}
+    for name, expression in FILTER_LINE.findall(netlist):
+        factor, _, scale = expression.partition("*")
+        if scale.strip() not in ("res_scale", "cap_scale"):
+            raise ValueError(f"{name} is not written as value*scale: {expression}")
+        values[name.upper()] = spice_number(factor)
+    missing = {"R1", "C1", "C2"} - set(values)
+    if missing:
+        raise ValueError(f"the loop filter netlist lacks {', '.join(sorted(missing))}")
+    return Filter(values["R1"], values["C1"], values["C2"])
+
+
+def read_ring_log(text, bands=calibration.BANDS):
+    """Lock-range frequencies and gain of every band, from the figures a ring bench prints."""
+    figures = {}
+    for name, *_, value in RING_LINE.findall(text):
+        if name in figures:
+            raise ValueError(f"the ring log prints {name} twice")
+        figures[name] = value
+    table = {}
+    for band in range(bands):
+        names = (f"band{band}_fmin_ghz", f"band{band}_fmax_ghz", f"kvco{band}_mhz_per_v")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise ValueError(f"the ring log lacks {', '.join(missing)}")
+        try:
+            f_lo, f_hi, kvco = (float(figures[name]) for name in names)
+        except ValueError:
+            raise ValueError(f"band {band}: unreadable figure in {[figures[name] for name in names]}") from None
+        if not all(math.isfinite(value) and value > 0 for value in (f_lo, f_hi, kvco)) or f_hi <= f_lo:
+            raise ValueError(f"band {band}: {f_lo} to {f_hi} GHz at {kvco} MHz/V is not a tuning band")
+        table[band] = Band(f_lo * 1e9, f_hi * 1e9, kvco * 1e6)
+    return table
+
+
+def read_ring_runs(folder, corners=CORNERS):
+    """Bands of every corner from FOLDER/CORNER/command.log, as a ring bench run leaves them."""
+    return {corner: read_ring_log((Path(folder) / corner / "command.log").read_text()) for corner in corners}
+
+
+def read_tuning(text):
+    """Tuning curve of every band from the tuning.csv of a ring bench run: {corner: {band: (volts, hertz)}}."""
+    lines = [line.strip() for line in text.strip().splitlines() if line.strip()]
+    if not lines or lines[0].split(",")[:4] != ["corner", "band", "vtune", "freq_ghz"]:
+        raise ValueError("the tuning table lacks its header corner,band,vtune,freq_ghz")
+    points = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            corner, band, vtune, frequency = fields[0], int(fields[1]), float(fields[2]), float(fields[3])
+        except (IndexError, ValueError):
+            raise ValueError(f"unreadable tuning row {line!r}") from None
+        if not (math.isfinite(vtune) and math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"tuning row {line!r} holds no frequency")
+        points.setdefault(corner, {}).setdefault(band, []).append((vtune, frequency * 1e9))
+    curves = {}
+    for corner, bands in points.items():
+        curves[corner] = {}
+        for band, pairs in bands.items():
+            pairs.sort()
+            volts, hertz = (np.array(values) for values in zip(*pairs))
+            if volts.size < 2 or np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+                raise ValueError(f"{corner} band {band}: the curve does not rise with vtune")
+            curves[corner][band] = (volts, hertz)
+    return curves
+
+
+def bands_over(curves, v_lo, v_hi):
+    """Bands over another lock range, read from the tuning curves by linear interpolation."""
+    table = {}
+    for band, (volts, hertz) in curves.items():
+        if not volts[0] <= v_lo < v_hi <= volts[-1]:
+            raise ValueError(f"band {band}: {v_lo} to {v_hi} V lies outside the curve's {volts[0]} to {volts[-1]} V")
+        f_lo, f_hi = np.interp([v_lo, v_hi], volts, hertz)
+        table[band] = Band(float(f_lo), float(f_hi), float((f_hi - f_lo) / (v_hi - v_lo)))
+    return table
+
+
+def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners=CORNERS):
+    """Bands of every corner with v_hi - v_lo in proportion to the pump unit times res_scale.
+
+    The preset makes v_hi - v_lo from the same ib as the pump, through a resistor of the same kind as
+    R1, so the lock range follows I_unit * res_scale and the code rule holds I_cp * R1 * K_VCO / N.
+    v_lo stays where the ring run put it.
+    """
+    curves = read_tuning((Path(folder) / reference / "tuning.csv").read_text())
+    ring = {}
+    logged = read_ring_runs(folder, corners)
+    span = logged[reference][0].lock_range
+    for corner in corners:
+        table = read_tuning((Path(folder) / corner / "tuning.csv").read_text())
+        if corner not in table:
+            raise ValueError(f"the tuning table of {corner} holds no rows for it")
+        curves = table[corner]
+        volts, hertz = curves[0]
+        v_lo = float(volts[np.argmin(np.abs(hertz - logged[corner][0].f_lo))])
+        scale = (unit_current[corner] * CORNERS[corner]["res_scale"]
+                 / (unit_current[reference] * CORNERS[reference]["res_scale"]))
+        ring[corner] = bands_over(curves, v_lo, v_lo + span * scale)
+    return ring
+
+
+def chosen_band(bands, n):
+    """Band and counts that the calibration's search gives at this N."""
+    def counts(band):
+        return tuple(calibration.count_edges(value, n) for value in (bands[band].f_lo, bands[band].f_hi))
+
+    result = calibration.search(n, counts)
+    if result.noband:
+        raise ValueError(f"no band brackets N = {n}")
+    return result.band, result.counts[result.band]
+
+
+def corner_loop(corner, filter_values, units, unit_current, band, n, delay=None):
+    res_scale, cap_scale = CORNERS[corner]["res_scale"], CORNERS[corner]["cap_scale"]
+    return Loop(icp=units * unit_current, r1=filter_values.r1 * res_scale, c1=filter_values.c1 * cap_scale,
+                c2=filter_values.c2 * cap_scale, kvco=band.kvco, n=n, delay=delay)
+
+
+def ideal_units(corner, filter_values, unit_current, band, n, target=TARGET_F3DB):
+    """Unit count, not rounded, that puts the -3 dB point of this case on the target."""
+    def miss(units):
+        return corner_loop(corner, filter_values, units, unit_current, band, n).f3db() - target
+
+    if miss(0.5) > 0 or miss(100) < 0:
+        raise ValueError(f"{corner}, N = {n}: no unit count from 0.5 to 100 gives {target / 1e6:.2f} MHz")
+    return brentq(miss, 0.5, 100, xtol=1e-6)
+
+
+def loop_table(ring, filter_values, unit_current, product=calibration.PRODUCT, target=TARGET_F3DB):
+    """Band, code, -3 dB frequency and phase margin for every corner of ring and every N."""
+    rows = []
+    for corner, bands in ring.items():
+        if corner not in unit_current:
+            raise ValueError(f"no pump unit current for {corner}")
+        for n in calibration.N_RANGE:
+            band, (low, high) = chosen_band(bands, n)
+            code, clamped = calibration.pump_code(low, high, product)
+            loop = corner_loop(corner, filter_values, calibration.FIXED_UNITS + code, unit_current[corner],
+                               bands[band], n)
+            units = ideal_units(corner, filter_values, unit_current[corner], bands[band], n, target)
+            rows.append(Row(corner, n, band, high - low, code, clamped, units, loop.f3db(), loop.phase_margin()))
+    return rows
+
+
+def worst_cases(rows):
+    """The rows with the lowest and highest bandwidth, the least margin and the extreme unit counts."""
+    if not rows:
+        raise ValueError("no rows to judge")
+    return {
+        "lowest bandwidth": min(rows, key=lambda row: row.f3db),
+        "highest bandwidth": max(rows, key=lambda row: row.f3db),
+        "least phase margin": min(rows, key=lambda row: row.phase_margin),
+        "hottest, fewest units": min(rows, key=lambda row: row.units),
+        "coolest, most units": max(rows, key=lambda row: row.units),
+    }
+
+
+def centred_product(ring):
+    """Product that puts the unit counts of the hottest and coolest cases equally far inside 6 to 13.
+
+    The unit count 6 + code is P / D, so P = sqrt(6 * 13 * D_min * D_max) gives equal ratios at both ends.
+    """
+    differences = [high - low for bands in ring.values() for n in calibration.N_RANGE
+                   for _, (low, high) in [chosen_band(bands, n)]]
+    low_units = calibration.FIXED_UNITS
+    high_units = calibration.FIXED_UNITS + calibration.CODE_MAX
+    return round(math.sqrt(low_units * high_units * min(differences) * max(differences)))
+
+
+def unit_factor(ring, filter_values, unit_current, product, target=TARGET_F3DB):
+    """Factor on every corner's unit current that centres the bandwidths of the table on the target."""
+    def miss(factor):
+        scaled = {corner: value * factor for corner, value in unit_current.items()}
+        rows = loop_table(ring, filter_values, scaled, product, target)
+        return math.log(min(row.f3db for row in rows) * max(row.f3db for row in rows)) - 2 * math.log(target)
+
+    return brentq(miss, 0.2, 5.0, xtol=1e-4)
+
+
+def within_limits(rows):
+    return all(BANDWIDTH_LIMITS[0] <= row.f3db <= BANDWIDTH_LIMITS[1] and row.phase_margin >= PHASE_MARGIN_MIN
+               and not row.clamped for row in rows)
+
+
+def print_table(rows):
+    print(f"{'corner':15} {'N':>3} {'band':>4} {'D':>4} {'code':>4} {'units':>6} {'f3db':>9} {'margin':>8}")
+    for row in rows:
+        print(f"{row.corner:15} {row.n:3d} {row.band:4d} {row.difference:4d} {row.code:4d}{'*' if row.clamped else ' '}"
+              f"{row.units:6.2f} {row.f3db / 1e6:6.2f} MHz {row.phase_margin:5.1f} deg", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop bandwidth and margin for every N and corner of a ring run.")
+    parser.add_argument("ring", help="folder with CORNER/command.log of a ring bench run")
+    parser.add_argument("--filter", default=str(Path(__file__).resolve().parent.parent / "spice" / "loopfilter.sp"),
+                        help="loop filter netlist")
+    parser.add_argument("--product", type=int, default=calibration.PRODUCT, help="product P of the code rule")
+    parser.add_argument("--range-follows-pump", action="store_true",
+                        help="set each corner's lock range in proportion to the pump unit times res_scale, "
+                             "as the preset makes it, in place of the ring run's own")
+    arguments = parser.parse_args(argv)
+
+    if arguments.range_follows_pump:
+        ring = ranges_following_pump(arguments.ring, PUMP_UNIT)
+    else:
+        ring = read_ring_runs(arguments.ring)
+    filter_values = read_filter(Path(arguments.filter).read_text())
+    print(f"ring run {arguments.ring}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
+          f"C2 {filter_values.c2 * 1e12:.2f} pF, P {arguments.product}", flush=True)
+    for corner, bands in ring.items():
+        print(f"  {corner}: unit {PUMP_UNIT[corner] * 1e6:.2f} uA, lock range {bands[0].lock_range * 1e3:.1f} mV, "
+              f"K_VCO {bands[7].kvco / 1e9:.1f} to {bands[0].kvco / 1e9:.1f} GHz/V", flush=True)
+
+    rows = loop_table(ring, filter_values, PUMP_UNIT, arguments.product)
+    print_table(rows)
+    print("units is the unit count, not rounded, that puts the -3 dB point on "
+          f"{TARGET_F3DB / 1e6:.2f} MHz; * marks a clamped code")
+    for label, row in worst_cases(rows).items():
+        print(f"{label:22}: {row.corner}, N {row.n}, band {row.band}, code {row.code}, units {row.units:.2f}, "
+              f"{row.f3db / 1e6:.2f} MHz, {row.phase_margin:.1f} deg")
+
+    # Product and unit current that centre the code range and the bandwidth
+    product = centred_product(ring)
+    factor = unit_factor(ring, filter_values, PUMP_UNIT, product)
+    print(f"centred product P = {product}, unit current times {factor:.3f} "
+          f"({PUMP_UNIT['tt_0v70_25c'] * factor * 1e6:.2f} uA at tt)")
+    ok = within_limits(rows)
+    print(f"bw_min_mhz = {min(row.f3db for row in rows) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(row.f3db for row in rows) / 1e6:.3f}")
+    print(f"pm_min_deg = {min(row.phase_margin for row in rows):.2f}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

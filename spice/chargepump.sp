@@ -2,10 +2,10 @@
 
 * matched up and down source pair
 .subckt chargepump_unit vdd vss pgate ngate pdrain ndrain
-Rp vdd psource {1.5k*res_scale}
-Np pdrain pgate psource vdd pmos_lvt l=40n nfin=8 $ weak inversion, least vdsat under vctrl near the top
-Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=8 $ long l and 120 mV degeneration for output resistance and matching
-Rn nsource vss {18k*res_scale}
+Rp vdd psource {545*res_scale} $ 1.5k over 2.75, as Rbias_p at the unit's current
+Np pdrain pgate psource vdd pmos_lvt l=40n nfin=22 $ 2.75 times Nbias_p at its density, for I_unit = 11/6 ib with R1 at 130 ohm
+Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=22 $ 2.75 times Nbias_n at its density, long l for output resistance
+Rn nsource vss {6.545k*res_scale} $ 18k over 2.75, 120 mV of degeneration for matching
 Cw_psource psource vss {wire_cap}
 Cw_nsource nsource vss {wire_cap}
 .ends chargepump_unit
@@ -60,7 +60,7 @@ Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pa
 Rservo_source servo_source vss {4k*res_scale} $ matches the servo to servo_ref at the present ib
 Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ copy of the up unit
 Rbias_p vdd pbias_source {1.5k*res_scale}
-Cdummy dummy vss {16p*cap_scale}
+Cdummy dummy vss {44p*cap_scale} $ 2.75 times 16 pF with the unit, so a one-sided pulse sags the dummy node no further
 
 * code inverters
 Nc0b_p c0b c0 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
@@ -108,33 +108,33 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 * up switch drivers
 * With en low both sources are steered into the dummy node, so the output switches hold
 * almost no voltage and vctrl keeps its charge.
-Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
-Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
-Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
-Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 32-fin gate
-Nud_p1 ud_mid enb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
-Nud_p2 pswitch_dummy upb ud_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
-Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
-Nud_n2 pswitch_dummy enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Nud_p1 ud_mid enb vdd vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
+Nud_p2 pswitch_dummy upb ud_mid vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
+Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
+Nud_n2 pswitch_dummy enb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
 
 * down switch drivers
 * In each stack the static enable sits at the rail and the pulse input at the output, so the
 * middle node stays at the rail while the pump is on. With the pulse input at the rail the middle
 * node floated and was coupled 0.2 V below ground at ff, -40 C, and the transient aborted.
-Ndo_p1 do_mid enb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
-Ndo_p2 nswitch_out dnb do_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
-Ndo_n1 nswitch_out dnb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
-Ndo_n2 nswitch_out enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
-Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
-Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
-Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
-Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 16-fin gate
+Ndo_p1 do_mid enb vdd vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
+Ndo_p2 nswitch_out dnb do_mid vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
+Ndo_n1 nswitch_out dnb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
+Ndo_n2 nswitch_out enb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
+Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
 
 * steering switches
-Nsw_up_out vctrl pswitch_out pdrain vdd pmos_lvt l=20n nfin=32 $ lvt, slvt leaked 1.4 nA into vctrl at 125 C with en low
-Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_lvt l=20n nfin=32 $ matches Nsw_up_out
-Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=32 $ 25 mV drop at 85 uA leaves the down sources headroom
-Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=32 $ matches Nsw_dn_out
+Nsw_up_out vctrl pswitch_out pdrain vdd pmos_lvt l=20n nfin=64 $ lvt, slvt leaked 1.4 nA into vctrl at 125 C with en low
+Nsw_up_dummy dummy pswitch_dummy pdrain vdd pmos_lvt l=20n nfin=64 $ matches Nsw_up_out
+Nsw_dn_out vctrl nswitch_out ndrain vss nmos_lvt l=20n nfin=64 $ 35 mV drop at 230 uA leaves the down sources headroom
+Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=64 $ matches Nsw_dn_out
 
 * wire loads
 Cw_vbn vbn vss {wire_cap}

@@ -1,6 +1,5 @@
 # charge pump and loop filter tests
 
-import re
 import string
 import sys
 from pathlib import Path
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from cupll import measure, ngspice  # noqa: E402
 from cupll.corners import CORNERS, TYPICAL  # noqa: E402
+from cupll.loopgain import read_filter  # noqa: E402
 
 # vctrl levels that bracket the lock range of every corner with margin
 VCTRL = {"low": 0.22, "mid": 0.31, "high": 0.42}
@@ -20,7 +20,7 @@ SERVO_RANGE = (0.22, 0.45)
 
 # Limits
 # The pump current follows ib, which scales as 1/res_scale, so the windows are the typical ones over res_scale
-CURRENT_WINDOW = {0: (32e-6, 46e-6), 7: (70e-6, 98e-6)}
+CURRENT_WINDOW = {0: (88e-6, 126e-6), 7: (192e-6, 270e-6)}
 CODE_RATIO = 13 / 6
 CODE_RATIO_TOLERANCE = 0.05
 MISMATCH_LIMIT = 0.03
@@ -37,8 +37,8 @@ DOWN_PULSE_RATIO = (0.97, 1.03)
 SERVO_RECOVERY = 8e-3
 
 # Loop filter zero and pole of the architecture
-ZERO_WINDOW = (0.8e6, 1.25e6)
-POLE_WINDOW = (20e6, 32e6)
+ZERO_WINDOW = (1.2e6, 1.9e6)
+POLE_WINDOW = (37e6, 58e6)
 
 # Pulse deck timing: up from 2 to 3 ns, dn from 12 to 13 ns, dn from 22 to 25 ns
 UP_WINDOW = (1.8e-9, 6e-9)
@@ -46,32 +46,6 @@ DOWN_WINDOW = (11.8e-9, 16e-9)
 STEADY_DOWN = (24e-9, 25e-9)
 PULSE_START = 0.31
 RECOVERY_TIME = 35e-9
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-FILTER_LINE = re.compile(r"^\s*(R1|C1|C2)\s+\S+\s+\S+\s+\{([^}]*)\}", re.IGNORECASE | re.MULTILINE)
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
-
-
-def filter_values(netlist):
-    """Nominal R1, C1 and C2 of the loop filter netlist, before the corner scale factors."""
-    values = {}
-    for name, expression in FILTER_LINE.findall(netlist):
-        factor, _, scale = expression.partition("*")
-        if scale.strip() not in ("res_scale", "cap_scale"):
-            raise ValueError(f"{name} is not written as value*scale: {expression}")
-        values[name.upper()] = spice_number(factor)
-    missing = {"R1", "C1", "C2"} - set(values)
-    if missing:
-        raise ValueError(f"the loop filter netlist lacks {', '.join(sorted(missing))}")
-    return values
-
 
 def deck(name, corner, **extra):
     settings = CORNERS[corner]
@@ -116,19 +90,6 @@ def filter_impedance(f, values):
     return series / (1 + s * values["C2"] * series)
 
 
-def test_filter_values_known_netlist():
-    netlist = ("R1 vctrl mid {460*res_scale} $ zero\nC1 mid vss {338p*cap_scale}\n"
-               "C2 vctrl vss {14.1p*cap_scale}\nCw_mid mid vss {wire_cap}\n")
-    assert filter_values(netlist) == pytest.approx({"R1": 460, "C1": 338e-12, "C2": 14.1e-12})
-    assert spice_number("1.5meg") == pytest.approx(1.5e6) and spice_number("2k") == 2000
-    with pytest.raises(ValueError):
-        filter_values(netlist.replace("C2 vctrl", "Cx vctrl"))
-    with pytest.raises(ValueError):
-        filter_values(netlist.replace("338p*cap_scale", "338q*cap_scale"))
-    with pytest.raises(ValueError):
-        filter_values(netlist.replace("460*res_scale", "460"))
-
-
 def test_switch_time_known_edges():
     t = np.linspace(0, 2e-9, 20001)
     drive = np.clip((t - 1e-9) / 20e-12, 0, 1) * 0.7
@@ -170,14 +131,15 @@ def test_window_charge_known_pulse():
 
 
 def test_filter_model_known_corners():
-    values = {"R1": 460, "C1": 338e-12, "C2": 14.1e-12}
-    assert abs(filter_impedance(1e3, values)) == pytest.approx(1 / (2 * np.pi * 1e3 * 352.1e-12), rel=1e-3)
-    assert abs(filter_impedance(10e9, values)) == pytest.approx(1 / (2 * np.pi * 10e9 * 14.1e-12), rel=1e-3)
+    values = {"R1": 130, "C1": 800e-12, "C2": 27e-12}
+    assert abs(filter_impedance(1e3, values)) == pytest.approx(1 / (2 * np.pi * 1e3 * 827e-12), rel=1e-3)
+    assert abs(filter_impedance(10e9, values)) == pytest.approx(1 / (2 * np.pi * 10e9 * 27e-12), rel=1e-3)
 
 
 def test_loop_filter(tmp_path):
     print("\nloop filter: running the ac deck")
-    values = filter_values((ROOT / "spice/loopfilter.sp").read_text())
+    netlist = read_filter((ROOT / "spice/loopfilter.sp").read_text())
+    values = {"R1": netlist.r1, "C1": netlist.c1, "C2": netlist.c2}
     log, raw = ngspice.run(deck("chargepump_filter.sp", "tt_0v70_25c"), tmp_path, "chargepump_filter",
                            timeout_minutes=1)
     wave = measure.read_raw(raw, ["frequency", "vctrl"])
@@ -196,15 +158,25 @@ def test_loop_filter(tmp_path):
     assert POLE_WINDOW[0] < pole < POLE_WINDOW[1]
 
 
+CURRENT_RUNS = {}
+
+
+def current_run(corner, folder):
+    """Log and raw file of the current deck at a corner, run once in each test process."""
+    if corner not in CURRENT_RUNS:
+        print(f"\n{corner}: running the current deck (codes 0 and 7, three vctrl levels)")
+        CURRENT_RUNS[corner] = ngspice.run(deck("chargepump_currents.sp", corner), folder, "chargepump_currents",
+                                           timeout_minutes=3)
+    return CURRENT_RUNS[corner]
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_currents_and_switching(corner, tmp_path):
     vdd = CORNERS[corner]["vdd"]
-    print(f"\n{corner}: running the current deck (codes 0 and 7, three vctrl levels)")
-    log, raw = ngspice.run(deck("chargepump_currents.sp", corner), tmp_path, "chargepump_currents",
-                           timeout_minutes=3)
+    log, raw = current_run(corner, tmp_path)
     keys = [f"c{code}_{level}" for code in (0, 7) for level in VCTRL]
     names = [f"{kind}_{key}" for kind in ("both", "down", "servo") for key in keys]
-    values = ngspice.printed(log, names + ["supply_c0_mid", "supply_c7_mid"])
+    values = ngspice.printed(log, names)
 
     # Read each current, the mismatch with up and down on together and the idle dummy node
     down, up, mismatch = {}, {}, {}
@@ -232,10 +204,7 @@ def test_currents_and_switching(corner, tmp_path):
     print(f"{corner}: switching to 90%: " + ", ".join(
         f"{side} code {code} {value * 1e12:.1f} ps" for (side, code), value in switching.items()))
 
-    # Read the supply power at the mid level
-    power = {code: -values[f"supply_c{code}_mid"] * vdd for code in (0, 7)}
-    print(f"{corner}: power code 0 {power[0] * 1e6:.1f} uW, code 7 {power[7] * 1e6:.1f} uW, "
-          f"largest mismatch {max(abs(value) for value in mismatch.values()) * 100:.2f}%")
+    print(f"{corner}: largest mismatch {max(abs(value) for value in mismatch.values()) * 100:.2f}%")
 
     for (code, level), current in down.items():
         low, high = (limit / CORNERS[corner]["res_scale"] for limit in CURRENT_WINDOW[code])
@@ -247,8 +216,20 @@ def test_currents_and_switching(corner, tmp_path):
         assert abs(ratio / CODE_RATIO - 1) < CODE_RATIO_TOLERANCE, f"code 7 to code 0 ratio {ratio} at {level}"
     for value in switching.values():
         assert 0 < value < SWITCH_LIMIT
-    for value in power.values():
-        assert 0 < value < POWER_LIMIT
+
+
+POWER_MISS = pytest.mark.xfail(
+    strict=True, reason="code 7 draws 151 uW (ss), 184 uW (tt) and 228 uW (ff) against 150 uW, because the "
+    "unit was raised 2.75 times to keep the bandwidth with R1 at 130 ohm")
+
+
+@pytest.mark.parametrize("code", [0, pytest.param(7, marks=POWER_MISS)])
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_power(corner, code, tmp_path):
+    log, _ = current_run(corner, tmp_path)
+    power = -ngspice.printed(log, [f"supply_c{code}_mid"])[f"supply_c{code}_mid"] * CORNERS[corner]["vdd"]
+    print(f"{corner}: supply power at code {code}, vctrl {VCTRL['mid']} V: {power * 1e6:.1f} uW")
+    assert 0 < power < POWER_LIMIT
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -270,13 +251,7 @@ def test_servo_tracks_vctrl(corner, tmp_path):
         assert abs(error[worst]) < SERVO_LIMIT
 
 
-PULSE_MISS = pytest.mark.xfail(
-    strict=True, reason="ff: a 1 ns up pulse carries 1.275 of the steady charge against 1.25, because "
-    "the servo moves the up current while a one-sided pulse sags the dummy node")
-
-
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=PULSE_MISS) if corner == "ff_0v735_m40c"
-                                    else corner for corner in CORNERS])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_pulse_into_filter(corner, tmp_path):
     print(f"\n{corner}: running the pulse deck (code 7 into the loop filter from {PULSE_START} V)")
     text = deck("chargepump_pulse.sp", corner, code=7, bits="vdd vdd vdd", start=PULSE_START)

@@ -32,7 +32,7 @@ Xbias vdd_bias 0 vdd_bias vdd_bias vdd_bias ib vswing bias
 X1 vdd 0 up upb dn dnb $bits vdd ib vctrl chargepump
 Vsense vctrl filter 0
 Xfilter filter 0 loopfilter
-.ic v(vctrl)=$start v(filter)=$start v(xfilter.mid)=$start v(x1.dummy)=$start v(x1.smooth)=$start
+.ic v(vctrl)=$start v(filter)=$start v(xfilter.mid)=$start v(x1.smooth)=$start
 
 .save v(vctrl) v(x1.dummy) i(vsense)
 .tran 1p 40n 0 5p
