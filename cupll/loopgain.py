@@ -375,11 +375,12 @@ def within_limits(rows):
                and not row.clamped for row in rows)
 
 
-def print_table(rows):
-    print(f"{'corner':15} {'N':>3} {'band':>4} {'D':>4} {'code':>4} {'units':>6} {'f3db':>9} {'margin':>8}")
+def print_table(rows, product):
+    print(f"{'corner':15} {'N':>3} {'band':>4} {'D':>4} {'P/D':>6} {'code':>4} {'units':>6} {'f3db':>9} {'margin':>8}")
     for row in rows:
-        print(f"{row.corner:15} {row.n:3d} {row.band:4d} {row.difference:4d} {row.code:4d}{'*' if row.clamped else ' '}"
-              f"{row.units:6.2f} {row.f3db / 1e6:6.2f} MHz {row.phase_margin:5.1f} deg", flush=True)
+        print(f"{row.corner:15} {row.n:3d} {row.band:4d} {row.difference:4d} {product / row.difference:6.2f} "
+              f"{row.code:4d}{'*' if row.clamped else ' '}{row.units:6.2f} {row.f3db / 1e6:6.2f} MHz "
+              f"{row.phase_margin:5.1f} deg", flush=True)
 
 
 def main(argv=None):
@@ -405,12 +406,19 @@ def main(argv=None):
               f"K_VCO {bands[7].kvco / 1e9:.1f} to {bands[0].kvco / 1e9:.1f} GHz/V", flush=True)
 
     rows = loop_table(ring, filter_values, PUMP_UNIT, arguments.product)
-    print_table(rows)
-    print("units is the unit count, not rounded, that puts the -3 dB point on "
-          f"{TARGET_F3DB / 1e6:.2f} MHz; * marks a clamped code")
+    print_table(rows, arguments.product)
+    print(f"P/D is the rule's unit count before rounding, units the count that puts the -3 dB point on "
+          f"{TARGET_F3DB / 1e6:.2f} MHz, and * marks a clamped code")
     for label, row in worst_cases(rows).items():
         print(f"{label:22}: {row.corner}, N {row.n}, band {row.band}, code {row.code}, units {row.units:.2f}, "
               f"{row.f3db / 1e6:.2f} MHz, {row.phase_margin:.1f} deg")
+
+    # Room left at both ends of the code range
+    high_units = calibration.FIXED_UNITS + calibration.CODE_MAX
+    least = arguments.product / max(row.difference for row in rows)
+    most = arguments.product / min(row.difference for row in rows)
+    print(f"rule's unit count {least:.2f} to {most:.2f}: {100 * (least / calibration.FIXED_UNITS - 1):.1f}% above "
+          f"{calibration.FIXED_UNITS} and {100 * (1 - most / high_units):.1f}% under {high_units}")
 
     # Product and unit current that centre the code range and the bandwidth
     product = centred_product(ring)

@@ -10,7 +10,7 @@ Cw_psource psource vss {wire_cap}
 Cw_nsource nsource vss {wire_cap}
 .ends chargepump_unit
 
-* reference element at half the unit current
+* reference element at a third of ib
 .subckt chargepump_half vdd vss gate drain
 Rp vdd source {36k*res_scale}
 Np drain gate source vdd pmos_lvt l=40n nfin=4 $ 120 mV degeneration against threshold offset
@@ -25,16 +25,16 @@ Xref2 vdd vss ib ib chargepump_half
 Xref3 vdd vss ib ib chargepump_half
 
 * down bias
-Nchain vbn ib chain_source vdd pmos_lvt l=40n nfin=8 $ two reference elements in one, one unit current
+Nchain vbn ib chain_source vdd pmos_lvt l=40n nfin=8 $ two reference elements in one, 2/3 ib
 Rchain vdd chain_source {18k*res_scale}
-Nbias_n vbn vbn nbias_source vss nmos_lvt l=40n nfin=8 $ copy of the down unit
+Nbias_n vbn vbn nbias_source vss nmos_lvt l=40n nfin=8 $ the down unit scaled by 8/22
 Rbias_n nbias_source vss {18k*res_scale}
 
 * up bias servo
 * The down sources set the pump current. The up bias is trimmed until the dummy node, which takes
 * both sources while the pump is idle, sits at vctrl, so up matches down at the present vctrl and
 * offsets in the sources cancel. During a one-sided up pulse the dummy node sags and the up current
-* grows, by about 1% after 100 ps and 9% after 1 ns at code 7.
+* grows, so a 1 ns up pulse at code 7 carries 3% (ss) to 23% (ff) more than the steady charge.
 * Only the vctrl input is filtered, so the servo ignores the step that each pulse puts on C2.
 * The dummy input closes the loop and stays unfiltered.
 Rsmooth vctrl smooth {200k*res_scale}
@@ -43,7 +43,7 @@ Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=12 $ low density, so t
 Rfollow_out sense_out vss {150k*res_scale}
 Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=12 $ matches Nfollow_out
 Rfollow_dummy sense_dummy vss {150k*res_scale}
-Ntail tail ib tail_source vdd pmos_lvt l=40n nfin=2 $ about one unit current with little degeneration, for headroom at the top of vctrl
+Ntail tail ib tail_source vdd pmos_lvt l=40n nfin=2 $ about 2/3 ib with little degeneration, for headroom at the top of vctrl
 Rtail vdd tail_source {1.5k*res_scale}
 Npair_out servo_ref sense_out tail vdd pmos_slvt l=40n nfin=8 $ low vsg keeps the tail saturated at the top of vctrl
 Npair_dummy servo sense_dummy tail vdd pmos_slvt l=40n nfin=8 $ matches Npair_out
@@ -58,7 +58,7 @@ Rgain_dc gain_mid servo_ref {900k*res_scale}
 Cgain gain_mid servo_ref {30f*cap_scale}
 Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pair its drain headroom
 Rservo_source servo_source vss {4k*res_scale} $ matches the servo to servo_ref at the present ib
-Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ copy of the up unit
+Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ the up unit scaled by 8/22
 Rbias_p vdd pbias_source {1.5k*res_scale}
 Cdummy dummy vss {44p*cap_scale} $ 2.75 times 16 pF with the unit, so a one-sided pulse sags the dummy node no further
 
