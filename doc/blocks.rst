@@ -1,7 +1,7 @@
-Preset, pump, PFD and output mux
-================================
+Preset, pump, PFD, loop filter and output mux
+=============================================
 
-These four blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
+These five blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
 and precharges vctrl to v_mid. The PFD drives the charge pump, which steers its current into the
 loop filter or into a dummy node held at vctrl. The output mux picks the PLL clock or the
 reference for ``clk_out`` without a short pulse.
@@ -25,8 +25,10 @@ Ports
      - ``vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune``. ``ib`` sinks 10 uA from a
        PMOS diode at the pin. The selects are one-hot, ``sel_loop`` puts vctrl on vtune.
    * - ``chargepump``
-     - ``vdd vss up upb dn dnb c0 c1 c2 en ib vctrl``. I_cp = I_unit * (6 + code), with I_unit two
-       thirds of ``ib``. With ``en`` low both sources run into the dummy node.
+     - ``vdd vss up upb dn dnb c0 c1 c2 en ib vctrl``. I_cp = I_unit * (6 + code), with I_unit
+       11/6 of ``ib``. With ``en`` low both sources run into the dummy node.
+   * - ``loopfilter``
+     - ``vctrl vss``. R1 in series with C1, and C2, from vctrl to vss.
    * - ``pfd``
      - ``vdd vss ref div en up upb dn dnb``. ``en`` low holds both flops in reset.
    * - ``outmux``
@@ -162,9 +164,18 @@ sources while the pump is idle, sits at vctrl. Source followers shift vctrl and 
 into a PMOS pair, whose load carries 1 Mohm at dc and 100 kohm above about 5 MHz. The servo input
 from vctrl passes a 20 ns filter, so it ignores the step that each pulse puts on C2.
 
-Currents and matching from ``python3 -m pytest -q -s tests/test_chargepump.py``. The currents are
-taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep runs from 0.22 to 0.45 V, which covers
-the lock range of every corner with about 20 mV to spare.
+Each unit is 22 fins on each side, 2.75 times the bias devices that set its gate (8 fins at 2/3 of
+ib) at the same current density and source drop. I_unit is therefore 11/6 of ib, about 17.7 uA at
+tt, and it follows 1/res_scale as ib does. The unit was raised from 8 fins when R1 went from 460 to
+130 ohm, so that I_cp * R1 and the loop bandwidth stay where they were. The steering switches went
+from 32 to 64 fins to keep their drop under 35 mV at code 7, and the dummy capacitor from 16 to
+44 pF, so the dummy node sags no faster during a one-sided pulse. The switch drivers were kept at
+their former size, because doubled drivers loaded the PFD enough to skew upb from up by 2.2 ps at
+ss.
+
+Currents and matching from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py``. The currents
+are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep runs from 0.22 to 0.45 V, which
+covers the lock range of every corner with about 20 mV to spare. The run took 2.8 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -175,42 +186,50 @@ the lock range of every corner with about 20 mV to spare.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - down current, code 0, 0.22 / 0.31 / 0.42 V
-     - 38.0 / 38.9 / 39.3 uA
-     - 38.9 / 41.3 / 42.0 uA
-     - 36.3 / 36.9 / 37.2 uA
+     - 103.5 / 106.1 / 107.2 uA
+     - 89.3 / 92.9 / 94.2 uA
+     - 122.3 / 124.4 / 125.5 uA
    * - down current, code 7, the same levels
-     - 81.9 / 84.2 / 85.1 uA
-     - 82.1 / 88.7 / 90.4 uA
-     - 78.6 / 79.8 / 80.5 uA
+     - 222.5 / 229.4 / 232.0 uA
+     - 189.8 / 200.1 / 203.2 uA
+     - 263.8 / 269.2 / 271.8 uA
    * - largest up/down mismatch, codes 0 and 7
-     - 0.18%
      - 0.32%
-     - 0.24%
+     - 0.39%
+     - 0.54%
    * - dummy node from vctrl, worst over 0.22 to 0.45 V
-     - 1.1 mV
-     - 3.0 mV
-     - 0.3 mV
+     - 0.6 mV
+     - 2.5 mV
+     - 1.4 mV
    * - switching to 90% of the current, up / dn, code 7
-     - 12.7 / 12.0 ps
-     - 16.4 / 15.7 ps
-     - 11.1 / 9.5 ps
+     - 20.6 / 16.3 ps
+     - 26.7 / 21.7 ps
+     - 16.4 / 12.7 ps
    * - charge of a 1 ns up / dn pulse over the steady current
-     - 1.038 / 1.001
-     - 0.924 / 1.004
-     - 1.172 / 1.000
+     - 1.090 / 1.000
+     - 1.030 / 1.002
+     - 1.226 / 0.999
    * - leakage with en low, worst level
-     - 0.03 nA
-     - 0.31 nA
-     - 0.04 nA
+     - 0.06 nA
+     - 0.80 nA
+     - 0.08 nA
    * - supply power at 0.31 V, code 0 / 7
-     - 51 / 82 uW
-     - 51 / 83 uW
-     - 51 / 83 uW
+     - 98 / 184 uW
+     - 80 / 151 uW
+     - 122 / 228 uW
 
-A one-sided up pulse lets the dummy node sag by up to 25 mV, and the servo moves the up current
+A one-sided up pulse lets the dummy node sag by up to 30 mV, and the servo moves the up current
 while the pulse lasts. In lock both sources switch together for the reset pulse, so the dummy node
 sees only the phase error. After the pulse the servo recovers through its lag network in about
 100 ns.
+
+The pulse deck starts vctrl and the filter at 0.31 V but leaves the dummy node to the operating
+point. Held at 0.31 V, the dummy node sat 1.8 mV from the servo's own balance at ss, and the
+servo was still pulling the up bias back when the pulse came, so the up pulse read 0.894.
+
+The pump draws its whole current at every instant, into vctrl or into the dummy node, so its
+power grows with the code. Code 7 misses the block's 150 uW budget at every corner, and the test
+lists it as an expected failure.
 
 PFD
 ---

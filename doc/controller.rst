@@ -94,17 +94,20 @@ high. Otherwise the controller goes to NOBAND and keeps no band, so a band that 
 (c_hi <= c_lo) ends there too.
 
 The code comes from D = c_hi - c_lo, which equals 256 * K_VCO * (v_hi - v_lo) / (N * f_ref). The
-loop crossover follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code) and I_unit two thirds
-of ib. v_hi - v_lo is ib times a resistance of the same kind as R1, so holding (6 + code) * D at a
-constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner, and the
-controller needs no knowledge of ib or res_scale. P comes from the point for which the loop filter
-was sized (27.3 GHz/V over the 0.08 V lock range at tt, 6 units, N = 15):
+loop crossover follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code) and I_unit = 11/6 of
+ib. The preset makes v_hi - v_lo from the same ib through a resistor of the same kind as R1, so
+holding (6 + code) * D at a constant P holds I_cp * K_VCO * R1 / N at its design value for every
+band, N and corner, and the controller needs no knowledge of ib or res_scale.
 
-P = 6 * 256 * 27.3 GHz/V * 0.08 V / (15 * 250 MHz) = 894.5, taken as 895.
+P is centred on the spread of D. Over N = 8 to 15 and the three corners of the ring run, the band
+that the search keeps has D from 99 (ss, N = 15) to 179 (ff, N = 8), so
 
-The code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
-6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
-The logic can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
+P = sqrt(6 * 13 * 99 * 179) = 1176,
+
+which puts the unit count P / D at 6.57 to 11.88, about 9% inside both ends of 6 to 13. The code is
+the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count 6 + code
+nearest P / D, with halves rounded up, using only constants and one comparison per code. The logic
+can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
 
 .. list-table::
    :header-rows: 1
@@ -112,39 +115,48 @@ The logic can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
    * - D
      - code
      - 6 + code against P / D
-   * - 138 and above
+   * - 181 and above
      - 0
-     - 6.5 and below, clamped from D = 163 (P / D under 5.5)
-   * - 120 to 137
+     - 6.5 and below, clamped from D = 214 (P / D under 5.5)
+   * - 157 to 180
      - 1
      - 6.5 to 7.5
-   * - 106 to 119
+   * - 139 to 156
      - 2
-     - 7.5 to 8.4
-   * - 95 to 105
+     - 7.5 to 8.5
+   * - 124 to 138
      - 3
-     - 8.5 to 9.4
-   * - 86 to 94
+     - 8.5 to 9.5
+   * - 113 to 123
      - 4
-     - 9.5 to 10.4
-   * - 78 to 85
+     - 9.6 to 10.4
+   * - 103 to 112
      - 5
-     - 10.5 to 11.5
-   * - 72 to 77
+     - 10.5 to 11.4
+   * - 95 to 102
      - 6
-     - 11.6 to 12.4
-   * - 71 and below
+     - 11.5 to 12.4
+   * - 94 and below
      - 7
-     - 12.6 and above, clamped from D = 66 down (P / D of 13.5 or more)
+     - 12.5 and above, clamped from D = 87 down (P / D of 13.5 or more)
 
-Between D = 67 and 162 the loop gain stays within 8% of the design. Outside it the code stops at 0
-or 7. P must be recomputed whenever the loop filter, the pump unit or the lock range changes.
+Between D = 88 and 213 the loop gain stays within 8% of the design. Outside it the code stops at 0
+or 7. P must be recomputed whenever the loop filter, the pump unit or the lock range changes. You
+do this with ``python3 -m cupll.loopgain RING --range-follows-pump``, where RING is the folder of a
+ring bench run (``build/signoff/cupll/spec/ring``). The sizing is described under Loop filter in
+Preset, pump, PFD, loop filter and output mux.
+
+The ring bench holds its own lock ranges (80 mV at tt, 100 mV at ss, 63 mV at ff), which were set
+for an earlier bias whose current rose with temperature. The present bias and the pump follow
+1/res_scale, so the preset's v_hi - v_lo is nearly the same at every corner, and the rule holds only
+with such ranges. With the ring bench's own ranges the same P gives codes 2 to 4 at every N and
+corner, and the closed loop runs from 5.90 MHz (ss) to 10.55 MHz (ff). The longer range at ss
+inflates D, so the code is too low there, and the shorter range at ff does the opposite.
 
 Calibration at N = 15 from ``signoff sim signoff/cupll.toml calibration --corner CORNER``, schematic
-ring runs at v_lo and v_hi turned into counts. The bandwidth column is an estimate from
-``cupll/loopgain.py`` with the gain of the chosen band, the code 0 pump current of the pump bench at
-0.31 V and the filter scaled to the corner. Each corner took 0.48 to 0.56 CPU minutes for two ring runs
-of two points each.
+ring runs at v_lo and v_hi turned into counts. These counts came from the ring bench's own lock
+ranges, and the code column applies P = 1176 to them. Each corner took 0.48 to 0.56 CPU minutes for
+two ring runs of two points each.
 
 .. list-table::
    :header-rows: 1
@@ -153,28 +165,18 @@ of two points each.
      - Bands counted
      - c_lo, c_hi
      - Band, code
-     - Closed-loop -3 dB (estimate)
    * - tt_0v70_25c
      - 1, 2
      - 196, 329
-     - 1, 1
-     - 8.2 MHz
+     - 1, 3
    * - ss_0v665_125c
      - 1, 0
      - 184, 302
-     - 1, 2
-     - 8.0 MHz
+     - 1, 4
    * - ff_0v735_m40c
      - 1, 2
      - 186, 318
-     - 2, 1
-     - 8.2 MHz
-
-With the v_lo and v_hi frequencies of the ring bench (``signoff sim signoff/cupll.toml ring`` at each
-corner, schematic), the search for N = 8 to 15 counts two bands, and three for N = 13 at ff. It gives
-D from 118 to 148 and codes 0 to 2, none clamped. Band 7 at ff entered with an estimated v_hi
-frequency (1.73 times its v_lo frequency, as in bands 4 to 6). Codes 3 to 7 are therefore left for
-mismatch and for a resized filter.
+     - 2, 3
 
 Reference watch
 ---------------

@@ -108,27 +108,27 @@ Nenb_n enb en vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 * up switch drivers
 * With en low both sources are steered into the dummy node, so the output switches hold
 * almost no voltage and vctrl keeps its charge.
-Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Nud_p1 ud_mid enb vdd vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
-Nud_p2 pswitch_dummy upb ud_mid vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
-Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
-Nud_n2 pswitch_dummy enb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
+Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Nud_p1 ud_mid enb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Nud_p2 pswitch_dummy upb ud_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Nud_n2 pswitch_dummy enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
 
 * down switch drivers
 * In each stack the static enable sits at the rail and the pulse input at the output, so the
 * middle node stays at the rail while the pump is on. With the pulse input at the rail the middle
 * node floated and was coupled 0.2 V below ground at ff, -40 C, and the transient aborted.
-Ndo_p1 do_mid enb vdd vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
-Ndo_p2 nswitch_out dnb do_mid vdd pmos_lvt l=20n nfin=12 $ nor, stacked pull-up
-Ndo_n1 nswitch_out dnb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
-Ndo_n2 nswitch_out enb vss vss nmos_lvt l=20n nfin=6 $ nor, parallel pull-down
-Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
-Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=8 $ nand, drives a 64-fin gate
+Ndo_p1 do_mid enb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Ndo_p2 nswitch_out dnb do_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
+Ndo_n1 nswitch_out dnb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Ndo_n2 nswitch_out enb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
+Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 
 * steering switches
 Nsw_up_out vctrl pswitch_out pdrain vdd pmos_lvt l=20n nfin=64 $ lvt, slvt leaked 1.4 nA into vctrl at 125 C with en low
