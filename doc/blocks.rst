@@ -231,6 +231,206 @@ The pump draws its whole current at every instant, into vctrl or into the dummy 
 power grows with the code. Code 7 misses the block's 150 uW budget at every corner, and the test
 lists it as an expected failure.
 
+Loop filter
+-----------
+
+The filter is R1 in series with C1, and C2, from vctrl to vss. With the pump it makes a type-two,
+third-order loop. Every element carries ``res_scale`` or ``cap_scale``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Element
+     - Value
+     - Reason
+   * - R1
+     - 130 ohm
+     - Its thermal noise gives about 35 Hz/sqrt(Hz) of white frequency noise at 3.75 GHz (estimate,
+       scaled from the 65 Hz/sqrt(Hz) that the vtoi_noise bench gave at 460 ohm), against a
+       control-path budget of about 75 Hz/sqrt(Hz). The pump current, not R1, sets the gain.
+   * - C1
+     - 800 pF
+     - Zero at 1.53 MHz. The least C1 that keeps 60 deg of phase margin at every N and corner.
+   * - C2
+     - 27 pF
+     - Pole at 46.9 MHz, about nine times the crossover. 24 pF would add 0.6 deg but lets the
+       ripple at the reference grow by an eighth.
+
+Sizing
+~~~~~~
+
+The sizing runs from the band frequencies of a ring bench run. For every corner and N it turns the
+frequencies at v_lo and v_hi into counts, lets the calibration's search pick the band and the code
+rule pick the code, and evaluates the loop with I_cp = (6 + code) * I_unit. I_unit is a sixth of the
+pump's code 0 current at 0.31 V (17.68, 15.48 and 20.73 uA at tt, ss and ff), R1, C1 and C2 carry
+the corner's scale factors, K_VCO is the band's secant over its lock range, and the loop delay is
+half a reference period (2 ns). The PFD reset pulse and the switching, under 50 ps together, would
+take about 0.1 deg more.
+
+.. code-block:: text
+
+   python3 -m cupll.loopgain build/signoff/cupll/spec/ring --range-follows-pump
+
+The command prints the table below, the worst cases, the unit count P / D that the rule aims at,
+the product P that centres it in 6 to 13, and the factor on I_unit that centres the bandwidths on
+7.63 MHz (the geometric mean of 5.6 and 10.4 MHz). It exits with 1 when a row is out of limits or
+clamped. It takes about 3 s of CPU, so you can rerun it whenever the ring bench or the V-to-I
+changes, and then copy P into ``cupll/calibration.py`` and I_unit into ``PUMP_UNIT`` of
+``cupll/loopgain.py``.
+
+The option ``--range-follows-pump`` sets each corner's lock range in proportion to I_unit times
+res_scale, as the preset makes it from the same ib, and reads the band frequencies at the new v_hi
+from the ring run's tuning curves. v_lo stays where the ring run put it. The ring bench holds
+ranges of 80, 100 and 63 mV at tt, ss and ff, set for an earlier bias whose current rose with
+temperature, while ib and the pump now follow 1/res_scale (I_unit times res_scale is 17.68, 17.80
+and 17.62 uA). The option gives 80.0, 80.6 and 79.7 mV.
+
+Results
+~~~~~~~
+
+Estimate from the loop function, on the schematic ring bench run of commit c1398b8 (``signoff sim
+signoff/cupll.toml ring --corner CORNER``), with the lock ranges that follow the pump, P = 1176 and
+the pump figures above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - N
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - 8
+     - band 6, code 3: 7.98 MHz, 63.7 deg
+     - band 5, code 5: 8.11 MHz, 65.2 deg
+     - band 7, code 1: 8.55 MHz, 61.2 deg
+   * - 9
+     - band 5, code 3: 7.90 MHz, 63.6 deg
+     - band 4, code 5: 7.91 MHz, 65.2 deg
+     - band 7, code 1: 7.67 MHz, 60.2 deg
+   * - 10
+     - band 4, code 3: 7.81 MHz, 63.6 deg
+     - band 3, code 4: 7.68 MHz, 65.2 deg
+     - band 6, code 2: 8.47 MHz, 61.2 deg
+   * - 11
+     - band 3, code 2: 7.53 MHz, 63.4 deg
+     - band 2, code 4: 7.64 MHz, 65.2 deg
+     - band 5, code 2: 8.55 MHz, 61.2 deg
+   * - 12
+     - band 3, code 3: 7.76 MHz, 63.5 deg
+     - band 2, code 5: 7.71 MHz, 65.2 deg
+     - band 4, code 1: 7.60 MHz, 60.1 deg
+   * - 13
+     - band 2, code 3: 8.02 MHz, 63.7 deg
+     - band 1, code 5: 7.90 MHz, 65.2 deg
+     - band 3, code 1: 8.29 MHz, 61.0 deg
+   * - 14
+     - band 2, code 3: 7.45 MHz, 63.3 deg
+     - band 1, code 6: 8.01 MHz, 65.2 deg
+     - band 3, code 1: 7.74 MHz, 60.3 deg
+   * - 15
+     - band 1, code 3: 8.03 MHz, 63.7 deg
+     - band 0, code 6: 7.87 MHz, 65.2 deg
+     - band 2, code 1: 8.05 MHz, 60.7 deg
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Worst case
+     - Figure
+   * - lowest bandwidth
+     - 7.45 MHz, tt, N = 14, band 2, code 3
+   * - highest bandwidth
+     - 8.55 MHz, ff, N = 8 and 11, codes 1 and 2
+   * - least phase margin
+     - 60.1 deg, ff, N = 12, band 4, code 1
+   * - hottest case, least unit count P / D
+     - 6.57, ff, N = 8, band 7 (D = 179), 9.5% above code 0
+   * - coolest case, greatest unit count P / D
+     - 11.88, ss, N = 15, band 0 (D = 99), 8.6% under code 7
+
+The lowest bandwidth is 33% above 5.6 MHz and the highest 18% under 10.4 MHz. The factor that would centre it on
+7.63 MHz is 0.954, which is why the codes sit slightly high. The code range spans 6 to 13 units,
+a ratio of 2.17, and the spread of D over N, band and corner is 1.81, so about 9% is left at each
+end for the random spread of I_unit against the rule.
+
+With the ring bench's own lock ranges the same filter and P give 5.90 to 10.55 MHz and at least
+62.1 deg. Five ff rows (N = 9, 10, 11, 13 and 15) lie over 10.4 MHz, because the code rule then
+sees a range 21% short at ff and 24% long at ss. These rows will hold once the ring bench takes
+v_lo and v_hi from the preset.
+
+Candidates for C1 and C2 from the same function, with R1 at 130 ohm and the pump above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1, C2
+     - Least phase margin
+     - Bandwidth
+   * - 750 pF, 24 pF
+     - 59.5 deg
+     - 7.48 to 8.61 MHz
+   * - 800 pF, 24 pF
+     - 60.7 deg
+     - 7.40 to 8.50 MHz
+   * - 800 pF, 27 pF
+     - 60.1 deg
+     - 7.45 to 8.55 MHz
+   * - 800 pF, 30 pF
+     - 59.6 deg
+     - 7.50 to 8.60 MHz
+   * - 850 pF, 27 pF
+     - 61.2 deg
+     - 7.38 to 8.46 MHz
+
+Precharge
+~~~~~~~~~
+
+The preset brings vctrl, and C1 behind R1, to v_mid before the loop closes. The charge that it
+must deliver is (C1 + C2) * cap_scale times the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - C1 + C2 at the corner
+     - 827 pF
+     - 910 pF
+     - 744 pF
+   * - charge from vss to v_mid
+     - 0.27 nC
+     - 0.31 nC
+     - 0.23 nC
+   * - charge from vdd to v_mid
+     - 0.31 nC
+     - 0.29 nC
+     - 0.32 nC
+   * - R1 * C1
+     - 104 ns
+     - 132 ns
+     - 80 ns
+   * - vctrl within 1% of v_mid, from vss / vdd
+     - 286 / 620 ns
+     - 534 / 1097 ns
+     - 143 / 485 ns
+   * - C1 within 1%, from vss / vdd
+     - 605 / 894 ns
+     - 898 / 1407 ns
+     - 420 / 667 ns
+
+The levels are those of the preset table (v_mid 0.328, 0.341 and 0.310 V). The settling rows are
+from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` with this filter (3.2 CPU minutes).
+The charge is 2.4 times that of the former filter (460 ohm, 338 pF, 14.1 pF). From vdd at ss,
+vctrl comes within 1% of v_mid after 1097 ns, against 0.9 us, and that case fails. At 450 uA, the
+most the buffer's pull-down path sinks, the 0.29 nC alone takes 0.65 us, and the R1 * C1 tail
+follows. The other five cases pass.
+
 PFD
 ---
 

@@ -96,6 +96,23 @@ Abort at the last time point
    A long pump run aborted with "timestep too small" and ngspice still exited 0. The runner now
    reads the log for the abort as well as the exit code.
 
+Short up pulse at ss after the unit grew
+   With the 22-fin unit the 1 ns up pulse at ss carried 0.894 of the steady charge, against 0.9.
+   The pulse deck held the dummy node at 0.31 V for the operating point, 1.8 mV from the servo's
+   own balance, so the up bias started 12 mV off and was still recovering when the pulse came. The
+   deck now leaves the dummy node to the operating point, and the pulse carries 1.030 at ss and
+   1.226 at ff, which also clears the ff case.
+
+Complement skew at the PFD with larger drivers
+   Doubling the switch drivers with the 64-fin switches loaded the PFD outputs, and upb trailed up
+   by 2.19 ps at ss, against 2 ps. The drivers are back at their former size, which switches the
+   larger switches to 90% in 27 ps or less, and the skew is back at 1.3 ps.
+
+Code 7 over the power budget
+   The unit grew 2.75 times, so code 7 draws 151 uW (ss) to 228 uW (ff) against the block's
+   150 uW. The pump sinks its whole current at every instant. This is still open and listed as an
+   expected failure.
+
 Oscillator
 ----------
 
@@ -293,3 +310,24 @@ Hold run drifting from its start
    0.04% after the window, which the loop then had to pull in. The pre-runs now release the divider
    at 9 ns and fit the ring's edges from 6 ns on. The hold run then read 0.58 ps at tt and 3.96 ps
    at ss, with the lock voltage 54 uV higher at tt.
+
+Loop filter and code rule
+-------------------------
+
+R1 noise over the control-path budget
+   At 460 ohm R1 alone gave 65 Hz/sqrt(Hz) of white frequency noise against about 75 for the whole
+   control path. R1 is now 130 ohm (about 35 Hz/sqrt(Hz)), the pump unit 2.75 times larger to keep
+   the bandwidth, and C1 800 pF and C2 27 pF for at least 60 deg of margin.
+
+Code rule off at ss and ff
+   With the ring bench's lock ranges (80, 100 and 63 mV) the code rule put ss at 5.90 MHz and five
+   ff cases at up to 10.55 MHz, against 5.6 to 10.4 MHz. Those ranges were set for an earlier bias
+   whose current rose with temperature, while ib, the pump and the preset's range now follow
+   1/res_scale. The sizing takes ranges that follow the pump (7.45 to 8.55 MHz). The ring bench
+   must take its v_lo and v_hi from the preset before the rule holds in its own runs, so this is
+   still open.
+
+Slow precharge from vdd at ss
+   With C1 at 800 pF the preset brings vctrl within 1% of v_mid after 1097 ns from vdd at ss,
+   against 0.9 us, because the 0.29 nC takes 0.65 us at the 450 uA of the buffer's pull-down path.
+   This is still open.
