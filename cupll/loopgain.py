@@ -275,7 +275,6 @@ def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners
     R1, so the lock range follows I_unit * res_scale and the code rule holds I_cp * R1 * K_VCO / N.
     v_lo stays where the ring run put it.
     """
-    curves = read_tuning((Path(folder) / reference / "tuning.csv").read_text())
     ring = {}
     logged = read_ring_runs(folder, corners)
     span = logged[reference][0].lock_range
@@ -284,8 +283,12 @@ def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners
         if corner not in table:
             raise ValueError(f"the tuning table of {corner} holds no rows for it")
         curves = table[corner]
+        # Find v_lo as the sweep point that gave band 0 its logged frequency
         volts, hertz = curves[0]
-        v_lo = float(volts[np.argmin(np.abs(hertz - logged[corner][0].f_lo))])
+        nearest = int(np.argmin(np.abs(hertz - logged[corner][0].f_lo)))
+        if abs(hertz[nearest] / logged[corner][0].f_lo - 1) > 1e-4:
+            raise ValueError(f"{corner}: no point of the tuning table gives band 0 its logged v_lo frequency")
+        v_lo = float(volts[nearest])
         scale = (unit_current[corner] * CORNERS[corner]["res_scale"]
                  / (unit_current[reference] * CORNERS[reference]["res_scale"]))
         ring[corner] = bands_over(curves, v_lo, v_lo + span * scale)

@@ -335,3 +335,18 @@ def test_main_reports_and_fails_on_a_missing_run(tmp_path, capsys):
     assert printed.count("tt_0v70_25c ") == 8
     with pytest.raises(FileNotFoundError):
         loopgain.main([str(tmp_path / "absent")])
+
+
+def test_ranges_following_pump_needs_matching_files(tmp_path):
+    corners = ("tt_0v70_25c", "ss_0v665_125c")
+    write_run(tmp_path, corners)
+    units = {"tt_0v70_25c": 17.68e-6, "ss_0v665_125c": 17.68e-6 / 1.15}
+    (tmp_path / "ss_0v665_125c" / "tuning.csv").write_text(tuning_csv())
+    with pytest.raises(ValueError, match="holds no rows"):
+        loopgain.ranges_following_pump(tmp_path, units, corners=corners)
+    (tmp_path / "ss_0v665_125c" / "tuning.csv").write_text(tuning_csv("ss_0v665_125c").replace(",3.388000,", ",3.421880,"))
+    with pytest.raises(ValueError, match="logged v_lo"):
+        loopgain.ranges_following_pump(tmp_path, units, corners=corners)
+    (tmp_path / "ss_0v665_125c" / "tuning.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        loopgain.ranges_following_pump(tmp_path, units, corners=corners)
