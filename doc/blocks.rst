@@ -424,8 +424,9 @@ must deliver is (C1 + C2) * cap_scale times the step.
      - 898 / 1407 ns
      - 420 / 667 ns
 
-The levels are those of the preset table (v_mid 0.328, 0.341 and 0.310 V). The settling rows are
-from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` with this filter (3.2 CPU minutes).
+The charge rows are estimates from the values and the levels of the preset table (v_mid 0.328,
+0.341 and 0.310 V). The settling rows are schematic, from ``python3 -m pytest -q -rA -n 2
+tests/test_preset.py`` with this filter (3.2 CPU minutes).
 The charge is 2.4 times that of the former filter (460 ohm, 338 pF, 14.1 pF). From vdd at ss,
 vctrl comes within 1% of v_mid after 1097 ns, against 0.9 us, and that case fails. At 450 uA, the
 most the buffer's pull-down path sinks, the 0.29 nC alone takes 0.65 us, and the R1 * C1 tail
