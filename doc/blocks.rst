@@ -175,7 +175,7 @@ ss.
 
 Currents and matching from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py``. The currents
 are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep runs from 0.22 to 0.45 V, which
-covers the lock range of every corner with about 20 mV to spare. The run took 2.8 CPU minutes.
+covers the lock range of every corner with about 20 mV to spare. The run took 2.7 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -265,8 +265,8 @@ frequencies at v_lo and v_hi into counts, lets the calibration's search pick the
 rule pick the code, and evaluates the loop with I_cp = (6 + code) * I_unit. I_unit is a sixth of the
 pump's code 0 current at 0.31 V (17.68, 15.48 and 20.73 uA at tt, ss and ff), R1, C1 and C2 carry
 the corner's scale factors, K_VCO is the band's secant over its lock range, and the loop delay is
-half a reference period (2 ns). The PFD reset pulse and the switching, under 50 ps together, would
-take about 0.1 deg more.
+half a reference period (2 ns). The PFD and the pump switches add under 100 ps, which would take
+about 0.2 deg more.
 
 .. code-block:: text
 
