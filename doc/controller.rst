@@ -154,9 +154,10 @@ corner, and the closed loop runs from 5.90 MHz (ss) to 10.55 MHz (ff). The longe
 inflates D, so the code is too low there, and the shorter range at ff does the opposite.
 
 Calibration at N = 15 from ``signoff sim signoff/cupll.toml calibration --corner CORNER``, schematic
-ring runs at v_lo and v_hi turned into counts. These counts came from the ring bench's own lock
-ranges, and the code column applies P = 1176 to them. Each corner took 0.48 to 0.56 CPU minutes for
-two ring runs of two points each.
+ring runs at v_lo and v_hi turned into counts, with P = 1176. The runs use the ring bench's own lock
+ranges. Each corner took 0.54 to 0.61 CPU minutes for two ring runs of two points each. The
+bandwidth column is an estimate from ``python3 -m cupll.loopgain`` on the ring bench run with the
+same ranges.
 
 .. list-table::
    :header-rows: 1
@@ -165,18 +166,22 @@ two ring runs of two points each.
      - Bands counted
      - c_lo, c_hi
      - Band, code
+     - Closed-loop -3 dB (estimate)
    * - tt_0v70_25c
      - 1, 2
      - 196, 329
      - 1, 3
+     - 8.03 MHz
    * - ss_0v665_125c
      - 1, 0
      - 184, 302
      - 1, 4
+     - 6.19 MHz
    * - ff_0v735_m40c
      - 1, 2
      - 186, 318
      - 2, 3
+     - 10.24 MHz
 
 Reference watch
 ---------------
