@@ -7,12 +7,12 @@ Rs vdd source {112k*res_scale} $ 70 mV, which divides the unit's threshold offse
 Cw_source source vdd {wire_cap}
 .ends preset_source
 
-* the same at twice the current
-.subckt preset_source2 vdd gate drain
-Np drain gate source vdd pmos_lvt l=100n nfin=2 $ density of preset_source
-Rs vdd source {56k*res_scale} $ as in preset_source
+* the same at 32 times the current
+.subckt preset_source32 vdd gate drain
+Np drain gate source vdd pmos_lvt l=100n nfin=32 $ density of preset_source
+Rs vdd source {3.5k*res_scale} $ as in preset_source
 Cw_source source vdd {wire_cap}
-.ends preset_source2
+.ends preset_source32
 
 .subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
 
@@ -34,56 +34,60 @@ Xib14 vdd ib ib preset_source
 Xib15 vdd ib ib preset_source
 Xib16 vdd ib ib preset_source
 
-* string current, 2.5 ib from 20 double units
-Xtop1 vdd ib vhi preset_source2
-Xtop2 vdd ib vhi preset_source2
-Xtop3 vdd ib vhi preset_source2
-Xtop4 vdd ib vhi preset_source2
-Xtop5 vdd ib vhi preset_source2
-Xtop6 vdd ib vhi preset_source2
-Xtop7 vdd ib vhi preset_source2
-Xtop8 vdd ib vhi preset_source2
-Xtop9 vdd ib vhi preset_source2
-Xtop10 vdd ib vhi preset_source2
-Xtop11 vdd ib vhi preset_source2
-Xtop12 vdd ib vhi preset_source2
-Xtop13 vdd ib vhi preset_source2
-Xtop14 vdd ib vhi preset_source2
-Xtop15 vdd ib vhi preset_source2
-Xtop16 vdd ib vhi preset_source2
-Xtop17 vdd ib vhi preset_source2
-Xtop18 vdd ib vhi preset_source2
-Xtop19 vdd ib vhi preset_source2
-Xtop20 vdd ib vhi preset_source2
+* string current, 40 ib from 20 units of 32
+* The string runs at 16 times the current of the levels alone, so that it recharges vtune within a
+* few ns of a select change.
+Xtop1 vdd ib vhi preset_source32
+Xtop2 vdd ib vhi preset_source32
+Xtop3 vdd ib vhi preset_source32
+Xtop4 vdd ib vhi preset_source32
+Xtop5 vdd ib vhi preset_source32
+Xtop6 vdd ib vhi preset_source32
+Xtop7 vdd ib vhi preset_source32
+Xtop8 vdd ib vhi preset_source32
+Xtop9 vdd ib vhi preset_source32
+Xtop10 vdd ib vhi preset_source32
+Xtop11 vdd ib vhi preset_source32
+Xtop12 vdd ib vhi preset_source32
+Xtop13 vdd ib vhi preset_source32
+Xtop14 vdd ib vhi preset_source32
+Xtop15 vdd ib vhi preset_source32
+Xtop16 vdd ib vhi preset_source32
+Xtop17 vdd ib vhi preset_source32
+Xtop18 vdd ib vhi preset_source32
+Xtop19 vdd ib vhi preset_source32
+Xtop20 vdd ib vhi preset_source32
 
 * preset string, dV = 15k * ib
-Rhi vhi vmid {3k*res_scale}
-Rlo vmid vlo {3k*res_scale}
+Rhi vhi vmid {187.5*res_scale}
+Rlo vmid vlo {187.5*res_scale}
 
 * V-to-I input replica
-* 64 fins of the V-to-I's input at its current density (2.5 ib), split into 16 units. v_lo is where
-* the V-to-I's source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 2.5 ib
-* (28 * 110 ohm), so that no second current has to be injected.
-Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep10 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep11 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep12 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep13 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep14 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep15 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Nrep16 vlo vlo deg vss nmos_slvt l=40n nfin=4 $ one of 16 units
-Rdeg deg vss {2816*res_scale} $ 25.6 times the V-to-I degeneration of 110 ohm
-Chi vhi vss {20f*cap_scale} $ absorbs the vtune charge on a select change
-Cmid vmid vss {20f*cap_scale} $ as Chi
-Clo vlo vss {20f*cap_scale} $ as Chi
+* 1024 fins of the V-to-I's reference input at its current density (40 ib), split into 16 units. v_lo
+* is where the V-to-I's source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 40 ib
+* (1.6 * 110 ohm), so that no second current has to be injected.
+Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep3 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep4 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep5 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep6 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep7 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep8 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep9 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep10 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep11 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep12 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep13 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep14 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep15 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Nrep16 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
+Rdeg deg vss {176*res_scale}
+* The V-to-I input loads vtune with about a picofarad. The string caps take its charge on a select
+* change, so that v_mid, the precharge target, moves by less than 2 mV.
+Chi vhi vss {640f*cap_scale} $ 1.8 mV dip of v_mid at ff against a 1% band
+Cmid vmid vss {640f*cap_scale} $ as Chi
+Clo vlo vss {640f*cap_scale} $ as Chi
 
 * select inverters
 Nlo_p lob sel_lo vdd vdd pmos_lvt l=20n nfin=1 $ logic only
@@ -98,14 +102,16 @@ Npre_p preb pre_en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Npre_n preb pre_en vss vss nmos_lvt l=20n nfin=1 $ logic only
 
 * vtune selects
-Nslo_n vtune sel_lo vlo vss nmos_lvt l=20n nfin=2 $ settles a few fF well inside a cycle
-Nslo_p vtune lob vlo vdd pmos_lvt l=20n nfin=2 $ matches the nmos
-Nsmid_n vtune sel_mid vmid vss nmos_lvt l=20n nfin=2 $ as the lo switch
-Nsmid_p vtune midb vmid vdd pmos_lvt l=20n nfin=2 $ as the lo switch
-Nshi_n vtune sel_hi vhi vss nmos_lvt l=20n nfin=2 $ as the lo switch
-Nshi_p vtune hib vhi vdd pmos_lvt l=20n nfin=2 $ as the lo switch
-Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
-Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=2 $ full gate, vctrl spans 0.15 to 0.6 V
+Nslo_n vtune sel_lo vlo vss nmos_rvt l=20n nfin=8 $ settles vtune in 2.5 ns at ss, rvt keeps the idle leakage under 0.5 nA
+Nslo_p vtune lob vlo vdd pmos_rvt l=20n nfin=8 $ matches the nmos
+Nsmid_n vtune sel_mid vmid vss nmos_rvt l=20n nfin=8 $ as the lo switch
+Nsmid_p vtune midb vmid vdd pmos_rvt l=20n nfin=8 $ as the lo switch
+Nshi_n vtune sel_hi vhi vss nmos_rvt l=20n nfin=8 $ as the lo switch
+Nshi_p vtune hib vhi vdd pmos_rvt l=20n nfin=8 $ as the lo switch
+* The loop gate carries no current, but its on resistance lies in series with vctrl and its thermal
+* noise reaches vtune unfiltered, so it is far wider than its load needs.
+Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=256 $ low on resistance against its noise
+Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=256 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
 Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=8 $ eight source units in one, 5 uA, needs no matching

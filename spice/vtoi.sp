@@ -3,19 +3,36 @@
 .subckt vtoi vdd vss vtune ib vswing vtail vload
 
 * input with degeneration
-Nin vtail vtune deg vss nmos_slvt l=40n nfin=16 $ wide for weak inversion, so its gm stays high against Rdeg
-Rdeg deg vss {5k*res_scale}
+Nin vtail vtune deg vss nmos_slvt l=40n nfin=2048 $ 128 first inputs at their density, so the gain per ampere of tail and the curve stay
+Rdeg deg vss {39.06*res_scale} $ 5 kohm over 128
 
 * tail mirror reference
-Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=20 $ one sixteenth of a ring tail
+Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=2560 $ eight ring tails, its noise reaches the five tails at 0.625 times
 
 * floor current
 Nib ib ib vdd vdd pmos_lvt l=40n nfin=2 $ takes the 10 uA of the bias sink
 Nfloor_p fl ib vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA reference for the floor and Npre
 Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ mirror reference for the sink
-Nfloor_s vtail fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
-* Nin always carries 5 uA besides the degeneration current, which keeps it off its knee over the lock range.
-Npre deg fl vss vss nmos_lvt l=40n nfin=2 $ 5 uA, sized with the floor for a straight tuning curve
+
+* fixed current filter
+* The floor and the pre-bias need no bandwidth, so their gates are filtered at 4 kHz, which removes the
+* noise of ib and of its mirrors. The filter is bypassed for about 150 ns after ib starts.
+Rfl fl flf {2meg*res_scale}
+Cfl flf vss {20p*cap_scale}
+Nfl_by flf bypass fl vss nmos_slvt l=20n nfin=32 $ settles Cfl within the bypass window
+Nfloor_s vtail flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
+* Nin always carries 640 uA besides the degeneration current, which keeps it off its knee over the lock range.
+Npre deg flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, sized with the floor for a straight tuning curve
+
+* bypass timer
+* alive goes high as soon as ib flows, and timer follows it with a 200 ns time constant, so a restart
+* of the bias block bypasses the filter again.
+Nalive alive ib vdd vdd pmos_lvt l=40n nfin=1 $ about 5 uA into Ralive while ib flows
+Ralive alive vss {200k*res_scale}
+Rtimer alive timer {200k*res_scale}
+Ctimer timer vss {1p*cap_scale}
+Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
 
 * replica half stage at a quarter of a ring stage
 Nrep_tail rs vtail vdd vdd pmos_slvt l=40n nfin=80 $ quarter of a ring tail
@@ -38,6 +55,10 @@ Cvload vload vss {20f*cap_scale}
 Cw_deg deg vss {wire_cap}
 Cw_vtail vtail vss {wire_cap}
 Cw_fl fl vss {wire_cap}
+Cw_flf flf vss {wire_cap}
+Cw_alive alive vss {wire_cap}
+Cw_timer timer vss {wire_cap}
+Cw_bypass bypass vss {wire_cap}
 Cw_ib ib vss {wire_cap}
 Cw_rs rs vss {wire_cap}
 Cw_rep rep vss {wire_cap}
