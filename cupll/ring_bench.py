@@ -7,17 +7,21 @@ from pathlib import Path
 import numpy as np
 
 from cupll import ngspice, tuning
+from cupll.corners import CORNERS
 from cupll.measure import average_power, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 RING = ROOT / "spice" / "ring.sp"
 
-# vtune sweep per corner: floor, lock range (the presets' v_lo and v_hi), top
+# Fixed lock range of the calibration, divider and settling benches: floor, v_lo, v_hi, top
 RANGES = {
     "tt_0v70_25c": (0.20, 0.26, 0.34, 0.39),
     "ss_0v665_125c": (0.20, 0.26, 0.36, 0.41),
     "ff_0v735_m40c": (0.20, 0.255, 0.318, 0.36),
 }
+FLOOR = 0.20
+TOP_MARGIN = 0.05
+LEVEL_WINDOW = (0.15, 0.50)
 INTERVALS = 5
 BANDS = range(8)
 TARGET = 3.75e9
@@ -31,10 +35,48 @@ STEP_LIMIT = 4e-12
 FIRST_GUESS = 1.5e9
 
 
-def sweep_points(corner):
-    floor, v_lo, v_hi, top = RANGES[corner]
+def sweep_points(v_lo, v_hi):
     inside = np.linspace(v_lo, v_hi, INTERVALS + 1)
-    return np.round(np.concatenate(([floor], inside, [top])), 4)
+    return np.round(np.concatenate(([FLOOR], inside, [v_hi + TOP_MARGIN])), 4)
+
+
+def level_deck(vdd):
+    lines = [
+        "* ring bench preset levels",
+        ngspice.header_and_netlist(),
+        f".include {RING}",
+        "",
+        f"vosc vosc 0 {vdd}",
+        f"vaux vaux 0 {vdd}",
+        "Xbias vaux 0 vaux ib ib_pre ib_cp vswing bias",
+        "vcp ib_cp vaux 0",
+        "Xpreset vaux 0 ib_pre vctrl sel_lo 0 sel_hi 0 0 vtune preset",
+        "vhold vctrl 0 0.3",
+        f"vsel_lo sel_lo 0 {vdd}",
+        "vsel_hi sel_hi 0 0",
+        "Xvtoi vosc 0 vtune ib vswing vtail vload vtoi",
+        "Xring vosc 0 vtail vload 0 0 0 o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n ring",
+    ]
+    lines += [f"Xtap{stage} vaux 0 o{stage}p o{stage}n cml2cmos_tap" for stage in range(1, 6)]
+    lines += [".control", "op", "let level_lo = v(vtune)", "print level_lo",
+              "alter vsel_lo dc = 0", f"alter vsel_hi dc = {vdd}", "op", "let level_hi = v(vtune)",
+              "print level_hi", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def preset_levels(folder, vdd):
+    """v_lo and v_hi that the transistor preset puts on vtune, with the V-to-I and the ring on it."""
+    log_text, _ = ngspice.run(level_deck(vdd), folder, "levels", timeout_minutes=5)
+    return levels_from_log(log_text)
+
+
+def levels_from_log(log_text):
+    levels = ngspice.printed(log_text, ["level_lo", "level_hi"])
+    v_lo, v_hi = levels["level_lo"], levels["level_hi"]
+    low, high = LEVEL_WINDOW
+    if not (low < v_lo < v_hi < high) or v_hi - v_lo < 0.02:
+        raise ngspice.SimulationError(f"preset levels {v_lo:.4f} and {v_hi:.4f} V are not a lock range")
+    return v_lo, v_hi
 
 
 def deck(vdd, band, points, windows, step, tag, supply_scale=1.0, buffers=False):
@@ -169,16 +211,19 @@ def ngspice_run(text, folder, name):
 def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     folder = os.environ.get("SIGNOFF_DIR")
-    if corner not in RANGES or not folder:
+    if corner not in CORNERS or not folder:
         raise SystemExit(f"ring bench: unknown corner {corner!r} or no SIGNOFF_DIR")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    floor, v_lo, v_hi, top = RANGES[corner]
-    points = sweep_points(corner)
-    print(f"ring bench at {corner}: vtune {floor} to {top} V, lock range {v_lo} to {v_hi} V")
+
+    # Lock range from the preset block
+    v_lo, v_hi = preset_levels(folder, vdd)
+    points = sweep_points(v_lo, v_hi)
+    print(f"ring bench at {corner}: preset levels v_lo {v_lo:.4f} V and v_hi {v_hi:.4f} V, "
+          f"vtune {points[0]} to {points[-1]} V")
 
     # Tuning curve of every band
     curves = {}
-    guesses = FIRST_GUESS * (1 + 5 * (points - floor))
+    guesses = FIRST_GUESS * (1 + 5 * (points - FLOOR))
     for band in BANDS:
         results = run_band(folder, vdd, band, points, guesses, f"band{band}")
         freq = np.array([result[0] for result in results])
@@ -191,6 +236,8 @@ def main():
     for band in BANDS:
         ranges.append(tuning.band_range(*curves[band], v_lo, v_hi))
     figures = {
+        "v_lo_v": v_lo,
+        "v_hi_v": v_hi,
         "fmin_ghz": min(low for low, _ in ranges) / 1e9,
         "fmax_ghz": max(high for _, high in ranges) / 1e9,
         "overlap_pct": tuning.overlap_pct(ranges),

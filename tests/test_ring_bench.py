@@ -1,0 +1,32 @@
+# ring bench arithmetic tests
+
+import numpy as np
+import pytest
+
+from cupll import ngspice, ring_bench
+
+LEVEL_LOG = "Note: no compatibility mode selected!\nlevel_lo = 2.529e-01\nlevel_hi = 3.995e-01\n"
+
+
+def test_sweep_points_around_the_lock_range():
+    print("sweep points from the floor through the lock range to the top")
+    points = ring_bench.sweep_points(0.25, 0.40)
+    assert np.allclose(points, [0.20, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40, 0.45])
+
+
+def test_levels_from_a_known_log():
+    print("preset levels read from a level log")
+    v_lo, v_hi = ring_bench.levels_from_log(LEVEL_LOG)
+    assert v_lo == pytest.approx(0.2529) and v_hi == pytest.approx(0.3995)
+
+
+def test_levels_that_are_missing_or_swapped_fail():
+    print("a missing, swapped or collapsed level stops the bench")
+    with pytest.raises(ngspice.SimulationError):
+        ring_bench.levels_from_log(LEVEL_LOG.replace("level_hi = 3.995e-01\n", ""))
+    with pytest.raises(ngspice.SimulationError):
+        ring_bench.levels_from_log("level_lo = 3.995e-01\nlevel_hi = 2.529e-01\n")
+    with pytest.raises(ngspice.SimulationError):
+        ring_bench.levels_from_log("level_lo = 3.0e-01\nlevel_hi = 3.1e-01\n")
+    with pytest.raises(ngspice.SimulationError):
+        ring_bench.levels_from_log("level_lo = 0.0\nlevel_hi = 7.0e-01\n")
