@@ -190,6 +190,9 @@ def summarize(freq, referred, devices, ring):
     figures = {}
     figures["control_white_hz"] = band_level(freq, frequency_noise(np.sqrt(control), gain), low, high)
     figures["control_thermal_hz"] = band_level(freq, frequency_noise(np.sqrt(control_white), gain), low, high)
+    without_r1 = control - groups.get("r1", (zero, zero))[0]
+    figures["control_without_r1_hz"] = band_level(freq, frequency_noise(np.sqrt(np.maximum(without_r1, 0)), gain),
+                                                  low, high)
     figures["control_1mhz_hz"] = float(np.interp(np.log(1e6), np.log(freq), frequency_noise(np.sqrt(control), gain)))
     figures["control_10khz_hz"] = float(np.interp(np.log(1e4), np.log(freq), frequency_noise(np.sqrt(control), gain)))
     figures["flicker_corner_hz"] = flicker_corner(freq, np.sqrt(control_flicker), np.sqrt(control_white))
@@ -240,11 +243,11 @@ def main():
     print(f"  {len(devices)} noise sources over {freq[0]:g} to {freq[-1]:g} Hz")
     figures = summarize(freq, referred, devices, ring)
 
-    # List the largest devices in the white band
+    # List the largest control path devices in the white band
     low, high = WHITE_BAND
     levels = {device: band_level(freq, frequency_noise(pair[0], ring["ring_gain"]), low, high)
-              for device, pair in devices.items()}
-    for device in sorted(levels, key=levels.get, reverse=True)[:8]:
+              for device, pair in devices.items() if group_of(device) in CONTROL_PATH}
+    for device in sorted(levels, key=levels.get, reverse=True)[:10]:
         print(f"  {device:32s} {group_of(device):7s} {levels[device]:8.1f} Hz/sqrt(Hz)")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

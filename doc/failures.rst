@@ -51,6 +51,17 @@ Precharge could not pull vctrl down at ff
    A lone PMOS switch cannot pass levels near its threshold, so vctrl stopped near 0.27 V. An NMOS
    beside it completes a transmission gate, and the pair leaks at most 0.46 nA at ss, 125 C.
 
+v_mid disturbed by a wide V-to-I input
+   With the V-to-I input at 256 fins or more, the select change at 1 us pulled v_mid down by up to
+   15 mV for a few ns, because the input's gate took its charge from the 20 fF string nodes. vctrl
+   then left the 1% band around v_mid after the end of BAND, and vtune took 5.4 ns to settle with
+   the 2048-fin input. The string now carries 40 ib through 187.5 ohm resistors with 640 fF on each
+   node and 8-fin selects. v_mid dips by 1.8 mV at ff, and vtune settles in 2.5 ns at ss.
+
+Idle leakage of wider selects
+   16-fin lvt selects leaked 0.87 nA into vctrl at ss, 125 C, against 0.5 nA. 8-fin rvt selects
+   leak 0.44 nA.
+
 Charge pump
 -----------
 
@@ -117,6 +128,18 @@ Slow swing loop at ss
 Gain off the secant in band 0
    The first ring strayed 8.2% (ss) and 6.7% (ff) from the secant near v_hi. 37 fF of fixed
    capacitance, the pair back at 144 fins and a narrower lock range fixed it.
+
+Control path noise eight times the budget
+   The first V-to-I put 595 Hz/sqrt(Hz) of white frequency noise on the ring at tt, because its
+   20-fin diode was copied 80 times into the five tails and the noise of ``ib`` reached the tails
+   through the unfiltered floor and pre-bias. The V-to-I is now the first one scaled by 128, the
+   fixed currents are filtered at 4 kHz with a start-up bypass, and the loop gate has 256 fins. The
+   control path gives 46.6 Hz/sqrt(Hz) without R1.
+
+Ring bench lock range from a table
+   The ring bench held v_lo and v_hi in a table (0.26 to 0.34 V at tt) that no longer matched the
+   preset, which puts 0.253 and 0.400 V on vtune at tt. The bench now takes both levels from the
+   preset block in its own deck.
 
 Tap settling drift
    The 10 fF coupling capacitors of the taps settle in about 2 ns, so early periods drifted by

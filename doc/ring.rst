@@ -67,12 +67,22 @@ Ring stage
 V-to-I and swing loop
 ---------------------
 
-The input device (nmos_slvt, l = 40 nm, 16 fins) has 5 kΩ · res_scale of degeneration and feeds a
-diode of 20 fins whose gate is ``vtail``. Two small currents copied from ``ib`` shape the curve. A
-5 uA floor goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each
-tail). A further 5 uA is drawn from the source of the input device, so that the device stays off
-its knee over the lock range. Without it the tuning curve is convex, and with 10 uA or more it is
-concave.
+The input device (nmos_slvt, l = 40 nm, 2048 fins) has 39 Ω · res_scale of degeneration and feeds
+a diode of 2560 fins (eight ring tails) whose gate is ``vtail``, so the diode's current noise reaches
+the five tails at 0.625 times. Two fixed currents copied from ``ib`` shape the curve. A 640 uA floor
+goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each tail). A
+further 640 uA is drawn from the source of the input device, so that the device stays off its knee
+over the lock range. Without it the tuning curve is convex, and with twice as much it is concave.
+These sizes are those of the first V-to-I (16 fins, 5 kΩ, 20 fins, 5 uA) scaled by 128, so the
+curve and the lock range are unchanged.
+
+The gates of the floor and pre-bias devices are taken from their 10 uA mirror through 2 MΩ ·
+res_scale with 20 pF · cap_scale to vss, a corner at 4 kHz. The fixed currents then carry no noise
+of ``ib`` or its mirrors above a few tens of kHz. An NMOS switch shorts the filter resistor while
+``ib`` starts. A PMOS copy of ``ib`` lifts the node ``alive`` as soon as ``ib`` flows, ``timer``
+follows it through 200 kΩ and 1 pF, and an inverter on ``timer`` opens the switch about 150 ns
+later. If the bias block is disabled, ``alive`` falls, ``timer`` discharges and the next start is
+bypassed again.
 
 The replica is a quarter of a stage with its pair fully switched. A PMOS-input amplifier compares
 the replica output with ``vswing`` and drives ``vload``. For a 5 mV step of vswing over the lock

@@ -25,6 +25,15 @@ OFF_VSWING = 0.01
 POWER_LIMIT = 0.2e-3
 IB_SIGMA_LIMIT_PCT = 5.0
 
+# V-to-I start-up: BIAS, DIVRST and BAND end 229 reference cycles (0.92 us) after the enable, and the
+# band search needs the tail current within 1% of its settled value before then.
+TAIL_BAND = 0.01
+TAIL_LIMIT = 0.9e-6
+TAIL_ENABLES = (20e-9, 2000e-9)
+TAIL_DISABLE = 1500e-9
+TAIL_STOP = 3000e-9
+TAIL_AVERAGE = 4e-9
+
 # Deck timing
 ENABLE_LOW = 150e-9
 ENABLE_HIGH = 250e-9
@@ -64,13 +73,13 @@ def settle_time(t, values, final, band, start, stop):
     return float(t[inside][np.nonzero(outside)[0][-1] + 1] - start)
 
 
-def corner_deck(corner):
+def corner_deck(corner, name="bias_startup", **extra):
     settings = CORNERS[corner]
-    template = string.Template((ROOT / "tests/cases/bias_startup.sp").read_text())
+    template = string.Template((ROOT / f"tests/cases/{name}.sp").read_text())
     return template.substitute(
         models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"],
         temp=settings["temp"], res_scale=settings["res_scale"], cap_scale=settings["cap_scale"],
-        wire_cap="0.15f")
+        wire_cap="0.15f", **extra)
 
 
 def typical_header():
@@ -173,3 +182,36 @@ def test_bias_mismatch_typical(tmp_path):
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
     assert figures["ib_sigma_pct"] < IB_SIGMA_LIMIT_PCT
+
+
+def vtoi_startup_decks(corner):
+    """Transient with the enable toggled, and the operating point with it held high."""
+    first, second = TAIL_ENABLES
+    enable = (f"PWL(0 0 {first:.4g} 0 {first + 20e-12:.6g} {{vdd}} {TAIL_DISABLE:.4g} {{vdd}} "
+              f"{TAIL_DISABLE + 20e-12:.6g} 0 {second:.4g} 0 {second + 20e-12:.6g} {{vdd}})")
+    transient = corner_deck(corner, "vtoi_startup", supply="PWL(0 0 10n {vdd})", enable=enable,
+                            analysis=f".tran 0.2n {TAIL_STOP:.4g} 0 1n")
+    settled = corner_deck(corner, "vtoi_startup", supply="{vdd}", enable="{vdd}",
+                          analysis=".control\nop\nlet tail_dc = i(vtail_sense)\nprint tail_dc\nquit\n.endc")
+    return transient, settled
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_vtoi_startup(corner, tmp_path):
+    print(f"\n{corner}: running the V-to-I start-up deck and its operating point")
+    transient, settled = vtoi_startup_decks(corner)
+    log, _ = ngspice.run(settled, tmp_path / "op", "vtoi_op", timeout_minutes=1)
+    final = ngspice.printed(log, ["tail_dc"])["tail_dc"]
+    log, raw = ngspice.run(transient, tmp_path / "tran", "vtoi_startup", timeout_minutes=5)
+    wave = measure.read_raw(raw, ["i(vtail_sense)"])
+    grid, tail = moving_mean(wave["time"], wave["i(vtail_sense)"], TAIL_AVERAGE)
+
+    # Time both starts against the settled tail current
+    starts = []
+    for begin, end in zip(TAIL_ENABLES, (TAIL_DISABLE, TAIL_STOP)):
+        starts.append(settle_time(grid, tail, final, TAIL_BAND, begin, end))
+    late = float(np.interp(TAIL_DISABLE - 1e-9, grid, tail)) / final - 1
+    print(f"{corner}: tail current {final * 1e6:.0f} uA at vtune 0.30 V, within 1% {starts[0] * 1e9:.0f} ns "
+          f"after the enable and {starts[1] * 1e9:.0f} ns after the restart, {late * 100:+.3f}% before the disable")
+    assert final > 0
+    assert max(starts) < TAIL_LIMIT

@@ -127,6 +127,7 @@ def test_known_deck_gives_known_figures(known_run, monkeypatch, capsys):
     print(f"expected white {expected:.4f}, with R1 flicker {expected_band:.4f} Hz/sqrt(Hz)")
     assert figures["control_thermal_hz"] == pytest.approx(expected, rel=0.01)
     assert figures["control_white_hz"] == pytest.approx(expected_band, rel=0.01)
+    assert figures["control_without_r1_hz"] == pytest.approx(GAIN * each, rel=0.01)
     assert figures["flicker_corner_hz"] == pytest.approx(R1_CORNER / 2, rel=0.02)
     assert figures["share_r1_pct"] + figures["share_bias_pct"] == pytest.approx(100, abs=0.01)
     assert figures["share_bias_pct"] == pytest.approx(100 / (2 + R1_CORNER * np.mean(1 / freq)), rel=0.01)
