@@ -71,8 +71,9 @@ def preset_levels(folder, vdd):
 
 
 def levels_from_log(log_text):
+    # Round as the sweep points are, so that both ends of the lock range are grid points
     levels = ngspice.printed(log_text, ["level_lo", "level_hi"])
-    v_lo, v_hi = levels["level_lo"], levels["level_hi"]
+    v_lo, v_hi = round(levels["level_lo"], 4), round(levels["level_hi"], 4)
     low, high = LEVEL_WINDOW
     if not (low < v_lo < v_hi < high) or v_hi - v_lo < 0.02:
         raise ngspice.SimulationError(f"preset levels {v_lo:.4f} and {v_hi:.4f} V are not a lock range")
@@ -218,7 +219,7 @@ def main():
     # Lock range from the preset block
     v_lo, v_hi = preset_levels(folder, vdd)
     points = sweep_points(v_lo, v_hi)
-    print(f"ring bench at {corner}: preset levels v_lo {v_lo:.4f} V and v_hi {v_hi:.4f} V, "
+    print(f"ring bench at {corner}: preset levels v_lo {v_lo} V and v_hi {v_hi} V, "
           f"vtune {points[0]} to {points[-1]} V")
 
     # Tuning curve of every band

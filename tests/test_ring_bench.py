@@ -5,7 +5,7 @@ import pytest
 
 from cupll import ngspice, ring_bench
 
-LEVEL_LOG = "Note: no compatibility mode selected!\nlevel_lo = 2.529e-01\nlevel_hi = 3.995e-01\n"
+LEVEL_LOG = "Note: no compatibility mode selected!\nlevel_lo = 2.52864e-01\nlevel_hi = 3.99488e-01\n"
 
 
 def test_sweep_points_around_the_lock_range():
@@ -17,13 +17,15 @@ def test_sweep_points_around_the_lock_range():
 def test_levels_from_a_known_log():
     print("preset levels read from a level log")
     v_lo, v_hi = ring_bench.levels_from_log(LEVEL_LOG)
-    assert v_lo == pytest.approx(0.2529) and v_hi == pytest.approx(0.3995)
+    assert v_lo == pytest.approx(0.2529, abs=1e-9) and v_hi == pytest.approx(0.3995, abs=1e-9)
+    points = ring_bench.sweep_points(v_lo, v_hi)
+    assert points[1] == v_lo and points[-2] == v_hi
 
 
 def test_levels_that_are_missing_or_swapped_fail():
     print("a missing, swapped or collapsed level stops the bench")
     with pytest.raises(ngspice.SimulationError):
-        ring_bench.levels_from_log(LEVEL_LOG.replace("level_hi = 3.995e-01\n", ""))
+        ring_bench.levels_from_log(LEVEL_LOG.replace("level_hi = 3.99488e-01\n", ""))
     with pytest.raises(ngspice.SimulationError):
         ring_bench.levels_from_log("level_lo = 3.995e-01\nlevel_hi = 2.529e-01\n")
     with pytest.raises(ngspice.SimulationError):
