@@ -97,38 +97,17 @@ Lock range
 
 The presets put v_lo and v_hi on vtune during calibration, and a band is used only when its counts
 at v_lo and v_hi bracket the target. The ring bench therefore reports each band's range as the
-frequencies at v_lo and v_hi, and it judges the gain only between them. The bench cannot run the
-preset block, so it holds the values below. v_lo sits at the same input current at every corner,
-and v_hi − v_lo is the bias current times 8 kΩ · res_scale, as the preset makes them. The sweep runs
-from the floor to the top in eight points, five steps of them inside the lock range.
+frequencies at v_lo and v_hi, and it judges the gain only between them. Before the sweep, the bench
+solves the operating point of the bias block, the preset, the V-to-I and the ring with ``sel_lo``
+high, and again with ``sel_hi`` high, and takes v_lo and v_hi from vtune, rounded to 0.1 mV. It
+prints them as ``v_lo_v`` and ``v_hi_v``. The sweep runs from 0.20 V (the floor) through six
+points from v_lo to v_hi to 50 mV above v_hi.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Floor (V)
-     - v_lo (V)
-     - v_hi (V)
-     - Top (V)
-   * - tt_0v70_25c
-     - 0.200
-     - 0.260
-     - 0.340
-     - 0.390
-   * - ss_0v665_125c
-     - 0.200
-     - 0.260
-     - 0.360
-     - 0.410
-   * - ff_0v735_m40c
-     - 0.200
-     - 0.255
-     - 0.318
-     - 0.360
-
-Note that the slow bands bend upward near the floor and the fast bands bend over near the top, so
-a wider lock range takes the gain out of the ±6% window. If the preset moves v_lo or v_hi, the
-table in ``cupll/ring_bench.py`` must follow it.
+The preset makes v_hi − v_lo equal to 15 kΩ · res_scale times ``ib``, about 147 mV at every corner,
+so every band now tunes 2.1 to 2.4 : 1 over its lock range. The ring was sized for the 80 mV range
+that the bench held before in a table (0.26 to 0.34 V at tt). That table is still in
+``cupll/ring_bench.py`` as ``RANGES``, because the calibration, divider and loop settling benches
+read it, and they must take the preset's levels as well before their figures stand for the preset.
 
 Sizing the bank
 ---------------

@@ -11,8 +11,8 @@ Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=2560 $ eight ring tails, its noi
 
 * floor current
 Nib ib ib vdd vdd pmos_lvt l=40n nfin=2 $ takes the 10 uA of the bias sink
-Nfloor_p fl ib vdd vdd pmos_lvt l=40n nfin=2 $ 10 uA reference for the floor and Npre
-Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=4 $ mirror reference for the sink
+Nfloor_p fl ib vdd vdd pmos_lvt l=40n nfin=32 $ 160 uA, charges Cfl within the bypass window
+Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=64 $ mirror reference for the sink
 
 * fixed current filter
 * The floor and the pre-bias need no bandwidth, so their gates are filtered at 4 kHz, which removes the
