@@ -36,16 +36,22 @@ Ports
 Preset
 ------
 
-The levels follow the V-to-I's lock range rule. The V-to-I input units carry 20 ib, and v_lo is
-the vtune at which their common source reaches 64 ib times R_deg (110 ohm). The replica is 64 fins
-of the same device at the same current density (2.5 ib in 16 units of 4 fins), diode connected onto
-2816 ohm, so its gate sits at v_lo. The same 2.5 ib flows up a 3k plus 3k string, which gives
-v_mid and v_hi = v_lo + 15k * ib. Every resistor carries ``res_scale``, so the levels over the
-input device scale with the V-to-I's own resistor.
+The levels follow the V-to-I's lock range rule. v_lo is the vtune at which the common source of
+the V-to-I's input reaches 64 ib times R_deg (110 ohm). The replica is 1024 fins of the input's
+device (40 ib in 16 units of 64 fins), diode connected onto 176 ohm, which puts its gate at v_lo. The same 40 ib flows up a 187.5 plus 187.5 ohm
+string, which gives v_mid and v_hi = v_lo + 15k * ib. Every resistor carries ``res_scale``, so the
+levels over the input device scale with the V-to-I's own resistor.
 
-The string current comes from 20 degenerated PMOS units mirrored from 16 units at the ``ib`` pin.
-Each unit has 70 mV across its source resistor. The headroom under v_hi at ss leaves no room for
-more.
+The string current comes from 20 degenerated PMOS units of 32 fins, mirrored from 16 units of one
+fin at the ``ib`` pin. Each unit has 70 mV across its source resistor. The headroom under v_hi at ss
+leaves no room for more.
+
+The V-to-I input (2048 fins) puts about a picofarad on vtune, and each select change takes its
+charge from the string. The string therefore runs at 16 times the current that the levels alone
+need, with 640 fF on each node, so that vtune settles within a few ns and v_mid, the precharge
+target, moves by less than 2 mV. The selects are 8-fin rvt transmission gates, which keep the idle
+leakage into vctrl low at 125 C. The loop gate (``sel_loop``) has 256 fins a side, because its on
+resistance lies in series with vctrl and its thermal noise reaches vtune unfiltered.
 
 While ``pre_en`` is high a unity-gain buffer drives vctrl to v_mid through a transmission gate and
 takes its feedback from vctrl itself. Its first stage is an NMOS pair of eight 1-fin units a side

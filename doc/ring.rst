@@ -80,9 +80,10 @@ The gates of the floor and pre-bias devices are taken from their 10 uA mirror th
 res_scale with 20 pF · cap_scale to vss, a corner at 4 kHz. The fixed currents then carry no noise
 of ``ib`` or its mirrors above a few tens of kHz. An NMOS switch shorts the filter resistor while
 ``ib`` starts. A PMOS copy of ``ib`` lifts the node ``alive`` as soon as ``ib`` flows, ``timer``
-follows it through 200 kΩ and 1 pF, and an inverter on ``timer`` opens the switch about 150 ns
+follows it through 200 kΩ and 1 pF, and an inverter on ``timer`` opens the switch 160 to 280 ns
 later. If the bias block is disabled, ``alive`` falls, ``timer`` discharges and the next start is
-bypassed again.
+bypassed again (for about 120 ns after 0.5 us off). The 10 uA reference of the fixed currents is
+copied 16 times (160 uA) so that it charges 20 pF within the bypass.
 
 The replica is a quarter of a stage with its pair fully switched. A PMOS-input amplifier compares
 the replica output with ``vswing`` and drives ``vload``. For a 5 mV step of vswing over the lock
@@ -544,9 +545,8 @@ set no noise parameters.
 Lowering the control path noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures above are those of the first V-to-I, with a 20-fin diode copied 16 times into every
-tail and a 2-fin loop gate. Three sizings followed, each built on the one before and each measured at
-tt with ``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
+The first V-to-I had a 20-fin diode copied 16 times into every tail and a 2-fin loop gate. Four
+sizings followed, each built on the one before and each measured at tt with ``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
 of CPU). The budget is about 75 Hz/sqrt(Hz).
 
 For a fixed gain from vtune to the tail current, the noise power of the input device, its
@@ -580,6 +580,11 @@ reference draws.
      - 1 : 1.25
      - 103 Hz/sqrt(Hz)
      - R1 65, diode 46, loop gate NMOS 45, Rdeg 26, loop gate PMOS 22, Nfloor_s 21
+   * - 4. Reference ×128, 256-fin loop gate, filter with bypass, string ×16 (landed)
+     - 1 : 0.625
+     - 80.0 Hz/sqrt(Hz)
+     - R1 65, diode 32, Rdeg 18, loop gate NMOS 16, Nfloor_s 15, Npre 11, Nin 10, loop gate PMOS 8,
+       Rfl 8
 
 Attempt 1, reference ×16 and a 16-fin loop gate
    The diode went from 20 to 320 fins, the size of one ring tail, the input from 16 to 256 fins,
@@ -630,6 +635,31 @@ Attempt 3, reference ×64 and a 32-fin loop gate
    in the same way (990 to 991 ns), although vtune settles in 2.1 ns, so a 256-fin input is already too
    large for the string.
 
+Attempt 4, reference ×128, a 256-fin loop gate and a stiffer preset string
+   The diode went to 2560 fins (eight ring tails), the input to 2048 fins, Rdeg to 39 Ω ·
+   res_scale, the floor and the pre-bias to 640 uA each (256 fins), and the loop gate to 256 fins a
+   side. The fixed currents keep the filter of attempt 2 with 20 pF in place of 10 pF, and the
+   filter is bypassed for 160 to 280 ns after ``ib`` starts (see V-to-I and swing loop). The bypass
+   first failed, because the 10 uA floor reference charged 20 pF at only 0.5 V/us and the tail
+   current was still 33% low 1.5 us after the enable. The reference was raised to 160 uA (Nfloor_p
+   32 fins, Nfloor_d 64 fins). ``python3 -m pytest -q tests/test_bias.py -k vtoi_startup`` then puts
+   the tail current at vtune = 0.30 V within 1% of its operating point 79 ns (tt), 106 ns (ss) and
+   57 ns (ff) after the enable, and 57, 87 and 39 ns after a restart (schematic, 21 s of CPU for the
+   three corners).
+
+   The control path gives 80.0 Hz/sqrt(Hz), and 46.7 Hz/sqrt(Hz) without R1 (``control_without_r1_hz``),
+   with the lock point (0.2963 V) and K_VCO (24.73 GHz/V) unchanged. R1 gives 66% of the power, the
+   V-to-I 29% and the loop gate 5%. The flicker corner is 691 Hz. At 10 kHz the density is
+   1514 Hz/sqrt(Hz), set by the filter resistor below its corner and suppressed by the loop.
+
+   The preset string was rebuilt so that the input no longer disturbs it. The string carries 40 ib
+   (20 PMOS units of 32 fins) through 187.5 Ω resistors, the replica has 16 units of 64 fins onto
+   176 Ω, each string node has 640 fF, and the selects are 8-fin rvt gates. These are the old values
+   scaled by 16, so the levels stay where the rule puts them. In ``python3 -m pytest -q -n 2
+   tests/test_preset.py tests/test_bias.py`` (3.8 minutes of CPU) every case passes except the two
+   listed misses of ``test_level_mismatch``. With 320 fF per node v_mid dipped by 3.8 mV at ff
+   against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at ss.
+
 .. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
    :header-rows: 1
 
@@ -661,10 +691,10 @@ Attempt 3, reference ×64 and a 32-fin loop gate
      - 1.50
      - 2.54
 
-The rest of the budget lies outside the V-to-I. R1 alone gives 65 Hz/sqrt(Hz) at 460 Ω, so the
-75 Hz/sqrt(Hz) target needs a smaller R1 (more pump current, as planned) as well as a larger
-reference and a wider loop gate. None of the three attempts is in the netlists, which still hold
-the first V-to-I and the 2-fin loop gate.
+Attempt 4 is in the netlists. Without R1 the control path gives 46.7 Hz/sqrt(Hz), so the total
+stays under 75 Hz/sqrt(Hz) once R1 gives less than 58.8 Hz/sqrt(Hz), that is with R1 under about
+375 Ω (estimate, R1's noise density scaling as the square root of its value). With R1 at 140 Ω the
+total would be about 59 Hz/sqrt(Hz) (estimate).
 
 Limits and known issues
 -----------------------

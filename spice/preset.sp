@@ -63,8 +63,8 @@ Rhi vhi vmid {187.5*res_scale}
 Rlo vmid vlo {187.5*res_scale}
 
 * V-to-I input replica
-* 1024 fins of the V-to-I's reference input at its current density (40 ib), split into 16 units. v_lo
-* is where the V-to-I's source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 40 ib
+* 1024 fins of the V-to-I's input device at 40 ib, split into 16 units. v_lo is where the V-to-I's
+* source node reaches 64 ib * R_deg. The source resistor is 64 ib * R_deg / 40 ib
 * (1.6 * 110 ohm), so that no second current has to be injected.
 Nrep1 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units
 Nrep2 vlo vlo deg vss nmos_slvt l=40n nfin=64 $ one of 16 units

@@ -3,7 +3,7 @@
 .subckt vtoi vdd vss vtune ib vswing vtail vload
 
 * input with degeneration
-Nin vtail vtune deg vss nmos_slvt l=40n nfin=2048 $ 128 first inputs at their density, so the gain per ampere of tail and the curve stay
+Nin vtail vtune deg vss nmos_slvt l=40n nfin=2048 $ the first 16-fin input times 128, so the curve keeps its shape
 Rdeg deg vss {39.06*res_scale} $ 5 kohm over 128
 
 * tail mirror reference
@@ -16,9 +16,10 @@ Nfloor_d fl fl vss vss nmos_lvt l=40n nfin=64 $ mirror reference for the sink
 
 * fixed current filter
 * The floor and the pre-bias need no bandwidth, so their gates are filtered at 4 kHz, which removes the
-* noise of ib and of its mirrors. The filter is bypassed for about 150 ns after ib starts.
-Rfl fl flf {2meg*res_scale}
-Cfl flf vss {20p*cap_scale}
+* noise of ib and of its mirrors. The filter is bypassed for 160 to 280 ns after ib starts. Decks
+* with rshunt=1e9 lower flf by Rfl/rshunt, about 0.6 mV.
+Rfl fl flf {2meg*res_scale} $ kept to 2 Mohm for the rshunt decks
+Cfl flf vss {20p*cap_scale} $ large, because the resistor's noise on the gates falls only as 1/C
 Nfl_by flf bypass fl vss nmos_slvt l=20n nfin=32 $ settles Cfl within the bypass window
 Nfloor_s vtail flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, 80 uA in each tail, keeps the ring running with vtune at 0 V
 * Nin always carries 640 uA besides the degeneration current, which keeps it off its knee over the lock range.
@@ -28,9 +29,9 @@ Npre deg flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, sized with the floor for 
 * alive goes high as soon as ib flows, and timer follows it with a 200 ns time constant, so a restart
 * of the bias block bypasses the filter again.
 Nalive alive ib vdd vdd pmos_lvt l=40n nfin=1 $ about 5 uA into Ralive while ib flows
-Ralive alive vss {200k*res_scale}
-Rtimer alive timer {200k*res_scale}
-Ctimer timer vss {1p*cap_scale}
+Ralive alive vss {200k*res_scale} $ pulls alive low within a few ns once ib stops
+Rtimer alive timer {200k*res_scale} $ with Ctimer, 200 ns
+Ctimer timer vss {1p*cap_scale} $ with Rtimer, 200 ns
 Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
 
