@@ -43,7 +43,7 @@ Ring stage
      - Reason
    * - Tail
      - pmos_slvt, l = 40 nm, 320 fins
-     - Twice the minimum length against flicker noise, 16 times the V-to-I diode. Wide, so vtail
+     - Twice the minimum length against flicker noise, an eighth of the V-to-I diode. Wide, so vtail
        stays above 0.4 V and the V-to-I input stays saturated.
    * - Switching pair
      - pmos_slvt, l = 20 nm, 144 fins each
