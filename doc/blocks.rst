@@ -62,7 +62,8 @@ the buffer is off, its output is parked at v_mid and both switch devices see a r
 voltage, so the leakage into vctrl stays low over the lock range. The string is unused while
 ``pre_en`` is low, so the parking does no harm.
 
-Levels and settling from ``python3 -m pytest -q -s tests/test_preset.py``. The rule column uses
+Levels and settling from ``python3 -m pytest -q -s tests/test_preset.py`` (schematic, about 4.5
+minutes of CPU for the file). The rule column uses
 the ib of the corner, read from the bias block's vswing (ib through 30k).
 
 .. list-table::
@@ -74,58 +75,58 @@ the ib of the corner, read from the bias block's vswing (ib through 30k).
      - ss_0v665_125c
      - ff_0v735_m40c
    * - ib from the bias block
-     - 9.93 uA
-     - 10.97 uA
-     - 9.25 uA
+     - 9.94 uA
+     - 8.77 uA
+     - 11.57 uA
    * - v_lo, v_mid, v_hi on vtune
-     - 0.254, 0.328, 0.403 V
-     - 0.250, 0.341, 0.433 V
-     - 0.251, 0.310, 0.370 V
+     - 0.253, 0.326, 0.400 V
+     - 0.225, 0.299, 0.373 V
+     - 0.269, 0.342, 0.415 V
    * - v_lo and v_hi by the rule
      - 0.251, 0.400 V
-     - 0.244, 0.433 V
-     - 0.248, 0.366 V
+     - 0.226, 0.377 V
+     - 0.262, 0.410 V
    * - v_hi - v_lo over 15k * ib
-     - 0.997
-     - 0.965
-     - 1.010
+     - 0.983
+     - 0.979
+     - 0.990
    * - vtune settled to 1 mV after a select change
-     - 0.71 ns
-     - 0.86 ns
-     - 0.55 ns
+     - 2.05 ns
+     - 2.48 ns
+     - 1.81 ns
    * - vctrl within 1% of v_mid after pre_en, from vss
-     - 99 ns
-     - 399 ns
-     - 50 ns
+     - 95 ns
+     - 277 ns
+     - 51 ns
    * - the same from vdd
-     - 176 ns
-     - 370 ns
-     - 212 ns
+     - 180 ns
+     - 400 ns
+     - 145 ns
    * - C1 within 1%, slower of the two starts
-     - 792 ns
-     - 1027 ns
-     - 655 ns
+     - 796 ns
+     - 1092 ns
+     - 604 ns
    * - buffer offset before the loop closes
      - -0.12 mV
      - -0.43 mV
      - -0.07 mV
    * - vctrl step in the 100 ns after the loop closes
-     - +0.06 mV
-     - +0.50 mV
-     - +0.01 mV
+     - +0.08 mV
+     - +0.65 mV
+     - +0.02 mV
    * - leakage into vctrl, idle, 0.20 to 0.45 V
-     - 0.03 nA
-     - 0.16 nA
-     - 0.04 nA
+     - 0.21 nA
+     - 0.44 nA
+     - 0.17 nA
 
 The precharge must bring vctrl within 1% of v_mid in 0.9 us, the length of BIAS, DIVRST and BAND
 (229 reference cycles). The deck closes the loop at 1.43 us, the earliest end of PUMP. With C1
 raised to 400 pF, a run outside the tests gave 413 ns (from vss) and 478 ns (from vdd) at ss.
 
 Mismatch over the 20 fixed seeds of the mismatch module (15 mV sigma on every transistor), from
-the same command. Each figure is three times the 95% upper bound of sigma. The tail current is that
-of the V-to-I in this tree, whose input stage is being replaced, so the level spreads in mV and of
-v_hi - v_lo are the figures that carry over.
+the same command. Each figure is three times the 95% upper bound of sigma. The limits are 20% for
+the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and tt and ff miss the last one
+(listed misses of ``test_level_mismatch``).
 
 .. list-table::
    :header-rows: 1
@@ -136,29 +137,30 @@ v_hi - v_lo are the figures that carry over.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - tail current at v_lo
-     - 13.6%
-     - 7.7%
-     - 17.8%
-   * - tail current at v_hi
+     - 13.8%
+     - 11.4%
      - 15.2%
-     - 7.7%
-     - 20.4%
+   * - tail current at v_hi
+     - 15.5%
+     - 13.0%
+     - 17.0%
    * - v_hi - v_lo
-     - 15.8%
-     - 8.2%
-     - 21.6%
+     - 16.1%
+     - 13.1%
+     - 18.5%
    * - v_mid
-     - 28.5 mV
-     - 18.8 mV
-     - 30.8 mV
+     - 28.7 mV
+     - 24.9 mV
+     - 31.5 mV
    * - buffer offset, vctrl against v_mid
      - 43.0 mV
-     - 40.7 mV
-     - 44.9 mV
+     - 40.9 mV
+     - 44.7 mV
 
 With mismatch on the bias block, the V-to-I and the preset together, the tail current at v_lo
-spreads by 209% (tt), 129% (ss) and 306% (ff) at three sigma. The bias block and the V-to-I in this
-tree are single-device designs, and both are being rebuilt from units.
+spreads by 169% (tt), 132% (ss) and 202% (ff) at three sigma. The V-to-I's input, diode, floor and
+pre-bias are still single devices, each with its own 15 mV offset, so they are the next to be rebuilt
+from units.
 
 Charge pump
 -----------

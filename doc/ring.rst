@@ -105,7 +105,7 @@ prints them as ``v_lo_v`` and ``v_hi_v``. The sweep runs from 0.20 V (the floor)
 points from v_lo to v_hi to 50 mV above v_hi.
 
 The preset makes v_hi − v_lo equal to 15 kΩ · res_scale times ``ib``, about 147 mV at every corner,
-so every band now tunes 2.1 to 2.4 : 1 over its lock range. The ring was sized for the 80 mV range
+so every band now tunes 2.0 to 2.5 : 1 over its lock range. The ring was sized for the 80 mV range
 that the bench held before in a table (0.26 to 0.34 V at tt). That table is still in
 ``cupll/ring_bench.py`` as ``RANGES``, because the calibration, divider and loop settling benches
 read it, and they must take the preset's levels as well before their figures stand for the preset.
@@ -202,20 +202,25 @@ The first ring reached 4.33 GHz at ss (15% over 3.75 GHz) and 1.56 GHz at ff (22
 with at least 79% overlap. Its gain strayed 8.2% from the secant at ss and 6.7% at ff, both in
 band 0 near v_hi. Three changes followed. The fixed capacitor went from 40 to 37 fF to centre the
 margins, the pair went back to 144 fins (0.9) because 216 fins hardly moved the range or the
-linearity, and the lock range was narrowed to the values above.
+linearity, and the lock range was narrowed to 0.26 to 0.34 V at tt.
 
 Results
 -------
 
-The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER``. Every
-band tunes at least 1.5:1 over its lock range at every corner, the range and overlap rows hold,
-and the gain stays within 5% of the secant. The margins are 9% at ss (4.09 GHz against 3.75 GHz)
-and 10% at ff (1.79 GHz against 2.0 GHz). Supply pushing misses the stretch row.
+The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER`` with
+the lock range taken from the preset. The runs took 11.4 (tt), 20.8 (ss) and 14.0 (ff) minutes of
+CPU. The range and overlap rows hold at every corner, with 14% of margin at ff (1.718 GHz against
+2.0 GHz) and 38% at ss (5.169 GHz against 3.75 GHz). Over the preset's 147 mV every band tunes 2.0
+to 2.5 : 1, and the gain strays up to 15.4% (ss) from the secant, against the project's 6%, because
+the range reaches into the bend near the floor (v_lo = 0.225 V at ss). Supply pushing misses the
+stretch row. The power of the ring and the V-to-I at 3.75 GHz is 3.3 to 5.8 mW, against 1.5 mW with
+the first V-to-I, because the V-to-I's diode now carries 1.6 times the tail current.
 
 .. list-table:: Summary
    :header-rows: 1
 
    * - Corner
+     - v_lo, v_hi (V)
      - fmin (GHz)
      - fmax (GHz)
      - Overlap (%)
@@ -224,176 +229,41 @@ and 10% at ff (1.79 GHz against 2.0 GHz). Supply pushing misses the stretch row.
      - 3.75 GHz at
      - Ring and vtoi power (mW)
    * - tt_0v70_25c
-     - 1.319
-     - 5.584
-     - 71.8
-     - 4.87
-     - 0.307
-     - band 1, 0.295 V
-     - 1.50
+     - 0.2529, 0.3995
+     - 1.235
+     - 7.064
+     - 85.5
+     - 7.59
+     - 0.421
+     - band 2, 0.324 V
+     - 4.30
    * - ss_0v665_125c
-     - 1.057
-     - 4.090
-     - 64.3
-     - 4.47
-     - 0.387
-     - band 0, 0.334 V
-     - 1.73
+     - 0.2251, 0.3732
+     - 0.990
+     - 5.169
+     - 83.9
+     - 15.43
+     - 0.649
+     - band 0, 0.292 V
+     - 3.32
    * - ff_0v735_m40c
-     - 1.793
-     - 7.419
-     - 71.4
-     - 3.21
-     - 0.278
-     - band 3, 0.283 V
-     - 1.50
+     - 0.2687, 0.4147
+     - 1.718
+     - 9.925
+     - 86.2
+     - 10.98
+     - 0.348
+     - band 5, 0.347 V
+     - 5.76
 
 .. list-table:: Bands, tt_0v70_25c
    :header-rows: 1
 
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 3.403
-     - 5.584
-     - 1.64
-     - 27258
-   * - 1
-     - 2.888
-     - 4.854
-     - 1.68
-     - 24576
-   * - 2
-     - 2.414
-     - 4.116
-     - 1.71
-     - 21275
-   * - 3
-     - 2.122
-     - 3.643
-     - 1.72
-     - 19014
-   * - 4
-     - 1.763
-     - 3.038
-     - 1.72
-     - 15943
-   * - 5
-     - 1.597
-     - 2.757
-     - 1.73
-     - 14506
-   * - 6
-     - 1.432
-     - 2.474
-     - 1.73
-     - 13027
-   * - 7
-     - 1.319
-     - 2.280
-     - 1.73
-     - 12016
-
 .. list-table:: Bands, ss_0v665_125c
    :header-rows: 1
 
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 2.717
-     - 4.090
-     - 1.51
-     - 13726
-   * - 1
-     - 2.306
-     - 3.548
-     - 1.54
-     - 12414
-   * - 2
-     - 1.930
-     - 3.005
-     - 1.56
-     - 10753
-   * - 3
-     - 1.697
-     - 2.656
-     - 1.57
-     - 9595
-   * - 4
-     - 1.411
-     - 2.213
-     - 1.57
-     - 8018
-   * - 5
-     - 1.279
-     - 2.007
-     - 1.57
-     - 7280
-   * - 6
-     - 1.147
-     - 1.800
-     - 1.57
-     - 6524
-   * - 7
-     - 1.057
-     - 1.658
-     - 1.57
-     - 6008
-
 .. list-table:: Bands, ff_0v735_m40c
    :header-rows: 1
-
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 4.578
-     - 7.419
-     - 1.62
-     - 45091
-   * - 1
-     - 3.894
-     - 6.461
-     - 1.66
-     - 40748
-   * - 2
-     - 3.262
-     - 5.490
-     - 1.68
-     - 35361
-   * - 3
-     - 2.873
-     - 4.870
-     - 1.70
-     - 31704
-   * - 4
-     - 2.391
-     - 4.076
-     - 1.70
-     - 26746
-   * - 5
-     - 2.168
-     - 3.706
-     - 1.71
-     - 24413
-   * - 6
-     - 1.945
-     - 3.331
-     - 1.71
-     - 22002
-   * - 7
-     - 1.793
-     - 3.075
-     - 1.71
-     - 20349
 
 .. figure:: img/tuning_tt.png
 
@@ -417,13 +287,14 @@ Run the bench one corner at a time from the project root, for example::
 
    signoff sim signoff/cupll.toml ring --corner tt_0v70_25c
 
-It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``, loads
-every stage with a cml2cmos input, and runs one transient a band with vtune stepped through the
-eight points. The first two points wait 5 ns, because the coupling capacitors of the tap inputs
+It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``. A first
+deck solves the preset's v_lo and v_hi (see Lock range). The sweep decks load every stage with a
+cml2cmos input, and each runs one transient a band with vtune stepped through the eight points. The first two points wait 5 ns, because the coupling capacitors of the tap inputs
 settle with a time constant of about 2 ns. Each later point waits 2 ns, and the frequency is the
 mean of the last six periods of stage 3, which must agree within 0.5%. The 3.75 GHz point is then
 run at the nominal supply and 1% above and below it, with both cml2cmos buffers driving an inverter
-each. A corner takes 5.5 to 8.5 minutes on one core, ff being the slowest.
+each. A corner takes 11 to 21 minutes on one core, ss being the slowest, because its transients
+near the top of the sweep often need the longer windows of a second run.
 
 .. list-table::
    :header-rows: 1
@@ -431,6 +302,8 @@ each. A corner takes 5.5 to 8.5 minutes on one core, ff being the slowest.
 
    * - Figure
      - Meaning
+   * - ``v_lo_v``, ``v_hi_v``
+     - lock range from the preset, rounded to 0.1 mV
    * - ``fmin_ghz``, ``fmax_ghz``
      - lowest v_lo frequency and highest v_hi frequency over the bands
    * - ``overlap_pct``
@@ -493,8 +366,8 @@ make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known res
    * - ``vctrl_referred_hz``
      - input-referred noise at vctrl times K_VCO, a check on the line through the ring runs
 
-Schematic figures from the command above at each corner. From 1 to 10 MHz the density falls by 6 to
-7% at every corner, as the last of the flicker noise fades.
+Schematic figures of the landed V-to-I (attempt 4 below) from the command above at each corner,
+with R1 at 460 Ω. Each run takes about 50 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -511,32 +384,38 @@ Schematic figures from the command above at each corner. From 1 to 10 MHz the de
    * - K_VCO, df/dI_tail
      - 24.7 GHz/V, 2.07 MHz/uA
      - 18.4 GHz/V, 1.87 MHz/uA
-     - 28.3 GHz/V, 1.92 MHz/uA
+     - 28.3 GHz/V, 1.93 MHz/uA
    * - Control path, 1 to 10 MHz
-     - 595 Hz/sqrt(Hz)
-     - 536 Hz/sqrt(Hz)
-     - 583 Hz/sqrt(Hz)
+     - 80.0 Hz/sqrt(Hz)
+     - 73.2 Hz/sqrt(Hz)
+     - 76.2 Hz/sqrt(Hz)
+   * - The same without R1
+     - 46.7 Hz/sqrt(Hz)
+     - 42.6 Hz/sqrt(Hz)
+     - 45.7 Hz/sqrt(Hz)
    * - The same, at 10 kHz
-     - 2311 Hz/sqrt(Hz)
-     - 2011 Hz/sqrt(Hz)
-     - 2219 Hz/sqrt(Hz)
+     - 1514 Hz/sqrt(Hz)
+     - 960 Hz/sqrt(Hz)
+     - 2074 Hz/sqrt(Hz)
    * - Flicker corner
-     - 150 kHz
-     - 138 kHz
-     - 143 kHz
-   * - Share of V-to-I, switch, bias, R1
-     - 83.5, 11.5, 3.8, 1.2%
-     - 80.8, 14.5, 3.5, 1.2%
-     - 86.3, 8.7, 3.8, 1.1%
+     - 691 Hz
+     - 721 Hz
+     - 567 Hz
+   * - Share of R1, V-to-I, switch, bias
+     - 66.0, 29.1, 5.0, 0.0%
+     - 66.0, 27.9, 6.1, 0.0%
+     - 64.0, 32.0, 4.0, 0.0%
    * - Tail devices alone
      - 40 Hz/sqrt(Hz)
      - 35 Hz/sqrt(Hz)
      - 40 Hz/sqrt(Hz)
 
-The V-to-I sets the level. Its diode, degeneration resistor and floor mirror each give 115 to
-370 Hz/sqrt(Hz), because the diode's current noise reaches the tails 80 times over. The loop gate's
-NMOS gives about 180 Hz/sqrt(Hz), and R1 gives 65 Hz/sqrt(Hz) at tt, as its 2.8 nV/sqrt(Hz) times
-K_VCO predicts. The level is about eight times the 75 Hz/sqrt(Hz) target.
+R1 sets the level, at 65 Hz/sqrt(Hz) at tt as its 2.8 nV/sqrt(Hz) times K_VCO predicts. Of the rest,
+the V-to-I's diode gives 29 to 32 Hz/sqrt(Hz), which is the tails' own noise times the square root
+of the diode-to-tail ratio (0.625), Rdeg 17 to 18, the loop gate's NMOS 14 to 16 and the floor
+device 13 to 15. The bias block and the rest of the preset give less than 0.01% of the power.
+Below a few kHz the filter resistor's own noise passes to the fixed currents, which gives the
+10 kHz figures, deep inside the 8 MHz loop bandwidth.
 
 The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
 pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
