@@ -136,6 +136,11 @@ Control path noise eight times the budget
    fixed currents are filtered at 4 kHz with a start-up bypass, and the loop gate has 256 fins. The
    control path gives 46.6 Hz/sqrt(Hz) without R1.
 
+Fixed currents still low after the filter bypass
+   The first bypass tied the 20 pF filter node to the 10 uA floor reference, which charged it at
+   0.5 V/us, so the tail current was still 33% low 1.5 us after the enable. The reference now
+   carries 160 uA, and the tail current comes within 1% in 57 to 106 ns.
+
 Ring bench lock range from a table
    The ring bench held v_lo and v_hi in a table (0.26 to 0.34 V at tt) that no longer matched the
    preset, which puts 0.253 and 0.400 V on vtune at tt. The bench now takes both levels from the

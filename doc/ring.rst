@@ -531,13 +531,17 @@ Attempt 4, reference ×128, a 256-fin loop gate and a stiffer preset string
    V-to-I 29% and the loop gate 5%. The flicker corner is 691 Hz. At 10 kHz the density is
    1514 Hz/sqrt(Hz), set by the filter resistor below its corner and suppressed by the loop.
 
+   On the old preset string the 2048-fin input failed the preset tests as attempt 3 did. At tt
+   (``python3 -m pytest -q tests/test_preset.py -k "test_preset and tt and vss"``) vtune took
+   5.41 ns to settle against 4 ns, and vctrl came within 1% of v_mid only 992 ns after pre_en.
    The preset string was rebuilt so that the input no longer disturbs it. The string carries 40 ib
    (20 PMOS units of 32 fins) through 187.5 Ω resistors, the replica has 16 units of 64 fins onto
    176 Ω, each string node has 640 fF, and the selects are 8-fin rvt gates. These are the old values
    scaled by 16, so the levels stay where the rule puts them. In ``python3 -m pytest -q -n 2
    tests/test_preset.py tests/test_bias.py`` (3.8 minutes of CPU) every case passes except the two
    listed misses of ``test_level_mismatch``. With 320 fF per node v_mid dipped by 3.8 mV at ff
-   against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at ss.
+   against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at ss (runs
+   of the same tests at ff and ss).
 
 .. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
    :header-rows: 1
@@ -581,6 +585,9 @@ Limits and known issues
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
   block also moves by about 0.33% for 1% of supply (DC, tt), and the frequency scales as 1/vswing.
+- Over the preset's lock range the gain strays 7.6% (tt), 15.4% (ss) and 11.0% (ff) from the
+  secant, against the project's 6%, because that range is nearly twice the 80 mV the ring was sized
+  for.
 - ``vswing`` from the bias block is PTAT (about 0.24 V at ff −40 °C, 0.30 V at tt and 0.38 V at
   ss 125 °C). The frequency scales as 1/vswing, so the corner spread is wider than the passives
   alone give, and the bank covers it.

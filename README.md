@@ -30,9 +30,9 @@ not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| output_low | at most 2.0 GHz | 1.498 GHz (tt 1.313, ss 1.248) | ff_0v735_m40c | schematic | ring bench |
-| output_high | at least 3.75 GHz | 4.956 GHz (tt 5.565, ff 6.378) | ss_0v665_125c | schematic | ring bench |
-| band_overlap | at least 10% | 71.8% (tt 71.9, ss 72.2) | ff_0v735_m40c | schematic | ring bench |
+| output_low | at most 2.0 GHz | 1.718 GHz (tt 1.235, ss 0.990) | ff_0v735_m40c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 5.169 GHz (tt 7.064, ff 9.925) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 83.9% (tt 85.5, ff 86.2) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
 | lock_typical | at most 5 ps | 0.58 ps (settling run 0.145 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
