@@ -36,11 +36,12 @@ Ports
 Preset
 ------
 
-The levels follow the V-to-I's lock range rule. v_lo is the vtune at which the common source of
-the V-to-I's input reaches 64 ib times R_deg (110 ohm). The replica is 1024 fins of the input's
-device (40 ib in 16 units of 64 fins), diode connected onto 176 ohm, which puts its gate at v_lo. The same 40 ib flows up a 187.5 plus 187.5 ohm
-string, which gives v_mid and v_hi = v_lo + 15k * ib. Every resistor carries ``res_scale``, so the
-levels over the input device scale with the V-to-I's own resistor.
+The levels follow the V-to-I's lock range rule. v_lo is the vtune at which the common source of the
+V-to-I's input reaches 64 ib times R_deg (110 ohm). The replica is 1024 fins of the input's device
+(40 ib in 16 units of 64 fins), diode connected onto 176 ohm, which puts its gate at v_lo. The same
+40 ib flows up a 187.5 plus 187.5 ohm string, which gives v_mid and v_hi = v_lo + 15k * ib. Every
+resistor carries ``res_scale``, so the levels over the input device scale with the V-to-I's own
+resistor.
 
 The string current comes from 20 degenerated PMOS units of 32 fins, mirrored from 16 units of one
 fin at the ``ib`` pin. Each unit has 70 mV across its source resistor. The headroom under v_hi at ss

@@ -289,7 +289,8 @@ Run the bench one corner at a time from the project root, for example::
 
 It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``. A first
 deck solves the preset's v_lo and v_hi (see Lock range). The sweep decks load every stage with a
-cml2cmos input, and each runs one transient a band with vtune stepped through the eight points. The first two points wait 5 ns, because the coupling capacitors of the tap inputs
+cml2cmos input, and each runs one transient a band with vtune stepped through the eight points. The
+first two points wait 5 ns, because the coupling capacitors of the tap inputs
 settle with a time constant of about 2 ns. Each later point waits 2 ns, and the frequency is the
 mean of the last six periods of stage 3, which must agree within 0.5%. The 3.75 GHz point is then
 run at the nominal supply and 1% above and below it, with both cml2cmos buffers driving an inverter
@@ -425,7 +426,8 @@ Lowering the control path noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first V-to-I had a 20-fin diode copied 16 times into every tail and a 2-fin loop gate. Four
-sizings followed, each built on the one before and each measured at tt with ``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
+sizings followed, each built on the one before and each measured at tt with
+``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
 of CPU). The budget is about 75 Hz/sqrt(Hz).
 
 For a fixed gain from vtune to the tail current, the noise power of the input device, its
@@ -526,22 +528,23 @@ Attempt 4, reference ×128, a 256-fin loop gate and a stiffer preset string
    57 ns (ff) after the enable, and 57, 87 and 39 ns after a restart (schematic, 21 s of CPU for the
    three corners).
 
-   The control path gives 80.0 Hz/sqrt(Hz), and 46.7 Hz/sqrt(Hz) without R1 (``control_without_r1_hz``),
-   with the lock point (0.2963 V) and K_VCO (24.73 GHz/V) unchanged. R1 gives 66% of the power, the
-   V-to-I 29% and the loop gate 5%. The flicker corner is 691 Hz. At 10 kHz the density is
-   1514 Hz/sqrt(Hz), set by the filter resistor below its corner and suppressed by the loop.
+   The control path gives 80.0 Hz/sqrt(Hz), and 46.7 Hz/sqrt(Hz) without R1
+   (``control_without_r1_hz``), with the lock point (0.2963 V) and K_VCO (24.73 GHz/V) unchanged. R1
+   gives 66% of the power, the V-to-I 29% and the loop gate 5%. The flicker corner is 691 Hz. At 10
+   kHz the density is 1514 Hz/sqrt(Hz), set by the filter resistor below its corner and suppressed
+   by the loop.
 
    On the old preset string the 2048-fin input failed the preset tests as attempt 3 did. At tt
-   (``python3 -m pytest -q tests/test_preset.py -k "test_preset and tt and vss"``) vtune took
-   5.41 ns to settle against 4 ns, and vctrl came within 1% of v_mid only 992 ns after pre_en.
-   The preset string was rebuilt so that the input no longer disturbs it. The string carries 40 ib
-   (20 PMOS units of 32 fins) through 187.5 Ω resistors, the replica has 16 units of 64 fins onto
-   176 Ω, each string node has 640 fF, and the selects are 8-fin rvt gates. These are the old values
-   scaled by 16, so the levels stay where the rule puts them. In ``python3 -m pytest -q -n 2
-   tests/test_preset.py tests/test_bias.py`` (3.8 minutes of CPU) every case passes except the two
-   listed misses of ``test_level_mismatch``. With 320 fF per node v_mid dipped by 3.8 mV at ff
-   against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at ss (runs
-   of the same tests at ff and ss).
+   (``python3 -m pytest -q tests/test_preset.py -k "test_preset and tt and vss"``) vtune took 5.41
+   ns to settle against 4 ns, and vctrl came within 1% of v_mid only 992 ns after pre_en. The preset
+   string was rebuilt so that the input no longer disturbs it. The string carries 40 ib (20 PMOS
+   units of 32 fins) through 187.5 Ω resistors, the replica has 16 units of 64 fins onto 176 Ω, each
+   string node has 640 fF, and the selects are 8-fin rvt gates. The current, the replica and the
+   resistors are the old values scaled by 16, so the levels stay where the rule puts them. In
+   ``python3 -m pytest -q -s tests/test_preset.py`` (about 4.5 minutes of CPU) every case passes
+   except the two listed misses of ``test_level_mismatch``. With 320 fF per node v_mid dipped by 3.8
+   mV at ff against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at
+   ss (runs of the same tests at ff and ss).
 
 .. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
    :header-rows: 1
