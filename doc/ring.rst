@@ -43,7 +43,7 @@ Ring stage
      - Reason
    * - Tail
      - pmos_slvt, l = 40 nm, 320 fins
-     - Twice the minimum length against flicker noise, 16 times the V-to-I diode. Wide, so vtail
+     - Twice the minimum length against flicker noise, an eighth of the V-to-I diode. Wide, so vtail
        stays above 0.4 V and the V-to-I input stays saturated.
    * - Switching pair
      - pmos_slvt, l = 20 nm, 144 fins each
@@ -67,12 +67,23 @@ Ring stage
 V-to-I and swing loop
 ---------------------
 
-The input device (nmos_slvt, l = 40 nm, 16 fins) has 5 kΩ · res_scale of degeneration and feeds a
-diode of 20 fins whose gate is ``vtail``. Two small currents copied from ``ib`` shape the curve. A
-5 uA floor goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each
-tail). A further 5 uA is drawn from the source of the input device, so that the device stays off
-its knee over the lock range. Without it the tuning curve is convex, and with 10 uA or more it is
-concave.
+The input device (nmos_slvt, l = 40 nm, 2048 fins) has 39 Ω · res_scale of degeneration and feeds
+a diode of 2560 fins (eight ring tails) whose gate is ``vtail``, so the diode's current noise reaches
+the five tails at 0.625 times. Two fixed currents copied from ``ib`` shape the curve. A 640 uA floor
+goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each tail). A
+further 640 uA is drawn from the source of the input device, so that the device stays off its knee
+over the lock range. Without it the tuning curve is convex, and with twice as much it is concave.
+These sizes are those of the first V-to-I (16 fins, 5 kΩ, 20 fins, 5 uA) scaled by 128, so the
+curve and the lock range are unchanged.
+
+The gates of the floor and pre-bias devices are taken from their 10 uA mirror through 2 MΩ ·
+res_scale with 20 pF · cap_scale to vss, a corner at 4 kHz. The fixed currents then carry no noise
+of ``ib`` or its mirrors above a few tens of kHz. An NMOS switch shorts the filter resistor while
+``ib`` starts. A PMOS copy of ``ib`` lifts the node ``alive`` as soon as ``ib`` flows, ``timer``
+follows it through 200 kΩ and 1 pF, and an inverter on ``timer`` opens the switch 160 to 280 ns
+later. If the bias block is disabled, ``alive`` falls, ``timer`` discharges and the next start is
+bypassed again (for about 120 ns after 0.5 us off). The 10 uA reference of the fixed currents is
+copied 16 times (160 uA) so that it charges 20 pF within the bypass.
 
 The replica is a quarter of a stage with its pair fully switched. A PMOS-input amplifier compares
 the replica output with ``vswing`` and drives ``vload``. For a 5 mV step of vswing over the lock
@@ -87,38 +98,17 @@ Lock range
 
 The presets put v_lo and v_hi on vtune during calibration, and a band is used only when its counts
 at v_lo and v_hi bracket the target. The ring bench therefore reports each band's range as the
-frequencies at v_lo and v_hi, and it judges the gain only between them. The bench cannot run the
-preset block, so it holds the values below. v_lo sits at the same input current at every corner,
-and v_hi − v_lo is the bias current times 8 kΩ · res_scale, as the preset makes them. The sweep runs
-from the floor to the top in eight points, five steps of them inside the lock range.
+frequencies at v_lo and v_hi, and it judges the gain only between them. Before the sweep, the bench
+solves the operating point of the bias block, the preset, the V-to-I and the ring with ``sel_lo``
+high, and again with ``sel_hi`` high, and takes v_lo and v_hi from vtune, rounded to 0.1 mV. It
+prints them as ``v_lo_v`` and ``v_hi_v``. The sweep runs from 0.20 V (the floor) through six
+points from v_lo to v_hi to 50 mV above v_hi.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Floor (V)
-     - v_lo (V)
-     - v_hi (V)
-     - Top (V)
-   * - tt_0v70_25c
-     - 0.200
-     - 0.260
-     - 0.340
-     - 0.390
-   * - ss_0v665_125c
-     - 0.200
-     - 0.260
-     - 0.360
-     - 0.410
-   * - ff_0v735_m40c
-     - 0.200
-     - 0.255
-     - 0.318
-     - 0.360
-
-Note that the slow bands bend upward near the floor and the fast bands bend over near the top, so
-a wider lock range takes the gain out of the ±6% window. If the preset moves v_lo or v_hi, the
-table in ``cupll/ring_bench.py`` must follow it.
+The preset makes v_hi − v_lo equal to 15 kΩ · res_scale times ``ib``, about 147 mV at every corner,
+so every band now tunes 2.0 to 2.5 : 1 over its lock range. The ring was sized for the 80 mV range
+that the bench held before in a table (0.26 to 0.34 V at tt). That table is still in
+``cupll/ring_bench.py`` as ``RANGES``, because the calibration, divider and loop settling benches
+read it, and they must take the preset's levels as well before their figures stand for the preset.
 
 Sizing the bank
 ---------------
@@ -212,20 +202,25 @@ The first ring reached 4.33 GHz at ss (15% over 3.75 GHz) and 1.56 GHz at ff (22
 with at least 79% overlap. Its gain strayed 8.2% from the secant at ss and 6.7% at ff, both in
 band 0 near v_hi. Three changes followed. The fixed capacitor went from 40 to 37 fF to centre the
 margins, the pair went back to 144 fins (0.9) because 216 fins hardly moved the range or the
-linearity, and the lock range was narrowed to the values above.
+linearity, and the lock range was narrowed to 0.26 to 0.34 V at tt.
 
 Results
 -------
 
-The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER``. Every
-band tunes at least 1.5:1 over its lock range at every corner, the range and overlap rows hold,
-and the gain stays within 5% of the secant. The margins are 9% at ss (4.09 GHz against 3.75 GHz)
-and 10% at ff (1.79 GHz against 2.0 GHz). Supply pushing misses the stretch row.
+The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER`` with
+the lock range taken from the preset. The runs took 11.4 (tt), 20.8 (ss) and 14.0 (ff) minutes of
+CPU. The range and overlap rows hold at every corner, with 14% of margin at ff (1.718 GHz against
+2.0 GHz) and 38% at ss (5.169 GHz against 3.75 GHz). Over the preset's 147 mV every band tunes 2.0
+to 2.5 : 1, and the gain strays up to 15.4% (ss) from the secant, against the project's 6%, because
+the range reaches into the bend near the floor (v_lo = 0.225 V at ss). Supply pushing misses the
+stretch row. The power of the ring and the V-to-I at 3.75 GHz is 3.3 to 5.8 mW, against 1.5 mW with
+the first V-to-I, because the V-to-I's diode now carries 1.6 times the tail current.
 
 .. list-table:: Summary
    :header-rows: 1
 
    * - Corner
+     - v_lo, v_hi (V)
      - fmin (GHz)
      - fmax (GHz)
      - Overlap (%)
@@ -234,176 +229,41 @@ and 10% at ff (1.79 GHz against 2.0 GHz). Supply pushing misses the stretch row.
      - 3.75 GHz at
      - Ring and vtoi power (mW)
    * - tt_0v70_25c
-     - 1.319
-     - 5.584
-     - 71.8
-     - 4.87
-     - 0.307
-     - band 1, 0.295 V
-     - 1.50
+     - 0.2529, 0.3995
+     - 1.235
+     - 7.064
+     - 85.5
+     - 7.59
+     - 0.421
+     - band 2, 0.324 V
+     - 4.30
    * - ss_0v665_125c
-     - 1.057
-     - 4.090
-     - 64.3
-     - 4.47
-     - 0.387
-     - band 0, 0.334 V
-     - 1.73
+     - 0.2251, 0.3732
+     - 0.990
+     - 5.169
+     - 83.9
+     - 15.43
+     - 0.649
+     - band 0, 0.292 V
+     - 3.32
    * - ff_0v735_m40c
-     - 1.793
-     - 7.419
-     - 71.4
-     - 3.21
-     - 0.278
-     - band 3, 0.283 V
-     - 1.50
+     - 0.2687, 0.4147
+     - 1.718
+     - 9.925
+     - 86.2
+     - 10.98
+     - 0.348
+     - band 5, 0.347 V
+     - 5.76
 
 .. list-table:: Bands, tt_0v70_25c
    :header-rows: 1
 
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 3.403
-     - 5.584
-     - 1.64
-     - 27258
-   * - 1
-     - 2.888
-     - 4.854
-     - 1.68
-     - 24576
-   * - 2
-     - 2.414
-     - 4.116
-     - 1.71
-     - 21275
-   * - 3
-     - 2.122
-     - 3.643
-     - 1.72
-     - 19014
-   * - 4
-     - 1.763
-     - 3.038
-     - 1.72
-     - 15943
-   * - 5
-     - 1.597
-     - 2.757
-     - 1.73
-     - 14506
-   * - 6
-     - 1.432
-     - 2.474
-     - 1.73
-     - 13027
-   * - 7
-     - 1.319
-     - 2.280
-     - 1.73
-     - 12016
-
 .. list-table:: Bands, ss_0v665_125c
    :header-rows: 1
 
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 2.717
-     - 4.090
-     - 1.51
-     - 13726
-   * - 1
-     - 2.306
-     - 3.548
-     - 1.54
-     - 12414
-   * - 2
-     - 1.930
-     - 3.005
-     - 1.56
-     - 10753
-   * - 3
-     - 1.697
-     - 2.656
-     - 1.57
-     - 9595
-   * - 4
-     - 1.411
-     - 2.213
-     - 1.57
-     - 8018
-   * - 5
-     - 1.279
-     - 2.007
-     - 1.57
-     - 7280
-   * - 6
-     - 1.147
-     - 1.800
-     - 1.57
-     - 6524
-   * - 7
-     - 1.057
-     - 1.658
-     - 1.57
-     - 6008
-
 .. list-table:: Bands, ff_0v735_m40c
    :header-rows: 1
-
-   * - Band
-     - fmin (GHz)
-     - fmax (GHz)
-     - Ratio
-     - K_VCO (MHz/V)
-   * - 0
-     - 4.578
-     - 7.419
-     - 1.62
-     - 45091
-   * - 1
-     - 3.894
-     - 6.461
-     - 1.66
-     - 40748
-   * - 2
-     - 3.262
-     - 5.490
-     - 1.68
-     - 35361
-   * - 3
-     - 2.873
-     - 4.870
-     - 1.70
-     - 31704
-   * - 4
-     - 2.391
-     - 4.076
-     - 1.70
-     - 26746
-   * - 5
-     - 2.168
-     - 3.706
-     - 1.71
-     - 24413
-   * - 6
-     - 1.945
-     - 3.331
-     - 1.71
-     - 22002
-   * - 7
-     - 1.793
-     - 3.075
-     - 1.71
-     - 20349
 
 .. figure:: img/tuning_tt.png
 
@@ -427,13 +287,15 @@ Run the bench one corner at a time from the project root, for example::
 
    signoff sim signoff/cupll.toml ring --corner tt_0v70_25c
 
-It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``, loads
-every stage with a cml2cmos input, and runs one transient a band with vtune stepped through the
-eight points. The first two points wait 5 ns, because the coupling capacitors of the tap inputs
+It builds its decks from ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and ``spice/ring.sp``. A first
+deck solves the preset's v_lo and v_hi (see Lock range). The sweep decks load every stage with a
+cml2cmos input, and each runs one transient a band with vtune stepped through the eight points. The
+first two points wait 5 ns, because the coupling capacitors of the tap inputs
 settle with a time constant of about 2 ns. Each later point waits 2 ns, and the frequency is the
 mean of the last six periods of stage 3, which must agree within 0.5%. The 3.75 GHz point is then
 run at the nominal supply and 1% above and below it, with both cml2cmos buffers driving an inverter
-each. A corner takes 5.5 to 8.5 minutes on one core, ff being the slowest.
+each. A corner takes 11 to 21 minutes on one core, ss being the slowest, because its transients
+near the top of the sweep often need the longer windows of a second run.
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +303,8 @@ each. A corner takes 5.5 to 8.5 minutes on one core, ff being the slowest.
 
    * - Figure
      - Meaning
+   * - ``v_lo_v``, ``v_hi_v``
+     - lock range from the preset, rounded to 0.1 mV
    * - ``fmin_ghz``, ``fmax_ghz``
      - lowest v_lo frequency and highest v_hi frequency over the bands
    * - ``overlap_pct``
@@ -503,8 +367,8 @@ make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known res
    * - ``vctrl_referred_hz``
      - input-referred noise at vctrl times K_VCO, a check on the line through the ring runs
 
-Schematic figures from the command above at each corner. From 1 to 10 MHz the density falls by 6 to
-7% at every corner, as the last of the flicker noise fades.
+Schematic figures of the landed V-to-I (attempt 4 below) from the command above at each corner,
+with R1 at 460 Ω. Each run takes about 50 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -521,32 +385,38 @@ Schematic figures from the command above at each corner. From 1 to 10 MHz the de
    * - K_VCO, df/dI_tail
      - 24.7 GHz/V, 2.07 MHz/uA
      - 18.4 GHz/V, 1.87 MHz/uA
-     - 28.3 GHz/V, 1.92 MHz/uA
+     - 28.3 GHz/V, 1.93 MHz/uA
    * - Control path, 1 to 10 MHz
-     - 595 Hz/sqrt(Hz)
-     - 536 Hz/sqrt(Hz)
-     - 583 Hz/sqrt(Hz)
+     - 80.0 Hz/sqrt(Hz)
+     - 73.2 Hz/sqrt(Hz)
+     - 76.2 Hz/sqrt(Hz)
+   * - The same without R1
+     - 46.7 Hz/sqrt(Hz)
+     - 42.6 Hz/sqrt(Hz)
+     - 45.7 Hz/sqrt(Hz)
    * - The same, at 10 kHz
-     - 2311 Hz/sqrt(Hz)
-     - 2011 Hz/sqrt(Hz)
-     - 2219 Hz/sqrt(Hz)
+     - 1514 Hz/sqrt(Hz)
+     - 960 Hz/sqrt(Hz)
+     - 2074 Hz/sqrt(Hz)
    * - Flicker corner
-     - 150 kHz
-     - 138 kHz
-     - 143 kHz
-   * - Share of V-to-I, switch, bias, R1
-     - 83.5, 11.5, 3.8, 1.2%
-     - 80.8, 14.5, 3.5, 1.2%
-     - 86.3, 8.7, 3.8, 1.1%
+     - 691 Hz
+     - 721 Hz
+     - 567 Hz
+   * - Share of R1, V-to-I, switch, bias
+     - 66.0, 29.1, 5.0, 0.0%
+     - 66.0, 27.9, 6.1, 0.0%
+     - 64.0, 32.0, 4.0, 0.0%
    * - Tail devices alone
      - 40 Hz/sqrt(Hz)
      - 35 Hz/sqrt(Hz)
      - 40 Hz/sqrt(Hz)
 
-The V-to-I sets the level. Its diode, degeneration resistor and floor mirror each give 115 to
-370 Hz/sqrt(Hz), because the diode's current noise reaches the tails 80 times over. The loop gate's
-NMOS gives about 180 Hz/sqrt(Hz), and R1 gives 65 Hz/sqrt(Hz) at tt, as its 2.8 nV/sqrt(Hz) times
-K_VCO predicts. The level is about eight times the 75 Hz/sqrt(Hz) target.
+R1 sets the level, at 65 Hz/sqrt(Hz) at tt as its 2.8 nV/sqrt(Hz) times K_VCO predicts. Of the rest,
+the V-to-I's diode gives 29 to 32 Hz/sqrt(Hz), which is the tails' own noise times the square root
+of the diode-to-tail ratio (0.625), Rdeg 17 to 18, the loop gate's NMOS 14 to 16 and the floor
+device 13 to 15. The bias block and the rest of the preset give less than 0.01% of the power.
+Below a few kHz the filter resistor's own noise passes to the fixed currents, which gives the
+10 kHz figures, deep inside the 8 MHz loop bandwidth.
 
 The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
 pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
@@ -555,9 +425,9 @@ set no noise parameters.
 Lowering the control path noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures above are those of the first V-to-I, with a 20-fin diode copied 16 times into every
-tail and a 2-fin loop gate. Three sizings followed, each built on the one before and each measured at
-tt with ``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
+The first V-to-I had a 20-fin diode copied 16 times into every tail and a 2-fin loop gate. Four
+sizings followed, each built on the one before and each measured at tt with
+``signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c`` (schematic, about 40 s
 of CPU). The budget is about 75 Hz/sqrt(Hz).
 
 For a fixed gain from vtune to the tail current, the noise power of the input device, its
@@ -591,6 +461,11 @@ reference draws.
      - 1 : 1.25
      - 103 Hz/sqrt(Hz)
      - R1 65, diode 46, loop gate NMOS 45, Rdeg 26, loop gate PMOS 22, Nfloor_s 21
+   * - 4. Reference ×128, 256-fin loop gate, filter with bypass, string ×16 (landed)
+     - 1 : 0.625
+     - 80.0 Hz/sqrt(Hz)
+     - R1 65, diode 32, Rdeg 18, loop gate NMOS 16, Nfloor_s 15, Npre 11, Nin 10, loop gate PMOS 8,
+       Rfl 8
 
 Attempt 1, reference ×16 and a 16-fin loop gate
    The diode went from 20 to 320 fins, the size of one ring tail, the input from 16 to 256 fins,
@@ -641,6 +516,36 @@ Attempt 3, reference ×64 and a 32-fin loop gate
    in the same way (990 to 991 ns), although vtune settles in 2.1 ns, so a 256-fin input is already too
    large for the string.
 
+Attempt 4, reference ×128, a 256-fin loop gate and a stiffer preset string
+   The diode went to 2560 fins (eight ring tails), the input to 2048 fins, Rdeg to 39 Ω ·
+   res_scale, the floor and the pre-bias to 640 uA each (256 fins), and the loop gate to 256 fins a
+   side. The fixed currents keep the filter of attempt 2 with 20 pF in place of 10 pF, and the
+   filter is bypassed for 160 to 280 ns after ``ib`` starts (see V-to-I and swing loop). The bypass
+   first failed, because the 10 uA floor reference charged 20 pF at only 0.5 V/us and the tail
+   current was still 33% low 1.5 us after the enable. The reference was raised to 160 uA (Nfloor_p
+   32 fins, Nfloor_d 64 fins). ``python3 -m pytest -q tests/test_bias.py -k vtoi_startup`` then puts
+   the tail current at vtune = 0.30 V within 1% of its operating point 79 ns (tt), 106 ns (ss) and
+   57 ns (ff) after the enable, and 57, 87 and 39 ns after a restart (schematic, 21 s of CPU for the
+   three corners).
+
+   The control path gives 80.0 Hz/sqrt(Hz), and 46.7 Hz/sqrt(Hz) without R1
+   (``control_without_r1_hz``), with the lock point (0.2963 V) and K_VCO (24.73 GHz/V) unchanged. R1
+   gives 66% of the power, the V-to-I 29% and the loop gate 5%. The flicker corner is 691 Hz. At 10
+   kHz the density is 1514 Hz/sqrt(Hz), set by the filter resistor below its corner and suppressed
+   by the loop.
+
+   On the old preset string the 2048-fin input failed the preset tests as attempt 3 did. At tt
+   (``python3 -m pytest -q tests/test_preset.py -k "test_preset and tt and vss"``) vtune took 5.41
+   ns to settle against 4 ns, and vctrl came within 1% of v_mid only 992 ns after pre_en. The preset
+   string was rebuilt so that the input no longer disturbs it. The string carries 40 ib (20 PMOS
+   units of 32 fins) through 187.5 Ω resistors, the replica has 16 units of 64 fins onto 176 Ω, each
+   string node has 640 fF, and the selects are 8-fin rvt gates. The current, the replica and the
+   resistors are the old values scaled by 16, so the levels stay where the rule puts them. In
+   ``python3 -m pytest -q -s tests/test_preset.py`` (about 4.5 minutes of CPU) every case passes
+   except the two listed misses of ``test_level_mismatch``. With 320 fF per node v_mid dipped by 3.8
+   mV at ff against a 3.4 mV band, and with 16-fin lvt selects the idle leakage reached 0.87 nA at
+   ss (runs of the same tests at ff and ss).
+
 .. list-table:: Ring bench at tt_0v70_25c, first V-to-I and attempt 3
    :header-rows: 1
 
@@ -672,10 +577,10 @@ Attempt 3, reference ×64 and a 32-fin loop gate
      - 1.50
      - 2.54
 
-The rest of the budget lies outside the V-to-I. R1 alone gives 65 Hz/sqrt(Hz) at 460 Ω, so the
-75 Hz/sqrt(Hz) target needs a smaller R1 (more pump current, as planned) as well as a larger
-reference and a wider loop gate. None of the three attempts is in the netlists, which still hold
-the first V-to-I and the 2-fin loop gate.
+Attempt 4 is in the netlists. Without R1 the control path gives 46.7 Hz/sqrt(Hz), so the total
+stays under 75 Hz/sqrt(Hz) once R1 gives less than 58.8 Hz/sqrt(Hz), that is with R1 under about
+375 Ω (estimate, R1's noise density scaling as the square root of its value). With R1 at 140 Ω the
+total would be about 59 Hz/sqrt(Hz) (estimate).
 
 Limits and known issues
 -----------------------
@@ -683,6 +588,9 @@ Limits and known issues
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
   block also moves by about 0.33% for 1% of supply (DC, tt), and the frequency scales as 1/vswing.
+- Over the preset's lock range the gain strays 7.6% (tt), 15.4% (ss) and 11.0% (ff) from the
+  secant, against the project's 6%, because that range is nearly twice the 80 mV the ring was sized
+  for.
 - ``vswing`` from the bias block is PTAT (about 0.24 V at ff −40 °C, 0.30 V at tt and 0.38 V at
   ss 125 °C). The frequency scales as 1/vswing, so the corner spread is wider than the passives
   alone give, and the bank covers it.
