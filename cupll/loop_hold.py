@@ -28,10 +28,12 @@ MAX_STEP = 4e-12
 STEP_LIMITS = {"ff_0v735_m40c": 3e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
 PROBED = SAVED + ["v(xpll.up)", "v(xpll.dn)"]
-# The probe edge of the pre-run follows the divider edge of the run before it by this much.
-PROBE_LAG = 100e-12
-# Probe only once the ring is this close, so that the divider's edge moves far less than PROBE_LAG.
-PROBE_ERROR = 2e-3
+# The probe edge of the pre-run follows the divider edge of the run before it by PROBE_LAG, and
+# it is taken once the run before was within PROBE_ERROR, where the divider's edge moves by up to
+# about 50 ps. A probe less than PROBE_MARGIN after the edge is not used.
+PROBE_LAG = 150e-12
+PROBE_ERROR = 5e-3
+PROBE_MARGIN = 40e-12
 
 # Lock range per corner, the start of the lock-voltage search
 LOCK_RANGE = {
@@ -136,7 +138,11 @@ def pfd_delays(t, waves, vdd, first):
 
 def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
     """Ring frequency before the divider's first edge and the time of that edge, reference held low
-    until an optional probe edge, which gives the PFD's delays from reference and divider."""
+    until an optional probe edge, which gives the PFD's delays from reference and divider.
+
+    A probe that does not land between the divider's edge and the end of the run gives no offset,
+    and the search probes again on its next run.
+    """
     deck = hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step, probe=probe)
     _, raw = ngspice.run(deck, folder, tag, timeout_minutes=30)
     waves = measure.read_raw(raw, PROBED if probe is not None else SAVED)
@@ -151,39 +157,51 @@ def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
     frequency = ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, first)
     if probe is None:
         return frequency, first, None
-    if not first < probe < PRE_STOP - REF_PERIOD / 8:
-        raise ValueError(f"{tag}: probe at {probe * 1e9:.4f} ns does not follow the divider edge at {first * 1e9:.4f} ns")
+    if not first + PROBE_MARGIN < probe < PRE_STOP - REF_PERIOD / 8:
+        print(f"  {tag}: probe at {probe * 1e9:.4f} ns misses the divider edge at {first * 1e9:.4f} ns", flush=True)
+        return frequency, first, None
     to_up, to_down = pfd_delays(t, waves, vdd, first)
     return frequency, first, to_up - to_down
 
 
-def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP):
-    """Secant search for the vtune that puts the ring at N f_ref, from the middle of the lock range.
+def next_voltage(volts, freqs, slope_guess, low, high):
+    """vtune for the next pre-run: a secant through the last two runs, or along slope_guess after the first."""
+    if not volts or len(volts) != len(freqs) or not np.all(np.isfinite(freqs)):
+        raise ValueError("the search needs one finite frequency for each vtune")
+    slope = slope_guess
+    if len(volts) > 1 and volts[-1] != volts[-2]:
+        slope = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+    if not np.isfinite(slope) or slope <= 0:
+        raise ValueError(f"ring frequency does not rise with vtune near {volts[-1]:.4f} V")
+    return float(np.clip(volts[-1] + (TARGET - freqs[-1]) / slope, low - 0.05, high + 0.05))
 
-    Each run after the first probes the PFD with a reference edge just after the divider's edge, and
-    the difference of its delays is the divider's lead over the reference in lock."""
+
+def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP, guess=None):
+    """Secant search for the vtune that puts the ring at N f_ref, from guess (vtune, slope in Hz/V),
+    the fitted tuning curve, or else from the middle of the lock range.
+
+    A run close enough to the target probes the PFD with a reference edge just after the divider's
+    edge of the run before, and the difference of its delays is the divider's lead over the
+    reference in lock."""
     low, high = LOCK_RANGE[corner]
+    volt, slope = guess if guess is not None else (0.5 * (low + high), GAIN_GUESS)
     volts, freqs = [], []
-    volt, first, offset, error = 0.5 * (low + high), None, None, 1.0
+    first, offset, error = None, None, 1.0
     for count in range(FIT_LIMIT + 1):
-        probe = first + PROBE_LAG if first is not None and abs(error) <= PROBE_ERROR else None
-        frequency, first, offset = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step, probe)
+        probe = first + PROBE_LAG if offset is None and first is not None and abs(error) <= PROBE_ERROR else None
+        frequency, first, probed = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step, probe)
+        offset = probed if probed is not None else offset
         volts.append(volt)
         freqs.append(frequency)
         error = frequency / TARGET - 1
-        print(f"  fit {count}: vtune {volt:.6f} V, {frequency / 1e9:.6f} GHz, error {error * 100:+.4f}%", flush=True)
-        if abs(error) <= FIT_TOLERANCE and offset is not None:
-            return volt, error, first, offset
+        print(f"  fit {count}: vtune {volt:.6f} V, {frequency / 1e9:.6f} GHz, error {error * 100:+.4f}%"
+              + (f", PFD offset {probed * 1e12:+.2f} ps" if probed is not None else ""), flush=True)
         if abs(error) <= FIT_TOLERANCE:
+            if offset is not None:
+                return volt, error, first, offset
             continue
-        if count == 0:
-            slope = GAIN_GUESS
-        else:
-            slope = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
-            if slope <= 0:
-                raise ValueError(f"ring frequency does not rise with vtune near {volt:.4f} V")
-        volt = float(np.clip(volt + (TARGET - frequency) / slope, low - 0.05, high + 0.05))
-    raise ValueError(f"no lock voltage within {FIT_TOLERANCE * 100:g}% after {FIT_LIMIT} ring runs")
+        volt = next_voltage(volts, freqs, slope, low, high)
+    raise ValueError(f"no lock voltage within {FIT_TOLERANCE * 100:g}% and no PFD offset after {FIT_LIMIT + 1} ring runs")
 
 
 def reference_edges(first):
@@ -284,14 +302,16 @@ def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     return measure.read_raw(raw, SAVED)
 
 
-def run_hold(corner, vdd, folder, preset):
-    """Transistor run started in lock: the reference edges sit where the PFD sees no phase error."""
+def run_hold(corner, vdd, folder, preset, guess=None):
+    """Transistor run started in lock: the reference edges sit where the PFD sees no phase error.
+
+    guess is (vtune, slope in Hz/V) from the fitted tuning curve, the start of the lock search."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
     print(f"loop hold: corner {corner}, band {preset['band']}, code {preset['code']}, N {DIVIDE}, "
           f"{max_step * 1e12:g} ps step limit", flush=True)
 
     # lock voltage and PFD offset from pre-runs of the same deck
-    vtune, error, first, offset = lock_voltage(corner, preset, vdd, folder, max_step)
+    vtune, error, first, offset = lock_voltage(corner, preset, vdd, folder, max_step, guess)
     print(f"  lock voltage {vtune:.6f} V, ring {error * 100:+.4f}% from {TARGET / 1e9:g} GHz, "
           f"first divider edge {first * 1e9:.4f} ns, PFD offset {offset * 1e12:+.2f} ps", flush=True)
 

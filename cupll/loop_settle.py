@@ -16,6 +16,7 @@ TARGET = DIVIDE / REF_PERIOD
 # oscillator fit
 FIT_POINTS = 6
 FIT_LIMIT_PCT = 0.5
+GUESS_SHARE = 0.9
 
 # divider delay run
 DIVIDER_EDGE = 15e-12
@@ -97,10 +98,26 @@ def lock_voltage(fit, target=TARGET):
     return fit["v0"] + float(rising[np.argmin(np.abs(rising))])
 
 
-def fit_oscillator(folder, corner, vdd, band):
+def fit_guesses(points, ends=None):
+    """Frequency guesses that size the fit run's windows, from calibration's (v_lo, v_hi) frequencies.
+
+    Each guess stays below both GUESS_SHARE of the straight line between the ends and 0.8 of the
+    target, so that every window holds its periods and the run keeps its step.
+    """
+    ceiling = 0.8 * TARGET
+    if ends is None:
+        return [ceiling] * len(points)
+    low, high = (float(value) for value in ends)
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+        raise ValueError(f"calibration frequencies {ends!r} are not a rising pair")
+    line = np.interp(points, [points[0], points[-1]], [low, high])
+    return [float(value) for value in np.minimum(GUESS_SHARE * line, ceiling)]
+
+
+def fit_oscillator(folder, corner, vdd, band, ends=None):
     _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
     points = [float(value) for value in np.round(np.linspace(v_lo, v_hi, FIT_POINTS), 4)]
-    guesses = [0.8 * TARGET] * len(points)
+    guesses = fit_guesses(points, ends)
     results = ring_bench.run_band(folder, vdd, band, points, guesses, "fit", buffers=True)
     freq = np.array([result[0] for result in results])
     print("  ring, band {}: ".format(band) + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(points, freq)),
@@ -554,7 +571,7 @@ def settle_corner(folder, corner, vdd, preset):
 
     # fit the oscillator and time the divider
     start = used()
-    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"])
+    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"], preset.get("frequencies"))
     print(f"  fit of order {fit['order']}: f0 {fit['f0'] / 1e9:.4f} GHz at {fit['v0']:.4f} V, "
           f"kvco {fit['kvco'] / 1e9:.3f} GHz/V, kvco2 {fit['kvco2'] / 1e9:.3f} GHz/V^2", flush=True)
     delay, rise = divider_delay(folder, vdd)
@@ -567,6 +584,7 @@ def settle_corner(folder, corner, vdd, preset):
     cpu["fit"] = used() - start
     figures.update({"osc_fit_error_pct": fit["error_pct"], "osc_fit_order": fit["order"],
                     "osc_kvco_ghz_per_v": fit["kvco"] / 1e9, "v_lock_v": v_lock,
+                    "lock_slope_ghz_per_v": (fit["kvco"] + 2 * fit["kvco2"] * (v_lock - fit["v0"])) / 1e9,
                     "divider_delay_ps": delay * 1e12, "pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6})
 
     # settle from v_mid

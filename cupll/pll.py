@@ -139,7 +139,7 @@ def calibrated_preset():
         raise RuntimeError("calibration found no band that brackets the target")
     print(f"calibration: band {result.band}, code {result.code}, counts {result.counts}, "
           f"{result.cpu_minutes:.2f} CPU minutes", flush=True)
-    return {"band": result.band, "code": result.code}
+    return {"band": result.band, "code": result.code, "frequencies": result.frequencies.get(result.band)}
 
 
 def cpu_minutes():
@@ -172,7 +172,7 @@ def run_loop():
 
     # transistor run, started in lock
     start = cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset)
+    hold = loop_hold.run_hold(corner, vdd, folder, preset, (settle["v_lock_v"], settle["lock_slope_ghz_per_v"] * 1e9))
     hold_cpu = cpu_minutes() - start
 
     # fitted model against transistors after the same step, each from its own lock baseline

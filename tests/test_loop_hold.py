@@ -190,3 +190,27 @@ def test_pfd_delays_missing():
         loop_hold.pfd_delays(t, dict(waves, **{"v(xpll.up)": np.zeros(t.size)}), VDD, 3.7e-9)
     with pytest.raises(KeyError):
         loop_hold.pfd_delays(t, {"v(ref_clk)": waves["v(ref_clk)"]}, VDD, 3.7e-9)
+
+
+def test_next_voltage_known():
+    print("lock search: guessed slope after one run, then the secant through the last two")
+    target = loop_hold.TARGET
+    assert loop_hold.next_voltage([0.30], [target * 1.005], 25e9, 0.26, 0.34) == pytest.approx(
+        0.30 - 0.005 * target / 25e9, abs=1e-9)
+    volts, freqs = [0.30, 0.2992], [target + 20e6, target]
+    assert loop_hold.next_voltage(volts, freqs, 40e9, 0.26, 0.34) == pytest.approx(0.2992, abs=1e-9)
+    volts, freqs = [0.29, 0.30], [target - 250e6, target + 250e6]
+    assert loop_hold.next_voltage(volts, freqs, 1e9, 0.26, 0.34) == pytest.approx(0.295, abs=1e-9)
+
+
+def test_next_voltage_garbled():
+    print("lock search: a falling or missing curve must fail")
+    target = loop_hold.TARGET
+    with pytest.raises(ValueError):
+        loop_hold.next_voltage([0.29, 0.30], [target + 1e8, target - 1e8], 25e9, 0.26, 0.34)
+    with pytest.raises(ValueError):
+        loop_hold.next_voltage([0.30], [target], -25e9, 0.26, 0.34)
+    with pytest.raises(ValueError):
+        loop_hold.next_voltage([0.30], [float("nan")], 25e9, 0.26, 0.34)
+    with pytest.raises(ValueError):
+        loop_hold.next_voltage([], [], 25e9, 0.26, 0.34)

@@ -55,6 +55,25 @@ def test_fit_rejects_bad_points():
         fit_curve(vtune, -freq)
 
 
+def test_fit_guesses_from_calibration():
+    points = list(np.linspace(0.26, 0.34, 6))
+    guesses = loop_settle.fit_guesses(points, (2.0e9, 4.5e9))
+    print("fit guesses (GHz): " + " ".join(f"{value / 1e9:.3f}" for value in guesses))
+    assert guesses[0] == pytest.approx(0.9 * 2.0e9, rel=1e-9)
+    assert guesses[1] == pytest.approx(0.9 * 2.5e9, rel=1e-9)
+    assert guesses[-1] == pytest.approx(0.8 * loop_settle.TARGET, rel=1e-9)
+    assert loop_settle.fit_guesses(points) == [0.8 * loop_settle.TARGET] * 6
+
+
+def test_fit_guesses_reject_bad_ends():
+    points = list(np.linspace(0.26, 0.34, 6))
+    for ends in ((4.5e9, 2.0e9), (float("nan"), 4.5e9), (0.0, 4.5e9)):
+        with pytest.raises(ValueError):
+            loop_settle.fit_guesses(points, ends)
+    with pytest.raises((TypeError, ValueError)):
+        loop_settle.fit_guesses(points, (2.0e9,))
+
+
 def test_start_phase_places_divided_edge():
     frequency, edge = 4.1e9, 11.73e-9
     phase0 = start_phase(frequency, edge)
