@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model test lock lock-full ring divider loop vtoi_noise signoff pending clean
+.PHONY: all model test lock lock-full lock-plot ring divider loop vtoi_noise signoff pending clean
 
 all: model
 
@@ -22,6 +22,12 @@ test: model
 # typical closed loop, two-run form
 lock:
 	signoff sim $(CONFIG) loop --corner tt_0v70_25c
+
+# lock transient of the last typical settling run
+LOCK_RUN ?= build/signoff/cupll.sim.loop/spec/loop/tt_0v70_25c
+
+lock-plot:
+	$(PYTHON) -m cupll.pll plot $(LOCK_RUN) doc/img/lock_tt.png --corner tt_0v70_25c
 
 # typical closed loop, 1 us on transistors
 lock-full:

@@ -37,18 +37,23 @@ MIN_STOP = 0.4e-6
 MODEL_MARGIN = 1.1
 STOP_LIMIT = 4.8e-6
 MAX_STEP = 100e-12
+NO_APPROACH = 1000000
 
 # The transistor PFD and the release abort the transient ("timestep too small") when a step of
 # 8 ps or more meets their edges, so the oscillator model holds 4 ps steps around each of them.
 # At ff, -40 C a PFD reset in lock still aborted at 4 ps, after 735 ns of a 1.1 us run.
 EDGE_STEP = 4e-12
 EDGE_STEPS = {"ff_0v735_m40c": 2e-12}
-FALL_WINDOW = 60e-12
-EDGE_WINDOW = 150e-12
+FALL_WINDOW = 40e-12
+EDGE_WINDOW = 100e-12
 EDGE_LEAD = 10e-12
 RELEASE_TIMER = 1e6
 RELEASE_WINDOW = 1e-9
 RELEASE_STEP = 4e-12
+
+# The oscillator's rising crossing is approached down to this step, which bounds the error of
+# the divided edge.
+CROSSING_STEP = 50e-15
 
 # step model
 LOCK_CYCLES = 10
@@ -233,8 +238,10 @@ def compile_oscillator(folder):
 
 
 def oscillator_model(fit, phase0=-0.25, fine_offset=0, divide=1, window=0.0, name="vco_model", step_min=10e-15,
-                     step_max=MAX_STEP, window_step=EDGE_STEP, window_fall=-1):
+                     step_max=MAX_STEP, window_step=EDGE_STEP, window_fall=-1, approach=True):
     fine_every = DIVIDE if divide == 1 and window == 0 else 1
+    if not approach:
+        fine_every = NO_APPROACH
     return (f".model {name} vco f0={fit['f0']:.8g} kvco={fit['kvco']:.8g} kvco2={fit['kvco2']:.8g} "
             f"v0={fit['v0']:.6g} phase0={phase0:.9f} step_min={step_min:.3g} step_max={step_max:.3g} "
             f"divide={divide} fine_every={fine_every} fine_offset={fine_offset} window={window:.4g} "
@@ -296,7 +303,7 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     # analog time point on every oscillator edge, and each costs about 4 ms in this circuit.
     lines += [
         "Nvco vtune vco_out vco_model",
-        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + EDGE_WINDOW,
+        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + EDGE_WINDOW, step_min=CROSSING_STEP,
                          window_fall=delay + FALL_WINDOW, window_step=edge_step),
         "Avco [vco_out] [div] vco_bridge",
         f".model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay={bridge_delay:.4g} "
@@ -306,13 +313,14 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     ]
 
     # Hold short steps around every reference edge too, with a second instance as a 250 MHz timer
-    # whose crossings lead the reference source by EDGE_LEAD.
+    # whose crossings lead the reference source by EDGE_LEAD. The timers skip the approach to their
+    # crossings, because the corners of the reference and control sources are breakpoints already.
     timer = {"f0": 1 / REF_PERIOD, "kvco": 0.0, "kvco2": 0.0, "v0": 0.0}
     lines += [
         "Ntimer 0 timer_out timer_model",
         oscillator_model(timer, phase0=start_phase(1 / REF_PERIOD, first - EDGE_LEAD, 1), divide=1,
                          window=EDGE_LEAD + EDGE_WINDOW, name="timer_model", step_min=1e-12,
-                         window_fall=EDGE_LEAD + FALL_WINDOW, window_step=edge_step),
+                         window_fall=EDGE_LEAD + FALL_WINDOW, window_step=edge_step, approach=False),
         "Rtimer timer_out 0 1k",
     ]
 
@@ -322,7 +330,7 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
         "Nrelease 0 release_out release_model",
         oscillator_model(slow, phase0=start_phase(RELEASE_TIMER, RELEASE - EDGE_LEAD, 1), divide=1,
                          window=EDGE_LEAD + RELEASE_WINDOW, name="release_model", step_min=1e-12,
-                         window_step=RELEASE_STEP),
+                         window_step=RELEASE_STEP, approach=False),
         "Rrelease release_out 0 1k",
         "",
         ".options rshunt=1e9",

@@ -210,30 +210,47 @@ def run_full():
         print(f"{name} = {value:.6g}")
 
 
-def plot(raw_path, image_path, corner):
-    """Phase error and vctrl of a finished loop run, for the documentation."""
+def settle_raw(folder):
+    """The settling run's raw file in a loop bench folder, the longest if the run was lengthened."""
+    runs = sorted(Path(folder).glob("settle_*us.raw"), key=lambda path: float(path.stem[7:-2].replace("p", ".")))
+    if not runs:
+        raise FileNotFoundError(f"no settling run in {folder}")
+    return runs[-1]
+
+
+def plot(folder, image_path, corner):
+    """Phase error and vctrl of a finished settling run, for the documentation."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    waves = measure.read_raw(raw_path, ["v(ref_clk)", "v(clk_div)", "v(xpll.vctrl)"])
-    t = waves["time"]
-    ref, errors = reference_errors(waves, CORNERS[corner]["vdd"])
+    from cupll import loop_settle
 
-    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    raw_path = settle_raw(folder)
+    waves = measure.read_raw(raw_path, loop_settle.SETTLE_SAVES)
+    ref, errors, start, figures = loop_settle.settle_figures(waves, CORNERS[corner]["vdd"])
+    if start is None:
+        raise RuntimeError(f"{raw_path} did not settle")
+    t = waves["time"]
+
+    # phase error at each reference edge and the filter voltage
+    figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
     phase.plot(ref * 1e9, errors * 1e12, marker=".", markersize=2, linewidth=0.6)
-    phase.axvline(STEP_AT * 1e9, color="0.5", linestyle="--", linewidth=0.8)
+    phase.axvline(ref[start] * 1e9, color="0.5", linestyle="--", linewidth=0.8)
     phase.set_ylabel("phase error (ps)")
-    phase.set_title(f"Closed loop on transistors, schematic, {corner}, N = {DIVIDE}")
+    phase.set_title(f"Settling run, {corner}, N = {DIVIDE}: fitted oscillator and divider, "
+                    "other blocks schematic", fontsize=9)
     phase.grid(True, linewidth=0.3)
-    control.plot(t * 1e9, waves["v(xpll.vctrl)"], linewidth=0.6)
+    control.plot(t * 1e9, waves["v(vctrl)"], linewidth=0.6)
     control.set_xlabel("time (ns)")
     control.set_ylabel("vctrl (V)")
     control.grid(True, linewidth=0.3)
-    figure.text(0.01, 0.01, f"signoff sim signoff/cupll.toml loop --corner {corner}; python3 -m cupll.pll plot", fontsize=7)
+    figure.text(0.01, 0.01, f"signoff sim signoff/cupll.toml loop --corner {corner}; settled within 2 ps at "
+                f"{figures['settle_us']:.3f} us, {figures['settle_pp_ps']:.3f} ps peak to peak over 32 cycles",
+                fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(image_path, dpi=110)
-    print(f"wrote {image_path}")
+    figure.savefig(image_path, dpi=100)
+    print(f"wrote {image_path} from {raw_path}")
 
 
 def main(argv=None):
@@ -241,13 +258,13 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="bench", required=True)
     commands.add_parser("loop", help="two-run closed loop at the corner that signoff gives")
     commands.add_parser("full", help="1 us closed loop on transistors at the corner that signoff gives")
-    drawing = commands.add_parser("plot", help="plot a finished loop run")
-    drawing.add_argument("raw")
+    drawing = commands.add_parser("plot", help="plot the settling run of a finished loop bench")
+    drawing.add_argument("folder")
     drawing.add_argument("image")
     drawing.add_argument("--corner", default="tt_0v70_25c")
     arguments = parser.parse_args(argv)
     if arguments.bench == "plot":
-        plot(arguments.raw, arguments.image, arguments.corner)
+        plot(arguments.folder, arguments.image, arguments.corner)
     elif arguments.bench == "full":
         run_full()
     else:
