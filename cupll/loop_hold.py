@@ -1,6 +1,7 @@
 # loop held in lock on transistors
 
 import csv
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -51,6 +52,16 @@ def reference_pwl(vdd, first, cycles):
         fall = rise + REF_PERIOD / 2
         points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def timed_run(deck, folder, tag, timeout_minutes):
+    """One ngspice run, its CPU minutes printed."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = usage.ru_utime + usage.ru_stime
+    _, raw = ngspice.run(deck, folder, tag, timeout_minutes=timeout_minutes)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"  {tag}: {(usage.ru_utime + usage.ru_stime - before) / 60:.2f} CPU minutes", flush=True)
+    return raw
 
 
 def step_source(name, level_before, level_after, vdd, at):
@@ -145,7 +156,7 @@ def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
     and the search probes again on its next run.
     """
     deck = hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step, probe=probe)
-    _, raw = ngspice.run(deck, folder, tag, timeout_minutes=30)
+    raw = timed_run(deck, folder, tag, 30)
     waves = measure.read_raw(raw, PROBED if probe is not None else SAVED)
     t = waves["time"]
     if t[-1] < PRE_STOP * 0.999:
@@ -299,7 +310,7 @@ def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     # Start the reference ramp half an edge early, so that its mid-level crossing lands on the divider's
     lead = 0.5 * REF_EDGE
     deck = hold_deck(preset, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
-    _, raw = ngspice.run(deck, folder, "hold", timeout_minutes=80)
+    raw = timed_run(deck, folder, "hold", 80)
     return measure.read_raw(raw, SAVED)
 
 

@@ -403,8 +403,12 @@ def run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, pump):
     while True:
         name = f"settle_{stop * 1e6:.1f}us".replace(".", "p")
         print(f"settling run of {stop * 1e6:.1f} us", flush=True)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = usage.ru_utime + usage.ru_stime
         _, raw = ngspice.run(settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, f"{name}.raw", v_mid), folder, name,
                              timeout_minutes=60)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"  {name}: {(usage.ru_utime + usage.ru_stime - before) / 60:.2f} CPU minutes", flush=True)
         waves = measure.read_raw(raw, SETTLE_SAVES)
         if waves["time"][-1] < stop * 0.999:
             raise ngspice.SimulationError(f"{name} ended at {waves['time'][-1] * 1e9:.1f} ns")
