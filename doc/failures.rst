@@ -293,3 +293,14 @@ Hold run drifting from its start
    0.04% after the window, which the loop then had to pull in. The pre-runs now release the divider
    at 9 ns and fit the ring's edges from 6 ns on. The hold run then read 0.58 ps at tt and 3.96 ps
    at ss, with the lock voltage 54 uV higher at tt.
+
+Longer steps in the loop bench
+   To cut the loop bench's CPU time, longer step limits were tried on a 12 ns piece of the typical
+   hold run and on the whole typical settling run. The hold run stopped with "timestep too small"
+   0.16 ns after the divider's release at a 6 ps limit and 0.12 ns after the start at 8 ps, with
+   the step collapsing to 1e-23 s. Trapezoidal damping (``xmu=0.49``) and ``method=gear`` did not
+   help. At ff a 4 ps limit with a 3 ps window through the release passed the release but stopped
+   at 10.39 ns, on ``xvtoi.repoff``. The settling run stopped 7 ns after the release with a 400 ps
+   limit between edges. The limits stay at 4 ps (3 ps at ff) for the transistor runs and 100 ps
+   for the settling run, and the savings come from shorter windows of 4 ps steps after the edges,
+   from timers that no longer approach their crossings and from fewer pre-runs.
