@@ -196,7 +196,7 @@ def test_next_voltage_known():
     print("lock search: guessed slope after one run, then the secant through the last two")
     target = loop_hold.TARGET
     assert loop_hold.next_voltage([0.30], [target * 1.005], 25e9, 0.26, 0.34) == pytest.approx(
-        0.30 - 0.005 * target / 25e9, abs=1e-9)
+        0.30 - 0.005 * target / (1.005 * 25e9), abs=1e-9)
     volts, freqs = [0.30, 0.2992], [target + 20e6, target]
     assert loop_hold.next_voltage(volts, freqs, 40e9, 0.26, 0.34) == pytest.approx(0.2992, abs=1e-9)
     volts, freqs = [0.29, 0.30], [target - 250e6, target + 250e6]
