@@ -46,6 +46,9 @@ EDGE_STEP = 4e-12
 EDGE_STEPS = {"ff_0v735_m40c": 2e-12}
 FALL_WINDOW = 40e-12
 EDGE_WINDOW = 100e-12
+# At ff, -40 C the run with these windows and timers that skip their approach stopped 155 ns after
+# the release, so ff keeps the longer windows and the approach on every timer.
+CAREFUL_CORNERS = {"ff_0v735_m40c": (150e-12, 60e-12)}
 EDGE_LEAD = 10e-12
 RELEASE_TIMER = 1e6
 RELEASE_WINDOW = 1e-9
@@ -296,6 +299,8 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     # oscillator frequency at v_mid. Without v_mid the deck serves the operating point alone.
     bridge_delay = max(delay - rise / 0.6 / 2, 1e-12)
     edge_step = EDGE_STEPS.get(corner, EDGE_STEP)
+    edge_window, fall_window = CAREFUL_CORNERS.get(corner, (EDGE_WINDOW, FALL_WINDOW))
+    approach = corner in CAREFUL_CORNERS
     phase0 = -0.25 if v_mid is None else start_phase(float(fitted_frequency(fit, v_mid)),
                                                       FIRST_REF + INITIAL_LAG - delay)
 
@@ -303,8 +308,8 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     # analog time point on every oscillator edge, and each costs about 4 ms in this circuit.
     lines += [
         "Nvco vtune vco_out vco_model",
-        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + EDGE_WINDOW, step_min=CROSSING_STEP,
-                         window_fall=delay + FALL_WINDOW, window_step=edge_step),
+        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + edge_window, step_min=CROSSING_STEP,
+                         window_fall=delay + fall_window, window_step=edge_step),
         "Avco [vco_out] [div] vco_bridge",
         f".model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay={bridge_delay:.4g} "
         f"fall_delay={bridge_delay:.4g})",
@@ -319,8 +324,8 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     lines += [
         "Ntimer 0 timer_out timer_model",
         oscillator_model(timer, phase0=start_phase(1 / REF_PERIOD, first - EDGE_LEAD, 1), divide=1,
-                         window=EDGE_LEAD + EDGE_WINDOW, name="timer_model", step_min=1e-12,
-                         window_fall=EDGE_LEAD + FALL_WINDOW, window_step=edge_step, approach=False),
+                         window=EDGE_LEAD + edge_window, name="timer_model", step_min=1e-12,
+                         window_fall=EDGE_LEAD + fall_window, window_step=edge_step, approach=approach),
         "Rtimer timer_out 0 1k",
     ]
 
@@ -330,7 +335,7 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
         "Nrelease 0 release_out release_model",
         oscillator_model(slow, phase0=start_phase(RELEASE_TIMER, RELEASE - EDGE_LEAD, 1), divide=1,
                          window=EDGE_LEAD + RELEASE_WINDOW, name="release_model", step_min=1e-12,
-                         window_step=RELEASE_STEP, approach=False),
+                         window_step=RELEASE_STEP, approach=approach),
         "Rrelease release_out 0 1k",
         "",
         ".options rshunt=1e9",
