@@ -304,3 +304,9 @@ Longer steps in the loop bench
    limit between edges. The limits stay at 4 ps (3 ps at ff) for the transistor runs and 100 ps
    for the settling run, and the savings come from shorter windows of 4 ps steps after the edges,
    from timers that no longer approach their crossings and from fewer pre-runs.
+
+Settling run stopped at ff with shorter windows
+   With the windows of 4 ps steps cut from 150 to 100 ps after each rising edge and from 60 to 40 ps
+   after each falling one, and with the timers no longer approaching their crossings, the ff
+   settling run stopped with "timestep too small" at 165 ns, 155 ns after the release, while tt and
+   ss ran through. The ff run keeps the longer windows and the approach on every timer.
