@@ -310,3 +310,9 @@ Settling run stopped at ff with shorter windows
    after each falling one, and with the timers no longer approaching their crossings, the ff
    settling run stopped with "timestep too small" at 165 ns, 155 ns after the release, while tt and
    ss ran through. The ff run keeps the longer windows and the approach on every timer.
+
+Hold run off lock after a two-run search
+   With the lock search started from the fitted curve, the typical search stopped after two
+   pre-runs at 0.0061% from 3.75 GHz, inside the 0.01% it then asked for. The held cycles read
+   2.16 ps peak to peak (0.65 ps at 0.0009% on the run before), and step_error_pct went from 2.68% to
+   3.06%. The search now goes on to 0.002%, which takes one more pre-run.
