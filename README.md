@@ -62,10 +62,12 @@ so the loop bench runs the specification's two-run form at every corner.
    and filter stay transistors. It starts from v_mid with about 220 ps of phase error, runs until
    the error stays within 2 ps, and holds 32 reference cycles (settle_pp_ps).
 3. The transistor run starts in lock. Short pre-runs of the whole macro find the vtune at which
-   the ring runs at 3.75 GHz within 0.01%, and a probe edge measures the PFD's delays, so that the
-   reference edges can be placed where the PFD sees no error. The run holds 10 reference cycles
-   (hold_pp_ps), takes a 100 ps phase step and runs 25 more cycles. It prints count_errors, the
-   sign of the correction, the spur, the power and the mean phase.
+   the ring runs at 3.75 GHz. The search starts at the fitted curve's lock voltage, takes its
+   first step along the fitted slope, and then follows the secant. The run after one within 0.5%
+   sends a probe edge that measures the PFD's delays, so that the reference edges can be placed
+   where the PFD sees no error. The run holds 10 reference cycles (hold_pp_ps), takes a 100 ps
+   phase step and runs 25 more cycles. It prints count_errors, the sign of the correction, the
+   spur, the power and the mean phase.
 4. The fitted, fully behavioural model (OpenVAF oscillator, filter, XSPICE divider and PFD, the
    pump current measured at the code) takes the same step, and step_error_pct is the largest
    difference of the two responses as a share of the step.
@@ -73,15 +75,54 @@ so the loop bench runs the specification's two-run form at every corner.
 lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at typical, and
 `make lock-full` runs the old 1 us acquisition on transistors at typical.
 
-The loop figures at ff come from `signoff sim signoff/cupll.toml loop --corner ff_0v735_m40c` on
-this commit (31.8 CPU minutes). At tt and ss the settling run and the fitted model come from the
-same command one commit earlier (8.7 and 9.7 CPU minutes), and the transistor run and
-step_error_pct from `cupll.loop_hold.run_hold` with this commit's pre-runs, at the band and code
-that calibration gave (tt band 1 code 1, ss band 1 code 2, ff band 2 code 1). Every corner counted
-15 ring and output edges in every divided period and corrected the step with the right sign. The
-bench takes about 23 CPU minutes a corner at tt and ss and 31.8 at ff, over the 15 minutes it
-should, because the settling run pulls in for about 1 us from v_mid and ff needs a 3 ps step limit
-(see `signoff/pending`).
+![Lock transient of the typical settling run](doc/img/lock_tt.png)
+
+The figure shows the typical settling run (fitted oscillator and divider, other blocks schematic),
+drawn by `make lock-plot` from the run folder of `make lock`.
+
+### CPU time
+
+The bench prints the CPU minutes of each ngspice run. The table gives the runs of this branch at
+tt and ss (`signoff sim signoff/cupll.toml loop --corner CORNER`), on a machine shared with other
+runs, where the same deck took from 6.0 to 7.7 CPU minutes. Almost all of the time is spent in the
+transistor models (about 90% of every run's analysis time is matrix load).
+
+| Part | tt | ss | Runs |
+|---|---|---|---|
+| calibration | 0.61 | 0.65 | two ring runs a band |
+| fits | 1.25 | 1.49 | ring fit, divider delay, pump current |
+| settling run | 6.0 | 8.4 | 1.4 and 1.5 us, 68 000 and 77 000 time points |
+| pre-runs | 2.2 | 14.9 for both | 2 at tt, 3 at ss, about 1.1 minutes each at tt |
+| transistor run | 13.5 | | 153 ns at a 4 ps limit, 4.2 Newton iterations a point |
+| whole bench | 23.8 | 25.4 | |
+
+The bench stays over its 15 minutes a corner, because the transistor run alone takes 12 to 14
+minutes at tt and ss and about 16 at ff, where the step limit is 3 ps. At a 6 ps limit it stops
+after the divider's release (see the design failures). The settling run now has 17% fewer time
+points at tt and ss, the fit at ff needs no second window plan, the search needs one pre-run less
+than before, and KLU solves the transistor runs 8 to 16% faster.
+
+### Loop figures
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_pp_ps | 2.16 | 3.79 | 0.28 (earlier commit) |
+| settle_pp_ps | 0.141 | 0.246 | |
+| settle_us | 1.050 | 1.226 | |
+| hold_pp_ps | 2.16 | 3.79 | 0.28 (earlier commit) |
+| step_error_pct | 3.06 | 9.21 | 1.4 (earlier commit) |
+| spur_dbc | -73.9 | -72.5 | -86.4 (earlier commit) |
+| power_mw | 1.85 | 1.88 | |
+| count_errors | 0 | 0 | 0 (earlier commit) |
+| correction_sign | 1 | 1 | 1 (earlier commit) |
+| cpu_minutes | 23.8 | 25.4 | 31.8 (earlier commit) |
+
+All figures are schematic, with the settling run on the fitted oscillator and divider. The tt
+column comes from commit 15bc624 and the ss column from commit affa2a5, which differ only in the
+first step of the lock search. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
+2 code 1 at ff. At tt the search stopped 0.0061% from 3.75 GHz, and hold_pp_ps read 2.16 ps,
+against 0.65 ps on a run that stopped at 0.0009%. The pre-runs measure the ring's frequency to
+about 0.004%, so hold_pp_ps at tt can lie anywhere from about 0.6 to 2.2 ps.
 
 `make lock-full` ran once on the commit before this one: 72.6 CPU minutes at tt. It starts from
 v_mid, 19.8% above 3.75 GHz in band 1, and read 80.1 ps peak to peak (mean -74.0 ps) in the 32
