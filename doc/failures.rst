@@ -313,6 +313,9 @@ Settling run stopped at ff with shorter windows
 
 Hold run off lock after a two-run search
    With the lock search started from the fitted curve, the typical search stopped after two
-   pre-runs at 0.0061% from 3.75 GHz, inside the 0.01% it then asked for. The held cycles read
-   2.16 ps peak to peak (0.65 ps at 0.0009% on the run before), and step_error_pct went from 2.68% to
-   3.06%. The search now goes on to 0.002%, which takes one more pre-run.
+   pre-runs at 0.0061% from 3.75 GHz, inside the 0.01% it asked for. The held cycles read 2.16 ps
+   peak to peak (0.65 ps at 0.0009% on the run before), and step_error_pct went from 2.68% to 3.06%.
+   A search to 0.002% then showed that the pre-runs measure the ring's frequency only to about
+   0.004%: runs 10 uV apart read -0.0038%, +0.0042% and +0.0026%. The ring's edges are fitted over
+   only 3.6 ns, between the taps' settling and the divider's first edge, so a tighter search cannot
+   fix the residual, and a longer frequency window in the pre-runs is the open fix.
