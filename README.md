@@ -35,11 +35,11 @@ not built yet and stand in `signoff/pending`.
 | band_overlap | at least 10% | 71.8% (tt 71.9, ss 72.2) | ff_0v735_m40c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 0.58 ps (settling run 0.145 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
-| lock | at most 5 ps | 3.96 ps (tt 0.58, ff 0.28); settling runs 0.15 to 0.26 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -65.6 dBc (ss -72.3, ff -86.4) | tt_0v70_25c | schematic | loop bench, transistor run |
+| lock_typical | at most 5 ps | 2.16 ps (settling run 0.141 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
+| lock | at most 5 ps | 3.79 ps (tt 2.16, ff 0.28 on an earlier commit); settling runs 0.14 and 0.25 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -72.5 dBc (tt -73.9, ff -86.4 on an earlier commit) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 1.85 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 9.5% (tt 2.4, ff 1.4) | ss_0v665_125c | model against schematic | loop bench |
+| model_agreement | at most 20% | 9.2% (tt 3.1, ff 1.4 on an earlier commit) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: mean offset 0.56 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
@@ -78,7 +78,8 @@ lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at 
 ![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
 The figure shows the typical settling run (fitted oscillator and divider, other blocks schematic),
-drawn by `make lock-plot` from the run folder of `make lock`.
+drawn by `make lock-plot` from the run folder of `make lock` on this branch. It settled within 2 ps
+1.050 us after the release and held 0.141 ps peak to peak.
 
 ### CPU time
 
@@ -150,7 +151,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `.ci/run` runs the tests, prints `signoff/pending` and then runs `signoff run signoff/cupll.toml`
-whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`, `make lock-full`,
+whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`, `make lock-full`, `make lock-plot`,
 `make vtoi_noise`, `make pending`.
 
 ## Blocks
