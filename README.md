@@ -40,7 +40,7 @@ not built yet and stand in `signoff/pending`.
 | reference_spur | at most -35 dBc | -72.5 dBc (tt -73.9, ff -86.4 on an earlier commit) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 1.85 mW | tt_0v70_25c | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 9.2% (tt 3.1, ff 1.4 on an earlier commit) | ss_0v665_125c | model against schematic | loop bench |
-| static_phase_error | at most 30 ps | not built: mean offset 0.56 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
+| static_phase_error | at most 30 ps | not built: mean offset 1.05 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
