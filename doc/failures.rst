@@ -316,6 +316,7 @@ Hold run off lock after a two-run search
    pre-runs at 0.0061% from 3.75 GHz, inside the 0.01% it asked for. The held cycles read 2.16 ps
    peak to peak (0.65 ps at 0.0009% on the run before), and step_error_pct went from 2.68% to 3.06%.
    A search to 0.002% then showed that the pre-runs measure the ring's frequency only to about
-   0.004%: runs 10 uV apart read -0.0038%, +0.0042% and +0.0026%. The ring's edges are fitted over
+   0.004%: runs 10 uV apart read -0.0038%, +0.0042% and +0.0026%, and the typical search stopped after
+   seven runs on a secant that fell. The search stays at 0.01%. The ring's edges are fitted over
    only 3.6 ns, between the taps' settling and the divider's first edge, so a tighter search cannot
    fix the residual, and a longer frequency window in the pre-runs is the open fix.
