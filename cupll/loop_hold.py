@@ -114,7 +114,7 @@ def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP,
     lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.xfilter.mid)={vtune:.6f}"]
 
     # Tighten the truncation tolerance, so that the step shrinks across the clock edges and
-    # does not stay at its limit through them. KLU solves this matrix about 10% faster than
+    # does not stay at its limit through them. KLU solves this matrix 8 to 16% faster than
     # Sparse, with the same time points (ring frequency within 2e-7, divider edge within 2 fs).
     lines += [".options rshunt=1e9 trtol=1 klu",
               ".save " + " ".join(PROBED if probe is not None else SAVED),
