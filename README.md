@@ -85,7 +85,7 @@ drawn by `make lock-plot` from the run folder of `make lock` on this branch. It 
 
 The bench prints the CPU minutes of each ngspice run. The table gives the runs of this branch at
 tt and ss (`signoff sim signoff/cupll.toml loop --corner CORNER`), on a machine shared with other
-runs, where the same deck took from 6.0 to 7.7 CPU minutes. Almost all of the time is spent in the
+runs, where the same settling deck took 6.0 CPU minutes on one run and 7.7 on another. Almost all of the time is spent in the
 transistor models (about 90% of every run's analysis time is matrix load).
 
 | Part | tt | ss | Runs |
@@ -99,8 +99,8 @@ transistor models (about 90% of every run's analysis time is matrix load).
 
 The bench stays over its 15 minutes a corner, because the transistor run alone takes 12 to 14
 minutes at tt and ss and about 16 at ff, where the step limit is 3 ps. At a 6 ps limit it stops
-after the divider's release (see the design failures). The settling run now has 17% fewer time
-points at tt and ss, the fit at ff needs no second window plan, the search needs one pre-run less
+after the divider's release (see the design failures). The settling run now has about 16% fewer
+time points at tt and ss, the fit at ff needs no second window plan, the search needs one pre-run less
 than before, and KLU solves the transistor runs 8 to 16% faster.
 
 ### Loop figures
@@ -120,7 +120,7 @@ than before, and KLU solves the transistor runs 8 to 16% faster.
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. The tt
 column comes from commit 15bc624 and the ss column from commit affa2a5, which differ only in the
-first step of the lock search. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
+first step of the lock search, and both match the branch's code at those corners. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
 2 code 1 at ff. At tt the search stopped 0.0061% from 3.75 GHz, and hold_pp_ps read 2.16 ps,
 against 0.65 ps on a run that stopped at 0.0009%. The pre-runs measure the ring's frequency to
 about 0.004%, so hold_pp_ps at tt can lie anywhere from about 0.6 to 2.2 ps.
