@@ -36,10 +36,10 @@ not built yet and stand in `signoff/pending`.
 | supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
 | lock_typical | at most 5 ps | 2.16 ps (settling run 0.141 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
-| lock | at most 5 ps | 3.79 ps (tt 2.16, ff 0.28 on an earlier commit); settling runs 0.14 and 0.25 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -72.5 dBc (tt -73.9, ff -86.4 on an earlier commit) | ss_0v665_125c | schematic | loop bench, transistor run |
+| lock | at most 5 ps | 3.79 ps (tt 2.16, ff 0.47); settling runs 0.14 to 0.26 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -72.5 dBc (tt -73.9, ff -94.5) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 1.85 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 9.2% (tt 3.1, ff 1.4 on an earlier commit) | ss_0v665_125c | model against schematic | loop bench |
+| model_agreement | at most 20% | 9.2% (tt 3.1, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: mean offset 1.05 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
@@ -98,7 +98,7 @@ transistor models (about 90% of every run's analysis time is matrix load).
 | whole bench | 23.8 | 25.4 | |
 
 The bench stays over its 15 minutes a corner, because the transistor run alone takes 12 to 14
-minutes at tt and ss and about 16 at ff, where the step limit is 3 ps. At a 6 ps limit it stops
+minutes at tt and ss and 13.8 at ff, where the step limit is 3 ps. At a 6 ps limit it stops
 after the divider's release (see the design failures). The settling run now has about 16% fewer
 time points at tt and ss, the fit at ff needs no second window plan, the search needs one pre-run less
 than before, and KLU solves the transistor runs 8 to 16% faster.
@@ -107,20 +107,24 @@ than before, and KLU solves the transistor runs 8 to 16% faster.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_pp_ps | 2.16 | 3.79 | 0.28 (earlier commit) |
-| settle_pp_ps | 0.141 | 0.246 | |
-| settle_us | 1.050 | 1.226 | |
-| hold_pp_ps | 2.16 | 3.79 | 0.28 (earlier commit) |
-| step_error_pct | 3.06 | 9.21 | 1.4 (earlier commit) |
-| spur_dbc | -73.9 | -72.5 | -86.4 (earlier commit) |
-| power_mw | 1.85 | 1.88 | |
-| count_errors | 0 | 0 | 0 (earlier commit) |
-| correction_sign | 1 | 1 | 1 (earlier commit) |
-| cpu_minutes | 23.8 | 25.4 | 31.8 (earlier commit) |
+| lock_pp_ps | 2.16 | 3.79 | 0.47 |
+| settle_pp_ps | 0.141 | 0.246 | 0.260 |
+| settle_us | 1.050 | 1.226 | 1.022 |
+| hold_pp_ps | 2.16 | 3.79 | 0.47 |
+| step_error_pct | 3.06 | 9.21 | 1.45 |
+| spur_dbc | -73.9 | -72.5 | -94.5 |
+| power_mw | 1.85 | 1.88 | 2.10 |
+| count_errors | 0 | 0 | 0 |
+| correction_sign | 1 | 1 | 1 |
+| cpu_minutes | 23.8 | 25.4 | 31.7 |
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. The tt
 column comes from commit 15bc624 and the ss column from commit affa2a5, which differ only in the
-first step of the lock search, and both match the branch's code at those corners. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
+first step of the lock search, and both match the branch's code at those corners. The ff column
+comes from commit e013b95, whose search went on to 0.002% and took four pre-runs (the branch's
+search would have stopped after three, at +0.0020%), with ff's longer windows in the settling run.
+At ff the fits took 2.17 CPU minutes, the settling run 10.7, the pre-runs 4.1 and the transistor
+run 13.8 at its 3 ps limit. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
 2 code 1 at ff. At tt the search stopped 0.0061% from 3.75 GHz, and hold_pp_ps read 2.16 ps,
 against 0.65 ps on a run that stopped at 0.0009%. The pre-runs measure the ring's frequency to
 about 0.004%, so hold_pp_ps at tt can lie anywhere from about 0.6 to 2.2 ps.
