@@ -16,6 +16,7 @@ TARGET = DIVIDE / REF_PERIOD
 # oscillator fit
 FIT_POINTS = 6
 FIT_LIMIT_PCT = 0.5
+GUESS_SHARE = 0.9
 
 # divider delay run
 DIVIDER_EDGE = 15e-12
@@ -36,18 +37,26 @@ MIN_STOP = 0.4e-6
 MODEL_MARGIN = 1.1
 STOP_LIMIT = 4.8e-6
 MAX_STEP = 100e-12
+NO_APPROACH = 1000000
 
 # The transistor PFD and the release abort the transient ("timestep too small") when a step of
 # 8 ps or more meets their edges, so the oscillator model holds 4 ps steps around each of them.
 # At ff, -40 C a PFD reset in lock still aborted at 4 ps, after 735 ns of a 1.1 us run.
 EDGE_STEP = 4e-12
 EDGE_STEPS = {"ff_0v735_m40c": 2e-12}
-FALL_WINDOW = 60e-12
-EDGE_WINDOW = 150e-12
+FALL_WINDOW = 40e-12
+EDGE_WINDOW = 100e-12
+# At ff, -40 C the run with these windows and timers that skip their approach stopped 155 ns after
+# the release, so ff keeps the longer windows and the approach on every timer.
+CAREFUL_CORNERS = {"ff_0v735_m40c": (150e-12, 60e-12)}
 EDGE_LEAD = 10e-12
 RELEASE_TIMER = 1e6
 RELEASE_WINDOW = 1e-9
 RELEASE_STEP = 4e-12
+
+# The oscillator's rising crossing is approached down to this step, which bounds the error of
+# the divided edge.
+CROSSING_STEP = 50e-15
 
 # step model
 LOCK_CYCLES = 10
@@ -97,10 +106,26 @@ def lock_voltage(fit, target=TARGET):
     return fit["v0"] + float(rising[np.argmin(np.abs(rising))])
 
 
-def fit_oscillator(folder, corner, vdd, band):
+def fit_guesses(points, ends=None):
+    """Frequency guesses that size the fit run's windows, from calibration's (v_lo, v_hi) frequencies.
+
+    Each guess stays below both GUESS_SHARE of the straight line between the ends and 0.8 of the
+    target, so that every window holds its periods and the run keeps its step.
+    """
+    ceiling = 0.8 * TARGET
+    if ends is None:
+        return [ceiling] * len(points)
+    low, high = (float(value) for value in ends)
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+        raise ValueError(f"calibration frequencies {ends!r} are not a rising pair")
+    line = np.interp(points, [points[0], points[-1]], [low, high])
+    return [float(value) for value in np.minimum(GUESS_SHARE * line, ceiling)]
+
+
+def fit_oscillator(folder, corner, vdd, band, ends=None):
     _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
     points = [float(value) for value in np.round(np.linspace(v_lo, v_hi, FIT_POINTS), 4)]
-    guesses = [0.8 * TARGET] * len(points)
+    guesses = fit_guesses(points, ends)
     results = ring_bench.run_band(folder, vdd, band, points, guesses, "fit", buffers=True)
     freq = np.array([result[0] for result in results])
     print("  ring, band {}: ".format(band) + " ".join(f"{v:.3f} V {f / 1e9:.4f} GHz" for v, f in zip(points, freq)),
@@ -216,8 +241,10 @@ def compile_oscillator(folder):
 
 
 def oscillator_model(fit, phase0=-0.25, fine_offset=0, divide=1, window=0.0, name="vco_model", step_min=10e-15,
-                     step_max=MAX_STEP, window_step=EDGE_STEP, window_fall=-1):
+                     step_max=MAX_STEP, window_step=EDGE_STEP, window_fall=-1, approach=True):
     fine_every = DIVIDE if divide == 1 and window == 0 else 1
+    if not approach:
+        fine_every = NO_APPROACH
     return (f".model {name} vco f0={fit['f0']:.8g} kvco={fit['kvco']:.8g} kvco2={fit['kvco2']:.8g} "
             f"v0={fit['v0']:.6g} phase0={phase0:.9f} step_min={step_min:.3g} step_max={step_max:.3g} "
             f"divide={divide} fine_every={fine_every} fine_offset={fine_offset} window={window:.4g} "
@@ -272,6 +299,8 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     # oscillator frequency at v_mid. Without v_mid the deck serves the operating point alone.
     bridge_delay = max(delay - rise / 0.6 / 2, 1e-12)
     edge_step = EDGE_STEPS.get(corner, EDGE_STEP)
+    edge_window, fall_window = CAREFUL_CORNERS.get(corner, (EDGE_WINDOW, FALL_WINDOW))
+    approach = corner in CAREFUL_CORNERS
     phase0 = -0.25 if v_mid is None else start_phase(float(fitted_frequency(fit, v_mid)),
                                                       FIRST_REF + INITIAL_LAG - delay)
 
@@ -279,8 +308,8 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     # analog time point on every oscillator edge, and each costs about 4 ms in this circuit.
     lines += [
         "Nvco vtune vco_out vco_model",
-        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + EDGE_WINDOW,
-                         window_fall=delay + FALL_WINDOW, window_step=edge_step),
+        oscillator_model(fit, phase0=phase0, divide=DIVIDE, window=delay + edge_window, step_min=CROSSING_STEP,
+                         window_fall=delay + fall_window, window_step=edge_step),
         "Avco [vco_out] [div] vco_bridge",
         f".model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay={bridge_delay:.4g} "
         f"fall_delay={bridge_delay:.4g})",
@@ -289,13 +318,14 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
     ]
 
     # Hold short steps around every reference edge too, with a second instance as a 250 MHz timer
-    # whose crossings lead the reference source by EDGE_LEAD.
+    # whose crossings lead the reference source by EDGE_LEAD. The timers skip the approach to their
+    # crossings, because the corners of the reference and control sources are breakpoints already.
     timer = {"f0": 1 / REF_PERIOD, "kvco": 0.0, "kvco2": 0.0, "v0": 0.0}
     lines += [
         "Ntimer 0 timer_out timer_model",
         oscillator_model(timer, phase0=start_phase(1 / REF_PERIOD, first - EDGE_LEAD, 1), divide=1,
-                         window=EDGE_LEAD + EDGE_WINDOW, name="timer_model", step_min=1e-12,
-                         window_fall=EDGE_LEAD + FALL_WINDOW, window_step=edge_step),
+                         window=EDGE_LEAD + edge_window, name="timer_model", step_min=1e-12,
+                         window_fall=EDGE_LEAD + fall_window, window_step=edge_step, approach=approach),
         "Rtimer timer_out 0 1k",
     ]
 
@@ -305,7 +335,7 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
         "Nrelease 0 release_out release_model",
         oscillator_model(slow, phase0=start_phase(RELEASE_TIMER, RELEASE - EDGE_LEAD, 1), divide=1,
                          window=EDGE_LEAD + RELEASE_WINDOW, name="release_model", step_min=1e-12,
-                         window_step=RELEASE_STEP),
+                         window_step=RELEASE_STEP, approach=approach),
         "Rrelease release_out 0 1k",
         "",
         ".options rshunt=1e9",
@@ -378,8 +408,12 @@ def run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, pump):
     while True:
         name = f"settle_{stop * 1e6:.1f}us".replace(".", "p")
         print(f"settling run of {stop * 1e6:.1f} us", flush=True)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = usage.ru_utime + usage.ru_stime
         _, raw = ngspice.run(settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, f"{name}.raw", v_mid), folder, name,
                              timeout_minutes=60)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"  {name}: {(usage.ru_utime + usage.ru_stime - before) / 60:.2f} CPU minutes", flush=True)
         waves = measure.read_raw(raw, SETTLE_SAVES)
         if waves["time"][-1] < stop * 0.999:
             raise ngspice.SimulationError(f"{name} ended at {waves['time'][-1] * 1e9:.1f} ns")
@@ -554,7 +588,7 @@ def settle_corner(folder, corner, vdd, preset):
 
     # fit the oscillator and time the divider
     start = used()
-    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"])
+    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"], preset.get("frequencies"))
     print(f"  fit of order {fit['order']}: f0 {fit['f0'] / 1e9:.4f} GHz at {fit['v0']:.4f} V, "
           f"kvco {fit['kvco'] / 1e9:.3f} GHz/V, kvco2 {fit['kvco2'] / 1e9:.3f} GHz/V^2", flush=True)
     delay, rise = divider_delay(folder, vdd)
@@ -567,6 +601,7 @@ def settle_corner(folder, corner, vdd, preset):
     cpu["fit"] = used() - start
     figures.update({"osc_fit_error_pct": fit["error_pct"], "osc_fit_order": fit["order"],
                     "osc_kvco_ghz_per_v": fit["kvco"] / 1e9, "v_lock_v": v_lock,
+                    "lock_slope_ghz_per_v": (fit["kvco"] + 2 * fit["kvco2"] * (v_lock - fit["v0"])) / 1e9,
                     "divider_delay_ps": delay * 1e12, "pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6})
 
     # settle from v_mid

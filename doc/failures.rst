@@ -359,3 +359,30 @@ Slow precharge from vdd at ss
    With C1 at 800 pF the preset brings vctrl within 1% of v_mid after 1097 ns from vdd at ss,
    against 0.9 us, because the 0.29 nC takes 0.65 us at the 450 uA of the buffer's pull-down path.
    This is still open.
+
+Longer steps in the loop bench
+   To cut the loop bench's CPU time, longer step limits were tried on a 12 ns piece of the typical
+   hold run and on the whole typical settling run. The hold run stopped with "timestep too small"
+   0.16 ns after the divider's release at a 6 ps limit and 0.12 ns after the start at 8 ps, with
+   the step collapsing to 1e-23 s. Trapezoidal damping (``xmu=0.49``) and ``method=gear`` did not
+   help. At ff a 4 ps limit with a 3 ps window through the release passed the release but stopped
+   at 10.39 ns, on ``xvtoi.repoff``. The settling run stopped 7 ns after the release with a 400 ps
+   limit between edges. The limits stay at 4 ps (3 ps at ff) for the transistor runs and 100 ps
+   for the settling run, and the savings come from shorter windows of 4 ps steps after the edges,
+   from timers that no longer approach their crossings and from fewer pre-runs.
+
+Settling run stopped at ff with shorter windows
+   With the windows of 4 ps steps cut from 150 to 100 ps after each rising edge and from 60 to 40 ps
+   after each falling one, and with the timers no longer approaching their crossings, the ff
+   settling run stopped with "timestep too small" at 165 ns, 155 ns after the release, while tt and
+   ss ran through. The ff run keeps the longer windows and the approach on every timer.
+
+Hold run off lock after a two-run search
+   With the lock search started from the fitted curve, the typical search stopped after two
+   pre-runs at 0.0061% from 3.75 GHz, inside the 0.01% it asked for. The held cycles read 2.16 ps
+   peak to peak (0.65 ps at 0.0009% on the run before), and step_error_pct went from 2.68% to 3.06%.
+   A search to 0.002% then showed that the pre-runs measure the ring's frequency only to about
+   0.004%: runs 10 uV apart read -0.0038%, +0.0042% and +0.0026%, and the typical search stopped after
+   seven runs on a secant that fell. The search stays at 0.01%. The ring's edges are fitted over
+   only 3.6 ns, between the taps' settling and the divider's first edge, so a tighter search cannot
+   fix the residual, and a longer frequency window in the pre-runs is the open fix.
