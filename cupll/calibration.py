@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass, field
 
 from cupll import ngspice, ring_bench
+from cupll.corners import CORNERS
 
 F_REF = 250e6
 WINDOW = 256
@@ -50,6 +51,7 @@ class Calibration:
     clamped: bool = False
     frequencies: dict = field(default_factory=dict)
     cpu_minutes: float = 0.0
+    levels: tuple | None = None
 
     @property
     def noband(self):
@@ -156,9 +158,9 @@ def search(n, counts, start=None):
     return Calibration(n, band, code, seen, clamped)
 
 
-def calibrate(corner, vdd, folder, n=DESIGN_N):
+def calibrate(corner, vdd, folder, n=DESIGN_N, levels=None):
     """Band and code at a corner, from short ring runs at v_lo and v_hi of the bands the search visits."""
-    _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
+    v_lo, v_hi = levels or ring_bench.preset_levels(folder, vdd)
     guess = 0.5 * n * F_REF
     frequencies = {}
 
@@ -179,16 +181,17 @@ def calibrate_corner(n=DESIGN_N):
     """Band and code at the corner that signoff gives, with the CPU minutes of its ring runs."""
     corner = os.environ.get("SIGNOFF_CORNER")
     folder = os.environ.get("SIGNOFF_DIR")
-    if corner not in ring_bench.RANGES or not folder:
+    if corner not in CORNERS or not folder:
         raise CountError(f"calibration: unknown corner {corner!r} or no SIGNOFF_DIR")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
+    v_lo, v_hi = ring_bench.preset_levels(folder, vdd)
     print(f"calibration at {corner}: N {n}, clk_div edges in {WINDOW} reference cycles at {v_lo} and {v_hi} V",
           flush=True)
 
     # Time the ring runs alone, because the caller may have run others before
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = calibrate(corner, vdd, folder, n)
+    result = calibrate(corner, vdd, folder, n, (v_lo, v_hi))
+    result.levels = (v_lo, v_hi)
     result.cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     if result.noband:
         print(f"  NOBAND: no band brackets {n * F_REF / 1e9:.3f} GHz", flush=True)

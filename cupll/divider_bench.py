@@ -9,7 +9,8 @@ import numpy as np
 
 from cupll import ngspice
 from cupll.measure import average_power, crossings, read_raw
-from cupll.ring_bench import RANGES
+from cupll.corners import CORNERS
+from cupll.ring_bench import TOP_MARGIN, preset_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "spice" / "ring.sp", ROOT / "spice" / "divider.sp"]
@@ -85,8 +86,7 @@ def control_sources(windows, requests, vdd):
     return lines
 
 
-def deck(corner, vdd, windows, requests, raw_name, stop=None):
-    top = RANGES[corner][3]
+def deck(corner, vdd, top, windows, requests, raw_name, stop=None):
     stop = stop or requests[-1][0] + REF_PERIOD
     lines = [
         f"* divider bench {corner}",
@@ -263,14 +263,19 @@ def evaluate(data, vdd, windows, requests):
 def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     folder = os.environ.get("SIGNOFF_DIR")
-    if corner not in RANGES or not folder:
+    if corner not in CORNERS or not folder:
         raise SystemExit(f"divider bench: unknown corner {corner!r} or no SIGNOFF_DIR")
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Take the top of the sweep from the preset's v_hi, as the ring bench does
+    v_lo, v_hi = preset_levels(folder, vdd)
+    top = round(v_hi + TOP_MARGIN, 4)
+    print(f"divider bench at {corner}: preset levels {v_lo} and {v_hi} V, vtune to {top} V")
 
     # Measure the ring in a short run held in reset
     print(f"divider bench at {corner}: ring frequency first")
     windows, requests = schedule(6e9)
-    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "probe.raw", PROBE_STOP), folder, "probe",
+    _, raw_path = ngspice.run(deck(corner, vdd, top, windows, requests, "probe.raw", PROBE_STOP), folder, "probe",
                               timeout_minutes=RUN_MINUTES)
     probe = read_raw(raw_path, SAVED)
     rises = crossings(probe["time"], probe["v(clk)"], vdd / 2, "rise")
@@ -284,7 +289,7 @@ def main():
     print(f"ring near {ring_frequency / 1e9:.2f} GHz, N 8 to 15 in one run of {stop * 1e9:.0f} ns")
 
     # Count every divisor and pass through reset twice
-    _, raw_path = ngspice.run(deck(corner, vdd, windows, requests, "divider.raw"), folder, "divider",
+    _, raw_path = ngspice.run(deck(corner, vdd, top, windows, requests, "divider.raw"), folder, "divider",
                               timeout_minutes=RUN_MINUTES)
     data = read_raw(raw_path, SAVED)
     miscounts, shortest = evaluate(data, vdd, windows, requests)

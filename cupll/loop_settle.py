@@ -122,8 +122,8 @@ def fit_guesses(points, ends=None):
     return [float(value) for value in np.minimum(GUESS_SHARE * line, ceiling)]
 
 
-def fit_oscillator(folder, corner, vdd, band, ends=None):
-    _, v_lo, v_hi, _ = ring_bench.RANGES[corner]
+def fit_oscillator(folder, corner, vdd, band, ends=None, levels=None):
+    v_lo, v_hi = levels or ring_bench.preset_levels(folder, vdd)
     points = [float(value) for value in np.round(np.linspace(v_lo, v_hi, FIT_POINTS), 4)]
     guesses = fit_guesses(points, ends)
     results = ring_bench.run_band(folder, vdd, band, points, guesses, "fit", buffers=True)
@@ -588,7 +588,8 @@ def settle_corner(folder, corner, vdd, preset):
 
     # fit the oscillator and time the divider
     start = used()
-    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"], preset.get("frequencies"))
+    points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"], preset.get("frequencies"),
+                                       preset.get("levels"))
     print(f"  fit of order {fit['order']}: f0 {fit['f0'] / 1e9:.4f} GHz at {fit['v0']:.4f} V, "
           f"kvco {fit['kvco'] / 1e9:.3f} GHz/V, kvco2 {fit['kvco2'] / 1e9:.3f} GHz/V^2", flush=True)
     delay, rise = divider_delay(folder, vdd)

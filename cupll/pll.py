@@ -139,7 +139,8 @@ def calibrated_preset():
         raise RuntimeError("calibration found no band that brackets the target")
     print(f"calibration: band {result.band}, code {result.code}, counts {result.counts}, "
           f"{result.cpu_minutes:.2f} CPU minutes", flush=True)
-    return {"band": result.band, "code": result.code, "frequencies": result.frequencies.get(result.band)}
+    return {"band": result.band, "code": result.code, "frequencies": result.frequencies.get(result.band),
+            "levels": result.levels}
 
 
 def cpu_minutes():

@@ -13,12 +13,6 @@ from cupll.measure import average_power, read_raw
 ROOT = Path(__file__).resolve().parents[1]
 RING = ROOT / "spice" / "ring.sp"
 
-# Fixed lock range of the calibration, divider and settling benches: floor, v_lo, v_hi, top
-RANGES = {
-    "tt_0v70_25c": (0.20, 0.26, 0.34, 0.39),
-    "ss_0v665_125c": (0.20, 0.26, 0.36, 0.41),
-    "ff_0v735_m40c": (0.20, 0.255, 0.318, 0.36),
-}
 FLOOR = 0.20
 TOP_MARGIN = 0.05
 LEVEL_WINDOW = (0.15, 0.50)

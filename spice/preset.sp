@@ -58,9 +58,9 @@ Xtop18 vdd ib vhi preset_source32
 Xtop19 vdd ib vhi preset_source32
 Xtop20 vdd ib vhi preset_source32
 
-* preset string, dV = 15k * ib
-Rhi vhi vmid {187.5*res_scale}
-Rlo vmid vlo {187.5*res_scale}
+* preset string, dV = 8k * ib
+Rhi vhi vmid {100*res_scale}
+Rlo vmid vlo {100*res_scale}
 
 * V-to-I input replica
 * 1024 fins of the V-to-I's input device at 40 ib, split into 16 units. v_lo is where the V-to-I's
@@ -164,7 +164,7 @@ Cc zc pout {200f*cap_scale} $ Miller compensation against the filter's C2
 * The output PMOS only sources, and the 40 uA sink alone took microseconds to bring vctrl down.
 * When vctrl lies above v_mid, x1 rises above xq, the gate of a replica of the output PMOS at its
 * quiescent density. The pair then steers its tail into pa, and whatever exceeds 6.25 uA is mirrored
-* 120 times onto pout. At balance the pair splits 5 to 5 uA and the path is off.
+* 360 times onto pout. At balance the pair splits 5 to 5 uA and the path is off.
 Nq xq xq vdd vdd pmos_lvt l=40n nfin=8 $ an eighth of Nout_p at 5 uA
 Nq_s xq nbb vss vss nmos_lvt l=100n nfin=8 $ 5 uA
 Natail atail nbb vss vss nmos_lvt l=100n nfin=16 $ 10 uA
@@ -174,7 +174,7 @@ Npa pa pa vdd vdd pmos_lvt l=40n nfin=2 $ mirror of the steered current
 Npm z pa vdd vdd pmos_lvt l=40n nfin=2 $ matches Npa
 Nthresh z nbb vss vss nmos_lvt l=100n nfin=10 $ 6.25 uA, half the tail plus a dead zone
 Nzd z z vss vss nmos_lvt l=40n nfin=2 $ takes the excess
-Npull pout z vss vss nmos_lvt l=40n nfin=240 $ 120 times Nzd, 450 uA at full steering
+Npull pout z vss vss nmos_lvt l=40n nfin=720 $ 360 times Nzd, about 1.3 mA at full steering for the 0.8 nF filter
 Nz_off z preb vss vss nmos_lvt l=20n nfin=1 $ holds the pull-down off when idle
 Npa_off pa pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C
 Nxq_off xq pre_en vdd vdd pmos_lvt l=20n nfin=1 $ no floating node at -40 C

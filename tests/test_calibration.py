@@ -223,6 +223,7 @@ def test_corner_calibration_runs_only_the_visited_bands(monkeypatch, tmp_path):
     print("corner calibration on recorded frequencies")
     runs = []
     monkeypatch.setattr(calibration.ring_bench, "run_band", fake_ring(TYPICAL, runs))
+    monkeypatch.setattr(calibration.ring_bench, "preset_levels", lambda folder, vdd: (0.26, 0.34))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0v70_25c")
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -247,6 +248,7 @@ def test_corner_calibration_passes_a_failed_run_on(monkeypatch, tmp_path):
         raise calibration.ngspice.SimulationError("no settled result")
 
     monkeypatch.setattr(calibration.ring_bench, "run_band", failing)
+    monkeypatch.setattr(calibration.ring_bench, "preset_levels", lambda folder, vdd: (0.26, 0.36))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_0v665_125c")
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

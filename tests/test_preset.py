@@ -17,7 +17,7 @@ from cupll.corners import CORNERS  # noqa: E402
 # resistors scaled by res_scale. V_GS is that of the V-to-I input units at their bias current.
 INPUT_VGS = {"tt_0v70_25c": 0.181, "ss_0v665_125c": 0.155, "ff_0v735_m40c": 0.193}
 R_DEG = 110
-STEP_RESISTANCE = 15e3
+STEP_RESISTANCE = 8e3
 
 # The bias block's vswing is ib through 30k, which gives ib at each corner.
 SWING_RESISTANCE = 30e3
@@ -122,7 +122,7 @@ def test_preset(corner, start, tmp_path):
     step_ratio = (v_hi - v_lo) / (lock_hi - lock_lo)
     print(f"{corner}: v_lo {v_lo:.4f} V, v_mid {v_mid:.4f} V, v_hi {v_hi:.4f} V on vtune, "
           f"rule {lock_lo:.4f} to {lock_hi:.4f} V at ib {ib * 1e6:.2f} uA")
-    print(f"{corner}: v_hi - v_lo {(v_hi - v_lo) * 1e3:.1f} mV, {step_ratio:.4f} of 15k * ib")
+    print(f"{corner}: v_hi - v_lo {(v_hi - v_lo) * 1e3:.1f} mV, {step_ratio:.4f} of 8k * ib")
     print(f"{corner}: vtune settles to 1 mV in {max(settle) * 1e9:.2f} ns at worst "
           f"({', '.join(f'{value * 1e9:.2f}' for value in settle)} ns)")
 
