@@ -1,9 +1,22 @@
-# ring mismatch bench arithmetic
+# ring mismatch bench arithmetic and the swing floor
+
+import string
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cupll import ring_mismatch
+from cupll import measure, ngspice, ring_mismatch
+from cupll.corners import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fastest band 0 at v_hi of the ring bench at each corner, rounded up
+FASTEST = {"tt_0v70_25c": 6.0e9, "ss_0v665_125c": 5.5e9, "ff_0v735_m40c": 7.0e9}
+TAP_PERIODS = 40
+RAIL_MARGIN = 0.1
+DUTY_LIMITS = (0.45, 0.55)
 
 # 20 seeds whose sample sigma is exactly 0.1 GHz around 4 GHz
 OFFSETS = np.array([1, -1] * 10, dtype=float)
@@ -119,3 +132,73 @@ def test_garbled_inputs_fail():
         ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
     with pytest.raises(ValueError):
         ring_mismatch.plan(0.0)
+
+
+def swing_floor():
+    config = tomllib.loads((ROOT / "signoff/cupll.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row["name"] == "ring_swing_min"]
+    if len(rows) != 1:
+        raise KeyError("signoff/cupll.toml holds no single ring_swing_min row")
+    return rows[0]["min"]
+
+
+def tap_output(corner, swing, frequency, folder):
+    """Output of cml2cmos driven by two antiphase sines whose peak-to-peak is swing."""
+    settings = CORNERS[corner]
+    template = string.Template((ROOT / "tests/cases/ring_tap_floor.sp").read_text())
+    deck = template.substitute(
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"], temp=settings["temp"],
+        res_scale=settings["res_scale"], cap_scale=settings["cap_scale"], wire_cap="0.15f",
+        amplitude=f"{swing / 2:.6g}", frequency=f"{frequency:.6g}", stop=f"{TAP_PERIODS / frequency:.6g}",
+        step=f"{1 / (80 * frequency):.4g}", raw="tap.raw")
+    _, raw = ngspice.run(deck, folder, "tap", timeout_minutes=2)
+    wave = measure.read_raw(raw, ["v(out)"])
+    return wave["time"], wave["v(out)"], settings["vdd"]
+
+
+def switching(t, v, vdd, frequency):
+    """True when every late period reaches both rails and the mean duty lies inside DUTY_LIMITS."""
+    start = (TAP_PERIODS - 12) / frequency
+    rises = measure.crossings(t, v, vdd / 2, "rise")
+    falls = measure.crossings(t, v, vdd / 2, "fall")
+    rises, falls = rises[rises >= start], falls[falls >= start]
+    if rises.size < 10 or falls.size < 10:
+        return False
+    late = t >= rises[0]
+    for first, second in zip(rises, rises[1:]):
+        inside = (t >= first) & (t <= second)
+        if v[inside].max() < (1 - RAIL_MARGIN) * vdd or v[inside].min() > RAIL_MARGIN * vdd:
+            return False
+    high = np.mean(v[late & (t <= rises[-1])] > vdd / 2)
+    return DUTY_LIMITS[0] <= high <= DUTY_LIMITS[1]
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_taps_switch_at_the_swing_floor(corner, tmp_path):
+    floor = swing_floor()
+    for frequency in (ring_mismatch.TARGET, FASTEST[corner]):
+        print(f"cml2cmos at {corner}, {frequency / 1e9:.2f} GHz, swing {floor * 1e3:.0f} mV")
+        t, v, vdd = tap_output(corner, floor, frequency, tmp_path / f"f{frequency:.3g}")
+        assert switching(t, v, vdd, frequency), f"cml2cmos stops switching at {floor} V, {frequency} Hz"
+
+
+def square(duty, low=0.0, high=0.7, frequency=5e9):
+    t = np.linspace(0, TAP_PERIODS / frequency, TAP_PERIODS * 200 + 1)
+    phase = (t * frequency) % 1
+    return t, np.where(phase < duty, high, low)
+
+
+def test_switching_check_of_known_waves():
+    print("a clean square passes; a skewed, a short and a flat one fail")
+    assert switching(*square(0.5), 0.7, 5e9)
+    assert not switching(*square(0.3), 0.7, 5e9)
+    assert not switching(*square(0.5, low=0.2, high=0.5), 0.7, 5e9)
+    t, _ = square(0.5)
+    assert not switching(t, np.full_like(t, 0.35), 0.7, 5e9)
+
+
+def test_switching_check_sees_a_dead_tap(tmp_path):
+    print("a tenth of the floor leaves cml2cmos without full edges at ss")
+    corner = "ss_0v665_125c"
+    t, v, vdd = tap_output(corner, 0.1 * swing_floor(), FASTEST[corner], tmp_path)
+    assert not switching(t, v, vdd, FASTEST[corner])
