@@ -21,7 +21,8 @@ STRETCH = 2.0
 SWING_FLOOR = 0.02
 DECAY_LIMIT = 0.05
 OUTPUT_LEVEL = 0.3
-WORKERS = int(os.environ.get("CUPLL_WORKERS", "4"))
+WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
+BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
 SELECTS = ("sel_lo", "sel_mid", "sel_hi", "sel_loop")
 OUTPUTS = ("ib_vtoi", "ib_pre", "ib_cp")
@@ -149,11 +150,44 @@ def bias_figures(runs):
 
 # Decks
 
+def blocks_mismatch(text, blocks):
+    """Mismatch on the transistors of the subcircuits whose names start with one of blocks.
+
+    An empty list puts it on every transistor. A block that names no subcircuit raises.
+    """
+    text = mismatch.inline_includes(text)
+    if not blocks:
+        return mismatch.add_mismatch(text)
+    lines = text.split("\n")
+    result, chunk, name, found = [], [], None, set()
+    for line in lines:
+        words = line.split()
+        if name is None and words[:1] and words[0].lower() == ".subckt":
+            name, chunk = words[1].lower(), []
+        if name is None:
+            result.append(line)
+            continue
+        chunk.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            chosen = [block for block in blocks if name.startswith(block.lower())]
+            found.update(chosen)
+            result.append(mismatch.add_mismatch("\n".join(chunk)) if chosen else "\n".join(chunk))
+            name = None
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    missing = sorted(set(blocks) - found)
+    if missing:
+        raise ValueError(f"no subcircuit starts with {', '.join(missing)}")
+    return "\n".join(result)
+
+
+def chosen_blocks():
+    return [block.strip() for block in BLOCKS.split(",") if block.strip()]
+
+
 def bias_deck(header, seed=None):
     """Bias alone, outputs held at a typical consumer level, with mismatch unless seed is None."""
-    text = mismatch.inline_includes(header)
-    if seed is not None:
-        text = mismatch.add_mismatch(text)
+    text = mismatch.inline_includes(header) if seed is None else blocks_mismatch(header, chosen_blocks())
     lines = [
         "* bias mismatch run",
         text,
@@ -196,7 +230,7 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     lines[saves[0]] = lines[saves[0]] + " v(vtune)"
     text = "\n".join(lines)
     if seed is not None:
-        text = mismatch.add_mismatch(mismatch.inline_includes(text))
+        text = blocks_mismatch(text, chosen_blocks())
     return text
 
 
@@ -400,6 +434,10 @@ def main():
         figures[f"{point}_upper_sigma_pct"] = 100 * upper / mean
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # Keep a run with part of the mismatch from passing for the whole
+    if chosen_blocks():
+        raise BenchError(f"mismatch was only in {', '.join(chosen_blocks())}, so these figures are a diagnosis")
 
 
 if __name__ == "__main__":
