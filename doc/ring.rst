@@ -34,6 +34,10 @@ divider, ``cml2cmos`` on stage 3 for ``clk_out``, and ``cml2cmos_tap`` on stages
 Ring stage
 ----------
 
+Every transistor of the tail, the pair and the loads is an instance of a unit subcircuit, because
+the 15 mV threshold offset of the mismatch runs is per device and does not shrink with fins. A stage
+of eight tail units, for example, spreads in current as one unit over the square root of eight.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 30 48
@@ -42,23 +46,27 @@ Ring stage
      - Size
      - Reason
    * - Tail
-     - pmos_slvt, l = 40 nm, 320 fins
-     - Twice the minimum length against flicker noise, 16 times the V-to-I diode. Wide, so vtail
-       stays above 0.4 V and the V-to-I input stays saturated.
+     - 8 × ``ring_tail_unit``, pmos_slvt, l = 40 nm, 40 fins each
+     - Twice the minimum length against flicker noise. The 320 fins are 16 times the V-to-I diode
+       and wide enough that vtail stays above 0.4 V and the V-to-I input stays saturated.
    * - Switching pair
-     - pmos_slvt, l = 20 nm, 144 fins each
+     - 4 × ``ring_pair_unit`` a side, pmos_slvt, l = 20 nm, 36 fins each
      - Pair to tail strength 0.9 in fins/l, near the jitter optimum of section 4.1 of the thesis.
        The ratio is a starting point for the jitter sweep.
+   * - Cross-coupled pair
+     - 1 × ``ring_pair_unit`` a side, gate on the other output
+     - Adds gain near balance and shares the tail, so a switched stage still sends the whole tail
+       current to its high side and the replica level holds.
    * - Load resistor
      - 2 kΩ · res_scale
-     - Sets the swing alone near the floor. Above it the triode device takes the rest of the
+     - Sets the swing alone near the floor. Above it the triode units take the rest of the
        current, and the resistor keeps the load close to linear.
    * - Triode load
-     - nmos_slvt, l = 20 nm, 40 fins
-     - Carries the tail current above the floor. Wide enough that vload stays under about 0.45 V,
-       inside the output range of the swing amplifier at every corner.
+     - 4 × ``ring_load_unit`` a side, nmos_slvt, l = 20 nm, 10 fins each
+     - Carries the tail current above the floor. Each unit is the size of the replica load in the
+       V-to-I, and 40 fins a side keep vload under about 0.45 V.
    * - Fixed capacitor
-     - 37 fF · cap_scale
+     - 22 fF · cap_scale
      - Sets band 0 with the device capacitance.
    * - Bank
      - 10, 22, 48 fF · cap_scale with nmos_lvt switches of 8, 18, 40 fins

@@ -1,23 +1,69 @@
 * ring stage
 
+* mirror the vtoi diode
+.subckt ring_tail_unit vdd vtail s
+Ntail s vtail vdd vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, twice the vtoi diode
+.ends ring_tail_unit
+
+* switch a quarter of a side
+.subckt ring_pair_unit vdd s g d
+Npair d g s vdd pmos_slvt l=20n nfin=36 $ quarter of a pair side
+.ends ring_pair_unit
+
+* load in triode
+.subckt ring_load_unit d vload vss
+Ntri d vload vss vss nmos_slvt l=20n nfin=10 $ quarter of a load, the size of the replica load in vtoi
+.ends ring_load_unit
+
 .subckt ring_stage vdd vss inp inn outp outn vtail vload b0 b1 b2
 
-* tail and switching pair
-Ntail s vtail vdd vdd pmos_slvt l=40n nfin=320 $ twice the minimum length against flicker noise, 16 times the vtoi diode, wide so vtail stays above 0.4 V
-Npair_p outn inp s vdd pmos_slvt l=20n nfin=144 $ pair to tail strength 0.9 in fins/l, near the jitter optimum of the resistor-loaded pair
-Npair_n outp inn s vdd pmos_slvt l=20n nfin=144 $ matches Npair_p
+* share the tail among eight units
+* The 15 mV offsets are per device, so the stage current spreads as one unit's over the square root of eight.
+Xtail1 vdd vtail s ring_tail_unit
+Xtail2 vdd vtail s ring_tail_unit
+Xtail3 vdd vtail s ring_tail_unit
+Xtail4 vdd vtail s ring_tail_unit
+Xtail5 vdd vtail s ring_tail_unit
+Xtail6 vdd vtail s ring_tail_unit
+Xtail7 vdd vtail s ring_tail_unit
+Xtail8 vdd vtail s ring_tail_unit
 
-* loads
+* switch with four units a side
+* 144 fins at l = 20 nm a side keep the pair to tail strength at 0.9 in fins/l.
+Xpair_p1 vdd s inp outn ring_pair_unit
+Xpair_p2 vdd s inp outn ring_pair_unit
+Xpair_p3 vdd s inp outn ring_pair_unit
+Xpair_p4 vdd s inp outn ring_pair_unit
+Xpair_n1 vdd s inn outp ring_pair_unit
+Xpair_n2 vdd s inn outp ring_pair_unit
+Xpair_n3 vdd s inn outp ring_pair_unit
+Xpair_n4 vdd s inn outp ring_pair_unit
+
+* cross-couple one unit a side
+* It shares the tail, so a switched stage still sends the whole tail current to its high side and
+* the replica level holds. Near balance it adds gain against the loads.
+Xcross_p vdd s outn outp ring_pair_unit
+Xcross_n vdd s outp outn ring_pair_unit
+
+* load each side with a resistor and four triode units
 Rload_p outp vss {2k*res_scale}
 Rload_n outn vss {2k*res_scale}
-Ntri_p outp vload vss vss nmos_slvt l=20n nfin=40 $ carries the tail current above the floor at the swing set by vload
-Ntri_n outn vload vss vss nmos_slvt l=20n nfin=40 $ matches Ntri_p
+Xload_p1 outp vload vss ring_load_unit
+Xload_p2 outp vload vss ring_load_unit
+Xload_p3 outp vload vss ring_load_unit
+Xload_p4 outp vload vss ring_load_unit
+Xload_n1 outn vload vss ring_load_unit
+Xload_n2 outn vload vss ring_load_unit
+Xload_n3 outn vload vss ring_load_unit
+Xload_n4 outn vload vss ring_load_unit
 
-* fixed node capacitance
-Cfix_p outp vss {37f*cap_scale}
-Cfix_n outn vss {37f*cap_scale}
+* set the band 0 capacitance
+* 22 fF in place of 37 fF, because the cross-coupled units add their own capacitance and hold a
+* fuller swing, which alone cut band 0 at v_hi by 27% at ss.
+Cfix_p outp vss {22f*cap_scale}
+Cfix_n outn vss {22f*cap_scale}
 
-* band capacitors
+* switch in the band capacitors
 C0p outp c0p {10f*cap_scale}
 C0n outn c0n {10f*cap_scale}
 C1p outp c1p {22f*cap_scale}
@@ -31,6 +77,7 @@ Nsw1n c1n b1 vss vss nmos_lvt l=20n nfin=18 $ matches Nsw1p
 Nsw2p c2p b2 vss vss nmos_lvt l=20n nfin=40 $ scaled with its capacitor
 Nsw2n c2n b2 vss vss nmos_lvt l=20n nfin=40 $ matches Nsw2p
 
+* add wire loads
 Cw_s s vss {wire_cap}
 Cw_outp outp vss {wire_cap}
 Cw_outn outn vss {wire_cap}

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cupll import measure, ngspice, ring_mismatch
+from cupll import measure, ngspice, ring_bench, ring_mismatch
 from cupll.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +17,10 @@ FASTEST = {"tt_0v70_25c": 6.0e9, "ss_0v665_125c": 5.5e9, "ff_0v735_m40c": 7.0e9}
 TAP_PERIODS = 40
 RAIL_MARGIN = 0.1
 DUTY_LIMITS = (0.45, 0.55)
+
+# A five-stage ring starts when each stage gains 1/cos(36 degrees) = 1.24 at balance; keep 20% over it.
+GAIN_FLOOR = 1.5
+HYSTERESIS_LIMIT = 1e-3
 
 # 20 seeds whose sample sigma is exactly 0.1 GHz around 4 GHz
 OFFSETS = np.array([1, -1] * 10, dtype=float)
@@ -217,3 +221,42 @@ def test_mismatch_limited_to_blocks():
         ring_mismatch.blocks_mismatch(text, ["ring", "preset"])
     with pytest.raises(ValueError):
         ring_mismatch.blocks_mismatch(text.replace(".ends vtoi\n", ""), ["vtoi"])
+
+
+def stage_gain(corner, vtune, band, folder, load_step=0.0):
+    """Differential gain of a ring stage at balance and the widest gap between up and down DC sweeps."""
+    settings = CORNERS[corner]
+    bits = [settings["vdd"] if (band >> bit) & 1 else 0 for bit in range(3)]
+    template = string.Template((ROOT / "tests/cases/ring_stage_gain.sp").read_text())
+    deck = template.substitute(
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"], temp=settings["temp"],
+        res_scale=settings["res_scale"], cap_scale=settings["cap_scale"], wire_cap="0.15f",
+        vtune=vtune, load_step=load_step, b0=bits[0], b1=bits[1], b2=bits[2])
+    log_text, _ = ngspice.run(deck, folder, "gain", timeout_minutes=2)
+    gain = ngspice.printed(log_text, ["gain[4]"])["gain[4]"]
+    up = np.loadtxt(Path(folder) / "up.txt")
+    down = np.loadtxt(Path(folder) / "down.txt")
+    if up.shape != down.shape or not np.allclose(up[:, 0], down[::-1, 0]):
+        raise ValueError("the up and down sweeps do not share their points")
+    return gain, float(np.max(np.abs(up[:, 1] - down[::-1, 1])))
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_stage_gain_at_both_ends(corner, tmp_path):
+    floor, _, _, top = ring_bench.RANGES[corner]
+    print(f"stage gain at {corner}: band 0 at vtune {top} V, band 7 at {floor} V")
+    gain, _ = stage_gain(corner, top, 0, tmp_path / "top")
+    print(f"  band 0 at the top: {gain:.3f}")
+    assert gain >= GAIN_FLOOR
+    gain, gap = stage_gain(corner, floor, 7, tmp_path / "floor")
+    print(f"  band 7 at the floor: {gain:.3f}, sweep gap {gap * 1e3:.3f} mV")
+    assert 0 < gain and gap < HYSTERESIS_LIMIT
+
+
+def test_stronger_loads_lower_the_gain(tmp_path):
+    print("40 mV more on vload lowers the gain at ss, band 0")
+    corner = "ss_0v665_125c"
+    top = ring_bench.RANGES[corner][3]
+    nominal, _ = stage_gain(corner, top, 0, tmp_path / "nominal")
+    loaded, _ = stage_gain(corner, top, 0, tmp_path / "loaded", load_step=0.04)
+    assert 0.6 * nominal < loaded < 0.85 * nominal
