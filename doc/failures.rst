@@ -123,6 +123,17 @@ Tap settling drift
    0.3 to 0.6%. The bench kicks the ring differentially at start and waits 5 ns before its first two
    points.
 
+Ring stopped under mismatch
+   With one device for each tail and each load, 3 of 20 seeds stopped at tt, band 0 at v_hi, with
+   offsets in the ring alone, and 5 to 8 a corner with offsets everywhere. At balance a stage
+   gained only 1.30 at ss at the top of band 0, against the 1.24 that a five-stage ring needs to
+   start, so a few mV more on vload or a weak tail stopped it. Tails, pairs and loads are now unit
+   instances, and one cross-coupled pair unit a side raises the gain to 1.59 at ss.
+
+Band 0 slowed by the cross-coupled units
+   The cross-coupled units cut band 0 at v_hi at ss from 5.16 to 3.75 GHz, because the ring then
+   swings fuller. The fixed capacitor went from 37 to 22 fF, which brought it back to 5.30 GHz.
+
 Divider and buffers
 -------------------
 

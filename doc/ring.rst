@@ -465,6 +465,136 @@ The bench writes ``tuning.csv`` into its run folder. To redraw a figure, run for
 
    python3 -m cupll.ring_bench plot build/signoff/cupll.sim.ring/spec/ring/tt_0v70_25c/tuning.csv doc/img/tuning_tt.png
 
+Mismatch
+--------
+
+The ``ring_mismatch`` bench runs the ring with the bias block, the preset, the V-to-I and the taps
+under threshold mismatch. Every transistor gets a seeded offset (``delvtrand``, 15 mV sigma) for
+each of the 20 fixed seeds, and vtune comes from the preset block, so its levels carry their own
+offsets. The bench first finds the band and vtune of 3.75 GHz on the nominal circuit, then runs
+every seed at three points: band 0 at v_hi, band 7 at v_lo, and that 3.75 GHz point through the
+preset's loop switch. Run it one corner at a time::
+
+   CUPLL_WORKERS=3 signoff sim signoff/cupll.toml ring_mismatch --corner tt_0v70_25c
+
+Each seed runs in its own folder (``seedNN``) under its point's folder, ``CUPLL_WORKERS`` at a
+time. A seed whose swing over the second half of its window is under 20 mV is stopped. One that
+has not settled is run once more with a window twice as long, and it counts as stopped if it still
+has not settled. Stopped seeds enter every frequency statistic as 0 Hz.
+
+To find which block sets a spread, set ``CUPLL_MISMATCH_BLOCKS`` to the subcircuit names (or their
+starts) that get offsets, for example ``bias,preset,ring,cml2cmos``. The bench then prints its
+figures and fails, because a run with part of the mismatch must not pass for the whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Row (project)
+     - Limit
+     - Figure
+   * - ``ring_mismatch_stopped``
+     - 0
+     - ``stopped``, seeds that stop or do not settle at any of the three points
+   * - ``ring_swing_min``
+     - at least 0.05 V
+     - ``swing_min_v``, the least swing of stage 3 of any seed and point (half the differential
+       peak to peak, the swing of each output)
+   * - ``ring_top_3sigma``
+     - at least 3.94 GHz
+     - ``fmax_low_ghz``, band 0 at v_hi, mean less 3 sigma, sigma at its 95% upper bound
+   * - ``ring_bottom_3sigma``
+     - at most 1.905 GHz
+     - ``fmin_high_ghz``, band 7 at v_lo, mean plus 3 sigma, sigma at its 95% upper bound
+
+The range rows keep 5% from 3.75 and 2.0 GHz, which covers a 5% supply step at the pushing of the
+ring bench (0.53%/% at ss). The swing floor is 1.7 times the 30 mV at which cml2cmos still
+switched rail to rail at ss and 5.5 GHz, while 15 mV left its output short of the rails
+(schematic, ``tests/cases/ring_tap_floor.sp`` run by hand at those amplitudes). The test
+``test_taps_switch_at_the_swing_floor`` holds cml2cmos to full edges and a 45 to 55% duty at the
+floor, at every corner, at 3.75 GHz and at the fastest band 0.
+
+Stage redesign
+~~~~~~~~~~~~~~
+
+A five-stage ring starts only when each stage gains more than 1/cos(36°) = 1.24 at balance. The
+single-device stage gained 1.30 at ss at the top of band 0, so a few mV more on vload, or one
+weak tail, stopped it. The gain below comes from ``tests/cases/ring_stage_gain.sp`` (schematic),
+a stage at the balance point of a second stage whose outputs feed its inputs crossed, with vtail
+and vload from the bias block and the V-to-I. ``tests/test_ring_mismatch.py`` holds it at 1.5 or
+more at the top of band 0 and checks for hysteresis at the floor of band 7.
+
+.. list-table:: Stage gain at balance (schematic)
+   :header-rows: 1
+
+   * - Corner, vtune
+     - Single devices
+     - Units and cross-coupled pair
+   * - tt_0v70_25c, band 0, 0.40 V
+     - 1.53
+     - 2.01
+   * - ss_0v665_125c, band 0, 0.45 V
+     - 1.29
+     - 1.58
+   * - ff_0v735_m40c, band 0, 0.40 V
+     - 1.77
+     - 2.51
+   * - tt_0v70_25c, band 7, 0.20 V
+     - 3.51
+     - 11.3
+   * - ss_0v665_125c, band 7, 0.20 V
+     - 2.10
+     - 3.14
+   * - ff_0v735_m40c, band 7, 0.20 V
+     - 4.12
+     - 25.0
+
+Each attempt below was run at one point with 20 seeds, using the bench's own point decks and a
+development script that is not in the tree, so these figures are records and not bench results.
+"Offsets in the ring" means offsets on the ring's transistors alone, and "all but the V-to-I" on
+the bias block, the preset, the ring and the taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Attempt
+     - Point and offsets
+     - Result (20 seeds, schematic)
+   * - Single devices, as landed before
+     - tt, band 0 at v_hi, offsets in the ring
+     - 3 stopped, 6.04 GHz mean with the stopped seeds at 0 Hz
+   * - 1. Tails, pairs and loads as units (8, 4 a side, 4 a side), otherwise unchanged
+     - tt, band 0 at v_hi, offsets in the ring
+     - none stopped, least swing 0.134 V, 7.01 GHz mean, sigma 3.7%
+   * - 1, as above
+     - ss, band 0 at v_hi, all but the V-to-I
+     - 1 stopped and one at 0.021 V, 5.16 GHz nominal
+   * - 2. As 1 with one cross-coupled pair unit (36 fins) a side
+     - ss, band 0 at v_hi, nominal
+     - 3.75 GHz against 5.16 GHz, stage gain 1.58 at ss
+   * - 3. As 2 with the fixed capacitor at 22 fF in place of 37 fF (landed)
+     - ss, band 0 at v_hi, nominal
+     - 5.30 GHz
+   * - 3, as above
+     - ss, band 0 at v_hi, all but the V-to-I
+     - none stopped, least swing 0.161 V, 5.15 GHz mean, sigma 3.8%
+   * - 3, as above
+     - ff, band 0 at v_hi, and band 7 at v_lo, all but the V-to-I
+     - none stopped at either, least swing 0.181 V and 0.195 V, sigma 6.7% and 7.8%
+   * - 3, as above
+     - ss, band 0 at v_hi, every block
+     - 5 stopped and one unsettled (8 with attempt 1)
+
+With every block under mismatch the V-to-I sets what is left. Its replica tail, replica loads,
+swing amplifier, diode and input are each one device, and the amplifier's input offset alone moves
+the replica level by up to about 30 mV (seed 5 at tt, whose replica sat 29 mV under vswing and
+whose ring stopped). A V-to-I with those devices split into units (8 replica tail units, 4 on and
+off units, 5 load units a side, 8 amplifier input units a side, 4 mirror, diode and input units)
+was tried with attempt 3 in the same way, but it is not in the tree. It left 1 of 20 seeds stopped
+at ss and none at tt, band 0 at v_hi, with the frequency still spread by about 14% (ss) and 20%
+(tt) sigma, mostly through the preset's v_hi and vswing.
+
 Control path noise
 ------------------
 
