@@ -380,6 +380,9 @@ def main():
           f"transistor of bias, preset, vtoi, ring and taps, seeds {mismatch.SEEDS.start} to "
           f"{mismatch.SEEDS.stop - 1}, {WORKERS} workers")
 
+    if chosen_blocks():
+        print(f"mismatch only in the subcircuits starting with {', '.join(chosen_blocks())}")
+
     # Bias alone
     print("bias outputs held at 0.3 V, 20 seeds")
     header = ngspice.header_and_netlist()
