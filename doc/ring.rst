@@ -586,6 +586,54 @@ the bias block, the preset, the ring and the taps.
      - ss, band 0 at v_hi, every block
      - 5 stopped and one unsettled (8 with attempt 1)
 
+The ring bench after the redesign gave the figures below (schematic, ``signoff sim
+signoff/cupll.toml ring --corner CORNER``). The range and overlap rows hold at every corner. The
+earlier figures are those of the single-device stage in the same tree. The ``Results`` section
+above still shows an older tree.
+
+.. list-table:: Ring bench, units and cross-coupled pair
+   :header-rows: 1
+
+   * - Corner
+     - fmin, fmax (GHz)
+     - Single devices
+     - Overlap (%)
+     - kvco_dev_pct
+     - Pushing (%/%)
+     - 3.75 GHz at, power
+     - CPU (min)
+   * - tt_0v70_25c
+     - 1.132, 5.756
+     - 1.313, 5.565
+     - 61.0 (71.9)
+     - TT_DEV
+     - 0.410
+     - TT_POINT
+     - TT_CPU
+   * - ss_0v665_125c
+     - 1.099, 5.117
+     - 1.248, 4.956
+     - 52.8 (72.2)
+     - 8.37
+     - 0.528
+     - band 1, 0.324 V, 1.59 mW
+     - 12.8
+   * - ff_0v735_m40c
+     - 1.224, 6.330
+     - 1.498, 6.378
+     - 65.1 (71.8)
+     - 4.17
+     - 0.450
+     - band 1, 0.275 V, 1.52 mW
+     - 16.3
+
+The gain drops by 5.5% at tt in band 1 over the lock range (23.2 against 24.5 GHz/V), and on the
+preset's wider range in the mismatch bench's nominal runs at tt by 11% in band 2 (18.6 against
+20.9 GHz/V) and 18% in band 4 (13.0 against 15.8 GHz/V). The tail currents are unchanged, so the
+power at a given vtune stays where it was. The cross-coupled pair bends band 0 over at the top at
+ss, which takes ``kvco_dev_pct`` to 8.37% against the project's ±6%. The smaller fixed capacitor
+leaves the bank a larger share of each node, so the overlap falls to 53 to 65%.
+
 With every block under mismatch the V-to-I sets what is left. Its replica tail, replica loads,
 swing amplifier, diode and input are each one device, and the amplifier's input offset alone moves
 the replica level by up to about 30 mV (seed 5 at tt, whose replica sat 29 mV under vswing and
