@@ -643,6 +643,64 @@ was tried with attempt 3 in the same way, but it is not in the tree. It left 1 o
 at ss and none at tt, band 0 at v_hi, with the frequency still spread by about 14% (ss) and 20%
 (tt) sigma, mostly through the preset's v_hi and vswing.
 
+Results under mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic figures of the redesigned ring from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
+ring_mismatch --corner CORNER``. The line "all but the V-to-I" is the same command at ss with
+``CUPLL_WORKERS=1 CUPLL_MISMATCH_BLOCKS=bias,preset,ring,cml2cmos``. The single-device stage of
+the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stopped seeds
+     - Least swing (V)
+     - Band 0 top, 3 sigma (GHz)
+     - Band 7 bottom, 3 sigma (GHz)
+     - Band 0, band 7 sigma (%)
+     - CPU (min)
+   * - tt_0v70_25c
+     - 4 (3, 5, 7, 13)
+     - 0
+     - -6.34
+     - 3.50
+     - 46.0, 65.0
+     - 27.9
+   * - ss_0v665_125c
+     - 5 (3, 5, 7, 12, 14)
+     - 0
+     - -5.89
+     - 2.37
+     - 63.5, 65.9
+     - 23.4
+   * - ff_0v735_m40c
+     - FF_STOPPED
+     - FF_SWING
+     - FF_TOP
+     - FF_BOTTOM
+     - FF_SIGMA
+     - FF_CPU
+   * - ss_0v665_125c, all but the V-to-I
+     - none
+     - 0.153
+     - 4.31
+     - 1.02
+     - 4.0, 4.4
+     - 19.8
+
+Without the V-to-I's offsets every row holds at ss, the slowest corner. With them the seeds that
+stop are those whose replica or swing amplifier puts vload far from its nominal level, and they
+stop at every point, so the rows cannot hold until ``vtoi.sp`` builds its replica tail, replica
+loads, amplifier inputs and mirror, diode and input from units. The frequency spread with every
+block under mismatch also comes mostly from the control path: vtune at v_hi spreads over about
+±25 mV through the preset, and vswing by 4.2 to 5.0% sigma through the bias block.
+
+A corner takes 20 to 28 CPU minutes, about twice the single-device stage, because the ring has
+about three times the transistors (160 against 55) and the seeds slowed by the V-to-I's offsets are run again with a
+longer window. With ``CUPLL_WORKERS=3`` a corner takes about 10 minutes of wall time.
+
 Control path noise
 ------------------
 
