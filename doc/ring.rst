@@ -606,10 +606,10 @@ above still shows an older tree.
      - 1.132, 5.756
      - 1.313, 5.565
      - 61.0 (71.9)
-     - TT_DEV
+     - 3.10
      - 0.410
-     - TT_POINT
-     - TT_CPU
+     - band 1, 0.297 V, 1.51 mW
+     - 16.1
    * - ss_0v665_125c
      - 1.099, 5.117
      - 1.248, 4.956
@@ -676,12 +676,12 @@ the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the sa
      - 63.5, 65.9
      - 23.4
    * - ff_0v735_m40c
-     - FF_STOPPED
-     - FF_SWING
-     - FF_TOP
-     - FF_BOTTOM
-     - FF_SIGMA
-     - FF_CPU
+     - 3 (5, 7, 11)
+     - 0
+     - -10.15
+     - 6.50
+     - 48.9, 77.9
+     - 30.6
    * - ss_0v665_125c, all but the V-to-I
      - none
      - 0.153
