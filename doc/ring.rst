@@ -34,6 +34,10 @@ divider, ``cml2cmos`` on stage 3 for ``clk_out``, and ``cml2cmos_tap`` on stages
 Ring stage
 ----------
 
+Every transistor of the tail, the pair and the loads is an instance of a unit subcircuit, because
+the 15 mV threshold offset of the mismatch runs is per device and does not shrink with fins. A stage
+of eight tail units, for example, spreads in current as one unit over the square root of eight.
+
 .. list-table::
    :header-rows: 1
    :widths: 22 30 48
@@ -42,23 +46,27 @@ Ring stage
      - Size
      - Reason
    * - Tail
-     - pmos_slvt, l = 40 nm, 320 fins
-     - Twice the minimum length against flicker noise, an eighth of the V-to-I diode. Wide, so vtail
-       stays above 0.4 V and the V-to-I input stays saturated.
+     - 8 × ``ring_tail_unit``, pmos_slvt, l = 40 nm, 40 fins each
+     - Twice the minimum length against flicker noise. The 320 fins are an eighth of the V-to-I
+       diode and wide enough that vtail stays above 0.4 V and the V-to-I input stays saturated.
    * - Switching pair
-     - pmos_slvt, l = 20 nm, 144 fins each
+     - 4 × ``ring_pair_unit`` a side, pmos_slvt, l = 20 nm, 36 fins each
      - Pair to tail strength 0.9 in fins/l, near the jitter optimum of section 4.1 of the thesis.
        The ratio is a starting point for the jitter sweep.
+   * - Cross-coupled pair
+     - 1 × ``ring_pair_unit`` a side, gate on the other output
+     - Adds gain near balance and shares the tail, so a switched stage still sends the whole tail
+       current to its high side and the replica level holds.
    * - Load resistor
      - 2 kΩ · res_scale
-     - Sets the swing alone near the floor. Above it the triode device takes the rest of the
+     - Sets the swing alone near the floor. Above it the triode units take the rest of the
        current, and the resistor keeps the load close to linear.
    * - Triode load
-     - nmos_slvt, l = 20 nm, 40 fins
-     - Carries the tail current above the floor. Wide enough that vload stays under about 0.45 V,
-       inside the output range of the swing amplifier at every corner.
+     - 4 × ``ring_load_unit`` a side, nmos_slvt, l = 20 nm, 10 fins each
+     - Carries the tail current above the floor. Each unit is the size of the replica load in the
+       V-to-I, and 40 fins a side keep vload under about 0.45 V.
    * - Fixed capacitor
-     - 37 fF · cap_scale
+     - 22 fF · cap_scale
      - Sets band 0 with the device capacitance.
    * - Bank
      - 10, 22, 48 fF · cap_scale with nmos_lvt switches of 8, 18, 40 fins
@@ -320,6 +328,242 @@ near the top of the sweep often need the longer windows of a second run.
 The bench writes ``tuning.csv`` into its run folder. To redraw a figure, run for example::
 
    python3 -m cupll.ring_bench plot build/signoff/cupll.sim.ring/spec/ring/tt_0v70_25c/tuning.csv doc/img/tuning_tt.png
+
+Mismatch
+--------
+
+The ``ring_mismatch`` bench runs the ring with the bias block, the preset, the V-to-I and the taps
+under threshold mismatch. Every transistor gets a seeded offset (``delvtrand``, 15 mV sigma) for
+each of the 20 fixed seeds, and vtune comes from the preset block, so its levels carry their own
+offsets. The bench first finds the band and vtune of 3.75 GHz on the nominal circuit, then runs
+every seed at three points: band 0 at v_hi, band 7 at v_lo, and that 3.75 GHz point through the
+preset's loop switch. Run it one corner at a time::
+
+   CUPLL_WORKERS=3 signoff sim signoff/cupll.toml ring_mismatch --corner tt_0v70_25c
+
+Each seed runs in its own folder (``seedNN``) under its point's folder, ``CUPLL_WORKERS`` at a
+time. A seed whose swing over the second half of its window is under 20 mV is stopped. One that
+has not settled is run once more with a window twice as long, and it counts as stopped if it still
+has not settled. Stopped seeds enter every frequency statistic as 0 Hz.
+
+To find which block sets a spread, set ``CUPLL_MISMATCH_BLOCKS`` to the subcircuit names (or their
+starts) that get offsets, for example ``bias,preset,ring,cml2cmos``. The bench then prints its
+figures and fails, because a run with part of the mismatch must not pass for the whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Row (project)
+     - Limit
+     - Figure
+   * - ``ring_mismatch_stopped``
+     - 0
+     - ``stopped``, seeds that stop or do not settle at any of the three points
+   * - ``ring_swing_min``
+     - at least 0.05 V
+     - ``swing_min_v``, the least swing of stage 3 of any seed and point (half the differential
+       peak to peak, the swing of each output)
+   * - ``ring_top_3sigma``
+     - at least 3.94 GHz
+     - ``fmax_low_ghz``, band 0 at v_hi, mean less 3 sigma, sigma at its 95% upper bound
+   * - ``ring_bottom_3sigma``
+     - at most 1.905 GHz
+     - ``fmin_high_ghz``, band 7 at v_lo, mean plus 3 sigma, sigma at its 95% upper bound
+
+The range rows keep 5% from 3.75 and 2.0 GHz, which covers a 5% supply step at the pushing of the
+ring bench (0.53%/% at ss). The swing floor is 1.7 times the 30 mV at which cml2cmos still
+switched rail to rail at ss and 5.5 GHz, while 15 mV left its output short of the rails
+(schematic, ``tests/cases/ring_tap_floor.sp`` run by hand at those amplitudes). The test
+``test_taps_switch_at_the_swing_floor`` holds cml2cmos to full edges and a 45 to 55% duty at the
+floor, at every corner, at 3.75 GHz and at the fastest band 0.
+
+Stage redesign
+~~~~~~~~~~~~~~
+
+A five-stage ring starts only when each stage gains more than 1/cos(36°) = 1.24 at balance. The
+single-device stage gained 1.30 at ss at the top of band 0, so a few mV more on vload, or one
+weak tail, stopped it. The gain below comes from ``tests/cases/ring_stage_gain.sp`` (schematic),
+a stage at the balance point of a second stage whose outputs feed its inputs crossed, with vtail
+and vload from the bias block and the V-to-I. ``tests/test_ring_mismatch.py`` holds it at 1.5 or
+more at the top of band 0 and checks for hysteresis at the floor of band 7.
+
+.. list-table:: Stage gain at balance (schematic)
+   :header-rows: 1
+
+   * - Corner, vtune
+     - Single devices
+     - Units and cross-coupled pair
+   * - tt_0v70_25c, band 0, 0.40 V
+     - 1.53
+     - 2.01
+   * - ss_0v665_125c, band 0, 0.45 V
+     - 1.29
+     - 1.58
+   * - ff_0v735_m40c, band 0, 0.40 V
+     - 1.77
+     - 2.51
+   * - tt_0v70_25c, band 7, 0.20 V
+     - 3.51
+     - 11.3
+   * - ss_0v665_125c, band 7, 0.20 V
+     - 2.10
+     - 3.14
+   * - ff_0v735_m40c, band 7, 0.20 V
+     - 4.12
+     - 25.0
+
+Each attempt below was run at one point with 20 seeds, using the bench's own point decks and a
+development script that is not in the tree, so these figures are records and not bench results.
+"Offsets in the ring" means offsets on the ring's transistors alone, and "all but the V-to-I" on
+the bias block, the preset, the ring and the taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Attempt
+     - Point and offsets
+     - Result (20 seeds, schematic)
+   * - Single devices, as landed before
+     - tt, band 0 at v_hi, offsets in the ring
+     - 3 stopped, 6.04 GHz mean with the stopped seeds at 0 Hz
+   * - 1. Tails, pairs and loads as units (8, 4 a side, 4 a side), otherwise unchanged
+     - tt, band 0 at v_hi, offsets in the ring
+     - none stopped, least swing 0.134 V, 7.01 GHz mean, sigma 3.7%
+   * - 1, as above
+     - ss, band 0 at v_hi, all but the V-to-I
+     - 1 stopped and one at 0.021 V, 5.16 GHz nominal
+   * - 2. As 1 with one cross-coupled pair unit (36 fins) a side
+     - ss, band 0 at v_hi, nominal
+     - 3.75 GHz against 5.16 GHz, stage gain 1.58 at ss
+   * - 3. As 2 with the fixed capacitor at 22 fF in place of 37 fF (landed)
+     - ss, band 0 at v_hi, nominal
+     - 5.30 GHz
+   * - 3, as above
+     - ss, band 0 at v_hi, all but the V-to-I
+     - none stopped, least swing 0.161 V, 5.15 GHz mean, sigma 3.8%
+   * - 3, as above
+     - ff, band 0 at v_hi, and band 7 at v_lo, all but the V-to-I
+     - none stopped at either, least swing 0.181 V and 0.195 V, sigma 6.7% and 7.8%
+   * - 3, as above
+     - ss, band 0 at v_hi, every block
+     - 5 stopped and one unsettled (8 with attempt 1)
+
+The ring bench after the redesign gave the figures below (schematic, ``signoff sim
+signoff/cupll.toml ring --corner CORNER``). The range and overlap rows hold at every corner. The
+earlier figures are those of the single-device stage in the same tree. The ``Results`` section
+above still shows an older tree.
+
+.. list-table:: Ring bench, units and cross-coupled pair
+   :header-rows: 1
+
+   * - Corner
+     - fmin, fmax (GHz)
+     - Single devices
+     - Overlap (%)
+     - kvco_dev_pct
+     - Pushing (%/%)
+     - 3.75 GHz at, power
+     - CPU (min)
+   * - tt_0v70_25c
+     - 1.132, 5.756
+     - 1.313, 5.565
+     - 61.0 (71.9)
+     - 3.10
+     - 0.410
+     - band 1, 0.297 V, 1.51 mW
+     - 16.1
+   * - ss_0v665_125c
+     - 1.099, 5.117
+     - 1.248, 4.956
+     - 52.8 (72.2)
+     - 8.37
+     - 0.528
+     - band 1, 0.324 V, 1.59 mW
+     - 12.8
+   * - ff_0v735_m40c
+     - 1.224, 6.330
+     - 1.498, 6.378
+     - 65.1 (71.8)
+     - 4.17
+     - 0.450
+     - band 1, 0.275 V, 1.52 mW
+     - 16.3
+
+The gain drops by 5.5% at tt in band 1 over the lock range (23.2 against 24.5 GHz/V), and on the
+preset's wider range in the mismatch bench's nominal runs at tt by 11% in band 2 (18.6 against
+20.9 GHz/V) and 18% in band 4 (13.0 against 15.8 GHz/V). The tail currents are unchanged, so the
+power at a given vtune stays where it was. The cross-coupled pair bends band 0 over at the top at
+ss, which takes ``kvco_dev_pct`` to 8.37% against the project's ±6%. The smaller fixed capacitor
+leaves the bank a larger share of each node, so the overlap falls to 53 to 65%.
+
+With every block under mismatch the V-to-I sets what is left. Its replica tail, replica loads,
+swing amplifier, diode and input are each one device, and the amplifier's input offset alone moves
+the replica level by up to about 30 mV (seed 5 at tt, whose replica sat 29 mV under vswing and
+whose ring stopped). A V-to-I with those devices split into units (8 replica tail units, 4 on and
+off units, 5 load units a side, 8 amplifier input units a side, 4 mirror, diode and input units)
+was tried with attempt 3 in the same way, but it is not in the tree. It left 1 of 20 seeds stopped
+at ss and none at tt, band 0 at v_hi, with the frequency still spread by about 14% (ss) and 20%
+(tt) sigma, mostly through the preset's v_hi and vswing.
+
+Results under mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+Schematic figures of the redesigned ring from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
+ring_mismatch --corner CORNER``. The line "all but the V-to-I" is the same command at ss with
+``CUPLL_WORKERS=1 CUPLL_MISMATCH_BLOCKS=bias,preset,ring,cml2cmos``. The single-device stage of
+the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the same bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stopped seeds
+     - Least swing (V)
+     - Band 0 top, 3 sigma (GHz)
+     - Band 7 bottom, 3 sigma (GHz)
+     - Band 0, band 7 sigma (%)
+     - CPU (min)
+   * - tt_0v70_25c
+     - 4 (3, 5, 7, 13)
+     - 0
+     - -6.34
+     - 3.50
+     - 46.0, 65.0
+     - 27.9
+   * - ss_0v665_125c
+     - 5 (3, 5, 7, 12, 14)
+     - 0
+     - -5.89
+     - 2.37
+     - 63.5, 65.9
+     - 23.4
+   * - ff_0v735_m40c
+     - 3 (5, 7, 11)
+     - 0
+     - -10.15
+     - 6.50
+     - 48.9, 77.9
+     - 30.6
+   * - ss_0v665_125c, all but the V-to-I
+     - none
+     - 0.153
+     - 4.31
+     - 1.02
+     - 4.0, 4.4
+     - 19.8
+
+Without the V-to-I's offsets every row holds at ss, the slowest corner. With them the seeds that
+stop are those whose replica or swing amplifier puts vload far from its nominal level, and they
+stop at every point, so the rows cannot hold until ``vtoi.sp`` builds its replica tail, replica
+loads, amplifier inputs and mirror, diode and input from units. The frequency spread with every
+block under mismatch also comes mostly from the control path: vtune at v_hi spreads over about
+±25 mV through the preset, and vswing by 4.2 to 5.0% sigma through the bias block.
+
+A corner takes 20 to 28 CPU minutes, about twice the single-device stage, because the ring has
+about three times the transistors (160 against 55) and the seeds slowed by the V-to-I's offsets are run again with a
+longer window. With ``CUPLL_WORKERS=3`` a corner takes about 10 minutes of wall time.
 
 Control path noise
 ------------------

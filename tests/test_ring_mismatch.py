@@ -1,9 +1,26 @@
-# ring mismatch bench arithmetic
+# ring mismatch bench arithmetic and the swing floor
+
+import string
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cupll import ring_mismatch
+from cupll import measure, ngspice, ring_bench, ring_mismatch
+from cupll.corners import CORNERS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Fastest band 0 at v_hi of the ring bench at each corner, rounded up
+FASTEST = {"tt_0v70_25c": 6.0e9, "ss_0v665_125c": 5.5e9, "ff_0v735_m40c": 7.0e9}
+TAP_PERIODS = 40
+RAIL_MARGIN = 0.1
+DUTY_LIMITS = (0.45, 0.55)
+
+# A five-stage ring starts when each stage gains 1/cos(36 degrees) = 1.24 at balance; keep 20% over it.
+GAIN_FLOOR = 1.5
+HYSTERESIS_LIMIT = 1e-3
 
 # 20 seeds whose sample sigma is exactly 0.1 GHz around 4 GHz
 OFFSETS = np.array([1, -1] * 10, dtype=float)
@@ -119,3 +136,127 @@ def test_garbled_inputs_fail():
         ring_mismatch.point_result(t, v, 1.5e-9, 12e-9)
     with pytest.raises(ValueError):
         ring_mismatch.plan(0.0)
+
+
+def swing_floor():
+    config = tomllib.loads((ROOT / "signoff/cupll.toml").read_text())
+    rows = [row for row in config.get("spec", []) if row["name"] == "ring_swing_min"]
+    if len(rows) != 1:
+        raise KeyError("signoff/cupll.toml holds no single ring_swing_min row")
+    return rows[0]["min"]
+
+
+def tap_output(corner, swing, frequency, folder):
+    """Output of cml2cmos driven by two antiphase sines whose peak-to-peak is swing."""
+    settings = CORNERS[corner]
+    template = string.Template((ROOT / "tests/cases/ring_tap_floor.sp").read_text())
+    deck = template.substitute(
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"], temp=settings["temp"],
+        res_scale=settings["res_scale"], cap_scale=settings["cap_scale"], wire_cap="0.15f",
+        amplitude=f"{swing / 2:.6g}", frequency=f"{frequency:.6g}", stop=f"{TAP_PERIODS / frequency:.6g}",
+        step=f"{1 / (80 * frequency):.4g}", raw="tap.raw")
+    _, raw = ngspice.run(deck, folder, "tap", timeout_minutes=2)
+    wave = measure.read_raw(raw, ["v(out)"])
+    return wave["time"], wave["v(out)"], settings["vdd"]
+
+
+def switching(t, v, vdd, frequency):
+    """True when every late period reaches both rails and the mean duty lies inside DUTY_LIMITS."""
+    start = (TAP_PERIODS - 12) / frequency
+    rises = measure.crossings(t, v, vdd / 2, "rise")
+    falls = measure.crossings(t, v, vdd / 2, "fall")
+    rises, falls = rises[rises >= start], falls[falls >= start]
+    if rises.size < 10 or falls.size < 10:
+        return False
+    late = t >= rises[0]
+    for first, second in zip(rises, rises[1:]):
+        inside = (t >= first) & (t <= second)
+        if v[inside].max() < (1 - RAIL_MARGIN) * vdd or v[inside].min() > RAIL_MARGIN * vdd:
+            return False
+    high = np.mean(v[late & (t <= rises[-1])] > vdd / 2)
+    return DUTY_LIMITS[0] <= high <= DUTY_LIMITS[1]
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_taps_switch_at_the_swing_floor(corner, tmp_path):
+    floor = swing_floor()
+    for frequency in (ring_mismatch.TARGET, FASTEST[corner]):
+        print(f"cml2cmos at {corner}, {frequency / 1e9:.2f} GHz, swing {floor * 1e3:.0f} mV")
+        t, v, vdd = tap_output(corner, floor, frequency, tmp_path / f"f{frequency:.3g}")
+        assert switching(t, v, vdd, frequency), f"cml2cmos stops switching at {floor} V, {frequency} Hz"
+
+
+def square(duty, low=0.0, high=0.7, frequency=5e9):
+    t = np.linspace(0, TAP_PERIODS / frequency, TAP_PERIODS * 200 + 1)
+    phase = (t * frequency) % 1
+    return t, np.where(phase < duty, high, low)
+
+
+def test_switching_check_of_known_waves():
+    print("a clean square passes; a skewed, a short and a flat one fail")
+    assert switching(*square(0.5), 0.7, 5e9)
+    assert not switching(*square(0.3), 0.7, 5e9)
+    assert not switching(*square(0.5, low=0.2, high=0.5), 0.7, 5e9)
+    t, _ = square(0.5)
+    assert not switching(t, np.full_like(t, 0.35), 0.7, 5e9)
+
+
+def test_switching_check_sees_a_dead_tap(tmp_path):
+    print("a tenth of the floor leaves cml2cmos without full edges at ss")
+    corner = "ss_0v665_125c"
+    t, v, vdd = tap_output(corner, 0.1 * swing_floor(), FASTEST[corner], tmp_path)
+    assert not switching(t, v, vdd, FASTEST[corner])
+
+
+def test_mismatch_limited_to_blocks():
+    print("offsets only inside the chosen subcircuits")
+    text = ("* deck\n.subckt ring_stage a b\nNtail a b a a pmos_slvt l=40n nfin=40\n.ends ring_stage\n"
+            ".subckt vtoi a b\nNin a b a a nmos_slvt l=40n nfin=4\n.ends vtoi\nXr a b ring_stage\n")
+    limited = ring_mismatch.blocks_mismatch(text, ["ring"])
+    assert "nfin=40 delvtrand" in limited
+    assert "nfin=4 delvtrand" not in limited
+    every = ring_mismatch.blocks_mismatch(text, [])
+    assert every.count("delvtrand") == 2
+    with pytest.raises(ValueError):
+        ring_mismatch.blocks_mismatch(text, ["ring", "preset"])
+    with pytest.raises(ValueError):
+        ring_mismatch.blocks_mismatch(text.replace(".ends vtoi\n", ""), ["vtoi"])
+
+
+def stage_gain(corner, vtune, band, folder, load_step=0.0):
+    """Differential gain of a ring stage at balance and the widest gap between up and down DC sweeps."""
+    settings = CORNERS[corner]
+    bits = [settings["vdd"] if (band >> bit) & 1 else 0 for bit in range(3)]
+    template = string.Template((ROOT / "tests/cases/ring_stage_gain.sp").read_text())
+    deck = template.substitute(
+        models=settings["models"], spice=ROOT / "spice", vdd=settings["vdd"], temp=settings["temp"],
+        res_scale=settings["res_scale"], cap_scale=settings["cap_scale"], wire_cap="0.15f",
+        vtune=vtune, load_step=load_step, b0=bits[0], b1=bits[1], b2=bits[2])
+    log_text, _ = ngspice.run(deck, folder, "gain", timeout_minutes=2)
+    gain = ngspice.printed(log_text, ["gain[4]"])["gain[4]"]
+    up = np.loadtxt(Path(folder) / "up.txt")
+    down = np.loadtxt(Path(folder) / "down.txt")
+    if up.shape != down.shape or not np.allclose(up[:, 0], down[::-1, 0]):
+        raise ValueError("the up and down sweeps do not share their points")
+    return gain, float(np.max(np.abs(up[:, 1] - down[::-1, 1])))
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_stage_gain_at_both_ends(corner, tmp_path):
+    floor, _, _, top = ring_bench.RANGES[corner]
+    print(f"stage gain at {corner}: band 0 at vtune {top} V, band 7 at {floor} V")
+    gain, _ = stage_gain(corner, top, 0, tmp_path / "top")
+    print(f"  band 0 at the top: {gain:.3f}")
+    assert gain >= GAIN_FLOOR
+    gain, gap = stage_gain(corner, floor, 7, tmp_path / "floor")
+    print(f"  band 7 at the floor: {gain:.3f}, sweep gap {gap * 1e3:.3f} mV")
+    assert 0 < gain and gap < HYSTERESIS_LIMIT
+
+
+def test_stronger_loads_lower_the_gain(tmp_path):
+    print("40 mV more on vload lowers the gain at ss, band 0")
+    corner = "ss_0v665_125c"
+    top = ring_bench.RANGES[corner][3]
+    nominal, _ = stage_gain(corner, top, 0, tmp_path / "nominal")
+    loaded, _ = stage_gain(corner, top, 0, tmp_path / "loaded", load_step=0.04)
+    assert 0.6 * nominal < loaded < 0.85 * nominal
