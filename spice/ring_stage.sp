@@ -2,7 +2,7 @@
 
 * mirror the vtoi diode
 .subckt ring_tail_unit vdd vtail s
-Ntail s vtail vdd vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, twice the vtoi diode
+Ntail s vtail vdd vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, a 64th of the vtoi diode
 .ends ring_tail_unit
 
 * switch a quarter of a side
