@@ -41,7 +41,7 @@ Preset
 The levels follow the V-to-I's lock range rule. v_lo is the vtune at which the common source of the
 V-to-I's input reaches 64 ib times R_deg (110 ohm). The replica is 1024 fins of the input's device
 (40 ib in 16 units of 64 fins), diode connected onto 176 ohm, which puts its gate at v_lo. The same
-40 ib flows up a 187.5 plus 187.5 ohm string, which gives v_mid and v_hi = v_lo + 15k * ib. Every
+40 ib flows up a 100 plus 100 ohm string, which gives v_mid and v_hi = v_lo + 8k * ib, about 80 mV. Every
 resistor carries ``res_scale``, so the levels over the input device scale with the V-to-I's own
 resistor.
 
@@ -59,14 +59,14 @@ resistance lies in series with vctrl and its thermal noise reaches vtune unfilte
 While ``pre_en`` is high a unity-gain buffer drives vctrl to v_mid through a transmission gate and
 takes its feedback from vctrl itself. Its first stage is an NMOS pair of eight 1-fin units a side
 into a mirror load. The output PMOS sources, a fixed 40 uA sink holds the quiescent point, and a
-pull-down path sinks up to 450 uA when vctrl lies above v_mid. That path compares the PMOS gate
+pull-down path sinks up to about 1.3 mA when vctrl lies above v_mid, for the 0.8 nF of the filter. That path compares the PMOS gate
 with a replica of it at its quiescent density, so it stays off at balance. When ``pre_en`` is low,
 the buffer is off, its output is parked at v_mid and both switch devices see a reverse gate
 voltage, so the leakage into vctrl stays low over the lock range. The string is unused while
 ``pre_en`` is low, so the parking does no harm.
 
-Levels and settling from ``python3 -m pytest -q -s tests/test_preset.py`` (schematic, about 4.5
-minutes of CPU for the file). The rule column uses
+Levels and settling from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` (schematic, 1 min
+49 s of wall time for the file). The rule column uses
 the ib of the corner, read from the bias block's vswing (ib through 30k).
 
 .. list-table::
@@ -82,41 +82,41 @@ the ib of the corner, read from the bias block's vswing (ib through 30k).
      - 8.77 uA
      - 11.57 uA
    * - v_lo, v_mid, v_hi on vtune
-     - 0.253, 0.326, 0.400 V
-     - 0.225, 0.299, 0.373 V
-     - 0.269, 0.342, 0.415 V
+     - 0.254, 0.293, 0.333 V
+     - 0.227, 0.267, 0.307 V
+     - 0.269, 0.308, 0.348 V
    * - v_lo and v_hi by the rule
-     - 0.251, 0.400 V
-     - 0.226, 0.377 V
-     - 0.262, 0.410 V
-   * - v_hi - v_lo over 15k * ib
-     - 0.983
-     - 0.979
-     - 0.990
+     - 0.251, 0.331 V
+     - 0.226, 0.307 V
+     - 0.262, 0.341 V
+   * - v_hi - v_lo over 8k * ib
+     - 0.992
+     - 0.995
+     - 0.996
    * - vtune settled to 1 mV after a select change
-     - 2.05 ns
-     - 2.48 ns
-     - 1.81 ns
+     - 1.24 ns
+     - 1.86 ns
+     - 0.96 ns
    * - vctrl within 1% of v_mid after pre_en, from vss
-     - 95 ns
-     - 277 ns
-     - 51 ns
+     - 231 ns
+     - 432 ns
+     - 113 ns
    * - the same from vdd
-     - 180 ns
-     - 400 ns
-     - 145 ns
+     - 456 ns
+     - 742 ns
+     - 293 ns
    * - C1 within 1%, slower of the two starts
-     - 796 ns
-     - 1092 ns
-     - 604 ns
+     - 684 ns
+     - 991 ns
+     - 499 ns
    * - buffer offset before the loop closes
-     - -0.12 mV
-     - -0.43 mV
-     - -0.07 mV
+     - -0.19 mV
+     - -0.75 mV
+     - -0.09 mV
    * - vctrl step in the 100 ns after the loop closes
-     - +0.08 mV
-     - +0.65 mV
-     - +0.02 mV
+     - +0.006 mV
+     - +0.101 mV
+     - +0.006 mV
    * - leakage into vctrl, idle, 0.20 to 0.45 V
      - 0.21 nA
      - 0.44 nA
@@ -413,33 +413,31 @@ must deliver is (C1 + C2) * cap_scale times the step.
      - 910 pF
      - 744 pF
    * - charge from vss to v_mid
-     - 0.27 nC
-     - 0.31 nC
+     - 0.24 nC
+     - 0.24 nC
      - 0.23 nC
    * - charge from vdd to v_mid
-     - 0.31 nC
-     - 0.29 nC
+     - 0.34 nC
+     - 0.36 nC
      - 0.32 nC
    * - R1 * C1
      - 104 ns
      - 132 ns
      - 80 ns
    * - vctrl within 1% of v_mid, from vss / vdd
-     - 286 / 620 ns
-     - 534 / 1097 ns
-     - 143 / 485 ns
+     - 231 / 456 ns
+     - 432 / 742 ns
+     - 113 / 293 ns
    * - C1 within 1%, from vss / vdd
-     - 605 / 894 ns
-     - 898 / 1407 ns
-     - 420 / 667 ns
+     - 572 / 684 ns
+     - 835 / 991 ns
+     - 405 / 499 ns
 
-The charge rows are estimates from the values and the levels of the preset table (v_mid 0.328,
-0.341 and 0.310 V). The settling rows are schematic, from ``python3 -m pytest -q -rA -n 2
-tests/test_preset.py`` with this filter (3.2 CPU minutes).
-The charge is 2.4 times that of the former filter (460 ohm, 338 pF, 14.1 pF). From vdd at ss,
-vctrl comes within 1% of v_mid after 1097 ns, against 0.9 us, and that case fails. At 450 uA, the
-most the buffer's pull-down path sinks, the 0.29 nC alone takes 0.65 us, and the R1 * C1 tail
-follows. The other five cases pass.
+The charge rows are estimates from the values and the levels of the preset table (v_mid 0.293,
+0.267 and 0.308 V). The settling rows are schematic, from ``python3 -m pytest -q -rA -n 2
+tests/test_preset.py`` with this filter. The pull-down path of the buffer sinks up to about 1.3 mA,
+because at 450 uA the 0.36 nC from vdd at ss took 1214 ns against 0.9 us. With 0.9 mA it took
+814 ns. Every case now passes, the slowest with 18% to spare.
 
 PFD
 ---

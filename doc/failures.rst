@@ -367,9 +367,18 @@ Code rule off at ss and ff
    still open.
 
 Slow precharge from vdd at ss
-   With C1 at 800 pF the preset brings vctrl within 1% of v_mid after 1097 ns from vdd at ss,
-   against 0.9 us, because the 0.29 nC takes 0.65 us at the 450 uA of the buffer's pull-down path.
-   This is still open.
+   With C1 at 800 pF the preset brought vctrl within 1% of v_mid after 1097 ns from vdd at ss,
+   against 0.9 us, because the charge took 0.65 us at the 450 uA of the buffer's pull-down path.
+   With the string narrowed to 8k * ib, v_mid fell by about 30 mV and the same case took 1214 ns.
+   Npull went from 240 to 720 fins (about 1.3 mA), and the case now takes 742 ns.
+
+Lock range twice the sizing
+   Once the ring bench took v_lo and v_hi from the preset, the lock range was 15k * ib (about
+   147 mV), while the ring, the calibration's code rule and the loop filter had been sized for the
+   80 mV that the ring bench held in a table. Every band tuned 2.0 to 2.5:1, and the gain strayed
+   up to 15.4% from the secant at ss. The string went from 187.5 plus 187.5 ohm to 100 plus 100 ohm,
+   so v_hi - v_lo is 8k * ib (78.9 mV at tt), and the calibration, divider and loop settling
+   benches take the preset's levels as the ring bench does.
 
 Longer steps in the loop bench
    To cut the loop bench's CPU time, longer step limits were tried on a 12 ns piece of the typical
