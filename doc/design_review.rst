@@ -159,25 +159,33 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        before the ring's own devices. The tails were a ×16 copy of a 24 µA reference, and each band
        tuned 1.5 to 1.7:1 where 10% overlap needs about 1.3:1.
      - serious
-     - Planned: a larger V-to-I reference, RC filtering of the fixed currents, a narrower per-band
-       range and more pump current in place of R1. Budget about 75 Hz/√Hz, about 2 ps of the row.
-     - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares), and
-       ``control_path_noise`` in ``signoff/pending`` until the budget is met. Row jitter.
+     - The V-to-I runs at 128 times the first reference, its fixed currents are RC filtered with a
+       bypass at start-up, and the preset's loop gate has 256 fins a side. R1 went from 460 to
+       130 Ω with a pump unit 2.75 times larger. The control path gives 55.1 Hz/√Hz at tt against a
+       budget of about 75 (schematic, ``vtoi_noise`` bench).
+     - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares) at every corner, and
+       the V-to-I start-up test in ``tests/test_bias.py``. Row jitter.
    * - DR-22
      - One 80-fin replica tail sets the load of all five stages. At tt, band 1, +12 mV on it raises
        vload enough to stop the ring, and −15 mV drops the ring to 2.46 GHz.
      - serious
-     - Planned: replica, loads and tails from repeated unit instances, with more swing margin.
-     - ``ring_mismatch`` bench over 20 fixed seeds (least swing, seeds stopped);
-       ``ring_stage_units`` and ``ring_mismatch_rows`` in ``signoff/pending``.
+     - Tails, pairs and loads are unit instances, and one cross-coupled pair unit a side lifts the
+       stage gain. With offsets on every block but the V-to-I no seed stops. The V-to-I's replica,
+       swing amplifier, diode and input are still single devices, and seeds still stop with them.
+     - ``ring_mismatch`` bench over 20 fixed seeds with the project rows ring_mismatch_stopped,
+       ring_swing_min, ring_top_3sigma and ring_bottom_3sigma; ``ring_stage_units`` in
+       ``signoff/pending``.
    * - DR-23
      - The lock range hangs on single devices of the preset and the V-to-I. +15 mV on the preset's
        top mirror widens v_hi − v_lo from 79.8 to 93.8 mV. The ring bench used a typed-in table of
        v_lo and v_hi rather than the preset block.
      - serious
-     - Planned: unit instances in the preset and V-to-I, and the ring bench driven by the preset
-       block.
-     - ``ring_preset_levels`` and ``ring_mismatch_rows`` in ``signoff/pending``.
+     - The ring, calibration, divider and loop benches take v_lo and v_hi from the transistor
+       preset in their own decks. The string was narrowed to 8k · ib (about 80 mV), the range
+       that the ring, the code rule and the filter are sized for. Units in the V-to-I are still to
+       come.
+     - ``ring`` bench (prints v_lo_v and v_hi_v), ``tests/test_preset.py``, ``ring_mismatch``
+       bench; ``ring_stage_units`` in ``signoff/pending``.
    * - DR-24
      - The first bias block spread ib by 53% σ over 20 seeds, because a 15 mV offset is about 44%
        of the current in weak inversion and does not shrink with area.
@@ -198,9 +206,10 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - With 460 Ω, 338 pF, 14.1 pF and I_cp = (6 + code)·I_unit, code 0 already gave more loop gain
        than several (N, band) pairs need at tt and ff.
      - serious
-     - Planned: resize R1, C1, C2 and I_unit from the repaired gains, with margin at both ends of
-       the code range.
-     - ``filter_pump_resize`` in ``signoff/pending``; rows bandwidth_low and bandwidth_high.
+     - R1 130 Ω, C1 800 pF, C2 27 pF and I_unit 11/6 of ib, with the code rule's product P = 1176,
+       sized by ``python3 -m cupll.loopgain`` from the ring bench's gains for every (N, corner).
+     - ``tests/test_loopgain.py``, ``tests/test_calibration.py``, ``tests/test_chargepump.py``;
+       rows bandwidth_low, bandwidth_high and phase_margin once the model bench is built.
    * - DR-27
      - The loop bench scaled the pump code by 1/K_VCO only, so at ss it ran code 6 where the count
        rule gives about code 3, and its lock and spur figures described a loop with about 1.3 times
@@ -239,5 +248,4 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Kept. In closed loop the dummy node follows vctrl and the replica matches up to down at the
        present vctrl. The servo source resistor is 4 kΩ since the bias redesign.
      - ``tests/test_chargepump.py`` at every corner: dummy node within a few mV of vctrl over the
-       lock range, up and down matched there. The ff one-sided pulse is a listed miss
-       (``pump_pulse_ff``).
+       lock range, up and down matched there, and the one-sided pulse into the filter.
