@@ -575,8 +575,10 @@ def step_error_pct(model_rows, transistor_rows, step_ps=100):
     return float(np.max(np.abs(model[:, 1] - transistor[:, 1])) / step_ps * 100)
 
 
-def settle_corner(folder, corner, vdd, preset):
-    """Fits, settling run and the fitted model's step at one corner; writes model_step.csv."""
+def settle_corner(folder, corner, vdd, preset, fitted=None):
+    """Fits, settling run and the fitted model's step at one corner; writes model_step.csv.
+
+    fitted, if given, is called with the fitted lock voltage and slope (Hz/V) once the fits are done."""
     folder = Path(folder)
     print(f"loop settling at {corner}: band {preset['band']}, code {preset['code']}, N {DIVIDE}", flush=True)
     figures = {}
@@ -604,6 +606,8 @@ def settle_corner(folder, corner, vdd, preset):
                     "osc_kvco_ghz_per_v": fit["kvco"] / 1e9, "v_lock_v": v_lock,
                     "lock_slope_ghz_per_v": (fit["kvco"] + 2 * fit["kvco2"] * (v_lock - fit["v0"])) / 1e9,
                     "divider_delay_ps": delay * 1e12, "pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6})
+    if fitted is not None:
+        fitted(v_lock, figures["lock_slope_ghz_per_v"] * 1e9)
 
     # settle from v_mid
     start = used()

@@ -2,9 +2,11 @@
 
 import argparse
 import csv
+import multiprocessing
 import os
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -157,24 +159,38 @@ def read_table(path):
     return rows
 
 
+def timed_hold(corner, vdd, folder, preset, guess):
+    """The transistor run and the CPU minutes of its own ngspice runs."""
+    from cupll import loop_hold
+
+    start = cpu_minutes()
+    hold = loop_hold.run_hold(corner, vdd, folder, preset, guess)
+    return hold, cpu_minutes() - start
+
+
 def run_loop():
     """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
-    from cupll import loop_hold, loop_settle
+    from cupll import loop_settle
 
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"loop: corner {corner}, N {DIVIDE}, two runs", flush=True)
     preset = calibrated_preset()
 
-    # settling run and the fitted model's step
-    start = cpu_minutes()
-    settle = loop_settle.settle_corner(folder, corner, vdd, preset)
-    settle_cpu = cpu_minutes() - start
+    # Start the transistor run in a process of its own as soon as the fits give its lock guess, so
+    # that it runs beside the settling run and its CPU minutes are counted apart
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        running = []
 
-    # transistor run, started in lock
-    start = cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset, (settle["v_lock_v"], settle["lock_slope_ghz_per_v"] * 1e9))
-    hold_cpu = cpu_minutes() - start
+        def start_hold(v_lock, slope):
+            running.append(pool.submit(timed_hold, corner, vdd, folder, preset, (v_lock, slope)))
+
+        start = cpu_minutes()
+        settle = loop_settle.settle_corner(folder, corner, vdd, preset, fitted=start_hold)
+        settle_cpu = cpu_minutes() - start
+        if not running:
+            raise RuntimeError("the settling run's fits gave no lock guess for the transistor run")
+        hold, hold_cpu = running[0].result()
 
     # fitted model against transistors after the same step, each from its own lock baseline
     transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
