@@ -826,6 +826,39 @@ stays under 75 Hz/sqrt(Hz) once R1 gives less than 58.8 Hz/sqrt(Hz), that is wit
 375 Ω (estimate, R1's noise density scaling as the square root of its value). With R1 at 140 Ω the
 total would be about 59 Hz/sqrt(Hz) (estimate).
 
+With R1 at 130 Ω, the ring stage of unit instances and the preset string at 8k · ib, the same
+command gives the figures below (schematic, about 1 minute of CPU a corner). The control path meets
+the budget of about 75 Hz/sqrt(Hz) at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - Lock point vtune, K_VCO
+     - 0.297 V, 23.3 GHz/V
+     - 0.276 V, 17.1 GHz/V
+     - 0.323 V, 24.7 GHz/V
+   * - Control path, 1 to 10 MHz
+     - 55.1 Hz/sqrt(Hz)
+     - 49.1 Hz/sqrt(Hz)
+     - 50.0 Hz/sqrt(Hz)
+   * - The same without R1
+     - 44.0 Hz/sqrt(Hz)
+     - 38.9 Hz/sqrt(Hz)
+     - 40.9 Hz/sqrt(Hz)
+   * - Flicker corner
+     - 692 Hz
+     - 721 Hz
+     - 568 Hz
+   * - Share of V-to-I, R1, loop gate, bias
+     - 54.5, 36.3, 9.3, 0.0%
+     - 51.7, 37.1, 11.2, 0.0%
+     - 59.7, 33.1, 7.2, 0.0%
+
 Limits and known issues
 -----------------------
 
