@@ -135,7 +135,6 @@ cycles before its step at 750 ns, because that pull-in takes about 1.05 us (sett
 spur was -48.9 dBc and its power 1.85 mW in that window.
 
 ## Getting started
-## Getting started
 
 You need the tools of this machine's image: ngspice 45 with OSDI, OpenVAF, GNU make, Python 3.11 and
 the ASAP7 kit under `$PDK_ROOT`. The project's sign-off tool, `signoff`, must be installed too.
