@@ -21,9 +21,9 @@ CODE_MAX = 7
 DESIGN_N = 15
 
 # Pump units times count difference, centred so that the hottest and coolest (N, band, corner) of the
-# ring run lie equally far inside 6 to 13 units: sqrt(6 * 13 * 99 * 179) = 1176, from
-# python3 -m cupll.loopgain RING --range-follows-pump
-PRODUCT = 1176
+# ring run lie equally far inside 6 to 13 units: sqrt(6 * 13 * 94 * 152) = 1056, from
+# python3 -m cupll.loopgain RING on ring bench runs with the preset's lock range
+PRODUCT = 1056
 
 
 def thresholds(product):

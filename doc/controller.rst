@@ -100,14 +100,14 @@ holding (6 + code) * D at a constant P holds I_cp * K_VCO * R1 / N at its design
 band, N and corner, and the controller needs no knowledge of ib or res_scale.
 
 P is centred on the spread of D. Over N = 8 to 15 and the three corners of the ring run, the band
-that the search keeps has D from 99 (ss, N = 15) to 179 (ff, N = 8), so
+that the search keeps has D from 94 (ss, N = 15) to 152 (ff, N = 13 and 15), so
 
-P = sqrt(6 * 13 * 99 * 179) = 1176,
+P = sqrt(6 * 13 * 94 * 152) = 1056,
 
-which puts the unit count P / D at 6.57 to 11.88, about 9% inside both ends of 6 to 13. The code is
-the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count 6 + code
-nearest P / D, with halves rounded up, using only constants and one comparison per code. The logic
-can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
+which puts the unit count P / D at 6.95 to 11.23, 16% and 14% inside the two ends of 6 to 13. The
+code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
+6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
+The logic can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
 
 .. list-table::
    :header-rows: 1
@@ -115,49 +115,47 @@ can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
    * - D
      - code
      - 6 + code against P / D
-   * - 181 and above
+   * - 163 and above
      - 0
-     - 6.5 and below, clamped from D = 214 (P / D under 5.5)
-   * - 157 to 180
+     - 6.5 and below, clamped from D = 193 (P / D under 5.5)
+   * - 141 to 162
      - 1
      - 6.5 to 7.5
-   * - 139 to 156
+   * - 125 to 140
      - 2
      - 7.5 to 8.5
-   * - 124 to 138
+   * - 112 to 124
      - 3
-     - 8.5 to 9.5
-   * - 113 to 123
+     - 8.5 to 9.4
+   * - 101 to 111
      - 4
-     - 9.6 to 10.4
-   * - 103 to 112
+     - 9.5 to 10.5
+   * - 92 to 100
      - 5
-     - 10.5 to 11.4
-   * - 95 to 102
+     - 10.6 to 11.5
+   * - 85 to 91
      - 6
-     - 11.5 to 12.4
-   * - 94 and below
+     - 11.6 to 12.4
+   * - 84 and below
      - 7
-     - 12.5 and above, clamped from D = 87 down (P / D of 13.5 or more)
+     - 12.6 and above, clamped from D = 78 down (P / D of 13.5 or more)
 
-Between D = 88 and 213 the loop gain stays within 8% of the design. Outside it the code stops at 0
+Between D = 79 and 192 the loop gain stays within 8% of the design. Outside it the code stops at 0
 or 7. P must be recomputed whenever the loop filter, the pump unit or the lock range changes. You
-do this with ``python3 -m cupll.loopgain RING --range-follows-pump``, where RING is the folder of a
-ring bench run (``build/signoff/cupll/spec/ring``). The sizing is described under Loop filter in
-Preset, pump, PFD, loop filter and output mux.
+do this with ``python3 -m cupll.loopgain RING``, where RING is a folder that holds the three
+corners of a ring bench run (``build/signoff/cupll/spec/ring``). The ring bench takes v_lo and v_hi
+from the preset, so its counts are those that the controller will see. The sizing is described
+under Loop filter in Preset, pump, PFD, loop filter and output mux.
 
-The ring bench holds its own lock ranges (80 mV at tt, 100 mV at ss, 63 mV at ff), which were set
-for an earlier bias whose current rose with temperature. The present bias and the pump follow
-1/res_scale, so the preset's v_hi - v_lo is nearly the same at every corner, and the rule holds only
-with such ranges. With the ring bench's own ranges the same P gives codes 2 to 4 at every N and
-corner, and the closed loop runs from 5.90 MHz (ss) to 10.55 MHz (ff). The longer range at ss
-inflates D, so the code is too low there, and the shorter range at ff does the opposite.
+With the ring runs of the commit that set P = 1056 (schematic, ``signoff sim
+signoff/cupll.toml ring --corner CORNER``), the rule gives closed-loop bandwidths from 6.64 MHz
+(ss, N = 14) to 7.89 MHz (ff, N = 14) and at least 59.2 deg of phase margin (ff, N = 9), all
+estimates from the loop function.
 
-Calibration at N = 15 from ``signoff sim signoff/cupll.toml calibration --corner CORNER``, schematic
-ring runs at v_lo and v_hi turned into counts, with P = 1176. The runs use the ring bench's own lock
-ranges. Each corner took 0.54 to 0.61 CPU minutes for two ring runs of two points each. The
-bandwidth column is an estimate from ``python3 -m cupll.loopgain`` on the ring bench run with the
-same ranges.
+Calibration at N = 15, from the calibration step of ``signoff sim signoff/cupll.toml loop --corner
+CORNER``, schematic ring runs at the preset's v_lo and v_hi turned into counts. The runs took 0.88
+to 1.60 CPU minutes a corner. The code column applies P = 1056 to the counts, and the bandwidth
+column is an estimate from ``python3 -m cupll.loopgain`` for that code.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +166,20 @@ same ranges.
      - Band, code
      - Closed-loop -3 dB (estimate)
    * - tt_0v70_25c
-     - 1, 2
-     - 196, 329
+     - 1, 0
+     - 187, 311
      - 1, 3
-     - 8.03 MHz
+     - 7.59 MHz
    * - ss_0v665_125c
      - 1, 0
-     - 184, 302
-     - 1, 4
-     - 6.19 MHz
+     - 198, 292
+     - 0, 5
+     - 6.82 MHz
    * - ff_0v735_m40c
-     - 1, 2
-     - 186, 318
-     - 2, 3
-     - 10.24 MHz
+     - 1, 2, 3
+     - 193, 344
+     - 2, 1
+     - 7.47 MHz
 
 Reference watch
 ---------------

@@ -55,28 +55,28 @@ def test_bracket():
 
 def test_product_centres_the_recorded_spread():
     print("product from the least and greatest count difference of the sizing run")
-    low, high = 99, 179
+    low, high = 94, 152
     units = (calibration.FIXED_UNITS, calibration.FIXED_UNITS + calibration.CODE_MAX)
     assert calibration.PRODUCT == round((units[0] * units[1] * low * high) ** 0.5)
     assert calibration.PRODUCT / high / units[0] == pytest.approx(units[1] / (calibration.PRODUCT / low), rel=1e-3)
-    assert calibration.THRESHOLDS == (180, 156, 138, 123, 112, 102, 94)
+    assert calibration.THRESHOLDS == (162, 140, 124, 111, 100, 91, 84)
     assert calibration.thresholds(895) == (137, 119, 105, 94, 85, 77, 71)
 
 
 def test_code_known_answers():
     print("code from the count difference")
-    assert calibration.pump_code(196, 330) == (3, False)
-    assert calibration.pump_code(180, 329) == (2, False)
-    assert calibration.pump_code(100, 280) == (1, False)
-    assert calibration.pump_code(100, 281) == (0, False)
-    assert calibration.pump_code(200, 295) == (6, False)
-    assert calibration.pump_code(200, 294) == (7, False)
+    assert calibration.pump_code(196, 330) == (2, False)
+    assert calibration.pump_code(180, 329) == (1, False)
+    assert calibration.pump_code(100, 262) == (1, False)
+    assert calibration.pump_code(100, 263) == (0, False)
+    assert calibration.pump_code(200, 285) == (6, False)
+    assert calibration.pump_code(200, 284) == (7, False)
 
     # Beyond 6 and 13 units the code stops at an end and says so
-    assert calibration.pump_code(100, 313) == (0, False)
-    assert calibration.pump_code(100, 314) == (0, True)
-    assert calibration.pump_code(200, 288) == (7, False)
-    assert calibration.pump_code(200, 287) == (7, True)
+    assert calibration.pump_code(100, 292) == (0, False)
+    assert calibration.pump_code(100, 293) == (0, True)
+    assert calibration.pump_code(200, 279) == (7, False)
+    assert calibration.pump_code(200, 278) == (7, True)
 
 
 def test_code_follows_another_product():
@@ -106,7 +106,7 @@ def test_code_holds_the_product():
 
 def test_code_needs_rising_counts():
     print("counts in both orders")
-    assert calibration.pump_code(200, 334)[0] == 3
+    assert calibration.pump_code(200, 334)[0] == 2
     with pytest.raises(CountError, match="must exceed"):
         calibration.pump_code(334, 200)
     with pytest.raises(CountError, match="must exceed"):
@@ -129,7 +129,7 @@ def test_search_typical():
     print("search at tt for N = 15")
     counter = Counter(TYPICAL, 15)
     result = calibration.search(15, counter)
-    assert (result.band, result.code, result.clamped) == (1, 3, False)
+    assert (result.band, result.code, result.clamped) == (1, 2, False)
     assert result.counts[1] == (196, 330)
     assert counter.asked == [1, 2]
 
@@ -228,7 +228,7 @@ def test_corner_calibration_runs_only_the_visited_bands(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     result = calibration.calibrate_corner()
-    assert (result.band, result.code) == (1, 3)
+    assert (result.band, result.code) == (1, 2)
     assert result.counts == {1: (196, 330), 2: (163, 279)}
     assert [(band, points) for band, points, _ in runs] == [(1, (0.26, 0.34)), (2, (0.26, 0.34))]
 

@@ -190,7 +190,7 @@ def test_read_filter_known_netlist():
 
 def test_loop_table_known_answer():
     ring = {"tt_0v70_25c": loopgain.read_ring_log(ring_log())}
-    rows = loopgain.loop_table(ring, FILTER, UNIT)
+    rows = loopgain.loop_table(ring, FILTER, UNIT, 1176)
     by_n = {entry.n: entry for entry in rows}
     assert [entry.n for entry in rows] == list(range(8, 16))
 
@@ -212,13 +212,13 @@ def test_loop_table_known_answer():
     # The ideal unit count puts the bandwidth on the target, and twice the unit current halves it
     ideal = Loop(icp=entry.units * 17.68e-6, r1=130, c1=800e-12, c2=27e-12, kvco=kvco, n=15)
     assert ideal.f3db() == pytest.approx(loopgain.TARGET_F3DB, rel=1e-4)
-    doubled = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6})
+    doubled = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6}, 1176)
     assert {entry.n: entry.units for entry in doubled}[15] == pytest.approx(entry.units / 2, rel=1e-3)
 
 
 def test_loop_table_scales_the_filter_at_a_corner():
     ring = {"ss_0v665_125c": loopgain.read_ring_log(ring_log())}
-    entry = loopgain.loop_table(ring, FILTER, {"ss_0v665_125c": 17.68e-6})[-1]
+    entry = loopgain.loop_table(ring, FILTER, {"ss_0v665_125c": 17.68e-6}, 1176)[-1]
     kvco = (4.837e9 - 2.874e9) / SPAN
     loop = Loop(icp=9 * 17.68e-6, r1=130 * 1.15, c1=800e-12 * 1.1, c2=27e-12 * 1.1, kvco=kvco, n=15)
     assert entry.f3db == pytest.approx(loop.f3db(), rel=1e-9)
