@@ -279,7 +279,7 @@ about 0.2 deg more.
 
 .. code-block:: text
 
-   python3 -m cupll.loopgain build/signoff/cupll/spec/ring --range-follows-pump
+   python3 -m cupll.loopgain build/signoff/cupll/spec/ring
 
 The command prints the table below, the worst cases, the unit count P / D that the rule aims at,
 the product P that centres it in 6 to 13, and the factor on I_unit that centres the bandwidths on
@@ -288,19 +288,17 @@ clamped. It takes about 3 s of CPU, so you can rerun it whenever the ring bench 
 changes, and then copy P into ``cupll/calibration.py`` and I_unit into ``PUMP_UNIT`` of
 ``cupll/loopgain.py``.
 
-The option ``--range-follows-pump`` sets each corner's lock range in proportion to I_unit times
-res_scale, as the preset makes it from the same ib, and reads the band frequencies at the new v_hi
-from the ring run's tuning curves. v_lo stays where the ring run put it. The ring bench holds
-ranges of 80, 100 and 63 mV at tt, ss and ff, set for an earlier bias whose current rose with
-temperature, while ib and the pump now follow 1/res_scale (I_unit times res_scale is 17.68, 17.80
-and 17.62 uA). The option gives 80.0, 80.6 and 79.7 mV.
+The ring bench takes v_lo and v_hi from the preset, so the counts are those that the controller
+will see. The option ``--range-follows-pump`` is kept for ring runs made with another lock range. It
+sets each corner's range in proportion to I_unit times res_scale, as the preset makes it from the
+same ib, and reads the band frequencies at the new v_hi from the ring run's tuning curves.
 
 Results
 ~~~~~~~
 
-Estimate from the loop function, on the schematic ring bench run of commit c1398b8 (``signoff sim
-signoff/cupll.toml ring --corner CORNER``), with the lock ranges that follow the pump, P = 1176 and
-the pump figures above.
+Estimate from the loop function, on the schematic ring bench runs of the commit that set P = 1056
+(``signoff sim signoff/cupll.toml ring --corner CORNER``, with the preset's lock range of 78.9,
+80.2 and 78.4 mV at tt, ss and ff), with P = 1056 and the pump figures above.
 
 .. list-table::
    :header-rows: 1
@@ -311,37 +309,37 @@ the pump figures above.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - 8
-     - band 6, code 3: 7.98 MHz, 63.7 deg
-     - band 5, code 5: 8.11 MHz, 65.2 deg
-     - band 7, code 1: 8.55 MHz, 61.2 deg
+     - band 4, code 2: 7.21 MHz, 63.1 deg
+     - band 3, code 4: 7.08 MHz, 65.0 deg
+     - band 7, code 1: 7.19 MHz, 59.5 deg
    * - 9
-     - band 5, code 3: 7.90 MHz, 63.6 deg
-     - band 4, code 5: 7.91 MHz, 65.2 deg
-     - band 7, code 1: 7.67 MHz, 60.2 deg
+     - band 4, code 3: 7.21 MHz, 63.1 deg
+     - band 2, code 4: 7.31 MHz, 65.1 deg
+     - band 6, code 1: 7.02 MHz, 59.2 deg
    * - 10
-     - band 4, code 3: 7.81 MHz, 63.6 deg
-     - band 3, code 4: 7.68 MHz, 65.2 deg
-     - band 6, code 2: 8.47 MHz, 61.2 deg
+     - band 3, code 2: 7.16 MHz, 63.1 deg
+     - band 2, code 5: 7.23 MHz, 65.1 deg
+     - band 5, code 1: 7.11 MHz, 59.4 deg
    * - 11
-     - band 3, code 2: 7.53 MHz, 63.4 deg
-     - band 2, code 4: 7.64 MHz, 65.2 deg
-     - band 5, code 2: 8.55 MHz, 61.2 deg
+     - band 2, code 2: 7.53 MHz, 63.4 deg
+     - band 1, code 4: 7.29 MHz, 65.1 deg
+     - band 4, code 1: 7.20 MHz, 59.5 deg
    * - 12
-     - band 3, code 3: 7.76 MHz, 63.5 deg
-     - band 2, code 5: 7.71 MHz, 65.2 deg
-     - band 4, code 1: 7.60 MHz, 60.1 deg
+     - band 2, code 2: 6.92 MHz, 62.8 deg
+     - band 1, code 4: 6.67 MHz, 64.8 deg
+     - band 4, code 2: 7.51 MHz, 60.0 deg
    * - 13
-     - band 2, code 3: 8.02 MHz, 63.7 deg
-     - band 1, code 5: 7.90 MHz, 65.2 deg
-     - band 3, code 1: 8.29 MHz, 61.0 deg
+     - band 2, code 3: 7.18 MHz, 63.1 deg
+     - band 0, code 4: 7.16 MHz, 65.0 deg
+     - band 3, code 1: 7.48 MHz, 60.0 deg
    * - 14
-     - band 2, code 3: 7.45 MHz, 63.3 deg
-     - band 1, code 6: 8.01 MHz, 65.2 deg
-     - band 3, code 1: 7.74 MHz, 60.3 deg
+     - band 1, code 2: 7.24 MHz, 63.1 deg
+     - band 0, code 4: 6.64 MHz, 64.8 deg
+     - band 3, code 2: 7.89 MHz, 60.5 deg
    * - 15
-     - band 1, code 3: 8.03 MHz, 63.7 deg
-     - band 0, code 6: 7.87 MHz, 65.2 deg
-     - band 2, code 1: 8.05 MHz, 60.7 deg
+     - band 1, code 2: 6.78 MHz, 62.7 deg
+     - band 0, code 5: 6.82 MHz, 64.9 deg
+     - band 2, code 1: 7.47 MHz, 59.9 deg
 
 .. list-table::
    :header-rows: 1
@@ -350,25 +348,20 @@ the pump figures above.
    * - Worst case
      - Figure
    * - lowest bandwidth
-     - 7.45 MHz, tt, N = 14, band 2, code 3
+     - 6.64 MHz, ss, N = 14, band 0, code 4
    * - highest bandwidth
-     - 8.55 MHz, ff, N = 8 and 11, codes 1 and 2
+     - 7.89 MHz, ff, N = 14, band 3, code 2
    * - least phase margin
-     - 60.1 deg, ff, N = 12, band 4, code 1
+     - 59.2 deg, ff, N = 9, band 6, code 1
    * - hottest case, least unit count P / D
-     - 6.57, ff, N = 8, band 7 (D = 179), 9.5% above code 0
+     - 6.95, ff, N = 13 and 15 (D = 152), 15.8% above code 0
    * - coolest case, greatest unit count P / D
-     - 11.88, ss, N = 15, band 0 (D = 99), 8.6% under code 7
+     - 11.23, ss, N = 15, band 0 (D = 94), 13.6% under code 7
 
-The lowest bandwidth is 33% above 5.6 MHz and the highest 18% under 10.4 MHz. The factor that would centre it on
-7.63 MHz is 0.954, which is why the codes sit slightly high. The code range spans 6 to 13 units,
-a ratio of 2.17, and the spread of D over N, band and corner is 1.81, so about 9% is left at each
-end for the random spread of I_unit against the rule.
-
-With the ring bench's own lock ranges the same filter and P give 5.90 to 10.55 MHz and at least
-62.1 deg. Five ff rows (N = 9, 10, 11, 13 and 15) lie over 10.4 MHz, because the code rule then
-sees a range 21% short at ff and 24% long at ss. These rows will hold once the ring bench takes
-v_lo and v_hi from the preset.
+The lowest bandwidth is 19% above 5.6 MHz and the highest 24% under 10.4 MHz. The code range spans
+6 to 13 units, a ratio of 2.17, and the spread of D over N, band and corner is 1.62, so about 14%
+is left at each end for the random spread of I_unit against the rule. A unit current 1.056 times
+larger would centre the bandwidths on 7.63 MHz, the geometric mean of the two limits.
 
 Candidates for C1 and C2 from the same function, with R1 at 130 ohm and the pump above:
 
