@@ -319,21 +319,34 @@ def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
     return measure.read_raw(raw, SAVED)
 
 
-def run_hold(corner, vdd, folder, preset, guess=None):
-    """Transistor run started in lock: the reference edges sit where the PFD sees no phase error.
+def search_lock(corner, vdd, folder, preset, guess=None):
+    """Lock voltage, its frequency error, the divider's first edge and the PFD offset, from pre-runs.
 
     guess is (vtune, slope in Hz/V) from the fitted tuning curve, the start of the lock search."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
     print(f"loop hold: corner {corner}, band {preset['band']}, code {preset['code']}, N {DIVIDE}, "
           f"{max_step * 1e12:g} ps step limit", flush=True)
-
-    # lock voltage and PFD offset from pre-runs of the same deck
     vtune, error, first, offset = lock_voltage(corner, preset, vdd, folder, max_step, guess)
     print(f"  lock voltage {vtune:.6f} V, ring {error * 100:+.4f}% from {TARGET / 1e9:g} GHz, "
           f"first divider edge {first * 1e9:.4f} ns, PFD offset {offset * 1e12:+.2f} ps", flush=True)
+    return vtune, error, first, offset
+
+
+def run_hold(corner, vdd, folder, preset, guess=None, found=None, settled_phase=None):
+    """Transistor run started in lock: the reference edges sit where the loop holds its phase.
+
+    found is the result of search_lock, which runs here when it is not given. settled_phase is the
+    mean phase error that the settling run held, with the same PFD, pump and filter. The pump's
+    switches put charge on vctrl at every PFD event, so the loop holds a phase offset that the
+    probe's PFD offset alone leaves out, and starting there keeps the held cycles from drifting to it.
+    """
+    max_step = STEP_LIMITS.get(corner, MAX_STEP)
+    vtune, error, first, offset = found or search_lock(corner, vdd, folder, preset, guess)
 
     # main run and its figures
-    first_reference = first - offset
+    first_reference = first - (offset if settled_phase is None else settled_phase)
+    print(f"  reference edges {(first - first_reference) * 1e12:+.2f} ps from the divider's first edge",
+          flush=True)
     waves = main_run(preset, vdd, vtune, first_reference, folder, max_step)
     figures, ref, errors = hold_figures(waves, vdd, first_reference)
     write_step_table(Path(folder) / "hold_step.csv", ref, errors)

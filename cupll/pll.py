@@ -159,38 +159,44 @@ def read_table(path):
     return rows
 
 
-def timed_hold(corner, vdd, folder, preset, guess):
-    """The transistor run and the CPU minutes of its own ngspice runs."""
+def timed_search(corner, vdd, folder, preset, guess):
+    """The transistor run's lock search and the CPU minutes of its own ngspice runs."""
     from cupll import loop_hold
 
     start = cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset, guess)
-    return hold, cpu_minutes() - start
+    found = loop_hold.search_lock(corner, vdd, folder, preset, guess)
+    return found, cpu_minutes() - start
 
 
 def run_loop():
     """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
-    from cupll import loop_settle
+    from cupll import loop_hold, loop_settle
 
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"loop: corner {corner}, N {DIVIDE}, two runs", flush=True)
     preset = calibrated_preset()
 
-    # Start the transistor run in a process of its own as soon as the fits give its lock guess, so
-    # that it runs beside the settling run and its CPU minutes are counted apart
+    # Start the transistor run's lock search in a process of its own as soon as the fits give its
+    # guess, so that it runs beside the settling run and its CPU minutes are counted apart
     with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
-        running = []
+        searching = []
 
-        def start_hold(v_lock, slope):
-            running.append(pool.submit(timed_hold, corner, vdd, folder, preset, (v_lock, slope)))
+        def start_search(v_lock, slope):
+            searching.append(pool.submit(timed_search, corner, vdd, folder, preset, (v_lock, slope)))
 
         start = cpu_minutes()
-        settle = loop_settle.settle_corner(folder, corner, vdd, preset, fitted=start_hold)
+        settle = loop_settle.settle_corner(folder, corner, vdd, preset, fitted=start_search)
         settle_cpu = cpu_minutes() - start
-        if not running:
+        if not searching:
             raise RuntimeError("the settling run's fits gave no lock guess for the transistor run")
-        hold, hold_cpu = running[0].result()
+        found, search_cpu = searching[0].result()
+
+    # transistor run, started at the phase that the settling run held
+    start = cpu_minutes()
+    hold = loop_hold.run_hold(corner, vdd, folder, preset, found=found,
+                              settled_phase=settle["settle_mean_ps"] * 1e-12)
+    hold_cpu = search_cpu + cpu_minutes() - start
 
     # fitted model against transistors after the same step, each from its own lock baseline
     transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
