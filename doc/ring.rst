@@ -112,11 +112,8 @@ high, and again with ``sel_hi`` high, and takes v_lo and v_hi from vtune, rounde
 prints them as ``v_lo_v`` and ``v_hi_v``. The sweep runs from 0.20 V (the floor) through six
 points from v_lo to v_hi to 50 mV above v_hi.
 
-The preset makes v_hi − v_lo equal to 15 kΩ · res_scale times ``ib``, about 147 mV at every corner,
-so every band now tunes 2.0 to 2.5 : 1 over its lock range. The ring was sized for the 80 mV range
-that the bench held before in a table (0.26 to 0.34 V at tt). That table is still in
-``cupll/ring_bench.py`` as ``RANGES``, because the calibration, divider and loop settling benches
-read it, and they must take the preset's levels as well before their figures stand for the preset.
+The preset makes v_hi − v_lo equal to 8 kΩ · res_scale times ``ib``, about 80 mV at every corner.
+The calibration, divider and loop benches take the preset's levels in the same way.
 
 Sizing the bank
 ---------------
@@ -215,14 +212,13 @@ linearity, and the lock range was narrowed to 0.26 to 0.34 V at tt.
 Results
 -------
 
-The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER`` with
-the lock range taken from the preset. The runs took 11.4 (tt), 20.8 (ss) and 14.0 (ff) minutes of
-CPU. The range and overlap rows hold at every corner, with 14% of margin at ff (1.718 GHz against
-2.0 GHz) and 38% at ss (5.169 GHz against 3.75 GHz). Over the preset's 147 mV every band tunes 2.0
-to 2.5 : 1, and the gain strays up to 15.4% (ss) from the secant, against the project's 6%, because
-the range reaches into the bend near the floor (v_lo = 0.225 V at ss). Supply pushing misses the
-stretch row. The power of the ring and the V-to-I at 3.75 GHz is 3.3 to 5.8 mW, against 1.5 mW with
-the first V-to-I, because the V-to-I's diode now carries 1.6 times the tail current.
+The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER``, with
+the ring stage of unit instances, the V-to-I at 128 times the first reference and the lock range
+taken from the preset at 8k · ib. The runs took 14.2 (tt), 15.0 (ss) and 18.3 (ff) minutes of CPU,
+with other runs on the machine. The range and overlap rows hold at every corner, with 29% of margin
+at ff (1.419 GHz against 2.0 GHz) and 14% at ss (4.283 GHz against 3.75 GHz). Every band tunes 1.48
+to 1.80 : 1 over its lock range, and the gain strays at most 4.1% from the secant. Supply pushing
+misses the stretch row.
 
 .. list-table:: Summary
    :header-rows: 1
@@ -237,56 +233,165 @@ the first V-to-I, because the V-to-I's diode now carries 1.6 times the tail curr
      - 3.75 GHz at
      - Ring and vtoi power (mW)
    * - tt_0v70_25c
-     - 0.2529, 0.3995
-     - 1.235
-     - 7.064
-     - 85.5
-     - 7.59
-     - 0.421
-     - band 2, 0.324 V
-     - 4.30
+     - 0.2538, 0.3327
+     - 1.075
+     - 5.567
+     - 62.2
+     - 2.84
+     - 0.410
+     - band 1, 0.297 V
+     - 3.72
    * - ss_0v665_125c
-     - 0.2251, 0.3732
-     - 0.990
-     - 5.169
-     - 83.9
-     - 15.43
-     - 0.649
-     - band 0, 0.292 V
-     - 3.32
+     - 0.2268, 0.3070
+     - 0.902
+     - 4.283
+     - 50.5
+     - 3.88
+     - 0.507
+     - band 0, 0.276 V
+     - 3.04
    * - ff_0v735_m40c
-     - 0.2687, 0.4147
-     - 1.718
-     - 9.925
-     - 86.2
-     - 10.98
-     - 0.348
-     - band 5, 0.347 V
-     - 5.76
+     - 0.2692, 0.3476
+     - 1.419
+     - 7.469
+     - 68.1
+     - 4.08
+     - 0.407
+     - band 2, 0.301 V
+     - 4.48
 
 .. list-table:: Bands, tt_0v70_25c
    :header-rows: 1
 
+   * - Band
+     - v_lo to v_hi (GHz)
+     - Ratio
+     - K_VCO (GHz/V)
+   * - 0
+     - 3.435 to 5.567
+     - 1.62
+     - 27.0
+   * - 1
+     - 2.746 to 4.575
+     - 1.67
+     - 23.2
+   * - 2
+     - 2.181 to 3.677
+     - 1.69
+     - 19.0
+   * - 3
+     - 1.861 to 3.152
+     - 1.69
+     - 16.4
+   * - 4
+     - 1.494 to 2.536
+     - 1.70
+     - 13.2
+   * - 5
+     - 1.334 to 2.265
+     - 1.70
+     - 11.8
+   * - 6
+     - 1.178 to 2.002
+     - 1.70
+     - 10.4
+   * - 7
+     - 1.075 to 1.827
+     - 1.70
+     - 9.5
+
 .. list-table:: Bands, ss_0v665_125c
    :header-rows: 1
+
+   * - Band
+     - v_lo to v_hi (GHz)
+     - Ratio
+     - K_VCO (GHz/V)
+   * - 0
+     - 2.902 to 4.283
+     - 1.48
+     - 17.2
+   * - 1
+     - 2.312 to 3.502
+     - 1.51
+     - 14.8
+   * - 2
+     - 1.834 to 2.809
+     - 1.53
+     - 12.2
+   * - 3
+     - 1.563 to 2.404
+     - 1.54
+     - 10.5
+   * - 4
+     - 1.255 to 1.930
+     - 1.54
+     - 8.4
+   * - 5
+     - 1.119 to 1.722
+     - 1.54
+     - 7.5
+   * - 6
+     - 0.988 to 1.521
+     - 1.54
+     - 6.6
+   * - 7
+     - 0.902 to 1.387
+     - 1.54
+     - 6.1
 
 .. list-table:: Bands, ff_0v735_m40c
    :header-rows: 1
 
+   * - Band
+     - v_lo to v_hi (GHz)
+     - Ratio
+     - K_VCO (GHz/V)
+   * - 0
+     - 4.382 to 7.469
+     - 1.70
+     - 39.4
+   * - 1
+     - 3.547 to 6.236
+     - 1.76
+     - 34.3
+   * - 2
+     - 2.840 to 5.061
+     - 1.78
+     - 28.3
+   * - 3
+     - 2.434 to 4.361
+     - 1.79
+     - 24.6
+   * - 4
+     - 1.963 to 3.526
+     - 1.80
+     - 19.9
+   * - 5
+     - 1.755 to 3.157
+     - 1.80
+     - 17.9
+   * - 6
+     - 1.553 to 2.795
+     - 1.80
+     - 15.8
+   * - 7
+     - 1.419 to 2.554
+     - 1.80
+     - 14.5
+
 .. figure:: img/tuning_tt.png
 
-   Tuning curves at tt_0v70_25c, schematic, from ``signoff sim signoff/cupll.toml ring --corner tt_0v70_25c``
-   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_tt.png``.
+   Tuning curves at tt_0v70_25c, schematic, from ``signoff sim signoff/cupll.toml ring --corner
+   tt_0v70_25c`` and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_tt.png``.
 
 .. figure:: img/tuning_ss.png
 
-   Tuning curves at ss_0v665_125c, schematic, from ``signoff sim signoff/cupll.toml ring --corner ss_0v665_125c``
-   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_ss.png``.
+   Tuning curves at ss_0v665_125c, drawn in the same way.
 
 .. figure:: img/tuning_ff.png
 
-   Tuning curves at ff_0v735_m40c, schematic, from ``signoff sim signoff/cupll.toml ring --corner ff_0v735_m40c``
-   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_ff.png``.
+   Tuning curves at ff_0v735_m40c, drawn in the same way.
 
 Running the bench
 -----------------
