@@ -241,9 +241,18 @@ def stage_gain(corner, vtune, band, folder, load_step=0.0):
     return gain, float(np.max(np.abs(up[:, 1] - down[::-1, 1])))
 
 
+# Ends of the ring bench's sweep: its floor, and the preset's v_hi (tests/test_preset.py) plus the
+# bench's margin above it
+PRESET_HIGH = {"tt_0v70_25c": 0.3328, "ss_0v665_125c": 0.3072, "ff_0v735_m40c": 0.3476}
+
+
+def sweep_top(corner):
+    return round(PRESET_HIGH[corner] + ring_bench.TOP_MARGIN, 4)
+
+
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_stage_gain_at_both_ends(corner, tmp_path):
-    floor, _, _, top = ring_bench.RANGES[corner]
+    floor, top = ring_bench.FLOOR, sweep_top(corner)
     print(f"stage gain at {corner}: band 0 at vtune {top} V, band 7 at {floor} V")
     gain, _ = stage_gain(corner, top, 0, tmp_path / "top")
     print(f"  band 0 at the top: {gain:.3f}")
@@ -256,7 +265,7 @@ def test_stage_gain_at_both_ends(corner, tmp_path):
 def test_stronger_loads_lower_the_gain(tmp_path):
     print("40 mV more on vload lowers the gain at ss, band 0")
     corner = "ss_0v665_125c"
-    top = ring_bench.RANGES[corner][3]
+    top = sweep_top(corner)
     nominal, _ = stage_gain(corner, top, 0, tmp_path / "nominal")
     loaded, _ = stage_gain(corner, top, 0, tmp_path / "loaded", load_step=0.04)
     assert 0.6 * nominal < loaded < 0.85 * nominal
