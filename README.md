@@ -30,25 +30,26 @@ not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| output_low | at most 2.0 GHz | 1.718 GHz (tt 1.235, ss 0.990) | ff_0v735_m40c | schematic | ring bench |
-| output_high | at least 3.75 GHz | 5.169 GHz (tt 7.064, ff 9.925) | ss_0v665_125c | schematic | ring bench |
-| band_overlap | at least 10% | 83.9% (tt 85.5, ff 86.2) | ss_0v665_125c | schematic | ring bench |
-| supply_pushing (stretch) | at most 0.2%/% | 0.739%/% (tt 0.446, ff 0.428), missed | ss_0v665_125c | schematic | ring bench |
-| divider_modulus | 0 miscounts | 0 at ss, shortest clk_div pulse 536 ps; 0 at tt and ff in the earlier CI run | all three, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 2.16 ps (settling run 0.141 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
-| lock | at most 5 ps | 3.79 ps (tt 2.16, ff 0.47); settling runs 0.14 to 0.26 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -72.5 dBc (tt -73.9, ff -94.5) | ss_0v665_125c | schematic | loop bench, transistor run |
-| power | at most 20 mW | 1.85 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 9.2% (tt 3.1, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
-| static_phase_error | at most 30 ps | not built: mean offset 1.05 ps at tt in the transistor run, without the pump's 3-sigma term | | | |
-| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench) | | | |
-| jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
+| output_low | at most 2.0 GHz | 1.419 GHz (tt 1.075, ss 0.902) | ff_0v735_m40c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 4.283 GHz (tt 5.567, ff 7.469) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 50.5% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
+| supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
+| divider_modulus | 0 miscounts | 0 at ff with the ring near 9.31 GHz, shortest clk_div pulse 427 ps | ff_0v735_m40c, fast passives | schematic | divider bench |
+| lock_typical | at most 5 ps | 1.49 ps (settling run 0.73 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
+| lock | at most 5 ps | 1.10 ps at ss (tt 1.49); ff 3.44 ps on the run before the phase start; settling runs 0.04 to 0.73 ps | all three | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -67.8 dBc at ss (tt -77.4, ff -67.3) | | schematic | loop bench, transistor run |
+| power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 5.1% at ss (tt 2.9, ff 4.1) | | model against schematic | loop bench |
+| static_phase_error | at most 30 ps | not built: the transistor run now starts at the settling run's mean phase (about 4 ps), without the pump's 3-sigma term | | | |
+| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.89 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain`) | | | |
+| jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
 | logic_bench, logic_reset, loss_of_reference, flow_* | | not built (controller) | | | |
 
-The ring and divider figures come from runs made before the pump's driver change of this commit,
-on circuits that are otherwise the same; neither bench contains the pump. CI reruns every bench.
+The project's own rows on the ring under mismatch (ring_mismatch_stopped, ring_swing_min,
+ring_top_3sigma and ring_bottom_3sigma) are not met and stand in `signoff/pending`, because the
+V-to-I's replica, swing amplifier, diode and input are still single devices.
 
 ## Loop bench
 
@@ -63,11 +64,13 @@ so the loop bench runs the specification's two-run form at every corner.
    the error stays within 2 ps, and holds 32 reference cycles (settle_pp_ps).
 3. The transistor run starts in lock. Short pre-runs of the whole macro find the vtune at which
    the ring runs at 3.75 GHz. The search starts at the fitted curve's lock voltage, takes its
-   first step along the fitted slope, and then follows the secant. The run after one within 0.5%
-   sends a probe edge that measures the PFD's delays, so that the reference edges can be placed
-   where the PFD sees no error. The run holds 10 reference cycles (hold_pp_ps), takes a 100 ps
-   phase step and runs 25 more cycles. It prints count_errors, the sign of the correction, the
-   spur, the power and the mean phase.
+   first step along the fitted slope, and then follows the secant. It runs in a process of its
+   own beside the settling run. The run after one within 0.5% sends a probe edge that measures
+   the PFD's delays. The reference edges are then placed at the mean phase error that the settling
+   run held, because the pump's switches put charge on vctrl at every PFD event and the loop holds
+   the phase offset that balances it. The run holds 10 reference cycles (hold_pp_ps), takes a
+   100 ps phase step and runs 25 more cycles. It prints count_errors, the sign of the correction,
+   the spur, the power and the mean phase.
 4. The fitted, fully behavioural model (OpenVAF oscillator, filter, XSPICE divider and PFD, the
    pump current measured at the code) takes the same step, and step_error_pct is the largest
    difference of the two responses as a share of the step.
@@ -77,62 +80,49 @@ lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at 
 
 ![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
+![Lock transient of the typical settling run](doc/img/lock_tt.png)
+
 The figure shows the typical settling run (fitted oscillator and divider, other blocks schematic),
-drawn by `make lock-plot` from the run folder of `make lock` on this branch. It settled within 2 ps
-1.050 us after the release and held 0.141 ps peak to peak.
-
-### CPU time
-
-The bench prints the CPU minutes of each ngspice run. The table gives the runs of this branch at
-tt and ss (`signoff sim signoff/cupll.toml loop --corner CORNER`), on a machine shared with other
-runs, where the same settling deck took 6.0 CPU minutes on one run and 7.7 on another. Almost all of the time is spent in the
-transistor models (about 90% of every run's analysis time is matrix load).
-
-| Part | tt | ss | Runs |
-|---|---|---|---|
-| calibration | 0.61 | 0.65 | two ring runs a band |
-| fits | 1.25 | 1.49 | ring fit, divider delay, pump current |
-| settling run | 6.0 | 8.4 | 1.4 and 1.5 us, 68 000 and 77 000 time points |
-| pre-runs | 2.2 | 14.9 for both | 2 at tt, 3 at ss, about 1.1 minutes each at tt |
-| transistor run | 13.5 | | 153 ns at a 4 ps limit, 4.2 Newton iterations a point |
-| whole bench | 23.8 | 25.4 | |
-
-The bench stays over its 15 minutes a corner, because the transistor run alone takes 12 to 14
-minutes at tt and ss and 13.8 at ff, where the step limit is 3 ps. At a 6 ps limit it stops
-after the divider's release (see the design failures). The settling run now has about 16% fewer
-time points at tt and ss, the fit at ff needs no second window plan, the search needs one pre-run less
-than before, and KLU solves the transistor runs 8 to 16% faster.
+drawn by `make lock-plot LOCK_RUN=FOLDER` from the run folder of `make lock`. v_mid lies 2.3% under
+3.75 GHz at tt, and the run settled within 2 ps 0.41 us after the release, then held 0.73 ps peak
+to peak.
 
 ### Loop figures
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock_pp_ps | 2.16 | 3.79 | 0.47 |
-| settle_pp_ps | 0.141 | 0.246 | 0.260 |
-| settle_us | 1.050 | 1.226 | 1.022 |
-| hold_pp_ps | 2.16 | 3.79 | 0.47 |
-| step_error_pct | 3.06 | 9.21 | 1.45 |
-| spur_dbc | -73.9 | -72.5 | -94.5 |
-| power_mw | 1.85 | 1.88 | 2.10 |
+| band, code | 1, 3 | 0, 5 | 2, 2 |
+| lock_pp_ps | 1.49 | 1.10 | 3.44 |
+| settle_pp_ps | 0.728 | 0.309 | 0.043 |
+| settle_us | 0.414 | 0.630 | 0.422 |
+| hold_pp_ps | 1.49 | 1.10 | 3.44 |
+| mean_phase_ps | 3.54 | 4.06 | 2.00 |
+| step_error_pct | 2.85 | 5.07 | 4.08 |
+| spur_dbc | -77.4 | -67.8 | -67.3 |
+| power_mw | 4.40 | 3.64 | 5.29 |
 | count_errors | 0 | 0 | 0 |
 | correction_sign | 1 | 1 | 1 |
-| cpu_minutes | 23.8 | 25.4 | 31.7 |
+| cpu_minutes | 18.5 | 18.7 | 31.1 |
 
-All figures are schematic, with the settling run on the fitted oscillator and divider. The tt
-column comes from commit 15bc624 and the ss column from commit affa2a5, which differ only in the
-first step of the lock search, and both match the branch's code at those corners. The ff column
-comes from commit e013b95, whose search went on to 0.002% and took four pre-runs (the branch's
-search would have stopped after three, at +0.0020%), with ff's longer windows in the settling run.
-At ff the fits took 2.17 CPU minutes, the settling run 10.7, the pre-runs 4.1 and the transistor
-run 13.8 at its 3 ps limit. Calibration gave band 1 code 1 at tt, band 1 code 2 at ss and band
-2 code 1 at ff. At tt the search stopped 0.0061% from 3.75 GHz, and hold_pp_ps read 2.16 ps,
-against 0.65 ps on a run that stopped at 0.0009%. The pre-runs measure the ring's frequency to
-about 0.004%, so hold_pp_ps at tt can lie anywhere from about 0.6 to 2.2 ps.
+All figures are schematic, with the settling run on the fitted oscillator and divider, from
+`signoff sim signoff/cupll.toml loop --corner CORNER`. The tt and ss columns come from the commit
+that starts the transistor run at the settling run's phase. The ff column comes from a run on an
+earlier commit of the same circuits, which still started the transistor run at the PFD offset
+alone and used the former code rule (P = 1176, code 2 where P = 1056 gives code 1), so its held
+cycles drift by 3.4 ps toward the loop's phase offset. The power is that of the whole macro; the
+V-to-I at 128 times its first reference accounts for most of the rise from 1.85 mW.
 
-`make lock-full` ran once on the commit before this one: 72.6 CPU minutes at tt. It starts from
-v_mid, 19.8% above 3.75 GHz in band 1, and read 80.1 ps peak to peak (mean -74.0 ps) in the 32
-cycles before its step at 750 ns, because that pull-in takes about 1.05 us (settling run). Its
-spur was -48.9 dBc and its power 1.85 mW in that window.
+### CPU time
+
+Each corner takes 18.5 (tt) and 18.7 (ss) CPU minutes, against a budget of 15, and 16.8 minutes of
+wall time, because the lock search runs beside the settling run. The transistor run alone takes
+about 11 CPU minutes (153 ns at a 4 ps step limit, 3 ps at ff, where the earlier run took 31.1 CPU
+minutes in all). At a 6 ps limit it stops after the divider's release (see the design failures).
+Almost all of the time is spent in the transistor models.
+
+`make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
+72.6 CPU minutes at tt, and 80.1 ps peak to peak in the 32 cycles before its step at 750 ns,
+because the pull-in from v_mid, then 19.8% above 3.75 GHz, took about 1.05 us.
 
 ## Getting started
 
