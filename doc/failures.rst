@@ -406,3 +406,13 @@ Hold run off lock after a two-run search
    seven runs on a secant that fell. The search stays at 0.01%. The ring's edges are fitted over
    only 3.6 ns, between the taps' settling and the divider's first edge, so a tighter search cannot
    fix the residual, and a longer frequency window in the pre-runs is the open fix.
+
+Held cycles drifting to the loop's phase offset
+   With the pump unit 2.75 times larger and 64-fin steering switches, the transistor run at ss read
+   5.63 ps peak to peak over its 10 held cycles, against 5 ps. The phase error rose steadily from
+   -1.58 to +4.04 ps, and vctrl fell by about 35 uV at every PFD event and recovered through R1. The
+   switches put net charge on vctrl at each event, so the loop holds the phase offset at which the
+   pump's pulses balance it, about 4 ps, while the reference edges had been placed at the PFD's own
+   offset from the probe edge (-1.35 ps). The settling run has the same PFD, pump and filter, and
+   its held mean phase is that offset. The transistor run now places its reference edges at the
+   settling run's mean phase, and the same case reads 1.10 ps (1.49 ps at tt).
