@@ -36,10 +36,10 @@ not built yet and stand in `signoff/pending`.
 | supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ff with the ring near 9.31 GHz, shortest clk_div pulse 427 ps | ff_0v735_m40c, fast passives | schematic | divider bench |
 | lock_typical | at most 5 ps | 1.49 ps (settling run 0.73 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
-| lock | at most 5 ps | 1.10 ps at ss (tt 1.49); ff 3.44 ps on the run before the phase start; settling runs 0.04 to 0.73 ps | all three | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -67.8 dBc at ss (tt -77.4, ff -67.3) | | schematic | loop bench, transistor run |
+| lock | at most 5 ps | 2.13 ps at ff (tt 1.49, ss 1.10); settling runs 0.20 to 0.73 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -67.8 dBc (tt -77.4, ff -80.7) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 5.1% at ss (tt 2.9, ff 4.1) | | model against schematic | loop bench |
+| model_agreement | at most 20% | 5.1% (tt 2.9, ff 1.7) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run now starts at the settling run's mean phase (about 4 ps), without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.89 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain`) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
@@ -91,33 +91,33 @@ to peak.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, code | 1, 3 | 0, 5 | 2, 2 |
-| lock_pp_ps | 1.49 | 1.10 | 3.44 |
-| settle_pp_ps | 0.728 | 0.309 | 0.043 |
-| settle_us | 0.414 | 0.630 | 0.422 |
-| hold_pp_ps | 1.49 | 1.10 | 3.44 |
-| mean_phase_ps | 3.54 | 4.06 | 2.00 |
-| step_error_pct | 2.85 | 5.07 | 4.08 |
-| spur_dbc | -77.4 | -67.8 | -67.3 |
-| power_mw | 4.40 | 3.64 | 5.29 |
+| band, code | 1, 3 | 0, 5 | 2, 1 |
+| lock_pp_ps | 1.49 | 1.10 | 2.13 |
+| settle_pp_ps | 0.728 | 0.309 | 0.198 |
+| settle_us | 0.414 | 0.630 | 0.450 |
+| hold_pp_ps | 1.49 | 1.10 | 2.13 |
+| mean_phase_ps | 3.54 | 4.06 | 3.70 |
+| step_error_pct | 2.85 | 5.07 | 1.69 |
+| spur_dbc | -77.4 | -67.8 | -80.7 |
+| power_mw | 4.40 | 3.64 | 5.28 |
 | count_errors | 0 | 0 | 0 |
 | correction_sign | 1 | 1 | 1 |
-| cpu_minutes | 18.5 | 18.7 | 31.1 |
+| cpu_minutes | 22.0 | 22.3 | 31.4 |
 
-All figures are schematic, with the settling run on the fitted oscillator and divider, from
-`signoff sim signoff/cupll.toml loop --corner CORNER`. The tt and ss columns come from the commit
-that starts the transistor run at the settling run's phase. The ff column comes from a run on an
-earlier commit of the same circuits, which still started the transistor run at the PFD offset
-alone and used the former code rule (P = 1176, code 2 where P = 1056 gives code 1), so its held
-cycles drift by 3.4 ps toward the loop's phase offset. The power is that of the whole macro; the
-V-to-I at 128 times its first reference accounts for most of the rise from 1.85 mW.
+All figures are schematic, with the settling run on the fitted oscillator and divider. They come
+from the clean-clone run of `.ci/run` on the commit before this one, which differs from it only in
+documents and in the wording of `signoff/pending`, and they equal those of `signoff sim
+signoff/cupll.toml loop --corner CORNER` run alone at tt and ss. The CPU minutes are those of the CI
+run, with every bench on the machine at once; alone, tt and ss took 18.5 and 18.7. The power is that
+of the whole macro, and the V-to-I at 128 times its first reference accounts for most of the rise
+from 1.85 mW.
 
 ### CPU time
 
-Each corner takes 18.5 (tt) and 18.7 (ss) CPU minutes, against a budget of 15, and 16.8 minutes of
-wall time, because the lock search runs beside the settling run. The transistor run alone takes
-about 11 CPU minutes (153 ns at a 4 ps step limit, 3 ps at ff, where the earlier run took 31.1 CPU
-minutes in all). At a 6 ps limit it stops after the divider's release (see the design failures).
+Each corner takes 18.5 (tt) and 18.7 (ss) CPU minutes when it runs alone, against a budget of 15,
+and 16.8 minutes of wall time, because the lock search runs beside the settling run. ff takes 31.4
+in CI, because its transistor run needs a 3 ps step limit. The transistor run alone takes about 11
+CPU minutes at tt and ss (153 ns at a 4 ps step limit). At a 6 ps limit it stops after the divider's release (see the design failures).
 Almost all of the time is spent in the transistor models.
 
 `make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
