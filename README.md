@@ -105,7 +105,7 @@ to peak.
 | cpu_minutes | 22.0 | 22.3 | 31.4 |
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. They come
-from the clean-clone run of `.ci/run` on the commit before this one, which differs from it only in
+from the clean-clone run of `.ci/run` on commit 9be2bd5, which differs from this one only in
 documents and in the wording of `signoff/pending`, and they equal those of `signoff sim
 signoff/cupll.toml loop --corner CORNER` run alone at tt and ss. The CPU minutes are those of the CI
 run, with every bench on the machine at once; alone, tt and ss took 18.5 and 18.7. The power is that
