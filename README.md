@@ -120,6 +120,13 @@ in CI, because its transistor run needs a 3 ps step limit. The transistor run al
 CPU minutes at tt and ss (153 ns at a 4 ps step limit). At a 6 ps limit it stops after the divider's release (see the design failures).
 Almost all of the time is spent in the transistor models.
 
+### CI time
+
+A clean-clone run of `.ci/run` on 9be2bd5 ended `SIGNOFF OPEN` after 78 minutes on 8 cores, against
+a target of 45: 80 s of tests, 46.5 minutes for every bench at every corner at once, and 30.5
+minutes for the planted divider fault, which repeats the divider bench after them. The divider
+bench at ff, with the ring near 9.3 GHz, is the longest single run (about 32 CPU minutes).
+
 `make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
 72.6 CPU minutes at tt, and 80.1 ps peak to peak in the 32 cycles before its step at 750 ns,
 because the pull-in from v_mid, then 19.8% above 3.75 GHz, took about 1.05 us.
