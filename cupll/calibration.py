@@ -174,6 +174,7 @@ def calibrate(corner, vdd, folder, n=DESIGN_N, levels=None):
 
     result = search(n, counts)
     result.frequencies = frequencies
+    result.levels = (v_lo, v_hi)
     return result
 
 
@@ -191,7 +192,6 @@ def calibrate_corner(n=DESIGN_N):
     # Time the ring runs alone, because the caller may have run others before
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = calibrate(corner, vdd, folder, n, (v_lo, v_hi))
-    result.levels = (v_lo, v_hi)
     result.cpu_minutes = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before) / 60
     if result.noband:
         print(f"  NOBAND: no band brackets {n * F_REF / 1e9:.3f} GHz", flush=True)

@@ -10,7 +10,7 @@ import numpy as np
 from cupll import ngspice
 from cupll.measure import average_power, crossings, read_raw
 from cupll.corners import CORNERS
-from cupll.ring_bench import TOP_MARGIN, preset_levels
+from cupll.ring_bench import preset_levels, sweep_top
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = [ROOT / "spice" / "ring.sp", ROOT / "spice" / "divider.sp"]
@@ -269,7 +269,7 @@ def main():
 
     # Take the top of the sweep from the preset's v_hi, as the ring bench does
     v_lo, v_hi = preset_levels(folder, vdd)
-    top = round(v_hi + TOP_MARGIN, 4)
+    top = sweep_top(v_hi)
     print(f"divider bench at {corner}: preset levels {v_lo} and {v_hi} V, vtune to {top} V")
 
     # Measure the ring in a short run held in reset

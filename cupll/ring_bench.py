@@ -29,9 +29,13 @@ STEP_LIMIT = 4e-12
 FIRST_GUESS = 1.5e9
 
 
+def sweep_top(v_hi):
+    return round(v_hi + TOP_MARGIN, 4)
+
+
 def sweep_points(v_lo, v_hi):
     inside = np.linspace(v_lo, v_hi, INTERVALS + 1)
-    return np.round(np.concatenate(([FLOOR], inside, [v_hi + TOP_MARGIN])), 4)
+    return np.round(np.concatenate(([FLOOR], inside, [sweep_top(v_hi)])), 4)
 
 
 def level_deck(vdd):

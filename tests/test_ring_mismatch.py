@@ -246,13 +246,9 @@ def stage_gain(corner, vtune, band, folder, load_step=0.0):
 PRESET_HIGH = {"tt_0v70_25c": 0.3328, "ss_0v665_125c": 0.3072, "ff_0v735_m40c": 0.3476}
 
 
-def sweep_top(corner):
-    return round(PRESET_HIGH[corner] + ring_bench.TOP_MARGIN, 4)
-
-
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_stage_gain_at_both_ends(corner, tmp_path):
-    floor, top = ring_bench.FLOOR, sweep_top(corner)
+    floor, top = ring_bench.FLOOR, ring_bench.sweep_top(PRESET_HIGH[corner])
     print(f"stage gain at {corner}: band 0 at vtune {top} V, band 7 at {floor} V")
     gain, _ = stage_gain(corner, top, 0, tmp_path / "top")
     print(f"  band 0 at the top: {gain:.3f}")
@@ -265,7 +261,7 @@ def test_stage_gain_at_both_ends(corner, tmp_path):
 def test_stronger_loads_lower_the_gain(tmp_path):
     print("40 mV more on vload lowers the gain at ss, band 0")
     corner = "ss_0v665_125c"
-    top = sweep_top(corner)
+    top = ring_bench.sweep_top(PRESET_HIGH[corner])
     nominal, _ = stage_gain(corner, top, 0, tmp_path / "nominal")
     loaded, _ = stage_gain(corner, top, 0, tmp_path / "loaded", load_step=0.04)
     assert 0.6 * nominal < loaded < 0.85 * nominal
