@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,11 @@ STEP_LIMIT = 4e-12
 
 # Lower bound of band 0 at the floor, used only to size the first run lengths
 FIRST_GUESS = 1.5e9
+# A chain that starts above band 0 scales that guess by the node capacitance, taken low so that
+# the guess stays under the band (band 7 runs at 0.31 of band 0 at tt, the guess at 0.27)
+NODE_FF = 30.0
+BANK_STEP_FF = 11.4
+WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 
 
 def sweep_top(v_hi):
@@ -134,6 +140,29 @@ def deck(vdd, band, points, windows, step, tag, supply_scale=1.0, buffers=False)
     return "\n".join(lines) + "\n"
 
 
+def band_guess(guesses, band):
+    return guesses * NODE_FF / (NODE_FF + BANK_STEP_FF * band)
+
+
+def chains(workers):
+    """Bands split into runs of neighbours, one run per worker, each taking its guesses from the band before."""
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, not {workers}")
+    return [list(chain) for chain in np.array_split(list(BANDS), min(workers, len(BANDS)))]
+
+
+def sweep_chain(folder, vdd, bands, points, first_guesses):
+    curves = {}
+    guesses = band_guess(first_guesses, bands[0])
+    for band in bands:
+        results = run_band(folder, vdd, band, points, guesses, f"band{band}")
+        freq = np.array([result[0] for result in results])
+        curves[band] = (points, freq)
+        guesses = 0.8 * freq
+        print(f"  band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in freq) + " GHz")
+    return curves
+
+
 def plan(guesses, stretch):
     # The first two windows also wait for the tap bias, whose coupling capacitors settle in a few ns,
     # because the swing only reaches vswing once vtune leaves the floor
@@ -220,15 +249,13 @@ def main():
     print(f"ring bench at {corner}: preset levels v_lo {v_lo} V and v_hi {v_hi} V, "
           f"vtune {points[0]} to {points[-1]} V")
 
-    # Tuning curve of every band
+    # Tuning curve of every band, chains of bands in parallel
     curves = {}
-    guesses = FIRST_GUESS * (1 + 5 * (points - FLOOR))
-    for band in BANDS:
-        results = run_band(folder, vdd, band, points, guesses, f"band{band}")
-        freq = np.array([result[0] for result in results])
-        curves[band] = (points, freq)
-        guesses = 0.8 * freq
-        print(f"  band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in freq) + " GHz")
+    first_guesses = FIRST_GUESS * (1 + 5 * (points - FLOOR))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(sweep_chain, folder, vdd, chain, points, first_guesses) for chain in chains(WORKERS)]
+        for job in jobs:
+            curves.update(job.result())
 
     # Ranges, overlap and gain over the lock range
     ranges = []
@@ -246,10 +273,11 @@ def main():
     band, volt = tuning.operating_point(curves, TARGET, v_lo, v_hi)
     expected = float(np.interp(volt, *curves[band]))
     print(f"  {TARGET / 1e9} GHz point: band {band}, vtune {volt:.4f} V")
-    pushed = {}
-    for scale in (1 - SUPPLY_STEP_PCT / 100, 1.0, 1 + SUPPLY_STEP_PCT / 100):
-        pushed[scale] = run_band(folder, vdd, band, [round(volt, 4)], [0.9 * expected],
-                                 f"supply{scale:.2f}", scale, buffers=True)[0]
+    scales = (1 - SUPPLY_STEP_PCT / 100, 1.0, 1 + SUPPLY_STEP_PCT / 100)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {scale: pool.submit(run_band, folder, vdd, band, [round(volt, 4)], [0.9 * expected],
+                                   f"supply{scale:.2f}", scale, True) for scale in scales}
+        pushed = {scale: job.result()[0] for scale, job in jobs.items()}
     f_low, f_nominal, f_high = (pushed[scale][0] for scale in sorted(pushed))
     figures["pushing"] = tuning.pushing(f_low, f_nominal, f_high, SUPPLY_STEP_PCT)
     print(f"  power of ring and vtoi at {f_nominal / 1e9:.3f} GHz: {pushed[1.0][1] * 1e3:.3f} mW")

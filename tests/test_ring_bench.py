@@ -32,3 +32,21 @@ def test_levels_that_are_missing_or_swapped_fail():
         ring_bench.levels_from_log("level_lo = 3.0e-01\nlevel_hi = 3.1e-01\n")
     with pytest.raises(ngspice.SimulationError):
         ring_bench.levels_from_log("level_lo = 0.0\nlevel_hi = 7.0e-01\n")
+
+
+def test_chains_cover_every_band_once_in_order():
+    print("band chains for one, three and eight workers")
+    assert ring_bench.chains(1) == [list(range(8))]
+    assert ring_bench.chains(3) == [[0, 1, 2], [3, 4, 5], [6, 7]]
+    assert ring_bench.chains(12) == [[band] for band in range(8)]
+    with pytest.raises(ValueError):
+        ring_bench.chains(0)
+
+
+def test_band_guess_falls_with_the_bank():
+    print("first guess of a chain scaled by the switched capacitance")
+    guesses = np.array([2e9, 4e9])
+    assert np.allclose(ring_bench.band_guess(guesses, 0), guesses)
+    seventh = ring_bench.band_guess(guesses, 7)
+    assert np.allclose(seventh / guesses, 30 / (30 + 7 * 11.4))
+    assert 0.25 < seventh[0] / guesses[0] < 0.31
