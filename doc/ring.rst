@@ -407,8 +407,14 @@ first two points wait 5 ns, because the coupling capacitors of the tap inputs
 settle with a time constant of about 2 ns. Each later point waits 2 ns, and the frequency is the
 mean of the last six periods of stage 3, which must agree within 0.5%. The 3.75 GHz point is then
 run at the nominal supply and 1% above and below it, with both cml2cmos buffers driving an inverter
-each. A corner takes 11 to 21 minutes on one core, ss being the slowest, because its transients
-near the top of the sweep often need the longer windows of a second run.
+each. The bands run in three chains of neighbours (0 to 2, 3 to 5, 6 and 7), one worker each
+(``CUPLL_WORKERS``, 3 by default), and the three supply runs run side by side. Each band takes its
+run lengths from the band before it in its chain. A chain that starts above band 0 scales the guess
+for band 0 by the node capacitance with its bank (30 fF and 11.4 fF a band step), which keeps the
+guess under the band. A corner takes 11 to 21 minutes of CPU, ss being the slowest, because its
+transients near the top of the sweep often need the longer windows of a second run. At tt, with
+other runs on the machine, the bench took 9.9 minutes of wall time and 21.6 of CPU, and it gave
+the same figures as one chain.
 
 .. list-table::
    :header-rows: 1
