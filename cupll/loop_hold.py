@@ -7,11 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from cupll import measure, ngspice
+from cupll.loop_settle import STEP_CYCLES
 from cupll.pll import DIVIDE, LOAD, REF_EDGE, REF_PERIOD, ROOT
 
 TARGET = DIVIDE / REF_PERIOD
 HOLD_CYCLES = 10
-STEP_CYCLES = 25
 STEP = 100e-12
 PUMP_ENABLE = 0.5e-9
 MUX_RELEASE = 1e-9

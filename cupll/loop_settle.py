@@ -14,7 +14,7 @@ from cupll.pll import DIVIDE, REF_EDGE, REF_PERIOD, ROOT
 TARGET = DIVIDE / REF_PERIOD
 
 # oscillator fit
-FIT_POINTS = 6
+FIT_POINTS = 4
 FIT_LIMIT_PCT = 0.5
 GUESS_SHARE = 0.9
 
@@ -60,7 +60,11 @@ CROSSING_STEP = 50e-15
 
 # step model
 LOCK_CYCLES = 10
-STEP_CYCLES = 25
+# Compare the step over 15 reference cycles, about 2.5 time constants of the loop. They take in
+# the decay and the zero crossing, where the two responses differ most at every corner.
+STEP_CYCLES = 15
+# The fitted model runs on to 25 cycles after its step, past the peak of its overshoot.
+MODEL_STEP_CYCLES = 25
 STEP = 100e-12
 BRIDGE_DELAY = 2e-12
 BRIDGE_RAMP = 2e-12
@@ -431,7 +435,7 @@ def run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, pump):
         stop = min(STOP_LIMIT, 1.5 * stop)
 
 
-def reference_pwl(first, step_at, step, cycles=LOCK_CYCLES + STEP_CYCLES + 1):
+def reference_pwl(first, step_at, step, cycles=LOCK_CYCLES + MODEL_STEP_CYCLES + 1):
     points = [(0.0, 0.0)]
     for cycle in range(cycles):
         rise = first + cycle * REF_PERIOD + (step if cycle >= step_at else 0.0)
@@ -448,7 +452,7 @@ def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP, v_start=None, la
     """
     v_lock = lock_voltage(fit) if v_start is None else v_start
     f_lock = float(fitted_frequency(fit, v_lock))
-    cycles = cycles or LOCK_CYCLES + STEP_CYCLES + 1
+    cycles = cycles or LOCK_CYCLES + MODEL_STEP_CYCLES + 1
 
     # The eighth oscillator edge clocks the first divided edge, so the first reference edge is
     # placed there, with the divider's delay less the reference's own ramp and bridge.
@@ -494,8 +498,8 @@ def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP, v_start=None, la
     return "\n".join(lines) + "\n"
 
 
-def step_rows(ref, errors, step_at):
-    """Rows (time from the stepped edge in ns, error ps) of the STEP_CYCLES edges from the step on.
+def step_rows(ref, errors, step_at, cycles=STEP_CYCLES):
+    """Rows (time from the stepped edge in ns, error ps) of the cycles edges from the step on.
 
     The error is taken from the mean of the lock cycles before the step, so a static offset of
     either run does not count against the step response.
@@ -503,10 +507,10 @@ def step_rows(ref, errors, step_at):
     ref = np.asarray(ref, dtype=float)
     errors = np.asarray(errors, dtype=float)
     index = int(np.searchsorted(ref, step_at))
-    if index < 4 or index + STEP_CYCLES > ref.size:
-        raise ValueError(f"{ref.size} reference edges do not cover the lock cycles and {STEP_CYCLES} after the step")
+    if index < 4 or index + cycles > ref.size:
+        raise ValueError(f"{ref.size} reference edges do not cover the lock cycles and {cycles} after the step")
     baseline = errors[max(0, index - LOCK_CYCLES + 2):index].mean()
-    window = slice(index, index + STEP_CYCLES)
+    window = slice(index, index + cycles)
     return [((edge - ref[index]) * 1e9, (error - baseline) * 1e12)
             for edge, error in zip(ref[window], errors[window])]
 
@@ -535,8 +539,8 @@ def run_model(folder, fit, up, down, delay, osdi):
     divided = measure.crossings(t, waves["v(div_mon)"], 0.5, "rise")
     errors = measure.phase_errors(ref, divided)
     step_at = ref[LOCK_CYCLES - 1] + REF_PERIOD / 2
-    rows = step_rows(ref, errors, step_at)
-    write_rows(Path(folder) / "model_step.csv", rows)
+    rows = step_rows(ref, errors, step_at, MODEL_STEP_CYCLES)
+    write_rows(Path(folder) / "model_step.csv", rows[:STEP_CYCLES])
     return rows, errors[:LOCK_CYCLES]
 
 

@@ -12,7 +12,7 @@ from cupll.loop_settle import (DIVIDE, REF_PERIOD, divider_timing, fit_curve, fi
 ROOT = loop_settle.ROOT
 
 
-def response(scale=1.0, cycles=25):
+def response(scale=1.0, cycles=loop_settle.STEP_CYCLES):
     """A damped step response in ps, one row per reference period."""
     k = np.arange(cycles)
     return [(4.0 * index, scale * -100.0 * np.exp(-index / 6) * np.cos(index / 5)) for index in k]
@@ -128,8 +128,12 @@ def test_step_rows_from_lock_mean():
     assert len(rows) == loop_settle.STEP_CYCLES
     assert rows[0][0] == 0 and rows[1][0] == pytest.approx(4.0)
     assert rows[0][1] == pytest.approx(-100.0)
+    longer = step_rows(ref, errors, ref[9] + REF_PERIOD / 2, 25)
+    assert len(longer) == 25 and longer[:len(rows)] == rows
     with pytest.raises(ValueError):
         step_rows(ref[:20], errors[:20], ref[9] + REF_PERIOD / 2)
+    with pytest.raises(ValueError):
+        step_rows(ref, errors, ref[9] + REF_PERIOD / 2, 31)
 
 
 def test_step_error_known_answer():
@@ -140,6 +144,17 @@ def test_step_error_known_answer():
     assert value == pytest.approx(7.5)
     assert step_error_pct(model, transistor, step_ps=50) == pytest.approx(15.0)
     assert step_error_pct(model, model) == 0
+
+
+def test_step_window_sees_half_bandwidth():
+    print(f"step window: {loop_settle.STEP_CYCLES} cycles against a loop of half and twice the time constant")
+    k = np.arange(loop_settle.STEP_CYCLES)
+    loop = [(4.0 * index, -100.0 * np.exp(-index / 6)) for index in k]
+    slow = [(4.0 * index, -100.0 * np.exp(-index / 12)) for index in k]
+    fast = [(4.0 * index, -100.0 * np.exp(-index / 3)) for index in k]
+    assert step_error_pct(loop, slow) > 20
+    assert step_error_pct(loop, fast) > 20
+    assert step_error_pct(loop, [(time, 0.9 * error) for time, error in loop]) == pytest.approx(10, abs=0.01)
 
 
 def test_step_error_sign_flip():
@@ -200,4 +215,5 @@ def test_model_step_response(tmp_path, monkeypatch):
     assert np.ptp(locked[2:]) < 1e-12
     assert errors[0] == pytest.approx(-100, abs=3)
     assert abs(errors[-1]) < 60
-    assert (tmp_path / "model_step.csv").is_file()
+    assert len(rows) == loop_settle.MODEL_STEP_CYCLES
+    assert len(read_rows(tmp_path / "model_step.csv")) == loop_settle.STEP_CYCLES
