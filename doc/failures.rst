@@ -416,3 +416,28 @@ Held cycles drifting to the loop's phase offset
    offset from the probe edge (-1.35 ps). The settling run has the same PFD, pump and filter, and
    its held mean phase is that offset. The transistor run now places its reference edges at the
    settling run's mean phase, and the same case reads 1.10 ps (1.49 ps at tt).
+
+Step limits of 5 and 6 ps in the hold run
+   On the first 20 ns of the typical hold run, a 5 ps limit stopped with "timestep too small" at
+   10.43 ns, 0.76 ns after the first reference edge, reported on ``xbias.enb``. A 6 ps limit with
+   4 ps held for 1.5 ns after the divider's release (a timer instance of the oscillator model)
+   stopped at 10.80 ns, 0.3 ns after that window. ``reltol=2e-3`` gave 5074 time points against
+   5106 and no saving in CPU, because the step sits at its limit for almost the whole run. The
+   transistor runs keep 4 ps, and the saving comes from 15 cycles after the phase step in place of
+   25.
+
+Ring frequency that follows the step limit at ff
+   At ff a pre-run with a 4 ps limit up to 0.1 ns before the divider's release and 3 ps from there
+   on ran through, with 2896 time points against 3567. It read the ring at 3.7474 GHz against
+   3.7502 GHz at 3 ps throughout, at the same vtune, because the frequency window lies mostly in
+   the 4 ps part and the trapezoidal rule slows the ring by about 0.075% there. The lock search
+   would then aim 7.5 times its tolerance away from the vtune at which the ring runs after the
+   release, so ff keeps 3 ps for the whole run.
+
+Settling run at ff with 3 ps windows
+   The ff settling run with 3 ps steps in its windows, in place of 2 ps, ran through with 42674
+   time points against 55053, but its held mean phase moved from 4.41 to 5.01 ps. The hold run
+   places its reference edges at that mean phase, and its own mean was 3.70 ps, so ff keeps 2 ps.
+   Starting each window of the typical run at the divided edge, and not at the oscillator's
+   crossing 46 ps before it, saved only 4.3% of the time points, so the windows were left as they
+   were.
