@@ -597,13 +597,17 @@ def settle_corner(folder, corner, vdd, preset, fitted=None):
     points, freq, fit = fit_oscillator(folder, corner, vdd, preset["band"], preset.get("frequencies"),
                                        preset.get("levels"))
     print(f"  fit of order {fit['order']}: f0 {fit['f0'] / 1e9:.4f} GHz at {fit['v0']:.4f} V, "
-          f"kvco {fit['kvco'] / 1e9:.3f} GHz/V, kvco2 {fit['kvco2'] / 1e9:.3f} GHz/V^2", flush=True)
+          f"kvco {fit['kvco'] / 1e9:.3f} GHz/V, kvco2 {fit['kvco2'] / 1e9:.3f} GHz/V^2, "
+          f"{(used() - start) / 60:.2f} CPU minutes", flush=True)
+    lap = used()
     delay, rise = divider_delay(folder, vdd)
-    print(f"  divider delay {delay * 1e12:.1f} ps, rise time {rise * 1e12:.1f} ps", flush=True)
+    print(f"  divider delay {delay * 1e12:.1f} ps, rise time {rise * 1e12:.1f} ps, {(used() - lap) / 60:.2f} CPU minutes",
+          flush=True)
+    lap = used()
     v_lock = lock_voltage(fit)
     up, down = pump_current(folder, vdd, preset["code"], v_lock)
-    print(f"  pump at code {preset['code']}, vctrl {v_lock:.4f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA",
-          flush=True)
+    print(f"  pump at code {preset['code']}, vctrl {v_lock:.4f} V: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA, "
+          f"{(used() - lap) / 60:.2f} CPU minutes", flush=True)
     osdi = compile_oscillator(folder)
     cpu["fit"] = used() - start
     figures.update({"osc_fit_error_pct": fit["error_pct"], "osc_fit_order": fit["order"],
