@@ -601,8 +601,8 @@ def settle_corner(folder, corner, vdd, preset, fitted=None):
           f"{(used() - start) / 60:.2f} CPU minutes", flush=True)
     lap = used()
     delay, rise = divider_delay(folder, vdd)
-    print(f"  divider delay {delay * 1e12:.1f} ps, rise time {rise * 1e12:.1f} ps, {(used() - lap) / 60:.2f} CPU minutes",
-          flush=True)
+    print(f"  divider delay {delay * 1e12:.1f} ps, rise time {rise * 1e12:.1f} ps, "
+          f"{(used() - lap) / 60:.2f} CPU minutes", flush=True)
     lap = used()
     v_lock = lock_voltage(fit)
     up, down = pump_current(folder, vdd, preset["code"], v_lock)
