@@ -487,3 +487,144 @@ the 250 MHz reference, both through 100 ohm with 20 ps edges.
 The switching deck selects the PLL, parks, selects the reference and the PLL again, and parks. The
 dead-clock deck stops the PLL clock low and the reference high, and each is flagged dead. In every
 case ``clk_out`` holds no pulse under 45% of a period and parks low.
+
+Closed loop
+-----------
+
+The loop bench closes the loop in the two runs that the specification allows. The settling run has
+the oscillator and divider fitted at the corner (an OpenVAF model of frequency against vtune from
+four ring runs, and the divider's delay) and every other block on transistors. It starts from v_mid
+about 220 ps behind the reference and holds 32 reference cycles once the error stays within 2 ps.
+The transistor run starts in lock at the vtune that its lock search finds, holds 10 reference
+cycles, takes a 100 ps phase step and runs 15 more cycles. The fitted, fully behavioural loop takes
+the same step, and step_error_pct is the largest difference of the two responses over those 15
+cycles. You run one corner with::
+
+   signoff sim signoff/cupll.toml loop --corner tt_0v70_25c
+
+The 15 cycles after the step are about 2.5 time constants of the loop. In the 25-cycle runs of
+commit 9be2bd5 the largest difference fell on the 13th or 14th cycle at every corner, so the shorter
+comparison gives the same figure on those runs (2.85%, 5.07% and 1.69% at tt, ss and ff). The
+behavioural model still runs 25 cycles, and model_step_peak_ps is the peak of its overshoot.
+
+The figures below are schematic, with the settling run on the fitted oscillator and divider. tt is
+from commit 2509baf, ss and ff from commit 59dc42c, which differs from it only in log lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - band, code
+     - 1, 3
+     - 0, 5
+     - 2, 1
+   * - lock_pp_ps
+     - 0.752
+     - 1.02
+     - 2.19
+   * - settle_pp_ps
+     - 0.752
+     - 0.297
+     - 0.204
+   * - settle_us
+     - 0.410
+     - 0.630
+     - 0.450
+   * - hold_pp_ps
+     - 0.555
+     - 1.02
+     - 2.19
+   * - mean_phase_ps
+     - 4.09
+     - 3.98
+     - 3.67
+   * - step_error_pct
+     - 2.82
+     - 5.12
+     - 1.53
+   * - step_recovered_pct
+     - 96.4
+     - 92.4
+     - 96.7
+   * - model_step_peak_ps
+     - 16.7
+     - 13.6
+     - 20.3
+   * - spur_dbc
+     - -85.2
+     - -68.1
+     - -79.1
+   * - power_mw
+     - 4.40
+     - 3.64
+     - 5.28
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - correction_sign
+     - 1
+     - 1
+     - 1
+
+CPU time
+~~~~~~~~
+
+The log gives the CPU minutes of every run. The table shows them for the same three runs, with the
+time points of the transistor runs. The lock search runs beside the settling run, so a corner takes
+less wall time than its total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run (CPU minutes)
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - calibration
+     - 0.98
+     - 1.25
+     - 2.35
+   * - ring fit, divider delay and pump
+     - 1.47
+     - 1.70
+     - 2.71
+   * - settling run
+     - 2.85
+     - 5.69
+     - 6.51
+   * - lock search, two pre-runs
+     - 2.03
+     - 2.68
+     - 3.74
+   * - transistor run
+     - 9.89
+     - 13.04
+     - 14.10
+   * - whole bench
+     - 17.4
+     - 24.6
+     - 29.7
+   * - transistor run, time points
+     - 27713
+     - 27544
+     - 36995
+   * - the same with 25 cycles after the step (9be2bd5)
+     - 37872
+     - 37664
+     - 50612
+
+Other benches shared the 8 cores during these runs (load average 5 to 10), and the CPU minutes of a
+run rise with the load. The first pre-run at tt took 0.99 CPU minutes in the tt run above, 1.54 in
+an earlier run of the same deck under a heavier load, and 0.86 in the CI run of 9be2bd5. The time
+points do not depend on the load: the transistor run has 27% fewer than with 25 cycles after the
+step, and the ring fit 27% fewer with four points in place of six. Run alone, the 25-cycle bench
+took 18.5 CPU minutes at tt and 18.7 at ss, so tt and ss now come to about 15 alone (estimate), and
+ff to about 22, against 15 a corner. The transistor run spends about 93% of its time in the
+transistor models, at a step that stays at its 4 ps limit (3 ps at ff) for almost the whole run.
+Longer limits stop the run (see the design failures).
