@@ -508,7 +508,8 @@ comparison gives the same figure on those runs (2.85%, 5.07% and 1.69% at tt, ss
 behavioural model still runs 25 cycles, and model_step_peak_ps is the peak of its overshoot.
 
 The figures below are schematic, with the settling run on the fitted oscillator and divider. tt is
-from commit 2509baf, ss and ff from commit 59dc42c, which differs from it only in log lines.
+from commit 2509baf, ss from 59dc42c and ff from 39a1254, whose code differs from it only in log
+lines.
 
 .. list-table::
    :header-rows: 1
