@@ -69,16 +69,15 @@ so the loop bench runs the specification's two-run form at every corner.
    the PFD's delays. The reference edges are then placed at the mean phase error that the settling
    run held, because the pump's switches put charge on vctrl at every PFD event and the loop holds
    the phase offset that balances it. The run holds 10 reference cycles (hold_pp_ps), takes a
-   100 ps phase step and runs 25 more cycles. It prints count_errors, the sign of the correction,
+   100 ps phase step and runs 15 more cycles, about 2.5 time constants of the loop. It prints count_errors, the sign of the correction,
    the spur, the power and the mean phase.
 4. The fitted, fully behavioural model (OpenVAF oscillator, filter, XSPICE divider and PFD, the
-   pump current measured at the code) takes the same step, and step_error_pct is the largest
-   difference of the two responses as a share of the step.
+   pump current measured at the code) takes the same step and runs 25 cycles after it, so that
+   its overshoot is seen whole. step_error_pct is the largest difference of the two responses over
+   the 15 cycles that both cover, as a share of the step.
 
 lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at typical, and
 `make lock-full` runs the old 1 us acquisition on transistors at typical.
-
-![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
 ![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
