@@ -2,7 +2,11 @@
 
 import math
 import os
+import re
 import sys
+import time
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,24 +21,46 @@ PARENTS = [ROOT / "spice" / "ring.sp", ROOT / "spice" / "divider.sp"]
 
 DIVISORS = range(8, 16)
 REF_PERIOD = 4e-9
+# Release on the reference edge at 2 ns, by which the ring runs within 0.1% of its final frequency.
+FIRST_EDGE = 2e-9
 SKIPPED = 2
 COUNTED = 2
+LEAD_PERIODS = 3
+LAUNCH_PERIODS = 1.5
+TAIL = 0.2e-9
 MIN_PULSE_SHARE = 0.3
 # Windows are sized for a ring this much slower than the one measured in the short first run
 RING_MARGIN = 0.95
 PROBE_STOP = 3e-9
-# The run takes about 9 CPU minutes; the limit leaves room for a CI that shares its cores.
-RUN_MINUTES = 80
+RUN_MINUTES = 40
+WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 # Solve the operating point at 0.30 V and ramp vtune to the top, because at ff, -40 C Newton
 # finds no operating point with vtune at 0.36 V.
 OP_VTUNE = 0.30
 RAMP_START = 0.2e-9
 RAMP_END = 0.5e-9
-# Divisors after which the divider goes through reset, the others change on the fly
-RESET_AFTER = (11, 15)
 EDGE = 20e-12
 STEP = 1.5e-12
+# The step is set by the charge tolerance, not by STEP. At 1e-16 C the ff run took 0.6 ps steps,
+# at 1e-15 C it takes 1.3 ps and moves the shortest pulse by under 1 ps.
+CHARGE_TOLERANCE = 1e-15
 SAVED = ["v(clk)", "v(clk_div)", "v(rst)", "i(vdiv)"]
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+
+# Every part starts in reset from power-up with the bits at held and is released on the first
+# reference edge. A lead runs a few periods uncounted so that the next change is made on the fly.
+Part = namedtuple("Part", "held lead divisors launch")
+PARTS = (
+    Part(held=8, lead=None, divisors=(8, 9, 10, 11), launch=True),
+    Part(held=11, lead=None, divisors=(12, 13), launch=False),
+    Part(held=13, lead=13, divisors=(14, 15), launch=True),
+)
+RELEASES = (8, 12)
+LAUNCHES = (11, 15)
+
+
+class PlanError(ValueError):
+    pass
 
 
 def control_bits(divisor):
@@ -42,24 +68,55 @@ def control_bits(divisor):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def schedule(ring_frequency):
-    """Windows (divisor, start, stop, starts after a release) and the reset request times."""
+def coverage(parts):
+    """Counted divisors, changes on the fly, releases (held, first) and launches of a plan."""
+    counted, changes, releases, launches = [], [], [], []
+    for part in parts:
+        running = ([part.lead] if part.lead is not None else []) + list(part.divisors)
+        if not part.divisors or any(divisor not in DIVISORS for divisor in running + [part.held]):
+            raise PlanError(f"part {part} runs a divisor outside {DIVISORS.start} to {DIVISORS.stop - 1}")
+        counted += part.divisors
+        changes += [(first, second) for first, second in zip(running, running[1:]) if first != second]
+        releases.append((part.held, running[0]))
+        if part.launch:
+            launches.append(running[-1])
+    return counted, changes, releases, launches
+
+
+def check_plan(parts):
+    """Raise PlanError unless the parts count each divisor and make each change exactly once."""
+    counted, changes, releases, launches = coverage(parts)
+    if sorted(counted) != list(DIVISORS):
+        raise PlanError(f"the parts count {sorted(counted)}, not each of N {DIVISORS.start} to {DIVISORS.stop - 1} once")
+    wanted = [(divisor, divisor + 1) for divisor in DIVISORS[:-1] if divisor not in LAUNCHES]
+    if sorted(changes) != wanted:
+        raise PlanError(f"the parts change {sorted(changes)} on the fly, not {wanted}")
+    if sorted(launches) != list(LAUNCHES):
+        raise PlanError(f"the parts launch a reset from {sorted(launches)}, not {list(LAUNCHES)}")
+    for divisor in RELEASES:
+        if (divisor - 1 if divisor - 1 in LAUNCHES else divisor, divisor) not in releases:
+            raise PlanError(f"no part is released into N {divisor} from the divisor before it")
+
+
+def schedule(part, ring_frequency):
+    """Windows (divisor, start, stop, starts after a release), reset request and end of one part."""
+    if not ring_frequency > 0:
+        raise ValueError("the ring frequency must be positive")
+    periods = [(part.lead, LEAD_PERIODS)] if part.lead is not None else []
+    periods += [(divisor, SKIPPED + COUNTED + 1) for divisor in part.divisors]
     windows = []
-    requests = []
-    start = REF_PERIOD
-    released = True
-    for divisor in DIVISORS:
-        stop = start + (SKIPPED + COUNTED + 1) * divisor / (RING_MARGIN * ring_frequency)
-        windows.append((divisor, start, stop, released))
-        released = divisor in RESET_AFTER
-        if released:
-            # Launch within a divided period, change the divisor, release on a later reference edge
-            release = math.ceil((stop + 3e-9) / REF_PERIOD) * REF_PERIOD
-            requests.append((stop, release))
-            start = release
-        else:
-            start = stop
-    return windows, requests
+    start = FIRST_EDGE
+    for divisor, count in periods:
+        stop = start + count * divisor / (RING_MARGIN * ring_frequency)
+        windows.append((divisor, start, stop, not windows))
+        start = stop
+    if part.launch:
+        request = start
+        end = request + LAUNCH_PERIODS * windows[-1][0] / (RING_MARGIN * ring_frequency)
+    else:
+        request = None
+        end = start + TAIL
+    return windows, request, end
 
 
 def pwl(points, vdd):
@@ -67,33 +124,41 @@ def pwl(points, vdd):
     return f"pwl({text})"
 
 
-def control_sources(windows, requests, vdd):
+def control_sources(part, windows, request, vdd):
     # Hold the reset from the start and drop the request before the first reference edge
-    request = [(0, 1), (REF_PERIOD - 1e-9, 1), (REF_PERIOD - 1e-9 + EDGE, 0)]
-    for entry, release in requests:
-        request += [(entry, 0), (entry + EDGE, 1)]
-        if release < requests[-1][1]:
-            request += [(release - 1e-9, 1), (release - 1e-9 + EDGE, 0)]
-    bits = [[(0, value)] for value in control_bits(windows[0][0])]
-    for (_, _, stop, _), (divisor, start, _, after_reset) in zip(windows, windows[1:]):
-        change = start - 1.5e-9 if after_reset else stop
+    drop = FIRST_EDGE - 1e-9
+    levels = [(0, 1), (drop, 1), (drop + EDGE, 0)]
+    if request is not None:
+        levels += [(request, 0), (request + EDGE, 1)]
+
+    # Set the first divisor in reset, as after a launch, and change the others on the fly
+    changes = [(FIRST_EDGE - 1.5e-9, windows[0][0])]
+    changes += [(start, divisor) for divisor, start, _, _ in windows[1:]]
+    bits = [[(0, value)] for value in control_bits(part.held)]
+    for time, divisor in changes:
         for bit, value in enumerate(control_bits(divisor)):
             previous = bits[bit][-1][1]
-            bits[bit] += [(change, previous), (change + EDGE, value)]
-    lines = [f"vreq req 0 {pwl(request, vdd)}"]
+            bits[bit] += [(time, previous), (time + EDGE, value)]
+    lines = [f"vreq req 0 {pwl(levels, vdd)}"]
     for bit in range(3):
         lines.append(f"vp{bit} p{bit} 0 {pwl(bits[bit], vdd)}")
     return lines
 
 
-def deck(corner, vdd, top, windows, requests, raw_name, stop=None):
-    stop = stop or requests[-1][0] + REF_PERIOD
+def held_sources(vdd):
+    lines = [f"vreq req 0 {vdd}"]
+    for bit, value in enumerate(control_bits(DIVISORS.start)):
+        lines.append(f"vp{bit} p{bit} 0 {value * vdd}")
+    return lines
+
+
+def deck(corner, vdd, top, controls, raw_name, stop):
     lines = [
         f"* divider bench {corner}",
         ngspice.header_and_netlist(),
         *[f".include {path}" for path in PARENTS],
         "* A shunt conductance lets the operating point converge at -40 C, where stacked nodes float.",
-        ".options chgtol=1e-16 rshunt=1e9",
+        f".options chgtol={CHARGE_TOLERANCE:g} rshunt=1e9",
         "",
         "* oscillator at band 0, vtune at the top of the V-to-I range",
         f"vosc vosc 0 {vdd}",
@@ -126,8 +191,8 @@ def deck(corner, vdd, top, windows, requests, raw_name, stop=None):
     lines += [
         "",
         "* reference and reset control",
-        f"vref ref 0 pulse(0 {vdd} {REF_PERIOD} 20p 20p {REF_PERIOD / 2 - EDGE} {REF_PERIOD})",
-        *control_sources(windows, requests, vdd),
+        f"vref ref 0 pulse(0 {vdd} {FIRST_EDGE} 20p 20p {REF_PERIOD / 2 - EDGE} {REF_PERIOD})",
+        *controls,
         "Asense [clk_div req ref] [d_div d_req d_ref] sense",
         "Adivb d_div d_divb invert",
         "Areqb d_req d_reqb invert",
@@ -148,6 +213,7 @@ def deck(corner, vdd, top, windows, requests, raw_name, stop=None):
         ".control",
         "save " + " ".join(SAVED),
         f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+        "rusage time",
         f"write {raw_name}",
         "quit",
         ".endc",
@@ -216,8 +282,16 @@ def judge(divisor, clock_rises, divided_rises, divided_falls, window, clock_peri
     return counts, errors + short, shortest
 
 
-def evaluate(data, vdd, windows, requests):
+def analysis_seconds(log_text):
+    match = ANALYSIS_TIME.search(log_text)
+    return float(match.group(1)) if match else math.nan
+
+
+def evaluate(data, vdd, part, windows, request, end):
+    """Miscounts and shortest pulse of one part's run."""
     t = data["time"]
+    if t[-1] < end - 1e-12:
+        raise ValueError(f"the record ends at {t[-1] * 1e9:.3f} ns, before the part's end at {end * 1e9:.3f} ns")
     level = vdd / 2
     clock_rises = crossings(t, data["v(clk)"], level, "rise")
     divided_rises = crossings(t, data["v(clk_div)"], level, "rise")
@@ -229,12 +303,12 @@ def evaluate(data, vdd, windows, requests):
     if released.size == 0:
         raise ValueError("the reset was never released")
     clock_period = float(np.median(np.diff(clock_rises)))
-    print(f"ring at {1e-9 / clock_period:.3f} GHz into the divider")
+    print(f"  ring at {1e-9 / clock_period:.3f} GHz into the divider")
 
-    # Every request must launch the reset on a falling clk_div edge
+    # A requested reset must be launched on a falling clk_div edge
     total = 0
-    for request, _ in requests:
-        launched = entered[(entered > request) & (entered < request + REF_PERIOD)]
+    if request is not None:
+        launched = entered[entered > request]
         if launched.size == 0:
             print(f"  reset requested at {request * 1e9:.3f} ns never launched")
             total += 1
@@ -242,22 +316,62 @@ def evaluate(data, vdd, windows, requests):
             print(f"  reset entered at {launched[0] * 1e9:.3f} ns while clk_div was high")
             total += 1
 
-    # Windows run from a release or a divisor change to the next change or reset entry
+    # Windows run from the release or a divisor change to the next change or reset entry
     shortest = math.inf
-    for divisor, start, stop, after_reset in windows:
+    for index, (divisor, start, stop, after_reset) in enumerate(windows):
         if after_reset:
             found = released[released > start - REF_PERIOD / 2]
             start = found[0] if found.size else start
         later = entered[(entered > start) & (entered < stop + REF_PERIOD)]
         if later.size:
-            stop = later[0] if divisor in RESET_AFTER else min(stop, later[0])
+            launched_here = request is not None and index == len(windows) - 1
+            stop = later[0] if launched_here else min(stop, later[0])
         counts, errors, pulse = judge(divisor, clock_rises, divided_rises, divided_falls,
                                       (start, stop), clock_period, after_reset)
         total += errors
         shortest = min(shortest, pulse)
-        listed = " ".join(str(count) for count in counts)
-        print(f"  N {divisor}: counted {listed}, shortest pulse {pulse * 1e12:.1f} ps, {errors} errors")
+        listed = " ".join(str(count) for count in counts) or "none"
+        name = f"N {divisor} lead" if index == 0 and part.lead is not None else f"N {divisor}"
+        print(f"  {name}: counted {listed}, shortest pulse {pulse * 1e12:.1f} ps, {errors} errors")
     return total, shortest
+
+
+def part_name(index):
+    return f"part{index + 1}"
+
+
+def run_parts(decks, folder, workers, runner=ngspice.run):
+    """Run every deck at most workers at once, each in folder/NAME, and return [(log, raw path)].
+
+    Every run is waited for. If any fails, SimulationError is raised naming each failed part.
+    """
+    if int(workers) < 1:
+        raise ValueError("run_parts needs at least one worker")
+    folder = Path(folder)
+    results, failures = [], []
+    with ThreadPoolExecutor(max_workers=int(workers)) as pool:
+        futures = [pool.submit(runner, text, folder / part_name(index), part_name(index), timeout_minutes=RUN_MINUTES)
+                   for index, text in enumerate(decks)]
+        for index, future in enumerate(futures):
+            try:
+                results.append(future.result())
+            except ngspice.SimulationError as error:
+                failures.append(f"{part_name(index)}: {error}")
+    if failures:
+        raise ngspice.SimulationError(f"{len(failures)} of {len(decks)} parts failed; " + "; ".join(failures))
+    return results
+
+
+def measure_ring(corner, vdd, top, folder):
+    """Ring frequency from a short run held in reset."""
+    _, raw_path = ngspice.run(deck(corner, vdd, top, held_sources(vdd), "probe.raw", PROBE_STOP), folder, "probe",
+                              timeout_minutes=RUN_MINUTES)
+    probe = read_raw(raw_path, SAVED)
+    rises = crossings(probe["time"], probe["v(clk)"], vdd / 2, "rise")
+    rises = rises[rises > PROBE_STOP / 2]
+    if rises.size < 4:
+        raise ValueError("the ring did not start within the first run")
+    return 1 / float(np.median(np.diff(rises)))
 
 
 def main():
@@ -266,36 +380,39 @@ def main():
     if corner not in CORNERS or not folder:
         raise SystemExit(f"divider bench: unknown corner {corner!r} or no SIGNOFF_DIR")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    check_plan(PARTS)
 
     # Take the top of the sweep from the preset's v_hi, as the ring bench does
     v_lo, v_hi = preset_levels(folder, vdd)
     top = sweep_top(v_hi)
     print(f"divider bench at {corner}: preset levels {v_lo} and {v_hi} V, vtune to {top} V")
 
-    # Measure the ring in a short run held in reset
+    # Measure the ring, then size every part's windows to it
     print(f"divider bench at {corner}: ring frequency first")
-    windows, requests = schedule(6e9)
-    _, raw_path = ngspice.run(deck(corner, vdd, top, windows, requests, "probe.raw", PROBE_STOP), folder, "probe",
-                              timeout_minutes=RUN_MINUTES)
-    probe = read_raw(raw_path, SAVED)
-    rises = crossings(probe["time"], probe["v(clk)"], vdd / 2, "rise")
-    rises = rises[rises > PROBE_STOP / 2]
-    if rises.size < 4:
-        raise ValueError("the ring did not start within the first run")
-    ring_frequency = 1 / float(np.median(np.diff(rises)))
+    started = time.monotonic()
+    ring_frequency = measure_ring(corner, vdd, top, folder)
+    plans = [schedule(part, ring_frequency) for part in PARTS]
+    decks = [deck(corner, vdd, top, control_sources(part, windows, request, vdd), f"{part_name(index)}.raw", end)
+             for index, (part, (windows, request, end)) in enumerate(zip(PARTS, plans))]
+    lengths = ", ".join(f"{end * 1e9:.1f}" for _, _, end in plans)
+    print(f"ring near {ring_frequency / 1e9:.2f} GHz, {len(PARTS)} parts of {lengths} ns on {WORKERS} workers")
 
-    windows, requests = schedule(ring_frequency)
-    stop = requests[-1][0] + REF_PERIOD
-    print(f"ring near {ring_frequency / 1e9:.2f} GHz, N 8 to 15 in one run of {stop * 1e9:.0f} ns")
-
-    # Count every divisor and pass through reset twice
-    _, raw_path = ngspice.run(deck(corner, vdd, top, windows, requests, "divider.raw"), folder, "divider",
-                              timeout_minutes=RUN_MINUTES)
-    data = read_raw(raw_path, SAVED)
-    miscounts, shortest = evaluate(data, vdd, windows, requests)
-    t = data["time"]
-    power = average_power(t, data["i(vdiv)"], vdd, REF_PERIOD, windows[-1][2])
-    print(f"buffer and divider power {power * 1e6:.0f} uW")
+    # Run the parts side by side and judge each in turn
+    runs = run_parts(decks, folder, WORKERS)
+    miscounts, shortest, seconds = 0, math.inf, 0.0
+    for index, (part, (windows, request, end), (log_text, raw_path)) in enumerate(zip(PARTS, plans, runs)):
+        cpu = analysis_seconds(log_text)
+        seconds += cpu
+        counted = " ".join(str(divisor) for divisor in part.divisors)
+        print(f"{part_name(index)}: N {counted}, {cpu / 60:.1f} CPU minutes")
+        data = read_raw(raw_path, SAVED)
+        errors, pulse = evaluate(data, vdd, part, windows, request, end)
+        power = average_power(data["time"], data["i(vdiv)"], vdd, FIRST_EDGE, windows[-1][2])
+        print(f"  buffer and divider power {power * 1e6:.0f} uW")
+        miscounts += errors
+        shortest = min(shortest, pulse)
+    print(f"divider bench at {corner}: {seconds / 60:.1f} CPU minutes in the parts, "
+          f"{(time.monotonic() - started) / 60:.1f} minutes of wall time with the probe")
     print(f"miscounts = {miscounts}")
     print(f"min_pulse_ps = {shortest * 1e12:.2f}")
 

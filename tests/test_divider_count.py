@@ -111,19 +111,170 @@ def test_judge_skips_pulses_after_a_change_on_the_fly():
     assert errors == 1
 
 
-def test_schedule_and_control_bits():
-    windows, requests = bench.schedule(6.5e9)
-    print(f"windows {[(divisor, round(start * 1e9, 1)) for divisor, start, _, _ in windows]}")
-    assert [divisor for divisor, _, _, _ in windows] == list(bench.DIVISORS)
-    assert len(requests) == len(bench.RESET_AFTER)
-    for (divisor, _, stop, _), (_, start, _, after_reset) in zip(windows, windows[1:]):
-        assert after_reset == (divisor in bench.RESET_AFTER)
-        assert start >= stop
-    for _, release in requests:
-        assert release / bench.REF_PERIOD == pytest.approx(round(release / bench.REF_PERIOD))
-    for divisor, start, stop, _ in windows:
-        cycles = (stop - start) * 6.5e9 * bench.RING_MARGIN / divisor
-        assert cycles == pytest.approx(bench.SKIPPED + bench.COUNTED + 1)
+# part plan
+
+def test_plan_counts_each_divisor_and_change_once():
+    counted, changes, releases, launches = bench.coverage(bench.PARTS)
+    print(f"counted {sorted(counted)}, changes {changes}, releases {releases}, launches {launches}")
+    assert sorted(counted) == list(range(8, 16))
+    assert sorted(changes) == [(8, 9), (9, 10), (10, 11), (12, 13), (13, 14), (14, 15)]
+    assert (8, 8) in releases and (11, 12) in releases
+    assert sorted(launches) == [11, 15]
+    bench.check_plan(bench.PARTS)
+
+
+def test_garbled_plans_fail():
+    Part = bench.Part
+    garbled = {
+        "missing part": bench.PARTS[:1] + bench.PARTS[2:],
+        "divisor counted twice": bench.PARTS + (Part(held=9, lead=None, divisors=(9,), launch=False),),
+        "divisor out of range": bench.PARTS[:2] + (Part(held=13, lead=13, divisors=(14, 16), launch=True),),
+        "changes out of order": (Part(held=8, lead=None, divisors=(8, 10, 9, 11), launch=True),) + bench.PARTS[1:],
+        "no launch from 15": bench.PARTS[:2] + (Part(held=13, lead=13, divisors=(14, 15), launch=False),),
+        "12 released from 12": (bench.PARTS[0], Part(held=12, lead=None, divisors=(12, 13), launch=False),
+                                bench.PARTS[2]),
+        "empty part": bench.PARTS + (Part(held=8, lead=None, divisors=(), launch=False),),
+    }
+    for name, parts in garbled.items():
+        with pytest.raises(bench.PlanError):
+            bench.check_plan(parts)
+        print(f"{name}: rejected")
+
+
+def test_schedule_known_answer():
+    # At 10 GHz one window of N is 5 N / 0.95 clock periods long
+    windows, request, end = bench.schedule(bench.Part(held=8, lead=None, divisors=(8, 9), launch=True), 10e9)
+    print(f"windows {[(divisor, round(start * 1e9, 4), round(stop * 1e9, 4)) for divisor, start, stop, _ in windows]}")
+    assert [(divisor, after_reset) for divisor, _, _, after_reset in windows] == [(8, True), (9, False)]
+    assert windows[0][1] == pytest.approx(2e-9)
+    assert windows[0][2] == pytest.approx(6.2105263e-9)
+    assert windows[1][2] == pytest.approx(10.947368e-9)
+    assert request == pytest.approx(10.947368e-9)
+    assert end == pytest.approx(12.368421e-9)
+
+    windows, request, end = bench.schedule(bench.Part(held=13, lead=13, divisors=(14,), launch=False), 10e9)
+    assert [(divisor, after_reset) for divisor, _, _, after_reset in windows] == [(13, True), (14, False)]
+    assert windows[0][2] == pytest.approx(6.1052632e-9)
+    assert windows[1][2] == pytest.approx(13.473684e-9)
+    assert request is None
+    assert end == pytest.approx(13.673684e-9)
+    with pytest.raises(ValueError):
+        bench.schedule(bench.PARTS[0], 0.0)
+
+
+def pwl_level(line, time):
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return float(np.interp(time, values[0::2], values[1::2]))
+
+
+def test_control_sources_hold_change_and_request():
+    part = bench.Part(held=11, lead=None, divisors=(12, 13), launch=True)
+    windows, request, end = bench.schedule(part, 10e9)
+    lines = bench.control_sources(part, windows, request, 1.0)
+    bits = [lambda time, bit=bit: pwl_level(lines[1 + bit], time) for bit in range(3)]
+    print("\n".join(lines))
+
+    # 11 while in reset, 12 before the release, 13 after the first window
+    for time, divisor in [(0.1e-9, 11), (1.0e-9, 12), (windows[1][1] - 0.1e-9, 12), (windows[1][1] + 0.1e-9, 13)]:
+        assert [round(bit(time)) for bit in bits] == bench.control_bits(divisor)
+    assert pwl_level(lines[0], 0.5e-9) == 1.0
+    assert pwl_level(lines[0], bench.FIRST_EDGE - 0.5e-9) == 0.0
+    assert pwl_level(lines[0], request - 0.1e-9) == 0.0
+    assert pwl_level(lines[0], end) == 1.0
     assert bench.control_bits(8) == [0, 0, 0]
     assert bench.control_bits(13) == [1, 0, 1]
     assert bench.control_bits(14) == [0, 1, 1]
+
+
+# parts run side by side
+
+def test_run_parts_keeps_order_and_fails_on_any_part(tmp_path):
+    def runner(text, folder, name, timeout_minutes):
+        if text == "broken":
+            raise bench.ngspice.SimulationError(f"{name} stopped")
+        return text.upper(), folder / f"{name}.raw"
+
+    results = bench.run_parts(["a", "b", "c"], tmp_path, 2, runner)
+    assert [log for log, _ in results] == ["A", "B", "C"]
+    assert results[2][1] == tmp_path / "part3" / "part3.raw"
+    with pytest.raises(bench.ngspice.SimulationError, match="part2"):
+        bench.run_parts(["a", "broken", "c"], tmp_path, 2, runner)
+    with pytest.raises(ValueError):
+        bench.run_parts(["a"], tmp_path, 0, runner)
+
+
+# judging one part's record
+
+STEP = 1e-12
+CLOCK = 100e-12
+RELEASE = 2.03e-9
+
+
+def part_record(part, divide=1, late_launch=False):
+    """Waveforms of an ideal divider running part at 10 GHz; divide scales every period."""
+    windows, request, end = bench.schedule(part, 1 / CLOCK)
+    t = np.arange(0, end + 0.5e-9, STEP)
+    clock = (np.floor(t / (CLOCK / 2)) % 2 == 0).astype(float)
+
+    # Rising edges 30 ps after a clock edge, high for half of each period
+    edges = []
+    edge = (np.floor(RELEASE / CLOCK) + 1) * CLOCK + 30e-12
+    while edge < t[-1]:
+        divisor = [number for number, start, _, _ in windows if edge >= start][-1]
+        edges.append((edge, edge + divide * divisor * CLOCK / 2))
+        edge += divide * divisor * CLOCK
+    divided = np.zeros_like(t)
+    for rise, fall in edges:
+        divided[(t >= rise) & (t < fall)] = 1.0
+
+    # Release, and enter the reset just after the first falling edge after the request
+    reset = (t < RELEASE).astype(float)
+    if request is not None:
+        launch = [fall for _, fall in edges if fall > request][0] + 10e-12
+        reset[t >= launch + (5e-9 if late_launch else 0.0)] = 1.0
+    return {"time": t, "v(clk)": clock, "v(clk_div)": divided, "v(rst)": reset}, windows, request, end
+
+
+def test_evaluate_clean_part():
+    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=True)
+    data, windows, request, end = part_record(part)
+    errors, shortest = bench.evaluate(data, 1.0, part, windows, request, end)
+    print(f"clean part: {errors} errors, shortest pulse {shortest * 1e12:.1f} ps")
+    assert errors == 0
+    assert shortest == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_evaluate_catches_a_doubled_period():
+    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=False)
+    data, windows, request, end = part_record(part, divide=2)
+    errors, _ = bench.evaluate(data, 1.0, part, windows, request, end)
+    print(f"divide by 2 N: {errors} errors")
+    assert errors >= 2
+
+
+def test_evaluate_catches_a_missing_launch():
+    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=True)
+    data, windows, request, end = part_record(part, late_launch=True)
+    errors, _ = bench.evaluate(data, 1.0, part, windows, request, end)
+    print(f"launch after the end: {errors} errors")
+    assert errors >= 1
+
+
+def test_evaluate_rejects_a_short_or_incomplete_record():
+    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=False)
+    data, windows, request, end = part_record(part)
+    cut = data["time"] < end - 1e-9
+    short = {name: values[cut] for name, values in data.items()}
+    with pytest.raises(ValueError, match="record ends"):
+        bench.evaluate(short, 1.0, part, windows, request, end)
+    held = dict(data, **{"v(rst)": np.ones_like(data["time"])})
+    with pytest.raises(ValueError, match="never released"):
+        bench.evaluate(held, 1.0, part, windows, request, end)
+    missing = {name: values for name, values in data.items() if name != "v(clk_div)"}
+    with pytest.raises(KeyError):
+        bench.evaluate(missing, 1.0, part, windows, request, end)
+
+
+def test_analysis_seconds_from_the_log():
+    assert bench.analysis_seconds("x\nTotal analysis time (seconds) = 412.5\n") == pytest.approx(412.5)
+    assert np.isnan(bench.analysis_seconds("no time here"))
