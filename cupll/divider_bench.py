@@ -52,8 +52,8 @@ ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 Part = namedtuple("Part", "held lead divisors launch")
 PARTS = (
     Part(held=8, lead=None, divisors=(8, 9, 10, 11), launch=True),
-    Part(held=11, lead=None, divisors=(12, 13), launch=False),
-    Part(held=13, lead=13, divisors=(14, 15), launch=True),
+    Part(held=11, lead=None, divisors=(12, 13, 14), launch=False),
+    Part(held=14, lead=14, divisors=(15,), launch=True),
 )
 RELEASES = (8, 12)
 LAUNCHES = (11, 15)

@@ -128,10 +128,10 @@ def test_garbled_plans_fail():
     garbled = {
         "missing part": bench.PARTS[:1] + bench.PARTS[2:],
         "divisor counted twice": bench.PARTS + (Part(held=9, lead=None, divisors=(9,), launch=False),),
-        "divisor out of range": bench.PARTS[:2] + (Part(held=13, lead=13, divisors=(14, 16), launch=True),),
+        "divisor out of range": bench.PARTS[:2] + (Part(held=14, lead=14, divisors=(16,), launch=True),),
         "changes out of order": (Part(held=8, lead=None, divisors=(8, 10, 9, 11), launch=True),) + bench.PARTS[1:],
-        "no launch from 15": bench.PARTS[:2] + (Part(held=13, lead=13, divisors=(14, 15), launch=False),),
-        "12 released from 12": (bench.PARTS[0], Part(held=12, lead=None, divisors=(12, 13), launch=False),
+        "no launch from 15": bench.PARTS[:2] + (Part(held=14, lead=14, divisors=(15,), launch=False),),
+        "12 released from 12": (bench.PARTS[0], Part(held=12, lead=None, divisors=(12, 13, 14), launch=False),
                                 bench.PARTS[2]),
         "empty part": bench.PARTS + (Part(held=8, lead=None, divisors=(), launch=False),),
     }
