@@ -21,7 +21,7 @@ PARENTS = [ROOT / "spice" / "ring.sp", ROOT / "spice" / "divider.sp"]
 
 DIVISORS = range(8, 16)
 REF_PERIOD = 4e-9
-# Release on the reference edge at 2 ns, by which the ring runs within 0.1% of its final frequency.
+# Release on a reference edge at 2 ns, by which the ring runs within 0.1% of its final frequency.
 FIRST_EDGE = 2e-9
 SKIPPED = 2
 COUNTED = 2
@@ -93,6 +93,8 @@ def check_plan(parts):
         raise PlanError(f"the parts change {sorted(changes)} on the fly, not {wanted}")
     if sorted(launches) != list(LAUNCHES):
         raise PlanError(f"the parts launch a reset from {sorted(launches)}, not {list(LAUNCHES)}")
+
+    # Release into 12 with the bits of 11 in reset, as after the launch from 11
     for divisor in RELEASES:
         if (divisor - 1 if divisor - 1 in LAUNCHES else divisor, divisor) not in releases:
             raise PlanError(f"no part is released into N {divisor} from the divisor before it")
@@ -191,7 +193,9 @@ def deck(corner, vdd, top, controls, raw_name, stop):
     lines += [
         "",
         "* reference and reset control",
-        f"vref ref 0 pulse(0 {vdd} {FIRST_EDGE} 20p 20p {REF_PERIOD / 2 - EDGE} {REF_PERIOD})",
+        "* One reference edge serves the single release. At ss a later edge stopped a run with",
+        "* timestep too small while the divider was held in reset.",
+        f"vref ref 0 pwl(0 0 {FIRST_EDGE:.3g} 0 {FIRST_EDGE + EDGE:.4g} {vdd})",
         *controls,
         "Asense [clk_div req ref] [d_div d_req d_ref] sense",
         "Adivb d_div d_divb invert",

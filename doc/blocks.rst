@@ -1,10 +1,11 @@
-Preset, pump, PFD, loop filter and output mux
-=============================================
+Preset, pump, PFD, loop filter, output mux and divider
+======================================================
 
-These five blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
+These six blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
 and precharges vctrl to v_mid. The PFD drives the charge pump, which steers its current into the
 loop filter or into a dummy node held at vctrl. The output mux picks the PLL clock or the
-reference for ``clk_out`` without a short pulse.
+reference for ``clk_out`` without a short pulse. The divider counts the ring clock down to
+``clk_div`` for the PFD.
 
 Every figure below is from the schematic at the corner named, made by the command given with each
 table. The tests print each figure as they run. The decks in ``tests/cases`` load each block with
@@ -487,3 +488,80 @@ the 250 MHz reference, both through 100 ohm with 20 ps edges.
 The switching deck selects the PLL, parks, selects the reference and the PLL again, and parks. The
 dead-clock deck stops the PLL clock low and the reference high, and each is flagged dead. In every
 case ``clk_out`` holds no pulse under 45% of a period and parks low.
+
+Divider
+-------
+
+The divider chains three TSPC 2/3 cells, so N = 8 + 4·p2 + 2·p1 + p0 runs from 8 to 15. A retiming
+flop, clocked by the first cell's output, takes o3, or p2 together with mod2, so that ``clk_div``
+stays high for 40 to 50% of its period from N = 12 up. ``rst`` clears every cell and the retiming
+flop. The controller launches the reset on a falling ``clk_div`` edge and releases it on a reference
+edge.
+
+Divider bench
+~~~~~~~~~~~~~
+
+The ``divider`` bench (row divider_modulus) clocks the divider from the ring at band 0, with vtune
+50 mV above the preset's v_hi and the fast passives (res_scale 0.85, cap_scale 0.90), through the
+``cml2cmos`` buffer. This is the fastest clock that the divider can see. The other ring stages
+carry their own buffers as load. A 3 ns run held in reset measures the ring frequency first, and
+every window is sized from it. The three parts then run side by side, at most ``CUPLL_WORKERS`` at
+once (3 by default), each in its own folder (``part1`` to ``part3``).
+
+Every part starts with the divider held in reset from power-up and releases it on the reference
+edge at 2 ns, when the ring runs within 0.1% of its final frequency. A window of N lasts five
+periods of N with 5% to spare. The first two periods after a change on the fly are skipped, and the
+next two must each hold exactly N clock cycles. After a release every pulse is judged. A period of
+the wrong length, a missing period, a pulse shorter than 30% of the divided period and a reset
+entered while ``clk_div`` is high each count as one miscount.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 16 20 14 18
+
+   * - Part
+     - Bits in reset
+     - Released into
+     - Changes on the fly
+     - Counted
+     - Reset launched from
+   * - part1
+     - 8
+     - 8
+     - 8 to 9, 9 to 10, 10 to 11
+     - 8, 9, 10, 11
+     - 11
+   * - part2
+     - 11, set to 12 1.5 ns before the release
+     - 12
+     - 12 to 13, 13 to 14
+     - 12, 13, 14
+     - none
+   * - part3
+     - 14
+     - 14, three periods, not counted
+     - 14 to 15
+     - 15
+     - 15
+
+Each divisor is counted once and each change on the fly is made once. Part 2 starts from the state
+that the reset forces, with the bits changed during the reset as they are after the launch from 11,
+so its release covers the release that follows that launch. The bench checks this plan before it
+starts a run. A part that fails, ends early or is never released fails the bench.
+
+The runs use ``chgtol=1e-15`` and a 1.5 ps step limit. With ``chgtol=1e-16`` the charge tolerance
+set the step, 0.61 ps on average at ff and 0.85 ps at tt, and a third of all time points were
+rejected. A 6 ns run took 231 CPU seconds at ff and 147 at tt with ``1e-16``, and 103 and 80 with
+``1e-15``. That ratio of 1.6 between ff and tt comes from the ring, which is 15% faster at ff, and
+from steps that are 30% shorter on its sharper edges. A 2 ps limit with ``chgtol=2e-15`` saved only
+another 10% at ff, because more steps were rejected.
+
+Results
+~~~~~~~
+
+Figures from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml divider --corner CORNER`` on the
+schematic, on a machine shared with two other simulation jobs. The wall time with three workers is
+an estimate: the probe run plus the longest part. The single run that the bench replaced gave
+RESULT_BEFORE
+
+RESULT_TABLE

@@ -214,6 +214,13 @@ No operating point for the divider bench at ff
    top of the range between 0.2 and 0.5 ns, well before its first window, so the ring still runs at
    its fastest setting.
 
+Divider bench too slow for CI
+   The single divider run took about 32 minutes at ff in CI, and the planted fault repeated it after
+   the spec runs. The charge tolerance (``chgtol=1e-16``), not the 1.5 ps limit, set its step, 0.61 ps
+   on average at ff, and a third of the time points were rejected. The bench now runs with
+   ``chgtol=1e-15``, which moves the shortest pulse by under 1 ps, in three parts side by side, each
+   released from a power-up reset.
+
 cml2cmos_tap missing from the cell netlist
    The dummy was a second subcircuit in the file of cml2cmos, and the netlist of a listed cell holds
    only that cell's own tree, so decks stopped on an unknown subcircuit. The dummy is now its own
