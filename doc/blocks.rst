@@ -508,8 +508,8 @@ carry their own buffers as load. A 3 ns run held in reset measures the ring freq
 every window is sized from it. The three parts then run side by side, at most ``CUPLL_WORKERS`` at
 once (3 by default), each in its own folder (``part1`` to ``part3``).
 
-Every part starts with the divider held in reset from power-up and releases it on the reference
-edge at 2 ns, when the ring runs within 0.1% of its final frequency. A window of N lasts five
+Every part starts with the divider held in reset from power-up and releases it on a single
+reference edge at 2 ns, when the ring runs within 0.1% of its final frequency. A window of N lasts five
 periods of N with 5% to spare. The first two periods after a change on the fly are skipped, and the
 next two must each hold exactly N clock cycles. After a release every pulse is judged. A period of
 the wrong length, a missing period, a pulse shorter than 30% of the divided period and a reset
@@ -549,19 +549,68 @@ that the reset forces, with the bits changed during the reset as they are after 
 so its release covers the release that follows that launch. The bench checks this plan before it
 starts a run. A part that fails, ends early or is never released fails the bench.
 
-The runs use ``chgtol=1e-15`` and a 1.5 ps step limit. With ``chgtol=1e-16`` the charge tolerance
-set the step, 0.61 ps on average at ff and 0.85 ps at tt, and a third of all time points were
-rejected. A 6 ns run took 231 CPU seconds at ff and 147 at tt with ``1e-16``, and 103 and 80 with
-``1e-15``. That ratio of 1.6 between ff and tt comes from the ring, which is 15% faster at ff, and
-from steps that are 30% shorter on its sharper edges. A 2 ps limit with ``chgtol=2e-15`` saved only
-another 10% at ff, because more steps were rejected.
+The runs use ``chgtol=1e-15`` and a 1.5 ps step limit. With ``chgtol=1e-16`` the charge tolerance,
+not the limit, set the step, 0.61 ps on average at ff and 0.85 ps at tt, and a third of all time
+points were rejected. The first 6 ns of the former single run took 231 CPU seconds at ff and 147 at
+tt with ``1e-16``, and 103 and 80 with ``1e-15``. The ratio of 1.6 between ff and tt is the
+product of a ring that runs 15% faster and steps that are 28% shorter, with the same number of
+Newton iterations a step. A 2 ps limit with ``chgtol=2e-15`` saved only another 10% at ff, because
+more steps were rejected.
 
 Results
 ~~~~~~~
 
-Figures from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml divider --corner CORNER`` on the
-schematic, on a machine shared with two other simulation jobs. The wall time with three workers is
-an estimate: the probe run plus the longest part. The single run that the bench replaced gave
-RESULT_BEFORE
+The figures below are from the schematic, made by ``CUPLL_WORKERS=1 signoff sim signoff/cupll.toml
+divider --corner CORNER`` on commit 00a1c20, on a machine shared with other simulation jobs. The CPU
+times are those that ngspice reports for each run. The wall time with three workers is an estimate,
+the probe run plus the longest part. The shortest pulse of the former single run is from the CI run
+of commit 9be2bd5.
 
-RESULT_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ring into the divider
+     - 8.08 GHz
+     - 6.68 GHz
+     - 9.29 GHz
+   * - miscounts
+     - 0
+     - 0
+     - 0
+   * - shortest ``clk_div`` pulse
+     - 494.14 ps
+     - 595.74 ps
+     - 427.24 ps
+   * - shortest pulse, former single run
+     - 494.10 ps
+     - 595.74 ps
+     - 427.06 ps
+   * - part lengths
+     - 28.9, 27.6, 20.2 ns
+     - 34.5, 32.9, 24.0 ns
+     - 25.4, 24.3, 17.8 ns
+   * - CPU minutes of the probe and parts 1 to 3
+     - 0.5, 4.4, 3.7, 2.5
+     - 0.6, 5.6, 4.4, 3.0
+     - 0.8, 5.6, 4.5, 3.7
+   * - CPU minutes of the whole bench
+     - 11.1
+     - 13.7
+     - 14.7
+   * - wall time with three workers, estimate
+     - 4.9 min
+     - 6.2 min
+     - 6.4 min
+
+The shortest pulse in time is at N = 8 at every corner. As a share of its period the shortest is at
+N = 11, about 36%. The former single run took about 32 minutes at ff in CI. In an earlier run at ff,
+while the machine carried a heavier load, part 1 took 7.4 CPU minutes, so allow about 8 minutes of
+wall time at ff when the CI runs every bench at once.
+
+With the planted fault ``tests/faults/tspc23_swallow_phase.patch`` applied to a copy of the tree,
+the bench reads 100 miscounts at tt (in 13.7 CPU minutes), against 106 in the former single run.

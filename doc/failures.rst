@@ -221,6 +221,13 @@ Divider bench too slow for CI
    ``chgtol=1e-15``, which moves the shortest pulse by under 1 ps, in three parts side by side, each
    released from a power-up reset.
 
+Timestep too small on a reference edge in reset
+   At ss, with ``chgtol=1e-15``, the part that ends with the launch from N = 15 stopped with
+   "timestep too small" at 22 ns, on the first reference edge after the launch, while the divider
+   was held in reset. The node named (``vp2#branch``) is a static control source. The same deck ran
+   with ``chgtol=1e-16``. Each part now gives the reference a single edge, at its release, and the
+   deck runs with ``1e-15``.
+
 cml2cmos_tap missing from the cell netlist
    The dummy was a second subcircuit in the file of cml2cmos, and the netlist of a listed cell holds
    only that cell's own tree, so decks stopped on an unknown subcircuit. The dummy is now its own
