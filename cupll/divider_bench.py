@@ -122,7 +122,7 @@ def schedule(part, ring_frequency):
 
 
 def pwl(points, vdd):
-    text = " ".join(f"{time:.6g} {level * vdd:.4g}" for time, level in points)
+    text = " ".join(f"{moment:.6g} {level * vdd:.4g}" for moment, level in points)
     return f"pwl({text})"
 
 
@@ -137,10 +137,10 @@ def control_sources(part, windows, request, vdd):
     changes = [(FIRST_EDGE - 1.5e-9, windows[0][0])]
     changes += [(start, divisor) for divisor, start, _, _ in windows[1:]]
     bits = [[(0, value)] for value in control_bits(part.held)]
-    for time, divisor in changes:
+    for moment, divisor in changes:
         for bit, value in enumerate(control_bits(divisor)):
             previous = bits[bit][-1][1]
-            bits[bit] += [(time, previous), (time + EDGE, value)]
+            bits[bit] += [(moment, previous), (moment + EDGE, value)]
     lines = [f"vreq req 0 {pwl(levels, vdd)}"]
     for bit in range(3):
         lines.append(f"vp{bit} p{bit} 0 {pwl(bits[bit], vdd)}")
