@@ -1,10 +1,11 @@
-Preset, pump, PFD, loop filter and output mux
-=============================================
+Preset, pump, PFD, loop filter, output mux and divider
+======================================================
 
-These five blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
+These six blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
 and precharges vctrl to v_mid. The PFD drives the charge pump, which steers its current into the
 loop filter or into a dummy node held at vctrl. The output mux picks the PLL clock or the
-reference for ``clk_out`` without a short pulse.
+reference for ``clk_out`` without a short pulse. The divider counts the ring clock down to
+``clk_div`` for the PFD.
 
 Every figure below is from the schematic at the corner named, made by the command given with each
 table. The tests print each figure as they run. The decks in ``tests/cases`` load each block with
@@ -515,6 +516,87 @@ lines.
    :header-rows: 1
    :widths: 34 22 22 22
 
+Divider
+-------
+
+The divider chains three TSPC 2/3 cells, so N = 8 + 4·p2 + 2·p1 + p0 runs from 8 to 15. A retiming
+flop, clocked by the first cell's output, takes o3, or p2 together with mod2, so that ``clk_div``
+stays high for 40 to 50% of its period from N = 12 up. ``rst`` clears every cell and the retiming
+flop. The controller launches the reset on a falling ``clk_div`` edge and releases it on a reference
+edge.
+
+Divider bench
+~~~~~~~~~~~~~
+
+The ``divider`` bench (row divider_modulus) clocks the divider from the ring at band 0, with vtune
+50 mV above the preset's v_hi and the fast passives (res_scale 0.85, cap_scale 0.90), through the
+``cml2cmos`` buffer. This is the fastest clock that the divider can see. The other ring stages
+carry their own buffers as load. A 3 ns run held in reset measures the ring frequency first, and
+every window is sized from it. The three parts then run side by side, at most ``CUPLL_WORKERS`` at
+once (3 by default), each in its own folder (``part1`` to ``part3``).
+
+Every part starts with the divider held in reset from power-up and releases it on a single
+reference edge at 2 ns, when the ring runs within 0.1% of its final frequency. A window of N lasts five
+periods of N with 5% to spare. The first two periods after a change on the fly are skipped, and the
+next two must each hold exactly N clock cycles. After a release every pulse is judged. A period of
+the wrong length, a missing period, a pulse shorter than 30% of the divided period and a reset
+entered while ``clk_div`` is high each count as one miscount.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 16 20 14 18
+
+   * - Part
+     - Bits in reset
+     - Released into
+     - Changes on the fly
+     - Counted
+     - Reset launched from
+   * - part1
+     - 8
+     - 8
+     - 8 to 9, 9 to 10, 10 to 11
+     - 8, 9, 10, 11
+     - 11
+   * - part2
+     - 11, set to 12 1.5 ns before the release
+     - 12
+     - 12 to 13, 13 to 14
+     - 12, 13, 14
+     - none
+   * - part3
+     - 14
+     - 14, three periods, not counted
+     - 14 to 15
+     - 15
+     - 15
+
+Each divisor is counted once and each change on the fly is made once. Part 2 starts from the state
+that the reset forces, with the bits changed during the reset as they are after the launch from 11,
+so its release covers the release that follows that launch. The bench checks this plan before it
+starts a run. A part that fails, ends early or is never released fails the bench.
+
+The runs use ``chgtol=1e-15`` and a 1.5 ps step limit. With ``chgtol=1e-16`` the charge tolerance,
+not the limit, set the step, 0.61 ps on average at ff and 0.85 ps at tt, and a third of all time
+points were rejected. The first 6 ns of the former single run took 231 CPU seconds at ff and 147 at
+tt with ``1e-16``, and 103 and 80 with ``1e-15``. The ratio of 1.6 between ff and tt is the
+product of a ring that runs 15% faster and steps that are 28% shorter, with the same number of
+Newton iterations a step. A 2 ps limit with ``chgtol=2e-15`` saved only another 10% at ff, because
+more steps were rejected.
+
+Results
+~~~~~~~
+
+The figures below are from the schematic, made by ``CUPLL_WORKERS=1 signoff sim signoff/cupll.toml
+divider --corner CORNER`` on commit 00a1c20, on a machine shared with other simulation jobs. The CPU
+times are those that ngspice reports for each run. The wall time with three workers is an estimate,
+the probe run plus the longest part. The shortest pulse of the former single run is from the CI run
+of commit 9be2bd5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
    * - Figure
      - tt_0v70_25c
      - ss_0v665_125c
@@ -629,3 +711,44 @@ took 18.5 CPU minutes at tt and 18.7 at ss, so tt and ss now come to about 15 al
 ff to about 22, against 15 a corner. The transistor run spends about 93% of its time in the
 transistor models, at a step that stays at its 4 ps limit (3 ps at ff) for almost the whole run.
 Longer limits stop the run (see the design failures).
+
+   * - ring into the divider
+     - 8.08 GHz
+     - 6.68 GHz
+     - 9.29 GHz
+   * - miscounts
+     - 0
+     - 0
+     - 0
+   * - shortest ``clk_div`` pulse
+     - 494.14 ps
+     - 595.74 ps
+     - 427.24 ps
+   * - shortest pulse, former single run
+     - 494.10 ps
+     - 595.74 ps
+     - 427.06 ps
+   * - part lengths
+     - 28.9, 27.6, 20.2 ns
+     - 34.5, 32.9, 24.0 ns
+     - 25.4, 24.3, 17.8 ns
+   * - CPU minutes of the probe and parts 1 to 3
+     - 0.5, 4.4, 3.7, 2.5
+     - 0.6, 5.6, 4.4, 3.0
+     - 0.8, 5.6, 4.5, 3.7
+   * - CPU minutes of the whole bench
+     - 11.1
+     - 13.7
+     - 14.7
+   * - wall time with three workers, estimate
+     - 4.9 min
+     - 6.2 min
+     - 6.4 min
+
+The shortest pulse in time is at N = 8 at every corner. As a share of its period the shortest is at
+N = 11, about 36%. The former single run took about 32 minutes at ff in CI. In an earlier run at ff,
+while the machine carried a heavier load, part 1 took 7.4 CPU minutes, so allow about 8 minutes of
+wall time at ff when the CI runs every bench at once.
+
+With the planted fault ``tests/faults/tspc23_swallow_phase.patch`` applied to a copy of the tree,
+the bench reads 100 miscounts at tt (in 13.7 CPU minutes), against 106 in the former single run.
