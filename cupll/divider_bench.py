@@ -344,7 +344,11 @@ def part_name(index):
     return f"part{index + 1}"
 
 
-def run_parts(decks, folder, workers, runner=ngspice.run):
+def background_run(deck_text, folder, name, timeout_minutes):
+    return ngspice.run(deck_text, folder, name, timeout_minutes, niceness=ngspice.BACKGROUND)
+
+
+def run_parts(decks, folder, workers, runner=background_run):
     """Run every deck at most workers at once, each in folder/NAME, and return [(log, raw path)].
 
     Every run is waited for. If any fails, SimulationError is raised naming each failed part.
@@ -368,8 +372,8 @@ def run_parts(decks, folder, workers, runner=ngspice.run):
 
 def measure_ring(corner, vdd, top, folder):
     """Ring frequency from a short run held in reset."""
-    _, raw_path = ngspice.run(deck(corner, vdd, top, held_sources(vdd), "probe.raw", PROBE_STOP), folder, "probe",
-                              timeout_minutes=RUN_MINUTES)
+    _, raw_path = background_run(deck(corner, vdd, top, held_sources(vdd), "probe.raw", PROBE_STOP), folder, "probe",
+                                 timeout_minutes=RUN_MINUTES)
     probe = read_raw(raw_path, SAVED)
     rises = crossings(probe["time"], probe["v(clk)"], vdd / 2, "rise")
     rises = rises[rises > PROBE_STOP / 2]

@@ -68,7 +68,12 @@ def log_failures(log_text):
     return failures
 
 
-def run(deck_text, folder, name, timeout_minutes=30):
+# Niceness of the runs that wait for nothing. CI runs every bench at every corner at once, and the
+# loop bench's chain of runs, one after another, sets its wall time.
+BACKGROUND = 10
+
+
+def run(deck_text, folder, name, timeout_minutes=30, niceness=0):
     """Run one deck in batch mode and return (log text, raw path).
 
     A deck without a .control block gets one that runs it and writes folder/name.raw.
@@ -88,7 +93,7 @@ def run(deck_text, folder, name, timeout_minutes=30):
     # Run with one thread and stop on the time limit
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     process = subprocess.Popen(
-        ["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+        ["nice", "-n", str(int(niceness)), "ngspice", "-b", deck_path.name], cwd=folder, env=environment,
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     try:
         log_text, _ = process.communicate(timeout=timeout_minutes * 60)

@@ -223,7 +223,7 @@ def aborted(log_text):
 def ngspice_run(text, folder, name):
     # An aborted transient is rerun by the caller, so only other failures stop the bench here
     try:
-        log_text, _ = ngspice.run(text, folder, name, timeout_minutes=30)
+        log_text, _ = ngspice.run(text, folder, name, timeout_minutes=30, niceness=ngspice.BACKGROUND)
     except ngspice.SimulationError as error:
         if "exited with" in str(error) or "longer than" in str(error):
             raise

@@ -1,5 +1,7 @@
 # ngspice runner tests
 
+import os
+
 import pytest
 
 from cupll import ngspice
@@ -93,3 +95,13 @@ def test_header_and_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(ngspice.SimulationError, match="SIGNOFF_NETLIST"):
         ngspice.header_and_netlist()
+
+
+def test_background_run_is_niced_and_gives_the_same_answer(tmp_path):
+    print("background run at a higher niceness")
+    deck = RC_DECK.replace(".end\n", ".control\nrun\nshell nice | tee niceness.txt\nquit\n.endc\n.end\n")
+    log_text, _ = ngspice.run(deck, tmp_path, "rc", niceness=ngspice.BACKGROUND)
+    reported = int((tmp_path / "niceness.txt").read_text())
+    assert reported == min(19, os.nice(0) + ngspice.BACKGROUND)
+    foreground, _ = ngspice.run(RC_DECK, tmp_path / "plain", "rc")
+    assert ngspice.printed(log_text, ["vout"]) == ngspice.printed(foreground, ["vout"])
