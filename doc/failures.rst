@@ -179,6 +179,19 @@ Band 0 slowed by the cross-coupled units
    The cross-coupled units cut band 0 at v_hi at ss from 5.16 to 3.75 GHz, because the ring then
    swings fuller. The fixed capacitor went from 37 to 22 fF, which brought it back to 5.30 GHz.
 
+V-to-I in units, too slow to simulate
+   With the V-to-I's input, diode, replica, swing amplifier and fixed-current mirrors split into
+   unit instances (about 300 transistors against 20), no ring_mismatch seed stopped at ss (least
+   swing 0.132 V), nor at band 0 and band 7 at ff (0.096 V). The frequency still spread by 7.7%
+   sigma at ss, about equally through the preset's v_hi (9 mV sigma), vswing (3.4 to 4.1%) and the
+   V-to-I's own groups, so band 0 at v_hi fell to 2.87 GHz at ss and 3.30 GHz at ff at 3 sigma,
+   against 3.94. Every bench that holds the V-to-I took about twice the CPU (the ring bench 39.9
+   against 21.6 CPU minutes at tt, the calibration 2.36 against 0.98), and the vtoi_noise deck
+   stopped with timestep too small. The design is kept under the tag ``attempt-vtoi-units`` and is
+   not in the tree. The next design needs fewer, larger groups where the spread allows it, and a
+   wider top of band 0 at ss or a tighter preset and swing reference, so that 3 sigma of the
+   control path leaves 3.94 GHz.
+
 Divider and buffers
 -------------------
 
