@@ -668,7 +668,9 @@ the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the sa
 Without the V-to-I's offsets every row holds at ss, the slowest corner. With them the seeds that
 stop are those whose replica or swing amplifier puts vload far from its nominal level, and they
 stop at every point, so the rows cannot hold until ``vtoi.sp`` builds its replica tail, replica
-loads, amplifier inputs and mirror, diode and input from units. The frequency spread with every
+loads, amplifier inputs and mirror, diode and input from units. A V-to-I built that way ran every
+seed, but it still missed the range rows and doubled the CPU of every bench that holds it, so it is
+not in the tree (see the design failures, V-to-I in units). The frequency spread with every
 block under mismatch also comes mostly from the control path: vtune at v_hi spreads over about
 ±25 mV through the preset, and vswing by 4.2 to 5.0% sigma through the bias block.
 
