@@ -155,7 +155,7 @@ def sweep_chain(folder, vdd, bands, points, first_guesses):
     curves = {}
     guesses = band_guess(first_guesses, bands[0])
     for band in bands:
-        results = run_band(folder, vdd, band, points, guesses, f"band{band}")
+        results = run_band(folder, vdd, band, points, guesses, f"band{band}", niceness=ngspice.BACKGROUND)
         freq = np.array([result[0] for result in results])
         curves[band] = (points, freq)
         guesses = 0.8 * freq
@@ -195,14 +195,15 @@ def measure(raw_path, windows, supply):
     return results
 
 
-def run_band(folder, vdd, band, points, guesses, tag, supply_scale=1.0, buffers=False):
+def run_band(folder, vdd, band, points, guesses, tag, supply_scale=1.0, buffers=False, niceness=0):
     """Frequency and ring plus vtoi power at each vtune point of one band, from one transient."""
     step = min(STEP_LIMIT, 1 / (100 * max(guesses)))
     stretch = 1.0
     for attempt in range(4):
         windows = plan(guesses, stretch)
         name = f"{tag}_try{attempt}"
-        log_text = ngspice_run(deck(vdd, band, points, windows, step, name, supply_scale, buffers), folder, name)
+        log_text = ngspice_run(deck(vdd, band, points, windows, step, name, supply_scale, buffers), folder, name,
+                               niceness)
         if aborted(log_text):
             print(f"  {name}: transient aborted, rerun with half the step")
             step /= 2
@@ -220,10 +221,10 @@ def aborted(log_text):
     return "timestep too small" in text or "simulation(s) aborted" in text
 
 
-def ngspice_run(text, folder, name):
+def ngspice_run(text, folder, name, niceness):
     # An aborted transient is rerun by the caller, so only other failures stop the bench here
     try:
-        log_text, _ = ngspice.run(text, folder, name, timeout_minutes=30, niceness=ngspice.BACKGROUND)
+        log_text, _ = ngspice.run(text, folder, name, timeout_minutes=30, niceness=niceness)
     except ngspice.SimulationError as error:
         if "exited with" in str(error) or "longer than" in str(error):
             raise
@@ -276,7 +277,7 @@ def main():
     scales = (1 - SUPPLY_STEP_PCT / 100, 1.0, 1 + SUPPLY_STEP_PCT / 100)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {scale: pool.submit(run_band, folder, vdd, band, [round(volt, 4)], [0.9 * expected],
-                                   f"supply{scale:.2f}", scale, True) for scale in scales}
+                                   f"supply{scale:.2f}", scale, True, ngspice.BACKGROUND) for scale in scales}
         pushed = {scale: job.result()[0] for scale, job in jobs.items()}
     f_low, f_nominal, f_high = (pushed[scale][0] for scale in sorted(pushed))
     figures["pushing"] = tuning.pushing(f_low, f_nominal, f_high, SUPPLY_STEP_PCT)

@@ -259,7 +259,8 @@ def run_nominal(folder, vdd, band, select, vctrl, frequency, tag):
     stop, step = plan(frequency)
     for attempt in range(3):
         name = f"{tag}_try{attempt}"
-        log_text = ring_bench.ngspice_run(point_deck(vdd, band, select, vctrl, stop, step, name), folder, name)
+        log_text = ring_bench.ngspice_run(point_deck(vdd, band, select, vctrl, stop, step, name), folder, name,
+                                          ngspice.BACKGROUND)
         if ring_bench.aborted(log_text):
             print(f"  {name}: transient aborted, rerun with half the step")
             step /= 2

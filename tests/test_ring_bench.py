@@ -50,3 +50,22 @@ def test_band_guess_falls_with_the_bank():
     seventh = ring_bench.band_guess(guesses, 7)
     assert np.allclose(seventh / guesses, 30 / (30 + 7 * 11.4))
     assert 0.25 < seventh[0] / guesses[0] < 0.31
+
+
+def test_run_band_passes_its_niceness(monkeypatch, tmp_path):
+    print("sweep runs in the background, other callers in the foreground")
+    seen = []
+
+    def fake_run(text, folder, name, timeout_minutes=30, niceness=0):
+        seen.append(niceness)
+        raise ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(ring_bench.ngspice, "run", fake_run)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    for niceness in (0, ngspice.BACKGROUND):
+        with pytest.raises(ngspice.SimulationError):
+            ring_bench.run_band(tmp_path, 0.7, 0, [0.3], [3e9], "probe", niceness=niceness)
+    with pytest.raises(ngspice.SimulationError):
+        ring_bench.run_band(tmp_path, 0.7, 0, [0.3], [3e9], "probe")
+    assert seen == [0, ngspice.BACKGROUND, 0]
