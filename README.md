@@ -35,11 +35,11 @@ not built yet and stand in `signoff/pending`.
 | band_overlap | at least 10% | 50.5% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ff with the ring near 9.31 GHz, shortest clk_div pulse 427 ps | ff_0v735_m40c, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 1.49 ps (settling run 0.73 ps) | tt_0v70_25c | schematic | loop bench, transistor run |
-| lock | at most 5 ps | 2.13 ps at ff (tt 1.49, ss 1.10); settling runs 0.20 to 0.73 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -67.8 dBc (tt -77.4, ff -80.7) | ss_0v665_125c | schematic | loop bench, transistor run |
+| lock_typical | at most 5 ps | 0.75 ps (settling run 0.75, transistor run 0.55) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
+| lock | at most 5 ps | 2.19 ps at ff (tt 0.75, ss 1.02); settling runs 0.20 to 0.75 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -68.1 dBc (tt -85.2, ff -79.1) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 5.1% (tt 2.9, ff 1.7) | ss_0v665_125c | model against schematic | loop bench |
+| model_agreement | at most 20% | 5.1% (tt 2.8, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run now starts at the settling run's mean phase (about 4 ps), without the pump's 3-sigma term | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.89 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain`) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
@@ -91,40 +91,45 @@ to peak.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, code | 1, 3 | 0, 5 | 2, 1 |
-| lock_pp_ps | 1.49 | 1.10 | 2.13 |
-| settle_pp_ps | 0.728 | 0.309 | 0.198 |
-| settle_us | 0.414 | 0.630 | 0.450 |
-| hold_pp_ps | 1.49 | 1.10 | 2.13 |
-| mean_phase_ps | 3.54 | 4.06 | 3.70 |
-| step_error_pct | 2.85 | 5.07 | 1.69 |
-| spur_dbc | -77.4 | -67.8 | -80.7 |
+| lock_pp_ps | 0.752 | 1.02 | 2.19 |
+| settle_pp_ps | 0.752 | 0.297 | 0.204 |
+| settle_us | 0.410 | 0.630 | 0.450 |
+| hold_pp_ps | 0.555 | 1.02 | 2.19 |
+| mean_phase_ps | 4.09 | 3.98 | 3.67 |
+| step_error_pct | 2.82 | 5.12 | 1.53 |
+| spur_dbc | -85.2 | -68.1 | -79.1 |
 | power_mw | 4.40 | 3.64 | 5.28 |
 | count_errors | 0 | 0 | 0 |
 | correction_sign | 1 | 1 | 1 |
-| cpu_minutes | 22.0 | 22.3 | 31.4 |
+| cpu_minutes | 16.2 | 16.3 | 22.8 |
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. They come
-from the clean-clone run of `.ci/run` on commit 9be2bd5, which differs from this one only in
-documents and in the wording of `signoff/pending`, and they equal those of `signoff sim
-signoff/cupll.toml loop --corner CORNER` run alone at tt and ss. The CPU minutes are those of the CI
-run, with every bench on the machine at once; alone, tt and ss took 18.5 and 18.7. The power is that
-of the whole macro, and the V-to-I at 128 times its first reference accounts for most of the rise
-from 1.85 mW.
+from the clean-clone run of `.ci/run` on commit a88f83b, which differs from this one only in
+documents and in the wording of `signoff/pending`. The CPU minutes are those of that run, with
+every bench on the machine at once. The power is that of the whole macro, and the V-to-I at 128
+times its first reference accounts for most of the rise from 1.85 mW.
 
 ### CPU time
 
-Each corner takes 18.5 (tt) and 18.7 (ss) CPU minutes when it runs alone, against a budget of 15,
-and 16.8 minutes of wall time, because the lock search runs beside the settling run. ff takes 31.4
-in CI, because its transistor run needs a 3 ps step limit. The transistor run alone takes about 11
-CPU minutes at tt and ss (153 ns at a 4 ps step limit). At a 6 ps limit it stops after the divider's release (see the design failures).
-Almost all of the time is spent in the transistor models.
+A corner takes 16.2 (tt), 16.3 (ss) and 22.8 (ff) CPU minutes in CI, against a budget of 15. The
+transistor run (10 held cycles and 15 after the step, about 110 ns) takes about 10 CPU minutes at
+tt and ss and 14 at ff, where it needs a 3 ps step limit. At 5 and 6 ps it stops after the
+divider's release (see the design failures). The lock search runs beside the settling run, and
+almost all of the time is spent in the transistor models.
 
 ### CI time
 
-A clean-clone run of `.ci/run` on 9be2bd5 ended `SIGNOFF OPEN` after 78 minutes on 8 cores, against
-a target of 45: 80 s of tests, 46.5 minutes for every bench at every corner at once, and 30.5
-minutes for the planted divider fault, which repeats the divider bench after them. The divider
-bench at ff, with the ring near 9.3 GHz, is the longest single run (about 32 CPU minutes).
+A clean-clone run of `.ci/run` on a88f83b ended `SIGNOFF OPEN` after 32.9 minutes on 8 cores,
+against a target of 45: 103 s of tests, 24.9 minutes for every bench at every corner at once, and
+6.3 minutes for the planted divider fault, which repeats the divider bench after them. Three
+choices keep it there:
+
+* The divider bench counts N = 8 to 15 in three parts side by side, and the ring bench sweeps its
+  bands in three chains.
+* The ring bench's sweep, the nominal runs of the mismatch bench and the divider parts run at
+  niceness 10, because the loop bench's runs follow one another and set the wall time, while the
+  others wait for nothing. The mismatch seeds run at the normal niceness.
+* The loop bench compares the phase step over 15 cycles instead of 25.
 
 `make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
 72.6 CPU minutes at tt, and 80.1 ps peak to peak in the 32 cycles before its step at 750 ns,
