@@ -21,6 +21,8 @@ STRETCH = 2.0
 SWING_FLOOR = 0.02
 DECAY_LIMIT = 0.05
 OUTPUT_LEVEL = 0.3
+# Start vload near its level, or seed 6 finds no operating point at ff, -40 C
+VLOAD_NODESET = ".nodeset v(vload)=0.3"
 WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
@@ -228,6 +230,7 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     lines[vtune[0]] = "\n".join(preset)
     lines[shorted[0]] = "* ib_pre feeds the preset"
     lines[saves[0]] = lines[saves[0]] + " v(vtune)"
+    lines.insert(1, VLOAD_NODESET)
     text = "\n".join(lines)
     if seed is not None:
         text = blocks_mismatch(text, chosen_blocks())

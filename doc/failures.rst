@@ -179,6 +179,13 @@ Band 0 slowed by the cross-coupled units
    The cross-coupled units cut band 0 at v_hi at ss from 5.16 to 3.75 GHz, because the ring then
    swings fuller. The fixed capacitor went from 37 to 22 fF, which brought it back to 5.30 GHz.
 
+No operating point for one seed at ff
+   Seed 6 of the ring_mismatch bench found no operating point at band 0, v_hi at ff, -40 C, and
+   every rerun with a halved step stopped with "timestep too small", so the bench gave no figure
+   there. A ``.nodeset`` of vload at 0.3 V, near its level, lets it converge, and the bench then
+   runs every seed at ff (3 stopped, 24.5 CPU minutes with 6 workers, ``CUPLL_WORKERS=6 signoff
+   sim signoff/cupll.toml ring_mismatch --corner ff_0v735_m40c``).
+
 V-to-I in units, too slow to simulate
    With the V-to-I's input, diode, replica, swing amplifier and fixed-current mirrors split into
    unit instances (about 300 transistors against 20), no ring_mismatch seed stopped at ss (least
