@@ -277,7 +277,8 @@ def main():
     scales = (1 - SUPPLY_STEP_PCT / 100, 1.0, 1 + SUPPLY_STEP_PCT / 100)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {scale: pool.submit(run_band, folder, vdd, band, [round(volt, 4)], [0.9 * expected],
-                                   f"supply{scale:.2f}", scale, True, ngspice.BACKGROUND) for scale in scales}
+                                   f"supply{scale:.2f}", supply_scale=scale, buffers=True,
+                                   niceness=ngspice.BACKGROUND) for scale in scales}
         pushed = {scale: job.result()[0] for scale, job in jobs.items()}
     f_low, f_nominal, f_high = (pushed[scale][0] for scale in sorted(pushed))
     figures["pushing"] = tuning.pushing(f_low, f_nominal, f_high, SUPPLY_STEP_PCT)
