@@ -111,170 +111,197 @@ def test_judge_skips_pulses_after_a_change_on_the_fly():
     assert errors == 1
 
 
-# part plan
+# divisor steps and plan
 
-def test_plan_counts_each_divisor_and_change_once():
-    counted, changes, releases, launches = bench.coverage(bench.PARTS)
-    print(f"counted {sorted(counted)}, changes {changes}, releases {releases}, launches {launches}")
-    assert sorted(counted) == list(range(8, 16))
-    assert sorted(changes) == [(8, 9), (9, 10), (10, 11), (12, 13), (13, 14), (14, 15)]
-    assert (8, 8) in releases and (11, 12) in releases
-    assert sorted(launches) == [11, 15]
-    bench.check_plan(bench.PARTS)
+def test_divisor_steps_from_bits():
+    t = np.arange(0, 10e-9, 1e-12)
+    bits = [np.zeros_like(t) for _ in range(3)]
+    for divisor, start in [(13, 3e-9), (14, 6e-9)]:
+        for bit, value in enumerate(bench.control_bits(divisor)):
+            bits[bit][t >= start] = value * 0.7
+    steps = bench.divisor_steps(t, bits, 0.7)
+    print(f"steps {[(divisor, round(start * 1e9, 3)) for divisor, start in steps]}")
+    assert [divisor for divisor, _ in steps] == [8, 13, 14]
+    assert [start for _, start in steps] == pytest.approx([0.0, 3e-9, 6e-9], abs=2e-12)
+
+    # Bits that cross 20 ps apart make one change, not two
+    bits[1][(t >= 6e-9) & (t < 6.02e-9)] = 0.0
+    steps = bench.divisor_steps(t, bits, 0.7)
+    assert [divisor for divisor, _ in steps] == [8, 13, 14]
+    assert steps[2][1] == pytest.approx(6e-9, abs=2e-12)
+    with pytest.raises(ValueError):
+        bench.divisor_steps(t, bits[:2], 0.7)
+
+
+PLAN_STEPS = [(8, 0.0), (9, 5.0), (10, 10.0), (11, 15.0), (12, 21.0), (13, 25.0), (14, 30.0), (15, 35.0)]
+
+
+def test_plan_accepts_the_deck_sequence():
+    bench.check_plan(PLAN_STEPS, [20.0, 40.0], [1.0, 22.0])
+    print("plan accepted")
 
 
 def test_garbled_plans_fail():
-    Part = bench.Part
     garbled = {
-        "missing part": bench.PARTS[:1] + bench.PARTS[2:],
-        "divisor counted twice": bench.PARTS + (Part(held=9, lead=None, divisors=(9,), launch=False),),
-        "divisor out of range": bench.PARTS[:2] + (Part(held=14, lead=14, divisors=(16,), launch=True),),
-        "changes out of order": (Part(held=8, lead=None, divisors=(8, 10, 9, 11), launch=True),) + bench.PARTS[1:],
-        "no launch from 15": bench.PARTS[:2] + (Part(held=14, lead=14, divisors=(15,), launch=False),),
-        "12 released from 12": (bench.PARTS[0], Part(held=12, lead=None, divisors=(12, 13, 14), launch=False),
-                                bench.PARTS[2]),
-        "empty part": bench.PARTS + (Part(held=8, lead=None, divisors=(), launch=False),),
+        "divisor missing": (PLAN_STEPS[:3] + PLAN_STEPS[4:], [20.0, 40.0], [1.0, 22.0]),
+        "divisors swapped": (PLAN_STEPS[:1] + [(10, 5.0), (9, 10.0)] + PLAN_STEPS[3:], [20.0, 40.0], [1.0, 22.0]),
+        "request at 12": (PLAN_STEPS, [22.0, 40.0], [1.0, 22.5]),
+        "no request at 15": (PLAN_STEPS, [20.0], [1.0, 22.0]),
+        "release into 13": (PLAN_STEPS, [20.0, 40.0], [1.0, 26.0]),
+        "no first release": (PLAN_STEPS, [20.0, 40.0], [22.0]),
+        "release before its request": ([(8, 0.0), (9, 5.0), (10, 10.0), (11, 15.0), (12, 16.0), (13, 25.0),
+                                        (14, 30.0), (15, 35.0)], [20.0, 40.0], [1.0, 17.0]),
     }
-    for name, parts in garbled.items():
+    for name, (steps, requests, references) in garbled.items():
         with pytest.raises(bench.PlanError):
-            bench.check_plan(parts)
+            bench.check_plan(steps, requests, references)
         print(f"{name}: rejected")
 
 
-def test_schedule_known_answer():
-    # At 10 GHz one window of N is 5 N / 0.95 clock periods long
-    windows, request, end = bench.schedule(bench.Part(held=8, lead=None, divisors=(8, 9), launch=True), 10e9)
-    print(f"windows {[(divisor, round(start * 1e9, 4), round(stop * 1e9, 4)) for divisor, start, stop, _ in windows]}")
-    assert [(divisor, after_reset) for divisor, _, _, after_reset in windows] == [(8, True), (9, False)]
-    assert windows[0][1] == pytest.approx(2e-9)
-    assert windows[0][2] == pytest.approx(6.2105263e-9)
-    assert windows[1][2] == pytest.approx(10.947368e-9)
-    assert request == pytest.approx(10.947368e-9)
-    assert end == pytest.approx(12.368421e-9)
+# judging a whole record
 
-    windows, request, end = bench.schedule(bench.Part(held=13, lead=13, divisors=(14,), launch=False), 10e9)
-    assert [(divisor, after_reset) for divisor, _, _, after_reset in windows] == [(13, True), (14, False)]
-    assert windows[0][2] == pytest.approx(6.1052632e-9)
-    assert windows[1][2] == pytest.approx(13.473684e-9)
-    assert request is None
-    assert end == pytest.approx(13.673684e-9)
-    with pytest.raises(ValueError):
-        bench.schedule(bench.PARTS[0], 0.0)
-
-
-def pwl_level(line, time):
-    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
-    return float(np.interp(time, values[0::2], values[1::2]))
-
-
-def test_control_sources_hold_change_and_request():
-    part = bench.Part(held=11, lead=None, divisors=(12, 13), launch=True)
-    windows, request, end = bench.schedule(part, 10e9)
-    lines = bench.control_sources(part, windows, request, 1.0)
-    bits = [lambda time, bit=bit: pwl_level(lines[1 + bit], time) for bit in range(3)]
-    print("\n".join(lines))
-
-    # 11 while in reset, 12 before the release, 13 after the first window
-    for time, divisor in [(0.1e-9, 11), (1.0e-9, 12), (windows[1][1] - 0.1e-9, 12), (windows[1][1] + 0.1e-9, 13)]:
-        assert [round(bit(time)) for bit in bits] == bench.control_bits(divisor)
-    assert pwl_level(lines[0], 0.5e-9) == 1.0
-    assert pwl_level(lines[0], bench.FIRST_EDGE - 0.5e-9) == 0.0
-    assert pwl_level(lines[0], request - 0.1e-9) == 0.0
-    assert pwl_level(lines[0], end) == 1.0
-    assert bench.control_bits(8) == [0, 0, 0]
-    assert bench.control_bits(13) == [1, 0, 1]
-    assert bench.control_bits(14) == [0, 1, 1]
-
-
-# parts run side by side
-
-def test_run_parts_keeps_order_and_fails_on_any_part(tmp_path):
-    def runner(text, folder, name, timeout_minutes):
-        if text == "broken":
-            raise bench.ngspice.SimulationError(f"{name} stopped")
-        return text.upper(), folder / f"{name}.raw"
-
-    results = bench.run_parts(["a", "b", "c"], tmp_path, 2, runner)
-    assert [log for log, _ in results] == ["A", "B", "C"]
-    assert results[2][1] == tmp_path / "part3" / "part3.raw"
-    with pytest.raises(bench.ngspice.SimulationError, match="part2"):
-        bench.run_parts(["a", "broken", "c"], tmp_path, 2, runner)
-    with pytest.raises(ValueError):
-        bench.run_parts(["a"], tmp_path, 0, runner)
-
-
-# judging one part's record
-
+# The deck's plan in clock periods
+RELEASE8 = 10
+WINDOW = 5.25
 STEP = 1e-12
 CLOCK = 100e-12
-RELEASE = 2.03e-9
 
 
-def part_record(part, divide=1, late_launch=False):
-    """Waveforms of an ideal divider running part at 10 GHz; divide scales every period."""
-    windows, request, end = bench.schedule(part, 1 / CLOCK)
-    t = np.arange(0, end + 0.5e-9, STEP)
-    clock = (np.floor(t / (CLOCK / 2)) % 2 == 0).astype(float)
+def deck_plan():
+    change9 = RELEASE8 + 8 * WINDOW
+    change10 = change9 + 9 * WINDOW
+    change11 = change10 + 10 * WINDOW
+    request11 = change11 + 11 * WINDOW
+    set12 = request11 + 16.5
+    release12 = set12 + 4
+    change13 = release12 + 12 * WINDOW
+    change14 = change13 + 13 * WINDOW
+    change15 = change14 + 14 * WINDOW
+    request15 = change15 + 15 * WINDOW
+    steps = [(8, 0), (9, change9), (10, change10), (11, change11), (12, set12), (13, change13), (14, change14),
+             (15, change15)]
+    return steps, [request11, request15], [RELEASE8, release12], request15 + 24.5
 
-    # Rising edges 30 ps after a clock edge, high for half of each period
-    edges = []
-    edge = (np.floor(RELEASE / CLOCK) + 1) * CLOCK + 30e-12
-    while edge < t[-1]:
-        divisor = [number for number, start, _, _ in windows if edge >= start][-1]
-        edges.append((edge, edge + divide * divisor * CLOCK / 2))
-        edge += divide * divisor * CLOCK
+
+def record(vdd=0.7, skip=None, runt=False, high_launch=False, keep_reset=False, finish=None):
+    """Waveforms of an ideal divider at 10 GHz run through the deck's plan.
+
+    skip gives a divisor that counts one cycle short, runt cuts the first pulse after the second
+    release, high_launch enters the reset on a rising clk_div edge, keep_reset never ends the second reset.
+    """
+    steps, requests, references, end = deck_plan()
+    end = end if finish is None else finish
+    t = np.arange(0, end * CLOCK, STEP)
+    phase = np.floor(t / (CLOCK / 2)) % 2 == 0
+    data = {"time": t, "v(o5p)": np.where(phase, 0.3, 0.0), "v(o5n)": np.where(phase, 0.0, 0.3)}
+
+    # Stimulus from the plan
+    bits = [np.zeros_like(t) for _ in range(3)]
+    for divisor, start in steps[1:]:
+        for bit, value in enumerate(bench.control_bits(divisor)):
+            bits[bit][t >= start * CLOCK] = value * vdd
+    data["v(p0)"], data["v(p1)"], data["v(p2)"] = bits
+    data["v(request)"] = np.zeros_like(t)
+    data["v(request)"][(t >= requests[0] * CLOCK) & (t < (requests[0] + 18.5) * CLOCK)] = vdd
+    data["v(request)"][t >= requests[1] * CLOCK] = vdd
+    data["v(ref)"] = np.where((t >= references[0] * CLOCK) & (t < requests[0] * CLOCK), vdd, 0.0)
+    data["v(ref)"][t >= references[1] * CLOCK] = vdd
+
+    def divisor_at(moment):
+        return [divisor for divisor, start in steps if moment >= start * CLOCK][-1]
+
+    # Divided clock, 30 ps behind the clock, high for the lower half of N periods
     divided = np.zeros_like(t)
-    for rise, fall in edges:
-        divided[(t >= rise) & (t < fall)] = 1.0
+    reset = np.where(t < references[0] * CLOCK + 20e-12, vdd, 0.0)
+    for index, request in enumerate(requests):
+        edge = (np.floor(references[index] * CLOCK / CLOCK) + 1) * CLOCK + 30e-12
+        first = True
+        while True:
+            divisor = divisor_at(edge) - (skip == divisor_at(edge))
+            high = 0.2 * CLOCK if runt and index == 1 and first else divisor // 2 * CLOCK
+            first = False
+            divided[(t >= edge) & (t < edge + high)] = vdd
+            if high_launch and edge > request * CLOCK:
+                launch = edge + 5e-12
+                break
+            if not high_launch and edge + high > request * CLOCK:
+                launch = edge + high + 10e-12
+                break
+            edge += divisor * CLOCK
 
-    # Release, and enter the reset just after the first falling edge after the request
-    reset = (t < RELEASE).astype(float)
-    if request is not None:
-        launch = [fall for _, fall in edges if fall > request][0] + 10e-12
-        reset[t >= launch + (5e-9 if late_launch else 0.0)] = 1.0
-    return {"time": t, "v(clk)": clock, "v(clk_div)": divided, "v(rst)": reset}, windows, request, end
-
-
-def test_evaluate_clean_part():
-    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=True)
-    data, windows, request, end = part_record(part)
-    errors, shortest = bench.evaluate(data, 1.0, part, windows, request, end)
-    print(f"clean part: {errors} errors, shortest pulse {shortest * 1e12:.1f} ps")
-    assert errors == 0
-    assert shortest == pytest.approx(400e-12, abs=2e-12)
-
-
-def test_evaluate_catches_a_doubled_period():
-    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=False)
-    data, windows, request, end = part_record(part, divide=2)
-    errors, _ = bench.evaluate(data, 1.0, part, windows, request, end)
-    print(f"divide by 2 N: {errors} errors")
-    assert errors >= 2
-
-
-def test_evaluate_catches_a_missing_launch():
-    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=True)
-    data, windows, request, end = part_record(part, late_launch=True)
-    errors, _ = bench.evaluate(data, 1.0, part, windows, request, end)
-    print(f"launch after the end: {errors} errors")
-    assert errors >= 1
+        # Enter the reset, clear clk_div 20 ps later, and release on the next reference edge
+        reset[t >= launch] = vdd
+        divided[t >= launch + 20e-12] = 0.0
+        if index == 0 and not keep_reset:
+            reset[t >= references[1] * CLOCK + 20e-12] = 0.0
+        if keep_reset:
+            break
+    data["v(clk_div)"] = divided
+    data["v(rst)"] = reset
+    return data
 
 
-def test_evaluate_rejects_a_short_or_incomplete_record():
-    part = bench.Part(held=8, lead=None, divisors=(8, 9), launch=False)
-    data, windows, request, end = part_record(part)
-    cut = data["time"] < end - 1e-9
-    short = {name: values[cut] for name, values in data.items()}
-    with pytest.raises(ValueError, match="record ends"):
-        bench.evaluate(short, 1.0, part, windows, request, end)
-    held = dict(data, **{"v(rst)": np.ones_like(data["time"])})
+def test_evaluate_clean_record():
+    miscounts, shortest, period, lines = bench.evaluate(record(), 0.7)
+    print("\n".join(lines))
+    assert miscounts == 0
+    assert shortest == pytest.approx(4 * CLOCK, abs=2e-12)
+    assert period == pytest.approx(CLOCK, rel=1e-3)
+    assert len(lines) == 8
+
+
+def test_evaluate_catches_a_short_count():
+    # Like a cell that never swallows, every window above 8 counts short
+    for divisor in (9, 12, 15):
+        miscounts, _, _, _ = bench.evaluate(record(skip=divisor), 0.7)
+        print(f"N {divisor} one short: {miscounts} miscounts")
+        assert miscounts >= 2
+
+
+def test_evaluate_catches_a_runt_and_a_launch_on_a_high_clock():
+    miscounts, shortest, _, lines = bench.evaluate(record(runt=True), 0.7)
+    print(f"runt after the release: {miscounts} miscounts, shortest {shortest * 1e12:.1f} ps")
+    assert miscounts >= 1
+    assert shortest == pytest.approx(0.2 * CLOCK, abs=2e-12)
+    miscounts, _, _, lines = bench.evaluate(record(high_launch=True), 0.7)
+    entered = [line for line in lines if "while clk_div was high" in line]
+    print("\n".join(entered))
+    assert len(entered) == 2
+    assert miscounts >= 2
+
+
+def test_evaluate_fails_without_a_release_or_a_whole_record():
     with pytest.raises(ValueError, match="never released"):
-        bench.evaluate(held, 1.0, part, windows, request, end)
-    missing = {name: values for name, values in data.items() if name != "v(clk_div)"}
+        bench.evaluate(record(keep_reset=True), 0.7)
+    _, _, _, end = deck_plan()
+    with pytest.raises(ValueError, match="record ends"):
+        bench.evaluate(record(finish=end - 10), 0.7)
+    data = record()
     with pytest.raises(KeyError):
-        bench.evaluate(missing, 1.0, part, windows, request, end)
+        bench.evaluate({name: values for name, values in data.items() if name != "v(clk_div)"}, 0.7)
+    data["v(p1)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.PlanError):
+        bench.evaluate(data, 0.7)
 
 
-def test_analysis_seconds_from_the_log():
-    assert bench.analysis_seconds("x\nTotal analysis time (seconds) = 412.5\n") == pytest.approx(412.5)
-    assert np.isnan(bench.analysis_seconds("no time here"))
+# log and source checks
+
+def test_analysis_minutes_from_the_log():
+    log = "x\nTotal analysis time (seconds) = 30\ny\nTotal analysis time (seconds) = 90\n"
+    assert bench.analysis_minutes(log) == pytest.approx(2.0)
+    for garbled in ["no time here", "Total analysis time (seconds) = 30\n",
+                    "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = x1\n",
+                    "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 0\n"]:
+        with pytest.raises(ValueError):
+            bench.analysis_minutes(garbled)
+
+
+def test_source_checks():
+    values = {"ring_ghz": 10.0, "clock_ghz": 11.0, "ring_edge_ps": 20.0, "pin_edge_ps": 21.0}
+    assert bench.check_source(values, 1 / 11e9) == pytest.approx(1.1)
+    for name, value, period in [("clock_ghz", 10.2, 1 / 10.2e9), ("clock_ghz", 11.0, 1 / 5.5e9),
+                                ("pin_edge_ps", 40.0, 1 / 11e9), ("pin_edge_ps", 10.0, 1 / 11e9),
+                                ("ring_ghz", float("nan"), 1 / 11e9)]:
+        with pytest.raises(ValueError):
+            bench.check_source(dict(values, **{name: value}), period)
+        print(f"{name} at {value}: rejected")
