@@ -16,9 +16,9 @@
 .param level_mid={(level_high + level_low) / 2}
 
 * plan of run 2 in clock periods
-* Each window holds 5.25 periods of its divisor, so two are skipped after a change and two are
-* counted. A reset request is held for 1.5 periods of 11, long enough for the falling clk_div edge
-* that launches it.
+* Each window holds 5.25 periods of its divisor, so that two can be skipped after a change and two
+* counted. The bits move to 12 1.5 periods of 11 after the request, once the falling clk_div edge
+* has launched the reset.
 .param window=5.25
 .param release8=10
 .param change9={release8 + 8*window}
