@@ -516,87 +516,6 @@ lines.
    :header-rows: 1
    :widths: 34 22 22 22
 
-Divider
--------
-
-The divider chains three TSPC 2/3 cells, so N = 8 + 4·p2 + 2·p1 + p0 runs from 8 to 15. A retiming
-flop, clocked by the first cell's output, takes o3, or p2 together with mod2, so that ``clk_div``
-stays high for 40 to 50% of its period from N = 12 up. ``rst`` clears every cell and the retiming
-flop. The controller launches the reset on a falling ``clk_div`` edge and releases it on a reference
-edge.
-
-Divider bench
-~~~~~~~~~~~~~
-
-The ``divider`` bench (row divider_modulus) clocks the divider from the ring at band 0, with vtune
-50 mV above the preset's v_hi and the fast passives (res_scale 0.85, cap_scale 0.90), through the
-``cml2cmos`` buffer. This is the fastest clock that the divider can see. The other ring stages
-carry their own buffers as load. A 3 ns run held in reset measures the ring frequency first, and
-every window is sized from it. The three parts then run side by side, at most ``CUPLL_WORKERS`` at
-once (3 by default), each in its own folder (``part1`` to ``part3``).
-
-Every part starts with the divider held in reset from power-up and releases it on a single
-reference edge at 2 ns, when the ring runs within 0.1% of its final frequency. A window of N lasts five
-periods of N with 5% to spare. The first two periods after a change on the fly are skipped, and the
-next two must each hold exactly N clock cycles. After a release every pulse is judged. A period of
-the wrong length, a missing period, a pulse shorter than 30% of the divided period and a reset
-entered while ``clk_div`` is high each count as one miscount.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 22 16 20 14 18
-
-   * - Part
-     - Bits in reset
-     - Released into
-     - Changes on the fly
-     - Counted
-     - Reset launched from
-   * - part1
-     - 8
-     - 8
-     - 8 to 9, 9 to 10, 10 to 11
-     - 8, 9, 10, 11
-     - 11
-   * - part2
-     - 11, set to 12 1.5 ns before the release
-     - 12
-     - 12 to 13, 13 to 14
-     - 12, 13, 14
-     - none
-   * - part3
-     - 14
-     - 14, three periods, not counted
-     - 14 to 15
-     - 15
-     - 15
-
-Each divisor is counted once and each change on the fly is made once. Part 2 starts from the state
-that the reset forces, with the bits changed during the reset as they are after the launch from 11,
-so its release covers the release that follows that launch. The bench checks this plan before it
-starts a run. A part that fails, ends early or is never released fails the bench.
-
-The runs use ``chgtol=1e-15`` and a 1.5 ps step limit. With ``chgtol=1e-16`` the charge tolerance,
-not the limit, set the step, 0.61 ps on average at ff and 0.85 ps at tt, and a third of all time
-points were rejected. The first 6 ns of the former single run took 231 CPU seconds at ff and 147 at
-tt with ``1e-16``, and 103 and 80 with ``1e-15``. The ratio of 1.6 between ff and tt is the
-product of a ring that runs 15% faster and steps that are 28% shorter, with the same number of
-Newton iterations a step. A 2 ps limit with ``chgtol=2e-15`` saved only another 10% at ff, because
-more steps were rejected.
-
-Results
-~~~~~~~
-
-The figures below are from the schematic, made by ``CUPLL_WORKERS=1 signoff sim signoff/cupll.toml
-divider --corner CORNER`` on commit 00a1c20, on a machine shared with other simulation jobs. The CPU
-times are those that ngspice reports for each run. The wall time with three workers is an estimate,
-the probe run plus the longest part. The shortest pulse of the former single run is from the CI run
-of commit 9be2bd5.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
    * - Figure
      - tt_0v70_25c
      - ss_0v665_125c
@@ -712,43 +631,172 @@ ff to about 22, against 15 a corner. The transistor run spends about 93% of its 
 transistor models, at a step that stays at its 4 ps limit (3 ps at ff) for almost the whole run.
 Longer limits stop the run (see the design failures).
 
-   * - ring into the divider
-     - 8.08 GHz
-     - 6.68 GHz
-     - 9.29 GHz
-   * - miscounts
-     - 0
-     - 0
-     - 0
-   * - shortest ``clk_div`` pulse
-     - 494.14 ps
-     - 595.74 ps
-     - 427.24 ps
-   * - shortest pulse, former single run
-     - 494.10 ps
-     - 595.74 ps
-     - 427.06 ps
-   * - part lengths
-     - 28.9, 27.6, 20.2 ns
-     - 34.5, 32.9, 24.0 ns
-     - 25.4, 24.3, 17.8 ns
-   * - CPU minutes of the probe and parts 1 to 3
-     - 0.5, 4.4, 3.7, 2.5
-     - 0.6, 5.6, 4.4, 3.0
-     - 0.8, 5.6, 4.5, 3.7
-   * - CPU minutes of the whole bench
-     - 11.1
-     - 13.7
-     - 14.7
-   * - wall time with three workers, estimate
-     - 4.9 min
-     - 6.2 min
-     - 6.4 min
+Divider
+-------
 
-The shortest pulse in time is at N = 8 at every corner. As a share of its period the shortest is at
-N = 11, about 36%. The former single run took about 32 minutes at ff in CI. In an earlier run at ff,
-while the machine carried a heavier load, part 1 took 7.4 CPU minutes, so allow about 8 minutes of
-wall time at ff when the CI runs every bench at once.
+The divider chains three TSPC 2/3 cells, so N = 8 + 4·p2 + 2·p1 + p0 runs from 8 to 15. A retiming
+flop, clocked by the first cell's output, takes o3, or p2 together with mod2, so that ``clk_div``
+stays high for 40 to 50% of its period from N = 12 up. ``rst`` clears every cell and the retiming
+flop. The controller launches the reset on a falling ``clk_div`` edge and releases it on a reference
+edge.
 
-With the planted fault ``tests/faults/tspc23_swallow_phase.patch`` applied to a copy of the tree,
-the bench reads 100 miscounts at tt (in 13.7 CPU minutes), against 106 in the former single run.
+Divider bench
+~~~~~~~~~~~~~
+
+The ``divider`` bench (row divider_modulus) is the deck ``benches/divider.sp`` with the post script
+``python3 -m cupll.divider_bench``. It runs at every corner with the fast passives (res_scale 0.85,
+cap_scale 0.90). You run one corner with::
+
+   signoff sim signoff/cupll.toml divider --corner tt_0v70_25c
+
+The deck makes two runs. The first holds the ring at band 0 with vtune at vdd, its bias and V-to-I,
+and the loads that the top gives it: ``cml2cmos`` on stages 3 and 5 and ``cml2cmos_tap`` on the
+others. vtune at the rail lies above any level that the preset or the pump can give, so this is the
+fastest clock that the divider can see. The run lasts 3 ns, and the ring's frequency, the levels
+of o5p and its 20 to 80% edge are measured over 8 periods from 1.5 ns.
+
+The second run holds only ``cml2cmos`` and the divider, because every transistor of a circuit is
+evaluated at every time point. The deck starts with the parameter phase at 0, and the control block
+sets it to 1 with the figures of the first run and resets, so that the netlist swaps in the second
+circuit. A differential source clocks the buffer at 10% above the ring's frequency. Each side is a
+trapezoid between the ring's levels, with the ramp that gives the ring's 20 to 80% edge, behind the
+stage's output resistance (its swing over its share of the five tails). The waveform starts at the
+middle level, so the buffer's coupling capacitors need no time to settle. ``clk_div`` carries
+10·wire_cap and a 0.5 fF pin for the controller's clock buffer, and the buffer output 4·wire_cap.
+
+Testbench XSPICE flops stand in for the controller, each with its delays set. One samples the
+request on a falling ``clk_div`` edge and enters the reset, and the other is cleared by the request
+and releases the reset on the next reference edge. The bits and the reset follow one plan in clock
+periods:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - N
+     - Window starts
+     - Window ends
+   * - 8
+     - release on the first reference edge, bits at 8 since power-up
+     - change to 9
+   * - 9, 10
+     - change on the fly
+     - next change
+   * - 11
+     - change on the fly
+     - reset launched on a falling ``clk_div`` edge
+   * - 12
+     - release on a reference edge, the bits moved from 11 to 12 in reset
+     - change to 13
+   * - 13, 14
+     - change on the fly
+     - next change
+   * - 15
+     - change on the fly
+     - reset launched on a falling ``clk_div`` edge, end of the run
+
+Each window lasts 5.25 periods of its divisor. Its first two periods are skipped, and every later one
+must hold exactly N cycles of the source, counted at the buffer's input, so that a pulse lost in
+``cml2cmos`` is a miscount too. After a release every pulse is judged. A period of the wrong length,
+a missing period, a pulse shorter than 30% of the divided period and a reset entered while
+``clk_div`` is high each count as one miscount.
+
+The post script reads the plan back from the recorded bits, request and reference, and fails unless
+it is the plan above. It also fails on a missing or garbled log or raw file, a record that ends
+before the last launch, a reset that is never released, a clock less than 5% above the ring, or an
+edge at the buffer more than 30% off the ring's. It prints these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - ``ring_ghz``
+     - frequency of the ring at band 0 with vtune at vdd
+   * - ``clock_ghz``
+     - frequency of the source, 1.10 times ``ring_ghz``
+   * - ``ring_edge_ps``, ``pin_edge_ps``
+     - 20 to 80% rise of o5p in the ring run and at the buffer in the divider run
+   * - ``source_ohm``
+     - series resistance of each side of the source
+   * - ``miscounts``
+     - miscounts over every window, judged by the row
+   * - ``min_pulse_ps``
+     - shortest high or low ``clk_div`` pulse that was judged
+   * - ``cpu_minutes``
+     - sum of the two runs' "Total analysis time" from ``rusage time`` in the log
+
+Both runs use ``chgtol=1e-15`` and ``rshunt=1e9``. The ring run has a 2 ps step limit and the divider
+run 1.5 ps. The charge tolerance follows the former single run, where ``1e-16`` set the step to
+0.61 ps on average at ff while ``1e-15`` moved the shortest pulse by under 1 ps.
+
+Results
+~~~~~~~
+
+The figures below are from the schematic, made by ``signoff sim signoff/cupll.toml divider --corner
+CORNER`` on commit b8fce1d, one corner after another, on a machine shared with other simulation
+jobs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ``ring_ghz``
+     - 12.455
+     - 8.823
+     - 15.863
+   * - ``clock_ghz``
+     - 13.700
+     - 9.705
+     - 17.450
+   * - o5p levels
+     - 0.008 to 0.279 V
+     - 0.022 to 0.325 V
+     - 0.004 to 0.255 V
+   * - ``ring_edge_ps``, ``pin_edge_ps``
+     - 17.9, 17.9
+     - 25.4, 25.5
+     - 13.5, 13.6
+   * - ``source_ohm``
+     - 204
+     - 272
+     - 165
+   * - ``miscounts``
+     - 0
+     - 0
+     - 0
+   * - ``min_pulse_ps``
+     - 290.37
+     - 409.91
+     - 225.35
+   * - shortest pulse as a share of its period
+     - 36.5% at N = 11
+     - 36.2% at N = 11
+     - 36.9% at N = 11
+   * - CPU minutes of the ring run and the divider run
+     - 0.15, 1.73
+     - 0.13, 2.13
+     - 0.17, 1.64
+   * - ``cpu_minutes``
+     - 1.88
+     - 2.26
+     - 1.81
+   * - time points of the divider run
+     - 32381
+     - 43144
+     - 28082
+
+The shortest pulse in time lasts four source periods, at N = 8 to 11. The ring's top is well above that of the
+former bench, which held vtune 50 mV above v_hi and saw 8.08, 6.68 and 9.29 GHz. The former bench
+ran the whole ring from power-up in three parts and took 11.1, 13.7 and 14.7 CPU minutes (commit
+00a1c20).
+
+With the planted fault ``tests/faults/tspc23_swallow_phase.patch`` applied to a copy of the tree at
+commit b8fce1d, ``signoff sim signoff/cupll.toml divider --corner ss_0v665_125c`` reads 100
+miscounts in 2.40 CPU minutes. No cell divides by three, so N = 9 to 11 count 8 and N = 12 and 13
+count 4, and the reset requested at N = 15 is never launched.

@@ -122,8 +122,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Loop run budgeted at 1.0 us of loop time, and planted circuit faults aim at the ring,
        divider or model benches.
      - CPU time per corner recorded in the README. The divider fault reruns the divider bench
-       only, in three parts side by side (6.3 minutes in the clean-clone CI run of a88f83b, which
-       took 32.9 minutes in all).
+       only, a deck of two runs (2.4 CPU minutes at ss on b8fce1d). In three parts side by side it
+       took 6.3 minutes in the clean-clone CI run of a88f83b, which took 32.9 minutes in all.
    * - DR-17
      - A 32-cycle window with a tolerance of a count cannot see a 2% frequency error, so lock could
        be declared while the loop slipped.

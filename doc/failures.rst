@@ -230,23 +230,25 @@ Short clk_div pulse at N = 12
 No operating point for the divider bench at ff
    After the bias redesign the divider bench's first deck at ff, -40 C found no operating point,
    with every node NaN, and no gmin, source-stepping or integration option helped. It converged
-   with vtune at 0.30 V. The bench now solves the operating point at 0.30 V and ramps vtune to the
-   top of the range between 0.2 and 0.5 ns, well before its first window, so the ring still runs at
-   its fastest setting.
+   with vtune at 0.30 V. That bench solved the operating point at 0.30 V and ramped vtune to the
+   top of the range. The present bench holds vtune at vdd, where the operating point converges at
+   ff after gmin stepping.
 
 Divider bench too slow for CI
    The single divider run took about 32 minutes at ff in CI, and the planted fault repeated it after
    the spec runs. The charge tolerance (``chgtol=1e-16``), not the 1.5 ps limit, set its step, 0.61 ps
    on average at ff, and a third of the time points were rejected. The bench now runs with
-   ``chgtol=1e-15``, which moves the shortest pulse by under 1 ps, in three parts side by side, each
-   released from a power-up reset.
+   ``chgtol=1e-15``, which moves the shortest pulse by under 1 ps. Three parts side by side, each
+   released from a power-up reset, still took 11 to 15 CPU minutes a corner. The bench now measures
+   the ring in a 3 ns run and clocks the buffer and divider alone from a source 10% faster, about
+   2 CPU minutes a corner.
 
 Timestep too small on a reference edge in reset
    At ss, with ``chgtol=1e-15``, the part that ends with the launch from N = 15 stopped with
    "timestep too small" at 22 ns, on the first reference edge after the launch, while the divider
    was held in reset. The node named (``vp2#branch``) is a static control source. The same deck ran
-   with ``chgtol=1e-16``. Each part now gives the reference a single edge, at its release, and the
-   deck runs with ``1e-15``.
+   with ``chgtol=1e-16``. The reference now rises only at a release, and the deck runs with
+   ``1e-15``.
 
 cml2cmos_tap missing from the cell netlist
    The dummy was a second subcircuit in the file of cml2cmos, and the netlist of a listed cell holds

@@ -34,7 +34,7 @@ not built yet and stand in `signoff/pending`.
 | output_high | at least 3.75 GHz | 4.283 GHz (tt 5.567, ff 7.469) | ss_0v665_125c | schematic | ring bench |
 | band_overlap | at least 10% | 50.5% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
-| divider_modulus | 0 miscounts | 0 at ff with the ring near 9.31 GHz, shortest clk_div pulse 427 ps | ff_0v735_m40c, fast passives | schematic | divider bench |
+| divider_modulus | 0 miscounts | 0 at ff, clocked at 17.45 GHz, 10% above the ring at band 0 with vtune at vdd; shortest clk_div pulse 225 ps (tt 0 at 13.70 GHz, ss 0 at 9.705 GHz) | ff_0v735_m40c, fast passives | schematic | divider bench, commit b8fce1d |
 | lock_typical | at most 5 ps | 0.75 ps (settling run 0.75, transistor run 0.55) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
 | lock | at most 5 ps | 2.19 ps at ff (tt 0.75, ss 1.02); settling runs 0.20 to 0.75 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
 | reference_spur | at most -35 dBc | -68.1 dBc (tt -85.2, ff -79.1) | ss_0v665_125c | schematic | loop bench, transistor run |
@@ -122,14 +122,18 @@ almost all of the time is spent in the transistor models.
 A clean-clone run of `.ci/run` on a88f83b ended `SIGNOFF OPEN` after 32.9 minutes on 8 cores,
 against a target of 45: 103 s of tests, 24.9 minutes for every bench at every corner at once, and
 6.3 minutes for the planted divider fault, which repeats the divider bench after them. Three
-choices keep it there:
+choices kept it there:
 
-* The divider bench counts N = 8 to 15 in three parts side by side, and the ring bench sweeps its
+* The divider bench counted N = 8 to 15 in three parts side by side, and the ring bench sweeps its
   bands in three chains.
-* The ring bench's sweep, the nominal runs of the mismatch bench and the divider parts run at
+* The ring bench's sweep, the nominal runs of the mismatch bench and the divider parts ran at
   niceness 10, because the loop bench's runs follow one another and set the wall time, while the
   others wait for nothing. The mismatch seeds run at the normal niceness.
 * The loop bench compares the phase step over 15 cycles instead of 25.
+
+The divider bench has since become a deck of two runs, a short ring run and the buffer and divider
+alone, which took 1.9, 2.3 and 1.8 CPU minutes at tt, ss and ff on commit b8fce1d against 11 to 15
+in three parts. The planted fault repeats it at the same cost. No CI run has been made with it yet.
 
 `make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
 72.6 CPU minutes at tt, and 80.1 ps peak to peak in the 32 cycles before its step at 750 ns,
