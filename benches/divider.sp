@@ -38,7 +38,8 @@
 .if (phase == 0)
 
 * bias and tuning at the top
-* vtune sits at the rail, above any voltage that the preset or the pump can give it.
+* vtune sits at the rail, which no preset level or pump excursion can exceed. The ring has its own
+* supply, so that its current gives the stages' output resistance.
 vdd vdd 0 {vdd}
 vring ringvdd 0 {vdd}
 vtop vtune 0 {vdd}
@@ -89,8 +90,9 @@ Cbetween_clk_ring clk_ring 0 {4*wire_cap}
 
 * differential clock behind the ring's output resistance
 * Each side is a trapezoid between the levels of o5p in run 1, with the ramp that gives the same
-* 20 to 80% time, and source_ohm is the stage's swing over its tail current. The waveform starts
-* at the middle level, so the buffer's coupling capacitors hold their bias from the first cycle.
+* 20 to 80% time, and source_ohm is a stage's swing over its share of the five tails. The waveform
+* starts at the middle level, so the buffer's coupling capacitors hold their bias from the first
+* cycle.
 vdd vdd 0 {vdd}
 vsource_p source_p 0 pwl(0 {level_mid} {edge/2} {level_high} {clock_period/2 - edge/2} {level_high}
 + {clock_period/2 + edge/2} {level_low} {clock_period - edge/2} {level_low} {clock_period + edge/2} {level_high} r={edge/2})
@@ -172,8 +174,7 @@ meas tran ring_rise20 when v(o5p)=$&level20 rise=1 td=$&ring_start
 meas tran ring_rise80 when v(o5p)=$&level80 rise=1 td=$&ring_rise20
 
 * derive the source of run 2
-* A linear ramp crosses 20 to 80% in 0.6 of its length. The stage's output resistance is its swing
-* over its share of the five tails.
+* A linear ramp crosses 20 to 80% in 0.6 of its length.
 let ring_ghz = measured_periods / (ring_stop - ring_start) / 1e9
 let clock_ghz = margin * ring_ghz
 let clock_period = 1e-9 / clock_ghz

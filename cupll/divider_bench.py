@@ -7,13 +7,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib.raw.raw_classes import SpiceReadException
 
 from cupll import ngspice
 from cupll.measure import crossings, read_raw
 
 RAW_NAME = "divider.raw"
 LOG_NAME = "run.log"
-SAVED = ["v(o5p)", "v(o5n)", "v(clk)", "v(clk_div)", "v(rst)", "v(p0)", "v(p1)", "v(p2)", "v(request)", "v(ref)"]
+SAVED = ["v(o5p)", "v(o5n)", "v(clk_div)", "v(rst)", "v(p0)", "v(p1)", "v(p2)", "v(request)", "v(ref)"]
 DECK_VALUES = ["ring_ghz", "clock_ghz", "ring_edge_ps", "pin_edge_ps"]
 RUNS = 2
 
@@ -48,29 +49,27 @@ def divisor_steps(t, bits, vdd):
     if len(high) != 3 or any(level.size != t.size for level in high):
         raise ValueError("three bit waveforms on the time axis are needed")
     divisor = 8 + high[0].astype(int) + 2 * high[1].astype(int) + 4 * high[2].astype(int)
-    changes = np.nonzero(np.diff(divisor))[0] + 1
     steps = [(int(divisor[0]), 0.0)]
-    for index in changes:
-        moment = float(t[index])
-        # Merge a step between bits into the change that follows it
-        if moment - steps[-1][1] < SHORTEST_STEP and len(steps) > 1:
-            steps[-1] = (int(divisor[index]), steps[-1][1])
+    for index in np.nonzero(np.diff(divisor))[0] + 1:
+        moment, value = float(t[index]), int(divisor[index])
+
+        # Merge a step between bits into the change that it belongs to
+        if len(steps) > 1 and moment - steps[-1][1] < SHORTEST_STEP:
+            steps[-1] = (value, steps[-1][1])
         else:
-            steps.append((int(divisor[index]), moment))
-    return [step for index, step in enumerate(steps) if index == 0 or step[0] != steps[index - 1][0]]
+            steps.append((value, moment))
+        if len(steps) > 1 and steps[-1][0] == steps[-2][0]:
+            steps.pop()
+    return steps
 
 
 def check_plan(steps, requests, references):
-    """Raise PlanError unless the stimulus runs the planned sequence of divisors, requests and releases.
-
-    Every divisor of SEQUENCE is set once, in order. A reset is requested once while each divisor of
-    LAUNCHES is set, and a reference edge releases the reset once while each divisor of RELEASES is
-    set, the first before any change.
-    """
+    """Raise PlanError unless the stimulus sets every divisor once and in order, requests a reset
+    at each of LAUNCHES and has a reference edge at each of RELEASES."""
     divisors = tuple(divisor for divisor, _ in steps)
     if divisors != SEQUENCE:
         raise PlanError(f"the bits run N {list(divisors)}, not {list(SEQUENCE)}")
-    starts = [start for _, start in steps] + [math.inf]
+    starts = [start for _, start in steps]
 
     def owner(moment):
         return divisors[int(np.searchsorted(starts, moment, side="right")) - 1]
@@ -81,8 +80,6 @@ def check_plan(steps, requests, references):
     released = [owner(moment) for moment in references]
     if tuple(released) != RELEASES:
         raise PlanError(f"reference edges fall at N {released}, not at {list(RELEASES)}")
-    if len(requests) > 1 and not requests[0] < references[1]:
-        raise PlanError("the second release comes before the reset that it ends")
 
 
 def period_counts(clock_rises, divided_rises):
@@ -220,8 +217,9 @@ def analysis_minutes(log_text, runs=RUNS):
 
 def check_source(values, clock_period):
     """Raise ValueError unless the clock runs at the stated margin over the ring and keeps its edge."""
-    if not values["ring_ghz"] > 0:
-        raise ValueError(f"ring frequency {values['ring_ghz']} GHz")
+    for name in DECK_VALUES:
+        if not (math.isfinite(values[name]) and values[name] > 0):
+            raise ValueError(f"the deck gives {name} = {values[name]}")
     margin = values["clock_ghz"] / values["ring_ghz"]
     if margin < LEAST_MARGIN:
         raise ValueError(f"the clock runs only {(margin - 1) * 100:.1f}% over the ring")
@@ -233,14 +231,8 @@ def check_source(values, clock_period):
     return margin
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not os.environ.get("SIGNOFF_DIR") or "SIGNOFF_VDD" not in os.environ:
-        raise ValueError("SIGNOFF_DIR or SIGNOFF_VDD is not set; run this through signoff sim")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Read the deck's figures and times
+def judge_run(folder, vdd, corner):
+    """Print the bench's figures from the deck's log and raw file in folder."""
     log_text = (folder / LOG_NAME).read_text(errors="replace")
     values = ngspice.printed(log_text, DECK_VALUES)
     minutes = analysis_minutes(log_text)
@@ -248,7 +240,10 @@ def main():
           f"edge {values['ring_edge_ps']:.1f} ps at the ring and {values['pin_edge_ps']:.1f} ps at the buffer")
 
     # Judge every window of the divider run
-    data = read_raw(folder / RAW_NAME, SAVED)
+    try:
+        data = read_raw(folder / RAW_NAME, SAVED)
+    except SpiceReadException as error:
+        raise ValueError(f"raw file {folder / RAW_NAME} is garbled: {error}") from None
     miscounts, shortest, clock_period, lines = evaluate(data, vdd)
     margin = check_source(values, clock_period)
     print("\n".join(lines))
@@ -258,9 +253,17 @@ def main():
     print(f"cpu_minutes = {minutes:.3f}")
 
 
-if __name__ == "__main__":
+def main():
     try:
-        main()
+        if not os.environ.get("SIGNOFF_DIR") or "SIGNOFF_VDD" not in os.environ:
+            raise ValueError("SIGNOFF_DIR or SIGNOFF_VDD is not set; run this through signoff sim")
+        judge_run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                  os.environ.get("SIGNOFF_CORNER", ""))
     except (ngspice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -305,3 +305,69 @@ def test_source_checks():
         with pytest.raises(ValueError):
             bench.check_source(dict(values, **{name: value}), period)
         print(f"{name} at {value}: rejected")
+
+
+# the post script on a written record
+
+LOG = """ring_ghz = 9.0909090909e+00
+clock_ghz = 1.0000000000e+01
+ring_edge_ps = 2.0000000000e+01
+Total analysis time (seconds) = 12
+pin_edge_ps = 2.1000000000e+01
+Total analysis time (seconds) = 108
+"""
+
+
+def write_raw(path, data):
+    """An ngspice binary raw file of data, time first."""
+    names = ["time"] + [name for name in data if name != "time"]
+    rows = np.column_stack([data[name] for name in names]).astype("<f8")
+    header = ["Title: divider test record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + rows.tobytes())
+
+
+def run_script(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", "test")
+    return bench.main()
+
+
+def test_script_prints_the_figures(tmp_path, monkeypatch, capsys):
+    (tmp_path / bench.LOG_NAME).write_text(LOG)
+    write_raw(tmp_path / bench.RAW_NAME, record())
+    assert run_script(tmp_path, monkeypatch) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "miscounts = 0\n" in printed
+    assert "min_pulse_ps = 399" in printed or "min_pulse_ps = 400" in printed
+    assert "cpu_minutes = 2.000\n" in printed
+
+
+def test_script_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):
+    good = tmp_path / "good.raw"
+    write_raw(good, record())
+    cases = {
+        "no raw file": (LOG, None, "does not exist"),
+        "cut raw file": (LOG, good.read_bytes()[:200000], "garbled"),
+        "no log times": (LOG.replace("Total analysis", "Analysis"), good.read_bytes(), "analysis times"),
+        "no ring frequency": (LOG.replace("ring_ghz", "ring"), good.read_bytes(), "ring_ghz"),
+        "clock too close": (LOG.replace("9.0909090909e+00", "9.8e+00"), good.read_bytes(), "over the ring"),
+    }
+    errors = {}
+    for name, (log, raw, reason) in cases.items():
+        folder = tmp_path / name.replace(" ", "_")
+        folder.mkdir()
+        (folder / bench.LOG_NAME).write_text(log)
+        if raw is not None:
+            (folder / bench.RAW_NAME).write_bytes(raw)
+        assert run_script(folder, monkeypatch) == 1
+        errors[name] = capsys.readouterr().err.strip()
+        assert reason in errors[name]
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 1
+    with capsys.disabled():
+        for name, error in errors.items():
+            print(f"{name}: {error}")
