@@ -651,8 +651,8 @@ cap_scale 0.90). You run one corner with::
 
 The deck makes two runs. The first holds the ring at band 0 with vtune at vdd, its bias and V-to-I,
 and the loads that the top gives it: ``cml2cmos`` on stages 3 and 5 and ``cml2cmos_tap`` on the
-others. vtune at the rail lies above any level that the preset or the pump can give, so this is the
-fastest clock that the divider can see. The run lasts 3 ns, and the ring's frequency, the levels
+others. No preset level or pump excursion can take vtune above the rail, so this is the fastest
+clock that the divider can see. The run lasts 3 ns, and the ring's frequency, the levels
 of o5p and its 20 to 80% edge are measured over 8 periods from 1.5 ns.
 
 The second run holds only ``cml2cmos`` and the divider, because every transistor of a circuit is
@@ -703,8 +703,8 @@ a missing period, a pulse shorter than 30% of the divided period and a reset ent
 
 The post script reads the plan back from the recorded bits, request and reference, and fails unless
 it is the plan above. It also fails on a missing or garbled log or raw file, a record that ends
-before the last launch, a reset that is never released, a clock less than 5% above the ring, or an
-edge at the buffer more than 30% off the ring's. It prints these figures:
+before the last launch, a reset that is never released, a clock less than 5% above the ring or more
+than 0.2% off the deck's own figure, or an edge at the buffer more than 30% off the ring's. It prints these figures:
 
 .. list-table::
    :header-rows: 1
