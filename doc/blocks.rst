@@ -704,7 +704,8 @@ a missing period, a pulse shorter than 30% of the divided period and a reset ent
 The post script reads the plan back from the recorded bits, request and reference, and fails unless
 it is the plan above. It also fails on a missing or garbled log or raw file, a record that ends
 before the last launch, a reset that is never released, a clock less than 5% above the ring or more
-than 0.2% off the deck's own figure, or an edge at the buffer more than 30% off the ring's. It prints these figures:
+than 0.2% off the deck's own figure, or an edge at the buffer more than 30% off the ring's. It
+prints these figures:
 
 .. list-table::
    :header-rows: 1
