@@ -137,8 +137,8 @@ def calibrated_preset():
     from cupll import calibration
 
     result = calibration.calibrate_corner(n=DIVIDE)
-    if result.noband:
-        raise RuntimeError("calibration found no band that brackets the target")
+    if result.band is None:
+        raise RuntimeError(f"calibration ended in {'NOREF' if result.noref else 'NOBAND'}")
     print(f"calibration: band {result.band}, code {result.code}, counts {result.counts}, "
           f"{result.cpu_minutes:.2f} CPU minutes", flush=True)
     return {"band": result.band, "code": result.code, "frequencies": result.frequencies.get(result.band),
