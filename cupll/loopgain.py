@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -144,6 +144,9 @@ TARGET_F3DB = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
 # Pump unit at vctrl = 0.31 V, a sixth of the code 0 current in tests/test_chargepump.py
 PUMP_UNIT = {"tt_0v70_25c": 17.68e-6, "ss_0v665_125c": 15.48e-6, "ff_0v735_m40c": 20.73e-6}
 
+# Precharge buffer offset at 3 sigma with mismatch on the preset alone, from tests/test_preset.py
+PRECHARGE_OFFSET = {"tt_0v70_25c": 43.0e-3, "ss_0v665_125c": 40.9e-3, "ff_0v735_m40c": 44.7e-3}
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 FILTER_LINE = re.compile(r"^\s*(R1|C1|C2)\s+\S+\s+\S+\s+\{([^}]*)\}", re.IGNORECASE | re.MULTILINE)
@@ -155,6 +158,7 @@ class Band:
     f_lo: float
     f_hi: float
     kvco: float
+    f_mid: float | None = None
 
     @property
     def lock_range(self):
@@ -179,6 +183,8 @@ class Row:
     units: float
     f3db: float
     phase_margin: float
+    band_windows: int = 1
+    pump_windows: int = 2
 
 
 def spice_number(text):
@@ -226,8 +232,57 @@ def read_ring_log(text, bands=calibration.BANDS):
 
 
 def read_ring_runs(folder, corners=CORNERS):
-    """Bands of every corner from FOLDER/CORNER/command.log, as a ring bench run leaves them."""
-    return {corner: read_ring_log((Path(folder) / corner / "command.log").read_text()) for corner in corners}
+    """Bands of every corner, from FOLDER/CORNER/command.log and the v_mid point of its tuning.csv."""
+    ring = {}
+    for corner in corners:
+        bands = read_ring_log((Path(folder) / corner / "command.log").read_text())
+        text = (Path(folder) / corner / "tuning.csv").read_text()
+        table = read_tuning(text)
+        if corner not in table:
+            raise ValueError(f"the tuning table of {corner} holds no rows for it")
+        v_lo, v_hi = read_levels(text)
+        ring[corner] = with_mid(bands, table[corner], middle(v_lo, v_hi))
+    return ring
+
+
+def middle(v_lo, v_hi):
+    # Round as the preset levels are
+    return round(0.5 * (v_lo + v_hi), 4)
+
+
+def read_levels(text):
+    """v_lo and v_hi of a ring run's tuning.csv, the same on every row."""
+    lines = [line.strip() for line in text.strip().splitlines() if line.strip()]
+    if not lines or lines[0].split(",")[4:6] != ["v_lo", "v_hi"]:
+        raise ValueError("the tuning table lacks its v_lo and v_hi columns")
+    levels = set()
+    for line in lines[1:]:
+        try:
+            levels.add(tuple(float(value) for value in line.split(",")[4:6]))
+        except ValueError:
+            raise ValueError(f"unreadable levels in tuning row {line!r}") from None
+    if len(levels) != 1 or len(next(iter(levels))) != 2:
+        raise ValueError(f"the tuning table holds {len(levels)} sets of levels, not one")
+    v_lo, v_hi = levels.pop()
+    if not (math.isfinite(v_lo) and math.isfinite(v_hi) and v_lo < v_hi):
+        raise ValueError(f"levels {v_lo} and {v_hi} V are not a lock range")
+    return v_lo, v_hi
+
+
+def with_mid(bands, curves, v_mid):
+    """The same bands with their frequency at v_mid, read from the tuning curves."""
+    table = {}
+    for band, entry in bands.items():
+        if band not in curves:
+            raise ValueError(f"band {band} has no tuning curve")
+        volts, hertz = curves[band]
+        if not volts[0] <= v_mid <= volts[-1]:
+            raise ValueError(f"band {band}: v_mid {v_mid} V lies outside the curve")
+        f_mid = float(np.interp(v_mid, volts, hertz))
+        if not entry.f_lo < f_mid < entry.f_hi:
+            raise ValueError(f"band {band}: {f_mid / 1e9:.3f} GHz at v_mid lies outside its lock range")
+        table[band] = replace(entry, f_mid=f_mid)
+    return table
 
 
 def read_tuning(text):
@@ -263,8 +318,8 @@ def bands_over(curves, v_lo, v_hi):
     for band, (volts, hertz) in curves.items():
         if not volts[0] <= v_lo < v_hi <= volts[-1]:
             raise ValueError(f"band {band}: {v_lo} to {v_hi} V lies outside the curve's {volts[0]} to {volts[-1]} V")
-        f_lo, f_hi = np.interp([v_lo, v_hi], volts, hertz)
-        table[band] = Band(float(f_lo), float(f_hi), float((f_hi - f_lo) / (v_hi - v_lo)))
+        f_lo, f_mid, f_hi = np.interp([v_lo, middle(v_lo, v_hi), v_hi], volts, hertz)
+        table[band] = Band(float(f_lo), float(f_hi), float((f_hi - f_lo) / (v_hi - v_lo)), float(f_mid))
     return table
 
 
@@ -276,7 +331,7 @@ def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners
     v_lo stays where the ring run put it.
     """
     ring = {}
-    logged = read_ring_runs(folder, corners)
+    logged = {corner: read_ring_log((Path(folder) / corner / "command.log").read_text()) for corner in corners}
     span = logged[reference][0].lock_range
     for corner in corners:
         table = read_tuning((Path(folder) / corner / "tuning.csv").read_text())
@@ -295,15 +350,21 @@ def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners
     return ring
 
 
-def chosen_band(bands, n):
-    """Band and counts that the calibration's search gives at this N."""
-    def counts(band):
-        return tuple(calibration.count_edges(value, n) for value in (bands[band].f_lo, bands[band].f_hi))
+def chosen_band(bands, n, product=calibration.PRODUCT, start=None):
+    """Calibration that the controller's counts give at this N: v_mid for BAND, v_lo and v_hi for PUMP."""
+    def count_mid(band):
+        if bands[band].f_mid is None:
+            raise ValueError(f"band {band} has no frequency at v_mid")
+        return calibration.count_edges(bands[band].f_mid, n, calibration.BAND_WINDOW)
 
-    result = calibration.search(n, counts)
-    if result.noband:
+    def count_pump(band):
+        return tuple(calibration.count_edges(value, n, calibration.PUMP_WINDOW)
+                     for value in (bands[band].f_lo, bands[band].f_hi))
+
+    result = calibration.calibrate_counts(n, count_mid, count_pump, start, product)
+    if result.band is None:
         raise ValueError(f"no band brackets N = {n}")
-    return result.band, result.counts[result.band]
+    return result
 
 
 def corner_loop(corner, filter_values, units, unit_current, band, n, delay=None):
@@ -329,12 +390,14 @@ def loop_table(ring, filter_values, unit_current, product=calibration.PRODUCT, t
         if corner not in unit_current:
             raise ValueError(f"no pump unit current for {corner}")
         for n in calibration.N_RANGE:
-            band, (low, high) = chosen_band(bands, n)
-            code, clamped = calibration.pump_code(low, high, product)
+            result = chosen_band(bands, n, product)
+            band, code = result.band, result.code
+            low, high = result.counts[band]
             loop = corner_loop(corner, filter_values, calibration.FIXED_UNITS + code, unit_current[corner],
                                bands[band], n)
             units = ideal_units(corner, filter_values, unit_current[corner], bands[band], n, target)
-            rows.append(Row(corner, n, band, high - low, code, clamped, units, loop.f3db(), loop.phase_margin()))
+            rows.append(Row(corner, n, band, high - low, code, result.clamped, units, loop.f3db(),
+                            loop.phase_margin(), *result.windows))
     return rows
 
 
@@ -356,11 +419,56 @@ def centred_product(ring):
 
     The unit count 6 + code is P / D, so P = sqrt(6 * 13 * D_min * D_max) gives equal ratios at both ends.
     """
-    differences = [high - low for bands in ring.values() for n in calibration.N_RANGE
-                   for _, (low, high) in [chosen_band(bands, n)]]
+    low, high = difference_range(ring)
     low_units = calibration.FIXED_UNITS
     high_units = calibration.FIXED_UNITS + calibration.CODE_MAX
-    return round(math.sqrt(low_units * high_units * min(differences) * max(differences)))
+    return round(math.sqrt(low_units * high_units * low * high))
+
+
+def difference_range(ring):
+    """Least and greatest count difference D of the bands that the calibration keeps."""
+    differences = []
+    for bands in ring.values():
+        for n in calibration.N_RANGE:
+            result = chosen_band(bands, n)
+            low, high = result.counts[result.band]
+            differences.append(high - low)
+    return min(differences), max(differences)
+
+
+def start_table(ring):
+    """Start band for every N with the fewest BAND counts at the worst corner, and that count.
+
+    Ties go to the fewest counts over all corners and then to the lower band.
+    """
+    table = {}
+    for n in calibration.N_RANGE:
+        scores = []
+        for start in range(calibration.BANDS):
+            windows = []
+            for bands in ring.values():
+                result = chosen_band(bands, n, start=start)
+                windows.append(result.windows[0])
+            scores.append((max(windows), sum(windows), start))
+        worst, _, start = min(scores)
+        table[n] = (start, worst)
+    return table
+
+
+CALIBRATION_SOURCE = Path(calibration.__file__)
+PRODUCT_LINES = re.compile(r"^# Centred on count differences of \d+ to \d+ in \d+ cycles\nPRODUCT = \d+$",
+                           re.MULTILINE)
+
+
+def write_product(path, product, low, high):
+    """Put a new product and the count differences it is centred on into the calibration source."""
+    text = Path(path).read_text()
+    found = PRODUCT_LINES.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{path} holds {len(found)} product lines, not one")
+    lines = (f"# Centred on count differences of {low} to {high} in {calibration.PUMP_WINDOW} cycles\n"
+             f"PRODUCT = {product}")
+    Path(path).write_text(PRODUCT_LINES.sub(lines, text))
 
 
 def unit_factor(ring, filter_values, unit_current, product, target=TARGET_F3DB):
@@ -379,19 +487,28 @@ def within_limits(rows):
 
 
 def print_table(rows, product):
-    print(f"{'corner':15} {'N':>3} {'band':>4} {'D':>4} {'P/D':>6} {'code':>4} {'units':>6} {'f3db':>9} {'margin':>8}")
+    print(f"{'corner':15} {'N':>3} {'band':>4} {'BAND':>4} {'D':>4} {'P/D':>6} {'code':>4} {'units':>6} "
+          f"{'f3db':>9} {'margin':>8}")
     for row in rows:
-        print(f"{row.corner:15} {row.n:3d} {row.band:4d} {row.difference:4d} {product / row.difference:6.2f} "
-              f"{row.code:4d}{'*' if row.clamped else ' '}{row.units:6.2f} {row.f3db / 1e6:6.2f} MHz "
-              f"{row.phase_margin:5.1f} deg", flush=True)
+        print(f"{row.corner:15} {row.n:3d} {row.band:4d} {row.band_windows:4d} {row.difference:4d} "
+              f"{product / row.difference:6.2f} {row.code:4d}{'*' if row.clamped else ' '}{row.units:6.2f} "
+              f"{row.f3db / 1e6:6.2f} MHz {row.phase_margin:5.1f} deg", flush=True)
+
+
+def start_offsets(rows, ring, offsets):
+    """Frequency error at CLOSE in percent, for each corner's offset of the precharged vctrl from v_mid."""
+    return [100 * offsets[row.corner] * ring[row.corner][row.band].kvco / (row.n * calibration.F_REF)
+            for row in rows]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop bandwidth and margin for every N and corner of a ring run.")
-    parser.add_argument("ring", help="folder with CORNER/command.log of a ring bench run")
+    parser.add_argument("ring", help="folder with CORNER/command.log and CORNER/tuning.csv of a ring bench run")
     parser.add_argument("--filter", default=str(Path(__file__).resolve().parent.parent / "spice" / "loopfilter.sp"),
                         help="loop filter netlist")
     parser.add_argument("--product", type=int, default=calibration.PRODUCT, help="product P of the code rule")
+    parser.add_argument("--write-product", action="store_true",
+                        help="centre P on this ring run, write it into cupll/calibration.py and use it")
     parser.add_argument("--range-follows-pump", action="store_true",
                         help="set each corner's lock range in proportion to the pump unit times res_scale, "
                              "as the preset makes it, in place of the ring run's own")
@@ -402,31 +519,55 @@ def main(argv=None):
     else:
         ring = read_ring_runs(arguments.ring)
     filter_values = read_filter(Path(arguments.filter).read_text())
+    product = arguments.product
+
+    # Centre P on this run and write it into the calibration source
+    if arguments.write_product:
+        low, high = difference_range(ring)
+        product = centred_product(ring)
+        write_product(CALIBRATION_SOURCE, product, low, high)
+        print(f"wrote P = {product} into {CALIBRATION_SOURCE} (D from {low} to {high}), thresholds "
+              f"{', '.join(str(value) for value in calibration.thresholds(product))}", flush=True)
+
     print(f"ring run {arguments.ring}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
-          f"C2 {filter_values.c2 * 1e12:.2f} pF, P {arguments.product}", flush=True)
+          f"C2 {filter_values.c2 * 1e12:.2f} pF, P {product} at {calibration.PUMP_WINDOW} cycles", flush=True)
     for corner, bands in ring.items():
         print(f"  {corner}: unit {PUMP_UNIT[corner] * 1e6:.2f} uA, lock range {bands[0].lock_range * 1e3:.1f} mV, "
               f"K_VCO {bands[7].kvco / 1e9:.1f} to {bands[0].kvco / 1e9:.1f} GHz/V", flush=True)
 
-    rows = loop_table(ring, filter_values, PUMP_UNIT, arguments.product)
-    print_table(rows, arguments.product)
-    print(f"P/D is the rule's unit count before rounding, units the count that puts the -3 dB point on "
-          f"{TARGET_F3DB / 1e6:.2f} MHz, and * marks a clamped code")
+    rows = loop_table(ring, filter_values, PUMP_UNIT, product)
+    print_table(rows, product)
+    print(f"BAND is the number of counts at v_mid, P/D the rule's unit count before rounding, units the count "
+          f"that puts the -3 dB point on {TARGET_F3DB / 1e6:.2f} MHz, and * marks a clamped code")
     for label, row in worst_cases(rows).items():
         print(f"{label:22}: {row.corner}, N {row.n}, band {row.band}, code {row.code}, units {row.units:.2f}, "
               f"{row.f3db / 1e6:.2f} MHz, {row.phase_margin:.1f} deg")
 
     # Room left at both ends of the code range
     high_units = calibration.FIXED_UNITS + calibration.CODE_MAX
-    least = arguments.product / max(row.difference for row in rows)
-    most = arguments.product / min(row.difference for row in rows)
+    least = product / max(row.difference for row in rows)
+    most = product / min(row.difference for row in rows)
     print(f"rule's unit count {least:.2f} to {most:.2f}: {100 * (least / calibration.FIXED_UNITS - 1):.1f}% above "
           f"{calibration.FIXED_UNITS} and {100 * (1 - most / high_units):.1f}% under {high_units}")
 
+    # Count windows and the start of LOCKWAIT
+    band_counts = max(row.band_windows for row in rows)
+    steps = sum(1 for row in rows if row.pump_windows > 2)
+    print(f"BAND takes 1 to {band_counts} counts of {calibration.BAND_WINDOW}, and PUMP steps a band in {steps} "
+          f"of {len(rows)} cases")
+    table = start_table(ring)
+    print("start band with the fewest counts at the worst corner: "
+          + ", ".join(f"N {n}: {start} ({worst})" for n, (start, worst) in table.items()))
+    offsets = start_offsets(rows, ring, PRECHARGE_OFFSET)
+    for corner in ring:
+        mine = [value for row, value in zip(rows, offsets) if row.corner == corner]
+        print(f"  {corner}: a precharge offset of {PRECHARGE_OFFSET[corner] * 1e3:.1f} mV starts LOCKWAIT "
+              f"{min(mine):.1f} to {max(mine):.1f}% off frequency")
+
     # Product and unit current that centre the code range and the bandwidth
-    product = centred_product(ring)
-    factor = unit_factor(ring, filter_values, PUMP_UNIT, product)
-    print(f"centred product P = {product}, unit current times {factor:.3f} "
+    centred = centred_product(ring)
+    factor = unit_factor(ring, filter_values, PUMP_UNIT, centred)
+    print(f"centred product P = {centred}, unit current times {factor:.3f} "
           f"({PUMP_UNIT['tt_0v70_25c'] * factor * 1e6:.2f} uA at tt)")
     ok = within_limits(rows)
     print(f"bw_min_mhz = {min(row.f3db for row in rows) / 1e6:.3f}")

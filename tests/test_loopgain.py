@@ -133,46 +133,117 @@ def test_size_filter_rejects_bad_ratios():
 
 # sizing over N and corners
 
-# Ring bench at tt_0v70_25c, frequencies at v_lo = 0.26 V and v_hi = 0.34 V in GHz
-TYPICAL = {0: (3.388, 5.565), 1: (2.874, 4.837), 2: (2.402, 4.101), 3: (2.112, 3.629),
-           4: (1.754, 3.027), 5: (1.589, 2.747), 6: (1.425, 2.464), 7: (1.313, 2.272)}
-SPAN = 0.08
+# Ring bench at tt_0v70_25c, GHz at v_lo = 0.2538, v_mid = 0.2933 and v_hi = 0.3327 V
+TYPICAL = {0: (3.435, 4.513, 5.567), 1: (2.746, 3.660, 4.575), 2: (2.181, 2.924, 3.677),
+           3: (1.861, 2.501, 3.152), 4: (1.494, 2.010, 2.535), 5: (1.334, 1.795, 2.265),
+           6: (1.178, 1.586, 2.002), 7: (1.075, 1.448, 1.827)}
+LEVELS = (0.2538, 0.2933, 0.3327)
+SPAN = LEVELS[2] - LEVELS[0]
+SWEEP = (0.20,) + LEVELS + (0.3827,)
 FILTER = loopgain.Filter(130, 800e-12, 27e-12)
 UNIT = {"tt_0v70_25c": 17.68e-6}
 
 
-def ring_log(table=TYPICAL, span=SPAN):
-    lines = ["ring bench at tt_0v70_25c: vtune 0.2 to 0.39 V", "fmin_ghz = 1.313"]
-    for band, (low, high) in table.items():
+def scaled(table, factor):
+    return {band: tuple(value * factor for value in values) for band, values in table.items()}
+
+
+def ring_log(table=TYPICAL):
+    lines = [f"ring bench at tt_0v70_25c: preset levels v_lo {LEVELS[0]} V and v_hi {LEVELS[2]} V",
+             "fmin_ghz = 1.075"]
+    for band, (low, _, high) in table.items():
         lines += [f"band{band}_fmin_ghz = {low}", f"band{band}_fmax_ghz = {high}",
-                  f"band{band}_ratio = {high / low:.5f}", f"kvco{band}_mhz_per_v = {(high - low) / span * 1e3:.6g}"]
+                  f"band{band}_ratio = {high / low:.5f}", f"kvco{band}_mhz_per_v = {(high - low) / SPAN * 1e3:.6g}"]
     return "\n".join(lines) + "\n"
 
 
+def tuning_csv(corner="tt_0v70_25c", table=TYPICAL):
+    # Straight lines through the three levels' points, continued to the floor and the top
+    lines = ["corner,band,vtune,freq_ghz,v_lo,v_hi"]
+    for band, (low, middle, high) in table.items():
+        values = (low - (high - low) * (LEVELS[0] - SWEEP[0]) / SPAN, low, middle, high,
+                  high + (high - low) * (SWEEP[-1] - LEVELS[2]) / SPAN)
+        for vtune, value in zip(SWEEP, values):
+            lines.append(f"{corner},{band},{vtune},{value:.6f},{LEVELS[0]},{LEVELS[2]}")
+    return "\n".join(lines) + "\n"
+
+
+def write_run(folder, corners, table=TYPICAL):
+    for corner in corners:
+        (folder / corner).mkdir()
+        (folder / corner / "command.log").write_text(ring_log(table))
+        (folder / corner / "tuning.csv").write_text(tuning_csv(corner, table))
+
+
+def typical_ring(tmp_path, table=TYPICAL, corner="tt_0v70_25c"):
+    write_run(tmp_path, [corner], table)
+    return loopgain.read_ring_runs(tmp_path, [corner])
+
+
 def row(corner="tt_0v70_25c", n=15, f3db=8e6, margin=62.0, units=8.5):
-    return loopgain.Row(corner, n, 1, 134, 3, False, units, f3db, margin)
+    return loopgain.Row(corner, n, 1, 63, 2, False, units, f3db, margin)
 
 
 def test_read_ring_log_known_answer():
     bands = loopgain.read_ring_log(ring_log())
     print(f"band 1: {bands[1].f_lo / 1e9:.3f} to {bands[1].f_hi / 1e9:.3f} GHz, {bands[1].kvco / 1e9:.2f} GHz/V")
     assert sorted(bands) == list(range(8))
-    assert bands[1].f_lo == pytest.approx(2.874e9) and bands[1].f_hi == pytest.approx(4.837e9)
-    assert bands[1].kvco == pytest.approx(24.54e9, rel=1e-3)
+    assert bands[1].f_lo == pytest.approx(2.746e9) and bands[1].f_hi == pytest.approx(4.575e9)
+    assert bands[1].kvco == pytest.approx(23.18e9, rel=1e-3)
     assert bands[1].lock_range == pytest.approx(SPAN, rel=1e-4)
+    assert bands[1].f_mid is None
 
 
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("band3_fmax_ghz", "band3_fmx_ghz"),
     lambda text: text.replace("kvco5_mhz_per_v = ", "kvco5_mhz_per_v = nan"),
-    lambda text: text.replace("band2_fmin_ghz = 2.402", "band2_fmin_ghz = 4.2"),
-    lambda text: text.replace("band0_fmin_ghz = 3.388", "band0_fmin_ghz = -3.388"),
-    lambda text: text + "band1_fmin_ghz = 2.874\n",
+    lambda text: text.replace("band2_fmin_ghz = 2.181", "band2_fmin_ghz = 4.2"),
+    lambda text: text.replace("band0_fmin_ghz = 3.435", "band0_fmin_ghz = -3.435"),
+    lambda text: text + "band1_fmin_ghz = 2.746\n",
     lambda text: "",
 ])
 def test_read_ring_log_rejects_garbled_logs(damage):
     with pytest.raises(ValueError):
         loopgain.read_ring_log(damage(ring_log()))
+
+
+def test_read_ring_runs_adds_v_mid(tmp_path):
+    ring = typical_ring(tmp_path)
+    bands = ring["tt_0v70_25c"]
+    print(f"band 1 at v_mid: {bands[1].f_mid / 1e9:.4f} GHz")
+    assert bands[1].f_mid == pytest.approx(3.660e9, rel=1e-6)
+    assert bands[7].f_mid == pytest.approx(1.448e9, rel=1e-6)
+    assert loopgain.middle(0.2538, 0.3327) == 0.2933
+
+
+def test_read_ring_runs_fails_without_its_tuning_table(tmp_path):
+    write_run(tmp_path, ["tt_0v70_25c"])
+    (tmp_path / "tt_0v70_25c" / "tuning.csv").unlink()
+    with pytest.raises(FileNotFoundError):
+        loopgain.read_ring_runs(tmp_path, ["tt_0v70_25c"])
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace(",v_lo,v_hi", ",v_low,v_hi"),
+    lambda text: text.replace("tt_0v70_25c,4,0.3327,2.535000,0.2538,0.3327", "tt_0v70_25c,4,0.3327,2.535000,0.2538,0.34"),
+    lambda text: text.replace("tt_0v70_25c,4,0.3327,2.535000,0.2538,0.3327", "tt_0v70_25c,4,0.3327,2.535000,0.2538,x"),
+    lambda text: text.replace(",0.2538,0.3327", ",0.3327,0.2538"),
+])
+def test_read_levels_rejects_garbled_tables(damage):
+    text = damage(tuning_csv())
+    assert text != tuning_csv()
+    with pytest.raises(ValueError):
+        loopgain.read_levels(text)
+
+
+def test_with_mid_needs_v_mid_inside_the_lock_range():
+    curves = loopgain.read_tuning(tuning_csv())["tt_0v70_25c"]
+    bands = loopgain.read_ring_log(ring_log())
+    assert loopgain.with_mid(bands, curves, 0.2933)[2].f_mid == pytest.approx(2.924e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        loopgain.with_mid(bands, curves, 0.36)
+    with pytest.raises(ValueError):
+        loopgain.with_mid(bands, curves, 0.45)
 
 
 def test_read_filter_known_netlist():
@@ -188,49 +259,65 @@ def test_read_filter_known_netlist():
         loopgain.read_filter(netlist.replace("130*res_scale", "130"))
 
 
-def test_loop_table_known_answer():
-    ring = {"tt_0v70_25c": loopgain.read_ring_log(ring_log())}
-    rows = loopgain.loop_table(ring, FILTER, UNIT, 1176)
+def test_chosen_band_follows_the_controller(tmp_path):
+    bands = typical_ring(tmp_path)["tt_0v70_25c"]
+    result = loopgain.chosen_band(bands, 15, 528, start=1)
+    print(f"N 15: band {result.band}, BAND {result.mid_counts}, PUMP {result.counts}, code {result.code}")
+    assert (result.band, result.code) == (1, 2)
+    assert result.mid_counts == {1: 62, 0: 77} and result.counts == {1: (93, 156)}
+    result = loopgain.chosen_band(bands, 8, 528, start=6)
+    assert result.band == 4 and result.mid_counts == {6: 50, 5: 57, 4: 64}
+    with pytest.raises(ValueError, match="v_mid"):
+        loopgain.chosen_band(loopgain.read_ring_log(ring_log()), 15, 528)
+
+
+def test_loop_table_known_answer(tmp_path):
+    ring = typical_ring(tmp_path)
+    rows = loopgain.loop_table(ring, FILTER, UNIT, 528)
     by_n = {entry.n: entry for entry in rows}
     assert [entry.n for entry in rows] == list(range(8, 16))
 
-    # N = 15 takes band 1, counts 196 and 330, so D = 134 and 9 units at P = 1176
+    # N = 15 takes band 1, counts 93 and 156 in 128 cycles, so D = 63 and 8 units at P = 528
     entry = by_n[15]
-    kvco = (4.837e9 - 2.874e9) / SPAN
-    loop = Loop(icp=9 * 17.68e-6, r1=130, c1=800e-12, c2=27e-12, kvco=kvco, n=15)
+    kvco = (4.575e9 - 2.746e9) / SPAN
+    loop = Loop(icp=8 * 17.68e-6, r1=130, c1=800e-12, c2=27e-12, kvco=kvco, n=15)
     print(f"N 15: band {entry.band}, D {entry.difference}, code {entry.code}, {entry.f3db / 1e6:.3f} MHz, "
           f"{entry.phase_margin:.2f} deg, ideal units {entry.units:.2f}")
-    assert (entry.band, entry.difference, entry.code, entry.clamped) == (1, 134, 3, False)
-    assert entry.f3db == pytest.approx(loop.f3db(), rel=1e-9)
-    assert entry.phase_margin == pytest.approx(loop.phase_margin(), rel=1e-9)
+    assert (entry.band, entry.difference, entry.code, entry.clamped) == (1, 63, 2, False)
+    assert (entry.band_windows, entry.pump_windows) == (2, 2)
+    # The log prints K_VCO to six digits
+    assert entry.f3db == pytest.approx(loop.f3db(), rel=1e-5)
+    assert entry.phase_margin == pytest.approx(loop.phase_margin(), rel=1e-5)
 
     # Crossover of a type-two loop well above its zero is about I_cp R1 K_VCO / (2 pi N)
-    estimate = 9 * 17.68e-6 * 130 * kvco / (2 * math.pi * 15)
+    estimate = 8 * 17.68e-6 * 130 * kvco / (2 * math.pi * 15)
     assert loop.crossover() == pytest.approx(estimate, rel=0.15)
-    assert 7e6 < entry.f3db < 9e6 and 58 < entry.phase_margin < 66
+    assert 6e6 < entry.f3db < 9e6 and 58 < entry.phase_margin < 66
 
     # The ideal unit count puts the bandwidth on the target, and twice the unit current halves it
     ideal = Loop(icp=entry.units * 17.68e-6, r1=130, c1=800e-12, c2=27e-12, kvco=kvco, n=15)
     assert ideal.f3db() == pytest.approx(loopgain.TARGET_F3DB, rel=1e-4)
-    doubled = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6}, 1176)
+    doubled = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6}, 528)
     assert {entry.n: entry.units for entry in doubled}[15] == pytest.approx(entry.units / 2, rel=1e-3)
 
 
-def test_loop_table_scales_the_filter_at_a_corner():
-    ring = {"ss_0v665_125c": loopgain.read_ring_log(ring_log())}
-    entry = loopgain.loop_table(ring, FILTER, {"ss_0v665_125c": 17.68e-6}, 1176)[-1]
-    kvco = (4.837e9 - 2.874e9) / SPAN
-    loop = Loop(icp=9 * 17.68e-6, r1=130 * 1.15, c1=800e-12 * 1.1, c2=27e-12 * 1.1, kvco=kvco, n=15)
-    assert entry.f3db == pytest.approx(loop.f3db(), rel=1e-9)
+def test_loop_table_scales_the_filter_at_a_corner(tmp_path):
+    ring = typical_ring(tmp_path, corner="ss_0v665_125c")
+    entry = loopgain.loop_table(ring, FILTER, {"ss_0v665_125c": 17.68e-6}, 528)[-1]
+    kvco = (4.575e9 - 2.746e9) / SPAN
+    loop = Loop(icp=8 * 17.68e-6, r1=130 * 1.15, c1=800e-12 * 1.1, c2=27e-12 * 1.1, kvco=kvco, n=15)
+    assert entry.f3db == pytest.approx(loop.f3db(), rel=1e-5)
 
 
-def test_loop_table_fails_without_a_band_or_a_unit():
-    ring = {"tt_0v70_25c": loopgain.read_ring_log(ring_log({band: (low * 0.6, high * 0.6)
-                                                            for band, (low, high) in TYPICAL.items()}))}
+def test_loop_table_fails_without_a_band_or_a_unit(tmp_path):
+    (tmp_path / "slow").mkdir()
+    ring = typical_ring(tmp_path / "slow", scaled(TYPICAL, 0.6))
     with pytest.raises(ValueError, match="no band"):
         loopgain.loop_table(ring, FILTER, UNIT)
+    (tmp_path / "fast").mkdir()
+    ring = typical_ring(tmp_path / "fast", corner="ff_0v735_m40c")
     with pytest.raises(ValueError, match="no pump unit"):
-        loopgain.loop_table({"ff_0v735_m40c": loopgain.read_ring_log(ring_log())}, FILTER, UNIT)
+        loopgain.loop_table(ring, FILTER, UNIT)
 
 
 def test_worst_cases_in_both_orders():
@@ -252,52 +339,68 @@ def test_within_limits():
     assert not loopgain.within_limits([row(f3db=5.5e6), row()])
     assert not loopgain.within_limits([row(), row(f3db=10.5e6)])
     assert not loopgain.within_limits([row(margin=54.9), row()])
-    assert not loopgain.within_limits([loopgain.Row("tt_0v70_25c", 8, 6, 60, 7, True, 20.0, 8e6, 62.0)])
+    assert not loopgain.within_limits([loopgain.Row("tt_0v70_25c", 8, 6, 30, 7, True, 20.0, 8e6, 62.0)])
 
 
-def test_centred_product_known_answer():
-    ring = {"tt_0v70_25c": loopgain.read_ring_log(ring_log())}
-    differences = [entry.difference for entry in loopgain.loop_table(ring, FILTER, UNIT)]
+def test_centred_product_known_answer(tmp_path):
+    ring = typical_ring(tmp_path)
+    differences = [entry.difference for entry in loopgain.loop_table(ring, FILTER, UNIT, 528)]
     product = loopgain.centred_product(ring)
     print(f"count differences {min(differences)} to {max(differences)}, product {product}")
+    assert loopgain.difference_range(ring) == (min(differences), max(differences))
     assert product == round(math.sqrt(6 * 13 * min(differences) * max(differences)))
-    assert product / max(differences) / 6 == pytest.approx(13 / (product / min(differences)), rel=2e-3)
+    assert product / max(differences) / 6 == pytest.approx(13 / (product / min(differences)), rel=0.02)
+
+    # Counts in 128 cycles give half the differences and half the product of 256
+    assert 40 < min(differences) < max(differences) < 90
 
 
-def test_unit_factor_centres_the_bandwidth():
-    ring = {"tt_0v70_25c": loopgain.read_ring_log(ring_log())}
-    factor = loopgain.unit_factor(ring, FILTER, UNIT, 1176)
-    rows = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 17.68e-6 * factor}, 1176)
+def test_unit_factor_centres_the_bandwidth(tmp_path):
+    ring = typical_ring(tmp_path)
+    factor = loopgain.unit_factor(ring, FILTER, UNIT, 528)
+    rows = loopgain.loop_table(ring, FILTER, {"tt_0v70_25c": 17.68e-6 * factor}, 528)
     centre = math.sqrt(min(entry.f3db for entry in rows) * max(entry.f3db for entry in rows))
     print(f"unit factor {factor:.4f}, centre {centre / 1e6:.3f} MHz")
     assert centre == pytest.approx(loopgain.TARGET_F3DB, rel=1e-3)
-    assert loopgain.unit_factor(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6}, 1176) == pytest.approx(factor / 2, rel=1e-3)
+    assert loopgain.unit_factor(ring, FILTER, {"tt_0v70_25c": 2 * 17.68e-6}, 528) == pytest.approx(factor / 2, rel=1e-3)
 
 
-# tuning curves and other lock ranges
+def test_start_table_and_band_counts(tmp_path):
+    ring = typical_ring(tmp_path)
+    table = loopgain.start_table(ring)
+    print(f"start table {table}")
 
-def tuning_csv(corner="tt_0v70_25c"):
-    lines = ["corner,band,vtune,freq_ghz,v_lo,v_hi"]
-    for band, (low, high) in TYPICAL.items():
-        for vtune in (0.20, 0.26, 0.30, 0.34, 0.39):
-            lines.append(f"{corner},{band},{vtune},{low + (high - low) * (vtune - 0.26) / SPAN:.6f},0.26,0.34")
-    return "\n".join(lines) + "\n"
+    # A start on the band that the search keeps needs one count, or two when it must look past it
+    for n, (start, worst) in table.items():
+        result = loopgain.chosen_band(ring["tt_0v70_25c"], n, 528, start=start)
+        assert worst == result.windows[0] <= 2
+        assert start in (result.band, result.band - 1, result.band + 1)
+    assert table[15][0] in (0, 1) and table[8][0] in (4, 5)
+
+
+def test_start_offsets_known_answer():
+    bands = {1: loopgain.Band(2.746e9, 4.575e9, 23.18e9, 3.66e9)}
+    offsets = loopgain.start_offsets([row(n=15)], {"tt_0v70_25c": bands}, {"tt_0v70_25c": 0.045})
+    assert offsets == [pytest.approx(100 * 0.045 * 23.18e9 / 3.75e9)]
+    assert offsets[0] == pytest.approx(27.8, abs=0.1)
 
 
 def test_bands_over_a_narrower_range():
     curves = loopgain.read_tuning(tuning_csv())["tt_0v70_25c"]
-    bands = loopgain.bands_over(curves, 0.26, 0.30)
-    assert bands[1].f_lo == pytest.approx(2.874e9, rel=1e-6)
-    assert bands[1].f_hi == pytest.approx((2.874e9 + 4.837e9) / 2, rel=1e-6)
-    assert bands[1].kvco == pytest.approx((4.837e9 - 2.874e9) / SPAN, rel=1e-5)
+    bands = loopgain.bands_over(curves, 0.2538, 0.2933)
+    assert bands[1].f_lo == pytest.approx(2.746e9, rel=1e-6)
+    assert bands[1].f_hi == pytest.approx(3.660e9, rel=1e-6)
+    assert loopgain.middle(0.2538, 0.2933) == pytest.approx(0.2736, abs=1e-9)
+    assert bands[1].f_mid == pytest.approx(2.746e9 + 0.914e9 * 0.0198 / 0.0395, rel=1e-6)
+    assert bands[1].kvco == pytest.approx((3.660e9 - 2.746e9) / 0.0395, rel=1e-5)
     with pytest.raises(ValueError):
-        loopgain.bands_over(curves, 0.26, 0.45)
+        loopgain.bands_over(curves, 0.2538, 0.45)
 
 
 @pytest.mark.parametrize("damage", [
     lambda text: text.replace("corner,band,vtune,freq_ghz", "corner,vtune,band,freq_ghz"),
-    lambda text: text.replace("tt_0v70_25c,3,0.3,", "tt_0v70_25c,3,0.3,x"),
-    lambda text: text.replace("tt_0v70_25c,2,0.39,", "tt_0v70_25c,2,0.19,"),
+    lambda text: text.replace("tt_0v70_25c,3,0.2933,", "tt_0v70_25c,3,0.2933,x"),
+    lambda text: text.replace("tt_0v70_25c,2,0.3827,", "tt_0v70_25c,2,0.19,"),
     lambda text: text + "tt_0v70_25c,4\n",
     lambda text: "",
 ])
@@ -306,33 +409,49 @@ def test_read_tuning_rejects_garbled_tables(damage):
         loopgain.read_tuning(damage(tuning_csv()))
 
 
-def write_run(folder, corners):
-    for corner in corners:
-        (folder / corner).mkdir()
-        (folder / corner / "command.log").write_text(ring_log())
-        (folder / corner / "tuning.csv").write_text(tuning_csv(corner))
-
-
 def test_ranges_following_pump(tmp_path):
     corners = ("tt_0v70_25c", "ss_0v665_125c")
     write_run(tmp_path, corners)
 
-    # A unit at 1/res_scale keeps the range, a unit twice as strong at ss doubles it
+    # A unit at 1/res_scale keeps the range, a unit 1.25 times as strong at ss widens it by as much
     units = {"tt_0v70_25c": 17.68e-6, "ss_0v665_125c": 17.68e-6 / 1.15}
     ring = loopgain.ranges_following_pump(tmp_path, units, corners=corners)
-    assert ring["ss_0v665_125c"][1].lock_range == pytest.approx(SPAN, rel=1e-6)
+    assert ring["ss_0v665_125c"][1].lock_range == pytest.approx(SPAN, rel=1e-5)
+    assert ring["ss_0v665_125c"][1].f_mid == pytest.approx(3.660e9, rel=1e-4)
     units["ss_0v665_125c"] = 17.68e-6 / 1.15 * 1.25
     ring = loopgain.ranges_following_pump(tmp_path, units, corners=corners)
-    assert ring["ss_0v665_125c"][1].lock_range == pytest.approx(1.25 * SPAN, rel=1e-6)
-    assert ring["ss_0v665_125c"][1].f_lo == pytest.approx(2.874e9, rel=1e-6)
+    assert ring["ss_0v665_125c"][1].lock_range == pytest.approx(1.25 * SPAN, rel=1e-5)
+    assert ring["ss_0v665_125c"][1].f_lo == pytest.approx(2.746e9, rel=1e-6)
 
 
-def test_main_reports_and_fails_on_a_missing_run(tmp_path, capsys):
+def test_write_product_replaces_both_lines(tmp_path):
+    source = tmp_path / "calibration.py"
+    source.write_text("F_REF = 250e6\n\n# Centred on count differences of 47 to 76 in 128 cycles\nPRODUCT = 528\n\nX = 1\n")
+    loopgain.write_product(source, 512, 45, 75)
+    text = source.read_text()
+    assert "# Centred on count differences of 45 to 75 in 128 cycles\nPRODUCT = 512\n\nX = 1\n" in text
+    assert text.count("PRODUCT") == 1
+    source.write_text("PRODUCT = 528\n")
+    with pytest.raises(ValueError, match="0 product lines"):
+        loopgain.write_product(source, 512, 45, 75)
+
+
+def test_main_writes_the_centred_product(tmp_path, capsys, monkeypatch):
     write_run(tmp_path, CORNERS)
-    assert loopgain.main([str(tmp_path)]) in (0, 1)
+    source = tmp_path / "calibration.py"
+    source.write_text("# Centred on count differences of 1 to 2 in 128 cycles\nPRODUCT = 11\n")
+    monkeypatch.setattr(loopgain, "CALIBRATION_SOURCE", source)
+    assert loopgain.main([str(tmp_path), "--write-product"]) in (0, 1)
     printed = capsys.readouterr().out
-    assert "bw_min_mhz = " in printed and "pm_min_deg = " in printed
+    low, high = loopgain.difference_range(loopgain.read_ring_runs(tmp_path))
+    product = round(math.sqrt(78 * low * high))
+    assert f"PRODUCT = {product}\n" in source.read_text()
+    assert f"P {product} at 128 cycles" in printed
+    assert "bw_min_mhz = " in printed and "pm_min_deg = " in printed and "starts LOCKWAIT" in printed
     assert printed.count("tt_0v70_25c ") == 8
+
+
+def test_main_fails_on_a_missing_run(tmp_path):
     with pytest.raises(FileNotFoundError):
         loopgain.main([str(tmp_path / "absent")])
 
@@ -344,7 +463,7 @@ def test_ranges_following_pump_needs_matching_files(tmp_path):
     (tmp_path / "ss_0v665_125c" / "tuning.csv").write_text(tuning_csv())
     with pytest.raises(ValueError, match="holds no rows"):
         loopgain.ranges_following_pump(tmp_path, units, corners=corners)
-    (tmp_path / "ss_0v665_125c" / "tuning.csv").write_text(tuning_csv("ss_0v665_125c").replace(",3.388000,", ",3.421880,"))
+    (tmp_path / "ss_0v665_125c" / "tuning.csv").write_text(tuning_csv("ss_0v665_125c").replace(",3.435000,", ",3.421880,"))
     with pytest.raises(ValueError, match="logged v_lo"):
         loopgain.ranges_following_pump(tmp_path, units, corners=corners)
     (tmp_path / "ss_0v665_125c" / "tuning.csv").unlink()
