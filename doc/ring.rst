@@ -561,62 +561,27 @@ the bias block, the preset, the ring and the taps.
      - ss, band 0 at v_hi, every block
      - 5 stopped and one unsettled (8 with attempt 1)
 
-The ring bench after the redesign gave the figures below (schematic, ``signoff sim
-signoff/cupll.toml ring --corner CORNER``). The range and overlap rows hold at every corner. The
-earlier figures are those of the single-device stage in the same tree. The ``Results`` section
-above still shows an older tree.
+The redesigned stage was first run through the ring bench on its own branch, before the merge with
+the V-to-I at 128 times its reference and the preset's 80 mV lock range, and it held the range and
+overlap rows at every corner there. The figures of the merged tree are those under Results, which
+the ring bench gave again at every corner on commit 4f0340a (ss fmax 4.283 GHz).
 
-.. list-table:: Ring bench, units and cross-coupled pair
-   :header-rows: 1
-
-   * - Corner
-     - fmin, fmax (GHz)
-     - Single devices
-     - Overlap (%)
-     - kvco_dev_pct
-     - Pushing (%/%)
-     - 3.75 GHz at, power
-     - CPU (min)
-   * - tt_0v70_25c
-     - 1.132, 5.756
-     - 1.313, 5.565
-     - 61.0 (71.9)
-     - 3.10
-     - 0.410
-     - band 1, 0.297 V, 1.51 mW
-     - 16.1
-   * - ss_0v665_125c
-     - 1.099, 5.117
-     - 1.248, 4.956
-     - 52.8 (72.2)
-     - 8.37
-     - 0.528
-     - band 1, 0.324 V, 1.59 mW
-     - 12.8
-   * - ff_0v735_m40c
-     - 1.224, 6.330
-     - 1.498, 6.378
-     - 65.1 (71.8)
-     - 4.17
-     - 0.450
-     - band 1, 0.275 V, 1.52 mW
-     - 16.3
-
-The gain drops by 5.5% at tt in band 1 over the lock range (23.2 against 24.5 GHz/V), and on the
-preset's wider range in the mismatch bench's nominal runs at tt by 11% in band 2 (18.6 against
-20.9 GHz/V) and 18% in band 4 (13.0 against 15.8 GHz/V). The tail currents are unchanged, so the
-power at a given vtune stays where it was. The cross-coupled pair bends band 0 over at the top at
-ss, which takes ``kvco_dev_pct`` to 8.37% against the project's ±6%. The smaller fixed capacitor
-leaves the bank a larger share of each node, so the overlap falls to 53 to 65%.
+On that branch the gain dropped by 5.5% at tt in band 1 over the lock range (23.2 against 24.5
+GHz/V), and on the preset's wider range in the mismatch bench's nominal runs at tt by 11% in band 2
+(18.6 against 20.9 GHz/V) and 18% in band 4 (13.0 against 15.8 GHz/V). The tail currents are
+unchanged, so the power at a given vtune stays where it was. The cross-coupled pair bends band 0
+over at the top at ss, which took ``kvco_dev_pct`` to 8.37% there, before the preset narrowed the
+lock range to 80 mV. The smaller fixed capacitor leaves the bank a larger share of each node, so the
+overlap falls.
 
 With every block under mismatch the V-to-I sets what is left. Its replica tail, replica loads,
 swing amplifier, diode and input are each one device, and the amplifier's input offset alone moves
 the replica level by up to about 30 mV (seed 5 at tt, whose replica sat 29 mV under vswing and
-whose ring stopped). A V-to-I with those devices split into units (8 replica tail units, 4 on and
-off units, 5 load units a side, 8 amplifier input units a side, 4 mirror, diode and input units)
-was tried with attempt 3 in the same way, but it is not in the tree. It left 1 of 20 seeds stopped
-at ss and none at tt, band 0 at v_hi, with the frequency still spread by about 14% (ss) and 20%
-(tt) sigma, mostly through the preset's v_hi and vswing.
+whose ring stopped). A V-to-I with those devices split into units is kept under the tag
+``attempt-vtoi-units`` and is not in the tree. In ``signoff sim signoff/cupll.toml ring_mismatch
+--corner ss_0v665_125c`` on that tag it ran every seed, but band 0 at v_hi still spread by 7.7%
+sigma, about equally through the preset's v_hi, vswing and the V-to-I's own groups (see the
+design failures, V-to-I in units).
 
 Results under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
