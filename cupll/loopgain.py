@@ -231,12 +231,27 @@ def read_ring_log(text, bands=calibration.BANDS):
     return table
 
 
-def read_ring_runs(folder, corners=CORNERS):
-    """Bands of every corner, from FOLDER/CORNER/command.log and the v_mid point of its tuning.csv."""
-    ring = {}
+def corner_folders(folders, corners=CORNERS):
+    """The folder CORNER of every corner, found in exactly one of the given ring run folders."""
+    if isinstance(folders, (str, Path)):
+        folders = [folders]
+    found = {}
     for corner in corners:
-        bands = read_ring_log((Path(folder) / corner / "command.log").read_text())
-        text = (Path(folder) / corner / "tuning.csv").read_text()
+        places = [Path(folder) / corner for folder in folders if (Path(folder) / corner).is_dir()]
+        if not places:
+            raise FileNotFoundError(f"no folder {corner} in {', '.join(str(folder) for folder in folders)}")
+        if len(places) > 1:
+            raise ValueError(f"{corner} is in more than one ring run: {', '.join(str(place) for place in places)}")
+        found[corner] = places[0]
+    return found
+
+
+def read_ring_runs(folders, corners=CORNERS):
+    """Bands of every corner, from CORNER/command.log and the v_mid point of CORNER/tuning.csv."""
+    ring = {}
+    for corner, folder in corner_folders(folders, corners).items():
+        bands = read_ring_log((folder / "command.log").read_text())
+        text = (folder / "tuning.csv").read_text()
         table = read_tuning(text)
         if corner not in table:
             raise ValueError(f"the tuning table of {corner} holds no rows for it")
@@ -323,7 +338,7 @@ def bands_over(curves, v_lo, v_hi):
     return table
 
 
-def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners=CORNERS):
+def ranges_following_pump(folders, unit_current, reference="tt_0v70_25c", corners=CORNERS):
     """Bands of every corner with v_hi - v_lo in proportion to the pump unit times res_scale.
 
     The preset makes v_hi - v_lo from the same ib as the pump, through a resistor of the same kind as
@@ -331,10 +346,11 @@ def ranges_following_pump(folder, unit_current, reference="tt_0v70_25c", corners
     v_lo stays where the ring run put it.
     """
     ring = {}
-    logged = {corner: read_ring_log((Path(folder) / corner / "command.log").read_text()) for corner in corners}
+    places = corner_folders(folders, corners)
+    logged = {corner: read_ring_log((place / "command.log").read_text()) for corner, place in places.items()}
     span = logged[reference][0].lock_range
-    for corner in corners:
-        table = read_tuning((Path(folder) / corner / "tuning.csv").read_text())
+    for corner, place in places.items():
+        table = read_tuning((place / "tuning.csv").read_text())
         if corner not in table:
             raise ValueError(f"the tuning table of {corner} holds no rows for it")
         curves = table[corner]
@@ -503,7 +519,8 @@ def start_offsets(rows, ring, offsets):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop bandwidth and margin for every N and corner of a ring run.")
-    parser.add_argument("ring", help="folder with CORNER/command.log and CORNER/tuning.csv of a ring bench run")
+    parser.add_argument("ring", nargs="+",
+                        help="ring bench run folders that hold CORNER/command.log and CORNER/tuning.csv between them")
     parser.add_argument("--filter", default=str(Path(__file__).resolve().parent.parent / "spice" / "loopfilter.sp"),
                         help="loop filter netlist")
     parser.add_argument("--product", type=int, default=calibration.PRODUCT, help="product P of the code rule")
@@ -529,7 +546,7 @@ def main(argv=None):
         print(f"wrote P = {product} into {CALIBRATION_SOURCE} (D from {low} to {high}), thresholds "
               f"{', '.join(str(value) for value in calibration.thresholds(product))}", flush=True)
 
-    print(f"ring run {arguments.ring}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
+    print(f"ring runs {' '.join(arguments.ring)}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
           f"C2 {filter_values.c2 * 1e12:.2f} pF, P {product} at {calibration.PUMP_WINDOW} cycles", flush=True)
     for corner, bands in ring.items():
         print(f"  {corner}: unit {PUMP_UNIT[corner] * 1e6:.2f} uA, lock range {bands[0].lock_range * 1e3:.1f} mV, "

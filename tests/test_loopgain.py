@@ -216,6 +216,20 @@ def test_read_ring_runs_adds_v_mid(tmp_path):
     assert loopgain.middle(0.2538, 0.3327) == 0.2933
 
 
+def test_read_ring_runs_from_one_folder_a_corner(tmp_path):
+    for corner in CORNERS:
+        (tmp_path / corner).mkdir()
+        write_run(tmp_path / corner, [corner])
+    ring = loopgain.read_ring_runs([tmp_path / corner for corner in CORNERS])
+    assert sorted(ring) == sorted(CORNERS)
+    assert ring["ss_0v665_125c"][1].f_mid == pytest.approx(3.660e9, rel=1e-6)
+    with pytest.raises(FileNotFoundError, match="no folder ff_0v735_m40c"):
+        loopgain.read_ring_runs([tmp_path / "tt_0v70_25c", tmp_path / "ss_0v665_125c"])
+    write_run(tmp_path / "ss_0v665_125c", ["tt_0v70_25c"])
+    with pytest.raises(ValueError, match="more than one"):
+        loopgain.read_ring_runs([tmp_path / corner for corner in CORNERS])
+
+
 def test_read_ring_runs_fails_without_its_tuning_table(tmp_path):
     write_run(tmp_path, ["tt_0v70_25c"])
     (tmp_path / "tt_0v70_25c" / "tuning.csv").unlink()
