@@ -271,22 +271,23 @@ Sizing
 ~~~~~~
 
 The sizing runs from the band frequencies of a ring bench run. For every corner and N it turns the
-frequencies at v_lo and v_hi into counts, lets the calibration's search pick the band and the code
-rule pick the code, and evaluates the loop with I_cp = (6 + code) * I_unit. I_unit is a sixth of the
-pump's code 0 current at 0.31 V (17.68, 15.48 and 20.73 uA at tt, ss and ff), R1, C1 and C2 carry
-the corner's scale factors, K_VCO is the band's secant over its lock range, and the loop delay is
-half a reference period (2 ns). The PFD and the pump switches add under 100 ps, which would take
-about 0.2 deg more.
+frequencies at v_mid, v_lo and v_hi into the controller's counts, lets the calibration pick the band
+and the code as described in the controller guide, and evaluates the loop with I_cp = (6 + code) *
+I_unit. I_unit is a sixth of the pump's code 0 current at 0.31 V (17.68, 15.48 and 20.73 uA at tt,
+ss and ff), R1, C1 and C2 carry the corner's scale factors, K_VCO is the band's secant over its lock
+range, and the loop delay is half a reference period (2 ns). The PFD and the pump switches add under
+100 ps, which would take about 0.2 deg more.
 
 .. code-block:: text
 
-   python3 -m cupll.loopgain build/signoff/cupll/spec/ring
+   python3 -m cupll.loopgain build/ring/*/spec/ring
 
 The command prints the table below, the worst cases, the unit count P / D that the rule aims at,
 the product P that centres it in 6 to 13, and the factor on I_unit that centres the bandwidths on
 7.63 MHz (the geometric mean of 5.6 and 10.4 MHz). It exits with 1 when a row is out of limits or
 clamped. It takes about 3 s of CPU, so you can rerun it whenever the ring bench or the V-to-I
-changes, and then copy P into ``cupll/calibration.py`` and I_unit into ``PUMP_UNIT`` of
+changes. With ``--write-product`` it also writes the centred P into ``cupll/calibration.py`` (see
+Recentring P in the controller guide). Copy a new I_unit into ``PUMP_UNIT`` of
 ``cupll/loopgain.py``.
 
 The ring bench takes v_lo and v_hi from the preset, so the counts are those that the controller
@@ -297,9 +298,9 @@ same ib, and reads the band frequencies at the new v_hi from the ring run's tuni
 Results
 ~~~~~~~
 
-Estimate from the loop function, on the schematic ring bench runs of the commit that set P = 1056
-(``signoff sim signoff/cupll.toml ring --corner CORNER``, with the preset's lock range of 78.9,
-80.2 and 78.4 mV at tt, ss and ff), with P = 1056 and the pump figures above.
+Estimate from the loop function with P = 528 and the pump figures above, on the schematic ring
+bench runs of commit 4f0340a (``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner
+CORNER``, with the preset's lock range of 78.9, 80.2 and 78.4 mV at tt, ss and ff).
 
 .. list-table::
    :header-rows: 1
@@ -314,28 +315,28 @@ Estimate from the loop function, on the schematic ring bench runs of the commit 
      - band 3, code 4: 7.08 MHz, 65.0 deg
      - band 7, code 1: 7.19 MHz, 59.5 deg
    * - 9
-     - band 4, code 3: 7.21 MHz, 63.1 deg
+     - band 3, code 1: 6.97 MHz, 62.9 deg
      - band 2, code 4: 7.31 MHz, 65.1 deg
-     - band 6, code 1: 7.02 MHz, 59.2 deg
+     - band 6, code 2: 7.91 MHz, 60.5 deg
    * - 10
      - band 3, code 2: 7.16 MHz, 63.1 deg
      - band 2, code 5: 7.23 MHz, 65.1 deg
      - band 5, code 1: 7.11 MHz, 59.4 deg
    * - 11
      - band 2, code 2: 7.53 MHz, 63.4 deg
-     - band 1, code 4: 7.29 MHz, 65.1 deg
-     - band 4, code 1: 7.20 MHz, 59.5 deg
+     - band 1, code 3: 6.55 MHz, 64.7 deg
+     - band 4, code 1: 7.19 MHz, 59.5 deg
    * - 12
      - band 2, code 2: 6.92 MHz, 62.8 deg
      - band 1, code 4: 6.67 MHz, 64.8 deg
-     - band 4, code 2: 7.51 MHz, 60.0 deg
+     - band 4, code 2: 7.49 MHz, 60.0 deg
    * - 13
      - band 2, code 3: 7.18 MHz, 63.1 deg
      - band 0, code 4: 7.16 MHz, 65.0 deg
      - band 3, code 1: 7.48 MHz, 60.0 deg
    * - 14
      - band 1, code 2: 7.24 MHz, 63.1 deg
-     - band 0, code 4: 6.64 MHz, 64.8 deg
+     - band 0, code 5: 7.32 MHz, 65.1 deg
      - band 3, code 2: 7.89 MHz, 60.5 deg
    * - 15
      - band 1, code 2: 6.78 MHz, 62.7 deg
@@ -349,19 +350,19 @@ Estimate from the loop function, on the schematic ring bench runs of the commit 
    * - Worst case
      - Figure
    * - lowest bandwidth
-     - 6.64 MHz, ss, N = 14, band 0, code 4
+     - 6.55 MHz, ss, N = 11, band 1, code 3
    * - highest bandwidth
-     - 7.89 MHz, ff, N = 14, band 3, code 2
+     - 7.91 MHz, ff, N = 9, band 6, code 2
    * - least phase margin
-     - 59.2 deg, ff, N = 9, band 6, code 1
+     - 59.4 deg, ff, N = 10, band 5, code 1
    * - hottest case, least unit count P / D
-     - 6.95, ff, N = 13 and 15 (D = 152), 15.8% above code 0
+     - 6.95, ff, N = 13 and 15 (D = 76), 15.8% above code 0
    * - coolest case, greatest unit count P / D
-     - 11.23, ss, N = 15, band 0 (D = 94), 13.6% under code 7
+     - 11.23, ss, N = 15, band 0 (D = 47), 13.6% under code 7
 
-The lowest bandwidth is 19% above 5.6 MHz and the highest 24% under 10.4 MHz. The code range spans
+The lowest bandwidth is 17% above 5.6 MHz and the highest 24% under 10.4 MHz. The code range spans
 6 to 13 units, a ratio of 2.17, and the spread of D over N, band and corner is 1.62, so about 14%
-is left at each end for the random spread of I_unit against the rule. A unit current 1.056 times
+is left at each end for the random spread of I_unit against the rule. A unit current 1.062 times
 larger would centre the bandwidths on 7.63 MHz, the geometric mean of the two limits.
 
 Candidates for C1 and C2 from the same function, with R1 at 130 ohm and the pump above:

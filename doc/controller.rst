@@ -11,33 +11,34 @@ Sequence
 
 After reset the controller keeps the bias on, vtune on v_mid, vctrl precharged to v_mid, the band
 taken from a table by N, the pump off and the output mux parked low. It then steps through the
-states below.
+states below. Every wait and count window is measured in reference cycles, so each state takes the
+same time at every corner.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 56 30
 
    * - State
      - Action
      - Budget
    * - BIAS
      - wait for the bias, the presets and the vctrl precharge
-     - 32 reference cycles
+     - 32 reference cycles, 0.13 us
    * - DIVRST
      - hold the divider in reset, then release it
      - 0.02 us
    * - BAND
-     - count at v_mid from the table's band, step toward the target
-     - 3 counts of 64 reference cycles
+     - count at v_mid from the table's band, step toward the target (see Calibration)
+     - 3 counts of 64 reference cycles, 0.77 us
    * - PUMP
-     - count at v_lo and v_hi, check the bracket, set the code from their difference (see
-       Calibration)
-     - 2 counts of 256 reference cycles
+     - count at v_lo and at v_hi, check the bracket, set the code from the difference
+     - 2 counts of 128 reference cycles, 1.02 us
    * - CLOSE
      - vtune to vctrl, precharge off, pump on
-     -
+     - 1 reference cycle
    * - LOCKWAIT
-     - wait for four windows of exactly 32, with a timeout that sets lol and restarts
-     - 0.8 us
+     - pull in, then wait for four windows of exactly 32, with a timeout that sets lol and restarts
+     - pull-in plus 0.51 us
    * - LOCKED
      - watch lock and the reference
      -
@@ -51,20 +52,31 @@ states below.
 Calibration
 -----------
 
-Every count is the number of rising edges of clk_div while the reference Gray count advances by a
-window of W reference cycles (64 in BAND, 256 in PUMP). At the target frequency N * f_ref a window
-therefore holds exactly W divided edges, whatever N is. The counter has 10 bits and stops at 1023.
-The window opens at an arbitrary phase of clk_div, so a count can read one above the whole number of
-divided periods. ``cupll/calibration.py`` holds the reference arithmetic, and the controller must
-give the same band and code for the same counts.
+Counts
+~~~~~~
 
-The band search starts from the band in the table below and steps toward the target, to the next
-slower band (band + 1) while the count at v_mid lies above W and to the next faster band while it
-lies below. It stops when the count crosses W or the bank ends, and it keeps whichever of the last
-two bands has its v_mid count nearer W, the earlier one on a tie. The reference arithmetic steers
-on c_lo + c_hi against 2 * 256 in place of the v_mid count, because v_mid lies halfway between v_lo
-and v_hi and the tuning is linear over the lock range. The table holds the band whose
-lock range is centred nearest N * 250 MHz in the ring bench at tt_0v70_25c.
+Every count is the number of rising edges of clk_div while the reference Gray count advances by a
+window of W reference cycles, 64 in BAND and 128 in PUMP. At the target frequency N * f_ref a window
+holds exactly W divided edges, whatever N is. The window opens at an arbitrary phase of clk_div, so
+a count can read one above the whole number of divided periods. After each change of band or of the
+vtune select, the controller waits one reference cycle before it opens the next window, because
+vtune settles within 1.9 ns at ss (``tests/test_preset.py``).
+
+The counter has 10 bits and stops at 1023. No running ring can reach that in 128 reference cycles
+(7.47 GHz, the top of band 0 at ff, gives 478 at N = 8), so a saturated count means that the window
+never closed. The controller then goes to NOREF, never to NOBAND, although the reference watch
+normally gets there first. ``cupll/calibration.py`` holds the reference arithmetic, and the
+controller must give the same band, code and end state for the same counts.
+
+Band search
+~~~~~~~~~~~
+
+BAND counts at v_mid, starting from the band in the table below. While the count lies above 64
+it steps to the next slower band (band + 1), and while it lies below 64 to the next faster band
+(band - 1). It stops when the count reaches or crosses 64, or when the bank ends, and keeps
+whichever of the last two bands has its count nearer 64. On a tie it keeps the faster band (the
+lower number), because its higher gain puts the same count error nearer v_mid. A count of exactly
+64 at the start band ends the search with one count.
 
 .. list-table::
    :header-rows: 1
@@ -79,107 +91,227 @@ lock range is centred nearest N * 250 MHz in the ring bench at tt_0v70_25c.
      - 14
      - 15
    * - start band
-     - 6
-     - 5
+     - 4
      - 4
      - 3
-     - 3
+     - 2
      - 2
      - 2
      - 1
+     - 1
 
-In PUMP the controller counts 256 reference cycles at v_lo (c_lo) and at v_hi (c_hi). The band is
-accepted only when c_lo < 256 < c_hi. The strict comparisons are needed because a count can read one
-high. Otherwise the controller goes to NOBAND and keeps no band, so a band that does not tune upward
-(c_hi <= c_lo) ends there too.
+The table holds, for each N, the start band that needs the fewest counts at the worst of the three
+corners. Over N = 8 to 15 and the three corners the search needs 1 to 3 counts, except N = 8 at ff,
+which steps from band 4 to the end of the bank and needs 4. No count limit is placed on the search.
+Each count beyond the third adds 0.26 us to the cold start, and the bank bounds the search at 8
+counts (2.05 us). The spread of the bands over the corners, and with it the count, comes from the
+ring's gain spread (DR-29 in the design review).
 
-The code comes from D = c_hi - c_lo, which equals 256 * K_VCO * (v_hi - v_lo) / (N * f_ref). The
-loop crossover follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code) and I_unit = 11/6 of
-ib. The preset makes v_hi - v_lo from the same ib through a resistor of the same kind as R1, so
-holding (6 + code) * D at a constant P holds I_cp * K_VCO * R1 / N at its design value for every
-band, N and corner, and the controller needs no knowledge of ib or res_scale.
+Bracket and code
+~~~~~~~~~~~~~~~~
 
-P is centred on the spread of D. Over N = 8 to 15 and the three corners of the ring run, the band
-that the search keeps has D from 94 (ss, N = 15) to 152 (ff, N = 13 and 15), so
+PUMP counts 128 reference cycles at v_lo (c_lo) and at v_hi (c_hi). The window is set by the
+resolution that the code needs. The code steps the pump by 1/13 to 1/6, a half step of 3.8 to 8.3%,
+and each count can be off by up to one, so the count difference D = c_hi - c_lo must be large
+enough that one count stays well under the finest half step. At 128 cycles D runs from 47 to 76,
+so one count is 1.3 to 2.1% of D. At 64 cycles it would be 2.6 to 4.3%, as large as the finest half
+step. The longer window costs 0.51 us of the cold start.
 
-P = sqrt(6 * 13 * 94 * 152) = 1056,
+The controller acts on the two counts as follows:
+
+- c_lo < 128 < c_hi: the band is accepted and the code is set. Both comparisons are strict because
+  a count can read one high. c_lo < 128 then proves that the ring runs below the target at v_lo,
+  and c_hi > 128 that it reaches the target at v_hi.
+- c_lo >= 128 and c_hi > 128: the band is too fast, and the controller steps to band + 1.
+- c_hi <= 128 and c_lo < 128: the band is too slow, and the controller steps to band - 1.
+- c_lo >= 128 and c_hi <= 128: the band does not tune upward, and the controller goes to NOBAND.
+
+After a step the controller counts the new band at v_lo and v_hi once more and applies the same
+rule. It goes to NOBAND when the new band fails too, in either direction, or when the step would
+leave the bank (band 7 too fast, band 0 too slow). Only one step is taken, because the band search
+has already placed v_mid on the nearest band, so a second failure means a gap between bands or
+corrupt counts.
+
+The code comes from D, which equals 128 * K_VCO * (v_hi - v_lo) / (N * f_ref). The loop crossover
+follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code). The preset makes v_hi - v_lo from
+the same ib as the pump current, through a resistor of the same kind as R1, so holding (6 + code) *
+D at a constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner. The
+controller needs no knowledge of ib or res_scale.
+
+P scales with the window (P at 128 cycles is half of P at 256) and is centred on the spread of D.
+Over N = 8 to 15 and the three corners of the ring runs, the band that the calibration keeps has D
+from 47 (ss, N = 15) to 76 (ff, N = 13 and 15), so
+
+P = sqrt(6 * 13 * 47 * 76) = 528,
 
 which puts the unit count P / D at 6.95 to 11.23, 16% and 14% inside the two ends of 6 to 13. The
 code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
 6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
-The logic can hold the seven thresholds floor(2 * P / (2k + 13)) instead:
+The logic can hold the seven thresholds floor(2 * P / (2k + 13)), which are 81, 70, 62, 55, 50, 45
+and 42:
 
 .. list-table::
    :header-rows: 1
 
    * - D
      - code
-     - 6 + code against P / D
-   * - 163 and above
+     - P / D
+   * - 82 and above
      - 0
-     - 6.5 and below, clamped from D = 193 (P / D under 5.5)
-   * - 141 to 162
+     - 6.44 and below, clamped from D = 97 (P / D under 5.5)
+   * - 71 to 81
      - 1
-     - 6.5 to 7.5
-   * - 125 to 140
+     - 6.52 to 7.44
+   * - 63 to 70
      - 2
-     - 7.5 to 8.5
-   * - 112 to 124
+     - 7.54 to 8.38
+   * - 56 to 62
      - 3
-     - 8.5 to 9.4
-   * - 101 to 111
+     - 8.52 to 9.43
+   * - 51 to 55
      - 4
-     - 9.5 to 10.5
-   * - 92 to 100
+     - 9.60 to 10.35
+   * - 46 to 50
      - 5
-     - 10.6 to 11.5
-   * - 85 to 91
+     - 10.56 to 11.48
+   * - 43 to 45
      - 6
-     - 11.6 to 12.4
-   * - 84 and below
+     - 11.73 to 12.28
+   * - 42 and below
      - 7
-     - 12.6 and above, clamped from D = 78 down (P / D of 13.5 or more)
+     - 12.57 and above, clamped from D = 39 down (P / D of 13.5 or more)
 
-Between D = 79 and 192 the loop gain stays within 8% of the design. Outside it the code stops at 0
-or 7. P must be recomputed whenever the loop filter, the pump unit or the lock range changes. You
-do this with ``python3 -m cupll.loopgain RING``, where RING is a folder that holds the three
-corners of a ring bench run (``build/signoff/cupll/spec/ring``). The ring bench takes v_lo and v_hi
-from the preset, so its counts are those that the controller will see. The sizing is described
-under Loop filter in Preset, pump, PFD, loop filter and output mux.
+Between D = 40 and 96 the product (6 + code) * D stays within 9.1% of P, and over the recorded
+spread of 47 to 76 within 6.1%. Outside it the code stops at 0 or 7 and the calibration flags the
+clamp.
 
-With the ring runs of the commit that set P = 1056 (schematic, ``signoff sim
-signoff/cupll.toml ring --corner CORNER``), the rule gives closed-loop bandwidths from 6.64 MHz
-(ss, N = 14) to 7.89 MHz (ff, N = 14) and at least 59.2 deg of phase margin (ff, N = 9), all
-estimates from the loop function.
+Recentring P
+~~~~~~~~~~~~
 
-Calibration at N = 15, from the calibration step of ``signoff sim signoff/cupll.toml loop --corner
-CORNER``, schematic ring runs at the preset's v_lo and v_hi turned into counts. The runs took 0.88
-to 1.60 CPU minutes a corner. The code column applies P = 1056 to the counts, and the bandwidth
-column is an estimate from ``python3 -m cupll.loopgain`` for that code.
+P must be recomputed whenever the loop filter, the pump unit or the lock range changes. Run the
+ring bench at the three corners, each into its own folder, and then the loop function on the
+three runs::
+
+   for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do
+       CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner $corner --out build/ring/$corner
+   done
+   python3 -m cupll.loopgain build/ring/*/spec/ring --write-product
+
+Each ``signoff sim`` empties its output folder, so the three corners must not share one. The last
+command centres P on the new spread of D, writes it and that spread into ``cupll/calibration.py``,
+and prints the table of every N and corner with the new P, the start table and the figures below.
+It takes about 3 s of CPU. Then copy the start table into ``START_BAND`` if it has changed, and the
+thresholds and figures into this page. ``tests/test_calibration.py`` checks P against the spread
+that is written beside it. The ring bench takes v_lo and v_hi from the preset, and the loop function
+reads each band at v_mid from the bench's tuning curves, so its counts are those that the
+controller will see.
+
+Results
+~~~~~~~
+
+The loop function on the schematic ring bench runs at the three corners of commit 4f0340a
+(``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner CORNER``, 15.9, 15.2 and 15.1 CPU
+minutes at tt, ss and ff), with ``python3 -m cupll.loopgain`` on commit e06ef51 and P = 528, gives
+the figures below. All are estimates from the loop function with the ring's measured gains.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - closed-loop -3 dB bandwidth
+     - 6.55 MHz (ss, N = 11) to 7.91 MHz (ff, N = 9)
+   * - least phase margin
+     - 59.4 deg (ff, N = 10)
+   * - count difference D at 128 cycles
+     - 47 to 76
+   * - BAND counts
+     - 1 to 3, and 4 at ff for N = 8
+   * - PUMP band steps
+     - none in the 24 cases
+
+The calibration bench runs the same arithmetic on short ring runs at N = 15: one transient at v_mid
+for each band that BAND visits, and one at v_lo and v_hi for the band that PUMP counts. The figures
+below are schematic, from ``signoff sim signoff/cupll.toml calibration --corner CORNER`` on commit
+e06ef51. The CPU minutes are those of the ring runs, as the bench prints them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bands counted
+     - BAND counts (band: count)
      - c_lo, c_hi
      - Band, code
-     - Closed-loop -3 dB (estimate)
+     - Count time
+     - CPU (min)
    * - tt_0v70_25c
-     - 1, 0
-     - 187, 311
+     - 1: 62, 0: 76
+     - 93, 155
      - 1, 3
-     - 7.59 MHz
+     - 1.54 us
+     - 0.86
    * - ss_0v665_125c
-     - 1, 0
-     - 198, 292
+     - 1: 49, 0: 61
+     - 99, 146
      - 0, 5
-     - 6.82 MHz
+     - 1.54 us
+     - 0.75
    * - ff_0v735_m40c
-     - 1, 2, 3
-     - 193, 344
+     - 1: 83, 2: 67, 3: 57
+     - 96, 172
      - 2, 1
-     - 7.47 MHz
+     - 1.79 us
+     - 1.07
+
+At tt the bench reads D = 62, one count under the loop function's 63 from the ring bench's tuning
+curve, and so takes code 3 where the loop function takes code 2. D = 62.5 is the boundary of the
+two codes, so the two runs differ by less than the count's own resolution.
+
+Cold start
+----------
+
+The budget below runs from the release of the bias to the lock flag. Each state's time is fixed by
+its reference cycles, except BAND, the PUMP step and the pull-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - State
+     - Time
+     - Basis
+   * - BIAS
+     - 0.13 us
+     - 32 reference cycles
+   * - DIVRST
+     - 0.02 us
+     - reset released on a reference edge
+   * - BAND
+     - 0.78 us, 1.04 us at ff for N = 8
+     - 3 or 4 counts of 64 with a cycle of settling each
+   * - PUMP
+     - 1.03 us, 2.06 us with a band step
+     - 2 counts of 128 with a cycle of settling each, twice after a step
+   * - CLOSE
+     - 0.004 us
+     - one reference cycle
+   * - LOCKWAIT
+     - pull-in plus 0.51 us
+     - four windows of exactly 32
+   * - left for the pull-in
+     - 2.52 us, 1.23 us in the worst case
+     - 5 us less the rest, with 4 BAND counts and a PUMP step in the worst case
+
+The precharge buffer's offset starts LOCKWAIT off frequency. With mismatch on the preset alone its
+offset is 43.0, 40.9 and 44.7 mV at 3 sigma at tt, ss and ff (``tests/test_preset.py``, see the
+Preset section of the blocks guide). Through each band's gain the loop function turns this into a
+frequency error at CLOSE of up to 31% at tt, 22% at ss and 34% at ff (estimate, printed by ``python3
+-m cupll.loopgain`` on the ring runs above). To pull in, the pump must move vctrl and C1 by that
+offset. At ss this is about 37 pC on 910 pF, and at half of a pump current of about 150 uA it takes
+about 0.5 us (estimate). The lock windows then follow once the phase has settled. The model bench,
+which is not built yet, must confirm the pull-in at ss (``cupll:spec:cold_start`` in
+``signoff/pending``).
 
 Reference watch
 ---------------

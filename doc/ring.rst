@@ -212,10 +212,10 @@ linearity, and the lock range was narrowed to 0.26 to 0.34 V at tt.
 Results
 -------
 
-The figures below are schematic, from ``signoff sim signoff/cupll.toml ring --corner CORNER``, with
-the ring stage of unit instances, the V-to-I at 128 times the first reference and the lock range
-taken from the preset at 8k · ib. The runs took 14.2 (tt), 15.0 (ss) and 18.3 (ff) minutes of CPU,
-with other runs on the machine. The range and overlap rows hold at every corner, with 29% of margin
+The figures below are schematic, from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring
+--corner CORNER`` on commit 4f0340a, with the ring stage of unit instances, the V-to-I at 128 times
+the first reference and the lock range taken from the preset at 8k · ib. The runs took 15.9 (tt),
+15.2 (ss) and 15.1 (ff) minutes of CPU, with other runs on the machine. The range and overlap rows hold at every corner, with 29% of margin
 at ff (1.419 GHz against 2.0 GHz) and 14% at ss (4.283 GHz against 3.75 GHz). Every band tunes 1.48
 to 1.80 : 1 over its lock range, and the gain strays at most 4.1% from the secant. Supply pushing
 misses the stretch row.

@@ -41,7 +41,7 @@ not built yet and stand in `signoff/pending`.
 | power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 5.1% (tt 2.8, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run now starts at the settling run's mean phase (about 4 ps), without the pump's 3-sigma term | | | |
-| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.89 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain`) | | | |
+| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.55 to 7.91 MHz and at least 59.4 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 4f0340a) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
@@ -56,8 +56,8 @@ V-to-I's replica, swing amplifier, diode and input are still single devices.
 A closed loop of about 640 transistors costs about 48 minutes of CPU a corner for 1 us of loop time,
 so the loop bench runs the specification's two-run form at every corner.
 
-1. The calibration function (`cupll/calibration.py`) counts clk_div edges at v_lo and v_hi in the
-   bands it needs and gives the band and the pump code, as the controller will.
+1. The calibration function (`cupll/calibration.py`) counts clk_div edges at v_mid to find the
+   band and at v_lo and v_hi to check it and set the pump code, as the controller will.
 2. The settling run fits the oscillator (f against vtune in that band, from short ring runs) and
    the divider's delay at the corner, and runs them as an OpenVAF model. Bias, preset, PFD, pump
    and filter stay transistors. It starts from v_mid with about 220 ps of phase error, runs until
