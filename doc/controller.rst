@@ -224,17 +224,13 @@ the figures below. All are estimates from the loop function with the ring's meas
      - 6.55 MHz (ss, N = 11) to 7.91 MHz (ff, N = 9)
    * - least phase margin
      - 59.4 deg (ff, N = 10)
-   * - count difference D at 128 cycles
-     - 47 to 76
-   * - BAND counts
-     - 1 to 3, and 4 at ff for N = 8
    * - PUMP band steps
      - none in the 24 cases
 
 The calibration bench runs the same arithmetic on short ring runs at N = 15: one transient at v_mid
 for each band that BAND visits, and one at v_lo and v_hi for the band that PUMP counts. The figures
 below are schematic, from ``signoff sim signoff/cupll.toml calibration --corner CORNER`` on commit
-e06ef51. The CPU minutes are those of the ring runs, as the bench prints them.
+252f9f1. The CPU minutes are those of the ring runs, as the bench prints them.
 
 .. list-table::
    :header-rows: 1
