@@ -14,8 +14,7 @@
 vring ringvdd 0 {vdd}
 vaux aux 0 {vdd}
 vtune_ring rtune 0 0.30
-Xbias_ring aux 0 aux rib ribpre ribcp rswing bias
-vpre_ring ribpre aux 0
+Xbias_ring aux 0 aux rib ribcp rswing bias
 vcp_ring ribcp aux 0
 Xvtoi_ring aux 0 rtune rib rswing rtail rload vtoi
 Xring ringvdd 0 rtail rload b0 b1 b2 o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n ring
@@ -42,9 +41,12 @@ ikick_n o1n 0 pwl(0 0 5p 100u 25p 100u 30p 0)
 Ediff3 diff3 0 o3p o3n 1
 
 * control path
+* The idle pump feeds the preset's string and holds a vctrl node of its own, so its devices
+* stay out of the control path's noise.
 vdd vdd 0 {vdd}
-Xbias vdd 0 vdd ib ib_pre ib_cp vswing bias
-vcp ib_cp vdd 0
+Xbias vdd 0 vdd ib ib_cp vswing bias
+Xcp vdd 0 0 vdd 0 vdd 0 0 0 0 ib_cp vctrl_cp ib_pre chargepump
+vctrl_cp vctrl_cp 0 0.30
 Xpreset vdd 0 ib_pre vctrl 0 0 0 vdd 0 vtune preset
 Xvtoi vdd 0 vtune ib vswing vtail vload vtoi
 

@@ -211,11 +211,11 @@ Cw_up up 0 {{4*wire_cap}}
 Cw_upb upb 0 {{4*wire_cap}}
 Cw_dn dn 0 {{4*wire_cap}}
 Cw_dnb dnb 0 {{4*wire_cap}}
-Xbias vdd 0 vdd ib_vtoi ib_pre ib_cp vswing bias
+Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias
 Nib_load ib_vtoi ib_vtoi vdd vdd pmos_lvt l=40n nfin=2
-Vpre ib_pre vdd 0
 Vctrl vctrl 0 {vctrl:.5f}
-Xcp vdd 0 up upb dn dnb {bits} vdd ib_cp vctrl chargepump
+Xcp vdd 0 up upb dn dnb {bits} vdd ib_cp vctrl ib_pre chargepump
+Vpre ib_pre vdd 0
 Cw_ib_cp ib_cp 0 {{4*wire_cap}}
 .tran 1p 3.8n 0 5p
 .meas tran both avg i(vctrl) from=0.9n to=1.7n
@@ -288,11 +288,11 @@ def settle_deck(corner, preset, vdd, fit, delay, rise, osdi, stop, raw_name, v_m
 
     # bias, preset, PFD, pump and filter on transistors
     lines += [
-        "xbias vdd 0 bias_en ib_vtoi ib_pre ib_cp vswing bias",
+        "xbias vdd 0 bias_en ib_vtoi ib_cp vswing bias",
         "Nib_load ib_vtoi ib_vtoi vdd vdd pmos_lvt l=40n nfin=2 $ the V-to-I's input diode",
         "xpreset vdd 0 ib_pre vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune preset",
         "xpfd vdd 0 ref_clk clk_div cp_en up upb dn dnb pfd",
-        "xcp vdd 0 up upb dn dnb code0 code1 code2 cp_en ib_cp vctrl chargepump",
+        "xcp vdd 0 up upb dn dnb code0 code1 code2 cp_en ib_cp vctrl ib_pre chargepump",
         "xfilter vctrl 0 loopfilter",
     ]
     for net in ("ib_vtoi", "ib_pre", "ib_cp", "vswing", "vtune", "vctrl", "up", "upb", "dn", "dnb"):

@@ -27,7 +27,7 @@ WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
 SELECTS = ("sel_lo", "sel_mid", "sel_hi", "sel_loop")
-OUTPUTS = ("ib_vtoi", "ib_pre", "ib_cp")
+OUTPUTS = ("ib_vtoi", "ib_cp")
 
 
 class BenchError(RuntimeError):
@@ -194,7 +194,7 @@ def bias_deck(header, seed=None):
         "* bias mismatch run",
         text,
         "vsupply vdd 0 {vdd}",
-        "Xbias vdd 0 vdd ib_vtoi ib_pre ib_cp vswing bias",
+        "Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias",
     ]
     for output in OUTPUTS:
         lines.append(f"vhold_{output} {output} 0 {OUTPUT_LEVEL}")
@@ -215,12 +215,12 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     text = ring_bench.deck(vdd, band, [OUTPUT_LEVEL], [(SETTLE, stop)], step, tag)
     lines = text.split("\n")
 
-    # Replace the vtune source by the preset and feed it from the bias
+    # Replace the vtune source by the preset, fed from the idle pump's unit chain
     vtune = [index for index, line in enumerate(lines) if line.lower().startswith("vt vtune 0 ")]
-    shorted = [index for index, line in enumerate(lines) if line.lower().split()[:3] == ["vpre", "ib_pre", "vaux"]]
+    shorted = [index for index, line in enumerate(lines) if line.lower().split()[:3] == ["vcp", "ib_cp", "vaux"]]
     saves = [index for index, line in enumerate(lines) if line.lower().startswith("save ")]
     if len(vtune) != 1 or len(shorted) != 1 or len(saves) != 1:
-        raise BenchError("the ring bench deck no longer has one vtune source, one ib_pre short and "
+        raise BenchError("the ring bench deck no longer has one vtune source, one ib_cp short and "
                          "one save line; adapt point_deck to it")
     preset = ["Xpreset vaux 0 ib_pre vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune preset",
               f"vctrl vctrl 0 {vctrl:.5f}", "vpre_en pre_en 0 0",
@@ -228,7 +228,8 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     for name in SELECTS:
         preset.append(f"v{name} {name} 0 {vdd if name == select else 0}")
     lines[vtune[0]] = "\n".join(preset)
-    lines[shorted[0]] = "* ib_pre feeds the preset"
+    lines[shorted[0]] = "\n".join(["Xcp vaux 0 0 vaux 0 vaux 0 0 0 0 ib_cp vctrl ib_pre chargepump",
+                                   "Cbetween_ib_cp ib_cp 0 {4*wire_cap}"])
     lines[saves[0]] = lines[saves[0]] + " v(vtune)"
     lines.insert(1, VLOAD_NODESET)
     text = "\n".join(lines)
@@ -381,7 +382,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(folder)
     print(f"ring mismatch bench at {corner}: delvtrand sigma {mismatch.SIGMA * 1e3:.0f} mV on every "
-          f"transistor of bias, preset, vtoi, ring and taps, seeds {mismatch.SEEDS.start} to "
+          f"transistor of bias, pump, preset, vtoi, ring and taps, seeds {mismatch.SEEDS.start} to "
           f"{mismatch.SEEDS.stop - 1}, {WORKERS} workers")
 
     if chosen_blocks():

@@ -29,7 +29,7 @@ Rs vdd s {res*res_scale}
 Cw_s s vss {wire_cap}
 .ends bias_pcell
 
-.subckt bias vdd vss en ib_vtoi ib_pre ib_cp vswing
+.subckt bias vdd vss en ib_vtoi ib_cp vswing
 
 * enable inverter
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
@@ -105,14 +105,6 @@ Xvtoi5 ib_vtoi nbias vss bias_ncell fins=2 res=105k
 Xvtoi6 ib_vtoi nbias vss bias_ncell fins=2 res=105k
 Xvtoi7 ib_vtoi nbias vss bias_ncell fins=2 res=105k
 Xvtoi8 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xpre1 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre2 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre3 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre4 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre5 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre6 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre7 ib_pre nbias vss bias_ncell fins=2 res=105k
-Xpre8 ib_pre nbias vss bias_ncell fins=2 res=105k
 Xpump1 ib_cp nbias vss bias_ncell fins=2 res=105k
 Xpump2 ib_cp nbias vss bias_ncell fins=2 res=105k
 Xpump3 ib_cp nbias vss bias_ncell fins=2 res=105k
@@ -151,7 +143,6 @@ Cw_timer timer vss {wire_cap}
 Cw_bypass bypass vss {wire_cap}
 Cw_swing swing vss {wire_cap}
 Cw_ib_vtoi ib_vtoi vss {wire_cap}
-Cw_ib_pre ib_pre vss {wire_cap}
 Cw_ib_cp ib_cp vss {wire_cap}
 Cw_vswing vswing vss {wire_cap}
 

@@ -17,18 +17,46 @@ Np drain gate source vdd pmos_lvt l=40n nfin=4 $ 120 mV degeneration against thr
 Cw_source source vss {wire_cap}
 .ends chargepump_half
 
-.subckt chargepump vdd vss up upb dn dnb c0 c1 c2 en ib vctrl
+* down source unit at the down unit's current density and source drop, for the bias diode and the
+* preset's current
+.subckt chargepump_sink vss gate drain fins=1 res=144k
+Nn drain gate source vss nmos_lvt l=40n nfin={fins} $ the down unit's device
+Rn source vss {res*res_scale} $ 144k a fin, 120 mV as in the down unit
+Cw_source source vss {wire_cap}
+.ends chargepump_sink
+
+.subckt chargepump vdd vss up upb dn dnb c0 c1 c2 en ib vctrl ib_pre
 
 * reference
 Xref1 vdd vss ib ib chargepump_half
 Xref2 vdd vss ib ib chargepump_half
 Xref3 vdd vss ib ib chargepump_half
 
-* down bias
-Nchain vbn ib chain_source vdd pmos_lvt l=40n nfin=8 $ two reference elements in one, 2/3 ib
-Rchain vdd chain_source {18k*res_scale}
-Nbias_n vbn vbn nbias_source vss nmos_lvt l=40n nfin=8 $ the down unit scaled by 8/22
-Rbias_n nbias_source vss {18k*res_scale}
+* down bias, 2/3 ib through two reference elements into 8 fins
+Xchain1 vdd vss ib vbn chargepump_half
+Xchain2 vdd vss ib vbn chargepump_half
+Xbias_n1 vss vbn vbn chargepump_sink fins=2 res=72k
+Xbias_n2 vss vbn vbn chargepump_sink fins=2 res=72k
+Xbias_n3 vss vbn vbn chargepump_sink fins=2 res=72k
+Xbias_n4 vss vbn vbn chargepump_sink fins=2 res=72k
+
+* preset current, 12 units of 1 fin, about ib
+* The preset's string runs from this current, so v_hi - v_lo and the count difference carry the
+* pump's own unit current, and the code rule cancels the offsets of the bias, the reference and
+* the chain. The sink's source resistors are 140k, not 144k, because the preset's input sits
+* 70 mV under vbn and at 144k the string ran 2% under its former current.
+Xsink1 vss vbn ib_pre chargepump_sink res=140k
+Xsink2 vss vbn ib_pre chargepump_sink res=140k
+Xsink3 vss vbn ib_pre chargepump_sink res=140k
+Xsink4 vss vbn ib_pre chargepump_sink res=140k
+Xsink5 vss vbn ib_pre chargepump_sink res=140k
+Xsink6 vss vbn ib_pre chargepump_sink res=140k
+Xsink7 vss vbn ib_pre chargepump_sink res=140k
+Xsink8 vss vbn ib_pre chargepump_sink res=140k
+Xsink9 vss vbn ib_pre chargepump_sink res=140k
+Xsink10 vss vbn ib_pre chargepump_sink res=140k
+Xsink11 vss vbn ib_pre chargepump_sink res=140k
+Xsink12 vss vbn ib_pre chargepump_sink res=140k
 
 * up bias servo
 * The down sources set the pump current. The up bias is trimmed until the dummy node, which takes
@@ -112,6 +140,7 @@ Nuo_p1 pswitch_out up vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 Nuo_p2 pswitch_out en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 Nuo_n1 pswitch_out up uo_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 Nuo_n2 uo_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Nuo_hold uo_mid en vdd vdd pmos_lvt l=20n nfin=1 $ ties the middle node high with en low, where it floated when up was low too
 Nud_p1 ud_mid enb vdd vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
 Nud_p2 pswitch_dummy upb ud_mid vdd pmos_lvt l=20n nfin=6 $ nor, stacked pull-up
 Nud_n1 pswitch_dummy upb vss vss nmos_lvt l=20n nfin=3 $ nor, parallel pull-down
@@ -129,6 +158,7 @@ Ndd_p1 nswitch_dummy dn vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin ga
 Ndd_p2 nswitch_dummy en vdd vdd pmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 Ndd_n1 nswitch_dummy dn dd_mid vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
 Ndd_n2 dd_mid en vss vss nmos_lvt l=20n nfin=4 $ nand, drives a 64-fin gate
+Ndd_hold dd_mid en vdd vdd pmos_lvt l=20n nfin=1 $ as Nuo_hold
 
 * steering switches
 Nsw_up_out vctrl pswitch_out pdrain vdd pmos_lvt l=20n nfin=64 $ lvt, slvt leaked 1.4 nA into vctrl at 125 C with en low
@@ -139,8 +169,6 @@ Nsw_dn_dummy dummy nswitch_dummy ndrain vss nmos_lvt l=20n nfin=64 $ matches Nsw
 * wire loads
 Cw_vbn vbn vss {wire_cap}
 Cw_vbp vbp vss {wire_cap}
-Cw_chain_source chain_source vss {wire_cap}
-Cw_nbias_source nbias_source vss {wire_cap}
 Cw_pbias_source pbias_source vss {wire_cap}
 Cw_smooth smooth vss {wire_cap}
 Cw_sense_out sense_out vss {wire_cap}
@@ -174,5 +202,6 @@ Cw_dd_mid dd_mid vss {wire_cap}
 Cw_pdrain pdrain vss {wire_cap}
 Cw_ndrain ndrain vss {wire_cap}
 Cw_vctrl vctrl vss {wire_cap}
+Cw_ib_pre ib_pre vss {wire_cap}
 
 .ends chargepump

@@ -5,7 +5,7 @@
 + clk_div clk_out
 
 * bias and tuning
-xbias vdd vss bias_en ib_vtoi ib_pre ib_cp vswing bias
+xbias vdd vss bias_en ib_vtoi ib_cp vswing bias
 xpreset vdd vss ib_pre vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune preset
 xvtoi vdd vss vtune ib_vtoi vswing vtail vload vtoi
 
@@ -20,7 +20,7 @@ xbufdiv vdd vss o5p o5n clk_ring cml2cmos
 * feedback
 xdiv vdd vss clk_ring div_rst p0 p1 p2 clk_div divider
 xpfd vdd vss ref_clk clk_div cp_en up upb dn dnb pfd
-xcp vdd vss up upb dn dnb code0 code1 code2 cp_en ib_cp vctrl chargepump
+xcp vdd vss up upb dn dnb code0 code1 code2 cp_en ib_cp vctrl ib_pre chargepump
 xfilter vctrl vss loopfilter
 
 * output

@@ -126,18 +126,17 @@ def test_bias_startup(corner, tmp_path):
     vdd = CORNERS[corner]["vdd"]
     print(f"\n{corner}: running the start-up deck")
     log, raw = ngspice.run(corner_deck(corner), tmp_path, "bias_startup", timeout_minutes=2)
-    names = ["i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)", "vswing", "v(x1.swing)", "i(vdd)"]
+    names = ["i(vs_vtoi)", "i(vs_cp)", "vswing", "v(x1.swing)", "i(vdd)"]
     wave = measure.read_raw(raw, names)
     t = wave["time"]
 
     # Read settled values before the enable drops
     settled = (ENABLE_LOW - 40e-9, ENABLE_LOW - 5e-9)
     ib_vtoi = window_mean(t, wave["i(vs_vtoi)"], *settled)
-    ib_pre = window_mean(t, wave["i(vs_pre)"], *settled)
     ib_cp = window_mean(t, wave["i(vs_cp)"], *settled)
     vswing = window_mean(t, wave["vswing"], *settled)
     power = measure.average_power(t, wave["i(vdd)"], vdd, *settled)
-    print(f"{corner}: ib_vtoi {ib_vtoi * 1e6:.2f} uA, ib_pre {ib_pre * 1e6:.2f} uA, "
+    print(f"{corner}: ib_vtoi {ib_vtoi * 1e6:.2f} uA, "
           f"ib_cp at 0.2 V {ib_cp * 1e6:.2f} uA, vswing {vswing:.3f} V, power {power * 1e6:.1f} uW")
 
     # Compare the held vswing with its unfiltered source at the end
@@ -148,7 +147,7 @@ def test_bias_startup(corner, tmp_path):
     starts = []
     for begin, end in ((0.0, ENABLE_LOW), (ENABLE_HIGH, STOP)):
         slowest = 0.0
-        for name, final in (("i(vs_vtoi)", ib_vtoi), ("i(vs_pre)", ib_pre), ("i(vs_cp)", ib_cp), ("vswing", vswing)):
+        for name, final in (("i(vs_vtoi)", ib_vtoi), ("i(vs_cp)", ib_cp), ("vswing", vswing)):
             grid, mean = moving_mean(t, wave[name], AVERAGE_SPAN)
             slowest = max(slowest, settle_time(grid, mean, final, SETTLE_BAND, begin, end))
         starts.append(slowest)
@@ -156,14 +155,13 @@ def test_bias_startup(corner, tmp_path):
 
     # Read the disabled state
     disabled = (ENABLE_HIGH - 40e-9, ENABLE_HIGH - 5e-9)
-    off_current = max(abs(window_mean(t, wave[name], *disabled)) for name in ("i(vs_vtoi)", "i(vs_pre)", "i(vs_cp)"))
+    off_current = max(abs(window_mean(t, wave[name], *disabled)) for name in ("i(vs_vtoi)", "i(vs_cp)"))
     off_vswing = window_mean(t, wave["vswing"], *disabled)
     print(f"{corner}: disabled ib {off_current * 1e9:.2f} nA, vswing {off_vswing * 1e3:.2f} mV")
 
     assert starts[0] < START_LIMIT
     assert starts[1] < START_LIMIT
-    for current in (ib_vtoi, ib_pre):
-        assert IB_WINDOW[0] < current < IB_WINDOW[1]
+    assert IB_WINDOW[0] < ib_vtoi < IB_WINDOW[1]
     assert ib_cp > COMPLIANCE_RATIO * ib_vtoi
     assert VSWING_WINDOW[0] < vswing < VSWING_WINDOW[1]
     assert power < POWER_LIMIT

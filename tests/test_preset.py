@@ -35,7 +35,7 @@ MIDPOINT_TOLERANCE = 0.002
 
 # Largest 3 sigma of the preset's own mismatch: tail current at v_lo and v_hi, and v_hi - v_lo
 MISMATCH_LIMITS = {"tail_lo": 0.20, "tail_hi": 0.20, "step": 0.15}
-MISMATCH_BLOCKS = ("bias", "vtoi", "preset")
+MISMATCH_BLOCKS = ("bias", "chargepump", "vtoi", "preset")
 SEED_WORKERS = 2
 
 SWING_TOLERANCE = 0.04
@@ -232,7 +232,7 @@ def test_level_mismatch(corner, tmp_path):
     log, _ = ngspice.run(mismatch_deck(corner, ()), tmp_path / "nominal", "preset_mismatch", timeout_minutes=1)
     nominal = level_figures(log)
 
-    # Run the preset alone with mismatch, then bias, V-to-I and preset together
+    # Run the preset alone with mismatch, then bias, pump, V-to-I and preset together
     spreads = {}
     for label, blocks in (("preset", ("preset",)), ("together", MISMATCH_BLOCKS)):
         runs = mismatch.run_seeds(lambda seed: mismatch_deck(corner, blocks), mismatch.SEEDS,

@@ -96,20 +96,22 @@ def test_point_result_flags_stopped_and_decaying_rings():
 
 def test_bias_values_and_figures():
     print("bias currents parsed from a log")
-    log = ("i_ib_vtoi = -1.000000e-05\ni_ib_pre = -1.100000e-05\n"
-           "i_ib_cp = -9.000000e-06\nvswing_level = 3.000000e-01\n")
+    log = "i_ib_vtoi = -1.000000e-05\ni_ib_cp = -9.000000e-06\nvswing_level = 3.000000e-01\n"
     values = ring_mismatch.bias_values(log)
     assert values["ib_vtoi"] == pytest.approx(10e-6)
-    assert values["ib_pre"] == pytest.approx(11e-6)
+    assert values["ib_cp"] == pytest.approx(9e-6)
     assert values["vswing"] == pytest.approx(0.3)
-    runs = {seed: {"ib_vtoi": 10e-6, "ib_pre": 10e-6 * (1 + 0.05 * offset),
-                   "ib_cp": 10e-6 * (1 + 0.02 * offset), "vswing": 0.3}
-            for seed, offset in enumerate(OFFSETS / np.std(OFFSETS, ddof=1), start=1)}
-    runs[1]["ib_vtoi"] = 10.001e-6
-    figures = ring_mismatch.bias_figures(runs)
-    assert figures["ib_pre_sigma_pct"] == pytest.approx(5.0)
-    assert figures["ib_cp_sigma_pct"] == pytest.approx(2.0)
-    assert figures["ib_sigma_pct"] == pytest.approx(5.0)
+    unit = OFFSETS / np.std(OFFSETS, ddof=1)
+
+    # The worst output is taken in either order
+    for vtoi_pct, cp_pct in ((5.0, 2.0), (2.0, 5.0)):
+        runs = {seed: {"ib_vtoi": 10e-6 * (1 + vtoi_pct / 100 * offset),
+                       "ib_cp": 10e-6 * (1 + cp_pct / 100 * offset), "vswing": 0.3}
+                for seed, offset in enumerate(unit, start=1)}
+        figures = ring_mismatch.bias_figures(runs)
+        assert figures["ib_vtoi_sigma_pct"] == pytest.approx(vtoi_pct)
+        assert figures["ib_cp_sigma_pct"] == pytest.approx(cp_pct)
+        assert figures["ib_sigma_pct"] == pytest.approx(5.0)
 
 
 def test_garbled_inputs_fail():
@@ -127,7 +129,7 @@ def test_garbled_inputs_fail():
     with pytest.raises(Exception):
         ring_mismatch.bias_values("i_ib_vtoi = -1e-05\n")
     with pytest.raises(ValueError):
-        ring_mismatch.bias_values("i_ib_vtoi = 1e-05\ni_ib_pre = -1e-05\ni_ib_cp = -1e-05\nvswing_level = 0.3\n")
+        ring_mismatch.bias_values("i_ib_vtoi = 1e-05\ni_ib_cp = -1e-05\nvswing_level = 0.3\n")
     t, v = ring(3.75e9, 0.2)
     with pytest.raises(ValueError):
         ring_mismatch.point_result(t, v, 1.5e-9, 20e-9)

@@ -21,12 +21,11 @@ Cw_en_mid en_mid 0 {4*wire_cap}
 Ndrive2_p en en_mid vdd vdd pmos_lvt l=20n nfin=2
 Ndrive2_n en en_mid 0 0 nmos_lvt l=20n nfin=2
 
-X1 vdd 0 en ib_vtoi ib_pre ib_cp vswing bias
+X1 vdd 0 en ib_vtoi ib_cp vswing bias
 
 * wire loads between blocks
 Cw_en en 0 {4*wire_cap}
 Cw_ib_vtoi ib_vtoi 0 {4*wire_cap}
-Cw_ib_pre ib_pre 0 {4*wire_cap}
 Cw_ib_cp ib_cp 0 {4*wire_cap}
 Cw_vswing vswing 0 {4*wire_cap}
 
@@ -34,8 +33,6 @@ Cw_vswing vswing 0 {4*wire_cap}
 Vload vload 0 PWL(0 0 10n {vdd})
 Vs_vtoi load_vtoi ib_vtoi 0
 Nd_vtoi load_vtoi load_vtoi vload vload pmos_lvt l=40n nfin=2
-Vs_pre load_pre ib_pre 0
-Nd_pre load_pre load_pre vload vload pmos_lvt l=100n nfin=4
 
 * ib_cp held at its lowest working voltage
 Vs_cp low_cp ib_cp 0

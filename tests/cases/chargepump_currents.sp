@@ -24,43 +24,44 @@ Cw_dn dn 0 {4*wire_cap}
 Cw_dnb dnb 0 {4*wire_cap}
 
 * one bias block for each pump, on its own supply
+* The pumps' preset outputs sink from the bias supply, so each pump supply carries its pump alone.
 Vdd_bias vdd_bias 0 {vdd}
-Xbias_c0_low vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c0_low vswing_c0_low bias
-Xbias_c0_mid vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c0_mid vswing_c0_mid bias
-Xbias_c0_high vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c0_high vswing_c0_high bias
-Xbias_c7_low vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c7_low vswing_c7_low bias
-Xbias_c7_mid vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c7_mid vswing_c7_mid bias
-Xbias_c7_high vdd_bias 0 vdd_bias vdd_bias vdd_bias ib_c7_high vswing_c7_high bias
+Xbias_c0_low vdd_bias 0 vdd_bias vdd_bias ib_c0_low vswing_c0_low bias
+Xbias_c0_mid vdd_bias 0 vdd_bias vdd_bias ib_c0_mid vswing_c0_mid bias
+Xbias_c0_high vdd_bias 0 vdd_bias vdd_bias ib_c0_high vswing_c0_high bias
+Xbias_c7_low vdd_bias 0 vdd_bias vdd_bias ib_c7_low vswing_c7_low bias
+Xbias_c7_mid vdd_bias 0 vdd_bias vdd_bias ib_c7_mid vswing_c7_mid bias
+Xbias_c7_high vdd_bias 0 vdd_bias vdd_bias ib_c7_high vswing_c7_high bias
 
 * one pump for each code and vctrl level, each on its own supply
 Vdd_c0_low vdd_c0_low 0 {vdd}
 Vctrl_c0_low vctrl_c0_low 0 $low
-X_c0_low vdd_c0_low 0 up upb dn dnb 0 0 0 high ib_c0_low vctrl_c0_low chargepump
+X_c0_low vdd_c0_low 0 up upb dn dnb 0 0 0 high ib_c0_low vctrl_c0_low vdd_bias chargepump
 Cw_ib_c0_low ib_c0_low 0 {4*wire_cap}
 
 Vdd_c0_mid vdd_c0_mid 0 {vdd}
 Vctrl_c0_mid vctrl_c0_mid 0 $mid
-X_c0_mid vdd_c0_mid 0 up upb dn dnb 0 0 0 high ib_c0_mid vctrl_c0_mid chargepump
+X_c0_mid vdd_c0_mid 0 up upb dn dnb 0 0 0 high ib_c0_mid vctrl_c0_mid vdd_bias chargepump
 Cw_ib_c0_mid ib_c0_mid 0 {4*wire_cap}
 
 Vdd_c0_high vdd_c0_high 0 {vdd}
 Vctrl_c0_high vctrl_c0_high 0 $high
-X_c0_high vdd_c0_high 0 up upb dn dnb 0 0 0 high ib_c0_high vctrl_c0_high chargepump
+X_c0_high vdd_c0_high 0 up upb dn dnb 0 0 0 high ib_c0_high vctrl_c0_high vdd_bias chargepump
 Cw_ib_c0_high ib_c0_high 0 {4*wire_cap}
 
 Vdd_c7_low vdd_c7_low 0 {vdd}
 Vctrl_c7_low vctrl_c7_low 0 $low
-X_c7_low vdd_c7_low 0 up upb dn dnb high high high high ib_c7_low vctrl_c7_low chargepump
+X_c7_low vdd_c7_low 0 up upb dn dnb high high high high ib_c7_low vctrl_c7_low vdd_bias chargepump
 Cw_ib_c7_low ib_c7_low 0 {4*wire_cap}
 
 Vdd_c7_mid vdd_c7_mid 0 {vdd}
 Vctrl_c7_mid vctrl_c7_mid 0 $mid
-X_c7_mid vdd_c7_mid 0 up upb dn dnb high high high high ib_c7_mid vctrl_c7_mid chargepump
+X_c7_mid vdd_c7_mid 0 up upb dn dnb high high high high ib_c7_mid vctrl_c7_mid vdd_bias chargepump
 Cw_ib_c7_mid ib_c7_mid 0 {4*wire_cap}
 
 Vdd_c7_high vdd_c7_high 0 {vdd}
 Vctrl_c7_high vctrl_c7_high 0 $high
-X_c7_high vdd_c7_high 0 up upb dn dnb high high high high ib_c7_high vctrl_c7_high chargepump
+X_c7_high vdd_c7_high 0 up upb dn dnb high high high high ib_c7_high vctrl_c7_high vdd_bias chargepump
 Cw_ib_c7_high ib_c7_high 0 {4*wire_cap}
 
 .save v(up) v(dn) i(vctrl_c0_low) i(vctrl_c0_mid) i(vctrl_c0_high) i(vctrl_c7_low) i(vctrl_c7_mid) i(vctrl_c7_high)

@@ -28,8 +28,8 @@ Cw_ib ib 0 {4*wire_cap}
 Cw_vctrl vctrl 0 {4*wire_cap}
 
 * bias, pump at code $code and the loop filter, which starts at $start
-Xbias vdd_bias 0 vdd_bias vdd_bias vdd_bias ib vswing bias
-X1 vdd 0 up upb dn dnb $bits vdd ib vctrl chargepump
+Xbias vdd_bias 0 vdd_bias vdd_bias ib vswing bias
+X1 vdd 0 up upb dn dnb $bits vdd ib vctrl vdd_bias chargepump
 Vsense vctrl filter 0
 Xfilter filter 0 loopfilter
 .ic v(vctrl)=$start v(filter)=$start v(xfilter.mid)=$start v(x1.smooth)=$start

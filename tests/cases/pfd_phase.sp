@@ -33,8 +33,8 @@ Cw_dn dn vss {4*wire_cap}
 Cw_dnb dnb vss {4*wire_cap}
 * The pump and its bias run from their own supply, at their operating point from the start.
 Vdd_pump vdd_pump 0 {vdd}
-Xbias vdd_pump vss vdd_pump vdd_pump vdd_pump ib_cp vswing bias
-Xpump vdd_pump vss up upb dn dnb vdd_pump vdd_pump vdd_pump vdd_pump ib_cp vctrl chargepump
+Xbias vdd_pump vss vdd_pump vdd_pump ib_cp vswing bias
+Xpump vdd_pump vss up upb dn dnb vdd_pump vdd_pump vdd_pump vdd_pump ib_cp vctrl vdd_pump chargepump
 Xfilter vctrl vss loopfilter
 Cw_vctrl vctrl vss {4*wire_cap}
 Cw_ib_cp ib_cp vss {4*wire_cap}

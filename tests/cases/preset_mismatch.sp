@@ -7,9 +7,9 @@ $blocks
 
 Vdd vdd 0 {vdd}
 
-* bias, V-to-I with the five ring tails as one device, preset and loop filter
-Xbias vdd 0 vdd ib_vtoi ib_pre ib_cp vswing bias
-Vcp ib_cp 0 0.3
+* bias, idle pump, V-to-I with the five ring tails as one device, preset and loop filter
+Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias
+Xcp vdd 0 0 vdd 0 vdd 0 0 0 0 ib_cp vctrl ib_pre chargepump
 Xvtoi vdd 0 vtune ib_vtoi vswing vtail vload vtoi
 Vtail_sense vdd tail_source 0
 Ntail 0 vtail tail_source vdd pmos_slvt l=40n nfin=1600

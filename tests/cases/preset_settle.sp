@@ -1,6 +1,7 @@
 * preset settling and precharge testbench
 .include $models
 .include $spice/bias.sp
+.include $spice/chargepump.sp
 .include $spice/vtoi.sp
 .include $spice/preset.sp
 .include $spice/loopfilter.sp
@@ -20,9 +21,9 @@ Cw_mid mid vss {wire_cap}
 
 Vdd vdd 0 {vdd}
 
-* bias and V-to-I around the preset
-Xbias vdd 0 vdd ib_vtoi ib_pre ib_cp vswing bias
-Vcp ib_cp 0 0.3
+* bias, idle pump and V-to-I around the preset
+Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias
+Xcp vdd 0 0 vdd 0 vdd 0 0 0 0 ib_cp vctrl ib_pre chargepump
 Xvtoi vdd 0 vtune ib_vtoi vswing vtail vload vtoi
 
 * the five ring tails as one device
@@ -36,6 +37,7 @@ Xfilter vctrl 0 loopfilter
 
 * wire loads between blocks
 Cw_ib_pre ib_pre 0 {4*wire_cap}
+Cw_ib_cp ib_cp 0 {4*wire_cap}
 Cw_ib_vtoi ib_vtoi 0 {4*wire_cap}
 Cw_vswing vswing 0 {4*wire_cap}
 Cw_vtune vtune 0 {4*wire_cap}

@@ -11,8 +11,7 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 $vtune
 
 * bias and V-to-I as in the ring bench
-Xbias vdd 0 vdd ib ib_pre ib_cp vswing bias
-Vpre ib_pre vdd 0
+Xbias vdd 0 vdd ib ib_cp vswing bias
 Vcp ib_cp vdd 0
 Xvtoi vdd 0 vtune ib vswing vtail vload vtoi
 Vload_step vload_stage vload $load_step

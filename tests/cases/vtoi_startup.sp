@@ -17,8 +17,7 @@ Ndrive2_p en en_mid vdd vdd pmos_lvt l=20n nfin=2
 Ndrive2_n en en_mid 0 0 nmos_lvt l=20n nfin=2
 
 * bias and V-to-I at the lock point
-X1 vdd 0 en ib_vtoi ib_pre ib_cp vswing bias
-Vs_pre ib_pre vdd 0
+X1 vdd 0 en ib_vtoi ib_cp vswing bias
 Vs_cp ib_cp vdd 0
 Xvtoi vdd 0 vtune ib_vtoi vswing vtail vload vtoi
 Vtune vtune 0 0.30
