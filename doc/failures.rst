@@ -124,6 +124,29 @@ Code 7 over the power budget
    150 uW. The pump sinks its whole current at every instant. This is still open and listed as an
    expected failure.
 
+Calibrated pump current spread of 17% sigma
+   The preset's string took its current from the bias block, while the pump's current passed two
+   single devices (the chain and the down diode) that the counts never saw. Over 20 seeds at tt the
+   pump current after calibration spread by 16.7% sigma. The string is now fed from the pump's own
+   down bias through twelve units of the down source, and the chain and the diode are built from
+   units, which leaves 6.7%. The 5% budget at 3 sigma is still missed and listed.
+
+No operating point with the pump idle at ff, -40 C
+   With the string fed from the pump, the preset deck had to hold the pump, and with en, up and dn
+   all low the middle nodes of the two NAND stacks in the switch drivers floated. The operating
+   point failed at ff, -40 C. A 1-fin PMOS on each middle node, gated by en, now ties it high
+   while the pump is off.
+
+Leakage from a pull-down on the NAND middle node
+   The first tie was an NMOS to vss gated by enb. With en low and up held high it pulled the NAND
+   output against its pull-up, half opened the up switch and let 6.9 nA into vctrl at ss, 0.42 V.
+   A PMOS tie to vdd agrees with the NAND output in every state and leaves 0.79 nA.
+
+Preset string 2% low from the pump's sink
+   Twelve 1-fin sink units at the down unit's 144 kohm gave v_hi - v_lo 2% under the former
+   78.9 mV at tt, because the preset's input sits about 70 mV under the down diode. 140 kohm brings
+   it back within 0.6% at every corner.
+
 Oscillator
 ----------
 

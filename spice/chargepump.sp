@@ -4,8 +4,8 @@
 .subckt chargepump_unit vdd vss pgate ngate pdrain ndrain
 Rp vdd psource {545*res_scale} $ 1.5k over 2.75, as Rbias_p at the unit's current
 Np pdrain pgate psource vdd pmos_lvt l=40n nfin=22 $ 2.75 times Nbias_p at its density, for I_unit = 11/6 ib with R1 at 130 ohm
-Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=22 $ 2.75 times Nbias_n at its density, long l for output resistance
-Rn nsource vss {6.545k*res_scale} $ 18k over 2.75, 120 mV of degeneration for matching
+Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=22 $ 2.75 times the 8-fin bias diode at its density, long l for output resistance
+Rn nsource vss {6.545k*res_scale} $ 144k over 22, 120 mV of degeneration for matching
 Cw_psource psource vss {wire_cap}
 Cw_nsource nsource vss {wire_cap}
 .ends chargepump_unit

@@ -16,7 +16,7 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
                 |                                             precharge of vctrl)                 | stage 5     | stage 3
                 |                                                                                 v             v
                 +---------- clk_div <---- divider (3 x tspc23) <---- cml2cmos         cml2cmos --> outmux --> clk_out
-   bias (beta multiplier) feeds vtoi, preset and chargepump; cml2cmos_tap loads stages 1, 2 and 4
+   bias (beta multiplier) feeds vtoi and chargepump, the pump's unit chain feeds the preset; cml2cmos_tap loads stages 1, 2 and 4
 ```
 
 ## Results
@@ -165,15 +165,15 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 
 | Block | Ports | Design |
 |---|---|---|
-| bias | vdd vss en ib_vtoi ib_pre ib_cp vswing | Beta multiplier with start-up kick. Each ib sinks about 10 µA, and vswing is a bias current through a resistor. |
-| preset | vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune | Replica of the V-to-I input plus I_bias·R steps give v_lo, v_mid and v_hi. Transmission gates select vtune, and a buffer precharges vctrl to v_mid. |
+| bias | vdd vss en ib_vtoi ib_cp vswing | Beta multiplier with start-up kick. Each ib sinks about 10 µA, and vswing is a bias current through a resistor. |
+| preset | vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune | Replica of the V-to-I input plus I_bias·R steps give v_lo, v_mid and v_hi, with ib taken from the pump's ib_pre. Transmission gates select vtune, and a buffer precharges vctrl to v_mid. |
 | vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into the tail mirror, with a floor current, and a quarter-scale replica stage whose amplifier sets vload. |
 | ring_stage | vdd vss inp inn outp outn vtail vload b0 b1 b2 | PMOS tail and pair, resistor and triode NMOS loads, 3-bit switched bank. |
 | ring | vdd vss vtail vload b0 b1 b2 o1p ... o5n | Five stages with one crossed connection. |
 | cml2cmos, cml2cmos_tap | vdd vss inp inn [out] | Self-biased buffer to full swing, and a dummy with its input load. |
 | tspc23, divider | vdd vss clk rst ... clk_div | Three TSPC 2/3 cells, N = 8 + 4·p2 + 2·p1 + p0, and a retiming flop reset to 0. |
 | pfd | vdd vss ref div en up upb dn dnb | Tri-state PFD of TSPC flops with a NAND reset, 45 ps reset pulse at ss. |
-| chargepump | vdd vss up upb dn dnb c0 c1 c2 en ib vctrl | Current steering into vctrl or a dummy node, I_cp = I_unit·(6 + code). A replica amplifier holds the dummy node at vctrl by trimming the up-source bias. |
+| chargepump | vdd vss up upb dn dnb c0 c1 c2 en ib vctrl ib_pre | Current steering into vctrl or a dummy node, I_cp = I_unit·(6 + code). A replica amplifier holds the dummy node at vctrl by trimming the up-source bias. ib_pre sinks the preset's input current (about 10 µA) through units of the down source, whatever en is. |
 | loopfilter | vctrl vss | R1 in series with C1, and C2. |
 | outmux | vdd vss clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out | Glitch-free mux with falling-edge synchronised selects and asynchronous dead flags. |
 
