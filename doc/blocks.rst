@@ -9,9 +9,9 @@ reference for ``clk_out`` without a short pulse. The divider counts the ring clo
 
 Every figure below is from the schematic at the corner named, made by the command given with each
 table. The tests print each figure as they run. The decks in ``tests/cases`` load each block with
-its real neighbours: the bias block feeds the preset and the pump, the loop filter cell sits on
-vctrl, the PFD is driven through 100 ohm with 20 ps edges and loads the pump, and the mux drives
-20 fF.
+its real neighbours: the bias block feeds the pump and the pump feeds the preset, the loop filter
+cell sits on vctrl, the PFD is driven through 100 ohm with 20 ps edges and loads the pump, and the
+mux drives 20 fF.
 
 Ports
 -----
@@ -23,11 +23,13 @@ Ports
    * - Block
      - Ports
    * - ``preset``
-     - ``vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune``. ``ib`` sinks 10 uA from a
-       PMOS diode at the pin. The selects are one-hot, ``sel_loop`` puts vctrl on vtune.
+     - ``vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune``. ``ib`` is a PMOS diode,
+       fed about 10 uA by the pump's ``ib_pre``. The selects are one-hot, ``sel_loop`` puts vctrl on
+       vtune.
    * - ``chargepump``
-     - ``vdd vss up upb dn dnb c0 c1 c2 en ib vctrl``. I_cp = I_unit * (6 + code), with I_unit
-       11/6 of ``ib``. With ``en`` low both sources run into the dummy node.
+     - ``vdd vss up upb dn dnb c0 c1 c2 en ib vctrl ib_pre``. I_cp = I_unit * (6 + code), with
+       I_unit 11/6 of ``ib``. ``ib_pre`` sinks 12/22 of I_unit, about ``ib``, for the preset, whatever
+       ``en`` is. With ``en`` low both sources run into the dummy node.
    * - ``loopfilter``
      - ``vctrl vss``. R1 in series with C1, and C2, from vctrl to vss.
    * - ``pfd``
@@ -50,6 +52,12 @@ The string current comes from 20 degenerated PMOS units of 32 fins, mirrored fro
 fin at the ``ib`` pin. Each unit has 70 mV across its source resistor. The headroom under v_hi at ss
 leaves no room for more.
 
+The ``ib`` pin is fed by the pump's ``ib_pre``, which copies the pump's down unit (see Charge pump).
+The string current, v_hi - v_lo and the count difference D of the calibration therefore carry each
+die's own pump unit current, and the code rule, which holds (6 + code) * D constant, cancels it. A
+string fed from the bias block would leave the pump's reference chain outside the rule, and its
+offsets would go straight into the loop bandwidth.
+
 The V-to-I input (2048 fins) puts about a picofarad on vtune, and each select change takes its
 charge from the string. The string therefore runs at 16 times the current that the levels alone
 need, with 640 fF on each node, so that vtune settles within a few ns and v_mid, the precharge
@@ -66,9 +74,9 @@ the buffer is off, its output is parked at v_mid and both switch devices see a r
 voltage, so the leakage into vctrl stays low over the lock range. The string is unused while
 ``pre_en`` is low, so the parking does no harm.
 
-Levels and settling from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` (schematic, 1 min
-49 s of wall time for the file). The rule column uses
-the ib of the corner, read from the bias block's vswing (ib through 30k).
+Levels and settling from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` on commit b20fef8
+(schematic, 5.7 CPU minutes for the file). The rule rows use the ib of the corner, read from the
+bias block's vswing (ib through 30k).
 
 .. list-table::
    :header-rows: 1
@@ -78,45 +86,45 @@ the ib of the corner, read from the bias block's vswing (ib through 30k).
      - tt_0v70_25c
      - ss_0v665_125c
      - ff_0v735_m40c
-   * - ib from the bias block
+   * - ib of the bias block, from vswing
      - 9.94 uA
      - 8.77 uA
      - 11.57 uA
    * - v_lo, v_mid, v_hi on vtune
      - 0.254, 0.293, 0.333 V
-     - 0.227, 0.267, 0.307 V
-     - 0.269, 0.308, 0.348 V
+     - 0.226, 0.266, 0.306 V
+     - 0.270, 0.309, 0.349 V
    * - v_lo and v_hi by the rule
      - 0.251, 0.331 V
      - 0.226, 0.307 V
      - 0.262, 0.341 V
    * - v_hi - v_lo over 8k * ib
      - 0.992
-     - 0.995
-     - 0.996
+     - 0.990
+     - 1.002
    * - vtune settled to 1 mV after a select change
      - 1.24 ns
-     - 1.86 ns
-     - 0.96 ns
+     - 1.80 ns
+     - 1.01 ns
    * - vctrl within 1% of v_mid after pre_en, from vss
      - 231 ns
-     - 432 ns
-     - 113 ns
+     - 429 ns
+     - 114 ns
    * - the same from vdd
-     - 456 ns
-     - 742 ns
-     - 293 ns
+     - 457 ns
+     - 747 ns
+     - 292 ns
    * - C1 within 1%, slower of the two starts
      - 684 ns
      - 991 ns
-     - 499 ns
+     - 498 ns
    * - buffer offset before the loop closes
      - -0.19 mV
      - -0.75 mV
      - -0.09 mV
    * - vctrl step in the 100 ns after the loop closes
      - +0.006 mV
-     - +0.101 mV
+     - +0.102 mV
      - +0.006 mV
    * - leakage into vctrl, idle, 0.20 to 0.45 V
      - 0.21 nA
@@ -128,9 +136,10 @@ The precharge must bring vctrl within 1% of v_mid in 0.9 us, the length of BIAS,
 raised to 400 pF, a run outside the tests gave 413 ns (from vss) and 478 ns (from vdd) at ss.
 
 Mismatch over the 20 fixed seeds of the mismatch module (15 mV sigma on every transistor), from
-the same command. Each figure is three times the 95% upper bound of sigma. The limits are 20% for
-the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and tt and ff miss the last one
-(listed misses of ``test_level_mismatch``).
+the same command and commit. Each figure is three times the 95% upper bound of sigma. The limits
+are 20% for the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and tt and ff miss the
+last one (listed misses of ``test_level_mismatch``, whose figures ``python3 -m pytest -q -s
+tests/test_preset.py -k level_mismatch`` prints).
 
 .. list-table::
    :header-rows: 1
@@ -141,30 +150,31 @@ the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and tt and ff miss
      - ss_0v665_125c
      - ff_0v735_m40c
    * - tail current at v_lo
-     - 13.8%
-     - 11.4%
-     - 15.2%
+     - 14.1%
+     - 12.0%
+     - 15.3%
    * - tail current at v_hi
-     - 15.5%
-     - 13.0%
-     - 17.0%
+     - 15.4%
+     - 13.6%
+     - 16.5%
    * - v_hi - v_lo
-     - 16.1%
-     - 13.1%
-     - 18.5%
+     - 16.6%
+     - 14.0%
+     - 18.6%
    * - v_mid
-     - 28.7 mV
-     - 24.9 mV
-     - 31.5 mV
+     - 24.4 mV
+     - 22.2 mV
+     - 26.0 mV
    * - buffer offset, vctrl against v_mid
-     - 43.0 mV
-     - 40.9 mV
-     - 44.7 mV
+     - 43.1 mV
+     - 41.1 mV
+     - 44.8 mV
 
-With mismatch on the bias block, the V-to-I and the preset together, the tail current at v_lo
-spreads by 169% (tt), 132% (ss) and 202% (ff) at three sigma. The V-to-I's input, diode, floor and
-pre-bias are still single devices, each with its own 15 mV offset, so they are the next to be rebuilt
-from units.
+With mismatch on the bias block, the pump, the V-to-I and the preset together, the tail current at
+v_lo spreads by 142% (tt), 108% (ss) and 175% (ff) at three sigma, and v_hi - v_lo by 47.5%, 39.8%
+and 52.3%. The step now carries the pump's own current spread, which the code rule cancels. The
+V-to-I's input, diode, floor and pre-bias are still single devices, each with its own 15 mV offset,
+so they are the next to be rebuilt from units.
 
 Charge pump
 -----------
@@ -183,9 +193,23 @@ from 32 to 64 fins to keep their drop under 35 mV at code 7, and the dummy capac
 their former size, because doubled drivers loaded the PFD enough to skew upb from up by 2.2 ps at
 ss.
 
-Currents and matching from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py``. The currents
-are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep runs from 0.22 to 0.45 V, which
-covers the lock range of every corner with about 20 mV to spare. The run took 2.7 CPU minutes.
+The down bias is built from units as well. The reference is three PMOS elements at a third of
+``ib``, each with 120 mV across its source resistor, the chain two more of them, and the diode at
+``vbn`` four 2-fin copies of the down source at its current density and source drop. Twelve 1-fin
+copies on the same ``vbn`` sink the preset's input current at ``ib_pre``, 12/22 of I_unit, so the
+preset's string follows this pump's own unit current. Offsets of the bias block, the reference and
+the chain then move I_cp and v_hi - v_lo alike, and the code rule cancels them. What is left is the
+offset of the coded down units against the twelve sink units, and that of the preset's own mirror.
+The sink's source resistors are 140 kohm where the down unit's density asks for 144 kohm, because
+the preset's input sits about 70 mV under ``vbn``, and at 144 kohm the string ran 2% under the
+current that the bias block used to give it. ``ib_pre`` flows whatever ``en`` is, so the levels
+are there while the controller counts with the pump off.
+
+Currents and matching from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py`` on commit
+b20fef8 (schematic). The currents are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep
+runs from 0.22 to 0.45 V, which covers the lock range of every corner with about 20 mV to spare.
+The file took 3.7 CPU minutes, the mismatch runs below included. The code 7 power is a listed miss,
+so its figures come from the same tests run with ``-s``.
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +236,8 @@ covers the lock range of every corner with about 20 mV to spare. The run took 2.
      - 2.5 mV
      - 1.4 mV
    * - switching to 90% of the current, up / dn, code 7
-     - 20.6 / 16.3 ps
-     - 26.7 / 21.7 ps
+     - 20.6 / 16.1 ps
+     - 26.7 / 21.5 ps
      - 16.4 / 12.7 ps
    * - charge of a 1 ns up / dn pulse over the steady current
      - 1.090 / 1.000
@@ -221,12 +245,66 @@ covers the lock range of every corner with about 20 mV to spare. The run took 2.
      - 1.226 / 0.999
    * - leakage with en low, worst level
      - 0.06 nA
-     - 0.80 nA
+     - 0.79 nA
      - 0.08 nA
    * - supply power at 0.31 V, code 0 / 7
      - 98 / 184 uW
      - 80 / 151 uW
      - 122 / 228 uW
+
+The pump current after calibration is taken over the 20 fixed seeds of the mismatch module, with
+15 mV sigma on every transistor of the bias block, the pump and the preset
+(``tests/cases/chargepump_mismatch.sp``, in the same test file). Each seed gives the down current at
+vctrl = 0.31 V and v_hi - v_lo, and I_cp after calibration is their ratio, normalised to its mean
+over the seeds. The bandwidth rows put I_cp at 3 sigma, sigma at its 95% upper bound, into the
+loop function at the N = 15 operating point of tt (band 1, code 3, K_VCO 23.2 GHz/V), so they are
+estimates. The first column is the same deck, with the string fed from the bias block, on commit
+4f0340a, and the second is commit b20fef8. The 21 operating points take about 0.9 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - tt_0v70_25c, code 3
+     - String from the bias block
+     - String from the pump
+   * - I_cp sigma
+     - 16.4%
+     - 12.9%
+   * - v_hi - v_lo sigma
+     - 6.0%
+     - 12.5%
+   * - I_cp sigma after calibration
+     - 16.7%
+     - 6.7%
+   * - the same, 95% upper bound
+     - 22.8%
+     - 9.2%
+   * - 3 sigma after calibration
+     - 68.5%
+     - 27.4%
+   * - sigma after calibration at code 0 and code 7
+     - 16.7% and 16.7%
+     - 7.9% and 5.8%
+   * - closed-loop bandwidth, nominal
+     - 7.59 MHz
+     - 7.59 MHz
+   * - closed-loop bandwidth at -3 and +3 sigma
+     - 2.94 and 13.34 MHz
+     - 5.63 and 9.74 MHz
+
+The bandwidth budget allows the pump current after calibration 5% at 3 sigma, and the pump misses
+it (``test_calibrated_current_budget``, a listed miss). The nine down units of code 3, the twelve
+sink units and the preset's 16 and 20 mirror units each carry 15 mV of offset whatever their size.
+Meeting the budget would take about 30 times as many units (estimate, with sigma falling as one
+over the square root of the count). The lowest nominal bandwidth (6.64 MHz at ss, N = 14) reaches
+5.6 MHz at 0.84 times the current, so at 3 sigma it would fall to about 4.9 MHz (estimate, scaled
+from the tt point).
+
+Note that D now spreads with the pump current (12.5% sigma at tt), and the code range must absorb
+it. At the extreme cases the rule's unit count sits 16% (ff, N = 13 and 15) and 14% (ss, N = 15)
+inside the ends of 6 to 13, so a die about one sigma out clamps there and keeps the rest of its
+spread.
 
 A one-sided up pulse lets the dummy node sag by up to 30 mV, and the servo moves the up current
 while the pulse lasts. In lock both sources switch together for the reset pulse, so the dummy node
