@@ -44,7 +44,7 @@ Xbias_n4 vss vbn vbn chargepump_sink fins=2 res=72k
 * The preset's string runs from this current, so v_hi - v_lo and the count difference carry the
 * pump's own unit current, and the code rule cancels the offsets of the bias, the reference and
 * the chain. The sink's source resistors are 140k, not 144k, because the preset's input sits
-* 70 mV under vbn and at 144k the string ran 2% under its former current.
+* 70 mV under vbn and at 144k the string current came out 2% low.
 Xsink1 vss vbn ib_pre chargepump_sink res=140k
 Xsink2 vss vbn ib_pre chargepump_sink res=140k
 Xsink3 vss vbn ib_pre chargepump_sink res=140k
