@@ -43,8 +43,7 @@
 vdd vdd 0 {vdd}
 vring ringvdd 0 {vdd}
 vtop vtune 0 {vdd}
-Xbias vdd 0 vdd ib ib_pre ib_cp vswing bias
-vpre ib_pre vdd 0
+Xbias vdd 0 vdd ib ib_cp vswing bias
 vcp ib_cp vdd 0
 Xvtoi vdd 0 vtune ib vswing vtail vload vtoi
 
