@@ -131,6 +131,7 @@ print tail_dc vtune_dc
 
 * noise into the five tails
 noise v(tail_current) vin dec 20 100 1g 1
+rusage time
 setplot previous
 write vtoi_noise.raw
 quit

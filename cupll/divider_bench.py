@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -30,7 +29,6 @@ SHORTEST_STEP = 100e-12
 LEAST_MARGIN = 1.05
 CLOCK_TOLERANCE = 0.002
 EDGE_TOLERANCE = 0.3
-ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
 
 class PlanError(ValueError):
@@ -207,14 +205,6 @@ def evaluate(data, vdd):
     return miscounts, shortest, clock_period, lines
 
 
-def analysis_minutes(log_text, runs=RUNS):
-    """CPU minutes of the runs, from the 'Total analysis time' that rusage prints after each."""
-    seconds = [float(value) for value in ANALYSIS_TIME.findall(log_text)]
-    if len(seconds) != runs or not all(math.isfinite(value) and value > 0 for value in seconds):
-        raise ValueError(f"the log gives {len(seconds)} usable analysis times, not {runs}")
-    return sum(seconds) / 60
-
-
 def check_source(values, clock_period):
     """Raise ValueError unless the clock runs at the stated margin over the ring and keeps its edge."""
     for name in DECK_VALUES:
@@ -235,7 +225,7 @@ def judge_run(folder, vdd, corner):
     """Print the bench's figures from the deck's log and raw file in folder."""
     log_text = (folder / LOG_NAME).read_text(errors="replace")
     values = ngspice.printed(log_text, DECK_VALUES)
-    minutes = analysis_minutes(log_text)
+    minutes = ngspice.analysis_minutes(log_text, RUNS)
     print(f"divider bench at {corner}: ring {values['ring_ghz']:.3f} GHz, clock {values['clock_ghz']:.3f} GHz, "
           f"edge {values['ring_edge_ps']:.1f} ps at the ring and {values['pin_edge_ps']:.1f} ps at the buffer")
 

@@ -1,7 +1,9 @@
 # ngspice runner
 
+import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -20,6 +22,7 @@ MEASURE_FAILURE = re.compile(r"^\s*(error: measure\b|\.meas\S*\s.*failed!)", re.
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED_VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#:]*)\s*=\s*(" + NUMBER + r")\b")
+ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 FAILED_MEASURE = re.compile(r"^\s*\.meas\S*\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
 
 
@@ -136,3 +139,22 @@ def printed(log_text, names=None):
             raise SimulationError(f"measurement {name} not found in the log")
         result[name] = values[key]
     return result
+
+
+def cpu_minutes():
+    """User and system CPU minutes of this process and of every child it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
+def analysis_minutes(log_text, runs):
+    """CPU minutes of a deck's circuits, from the 'Total analysis time' that rusage prints once for each."""
+    seconds = []
+    for value in ANALYSIS_TIME.findall(log_text):
+        try:
+            seconds.append(float(value))
+        except ValueError:
+            raise SimulationError(f"analysis time {value!r} is not a number") from None
+    if len(seconds) != runs or not all(math.isfinite(value) and value > 0 for value in seconds):
+        raise SimulationError(f"the log gives {len(seconds)} usable analysis times, not {runs}")
+    return sum(seconds) / 60

@@ -301,6 +301,7 @@ def main():
             for volt, hertz in zip(*curves[band]):
                 table.write(f"{corner},{band},{volt},{hertz / 1e9:.6f},{v_lo},{v_hi}\n")
 
+    figures["cpu_minutes"] = ngspice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -440,6 +440,7 @@ def main():
         figures[f"{point}_mean_ghz"] = mean / 1e9
         figures[f"{point}_sigma_pct"] = 100 * sigma / mean
         figures[f"{point}_upper_sigma_pct"] = 100 * upper / mean
+    figures["cpu_minutes"] = ngspice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -242,6 +242,7 @@ def main():
     freq, total, referred, devices = read_table(folder / RAW_NAME)
     print(f"  {len(devices)} noise sources over {freq[0]:g} to {freq[-1]:g} Hz")
     figures = summarize(freq, referred, devices, ring)
+    figures["cpu_minutes"] = ngspice.analysis_minutes((folder / LOG_NAME).read_text(errors="replace"), 1)
 
     # List the largest control path devices in the white band
     low, high = WHITE_BAND

@@ -286,16 +286,6 @@ def test_evaluate_fails_without_a_release_or_a_whole_record():
 
 # log and source checks
 
-def test_analysis_minutes_from_the_log():
-    log = "x\nTotal analysis time (seconds) = 30\ny\nTotal analysis time (seconds) = 90\n"
-    assert bench.analysis_minutes(log) == pytest.approx(2.0)
-    for garbled in ["no time here", "Total analysis time (seconds) = 30\n",
-                    "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = x1\n",
-                    "Total analysis time (seconds) = 30\nTotal analysis time (seconds) = 0\n"]:
-        with pytest.raises(ValueError):
-            bench.analysis_minutes(garbled)
-
-
 def test_source_checks():
     values = {"ring_ghz": 10.0, "clock_ghz": 11.0, "ring_edge_ps": 20.0, "pin_edge_ps": 21.0}
     assert bench.check_source(values, 1 / 11e9) == pytest.approx(1.1)

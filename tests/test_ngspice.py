@@ -105,3 +105,40 @@ def test_background_run_is_niced_and_gives_the_same_answer(tmp_path):
     assert reported == min(19, os.nice(0) + ngspice.BACKGROUND)
     foreground, _ = ngspice.run(RC_DECK, tmp_path / "plain", "rc")
     assert ngspice.printed(log_text, ["vout"]) == ngspice.printed(foreground, ["vout"])
+
+
+# analysis time of a log
+
+def test_analysis_minutes_sums_each_circuit():
+    log_text = ("x\nTotal analysis time (seconds) = 90\ny\n"
+                " Total analysis time (seconds) = 30.0\n")
+    assert ngspice.analysis_minutes(log_text, 2) == pytest.approx(2.0)
+
+
+def test_analysis_minutes_of_a_real_run(tmp_path):
+    deck = "* rc timed\nV1 in 0 PULSE(0 1 0 1p 1p 1 2)\nR1 in out 1k\nC1 out 0 1p\n" \
+           ".control\ntran 5p 3n\nrusage time\n.endc\n.end\n"
+    log_text, _ = ngspice.run(deck, tmp_path, "timed")
+    minutes = ngspice.analysis_minutes(log_text, 1)
+    print(f"rc run: {minutes * 60:.4f} s")
+    assert 0 < minutes < 1
+
+
+@pytest.mark.parametrize("log_text, runs", [
+    ("Total analysis time (seconds) = 12\n", 2),
+    ("no time here\n", 1),
+    ("Total analysis time (seconds) = 0\n", 1),
+    ("Total analysis time (seconds) = 1.2.3\n", 1),
+])
+def test_analysis_minutes_refuses_a_missing_or_garbled_time(log_text, runs):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.analysis_minutes(log_text, runs)
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    import subprocess
+    before = ngspice.cpu_minutes()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    after = ngspice.cpu_minutes()
+    print(f"child took {(after - before) * 60:.3f} s")
+    assert after > before

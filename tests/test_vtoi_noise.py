@@ -49,6 +49,7 @@ let tail_dc = 2e-3
 let vtune_dc = 0.2975
 print tune_first freq_first tune_second freq_second ring_kvco ring_gain lock_tune lock_tail tail_dc vtune_dc
 noise v(tail_current) vin dec 20 100 1g 1
+rusage time
 setplot previous
 write vtoi_noise.raw
 quit
