@@ -377,8 +377,10 @@ Results
 ~~~~~~~
 
 Estimate from the loop function with P = 528 and the pump figures above, on the schematic ring
-bench runs of commit 4f0340a (``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner
-CORNER``, with the preset's lock range of 78.9, 80.2 and 78.4 mV at tt, ss and ff).
+bench runs of commit 85201a6, whose preset string is fed from the pump's unit chain
+(``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner CORNER --out build/ring/CORNER``,
+13.7, 12.3 and 16.7 CPU minutes, with the preset's lock range of 78.9, 79.7 and 78.8 mV at tt, ss
+and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
 
 .. list-table::
    :header-rows: 1
@@ -395,18 +397,18 @@ CORNER``, with the preset's lock range of 78.9, 80.2 and 78.4 mV at tt, ss and f
    * - 9
      - band 3, code 1: 6.97 MHz, 62.9 deg
      - band 2, code 4: 7.31 MHz, 65.1 deg
-     - band 6, code 2: 7.91 MHz, 60.5 deg
+     - band 6, code 1: 7.02 MHz, 59.2 deg
    * - 10
      - band 3, code 2: 7.16 MHz, 63.1 deg
      - band 2, code 5: 7.23 MHz, 65.1 deg
      - band 5, code 1: 7.11 MHz, 59.4 deg
    * - 11
      - band 2, code 2: 7.53 MHz, 63.4 deg
-     - band 1, code 3: 6.55 MHz, 64.7 deg
+     - band 1, code 4: 7.29 MHz, 65.1 deg
      - band 4, code 1: 7.19 MHz, 59.5 deg
    * - 12
      - band 2, code 2: 6.92 MHz, 62.8 deg
-     - band 1, code 4: 6.67 MHz, 64.8 deg
+     - band 1, code 5: 7.35 MHz, 65.1 deg
      - band 4, code 2: 7.49 MHz, 60.0 deg
    * - 13
      - band 2, code 3: 7.18 MHz, 63.1 deg
@@ -415,7 +417,7 @@ CORNER``, with the preset's lock range of 78.9, 80.2 and 78.4 mV at tt, ss and f
    * - 14
      - band 1, code 2: 7.24 MHz, 63.1 deg
      - band 0, code 5: 7.32 MHz, 65.1 deg
-     - band 3, code 2: 7.89 MHz, 60.5 deg
+     - band 3, code 1: 7.00 MHz, 59.2 deg
    * - 15
      - band 1, code 2: 6.78 MHz, 62.7 deg
      - band 0, code 5: 6.82 MHz, 64.9 deg
@@ -428,19 +430,19 @@ CORNER``, with the preset's lock range of 78.9, 80.2 and 78.4 mV at tt, ss and f
    * - Worst case
      - Figure
    * - lowest bandwidth
-     - 6.55 MHz, ss, N = 11, band 1, code 3
+     - 6.78 MHz, tt, N = 15, band 1, code 2
    * - highest bandwidth
-     - 7.91 MHz, ff, N = 9, band 6, code 2
+     - 7.53 MHz, tt, N = 11, band 2, code 2
    * - least phase margin
-     - 59.4 deg, ff, N = 10, band 5, code 1
+     - 59.2 deg, ff, N = 14, band 3, code 1
    * - hottest case, least unit count P / D
      - 6.95, ff, N = 13 and 15 (D = 76), 15.8% above code 0
    * - coolest case, greatest unit count P / D
      - 11.23, ss, N = 15, band 0 (D = 47), 13.6% under code 7
 
-The lowest bandwidth is 17% above 5.6 MHz and the highest 24% under 10.4 MHz. The code range spans
+The lowest bandwidth is 21% above 5.6 MHz and the highest 28% under 10.4 MHz. The code range spans
 6 to 13 units, a ratio of 2.17, and the spread of D over N, band and corner is 1.62, so about 14%
-is left at each end for the random spread of I_unit against the rule. A unit current 1.062 times
+is left at each end for the random spread of I_unit against the rule. A unit current 1.070 times
 larger would centre the bandwidths on 7.63 MHz, the geometric mean of the two limits.
 
 Candidates for C1 and C2 from the same function, with R1 at 130 ohm and the pump above:

@@ -209,10 +209,12 @@ controller will see.
 Results
 ~~~~~~~
 
-The loop function on the schematic ring bench runs at the three corners of commit 4f0340a
-(``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner CORNER``, 15.9, 15.2 and 15.1 CPU
-minutes at tt, ss and ff), with ``python3 -m cupll.loopgain`` on commit e06ef51 and P = 528, gives
-the figures below. All are estimates from the loop function with the ring's measured gains.
+The loop function on the schematic ring bench runs at the three corners of commit 85201a6, whose
+preset string is fed from the pump's unit chain (``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
+ring --corner CORNER --out build/ring/CORNER``, 13.7, 12.3 and 16.7 CPU minutes at tt, ss and ff),
+gives the figures below with P = 528. The same runs centre P on 528 again, as the runs of commit
+4f0340a did before the string was moved. All are estimates from the loop function with the ring's
+measured gains.
 
 .. list-table::
    :header-rows: 1
@@ -221,9 +223,9 @@ the figures below. All are estimates from the loop function with the ring's meas
    * - Figure
      - Value
    * - closed-loop -3 dB bandwidth
-     - 6.55 MHz (ss, N = 11) to 7.91 MHz (ff, N = 9)
+     - 6.78 MHz (tt, N = 15) to 7.53 MHz (tt, N = 11)
    * - least phase margin
-     - 59.4 deg (ff, N = 10)
+     - 59.2 deg (ff, N = 9 and 14)
    * - PUMP band steps
      - none in the 24 cases
 
