@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model test lock lock-full lock-plot ring divider loop vtoi_noise signoff pending clean
+.PHONY: all model test lock lock-full lock-plot ring divider loop loop-n vtoi_noise signoff pending clean
 
 all: model
 
@@ -35,6 +35,12 @@ lock-full:
 
 ring divider loop vtoi_noise:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# loop bench at another division ratio, for example make loop-n DIVIDE=8
+DIVIDE ?= 15
+
+loop-n:
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at divide=$(DIVIDE)
 
 pending:
 	@cat signoff/pending
