@@ -2,27 +2,28 @@
 
 import csv
 import resource
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from cupll import measure, ngspice
-from cupll.loop_settle import STEP_CYCLES
-from cupll.pll import DIVIDE, LOAD, REF_EDGE, REF_PERIOD, ROOT
+from cupll.loop_constants import (DIVIDE, LOAD, REF_EDGE, REF_PERIOD, ROOT, STEP, STEP_CYCLES, TARGET,
+                                  reference_edges, reference_pwl)
 
-TARGET = DIVIDE / REF_PERIOD
 HOLD_CYCLES = 10
-STEP = 100e-12
 PUMP_ENABLE = 0.5e-9
 MUX_RELEASE = 1e-9
 # Measure the ring once the taps' coupling capacitors have settled, because its frequency still
 # moves by about 0.04% over the first 5 ns, and the hold run then drifts off lock.
 RING_SETTLE = 6e-9
 DIVIDER_RELEASE = 9e-9
-PRE_STOP = DIVIDER_RELEASE + 1.5e-9
 FIT_LIMIT = 6
 # The pre-runs read the ring's frequency to about 0.004%, so a search tighter than 0.01% only adds runs.
 FIT_TOLERANCE = 1e-4
+# The slope of a step from one pre-run, from the fitted curve or a secant, came within 3% of the
+# next run's secant, so a step from within a third of a percent lands inside FIT_TOLERANCE.
+SLOPE_SPREAD = 0.03
 GAIN_GUESS = 20e9
 MAX_STEP = 4e-12
 
@@ -30,12 +31,20 @@ MAX_STEP = 4e-12
 STEP_LIMITS = {"ff_0v735_m40c": 3e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
 PROBED = SAVED + ["v(xpll.up)", "v(xpll.dn)"]
-# The probe edge of the pre-run follows the divider edge of the run before it by PROBE_LAG, and
-# it is taken once the run before was within PROBE_ERROR, where the divider's edge moves by up to
-# about 50 ps. A probe less than PROBE_MARGIN after the edge is not used.
+
+# The divider's first edge comes about 2 ring periods after its release (2.3 at N = 15, 2.0 at
+# N = 8), so the first pre-run probes the PFD PROBE_CYCLES ring periods after the release. A later
+# pre-run probes PROBE_LAG after the edge of the run before. A probe less than PROBE_MARGIN after
+# the edge is not used, and every pre-run ends PROBE_TAIL after its probe.
+PROBE_CYCLES = 3.5
 PROBE_LAG = 150e-12
 PROBE_ERROR = 5e-3
 PROBE_MARGIN = 40e-12
+PROBE_TAIL = 0.25e-9
+
+# The main run ends this long after its last reference edge, whose divided edge lies within
+# a few ps of it.
+STOP_TAIL = 0.4e-9
 
 # Lock range per corner, the start of the lock-voltage search
 LOCK_RANGE = {
@@ -45,14 +54,16 @@ LOCK_RANGE = {
 }
 
 
-def reference_pwl(vdd, first, cycles):
-    """Reference low until first, then cycles edges, the last STEP_CYCLES of them STEP late."""
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        rise = first + cycle * REF_PERIOD + (STEP if cycle >= HOLD_CYCLES else 0.0)
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+@dataclass
+class Lock:
+    """Where the main run starts: vtune, the time scale of its controller steps and the divider's
+    first edge, with the pre-runs that found them."""
+    vtune: float
+    scale: float
+    first: float
+    pfd_offset: float
+    prerun_error: float
+    runs: int
 
 
 def timed_run(deck, folder, tag, timeout_minutes):
@@ -70,8 +81,21 @@ def step_source(name, level_before, level_after, vdd, at):
     return f"v{name} {name} 0 PWL(0 {before:.4g} {at:.6e} {before:.4g} {at + REF_EDGE:.6e} {after:.4g})"
 
 
-def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP, probe=None):
-    """The whole macro in loop mode, filter charged to vtune, reference low until first."""
+def pre_stop(probe=None):
+    """End of a pre-run, after its probe or after the first pre-run's probe."""
+    return (probe if probe is not None else first_probe()) + PROBE_TAIL
+
+
+def first_probe(target=TARGET):
+    """Probe time of the first pre-run, for a ring at target."""
+    return DIVIDER_RELEASE + PROBE_CYCLES / target
+
+
+def hold_deck(preset, vdd, vtune, stop, edges=None, max_step=MAX_STEP, probe=None, scale=1.0):
+    """The whole macro in loop mode, filter charged to vtune, reference low until its first edge.
+
+    scale stretches the kick and the controller steps with the ring's period, so that a run at
+    another vtune meets them at the same ring phase."""
     band = [(preset["band"] >> bit) & 1 for bit in range(3)]
     code = [(preset["code"] >> bit) & 1 for bit in range(3)]
     divide = [((DIVIDE - 8) >> bit) & 1 for bit in range(3)]
@@ -87,15 +111,15 @@ def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP,
     # Park the mux for the operating point, because at ff, -40 C its synchroniser on the stopped
     # ring clock leaves Newton without a solution. Then enable the PFD and release the mux, and
     # release the divider once the ring has settled.
-    lines += [step_source("dead_pll", 1, 0, vdd, MUX_RELEASE), step_source("cp_en", 0, 1, vdd, PUMP_ENABLE),
-              step_source("div_rst", 1, 0, vdd, DIVIDER_RELEASE)]
+    lines += [step_source("dead_pll", 1, 0, vdd, MUX_RELEASE * scale),
+              step_source("cp_en", 0, 1, vdd, PUMP_ENABLE * scale),
+              step_source("div_rst", 1, 0, vdd, DIVIDER_RELEASE * scale)]
 
     # reference through its source impedance
-    if cycles:
-        wave = reference_pwl(vdd, first, cycles)
+    if edges is not None:
+        wave = reference_pwl(edges, vdd)
     elif probe is not None:
-        wave = f"0 0 {probe:.6e} 0 {probe + REF_EDGE:.6e} {vdd:.4g} {probe + REF_PERIOD / 2:.6e} {vdd:.4g} " \
-               f"{probe + REF_PERIOD / 2 + REF_EDGE:.6e} 0"
+        wave = reference_pwl([probe], vdd)
     else:
         wave = "0 0"
     lines += [f"vrefsrc refsrc 0 PWL({wave})", "rref refsrc ref_clk 100"]
@@ -107,8 +131,9 @@ def hold_deck(preset, vdd, vtune, stop, first=None, cycles=0, max_step=MAX_STEP,
               f"cload clk_out 0 {LOAD:.3g}", ""]
 
     # start the ring with a differential kick on its first stage
-    lines += ["ikick_p 0 xpll.o1p pwl(0 0 5p 100u 25p 100u 30p 0)",
-              "ikick_n xpll.o1n 0 pwl(0 0 5p 100u 25p 100u 30p 0)"]
+    kick = " ".join(f"{time * scale:.4e} {level}" for time, level in
+                    ((0, 0), (5e-12, "100u"), (25e-12, "100u"), (30e-12, 0)))
+    lines += [f"ikick_p 0 xpll.o1p pwl({kick})", f"ikick_n xpll.o1n 0 pwl({kick})"]
 
     # filter charged to the lock voltage
     lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.xfilter.mid)={vtune:.6f}"]
@@ -135,6 +160,15 @@ def ring_frequency(t, clock, vdd, start, stop):
     return 1.0 / period
 
 
+def first_divided(t, divided, vdd, release):
+    """The divider's first rising edge after its release."""
+    edges = measure.crossings(t, divided, vdd / 2, "rise")
+    edges = edges[edges > release]
+    if not edges.size:
+        raise ValueError(f"no divider edge after the release at {release * 1e9:.2f} ns")
+    return float(edges[0])
+
+
 def pfd_delays(t, waves, vdd, first):
     """Delays from the divider's first edge to dn and from the next reference edge to up."""
     reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
@@ -150,27 +184,26 @@ def pfd_delays(t, waves, vdd, first):
 
 
 def pre_run(preset, vdd, vtune, folder, tag, max_step=MAX_STEP, probe=None):
-    """Ring frequency before the divider's first edge and the time of that edge, reference held low
-    until an optional probe edge, which gives the PFD's delays from reference and divider.
-
-    A probe that does not land between the divider's edge and the end of the run gives no offset,
-    and the search probes again on its next run.
-    """
-    deck = hold_deck(preset, vdd, vtune, PRE_STOP, max_step=max_step, probe=probe)
+    """Ring frequency before the divider's first edge, the time of that edge, and the PFD's offset
+    from a probe reference edge that lands after it (None when it does not)."""
+    stop = pre_stop(probe)
+    deck = hold_deck(preset, vdd, vtune, stop, max_step=max_step, probe=probe)
     raw = timed_run(deck, folder, tag, 30)
     waves = measure.read_raw(raw, PROBED if probe is not None else SAVED)
     t = waves["time"]
-    if t[-1] < PRE_STOP * 0.999:
+    if t[-1] < stop * 0.999:
         raise ngspice.SimulationError(f"{tag} ended at {t[-1] * 1e9:.2f} ns")
-    divided = measure.crossings(t, waves["v(clk_div)"], vdd / 2, "rise")
-    divided = divided[divided > DIVIDER_RELEASE]
-    if not divided.size:
-        raise ngspice.SimulationError(f"{tag}: no divider edge after the release")
-    first = float(divided[0])
-    frequency = ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, first)
+    try:
+        first = first_divided(t, waves["v(clk_div)"], vdd, DIVIDER_RELEASE)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{tag}: {error}") from None
+
+    # A probe ahead of the divider's edge pumps vctrl up, so the ring is timed only before it
+    end = first if probe is None else min(first, probe)
+    frequency = ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE, end)
     if probe is None:
         return frequency, first, None
-    if not first + PROBE_MARGIN < probe < PRE_STOP - REF_PERIOD / 8:
+    if not first + PROBE_MARGIN < probe:
         print(f"  {tag}: probe at {probe * 1e9:.4f} ns misses the divider edge at {first * 1e9:.4f} ns", flush=True)
         return frequency, first, None
     to_up, to_down = pfd_delays(t, waves, vdd, first)
@@ -193,38 +226,51 @@ def next_voltage(volts, freqs, slope_guess, low, high):
     return float(np.clip(volts[-1] + (TARGET - freqs[-1]) / slope, low - 0.05, high + 0.05))
 
 
-def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP, guess=None):
-    """Secant search for the vtune that puts the ring at N f_ref, from guess (vtune, slope in Hz/V),
-    the fitted tuning curve, or else from the middle of the lock range.
+def scaled_start(frequency, first):
+    """Time scale and first divider edge of a run at the target, from a pre-run at frequency.
 
-    A run close enough to the target probes the PFD with a reference edge just after the divider's
-    edge of the run before, and the difference of its delays is the divider's lead over the
-    reference in lock."""
+    The ring starts from its kick at t = 0, and the divider's first edge of a pre-run scaled with
+    the ring's period to within 0.03 ps at tt (36.3107 and 36.3108 ring periods at 0.16% apart).
+    Stretching the controller steps by the same scale keeps the ring's phase at the release, so
+    the divider counts the same ring edges."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(first) and first > 0):
+        raise ValueError(f"a pre-run at {frequency!r} Hz with its first edge at {first!r} s")
+    scale = frequency / TARGET
+    return scale, first * scale
+
+
+def lock_voltage(corner, preset, vdd, folder, max_step=MAX_STEP, guess=None):
+    """Lock point from pre-runs: vtune, time scale and first divider edge of the main run.
+
+    The search starts from guess (vtune, slope in Hz/V), the fitted tuning curve, or else from the
+    middle of the lock range. A pre-run within FIT_TOLERANCE is used as it is. One within
+    FIT_TOLERANCE / SLOPE_SPREAD ends the search with a step along its slope, and the main run
+    takes the next vtune with its steps scaled to the ring's period there. Every run until the PFD
+    offset is known probes the PFD with a reference edge after the divider's edge."""
     low, high = LOCK_RANGE[corner]
     volt, slope = guess if guess is not None else (0.5 * (low + high), GAIN_GUESS)
     volts, freqs = [], []
     first, offset, error = None, None, 1.0
     for count in range(FIT_LIMIT + 1):
-        probe = first + PROBE_LAG if offset is None and first is not None and abs(error) <= PROBE_ERROR else None
+        probe = None
+        if offset is None:
+            probe = first_probe() if first is None else first + PROBE_LAG
         frequency, first, probed = pre_run(preset, vdd, volt, folder, f"fit{count}", max_step, probe)
         offset = probed if probed is not None else offset
         volts.append(volt)
         freqs.append(frequency)
         error = frequency / TARGET - 1
-        print(f"  fit {count}: vtune {volt:.6f} V, {frequency / 1e9:.6f} GHz, error {error * 100:+.4f}%"
+        print(f"  fit {count}: vtune {volt:.6f} V, {frequency / 1e9:.6f} GHz, error {error * 100:+.4f}%, "
+              f"first divider edge {first * 1e9:.4f} ns"
               + (f", PFD offset {probed * 1e12:+.2f} ps" if probed is not None else ""), flush=True)
-        if abs(error) <= FIT_TOLERANCE:
-            if offset is not None:
-                return volt, error, first, offset
-            continue
-        volt = next_voltage(volts, freqs, slope, low, high)
+        if offset is not None and abs(error) <= FIT_TOLERANCE:
+            return Lock(volt, 1.0, first, offset, error, count + 1)
+        following = next_voltage(volts, freqs, slope, low, high)
+        if offset is not None and abs(error) <= FIT_TOLERANCE / SLOPE_SPREAD:
+            scale, start = scaled_start(frequency, first)
+            return Lock(following, scale, start, offset, error, count + 1)
+        volt = following
     raise ValueError(f"no lock voltage within {FIT_TOLERANCE * 100:g}% and no PFD offset after {FIT_LIMIT + 1} ring runs")
-
-
-def reference_edges(first):
-    """Planned reference edges: HOLD_CYCLES on the divider's first edge, then STEP_CYCLES late by STEP."""
-    cycle = np.arange(HOLD_CYCLES + STEP_CYCLES)
-    return first + cycle * REF_PERIOD + np.where(cycle >= HOLD_CYCLES, STEP, 0.0)
 
 
 def phase_series(t, reference, divided, vdd):
@@ -235,7 +281,12 @@ def phase_series(t, reference, divided, vdd):
         raise ValueError(f"{ref.size} reference edges, {HOLD_CYCLES + STEP_CYCLES} expected")
     if div.size < 2:
         raise ValueError("fewer than two divider edges")
-    return ref, div, measure.phase_errors(ref, div)
+    errors = measure.phase_errors(ref, div)
+
+    # A missing divided edge would pair a reference edge with its neighbour a period away
+    if np.any(np.abs(errors) > REF_PERIOD / 4):
+        raise ValueError(f"a phase error of {np.max(np.abs(errors)) * 1e12:.0f} ps, over a quarter period")
+    return ref, div, errors
 
 
 def count_errors(ref, div, ring, output, divide=DIVIDE):
@@ -272,15 +323,23 @@ def correction(errors, hold, step):
     return (1 if recovered > 0 else -1), recovered * 100
 
 
-def hold_figures(waves, vdd, first):
-    """Figures of the main run: hold, count, correction, spur, power and mean phase."""
+def planned_edges(first):
+    """Reference edges of the main run: HOLD_CYCLES from first, then STEP_CYCLES late by STEP."""
+    return reference_edges(first, HOLD_CYCLES + STEP_CYCLES, HOLD_CYCLES, STEP)
+
+
+def hold_figures(waves, vdd, first, scale=1.0, divider_first=None):
+    """Figures of the main run: hold, count, correction, spur, power, mean phase, and its own ring
+    before the divider's first edge, which is compared with divider_first when that is given."""
     t = waves["time"]
-    planned = reference_edges(first)
-    if t[-1] < planned[-1] + REF_PERIOD / 2:
+    planned = planned_edges(first)
+    if t[-1] < planned[-1] + STOP_TAIL / 2:
         raise ValueError(f"the run ended at {t[-1] * 1e9:.2f} ns, before its last reference cycle")
     ref, div, errors = phase_series(t, waves["v(ref_clk)"], waves["v(clk_div)"], vdd)
     ring = measure.crossings(t, waves["v(xpll.clk_ring)"], vdd / 2, "rise")
     output = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
+    released = first_divided(t, waves["v(clk_div)"], vdd, DIVIDER_RELEASE * scale)
+    frequency = ring_frequency(t, waves["v(xpll.clk_ring)"], vdd, RING_SETTLE * scale, released)
 
     held = errors[:HOLD_CYCLES]
     start, stop = ref[0], ref[HOLD_CYCLES]
@@ -288,14 +347,17 @@ def hold_figures(waves, vdd, first):
     sign, recovered = correction(errors[HOLD_CYCLES:], held.mean(), STEP)
     figures = {
         "hold_pp_ps": (held.max() - held.min()) * 1e12,
-        "mean_phase_ps": held.mean() * 1e12,
-        "align_ps": errors[0] * 1e12,
+        "hold_mean_phase_ps": held.mean() * 1e12,
+        "hold_first_phase_ps": errors[0] * 1e12,
         "count_errors": count_errors(ref, used, ring, output),
         "correction_sign": sign,
         "step_recovered_pct": recovered,
         "spur_dbc": measure.spur_dbc(output[(output >= start) & (output < stop)], 1 / REF_PERIOD),
         "power_mw": measure.average_power(t, waves["i(vdd)"], vdd, start, stop) * 1e3,
+        "ring_error_pct": (frequency / TARGET - 1) * 100,
     }
+    if divider_first is not None:
+        figures["first_edge_error_ps"] = (released - divider_first) * 1e12
     return figures, ref, errors
 
 
@@ -308,50 +370,50 @@ def write_step_table(path, ref, errors):
             writer.writerow([f"{edge * 1e9:.6f}", f"{(edge - step_at) * 1e9:.6f}", f"{error * 1e12:.4f}"])
 
 
-def main_run(preset, vdd, vtune, first, folder, max_step=MAX_STEP):
-    planned = reference_edges(first)
-    stop = planned[-1] + 0.75 * REF_PERIOD
-
-    # Start the reference ramp half an edge early, so that its mid-level crossing lands on the divider's
-    lead = 0.5 * REF_EDGE
-    deck = hold_deck(preset, vdd, vtune, stop, first - lead, HOLD_CYCLES + STEP_CYCLES, max_step)
+def main_run(preset, vdd, lock, first_reference, folder, max_step=MAX_STEP):
+    # Start the reference ramp half an edge early, so that its mid-level crossing lands on the plan
+    edges = planned_edges(first_reference) - 0.5 * REF_EDGE
+    stop = edges[-1] + 0.5 * REF_EDGE + STOP_TAIL
+    deck = hold_deck(preset, vdd, lock.vtune, stop, edges, max_step, scale=lock.scale)
     raw = timed_run(deck, folder, "hold", 80)
     return measure.read_raw(raw, SAVED)
 
 
 def search_lock(corner, vdd, folder, preset, guess=None):
-    """Lock voltage, its frequency error, the divider's first edge and the PFD offset, from pre-runs.
-
-    guess is (vtune, slope in Hz/V) from the fitted tuning curve, the start of the lock search."""
+    """The lock point of the main run, from pre-runs that start at guess (vtune, slope in Hz/V)."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
     print(f"loop hold: corner {corner}, band {preset['band']}, code {preset['code']}, N {DIVIDE}, "
           f"{max_step * 1e12:g} ps step limit", flush=True)
-    vtune, error, first, offset = lock_voltage(corner, preset, vdd, folder, max_step, guess)
-    print(f"  lock voltage {vtune:.6f} V, ring {error * 100:+.4f}% from {TARGET / 1e9:g} GHz, "
-          f"first divider edge {first * 1e9:.4f} ns, PFD offset {offset * 1e12:+.2f} ps", flush=True)
-    return vtune, error, first, offset
+    lock = lock_voltage(corner, preset, vdd, folder, max_step, guess)
+    print(f"  lock point after {lock.runs} pre-runs: vtune {lock.vtune:.6f} V, time scale {lock.scale:.6f}, "
+          f"first divider edge {lock.first * 1e9:.4f} ns, last pre-run {lock.prerun_error * 100:+.4f}% "
+          f"from {TARGET / 1e9:g} GHz, PFD offset {lock.pfd_offset * 1e12:+.2f} ps", flush=True)
+    return lock
 
 
-def run_hold(corner, vdd, folder, preset, guess=None, found=None, settled_phase=None):
-    """Transistor run started in lock: the reference edges sit where the loop holds its phase.
+def run_hold(corner, vdd, folder, preset, start_phase, lock):
+    """Transistor run started in lock, its reference edges start_phase ahead of the divider's
+    first edge.
 
-    found is the result of search_lock, which runs here when it is not given. settled_phase is the
-    mean phase error that the settling run held, with the same PFD, pump and filter. The pump's
-    switches put charge on vctrl at every PFD event, so the loop holds a phase offset that the
-    probe's PFD offset alone leaves out, and starting there keeps the held cycles from drifting to it.
-    """
+    start_phase is the mean phase error that the settling run held with the same PFD, pump and
+    filter. The pump's switches put charge on vctrl at every PFD event, so the loop holds a phase
+    offset that the probe's PFD offset alone leaves out, and starting there keeps the held cycles
+    from drifting to it."""
     max_step = STEP_LIMITS.get(corner, MAX_STEP)
-    vtune, error, first, offset = found or search_lock(corner, vdd, folder, preset, guess)
 
     # main run and its figures
-    first_reference = first - (offset if settled_phase is None else settled_phase)
-    print(f"  reference edges {(first - first_reference) * 1e12:+.2f} ps from the divider's first edge",
-          flush=True)
-    waves = main_run(preset, vdd, vtune, first_reference, folder, max_step)
-    figures, ref, errors = hold_figures(waves, vdd, first_reference)
+    first_reference = lock.first - start_phase
+    print(f"  reference edges {start_phase * 1e12:+.2f} ps ahead of the divider's first edge", flush=True)
+    waves = main_run(preset, vdd, lock, first_reference, folder, max_step)
+    figures, ref, errors = hold_figures(waves, vdd, first_reference, lock.scale, lock.first)
     write_step_table(Path(folder) / "hold_step.csv", ref, errors)
-    figures["lock_vtune_v"] = vtune
-    figures["ring_error_pct"] = error * 100
-    figures["pfd_offset_ps"] = offset * 1e12
     figures["step_baseline_ps"] = float(errors[2:HOLD_CYCLES].mean()) * 1e12
+    figures.update({
+        "input_start_phase_ps": start_phase * 1e12,
+        "input_lock_vtune_v": lock.vtune,
+        "input_time_scale": lock.scale,
+        "prerun_count": lock.runs,
+        "prerun_ring_error_pct": lock.prerun_error * 100,
+        "prerun_pfd_offset_ps": lock.pfd_offset * 1e12,
+    })
     return figures

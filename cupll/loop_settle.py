@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from cupll import measure, ngspice, ring_bench
-from cupll.pll import DIVIDE, REF_EDGE, REF_PERIOD, ROOT
-
-TARGET = DIVIDE / REF_PERIOD
+from cupll.loop_constants import (DIVIDE, REF_EDGE, REF_PERIOD, ROOT, STEP, STEP_CYCLES, TARGET, reference_edges,
+                                  reference_pwl)
 
 # oscillator fit
 FIT_POINTS = 4
@@ -20,8 +19,8 @@ GUESS_SHARE = 0.9
 
 # divider delay run
 DIVIDER_EDGE = 15e-12
-DIVIDER_STOP = 14.5e-9
 DIVIDER_SKIP = 3e-9
+DIVIDER_STOP = DIVIDER_SKIP + 2.1 * REF_PERIOD
 # The reset release aborts the transient at ff, -40 C with 5 ps steps, so the step is the divider bench's.
 DIVIDER_STEP = 1.5e-12
 
@@ -60,12 +59,8 @@ CROSSING_STEP = 50e-15
 
 # step model
 LOCK_CYCLES = 10
-# Compare the step over 15 reference cycles, about 2.5 time constants of the loop. They take in
-# the decay and the zero crossing, where the two responses differ most at every corner.
-STEP_CYCLES = 15
 # The fitted model runs on to 25 cycles after its step, past the peak of its overshoot.
 MODEL_STEP_CYCLES = 25
-STEP = 100e-12
 BRIDGE_DELAY = 2e-12
 BRIDGE_RAMP = 2e-12
 RESET_DELAY = 45e-12
@@ -435,15 +430,6 @@ def run_settling(folder, corner, preset, vdd, fit, delay, rise, osdi, pump):
         stop = min(STOP_LIMIT, 1.5 * stop)
 
 
-def reference_pwl(first, step_at, step, cycles=LOCK_CYCLES + MODEL_STEP_CYCLES + 1):
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        rise = first + cycle * REF_PERIOD + (step if cycle >= step_at else 0.0)
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + 1e-12, 1.0), (fall, 1.0), (fall + 1e-12, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
 def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP, v_start=None, lag=0.0, cycles=None):
     """Behavioural loop started in lock, the reference stepped late after LOCK_CYCLES cycles.
 
@@ -461,7 +447,7 @@ def model_deck(fit, up, down, delay, osdi, raw_name, step=STEP, v_start=None, la
     lines = [
         "* cupll behavioural loop, phase step",
         ngspice.header_and_netlist(),
-        f"Vref ref_in 0 PWL({reference_pwl(first, LOCK_CYCLES, step, cycles)})",
+        f"Vref ref_in 0 PWL({reference_pwl(reference_edges(first, cycles, LOCK_CYCLES, step), 1.0, 1e-12)})",
         "Aref [ref_in] [ref] ref_bridge",
         f".model ref_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay={BRIDGE_DELAY:.3g} "
         f"fall_delay={BRIDGE_DELAY:.3g})",
@@ -632,8 +618,7 @@ def settle_corner(folder, corner, vdd, preset, fitted=None):
     figures["model_step_first_ps"] = errors[0]
     figures["model_step_peak_ps"] = float(errors.max())
 
-    for part, seconds in cpu.items():
-        print(f"  {part}: {seconds / 60:.2f} CPU minutes", flush=True)
+    figures.update({f"cpu_{part}_minutes": seconds / 60 for part, seconds in cpu.items()})
     return figures
 
 

@@ -13,38 +13,26 @@ import numpy as np
 
 from cupll import measure, ngspice
 from cupll.corners import CORNERS
+from cupll.loop_constants import DIVIDE, LOAD, REF_EDGE, REF_PERIOD, ROOT, STEP, reference_pwl
 
-ROOT = Path(__file__).resolve().parent.parent
-REF_PERIOD = 4e-9
-REF_EDGE = 20e-12
-DIVIDE = 15
 RELEASE = 10e-9
 INITIAL_LAG = 200e-12
 STEP_AT = 750e-9
-STEP = 100e-12
 STOP = 1.0e-6
 HOLD_CYCLES = 32
-LOAD = 20e-15
 
 # A 4 ps step limit gives 67 points a period at 3.75 GHz. At 5 ps the transient aborts at the release,
 # and at 2 ps a microsecond takes about 90 minutes.
 MAX_STEP = 4e-12
 
-def reference_pwl(vdd):
+def full_run_edges():
     """Reference edges at 250 MHz, the first ones before the divider is released, then 100 ps late from STEP_AT."""
-    points = [(0.0, 0.0)]
     start = RELEASE - INITIAL_LAG
     while start - REF_PERIOD > 1e-9:
         start -= REF_PERIOD
-    cycle = 0
-    while True:
-        rise = start + cycle * REF_PERIOD + (STEP if start + cycle * REF_PERIOD >= STEP_AT else 0.0)
-        if rise + REF_PERIOD > STOP:
-            break
-        fall = rise + REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-        cycle += 1
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    nominal = start + REF_PERIOD * np.arange(int((STOP - start) / REF_PERIOD) + 1)
+    edges = nominal + np.where(nominal >= STEP_AT, STEP, 0.0)
+    return edges[edges + REF_PERIOD <= STOP]
 
 
 def control(name, level_before, level_after, vdd, at=RELEASE):
@@ -70,7 +58,7 @@ def loop_deck(preset, vdd):
               control("div_rst", 1, 0, vdd), control("cp_en", 0, 1, vdd)]
 
     # reference through its source impedance
-    lines += [f"vrefsrc refsrc 0 PWL({reference_pwl(vdd)})", "rref refsrc ref_clk 100"]
+    lines += [f"vrefsrc refsrc 0 PWL({reference_pwl(full_run_edges(), vdd)})", "rref refsrc ref_clk 100"]
 
     # macro and its output load
     lines += ["xpll vdd 0 ref_clk bias_en band0 band1 band2 code0 code1 code2 cp_en",
@@ -168,14 +156,22 @@ def timed_search(corner, vdd, folder, preset, guess):
     return found, cpu_minutes() - start
 
 
+def print_figures(title, figures):
+    print(title)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def run_loop():
     """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
-    from cupll import loop_hold, loop_settle
+    from cupll import loop_fit, loop_hold, loop_settle
 
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"loop: corner {corner}, N {DIVIDE}, two runs", flush=True)
+    start = cpu_minutes()
     preset = calibrated_preset()
+    cpu = {"cpu_calibration_minutes": cpu_minutes() - start}
 
     # Start the transistor run's lock search in a process of its own as soon as the fits give its
     # guess, so that it runs beside the settling run and its CPU minutes are counted apart
@@ -185,38 +181,42 @@ def run_loop():
         def start_search(v_lock, slope):
             searching.append(pool.submit(timed_search, corner, vdd, folder, preset, (v_lock, slope)))
 
-        start = cpu_minutes()
         settle = loop_settle.settle_corner(folder, corner, vdd, preset, fitted=start_search)
-        settle_cpu = cpu_minutes() - start
         if not searching:
             raise RuntimeError("the settling run's fits gave no lock guess for the transistor run")
-        found, search_cpu = searching[0].result()
+        lock, cpu["cpu_search_minutes"] = searching[0].result()
+    cpu.update({name: settle.pop(name) for name in ("cpu_fit_minutes", "cpu_settle_minutes", "cpu_model_minutes")})
 
     # transistor run, started at the phase that the settling run held
     start = cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset, found=found,
-                              settled_phase=settle["settle_mean_ps"] * 1e-12)
-    hold_cpu = search_cpu + cpu_minutes() - start
+    hold = loop_hold.run_hold(corner, vdd, folder, preset, settle["settle_mean_ps"] * 1e-12, lock)
+    cpu["cpu_hold_minutes"] = cpu_minutes() - start
 
     # fitted model against transistors after the same step, each from its own lock baseline
     transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
                   for row in read_table(folder / "hold_step.csv")]
-    step_error = loop_settle.step_error_pct(loop_settle.read_rows(folder / "model_step.csv"), transistor, STEP * 1e12)
+    model = loop_settle.read_rows(folder / "model_step.csv")
+    step_error = loop_settle.step_error_pct(model, transistor, STEP * 1e12)
+    model_fit, transistor_fit, held_fit, ratios = loop_fit.gain_ratio(transistor, model)
 
-    print("settling run (fitted oscillator and divider, other blocks transistors):")
-    for name, value in settle.items():
-        print(f"{name} = {value:.6g}")
-    print(f"settle_cpu_minutes = {settle_cpu:.6g}")
-    print("transistor run, started in lock (spur, power and phase figures):")
-    for name, value in hold.items():
-        print(f"{name} = {value:.6g}")
-    print(f"hold_cpu_minutes = {hold_cpu:.6g}")
-    print("both runs (lock_pp_ps is the larger held window; step_error_pct is the fitted model against the transistor run):")
-    print(f"band = {preset['band']}")
-    print(f"code = {preset['code']}")
-    print(f"lock_pp_ps = {max(settle['settle_pp_ps'], hold['hold_pp_ps']):.6g}")
-    print(f"step_error_pct = {step_error:.6g}")
-    print(f"cpu_minutes = {cpu_minutes():.6g}")
+    print_figures("settling run (fitted oscillator and divider, other blocks transistors):", settle)
+    print_figures("transistor run, started in lock (input_ figures are its inputs, prerun_ figures come from "
+                  "its lock search):", hold)
+    print_figures("loop fitted to the fitted model's step response:",
+                  {f"model_{name}": value for name, value in model_fit.items()})
+    print_figures("loop fitted to the transistor run's step response:",
+                  {f"transistor_{name}": value for name, value in transistor_fit.items()})
+    print_figures("loop fitted to the transistor run's step response with the model's zero:",
+                  {"transistor_held_zero_gain_per_us2": held_fit["loop_gain_per_us2"],
+                   "transistor_held_zero_fit_rms_pct": held_fit["fit_rms_pct"]})
+    print_figures("transistors over model (loop_gain_ratio with the zero held, free_gain_ratio without):", ratios)
+    print_figures("both runs (lock_pp_ps is the larger held window; step_error_pct is the fitted model against "
+                  "the transistor run):", {
+                      "band": preset["band"], "code": preset["code"], "divide": DIVIDE,
+                      "lock_pp_ps": max(settle["settle_pp_ps"], hold["hold_pp_ps"]),
+                      "step_error_pct": step_error,
+                  })
+    print_figures("CPU minutes of the bench and its ngspice runs:", {**cpu, "cpu_minutes": cpu_minutes()})
 
 
 def run_full():

@@ -105,21 +105,22 @@ def test_correction_garbled():
         loop_hold.correction(np.full(3, -loop_hold.STEP), 0.0, loop_hold.STEP)
 
 
-def hold_waves(hold_error):
-    """A loop held for 10 cycles with alternating error, then a late reference recovering."""
-    first = 3e-9
-    planned = loop_hold.reference_edges(first)
+def hold_waves(hold_error, first=9.7e-9):
+    """A loop held for 10 cycles with alternating error, then a late reference recovering, its ring
+    at the target from the start."""
+    planned = loop_hold.planned_edges(first)
     cycles = planned.size
     errors = hold_error + 1.5e-12 * (-1.0) ** np.arange(cycles)
     errors[loop_hold.HOLD_CYCLES:] = hold_error + decay(-loop_hold.STEP, loop_hold.STEP_CYCLES, 6)
     divided = planned + errors
-    stop = planned[-1] + 0.75 * loop_hold.REF_PERIOD
+    stop = planned[-1] + loop_hold.STOP_TAIL
     t = np.arange(0.0, stop, GRID)
 
-    # ring edges follow the divider, N to a period
+    # ring edges follow the divider, N to a period, and run at the target before it
     ring = np.concatenate([start + np.arange(loop_hold.DIVIDE) * (end - start) / loop_hold.DIVIDE
                            for start, end in zip(divided[:-1], divided[1:])])
-    ring = np.concatenate([ring, divided[-1] + np.arange(3) * RING_PERIOD])
+    early = divided[0] - np.arange(1, int(divided[0] / RING_PERIOD))[::-1] * RING_PERIOD
+    ring = np.concatenate([early, ring, divided[-1] + np.arange(2) * RING_PERIOD])
     return first, errors, {
         "time": t,
         "v(ref_clk)": clock(t, planned, loop_hold.REF_PERIOD / 2),
@@ -134,12 +135,15 @@ def hold_waves(hold_error):
 def test_hold_figures_known(offset):
     print(f"hold figures: synthetic loop held with a {offset * 1e12:+.0f} ps offset")
     first, errors, waves = hold_waves(offset)
-    figures, ref, measured = loop_hold.hold_figures(waves, VDD, first)
+    figures, ref, measured = loop_hold.hold_figures(waves, VDD, first, divider_first=first + errors[0] + EDGE / 2)
+    print(f"hold figures: {figures}")
     assert figures["hold_pp_ps"] == pytest.approx(3.0, abs=0.1)
-    assert figures["mean_phase_ps"] == pytest.approx(offset * 1e12, abs=0.2)
+    assert figures["hold_mean_phase_ps"] == pytest.approx(offset * 1e12, abs=0.2)
     assert figures["count_errors"] == 0
     assert figures["correction_sign"] == 1
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-3)
+    assert figures["ring_error_pct"] == pytest.approx(0.0, abs=2e-4)
+    assert figures["first_edge_error_ps"] == pytest.approx(0.0, abs=0.05)
     assert measured[loop_hold.HOLD_CYCLES] * 1e12 == pytest.approx(offset * 1e12 - 100, abs=0.2)
 
 
@@ -149,6 +153,15 @@ def test_hold_figures_short_run():
     cut = waves["time"] < waves["time"][-1] * 0.8
     with pytest.raises(ValueError):
         loop_hold.hold_figures({name: wave[cut] for name, wave in waves.items()}, VDD, first)
+
+
+def test_hold_figures_missing_edge():
+    print("hold figures: a divided clock that stops before the last reference edge must fail")
+    first, errors, waves = hold_waves(0.0)
+    last = loop_hold.planned_edges(first)[-1] + errors[-1]
+    waves["v(clk_div)"] = np.where(waves["time"] < last - 1e-9, waves["v(clk_div)"], 0.0)
+    with pytest.raises(ValueError):
+        loop_hold.hold_figures(waves, VDD, first)
 
 
 def test_step_table(tmp_path):
@@ -214,3 +227,80 @@ def test_next_voltage_garbled():
         loop_hold.next_voltage([0.30], [float("nan")], 25e9, 0.26, 0.34)
     with pytest.raises(ValueError):
         loop_hold.next_voltage([], [], 25e9, 0.26, 0.34)
+
+
+@pytest.mark.parametrize("divide, edge", [(15, 9.6830e-9), (8, 10.01e-9)])
+def test_first_probe_follows_n(divide, edge):
+    print(f"first probe at N = {divide}: after the divider edge seen at {edge * 1e9:.2f} ns, then the run ends")
+    probe = loop_hold.first_probe(divide / loop_hold.REF_PERIOD)
+    assert edge + loop_hold.PROBE_MARGIN < probe < edge + 1e-9
+    assert loop_hold.pre_stop(probe) == pytest.approx(probe + loop_hold.PROBE_TAIL)
+
+
+def test_scaled_start_known():
+    print("scaled start: a pre-run 0.16% slow moves the first edge 0.16% earlier at the target")
+    frequency = loop_hold.TARGET * (1 - 0.0016)
+    scale, first = loop_hold.scaled_start(frequency, 9.6984e-9)
+    assert scale == pytest.approx(0.9984, abs=1e-9)
+    assert first == pytest.approx(9.6984e-9 * 0.9984, abs=1e-15)
+    with pytest.raises(ValueError):
+        loop_hold.scaled_start(float("nan"), 9.7e-9)
+    with pytest.raises(ValueError):
+        loop_hold.scaled_start(loop_hold.TARGET, -1.0)
+
+
+class FakeRing:
+    """Pre-runs of a ring whose frequency rises 25 GHz/V through the target at 0.3 V, with the
+    divider's first edge 36.31 ring periods from the start and the PFD probe seen when it lands."""
+
+    def __init__(self, slope=25e9, lock=0.3):
+        self.slope, self.lock, self.runs = slope, lock, []
+
+    def __call__(self, preset, vdd, vtune, folder, tag, max_step, probe):
+        frequency = loop_hold.TARGET + self.slope * (vtune - self.lock)
+        first = 36.31 / frequency
+        self.runs.append((vtune, probe))
+        seen = probe is not None and probe > first + loop_hold.PROBE_MARGIN
+        return frequency, first, (1.5e-12 if seen else None)
+
+
+def search(monkeypatch, ring, volt, slope):
+    monkeypatch.setattr(loop_hold, "pre_run", ring)
+    return loop_hold.lock_voltage("tt_0v70_25c", {}, VDD, None, guess=(volt, slope))
+
+
+def test_search_one_pre_run(monkeypatch):
+    print("lock search: 0.16% off, one pre-run and a step along the slope")
+    ring = FakeRing()
+    volt = 0.3 - 0.0016 * loop_hold.TARGET / 25e9
+    lock = search(monkeypatch, ring, volt, 25e9 / (1 - 0.0016))
+    assert lock.runs == 1 and len(ring.runs) == 1
+    assert lock.vtune == pytest.approx(0.3, abs=1e-7)
+    assert lock.scale == pytest.approx(1 - 0.0016, rel=1e-9)
+    assert lock.first == pytest.approx(36.31 / loop_hold.TARGET, rel=1e-9)
+    assert lock.pfd_offset == pytest.approx(1.5e-12)
+
+
+def test_search_far_off_runs_again(monkeypatch):
+    print("lock search: 1% off with a slope 10% out takes a second pre-run")
+    ring = FakeRing()
+    volt = 0.3 - 0.01 * loop_hold.TARGET / 25e9
+    lock = search(monkeypatch, ring, volt, 22.5e9)
+    assert lock.runs >= 2
+    assert abs(loop_hold.TARGET + 25e9 * (lock.vtune - 0.3) - loop_hold.TARGET) / loop_hold.TARGET < 1e-4
+    assert lock.first == pytest.approx(36.31 / loop_hold.TARGET, rel=2e-4)
+
+
+def test_search_probe_missed(monkeypatch):
+    print("lock search: a probe ahead of the divider edge is taken again after it")
+    ring = FakeRing()
+    monkeypatch.setattr(loop_hold, "PROBE_CYCLES", 1.0)
+    lock = search(monkeypatch, ring, 0.3, 25e9)
+    assert lock.runs == 2
+    assert ring.runs[1][1] == pytest.approx(36.31 / loop_hold.TARGET + loop_hold.PROBE_LAG, rel=1e-9)
+
+
+def test_search_falling_ring_fails(monkeypatch):
+    print("lock search: a ring that slows as vtune rises must fail")
+    with pytest.raises(ValueError):
+        search(monkeypatch, FakeRing(slope=-25e9), 0.29, 25e9)

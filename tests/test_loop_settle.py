@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from cupll import loop_settle
+from cupll import loop_fit, loop_settle
 from cupll.loop_settle import (DIVIDE, REF_PERIOD, divider_timing, fit_curve, fitted_frequency, lock_voltage,
                                read_rows, settling, start_phase, step_error_pct, step_rows, write_rows)
 
@@ -217,3 +217,12 @@ def test_model_step_response(tmp_path, monkeypatch):
     assert abs(errors[-1]) < 60
     assert len(rows) == loop_settle.MODEL_STEP_CYCLES
     assert len(read_rows(tmp_path / "model_step.csv")) == loop_settle.STEP_CYCLES
+
+    # The loop fit must find the model's own gain, Icp Kvco / (N (C1 + C2)), and the filter's zero
+    fit = loop_fit.fit_step(read_rows(tmp_path / "model_step.csv"), "model step")
+    gain = 40e-6 * 27.3e9 / (DIVIDE * 827e-12) * 1e-12
+    zero = 1 / (2 * np.pi * 130 * 800e-12) * 1e-6
+    print(f"fitted loop gain {fit['loop_gain_per_us2']:.2f} /us^2 against {gain:.2f}, zero {fit['zero_mhz']:.4f} MHz "
+          f"against {zero:.4f}")
+    assert fit["loop_gain_per_us2"] == pytest.approx(gain, rel=0.02)
+    assert fit["zero_mhz"] == pytest.approx(zero, rel=0.02)
