@@ -35,6 +35,7 @@ HOLD_CYCLES = 32
 MIN_STOP = 0.4e-6
 MODEL_MARGIN = 1.1
 STOP_LIMIT = 4.8e-6
+MODEL_STOP = 1.2e-6
 MAX_STEP = 100e-12
 NO_APPROACH = 1000000
 
@@ -502,18 +503,20 @@ def step_rows(ref, errors, step_at, cycles=STEP_CYCLES):
 
 
 def model_settling(folder, fit, up, down, delay, osdi, v_mid, lag):
-    """Settling time of the behavioural loop from v_mid and lag, to size the settling run."""
-    cycles = int(STOP_LIMIT / REF_PERIOD)
-    deck = model_deck(fit, up, down, delay, osdi, "model_settle.raw", step=0.0, v_start=v_mid, lag=lag,
-                      cycles=cycles)
-    _, raw = ngspice.run(deck, folder, "model_settle", timeout_minutes=10)
-    waves = measure.read_raw(raw, ["v(ref_mon)", "v(div_mon)"])
-    ref = measure.crossings(waves["time"], waves["v(ref_mon)"], 0.5, "rise")
-    errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["v(div_mon)"], 0.5, "rise"))
-    start = settling(ref, errors)
-    if start is None:
-        raise RuntimeError(f"the behavioural loop had not settled after {STOP_LIMIT * 1e6:.1f} us")
-    return ref[start] - ref[0]
+    """Settling time of the behavioural loop from v_mid and lag, to size the settling run.
+
+    The model runs MODEL_STOP first and all of STOP_LIMIT only when it has not settled by then."""
+    for stop in (MODEL_STOP, STOP_LIMIT):
+        deck = model_deck(fit, up, down, delay, osdi, "model_settle.raw", step=0.0, v_start=v_mid, lag=lag,
+                          cycles=int(stop / REF_PERIOD))
+        _, raw = ngspice.run(deck, folder, "model_settle", timeout_minutes=10)
+        waves = measure.read_raw(raw, ["v(ref_mon)", "v(div_mon)"])
+        ref = measure.crossings(waves["time"], waves["v(ref_mon)"], 0.5, "rise")
+        errors = measure.phase_errors(ref, measure.crossings(waves["time"], waves["v(div_mon)"], 0.5, "rise"))
+        start = settling(ref, errors)
+        if start is not None:
+            return ref[start] - ref[0]
+    raise RuntimeError(f"the behavioural loop had not settled after {STOP_LIMIT * 1e6:.1f} us")
 
 
 def run_model(folder, fit, up, down, delay, osdi):
