@@ -21,8 +21,8 @@ DIVIDER_RELEASE = 9e-9
 FIT_LIMIT = 6
 # The pre-runs read the ring's frequency to about 0.004%, so a search tighter than 0.01% only adds runs.
 FIT_TOLERANCE = 1e-4
-# The slope of a step from one pre-run, from the fitted curve or a secant, came within 3% of the
-# next run's secant, so a step from within a third of a percent lands inside FIT_TOLERANCE.
+# A step along the fitted slope left at most 2% of the pre-run's error at every corner and at N = 8,
+# so with 3% allowed a step from within a third of a percent lands inside FIT_TOLERANCE.
 SLOPE_SPREAD = 0.03
 GAIN_GUESS = 20e9
 MAX_STEP = 4e-12

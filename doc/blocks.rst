@@ -496,25 +496,252 @@ The loop bench closes the loop in the two runs that the specification allows. Th
 the oscillator and divider fitted at the corner (an OpenVAF model of frequency against vtune from
 four ring runs, and the divider's delay) and every other block on transistors. It starts from v_mid
 about 220 ps behind the reference and holds 32 reference cycles once the error stays within 2 ps.
-The transistor run starts in lock at the vtune that its lock search finds, holds 10 reference
-cycles, takes a 100 ps phase step and runs 15 more cycles. The fitted, fully behavioural loop takes
-the same step, and step_error_pct is the largest difference of the two responses over those 15
-cycles. You run one corner with::
+The transistor run starts in lock, holds 10 reference cycles, takes a 100 ps phase step and runs 15
+more cycles. The fitted, fully behavioural loop takes the same step, and step_error_pct is the
+largest difference of the two responses over those 15 cycles. You run one corner with::
 
    signoff sim signoff/cupll.toml loop --corner tt_0v70_25c
 
-The 15 cycles after the step are about 2.5 time constants of the loop. In the 25-cycle runs of
-commit 9be2bd5 the largest difference fell on the 13th or 14th cycle at every corner, so the shorter
-comparison gives the same figure on those runs (2.85%, 5.07% and 1.69% at tt, ss and ff). The
-behavioural model still runs 25 cycles, and model_step_peak_ps is the peak of its overshoot.
+N is signoff's ``divide`` parameter, 15 when it is not given. ``make loop-n DIVIDE=8
+CORNER=tt_0v70_25c`` runs the bench with ``--at divide=8``, and the run folder then carries the
+suffix ``_divide_8.0``. N, the reference period and the reference edges of the settling run, the
+transistor run and the model are kept in ``cupll/loop_constants.py``.
 
-The figures below are schematic, with the settling run on the fitted oscillator and divider. tt is
-from commit 2509baf, ss from 59dc42c and ff from 39a1254, whose code differs from it only in log
-lines.
+Start in lock
+~~~~~~~~~~~~~
+
+One pre-run of the whole macro at the vtune where the fitted curve gives N times 250 MHz reads the
+ring's frequency from 6 ns to the divider's first edge after its release at 9 ns. A probe reference
+edge 3.5 ring periods after the release measures the PFD's delays (prerun_pfd_offset_ps), and the
+pre-run ends 0.25 ns later. The ring starts from its kick at t = 0, so the divider's first edge
+scales with the ring's period. Two pre-runs 0.16% apart at tt (commit 4f0340a) put it 36.3107 and
+36.3108 ring periods from the start.
+
+The main run therefore takes one step from the pre-run along the fitted slope, stretches its kick
+and controller steps by the pre-run's frequency over the target (input_time_scale), and expects the
+divider's first edge at the pre-run's edge times the same factor. The step from the fitted slope
+left 1.4% (tt), 0.5% (ss), 1.8% (ff) and 2.0% (tt at N = 8) of the pre-run's error. A pre-run
+within 0.33% is therefore enough, which allows 3% against the search's 0.01%, and one further off is
+followed by another on the secant. The main run's own ring frequency before its first reference
+edge (ring_error_pct) and the distance of its first divider edge from the expected one
+(first_edge_error_ps) show how well the step landed.
+
+The reference edges are placed at the settling run's mean phase ahead of that edge, because the
+pump's switches put charge on vctrl at every PFD event and the loop holds the phase offset that
+balances it. Figures whose names begin with ``input_`` are inputs of the transistor run, and those
+that begin with ``prerun_`` come from its lock search. hold_mean_phase_ps starts from
+input_start_phase_ps and is not a static phase error.
+
+Loop fit
+~~~~~~~~
+
+Both step responses are fitted with a sampled charge-pump loop, one sample per reference edge. The
+pump charge of each edge acts through C1 from the next edge on, and through R1 as a pulse that C2
+spreads with the filter's pole, (C1 + C2) / C2 = 30.6 times the zero. The fit gives the loop gain
+K = I_cp K_VCO / (N (C1 + C2)), the zero, the natural frequency sqrt(K) and the damping. On the
+model's response at tt it returns 296.32 per us^2 against 296.30 computed from the model's pump
+current, K_VCO and filter, and a zero of 1.532 MHz against 1.530 MHz.
+
+Row loop_gain_agreement holds loop_gain_ratio within 0.9 to 1.1. It is the transistor run's loop
+gain, fitted with the zero held at the model's, over the model's gain. The zero is held because
+both runs have the same filter, and over 15 cycles a free zero trades against the gain. A 1 ps
+error in the baseline before the step moves a free fit's gain by 8% and a held fit's by 2.6%, and
+0.5 ps rms of noise by 4.7% and 0.4%. The free fits and their ratios are printed as well.
+step_error_pct alone passes loop gains from 0.65 to 1.45 times the model's.
+
+Figures
+~~~~~~~
+
+The figures below are schematic, with the settling run on the fitted oscillator and divider, from
+``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml loop --corner CORNER`` on commit c1cec83, one
+corner after another.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - band, code
+     - 1, 3
+     - 0, 5
+     - 2, 1
+   * - lock_pp_ps
+     - 0.928
+     - 1.05
+     - 2.19
+   * - settle_pp_ps
+     - 0.834
+     - 0.297
+     - 0.204
+   * - settle_us
+     - 0.414
+     - 0.630
+     - 0.450
+   * - settle_mean_ps (input_start_phase_ps)
+     - 4.54
+     - 3.95
+     - 4.40
+   * - hold_pp_ps
+     - 0.928
+     - 1.05
+     - 2.19
+   * - hold_mean_phase_ps
+     - 4.14
+     - 3.96
+     - 3.67
+   * - prerun_count
+     - 1
+     - 1
+     - 2
+   * - prerun_ring_error_pct
+     - -0.1601
+     - +0.1563
+     - +0.0066
+   * - prerun_pfd_offset_ps
+     - +0.15
+     - -1.45
+     - +0.81
+   * - ring_error_pct
+     - -0.0022
+     - -0.0008
+     - +0.0066
+   * - first_edge_error_ps
+     - +0.43
+     - +0.04
+     - +0.05
+   * - step_error_pct
+     - 2.79
+     - 5.14
+     - 1.53
+   * - step_recovered_pct
+     - 96.4
+     - 92.4
+     - 96.7
+   * - model_step_peak_ps
+     - 16.7
+     - 13.6
+     - 20.3
+   * - model_loop_gain_per_us2, model_zero_mhz
+     - 296.3, 1.532
+     - 206.6, 1.169
+     - 370.0, 2.017
+   * - transistor_loop_gain_per_us2, transistor_zero_mhz
+     - 336.8, 1.693
+     - 330.4, 1.932
+     - 398.0, 2.152
+   * - transistor_held_zero_gain_per_us2
+     - 312.8
+     - 226.9
+     - 380.5
+   * - loop_gain_ratio
+     - 1.056
+     - 1.099
+     - 1.029
+   * - free_gain_ratio, zero_ratio
+     - 1.137, 1.105
+     - 1.600, 1.654
+     - 1.076, 1.067
+   * - natural_ratio, damping_ratio
+     - 1.066, 0.965
+     - 1.265, 0.765
+     - 1.037, 0.972
+   * - spur_dbc
+     - -88.8
+     - -68.2
+     - -79.1
+   * - power_mw
+     - 4.40
+     - 3.64
+     - 5.28
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - correction_sign
+     - 1
+     - 1
+     - 1
+
+At ss the transistor response runs ahead of the model's from the fourth cycle after the step and
+stays about 5 ps ahead from the tenth. A free fit describes it only to 1.2% of the step (rms) and
+gives it 1.6 times the model's gain and zero, while the gain with the zero held reads 1.099, just
+inside the row. The model's pump carries the steady current at the code, and where the difference
+comes from is not yet known. At tt and ff the free fits stay within 14% and the held ones within 6%.
+
+CPU time
+~~~~~~~~
+
+The bench prints the CPU minutes of each part (user and system time of the bench and its ngspice
+runs). The table gives them for the same three runs. The lock search runs beside the settling run,
+so a corner takes less wall time than its total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part (CPU minutes)
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - calibration
+     - 1.10
+     - 0.80
+     - 1.71
+   * - ring fit, divider delay and pump
+     - 1.19
+     - 1.32
+     - 2.18
+   * - settling run, with its operating point and behavioural sizing run
+     - 2.82
+     - 4.48
+     - 5.05
+   * - lock search (pre-runs)
+     - 0.91
+     - 0.83
+     - 2.90
+   * - transistor run
+     - 8.42
+     - 9.43
+     - 12.84
+   * - whole bench
+     - 14.46
+     - 16.88
+     - 24.69
+   * - ``signoff sim``, user and system
+     - 14.50
+     - 16.92
+     - 24.76
+   * - transistor run, time points
+     - 27048
+     - 26887
+     - 36112
+   * - load average from other work
+     - about 3 to 5
+     - about 1 to 3
+     - about 2.5 to 5
+
+The budget is 15 CPU minutes a corner. tt meets it and ss and ff do not. The CPU minutes rise with
+the load from other work, while the time points do not: the same ff deck and figures took 20.0 CPU
+minutes in a run of commit 93b5f32 under a load of about 3. On commit 4f0340a the bench took 17.5
+CPU minutes at tt under a load of about 4.5, with two pre-runs (1.97) and a transistor run of
+27713 time points (9.91). The savings since then come from four changes:
+
+* one pre-run in place of two wherever the fitted curve lands within 0.33% (0.7 to 1.0 CPU minutes),
+* the main run ending 0.4 ns after its last reference edge in place of 3 ns (2.4% of its time
+  points),
+* the behavioural run that sizes the settling run covering 1.2 us before 4.8 us (17.7 s of CPU for
+  4.8 us at ff),
+* the divider delay run ending after two divided periods at 11.4 ns in place of 14.5 ns (0.29
+  against 0.46 CPU minutes at tt).
+
+At ff the transistor run keeps its 3 ps limit and the settling run its 2 ps windows, and together
+they take about three quarters of the bench. Longer steps stop the transistor runs at ff or cost as
+much CPU (see the design failures). The transistor run spends 92% of its time loading the device
+models, at about 4.1 Newton iterations a time point. On the first 3 ns at ff, ``vntol`` and
+``abstol`` ten times looser removed 0.3% and 5.6% of the iterations, and 7.4% together.
 
 Divider
 -------
@@ -601,117 +828,6 @@ of commit 9be2bd5.
      - tt_0v70_25c
      - ss_0v665_125c
      - ff_0v735_m40c
-   * - band, code
-     - 1, 3
-     - 0, 5
-     - 2, 1
-   * - lock_pp_ps
-     - 0.752
-     - 1.02
-     - 2.19
-   * - settle_pp_ps
-     - 0.752
-     - 0.297
-     - 0.204
-   * - settle_us
-     - 0.410
-     - 0.630
-     - 0.450
-   * - hold_pp_ps
-     - 0.555
-     - 1.02
-     - 2.19
-   * - mean_phase_ps
-     - 4.09
-     - 3.98
-     - 3.67
-   * - step_error_pct
-     - 2.82
-     - 5.12
-     - 1.53
-   * - step_recovered_pct
-     - 96.4
-     - 92.4
-     - 96.7
-   * - model_step_peak_ps
-     - 16.7
-     - 13.6
-     - 20.3
-   * - spur_dbc
-     - -85.2
-     - -68.1
-     - -79.1
-   * - power_mw
-     - 4.40
-     - 3.64
-     - 5.28
-   * - count_errors
-     - 0
-     - 0
-     - 0
-   * - correction_sign
-     - 1
-     - 1
-     - 1
-
-CPU time
-~~~~~~~~
-
-The log gives the CPU minutes of every run. The table shows them for the same three runs, with the
-time points of the transistor runs. The lock search runs beside the settling run, so a corner takes
-less wall time than its total.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Run (CPU minutes)
-     - tt_0v70_25c
-     - ss_0v665_125c
-     - ff_0v735_m40c
-   * - calibration
-     - 0.98
-     - 1.25
-     - 2.35
-   * - ring fit, divider delay and pump
-     - 1.47
-     - 1.70
-     - 2.71
-   * - settling run
-     - 2.85
-     - 5.69
-     - 6.51
-   * - lock search, two pre-runs
-     - 2.03
-     - 2.68
-     - 3.74
-   * - transistor run
-     - 9.89
-     - 13.04
-     - 14.10
-   * - whole bench
-     - 17.4
-     - 24.6
-     - 29.7
-   * - transistor run, time points
-     - 27713
-     - 27544
-     - 36995
-   * - the same with 25 cycles after the step (9be2bd5)
-     - 37872
-     - 37664
-     - 50612
-
-Other benches shared the 8 cores during these runs (load average 5 to 10), and the CPU minutes of a
-run rise with the load. The first pre-run at tt took 0.99 CPU minutes in the tt run above, 1.54 in
-an earlier run of the same deck under a heavier load, and 0.86 in the CI run of 9be2bd5. The time
-points do not depend on the load: the transistor run has 27% fewer than with 25 cycles after the
-step, and the ring fit 27% fewer with four points in place of six. Run alone, the 25-cycle bench
-took 18.5 CPU minutes at tt and 18.7 at ss, so tt and ss now come to about 15 alone (estimate), and
-ff to about 22, against 15 a corner. The transistor run spends about 93% of its time in the
-transistor models, at a step that stays at its 4 ps limit (3 ps at ff) for almost the whole run.
-Longer limits stop the run (see the design failures).
-
    * - ring into the divider
      - 8.08 GHz
      - 6.68 GHz

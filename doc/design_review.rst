@@ -230,7 +230,7 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - The loop bench runs the specification's two-run form. The settling run has the fitted
        oscillator and divider and every other block on transistors, and starts from v_mid with
        about 220 ps of lag. The transistor run starts in lock, holds 10 reference cycles, takes a
-       100 ps step and runs 25 more. The ff abort came from floating middle nodes in the pump's NOR
+       100 ps step and runs 15 more. The ff abort came from floating middle nodes in the pump's NOR
        drivers, whose stacks were reordered (``doc/failures.rst``).
      - ``loop`` bench at every corner: rows lock_typical, lock, reference_spur, power and
        model_agreement. ``make lock-full`` keeps the 1 µs transistor run at tt.

@@ -414,6 +414,9 @@ Lock range twice the sizing
    so v_hi - v_lo is 8k * ib (78.9 mV at tt), and the calibration, divider and loop settling
    benches take the preset's levels as the ring bench does.
 
+Loop bench
+----------
+
 Longer steps in the loop bench
    To cut the loop bench's CPU time, longer step limits were tried on a 12 ns piece of the typical
    hold run and on the whole typical settling run. The hold run stopped with "timestep too small"
@@ -475,3 +478,18 @@ Settling run at ff with 3 ps windows
    Starting each window of the typical run at the divided edge, and not at the oscillator's
    crossing 46 ps before it, saved only 4.3% of the time points, so the windows were left as they
    were.
+
+Pre-run probe missed at N = 8
+   The pre-runs ended 1.5 ns after the divider's release and took a probe only before 10.0 ns. At
+   N = 8 the divider's first edge came at 10.01 ns, two ring periods of 2 GHz after the release, so
+   every probe (at 10.16 ns) was refused and the transistor run had no start at N = 8. The first
+   pre-run now probes 3.5 ring periods of the target after the release, and every pre-run ends
+   0.25 ns after its probe. At N = 8 the probe then landed 0.71 ns after the edge.
+
+Longer steps at ff with the present circuit
+   A 4 ps pre-run at ff still stopped with "timestep too small" at 9.34 ns, 0.34 ns after the
+   divider's release. With ``trtol=0.5`` a 5 ps limit stopped at 0.53 ns on ``ref_clk``, and
+   ``reltol=1e-4`` with 4 ps failed in the operating point. A 4 ps limit with ``trtol=0.5`` ran
+   through the pre-run with 2960 time points against 3467 at 3 ps, but took as much CPU (1.22 and
+   1.25 against 1.15 CPU minutes), because the step shrank on every edge. It also read the ring
+   0.05% slower. The transistor runs at ff keep 3 ps and ``trtol=1``.

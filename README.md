@@ -25,8 +25,9 @@ Every figure below comes from a transistor-level schematic simulation in ngspice
 resistors and capacitors and estimated wire loads, run by `signoff sim signoff/cupll.toml BENCH
 --corner CORNER` on the commit that carries this README, unless the Run column says otherwise. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
-so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
-not built yet and stand in `signoff/pending`.
+so. The loop rows come from the runs of commit c1cec83 named in the loop bench part. No figure
+comes from an extracted layout, and nothing analog is drawn. Rows without a value are not built yet
+and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -35,12 +36,13 @@ not built yet and stand in `signoff/pending`.
 | band_overlap | at least 10% | 50.5% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at ff with the ring near 9.31 GHz, shortest clk_div pulse 427 ps | ff_0v735_m40c, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 0.75 ps (settling run 0.75, transistor run 0.55) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
-| lock | at most 5 ps | 2.19 ps at ff (tt 0.75, ss 1.02); settling runs 0.20 to 0.75 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -68.1 dBc (tt -85.2, ff -79.1) | ss_0v665_125c | schematic | loop bench, transistor run |
+| lock_typical | at most 5 ps | 0.93 ps (settling run 0.83, transistor run 0.93) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
+| lock | at most 5 ps | 2.19 ps at ff (tt 0.93, ss 1.05); settling runs 0.20 to 0.83 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -68.2 dBc (tt -88.8, ff -79.1) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 5.1% (tt 2.8, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
-| static_phase_error | at most 30 ps | not built: the transistor run now starts at the settling run's mean phase (about 4 ps), without the pump's 3-sigma term | | | |
+| loop_gain_agreement (project) | 0.9 to 1.1 | 1.099 (tt 1.056, ff 1.029) | ss_0v665_125c | model against schematic | loop bench |
+| static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.89 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain`) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
@@ -61,29 +63,37 @@ so the loop bench runs the specification's two-run form at every corner.
 2. The settling run fits the oscillator (f against vtune in that band, from short ring runs) and
    the divider's delay at the corner, and runs them as an OpenVAF model. Bias, preset, PFD, pump
    and filter stay transistors. It starts from v_mid with about 220 ps of phase error, runs until
-   the error stays within 2 ps, and holds 32 reference cycles (settle_pp_ps).
-3. The transistor run starts in lock. Short pre-runs of the whole macro find the vtune at which
-   the ring runs at 3.75 GHz. The search starts at the fitted curve's lock voltage, takes its
-   first step along the fitted slope, and then follows the secant. It runs in a process of its
-   own beside the settling run. The run after one within 0.5% sends a probe edge that measures
-   the PFD's delays. The reference edges are then placed at the mean phase error that the settling
-   run held, because the pump's switches put charge on vctrl at every PFD event and the loop holds
-   the phase offset that balances it. The run holds 10 reference cycles (hold_pp_ps), takes a
-   100 ps phase step and runs 15 more cycles, about 2.5 time constants of the loop. It prints count_errors, the sign of the correction,
-   the spur, the power and the mean phase.
+   the error stays within 2 ps, and holds 32 reference cycles (settle_pp_ps). A behavioural run of
+   the loop sizes its length.
+3. The transistor run starts in lock. One pre-run of the whole macro, at the fitted curve's lock
+   voltage, reads the ring's frequency and the divider's first edge after its release, and a probe
+   reference edge 3.5 ring periods after the release measures the PFD's delays. It runs in a
+   process of its own beside the settling run. Because the divider's first edge scales with the
+   ring's period, the main run steps vtune along the fitted slope and stretches its controller
+   steps by the pre-run's frequency over the target. A pre-run more than 0.33% off takes another
+   on the secant. The reference edges are placed at the mean phase that the settling run held
+   (input_start_phase_ps), because the pump's switches put charge on vctrl at every PFD event and
+   the loop holds the phase offset that balances it. The run holds 10 reference cycles
+   (hold_pp_ps), takes a 100 ps phase step and runs 15 more cycles. It prints count_errors, the sign
+   of the correction, the spur, the power, its held phase and its own ring error.
 4. The fitted, fully behavioural model (OpenVAF oscillator, filter, XSPICE divider and PFD, the
    pump current measured at the code) takes the same step and runs 25 cycles after it, so that
    its overshoot is seen whole. step_error_pct is the largest difference of the two responses over
-   the 15 cycles that both cover, as a share of the step.
+   the 15 cycles that both cover, as a share of the step. A sampled charge-pump loop is fitted to
+   both responses, and loop_gain_ratio is the transistor run's loop gain over the model's, with the
+   zero held at the model's (project row loop_gain_agreement, 0.9 to 1.1).
 
-lock_pp_ps is the larger of the two held windows. `make lock` runs the bench at typical, and
-`make lock-full` runs the old 1 us acquisition on transistors at typical.
+lock_pp_ps is the larger of the two held windows. Figures whose names begin with `input_` are
+inputs of the transistor run, and those that begin with `prerun_` come from its lock search.
+`make lock` runs the bench at typical, `make loop-n DIVIDE=8` runs it at another N (signoff's
+`divide` parameter, 15 by default), and `make lock-full` runs the old 1 us acquisition on
+transistors at typical.
 
 ![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
 The figure shows the typical settling run (fitted oscillator and divider, other blocks schematic),
-drawn by `make lock-plot LOCK_RUN=FOLDER` from the run folder of `make lock`. v_mid lies 2.3% under
-3.75 GHz at tt, and the run settled within 2 ps 0.41 us after the release, then held 0.73 ps peak
+drawn by `make lock-plot LOCK_RUN=FOLDER` from the tt run of the table below. v_mid lies 2.3% under
+3.75 GHz at tt, and the run settled within 2 ps 0.414 us after the release, then held 0.834 ps peak
 to peak.
 
 ### Loop figures
@@ -91,31 +101,69 @@ to peak.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, code | 1, 3 | 0, 5 | 2, 1 |
-| lock_pp_ps | 0.752 | 1.02 | 2.19 |
-| settle_pp_ps | 0.752 | 0.297 | 0.204 |
-| settle_us | 0.410 | 0.630 | 0.450 |
-| hold_pp_ps | 0.555 | 1.02 | 2.19 |
-| mean_phase_ps | 4.09 | 3.98 | 3.67 |
-| step_error_pct | 2.82 | 5.12 | 1.53 |
-| spur_dbc | -85.2 | -68.1 | -79.1 |
+| lock_pp_ps | 0.928 | 1.05 | 2.19 |
+| settle_pp_ps | 0.834 | 0.297 | 0.204 |
+| settle_us | 0.414 | 0.630 | 0.450 |
+| settle_mean_ps (input_start_phase_ps) | 4.54 | 3.95 | 4.40 |
+| hold_pp_ps | 0.928 | 1.05 | 2.19 |
+| hold_mean_phase_ps | 4.14 | 3.96 | 3.67 |
+| prerun_count | 1 | 1 | 2 |
+| prerun_ring_error_pct | -0.1601 | +0.1563 | +0.0066 |
+| prerun_pfd_offset_ps | +0.15 | -1.45 | +0.81 |
+| ring_error_pct | -0.0022 | -0.0008 | +0.0066 |
+| first_edge_error_ps | +0.43 | +0.04 | +0.05 |
+| step_error_pct | 2.79 | 5.14 | 1.53 |
+| step_recovered_pct | 96.4 | 92.4 | 96.7 |
+| model_step_peak_ps | 16.7 | 13.6 | 20.3 |
+| model_loop_gain_per_us2, model_zero_mhz | 296.3, 1.532 | 206.6, 1.169 | 370.0, 2.017 |
+| transistor_loop_gain_per_us2, transistor_zero_mhz | 336.8, 1.693 | 330.4, 1.932 | 398.0, 2.152 |
+| transistor_held_zero_gain_per_us2 | 312.8 | 226.9 | 380.5 |
+| loop_gain_ratio | 1.056 | 1.099 | 1.029 |
+| free_gain_ratio, zero_ratio | 1.137, 1.105 | 1.600, 1.654 | 1.076, 1.067 |
+| natural_ratio, damping_ratio | 1.066, 0.965 | 1.265, 0.765 | 1.037, 0.972 |
+| spur_dbc | -88.8 | -68.2 | -79.1 |
 | power_mw | 4.40 | 3.64 | 5.28 |
 | count_errors | 0 | 0 | 0 |
 | correction_sign | 1 | 1 | 1 |
-| cpu_minutes | 16.2 | 16.3 | 22.8 |
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. They come
-from the clean-clone run of `.ci/run` on commit a88f83b, which differs from this one only in
-documents and in the wording of `signoff/pending`. The CPU minutes are those of that run, with
-every bench on the machine at once. The power is that of the whole macro, and the V-to-I at 128
-times its first reference accounts for most of the rise from 1.85 mW.
+from `CUPLL_WORKERS=2 signoff sim signoff/cupll.toml loop --corner CORNER` on commit c1cec83, run
+one corner after another. The power is that of the whole macro, and the V-to-I at 128 times its
+first reference accounts for most of the rise from 1.85 mW. At ss the transistor run's response
+runs ahead of the model's by up to 5 ps, so its gain fitted with the model's zero reads 1.099, just
+inside loop_gain_agreement. The cause is not yet known (see the Closed loop section of
+`doc/blocks.rst`).
+
+At N = 8 (`make loop-n DIVIDE=8 CORNER=tt_0v70_25c`, that is `signoff sim signoff/cupll.toml loop
+--corner tt_0v70_25c --at divide=8`, on commit c1cec83) the bench took band 4 and code 2 and met
+every row: lock_pp_ps 1.20 (settle_pp_ps 0.045, hold_pp_ps 1.20), settle_us 0.350, step_error_pct
+2.80, loop_gain_ratio 1.051, spur_dbc -83.3, power_mw 4.23, count_errors 0 and correction_sign 1.
+Its one pre-run was 0.295% under 2 GHz and the main run's ring 0.0058% over, and the probe landed
+0.71 ns after the divider's first edge at 10.04 ns. The bench took 13.9 CPU minutes (14.0 for
+`signoff sim`) under a load of about 2.
 
 ### CPU time
 
-A corner takes 16.2 (tt), 16.3 (ss) and 22.8 (ff) CPU minutes in CI, against a budget of 15. The
-transistor run (10 held cycles and 15 after the step, about 110 ns) takes about 10 CPU minutes at
-tt and ss and 14 at ff, where it needs a 3 ps step limit. At 5 and 6 ps it stops after the
-divider's release (see the design failures). The lock search runs beside the settling run, and
-almost all of the time is spent in the transistor models.
+| Part (CPU minutes) | tt | ss | ff |
+|---|---|---|---|
+| calibration | 1.10 | 0.80 | 1.71 |
+| ring fit, divider delay and pump | 1.19 | 1.32 | 2.18 |
+| settling run, with its operating point and behavioural sizing run | 2.82 | 4.48 | 5.05 |
+| lock search (pre-runs) | 0.91 | 0.83 | 2.90 |
+| transistor run | 8.42 | 9.43 | 12.84 |
+| whole bench | 14.46 | 16.88 | 24.69 |
+| `signoff sim`, user and system | 14.50 | 16.92 | 24.76 |
+| transistor run, time points | 27048 | 26887 | 36112 |
+
+These are the runs of the table above, with other simulation work on the machine (load average
+about 3 to 5 at tt, 1 to 3 at ss and 2.5 to 5 at ff). The budget is 15 CPU minutes a corner, which
+tt meets and ss and ff do not. The same ff deck took 20.0 CPU minutes under a load of about 3 on
+commit 93b5f32, and on commit 4f0340a the bench took 17.5 at tt under a load of about 4.5. One
+pre-run in place of two, a main run that ends 0.4 ns after its last reference edge, a shorter
+behavioural sizing run and a shorter divider delay run make the difference. At ff the transistor
+run keeps its 3 ps limit and the settling run its 2 ps windows, because longer steps stop the runs
+or cost as much CPU (see the design failures), and together they take about three quarters of the
+bench.
 
 ### CI time
 
@@ -155,8 +203,8 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `.ci/run` runs the tests, prints `signoff/pending` and then runs `signoff run signoff/cupll.toml`
-whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`, `make lock-full`, `make lock-plot`,
-`make vtoi_noise`, `make pending`.
+whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`,
+`make loop-n DIVIDE=8`, `make lock-full`, `make lock-plot`, `make vtoi_noise`, `make pending`.
 
 ## Blocks
 
@@ -186,7 +234,7 @@ would change them (see `doc/controller.rst`).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top |
-| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `divider_bench`, `pll` with `loop_settle` and `loop_hold`, `vtoi_noise`) |
+| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `divider_bench`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`, `vtoi_noise`) |
 | model/ | the behavioural loop: Verilog-A oscillator and the XSPICE deck |
 | benches/ | plain ngspice decks of the benches that need no Python driver |
 | tests/ | pytest files, decks in `tests/cases/`, planted faults in `tests/faults/` |
