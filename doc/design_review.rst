@@ -3,8 +3,8 @@ Design review
 
 The plan of cupll was reviewed before design work by readers who had only the requirements and the
 plan, and the plan was changed where a failing case could be shown. Cases DR-18 to DR-20 come from a
-second reading of the plan, and DR-21 to DR-30 from a reading of the first transistor loop, its
-netlists and its benches. The table keeps each case, the fix, and the test or run that covers it.
+second reading of the plan, DR-21 to DR-30 from a reading of the first transistor loop, its
+netlists and its benches, and DR-31 to DR-39 from a reading of the tuning path and the two-run loop. The table keeps each case, the fix, and the test or run that covers it.
 Where that test is not built yet, the column names the entry of ``signoff/pending`` that stands for it.
 
 .. list-table::
@@ -250,3 +250,84 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        present vctrl. The servo source resistor is 4 kΩ since the bias redesign.
      - ``tests/test_chargepump.py`` at every corner: dummy node within a few mV of vctrl over the
        lock range, up and down matched there, and the one-sided pulse into the filter.
+   * - DR-31
+     - Cold start at ss: PUMP's two windows of 256 reference cycles took 2.05 us, which left about
+       0.3 us of the 5 us for the pull-in, slower still at the calibrated gain.
+     - serious
+     - BAND counts 64 cycles at v_mid and PUMP two windows of 128, whose count difference resolves
+       1.3 to 2.1% against the code's finest half step of 3.8% (see ``doc/controller.rst``). The
+       pull-in is budgeted from the model at ss once the model bench runs.
+     - ``tests/test_calibration.py`` and the ``calibration`` bench. Row ``cupll:spec:cold_start``
+       and ``controller`` (pending).
+   * - DR-32
+     - The ring's frequency follows vload at about 55 GHz/V, and the swing path puts about
+       9 nV/sqrt(Hz) on vload, so the control path is near 500 Hz/sqrt(Hz), not the 55 that the
+       noise bench sees through the tails alone.
+     - serious
+     - Not fixed yet. A quieter swing path, and a noise bench whose output is the ring's frequency
+       from both the tail current and vload.
+     - ``swing_path_noise`` (pending); row ``cupll:spec:jitter``.
+   * - DR-33
+     - The replica tail is one 80-fin device, and with the replica loads and the swing amplifier
+       it holds about 90% of the ring's frequency variance under mismatch, so 3 or 4 of 20 seeds
+       stop.
+     - serious
+     - Not fixed yet. A full-scale replica from the ring's own units with the same degeneration,
+       replica loads and amplifier from a few larger units, and more top at band 0 at ss.
+     - ``ring_mismatch`` bench at every corner (rows ring_mismatch_stopped, ring_swing_min,
+       ring_top_3sigma, ring_bottom_3sigma, all pending).
+   * - DR-34
+     - The bias is a step between two threshold flavours, which the kit holds constant over its
+       corners, not a beta multiplier, so its flatness over the corners is an artefact.
+     - serious
+     - Not fixed yet. A beta multiplier of one flavour with a size ratio, degenerated units and a
+       start-up, and a flat swing from the circuit.
+     - ``beta_multiplier_bias`` (pending).
+   * - DR-35
+     - The code rule cancels K_VCO times the preset's v_hi - v_lo, but the pump current came from
+       ib_cp through two single devices that the counts never see, so the loop gain after
+       calibration spread by 10 to 15% sigma.
+     - moderate
+     - The pump's ``ib_pre`` port feeds the preset string from its own down bias through twelve
+       sink units, and the chain and its mirror are built from units. At tt over 20 seeds the
+       pump current after calibration spreads by 6.67% sigma, against 16.65% for the former
+       circuit. The budget's 5% at 3 sigma is still missed.
+     - ``tests/test_chargepump.py`` (the calibrated-current tests, 20 seeds at tt, with the
+       bandwidth spread through the loop function). ``pump_calibrated_current`` (pending).
+   * - DR-36
+     - The model agreement figure passes loop gains from 0.65 to 1.45 times, and the transistor
+       run's mean phase is an input taken from the settling run.
+     - moderate
+     - The bench fits a sampled charge-pump loop to both step responses (``cupll/loop_fit.py``)
+       and prints the ratios. A project row holds the fitted loop gain, with the zero held at the
+       model's, within 10%. The transistor run's inputs are printed as ``input_*``. The static
+       phase error from a run that settles its own mean phase is still to be built.
+     - ``loop`` bench at every corner, row loop_gain_agreement; ``tests/test_loop_fit.py``. Row
+       ``cupll:spec:static_phase_error`` (pending).
+   * - DR-37
+     - CI took 52.9 minutes and 381 CPU minutes, 160 of them in the divider bench, which ran the
+       whole ring from power-up for every N at every corner.
+     - serious
+     - The divider bench is a deck of two runs: a 3 ns ring run at band 0 with vtune at vdd, then
+       the buffer and divider alone from a differential source 10% faster, through the ring's
+       own output resistance. It takes about 2 CPU minutes a corner. The README keeps a table of
+       CPU minutes for every bench at every corner.
+     - ``.ci/run`` timed with ``time`` on a clean clone, recorded in the README; row
+       divider_modulus and its planted fault.
+   * - DR-38
+     - At N = 8 the transistor run's PFD probe missed the divider edge in every pre-run, so no
+       transistor figure existed there.
+     - minor
+     - N is the loop bench's ``divide`` parameter, and the pre-run's probe and stop time follow
+       N.
+     - ``make loop-n DIVIDE=8 CORNER=tt_0v70_25c``, recorded in the README.
+   * - DR-39
+     - The calibration function steered on 256-cycle counts at v_lo and v_hi while the
+       controller's plan counts 64 at v_mid, the precharge offset was missing from the cold-start
+       budget, and the guides gave two figures for some quantities.
+     - minor
+     - One algorithm in ``cupll/calibration.py`` and ``cupll/loopgain.py``, with the controller's
+       windows. The precharge offset is in the cold-start budget of ``doc/controller.rst``, and
+       the guides give one figure each. The capacitor area goes into the datasheet.
+     - ``tests/test_calibration.py``, ``tests/test_loopgain.py``; ``datasheet`` and
+       ``controller`` (pending).
