@@ -4,10 +4,14 @@
 .subckt chargepump_unit vdd vss pgate ngate pdrain ndrain
 Rp vdd psource {545*res_scale} $ 1.5k over 2.75, as Rbias_p at the unit's current
 Np pdrain pgate psource vdd pmos_lvt l=40n nfin=22 $ 2.75 times Nbias_p at its density, for I_unit = 11/6 ib with R1 at 130 ohm
-Nn ndrain ngate nsource vss nmos_lvt l=40n nfin=22 $ 2.75 times the 8-fin bias diode at its density, long l for output resistance
-Rn nsource vss {6.545k*res_scale} $ 144k over 22, 120 mV of degeneration for matching
+* The down source is two halves, each with its own resistor, so that their offsets average.
+Nn_a ndrain ngate nsource_a vss nmos_lvt l=40n nfin=11 $ half of 2.75 times the 8-fin bias diode at its density, long l for output resistance
+Rn_a nsource_a vss {13.09k*res_scale} $ 144k over 11, 120 mV of degeneration for matching
+Nn_b ndrain ngate nsource_b vss nmos_lvt l=40n nfin=11 $ matches Nn_a
+Rn_b nsource_b vss {13.09k*res_scale} $ as Rn_a
 Cw_psource psource vss {wire_cap}
-Cw_nsource nsource vss {wire_cap}
+Cw_nsource_a nsource_a vss {wire_cap}
+Cw_nsource_b nsource_b vss {wire_cap}
 .ends chargepump_unit
 
 * reference element at a third of ib
@@ -40,11 +44,11 @@ Xbias_n2 vss vbn vbn chargepump_sink fins=2 res=72k
 Xbias_n3 vss vbn vbn chargepump_sink fins=2 res=72k
 Xbias_n4 vss vbn vbn chargepump_sink fins=2 res=72k
 
-* preset current, 12 units of 1 fin, about ib
+* preset current, 24 units of 1 fin, about 2 ib
 * The preset's string runs from this current, so v_hi - v_lo and the count difference carry the
 * pump's own unit current, and the code rule cancels the offsets of the bias, the reference and
 * the chain. The sink's source resistors are 140k, not 144k, because the preset's input sits
-* 70 mV under vbn and at 144k the string current came out 2% low.
+* about 80 mV under vbn and at 144k the string current came out 2% low.
 Xsink1 vss vbn ib_pre chargepump_sink res=140k
 Xsink2 vss vbn ib_pre chargepump_sink res=140k
 Xsink3 vss vbn ib_pre chargepump_sink res=140k
@@ -57,6 +61,18 @@ Xsink9 vss vbn ib_pre chargepump_sink res=140k
 Xsink10 vss vbn ib_pre chargepump_sink res=140k
 Xsink11 vss vbn ib_pre chargepump_sink res=140k
 Xsink12 vss vbn ib_pre chargepump_sink res=140k
+Xsink13 vss vbn ib_pre chargepump_sink res=140k
+Xsink14 vss vbn ib_pre chargepump_sink res=140k
+Xsink15 vss vbn ib_pre chargepump_sink res=140k
+Xsink16 vss vbn ib_pre chargepump_sink res=140k
+Xsink17 vss vbn ib_pre chargepump_sink res=140k
+Xsink18 vss vbn ib_pre chargepump_sink res=140k
+Xsink19 vss vbn ib_pre chargepump_sink res=140k
+Xsink20 vss vbn ib_pre chargepump_sink res=140k
+Xsink21 vss vbn ib_pre chargepump_sink res=140k
+Xsink22 vss vbn ib_pre chargepump_sink res=140k
+Xsink23 vss vbn ib_pre chargepump_sink res=140k
+Xsink24 vss vbn ib_pre chargepump_sink res=140k
 
 * up bias servo
 * The down sources set the pump current. The up bias is trimmed until the dummy node, which takes

@@ -2,21 +2,21 @@
 
 * degenerated PMOS source unit
 .subckt preset_source vdd gate drain
-Np drain gate source vdd pmos_lvt l=100n nfin=1 $ 0.63 uA in weak inversion
-Rs vdd source {112k*res_scale} $ 70 mV, which divides the unit's threshold offset by three
+Np drain gate source vdd pmos_slvt l=100n nfin=2 $ 1.26 uA in weak inversion, slvt leaves ib_pre its headroom under the drop below
+Rs vdd source {112k*res_scale} $ 140 mV, which cuts the current error of the unit's offset by a third against 70 mV
 Cw_source source vdd {wire_cap}
 .ends preset_source
 
-* the same at 32 times the current
-.subckt preset_source32 vdd gate drain
-Np drain gate source vdd pmos_lvt l=100n nfin=32 $ density of preset_source
-Rs vdd source {3.5k*res_scale} $ as in preset_source
+* the same at 16 times the current
+.subckt preset_source16 vdd gate drain
+Np drain gate source vdd pmos_slvt l=100n nfin=32 $ density of preset_source
+Rs vdd source {7k*res_scale} $ as in preset_source
 Cw_source source vdd {wire_cap}
-.ends preset_source32
+.ends preset_source16
 
 .subckt preset vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune
 
-* bias input, 16 units for the 10 uA sink
+* bias input, 16 units for the 20 uA sink
 Xib1 vdd ib ib preset_source
 Xib2 vdd ib ib preset_source
 Xib3 vdd ib ib preset_source
@@ -34,29 +34,29 @@ Xib14 vdd ib ib preset_source
 Xib15 vdd ib ib preset_source
 Xib16 vdd ib ib preset_source
 
-* string current, 40 ib from 20 units of 32
+* string current, 40 ib from 20 units of 32 fins
 * The string runs at 16 times the current of the levels alone, so that it recharges vtune within a
 * few ns of a select change.
-Xtop1 vdd ib vhi preset_source32
-Xtop2 vdd ib vhi preset_source32
-Xtop3 vdd ib vhi preset_source32
-Xtop4 vdd ib vhi preset_source32
-Xtop5 vdd ib vhi preset_source32
-Xtop6 vdd ib vhi preset_source32
-Xtop7 vdd ib vhi preset_source32
-Xtop8 vdd ib vhi preset_source32
-Xtop9 vdd ib vhi preset_source32
-Xtop10 vdd ib vhi preset_source32
-Xtop11 vdd ib vhi preset_source32
-Xtop12 vdd ib vhi preset_source32
-Xtop13 vdd ib vhi preset_source32
-Xtop14 vdd ib vhi preset_source32
-Xtop15 vdd ib vhi preset_source32
-Xtop16 vdd ib vhi preset_source32
-Xtop17 vdd ib vhi preset_source32
-Xtop18 vdd ib vhi preset_source32
-Xtop19 vdd ib vhi preset_source32
-Xtop20 vdd ib vhi preset_source32
+Xtop1 vdd ib vhi preset_source16
+Xtop2 vdd ib vhi preset_source16
+Xtop3 vdd ib vhi preset_source16
+Xtop4 vdd ib vhi preset_source16
+Xtop5 vdd ib vhi preset_source16
+Xtop6 vdd ib vhi preset_source16
+Xtop7 vdd ib vhi preset_source16
+Xtop8 vdd ib vhi preset_source16
+Xtop9 vdd ib vhi preset_source16
+Xtop10 vdd ib vhi preset_source16
+Xtop11 vdd ib vhi preset_source16
+Xtop12 vdd ib vhi preset_source16
+Xtop13 vdd ib vhi preset_source16
+Xtop14 vdd ib vhi preset_source16
+Xtop15 vdd ib vhi preset_source16
+Xtop16 vdd ib vhi preset_source16
+Xtop17 vdd ib vhi preset_source16
+Xtop18 vdd ib vhi preset_source16
+Xtop19 vdd ib vhi preset_source16
+Xtop20 vdd ib vhi preset_source16
 
 * preset string, dV = 8k * ib
 Rhi vhi vmid {100*res_scale}
@@ -114,8 +114,8 @@ Nsloop_n vtune sel_loop vctrl vss nmos_lvt l=20n nfin=256 $ low on resistance ag
 Nsloop_p vtune loopb vctrl vdd pmos_lvt l=20n nfin=256 $ full gate, vctrl spans 0.15 to 0.6 V
 
 * buffer bias, off without pre_en
-Nbref_p bref ib bref_source vdd pmos_lvt l=100n nfin=8 $ eight source units in one, 5 uA, needs no matching
-Rbref vdd bref_source {14k*res_scale}
+Nbref_p bref ib bref_source vdd pmos_slvt l=100n nfin=8 $ four source units in one, 5 uA, needs no matching
+Rbref vdd bref_source {28k*res_scale}
 Nbref_s nb preb bref vdd pmos_lvt l=20n nfin=2 $ cuts the reference when idle
 Nbref_d nb nb vss vss nmos_lvt l=100n nfin=8 $ 5 uA, twice over into the 16-fin tails
 Nnb_off nb preb vss vss nmos_lvt l=20n nfin=1 $ defines nb when idle, for the operating point at -40 C
