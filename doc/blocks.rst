@@ -24,11 +24,11 @@ Ports
      - Ports
    * - ``preset``
      - ``vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune``. ``ib`` is a PMOS diode,
-       fed about 10 uA by the pump's ``ib_pre``. The selects are one-hot, ``sel_loop`` puts vctrl on
+       fed about 20 uA by the pump's ``ib_pre``. The selects are one-hot, ``sel_loop`` puts vctrl on
        vtune.
    * - ``chargepump``
      - ``vdd vss up upb dn dnb c0 c1 c2 en ib vctrl ib_pre``. I_cp = I_unit * (6 + code), with
-       I_unit 11/6 of ``ib``. ``ib_pre`` sinks 12/22 of I_unit, about ``ib``, for the preset, whatever
+       I_unit 11/6 of ``ib``. ``ib_pre`` sinks 24/22 of I_unit, about 2 ``ib``, for the preset, whatever
        ``en`` is. With ``en`` low both sources run into the dummy node.
    * - ``loopfilter``
      - ``vctrl vss``. R1 in series with C1, and C2, from vctrl to vss.
@@ -48,9 +48,11 @@ V-to-I's input reaches 64 ib times R_deg (110 ohm). The replica is 1024 fins of 
 resistor carries ``res_scale``, so the levels over the input device scale with the V-to-I's own
 resistor.
 
-The string current comes from 20 degenerated PMOS units of 32 fins, mirrored from 16 units of one
-fin at the ``ib`` pin. Each unit has 70 mV across its source resistor. The headroom under v_hi at ss
-leaves no room for more.
+The string current comes from 20 degenerated PMOS units of 32 fins, mirrored at 20 to 1 from 16
+units of two fins at the ``ib`` pin. Each unit has 140 mV across its source resistor, against
+70 mV in the earlier lvt units. The units are slvt, so the lower gate voltage leaves the pump's
+sink units at ``ib_pre`` the same headroom (``ib_pre`` sits at 0.31 V at tt and ss), and the top
+units keep 0.22 V from source to drain at ss.
 
 The ``ib`` pin is fed by the pump's ``ib_pre``, which copies the pump's down unit (see Charge pump).
 The string current, v_hi - v_lo and the count difference D of the calibration therefore carry each
@@ -74,9 +76,10 @@ the buffer is off, its output is parked at v_mid and both switch devices see a r
 voltage, so the leakage into vctrl stays low over the lock range. The string is unused while
 ``pre_en`` is low, so the parking does no harm.
 
-Levels and settling from ``python3 -m pytest -q -rA -n 2 tests/test_preset.py`` on commit b20fef8
-(schematic, 5.7 CPU minutes for the file). The rule rows use the ib of the corner, read from the
-bias block's vswing (ib through 30k).
+Levels and settling from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py
+tests/test_preset.py tests/test_bias.py`` on commit 7ee9e69 (schematic, 13.7 CPU minutes for the
+three files). The rule rows use the ib of the corner, read from the bias block's vswing (ib
+through 30k).
 
 .. list-table::
    :header-rows: 1
@@ -91,31 +94,31 @@ bias block's vswing (ib through 30k).
      - 8.77 uA
      - 11.57 uA
    * - v_lo, v_mid, v_hi on vtune
-     - 0.254, 0.293, 0.333 V
-     - 0.226, 0.266, 0.306 V
-     - 0.270, 0.309, 0.349 V
+     - 0.254, 0.293, 0.332 V
+     - 0.226, 0.266, 0.305 V
+     - 0.270, 0.309, 0.348 V
    * - v_lo and v_hi by the rule
      - 0.251, 0.331 V
      - 0.226, 0.307 V
      - 0.262, 0.341 V
    * - v_hi - v_lo over 8k * ib
-     - 0.992
-     - 0.990
-     - 1.002
+     - 0.991
+     - 0.987
+     - 1.001
    * - vtune settled to 1 mV after a select change
      - 1.24 ns
-     - 1.80 ns
+     - 1.77 ns
      - 1.01 ns
    * - vctrl within 1% of v_mid after pre_en, from vss
      - 231 ns
-     - 429 ns
+     - 428 ns
      - 114 ns
    * - the same from vdd
-     - 457 ns
-     - 747 ns
+     - 458 ns
+     - 750 ns
      - 292 ns
    * - C1 within 1%, slower of the two starts
-     - 684 ns
+     - 685 ns
      - 991 ns
      - 498 ns
    * - buffer offset before the loop closes
@@ -137,9 +140,9 @@ raised to 400 pF, a run outside the tests gave 413 ns (from vss) and 478 ns (fro
 
 Mismatch over the 20 fixed seeds of the mismatch module (15 mV sigma on every transistor), from
 the same command and commit. Each figure is three times the 95% upper bound of sigma. The limits
-are 20% for the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and tt and ff miss the
-last one (listed misses of ``test_level_mismatch``, whose figures ``python3 -m pytest -q -s
-tests/test_preset.py -k level_mismatch`` prints).
+are 20% for the tail current at v_lo and at v_hi and 15% for v_hi - v_lo, and every corner meets
+them. With the lvt mirror at 70 mV, v_hi - v_lo spread by 16.6% (tt), 14.0% (ss) and 18.6% (ff) on
+commit b20fef8.
 
 .. list-table::
    :header-rows: 1
@@ -150,29 +153,29 @@ tests/test_preset.py -k level_mismatch`` prints).
      - ss_0v665_125c
      - ff_0v735_m40c
    * - tail current at v_lo
-     - 14.1%
-     - 12.0%
-     - 15.3%
+     - 10.5%
+     - 9.1%
+     - 11.1%
    * - tail current at v_hi
-     - 15.4%
-     - 13.6%
-     - 16.5%
+     - 10.4%
+     - 9.4%
+     - 10.8%
    * - v_hi - v_lo
-     - 16.6%
-     - 14.0%
-     - 18.6%
+     - 10.6%
+     - 9.1%
+     - 11.6%
    * - v_mid
-     - 24.4 mV
-     - 22.2 mV
-     - 26.0 mV
+     - 16.9 mV
+     - 15.8 mV
+     - 17.6 mV
    * - buffer offset, vctrl against v_mid
-     - 43.1 mV
-     - 41.1 mV
-     - 44.8 mV
+     - 43.0 mV
+     - 41.0 mV
+     - 44.7 mV
 
 With mismatch on the bias block, the pump, the V-to-I and the preset together, the tail current at
-v_lo spreads by 142% (tt), 108% (ss) and 175% (ff) at three sigma, and v_hi - v_lo by 47.5%, 39.8%
-and 52.3%. The step now carries the pump's own current spread, which the code rule cancels. The
+v_lo spreads by 133% (tt), 100% (ss) and 161% (ff) at three sigma, and v_hi - v_lo by 50.7%, 41.6%
+and 56.5%. The step now carries the pump's own current spread, which the code rule cancels. The
 V-to-I's input, diode, floor and pre-bias are still single devices, each with its own 15 mV offset,
 so they are the next to be rebuilt from units.
 
@@ -186,30 +189,31 @@ from vctrl passes a 20 ns filter, so it ignores the step that each pulse puts on
 
 Each unit is 22 fins on each side, 2.75 times the bias devices that set its gate (8 fins at 2/3 of
 ib) at the same current density and source drop. I_unit is therefore 11/6 of ib, about 17.7 uA at
-tt, and it follows 1/res_scale as ib does. The unit was raised from 8 fins when R1 went from 460 to
-130 ohm, so that I_cp * R1 and the loop bandwidth stay where they were. The steering switches went
-from 32 to 64 fins to keep their drop under 35 mV at code 7, and the dummy capacitor from 16 to
-44 pF, so the dummy node sags no faster during a one-sided pulse. The switch drivers were kept at
-their former size, because doubled drivers loaded the PFD enough to skew upb from up by 2.2 ps at
-ss.
+tt, and it follows 1/res_scale as ib does. The down source is two 11-fin halves, each with its own
+source resistor, so that two offsets average in every unit. The unit was raised from 8 fins when R1
+went from 460 to 130 ohm, so that I_cp * R1 and the loop bandwidth stay where they were. The
+steering switches went from 32 to 64 fins to keep their drop under 35 mV at code 7, and the dummy
+capacitor from 16 to 44 pF, so the dummy node sags no faster during a one-sided pulse. The switch
+drivers were kept at their former size, because doubled drivers loaded the PFD enough to skew upb
+from up by 2.2 ps at ss.
 
 The down bias is built from units as well. The reference is three PMOS elements at a third of
 ``ib``, each with 120 mV across its source resistor, the chain two more of them, and the diode at
-``vbn`` four 2-fin copies of the down source at its current density and source drop. Twelve 1-fin
-copies on the same ``vbn`` sink the preset's input current at ``ib_pre``, 12/22 of I_unit, so the
-preset's string follows this pump's own unit current. Offsets of the bias block, the reference and
-the chain then move I_cp and v_hi - v_lo alike, and the code rule cancels them. What is left is the
-offset of the coded down units against the twelve sink units, and that of the preset's own mirror.
-The sink's source resistors are 140 kohm where the down unit's density asks for 144 kohm, because
-the preset's input sits about 70 mV under ``vbn``, and at 144 kohm the string ran 2% under the
-current that the bias block used to give it. ``ib_pre`` flows whatever ``en`` is, so the levels
-are there while the controller counts with the pump off.
+``vbn`` four 2-fin copies of the down source at its current density and source drop. Twenty-four
+1-fin copies on the same ``vbn`` sink the preset's input current at ``ib_pre``, 24/22 of I_unit, so
+the preset's string follows this pump's own unit current. Offsets of the bias block, the reference
+and the chain then move I_cp and v_hi - v_lo alike, and the code rule cancels them. What is left is
+the offset of the down halves against the sink units, and that of the preset's own mirror. The
+sink's source resistors are 140 kohm where the down unit's density asks for 144 kohm, because the
+preset's input sits about 80 mV under ``vbn``, and at 144 kohm the string ran 2% under the current
+that the bias block used to give it. ``ib_pre`` flows whatever ``en`` is, so the levels are there
+while the controller counts with the pump off.
 
 Currents and matching from ``python3 -m pytest -q -rA -n 2 tests/test_chargepump.py`` on commit
-b20fef8 (schematic). The currents are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep
+7ee9e69 (schematic). The currents are taken at vctrl = 0.22, 0.31 and 0.42 V, and the servo sweep
 runs from 0.22 to 0.45 V, which covers the lock range of every corner with about 20 mV to spare.
-The file took 3.7 CPU minutes, the mismatch runs below included. The code 7 power is a listed miss,
-so its figures come from the same tests run with ``-s``.
+The code 7 power is a listed miss, so its figures come from ``python3 -m pytest -q -s
+tests/test_chargepump.py -k "test_power and 7"`` (1.0 CPU minute).
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +233,16 @@ so its figures come from the same tests run with ``-s``.
      - 263.8 / 269.2 / 271.8 uA
    * - largest up/down mismatch, codes 0 and 7
      - 0.32%
-     - 0.39%
+     - 0.40%
      - 0.54%
    * - dummy node from vctrl, worst over 0.22 to 0.45 V
      - 0.6 mV
      - 2.5 mV
      - 1.4 mV
    * - switching to 90% of the current, up / dn, code 7
-     - 20.6 / 16.1 ps
-     - 26.7 / 21.5 ps
-     - 16.4 / 12.7 ps
+     - 20.6 / 16.0 ps
+     - 26.7 / 21.1 ps
+     - 16.4 / 12.6 ps
    * - charge of a 1 ns up / dn pulse over the steady current
      - 1.090 / 1.000
      - 1.030 / 1.002
@@ -259,49 +263,132 @@ vctrl = 0.31 V and v_hi - v_lo, and I_cp after calibration is their ratio, norma
 over the seeds. The bandwidth rows put I_cp at 3 sigma, sigma at its 95% upper bound, into the
 loop function at the N = 15 operating point of tt (band 1, code 3, K_VCO 23.2 GHz/V), so they are
 estimates. The first column is the same deck, with the string fed from the bias block, on commit
-4f0340a, and the second is commit b20fef8. The 21 operating points take about 0.9 CPU minutes.
+4f0340a, the second is commit b20fef8, and the third is commit 7ee9e69. The 21 operating points
+take about 0.9 CPU minutes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - tt_0v70_25c, code 3
      - String from the bias block
      - String from the pump
+     - Halved down sources, 24 sinks, slvt mirror
    * - I_cp sigma
      - 16.4%
      - 12.9%
+     - 12.1%
    * - v_hi - v_lo sigma
      - 6.0%
      - 12.5%
+     - 10.8%
    * - I_cp sigma after calibration
      - 16.7%
      - 6.7%
+     - 3.5%
    * - the same, 95% upper bound
      - 22.8%
      - 9.2%
+     - 4.8%
    * - 3 sigma after calibration
      - 68.5%
      - 27.4%
+     - 14.5%
    * - sigma after calibration at code 0 and code 7
      - 16.7% and 16.7%
      - 7.9% and 5.8%
+     - 3.5% and 3.2%
    * - closed-loop bandwidth, nominal
+     - 7.59 MHz
      - 7.59 MHz
      - 7.59 MHz
    * - closed-loop bandwidth at -3 and +3 sigma
      - 2.94 and 13.34 MHz
      - 5.63 and 9.74 MHz
+     - 6.53 and 8.70 MHz
+
+Each group's share of the spread was found by putting the mismatch on that group alone, over the
+same 20 seeds and with the same deck, in a script outside the tests (schematic). The table gives
+sigma after calibration at code 3 with each group alone and its share of the summed variance. The
+first column is the design of commit 908febd, the second that of commit 7ee9e69. Groups with mismatch
+alone draw other random values than the full run, so the summed sigma (5.15% and 3.33%) differs
+from the full run's (6.67% and 3.52%) by the spread of a 20-seed estimate. The bias block, the
+reference, the chain, the down diode, the servo, the switches and the replica together take 0.5%
+and 2.3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group, mismatch alone
+     - Commit 908febd
+     - Commit 7ee9e69
+   * - six fixed down units
+     - 2.91%, 32%
+     - 1.42%, 18%
+   * - three coded down units
+     - 1.91%, 14%
+     - 1.33%, 16%
+   * - preset sink units at ``ib_pre``
+     - 2.24%, 19%
+     - 1.80%, 29%
+   * - preset input mirror units
+     - 2.26%, 19%
+     - 1.43%, 18%
+   * - preset top units
+     - 2.04%, 16%
+     - 1.32%, 16%
+   * - chain, reference, down diode and bias block
+     - 0.24% at most, 0.5%
+     - 0.35% at most, 2.3%
+
+The attempts below each lowered the spread of the dominant groups. Each row is the full 20-seed
+run of the test's deck with the attempt's circuit (schematic), and the last one is
+``test_calibrated_current_mismatch`` on commit 7ee9e69. Attempts 2 and 3 were not committed on
+their own. Every attempt keeps v_lo, v_hi and v_hi - v_lo within 0.3% of the earlier design at
+every corner, and the added instances are BSIM-CMG devices, at about 1.2 us per time point each
+(estimate), or about 0.9 s in a loop transistor run of 30k points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Attempt
+     - sigma
+     - 3 sigma
+     - Added devices
+     - Kept
+   * - 1, the design of commit 908febd
+     - 6.67%
+     - 27.4%
+     - 0
+     - replaced
+   * - 2, each down source as two 11-fin halves with their own resistors
+     - 5.22%
+     - 21.5%
+     - 13
+     - as a part of 4
+   * - 3, attempt 2 with the preset mirror in slvt at 140 mV of degeneration
+     - 4.34%
+     - 17.8%
+     - 13
+     - as a part of 4
+   * - 4, attempt 3 with 24 sink units at ``ib_pre`` and 2-fin input units
+     - 3.52%
+     - 14.5%
+     - 25
+     - yes
 
 The bandwidth budget allows the pump current after calibration 5% at 3 sigma, and the pump misses
-it (``test_calibrated_current_budget``, a listed miss). The nine down units of code 3, the twelve
-sink units and the preset's 16 and 20 mirror units each carry 15 mV of offset whatever their size.
-Meeting the budget would take about 30 times as many units (estimate, with sigma falling as one
-over the square root of the count). The lowest nominal bandwidth (6.64 MHz at ss, N = 14) reaches
-5.6 MHz at 0.84 times the current, so at 3 sigma it would fall to about 4.9 MHz (estimate, scaled
-from the tt point).
+it (``test_calibrated_current_budget``, a listed miss). The 18 down halves of code 3, the 24 sink
+units and the preset's 16 and 20 mirror units each carry 15 mV of offset whatever their size, and
+degeneration can no longer grow where the down units keep their headroom at vctrl = 0.22 V.
+Meeting the budget would take about 8 times as many units in every group (estimate, with sigma
+falling as one over the square root of the count). The lowest nominal bandwidth (6.64 MHz at ss,
+N = 14) reaches 5.6 MHz at 0.84 times the current, and 3 sigma of 14.5% brings it to about 5.7 MHz
+(estimate, scaled from the tt point).
 
-Note that D now spreads with the pump current (12.5% sigma at tt), and the code range must absorb
+Note that D now spreads with the pump current (10.8% sigma at tt), and the code range must absorb
 it. At the extreme cases the rule's unit count sits 16% (ff, N = 13 and 15) and 14% (ss, N = 15)
 inside the ends of 6 to 13, so a die about one sigma out clamps there and keeps the rest of its
 spread.

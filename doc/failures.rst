@@ -131,6 +131,20 @@ Calibrated pump current spread of 17% sigma
    down bias through twelve units of the down source, and the chain and the diode are built from
    units, which leaves 6.7%. The 5% budget at 3 sigma is still missed and listed.
 
+Calibrated pump current spread of 6.7% sigma
+   With the string fed from the pump, the nine down units of code 3 took 46% of the remaining
+   variance, the twelve sink units 19% and the preset's mirror 35%. Each down source is now two
+   halves with their own resistors, the sink units are doubled to 24, and the preset's mirror is
+   slvt with 140 mV of degeneration where lvt left room for 70 mV. That leaves 3.5% sigma, 14.5% at
+   3 sigma, and the 5% budget is still missed and listed.
+
+Preset string 1.5 to 3% low with the sink units doubled
+   The first form of the 24 sink units kept the preset's 1-fin input units at twice their current
+   density. Their gate dropped 43 to 55 mV, the sinks kept 140 mV from drain to source at ss, and
+   v_hi - v_lo fell 1.5% (tt), 3.0% (ss) and 0.8% (ff), too unevenly for one resistor trim. The
+   input units now have two fins at the former density, and v_hi - v_lo is within 0.3% of its
+   former value at every corner.
+
 No operating point with the pump idle at ff, -40 C
    With the string fed from the pump, the preset deck had to hold the pump, and with en, up and dn
    all low the middle nodes of the two NAND stacks in the switch drivers floated. The operating

@@ -297,9 +297,9 @@ OPERATING_KVCO = 23.2e9
 MISMATCH_WORKERS = 2
 
 # Limits on 3 sigma of the calibrated current, sigma at its 95% upper bound. The design gives about
-# 27%, against the 5% of the bandwidth budget. The lowest nominal bandwidth (6.64 MHz, ss, N = 14)
+# 15%, against the 5% of the bandwidth budget. The lowest nominal bandwidth (6.64 MHz, ss, N = 14)
 # reaches 5.6 MHz at 0.84 times the current.
-CALIBRATED_LIMIT = 0.35
+CALIBRATED_LIMIT = 0.18
 CALIBRATED_BUDGET = 0.05
 
 
@@ -423,8 +423,8 @@ def test_calibrated_current_mismatch(tmp_path):
 
 
 BUDGET_MISS = pytest.mark.xfail(
-    strict=True, reason="3 sigma of the calibrated pump current is about 27% against the 5% budget line: the "
-    "nine down units, the twelve preset sink units and the preset's mirror each carry 15 mV per instance")
+    strict=True, reason="3 sigma of the calibrated pump current is about 15% against the 5% budget line: the "
+    "18 down halves of code 3, the 24 preset sink units and the preset's 36 mirror units each carry 15 mV")
 
 
 @BUDGET_MISS

@@ -220,13 +220,7 @@ def test_relative_spread_known_samples():
         relative_spread({"tail_lo": 0.0}, samples, "tail_lo")
 
 
-LEVEL_MISS = pytest.mark.xfail(
-    strict=True, reason="v_hi - v_lo spreads 16 to 22% (3 sigma): with v_hi at 0.42 V the string "
-    "units keep only 70 mV of degeneration; three sizings are recorded")
-
-
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=LEVEL_MISS) if corner != "ss_0v665_125c"
-                                    else corner for corner in CORNERS])
+@pytest.mark.parametrize("corner", list(CORNERS))
 def test_level_mismatch(corner, tmp_path):
     print(f"\n{corner}: preset levels over {len(mismatch.SEEDS)} seeds, sigma {mismatch.SIGMA * 1e3:.0f} mV")
     log, _ = ngspice.run(mismatch_deck(corner, ()), tmp_path / "nominal", "preset_mismatch", timeout_minutes=1)
