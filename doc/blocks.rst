@@ -384,9 +384,10 @@ it (``test_calibrated_current_budget``, a listed miss). The 18 down halves of co
 units and the preset's 16 and 20 mirror units each carry 15 mV of offset whatever their size, and
 degeneration can no longer grow where the down units keep their headroom at vctrl = 0.22 V.
 Meeting the budget would take about 8 times as many units in every group (estimate, with sigma
-falling as one over the square root of the count). The lowest nominal bandwidth (6.64 MHz at ss,
-N = 14) reaches 5.6 MHz at 0.84 times the current, and 3 sigma of 14.5% brings it to about 5.7 MHz
-(estimate, scaled from the tt point).
+falling as one over the square root of the count). At the lowest nominal bandwidth that
+``python3 -m cupll.loopgain build/ring/*/spec/ring`` gives on commit 7ee9e69 (6.82 MHz at ss,
+N = 15), 14.5% less current leaves about 5.9 MHz against the 5.6 MHz limit (estimate, scaled from
+the tt point).
 
 Note that D now spreads with the pump current (10.8% sigma at tt), and the code range must absorb
 it. At the extreme cases the rule's unit count sits 16% (ff, N = 13 and 15) and 14% (ss, N = 15)

@@ -297,8 +297,8 @@ OPERATING_KVCO = 23.2e9
 MISMATCH_WORKERS = 2
 
 # Limits on 3 sigma of the calibrated current, sigma at its 95% upper bound. The design gives about
-# 15%, against the 5% of the bandwidth budget. The lowest nominal bandwidth (6.64 MHz, ss, N = 14)
-# reaches 5.6 MHz at 0.84 times the current.
+# 15%, against the 5% of the bandwidth budget. The lowest nominal bandwidth (6.82 MHz, ss, N = 15)
+# reaches 5.6 MHz at about 0.81 times the current.
 CALIBRATED_LIMIT = 0.18
 CALIBRATED_BUDGET = 0.05
 
