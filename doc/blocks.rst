@@ -465,9 +465,9 @@ Results
 ~~~~~~~
 
 Estimate from the loop function with P = 528 and the pump figures above, on the schematic ring
-bench runs of commit 85201a6, whose preset string is fed from the pump's unit chain
+bench runs of commit 7ee9e69, whose preset string is fed from the pump's unit chain
 (``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner CORNER --out build/ring/CORNER``,
-13.7, 12.3 and 16.7 CPU minutes, with the preset's lock range of 78.9, 79.7 and 78.8 mV at tt, ss
+13.4, 13.9 and 17.9 CPU minutes, with the preset's lock range of 78.8, 79.5 and 78.7 mV at tt, ss
 and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
 
 .. list-table::
@@ -480,15 +480,15 @@ and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
      - ff_0v735_m40c
    * - 8
      - band 4, code 2: 7.21 MHz, 63.1 deg
-     - band 3, code 4: 7.08 MHz, 65.0 deg
-     - band 7, code 1: 7.19 MHz, 59.5 deg
+     - band 3, code 4: 7.07 MHz, 65.0 deg
+     - band 7, code 1: 7.20 MHz, 59.5 deg
    * - 9
-     - band 3, code 1: 6.97 MHz, 62.9 deg
-     - band 2, code 4: 7.31 MHz, 65.1 deg
+     - band 3, code 1: 6.96 MHz, 62.9 deg
+     - band 2, code 4: 7.30 MHz, 65.1 deg
      - band 6, code 1: 7.02 MHz, 59.2 deg
    * - 10
-     - band 3, code 2: 7.16 MHz, 63.1 deg
-     - band 2, code 5: 7.23 MHz, 65.1 deg
+     - band 3, code 2: 7.15 MHz, 63.1 deg
+     - band 2, code 5: 7.22 MHz, 65.1 deg
      - band 5, code 1: 7.11 MHz, 59.4 deg
    * - 11
      - band 2, code 2: 7.53 MHz, 63.4 deg
@@ -499,15 +499,15 @@ and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
      - band 1, code 5: 7.35 MHz, 65.1 deg
      - band 4, code 2: 7.49 MHz, 60.0 deg
    * - 13
-     - band 2, code 3: 7.18 MHz, 63.1 deg
-     - band 0, code 4: 7.16 MHz, 65.0 deg
+     - band 1, code 1: 6.84 MHz, 62.7 deg
+     - band 0, code 4: 7.17 MHz, 65.0 deg
      - band 3, code 1: 7.48 MHz, 60.0 deg
    * - 14
      - band 1, code 2: 7.24 MHz, 63.1 deg
      - band 0, code 5: 7.32 MHz, 65.1 deg
      - band 3, code 1: 7.00 MHz, 59.2 deg
    * - 15
-     - band 1, code 2: 6.78 MHz, 62.7 deg
+     - band 1, code 3: 7.59 MHz, 63.4 deg
      - band 0, code 5: 6.82 MHz, 64.9 deg
      - band 2, code 1: 7.47 MHz, 59.9 deg
 
@@ -518,9 +518,9 @@ and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
    * - Worst case
      - Figure
    * - lowest bandwidth
-     - 6.78 MHz, tt, N = 15, band 1, code 2
+     - 6.82 MHz, ss, N = 15, band 0, code 5
    * - highest bandwidth
-     - 7.53 MHz, tt, N = 11, band 2, code 2
+     - 7.59 MHz, tt, N = 15, band 1, code 3
    * - least phase margin
      - 59.2 deg, ff, N = 14, band 3, code 1
    * - hottest case, least unit count P / D
@@ -528,9 +528,9 @@ and ff), and ``python3 -m cupll.loopgain build/ring/*/spec/ring``.
    * - coolest case, greatest unit count P / D
      - 11.23, ss, N = 15, band 0 (D = 47), 13.6% under code 7
 
-The lowest bandwidth is 21% above 5.6 MHz and the highest 28% under 10.4 MHz. The code range spans
+The lowest bandwidth is 22% above 5.6 MHz and the highest 27% under 10.4 MHz. The code range spans
 6 to 13 units, a ratio of 2.17, and the spread of D over N, band and corner is 1.62, so about 14%
-is left at each end for the random spread of I_unit against the rule. A unit current 1.070 times
+is left at each end for the random spread of I_unit against the rule. A unit current 1.061 times
 larger would centre the bandwidths on 7.63 MHz, the geometric mean of the two limits.
 
 Candidates for C1 and C2 from the same function, with R1 at 130 ohm and the pump above:

@@ -209,9 +209,9 @@ controller will see.
 Results
 ~~~~~~~
 
-The loop function on the schematic ring bench runs at the three corners of commit 85201a6, whose
+The loop function on the schematic ring bench runs at the three corners of commit 7ee9e69, whose
 preset string is fed from the pump's unit chain (``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-ring --corner CORNER --out build/ring/CORNER``, 13.7, 12.3 and 16.7 CPU minutes at tt, ss and ff),
+ring --corner CORNER --out build/ring/CORNER``, 13.4, 13.9 and 17.9 CPU minutes at tt, ss and ff),
 gives the figures below with P = 528. The same runs centre P on 528 again, as the runs of commit
 4f0340a did before the string was moved. All are estimates from the loop function with the ring's
 measured gains.
@@ -223,7 +223,7 @@ measured gains.
    * - Figure
      - Value
    * - closed-loop -3 dB bandwidth
-     - 6.78 MHz (tt, N = 15) to 7.53 MHz (tt, N = 11)
+     - 6.82 MHz (ss, N = 15) to 7.59 MHz (tt, N = 15)
    * - least phase margin
      - 59.2 deg (ff, N = 9 and 14)
    * - PUMP band steps

@@ -43,7 +43,7 @@ and stand in `signoff/pending`.
 | model_agreement | at most 20% | 5.1% (tt 2.8, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
 | loop_gain_agreement (project) | 0.9 to 1.1 | 1.099 (tt 1.056, ff 1.029) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
-| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.78 to 7.53 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 85201a6) | | | |
+| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.82 to 7.59 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 7ee9e69) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
 | cold_start | 5 us | not built (model with controller) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
