@@ -236,6 +236,14 @@ V-to-I in units, too slow to simulate
    wider top of band 0 at ss or a tighter preset and swing reference, so that 3 sigma of the
    control path leaves 3.94 GHz.
 
+Longer steps in the ring benches
+   The ring and ring mismatch benches cap their step at 4 ps, which holds band 7 near 0.9 GHz at
+   about 250 points a period. Caps of 10 ps (ring bench) and 16 ps (mismatch bench) at tt gave the
+   same figures within 0.03%, but two of the ring bench's eight band runs and 15 of the 20 band 7
+   mismatch seeds stopped with timestep too small and were rerun at half the step, so the ring
+   bench took 16.1 CPU minutes against 13.7 and the mismatch bench 24.8 against 26.2. Both caps
+   stay at 4 ps.
+
 Divider and buffers
 -------------------
 
