@@ -4,7 +4,6 @@ import argparse
 import csv
 import multiprocessing
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -133,11 +132,6 @@ def calibrated_preset():
             "levels": result.levels}
 
 
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
-
-
 def read_table(path):
     """Rows of a CSV table of numbers, by column name."""
     with open(path, newline="") as table:
@@ -151,9 +145,9 @@ def timed_search(corner, vdd, folder, preset, guess):
     """The transistor run's lock search and the CPU minutes of its own ngspice runs."""
     from cupll import loop_hold
 
-    start = cpu_minutes()
+    start = ngspice.cpu_minutes()
     found = loop_hold.search_lock(corner, vdd, folder, preset, guess)
-    return found, cpu_minutes() - start
+    return found, ngspice.cpu_minutes() - start
 
 
 def print_figures(title, figures):
@@ -169,9 +163,9 @@ def run_loop():
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"loop: corner {corner}, N {DIVIDE}, two runs", flush=True)
-    start = cpu_minutes()
+    start = ngspice.cpu_minutes()
     preset = calibrated_preset()
-    cpu = {"cpu_calibration_minutes": cpu_minutes() - start}
+    cpu = {"cpu_calibration_minutes": ngspice.cpu_minutes() - start}
 
     # Start the transistor run's lock search in a process of its own as soon as the fits give its
     # guess, so that it runs beside the settling run and its CPU minutes are counted apart
@@ -188,9 +182,9 @@ def run_loop():
     cpu.update({name: settle.pop(name) for name in ("cpu_fit_minutes", "cpu_settle_minutes", "cpu_model_minutes")})
 
     # transistor run, started at the phase that the settling run held
-    start = cpu_minutes()
+    start = ngspice.cpu_minutes()
     hold = loop_hold.run_hold(corner, vdd, folder, preset, settle["settle_mean_ps"] * 1e-12, lock)
-    cpu["cpu_hold_minutes"] = cpu_minutes() - start
+    cpu["cpu_hold_minutes"] = ngspice.cpu_minutes() - start
 
     # fitted model against transistors after the same step, each from its own lock baseline
     transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
@@ -216,7 +210,7 @@ def run_loop():
                       "lock_pp_ps": max(settle["settle_pp_ps"], hold["hold_pp_ps"]),
                       "step_error_pct": step_error,
                   })
-    print_figures("CPU minutes of the bench and its ngspice runs:", {**cpu, "cpu_minutes": cpu_minutes()})
+    print_figures("CPU minutes of the bench and its ngspice runs:", {**cpu, "cpu_minutes": ngspice.cpu_minutes()})
 
 
 def run_full():
@@ -228,7 +222,7 @@ def run_full():
     _, raw = ngspice.run(loop_deck(preset, vdd), folder, "loop", timeout_minutes=120)
     waves = measure.read_raw(raw, ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.vctrl)", "i(vdd)"])
     figures = loop_figures(waves, vdd)
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = ngspice.cpu_minutes()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

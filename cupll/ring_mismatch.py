@@ -21,8 +21,9 @@ STRETCH = 2.0
 SWING_FLOOR = 0.02
 DECAY_LIMIT = 0.05
 OUTPUT_LEVEL = 0.3
-# Start vload near its level, or seed 6 finds no operating point at ff, -40 C
-VLOAD_NODESET = ".nodeset v(vload)=0.3"
+# Start vload and the preset's input near their levels, or seeds 6 and 1 find no operating point
+# at ff, -40 C
+START_NODESET = ".nodeset v(vload)=0.3 v(ib_pre)=0.33"
 WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
@@ -231,7 +232,7 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     lines[shorted[0]] = "\n".join(["Xcp vaux 0 0 vaux 0 vaux 0 0 0 0 ib_cp vctrl ib_pre chargepump",
                                    "Cbetween_ib_cp ib_cp 0 {4*wire_cap}"])
     lines[saves[0]] = lines[saves[0]] + " v(vtune)"
-    lines.insert(1, VLOAD_NODESET)
+    lines.insert(1, START_NODESET)
     text = "\n".join(lines)
     if seed is not None:
         text = blocks_mismatch(text, chosen_blocks())

@@ -236,6 +236,14 @@ V-to-I in units, too slow to simulate
    wider top of band 0 at ss or a tighter preset and swing reference, so that 3 sigma of the
    control path leaves 3.94 GHz.
 
+No operating point at the preset's input at ff, -40 C
+   With the preset's mirror in slvt at 140 mV of degeneration and the pump's 24 sink units, seed 1
+   of the ring mismatch bench found no operating point at band 0 (gmin and source stepping failed),
+   and seed 13 stopped at the first time point of band 7, both with trouble at ib_pre. Halving the
+   step does not help an operating point, so the bench stopped at ff in the CI run of a729be8. The
+   mismatch decks now start ib_pre at 0.33 V, its level at ff, beside vload at 0.3 V, and both
+   seeds run.
+
 Longer steps in the ring benches
    The ring and ring mismatch benches cap their step at 4 ps, which holds band 7 near 0.9 GHz at
    about 250 points a period. Caps of 10 ps (ring bench) and 16 ps (mismatch bench) at tt gave the
