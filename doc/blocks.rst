@@ -722,8 +722,8 @@ Figures
 ~~~~~~~
 
 The figures below are schematic, with the settling run on the fitted oscillator and divider, from
-``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml loop --corner CORNER`` on commit c1cec83, one
-corner after another.
+the loop bench in the clean-clone run of ``.ci/run`` on commit a729be8, with every other bench on
+the machine at once.
 
 .. list-table::
    :header-rows: 1
@@ -738,93 +738,93 @@ corner after another.
      - 0, 5
      - 2, 1
    * - lock_pp_ps
-     - 0.928
-     - 1.05
-     - 2.19
+     - 0.913
+     - 1.18
+     - 1.59
    * - settle_pp_ps
-     - 0.834
-     - 0.297
-     - 0.204
+     - 0.913
+     - 0.426
+     - 0.224
    * - settle_us
-     - 0.414
-     - 0.630
-     - 0.450
+     - 0.418
+     - 0.646
+     - 0.454
    * - settle_mean_ps (input_start_phase_ps)
-     - 4.54
-     - 3.95
-     - 4.40
+     - 4.74
+     - 4.01
+     - 4.48
    * - hold_pp_ps
-     - 0.928
-     - 1.05
-     - 2.19
+     - 0.86
+     - 1.18
+     - 1.59
    * - hold_mean_phase_ps
-     - 4.14
-     - 3.96
-     - 3.67
+     - 4.54
+     - 4.12
+     - 4.07
    * - prerun_count
      - 1
      - 1
      - 2
    * - prerun_ring_error_pct
-     - -0.1601
-     - +0.1563
-     - +0.0066
+     - -0.1613
+     - +0.1489
+     - +0.0059
    * - prerun_pfd_offset_ps
-     - +0.15
-     - -1.45
-     - +0.81
+     - +0.13
+     - -1.47
+     - +0.94
    * - ring_error_pct
-     - -0.0022
-     - -0.0008
-     - +0.0066
+     - -0.0028
+     - -0.0014
+     - +0.0059
    * - first_edge_error_ps
-     - +0.43
+     - +0.59
+     - +0.00
      - +0.04
-     - +0.05
    * - step_error_pct
-     - 2.79
+     - 2.65
      - 5.14
-     - 1.53
+     - 1.26
    * - step_recovered_pct
-     - 96.4
+     - 96.3
      - 92.4
-     - 96.7
+     - 96.5
    * - model_step_peak_ps
      - 16.7
      - 13.6
-     - 20.3
+     - 20.4
    * - model_loop_gain_per_us2, model_zero_mhz
-     - 296.3, 1.532
-     - 206.6, 1.169
-     - 370.0, 2.017
+     - 296.8, 1.535
+     - 206.7, 1.168
+     - 370.2, 2.019
    * - transistor_loop_gain_per_us2, transistor_zero_mhz
-     - 336.8, 1.693
-     - 330.4, 1.932
-     - 398.0, 2.152
+     - 344.0, 1.751
+     - 333.0, 1.954
+     - 392.6, 2.130
    * - transistor_held_zero_gain_per_us2
-     - 312.8
+     - 312.2
      - 226.9
-     - 380.5
+     - 378.3
    * - loop_gain_ratio
-     - 1.056
-     - 1.099
-     - 1.029
+     - 1.052
+     - 1.098
+     - 1.022
    * - free_gain_ratio, zero_ratio
-     - 1.137, 1.105
-     - 1.600, 1.654
-     - 1.076, 1.067
+     - 1.159, 1.140
+     - 1.611, 1.672
+     - 1.061, 1.055
    * - natural_ratio, damping_ratio
-     - 1.066, 0.965
-     - 1.265, 0.765
-     - 1.037, 0.972
+     - 1.077, 0.944
+     - 1.269, 0.759
+     - 1.030, 0.976
    * - spur_dbc
-     - -88.8
-     - -68.2
-     - -79.1
+     - -70.0
+     - -67.7
+     - -80.0
    * - power_mw
      - 4.40
      - 3.64
-     - 5.28
+     - 5.29
    * - count_errors
      - 0
      - 0
@@ -836,7 +836,7 @@ corner after another.
 
 At ss the transistor response runs ahead of the model's from the fourth cycle after the step and
 stays about 5 ps ahead from the tenth. A free fit describes it only to 1.2% of the step (rms) and
-gives it 1.6 times the model's gain and zero, while the gain with the zero held reads 1.099, just
+gives it 1.6 times the model's gain and zero, while the gain with the zero held reads 1.098, just
 inside the row. The model's pump carries the steady current at the code, and where the difference
 comes from is not yet known. At tt and ff the free fits stay within 14% and the held ones within 6%.
 
@@ -844,7 +844,7 @@ CPU time
 ~~~~~~~~
 
 The bench prints the CPU minutes of each part (user and system time of the bench and its ngspice
-runs). The table gives them for the same three runs. The lock search runs beside the settling run,
+runs). The table gives them for the same three runs, in the clean-clone CI run of a729be8. The lock search runs beside the settling run,
 so a corner takes less wall time than its total.
 
 .. list-table::
@@ -856,41 +856,33 @@ so a corner takes less wall time than its total.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - calibration
-     - 1.10
-     - 0.80
-     - 1.71
+     - 0.86
+     - 0.82
+     - 1.16
    * - ring fit, divider delay and pump
-     - 1.19
-     - 1.32
-     - 2.18
+     - 1.06
+     - 1.08
+     - 1.63
    * - settling run, with its operating point and behavioural sizing run
-     - 2.82
-     - 4.48
-     - 5.05
+     - 2.78
+     - 4.17
+     - 4.60
    * - lock search (pre-runs)
-     - 0.91
-     - 0.83
-     - 2.90
+     - 0.79
+     - 0.79
+     - 2.44
    * - transistor run
-     - 8.42
-     - 9.43
-     - 12.84
+     - 8.98
+     - 8.43
+     - 12.20
    * - whole bench
-     - 14.46
-     - 16.88
-     - 24.69
-   * - ``signoff sim``, user and system
-     - 14.50
-     - 16.92
-     - 24.76
+     - 14.48
+     - 15.32
+     - 22.05
    * - transistor run, time points
-     - 27048
-     - 26887
+     - 27031
+     - 26888
      - 36112
-   * - load average from other work
-     - about 3 to 5
-     - about 1 to 3
-     - about 2.5 to 5
 
 The budget is 15 CPU minutes a corner. tt meets it and ss and ff do not. The CPU minutes rise with
 the load from other work, while the time points do not: the same ff deck and figures took 20.0 CPU

@@ -22,26 +22,26 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 ## Results
 
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
-resistors and capacitors and estimated wire loads, run by `signoff sim signoff/cupll.toml BENCH
---corner CORNER` on the commit that carries this README, unless the Run column says otherwise. The
+resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
+a729be8 (`signoff run signoff/cupll.toml`), unless the Value column says otherwise. Commits after
+it change documents, the ring mismatch bench's start-up nodeset and one shared CPU helper. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
-so. The loop rows come from the runs of commit c1cec83 named in the loop bench part. No figure
-comes from an extracted layout, and nothing analog is drawn. Rows without a value are not built yet
-and stand in `signoff/pending`.
+so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
+not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| output_low | at most 2.0 GHz | 1.419 GHz (tt 1.075, ss 0.902) | ff_0v735_m40c | schematic | ring bench |
-| output_high | at least 3.75 GHz | 4.283 GHz (tt 5.567, ff 7.469) | ss_0v665_125c | schematic | ring bench |
-| band_overlap | at least 10% | 50.5% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
+| output_low | at most 2.0 GHz | 1.426 GHz (tt 1.074, ss 0.896) | ff_0v735_m40c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 4.255 GHz (tt 5.559, ff 7.499) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 50.3% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
-| divider_modulus | 0 miscounts | 0 at ff, clocked at 17.45 GHz, 10% above the ring at band 0 with vtune at vdd; shortest clk_div pulse 225 ps (tt 0 at 13.70 GHz, ss 0 at 9.705 GHz) | ff_0v735_m40c, fast passives | schematic | divider bench, commit b8fce1d |
-| lock_typical | at most 5 ps | 0.93 ps (settling run 0.83, transistor run 0.93) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
-| lock | at most 5 ps | 2.19 ps at ff (tt 0.93, ss 1.05); settling runs 0.20 to 0.83 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -68.2 dBc (tt -88.8, ff -79.1) | ss_0v665_125c | schematic | loop bench, transistor run |
+| divider_modulus | 0 miscounts | 0 at ff, clocked at 17.45 GHz, 10% above the ring at band 0 with vtune at vdd; shortest clk_div pulse 225 ps (tt 0 at 13.70 GHz, ss 0 at 9.705 GHz) | ff_0v735_m40c, fast passives | schematic | divider bench |
+| lock_typical | at most 5 ps | 0.913 ps (settling run 0.913, transistor run 0.860) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
+| lock | at most 5 ps | 1.59 ps at ff (tt 0.913, ss 1.18); settling runs 0.224 to 0.913 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -67.7 dBc (tt -70.0, ff -80.0) | ss_0v665_125c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 5.1% (tt 2.8, ff 1.5) | ss_0v665_125c | model against schematic | loop bench |
-| loop_gain_agreement (project) | 0.9 to 1.1 | 1.099 (tt 1.056, ff 1.029) | ss_0v665_125c | model against schematic | loop bench |
+| model_agreement | at most 20% | 5.14% (tt 2.65, ff 1.26) | ss_0v665_125c | model against schematic | loop bench |
+| loop_gain_agreement (project) | 0.9 to 1.1 | 1.098 (tt 1.052, ff 1.022) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.82 to 7.59 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 7ee9e69) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate); the control path gives 55.1 Hz/sqrt(Hz) of white frequency noise at tt (vtoi_noise bench, estimate) | | | |
@@ -101,36 +101,36 @@ to peak.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, code | 1, 3 | 0, 5 | 2, 1 |
-| lock_pp_ps | 0.928 | 1.05 | 2.19 |
-| settle_pp_ps | 0.834 | 0.297 | 0.204 |
-| settle_us | 0.414 | 0.630 | 0.450 |
-| settle_mean_ps (input_start_phase_ps) | 4.54 | 3.95 | 4.40 |
-| hold_pp_ps | 0.928 | 1.05 | 2.19 |
-| hold_mean_phase_ps | 4.14 | 3.96 | 3.67 |
+| lock_pp_ps | 0.913 | 1.18 | 1.59 |
+| settle_pp_ps | 0.913 | 0.426 | 0.224 |
+| settle_us | 0.418 | 0.646 | 0.454 |
+| settle_mean_ps (input_start_phase_ps) | 4.74 | 4.01 | 4.48 |
+| hold_pp_ps | 0.86 | 1.18 | 1.59 |
+| hold_mean_phase_ps | 4.54 | 4.12 | 4.07 |
 | prerun_count | 1 | 1 | 2 |
-| prerun_ring_error_pct | -0.1601 | +0.1563 | +0.0066 |
-| prerun_pfd_offset_ps | +0.15 | -1.45 | +0.81 |
-| ring_error_pct | -0.0022 | -0.0008 | +0.0066 |
-| first_edge_error_ps | +0.43 | +0.04 | +0.05 |
-| step_error_pct | 2.79 | 5.14 | 1.53 |
-| step_recovered_pct | 96.4 | 92.4 | 96.7 |
-| model_step_peak_ps | 16.7 | 13.6 | 20.3 |
-| model_loop_gain_per_us2, model_zero_mhz | 296.3, 1.532 | 206.6, 1.169 | 370.0, 2.017 |
-| transistor_loop_gain_per_us2, transistor_zero_mhz | 336.8, 1.693 | 330.4, 1.932 | 398.0, 2.152 |
-| transistor_held_zero_gain_per_us2 | 312.8 | 226.9 | 380.5 |
-| loop_gain_ratio | 1.056 | 1.099 | 1.029 |
-| free_gain_ratio, zero_ratio | 1.137, 1.105 | 1.600, 1.654 | 1.076, 1.067 |
-| natural_ratio, damping_ratio | 1.066, 0.965 | 1.265, 0.765 | 1.037, 0.972 |
-| spur_dbc | -88.8 | -68.2 | -79.1 |
-| power_mw | 4.40 | 3.64 | 5.28 |
+| prerun_ring_error_pct | -0.1613 | +0.1489 | +0.0059 |
+| prerun_pfd_offset_ps | +0.13 | -1.47 | +0.94 |
+| ring_error_pct | -0.0028 | -0.0014 | +0.0059 |
+| first_edge_error_ps | +0.59 | +0.00 | +0.04 |
+| step_error_pct | 2.65 | 5.14 | 1.26 |
+| step_recovered_pct | 96.3 | 92.4 | 96.5 |
+| model_step_peak_ps | 16.7 | 13.6 | 20.4 |
+| model_loop_gain_per_us2, model_zero_mhz | 296.8, 1.535 | 206.7, 1.168 | 370.2, 2.019 |
+| transistor_loop_gain_per_us2, transistor_zero_mhz | 344.0, 1.751 | 333.0, 1.954 | 392.6, 2.130 |
+| transistor_held_zero_gain_per_us2 | 312.2 | 226.9 | 378.3 |
+| loop_gain_ratio | 1.052 | 1.098 | 1.022 |
+| free_gain_ratio, zero_ratio | 1.159, 1.140 | 1.611, 1.672 | 1.061, 1.055 |
+| natural_ratio, damping_ratio | 1.077, 0.944 | 1.269, 0.759 | 1.030, 0.976 |
+| spur_dbc | -70.0 | -67.7 | -80.0 |
+| power_mw | 4.40 | 3.64 | 5.29 |
 | count_errors | 0 | 0 | 0 |
 | correction_sign | 1 | 1 | 1 |
 
 All figures are schematic, with the settling run on the fitted oscillator and divider. They come
-from `CUPLL_WORKERS=2 signoff sim signoff/cupll.toml loop --corner CORNER` on commit c1cec83, run
-one corner after another. The power is that of the whole macro, and the V-to-I at 128 times its
-first reference accounts for most of the rise from 1.85 mW. At ss the transistor run's response
-runs ahead of the model's by up to 5 ps, so its gain fitted with the model's zero reads 1.099, just
+from the loop bench in the clean-clone run of `.ci/run` on commit a729be8, with every other bench
+on the machine at once. The power is that of the whole macro, and the V-to-I at 128 times its first
+reference accounts for most of the rise from 1.85 mW. At ss the transistor run's response runs
+ahead of the model's by up to 5 ps, so its gain fitted with the model's zero reads 1.098, just
 inside loop_gain_agreement. The cause is not yet known (see the Closed loop section of
 `doc/blocks.rst`).
 
@@ -146,42 +146,59 @@ Its one pre-run was 0.295% under 2 GHz and the main run's ring 0.0058% over, and
 
 | Part (CPU minutes) | tt | ss | ff |
 |---|---|---|---|
-| calibration | 1.10 | 0.80 | 1.71 |
-| ring fit, divider delay and pump | 1.19 | 1.32 | 2.18 |
-| settling run, with its operating point and behavioural sizing run | 2.82 | 4.48 | 5.05 |
-| lock search (pre-runs) | 0.91 | 0.83 | 2.90 |
-| transistor run | 8.42 | 9.43 | 12.84 |
-| whole bench | 14.46 | 16.88 | 24.69 |
-| `signoff sim`, user and system | 14.50 | 16.92 | 24.76 |
-| transistor run, time points | 27048 | 26887 | 36112 |
+| calibration | 0.86 | 0.82 | 1.16 |
+| ring fit, divider delay and pump | 1.06 | 1.08 | 1.63 |
+| settling run, with its operating point and behavioural sizing run | 2.78 | 4.17 | 4.60 |
+| lock search (pre-runs) | 0.79 | 0.79 | 2.44 |
+| transistor run | 8.98 | 8.43 | 12.20 |
+| whole bench | 14.48 | 15.32 | 22.05 |
+| transistor run, time points | 27031 | 26888 | 36112 |
 
-These are the runs of the table above, with other simulation work on the machine (load average
-about 3 to 5 at tt, 1 to 3 at ss and 2.5 to 5 at ff). The budget is 15 CPU minutes a corner, which
-tt meets and ss and ff do not. The same ff deck took 20.0 CPU minutes under a load of about 3 on
-commit 93b5f32, and on commit 4f0340a the bench took 17.5 at tt under a load of about 4.5. One
-pre-run in place of two, a main run that ends 0.4 ns after its last reference edge, a shorter
-behavioural sizing run and a shorter divider delay run make the difference. At ff the transistor
-run keeps its 3 ps limit and the settling run its 2 ps windows, because longer steps stop the runs
-or cost as much CPU (see the design failures), and together they take about three quarters of the
-bench.
+These are the runs of the table above, in the clean-clone CI run of a729be8. The budget is 15 CPU
+minutes a corner, which tt meets and ss and ff do not. On commit 4f0340a the bench took 17.5 CPU
+minutes at tt. One pre-run in place of two, a main run that ends 0.4 ns after its last reference
+edge, a shorter behavioural sizing run and a shorter divider delay run make the difference. At ff
+the lock search still needs two pre-runs (the first lands 0.37% off, over the 0.33% that one allows),
+and the transistor run keeps its 3 ps limit and the settling run its 2 ps windows, because longer
+steps stop the runs or cost as much CPU (see the design failures). Together they take about three
+quarters of the bench at ff.
 
 ### CI time
 
-A clean-clone run of `.ci/run` on a88f83b ended `SIGNOFF OPEN` after 32.9 minutes on 8 cores,
-against a target of 45: 103 s of tests, 24.9 minutes for every bench at every corner at once, and
-6.3 minutes for the planted divider fault, which repeats the divider bench after them. Three
-choices kept it there:
+A clean-clone run of `.ci/run` on commit a729be8, beside a copy of the shared folder and with an
+empty HOME, ended `SIGNOFF OPEN` after 26.5 minutes on 8 cores and took 181.9 CPU minutes (user
+181.4, system 0.5, as `time` printed them), against 45 minutes and 240 CPU minutes. The table gives
+the CPU minutes of every bench at every corner in that run, as each bench prints them (user and
+system time of the bench and its ngspice runs, or ngspice's analysis time for the decks). Every
+bench ran at every corner at once, so each figure carries the load of the others.
 
-* The divider bench counted N = 8 to 15 in three parts side by side, and the ring bench sweeps its
-  bands in three chains.
-* The ring bench's sweep, the nominal runs of the mismatch bench and the divider parts ran at
-  niceness 10, because the loop bench's runs follow one another and set the wall time, while the
-  others wait for nothing. The mismatch seeds run at the normal niceness.
-* The loop bench compares the phase step over 15 cycles instead of 25.
+| Bench (CPU minutes) | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| ring | 16.82 | 13.00 | 17.25 | 47.1 |
+| ring_mismatch | 26.81 | 23.04 | stopped, see below | 49.9 and the stopped part |
+| divider (a deck of two runs) | 1.87 | 2.32 | 1.82 | 6.0 |
+| divider with the planted fault | 2.03 | 2.50 | 1.92 | 6.5 |
+| loop | 14.48 | 15.32 | 22.05 | 51.9 |
+| tests (`make test`) | | | | 14.3 |
 
-The divider bench has since become a deck of two runs, a short ring run and the buffer and divider
-alone, which took 1.9, 2.3 and 1.8 CPU minutes at tt, ss and ff on commit b8fce1d against 11 to 15
-in three parts. The planted fault repeats it at the same cost. No CI run has been made with it yet.
+The tests are not timed apart in the run. Their figure is from `time make test` on the same commit,
+outside it. The benches calibration, vtoi_noise and loop_full carry no row, so signoff does not run
+them in CI. At ff the ring mismatch bench stopped in that run, because seed 1 found no transient
+operating point at the preset's input node (see the design failures), and its rows stayed open. With
+a nodeset on that node it ran through in a separate `CUPLL_WORKERS=4 signoff sim` at ff in 36.4 CPU
+minutes, whose figures stand in `signoff/pending`, so the next CI run should come to about 215 CPU
+minutes (estimate).
+
+Two changes brought CI down from 52.9 minutes and 381 CPU minutes (4f0340a):
+
+* The divider bench is a deck of two runs, a 3 ns ring run and then the buffer and divider alone,
+  clocked 10% above the ring. It took 11 to 15 CPU minutes a corner in three parts, each running
+  the whole ring from power-up, and as much again for the planted fault.
+* The loop bench needs one pre-run where it needed two, and its main, sizing and divider delay runs
+  are shorter.
+
+The loop bench at ff sets the wall time. The ring bench's sweep, the nominal runs of the mismatch
+bench run at niceness 10, because the others wait for nothing.
 
 `make lock-full` ran once on an earlier commit, before the filter, pump, V-to-I and ring changes:
 72.6 CPU minutes at tt, and 80.1 ps peak to peak in the 32 cycles before its step at 750 ns,
