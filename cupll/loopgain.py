@@ -341,8 +341,8 @@ def bands_over(curves, v_lo, v_hi):
 def ranges_following_pump(folders, unit_current, reference="tt_0v70_25c", corners=CORNERS):
     """Bands of every corner with v_hi - v_lo in proportion to the pump unit times res_scale.
 
-    The preset makes v_hi - v_lo from the same ib as the pump, through a resistor of the same kind as
-    R1, so the lock range follows I_unit * res_scale and the code rule holds I_cp * R1 * K_VCO / N.
+    The preset's string current is sunk by units of the pump's down source, through a resistor of the
+    same kind as R1, so the lock range follows I_unit * res_scale and the code rule holds I_cp * R1 * K_VCO / N.
     v_lo stays where the ring run put it.
     """
     ring = {}

@@ -133,9 +133,10 @@ has already placed v_mid on the nearest band, so a second failure means a gap be
 corrupt counts.
 
 The code comes from D, which equals 128 * K_VCO * (v_hi - v_lo) / (N * f_ref). The loop crossover
-follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code). The preset makes v_hi - v_lo from
-the same ib as the pump current, through a resistor of the same kind as R1, so holding (6 + code) *
-D at a constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner. The
+follows I_cp * K_VCO * R1 / N, with I_cp = I_unit * (6 + code). The preset's string current is sunk
+by units of the pump's own down source (the pump's ib_pre port), and the string is a resistor of
+the same kind as R1, so v_hi - v_lo follows I_unit * R1 on every die and holding (6 + code) * D at a
+constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner. The
 controller needs no knowledge of ib or res_scale.
 
 P scales with the window (P at 128 cycles is half of P at 256) and is centred on the spread of D.
