@@ -5,11 +5,13 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from cupll.loop_constants import REF_PERIOD, STEP
+from cupll.loop_constants import REF_PERIOD, ROOT, STEP
+from cupll.loopgain import read_filter
 
-# The filter's pole over its zero, (C1 + C2) / C2 with 800 pF and 27 pF. Both capacitors carry
-# cap_scale, so the ratio holds at every corner.
-POLE_RATIO = (800 + 27) / 27
+# The filter's pole over its zero, (C1 + C2) / C2. Both capacitors carry cap_scale, so the ratio
+# holds at every corner.
+FILTER = read_filter((ROOT / "spice" / "loopfilter.sp").read_text())
+POLE_RATIO = (FILTER.c1 + FILTER.c2) / FILTER.c2
 
 MIN_ROWS = 8
 # A fit whose rms residual exceeds this share of the step does not describe the response.
