@@ -1,4 +1,4 @@
-# control path noise
+# control path frequency noise
 
 import os
 import re
@@ -9,24 +9,42 @@ import numpy as np
 
 from cupll import ngspice
 
-RAW_NAME = "vtoi_noise.raw"
 LOG_NAME = "run.log"
+RAW_NAMES = {"both": "vtoi_noise.raw", "tail": "vtoi_noise_tail.raw", "vload": "vtoi_noise_vload.raw"}
 TARGET = 3.75e9
 WHITE_BAND = (1e6, 10e6)
+GAIN_POINT = 1e6
+KVCO_TOLERANCE = 0.2
 SUM_TOLERANCE = 0.02
-RING_VALUES = ["tune_first", "freq_first", "tune_second", "freq_second", "ring_kvco", "ring_gain",
-               "lock_tune", "lock_tail", "tail_dc", "vtune_dc"]
+GAIN_TOLERANCE = 1e-6
+LEAST_STEP = 2e-3
+SHOWN_OTHER = 0.01
+RING_VALUES = ["tune_first", "vtail_first", "vload_first", "freq_first", "tail_first",
+               "tune_second", "vtail_second", "vload_second", "freq_second", "tail_second",
+               "ring_kvco", "lock_tune", "vtail_lock", "vload_lock",
+               "freq_lock", "tail_lock", "node_lock", "output_lock",
+               "freq_tail_step", "tail_tail_step", "freq_load_step", "tail_load_step",
+               "tail_step", "load_step", "gain_tail", "gain_load", "tail_dc", "vtune_dc"]
 
 # Source groups, first match wins
+# A device below xvtoi is placed by the role that one of its instance or device names begins
+# with, so units of a rebuilt V-to-I keep their group. A name that no pattern knows falls into
+# other, which counts against the control path and is listed.
+INSIDE_VTOI = r"^[nr]\.xvtoi\.(?:[^.]+\.)*?[nrx]"
 GROUPS = [
-    ("switch", re.compile(r"^n\.xpreset\.nsloop_[np]$")),
+    ("switch", re.compile(r"^n\.xpreset\.(?:[^.]+\.)*?[nx]sloop")),
     ("preset", re.compile(r"^[nr]\.xpreset\.")),
     ("bias", re.compile(r"^[nr]\.xbias\.")),
-    ("vtoi", re.compile(r"^[nr]\.xvtoi\.")),
+    ("vtoi_swing", re.compile(INSIDE_VTOI + r"(?:rep|amp|swing)")),
+    ("vtoi_input", re.compile(INSIDE_VTOI + r"(?:in|input|deg|diode)(?![a-z])")),
+    ("vtoi_fixed", re.compile(INSIDE_VTOI + r"(?:ib|floor|pre|fl|alive|timer|by)(?![a-z])")),
     ("r1", re.compile(r"^r\.xfilter\.r1$")),
-    ("tails", re.compile(r"^ntail\d+$")),
+    ("tails", re.compile(r"^n\.xtail_unit\d+\.")),
+    ("loads", re.compile(r"^n\.xload_unit\d+\.")),
 ]
-CONTROL_PATH = ["bias", "vtoi", "r1", "switch", "preset"]
+RING_UNITS = ["tails", "loads"]
+CONTROL_PATH = ["bias", "vtoi_input", "vtoi_swing", "vtoi_fixed", "preset", "switch", "r1", "other"]
+ALL_GROUPS = CONTROL_PATH + RING_UNITS
 
 
 def group_of(device):
@@ -34,16 +52,6 @@ def group_of(device):
         if pattern.match(device):
             return name
     return "other"
-
-
-def frequency_noise(current_density, gain):
-    """Hz/sqrt(Hz) from a tail current noise in A/sqrt(Hz) and df/dI in Hz/A."""
-    current_density = np.asarray(current_density, dtype=float)
-    if not np.all(np.isfinite(current_density)) or np.any(current_density < 0):
-        raise ValueError("current noise must be finite and not negative")
-    if not np.isfinite(gain) or gain == 0:
-        raise ValueError(f"ring gain {gain} is not usable")
-    return current_density * abs(gain)
 
 
 def band_level(freq, density, low, high):
@@ -69,6 +77,16 @@ def flicker_corner(freq, flicker, white):
     x0, x1 = np.log(freq[index]), np.log(freq[index + 1])
     y0, y1 = np.log(ratio[index]), np.log(ratio[index + 1])
     return float(np.exp(x0 + (0 - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def path_correlation(both, tail, vload):
+    """Correlation coefficient of the two paths from the powers of each alone and of their sum."""
+    if tail <= 0 or vload <= 0:
+        raise ValueError("a path without noise has no correlation with the other")
+    value = (both - tail - vload) / (2 * np.sqrt(tail * vload))
+    if abs(value) > 1 + SUM_TOLERANCE:
+        raise ValueError(f"the paths give a correlation of {value:.3f}, so the three noise runs disagree")
+    return float(value)
 
 
 def read_raw_vectors(raw_path):
@@ -123,7 +141,7 @@ def read_raw_vectors(raw_path):
 
 
 def read_table(raw_path):
-    """Frequency, total output density and {device: (total, flicker)} from a noise raw file."""
+    """Frequency, total output density, input-referred density and {device: (total, flicker)}."""
     raw_path = Path(raw_path)
     if not raw_path.is_file():
         raise FileNotFoundError(f"noise table {raw_path} does not exist")
@@ -147,7 +165,7 @@ def read_table(raw_path):
     total = wave("onoise_spectrum")
     referred = wave("inoise_spectrum")
 
-    # Device totals are the vectors that have a flicker generator of their own
+    # Take device totals from the vectors that have a flicker generator of their own
     devices = {}
     for bare in traces:
         if bare.startswith("onoise_") and bare.endswith("_1overf"):
@@ -160,7 +178,7 @@ def read_table(raw_path):
         if values.size != freq.size:
             raise ValueError(f"a vector of {raw_path} does not match the frequency axis")
 
-    # The parts must add up to the total
+    # Check that the parts add up to the total
     summed = np.sum([pair[0] ** 2 for pair in devices.values()], axis=0)
     error = np.max(np.abs(summed / np.maximum(total ** 2, 1e-300) - 1))
     if error > SUM_TOLERANCE:
@@ -169,7 +187,7 @@ def read_table(raw_path):
 
 
 def grouped(devices):
-    """Power densities (A^2/Hz) per group, total and flicker part."""
+    """Power densities per group, total and flicker part."""
     groups = {}
     for device, (total, flicker) in devices.items():
         group = group_of(device)
@@ -178,32 +196,54 @@ def grouped(devices):
     return groups
 
 
-def summarize(freq, referred, devices, ring):
-    gain = ring["ring_gain"]
-    groups = grouped(devices)
+def group_power(groups, names, freq, part=0):
     zero = np.zeros_like(freq)
-    control = sum((groups.get(name, (zero, zero))[0] for name in CONTROL_PATH), zero)
-    control_flicker = sum((groups.get(name, (zero, zero))[1] for name in CONTROL_PATH), zero)
-    control_white = control - control_flicker
+    return sum((groups.get(name, (zero, zero))[part] for name in names), zero)
+
+
+def white_level(freq, power):
     low, high = WHITE_BAND
+    return band_level(freq, np.sqrt(np.maximum(power, 0)), low, high)
+
+
+def summarize(tables, ring):
+    """Figures from the noise tables of both paths, the tail path alone and the vload path alone."""
+    freq, total, referred, devices = tables["both"]
+    groups = grouped(devices)
+    control = group_power(groups, CONTROL_PATH, freq)
+    control_flicker = group_power(groups, CONTROL_PATH, freq, part=1)
 
     figures = {}
-    figures["control_white_hz"] = band_level(freq, frequency_noise(np.sqrt(control), gain), low, high)
-    figures["control_thermal_hz"] = band_level(freq, frequency_noise(np.sqrt(control_white), gain), low, high)
-    without_r1 = control - groups.get("r1", (zero, zero))[0]
-    figures["control_without_r1_hz"] = band_level(freq, frequency_noise(np.sqrt(np.maximum(without_r1, 0)), gain),
-                                                  low, high)
-    figures["control_1mhz_hz"] = float(np.interp(np.log(1e6), np.log(freq), frequency_noise(np.sqrt(control), gain)))
-    figures["control_10khz_hz"] = float(np.interp(np.log(1e4), np.log(freq), frequency_noise(np.sqrt(control), gain)))
-    figures["flicker_corner_hz"] = flicker_corner(freq, np.sqrt(control_flicker), np.sqrt(control_white))
-    figures["vctrl_referred_hz"] = band_level(freq, referred * abs(ring["ring_kvco"]), low, high)
-    band_power = band_level(freq, np.sqrt(control), low, high) ** 2
-    for name in CONTROL_PATH:
-        power = groups.get(name, (zero, zero))[0]
-        figures[f"share_{name}_pct"] = 100 * band_level(freq, np.sqrt(power), low, high) ** 2 / band_power
-    for name in ("tails", "other"):
-        power = groups.get(name, (zero, zero))[0]
-        figures[f"{name}_white_hz"] = band_level(freq, frequency_noise(np.sqrt(power), gain), low, high)
+    figures["control_white_hz"] = white_level(freq, control)
+    figures["control_thermal_hz"] = white_level(freq, control - control_flicker)
+    figures["control_10khz_hz"] = float(np.interp(np.log(1e4), np.log(freq), np.sqrt(control)))
+    figures["flicker_corner_hz"] = flicker_corner(freq, np.sqrt(control_flicker), np.sqrt(control - control_flicker))
+
+    # Each path alone over the same groups
+    for path in ("tail", "vload"):
+        path_freq, _, _, path_devices = tables[path]
+        if path_freq.size != freq.size or np.any(np.abs(path_freq / freq - 1) > 1e-9):
+            raise ValueError(f"the {path} path's table has another frequency axis")
+        figures[f"{path}_path_white_hz"] = white_level(freq, group_power(grouped(path_devices), CONTROL_PATH, freq))
+    figures["path_correlation"] = path_correlation(figures["control_white_hz"] ** 2,
+                                                   figures["tail_path_white_hz"] ** 2,
+                                                   figures["vload_path_white_hz"] ** 2)
+
+    # Shares of the whole output, ring units included
+    whole = white_level(freq, group_power(groups, ALL_GROUPS, freq)) ** 2
+    if whole <= 0:
+        raise ValueError("the output carries no noise from 1 to 10 MHz")
+    for name in ALL_GROUPS:
+        figures[f"share_{name}_pct"] = 100 * white_level(freq, group_power(groups, [name], freq)) ** 2 / whole
+    figures["ring_units_white_hz"] = white_level(freq, group_power(groups, RING_UNITS, freq))
+    figures["other_white_hz"] = white_level(freq, group_power(groups, ["other"], freq))
+
+    # Small-signal gain from vctrl against the ring runs' K_VCO
+    ratio = np.interp(np.log(GAIN_POINT), np.log(freq), total / np.maximum(referred, 1e-300))
+    figures["kvco_agreement"] = float(ratio / ring["ring_kvco"])
+    if abs(figures["kvco_agreement"] - 1) > KVCO_TOLERANCE:
+        raise ValueError(f"vctrl reaches the output with {ratio / 1e9:.4g} GHz/V, but the ring runs give "
+                         f"{ring['ring_kvco'] / 1e9:.4g} GHz/V, so a gain is wrong")
     return figures
 
 
@@ -216,40 +256,91 @@ def ring_values(log_path):
         if not np.isfinite(value):
             raise ValueError(f"{name} in {log_path} is not finite")
 
-    # The two ring runs must sit near the target on a rising curve
+    # Check that the ring runs sit near the target on a rising curve
     for name in ("freq_first", "freq_second"):
         if abs(values[name] / TARGET - 1) > 0.2:
             raise ValueError(f"{name} = {values[name]:.4g} Hz is over 20% from {TARGET:.4g} Hz, so the band is wrong")
-    if values["ring_kvco"] <= 0 or values["ring_gain"] <= 0:
-        raise ValueError("the ring frequency does not rise with vtune and tail current")
+    if values["ring_kvco"] <= 0:
+        raise ValueError("the ring frequency does not rise with vtune")
     nearest = min(abs(values["lock_tune"] - values[name]) for name in ("tune_first", "tune_second"))
     if nearest > 0.02:
         raise ValueError(f"lock point {values['lock_tune']:.4f} V is {1e3 * nearest:.0f} mV from both ring runs")
+    if abs(values["freq_lock"] / TARGET - 1) > 0.01:
+        raise ValueError(f"the ring runs at {values['freq_lock']:.4g} Hz at the lock point, not at {TARGET:.4g} Hz")
     if abs(values["vtune_dc"] - values["lock_tune"]) > 2e-3:
         raise ValueError(f"vtune sits at {values['vtune_dc']:.4f} V in the noise run, not at the lock point")
+    if abs(values["tail_dc"] / values["tail_lock"] - 1) > 0.03:
+        raise ValueError(f"the tail units carry {values['tail_dc']:.4g} A in the noise run against "
+                         f"{values['tail_lock']:.4g} A in the ring")
+
+    # Recompute the gains from the step runs
+    values.update(step_gains(values))
     return values
 
 
+def step_gains(values):
+    """df/dI_tail at fixed vload and df/dvload at fixed tail current from the three lock point runs."""
+    base_freq, base_tail = values["freq_lock"], values["tail_lock"]
+    for name in ("freq_tail_step", "freq_load_step"):
+        if abs(values[name] / base_freq - 1) < LEAST_STEP:
+            raise ValueError(f"{name} moves the ring by less than {100 * LEAST_STEP:g}%, too little to measure")
+    if abs(values["tail_tail_step"] / base_tail - 1) < LEAST_STEP:
+        raise ValueError("the vtail step moves the tail current by too little to measure")
+    if values["load_step"] == 0:
+        raise ValueError("the vload step is zero")
+    gain_tail = (values["freq_tail_step"] - base_freq) / (values["tail_tail_step"] - base_tail)
+    gain_load = (values["freq_load_step"] - base_freq
+                 - gain_tail * (values["tail_load_step"] - base_tail)) / values["load_step"]
+    for name, value in (("gain_tail", gain_tail), ("gain_load", gain_load)):
+        if abs(values[name] / value - 1) > GAIN_TOLERANCE:
+            raise ValueError(f"the deck used {name} = {values[name]:.6g}, but its ring runs give {value:.6g}")
+    return {"gain_tail": gain_tail, "gain_load": gain_load}
+
+
 def main():
+    start = ngspice.cpu_minutes()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("vtoi noise: SIGNOFF_DIR is not set; run it through signoff sim")
     folder = Path(folder)
-    print(f"vtoi noise: reading {folder / LOG_NAME} and {folder / RAW_NAME}")
+    print(f"vtoi noise: reading {folder / LOG_NAME} and the noise tables in {folder}", flush=True)
+    log_text = (folder / LOG_NAME).read_text(errors="replace") if (folder / LOG_NAME).is_file() else ""
     ring = ring_values(folder / LOG_NAME)
-    print(f"  lock point {ring['lock_tune']:.4f} V, K_VCO {ring['ring_kvco'] / 1e6:.0f} MHz/V, "
-          f"df/dI {ring['ring_gain'] / 1e12:.3f} MHz/uA")
-    freq, total, referred, devices = read_table(folder / RAW_NAME)
-    print(f"  {len(devices)} noise sources over {freq[0]:g} to {freq[-1]:g} Hz")
-    figures = summarize(freq, referred, devices, ring)
-    figures["cpu_minutes"] = ngspice.analysis_minutes((folder / LOG_NAME).read_text(errors="replace"), 1)
+    print(f"  lock point {ring['lock_tune']:.4f} V at {ring['freq_lock'] / 1e9:.4f} GHz, "
+          f"K_VCO {ring['ring_kvco'] / 1e9:.2f} GHz/V", flush=True)
+    print(f"  df/dI_tail {ring['gain_tail'] / 1e12:+.3f} MHz/uA at fixed vload, "
+          f"df/dvload {ring['gain_load'] / 1e9:+.2f} GHz/V at fixed tail current", flush=True)
 
-    # List the largest control path devices in the white band
-    low, high = WHITE_BAND
-    levels = {device: band_level(freq, frequency_noise(pair[0], ring["ring_gain"]), low, high)
-              for device, pair in devices.items() if group_of(device) in CONTROL_PATH}
-    for device in sorted(levels, key=levels.get, reverse=True)[:10]:
-        print(f"  {device:32s} {group_of(device):7s} {levels[device]:8.1f} Hz/sqrt(Hz)")
+    tables = {}
+    for path, name in RAW_NAMES.items():
+        tables[path] = read_table(folder / name)
+        print(f"  {path}: {len(tables[path][3])} noise sources over {tables[path][0][0]:g} "
+              f"to {tables[path][0][-1]:g} Hz", flush=True)
+    figures = summarize(tables, ring)
+
+    # List the largest control path sources and every audible unknown one
+    freq, _, _, devices = tables["both"]
+    levels = {device: white_level(freq, pair[0] ** 2) for device, pair in devices.items()}
+    control = [device for device in levels if group_of(device) in CONTROL_PATH and group_of(device) != "other"]
+    for device in sorted(control, key=levels.get, reverse=True)[:12]:
+        print(f"  {device:36s} {group_of(device):10s} {levels[device]:8.2f} Hz/sqrt(Hz)")
+    unknown = [device for device in devices if group_of(device) == "other"]
+    audible = [device for device in unknown if levels[device] >= SHOWN_OTHER]
+    for device in sorted(audible, key=levels.get, reverse=True):
+        print(f"  other source {device:36s} {levels[device]:8.2f} Hz/sqrt(Hz)")
+    print(f"  {len(unknown) - len(audible)} other sources under {SHOWN_OTHER} Hz/sqrt(Hz)")
+
+    figures.update({
+        "lock_tune_v": ring["lock_tune"],
+        "freq_lock_ghz": ring["freq_lock"] / 1e9,
+        "ring_kvco_ghz_per_v": ring["ring_kvco"] / 1e9,
+        "gain_tail_mhz_per_ua": ring["gain_tail"] / 1e12,
+        "gain_load_ghz_per_v": ring["gain_load"] / 1e9,
+        "vtail_lock_v": ring["vtail_lock"],
+        "vload_lock_v": ring["vload_lock"],
+        "tail_lock_ma": ring["tail_lock"] * 1e3,
+    })
+    figures["cpu_minutes"] = ngspice.analysis_minutes(log_text, 1) + ngspice.cpu_minutes() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,64 +9,120 @@ from cupll import ngspice, vtoi_noise
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
-GAIN = 2e12
-R1 = 1e3
-R_BIAS = 4e3
-R1_CURRENT = 1e-3
+GAIN_TAIL = -1.2e12
+GAIN_LOAD = 5e10
+RING_KVCO = 20e9
 R1_CORNER = 1e5
+R1_CURRENT = 1e-3
 
-# R1 and a bias resistor reach the tail current through known transconductances. R1 carries a
-# dc current and a flicker coefficient that put its own corner at R1_CORNER.
-KNOWN_DECK = f"""* known noise table
+# Sources of the known deck: resistance, transconductance into the tails, gain onto vload.
+# Rdeg reaches the two paths with opposite signs, Rrep with the same sign, the unknown resistor
+# reaches the tails only, and R1 reaches both through vtune at a tenth of vctrl's gain.
+SOURCES = {
+    "rdeg": (1e5, 1e-3, 0.012),
+    "rrep": (4e5, -0.5e-3, 0.02),
+    "rm": (1e4, 1e-3, 0.0),
+    "r1": (1e3, 0.1 * 1e-2, 0.1 * 0.64),
+}
+TUNE_TAIL = 1e-2
+TUNE_LOAD = 0.64
+
+RING_LINES = {
+    "tune_first": 0.30, "vtail_first": 0.45, "vload_first": 0.29, "freq_first": 3.8e9, "tail_first": 2.02e-3,
+    "tune_second": 0.29, "vtail_second": 0.46, "vload_second": 0.28, "freq_second": 3.6e9,
+    "tail_second": 1.9e-3, "ring_kvco": RING_KVCO, "lock_tune": 0.2975, "vtail_lock": 0.455,
+    "vload_lock": 0.2875, "freq_lock": 3.75e9, "tail_lock": 2e-3, "node_lock": 0.28, "output_lock": 0.1,
+    "freq_tail_step": 3.75e9 + GAIN_TAIL * 5e-5, "tail_tail_step": 2.05e-3,
+    "freq_load_step": 3.75e9 + GAIN_TAIL * 1e-5 + GAIN_LOAD * 1e-3, "tail_load_step": 2.01e-3,
+    "tail_step": -2e-3, "load_step": 1e-3, "gain_tail": GAIN_TAIL, "gain_load": GAIN_LOAD,
+    "tail_dc": 2e-3, "vtune_dc": 0.2975,
+}
+
+
+def known_deck(gain_tail=GAIN_TAIL, gain_load=GAIN_LOAD):
+    resistance = {name: values[0] for name, values in SOURCES.items()}
+    kf = 4 * BOLTZMANN * KELVIN * R1_CORNER / (resistance["r1"] * R1_CURRENT ** 2)
+    lets = "\n".join(f"let {name} = {value!r}" for name, value in RING_LINES.items())
+    return f"""* known noise table
 .temp 27
 .options sparse
-.subckt filter a
-R1 a 0 {R1:g} rflick
-.model rflick r kf={4 * BOLTZMANN * KELVIN * R1_CORNER / (R1 * R1_CURRENT ** 2):.6e} af=2
+.subckt vtoi a b
+Rdeg a 0 {resistance['rdeg']:g}
+Rrep b 0 {resistance['rrep']:g}
+.ends vtoi
+.subckt mystery m
+Rm m 0 {resistance['rm']:g}
+.ends mystery
+.subckt filter r
+R1 r 0 {resistance['r1']:g} rflick
+.model rflick r kf={kf:.6e} af=2
 .ends filter
-.subckt biasing a
-Rb a 0 {R_BIAS:g}
-.ends biasing
-Xfilter vctrl filter
-Xbias vb biasing
-idc 0 vctrl {R1_CURRENT:g}
-Gfilter tails 0 vctrl 0 1m
-Gbias tails 0 vb 0 0.5m
+Xvtoi a b vtoi
+Xmystery m mystery
+Xfilter r filter
+idc 0 r {R1_CURRENT:g}
+
+* vtune is vctrl plus a tenth of R1's node
+vin vctrl 0 dc 0 ac 1
+Ebuffer shifted 0 r 0 0.1
+Etune vtune shifted vctrl 0 1
+
+* tail current and vload
+Ga 0 tails a 0 {SOURCES['rdeg'][1]:g}
+Gb 0 tails b 0 {SOURCES['rrep'][1]:g}
+Gm 0 tails m 0 {SOURCES['rm'][1]:g}
+Gt 0 tails vtune 0 {TUNE_TAIL:g}
 vdrain tails 0 0
+Eload_a load_a 0 a 0 {SOURCES['rdeg'][2]:g}
+Eload_b load_b load_a b 0 {SOURCES['rrep'][2]:g}
+Eload_t vload load_b vtune 0 {TUNE_LOAD:g}
+
+* frequency deviation as in the bench
 Hsense tail_current 0 vdrain 1
-vin vctrl_in 0 dc 0 ac 1
-Rin vctrl_in vctrl 1e12
+Etail_path tail_path 0 tail_current 0 1
+Evload_path freq tail_path vload 0 1
 .control
-let tune_first = 0.30
-let freq_first = 3.8e9
-let tune_second = 0.29
-let freq_second = 3.6e9
-let ring_kvco = 20e9
-let ring_gain = {GAIN:g}
-let lock_tune = 0.2975
-let lock_tail = 2e-3
-let tail_dc = 2e-3
-let vtune_dc = 0.2975
-print tune_first freq_first tune_second freq_second ring_kvco ring_gain lock_tune lock_tail tail_dc vtune_dc
-noise v(tail_current) vin dec 20 100 1g 1
-rusage time
+{lets}
+print {' '.join(RING_LINES)}
+alter etail_path gain = {gain_tail:g}
+alter evload_path gain = {gain_load:g}
+noise v(freq) vin dec 20 100 1g 1
 setplot previous
 write vtoi_noise.raw
+alter evload_path gain = 0
+noise v(freq) vin dec 20 100 1g 1
+setplot previous
+write vtoi_noise_tail.raw
+alter etail_path gain = 0
+alter evload_path gain = {gain_load:g}
+noise v(freq) vin dec 20 100 1g 1
+rusage time
+setplot previous
+write vtoi_noise_vload.raw
 quit
 .endc
 .end
 """
 
 
-def white_current(resistance, transconductance):
-    return transconductance * math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+def white_voltage(resistance):
+    return math.sqrt(4 * BOLTZMANN * KELVIN * resistance)
+
+
+def path_levels(name):
+    """White frequency noise of one source through the tail path, the vload path and both."""
+    resistance, transconductance, load_gain = SOURCES[name]
+    noise = white_voltage(resistance)
+    tail = GAIN_TAIL * transconductance * noise
+    load = GAIN_LOAD * load_gain * noise
+    return abs(tail), abs(load), abs(tail + load)
 
 
 @pytest.fixture(scope="module")
 def known_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("known")
     print("\nrunning the known noise deck")
-    log_text, _ = ngspice.run(KNOWN_DECK, folder, "run")
+    log_text, _ = ngspice.run(known_deck(), folder, "run")
     return folder, log_text
 
 
@@ -75,19 +131,17 @@ def figures_of(folder, monkeypatch, capsys):
     vtoi_noise.main()
     output = capsys.readouterr().out
     print(output)
-    return ngspice.printed(output)
+    return output, ngspice.printed(output)
+
+
+def copy_run(folder, log_text, target, leave_out=None):
+    (target / "run.log").write_text(log_text)
+    for name in vtoi_noise.RAW_NAMES.values():
+        if name != leave_out:
+            (target / name).write_bytes((folder / name).read_bytes())
 
 
 # arithmetic
-
-def test_white_current_noise_gives_its_frequency_noise():
-    assert vtoi_noise.frequency_noise(1e-12, 2e12) == pytest.approx(2.0, rel=1e-12)
-    assert vtoi_noise.frequency_noise([1e-12, 3e-12], -2e12) == pytest.approx([2.0, 6.0], rel=1e-12)
-    with pytest.raises(ValueError):
-        vtoi_noise.frequency_noise(1e-12, 0.0)
-    with pytest.raises(ValueError):
-        vtoi_noise.frequency_noise([1e-12, float("nan")], 2e12)
-
 
 def test_band_level_and_flicker_corner_of_a_known_spectrum():
     freq = np.logspace(2, 9, 141)
@@ -104,50 +158,130 @@ def test_band_level_and_flicker_corner_of_a_known_spectrum():
         vtoi_noise.band_level(freq, white, 1.1e6, 1.2e6)
 
 
+def test_path_correlation_of_known_sums():
+    assert vtoi_noise.path_correlation(9.0, 4.0, 1.0) == pytest.approx(1.0, rel=1e-12)
+    assert vtoi_noise.path_correlation(1.0, 4.0, 1.0) == pytest.approx(-1.0, rel=1e-12)
+    assert vtoi_noise.path_correlation(5.0, 4.0, 1.0) == pytest.approx(0.0, abs=1e-12)
+    assert vtoi_noise.path_correlation(7.0, 4.0, 1.0) == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(ValueError, match="disagree"):
+        vtoi_noise.path_correlation(12.0, 4.0, 1.0)
+    with pytest.raises(ValueError):
+        vtoi_noise.path_correlation(4.0, 4.0, 0.0)
+
+
+def test_step_gains_in_both_signs():
+    for gain_tail in (GAIN_TAIL, -GAIN_TAIL):
+        for gain_load in (GAIN_LOAD, -GAIN_LOAD):
+            values = dict(RING_LINES, gain_tail=gain_tail, gain_load=gain_load)
+            values["freq_tail_step"] = 3.75e9 + gain_tail * 5e-5
+            values["freq_load_step"] = 3.75e9 + gain_tail * 1e-5 + gain_load * 1e-3
+            gains = vtoi_noise.step_gains(values)
+            print(f"set {gain_tail:.3g}, {gain_load:.3g}: found {gains['gain_tail']:.6g}, {gains['gain_load']:.6g}")
+            assert gains["gain_tail"] == pytest.approx(gain_tail, rel=1e-9)
+            assert gains["gain_load"] == pytest.approx(gain_load, rel=1e-9)
+
+
+def test_step_gains_refuse_a_garbled_or_unmeasurable_step():
+    with pytest.raises(ValueError, match="deck used gain_load"):
+        vtoi_noise.step_gains(dict(RING_LINES, gain_load=2 * GAIN_LOAD))
+    with pytest.raises(ValueError, match="deck used gain_tail"):
+        vtoi_noise.step_gains(dict(RING_LINES, gain_tail=-GAIN_TAIL))
+    with pytest.raises(ValueError, match="too little"):
+        vtoi_noise.step_gains(dict(RING_LINES, freq_load_step=3.751e9))
+    with pytest.raises(ValueError, match="too little"):
+        vtoi_noise.step_gains(dict(RING_LINES, tail_tail_step=2.001e-3))
+
+
 def test_devices_fall_into_their_groups():
-    cases = {"n.xpreset.nsloop_n": "switch", "n.xpreset.nsloop_p": "switch", "n.xpreset.nsw": "preset",
-             "r.xfilter.r1": "r1", "n.xbias.xnd1.nd": "bias", "r.xbias.xvtoi3.rs": "bias",
-             "n.xvtoi.ndiode": "vtoi", "r.xvtoi.rdeg": "vtoi", "ntail3": "tails",
-             "n.xvtoi_ring.nin": "other", "n.xring.x1.ntail": "other"}
+    cases = {
+        "n.xpreset.nsloop_n": "switch", "n.xpreset.nsloop_p": "switch", "n.xpreset.nsw": "preset",
+        "r.xfilter.r1": "r1", "n.xbias.xnd1.nd": "bias",
+        "n.xvtoi.ndiode": "vtoi_input", "r.xvtoi.rdeg": "vtoi_input", "n.xvtoi.nin": "vtoi_input",
+        "n.xvtoi.xdiode3.ntail": "vtoi_input", "r.xvtoi.xin12.rdeg": "vtoi_input",
+        "n.xvtoi.nrep_tail": "vtoi_swing", "r.xvtoi.rrep": "vtoi_swing", "n.xvtoi.namp_out": "vtoi_swing",
+        "n.xvtoi.xrep_tail4.ntail": "vtoi_swing", "n.xvtoi.xamp_in2.npair": "vtoi_swing",
+        "n.xvtoi.nfloor_s": "vtoi_fixed", "n.xvtoi.npre": "vtoi_fixed", "r.xvtoi.rfl": "vtoi_fixed",
+        "n.xvtoi.nib": "vtoi_fixed", "n.xvtoi.nfl_by": "vtoi_fixed",
+        "n.xtail_unit7.ntail": "tails", "n.xload_unit40.ntri": "loads",
+        "n.xvtoi.nclamp": "other", "n.xvtoi.nint": "other", "n.xring.x1.xtail1.ntail": "other",
+        "n.xcp.nchain": "other", "n.xtail7.ntail": "other",
+    }
     for device, group in cases.items():
         assert vtoi_noise.group_of(device) == group, device
 
 
 # known table from ngspice
 
-def test_known_deck_gives_known_figures(known_run, monkeypatch, capsys):
+def test_known_deck_adds_the_paths_with_their_signs(known_run, monkeypatch, capsys):
     folder, _ = known_run
-    figures = figures_of(folder, monkeypatch, capsys)
-    each = white_current(R1, 1e-3)
-    assert white_current(R_BIAS, 0.5e-3) == pytest.approx(each, rel=1e-12)
-    expected = GAIN * math.sqrt(2) * each
+    output, figures = figures_of(folder, monkeypatch, capsys)
+    levels = {name: path_levels(name) for name in SOURCES}
+    band = np.logspace(6, 7, 21)
+    flicker_factor = np.mean(1 + R1_CORNER / band)
 
-    # R1's flicker in the band adds R1_CORNER / f to its half
-    freq = np.logspace(6, 7, 21)
-    expected_band = GAIN * each * math.sqrt(1 + np.mean(1 + R1_CORNER / freq))
-    print(f"expected white {expected:.4f}, with R1 flicker {expected_band:.4f} Hz/sqrt(Hz)")
-    assert figures["control_thermal_hz"] == pytest.approx(expected, rel=0.01)
-    assert figures["control_white_hz"] == pytest.approx(expected_band, rel=0.01)
-    assert figures["control_without_r1_hz"] == pytest.approx(GAIN * each, rel=0.01)
-    assert figures["flicker_corner_hz"] == pytest.approx(R1_CORNER / 2, rel=0.02)
-    assert figures["share_r1_pct"] + figures["share_bias_pct"] == pytest.approx(100, abs=0.01)
-    assert figures["share_bias_pct"] == pytest.approx(100 / (2 + R1_CORNER * np.mean(1 / freq)), rel=0.01)
-    assert figures["share_vtoi_pct"] == 0 and figures["share_switch_pct"] == 0
+    def total(index, with_flicker=True):
+        power = sum(levels[name][index] ** 2 for name in SOURCES)
+        if with_flicker:
+            power += levels["r1"][index] ** 2 * (flicker_factor - 1)
+        return math.sqrt(power)
+
+    both, tail, load = total(2), total(0), total(1)
+    root_sum = math.sqrt(tail ** 2 + load ** 2)
+    print(f"expected both {both:.3f}, tail {tail:.3f}, vload {load:.3f}, root sum {root_sum:.3f} Hz/sqrt(Hz)")
+    assert abs(both / root_sum - 1) > 0.1
+    assert figures["control_white_hz"] == pytest.approx(both, rel=0.01)
+    assert figures["control_thermal_hz"] == pytest.approx(total(2, with_flicker=False), rel=0.01)
+    assert figures["tail_path_white_hz"] == pytest.approx(tail, rel=0.01)
+    assert figures["vload_path_white_hz"] == pytest.approx(load, rel=0.01)
+    correlation = (both ** 2 - tail ** 2 - load ** 2) / (2 * tail * load)
+    assert figures["path_correlation"] == pytest.approx(correlation, abs=0.01)
+
+    # Opposed paths for Rdeg, same-signed for Rrep
+    assert levels["rdeg"][2] == pytest.approx(abs(levels["rdeg"][0] - levels["rdeg"][1]), rel=1e-12)
+    assert levels["rrep"][2] == pytest.approx(levels["rrep"][0] + levels["rrep"][1], rel=1e-12)
+    share = {name: 100 * levels[name][2] ** 2 / both ** 2 for name in SOURCES}
+    share["r1"] *= flicker_factor
+    assert figures["share_vtoi_input_pct"] == pytest.approx(share["rdeg"], rel=0.02)
+    assert figures["share_vtoi_swing_pct"] == pytest.approx(share["rrep"], rel=0.02)
+    assert figures["share_other_pct"] == pytest.approx(share["rm"], rel=0.02)
+    assert figures["share_r1_pct"] == pytest.approx(share["r1"], rel=0.02)
+    assert figures["share_tails_pct"] == 0 and figures["share_bias_pct"] == 0
+    assert figures["other_white_hz"] == pytest.approx(levels["rm"][2], rel=0.01)
+    assert "other source r.xmystery.rm" in output
+
+    # R1's flicker meets the white noise of every source
+    corner = R1_CORNER * levels["r1"][2] ** 2 / total(2, with_flicker=False) ** 2
+    assert figures["flicker_corner_hz"] == pytest.approx(corner, rel=0.02)
+    assert figures["kvco_agreement"] == pytest.approx(1.0, rel=0.01)
+    assert figures["gain_tail_mhz_per_ua"] == pytest.approx(GAIN_TAIL / 1e12, rel=1e-9)
+    assert figures["gain_load_ghz_per_v"] == pytest.approx(GAIN_LOAD / 1e9, rel=1e-9)
+    assert figures["lock_tune_v"] == pytest.approx(0.2975, rel=1e-9)
+    assert figures["cpu_minutes"] > 0
+
+
+def test_output_with_a_swapped_gain_sign_fails(tmp_path, monkeypatch):
+    print("\nrunning the known deck with the tail gain's sign swapped")
+    ngspice.run(known_deck(gain_tail=-GAIN_TAIL), tmp_path, "run")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="a gain is wrong"):
+        vtoi_noise.main()
 
 
 def test_missing_table_fails(known_run, tmp_path, monkeypatch):
     folder, log_text = known_run
-    (tmp_path / "run.log").write_text(log_text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(FileNotFoundError):
-        vtoi_noise.main()
+    for name in vtoi_noise.RAW_NAMES.values():
+        copy_run(folder, log_text, tmp_path, leave_out=name)
+        (tmp_path / name).unlink(missing_ok=True)
+        with pytest.raises(FileNotFoundError, match=name):
+            vtoi_noise.main()
 
 
 def test_truncated_table_fails(known_run, tmp_path, monkeypatch):
     folder, log_text = known_run
-    (tmp_path / "run.log").write_text(log_text)
-    data = (folder / "vtoi_noise.raw").read_bytes()
-    (tmp_path / "vtoi_noise.raw").write_bytes(data[: len(data) - 400])
+    copy_run(folder, log_text, tmp_path)
+    data = (folder / "vtoi_noise_vload.raw").read_bytes()
+    (tmp_path / "vtoi_noise_vload.raw").write_bytes(data[: len(data) - 400])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="data bytes"):
         vtoi_noise.main()
@@ -155,21 +289,21 @@ def test_truncated_table_fails(known_run, tmp_path, monkeypatch):
 
 def test_garbled_tables_fail(known_run, tmp_path, monkeypatch):
     folder, log_text = known_run
-    (tmp_path / "run.log").write_text(log_text)
+    copy_run(folder, log_text, tmp_path)
     data = (folder / "vtoi_noise.raw").read_bytes()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
-    # No total spectrum
+    # Drop the total spectrum
     (tmp_path / "vtoi_noise.raw").write_bytes(data.replace(b"onoise_spectrum", b"onoise_spectrux", 1))
     with pytest.raises(ValueError, match="onoise_spectrum"):
         vtoi_noise.main()
 
-    # A broken variable list
+    # Break the variable list
     (tmp_path / "vtoi_noise.raw").write_bytes(data.replace(b"\t1\t", b"\t7\t", 1))
     with pytest.raises(ValueError, match="garbled"):
         vtoi_noise.main()
 
-    # Parts that no longer add up to the total
+    # Make the parts miss the total
     header_end = data.index(b"Binary:\n") + len(b"Binary:\n")
     table = bytearray(data)
     count = int(data.split(b"No. Variables:")[1].split(b"\n")[0])
@@ -183,13 +317,33 @@ def test_garbled_tables_fail(known_run, tmp_path, monkeypatch):
         vtoi_noise.main()
 
 
-def test_missing_or_far_ring_values_fail(known_run, tmp_path, monkeypatch):
+def test_swapped_tables_fail(known_run, tmp_path, monkeypatch):
     folder, log_text = known_run
-    (tmp_path / "vtoi_noise.raw").write_bytes((folder / "vtoi_noise.raw").read_bytes())
+    copy_run(folder, log_text, tmp_path)
+    (tmp_path / "vtoi_noise.raw").write_bytes((folder / "vtoi_noise_tail.raw").read_bytes())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text(log_text.replace("ring_gain =", "ring_gainx ="))
-    with pytest.raises(ngspice.SimulationError, match="ring_gain"):
+    with pytest.raises(ValueError):
         vtoi_noise.main()
-    (tmp_path / "run.log").write_text(log_text.replace("freq_second = 3.6", "freq_second = 1.6"))
-    with pytest.raises(ValueError, match="band is wrong"):
+
+
+def test_missing_or_garbled_ring_values_fail(known_run, tmp_path, monkeypatch):
+    folder, log_text = known_run
+    copy_run(folder, log_text, tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    cases = [
+        (log_text.replace("gain_load =", "gain_loadx ="), ngspice.SimulationError, "gain_load"),
+        (log_text.replace("freq_second = 3.6", "freq_second = 1.6"), ValueError, "band is wrong"),
+        (log_text.replace("freq_lock = 3.75", "freq_lock = 3.85"), ValueError, "lock point"),
+        (log_text.replace("gain_tail = -1.2", "gain_tail = -2.4"), ValueError, "deck used gain_tail"),
+        (log_text.replace("ring_kvco = 2", "ring_kvco = 4"), ValueError, "a gain is wrong"),
+        (log_text.replace("tail_dc = 2", "tail_dc = 3"), ValueError, "tail units"),
+        (log_text.replace("Total analysis time", "Total analysis tim"), ngspice.SimulationError, "analysis"),
+    ]
+    for text, error, match in cases:
+        assert text != log_text, match
+        (tmp_path / "run.log").write_text(text)
+        with pytest.raises(error, match=match):
+            vtoi_noise.main()
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(FileNotFoundError):
         vtoi_noise.main()
