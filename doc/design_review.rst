@@ -162,8 +162,9 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - The V-to-I runs at 128 times the first reference, its fixed currents are RC filtered with a
        bypass at start-up, and the preset's loop gate has 256 fins a side. R1 went from 460 to
-       130 Ω with a pump unit 2.75 times larger. The control path gives 55.1 Hz/√Hz at tt against a
-       budget of about 75 (schematic, ``vtoi_noise`` bench).
+       130 Ω with a pump unit 2.75 times larger. Through the tail current alone the control path
+       gave 55.1 Hz/√Hz at tt against a budget of about 75 (schematic, former ``vtoi_noise``
+       bench). With vload counted it is 470 Hz/√Hz (DR-32).
      - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares) at every corner, and
        the V-to-I start-up test in ``tests/test_bias.py``. Row jitter.
    * - DR-22
@@ -264,9 +265,12 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        9 nV/sqrt(Hz) on vload, so the control path is near 500 Hz/sqrt(Hz), not the 55 that the
        noise bench sees through the tails alone.
      - serious
-     - Not fixed yet. A quieter swing path, and a noise bench whose output is the ring's frequency
-       from both the tail current and vload.
-     - ``swing_path_noise`` (pending); row ``cupll:spec:jitter``.
+     - Bench fixed, design not yet. The ``vtoi_noise`` bench forms K_t · i_tail + K_v · v(vload)
+       inside its ``.noise`` run, with both gains from held ring runs at the lock point, and gives
+       470 Hz/sqrt(Hz) at tt (ss 525, ff 492, schematic), 98% of it from the replica and the swing
+       amplifier. A quieter swing path is still needed.
+     - ``vtoi_noise`` bench at every corner; project row ``control_path_noise`` (pending); row
+       ``cupll:spec:jitter``.
    * - DR-33
      - The replica tail is one 80-fin device, and with the replica loads and the swing amplifier
        it holds about 90% of the ring's frequency variance under mismatch, so 3 or 4 of 20 seeds

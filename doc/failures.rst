@@ -190,6 +190,13 @@ Control path noise eight times the budget
    fixed currents are filtered at 4 kHz with a start-up bypass, and the loop gate has 256 fins. The
    control path gives 46.6 Hz/sqrt(Hz) without R1.
 
+Swing path noise unseen by the noise bench
+   The noise bench referred the tail current alone to frequency, through df/dI_tail measured with
+   vload following, so it gave 55.1 Hz/sqrt(Hz) at tt and never saw the replica and the swing
+   amplifier, whose noise reaches the ring through vload at about 52 GHz/V. The bench now forms
+   K_t · i_tail + K_v · v(vload) inside its ``.noise`` run and gives 470 Hz/sqrt(Hz) at tt. The
+   swing path itself is still to be made quieter.
+
 Fixed currents still low after the filter bypass
    The first bypass tied the 20 pF filter node to the 10 uA floor reference, which charged it at
    0.5 V/us, so the tail current was still 33% low 1.5 us after the enable. The reference now

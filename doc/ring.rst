@@ -646,28 +646,99 @@ longer window. With ``CUPLL_WORKERS=3`` a corner takes about 10 minutes of wall 
 Control path noise
 ------------------
 
-The ``vtoi_noise`` bench finds the frequency noise that the control path puts on the ring. It is a
-plain deck, ``benches/vtoi_noise.sp``, with the post script ``cupll/vtoi_noise.py``. No row of the
-specification reads it, so ``signoff run`` skips it. Run it one corner at a time::
+The ``vtoi_noise`` bench finds the white frequency noise that the control path puts on the ring at
+the 3.75 GHz lock point. It is a plain deck, ``benches/vtoi_noise.sp``, with the post script
+``cupll/vtoi_noise.py``. The project row ``control_path_noise`` reads its ``control_white_hz`` at
+tt and allows at most 75 Hz/sqrt(Hz), the control path's part of the jitter budget. Run it one
+corner at a time::
 
    signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c
 
-The deck first runs the ring twice with the bias block, the V-to-I and the taps, in the band of the
-3.75 GHz point (band 1 at tt, 0 at ss and 3 at ff, as in the loop bench's presets). The first run
-holds vtune at 0.30 V, and the second sits 10 to 40 mV toward 3.75 GHz. Each run measures eight
-periods after 6 ns, the mean supply current of the five tails and the mean tail node of stage 1.
-The lock point, K_VCO and df/dI_tail come from the line through the two runs.
+The ring's frequency follows both outputs of the V-to-I. vtail sets the tail current, and vload
+sets the resistance of the triode loads and with it the swing. Many sources move both: the diode's
+noise, for example, changes the tail current and, through the replica and the swing amplifier,
+vload as well. Their two effects on the frequency must be added as signals before they are squared.
+The bench therefore forms the frequency deviation inside the ``.noise`` run, as
 
-A second copy of the control path then runs ``.noise`` at that vtune. It holds the bias block, the
-preset with ``sel_loop`` high, the V-to-I and the loop filter, and five copies of the stage's tail
-device, whose drains sit at the ring's mean tail node. The output is the current of the five tails,
-referred to frequency through df/dI_tail. The loop filter's ground carries the noise input, so the
-input-referred noise is that at vctrl. A 1 GH inductor sets vctrl to the lock point without adding
-noise. The deck uses ``.options sparse``, because KLU breaks ``.noise``.
+   f_n = K_t · i_tail + K_v · v(vload)
 
-The post script sums each device's noise by group and prints the figures below. A missing or
-truncated table, a total that its parts do not add up to, or ring runs more than 20% from 3.75 GHz
-make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known resistor noise.
+where K_t is df/dI_tail at fixed vload and K_v is df/dvload at fixed tail current. ngspice then
+reports each device's contribution through both paths with their signs.
+
+Ring runs
+~~~~~~~~~
+
+The deck holds a copy of the ring whose vtail and vload come from ideal sources, in the band of the
+3.75 GHz point (band 1 at tt, 0 at ss and 3 at ff, as in the loop bench's presets). Each run takes
+eight periods after 6 ns and the mean supply current of the five stages, which is the tail current.
+
+1. An operating point of the control path at vtune = 0.30 V gives vtail and vload, and the ring
+   runs held at those levels.
+2. The same at a second vtune, 10 to 40 mV toward 3.75 GHz. The line through both runs gives K_VCO
+   and the lock point.
+3. At the lock point's levels the ring runs three times: as it is, with vtail 2 mV lower, and with
+   vload 1 mV higher. K_t is the frequency change over the tail current change of the vtail step.
+   The vload step also moves the tail current a little (through the tail node), so K_v is its
+   frequency change less K_t times that current change, over 1 mV.
+
+Noise runs
+~~~~~~~~~~
+
+A second copy of the control path holds the bias block, the idle pump that feeds the preset's
+string, the preset with ``sel_loop`` high, the V-to-I and the loop filter. vtail drives the 40
+``ring_tail_unit`` instances of the five stages, whose drains sit at the ring's mean tail node, and
+vload drives the gates of the 40 ``ring_load_unit`` instances, whose drains sit at the ring's mean
+output level. Both levels come from the lock point run. A current sense on the tails' drain source
+and two voltage-controlled sources in series give the node ``freq``, in Hz, once the ring runs have
+set the two gains. The deck runs ``.noise`` of v(freq) three times: with both gains, with K_v set to
+zero (the tail path alone) and with K_t set to zero (the vload path alone).
+
+The loop filter's ground carries the noise input, so the input-referred noise is that at vctrl. A 1
+GH inductor sets vctrl to the lock point without adding noise. The deck uses ``.options sparse``,
+because KLU breaks ``.noise``.
+
+The post script fails on a missing, truncated or garbled table, on device contributions that miss
+the total by more than 2%, and on a missing or non-finite value in the log. It also fails when the
+ring runs sit more than 20% from 3.75 GHz, the lock point run more than 1% from it, a step moves the
+ring or the tail current by less than 0.2%, the tail units in the noise run carry a current more
+than 3% from the ring's, or the gains that the deck applied differ from those recomputed from its
+runs. The gain from vctrl to ``freq`` in the ``.noise`` run must lie within 20% of the ring runs'
+K_VCO, which catches a wrong sign or scale in either gain. ``tests/test_vtoi_noise.py`` checks the
+figures against a deck of known resistor noise, in which one source reaches the two paths with
+opposite signs and another with the same sign.
+
+Sources are grouped by name, and the first group that matches is taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Group
+     - Sources
+   * - ``bias``
+     - the bias block
+   * - ``vtoi_input``
+     - the V-to-I's input, its degeneration and the diode (names below ``xvtoi`` that begin with
+       in, deg or diode after their first letter)
+   * - ``vtoi_swing``
+     - the replica half stage and the swing amplifier (rep, amp or swing)
+   * - ``vtoi_fixed``
+     - the floor and pre-bias currents, their filter, bypass and timer, and the ib mirror (ib,
+       floor, pre, fl, alive, timer, by)
+   * - ``preset``, ``switch``
+     - the preset, and its loop gate (Nsloop_n, Nsloop_p)
+   * - ``r1``
+     - the loop filter's resistor
+   * - ``other``
+     - every source that no pattern knows, such as the pump or a device of a rebuilt V-to-I with a
+       new role
+   * - ``tails``, ``loads``
+     - the ring's own tail and load units
+
+Because any instance or device name below ``xvtoi`` can carry the role, unit instances such as
+``xrep_tail3`` keep their group. The ``other`` group counts against the control path, and the
+script lists each of its sources above 0.01 Hz/sqrt(Hz). The ring's own units do not count, because
+the ring has a jitter budget of its own.
 
 .. list-table::
    :header-rows: 1
@@ -676,21 +747,38 @@ make it fail. ``tests/test_vtoi_noise.py`` checks it against a deck of known res
    * - Figure
      - Meaning
    * - ``control_white_hz``
-     - frequency noise of the control path in Hz/sqrt(Hz), root of the mean power from 1 to 10 MHz
+     - frequency noise of the control path through both paths together, in Hz/sqrt(Hz), root of
+       the mean power from 1 to 10 MHz (the row's figure)
+   * - ``tail_path_white_hz``, ``vload_path_white_hz``
+     - the same through K_t · i_tail alone and through K_v · v(vload) alone
+   * - ``path_correlation``
+     - correlation coefficient of the two paths from 1 to 10 MHz
    * - ``control_thermal_hz``
-     - the same without the flicker generators
+     - ``control_white_hz`` without the flicker generators
+   * - ``control_10khz_hz``
+     - density at 10 kHz, deep inside the loop bandwidth
    * - ``flicker_corner_hz``
      - where the flicker part of the control path meets its thermal part
    * - ``share_<group>_pct``
-     - share of the 1 to 10 MHz power from ``bias``, ``vtoi``, ``r1``, ``switch`` (the preset's
-       loop gate) and ``preset`` (the rest of the preset)
-   * - ``tails_white_hz``
-     - the five tail devices' own noise, which is left out of the control path
-   * - ``vctrl_referred_hz``
-     - input-referred noise at vctrl times K_VCO, a check on the line through the ring runs
+     - each group's share of the output power from 1 to 10 MHz, ring units included
+   * - ``ring_units_white_hz``, ``other_white_hz``
+     - the ring's own tail and load units, and the unknown sources
+   * - ``kvco_agreement``
+     - gain from vctrl to ``freq`` at 1 MHz over the ring runs' K_VCO
+   * - ``lock_tune_v``, ``freq_lock_ghz``, ``ring_kvco_ghz_per_v``
+     - the lock point, the ring's frequency there and K_VCO
+   * - ``gain_tail_mhz_per_ua``, ``gain_load_ghz_per_v``
+     - K_t and K_v
+   * - ``vtail_lock_v``, ``vload_lock_v``, ``tail_lock_ma``
+     - the control levels and the tail current at the lock point
+   * - ``cpu_minutes``
+     - ngspice's analysis time and the post script's own CPU time
 
-Schematic figures of the landed V-to-I (attempt 4 below) from the command above at each corner,
-with R1 at 460 Ω. Each run takes about 50 s of CPU.
+Figures
+~~~~~~~
+
+The table gives the schematic figures of the V-to-I with its single-device replica and swing
+amplifier, from the command above at each corner on commit 71ec4d4.
 
 .. list-table::
    :header-rows: 1
@@ -700,52 +788,99 @@ with R1 at 460 Ω. Each run takes about 50 s of CPU.
      - tt_0v70_25c
      - ss_0v665_125c
      - ff_0v735_m40c
-   * - Band, lock point vtune
-     - 1, 0.296 V
-     - 0, 0.292 V
-     - 3, 0.305 V
-   * - K_VCO, df/dI_tail
-     - 24.7 GHz/V, 2.07 MHz/uA
-     - 18.4 GHz/V, 1.87 MHz/uA
-     - 28.3 GHz/V, 1.93 MHz/uA
-   * - Control path, 1 to 10 MHz
-     - 80.0 Hz/sqrt(Hz)
-     - 73.2 Hz/sqrt(Hz)
-     - 76.2 Hz/sqrt(Hz)
-   * - The same without R1
-     - 46.7 Hz/sqrt(Hz)
-     - 42.6 Hz/sqrt(Hz)
-     - 45.7 Hz/sqrt(Hz)
-   * - The same, at 10 kHz
-     - 1514 Hz/sqrt(Hz)
-     - 960 Hz/sqrt(Hz)
-     - 2074 Hz/sqrt(Hz)
+   * - Lock point vtune, ring frequency there
+     - 0.2974 V, 3.7500 GHz
+     - 0.2757 V, 3.7493 GHz
+     - 0.3230 V, 3.7504 GHz
+   * - K_VCO
+     - 23.32 GHz/V
+     - 17.11 GHz/V
+     - 24.69 GHz/V
+   * - K_t, at fixed vload
+     - −1.187 MHz/uA
+     - −0.789 MHz/uA
+     - −1.521 MHz/uA
+   * - K_v, at fixed tail current
+     - 51.91 GHz/V
+     - 32.67 GHz/V
+     - 75.38 GHz/V
+   * - Both paths, 1 to 10 MHz (limit 75 at tt)
+     - 470.1 Hz/sqrt(Hz)
+     - 525.5 Hz/sqrt(Hz)
+     - 491.8 Hz/sqrt(Hz)
+   * - Tail path alone
+     - 33.6 Hz/sqrt(Hz)
+     - 22.3 Hz/sqrt(Hz)
+     - 45.5 Hz/sqrt(Hz)
+   * - vload path alone
+     - 475.4 Hz/sqrt(Hz)
+     - 528.2 Hz/sqrt(Hz)
+     - 498.7 Hz/sqrt(Hz)
+   * - Correlation of the paths
+     - −0.19
+     - −0.14
+     - −0.20
+   * - Without flicker generators
+     - 427.7 Hz/sqrt(Hz)
+     - 482.8 Hz/sqrt(Hz)
+     - 443.6 Hz/sqrt(Hz)
    * - Flicker corner
-     - 691 Hz
-     - 721 Hz
-     - 567 Hz
-   * - Share of R1, V-to-I, switch, bias
-     - 66.0, 29.1, 5.0, 0.0%
-     - 66.0, 27.9, 6.1, 0.0%
-     - 64.0, 32.0, 4.0, 0.0%
-   * - Tail devices alone
-     - 40 Hz/sqrt(Hz)
-     - 35 Hz/sqrt(Hz)
-     - 40 Hz/sqrt(Hz)
+     - 513 kHz
+     - 458 kHz
+     - 562 kHz
+   * - Share of vtoi_swing, vtoi_input, r1, tails
+     - 98.1, 0.66, 0.55, 0.23%
+     - 98.7, 0.43, 0.38, 0.07%
+     - 98.3, 0.52, 0.38, 0.45%
+   * - Share of vtoi_fixed, switch, bias
+     - 0.20, 0.14, 0.09%
+     - 0.16, 0.11, 0.10%
+     - 0.18, 0.08, 0.10%
+   * - Ring units alone, other sources
+     - 22.8, 0.0001 Hz/sqrt(Hz)
+     - 14.2, 0.0003 Hz/sqrt(Hz)
+     - 33.0, 0.0001 Hz/sqrt(Hz)
+   * - kvco_agreement
+     - 1.067
+     - 1.084
+     - 1.066
+   * - CPU
+     - 3.2 minutes
+     - 2.7 minutes
+     - 3.3 minutes
 
-R1 sets the level, at 65 Hz/sqrt(Hz) at tt as its 2.8 nV/sqrt(Hz) times K_VCO predicts. Of the rest,
-the V-to-I's diode gives 29 to 32 Hz/sqrt(Hz), which is the tails' own noise times the square root
-of the diode-to-tail ratio (0.625), Rdeg 17 to 18, the loop gate's NMOS 14 to 16 and the floor
-device 13 to 15. The bias block and the rest of the preset give less than 0.01% of the power.
-Below a few kHz the filter resistor's own noise passes to the fixed currents, which gives the
-10 kHz figures, deep inside the 8 MHz loop bandwidth.
+The control path misses the budget by a factor of about 6.3 at tt, and the swing path sets it. At
+tt the replica's tail (282 Hz/sqrt(Hz)) and load (265) lead, then the swing amplifier's four
+devices (115 to 133 each) and the replica resistor (96). Referred to vload, the vload path is 9.2
+nV/sqrt(Hz) at tt (475.4 Hz/sqrt(Hz) over K_v). The budget needs it under about 1.4 nV/sqrt(Hz) at
+the present K_v (estimate). Most of the flicker corner of about 0.5 MHz comes from the same devices,
+so 17% of the band's power at tt is flicker noise. The preset's loop gate, R1 and the V-to-I's
+input and diode give under 2% together.
 
-The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
-pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
-set no noise parameters.
+K_t is negative. At fixed vload a larger tail current raises the swing and slows the ring, and the
+ring speeds up with vtune only because the swing loop raises vload with the tail current (vload
+moves 0.76 V per volt of vtune at tt). A source that moves the tail current therefore moves the
+frequency through the two paths with opposite signs. The small negative correlation comes from the
+sources on vtail (the input, its degeneration, the diode and the fixed currents), which reach both
+paths. The former bench measured df/dI_tail with vload following (1.95 MHz/uA at tt) and gave 55.1
+Hz/sqrt(Hz) through the tail current alone, so it counted the swing loop's answer to the tail
+current but none of the swing path's own noise.
+
+The review's estimate of about 500 Hz/sqrt(Hz) took 9.09 nV/sqrt(Hz) on vload at vtune = 0.30 V
+times 54.8 GHz/V from a 5 mV step. The bench's 1 mV step gives 51.91 GHz/V at the lock point, and
+the tail path takes a little away, so the figure is 470 Hz/sqrt(Hz).
+
+The gain from vctrl to ``freq`` lies 6.6 to 8.4% above K_VCO, because K_t and K_v are slopes at the
+lock point from steps of 1 and 2 mV, while K_VCO is the secant of two ring runs 10 to 40 mV of
+vtune apart (10 mV at tt, which moves vload by 7.6 mV). The bench leaves out the charge pump and the closed loop. The flicker figures
+rest on the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters.
 
 Lowering the control path noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The attempts below were measured by the former bench, which referred the tail current alone to
+frequency through df/dI_tail with vload following. Their figures leave out the swing path's noise,
+which the present bench adds (see above).
 
 The first V-to-I had a 20-fin diode copied 16 times into every tail and a 2-fin loop gate. Four
 sizings followed, each built on the one before and each measured at tt with
@@ -904,9 +1039,10 @@ stays under 75 Hz/sqrt(Hz) once R1 gives less than 58.8 Hz/sqrt(Hz), that is wit
 375 Ω (estimate, R1's noise density scaling as the square root of its value). With R1 at 140 Ω the
 total would be about 59 Hz/sqrt(Hz) (estimate).
 
-With R1 at 130 Ω, the ring stage of unit instances and the preset string at 8k · ib, the same
-command gives the figures below (schematic, about 1 minute of CPU a corner). The control path meets
-the budget of about 75 Hz/sqrt(Hz) at every corner.
+With R1 at 130 Ω, the ring stage of unit instances and the preset string at 8k · ib, the former
+bench gave the figures below (schematic, about 1 minute of CPU a corner). Through the tail current
+alone the control path met the budget of about 75 Hz/sqrt(Hz) at every corner. With the vload path
+added, the present bench gives 470 to 525 Hz/sqrt(Hz) on the same circuit (see Figures above).
 
 .. list-table::
    :header-rows: 1
@@ -939,6 +1075,10 @@ the budget of about 75 Hz/sqrt(Hz) at every corner.
 
 Limits and known issues
 -----------------------
+
+- The control path gives 470 Hz/sqrt(Hz) of white frequency noise at tt against the 75 of the
+  ``control_path_noise`` row, nearly all of it from the replica and the swing amplifier through
+  vload. The row stands in ``signoff/pending`` until the swing path is rebuilt.
 
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
