@@ -1,6 +1,7 @@
-# control path noise post script tests
+# control path noise bench tests
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -26,23 +27,25 @@ SOURCES = {
 }
 TUNE_TAIL = 1e-2
 TUNE_LOAD = 0.64
-
-RING_LINES = {
-    "tune_first": 0.30, "vtail_first": 0.45, "vload_first": 0.29, "freq_first": 3.8e9, "tail_first": 2.02e-3,
-    "tune_second": 0.29, "vtail_second": 0.46, "vload_second": 0.28, "freq_second": 3.6e9,
-    "tail_second": 1.9e-3, "ring_kvco": RING_KVCO, "lock_tune": 0.2975, "vtail_lock": 0.455,
-    "vload_lock": 0.2875, "freq_lock": 3.75e9, "tail_lock": 2e-3, "node_lock": 0.28, "output_lock": 0.1,
-    "freq_tail_step": 3.75e9 + GAIN_TAIL * 5e-5, "tail_tail_step": 2.05e-3,
-    "freq_load_step": 3.75e9 + GAIN_TAIL * 1e-5 + GAIN_LOAD * 1e-3, "tail_load_step": 2.01e-3,
-    "tail_step": -2e-3, "load_step": 1e-3, "gain_tail": GAIN_TAIL, "gain_load": GAIN_LOAD,
-    "tail_dc": 2e-3, "vtune_dc": 0.2975,
+RING = {
+    "lock_tune": 0.2975, "ring_kvco": RING_KVCO, "vtail_lock": 0.455, "vload_lock": 0.2875,
+    "freq_lock": 3.75e9, "tail_lock": 2e-3, "node_lock": 0.28, "output_lock": 0.1,
+    "gain_tail": GAIN_TAIL, "gain_load": GAIN_LOAD,
 }
+
+
+def step_runs(gain_tail=GAIN_TAIL, gain_load=GAIN_LOAD):
+    """Four step runs whose differences give exactly these gains, the vload steps moving the tail current too."""
+    currents = {"vtail_low": (2.05e-3, 0.0), "vtail_high": (1.95e-3, 0.0),
+                "vload_low": (1.995e-3, -1e-3), "vload_high": (2.01e-3, 1e-3)}
+    return {name: {"freq": 3.75e9 + gain_tail * (tail - 2e-3) + gain_load * load, "tail": tail,
+                   "node": 0.28 + load, "output": 0.1 - load}
+            for name, (tail, load) in currents.items()}
 
 
 def known_deck(gain_tail=GAIN_TAIL, gain_load=GAIN_LOAD):
     resistance = {name: values[0] for name, values in SOURCES.items()}
     kf = 4 * BOLTZMANN * KELVIN * R1_CORNER / (resistance["r1"] * R1_CURRENT ** 2)
-    lets = "\n".join(f"let {name} = {value!r}" for name, value in RING_LINES.items())
     return f"""* known noise table
 .temp 27
 .options sparse
@@ -82,8 +85,9 @@ Hsense tail_current 0 vdrain 1
 Etail_path tail_path 0 tail_current 0 1
 Evload_path freq tail_path vload 0 1
 .control
-{lets}
-print {' '.join(RING_LINES)}
+let tail_dc = {RING['tail_lock']!r}
+let vtune_dc = {RING['lock_tune']!r}
+print tail_dc vtune_dc
 alter etail_path gain = {gain_tail:g}
 alter evload_path gain = {gain_load:g}
 noise v(freq) vin dec 20 100 1g 1
@@ -122,20 +126,12 @@ def path_levels(name):
 def known_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("known")
     print("\nrunning the known noise deck")
-    log_text, _ = ngspice.run(known_deck(), folder, "run")
+    log_text, _ = ngspice.run(known_deck(), folder, vtoi_noise.NOISE_NAME)
     return folder, log_text
 
 
-def figures_of(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    vtoi_noise.main()
-    output = capsys.readouterr().out
-    print(output)
-    return output, ngspice.printed(output)
-
-
 def copy_run(folder, log_text, target, leave_out=None):
-    (target / "run.log").write_text(log_text)
+    (target / f"{vtoi_noise.NOISE_NAME}.log").write_text(log_text)
     for name in vtoi_noise.RAW_NAMES.values():
         if name != leave_out:
             (target / name).write_bytes((folder / name).read_bytes())
@@ -169,27 +165,89 @@ def test_path_correlation_of_known_sums():
         vtoi_noise.path_correlation(4.0, 4.0, 0.0)
 
 
+def test_second_point_and_lock_point_of_known_runs():
+    assert vtoi_noise.second_tune(3.80e9) == pytest.approx(0.29, abs=1e-12)
+    assert vtoi_noise.second_tune(3.60e9) == pytest.approx(0.31, abs=1e-12)
+    assert vtoi_noise.second_tune(3.45e9) == pytest.approx(0.315, abs=1e-12)
+    assert vtoi_noise.second_tune(2.50e9) == pytest.approx(0.34, abs=1e-12)
+    first, second = (0.30, {"freq": 3.8e9}), (0.29, {"freq": 3.6e9})
+    for pair in ((first, second), (second, first)):
+        kvco, tune = vtoi_noise.lock_point(*pair)
+        assert kvco == pytest.approx(20e9, rel=1e-9)
+        assert tune == pytest.approx(0.2975, abs=1e-9)
+    with pytest.raises(ValueError, match="does not rise"):
+        vtoi_noise.lock_point((0.30, {"freq": 3.6e9}), (0.29, {"freq": 3.8e9}))
+    with pytest.raises(ValueError, match="from both ring runs"):
+        vtoi_noise.lock_point((0.30, {"freq": 3.2e9}), (0.31, {"freq": 3.21e9}))
+
+
 def test_step_gains_in_both_signs():
     for gain_tail in (GAIN_TAIL, -GAIN_TAIL):
         for gain_load in (GAIN_LOAD, -GAIN_LOAD):
-            values = dict(RING_LINES, gain_tail=gain_tail, gain_load=gain_load)
-            values["freq_tail_step"] = 3.75e9 + gain_tail * 5e-5
-            values["freq_load_step"] = 3.75e9 + gain_tail * 1e-5 + gain_load * 1e-3
-            gains = vtoi_noise.step_gains(values)
+            gains = vtoi_noise.step_gains(step_runs(gain_tail, gain_load))
             print(f"set {gain_tail:.3g}, {gain_load:.3g}: found {gains['gain_tail']:.6g}, {gains['gain_load']:.6g}")
             assert gains["gain_tail"] == pytest.approx(gain_tail, rel=1e-9)
             assert gains["gain_load"] == pytest.approx(gain_load, rel=1e-9)
+    gains = vtoi_noise.step_gains(step_runs())
+    assert gains["tail_lock"] == pytest.approx(2.00125e-3, rel=1e-12)
+    assert gains["freq_lock"] == pytest.approx(3.75e9 + GAIN_TAIL * 1.25e-6, rel=1e-12)
+    assert gains["node_lock"] == pytest.approx(0.28, rel=1e-12)
+    assert gains["output_lock"] == pytest.approx(0.1, rel=1e-12)
 
 
-def test_step_gains_refuse_a_garbled_or_unmeasurable_step():
-    with pytest.raises(ValueError, match="deck used gain_load"):
-        vtoi_noise.step_gains(dict(RING_LINES, gain_load=2 * GAIN_LOAD))
-    with pytest.raises(ValueError, match="deck used gain_tail"):
-        vtoi_noise.step_gains(dict(RING_LINES, gain_tail=-GAIN_TAIL))
+def test_step_gains_refuse_an_unmeasurable_step():
+    runs = step_runs()
+    runs["vload_high"]["freq"] = runs["vload_low"]["freq"] + 1e6
     with pytest.raises(ValueError, match="too little"):
-        vtoi_noise.step_gains(dict(RING_LINES, freq_load_step=3.751e9))
+        vtoi_noise.step_gains(runs)
+    runs = step_runs()
+    runs["vtail_low"]["tail"] = runs["vtail_high"]["tail"] + 1e-6
     with pytest.raises(ValueError, match="too little"):
-        vtoi_noise.step_gains(dict(RING_LINES, tail_tail_step=2.001e-3))
+        vtoi_noise.step_gains(runs)
+    with pytest.raises(ValueError, match="not positive"):
+        vtoi_noise.step_gains(step_runs(), load_step=0.0)
+    runs = step_runs()
+    for run in runs.values():
+        run["freq"] *= 1.05
+    with pytest.raises(ValueError, match="at the lock point"):
+        vtoi_noise.step_gains(runs)
+
+
+def test_ring_and_noise_logs_are_read_and_checked():
+    good = "ring_freq = 3.7e9\nring_tail = 2.0e-3\nring_node = 0.28\nring_output = 0.1\n"
+    values = vtoi_noise.ring_values(good, "ring_test")
+    assert values == {"freq": 3.7e9, "tail": 2.0e-3, "node": 0.28, "output": 0.1}
+    with pytest.raises(ngspice.SimulationError, match="ring_node"):
+        vtoi_noise.ring_values(good.replace("ring_node", "ring_nod"), "ring_test")
+    with pytest.raises(ngspice.SimulationError, match="ring_freq"):
+        vtoi_noise.ring_values(good + ".meas tran ring_freq failed!\n", "ring_test")
+    with pytest.raises(ValueError, match="band is wrong"):
+        vtoi_noise.ring_values(good.replace("3.7e9", "2.9e9"), "ring_test")
+    with pytest.raises(ValueError, match="no tail current"):
+        vtoi_noise.ring_values(good.replace("2.0e-3", "-2.0e-3"), "ring_test")
+
+    noise = "tail_dc = 2.0e-3\nvtune_dc = 0.2975\n"
+    assert vtoi_noise.noise_values(noise, RING) == {"tail_dc": 2.0e-3, "vtune_dc": 0.2975}
+    with pytest.raises(ngspice.SimulationError, match="tail_dc"):
+        vtoi_noise.noise_values("vtune_dc = 0.2975\n", RING)
+    with pytest.raises(ValueError, match="not at the lock point"):
+        vtoi_noise.noise_values(noise.replace("0.2975", "0.31"), RING)
+    with pytest.raises(ValueError, match="tail units"):
+        vtoi_noise.noise_values(noise.replace("2.0e-3", "2.2e-3"), RING)
+
+
+def test_decks_use_the_ring_units_and_the_measured_gains(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = vtoi_noise.noise_deck(RING)
+    assert len(re.findall(r"^Xtail_unit\d+ vdd vtail tails ring_tail_unit$", deck, re.MULTILINE)) == 40
+    assert len(re.findall(r"^Xload_unit\d+ outputs vload 0 ring_load_unit$", deck, re.MULTILINE)) == 40
+    assert f"Etail_path tail_path 0 tail_current 0 {GAIN_TAIL:.12g}" in deck
+    assert f"Evload_path freq tail_path vload 0 {GAIN_LOAD:.12g}" in deck
+    assert "vfeed feed 0 0.2975" in deck and "vdrain tails 0 0.28" in deck
+    assert all(f"write {name}" in deck for name in vtoi_noise.RAW_NAMES.values())
+    ring = vtoi_noise.ring_deck(0.456, 0.2915)
+    assert "vtail_held htail 0 0.456" in ring and "vload_held hload 0 0.2915" in ring
 
 
 def test_devices_fall_into_their_groups():
@@ -212,9 +270,11 @@ def test_devices_fall_into_their_groups():
 
 # known table from ngspice
 
-def test_known_deck_adds_the_paths_with_their_signs(known_run, monkeypatch, capsys):
+def test_known_deck_adds_the_paths_with_their_signs(known_run, capsys):
     folder, _ = known_run
-    output, figures = figures_of(folder, monkeypatch, capsys)
+    figures = vtoi_noise.report(folder, RING)
+    output = capsys.readouterr().out
+    print(output)
     levels = {name: path_levels(name) for name in SOURCES}
     band = np.logspace(6, 7, 21)
     flicker_factor = np.mean(1 + R1_CORNER / band)
@@ -256,52 +316,47 @@ def test_known_deck_adds_the_paths_with_their_signs(known_run, monkeypatch, caps
     assert figures["gain_tail_mhz_per_ua"] == pytest.approx(GAIN_TAIL / 1e12, rel=1e-9)
     assert figures["gain_load_ghz_per_v"] == pytest.approx(GAIN_LOAD / 1e9, rel=1e-9)
     assert figures["lock_tune_v"] == pytest.approx(0.2975, rel=1e-9)
-    assert figures["cpu_minutes"] > 0
 
 
-def test_output_with_a_swapped_gain_sign_fails(tmp_path, monkeypatch):
+def test_output_with_a_swapped_gain_sign_fails(tmp_path):
     print("\nrunning the known deck with the tail gain's sign swapped")
-    ngspice.run(known_deck(gain_tail=-GAIN_TAIL), tmp_path, "run")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ngspice.run(known_deck(gain_tail=-GAIN_TAIL), tmp_path, vtoi_noise.NOISE_NAME)
     with pytest.raises(ValueError, match="a gain is wrong"):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
 
 
-def test_missing_table_fails(known_run, tmp_path, monkeypatch):
+def test_missing_table_fails(known_run, tmp_path):
     folder, log_text = known_run
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for name in vtoi_noise.RAW_NAMES.values():
         copy_run(folder, log_text, tmp_path, leave_out=name)
         (tmp_path / name).unlink(missing_ok=True)
         with pytest.raises(FileNotFoundError, match=name):
-            vtoi_noise.main()
+            vtoi_noise.report(tmp_path, RING)
 
 
-def test_truncated_table_fails(known_run, tmp_path, monkeypatch):
+def test_truncated_table_fails(known_run, tmp_path):
     folder, log_text = known_run
     copy_run(folder, log_text, tmp_path)
     data = (folder / "vtoi_noise_vload.raw").read_bytes()
     (tmp_path / "vtoi_noise_vload.raw").write_bytes(data[: len(data) - 400])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(ValueError, match="data bytes"):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
 
 
-def test_garbled_tables_fail(known_run, tmp_path, monkeypatch):
+def test_garbled_tables_fail(known_run, tmp_path):
     folder, log_text = known_run
     copy_run(folder, log_text, tmp_path)
     data = (folder / "vtoi_noise.raw").read_bytes()
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
     # Drop the total spectrum
     (tmp_path / "vtoi_noise.raw").write_bytes(data.replace(b"onoise_spectrum", b"onoise_spectrux", 1))
     with pytest.raises(ValueError, match="onoise_spectrum"):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
 
     # Break the variable list
     (tmp_path / "vtoi_noise.raw").write_bytes(data.replace(b"\t1\t", b"\t7\t", 1))
     with pytest.raises(ValueError, match="garbled"):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
 
     # Make the parts miss the total
     header_end = data.index(b"Binary:\n") + len(b"Binary:\n")
@@ -314,36 +369,23 @@ def test_garbled_tables_fail(known_run, tmp_path, monkeypatch):
         table[offset:offset + 8] = np.array([1e-9]).tobytes()
     (tmp_path / "vtoi_noise.raw").write_bytes(bytes(table))
     with pytest.raises(ValueError, match="miss the total"):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
 
 
-def test_swapped_tables_fail(known_run, tmp_path, monkeypatch):
+def test_swapped_tables_fail(known_run, tmp_path):
     folder, log_text = known_run
     copy_run(folder, log_text, tmp_path)
     (tmp_path / "vtoi_noise.raw").write_bytes((folder / "vtoi_noise_tail.raw").read_bytes())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        vtoi_noise.main()
+    with pytest.raises(ValueError, match="a gain is wrong"):
+        vtoi_noise.report(tmp_path, RING)
 
 
-def test_missing_or_garbled_ring_values_fail(known_run, tmp_path, monkeypatch):
+def test_missing_noise_log_fails(known_run, tmp_path):
     folder, log_text = known_run
     copy_run(folder, log_text, tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    cases = [
-        (log_text.replace("gain_load =", "gain_loadx ="), ngspice.SimulationError, "gain_load"),
-        (log_text.replace("freq_second = 3.6", "freq_second = 1.6"), ValueError, "band is wrong"),
-        (log_text.replace("freq_lock = 3.75", "freq_lock = 3.85"), ValueError, "lock point"),
-        (log_text.replace("gain_tail = -1.2", "gain_tail = -2.4"), ValueError, "deck used gain_tail"),
-        (log_text.replace("ring_kvco = 2", "ring_kvco = 4"), ValueError, "a gain is wrong"),
-        (log_text.replace("tail_dc = 2", "tail_dc = 3"), ValueError, "tail units"),
-        (log_text.replace("Total analysis time", "Total analysis tim"), ngspice.SimulationError, "analysis"),
-    ]
-    for text, error, match in cases:
-        assert text != log_text, match
-        (tmp_path / "run.log").write_text(text)
-        with pytest.raises(error, match=match):
-            vtoi_noise.main()
-    (tmp_path / "run.log").unlink()
+    (tmp_path / f"{vtoi_noise.NOISE_NAME}.log").unlink()
     with pytest.raises(FileNotFoundError):
-        vtoi_noise.main()
+        vtoi_noise.report(tmp_path, RING)
+    (tmp_path / f"{vtoi_noise.NOISE_NAME}.log").write_text(log_text.replace("tail_dc =", "tail_dcx ="))
+    with pytest.raises(ngspice.SimulationError, match="tail_dc"):
+        vtoi_noise.report(tmp_path, RING)

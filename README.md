@@ -258,9 +258,9 @@ would change them (see `doc/controller.rst`).
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top |
-| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`) and the post scripts of the decks (`divider_bench`, `vtoi_noise`) |
+| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `vtoi_noise`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`) and the post script of the divider deck (`divider_bench`) |
 | model/ | the behavioural loop: Verilog-A oscillator and the XSPICE deck |
-| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`, `vtoi_noise.sp`) |
+| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`) |
 | tests/ | pytest files, decks in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, oscillator range, controller rules, design failures |
