@@ -164,7 +164,7 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        bypass at start-up, and the preset's loop gate has 256 fins a side. R1 went from 460 to
        130 Ω with a pump unit 2.75 times larger. Through the tail current alone the control path
        gave 55.1 Hz/√Hz at tt against a budget of about 75 (schematic, former ``vtoi_noise``
-       bench). With vload counted it is 470 Hz/√Hz (DR-32).
+       bench). With vload counted it is 464 Hz/√Hz (DR-32).
      - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares) at every corner, and
        the V-to-I start-up test in ``tests/test_bias.py``. Row jitter.
    * - DR-22
@@ -267,7 +267,7 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - Bench fixed, design not yet. The ``vtoi_noise`` bench forms K_t · i_tail + K_v · v(vload)
        inside its ``.noise`` run, with both gains from held ring runs at the lock point, and gives
-       470 Hz/sqrt(Hz) at tt (ss 525, ff 492, schematic), 98% of it from the replica and the swing
+       464 Hz/sqrt(Hz) at tt (ss 518, ff 487, schematic), 98% of it from the replica and the swing
        amplifier. A quieter swing path is still needed.
      - ``vtoi_noise`` bench at every corner; project row ``control_path_noise`` (pending); row
        ``cupll:spec:jitter``.

@@ -193,9 +193,15 @@ Control path noise eight times the budget
 Swing path noise unseen by the noise bench
    The noise bench referred the tail current alone to frequency, through df/dI_tail measured with
    vload following, so it gave 55.1 Hz/sqrt(Hz) at tt and never saw the replica and the swing
-   amplifier, whose noise reaches the ring through vload at about 52 GHz/V. The bench now forms
-   K_t · i_tail + K_v · v(vload) inside its ``.noise`` run and gives 470 Hz/sqrt(Hz) at tt. The
+   amplifier, whose noise reaches the ring through vload at about 51 GHz/V. The bench now forms
+   K_t · i_tail + K_v · v(vload) inside its ``.noise`` run and gives 464 Hz/sqrt(Hz) at tt. The
    swing path itself is still to be made quieter.
+
+Noise bench slowed by its own control path
+   With the held ring and the noise deck's control path in one deck, every ring transient also
+   evaluated the static bias block, pump, preset, V-to-I and 80 ring units at each time step, so a
+   corner took 3.7 CPU minutes, 72% of it in those idle devices (9.8 against 35 s for one transient
+   at tt). The ring runs now have decks of their own, and a corner takes 1.3 to 1.5 CPU minutes.
 
 Fixed currents still low after the filter bypass
    The first bypass tied the 20 pF filter node to the 10 uA floor reference, which charged it at

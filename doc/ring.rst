@@ -647,12 +647,11 @@ Control path noise
 ------------------
 
 The ``vtoi_noise`` bench finds the white frequency noise that the control path puts on the ring at
-the 3.75 GHz lock point. It is a plain deck, ``benches/vtoi_noise.sp``, with the post script
-``cupll/vtoi_noise.py``. The project row ``control_path_noise`` reads its ``control_white_hz`` at
-tt and allows at most 75 Hz/sqrt(Hz), the control path's part of the jitter budget. Run it one
-corner at a time::
+the 3.75 GHz lock point. It is a Python bench, ``cupll/vtoi_noise.py``, that writes and runs its
+own decks. The project row ``control_path_noise`` reads its ``control_white_hz`` at tt and allows
+at most 75 Hz/sqrt(Hz), the control path's part of the jitter budget. Run it one corner at a time::
 
-   signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c
+   CUPLL_WORKERS=2 signoff sim signoff/cupll.toml vtoi_noise --corner tt_0v70_25c
 
 The ring's frequency follows both outputs of the V-to-I. vtail sets the tail current, and vload
 sets the resistance of the triode loads and with it the swing. Many sources move both: the diode's
@@ -668,44 +667,50 @@ reports each device's contribution through both paths with their signs.
 Ring runs
 ~~~~~~~~~
 
-The deck holds a copy of the ring whose vtail and vload come from ideal sources, in the band of the
-3.75 GHz point (band 1 at tt, 0 at ss and 3 at ff, as in the loop bench's presets). Each run takes
-eight periods after 6 ns and the mean supply current of the five stages, which is the tail current.
+Each ring run holds a copy of the ring with vtail and vload on ideal sources, in the band of the
+3.75 GHz point (band 1 at tt, 0 at ss and 3 at ff, as in the loop bench's presets). It takes eight
+periods after 6 ns, the mean supply current of the five stages (the tail current), the mean tail
+node of stage 1 and the mean output level. The levels come from an operating point of the control
+path below, loaded as the ring loads it.
 
-1. An operating point of the control path at vtune = 0.30 V gives vtail and vload, and the ring
-   runs held at those levels.
-2. The same at a second vtune, 10 to 40 mV toward 3.75 GHz. The line through both runs gives K_VCO
-   and the lock point.
-3. At the lock point's levels the ring runs three times: as it is, with vtail 2 mV lower, and with
-   vload 1 mV higher. K_t is the frequency change over the tail current change of the vtail step.
-   The vload step also moves the tail current a little (through the tail node), so K_v is its
-   frequency change less K_t times that current change, over 1 mV.
+1. The ring runs at the levels of vtune = 0.30 V, and again at a second vtune 10 to 40 mV toward
+   3.75 GHz. The line through both gives K_VCO and the lock point.
+2. At the lock point's levels the ring runs four times, two at a time: with vtail 2 mV lower and
+   higher, and with vload 1 mV lower and higher. K_t is the frequency difference of the vtail pair
+   over its tail current difference. The vload pair also moves the tail current a little (through
+   the tail node), so K_v is its frequency difference less K_t times that current difference, over
+   2 mV.
+3. The means of the four runs stand for a run at the lock point's own levels, because the steps are
+   symmetric. They give the lock frequency, the tail current and the drain levels of the noise deck.
+
+The central differences matter. In earlier runs at tt with one-sided steps from a run at the lock
+point, K_t came out as −1.187 MHz/uA with vtail 2 mV lower and −1.393 MHz/uA with vtail 2 mV
+higher, because the frequency is strongly curved in the tail current at fixed vload. Their mean
+matches the −1.289 MHz/uA of the central difference.
 
 Noise runs
 ~~~~~~~~~~
 
-A second copy of the control path holds the bias block, the idle pump that feeds the preset's
-string, the preset with ``sel_loop`` high, the V-to-I and the loop filter. vtail drives the 40
-``ring_tail_unit`` instances of the five stages, whose drains sit at the ring's mean tail node, and
-vload drives the gates of the 40 ``ring_load_unit`` instances, whose drains sit at the ring's mean
-output level. Both levels come from the lock point run. A current sense on the tails' drain source
-and two voltage-controlled sources in series give the node ``freq``, in Hz, once the ring runs have
-set the two gains. The deck runs ``.noise`` of v(freq) three times: with both gains, with K_v set to
-zero (the tail path alone) and with K_t set to zero (the vload path alone).
+The noise deck holds the bias block, the idle pump that feeds the preset's string, the preset with
+``sel_loop`` high, the V-to-I and the loop filter. vtail drives the 40 ``ring_tail_unit`` instances
+of the five stages, whose drains sit at the ring's mean tail node, and vload drives the gates of the
+40 ``ring_load_unit`` instances, whose drains sit at the ring's mean output level. A current sense
+on the tails' drain source and two voltage-controlled sources in series, which carry K_t and K_v,
+form the node ``freq`` in Hz. The deck runs ``.noise`` of v(freq) three times: with both gains, with
+K_v set to zero (the tail path alone) and with K_t set to zero (the vload path alone).
 
 The loop filter's ground carries the noise input, so the input-referred noise is that at vctrl. A 1
-GH inductor sets vctrl to the lock point without adding noise. The deck uses ``.options sparse``,
+GH inductor sets vctrl to the lock point without adding noise. The decks use ``.options sparse``,
 because KLU breaks ``.noise``.
 
-The post script fails on a missing, truncated or garbled table, on device contributions that miss
-the total by more than 2%, and on a missing or non-finite value in the log. It also fails when the
-ring runs sit more than 20% from 3.75 GHz, the lock point run more than 1% from it, a step moves the
-ring or the tail current by less than 0.2%, the tail units in the noise run carry a current more
-than 3% from the ring's, or the gains that the deck applied differ from those recomputed from its
-runs. The gain from vctrl to ``freq`` in the ``.noise`` run must lie within 20% of the ring runs'
-K_VCO, which catches a wrong sign or scale in either gain. ``tests/test_vtoi_noise.py`` checks the
-figures against a deck of known resistor noise, in which one source reaches the two paths with
-opposite signs and another with the same sign.
+The bench fails on a missing, truncated or garbled table, on device contributions that miss the
+total by more than 2%, and on a missing or non-finite value in a log. It also fails when a ring run
+sits more than 20% from 3.75 GHz or the lock point more than 1% from it, when a step moves the ring
+or the tail current by less than 0.2%, and when the tail units of the noise deck carry a current
+more than 3% from the ring's. The gain from vctrl to ``freq`` in the noise deck must lie within 20%
+of the ring runs' K_VCO, which catches a wrong sign or scale in either gain.
+``tests/test_vtoi_noise.py`` checks the figures against a deck of known resistor noise, in which one
+source reaches the two paths with opposite signs and another with the same sign.
 
 Sources are grouped by name, and the first group that matches is taken.
 
@@ -737,7 +742,7 @@ Sources are grouped by name, and the first group that matches is taken.
 
 Because any instance or device name below ``xvtoi`` can carry the role, unit instances such as
 ``xrep_tail3`` keep their group. The ``other`` group counts against the control path, and the
-script lists each of its sources above 0.01 Hz/sqrt(Hz). The ring's own units do not count, because
+bench lists each of its sources above 0.01 Hz/sqrt(Hz). The ring's own units do not count, because
 the ring has a jitter budget of its own.
 
 .. list-table::
@@ -772,13 +777,13 @@ the ring has a jitter budget of its own.
    * - ``vtail_lock_v``, ``vload_lock_v``, ``tail_lock_ma``
      - the control levels and the tail current at the lock point
    * - ``cpu_minutes``
-     - ngspice's analysis time and the post script's own CPU time
+     - CPU time of the bench and its ngspice runs
 
 Figures
 ~~~~~~~
 
 The table gives the schematic figures of the V-to-I with its single-device replica and swing
-amplifier, from the command above at each corner on commit 71ec4d4.
+amplifier, from the command above at each corner on commit d30eefb.
 
 .. list-table::
    :header-rows: 1
@@ -789,73 +794,73 @@ amplifier, from the command above at each corner on commit 71ec4d4.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - Lock point vtune, ring frequency there
-     - 0.2974 V, 3.7500 GHz
-     - 0.2757 V, 3.7493 GHz
-     - 0.3230 V, 3.7504 GHz
+     - 0.2974 V, 3.7536 GHz
+     - 0.2757 V, 3.7518 GHz
+     - 0.3230 V, 3.7549 GHz
    * - K_VCO
      - 23.32 GHz/V
      - 17.11 GHz/V
      - 24.69 GHz/V
    * - K_t, at fixed vload
-     - −1.187 MHz/uA
-     - −0.789 MHz/uA
-     - −1.521 MHz/uA
+     - −1.289 MHz/uA
+     - −0.894 MHz/uA
+     - −1.609 MHz/uA
    * - K_v, at fixed tail current
-     - 51.91 GHz/V
-     - 32.67 GHz/V
-     - 75.38 GHz/V
+     - 51.29 GHz/V
+     - 32.23 GHz/V
+     - 74.63 GHz/V
    * - Both paths, 1 to 10 MHz (limit 75 at tt)
-     - 470.1 Hz/sqrt(Hz)
-     - 525.5 Hz/sqrt(Hz)
-     - 491.8 Hz/sqrt(Hz)
+     - 464.1 Hz/sqrt(Hz)
+     - 518.2 Hz/sqrt(Hz)
+     - 486.6 Hz/sqrt(Hz)
    * - Tail path alone
-     - 33.6 Hz/sqrt(Hz)
-     - 22.3 Hz/sqrt(Hz)
-     - 45.5 Hz/sqrt(Hz)
+     - 36.5 Hz/sqrt(Hz)
+     - 25.2 Hz/sqrt(Hz)
+     - 48.2 Hz/sqrt(Hz)
    * - vload path alone
-     - 475.4 Hz/sqrt(Hz)
-     - 528.2 Hz/sqrt(Hz)
-     - 498.7 Hz/sqrt(Hz)
+     - 469.7 Hz/sqrt(Hz)
+     - 521.2 Hz/sqrt(Hz)
+     - 493.8 Hz/sqrt(Hz)
    * - Correlation of the paths
      - −0.19
      - −0.14
      - −0.20
    * - Without flicker generators
-     - 427.7 Hz/sqrt(Hz)
-     - 482.8 Hz/sqrt(Hz)
-     - 443.6 Hz/sqrt(Hz)
+     - 422.1 Hz/sqrt(Hz)
+     - 476.1 Hz/sqrt(Hz)
+     - 438.9 Hz/sqrt(Hz)
    * - Flicker corner
-     - 513 kHz
-     - 458 kHz
-     - 562 kHz
+     - 515 kHz
+     - 459 kHz
+     - 564 kHz
    * - Share of vtoi_swing, vtoi_input, r1, tails
-     - 98.1, 0.66, 0.55, 0.23%
-     - 98.7, 0.43, 0.38, 0.07%
-     - 98.3, 0.52, 0.38, 0.45%
+     - 98.2, 0.59, 0.49, 0.28%
+     - 98.8, 0.38, 0.33, 0.10%
+     - 98.3, 0.46, 0.33, 0.51%
    * - Share of vtoi_fixed, switch, bias
-     - 0.20, 0.14, 0.09%
-     - 0.16, 0.11, 0.10%
-     - 0.18, 0.08, 0.10%
+     - 0.19, 0.13, 0.09%
+     - 0.15, 0.10, 0.10%
+     - 0.17, 0.07, 0.10%
    * - Ring units alone, other sources
-     - 22.8, 0.0001 Hz/sqrt(Hz)
-     - 14.2, 0.0003 Hz/sqrt(Hz)
-     - 33.0, 0.0001 Hz/sqrt(Hz)
+     - 24.7, 0.0001 Hz/sqrt(Hz)
+     - 16.1, 0.0003 Hz/sqrt(Hz)
+     - 35.0, 0.0001 Hz/sqrt(Hz)
    * - kvco_agreement
-     - 1.067
-     - 1.084
-     - 1.066
+     - 0.994
+     - 1.004
+     - 0.993
    * - CPU
-     - 3.2 minutes
-     - 2.7 minutes
-     - 3.3 minutes
+     - 1.5 minutes
+     - 1.3 minutes
+     - 1.5 minutes
 
-The control path misses the budget by a factor of about 6.3 at tt, and the swing path sets it. At
-tt the replica's tail (282 Hz/sqrt(Hz)) and load (265) lead, then the swing amplifier's four
-devices (115 to 133 each) and the replica resistor (96). Referred to vload, the vload path is 9.2
-nV/sqrt(Hz) at tt (475.4 Hz/sqrt(Hz) over K_v). The budget needs it under about 1.4 nV/sqrt(Hz) at
+The control path misses the budget by a factor of about 6.2 at tt, and the swing path sets it. At
+tt the replica's tail (279 Hz/sqrt(Hz)) and load (262) lead, then the swing amplifier's four
+devices (114 to 131 each) and the replica resistor (95). Referred to vload, the vload path is 9.2
+nV/sqrt(Hz) at tt (469.7 Hz/sqrt(Hz) over K_v). The budget needs it under about 1.5 nV/sqrt(Hz) at
 the present K_v (estimate). Most of the flicker corner of about 0.5 MHz comes from the same devices,
 so 17% of the band's power at tt is flicker noise. The preset's loop gate, R1 and the V-to-I's
-input and diode give under 2% together.
+input and diode give under 1.3% together.
 
 K_t is negative. At fixed vload a larger tail current raises the swing and slows the ring, and the
 ring speeds up with vtune only because the swing loop raises vload with the tail current (vload
@@ -867,13 +872,12 @@ Hz/sqrt(Hz) through the tail current alone, so it counted the swing loop's answe
 current but none of the swing path's own noise.
 
 The review's estimate of about 500 Hz/sqrt(Hz) took 9.09 nV/sqrt(Hz) on vload at vtune = 0.30 V
-times 54.8 GHz/V from a 5 mV step. The bench's 1 mV step gives 51.91 GHz/V at the lock point, and
-the tail path takes a little away, so the figure is 470 Hz/sqrt(Hz).
+times 54.8 GHz/V from a 5 mV step. The bench's 1 mV steps give 51.29 GHz/V at the lock point, and
+the tail path takes a little away, so the figure is 464 Hz/sqrt(Hz).
 
-The gain from vctrl to ``freq`` lies 6.6 to 8.4% above K_VCO, because K_t and K_v are slopes at the
-lock point from steps of 1 and 2 mV, while K_VCO is the secant of two ring runs 10 to 40 mV of
-vtune apart (10 mV at tt, which moves vload by 7.6 mV). The bench leaves out the charge pump and the closed loop. The flicker figures
-rest on the BSIM-CMG defaults, because the ASAP7 cards set no noise parameters.
+The gain from vctrl to ``freq`` agrees with K_VCO within 0.8%. The bench leaves out the charge pump
+and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards set
+no noise parameters.
 
 Lowering the control path noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1042,7 +1046,7 @@ total would be about 59 Hz/sqrt(Hz) (estimate).
 With R1 at 130 Ω, the ring stage of unit instances and the preset string at 8k · ib, the former
 bench gave the figures below (schematic, about 1 minute of CPU a corner). Through the tail current
 alone the control path met the budget of about 75 Hz/sqrt(Hz) at every corner. With the vload path
-added, the present bench gives 470 to 525 Hz/sqrt(Hz) on the same circuit (see Figures above).
+added, the present bench gives 464 to 518 Hz/sqrt(Hz) on the same circuit (see Figures above).
 
 .. list-table::
    :header-rows: 1
@@ -1076,7 +1080,7 @@ added, the present bench gives 470 to 525 Hz/sqrt(Hz) on the same circuit (see F
 Limits and known issues
 -----------------------
 
-- The control path gives 470 Hz/sqrt(Hz) of white frequency noise at tt against the 75 of the
+- The control path gives 464 Hz/sqrt(Hz) of white frequency noise at tt against the 75 of the
   ``control_path_noise`` row, nearly all of it from the replica and the swing amplifier through
   vload. The row stands in ``signoff/pending`` until the swing path is rebuilt.
 

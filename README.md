@@ -46,7 +46,7 @@ not built yet and stand in `signoff/pending`.
 | static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
 | bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.82 to 7.59 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 7ee9e69) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
-| control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 470 Hz/sqrt(Hz), missed (ss 525, ff 492), from the swing path through vload | tt_0v70_25c | schematic | vtoi_noise bench |
+| control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 464 Hz/sqrt(Hz), missed (ss 518, ff 487), from the swing path through vload | tt_0v70_25c | schematic | vtoi_noise bench |
 | cold_start | 5 us | not built (model with controller) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
 | logic_bench, logic_reset, loss_of_reference, flow_* | | not built (controller) | | | |
@@ -185,7 +185,7 @@ bench ran at every corner at once, so each figure carries the load of the others
 
 The tests are not timed apart in the run. Their figure is from `time make test` on the same commit,
 outside it. The benches calibration and loop_full carry no row, so signoff does not run them in
-CI. The vtoi_noise bench carries the row control_path_noise and takes about 3.2 CPU minutes at tt
+CI. The vtoi_noise bench carries the row control_path_noise and takes about 1.5 CPU minutes at tt
 (`signoff sim`). At ff the ring mismatch bench stopped in that run, because seed 1 found no transient
 operating point at the preset's input node (see the design failures), and its rows stayed open. With
 a nodeset on that node it ran through in a separate `CUPLL_WORKERS=4 signoff sim` at ff in 36.4 CPU
