@@ -1,33 +1,18 @@
-* threshold-step bias
+* beta-multiplier bias
 
-* Each current is a threshold step between two flavours over a resistor, so it follows 1/R
-* alone and vswing, a resistor ratio times that step, is flat over the corners. Every matched
-* device is a group of units with its own source resistor, so the 15 mV offsets of the units
-* average and act against the whole step, not against nVt.
-
-* NMOS reference unit
-.subckt bias_ndiode d vss fins=1
-Nd d d vss vss nmos_rvt l=40n nfin={fins} $ rvt sits 131 mV above the slvt cells at equal current density
-.ends bias_ndiode
-
-* NMOS cell unit
-.subckt bias_ncell d g vss fins=2 res=100k
-Nc d g s vss nmos_slvt l=40n nfin={fins} $ run at the density of the reference units
+* NMOS unit
+.subckt bias_nunit d g vss fins=2 res=116k
+Nn d g s vss nmos_slvt l=40n nfin={fins}
 Rs s vss {res*res_scale}
 Cw_s s vss {wire_cap}
-.ends bias_ncell
+.ends bias_nunit
 
-* PMOS reference unit
-.subckt bias_pdiode d vdd fins=1
-Nd d d vdd vdd pmos_sram l=40n nfin={fins} $ sram sits 157 mV above the slvt cells at equal current density
-.ends bias_pdiode
-
-* PMOS cell unit
-.subckt bias_pcell d g vdd vss fins=2 res=30k
-Nc d g s vdd pmos_slvt l=40n nfin={fins} $ run at the density of the reference units
+* PMOS unit
+.subckt bias_punit d g vdd vss fins=48 res=259k
+Np d g s vdd pmos_slvt l=40n nfin={fins}
 Rs vdd s {res*res_scale}
 Cw_s s vss {wire_cap}
-.ends bias_pcell
+.ends bias_punit
 
 .subckt bias vdd vss en ib_vtoi ib_cp vswing
 
@@ -35,56 +20,66 @@ Cw_s s vss {wire_cap}
 Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nen_n enb en vss vss nmos_lvt l=20n nfin=1 $ logic only
 
-* NMOS reference, 16 units of 1 fin at 10 uA
-Xnd1 nbias vss bias_ndiode
-Xnd2 nbias vss bias_ndiode
-Xnd3 nbias vss bias_ndiode
-Xnd4 nbias vss bias_ndiode
-Xnd5 nbias vss bias_ndiode
-Xnd6 nbias vss bias_ndiode
-Xnd7 nbias vss bias_ndiode
-Xnd8 nbias vss bias_ndiode
-Xnd9 nbias vss bias_ndiode
-Xnd10 nbias vss bias_ndiode
-Xnd11 nbias vss bias_ndiode
-Xnd12 nbias vss bias_ndiode
-Xnd13 nbias vss bias_ndiode
-Xnd14 nbias vss bias_ndiode
-Xnd15 nbias vss bias_ndiode
-Xnd16 nbias vss bias_ndiode
+* 1x core device, 9 units
+* The long channel puts it near moderate inversion, so its source-gate voltage, which sets the
+* complementary current in R2, is large against the 15 mV offsets and falls gently with temperature.
+Np1_1 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_2 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_3 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_4 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_5 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_6 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_7 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_8 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_9 drive core vdd vdd pmos_slvt l=300n nfin=1
 
-* PMOS reference, 8 units of 2 fins at 10 uA
-Xpd1 pbias vdd bias_pdiode fins=2
-Xpd2 pbias vdd bias_pdiode fins=2
-Xpd3 pbias vdd bias_pdiode fins=2
-Xpd4 pbias vdd bias_pdiode fins=2
-Xpd5 pbias vdd bias_pdiode fins=2
-Xpd6 pbias vdd bias_pdiode fins=2
-Xpd7 pbias vdd bias_pdiode fins=2
-Xpd8 pbias vdd bias_pdiode fins=2
+* Kx core device, 4 units
+* Each unit has 48 fins at l=40n against 1 fin at l=300n, and its resistor takes the difference of
+* the two source-gate voltages, about 0.2 V.
+Xp2_1 nbias core vdd vss bias_punit
+Xp2_2 nbias core vdd vss bias_punit
+Xp2_3 nbias core vdd vss bias_punit
+Xp2_4 nbias core vdd vss bias_punit
 
-* core loop
-* Each side feeds the other's reference, so the loop gain is large at low current and falls to one
-* where the cells' resistors take the whole threshold step.
-Xcore_n1 pbias nbias vss bias_ncell fins=4 res=52k
-Xcore_n2 pbias nbias vss bias_ncell fins=4 res=52k
-Xcore_n3 pbias nbias vss bias_ncell fins=4 res=52k
-Xcore_n4 pbias nbias vss bias_ncell fins=4 res=52k
-Xcore_p1 nbias pbias vdd vss bias_pcell fins=4 res=62k
-Xcore_p2 nbias pbias vdd vss bias_pcell fins=4 res=62k
-Xcore_p3 nbias pbias vdd vss bias_pcell fins=4 res=62k
-Xcore_p4 nbias pbias vdd vss bias_pcell fins=4 res=62k
+* complementary current
+* The followers hold core one source-gate voltage of the 1x device below vdd, and R2 turns that
+* voltage into a current that they pass to nbias beside the Kx current.
+Npf_1 nbias drive core vdd pmos_slvt l=40n nfin=24 $ wide, so that core stays 64 mV above nbias at tt
+Npf_2 nbias drive core vdd pmos_slvt l=40n nfin=24
+Npf_3 nbias drive core vdd pmos_slvt l=40n nfin=24
+Npf_4 nbias drive core vdd pmos_slvt l=40n nfin=24
+R2 vdd core {23.9k*res_scale}
+
+* NMOS mirror
+* nbias carries the sum of both currents, 15 uA at tt, so the outputs copy it directly. The 1x side
+* takes a quarter.
+Xn2_1 nbias nbias vss bias_nunit
+Xn2_2 nbias nbias vss bias_nunit
+Xn2_3 nbias nbias vss bias_nunit
+Xn2_4 nbias nbias vss bias_nunit
+Xn2_5 nbias nbias vss bias_nunit
+Xn2_6 nbias nbias vss bias_nunit
+Xn2_7 nbias nbias vss bias_nunit
+Xn2_8 nbias nbias vss bias_nunit
+Xn2_9 nbias nbias vss bias_nunit
+Xn2_10 nbias nbias vss bias_nunit
+Xn2_11 nbias nbias vss bias_nunit
+Xn2_12 nbias nbias vss bias_nunit
+Xn1_1 drive nbias vss bias_nunit
+Xn1_2 drive nbias vss bias_nunit
+Xn1_3 drive nbias vss bias_nunit
 
 * start-up
 Nsu_en suen enb vdd vdd pmos_lvt l=20n nfin=1 $ cuts the detector when disabled
 Nsu_up sense nbias suen vdd pmos_rvt l=200n nfin=1 $ weak pull-up, held off by nbias once running
-Nsu_dn sense nbias vss vss nmos_lvt l=100n nfin=4 $ holds sense within 7 mV of vss once running
-Nsu_kick pbias sense vss vss nmos_lvt l=20n nfin=1 $ pulls pbias down while the core is off
+Nsu_dn sense nbias vss vss nmos_lvt l=100n nfin=4 $ holds sense within 10 mV of vss once running
+Nsu_kick drive sense vss vss nmos_lvt l=100n nfin=1 $ pulls the follower gates down while the core is off; a weak kick keeps the operating point easy to find
 Nsu_off sense enb vss vss nmos_lvt l=20n nfin=1 $ holds the kick off when disabled
 
 * disable clamps
-Noff_n nbias enb vss vss nmos_lvt l=20n nfin=2 $ outputs stop sinking
-Noff_p pbias en vdd vdd pmos_lvt l=20n nfin=2 $ pmos cells off
+Noff_nbias nbias enb vss vss nmos_lvt l=20n nfin=2 $ outputs stop sinking
+Noff_drive drive en vdd vdd pmos_lvt l=20n nfin=2 $ followers and their swing copies off
+Noff_core core en vdd vdd pmos_lvt l=20n nfin=2 $ core devices and their swing copies off, against the followers' leakage at 125 C
 
 * filter bypass timer
 * The swing filter holds its node for tens of microseconds, so it is bypassed while en is low and
@@ -97,46 +92,49 @@ Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
 
 * outputs, 8 units of 1.25 uA each
-Xvtoi1 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi2 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi3 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi4 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi5 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi6 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi7 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xvtoi8 ib_vtoi nbias vss bias_ncell fins=2 res=105k
-Xpump1 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump2 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump3 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump4 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump5 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump6 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump7 ib_cp nbias vss bias_ncell fins=2 res=105k
-Xpump8 ib_cp nbias vss bias_ncell fins=2 res=105k
+* Each unit has 145 mV across its resistor, and ib_cp still sinks 94% of ib_vtoi at 0.2 V.
+Xvtoi1 ib_vtoi nbias vss bias_nunit
+Xvtoi2 ib_vtoi nbias vss bias_nunit
+Xvtoi3 ib_vtoi nbias vss bias_nunit
+Xvtoi4 ib_vtoi nbias vss bias_nunit
+Xvtoi5 ib_vtoi nbias vss bias_nunit
+Xvtoi6 ib_vtoi nbias vss bias_nunit
+Xvtoi7 ib_vtoi nbias vss bias_nunit
+Xvtoi8 ib_vtoi nbias vss bias_nunit
+Xpump1 ib_cp nbias vss bias_nunit
+Xpump2 ib_cp nbias vss bias_nunit
+Xpump3 ib_cp nbias vss bias_nunit
+Xpump4 ib_cp nbias vss bias_nunit
+Xpump5 ib_cp nbias vss bias_nunit
+Xpump6 ib_cp nbias vss bias_nunit
+Xpump7 ib_cp nbias vss bias_nunit
+Xpump8 ib_cp nbias vss bias_nunit
 
-* swing reference, 8 units into Rswing
-Xsw1 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw2 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw3 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw4 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw5 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw6 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw7 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Xsw8 swing pbias vdd vss bias_pcell fins=30 res=8.35k
-Rswing swing vss {2k*res_scale} $ 150 uA, so the filter is precharged in 12 ns
-Nswing_off swing enb vss vss nmos_lvt l=20n nfin=8 $ sinks the leakage of the swing cells at 125 C
+* swing reference
+* Ten times each current flows into Rswing. The Kx copies are Kx units scaled by 40/3, and the
+* follower copies are follower devices scaled alike, each with its own share of R2, so they carry
+* that multiple of a follower's current at the same source-gate voltage.
+Xswp1 swing core vdd vss bias_punit fins=640 res=19.45k
+Xswp2 swing core vdd vss bias_punit fins=640 res=19.45k
+Xswp3 swing core vdd vss bias_punit fins=640 res=19.45k
+Xswc1 swing drive vdd vss bias_punit fins=320 res=7.18k
+Xswc2 swing drive vdd vss bias_punit fins=320 res=7.18k
+Xswc3 swing drive vdd vss bias_punit fins=320 res=7.18k
+Rswing swing vss {2k*res_scale} $ 150 uA, so the filter is precharged with a 15 ns time constant
+Nswing_off swing enb vss vss nmos_lvt l=20n nfin=32 $ sinks the leakage of the swing copies at 125 C
 
 * swing filter
-* The pole sits at 9 kHz. Rfilter is kept to 3 Mohm, because decks with rshunt=1e9 lower vswing by
-* Rfilter/rshunt.
-Rfilter swing vswing {3meg*res_scale}
-Cfilter vswing vss {6p*cap_scale}
+* The pole sits at 5.3 kHz, so the resistor's own noise at vswing stays under 1.5 nV/sqrt(Hz) above
+* 1 MHz. Rfilter is kept to 4 Mohm, because decks with rshunt=1e9 lower vswing by Rfilter/rshunt.
+Rfilter swing vswing {4meg*res_scale}
+Cfilter vswing vss {7.5p*cap_scale}
 Nfilter_by vswing bypass swing vss nmos_slvt l=20n nfin=32 $ on resistance well under Rswing
 
 * wire loads
 Cw_enb enb vss {wire_cap}
+Cw_core core vss {wire_cap}
+Cw_drive drive vss {wire_cap}
 Cw_nbias nbias vss {wire_cap}
-Cw_pbias pbias vss {wire_cap}
 Cw_sense sense vss {wire_cap}
 Cw_suen suen vss {wire_cap}
 Cw_timer timer vss {wire_cap}

@@ -82,8 +82,8 @@ def corner_deck(corner, name="bias_startup", **extra):
         wire_cap="0.15f", **extra)
 
 
-def typical_header():
-    settings = CORNERS["tt_0v70_25c"]
+def corner_header(corner):
+    settings = CORNERS[corner]
     return "\n".join([
         f".include {settings['models']}",
         f".temp {settings['temp']}",
@@ -170,15 +170,22 @@ def test_bias_startup(corner, tmp_path):
     assert abs(held) < HOLD_ERROR
 
 
-def test_bias_mismatch_typical(tmp_path):
-    print(f"\nbias at tt, outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_mismatch(corner, tmp_path):
+    print(f"\n{corner}: bias with outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
           f"delvtrand sigma {mismatch.SIGMA * 1e3:.0f} mV, 20 seeds")
-    header = typical_header()
+    header = corner_header(corner)
     runs = mismatch.run_seeds(lambda seed: ring_mismatch.bias_deck(header, seed), mismatch.SEEDS,
                               tmp_path, workers=2, name="bias", timeout_minutes=2)
-    figures = ring_mismatch.bias_figures({seed: ring_mismatch.bias_values(log) for seed, (log, _) in runs.items()})
+    values = {seed: ring_mismatch.bias_values(log) for seed, (log, _) in runs.items()}
+    figures = ring_mismatch.bias_figures(values)
+
+    # The ring's frequency follows the ratio of its swing to its tail current
+    for output in ring_mismatch.OUTPUTS:
+        ratios = [run["vswing"] / run[output] for run in values.values()]
+        figures[f"vswing_per_{output}_sigma_pct"] = ring_mismatch.sigma_pct(ratios)
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{corner}: {name} = {value:.3f}")
     assert figures["ib_sigma_pct"] < IB_SIGMA_LIMIT_PCT
 
 
