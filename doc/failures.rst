@@ -21,6 +21,35 @@ Timestep too small at ff, -40 C
    node charge, so step control never saw the fast edges. The bias decks run with
    ``chgtol=1e-16 reltol=1e-4``.
 
+Threshold step held constant by the models
+   The first bias took its currents from the step between rvt or sram reference units and slvt
+   cells. The kit gives every flavour the same work function at each corner, so the corner runs
+   held that step constant, and a 10 mV shift between two flavours would have moved every current
+   and vswing by about 7.6%. The block is now a beta multiplier of one flavour, and a flat vswing
+   comes from adding a complementary current to the core's own.
+
+Offsets doubled by the core's loop
+   The first beta multiplier took the complementary current from a degenerated 1x device, whose
+   gate the outputs copied. Its loop gain was about 0.5, so every offset inside the loop counted
+   twice, and ib spread by 16.8% sigma over 20 seeds. The 1x devices are now bare, the sum flows
+   into a separate NMOS diode, and the outputs copy that diode, which gives 6.3 to 6.6%.
+
+Operating point lost at ff with the preset
+   With the kick at l=20n, gmin and source stepping both failed in the preset deck at ff, from
+   vss, for some follower widths and not for others. A kick on ``core`` made the operating point
+   easy but let a restart stick with the kick on, ``core`` at 0.16 V and the diode node at 0.24 V,
+   below the detector. The kick is back on the followers' gates at l=100n, which converges at
+   every width tried.
+
+Leakage while disabled at ss
+   The followers' leakage through R2 held ``core`` 31 mV below vdd, so the wide swing copies
+   conducted and vswing sat at 12 mV, and 3-fin output units leaked 139 nA. A clamp on ``core``,
+   a 32-fin swing clamp and 2-fin output units bring it to 3.0 mV and 97 nA.
+
+Swing filter not settled when the bypass opens
+   With 100 uA into 3 kohm the swing node settled with a 22 ns time constant, and vswing held 1.7%
+   below its source. 150 uA into 2 kohm gives 15 ns and 0.3%.
+
 Preset
 ------
 
