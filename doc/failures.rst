@@ -38,8 +38,9 @@ Operating point lost at ff with the preset
    With the kick at l=20n, gmin and source stepping both failed in the preset deck at ff, from
    vss, for some follower widths and not for others. A kick on ``core`` made the operating point
    easy but let a restart stick with the kick on, ``core`` at 0.16 V and the diode node at 0.24 V,
-   below the detector. The kick is back on the followers' gates at l=100n, which converges at
-   every width tried.
+   below the detector. The kick is back on the followers' gates at l=100n, which converged at
+   every width tried, but the ring bench's operating point at ff with the supply 1% high still
+   failed. At l=200n it converges from 0.98 to 1.02 times the supply.
 
 Leakage while disabled at ss
    The followers' leakage through R2 held ``core`` 31 mV below vdd, so the wide swing copies

@@ -73,7 +73,7 @@ Xn1_3 drive nbias vss bias_nunit
 Nsu_en suen enb vdd vdd pmos_lvt l=20n nfin=1 $ cuts the detector when disabled
 Nsu_up sense nbias suen vdd pmos_rvt l=200n nfin=1 $ weak pull-up, held off by nbias once running
 Nsu_dn sense nbias vss vss nmos_lvt l=100n nfin=4 $ holds sense within 10 mV of vss once running
-Nsu_kick drive sense vss vss nmos_lvt l=100n nfin=1 $ pulls the follower gates down while the core is off; a weak kick keeps the operating point easy to find
+Nsu_kick drive sense vss vss nmos_lvt l=200n nfin=1 $ pulls the follower gates down while the core is off; a weak kick keeps the operating point easy to find
 Nsu_off sense enb vss vss nmos_lvt l=20n nfin=1 $ holds the kick off when disabled
 
 * disable clamps
