@@ -280,9 +280,11 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - The bias is a step between two threshold flavours, which the kit holds constant over its
        corners, not a beta multiplier, so its flatness over the corners is an artefact.
      - serious
-     - Not fixed yet. A beta multiplier of one flavour with a size ratio, degenerated units and a
-       start-up, and a flat swing from the circuit.
-     - ``beta_multiplier_bias`` (pending).
+     - A beta multiplier of pmos_slvt units (1x at l = 300 nm, Kx of 48 fins with source
+       resistors), with a complementary current from the 1x device's source-gate voltage over a
+       second resistor. vswing is 0.300 to 0.304 V over the corners and each ib follows
+       1/res_scale. ib spreads by 6.3 to 6.6% sigma over 20 seeds against the block's 5%.
+     - ``tests/test_bias.py`` at every corner; ``bias_ib_sigma`` (pending).
    * - DR-35
      - The code rule cancels K_VCO times the preset's v_hi - v_lo, but the pump current came from
        ib_cp through two single devices that the counts never see, so the loop gain after

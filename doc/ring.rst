@@ -941,14 +941,19 @@ Limits and known issues
 -----------------------
 
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
-  their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
-  block also moves by about 0.33% for 1% of supply (DC, tt), and the frequency scales as 1/vswing.
+  their currents follow their drain voltages, and both drains move with vdd. The beta-multiplier
+  bias adds to it, because its ``ib`` moves by 0.20% (tt), 0.37% (ss) and 0.13% (ff) for 1% of
+  supply, while its ``vswing`` moves by less than 0.05% (DC, schematic, commit 748f1d4). The former
+  threshold-step bias moved ``ib`` by 0.12%, 0.25% and 0.08%. Against the CI run of a729be8, which
+  differs only in the bias block, the pushing rose from 0.507 to 0.618%/% at ss and from 0.407 to
+  0.495%/% at ff.
 - Over the preset's lock range the gain strays 7.6% (tt), 15.4% (ss) and 11.0% (ff) from the
   secant, against the project's 6%, because that range is nearly twice the 80 mV the ring was sized
   for.
-- ``vswing`` from the bias block is PTAT (about 0.24 V at ff −40 °C, 0.30 V at tt and 0.38 V at
-  ss 125 °C). The frequency scales as 1/vswing, so the corner spread is wider than the passives
-  alone give, and the bank covers it.
+- ``vswing`` from the bias block is 0.30 V within 1.3% at every corner, because it is 15 ``ib``
+  through a resistor and ``ib`` is a sum of a PTAT and a complementary current (see Bias in the
+  block guide). The corner spread of the frequency therefore comes from the passives and the tail
+  current, and the bank covers it.
 - Transients with both cml2cmos buffers can stop with "timestep too small" at ff when the step
   limit is 4 ps. The bench reruns such a transient with half the step and fails after four tries.
 - The sweep puts ``cml2cmos_tap`` on stages 3 and 5 as well. At ss band 1 this moved no frequency

@@ -2,14 +2,14 @@
 
 * NMOS unit
 .subckt bias_nunit d g vss fins=2 res=116k
-Nn d g s vss nmos_slvt l=40n nfin={fins}
+Nn d g s vss nmos_slvt l=40n nfin={fins} $ 2 fins at 1.25 uA, 145 mV across the resistor
 Rs s vss {res*res_scale}
 Cw_s s vss {wire_cap}
 .ends bias_nunit
 
 * PMOS unit
 .subckt bias_punit d g vdd vss fins=48 res=259k
-Np d g s vdd pmos_slvt l=40n nfin={fins}
+Np d g s vdd pmos_slvt l=40n nfin={fins} $ 48 fins, far below the 1x device's current density
 Rs vdd s {res*res_scale}
 Cw_s s vss {wire_cap}
 .ends bias_punit
@@ -23,7 +23,7 @@ Nen_n enb en vss vss nmos_lvt l=20n nfin=1 $ logic only
 * 1x core device, 9 units
 * The long channel puts it near moderate inversion, so its source-gate voltage, which sets the
 * complementary current in R2, is large against the 15 mV offsets and falls gently with temperature.
-Np1_1 drive core vdd vdd pmos_slvt l=300n nfin=1
+Np1_1 drive core vdd vdd pmos_slvt l=300n nfin=1 $ 0.42 uA each at tt
 Np1_2 drive core vdd vdd pmos_slvt l=300n nfin=1
 Np1_3 drive core vdd vdd pmos_slvt l=300n nfin=1
 Np1_4 drive core vdd vdd pmos_slvt l=300n nfin=1
@@ -65,21 +65,22 @@ Xn2_9 nbias nbias vss bias_nunit
 Xn2_10 nbias nbias vss bias_nunit
 Xn2_11 nbias nbias vss bias_nunit
 Xn2_12 nbias nbias vss bias_nunit
-Xn1_1 drive nbias vss bias_nunit
+Xn1_1 drive nbias vss bias_nunit $ three of the twelve, as little as keeps the 1x side's offset small
 Xn1_2 drive nbias vss bias_nunit
 Xn1_3 drive nbias vss bias_nunit
 
 * start-up
+* The kick pulls the followers' gates down while nbias is low.
 Nsu_en suen enb vdd vdd pmos_lvt l=20n nfin=1 $ cuts the detector when disabled
 Nsu_up sense nbias suen vdd pmos_rvt l=200n nfin=1 $ weak pull-up, held off by nbias once running
 Nsu_dn sense nbias vss vss nmos_lvt l=100n nfin=4 $ holds sense within 10 mV of vss once running
-Nsu_kick drive sense vss vss nmos_lvt l=200n nfin=1 $ pulls the follower gates down while the core is off; a weak kick keeps the operating point easy to find
+Nsu_kick drive sense vss vss nmos_lvt l=200n nfin=1 $ weak, so that every bench finds the operating point
 Nsu_off sense enb vss vss nmos_lvt l=20n nfin=1 $ holds the kick off when disabled
 
 * disable clamps
 Noff_nbias nbias enb vss vss nmos_lvt l=20n nfin=2 $ outputs stop sinking
 Noff_drive drive en vdd vdd pmos_lvt l=20n nfin=2 $ followers and their swing copies off
-Noff_core core en vdd vdd pmos_lvt l=20n nfin=2 $ core devices and their swing copies off, against the followers' leakage at 125 C
+Noff_core core en vdd vdd pmos_lvt l=20n nfin=2 $ core devices and their copies off despite the followers' leakage at 125 C
 
 * filter bypass timer
 * The swing filter holds its node for tens of microseconds, so it is bypassed while en is low and
@@ -92,7 +93,7 @@ Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
 
 * outputs, 8 units of 1.25 uA each
-* Each unit has 145 mV across its resistor, and ib_cp still sinks 94% of ib_vtoi at 0.2 V.
+* Each unit is a mirror unit, and ib_cp still sinks 95% of ib_vtoi at 0.2 V at ss.
 Xvtoi1 ib_vtoi nbias vss bias_nunit
 Xvtoi2 ib_vtoi nbias vss bias_nunit
 Xvtoi3 ib_vtoi nbias vss bias_nunit

@@ -173,7 +173,7 @@ def test_bias_startup(corner, tmp_path):
 # Listed miss: ib sigma is 6.3 to 6.6% over the 20 seeds. The output units against the mirror alone
 # give about 4.3%, and the offsets of the 1x core devices and the mirror's 1x side add about 3%.
 @pytest.mark.xfail(reason="ib sigma 6.3 to 6.6% against 5%, set by the unit counts that the CPU "
-                          "budget of 70 instances allows")
+                          "budget of about 70 instances allows")
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_bias_mismatch(corner, tmp_path):
     print(f"\n{corner}: bias with outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
