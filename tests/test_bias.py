@@ -25,6 +25,12 @@ OFF_VSWING = 0.01
 POWER_LIMIT = 0.2e-3
 IB_SIGMA_LIMIT_PCT = 5.0
 
+# The swing path's noise budget allows 1.5 nV/sqrt(Hz) on vswing from 1 to 10 MHz, and vswing must
+# not add to the ring's supply pushing, which scales as 1/vswing.
+NOISE_LIMIT = 1.5e-9
+NOISE_BAND = (1e6, 10e6)
+SWING_PUSHING_LIMIT_PCT = 0.1
+
 # V-to-I start-up: BIAS, DIVRST and BAND end 229 reference cycles (0.92 us) after the enable, and the
 # band search needs the tail current within 1% of its settled value before then.
 TAIL_BAND = 0.01
@@ -191,6 +197,55 @@ def test_bias_mismatch(corner, tmp_path):
     for name, value in figures.items():
         print(f"{corner}: {name} = {value:.3f}")
     assert figures["ib_sigma_pct"] < IB_SIGMA_LIMIT_PCT
+
+
+def loaded_deck(corner, analysis, scale=1.0):
+    """The bias alone at scale times the corner's supply, ib_vtoi into a PMOS diode, ib_cp at 0.2 V."""
+    vdd = CORNERS[corner]["vdd"] * scale
+    return "\n".join([
+        "* bias with its outputs loaded",
+        corner_header(corner).replace(f"vdd={CORNERS[corner]['vdd']}", f"vdd={vdd:.6g}"),
+        ".options sparse",
+        "vsupply vdd 0 {vdd} ac 0",
+        "Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias",
+        "vsense vdd load 0",
+        "Nload load ib_vtoi vdd vdd pmos_lvt l=40n nfin=2",
+        "Nload_d ib_vtoi ib_vtoi load vdd pmos_lvt l=40n nfin=2",
+        "vhold ib_cp 0 0.2",
+        "Cw_vswing vswing 0 {4*wire_cap}",
+        ".control", analysis, "quit", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_vswing_noise(corner, tmp_path):
+    print(f"\n{corner}: .noise of vswing from {NOISE_BAND[0]:.0e} to {NOISE_BAND[1]:.0e} Hz")
+    analysis = (f"noise v(vswing) vsupply dec 20 {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}\n"
+                "setplot noise1\nlet noise_top = vecmax(onoise_spectrum)\n"
+                "let noise_bottom = vecmin(onoise_spectrum)\nprint noise_top noise_bottom")
+    log, _ = ngspice.run(loaded_deck(corner, analysis), tmp_path, "bias_noise", timeout_minutes=1)
+    values = ngspice.printed(log, ["noise_top", "noise_bottom"])
+    print(f"{corner}: vswing noise {values['noise_bottom'] * 1e9:.3f} to {values['noise_top'] * 1e9:.3f} "
+          f"nV/sqrt(Hz)")
+    assert 0 < values["noise_bottom"] <= values["noise_top"] < NOISE_LIMIT
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_supply_step(corner, tmp_path):
+    print(f"\n{corner}: operating points at 1.00 and 1.01 times the supply")
+    analysis = ("op\nlet ib_level = i(vsense)\nlet vswing_level = v(vswing)\n"
+                "let r2_level = @r.xbias.r2[i]\nprint ib_level vswing_level r2_level")
+    levels = []
+    for scale in (1.0, 1.01):
+        log, _ = ngspice.run(loaded_deck(corner, analysis, scale), tmp_path / f"{scale:.2f}", "bias_supply",
+                             timeout_minutes=1)
+        levels.append(ngspice.printed(log, ["ib_level", "vswing_level", "r2_level"]))
+    ib_step = 100 * (levels[1]["ib_level"] / levels[0]["ib_level"] - 1)
+    swing_step = 100 * (levels[1]["vswing_level"] / levels[0]["vswing_level"] - 1)
+    print(f"{corner}: ib_vtoi {levels[0]['ib_level'] * 1e6:.3f} uA, {ib_step:+.3f}%/%, "
+          f"vswing {levels[0]['vswing_level']:.4f} V, {swing_step:+.3f}%/%, "
+          f"complementary current in R2 {levels[0]['r2_level'] * 1e6:.2f} uA")
+    assert levels[0]["ib_level"] > 0
+    assert abs(swing_step) < SWING_PUSHING_LIMIT_PCT
 
 
 def vtoi_startup_decks(corner):
