@@ -1,7 +1,8 @@
-Preset, pump, PFD, loop filter, output mux and divider
-======================================================
+Bias, preset, pump, PFD, loop filter, output mux and divider
+============================================================
 
-These six blocks sit around the oscillator. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
+These seven blocks sit around the oscillator. The bias block sinks the reference currents of the
+V-to-I and the pump and sets the ring's swing. The preset puts v_lo, v_mid, v_hi or vctrl on vtune
 and precharges vctrl to v_mid. The PFD drives the charge pump, which steers its current into the
 loop filter or into a dummy node held at vctrl. The output mux picks the PLL clock or the
 reference for ``clk_out`` without a short pulse. The divider counts the ring clock down to
@@ -22,6 +23,10 @@ Ports
 
    * - Block
      - Ports
+   * - ``bias``
+     - ``vdd vss en ib_vtoi ib_cp vswing``. Each ``ib`` pin sinks about 10 uA / res_scale from a
+       diode, ``ib_cp`` down to 0.2 V. ``vswing`` (0.30 V) drives gates only. ``en`` low turns every
+       output off.
    * - ``preset``
      - ``vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune``. ``ib`` is a PMOS diode,
        fed about 20 uA by the pump's ``ib_pre``. The selects are one-hot, ``sel_loop`` puts vctrl on
@@ -37,6 +42,120 @@ Ports
    * - ``outmux``
      - ``vdd vss clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out``. Both selects low park
        ``clk_out`` low.
+
+Bias
+----
+
+The core is a beta multiplier of pmos_slvt devices. The 1x device is nine units of one fin at
+l = 300 nm, and the Kx device is four units of 48 fins at l = 40 nm, each with its own 259 kohm
+source resistor, which takes the difference of the two source-gate voltages (about 0.2 V). An NMOS
+mirror of degenerated units closes the loop. Four PMOS followers hold the gate node ``core`` one
+source-gate voltage of the 1x device below vdd, and R2 (23.9 kohm) turns that voltage into a
+complementary current, which the followers pass to the mirror's diode beside the Kx current. The
+diode (12 units of two fins, 145 mV across each 116 kohm resistor) therefore carries the sum, 15 uA
+at tt, and three more such units copy a quarter of it to the 1x side.
+
+The Kx current rises with temperature and the complementary current falls, and R2 against the
+source resistors is chosen so that the sum, and so every output, follows 1/res_scale alone. The
+Kx share is 19% at tt, 24% at ss and 16% at ff. Each output is eight units like those of the
+diode, so each ``ib`` is two thirds of the sum. The swing node gets ten times each current from
+three scaled copies of the Kx units and three scaled copies of the followers, each of the latter
+with its own share of R2, so vswing is 15 ``ib`` through 2 kohm * res_scale and does not depend on
+res_scale.
+
+Every transistor that sets or copies a current is a unit instance, so that the 15 mV offsets of
+the mismatch runs average. The 1x units are not degenerated, which keeps the core's loop gain low.
+With degenerated 1x units the loop doubled the offset of every unit inside it (see Design
+failures).
+
+A detector on the mirror's diode node pulls the followers' gates down through a weak kick (l = 200 nm)
+while the core is off. With ``en`` low, the followers' gates and ``core`` are clamped to vdd and
+the mirror to vss. The swing filter (4 Mohm * res_scale, 7.5 pF * cap_scale) is bypassed while
+``en`` is low and for about 100 ns after it rises, so vswing starts from the settled swing. Its
+pole at 5.3 kHz keeps the filter resistor's own noise at vswing under 1.5 nV/sqrt(Hz) from 1 to
+10 MHz. The block holds 69 transistor instances.
+
+Figures from ``python3 -m pytest -q -s -p no:xdist tests/test_bias.py`` on commit 5a2acc7
+(schematic, 0.7 CPU minutes). The start-up deck loads ``ib_vtoi`` with a PMOS diode, holds
+``ib_cp`` at 0.2 V and toggles ``en`` at 150 and 250 ns. The sigma rows hold both outputs at 0.3 V
+over the 20 fixed seeds of the mismatch module (15 mV sigma on every transistor) and give the sample
+sigma. The noise and supply rows load the outputs as the start-up deck does, and the Kx share is
+one minus the current in R2 over 1.5 ``ib_vtoi`` at that operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ib_vtoi into a PMOS diode
+     - 10.01 uA
+     - 8.56 uA
+     - 11.75 uA
+   * - ib_cp at 0.2 V
+     - 9.61 uA
+     - 8.14 uA
+     - 11.39 uA
+   * - vswing
+     - 0.304 V
+     - 0.300 V
+     - 0.300 V
+   * - Power
+     - 122.1 uW
+     - 100.7 uW
+     - 147.4 uW
+   * - Start from 0 V, within 5%
+     - 53.4 ns
+     - 65.0 ns
+     - 42.7 ns
+   * - Restart after en rises
+     - 49.3 ns
+     - 62.2 ns
+     - 37.6 ns
+   * - vswing held against its source
+     - -0.313%
+     - -0.288%
+     - -0.323%
+   * - Disabled, ib and vswing
+     - 7.33 nA, 0.21 mV
+     - 96.72 nA, 3.03 mV
+     - 0.67 nA, 0.01 mV
+   * - ib_vtoi sigma
+     - 6.37%
+     - 6.56%
+     - 6.34%
+   * - ib_cp sigma
+     - 6.31%
+     - 6.50%
+     - 6.29%
+   * - vswing sigma
+     - 4.28%
+     - 4.55%
+     - 4.00%
+   * - vswing / ib_vtoi sigma
+     - 4.20%
+     - 3.86%
+     - 4.60%
+   * - Kx share of the sum, from the current in R2
+     - 19%
+     - 24%
+     - 16%
+   * - vswing noise, 1 to 10 MHz
+     - 0.14 to 1.37 nV/sqrt(Hz)
+     - 0.14 to 1.35 nV/sqrt(Hz)
+     - 0.15 to 1.46 nV/sqrt(Hz)
+   * - ib_vtoi and vswing for 1% of supply
+     - +0.20%, -0.04%
+     - +0.37%, +0.04%
+     - +0.13%, +0.01%
+
+The ib sigma misses the block's 5% (``tests/test_bias.py`` lists it as a miss). The eight output
+units against the mirror's twelve give about 4.3% on their own, and the 1x devices and the mirror's
+1x side add about 3%. More units would exceed the block's instance count, which every transient
+pays for. The ratio of vswing to ib, which sets the ring's frequency, spreads less, because the
+core's own offsets cancel in it.
 
 Preset
 ------

@@ -260,6 +260,37 @@ misses the stretch row.
      - band 2, 0.301 V
      - 4.48
 
+With the beta-multiplier bias the same command gives the figures below (schematic, commit 92e8330
+at ss and 748f1d4 at tt and ff, which differ only in comments). The runs took 13.8 (tt), 12.3 (ss)
+and 17.3 (ff) minutes of CPU. The range and overlap rows hold at every corner. Band 0 reaches
+4.258 GHz at v_hi at ss, and band 7 starts at 1.423 GHz at v_lo at ff, within 0.6% and 0.3% of the
+figures above, because the former bias already held vswing near 0.30 V. The pushing rises by 0.09 to
+0.15%/% (see Limits and known issues).
+
+.. list-table:: Ring bench with the beta-multiplier bias
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - Overlap (%)
+     - Pushing (%/%)
+   * - tt_0v70_25c
+     - 1.070
+     - 5.550
+     - 62.4
+     - 0.564
+   * - ss_0v665_125c
+     - 0.897
+     - 4.258
+     - 50.3
+     - 0.618
+   * - ff_0v735_m40c
+     - 1.423
+     - 7.502
+     - 68.3
+     - 0.495
+
 .. list-table:: Bands, tt_0v70_25c
    :header-rows: 1
 
@@ -943,10 +974,12 @@ Limits and known issues
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. The beta-multiplier
   bias adds to it, because its ``ib`` moves by 0.20% (tt), 0.37% (ss) and 0.13% (ff) for 1% of
-  supply, while its ``vswing`` moves by less than 0.05% (DC, schematic, commit 748f1d4). The former
-  threshold-step bias moved ``ib`` by 0.12%, 0.25% and 0.08%. Against the CI run of a729be8, which
-  differs only in the bias block, the pushing rose from 0.507 to 0.618%/% at ss and from 0.407 to
-  0.495%/% at ff.
+  supply, while its ``vswing`` moves by less than 0.05% (``test_bias_supply_step`` in
+  ``tests/test_bias.py``, commit 5a2acc7, schematic). The threshold-step bias of e2b30eb moved
+  ``ib`` by 0.12%, 0.25% and 0.08% in the same operating points, run outside the tests. Against the
+  CI run of a729be8, which
+  differs only in the bias block, the pushing rose from 0.410 to 0.564%/% at tt, from 0.507 to
+  0.618%/% at ss and from 0.407 to 0.495%/% at ff.
 - Over the preset's lock range the gain strays 7.6% (tt), 15.4% (ss) and 11.0% (ff) from the
   secant, against the project's 6%, because that range is nearly twice the 80 mV the ring was sized
   for.

@@ -16,7 +16,7 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
                 |                                             precharge of vctrl)                 | stage 5     | stage 3
                 |                                                                                 v             v
                 +---------- clk_div <---- divider (3 x tspc23) <---- cml2cmos         cml2cmos --> outmux --> clk_out
-   bias (threshold step) feeds vtoi and chargepump, the pump's unit chain feeds the preset; cml2cmos_tap loads stages 1, 2 and 4
+   bias (beta multiplier) feeds vtoi and chargepump, the pump's unit chain feeds the preset; cml2cmos_tap loads stages 1, 2 and 4
 ```
 
 ## Results
@@ -235,7 +235,7 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 
 | Block | Ports | Design |
 |---|---|---|
-| bias | vdd vss en ib_vtoi ib_cp vswing | Threshold step between two flavours over a resistor, with a start-up kick, in place of the beta multiplier that is still to come. Each ib sinks about 10 µA, and vswing is a bias current through a resistor. |
+| bias | vdd vss en ib_vtoi ib_cp vswing | Beta multiplier of one flavour with a start-up kick. A complementary current, the 1x device's source-gate voltage over a second resistor, is added to its current, so that each ib sinks about 10 µA times 1/res_scale and vswing, 15 ib through 2 kΩ, stays at 0.30 V over the corners. |
 | preset | vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune | Replica of the V-to-I input plus I_bias·R steps give v_lo, v_mid and v_hi, with ib taken from the pump's ib_pre. Transmission gates select vtune, and a buffer precharges vctrl to v_mid. |
 | vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into the tail mirror, with a floor current, and a quarter-scale replica stage whose amplifier sets vload. |
 | ring_stage | vdd vss inp inn outp outn vtail vload b0 b1 b2 | PMOS tail and pair, resistor and triode NMOS loads, 3-bit switched bank. |
