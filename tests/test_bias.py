@@ -209,8 +209,7 @@ def loaded_deck(corner, analysis, scale=1.0):
         "vsupply vdd 0 {vdd} ac 0",
         "Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias",
         "vsense vdd load 0",
-        "Nload load ib_vtoi vdd vdd pmos_lvt l=40n nfin=2",
-        "Nload_d ib_vtoi ib_vtoi load vdd pmos_lvt l=40n nfin=2",
+        "Nload ib_vtoi ib_vtoi load vdd pmos_lvt l=40n nfin=2",
         "vhold ib_cp 0 0.2",
         "Cw_vswing vswing 0 {4*wire_cap}",
         ".control", analysis, "quit", ".endc", ".end", ""])
