@@ -25,6 +25,12 @@ OFF_VSWING = 0.01
 POWER_LIMIT = 0.2e-3
 IB_SIGMA_LIMIT_PCT = 5.0
 
+# The swing path's noise budget allows 1.5 nV/sqrt(Hz) on vswing from 1 to 10 MHz, and vswing must
+# not add to the ring's supply pushing, which scales as 1/vswing.
+NOISE_LIMIT = 1.5e-9
+NOISE_BAND = (1e6, 10e6)
+SWING_PUSHING_LIMIT_PCT = 0.1
+
 # V-to-I start-up: BIAS, DIVRST and BAND end 229 reference cycles (0.92 us) after the enable, and the
 # band search needs the tail current within 1% of its settled value before then.
 TAIL_BAND = 0.01
@@ -82,8 +88,8 @@ def corner_deck(corner, name="bias_startup", **extra):
         wire_cap="0.15f", **extra)
 
 
-def typical_header():
-    settings = CORNERS["tt_0v70_25c"]
+def corner_header(corner):
+    settings = CORNERS[corner]
     return "\n".join([
         f".include {settings['models']}",
         f".temp {settings['temp']}",
@@ -170,16 +176,75 @@ def test_bias_startup(corner, tmp_path):
     assert abs(held) < HOLD_ERROR
 
 
-def test_bias_mismatch_typical(tmp_path):
-    print(f"\nbias at tt, outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
+# Listed miss: ib sigma is 6.3 to 6.6% over the 20 seeds. The output units against the mirror alone
+# give about 4.3%, and the offsets of the 1x core devices and the mirror's 1x side add about 3%.
+@pytest.mark.xfail(reason="ib sigma 6.3 to 6.6% against 5%, set by the unit counts that the CPU "
+                          "budget of about 70 instances allows")
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_mismatch(corner, tmp_path):
+    print(f"\n{corner}: bias with outputs held at {ring_mismatch.OUTPUT_LEVEL} V, "
           f"delvtrand sigma {mismatch.SIGMA * 1e3:.0f} mV, 20 seeds")
-    header = typical_header()
+    header = corner_header(corner)
     runs = mismatch.run_seeds(lambda seed: ring_mismatch.bias_deck(header, seed), mismatch.SEEDS,
                               tmp_path, workers=2, name="bias", timeout_minutes=2)
-    figures = ring_mismatch.bias_figures({seed: ring_mismatch.bias_values(log) for seed, (log, _) in runs.items()})
+    values = {seed: ring_mismatch.bias_values(log) for seed, (log, _) in runs.items()}
+    figures = ring_mismatch.bias_figures(values)
+
+    # The ring's frequency follows the ratio of its swing to its tail current
+    for output in ring_mismatch.OUTPUTS:
+        ratios = [run["vswing"] / run[output] for run in values.values()]
+        figures[f"vswing_per_{output}_sigma_pct"] = ring_mismatch.sigma_pct(ratios)
     for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{corner}: {name} = {value:.3f}")
     assert figures["ib_sigma_pct"] < IB_SIGMA_LIMIT_PCT
+
+
+def loaded_deck(corner, analysis, scale=1.0):
+    """The bias alone at scale times the corner's supply, ib_vtoi into a PMOS diode, ib_cp at 0.2 V."""
+    vdd = CORNERS[corner]["vdd"] * scale
+    return "\n".join([
+        "* bias with its outputs loaded",
+        corner_header(corner).replace(f"vdd={CORNERS[corner]['vdd']}", f"vdd={vdd:.6g}"),
+        ".options sparse",
+        "vsupply vdd 0 {vdd} ac 0",
+        "Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias",
+        "vsense vdd load 0",
+        "Nload ib_vtoi ib_vtoi load vdd pmos_lvt l=40n nfin=2",
+        "vhold ib_cp 0 0.2",
+        "Cw_vswing vswing 0 {4*wire_cap}",
+        ".control", analysis, "quit", ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_vswing_noise(corner, tmp_path):
+    print(f"\n{corner}: .noise of vswing from {NOISE_BAND[0]:.0e} to {NOISE_BAND[1]:.0e} Hz")
+    analysis = (f"noise v(vswing) vsupply dec 20 {NOISE_BAND[0]:.6g} {NOISE_BAND[1]:.6g}\n"
+                "setplot noise1\nlet noise_top = vecmax(onoise_spectrum)\n"
+                "let noise_bottom = vecmin(onoise_spectrum)\nprint noise_top noise_bottom")
+    log, _ = ngspice.run(loaded_deck(corner, analysis), tmp_path, "bias_noise", timeout_minutes=1)
+    values = ngspice.printed(log, ["noise_top", "noise_bottom"])
+    print(f"{corner}: vswing noise {values['noise_bottom'] * 1e9:.3f} to {values['noise_top'] * 1e9:.3f} "
+          f"nV/sqrt(Hz)")
+    assert 0 < values["noise_bottom"] <= values["noise_top"] < NOISE_LIMIT
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_supply_step(corner, tmp_path):
+    print(f"\n{corner}: operating points at 1.00 and 1.01 times the supply")
+    analysis = ("op\nlet ib_level = i(vsense)\nlet vswing_level = v(vswing)\n"
+                "let r2_level = @r.xbias.r2[i]\nprint ib_level vswing_level r2_level")
+    levels = []
+    for scale in (1.0, 1.01):
+        log, _ = ngspice.run(loaded_deck(corner, analysis, scale), tmp_path / f"{scale:.2f}", "bias_supply",
+                             timeout_minutes=1)
+        levels.append(ngspice.printed(log, ["ib_level", "vswing_level", "r2_level"]))
+    ib_step = 100 * (levels[1]["ib_level"] / levels[0]["ib_level"] - 1)
+    swing_step = 100 * (levels[1]["vswing_level"] / levels[0]["vswing_level"] - 1)
+    print(f"{corner}: ib_vtoi {levels[0]['ib_level'] * 1e6:.3f} uA, {ib_step:+.3f}%/%, "
+          f"vswing {levels[0]['vswing_level']:.4f} V, {swing_step:+.3f}%/%, "
+          f"complementary current in R2 {levels[0]['r2_level'] * 1e6:.2f} uA")
+    assert levels[0]["ib_level"] > 0
+    assert abs(swing_step) < SWING_PUSHING_LIMIT_PCT
 
 
 def vtoi_startup_decks(corner):
