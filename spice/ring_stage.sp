@@ -1,8 +1,12 @@
 * ring stage
 
 * mirror the vtoi diode
+* The source resistor cuts the unit's threshold offset and its noise in the current, and the
+* vtoi diode and replica tail units carry the same degeneration.
 .subckt ring_tail_unit vdd vtail s
-Ntail s vtail vdd vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, a 64th of the vtoi diode
+Ntail s vtail src vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, a 64th of the vtoi diode
+Rdeg vdd src {2k*res_scale} $ about 80 mV at 3.75 GHz, what the tail can spare at 0.665 V
+Cw_src src vdd {wire_cap}
 .ends ring_tail_unit
 
 * switch a quarter of a side
@@ -12,7 +16,7 @@ Npair d g s vdd pmos_slvt l=20n nfin=36 $ quarter of a pair side
 
 * load in triode
 .subckt ring_load_unit d vload vss
-Ntri d vload vss vss nmos_slvt l=20n nfin=10 $ quarter of a load, the size of the replica load in vtoi
+Ntri d vload vss vss nmos_slvt l=20n nfin=6 $ quarter of a load, the size of the replica load in vtoi
 .ends ring_load_unit
 
 .subckt ring_stage vdd vss inp inn outp outn vtail vload b0 b1 b2
@@ -58,10 +62,10 @@ Xload_n3 outn vload vss ring_load_unit
 Xload_n4 outn vload vss ring_load_unit
 
 * set the band 0 capacitance
-* 22 fF in place of 37 fF, because the cross-coupled units add their own capacitance and hold a
-* fuller swing, which alone cut band 0 at v_hi by 27% at ss.
-Cfix_p outp vss {22f*cap_scale}
-Cfix_n outn vss {22f*cap_scale}
+* 18 fF leaves band 0 at v_hi at ss room for the spread under mismatch, and band 7 at ff keeps
+* its margin under 2 GHz.
+Cfix_p outp vss {18f*cap_scale}
+Cfix_n outn vss {18f*cap_scale}
 
 * switch in the band capacitors
 C0p outp c0p {10f*cap_scale}

@@ -1,5 +1,34 @@
 * tail current and load bias
 
+* copy of ring_tail_unit
+.subckt vtoi_tail_unit vdd vtail s
+Ntail s vtail src vdd pmos_slvt l=40n nfin=40 $ the ring's tail unit
+Rdeg vdd src {2k*res_scale} $ the ring's tail degeneration
+Cw_src src vdd {wire_cap}
+.ends vtoi_tail_unit
+
+* copy of ring_pair_unit
+.subckt vtoi_pair_unit vdd s g d
+Npair d g s vdd pmos_slvt l=20n nfin=36 $ the ring's pair unit
+.ends vtoi_pair_unit
+
+* copy of ring_load_unit
+.subckt vtoi_load_unit d vload vss
+Ntri d vload vss vss nmos_slvt l=20n nfin=6 $ the ring's load unit
+.ends vtoi_load_unit
+
+* swing amplifier input
+.subckt vtoi_amp_input d g s vdd
+Ninput d g s vdd pmos_slvt l=40n nfin=12 $ a quarter of a side, long against flicker noise
+.ends vtoi_amp_input
+
+* swing amplifier mirror
+.subckt vtoi_amp_mirror d g vss
+Nmirror d g src vss nmos_slvt l=40n nfin=8 $ half a side
+Rdeg src vss {2.5k*res_scale} $ 125 mV, cuts the mirror offset and noise at the input
+Cw_src src vss {wire_cap}
+.ends vtoi_amp_mirror
+
 .subckt vtoi vdd vss vtune ib vswing vtail vload
 
 * input with degeneration
@@ -7,7 +36,8 @@ Nin vtail vtune deg vss nmos_slvt l=40n nfin=2048 $ the first 16-fin input times
 Rdeg deg vss {39.06*res_scale} $ 5 kohm over 128
 
 * tail mirror reference
-Ndiode vtail vtail vdd vdd pmos_slvt l=40n nfin=2560 $ eight ring tails, its noise reaches the five tails at 0.625 times
+Ndiode vtail vtail dsrc vdd pmos_slvt l=40n nfin=2560 $ eight ring tails, its noise reaches the five tails at 0.625 times
+Rdiode vdd dsrc {31.25*res_scale} $ the tail unit's 2 kohm over 64, so the ratio to every tail unit holds
 
 * floor current
 Nib ib ib vdd vdd pmos_lvt l=40n nfin=2 $ takes the 10 uA of the bias sink
@@ -35,25 +65,54 @@ Ctimer timer vss {1p*cap_scale} $ with Rtimer, 200 ns
 Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
 
-* replica half stage at a quarter of a ring stage
-Nrep_tail rs vtail vdd vdd pmos_slvt l=40n nfin=80 $ quarter of a ring tail
-Nrep_on rep vss rs vdd pmos_slvt l=20n nfin=36 $ quarter of a pair device, fully on
-Nrep_off repoff vswing rs vdd pmos_slvt l=20n nfin=36 $ off side, gate at the high level
-Rrep rep vss {8k*res_scale}
-Nrep_load rep vload vss vss nmos_slvt l=20n nfin=10 $ quarter of a ring load device
-Rrep_off repoff vss {8k*res_scale}
-Nrep_load_off repoff vload vss vss nmos_slvt l=20n nfin=10 $ matches the on side
+* replica stage at full scale
+* The tail, the on side and its loads are the ring's own units, so the ratio of every ring tail
+* to the replica averages over eight units on each side and the loads match unit for unit.
+Xrep_tail1 vdd vtail rs vtoi_tail_unit
+Xrep_tail2 vdd vtail rs vtoi_tail_unit
+Xrep_tail3 vdd vtail rs vtoi_tail_unit
+Xrep_tail4 vdd vtail rs vtoi_tail_unit
+Xrep_tail5 vdd vtail rs vtoi_tail_unit
+Xrep_tail6 vdd vtail rs vtoi_tail_unit
+Xrep_tail7 vdd vtail rs vtoi_tail_unit
+Xrep_tail8 vdd vtail rs vtoi_tail_unit
+Xrep_on1 vdd rs vss rep vtoi_pair_unit
+Xrep_on2 vdd rs vss rep vtoi_pair_unit
+Xrep_on3 vdd rs vss rep vtoi_pair_unit
+Xrep_on4 vdd rs vss rep vtoi_pair_unit
+Xrep_cross vdd rs repoff rep vtoi_pair_unit
+Rrep rep vss {2k*res_scale}
+Xrep_load1 rep vload vss vtoi_load_unit
+Xrep_load2 rep vload vss vtoi_load_unit
+Xrep_load3 rep vload vss vtoi_load_unit
+Xrep_load4 rep vload vss vtoi_load_unit
+
+* off side of the replica
+* It carries almost no current, so one device stands for its four pair units and its
+* cross-coupled unit.
+Nrep_off repoff vswing rs vdd pmos_slvt l=20n nfin=180 $ five pair units, gate at the high level
+Rrep_off repoff vss {2k*res_scale}
+Nrep_load_off repoff vload vss vss nmos_slvt l=20n nfin=24 $ four load units
 
 * swing amplifier
-Namp_tail at ib vdd vdd pmos_lvt l=40n nfin=8 $ 40 uA, keeps the swing loop near 700 MHz at ss
-Namp_rep am rep at vdd pmos_slvt l=40n nfin=4 $ slvt leaves room for the tail with inputs near 0.3 V
-Namp_ref vload vswing at vdd pmos_slvt l=40n nfin=4 $ matches Namp_rep
-Namp_mir am am vss vss nmos_lvt l=40n nfin=2 $ mirror load
-Namp_out vload am vss vss nmos_lvt l=40n nfin=2 $ matches Namp_mir
+Namp_tail at ib vdd vdd pmos_lvt l=40n nfin=40 $ 200 uA, for the input's noise and offset
+Xamp_rep1 am rep at vdd vtoi_amp_input
+Xamp_rep2 am rep at vdd vtoi_amp_input
+Xamp_rep3 am rep at vdd vtoi_amp_input
+Xamp_rep4 am rep at vdd vtoi_amp_input
+Xamp_ref1 vload vswing at vdd vtoi_amp_input
+Xamp_ref2 vload vswing at vdd vtoi_amp_input
+Xamp_ref3 vload vswing at vdd vtoi_amp_input
+Xamp_ref4 vload vswing at vdd vtoi_amp_input
+Xamp_mir1 am am vss vtoi_amp_mirror
+Xamp_mir2 am am vss vtoi_amp_mirror
+Xamp_out1 vload am vss vtoi_amp_mirror
+Xamp_out2 vload am vss vtoi_amp_mirror
 * Cvload and the load gates set the dominant pole of the swing loop.
-Cvload vload vss {20f*cap_scale}
+Cvload vload vss {400f*cap_scale}
 
 Cw_deg deg vss {wire_cap}
+Cw_dsrc dsrc vss {wire_cap}
 Cw_vtail vtail vss {wire_cap}
 Cw_fl fl vss {wire_cap}
 Cw_flf flf vss {wire_cap}
