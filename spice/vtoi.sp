@@ -81,7 +81,7 @@ Xrep_on2 vdd rs vss rep vtoi_pair_unit
 Xrep_on3 vdd rs vss rep vtoi_pair_unit
 Xrep_on4 vdd rs vss rep vtoi_pair_unit
 Xrep_cross vdd rs repoff rep vtoi_pair_unit
-Rrep rep vss {2k*res_scale}
+Rrep rep vss {2k*res_scale} $ the ring's load resistor
 Xrep_load1 rep vload vss vtoi_load_unit
 Xrep_load2 rep vload vss vtoi_load_unit
 Xrep_load3 rep vload vss vtoi_load_unit
@@ -91,7 +91,7 @@ Xrep_load4 rep vload vss vtoi_load_unit
 * It carries almost no current, so one device stands for its four pair units and its
 * cross-coupled unit.
 Nrep_off repoff vswing rs vdd pmos_slvt l=20n nfin=180 $ five pair units, gate at the high level
-Rrep_off repoff vss {2k*res_scale}
+Rrep_off repoff vss {2k*res_scale} $ matches Rrep
 Nrep_load_off repoff vload vss vss nmos_slvt l=20n nfin=24 $ four load units
 
 * swing amplifier
@@ -109,7 +109,7 @@ Xamp_mir2 am am vss vtoi_amp_mirror
 Xamp_out1 vload am vss vtoi_amp_mirror
 Xamp_out2 vload am vss vtoi_amp_mirror
 * Cvload and the load gates set the dominant pole of the swing loop.
-Cvload vload vss {400f*cap_scale}
+Cvload vload vss {400f*cap_scale} $ with 20 fF this amplifier peaked by 14 dB near 13 GHz at ff
 
 Cw_deg deg vss {wire_cap}
 Cw_dsrc dsrc vss {wire_cap}

@@ -22,9 +22,12 @@ Vs_cp ib_cp vdd 0
 Xvtoi vdd 0 vtune ib_vtoi vswing vtail vload vtoi
 Vtune vtune 0 0.30
 
-* the five ring tails as one device
-Vtail_sense vdd tail_src 0
+* the five ring tails as one device with their degeneration
+Vtail_sense vdd tail_top 0
+Rtail tail_top tail_src {50*res_scale}
 Ntail 0 vtail tail_src vdd pmos_slvt l=40n nfin=1600
+Cw_tail_top tail_top 0 {wire_cap}
+Cw_tail_src tail_src 0 {wire_cap}
 
 Cw_en en 0 {4*wire_cap}
 Cw_ib_vtoi ib_vtoi 0 {4*wire_cap}
