@@ -5,7 +5,7 @@
 * vtoi diode and replica tail units carry the same degeneration.
 .subckt ring_tail_unit vdd vtail s
 Ntail s vtail src vdd pmos_slvt l=40n nfin=40 $ eighth of a tail, twice the minimum length against flicker noise, a 64th of the vtoi diode
-Rdeg vdd src {2k*res_scale} $ about 80 mV at 3.75 GHz, what the tail can spare at 0.665 V
+Rdeg vdd src {2k*res_scale} $ 90 to 100 mV at 3.75 GHz, what the tail can spare at 0.665 V
 Cw_src src vdd {wire_cap}
 .ends ring_tail_unit
 
