@@ -252,6 +252,41 @@ Longer steps in the ring benches
    bench took 16.1 CPU minutes against 13.7 and the mismatch bench 24.8 against 26.2. Both caps
    stay at 4 ps.
 
+Replica tail set every stage
+   The quarter-scale replica had one 80-fin tail device, and the swing amplifier copied its ratio
+   error to every ring tail onto the loads of all five stages. It held about 90% of the frequency
+   variance under mismatch, and 3 to 7 of 20 seeds stopped at every corner. The replica is now a
+   full stage of the ring's own units, every tail unit and the V-to-I diode carry matching source
+   degeneration, and the amplifier has four input units and two degenerated mirror units a side.
+   No seed stops at any corner now, and the least swing is 0.098 V (ss).
+
+Swing path noise from the replica
+   The frequency follows vload at about 55 GHz/V, and the quarter-scale replica with a 40 uA
+   amplifier put 8.8 nV/sqrt(Hz) on vload from 1 to 10 MHz at tt, about 480 Hz/sqrt(Hz) of
+   frequency noise, which the noise bench did not see. The full-scale replica, 6-fin loads with more
+   overdrive (36 GHz/V) and a 200 uA amplifier bring the control path to 186 Hz/sqrt(Hz). The
+   rest is the noise of one stage's tail and loads, which reaches all five stages together, and it
+   stays above the 75 Hz/sqrt(Hz) budget unless the replica carries several stages' current.
+
+Swing loop peaking with the larger amplifier
+   With five times the transconductance and 20 fF on vload, the swing loop peaked by 9.7 dB at tt
+   and 14 dB at ff near 10 GHz. 400 fF on vload removes the peaking and leaves the loop above
+   360 MHz at ss.
+
+Swing amplifier out of range with 4-fin loads
+   Loads of 4 fins lowered the control path noise further, but at ss, vtune 0.36 V, vload reached
+   0.47 V, the reference input left saturation and the replica sat 31 mV over vswing. Loads of 6
+   fins keep vload near 0.40 V there.
+
+Band 0 lowered by the degenerated tails and narrower loads
+   With the new tails and loads, band 0 at v_hi fell to about 4.0 GHz at ss. The fixed capacitor
+   went from 22 to 18 fF, which gives 4.5 GHz there.
+
+Amplifier inputs starved by a stiffer mirror
+   Wider inputs (24 fins a unit) and 100 mV on the lvt mirror pushed the mirror node up until the
+   inputs at ss left saturation, and the replica sat 45 mV under vswing. The mirror is now slvt,
+   whose lower threshold leaves room for 125 mV of degeneration at the same node level.
+
 Divider and buffers
 -------------------
 

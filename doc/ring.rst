@@ -5,8 +5,8 @@ The oscillator is a five-stage differential ring of PMOS switching pairs. Each s
 tail, and each output is loaded by a resistor to vss in parallel with an NMOS device in triode whose
 gate is vload, the load of Monolithic Low Phase Noise Oscillators for Moderate Frequency
 Applications, section 4.2. The V-to-I block turns vtune into the tail current and holds the load
-swing at vswing through a replica half stage, so the frequency follows the tail current and the gain
-in MHz/V stays nearly constant across a band. A 3-bit capacitor bank on every ring node sets eight
+swing at vswing through a replica stage built from the ring's own units, so the frequency follows
+the tail current and the gain in MHz/V stays nearly constant across a band. A 3-bit capacitor bank on every ring node sets eight
 overlapping bands, and band 0 (no capacitor switched in) is the fastest.
 
 Ports
@@ -46,9 +46,11 @@ of eight tail units, for example, spreads in current as one unit over the square
      - Size
      - Reason
    * - Tail
-     - 8 × ``ring_tail_unit``, pmos_slvt, l = 40 nm, 40 fins each
+     - 8 × ``ring_tail_unit``, pmos_slvt, l = 40 nm, 40 fins and 2 kΩ · res_scale to vdd each
      - Twice the minimum length against flicker noise. The 320 fins are an eighth of the V-to-I
-       diode and wide enough that vtail stays above 0.4 V and the V-to-I input stays saturated.
+       diode. The source resistor drops 90 to 100 mV at 3.75 GHz and cuts each unit's threshold
+       offset and noise in the current. The V-to-I diode and the replica tail carry
+       the same degeneration, so their ratios to every tail hold.
    * - Switching pair
      - 4 × ``ring_pair_unit`` a side, pmos_slvt, l = 20 nm, 36 fins each
      - Pair to tail strength 0.9 in fins/l, near the jitter optimum of section 4.1 of the thesis.
@@ -62,12 +64,15 @@ of eight tail units, for example, spreads in current as one unit over the square
      - Sets the swing alone near the floor. Above it the triode units take the rest of the
        current, and the resistor keeps the load close to linear.
    * - Triode load
-     - 4 × ``ring_load_unit`` a side, nmos_slvt, l = 20 nm, 10 fins each
-     - Carries the tail current above the floor. Each unit is the size of the replica load in the
-       V-to-I, and 40 fins a side keep vload under about 0.45 V.
+     - 4 × ``ring_load_unit`` a side, nmos_slvt, l = 20 nm, 6 fins each
+     - Carries the tail current above the floor. The replica in the V-to-I has four of the same
+       units. 24 fins a side put vload near 0.35 V, with more overdrive than 40 fins, which lowers
+       df/dvload and the loads' share of the noise and offset, and they keep vload under about
+       0.42 V, where the swing amplifier still has gain.
    * - Fixed capacitor
-     - 22 fF · cap_scale
-     - Sets band 0 with the device capacitance.
+     - 18 fF · cap_scale
+     - Sets band 0 with the device capacitance, with room above 3.94 GHz at ss for the spread
+       under mismatch.
    * - Bank
      - 10, 22, 48 fF · cap_scale with nmos_lvt switches of 8, 18, 40 fins
      - Weights 1 : 2.2 : 4.8. Each switch gives about 1 ps of on resistance times capacitance.
@@ -77,7 +82,8 @@ V-to-I and swing loop
 
 The input device (nmos_slvt, l = 40 nm, 2048 fins) has 39 Ω · res_scale of degeneration and feeds
 a diode of 2560 fins (eight ring tails) whose gate is ``vtail``, so the diode's current noise reaches
-the five tails at 0.625 times. Two fixed currents copied from ``ib`` shape the curve. A 640 uA floor
+the five tails at 0.625 times. The diode has 31.25 Ω · res_scale in its source, the tail unit's
+2 kΩ over 64, so its ratio to every tail unit holds. Two fixed currents copied from ``ib`` shape the curve. A 640 uA floor
 goes straight into the diode and keeps the ring running with vtune at 0 V (80 uA in each tail). A
 further 640 uA is drawn from the source of the input device, so that the device stays off its knee
 over the lock range. Without it the tuning curve is convex, and with twice as much it is concave.
@@ -93,10 +99,51 @@ later. If the bias block is disabled, ``alive`` falls, ``timer`` discharges and 
 bypassed again (for about 120 ns after 0.5 us off). The 10 uA reference of the fixed currents is
 copied 16 times (160 uA) so that it charges 20 pF within the bypass.
 
-The replica is a quarter of a stage with its pair fully switched. A PMOS-input amplifier compares
-the replica output with ``vswing`` and drives ``vload``. For a 5 mV step of vswing over the lock
-range, the replica output rises (10 to 90%) in about 0.4 ns at ss, 0.11 ns at tt and 60 ps at ff,
-with no more than 3% overshoot, so the loop is far faster than the 8 MHz loop bandwidth.
+The replica is a whole stage with its pair fully switched, built from the ring's own units so that
+its current and its load follow the ring's under mismatch. The V-to-I holds its own copies of the
+units (``vtoi_tail_unit``, ``vtoi_pair_unit`` and ``vtoi_load_unit``, each the geometry of the ring's
+unit), because the preset and start-up decks include ``vtoi.sp`` without the ring. A PMOS-input
+amplifier compares the replica output with ``vswing`` and drives ``vload``.
+
+.. list-table:: Replica and swing amplifier
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Device
+     - Size
+     - Reason
+   * - Replica tail
+     - 8 tail units with 2 kΩ · res_scale each
+     - A ring tail's ratio to the replica averages over eight units on each side, and the
+       degeneration reduces the effect of each unit's offset.
+   * - Replica on side
+     - 4 pair units with their gates at vss and 1 cross-coupled unit whose gate is the off output
+     - Carries the whole tail current to the high output, as a switched ring stage does.
+   * - Replica off side
+     - one pmos_slvt of 180 fins, gate at vswing
+     - Carries almost no current, so one device stands for its five units.
+   * - Replica loads
+     - 2 kΩ · res_scale and 4 load units on the on side, 2 kΩ and one 24-fin device on the off side
+     - The on side matches one side of a ring stage unit for unit.
+   * - Amplifier tail
+     - pmos_lvt, l = 40 nm, 40 fins, 200 uA from ``ib``
+     - Transconductance against the amplifier's noise.
+   * - Amplifier inputs
+     - 4 × ``vtoi_amp_input`` a side, pmos_slvt, l = 40 nm, 12 fins each
+     - Four units a side average the input offset. slvt leaves the tail room with inputs near 0.3 V.
+   * - Amplifier mirror
+     - 2 × ``vtoi_amp_mirror`` a side, nmos_slvt, l = 40 nm, 8 fins with 2.5 kΩ · res_scale each
+     - The degeneration (125 mV) cuts the mirror's share of the offset and noise. slvt keeps the
+       mirror node low enough that the inputs stay saturated at ss.
+   * - Cvload
+     - 400 fF · cap_scale
+     - Sets the dominant pole of the swing loop with the gates of the forty ring load units.
+
+The V-to-I has 43 transistor instances. A closed-loop AC run of ``vload`` against ``vswing``, with
+the forty load units of the ring on ``vload``, falls by 3 dB at 363 MHz at ss (vtune 0.305 V),
+1.74 GHz at tt (0.305 V) and 4.8 GHz at ff (0.34 V), with no peaking, and its phase lag at 7 MHz is
+1.1° at ss (schematic, scratch deck on commit db4f498). The loop is therefore more than ten times
+faster than the PLL.
 
 Note that the ring swing itself stays under vswing (about 0.2 V at tt), because a node never
 settles fully within half a period.
@@ -212,13 +259,14 @@ linearity, and the lock range was narrowed to 0.26 to 0.34 V at tt.
 Results
 -------
 
-The figures below are schematic, from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring
---corner CORNER`` on commit 4f0340a, with the ring stage of unit instances, the V-to-I at 128 times
-the first reference and the lock range taken from the preset at 8k · ib. The runs took 15.9 (tt),
-15.2 (ss) and 15.1 (ff) minutes of CPU, with other runs on the machine. The range and overlap rows hold at every corner, with 29% of margin
-at ff (1.419 GHz against 2.0 GHz) and 14% at ss (4.283 GHz against 3.75 GHz). Every band tunes 1.48
-to 1.80 : 1 over its lock range, and the gain strays at most 4.1% from the secant. Supply pushing
-misses the stretch row.
+The figures below are schematic, from ``CUPLL_WORKERS=3 signoff sim signoff/cupll.toml ring
+--corner CORNER`` on commit db4f498 (tt and ff) and 54d5ae7 (ss, the same circuit with new
+comments), with the full-scale replica, the degenerated tails and the 18 fF fixed capacitor. The
+range and overlap rows hold at every corner, with 30% of margin at ff (1.399 GHz against 2.0 GHz)
+and 19% at ss (4.475 GHz against 3.75 GHz). Every band tunes 1.45 to 1.78 : 1 over its lock range.
+The gain strays by up to 7.8% from the secant, against 4.1% before, because the narrower loads
+bring the swing amplifier closer to the top of its range near v_hi. Supply pushing misses the
+stretch row.
 
 .. list-table:: Summary
    :header-rows: 1
@@ -232,73 +280,37 @@ misses the stretch row.
      - Pushing (%/%)
      - 3.75 GHz at
      - Ring and vtoi power (mW)
+     - CPU (min)
    * - tt_0v70_25c
-     - 0.2538, 0.3327
-     - 1.075
-     - 5.567
-     - 62.2
-     - 2.84
-     - 0.410
-     - band 1, 0.297 V
-     - 3.72
+     - 0.2536, 0.3324
+     - 1.058
+     - 5.940
+     - 56.4
+     - 6.07
+     - 0.307
+     - band 1, about 0.289 V (scratch ring runs)
+     - not recorded
+     - 26.2
    * - ss_0v665_125c
-     - 0.2268, 0.3070
-     - 0.902
-     - 4.283
-     - 50.5
-     - 3.88
-     - 0.507
-     - band 0, 0.276 V
-     - 3.04
+     - 0.2258, 0.3053
+     - 0.875
+     - 4.475
+     - 39.8
+     - 7.37
+     - 0.484
+     - band 0, 0.262 V
+     - 2.95
+     - 19.5
    * - ff_0v735_m40c
-     - 0.2692, 0.3476
-     - 1.419
-     - 7.469
-     - 68.1
-     - 4.08
-     - 0.407
-     - band 2, 0.301 V
-     - 4.48
-
-.. list-table:: Bands, tt_0v70_25c
-   :header-rows: 1
-
-   * - Band
-     - v_lo to v_hi (GHz)
-     - Ratio
-     - K_VCO (GHz/V)
-   * - 0
-     - 3.435 to 5.567
-     - 1.62
-     - 27.0
-   * - 1
-     - 2.746 to 4.575
-     - 1.67
-     - 23.2
-   * - 2
-     - 2.181 to 3.677
-     - 1.69
-     - 19.0
-   * - 3
-     - 1.861 to 3.152
-     - 1.69
-     - 16.4
-   * - 4
-     - 1.494 to 2.536
-     - 1.70
-     - 13.2
-   * - 5
-     - 1.334 to 2.265
-     - 1.70
-     - 11.8
-   * - 6
-     - 1.178 to 2.002
-     - 1.70
-     - 10.4
-   * - 7
-     - 1.075 to 1.827
-     - 1.70
-     - 9.5
+     - 0.2697, 0.3484
+     - 1.399
+     - 7.938
+     - 64.0
+     - 7.82
+     - 0.255
+     - band 2, 0.298 V
+     - 4.63
+     - 26.9
 
 .. list-table:: Bands, ss_0v665_125c
    :header-rows: 1
@@ -308,37 +320,37 @@ misses the stretch row.
      - Ratio
      - K_VCO (GHz/V)
    * - 0
-     - 2.902 to 4.283
-     - 1.48
-     - 17.2
+     - 3.095 to 4.475
+     - 1.45
+     - 17.4
    * - 1
-     - 2.312 to 3.502
-     - 1.51
-     - 14.8
+     - 2.399 to 3.556
+     - 1.48
+     - 14.6
    * - 2
-     - 1.834 to 2.809
-     - 1.53
-     - 12.2
+     - 1.858 to 2.782
+     - 1.50
+     - 11.6
    * - 3
-     - 1.563 to 2.404
-     - 1.54
-     - 10.5
+     - 1.564 to 2.348
+     - 1.50
+     - 9.9
    * - 4
-     - 1.255 to 1.930
-     - 1.54
-     - 8.4
+     - 1.238 to 1.858
+     - 1.50
+     - 7.8
    * - 5
-     - 1.119 to 1.722
-     - 1.54
-     - 7.5
+     - 1.097 to 1.648
+     - 1.50
+     - 6.9
    * - 6
-     - 0.988 to 1.521
-     - 1.54
-     - 6.6
-   * - 7
-     - 0.902 to 1.387
-     - 1.54
+     - 0.963 to 1.446
+     - 1.50
      - 6.1
+   * - 7
+     - 0.875 to 1.314
+     - 1.50
+     - 5.5
 
 .. list-table:: Bands, ff_0v735_m40c
    :header-rows: 1
@@ -348,50 +360,54 @@ misses the stretch row.
      - Ratio
      - K_VCO (GHz/V)
    * - 0
-     - 4.382 to 7.469
-     - 1.70
-     - 39.4
+     - 4.709 to 7.938
+     - 1.69
+     - 41.0
    * - 1
-     - 3.547 to 6.236
-     - 1.76
-     - 34.3
+     - 3.724 to 6.491
+     - 1.74
+     - 35.2
    * - 2
-     - 2.840 to 5.061
-     - 1.78
-     - 28.3
+     - 2.919 to 5.154
+     - 1.77
+     - 28.4
    * - 3
-     - 2.434 to 4.361
-     - 1.79
-     - 24.6
+     - 2.469 to 4.377
+     - 1.77
+     - 24.2
    * - 4
-     - 1.963 to 3.526
-     - 1.80
-     - 19.9
+     - 1.965 to 3.493
+     - 1.78
+     - 19.4
    * - 5
-     - 1.755 to 3.157
-     - 1.80
-     - 17.9
+     - 1.747 to 3.107
+     - 1.78
+     - 17.3
    * - 6
-     - 1.553 to 2.795
-     - 1.80
-     - 15.8
+     - 1.537 to 2.734
+     - 1.78
+     - 15.2
    * - 7
-     - 1.419 to 2.554
-     - 1.80
-     - 14.5
+     - 1.399 to 2.490
+     - 1.78
+     - 13.9
 
 .. figure:: img/tuning_tt.png
 
    Tuning curves at tt_0v70_25c, schematic, from ``signoff sim signoff/cupll.toml ring --corner
-   tt_0v70_25c`` and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_tt.png``.
+   tt_0v70_25c`` on commit 4f0340a, with the quarter-scale replica and 22 fF of fixed capacitance,
+   and ``python3 -m cupll.ring_bench plot TUNING_CSV doc/img/tuning_tt.png``. The run of db4f498
+   at tt left no curves to draw.
 
 .. figure:: img/tuning_ss.png
 
-   Tuning curves at ss_0v665_125c, drawn in the same way.
+   Tuning curves at ss_0v665_125c, schematic, from the ring bench on commit 54d5ae7, drawn in the
+   same way.
 
 .. figure:: img/tuning_ff.png
 
-   Tuning curves at ff_0v735_m40c, drawn in the same way.
+   Tuning curves at ff_0v735_m40c, schematic, from the ring bench on commit db4f498, drawn in the
+   same way.
 
 Running the bench
 -----------------
@@ -574,22 +590,63 @@ over at the top at ss, which took ``kvco_dev_pct`` to 8.37% there, before the pr
 lock range to 80 mV. The smaller fixed capacitor leaves the bank a larger share of each node, so the
 overlap falls.
 
-With every block under mismatch the V-to-I sets what is left. Its replica tail, replica loads,
-swing amplifier, diode and input are each one device, and the amplifier's input offset alone moves
-the replica level by up to about 30 mV (seed 5 at tt, whose replica sat 29 mV under vswing and
-whose ring stopped). A V-to-I with those devices split into units is kept under the tag
-``attempt-vtoi-units`` and is not in the tree. In ``signoff sim signoff/cupll.toml ring_mismatch
---corner ss_0v665_125c`` on that tag it ran every seed, but band 0 at v_hi still spread by 7.7%
-sigma, about equally through the preset's v_hi, vswing and the V-to-I's own groups (see the
-design failures, V-to-I in units).
+With every block under mismatch the V-to-I set what was left. Its replica tail, replica loads and
+swing amplifier were single devices, and the amplifier copied the replica's ratio error onto every
+load, so 3 to 7 seeds a corner stopped. A V-to-I split wholly into small units (about 300
+transistors) ran every seed but doubled the CPU of every bench that holds it, and it is not in the
+tree (see the design failures, V-to-I in units).
+
+The V-to-I in the tree builds its replica as a whole stage of the ring's own units (see V-to-I and
+swing loop), with 43 transistor instances in all. The tail units, the replica's tail units and the
+diode carry the same source degeneration, and the amplifier has four input units and two
+degenerated mirror units a side. A DC run of the bias block and the V-to-I at ss, vtune 0.30 V,
+with offsets on one group at a time (20 seeds, scratch deck on commit 54d5ae7) gives the spread
+below. The replica and the amplifier now move vload by 5 to 8 mV sigma each. The single diode,
+input device and fixed-current devices each move every tail current by about 6% sigma, which acts
+as an offset on vtune.
+
+.. list-table:: V-to-I offsets by group, ss_0v665_125c, vtune 0.30 V (schematic)
+   :header-rows: 1
+
+   * - Group with offsets
+     - Replica output less vswing, sigma (mV)
+     - vload, sigma (mV)
+     - Ring tail current, sigma (%)
+   * - Swing amplifier (inputs and mirror)
+     - 12.8
+     - 7.5
+     - 0
+   * - Replica tail units
+     - 0.9
+     - 5.8
+     - 0
+   * - Replica load units
+     - 0.8
+     - 5.1
+     - 0
+   * - Replica pair units and off side
+     - 0.5
+     - 2.9
+     - 0
+   * - Diode
+     - 2.1
+     - 12.6
+     - 6.1
+   * - Input device
+     - 2.0
+     - 12.8
+     - 6.4
+   * - Floor and pre-bias devices and their mirror
+     - 2.4
+     - 13.4
+     - 6.8
 
 Results under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Schematic figures of the redesigned ring from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-ring_mismatch --corner CORNER``. The line "all but the V-to-I" is the same command at ss with
-``CUPLL_WORKERS=1 CUPLL_MISMATCH_BLOCKS=bias,preset,ring,cml2cmos``. The single-device stage of
-the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the same bench.
+Schematic figures from ``CUPLL_WORKERS=3 signoff sim signoff/cupll.toml ring_mismatch --corner
+CORNER`` on commit 54d5ae7, with offsets on every block. The sigma columns are those of the 20
+seeds, and the 3-sigma figures take sigma at its 95% upper bound.
 
 .. list-table::
    :header-rows: 1
@@ -599,49 +656,39 @@ the same tree stopped on 3 seeds at tt and 3 at ff (seeds 3, 7 and 11) in the sa
      - Least swing (V)
      - Band 0 top, 3 sigma (GHz)
      - Band 7 bottom, 3 sigma (GHz)
-     - Band 0, band 7 sigma (%)
+     - Band 0, band 7, 3.75 GHz sigma (%)
      - CPU (min)
    * - tt_0v70_25c
-     - 4 (3, 5, 7, 13)
-     - 0
-     - -6.34
-     - 3.50
-     - 46.0, 65.0
-     - 27.9
-   * - ss_0v665_125c
-     - 5 (3, 5, 7, 12, 14)
-     - 0
-     - -5.89
-     - 2.37
-     - 63.5, 65.9
-     - 23.4
-   * - ff_0v735_m40c
-     - 3 (5, 7, 11)
-     - 0
-     - -10.15
-     - 6.50
-     - 48.9, 77.9
-     - 30.6
-   * - ss_0v665_125c, all but the V-to-I
      - none
-     - 0.153
-     - 4.31
-     - 1.02
-     - 4.0, 4.4
-     - 19.8
+     - 0.152
+     - 2.32
+     - 2.01
+     - 14.5, 22.7, 19.0
+     - 30.0
+   * - ss_0v665_125c
+     - none
+     - 0.098
+     - 2.41
+     - 1.48
+     - 11.1, 16.8, 14.1
+     - 30.2
+   * - ff_0v735_m40c
+     - none
+     - 0.151
+     - 1.96
+     - 2.97
+     - 18.0, 29.1, 24.1
+     - 28.6
+No seed stops at any corner, and the least swing keeps the 0.05 V row. The band 0 top misses
+3.94 GHz at every corner and the band 7 bottom misses 1.905 GHz at tt and ff, because the frequency
+still spreads by 11 to 18% sigma at band 0 and 17 to 29% at band 7. The spread at the 3.75 GHz point,
+where every seed has the same vtune through the loop switch, is as wide, so the preset's v_hi adds
+little. The V-to-I's single diode, input device and fixed-current devices (together about 11% sigma
+of tail current at ss, see the table above) and vswing from the bias block (3.2% sigma at ss) set
+most of it. The rows need about 2% sigma at band 0's top at ss, which takes those devices from
+units as well.
 
-Without the V-to-I's offsets every row holds at ss, the slowest corner. With them the seeds that
-stop are those whose replica or swing amplifier puts vload far from its nominal level, and they
-stop at every point, so the rows cannot hold until ``vtoi.sp`` builds its replica tail, replica
-loads, amplifier inputs and mirror, diode and input from units. A V-to-I built that way ran every
-seed, but it still missed the range rows and doubled the CPU of every bench that holds it, so it is
-not in the tree (see the design failures, V-to-I in units). The frequency spread with every
-block under mismatch also comes mostly from the control path: vtune at v_hi spreads over about
-±25 mV through the preset, and vswing by 4.2 to 5.0% sigma through the bias block.
-
-A corner takes 20 to 28 CPU minutes, about twice the single-device stage, because the ring has
-about three times the transistors (160 against 55) and the seeds slowed by the V-to-I's offsets are run again with a
-longer window. With ``CUPLL_WORKERS=3`` a corner takes about 10 minutes of wall time.
+A corner takes about 30 CPU minutes and 14 minutes of wall time with ``CUPLL_WORKERS=3``.
 
 Control path noise
 ------------------
@@ -740,8 +787,8 @@ device 13 to 15. The bias block and the rest of the preset give less than 0.01% 
 Below a few kHz the filter resistor's own noise passes to the fixed currents, which gives the
 10 kHz figures, deep inside the 8 MHz loop bandwidth.
 
-The bench leaves out the path from ``vswing`` through the swing loop to the frequency, the charge
-pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
+The bench leaves out the path from ``vswing`` through the swing loop to the frequency (see Swing
+path noise), the charge pump and the closed loop. The flicker figures rest on the BSIM-CMG defaults, because the ASAP7 cards
 set no noise parameters.
 
 Lowering the control path noise
@@ -937,15 +984,80 @@ the budget of about 75 Hz/sqrt(Hz) at every corner.
      - 51.7, 37.1, 11.2, 0.0%
      - 59.7, 33.1, 7.2, 0.0%
 
+These figures are those of the V-to-I with the quarter-scale replica, before the changes below.
+
+Swing path noise
+~~~~~~~~~~~~~~~~
+
+The ring follows ``vload`` as well as its tail current, so the noise of the replica and the swing
+amplifier reaches the frequency through ``vload``. The amplifier holds the replica output at
+``vswing``, so a noise current in the replica's tail or loads, or a noise voltage at the amplifier's
+input, moves ``vload`` until the replica's load conductance carries it. Every ring load follows,
+and the relative frequency noise is about the replica's noise current over its own current, or the
+amplifier's input noise over ``vswing``. A replica of one stage's current therefore carries the
+noise of one stage's tail and loads, but onto all five stages together.
+
+The figures below come from scratch decks that are not in the tree. Two short ring runs at the band
+of the 3.75 GHz point (band 1 at tt) with vtune 20 mV apart give the lock point. Two more at that
+point, one with ``vload`` and one with ``vtail`` held 5 mV higher through a buffer, give
+df/dvload (Kv) at fixed tail current and df/dI_tail (Kt) at fixed ``vload``. A ``.noise`` run of the
+bench's control path, with forty copies of ``ring_tail_unit`` at the ring's mean tail node, then
+takes Kt · i_tail + Kv · v(vload) as its output, so correlated sources add as they should. Note
+that Kt is negative at fixed ``vload``, because a larger tail current fills a fuller swing, while
+the replica raises ``vload`` with it. The figures are schematic, at tt_0v70_25c, as the root of the
+mean power from 1 to 10 MHz, with the five tails' own noise left out (it gives 16 Hz/sqrt(Hz)).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Circuit
+     - Kv (GHz/V)
+     - Control path, 1 to 10 MHz (Hz/sqrt(Hz))
+     - Largest sources (Hz/sqrt(Hz))
+   * - Quarter-scale replica, 40 uA amplifier (commit e2b30eb)
+     - about 55
+     - about 480 (estimate, 8.78 nV/sqrt(Hz) on vload times Kv)
+     - replica load and tail, the amplifier's four devices
+   * - 1. Full-scale replica of units, 2 kΩ tail degeneration, 10-fin loads, 200 uA amplifier with
+       three input units a side
+     - 55.2
+     - about 203 (estimate, 3.68 nV/sqrt(Hz) on vload times Kv, at vtune 0.30 V)
+     - replica loads, replica tail resistors
+   * - 2. As 1 with 4-fin loads
+     - 20.5
+     - 153
+     - replica loads 105, replica tail resistors 67, replica tail devices 39, replica resistor 37
+   * - 3. As 1 with 6-fin loads
+     - 34.3
+     - 179
+     - replica loads 120, replica tail resistors 81, replica tail devices 48, replica resistor 45
+   * - As 3 with four input units a side, an slvt mirror with 2.5 kΩ, 400 fF on vload and the
+       18 fF fixed capacitor (in the tree, commit 54d5ae7)
+     - 36.0
+     - 186
+     - replica loads 120, replica tail resistors 87, replica tail devices 53, replica resistor 49,
+       amplifier inputs 52, R1 34
+
+In the circuit of the tree the lock point is 0.289 V, the tail path alone (Kt · i_tail) gives
+34 Hz/sqrt(Hz) and the ``vload`` path alone 196 Hz/sqrt(Hz). The control path misses the budget of
+about 75 Hz/sqrt(Hz) by 2.5 times. More overdrive on the loads helps only a little, because the
+load's noise relative to its current falls slowly with overdrive, while loads of 4 fins leave the
+swing amplifier without range at ss (see the design failures). Even loads as quiet as resistors
+would give about 76 Hz/sqrt(Hz) at one stage's current (estimate, the replica resistor's
+49 Hz/sqrt(Hz) scaled from its 150 uA to the stage's 360 uA). Meeting the budget takes a replica of about six stages' current,
+about 2 mA more (estimate, noise power falling as one over the replica's current), or a swing
+that the bias block raises.
+
 Limits and known issues
 -----------------------
 
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. ``vswing`` from the bias
   block also moves by about 0.33% for 1% of supply (DC, tt), and the frequency scales as 1/vswing.
-- Over the preset's lock range the gain strays 7.6% (tt), 15.4% (ss) and 11.0% (ff) from the
-  secant, against the project's 6%, because that range is nearly twice the 80 mV the ring was sized
-  for.
+- Over the preset's lock range the gain strays 6.1% (tt), 7.4% (ss) and 7.8% (ff) from the
+  secant, against the project's 6%. The gain falls near v_hi, where vload nears the top of the
+  swing amplifier's range (see Results).
 - ``vswing`` from the bias block is PTAT (about 0.24 V at ff −40 °C, 0.30 V at tt and 0.38 V at
   ss 125 °C). The frequency scales as 1/vswing, so the corner spread is wider than the passives
   alone give, and the bank covers it.

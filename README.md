@@ -237,8 +237,8 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 |---|---|---|
 | bias | vdd vss en ib_vtoi ib_cp vswing | Threshold step between two flavours over a resistor, with a start-up kick, in place of the beta multiplier that is still to come. Each ib sinks about 10 µA, and vswing is a bias current through a resistor. |
 | preset | vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune | Replica of the V-to-I input plus I_bias·R steps give v_lo, v_mid and v_hi, with ib taken from the pump's ib_pre. Transmission gates select vtune, and a buffer precharges vctrl to v_mid. |
-| vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into the tail mirror, with a floor current, and a quarter-scale replica stage whose amplifier sets vload. |
-| ring_stage | vdd vss inp inn outp outn vtail vload b0 b1 b2 | PMOS tail and pair, resistor and triode NMOS loads, 3-bit switched bank. |
+| vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into a degenerated tail mirror diode, with a filtered floor current, and a replica stage of the ring's own units at full scale whose swing amplifier (four input units a side) sets vload. |
+| ring_stage | vdd vss inp inn outp outn vtail vload b0 b1 b2 | PMOS tail of eight source-degenerated units, pair units with one cross-coupled unit a side, resistor and triode NMOS unit loads, 3-bit switched bank. |
 | ring | vdd vss vtail vload b0 b1 b2 o1p ... o5n | Five stages with one crossed connection. |
 | cml2cmos, cml2cmos_tap | vdd vss inp inn [out] | Self-biased buffer to full swing, and a dummy with its input load. |
 | tspc23, divider | vdd vss clk rst ... clk_div | Three TSPC 2/3 cells, N = 8 + 4·p2 + 2·p1 + p0, and a retiming flop reset to 0. |
