@@ -22,8 +22,8 @@ CODE_MAX = 7
 DESIGN_N = 15
 
 # Written by python3 -m cupll.loopgain RING --write-product, from the ring bench runs of tt, ss and ff
-# Centred on count differences of 47 to 76 in 128 cycles
-PRODUCT = 528
+# Centred on count differences of 46 to 77 in 128 cycles
+PRODUCT = 526
 
 
 def thresholds(product):

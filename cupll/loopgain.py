@@ -142,7 +142,7 @@ PHASE_MARGIN_MIN = 55.0
 TARGET_F3DB = math.sqrt(BANDWIDTH_LIMITS[0] * BANDWIDTH_LIMITS[1])
 
 # Pump unit at vctrl = 0.31 V, a sixth of the code 0 current in tests/test_chargepump.py
-PUMP_UNIT = {"tt_0v70_25c": 17.68e-6, "ss_0v665_125c": 15.48e-6, "ff_0v735_m40c": 20.73e-6}
+PUMP_UNIT = {"tt_0v70_25c": 17.95e-6, "ss_0v665_125c": 15.44e-6, "ff_0v735_m40c": 21.13e-6}
 
 # Precharge buffer offset at 3 sigma with mismatch on the preset alone, from tests/test_preset.py
 PRECHARGE_OFFSET = {"tt_0v70_25c": 43.0e-3, "ss_0v665_125c": 40.9e-3, "ff_0v735_m40c": 44.7e-3}

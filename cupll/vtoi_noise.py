@@ -50,8 +50,8 @@ GROUPS = [
     ("vtoi_input", re.compile(INSIDE_VTOI + r"(?:in|input|deg|diode)(?![a-z])")),
     ("vtoi_fixed", re.compile(INSIDE_VTOI + r"(?:ib|floor|pre|fl|alive|timer|by)(?![a-z])")),
     ("r1", re.compile(r"^r\.xfilter\.r1$")),
-    ("tails", re.compile(r"^n\.xtail_unit\d+\.")),
-    ("loads", re.compile(r"^n\.xload_unit\d+\.")),
+    ("tails", re.compile(r"^[nr]\.xtail_unit\d+\.")),
+    ("loads", re.compile(r"^[nr]\.xload_unit\d+\.")),
 ]
 RING_UNITS = ["tails", "loads"]
 CONTROL_PATH = ["bias", "vtoi_input", "vtoi_swing", "vtoi_fixed", "preset", "switch", "r1", "other"]

@@ -260,7 +260,7 @@ def test_devices_fall_into_their_groups():
         "n.xvtoi.xrep_tail4.ntail": "vtoi_swing", "n.xvtoi.xamp_in2.npair": "vtoi_swing",
         "n.xvtoi.nfloor_s": "vtoi_fixed", "n.xvtoi.npre": "vtoi_fixed", "r.xvtoi.rfl": "vtoi_fixed",
         "n.xvtoi.nib": "vtoi_fixed", "n.xvtoi.nfl_by": "vtoi_fixed",
-        "n.xtail_unit7.ntail": "tails", "n.xload_unit40.ntri": "loads",
+        "n.xtail_unit7.ntail": "tails", "r.xtail_unit7.rdeg": "tails", "n.xload_unit40.ntri": "loads",
         "n.xvtoi.nclamp": "other", "n.xvtoi.nint": "other", "n.xring.x1.xtail1.ntail": "other",
         "n.xcp.nchain": "other", "n.xtail7.ntail": "other",
     }
