@@ -265,21 +265,27 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        9 nV/sqrt(Hz) on vload, so the control path is near 500 Hz/sqrt(Hz), not the 55 that the
        noise bench sees through the tails alone.
      - serious
-     - Bench fixed, design not yet. The ``vtoi_noise`` bench forms K_t · i_tail + K_v · v(vload)
-       inside its ``.noise`` run, with both gains from held ring runs at the lock point, and gives
-       464 Hz/sqrt(Hz) at tt (ss 518, ff 487, schematic), 98% of it from the replica and the swing
-       amplifier. A quieter swing path is still needed.
-     - ``vtoi_noise`` bench at every corner; project row ``control_path_noise`` (pending); row
+     - The ``vtoi_noise`` bench forms K_t · i_tail + K_v · v(vload) inside its ``.noise`` run, with
+       both gains from held ring runs at the lock point. It gave 464 Hz/sqrt(Hz) at tt on the
+       quarter-scale replica (d30eefb). The replica is now a full stage of the ring's units with a
+       200 uA swing amplifier and 6-fin loads (34 GHz/V on vload), which gives 185 Hz/sqrt(Hz) at tt
+       (c4219d3, schematic, estimate). The rest is one stage's tail and load noise copied onto all
+       five stages, so the row stays open.
+     - ``vtoi_noise`` bench; project row ``control_path_noise`` at tt (pending); row
        ``cupll:spec:jitter``.
    * - DR-33
      - The replica tail is one 80-fin device, and with the replica loads and the swing amplifier
        it holds about 90% of the ring's frequency variance under mismatch, so 3 or 4 of 20 seeds
        stop.
      - serious
-     - Not fixed yet. A full-scale replica from the ring's own units with the same degeneration,
-       replica loads and amplifier from a few larger units, and more top at band 0 at ss.
-     - ``ring_mismatch`` bench at every corner (rows ring_mismatch_stopped, ring_swing_min,
-       ring_top_3sigma, ring_bottom_3sigma, all pending).
+     - The replica is a full stage of the ring's own units, and every tail unit, the replica's tail
+       and the V-to-I diode carry matching source degeneration. No seed stops at any corner
+       (least swing 0.098 V at ss, ring_mismatch on 54d5ae7). Band 0 at v_hi still spreads by 11 to
+       18% sigma through the V-to-I's single diode, input and fixed-current devices and vswing, so
+       the 3-sigma range rows stay open. Band 0 reaches 4.48 GHz at v_hi at ss with an 18 fF fixed
+       capacitor.
+     - ``ring_mismatch`` bench at every corner: rows ring_mismatch_stopped and ring_swing_min;
+       ring_top_3sigma and ring_bottom_3sigma (pending).
    * - DR-34
      - The bias is a step between two threshold flavours, which the kit holds constant over its
        corners, not a beta multiplier, so its flatness over the corners is an artefact.

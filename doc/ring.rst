@@ -1192,9 +1192,10 @@ that the bias block raises.
 Limits and known issues
 -----------------------
 
-- The control path gives 464 Hz/sqrt(Hz) of white frequency noise at tt against the 75 of the
-  ``control_path_noise`` row, nearly all of it from the replica and the swing amplifier through
-  vload. The row stands in ``signoff/pending`` until the swing path is rebuilt.
+- The control path gives 185 Hz/sqrt(Hz) of white frequency noise at tt against the 75 of the
+  ``control_path_noise`` row (``signoff sim`` of vtoi_noise on c4219d3, schematic, estimate), 90% of
+  it from the full-scale replica and the swing amplifier through vload. The row stands in
+  ``signoff/pending`` (see Swing path noise).
 
 - Supply pushing misses the 0.2%/% stretch row. The tails and the V-to-I input have l = 40 nm, so
   their currents follow their drain voltages, and both drains move with vdd. The beta-multiplier
