@@ -330,6 +330,13 @@ Amplifier inputs starved by a stiffer mirror
    inputs at ss left saturation, and the replica sat 45 mV under vswing. The mirror is now slvt,
    whose lower threshold leaves room for 125 mV of degeneration at the same node level.
 
+No operating point for the V-to-I at ff, -40 C
+   With the beta-multiplier bias and the full-scale replica together, gmin and source stepping
+   found no operating point at ff from 0 V in the V-to-I start-up test's settled deck and in the
+   preset settling deck, although each block had passed alone. A transient from power-up settles
+   to vtail = 0.38 V and vload = 0.32 V there, so the circuit starts. Both decks now start vtail
+   at 0.38 V with a ``.nodeset``.
+
 Divider and buffers
 -------------------
 

@@ -254,8 +254,11 @@ def vtoi_startup_decks(corner):
               f"{TAIL_DISABLE + 20e-12:.6g} 0 {second:.4g} 0 {second + 20e-12:.6g} {{vdd}})")
     transient = corner_deck(corner, "vtoi_startup", supply="PWL(0 0 10n {vdd})", enable=enable,
                             analysis=f".tran 0.2n {TAIL_STOP:.4g} 0 1n")
+    # Start vtail near its level, because gmin and source stepping find no operating point at ff
+    # from 0 V with the degenerated diode and the full-scale replica
     settled = corner_deck(corner, "vtoi_startup", supply="{vdd}", enable="{vdd}",
-                          analysis=".control\nop\nlet tail_dc = i(vtail_sense)\nprint tail_dc\nquit\n.endc")
+                          analysis=".nodeset v(vtail)=0.38\n"
+                                   ".control\nop\nlet tail_dc = i(vtail_sense)\nprint tail_dc\nquit\n.endc")
     return transient, settled
 
 

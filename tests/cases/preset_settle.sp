@@ -62,5 +62,7 @@ Xmid vdd 0 mid_src sel_mid driver
 Xhi vdd 0 hi_src sel_hi driver
 Xloop vdd 0 loop_src sel_loop driver
 
+* start vtail near its level, because the operating point is not found at ff from 0 V
+.nodeset v(vtail)=0.38
 .tran 20p 1530n 0 500p
 .end
