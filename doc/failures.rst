@@ -337,6 +337,11 @@ No operating point for the V-to-I at ff, -40 C
    to vtail = 0.38 V and vload = 0.32 V there, so the circuit starts. Both decks now start vtail
    at 0.38 V with a ``.nodeset``.
 
+Operating point lost with vtail started high
+   Starting vtail at 0.38 V in the ring mismatch decks as well, beside vload at 0.3 V, left seed 8
+   at band 7, v_lo at ff without an operating point (trouble at ib_pre), because vtail sits near
+   0.48 V and vload near 0.09 V at that point. The mismatch decks keep their former start values.
+
 Divider and buffers
 -------------------
 
