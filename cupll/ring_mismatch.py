@@ -21,9 +21,9 @@ STRETCH = 2.0
 SWING_FLOOR = 0.02
 DECAY_LIMIT = 0.05
 OUTPUT_LEVEL = 0.3
-# Start vload and the preset's input near their levels, or seeds 6 and 1 find no operating point
-# at ff, -40 C
-START_NODESET = ".nodeset v(vload)=0.3 v(ib_pre)=0.33"
+# Start vload and the preset's input near their levels, or some seeds find no operating point at
+# ff, -40 C
+START_NODESET = ".nodeset v(vload)=0.3 v(ib_pre)=0.31"
 WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
