@@ -279,12 +279,13 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        stop.
      - serious
      - The replica is a full stage of the ring's own units, and every tail unit, the replica's tail
-       and the V-to-I diode carry matching source degeneration. No seed stops at any corner
-       (least swing 0.098 V at ss, ring_mismatch on 54d5ae7). Band 0 at v_hi still spreads by 11 to
-       18% sigma through the V-to-I's single diode, input and fixed-current devices and vswing, so
-       the 3-sigma range rows stay open. Band 0 reaches 4.48 GHz at v_hi at ss with an 18 fF fixed
-       capacitor.
-     - ``ring_mismatch`` bench at every corner: rows ring_mismatch_stopped and ring_swing_min;
+       and the V-to-I diode carry matching source degeneration. With the former bias no seed
+       stopped at any corner (ring_mismatch on 54d5ae7). With the beta-multiplier bias none stops
+       at tt or ss, but two seeds at ff run at half the mean frequency and do not settle
+       (af152b1). Band 0 at v_hi spreads by 15 to 25% sigma through the V-to-I's single diode,
+       input and fixed-current devices and vswing, so the 3-sigma range rows stay open. Band 0
+       reaches 4.48 GHz at v_hi at ss with an 18 fF fixed capacitor.
+     - ``ring_mismatch`` bench at every corner: row ring_swing_min; ring_mismatch_stopped,
        ring_top_3sigma and ring_bottom_3sigma (pending).
    * - DR-34
      - The bias is a step between two threshold flavours, which the kit holds constant over its
@@ -293,7 +294,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - A beta multiplier of pmos_slvt units (1x at l = 300 nm, Kx of 48 fins with source
        resistors), with a complementary current from the 1x device's source-gate voltage over a
        second resistor. vswing is 0.300 to 0.304 V over the corners and each ib follows
-       1/res_scale. ib spreads by 6.3 to 6.6% sigma over 20 seeds against the block's 5%.
+       1/res_scale. ib spreads by 6.3 to 6.6% sigma over 20 seeds against the block's 5%, and
+       vswing by 4.0 to 4.6%, which widens the ring's spread under mismatch (see DR-33).
      - ``tests/test_bias.py`` at every corner; ``bias_ib_sigma`` (pending).
    * - DR-35
      - The code rule cancels K_VCO times the preset's v_hi - v_lo, but the pump current came from

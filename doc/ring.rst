@@ -690,6 +690,44 @@ units as well.
 
 A corner takes about 30 CPU minutes and 14 minutes of wall time with ``CUPLL_WORKERS=3``.
 
+The same bench with the beta-multiplier bias (commit af152b1, ``CUPLL_WORKERS`` 2 at tt and 3 at
+ss and ff, schematic) gives the figures below. The bias's outputs spread more than the former
+bias's (ib 6.3 to 6.6% sigma, vswing 4.0 to 4.6%), and the frequency spread grows with them. At ff
+seeds 7 and 12 run at about half the mean frequency with 0.35 V of swing and do not settle at band
+7 and at 3.75 GHz, so they count as stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stopped seeds
+     - Least swing (V)
+     - Band 0 top, 3 sigma (GHz)
+     - Band 7 bottom, 3 sigma (GHz)
+     - Band 0, band 7, 3.75 GHz sigma (%)
+     - CPU (min)
+   * - tt_0v70_25c
+     - none
+     - 0.140
+     - 0.80
+     - 2.34
+     - 20.9, 30.7, 27.6
+     - 23.2
+   * - ss_0v665_125c
+     - none
+     - 0.065
+     - 1.63
+     - 1.65
+     - 15.1, 22.4, 19.3
+     - 22.8
+   * - ff_0v735_m40c
+     - 7 and 12
+     - 0.141
+     - -0.17
+     - 3.74
+     - 24.9, 42.6, 43.9
+     - 25.5
+
 Control path noise
 ------------------
 
