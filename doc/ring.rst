@@ -939,6 +939,35 @@ amplifier, from the command above at each corner on commit d30eefb.
      - 1.3 minutes
      - 1.5 minutes
 
+With the full-scale replica, the 200 uA swing amplifier and the 6-fin loads, the bench gives the
+figures below at tt in the clean-clone CI run of ec7c882 (schematic, estimate). Its CPU time was
+1.0 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - tt_0v70_25c
+   * - Lock point vtune, ring frequency there, K_VCO
+     - 0.2914 V, 3.7507 GHz, 23.87 GHz/V
+   * - K_t at fixed vload, K_v at fixed tail current
+     - −1.105 MHz/uA, 34.43 GHz/V
+   * - Both paths, 1 to 10 MHz (limit 75)
+     - 185.0 Hz/sqrt(Hz)
+   * - Tail path alone, vload path alone, correlation
+     - 26.9 Hz/sqrt(Hz), 194.2 Hz/sqrt(Hz), −0.40
+   * - Without flicker generators, flicker corner
+     - 164.1 Hz/sqrt(Hz), 655 kHz
+   * - Share of vtoi_swing, vtoi_input, r1, vtoi_fixed, bias, switch
+     - 89.9, 2.5, 3.3, 1.5, 1.2, 0.8%
+   * - Ring units alone
+     - 14.8 Hz/sqrt(Hz)
+   * - kvco_agreement
+     - 1.003
+
+The text below describes the single-device replica of d30eefb.
+
 The control path misses the budget by a factor of about 6.2 at tt, and the swing path sets it. At
 tt the replica's tail (279 Hz/sqrt(Hz)) and load (262) lead, then the swing amplifier's four
 devices (114 to 131 each) and the replica resistor (95). Referred to vload, the vload path is 9.2

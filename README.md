@@ -23,37 +23,38 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
-a729be8 (`signoff run signoff/cupll.toml`), unless the Value column says otherwise. Commits after
-it change documents, the ring mismatch bench's start-up nodeset, one shared CPU helper and the
-loop fit's source of the filter's pole ratio (the same value, read from the netlist). The
+ec7c882 (`signoff run signoff/cupll.toml`), unless the Value column says otherwise. Commits after
+it change documents only. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
 so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
 not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| output_low | at most 2.0 GHz | 1.426 GHz (tt 1.074, ss 0.896) | ff_0v735_m40c | schematic | ring bench |
-| output_high | at least 3.75 GHz | 4.255 GHz (tt 5.559, ff 7.499) | ss_0v665_125c | schematic | ring bench |
-| band_overlap | at least 10% | 50.3% (tt 62.2, ff 68.1) | ss_0v665_125c | schematic | ring bench |
-| supply_pushing (stretch) | at most 0.2%/% | 0.507%/% (tt 0.410, ff 0.407), missed | ss_0v665_125c | schematic | ring bench |
-| divider_modulus | 0 miscounts | 0 at ff, clocked at 17.45 GHz, 10% above the ring at band 0 with vtune at vdd; shortest clk_div pulse 225 ps (tt 0 at 13.70 GHz, ss 0 at 9.705 GHz) | ff_0v735_m40c, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 0.913 ps (settling run 0.913, transistor run 0.860) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
-| lock | at most 5 ps | 1.59 ps at ff (tt 0.913, ss 1.18); settling runs 0.224 to 0.913 ps | ff_0v735_m40c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -67.7 dBc (tt -70.0, ff -80.0) | ss_0v665_125c | schematic | loop bench, transistor run |
-| power | at most 20 mW | 4.40 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 5.14% (tt 2.65, ff 1.26) | ss_0v665_125c | model against schematic | loop bench |
-| loop_gain_agreement (project) | 0.9 to 1.1 | 1.098 (tt 1.052, ff 1.022) | ss_0v665_125c | model against schematic | loop bench |
+| output_low | at most 2.0 GHz | 1.399 GHz (tt 1.056, ss 0.876) | ff_0v735_m40c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 4.476 GHz (tt 5.939, ff 7.954) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 39.7% (tt 56.6, ff 64.2) | ss_0v665_125c | schematic | ring bench |
+| supply_pushing (stretch) | at most 0.2%/% | 0.596%/% (tt 0.456, ff 0.338), missed | ss_0v665_125c | schematic | ring bench |
+| divider_modulus | 0 miscounts | 0 at every corner, clocked 10% above the ring at band 0 with vtune at vdd (tt 10.63, ss 7.93, ff 13.18 GHz); shortest clk_div pulse 300 ps at ff (tt 375, ss 502) | every corner, fast passives | schematic | divider bench |
+| lock_typical | at most 5 ps | 0.942 ps (settling run 0.877) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
+| lock | at most 5 ps | 2.81 ps at ss (tt 0.942, ff 1.36); settling runs 0.062 to 0.877 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -66.3 dBc (ss -66.5, ff -86.2) | tt_0v70_25c | schematic | loop bench, transistor run |
+| power | at most 20 mW | 4.46 mW | tt_0v70_25c | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 7.86% (tt 2.96, ff 2.68) | ss_0v665_125c | model against schematic | loop bench |
+| loop_gain_agreement (project) | 0.9 to 1.1 | 1.155, missed (tt 1.057, ff 1.057) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
-| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.82 to 7.59 MHz and at least 59.2 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on the ring runs of 7ee9e69) | | | |
+| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.87 MHz and at least 59.3 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on ring runs of f4d8749 with the pump unit of c4219d3) | | | |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
-| control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 464 Hz/sqrt(Hz), missed (ss 518, ff 487), from the swing path through vload | tt_0v70_25c | schematic | vtoi_noise bench |
+| control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
 | cold_start | 5 us | not built (model with controller) | | | |
 | mux_pulse | at least 45% | not built (mux bench) | | | |
 | logic_bench, logic_reset, loss_of_reference, flow_* | | not built (controller) | | | |
 
-The project's own rows on the ring under mismatch (ring_mismatch_stopped, ring_swing_min,
-ring_top_3sigma and ring_bottom_3sigma) are not met and stand in `signoff/pending`, because the
-V-to-I's replica, swing amplifier, diode and input are still single devices.
+Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.065 V at ss). No
+seed stops at tt or ss, but two seeds at ff run at half the mean frequency and do not settle
+(ring_mismatch_stopped), and the 3-sigma range rows are far from their limits (band 0 top 1.63 GHz
+at ss against 3.94). The V-to-I's single diode, input and fixed-current devices and the bias
+block's vswing set the spread, and these rows stand in `signoff/pending`.
 
 ## Loop bench
 
@@ -167,30 +168,27 @@ quarters of the bench at ff.
 
 ### CI time
 
-A clean-clone run of `.ci/run` on commit a729be8, beside a copy of the shared folder and with an
-empty HOME, ended `SIGNOFF OPEN` after 26.5 minutes on 8 cores and took 181.9 CPU minutes (user
-181.4, system 0.5, as `time` printed them), against 45 minutes and 240 CPU minutes. The table gives
+A clean-clone run of `.ci/run` on commit ec7c882, beside a copy of the shared folder and with an
+empty HOME, ended `SIGNOFF OPEN` after 33.1 minutes on 8 cores and took 204.6 CPU minutes (user
+204.0, system 0.6, as `time` printed them), against 45 minutes and 240 CPU minutes. The table gives
 the CPU minutes of every bench at every corner in that run, as each bench prints them (user and
 system time of the bench and its ngspice runs, or ngspice's analysis time for the decks). Every
 bench ran at every corner at once, so each figure carries the load of the others.
 
 | Bench (CPU minutes) | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| ring | 16.82 | 13.00 | 17.25 | 47.1 |
-| ring_mismatch | 26.81 | 23.04 | stopped, see below | 49.9 and the stopped part |
-| divider (a deck of two runs) | 1.87 | 2.32 | 1.82 | 6.0 |
-| divider with the planted fault | 2.03 | 2.50 | 1.92 | 6.5 |
-| loop | 14.48 | 15.32 | 22.05 | 51.9 |
-| tests (`make test`) | | | | 14.3 |
+| ring | 14.19 | 16.94 | 24.41 | 55.5 |
+| ring_mismatch | 23.94 | 24.16 | 27.04 | 75.1 |
+| divider (a deck of two runs) | 2.25 | 2.61 | 2.18 | 7.1 |
+| divider with the planted fault | 2.30 | 2.61 | 2.24 | 7.2 |
+| loop | 13.31 | 14.10 | 19.88 | 47.3 |
+| vtoi_noise (row at tt only) | 0.97 | | | 1.0 |
+| tests and build (the rest of the run) | | | | 11.5 |
 
-The tests are not timed apart in the run. Their figure is from `time make test` on the same commit,
-outside it. The benches calibration and loop_full carry no row, so signoff does not run them in
-CI. The vtoi_noise bench carries the row control_path_noise and takes about 1.5 CPU minutes at tt
-(`signoff sim`). At ff the ring mismatch bench stopped in that run, because seed 1 found no transient
-operating point at the preset's input node (see the design failures), and its rows stayed open. With
-a nodeset on that node it ran through in a separate `CUPLL_WORKERS=4 signoff sim` at ff in 36.4 CPU
-minutes, whose figures stand in `signoff/pending`, so the next CI run should come to about 215 CPU
-minutes (estimate).
+The tests are not timed apart in the run, so their figure is the run's total less the benches.
+The benches calibration and loop_full carry no row, so signoff does not run them in CI. Against the
+run of a729be8 the ring bench grew from 47.1 to 55.5 CPU minutes with the full-scale replica and
+the tails' source resistors, while the ring mismatch bench ran through at ff, where it had stopped.
 
 Two changes brought CI down from 52.9 minutes and 381 CPU minutes (4f0340a):
 
