@@ -88,12 +88,12 @@ def corner_deck(corner, name="bias_startup", **extra):
         wire_cap="0.15f", **extra)
 
 
-def corner_header(corner):
+def corner_header(corner, supply_scale=1.0):
     settings = CORNERS[corner]
     return "\n".join([
         f".include {settings['models']}",
         f".temp {settings['temp']}",
-        f".param vdd={settings['vdd']} res_scale={settings['res_scale']} "
+        f".param vdd={settings['vdd'] * supply_scale:.6g} res_scale={settings['res_scale']} "
         f"cap_scale={settings['cap_scale']} wire_cap=0.15f",
         f".include {ROOT / 'spice/bias.sp'}",
     ])
@@ -201,10 +201,9 @@ def test_bias_mismatch(corner, tmp_path):
 
 def loaded_deck(corner, analysis, scale=1.0):
     """The bias alone at scale times the corner's supply, ib_vtoi into a PMOS diode, ib_cp at 0.2 V."""
-    vdd = CORNERS[corner]["vdd"] * scale
     return "\n".join([
         "* bias with its outputs loaded",
-        corner_header(corner).replace(f"vdd={CORNERS[corner]['vdd']}", f"vdd={vdd:.6g}"),
+        corner_header(corner, scale),
         ".options sparse",
         "vsupply vdd 0 {vdd} ac 0",
         "Xbias vdd 0 vdd ib_vtoi ib_cp vswing bias",
