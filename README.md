@@ -24,7 +24,7 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
 ec7c882 (`signoff run signoff/cupll.toml`), unless the Value column says otherwise. Commits after
-it change documents only. The
+it change documents and how one bias test sets its supply. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
 so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
 not built yet and stand in `signoff/pending`.
