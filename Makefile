@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model test lock lock-full lock-plot ring divider loop loop-n vtoi_noise signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise signoff pending clean
 
 all: model
 
@@ -15,8 +15,15 @@ build/model/vco.osdi: model/vco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# controller RTL, read as synthesisable by Yosys and checked by Verilator
+RTL := $(sort $(wildcard rtl/*.sv))
+
+lint:
+	verilator --lint-only -Wall --top-module cupll_ctrl $(RTL)
+	yosys -q -e '.*' -p "read_slang $(RTL) --top cupll_ctrl; hierarchy -check -top cupll_ctrl; synth -top cupll_ctrl; check -assert"
+
 # unit tests and block testbenches
-test: model
+test: model lint
 	$(PYTHON) -m pytest -q -n auto tests
 
 # typical closed loop, two-run form

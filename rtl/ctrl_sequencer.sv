@@ -200,9 +200,10 @@ module ctrl_sequencer #(
             sel_pll <= 1'b0;
             sel_ref <= 1'b0;
         end else begin
+            // NOREF keeps the band, so the watch clock does not jump
             if (manual) band <= band_set;
             else if (state == Bias) band <= start_band;
-            else band <= calibrate_band;
+            else if (state != NoReference) band <= calibrate_band;
             code <= manual ? code_set : calibrate_code;
             sel_lo <= (state == Pump) && (calibrate_level == LevelLow);
             sel_hi <= (state == Pump) && (calibrate_level == LevelHigh);
