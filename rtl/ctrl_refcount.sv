@@ -5,6 +5,7 @@
 module ctrl_refcount (
     input  logic       ref_clk,
     input  logic       rst_n,
+    input  logic       toggle_rst_n,
     output logic [9:0] gray,
     output logic       toggle
 );
@@ -13,17 +14,22 @@ module ctrl_refcount (
 
     assign count_next = count + 10'd1;
 
-    // Gray copy for the other domains, and a toggle for the watch
+    // Gray copy for the other domains
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             count <= '0;
             gray <= '0;
-            toggle <= 1'b0;
         end else begin
             count <= count_next;
             gray <= count_next ^ (count_next >> 1);
-            toggle <= ~toggle;
         end
+    end
+
+    // The watch toggle leaves reset at once, so the watch sees no stall while the reference
+    // domain releases its own reset; a late or missed first toggle does no harm
+    always_ff @(posedge ref_clk or negedge toggle_rst_n) begin
+        if (!toggle_rst_n) toggle <= 1'b0;
+        else toggle <= ~toggle;
     end
 
 endmodule

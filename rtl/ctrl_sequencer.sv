@@ -202,7 +202,7 @@ module ctrl_sequencer #(
         end else begin
             // NOREF keeps the band, so the watch clock does not jump
             if (manual) band <= band_set;
-            else if (state == Bias) band <= start_band;
+            else if (state == Bias || state == DivReset) band <= start_band;
             else if (state != NoReference) band <= calibrate_band;
             code <= manual ? code_set : calibrate_code;
             sel_lo <= (state == Pump) && (calibrate_level == LevelLow);

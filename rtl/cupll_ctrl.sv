@@ -67,6 +67,7 @@ module cupll_ctrl (
     ctrl_refcount reference_counter (
         .ref_clk(ref_clk),
         .rst_n(ref_rst_n),
+        .toggle_rst_n(rst_n),
         .gray(ref_gray),
         .toggle(ref_toggle)
     );
