@@ -148,6 +148,14 @@ module ctrl_sequence_tb;
         end
         #20000;
 
+        // Start band of every N, read in BIAS
+        if (scenario == "table") begin
+            for (int divide = 8; divide < 16; divide++) begin
+                write(3'd1, 8'(divide - 8));
+                #40000 $display("start %0d %0d", divide, band);
+            end
+        end
+
         // Cold start: N, then enable, with manual or bypass where asked
         write(3'd1, 8'(n - 8));
         if (scenario == "manual") begin
