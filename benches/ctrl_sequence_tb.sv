@@ -60,6 +60,10 @@ module ctrl_sequence_tb;
             if (offset == 0.0) begin
                 @(posedge ref_clk);
                 #(phase);
+
+                // Pair the phase detector with this reference edge, as a settled loop does
+                up = 1'b1;
+                dn = 1'b0;
                 divide_count = n - 1;
                 ring = 1'b0;
             end

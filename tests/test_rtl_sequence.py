@@ -118,16 +118,18 @@ def test_lock_at_fixed_phase(simulate, phase):
 
 
 # The divider reset stops clk_div, so NOREF follows DIVRST's fallback release
-@pytest.mark.parametrize("state, delay, level, most, noref", [
-    (BIAS, 50000, 0, 8, 4), (DIVRST, 0, 0, 8, 16), (BAND, 100000, 1, 8, 4), (PUMP, 300000, 0, 8, 4),
-    (LOCKWAIT, 50000, 1, 8, 4), (LOCKED, 500000, 0, 3, 4), (LOCKED, 500000, 1, 3, 4)])
-def test_reference_loss_and_return(simulate, state, delay, level, most, noref):
-    run = simulate(n=15, stop_state=state, stop_delay=delay, level=level, run=8000000)
+# PUMP at v_lo for N = 8 gives the slowest watch clock of the cases, 1.49 GHz of ring
+@pytest.mark.parametrize("n, state, delay, level, most, noref", [
+    (15, BIAS, 50000, 0, 8, 4), (15, DIVRST, 0, 0, 8, 16), (15, BAND, 100000, 1, 8, 4),
+    (15, PUMP, 300000, 0, 8, 4), (8, PUMP, 100000, 1, 8, 4), (15, LOCKWAIT, 50000, 1, 8, 4),
+    (15, LOCKED, 500000, 0, 3, 4), (15, LOCKED, 500000, 1, 3, 4)])
+def test_reference_loss_and_return(simulate, n, state, delay, level, most, noref):
+    run = simulate(n=n, stop_state=state, stop_delay=delay, level=level, run=8000000)
     (stopped, last_edge), = run.stops
     rises = [(time, extra) for time, extra in run.rises("lor") if time > stopped - REF_PS]
     assert rises, "lor never rose"
     cycles = (rises[0][0] - last_edge) / REF_PS
-    print(f"lost in state {state}: lor {cycles:.2f} reference cycles after the last edge")
+    print(f"N = {n}, lost in state {state}: lor {cycles:.2f} reference cycles after the last edge")
     assert 0 < cycles <= most
     assert run.entered(NOREF, stopped) - rises[0][0] < noref * REF_PS
     assert run.end["state"] == LOCKED and run.end["lor"] == 0
