@@ -638,3 +638,23 @@ Longer steps at ff with the present circuit
    through the pre-run with 2960 time points against 3467 at 3 ps, but took as much CPU (1.22 and
    1.25 against 1.15 CPU minutes), because the step shrank on every edge. It also read the ring
    0.05% slower. The transistor runs at ff keep 3 ps and ``trtol=1``.
+
+Controller
+----------
+
+Start band lost in DIVRST
+   The band output took the calibration's band in every state after BIAS, so during DIVRST it
+   fell to that block's reset value, band 0, and the search began there. At N = 15 the first
+   sequence run counted 43 at band 0 and ended in NOBAND. The band now keeps the start band
+   through DIVRST, and the calibration starts from it.
+
+Band 0 in NOREF
+   The same rule put the ring on band 0 when the reference was lost in BIAS, which nearly doubles
+   the watch clock and moves it toward the rate at which eight counts no longer span a reference
+   period. NOREF now holds the band that was set.
+
+False lor at start-up
+   The reference toggle that the watch samples was held by the reference domain's own reset
+   synchroniser, two reference edges after rst_n, while the watch left reset after two edges of
+   the faster ring clock. It counted eight unmoved edges and raised lor about 10 ns after the
+   reset, and the sequencer passed through NOREF. The toggle now leaves reset with rst_n itself.
