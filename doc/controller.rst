@@ -1,53 +1,330 @@
 Controller
 ==========
 
-The controller is not built yet. Its logic will be synthesisable SystemVerilog, clocked mainly by the
-divided clock, and this page holds the rules that it must follow. Until it exists, the loop bench
-drives the controller's outputs from the testbench at the moments that the controller would change
-them, and ``signoff/pending`` carries the entry ``controller``.
+The controller is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``cupll_ctrl``
+at the top. It settles the bias, resets the divider, finds the band by counting, sets the pump code,
+closes the loop and then watches lock and the reference. The main logic runs on the divided clock
+clk_div, which the architecture constrains to a 1.0 ns period. The register port, a 10-bit Gray
+counter of reference edges and the flop that releases the divider reset run on ref_clk. The
+reference watch runs on clk_watch, the ring divided by four, which runs whenever the ring runs.
+
+Every wait and count window is measured in reference cycles on the Gray count, so each state takes
+the same time at every corner. clk_div samples the Gray count on its falling edge, half a period
+from the aligned edges, so a locked loop reads exactly 32 in a window of 32.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 62
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - rst_n
+     - in
+     - 1
+     - power-on reset, asynchronous, active low
+   * - ref_clk
+     - in
+     - 1
+     - 250 MHz reference
+   * - clk_div
+     - in
+     - 1
+     - divided ring clock, main domain
+   * - clk_watch
+     - in
+     - 1
+     - ring divided by four, clocks the reference watch
+   * - dn
+     - in
+     - 1
+     - PFD down output, sampled on the falling edge of clk_div in LOCKED
+   * - cfg_we, cfg_addr, cfg_wdata
+     - in
+     - 1, 3, 8
+     - register write strobe, address and data, ref_clk domain
+   * - cfg_rdata
+     - out
+     - 8
+     - read data of the register at cfg_addr
+   * - bias_en
+     - out
+     - 1
+     - bias on, held high because the watch needs the ring
+   * - band
+     - out
+     - 3
+     - oscillator band, 0 fastest and 7 slowest
+   * - code
+     - out
+     - 3
+     - pump code, current = unit * (6 + code)
+   * - cp_en
+     - out
+     - 1
+     - pump on
+   * - sel_lo, sel_mid, sel_hi, sel_loop
+     - out
+     - 1 each
+     - vtune on v_lo, v_mid, v_hi or vctrl, one-hot
+   * - pre_en
+     - out
+     - 1
+     - vctrl precharged to v_mid
+   * - div_rst
+     - out
+     - 1
+     - divider reset
+   * - divn
+     - out
+     - 3
+     - N - 8, to the divider's p[2:0]
+   * - sel_pll, sel_ref
+     - out
+     - 1 each
+     - output mux selects, both low parks clk_out low
+   * - dead_pll, dead_ref
+     - out
+     - 1 each
+     - dead-clock flags that clear the mux enables asynchronously
+   * - lock, lol, lor, noband, calibrated, error
+     - out
+     - 1 each
+     - status pins, also in STATUS
+   * - state
+     - out
+     - 4
+     - sequencer state, coded as in the table below
 
 Sequence
 --------
 
-After reset the controller keeps the bias on, vtune on v_mid, vctrl precharged to v_mid, the band
-taken from a table by N, the pump off and the output mux parked low. It then steps through the
-states below. Every wait and count window is measured in reference cycles, so each state takes the
-same time at every corner.
+After rst_n every flop is in its reset state: the sequencer sits in BIAS with the bias on, vtune on
+v_mid, vctrl precharged, the band taken from the start table by N, the pump off and the output mux
+parked low. The watch runs from the reset on. A cold start is three steps: release rst_n, write
+DIVN, and write CTRL with enable set.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 56 30
+   :widths: 14 6 36 44
 
    * - State
+     - Code
      - Action
-     - Budget
+     - Ends
    * - BIAS
-     - wait for the bias, the presets and the vctrl precharge
-     - 32 reference cycles, 0.13 us
+     - 0
+     - bias on, vtune on v_mid, vctrl precharged, pump off, band from the start table
+     - after 32 reference cycles in the state, once enable is set, bypass is clear and the last
+       divider reset has been acknowledged away; goes to DIVRST
    * - DIVRST
-     - hold the divider in reset, then release it
-     - 0.02 us
+     - 1
+     - divider held in reset, then released
+     - on the synchronised release; goes to BAND, or to CLOSE in manual mode
    * - BAND
-     - count at v_mid from the table's band, step toward the target (see Calibration)
-     - 3 counts of 64 reference cycles, 0.77 us
+     - 2
+     - counts of 64 reference cycles at v_mid, stepping the band toward the target
+     - when the search keeps a band; goes to PUMP
    * - PUMP
-     - count at v_lo and at v_hi, check the bracket, set the code from the difference
-     - 2 counts of 128 reference cycles, 1.02 us
+     - 3
+     - counts of 128 reference cycles at v_lo and at v_hi, bracket check, code from the difference
+     - goes to CLOSE with the band and code, or to NOBAND
    * - CLOSE
-     - vtune to vctrl, precharge off, pump on
-     - 1 reference cycle
+     - 4
+     - vtune on vctrl, precharge off, pump on
+     - after one reference cycle; goes to LOCKWAIT
    * - LOCKWAIT
-     - pull in, then wait for four windows of exactly 32, with a timeout that sets lol and restarts
-     - pull-in plus 0.51 us
+     - 5
+     - back-to-back windows of 32 reference cycles
+     - on four windows in a row of exactly 32, to LOCKED; after 512 reference cycles (2.05 us)
+       sets lol and restarts in BIAS, or in manual mode sets error and stays
    * - LOCKED
-     - watch lock and the reference
-     -
+     - 6
+     - mux on the PLL, lock set, windows of 32 go on
+     - any window that differs sets lol, clears lock and returns to LOCKWAIT
    * - NOBAND
-     - no band brackets the target: pump off, mux parked, noband set
-     -
+     - 7
+     - no band brackets the target: pump off, vtune on v_mid, mux parked, noband set
+     - only when enable is cleared or the reference is lost
    * - NOREF
-     - reference lost: pump off, mux parked low, restart when edges return
+     - 8
+     - reference lost: pump off, vtune on v_mid, vctrl precharged, mux parked low
+     - when the watch sees edges again and the Gray count has moved by two; goes to BIAS
+
+A lost reference sends the sequencer to NOREF from every state, BIAS included, so with the
+reference dead at power-up it ends in NOREF with lor set, and the cold start begins once the
+reference returns and CTRL can be written. A count window that fills its counter (1023) without the
+reference moving by its span also ends in NOREF, never in NOBAND. Clearing enable returns every
+state but NOREF to BIAS and clears lol, noband, calibrated and error.
+
+Every window opens only after the Gray count has moved by two since the last change of band or of
+the vtune select, which gives at least one whole reference cycle of settling. Each count is the
+number of rising edges of clk_div while the Gray count advances by the span.
+
+The LOCKWAIT timeout of 512 reference cycles covers the pull-in, about 0.5 us at ss (estimate), and
+the four windows of 0.51 us with 1 us to spare. A timeout therefore means that the loop did not
+lock, and the restart recalibrates from BIAS.
+
+The controls that each state drives are registered, one clk_div cycle after the state:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - vtune
+     - pre_en
+     - cp_en
+     - Mux
+   * - BIAS, DIVRST, BAND, NOBAND, NOREF
+     - v_mid
+     - 1
+     - 0
+     - parked, or sel_ref in BIAS with bypass
+   * - PUMP
+     - v_lo, then v_hi
+     - 1
+     - 0
+     - parked
+   * - CLOSE, LOCKWAIT
+     - vctrl
+     - 0
+     - 1
+     - parked
+   * - LOCKED
+     - vctrl
+     - 0
+     - 1
+     - sel_pll
+
+Manual mode
+~~~~~~~~~~~
+
+With the manual bit set, the band and code come from the BAND and CODE registers and the sequencer
+goes from DIVRST straight to CLOSE. calibrated stays low. A LOCKWAIT timeout sets lol and error,
+and the sequencer stays in LOCKWAIT with the pump on, so you can read the flags and try another
+band or code after clearing enable.
+
+Bypass
+~~~~~~
+
+With the bypass bit set, the sequencer is held in BIAS and sel_ref passes the reference to clk_out.
+The ring keeps running at v_mid of the start band, so the watch keeps its clock. A dead reference
+still raises lor, which parks the mux through dead_ref and sends the sequencer to NOREF. It returns
+to BIAS and the reference when the edges come back. Clearing bypass with enable set starts a cold
+start from BIAS.
+
+Divider reset
+~~~~~~~~~~~~~
+
+div_rst is launched by a flop on the falling edge of clk_div, when the retimed clock is already low,
+so no pulse is cut. A register clocked by clk_div cannot end a reset that stops clk_div, so the
+release comes from two other flops:
+
+- a reference-domain flop on the third reference edge after the launch, which aligns the divided
+  clock to the reference;
+- a fallback after 32 edges of clk_watch, so that clk_div returns even with no reference.
+
+div_rst is the launch flop gated by the two release flops. Each side of this handshake changes only
+while the other is steady, so the gate cannot glitch. The sequencer leaves DIVRST when the release
+reaches it through a two-flop synchroniser, and the launch and release flops clear in turn.
+
+Registers
+---------
+
+The register port is synchronous to ref_clk. cfg_rdata is the register at cfg_addr, combinationally.
+DIVN, BAND, CODE and the manual bit are written only while enable is low. A write to any of them
+while enable is high is ignored and sets STATUS bit 6 (ignored), which clears when CTRL is written
+with enable low. Because these settings cannot change while enable is high, they cross into the
+clk_div domain without synchronisers, and the sequencer reads them only after the synchronised
+enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 14 54
+
+   * - Register
+     - Address
+     - Bits
+     - Reset
+     - Use
+   * - CTRL
+     - 0
+     - 0
+     - 0
+     - enable, starts the sequence
+   * -
      -
+     - 1
+     - 0
+     - manual, band and code from BAND and CODE
+   * -
+     -
+     - 2
+     - 0
+     - bypass, reference to clk_out
+   * - DIVN
+     - 1
+     - 2:0
+     - 7 (N = 15)
+     - N - 8
+   * - BAND
+     - 2
+     - 2:0
+     - 0
+     - manual band; reads back the band output
+   * - CODE
+     - 3
+     - 2:0
+     - 0
+     - manual code; reads back the code output
+   * - STATUS
+     - 4
+     - 0
+     - 0
+     - lock
+   * -
+     -
+     - 1
+     - 0
+     - lol
+   * -
+     -
+     - 2
+     - 0
+     - lor
+   * -
+     -
+     - 3
+     - 0
+     - noband
+   * -
+     -
+     - 4
+     - 0
+     - calibrated
+   * -
+     -
+     - 5
+     - 0
+     - error
+   * -
+     -
+     - 6
+     - 0
+     - ignored, a refused write
+   * -
+     -
+     - 7
+     - 0
+     - clamped, the calibrated code is at an end of its range
+
+Writes to STATUS and to addresses 5 to 7 have no effect, and those addresses read 0. The STATUS
+bits and the read-back band and code pass two-flop synchronisers into the reference domain, so
+read BAND and CODE after calibrated is set, when they no longer change.
 
 Calibration
 -----------
@@ -315,19 +592,128 @@ which is not built yet, must confirm the pull-in at ss (``cupll:spec:cold_start`
 Reference watch
 ---------------
 
-These rules close the cases DR-6, DR-18, DR-19 and DR-20 of ``doc/design_review.rst``.
+The watch covers the cases DR-6, DR-18, DR-19 and DR-20 of the design review.
 
-- The Gray count of reference edges is watched in every state, BIAS and DIVRST included, so a
-  reference that is dead at power-up, or lost during the divider reset, raises lor.
-- The divider reset is launched on a falling edge of clk_div and timed by a few flops on a ring
-  clock, never released by a reference edge alone, so clk_div always returns.
-- Outside LOCKED the watch is clocked by a fixed divide-by-four of the ring, and eight counts with
-  no movement raise lor. At the slow corner this answers within 8 reference cycles, where five
-  divided cycles would take about 8.9.
-- lor is a pin of the macro, driven from the divided-clock domain, besides its bit in STATUS. The
-  loss-of-reference figure is measured at that pin with ref_clk stopped.
-- In LOCKED, dn still high at the falling edge of clk_div on two samples drops cp_en and raises lor,
-  about 2.5 reference cycles after the last edge.
+- A toggle flop on ref_clk changes on every reference edge. Outside LOCKED, the watch samples it on
+  clk_watch through two flops and raises lor after eight clk_watch edges with no change. It runs in
+  every state, BIAS and DIVRST included, from the reset on.
+- In LOCKED, dn still high at the falling edge of clk_div on two samples raises lor and drops cp_en
+  at once, about 2.5 reference cycles after the last edge.
+- lor is the OR of these two flops, one on clk_watch and one on clk_div, so it rises with ref_clk
+  stopped. dead_ref is lor, and parks the mux low. The sequencer takes the watch's flag through a
+  two-flop synchroniser into clk_div and goes to NOREF.
+- dead_pll is raised by the same kind of check on ref_clk when clk_div has not moved for eight
+  reference cycles.
 
-The logic bench must lose the reference in BIAS, DIVRST, BAND, PUMP, LOCKWAIT, LOCKED and bypass,
-with the slow-corner model as well as the typical one, and restore it.
+The watch flags within 11 clk_watch periods of the last edge, two to three for the synchroniser and
+eight for the count. That is 44 ring periods, so it meets 8 reference cycles while the ring runs
+above 1.375 GHz. It must also not flag a running reference. Eight clk_watch periods must then exceed
+a reference period and one period of synchroniser jitter, which holds while the ring runs below
+7.0 GHz. The ring stays between these rates in every state of a normal cold start, but a manual band
+can leave them.
+
+The sequence tests run the RTL in Icarus around a behavioural ring with the typical ring bench's
+frequencies, an ideal loop and a simple PFD (``python3 -m pytest -s tests/test_rtl_sequence.py`` on
+commit 45cc6a8, 4.6 CPU seconds for the whole file). They are not the model, and the model's
+figures come from the logic bench. The reference stops 0 to 500 ns after the state is entered:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference lost in
+     - N
+     - lor after the last edge (reference cycles)
+   * - BIAS
+     - 15
+     - 2.92
+   * - DIVRST
+     - 15
+     - 2.97
+   * - BAND
+     - 15
+     - 2.92
+   * - PUMP
+     - 15
+     - 3.88
+   * - PUMP (v_lo, 1.49 GHz of ring)
+     - 8
+     - 7.33
+   * - LOCKWAIT
+     - 15
+     - 2.76
+   * - LOCKED, stopped high or low
+     - 15
+     - 2.59
+
+In every case the sequencer goes to NOREF and locks again after the reference returns. With the
+reference lost in DIVRST, NOREF follows the fallback release of the divider reset.
+
+RTL files
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - File
+     - Contents
+   * - ``rtl/cupll_ctrl.sv``
+     - top: clock domains, reset synchronisers, the clk_div activity check, cp_en
+   * - ``rtl/ctrl_sequencer.sv``
+     - states, start band table, timeouts, flags and the registered controls
+   * - ``rtl/ctrl_calibrate.sv``
+     - band search and PUMP bracket steps, the same rule as ``cupll/calibration.py``
+   * - ``rtl/ctrl_pumpcal.sv``
+     - bracket verdict, code and clamp from the v_lo and v_hi counts, combinational
+   * - ``rtl/ctrl_window.sv``
+     - Gray count sampled on the falling edge of clk_div, settling and count windows
+   * - ``rtl/ctrl_refcount.sv``
+     - Gray counter of reference edges and the watch toggle
+   * - ``rtl/ctrl_lockdet.sv``
+     - four windows of exactly 32 for lock, and the miss of any other
+   * - ``rtl/ctrl_watchdog.sv``
+     - reference watch on clk_watch and the dn check in LOCKED
+   * - ``rtl/ctrl_activity.sv``
+     - clock activity check, used by the watch and for dead_pll
+   * - ``rtl/ctrl_divreset.sv``
+     - divider reset launch, release and acknowledge
+   * - ``rtl/ctrl_regs.sv``
+     - register block
+   * - ``rtl/ctrl_sync.sv``, ``rtl/ctrl_reset_sync.sv``
+     - two-flop synchroniser and reset synchroniser
+
+The pump rule holds P = 526 as a parameter of ``ctrl_pumpcal``, the value in
+``cupll/calibration.py``. When you recentre P, set the parameter too, because
+``tests/test_rtl_calibration.py`` compares the RTL with the calibration function and fails until
+they agree.
+
+In an event-driven simulator an asynchronous reset acts only on an edge of rst_n. If your testbench
+or co-simulation starts with rst_n low at time zero, drive it high first and then low, or the flops
+of a domain whose clock is stopped stay unknown.
+
+Checks
+------
+
+``make lint`` reads ``rtl/`` with Verilator (``--lint-only -Wall``) and with Yosys (``read_slang``,
+``hierarchy -check``, ``synth`` and ``check -assert``), and fails on any warning. ``make test``
+runs it before pytest. The tests are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Test
+     - Checks
+   * - ``tests/test_logic_reset.py``
+     - the Icarus reset test (``benches/logic_reset_tb.sv``) with both clocks running and with
+       ref_clk stopped high and low, a copy with one output left unreset, a missing tool and a
+       garbled log
+   * - ``tests/test_rtl_calibration.py``
+     - ``ctrl_pumpcal`` over 50,625 count pairs from 0 to 1023 and ``ctrl_calibrate`` over 329
+       count tables, against ``bracket_step``, ``pump_code`` and ``calibrate_counts``
+   * - ``tests/test_rtl_sequence.py``
+     - cold starts, lock at three phases, reference loss in every state, 2% off frequency (no
+       lock), the manual timeout, NOBAND, refused writes and the start band table
+
+``python3 -m cupll.logic_reset`` runs the reset test alone and prints ``reset_unknowns = N``, the
+number of outputs left unknown after reset.
