@@ -594,9 +594,9 @@ Reference watch
 
 The watch covers the cases DR-6, DR-18, DR-19 and DR-20 of the design review.
 
-- A toggle flop on ref_clk changes on every reference edge. Outside LOCKED, the watch samples it on
-  clk_watch through two flops and raises lor after eight clk_watch edges with no change. It runs in
-  every state, BIAS and DIVRST included, from the reset on.
+- A toggle flop on ref_clk changes on every reference edge. The watch samples it on clk_watch
+  through two flops and raises lor after eight clk_watch edges with no change. It runs in every
+  state, BIAS and DIVRST included, from the reset on, and is the only check outside LOCKED.
 - In LOCKED, dn still high at the falling edge of clk_div on two samples raises lor and drops cp_en
   at once, about 2.5 reference cycles after the last edge.
 - lor is the OR of these two flops, one on clk_watch and one on clk_div, so it rises with ref_clk

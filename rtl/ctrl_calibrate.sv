@@ -103,6 +103,7 @@ module ctrl_calibrate (
                 step <= Mid;
                 measure <= 1'b1;
                 band <= start_band;
+                clamped <= 1'b0;
                 first <= 1'b1;
                 stepped <= 1'b0;
             end else if (window_done && (window_count == CountFull)) begin
