@@ -658,3 +658,11 @@ False lor at start-up
    synchroniser, two reference edges after rst_n, while the watch left reset after two edges of
    the faster ring clock. It counted eight unmoved edges and raised lor about 10 ns after the
    reset, and the sequencer passed through NOREF. The toggle now leaves reset with rst_n itself.
+
+Half-period paths at ss
+   A trial mapping of the RTL to the kit's RVT cells at ss, with minimum-size cells and ideal
+   clocks (estimate, not the flow), gave -56 ps at a 1.0 ns clk_div period. Two paths started on
+   the falling edge of clk_div and so had half a period: the dn check's flag into the sequencer's
+   next state, and the Gray-to-binary conversion of the sampled count (+5 ps). The sequencer now
+   retimes the dn flag on the rising edge, since cp_en and lor take it directly, and the sampled
+   Gray count passes one rising-edge flop before its conversion. The worst path is then +103 ps.

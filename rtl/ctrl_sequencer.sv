@@ -63,6 +63,7 @@ module ctrl_sequencer #(
     localparam logic [1:0] LevelHigh = 2'd2;
 
     logic [9:0] mark, elapsed;
+    logic stuck;
     logic [2:0] start_band;
     logic looping;
 
@@ -85,6 +86,7 @@ module ctrl_sequencer #(
         if (!rst_n) begin
             state <= Bias;
             mark <= '0;
+            stuck <= 1'b0;
             calibrate_start <= 1'b0;
             lock_window_start <= 1'b0;
             lock <= 1'b0;
@@ -96,7 +98,10 @@ module ctrl_sequencer #(
             calibrate_start <= 1'b0;
             lock_window_start <= 1'b0;
 
-            if ((ref_idle || dn_stuck) && state != NoReference) begin
+            // Retime the falling-edge flag, which has acted on cp_en and lor already
+            stuck <= dn_stuck && state == Locked;
+
+            if ((ref_idle || stuck) && state != NoReference) begin
                 // Reference lost in any state
                 state <= NoReference;
                 mark <= ref_count;

@@ -19,7 +19,7 @@ module ctrl_window (
     localparam logic [1:0] Length32 = 2'd0;
     localparam logic [1:0] Length64 = 2'd1;
 
-    logic [9:0] gray_meta, gray_sync;
+    logic [9:0] gray_meta, gray_sync, gray_rise;
     logic [9:0] mark, moved, span;
     logic [1:0] length_held;
     logic waiting, counting;
@@ -37,10 +37,15 @@ module ctrl_window (
         end
     end
 
-    // Binary reference count for the rising-edge logic
+    // Move to the rising edge, then convert, so the conversion has a whole period
     always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n) ref_count <= '0;
-        else ref_count <= gray_to_binary(gray_sync);
+        if (!rst_n) begin
+            gray_rise <= '0;
+            ref_count <= '0;
+        end else begin
+            gray_rise <= gray_sync;
+            ref_count <= gray_to_binary(gray_rise);
+        end
     end
 
     function automatic logic [9:0] gray_to_binary(input logic [9:0] value);
