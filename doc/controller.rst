@@ -614,7 +614,7 @@ can leave them.
 
 The sequence tests run the RTL in Icarus around a behavioural ring with the typical ring bench's
 frequencies, an ideal loop and a simple PFD (``python3 -m pytest -s tests/test_rtl_sequence.py`` on
-commit 45cc6a8, 4.6 CPU seconds for the whole file). They are not the model, and the model's
+commit 71e48d4, 4.2 CPU seconds for the whole file). They are not the model, and the model's
 figures come from the logic bench. The reference stops 0 to 500 ns after the state is entered:
 
 .. list-table::
@@ -628,19 +628,19 @@ figures come from the logic bench. The reference stops 0 to 500 ns after the sta
      - 2.92
    * - DIVRST
      - 15
-     - 2.97
+     - 2.79
    * - BAND
      - 15
-     - 2.92
+     - 2.83
    * - PUMP
      - 15
-     - 3.88
+     - 3.77
    * - PUMP (v_lo, 1.49 GHz of ring)
      - 8
-     - 7.33
+     - 7.32
    * - LOCKWAIT
      - 15
-     - 2.76
+     - 3.93
    * - LOCKED, stopped high or low
      - 15
      - 2.59
