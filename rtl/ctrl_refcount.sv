@@ -25,8 +25,8 @@ module ctrl_refcount (
         end
     end
 
-    // The watch toggle leaves reset at once, so the watch sees no stall while the reference
-    // domain releases its own reset; a late or missed first toggle does no harm
+    // The watch toggle leaves reset with rst_n, so the watch sees no stall while the reference
+    // domain releases its own reset. A late or missed first toggle does no harm.
     always_ff @(posedge ref_clk or negedge toggle_rst_n) begin
         if (!toggle_rst_n) toggle <= 1'b0;
         else toggle <= ~toggle;

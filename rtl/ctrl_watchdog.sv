@@ -20,7 +20,7 @@ module ctrl_watchdog (
     logic ref_idle;
     logic dn_last;
 
-    // Outside LOCKED, eight ring-by-four edges with no reference movement
+    // Eight ring-by-four edges with no reference movement, in every state
     ctrl_activity #(.Limit(8)) reference_check (
         .clk(clk_watch),
         .rst_n(watch_rst_n),

@@ -103,7 +103,8 @@ module cupll_ctrl (
         .lost(dead_pll)
     );
 
-    // Mode bits into the divided-clock domain; DIVN, BAND, CODE and manual are static while enabled
+    // Mode bits into the divided-clock domain. DIVN, BAND, CODE and manual need no synchroniser,
+    // because they cannot change while enable is high.
     ctrl_sync #(.Width(2)) mode_synchroniser (
         .clk(clk_div),
         .rst_n(div_rst_n),
