@@ -9,9 +9,13 @@ PYTHON ?= python3
 all: model
 
 # Verilog-A oscillator of the behavioural loop
-model: build/model/vco.osdi
+model: build/model/vco.osdi build/model/vco_bands.osdi
 
 build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/vco_bands.osdi: model/vco_bands.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
