@@ -20,11 +20,18 @@ COSIM = "cupll_model"
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
 REF_FIRST = 2e-9
+RESET_START = 3e-9
 RELEASE = 9e-9
+WRITE_WAIT = 4
 WIRE_CAP = 1.5e-16
 SETTLE_BAND = 10e-12
 SETTLE_TAIL = 8
 STOP = 7e-6
+
+# The ring bench measures the bands from 0.2 V to 50 mV above v_hi, and the model holds its
+# frequency at the ends of that range, as the V-to-I does near the rails.
+TUNE_LOW = 0.2
+TUNE_ABOVE = 0.05
 
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
@@ -45,14 +52,14 @@ REGISTERS = {"CTRL": 0, "DIVN": 1, "BAND": 2, "CODE": 3, "STATUS": 4}
 ENABLE, MANUAL, BYPASS = 1, 2, 4
 
 # controller ports in the wrapper's order
-INPUTS = ["rst_n", "ref_clk", "ring", "clk_watch", "dn", "cfg_we", "cfg_addr2", "cfg_addr1", "cfg_addr0",
+INPUTS = ["rst_n", "ref_source", "ring", "clk_watch", "dn", "cfg_we", "cfg_addr2", "cfg_addr1", "cfg_addr0",
           *[f"cfg_wdata{bit}" for bit in range(7, -1, -1)]]
-OUTPUTS = ["clk_div_core", "fine", *[f"cfg_rdata{bit}" for bit in range(7, -1, -1)], "bias_en",
+OUTPUTS = ["clk_div_core", "fine", "ref_clk", "cut", *[f"cfg_rdata{bit}" for bit in range(7, -1, -1)], "bias_en",
            "band2", "band1", "band0", "code2", "code1", "code0", "cp_en",
            "sel_lo", "sel_mid", "sel_hi", "sel_loop", "pre_en", "div_rst", "divn2", "divn1", "divn0",
            "sel_pll", "sel_ref", "dead_pll", "dead_ref", "lock", "lol", "lor", "noband", "calibrated",
            "error", "state3", "state2", "state1", "state0"]
-EVENTS = ["ref_clk", "clk_div", "rst_n", "up", "dn", *OUTPUTS[10:]]
+EVENTS = ["ref_clk", "cut", "clk_div", "rst_n", "up", "dn", "cfg_we", *OUTPUTS[4:]]
 
 
 class ModelError(RuntimeError):
@@ -60,57 +67,43 @@ class ModelError(RuntimeError):
 
 
 @dataclass
-class Stop:
-    """Reference held at level from at until restart (None: never restarted)."""
-    at: float
+class Cut:
+    """Reference held at level for cycles, after cycles of after in state (None for at once)."""
+    state: str = None
+    after: int = 0
+    cycles: int = 16
     level: int = 0
-    restart: float = None
 
 
 @dataclass
 class Case:
     n: int = 15
     stop: float = STOP
-    stops: list = field(default_factory=list)
+    cuts: list = field(default_factory=list)
     writes: list = None
     release: float = RELEASE
-    reference: bool = True
     phase: float = 0.0
     scale: float = 1.0
     hold: float = 0.0
 
 
 def cold_writes(n, control=ENABLE):
-    """Register writes of a cold start, as (reference cycle, register, data)."""
-    first = int(np.ceil((RELEASE - REF_FIRST) / REF_PERIOD)) + 1
+    """Register writes of a cold start, as (reference cycle, register, data). The first comes a few
+    cycles after the reset release, which the register block synchronises to ref_clk."""
+    first = int(np.ceil((RELEASE - REF_FIRST) / REF_PERIOD)) + WRITE_WAIT
     return [(first, "DIVN", n - 8), (first + 2, "CTRL", control)]
 
 
 # stimuli
 
-def reference_levels(first, stop, stops=(), period=REF_PERIOD):
-    """Level changes (time, level) of a square reference, held where a Stop says."""
+def reference_levels(first, stop, period=REF_PERIOD):
+    """Level changes (time, level) of a square reference."""
     changes = []
     time = first
     while time < stop:
         changes.append((time, 1))
         changes.append((time + period / 2, 0))
         time += period
-    for hold in stops:
-        if hold.level not in (0, 1):
-            raise ValueError(f"a reference can stop at 0 or 1, not {hold.level!r}")
-        end = stop if hold.restart is None else hold.restart
-        if not hold.at < end:
-            raise ValueError(f"reference stop at {hold.at} ends before it starts")
-        before = [level for time, level in changes if time < hold.at]
-        level_before = before[-1] if before else 0
-        after = [(time, level) for time, level in changes if time >= end]
-        changes = [(time, level) for time, level in changes if time < hold.at]
-        if hold.level != level_before:
-            changes.append((hold.at, hold.level))
-        if after and after[0][1] == hold.level:
-            after = after[1:]
-        changes.extend(after)
     return changes
 
 
@@ -126,31 +119,37 @@ def reference_pwl(changes, vdd, edge=REF_EDGE):
     return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
 
 
-def last_edge(changes, before):
-    """Time of the last rising reference edge before a time."""
-    rising = [time for time, level in changes if level == 1 and time < before]
-    if not rising:
-        raise ValueError(f"no reference edge before {before}")
-    return rising[-1]
+def cut_lines(cuts):
+    """Rows of cuts.txt for the wrapper: state code (15 for any), cycles after, cycles held, level."""
+    lines = []
+    for cut in cuts:
+        if cut.state is not None and cut.state not in STATES:
+            raise ValueError(f"no state {cut.state!r}")
+        if cut.level not in (0, 1) or cut.after < 0 or cut.cycles < 1:
+            raise ValueError(f"bad reference cut {cut}")
+        code = 15 if cut.state is None else STATES[cut.state]
+        lines.append(f"{code} {cut.after} {cut.cycles} {cut.level}")
+    return lines
 
 
 def source_lines(case):
-    """d_source rows for rst_n and the register port: reset release, then each write for a cycle."""
+    """d_source rows for rst_n and the register port: reset release, then each write for a cycle.
+    A write with data None puts the register on the read port and leaves it there."""
     writes = cold_writes(case.n) if case.writes is None else case.writes
-    rows = [(0.0, 0, 0, 0, 0), (case.release, 1, 0, 0, 0)]
-    for cycle, register, data in writes:
-        if register not in REGISTERS or not 0 <= data <= 255:
-            raise ValueError(f"bad register write {register} {data}")
+    rows = [(0.0, 1, 0, 0, 0), (RESET_START, 0, 0, 0, 0), (case.release, 1, 0, 0, 0)]
+    for cycle, register, data in sorted(writes, key=lambda write: write[0]):
+        if register not in REGISTERS or not (data is None or 0 <= data <= 255):
+            raise ValueError(f"bad register access {register} {data}")
 
         # Change the port in the middle of the low half, so the write is taken on the next edge.
         start = REF_FIRST + (cycle - 1) * REF_PERIOD + 0.75 * REF_PERIOD
-        if start <= case.release:
-            raise ValueError(f"write of {register} at cycle {cycle} comes before the reset release")
-        rows.append((start, 1, 1, REGISTERS[register], data))
-        rows.append((start + REF_PERIOD, 1, 0, 0, 0))
-    rows.sort()
-    if any(later[0] - earlier[0] < REF_PERIOD * 0.99 for earlier, later in zip(rows[1:], rows[2:])):
-        raise ValueError("register writes must lie at least one cycle apart")
+        if start <= case.release or start - rows[-1][0] < REF_PERIOD * 0.99:
+            raise ValueError(f"access to {register} at cycle {cycle} is too early or too close to the last")
+        if data is None:
+            rows.append((start, 1, 0, REGISTERS[register], 0))
+        else:
+            rows.append((start, 1, 1, REGISTERS[register], data))
+            rows.append((start + REF_PERIOD, 1, 0, 0, 0))
     lines = []
     for time, reset, strobe, address, data in rows:
         bits = [reset, strobe, *[(address >> bit) & 1 for bit in (2, 1, 0)],
@@ -189,7 +188,7 @@ def filter_scales(params, values):
 
 def oscillator_model(params, scale=1.0, hold=0.0):
     v_lo, v_mid, v_hi = params.levels
-    values = [f"v_lo={v_lo:.6g} v_mid={v_mid:.6g} v_hi={v_hi:.6g}"]
+    values = [f"v_lo={v_lo:.6g} v_mid={v_mid:.6g} v_hi={v_hi:.6g} v_min={TUNE_LOW:.4g} v_max={v_hi + TUNE_ABOVE:.6g}"]
     for band, (f_lo, f_mid, f_hi) in enumerate(params.bands):
         values.append(f"f_lo{band}={f_lo:.6g} f_mid{band}={f_mid:.6g} f_hi{band}={f_hi:.6g}")
     values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g}")
@@ -201,7 +200,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
     v_lo, v_mid, v_hi = params.levels
     block, values = filter_subckt(netlist)
     res_scale, cap_scale = filter_scales(params, values)
-    changes = reference_levels(REF_FIRST, case.stop, case.stops)
+    changes = reference_levels(REF_FIRST, case.stop)
     pump = ", ".join(f"{code}, {current:.6g}" for code, current in enumerate(params.pump_up))
     sink = ", ".join(f"{code}, {current:.6g}" for code, current in enumerate(params.pump_down))
     bridge = f"rise_delay={BRIDGE:.3g} fall_delay={BRIDGE:.3g}"
@@ -214,14 +213,11 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "",
         "* reference through its source resistance",
     ]
-    if case.reference:
-        lines.append(f"Vref ref_src 0 PWL({reference_pwl(changes, vdd)})")
-    else:
-        lines.append("Vref ref_src 0 0")
     lines += [
+        f"Vref ref_src 0 PWL({reference_pwl(changes, vdd)})",
         "Rref ref_src ref_pin 100",
         "Cref ref_pin 0 {10*wire_cap}",
-        "Aref [ref_pin] [ref_clk] ref_bridge",
+        "Aref [ref_pin] [ref_source] ref_bridge",
         f".model ref_bridge adc_bridge(in_low={half:.4g} in_high={half:.4g} {bridge})",
         "",
         "* reset and register writes",
@@ -232,8 +228,8 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "Actrl [" + " ".join(INPUTS) + "] [" + " ".join(OUTPUTS) + "] controller",
         f".model controller d_cosim(simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay={GATE:.3g})",
         "Adivider clk_div_core clk_div divider_delay",
-        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE - GATE, 1e-13):.4g} "
-        f"fall_delay={max(params.divider_delay - BRIDGE - GATE, 1e-13):.4g})",
+        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g} "
+        f"fall_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g})",
         "Awatch ring clk_watch watch_divider",
         f".model watch_divider d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
         "",
@@ -254,7 +250,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         f".model flop d_dff(clk_delay={GATE:.3g} set_delay={GATE:.3g} reset_delay={GATE:.3g} "
         f"rise_delay={GATE:.3g} fall_delay={GATE:.3g} ic=0)",
         "Areset [up dn] reset reset_gate",
-        f".model reset_gate d_and(rise_delay={max(params.reset_delay - 2 * GATE, 1e-13):.4g} fall_delay={GATE:.3g})",
+        f".model reset_gate d_and(rise_delay={max(params.reset_delay - 2 * GATE, GATE):.4g} fall_delay={GATE:.3g})",
         "",
         "* charge pump by code",
         "Apump [up dn cp_en code0 code1 code2] [up_a dn_a en_a c0 c1 c2] pump_bridge",
@@ -293,9 +289,9 @@ def phase_lines(phase):
     the loop locks with clk_div that far from ref_clk at the controller."""
     lead, lag = (phase, 0.0) if phase >= 0 else (0.0, -phase)
     return ["Aref_pfd ref_clk ref_pfd pfd_ref_delay",
-            f".model pfd_ref_delay d_buffer(rise_delay={max(lead, 1e-13):.4g} fall_delay={max(lead, 1e-13):.4g})",
+            f".model pfd_ref_delay d_buffer(rise_delay={max(lead, GATE):.4g} fall_delay={max(lead, GATE):.4g})",
             "Adiv_pfd clk_div div_pfd pfd_div_delay",
-            f".model pfd_div_delay d_buffer(rise_delay={max(lag, 1e-13):.4g} fall_delay={max(lag, 1e-13):.4g})"]
+            f".model pfd_div_delay d_buffer(rise_delay={max(lag, GATE):.4g} fall_delay={max(lag, GATE):.4g})"]
 
 
 # waveforms
@@ -411,6 +407,17 @@ def settle_time(times, errors, band=SETTLE_BAND, tail=SETTLE_TAIL):
 
 # runs
 
+def compile_oscillator(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "vco_bands.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "vco_bands.va"), "-o", str(osdi)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise ModelError(f"openvaf failed on model/vco_bands.va:\n{result.stdout}{result.stderr}")
+    return osdi
+
+
 def compile_model(folder, rtl=RTL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -432,7 +439,7 @@ def netlist_path(netlist=None):
 
 
 def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model=None):
-    """Run one case in its own folder and return (events, waves, reference changes)."""
+    """Run one case in its own folder and return (events, waves)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(osdi).is_file():
@@ -442,13 +449,14 @@ def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model
     elif Path(model).resolve() != (folder / COSIM).resolve():
         shutil.copy(model, folder / COSIM)
     (folder / "port.txt").write_text("\n".join(source_lines(case)) + "\n")
-    text, changes = deck(params, case, netlist_path(netlist), Path(osdi).resolve(), "model.raw", "events.vcd")
+    (folder / "cuts.txt").write_text("".join(line + "\n" for line in cut_lines(case.cuts)))
+    text, _ = deck(params, case, netlist_path(netlist), Path(osdi).resolve(), "model.raw", "events.vcd")
     log, raw = ngspice.run(text, folder, "model", timeout_minutes=20)
-    if "Unable to open input file" in log or "mismatch" in log.lower():
-        raise ModelError(f"the cosim did not start (log in {folder / 'model.log'})")
+    if "Unable to open input file" in log or f"cupll_model: {len(case.cuts)} reference cuts" not in log:
+        raise ModelError(f"the cosim did not start as set (log in {folder / 'model.log'})")
     waves = measure.read_raw(raw, ["v(vctrl)", "v(vtune)"])
     events = read_vcd(folder / "events.vcd")
-    return events, waves, changes
+    return events, waves
 
 
 def lock_time(events):
@@ -464,7 +472,7 @@ def cold_start(params, n, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, stop=S
     """Cold start at N from power-up: state entry times, lock flag time, phase settle time and
     lock_us (the later of the two), all in s from power-up except lock_us."""
     case = Case(n=n, stop=stop, phase=phase)
-    events, _, _ = run_case(params, case, folder, netlist, rtl, osdi)
+    events, _ = run_case(params, case, folder, netlist, rtl, osdi)
     times, codes = state_trace(events)
     entries = state_entries(times, codes)
     lock = lock_time(events)

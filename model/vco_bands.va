@@ -21,6 +21,8 @@ module vco_bands(vtune, b0, b1, b2, fine, out);
     parameter real f_lo5 = 1.3e9, f_mid5 = 1.6e9, f_hi5 = 1.9e9;
     parameter real f_lo6 = 1.2e9, f_mid6 = 1.4e9, f_hi6 = 1.7e9;
     parameter real f_lo7 = 1.1e9, f_mid7 = 1.3e9, f_hi7 = 1.5e9;
+    parameter real v_min = 0.2;
+    parameter real v_max = 0.38;
     parameter real f_floor = 0.2e9 from (0:inf);
     parameter real scale = 1.0 from (0:inf);
     parameter real f_hold = 0 from [0:inf);
@@ -51,8 +53,8 @@ module vco_bands(vtune, b0, b1, b2, fine, out);
             default: begin f_lo = f_lo7; f_mid = f_mid7; f_hi = f_hi7; end
         endcase
 
-        // parabola through the three levels
-        x = V(vtune);
+        // parabola through the three levels, held at the ends of the measured tuning range
+        x = min(max(V(vtune), v_min), v_max);
         frequency = f_lo*(x - v_mid)*(x - v_hi)/((v_lo - v_mid)*(v_lo - v_hi))
                   + f_mid*(x - v_lo)*(x - v_hi)/((v_mid - v_lo)*(v_mid - v_hi))
                   + f_hi*(x - v_lo)*(x - v_mid)/((v_hi - v_lo)*(v_hi - v_mid));
