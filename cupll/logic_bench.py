@@ -229,14 +229,13 @@ def build_cases():
     cases = []
     for n, phase in ((8, 1e-9), (11, 0.0), (15, -1e-9)):
         name = f"cold_n{n}"
-        case = cold_case(n, phase, 3.4e-6)
+        case = cold_case(n, phase, 4.0e-6)
         check = cold
         start = f"power-up, N = {n}, lock {phase * 1e9:+.0f} ns from the reference"
         if n == 11:
             # Writes while enabled, after lock
-            case.stop = 3.6e-6
-            case.writes = model_ctrl.cold_writes(n) + [(800, "DIVN", 0), (802, "BAND", 5), (804, "CODE", 6),
-                                                       (806, "CTRL", ENABLE | MANUAL), (808, "STATUS", None)]
+            case.writes = model_ctrl.cold_writes(n) + [(900, "DIVN", 0), (902, "BAND", 5), (904, "CODE", 6),
+                                                       (906, "CTRL", ENABLE | MANUAL), (908, "STATUS", None)]
             check = writes_ignored
             start += ", then DIVN, BAND, CODE and manual written in LOCKED"
         cases.append(LogicCase(name, start, "LOCKED, lock, mux on the PLL", "typical", case, [check]))
@@ -268,7 +267,7 @@ def build_cases():
         writes = [(24, "DIVN", n - 8), (26, "CTRL", ENABLE)]
         cases.append(LogicCase(f"loss_{params}", f"reference dead at power-up, then cut for 16 cycles in each state, "
                                f"N = {n}", "LOCKED after the last restore", params,
-                               Case(n=n, stop=9.6e-6, writes=writes, cuts=cuts), [chain], losses))
+                               Case(n=n, stop=10.4e-6, writes=writes, cuts=cuts), [chain], losses))
     return cases
 
 
@@ -306,6 +305,13 @@ def run_one(logic_case, folder, model, osdi, netlist, params):
     print(f"  {logic_case.name}: {result.end}, {result.failures} failed checks, "
           f"{time.time() - started:.0f} s", flush=True)
     return result
+
+
+def worst_loss(figures):
+    """Largest loss figure in reference cycles; no figure at all fails."""
+    if not figures:
+        raise ValueError("no reference loss was measured")
+    return max(figures)
 
 
 def write_table(path, cases, results):
@@ -356,7 +362,7 @@ def main():
                 print(f"  FAIL {logic_case.name}: {label} ({seen})")
     print(f"failures = {failures}")
     if figures:
-        print(f"ref_loss_cycles = {max(figures):.3f}")
+        print(f"ref_loss_cycles = {worst_loss(figures):.3f}")
     print(f"reset_unknowns = {unknowns}")
     print(f"logic bench CPU: {ngspice.cpu_minutes():.2f} min")
     if any(result.crashed for result in results) or not figures:

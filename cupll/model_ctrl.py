@@ -431,6 +431,14 @@ def compile_model(folder, rtl=RTL):
     return folder / COSIM
 
 
+def read_waves(raw):
+    """vctrl and vtune of a run; a raw file that is missing or cannot be read fails."""
+    try:
+        return measure.read_raw(raw, ["v(vctrl)", "v(vtune)"])
+    except Exception as error:
+        raise ModelError(f"raw file {raw} cannot be read: {error}") from None
+
+
 def netlist_path(netlist=None):
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
@@ -454,7 +462,7 @@ def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model
     log, raw = ngspice.run(text, folder, "model", timeout_minutes=20)
     if "Unable to open input file" in log or f"cupll_model: {len(case.cuts)} reference cuts" not in log:
         raise ModelError(f"the cosim did not start as set (log in {folder / 'model.log'})")
-    waves = measure.read_raw(raw, ["v(vctrl)", "v(vtune)"])
+    waves = read_waves(raw)
     events = read_vcd(folder / "events.vcd")
     return events, waves
 
