@@ -116,7 +116,7 @@ def reference_pwl(changes, vdd, edge=REF_EDGE):
         points.append((time, level * vdd))
         points.append((time + edge, new * vdd))
         level = new
-    return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+    return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
 
 
 def cut_lines(cuts):
@@ -154,7 +154,7 @@ def source_lines(case):
     for time, reset, strobe, address, data in rows:
         bits = [reset, strobe, *[(address >> bit) & 1 for bit in (2, 1, 0)],
                 *[(data >> bit) & 1 for bit in range(7, -1, -1)]]
-        lines.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        lines.append(f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits))
     return lines
 
 

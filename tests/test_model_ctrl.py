@@ -230,3 +230,12 @@ def test_short_run_leaves_bias(tmp_path):
     assert list(entries)[:3] == ["BIAS", "DIVRST", "BAND"]
     assert model_ctrl.level_at(events, "sel_pll", case.stop) == 0
     assert abs(waves["v(vctrl)"][-1] - params.levels[1]) < 5e-3
+
+
+def test_reference_keeps_picoseconds_late_in_a_run():
+    changes = model_ctrl.reference_levels(2e-9, 12e-6)
+    values = [float(item) for item in model_ctrl.reference_pwl(changes, 0.7).split()]
+    times = np.array(values[0::2])
+    assert np.all(np.diff(times) > 0)
+    late = times[times > 10e-6]
+    assert np.diff(late).min() == pytest.approx(model_ctrl.REF_EDGE, rel=1e-3)
