@@ -331,3 +331,152 @@ These rules close the cases DR-6, DR-18, DR-19 and DR-20 of ``doc/design_review.
 
 The logic bench must lose the reference in BIAS, DIVRST, BAND, PUMP, LOCKWAIT, LOCKED and bypass,
 with the slow-corner model as well as the typical one, and restore it.
+
+Logic bench
+-----------
+
+The logic bench runs the controller from ``rtl/`` inside the behavioural loop and checks the state
+and outputs that each case must end in. The oscillator is ``model/vco_bands.va``, whose frequency in
+each band is the parabola through the three preset levels of the parameter set, held at the ends of
+the ring bench's tuning range (0.2 V to 50 mV above v_hi). Icarus runs the controller through
+d_cosim, together with the divider (modulus 8 + divn, cleared by div_rst) and the testbench's
+reference cuts, all in ``model/cupll_model.sv``. The PFD, the pump by code and cp_en, the preset
+select with the vctrl precharge and a divide-by-four for clk_watch are XSPICE and behavioural
+sources. The loop filter is the ``loopfilter`` subcircuit of the netlist that signoff supplies,
+scaled to the parameter set. The reference is a 250 MHz source with 20 ps edges behind 100 ohm.
+
+You run it with::
+
+   CUPLL_WORKERS=2 signoff sim signoff/cupll.toml logic
+
+The bench first runs the Icarus reset test of ``cupll/logic_reset.py``, then the cases below, two at
+a time. It prints ``failures`` (failed checks), ``ref_loss_cycles`` (the worst loss, in reference
+cycles from the last reference edge to lor at the pin) and ``reset_unknowns``, and writes
+``logic_cases.csv`` with every case, its expected and seen end and each failed check.
+
+Parameter sets
+~~~~~~~~~~~~~~
+
+``tests/cases/model_typical.toml``, ``model_slow.toml`` and ``model_fast.toml`` hold the model at
+the three corners. The bands and preset levels come from the ring bench runs of commit f4d8749, the
+pump from ``PUMP_UNIT`` in ``cupll/loopgain.py`` with current = unit * (6 + code), the filter from
+``spice/loopfilter.sp`` at the corner's scales, and the reset delay from the PFD figures of the
+blocks guide. The divider delay of 60 ps is an estimate, because no run records it. The bench uses
+the typical and slow sets.
+
+Cases
+~~~~~
+
+A reference cut is made by the wrapper once the controller has been in the named state for the
+given number of reference cycles. The reference then holds its level (high or low, alternating from
+one cut to the next) for 16 cycles and returns on a rising edge. Every loss must raise lor within 8
+cycles and reach NOREF with the mux parked and the pump off before the reference returns. The
+``loss`` cases chain the cuts in one run and must end locked after the last one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 26 20
+
+   * - Case
+     - Start
+     - End state and outputs
+     - Last passed
+   * - cold_n8, cold_n11, cold_n15
+     - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
+       before the reference (DR-9)
+     - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
+     - 76bb18c
+   * - cold_n11 writes
+     - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
+     - LOCKED, STATUS bit 6 set, divn unchanged
+     - 76bb18c
+   * - noband
+     - cold start at N = 15 with every band at half frequency
+     - NOBAND, noband, mux parked, pump off
+     - 76bb18c
+   * - off_target
+     - manual mode, ring held 2% above N * f_ref (DR-17)
+     - LOCKWAIT, lock never raised
+     - 76bb18c
+   * - lockwait_timeout
+     - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
+     - LOCKWAIT, lol, error, mux parked
+     - 76bb18c
+   * - loss_bypass_typical, loss_bypass_slow
+     - bypass, reference cut in BIAS (DR-20)
+     - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
+     - 76bb18c
+   * - loss_typical (N = 15)
+     - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
+       (DR-6, DR-18, DR-19)
+     - NOREF in each cut, LOCKED at the end
+     - 76bb18c
+   * - loss_slow (N = 8)
+     - as loss_typical with the slow set (DR-20)
+     - NOREF in each cut, LOCKED at the end
+     - listed miss, see below
+
+Results
+~~~~~~~
+
+The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
+logic`` on commit 76bb18c. The bench took 1.39 CPU minutes as it prints them (1.42 by ``time``,
+45 s of wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 1
+   * - ref_loss_cycles
+     - 7.05 (slow set, PUMP)
+   * - reset_unknowns
+     - 0
+   * - lock flag after power-up, typical set
+     - 3.23 us (N = 8), 2.85 us (N = 11), 2.44 us (N = 15)
+
+.. list-table:: Loss of reference, cycles from the last reference edge to lor
+   :header-rows: 1
+
+   * - Loss
+     - typical, N = 15
+     - slow, N = 8
+   * - dead at power-up (from the reset release)
+     - 2.58
+     - 3.16
+   * - BIAS
+     - 2.84
+     - 6.88
+   * - DIVRST
+     - 2.76
+     - 6.70
+   * - BAND
+     - 2.36
+     - 2.87
+   * - PUMP
+     - 3.86
+     - 7.05
+   * - LOCKWAIT
+     - 3.07
+     - 5.58
+   * - LOCKED
+     - 2.56
+     - 2.58
+   * - bypass
+     - 2.94
+     - 6.60
+
+Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows the ring. The slow
+set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.6 to 7.1 cycles, against 2.4 to 3.9
+with the typical set at N = 15.
+
+The one failed check is the DIVRST cut of the slow set. lor rises after 6.70 cycles and the mux
+stays parked, but the controller stays in DIVRST until the reference returns, because the divider
+reset is released by the ring only after 32 edges of clk_watch (about 81 ns here), which is longer
+than the 16-cycle cut. It then leaves for BAND and locks at the end of the run.
+
+The planted fault ``tests/faults/ctrl_lock_window.patch`` lets a lock window pass at 31 or 33. On a
+copy of commit 76bb18c with the patch applied, the same command reports 6 failed checks (1.43 CPU
+minutes). off_target raises lock twice, and loss_typical ends in PUMP instead of LOCKED.

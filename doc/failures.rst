@@ -638,3 +638,40 @@ Longer steps at ff with the present circuit
    through the pre-run with 2960 time points against 3467 at 3 ps, but took as much CPU (1.22 and
    1.25 against 1.15 CPU minutes), because the step shrank on every edge. It also read the ring
    0.05% slower. The transistor runs at ff keep 3 ps and ``trtol=1``.
+
+Model with the controller
+-------------------------
+
+Controller outputs unknown after reset
+   With rst_n low from the start of the run, d_cosim never passed a change on rst_n to Icarus, so
+   the asynchronous resets never fired and the controller's outputs stayed unknown. The port source
+   now starts rst_n high and pulls it low at 3 ns.
+
+Time reversal in the cosim
+   With the reset pulse at 0.2 ns or 1 ns, ngspice rejected the time step that ended on the pulse
+   after Icarus had already run to it, and the run stopped with "time reversal ... in Icarus Shim
+   VPI". With the pulse at 3 ns the runs go through. Every run still fails on such a line in its
+   log.
+
+First register writes lost
+   A DIVN write one cycle after the reset release was taken while the register block's reset
+   synchroniser still held it, so the loop locked at N = 15 in the N = 8 case. The writes of a cold
+   start now come four cycles after the release.
+
+Slow runs with a fine step on every ring edge
+   The oscillator approached every rising crossing with halving steps, which cost about 8 CPU
+   seconds for each microsecond of loop time. The divider now raises ``fine`` before the ring edge
+   that lifts clk_div, and only that edge is approached. Other edges take five steps a cycle, which
+   brought the cost to about 2 CPU seconds a microsecond.
+
+Reference edges lost after 10 us
+   The reference source was written with six digits, which left 10 ps of resolution after 10 us.
+   Each edge's two points then fell on one time, the divided clock missed an edge at 10.0 us, and
+   the slow loss case dropped lock there. Times are now written with nine digits.
+
+Reference lost in DIVRST with the slow set
+   With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the
+   controller stays in DIVRST, because the ring releases the divider reset only after 32 edges of
+   clk_watch (about 81 ns), longer than the loss. This is open and stays a failed check of the logic
+   bench. A shorter ring release, or a move to NOREF that does not wait for clk_div, would close it.
+
