@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from cupll import model_ctrl, model_params, ngspice
-from cupll.model_ctrl import BYPASS, ENABLE, MANUAL, REF_PERIOD, STATES, Case, Cut
+from cupll.model_ctrl import BYPASS, ENABLE, MANUAL, REF_PERIOD, Case, Cut
 
 ROOT = Path(__file__).resolve().parent.parent
 SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.toml" for name in ("typical", "slow")}

@@ -1,6 +1,5 @@
 # model with the controller and logic bench checks
 
-import os
 import shutil
 from pathlib import Path
 
