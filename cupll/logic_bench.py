@@ -273,11 +273,24 @@ def build_cases():
 
 # runs
 
+def reference_gaps(events, stop):
+    """Reference edges missing at the controller outside the cuts, which only a model fault drops."""
+    edges = model_ctrl.rising_edges(events, "ref_clk")
+    windows = [(start, stop if end is None else end) for start, end in cut_windows(events)]
+    missing = 0
+    for earlier, later in zip(edges[:-1], edges[1:]):
+        if later - earlier > 1.5 * REF_PERIOD and not any(start <= later and earlier <= end for start, end in windows):
+            missing += int(round((later - earlier) / REF_PERIOD)) - 1
+    return missing
+
+
 def judge(logic_case, events):
     """Every check of a case on its events."""
     result = Result(logic_case.name)
     result.crashed = False
     stop = logic_case.case.stop
+    missing = reference_gaps(events, stop)
+    result.check("no reference edge lost by the model", missing == 0, f"{missing} lost")
     for check in logic_case.checks:
         try:
             check(result, events, stop, logic_case.case)

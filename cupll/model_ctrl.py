@@ -35,6 +35,11 @@ TUNE_ABOVE = 0.05
 
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
+
+# Every cosim output, ref_clk and clk_div alike, leaves this late. It spans the longest time step,
+# because an output that Icarus makes further back than the delay truncates the step, and d_cosim
+# then drops the inputs queued after it, which lost a reference edge now and then.
+COSIM_DELAY = 100e-12
 BRIDGE = 1e-12
 RAMP = 2e-12
 
@@ -226,10 +231,10 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "",
         "* controller and divider",
         "Actrl [" + " ".join(INPUTS) + "] [" + " ".join(OUTPUTS) + "] controller",
-        f".model controller d_cosim(simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay={GATE:.3g})",
+        f".model controller d_cosim(simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay={COSIM_DELAY:.3g})",
         "Adivider clk_div_core clk_div divider_delay",
-        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g} "
-        f"fall_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g})",
+        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE, GATE):.4g} "
+        f"fall_delay={max(params.divider_delay - BRIDGE, GATE):.4g})",
         "Awatch ring clk_watch watch_divider",
         f".model watch_divider d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
         "",

@@ -669,6 +669,15 @@ Reference edges lost after 10 us
    Each edge's two points then fell on one time, the divided clock missed an edge at 10.0 us, and
    the slow loss case dropped lock there. Times are now written with nine digits.
 
+Reference edges dropped by the cosim
+   After the controller of the merge f32f349, the typical loss case never locked after its last
+   restore, and its ring slipped every 0.31 us. One reference edge in about 78 never reached the
+   controller or the PFD, six in that run. With a 1 ps output delay, an output that Icarus made
+   early in a time step truncated the step, and d_cosim then dropped the inputs queued after it.
+   The cosim's outputs now leave 100 ps late, as long as the longest step, and ref_clk and clk_div
+   both pass through it, so the PFD sees no skew. The bench now fails any case in which a reference
+   edge goes missing outside a cut.
+
 Reference lost in DIVRST with the slow set
    With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the
    controller stays in DIVRST, because the ring releases the divider reset only after 32 edges of

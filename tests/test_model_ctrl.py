@@ -238,3 +238,12 @@ def test_reference_keeps_picoseconds_late_in_a_run():
     assert np.all(np.diff(times) > 0)
     late = times[times > 10e-6]
     assert np.diff(late).min() == pytest.approx(model_ctrl.REF_EDGE, rel=1e-3)
+
+
+def test_lost_reference_edge_found(tmp_path):
+    edges = [row for row in reference_changes(2e-9, 80e-9) if not 42e-9 <= row[0] < 46e-9]
+    events = model_ctrl.read_vcd(write_vcd(tmp_path / "lost.vcd", {"ref_clk": edges}))
+    assert logic_bench.reference_gaps(events, 80e-9) == 1
+    cut = {"ref_clk": edges, "cut": [(41e-9, 1), (46e-9, 0)]}
+    events = model_ctrl.read_vcd(write_vcd(tmp_path / "cut.vcd", cut))
+    assert logic_bench.reference_gaps(events, 80e-9) == 0
