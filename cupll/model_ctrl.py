@@ -36,10 +36,11 @@ TUNE_ABOVE = 0.05
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
 
-# Every cosim output, ref_clk and clk_div alike, leaves this late. It spans the longest time step,
-# because an output that Icarus makes further back than the delay truncates the step, and d_cosim
-# then drops the inputs queued after it, which lost a reference edge now and then.
-COSIM_DELAY = 100e-12
+# Every cosim output, ref_clk and clk_div alike, leaves this late. It must exceed the longest time
+# step (MAX_STEP) with margin, because an output that Icarus makes further back than the delay
+# truncates the step, and d_cosim then drops the inputs queued after it, which lost reference edges.
+COSIM_DELAY = 150e-12
+MAX_STEP = 100e-12
 BRIDGE = 1e-12
 RAMP = 2e-12
 
@@ -196,7 +197,7 @@ def oscillator_model(params, scale=1.0, hold=0.0):
     values = [f"v_lo={v_lo:.6g} v_mid={v_mid:.6g} v_hi={v_hi:.6g} v_min={TUNE_LOW:.4g} v_max={v_hi + TUNE_ABOVE:.6g}"]
     for band, (f_lo, f_mid, f_hi) in enumerate(params.bands):
         values.append(f"f_lo{band}={f_lo:.6g} f_mid{band}={f_mid:.6g} f_hi{band}={f_hi:.6g}")
-    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g}")
+    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g} step_max={MAX_STEP:.3g}")
     return ".model ring_model vco_bands " + "\n+ ".join(values)
 
 
@@ -279,7 +280,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         ".control",
         f"pre_osdi {osdi}",
         "save v(vctrl) v(vtune)",
-        f"tran 0.5n {case.stop:.6g} 0 100p uic",
+        f"tran 0.5n {case.stop:.6g} 0 {MAX_STEP:.3g} uic",
         f"write {raw_name}",
         "eprvcd " + " ".join(EVENTS) + f" > {vcd_name}",
         "quit",

@@ -674,9 +674,10 @@ Reference edges dropped by the cosim
    restore, and its ring slipped every 0.31 us. One reference edge in about 78 never reached the
    controller or the PFD, six in that run. With a 1 ps output delay, an output that Icarus made
    early in a time step truncated the step, and d_cosim then dropped the inputs queued after it.
-   The cosim's outputs now leave 100 ps late, as long as the longest step, and ref_clk and clk_div
-   both pass through it, so the PFD sees no skew. The bench now fails any case in which a reference
-   edge goes missing outside a cut.
+   At 100 ps, as long as the longest step, the fault run still lost one edge. The cosim's outputs
+   now leave 150 ps late against steps of at most 100 ps, and ref_clk and clk_div both pass through
+   it, so the PFD sees no skew. The bench now fails any case in which a reference edge goes missing
+   outside a cut.
 
 Reference lost in DIVRST with the slow set
    With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the
