@@ -385,32 +385,32 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
      - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
        before the reference (DR-9)
      - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
-     - 76bb18c
+     - e277b43
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
-     - 76bb18c
+     - e277b43
    * - noband
      - cold start at N = 15 with every band at half frequency
      - NOBAND, noband, mux parked, pump off
-     - 76bb18c
+     - e277b43
    * - off_target
      - manual mode, ring held 2% above N * f_ref (DR-17)
      - LOCKWAIT, lock never raised
-     - 76bb18c
+     - e277b43
    * - lockwait_timeout
      - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
      - LOCKWAIT, lol, error, mux parked
-     - 76bb18c
+     - e277b43
    * - loss_bypass_typical, loss_bypass_slow
      - bypass, reference cut in BIAS (DR-20)
      - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
-     - 76bb18c
+     - e277b43
    * - loss_typical (N = 15)
      - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
        (DR-6, DR-18, DR-19)
      - NOREF in each cut, LOCKED at the end
-     - 76bb18c
+     - e277b43
    * - loss_slow (N = 8)
      - as loss_typical with the slow set (DR-20)
      - NOREF in each cut, LOCKED at the end
@@ -420,8 +420,8 @@ Results
 ~~~~~~~
 
 The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-logic`` on commit 76bb18c. The bench took 1.39 CPU minutes as it prints them (1.42 by ``time``,
-45 s of wall time).
+logic`` on commit e277b43. The bench took 1.44 CPU minutes as it prints them (1.46 by ``time``,
+50 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -431,11 +431,11 @@ logic`` on commit 76bb18c. The bench took 1.39 CPU minutes as it prints them (1.
    * - failures
      - 1
    * - ref_loss_cycles
-     - 7.05 (slow set, PUMP)
+     - 6.85 (slow set, BIAS)
    * - reset_unknowns
      - 0
    * - lock flag after power-up, typical set
-     - 3.23 us (N = 8), 2.85 us (N = 11), 2.44 us (N = 15)
+     - 2.31 us (N = 8), 2.31 us (N = 11), 2.43 us (N = 15)
 
 .. list-table:: Loss of reference, cycles from the last reference edge to lor
    :header-rows: 1
@@ -444,39 +444,39 @@ logic`` on commit 76bb18c. The bench took 1.39 CPU minutes as it prints them (1.
      - typical, N = 15
      - slow, N = 8
    * - dead at power-up (from the reset release)
-     - 2.58
-     - 3.16
+     - 2.64
+     - 3.21
    * - BIAS
-     - 2.84
-     - 6.88
+     - 2.86
+     - 6.85
    * - DIVRST
-     - 2.76
-     - 6.70
+     - 2.77
+     - 6.68
    * - BAND
-     - 2.36
-     - 2.87
+     - 2.84
+     - 6.38
    * - PUMP
-     - 3.86
-     - 7.05
+     - 3.78
+     - 6.84
    * - LOCKWAIT
-     - 3.07
-     - 5.58
+     - 2.84
+     - 5.54
    * - LOCKED
      - 2.56
      - 2.58
    * - bypass
-     - 2.94
-     - 6.60
+     - 2.96
+     - 6.58
 
 Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows the ring. The slow
-set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.6 to 7.1 cycles, against 2.4 to 3.9
+set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.5 to 6.9 cycles, against 2.6 to 3.8
 with the typical set at N = 15.
 
-The one failed check is the DIVRST cut of the slow set. lor rises after 6.70 cycles and the mux
+The one failed check is the DIVRST cut of the slow set. lor rises after 6.68 cycles and the mux
 stays parked, but the controller stays in DIVRST until the reference returns, because the divider
 reset is released by the ring only after 32 edges of clk_watch (about 81 ns here), which is longer
 than the 16-cycle cut. It then leaves for BAND and locks at the end of the run.
 
 The planted fault ``tests/faults/ctrl_lock_window.patch`` lets a lock window pass at 31 or 33. On a
-copy of commit 76bb18c with the patch applied, the same command reports 6 failed checks (1.43 CPU
-minutes). off_target raises lock twice, and loss_typical ends in PUMP instead of LOCKED.
+copy of commit e277b43 with the patch applied, the same command reports 2 failed checks (1.23 CPU
+minutes). off_target raises lock twice, and the DIVRST check above fails as before.
