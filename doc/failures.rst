@@ -666,3 +666,50 @@ Half-period paths at ss
    next state, and the Gray-to-binary conversion of the sampled count (+5 ps). The sequencer now
    retimes the dn flag on the rising edge, since cp_en and lor take it directly, and the sampled
    Gray count passes one rising-edge flop before its conversion. The worst path is then +103 ps.
+
+Model with the controller
+-------------------------
+
+Controller outputs unknown after reset
+   With rst_n low from the start of the run, d_cosim never passed a change on rst_n to Icarus, so
+   the asynchronous resets never fired and the controller's outputs stayed unknown. The port source
+   now starts rst_n high and pulls it low at 3 ns.
+
+Time reversal in the cosim
+   With the reset pulse at 0.2 ns or 1 ns, ngspice rejected the time step that ended on the pulse
+   after Icarus had already run to it, and the run stopped with "time reversal ... in Icarus Shim
+   VPI". With the pulse at 3 ns the runs go through. Every run still fails on such a line in its
+   log.
+
+First register writes lost
+   A DIVN write one cycle after the reset release was taken while the register block's reset
+   synchroniser still held it, so the loop locked at N = 15 in the N = 8 case. The writes of a cold
+   start now come four cycles after the release.
+
+Slow runs with a fine step on every ring edge
+   The oscillator approached every rising crossing with halving steps, which cost about 8 CPU
+   seconds for each microsecond of loop time. The divider now raises ``fine`` before the ring edge
+   that lifts clk_div, and only that edge is approached. Other edges take five steps a cycle, which
+   brought the cost to about 2 CPU seconds a microsecond.
+
+Reference edges lost after 10 us
+   The reference source was written with six digits, which left 10 ps of resolution after 10 us.
+   Each edge's two points then fell on one time, the divided clock missed an edge at 10.0 us, and
+   the slow loss case dropped lock there. Times are now written with nine digits.
+
+Reference edges dropped by the cosim
+   After the controller of the merge f32f349, the typical loss case never locked after its last
+   restore, and its ring slipped every 0.31 us. One reference edge in about 78 never reached the
+   controller or the PFD, six in that run. With a 1 ps output delay, an output that Icarus made
+   early in a time step truncated the step, and d_cosim then dropped the inputs queued after it.
+   At 100 ps, as long as the longest step, the fault run still lost one edge. The cosim's outputs
+   now leave 150 ps late against steps of at most 100 ps, and ref_clk and clk_div both pass through
+   it, so the PFD sees no skew. The bench now fails any case in which a reference edge goes missing
+   outside a cut.
+
+Reference lost in DIVRST with the slow set
+   With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the
+   controller stays in DIVRST, because the ring releases the divider reset only after 32 edges of
+   clk_watch (about 81 ns), longer than the loss. This is open and stays a failed check of the logic
+   bench. A shorter ring release, or a move to NOREF that does not wait for clk_div, would close it.
+
