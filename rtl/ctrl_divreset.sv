@@ -10,6 +10,7 @@ module ctrl_divreset (
     input  logic clk_watch,
     input  logic watch_rst_n,
     input  logic request,
+    input  logic ref_lost,
     output logic div_rst,
     output logic ack
 );
@@ -37,7 +38,8 @@ module ctrl_divreset (
         else release_ref <= launch_ref;
     end
 
-    // Release after 32 ring-by-four edges when no reference edge comes
+    // Release after 32 ring-by-four edges when no reference edge comes, or at once when the
+    // watch has flagged the reference, so that clk_div returns and the sequencer reaches NOREF
     ctrl_sync launch_to_watch (
         .clk(clk_watch),
         .rst_n(watch_rst_n),
@@ -52,7 +54,7 @@ module ctrl_divreset (
         end else if (!launch_watch) begin
             fallback <= '0;
             release_watch <= 1'b0;
-        end else if (fallback != 5'd31) begin
+        end else if (fallback != 5'd31 && !ref_lost) begin
             fallback <= fallback + 5'd1;
         end else begin
             release_watch <= 1'b1;

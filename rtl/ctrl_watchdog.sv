@@ -13,11 +13,11 @@ module ctrl_watchdog (
     input  logic rearm,
     output logic lor,
     output logic dead_ref,
+    output logic ref_idle,
     output logic ref_idle_div,
     output logic dn_stuck
 );
 
-    logic ref_idle;
     logic dn_last;
 
     // Eight ring-by-four edges with no reference movement, in every state

@@ -44,7 +44,7 @@ module cupll_ctrl (
     logic [9:0] ref_count, window_count;
     logic window_start, window_done, window_exact;
     logic [1:0] window_length;
-    logic ref_idle, dn_stuck, pump_on;
+    logic ref_idle, ref_idle_watch, dn_stuck, pump_on;
     logic divreset_request, divreset_ack;
     logic calibrate_start, calibrate_measure, calibrate_pump, calibrate_finished, calibrate_clamped;
     logic [1:0] calibrate_level, calibrate_outcome;
@@ -123,6 +123,7 @@ module cupll_ctrl (
         .rearm(state == 4'd0),
         .lor(lor),
         .dead_ref(dead_ref),
+        .ref_idle(ref_idle_watch),
         .ref_idle_div(ref_idle),
         .dn_stuck(dn_stuck)
     );
@@ -135,6 +136,7 @@ module cupll_ctrl (
         .clk_watch(clk_watch),
         .watch_rst_n(watch_rst_n),
         .request(divreset_request),
+        .ref_lost(ref_idle_watch),
         .div_rst(div_rst),
         .ack(divreset_ack)
     );
