@@ -5,7 +5,7 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -308,6 +308,16 @@ def run_one(logic_case, folder, model, osdi, netlist, params):
     try:
         events, _ = model_ctrl.run_case(params[logic_case.params], logic_case.case, folder / logic_case.name,
                                         netlist=netlist, osdi=osdi, model=model)
+
+        # Rerun once with a shorter step when the cosim dropped a reference edge
+        missing = reference_gaps(events, logic_case.case.stop)
+        if missing:
+            print(f"  {logic_case.name}: {missing} reference edges dropped by the cosim, rerun with a "
+                  f"{model_ctrl.RETRY_STEP * 1e12:.0f} ps step", flush=True)
+            logic_case = replace(logic_case, case=replace(logic_case.case, step=model_ctrl.RETRY_STEP))
+            events, _ = model_ctrl.run_case(params[logic_case.params], logic_case.case,
+                                            folder / f"{logic_case.name}_rerun", netlist=netlist, osdi=osdi,
+                                            model=model)
     except (ngspice.SimulationError, model_ctrl.ModelError, ValueError, OSError, KeyError) as error:
         result = Result(logic_case.name)
         result.check("simulation", False, str(error))

@@ -36,11 +36,14 @@ TUNE_ABOVE = 0.05
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
 
-# Every cosim output, ref_clk and clk_div alike, leaves this late. It must exceed the longest time
-# step (MAX_STEP) with margin, because an output that Icarus makes further back than the delay
-# truncates the step, and d_cosim then drops the inputs queued after it, which lost reference edges.
-COSIM_DELAY = 150e-12
-MAX_STEP = 100e-12
+# Every cosim output, ref_clk and clk_div alike, leaves this late, so the PFD sees no skew. An
+# output that Icarus makes further back than the delay truncates the step, and d_cosim then drops
+# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500, so the
+# delay is a whole nanosecond, under the half period of clk_div at which dn is sampled. A case
+# that still loses one is rerun once with RETRY_STEP.
+COSIM_DELAY = 1e-9
+MAX_STEP = 50e-12
+RETRY_STEP = 40e-12
 BRIDGE = 1e-12
 RAMP = 2e-12
 
@@ -91,6 +94,7 @@ class Case:
     phase: float = 0.0
     scale: float = 1.0
     hold: float = 0.0
+    step: float = MAX_STEP
 
 
 def cold_writes(n, control=ENABLE):
@@ -192,12 +196,12 @@ def filter_scales(params, values):
     return res_scale, cap_scale
 
 
-def oscillator_model(params, scale=1.0, hold=0.0):
+def oscillator_model(params, scale=1.0, hold=0.0, step=MAX_STEP):
     v_lo, v_mid, v_hi = params.levels
     values = [f"v_lo={v_lo:.6g} v_mid={v_mid:.6g} v_hi={v_hi:.6g} v_min={TUNE_LOW:.4g} v_max={v_hi + TUNE_ABOVE:.6g}"]
     for band, (f_lo, f_mid, f_hi) in enumerate(params.bands):
         values.append(f"f_lo{band}={f_lo:.6g} f_mid{band}={f_mid:.6g} f_hi{band}={f_hi:.6g}")
-    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g} step_max={MAX_STEP:.3g}")
+    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g} step_max={step:.3g}")
     return ".model ring_model vco_bands " + "\n+ ".join(values)
 
 
@@ -243,7 +247,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "Aband [band0 band1 band2 fine] [b0 b1 b2 fine_a] band_bridge",
         f".model band_bridge dac_bridge({dac})",
         "Nring vtune b0 b1 b2 fine_a ring_out ring_model",
-        oscillator_model(params, case.scale, case.hold),
+        oscillator_model(params, case.scale, case.hold, case.step),
         "Aring [ring_out] [ring] ring_bridge",
         f".model ring_bridge adc_bridge(in_low=0 in_high=0 {bridge})",
         "",
@@ -280,7 +284,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         ".control",
         f"pre_osdi {osdi}",
         "save v(vctrl) v(vtune)",
-        f"tran 0.5n {case.stop:.6g} 0 {MAX_STEP:.3g} uic",
+        f"tran 0.5n {case.stop:.6g} 0 {case.step:.3g} uic",
         f"write {raw_name}",
         "eprvcd " + " ".join(EVENTS) + f" > {vcd_name}",
         "quit",
