@@ -771,43 +771,43 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
      - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
        before the reference (DR-9)
      - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
-     - e277b43
+     - a214b74
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
-     - e277b43
+     - a214b74
    * - noband
      - cold start at N = 15 with every band at half frequency
      - NOBAND, noband, mux parked, pump off
-     - e277b43
+     - a214b74
    * - off_target
      - manual mode, ring held 2% above N * f_ref (DR-17)
      - LOCKWAIT, lock never raised
-     - e277b43
+     - a214b74
    * - lockwait_timeout
      - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
      - LOCKWAIT, lol, error, mux parked
-     - e277b43
+     - a214b74
    * - loss_bypass_typical, loss_bypass_slow
      - bypass, reference cut in BIAS (DR-20)
      - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
-     - e277b43
+     - a214b74
    * - loss_typical (N = 15)
      - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
        (DR-6, DR-18, DR-19)
      - NOREF in each cut, LOCKED at the end
-     - e277b43
+     - a214b74
    * - loss_slow (N = 8)
      - as loss_typical with the slow set (DR-20)
      - NOREF in each cut, LOCKED at the end
-     - listed miss, see below
+     - a214b74
 
 Results
 ~~~~~~~
 
 The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-logic`` on commit e277b43. The bench took 1.44 CPU minutes as it prints them (1.46 by ``time``,
-50 s of wall time).
+logic`` on commit a214b74. The bench took 1.62 CPU minutes as it prints them (1.51 by ``time``,
+52 s of wall time). No case needed its rerun.
 
 .. list-table::
    :header-rows: 1
@@ -815,13 +815,13 @@ logic`` on commit e277b43. The bench took 1.44 CPU minutes as it prints them (1.
    * - Figure
      - Value
    * - failures
-     - 1
+     - 0
    * - ref_loss_cycles
-     - 6.85 (slow set, BIAS)
+     - 6.84 (slow set, PUMP)
    * - reset_unknowns
      - 0
    * - lock flag after power-up, typical set
-     - 2.31 us (N = 8), 2.31 us (N = 11), 2.43 us (N = 15)
+     - 2.32 us at N = 8, 11 and 15
 
 .. list-table:: Loss of reference, cycles from the last reference edge to lor
    :header-rows: 1
@@ -829,40 +829,41 @@ logic`` on commit e277b43. The bench took 1.44 CPU minutes as it prints them (1.
    * - Loss
      - typical, N = 15
      - slow, N = 8
-   * - dead at power-up (from the reset release)
-     - 2.64
-     - 3.21
    * - BIAS
-     - 2.86
-     - 6.85
-   * - DIVRST
-     - 2.77
-     - 6.68
-   * - BAND
-     - 2.84
+     - 2.78
      - 6.38
+   * - DIVRST
+     - 2.88
+     - 6.38
+   * - BAND
+     - 2.85
+     - 6.80
    * - PUMP
-     - 3.78
+     - 3.80
      - 6.84
    * - LOCKWAIT
-     - 2.84
-     - 5.54
+     - 3.01
+     - 5.95
    * - LOCKED
-     - 2.56
-     - 2.58
+     - 2.51
+     - 2.54
    * - bypass
-     - 2.96
-     - 6.58
+     - 2.79
+     - 6.40
 
-Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows the ring. The slow
-set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.5 to 6.9 cycles, against 2.6 to 3.8
-with the typical set at N = 15.
+With the reference dead at power-up, lor is raised and the controller waits in NOREF until the
+first edges come. Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows
+the ring. The slow set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.9 to 6.9 cycles,
+against 2.5 to 3.8 with the typical set at N = 15.
 
-The one failed check is the DIVRST cut of the slow set. lor rises after 6.68 cycles and the mux
-stays parked, but the controller stays in DIVRST until the reference returns, because the divider
-reset is released by the ring only after 32 edges of clk_watch (about 81 ns here), which is longer
-than the 16-cycle cut. It then leaves for BAND and locks at the end of the run.
+A loss in DIVRST stops clk_div, so the sequencer can reach NOREF only once the divider reset is
+released. The ring's own release waits 32 edges of clk_watch (about 81 ns with the slow set), longer
+than a 16-cycle loss, so the watch's flag releases the divider reset at once as well.
+
+d_cosim can drop a cosim output, and with it a reference edge, so the bench counts the reference
+edges that reach the PFD and fails a case that loses one outside a cut. Such a case is rerun once
+with a 40 ps step in place of 50 ps, and the rerun is printed.
 
 The planted fault ``tests/faults/ctrl_lock_window.patch`` lets a lock window pass at 31 or 33. On a
-copy of commit e277b43 with the patch applied, the same command reports 2 failed checks (1.23 CPU
-minutes). off_target raises lock twice, and the DIVRST check above fails as before.
+copy of commit a214b74 with the patch applied, the same command reports 1 failed check (1.56 CPU
+minutes): off_target raises lock twice.

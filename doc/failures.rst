@@ -705,11 +705,13 @@ Reference edges dropped by the cosim
    At 100 ps, as long as the longest step, the fault run still lost one edge. The cosim's outputs
    now leave 150 ps late against steps of at most 100 ps, and ref_clk and clk_div both pass through
    it, so the PFD sees no skew. The bench now fails any case in which a reference edge goes missing
-   outside a cut.
+   outside a cut. It then still lost one edge in about 2500 in the long loss runs, at different places
+   from run to run. The outputs now leave 1 ns late, under the half period of clk_div at which dn is
+   sampled, with a 50 ps step, and a case that loses an edge is rerun once with a 40 ps step.
 
 Reference lost in DIVRST with the slow set
    With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the
    controller stays in DIVRST, because the ring releases the divider reset only after 32 edges of
-   clk_watch (about 81 ns), longer than the loss. This is open and stays a failed check of the logic
-   bench. A shorter ring release, or a move to NOREF that does not wait for clk_div, would close it.
+   clk_watch (about 81 ns), longer than the loss. The watch's flag now releases the divider reset at
+   once, so clk_div returns and the controller reaches NOREF within the loss.
 
