@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from spicelib.raw.raw_classes import SpiceReadException
 
 from cupll import mismatch, ngspice, tuning
 from cupll.measure import crossings, read_raw
@@ -37,16 +38,18 @@ SWING_DRIFT = 0.03
 STAGES = 5
 
 # Plan of each seed
-# A select edge stays 0.3 to 0.8 of a PLL period after a falling edge of the PLL source, and 0.5 ns
+# A select edge stays 0.3 to 0.8 of a PLL period after a falling edge of the PLL source, and 0.3 ns
 # from any falling reference edge, so that the synchroniser's decision is known and a missing or
 # extra output edge can be told from a late one.
 SELECT_WINDOW = (0.3, 0.8)
-REF_AHEAD = (0.5, 2.0)
+REF_AHEAD = (0.4, 1.4)
 REF_AFTER = (0.3, 3.5)
-FLAG_DELAY = (0.4e-9, 0.6e-9)
+FLAG_DELAY = (0.3e-9, 0.5e-9)
 PLL_RUN = 3
-PARK_CHECK = 0.2e-9
+PARK_CHECK = 0.15e-9
 PARK_LEVEL = 0.1
+
+SAVED = ["v(clk_pll)", "v(clk_ref)", "v(clk_out)", "v(xmux.en_pll)", "v(xmux.en_ref)"]
 
 # An output edge follows its input edge by the mux delay, about 40 ps at tt
 DELAY_RANGE = (5e-12, 120e-12)
@@ -335,7 +338,7 @@ def seed_deck(header, timing, shape, vdd):
         "Cmacro_clk_out clk_out 0 {10*wire_cap}",
         "Cload clk_out 0 {20f*cap_scale} $ the next stage, the specification's load",
         ".control",
-        "save v(clk_pll) v(clk_ref) v(clk_out) v(xmux.en_pll) v(xmux.en_ref) v(o3p) v(o3n)",
+        "save " + " ".join(SAVED) + " v(o3p) v(o3n)",
         f"tran 1p {timing['stop']:.6e} 0 {STEP_LIMIT:g}",
         "rusage time",
         "write mux.raw",
@@ -371,12 +374,16 @@ def enable_edges(spans):
 
 
 def judge_seed(raw_path, timing, vdd):
+    """judge_waves on the vectors of one seed's raw file."""
+    wave = read_raw(raw_path, SAVED)
+    if wave["time"][-1] < timing["stop"] * (1 - 1e-6):
+        raise ngspice.SimulationError(f"{raw_path} stops at {wave['time'][-1]:.4g} s")
+    return judge_waves(wave, timing, vdd)
+
+
+def judge_waves(wave, timing, vdd):
     """Shortest output pulse as a share of the PLL period, with the largest delay; raises on a bad run."""
-    names = ["v(clk_pll)", "v(clk_ref)", "v(clk_out)", "v(xmux.en_pll)", "v(xmux.en_ref)"]
-    wave = read_raw(raw_path, names)
     t = wave["time"]
-    if t[-1] < timing["stop"] * (1 - 1e-6):
-        raise ngspice.SimulationError(f"{raw_path} stops at {t[-1]:.4g} s")
     windows = seed_windows(timing, wave, vdd)
 
     # Check each enable against its spans, then the output against the gated clocks
@@ -447,7 +454,7 @@ def main():
     for seed, (log_text, raw_path) in sorted(runs.items()):
         try:
             result = judge_seed(raw_path, timings[seed], vdd)
-        except ValueError as error:
+        except (ValueError, KeyError, SpiceReadException) as error:
             raise BenchError(f"seed {seed}: {error}") from None
         result["stops_high"] = timings[seed]["pll_stops_high"]
         results[seed] = result
@@ -470,6 +477,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, BenchError, ValueError, KeyError, FileNotFoundError) as error:
+    except (ngspice.SimulationError, BenchError, ValueError, KeyError, FileNotFoundError,
+            SpiceReadException) as error:
         print(f"mux bench failed: {error}", file=sys.stderr)
         sys.exit(1)
