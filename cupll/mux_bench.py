@@ -46,7 +46,7 @@ REF_AHEAD = (0.4, 1.4)
 REF_AFTER = (0.3, 3.5)
 FLAG_DELAY = (0.3e-9, 0.5e-9)
 PLL_RUN = 3
-PARK_CHECK = 0.15e-9
+PARK_CHECK = 0.3e-9
 PARK_LEVEL = 0.1
 
 SAVED = ["v(clk_pll)", "v(clk_ref)", "v(clk_out)", "v(xmux.en_pll)", "v(xmux.en_ref)"]
