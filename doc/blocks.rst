@@ -777,6 +777,109 @@ The switching deck selects the PLL, parks, selects the reference and the PLL aga
 dead-clock deck stops the PLL clock low and the reference high, and each is flagged dead. In every
 case ``clk_out`` holds no pulse under 45% of a period and parks low.
 
+Mux bench
+~~~~~~~~~
+
+The ``mux`` bench (row mux_pulse) runs ``cml2cmos`` and the mux on transistors over 20 fixed seeds,
+with a threshold offset of 15 mV sigma (delvtrand) on every transistor. It is the Python bench
+``cupll/mux_bench.py``, and you run one corner with::
+
+   signoff sim signoff/cupll.toml mux --corner tt_0v70_25c
+
+Each seed runs in its own folder (``seed01`` to ``seed20``), at most ``CUPLL_WORKERS`` at a time (2
+when it is not set), and the bench writes ``mux_pulses.txt`` with one row a seed.
+
+A short run of the nominal ring first gives the shape of the PLL clock. It holds the ring, its bias
+and V-to-I near 3.75 GHz (band 1 and vtune 0.289 V at tt, band 0 and 0.262 V at ss, band 2 and
+0.298 V at ff) with ``cml2cmos_tap`` on every stage. It measures the levels of o3p and its 20 to
+80% rise over the last periods, and the source resistance as the swing over a fifth of the ring's
+current. The bench fails when the ring lands more than 10% from 3.75 GHz. Each seed then drives
+``cml2cmos`` from two antiphase trapezoids at exactly 3.75 GHz between those levels, behind that
+resistance, starting at the middle level so that the coupling capacitors start at their bias. The
+reference is a 250 MHz square with 20 ps edges behind 100 ohm · res_scale. ``clk_out`` carries
+20 fF · cap_scale for the next stage and 10·wire_cap. The reference, the selects and the dead flags
+cross the macro with 10·wire_cap each, and the buffer's pins and output carry 4·wire_cap.
+
+Every seed switches in this order, with the times drawn from its seed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Stimulus
+   * - PLL
+     - Both dead flags fall, ``sel_pll`` is high from the start.
+   * - PLL to reference
+     - ``sel_pll`` falls and ``sel_ref`` rises, 0.4 to 1.4 ns before a falling reference edge.
+   * - Reference to park
+     - ``sel_ref`` falls, so the reference passes exactly one pulse.
+   * - Park to PLL
+     - ``sel_pll`` rises after the reference enable has cleared.
+   * - Away from a dead PLL clock
+     - After three periods the PLL clock stops, high in odd seeds and low in even ones. 0.3 to
+       0.5 ns later ``dead_pll`` rises, ``sel_pll`` falls and ``sel_ref`` rises.
+   * - Away from a dead reference
+     - The reference stops with the PLL clock's level, high on its next rise or low on the falling
+       edge that enables it. 0.3 to 0.5 ns later ``dead_ref`` rises and ``sel_ref`` falls, and
+       ``clk_out`` must be low 0.15 ns on.
+
+Each select edge comes 0.3 to 0.8 of a PLL period after a falling edge of the PLL source and at
+least 0.3 ns from a falling reference edge, so the synchroniser's decision is known. From the clocks
+at the mux inputs the bench works out when each enable must rise and clear, and the edges that
+``clk_out`` must then show, a clock stopped high giving a falling edge at its flag. Every edge of
+``en_pll``, ``en_ref`` and ``clk_out`` must follow its due time by 5 to 120 ps. A missing or extra
+edge, an edge of the wrong direction, an aborted run or a missing vector fails the bench. The
+figure ``min_pulse_pct`` is the shortest complete high or low pulse of ``clk_out``, as a share of
+the 3.75 GHz period, over every seed. The seed decks run with a 4 ps step limit and
+``rshunt=1e9``.
+
+The figures below are from the schematic, made by the command above at each corner on commit
+bd23880, one corner after another with two seeds at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ``min_pulse_pct`` (at least 45)
+     - 46.23
+     - 45.62
+     - 46.22
+   * - Worst seed
+     - 6
+     - 6
+     - 6
+   * - Shortest pulse after the return to the PLL
+     - 47.11%
+     - 46.42%
+     - 47.34%
+   * - Largest delay behind a due edge
+     - 46.6 ps
+     - 61.9 ps
+     - 36.8 ps
+   * - Ring near 3.75 GHz, o3p levels
+     - 3.692 GHz, 0.004 to 0.246 V
+     - 3.753 GHz, 0.014 to 0.230 V
+     - 3.678 GHz, 0.002 to 0.246 V
+   * - Ring rise, source resistance
+     - 61.5 ps, 672 ohm
+     - 61.3 ps, 718 ohm
+     - 60.8 ps, 576 ohm
+   * - CPU (bench's own figure)
+     - 1.37 minutes
+     - 1.44 minutes
+     - 1.43 minutes
+
+No seed shows a runt. The shortest pulse is set by the duty cycle of ``cml2cmos`` under mismatch,
+and seed 6 is the worst at every corner. In 18 seeds of 20 it is the first high pulse after
+the release at 0.6 ns, while the buffer's coupling capacitors still settle from the operating
+point, so the figure reads about 0.8 to 1.1% of a period below the settled pulses after the return
+to the PLL (computed from the same runs).
+
 Closed loop
 -----------
 

@@ -430,6 +430,24 @@ Duty cycle error of -1.5% at ss
    The rising edge was 4 ps slower where the hot PMOS is weak. The NAND, driver and last stage were
    resized, leaving at most 0.7%.
 
+Mux bench operating point at ff with mismatch
+   Eight of 20 seeds at ff stopped in the transient's operating point, named at ``o3p`` or ``o3n``.
+   The AC-coupled buffer holds its output at its trip point in the operating point, so the PLL
+   side's latches see a clock at mid-rail. The seed decks shunt every node with ``rshunt=1e9``, as
+   the divider and loop decks do, and every seed then starts. Larger gmin or more gmin and source
+   steps did not help.
+
+Mux bench step limit
+   With mismatch the seed decks stop with "timestep too small" at ``o3p`` whenever the step limit
+   is over 4 ps: at 5 ps 19 of 20 seeds stopped at ff, and at 8 ps every seed tried at tt and ff,
+   with trap or gear, ``xmu`` down to 0.4 or 20 fF more on the pin. The same buffer deck without
+   mismatch runs through at 8 ps. The bench keeps 4 ps, which moved the shortest pulse of one seed
+   at tt by 0.1% of a period against 2 ps.
+
+Park check too early at ss
+   The first bench judged the park 75 ps after the reference's dead flag, and at ss the cut edge
+   only crosses 10% of vdd then. The bench waits 0.3 ns after the flag and judges the last 0.15 ns.
+
 Behavioural model
 -----------------
 
