@@ -440,9 +440,11 @@ Mux bench operating point at ff with mismatch
 Mux bench step limit
    With mismatch the seed decks stop with "timestep too small" at ``o3p`` whenever the step limit
    is over 4 ps: at 5 ps 19 of 20 seeds stopped at ff, and at 8 ps every seed tried at tt and ff,
-   with trap or gear, ``xmu`` down to 0.4 or 20 fF more on the pin. The same buffer deck without
-   mismatch runs through at 8 ps. The bench keeps 4 ps, which moved the shortest pulse of one seed
-   at tt by 0.1% of a period against 2 ps.
+   with trap or gear, ``xmu`` down to 0.4 or 20 fF more on the pin. A deck of the buffer alone
+   runs through at 8 ps with no delvtrand or with delvtrand=0, and stops with a constant 10 mV on
+   any group of its transistors (the input halves, the inverters or the cross-coupled pair alone),
+   even from a source with no series resistor. The cause is not found. The bench keeps 4 ps, which
+   moved the shortest pulse of one seed at tt by 0.1% of a period against 2 ps.
 
 Park check too early at ss
    The first bench judged the park 75 ps after the reference's dead flag, and at ss the cut edge
