@@ -280,9 +280,9 @@ def ring_shape(t, positive, negative, current):
     times, side = t[inside], np.asarray(positive, dtype=float)[inside]
     frequency = tuning.steady_frequency(times, side - np.asarray(negative, dtype=float)[inside], RING_PERIODS)
     rises = crossings(times, side - np.mean(side), 0.0, "rise")
-    last, earlier = rises[-3:], rises[-5:-2]
     if rises.size < 5:
         raise ValueError("fewer than five ring periods after the settling time")
+    last, earlier = rises[-3:], rises[-5:-2]
 
     # Take the levels over the last two periods and check that the swing has settled
     late = (times >= last[0]) & (times <= last[-1])
@@ -313,8 +313,8 @@ def seed_deck(header, timing, shape, vdd):
     lines = [
         "* mux bench seed",
         header,
-        "* Shunt every node, because the buffer sits at its trip point in the operating point and the",
-        "* transient's first step fails at ff for some seeds without it.",
+        "* Shunt every node, because the buffer sits at its trip point in the operating point, which",
+        "* then fails at ff for some seeds.",
         ".options rshunt=1e9",
         "",
         "vsupply vdd 0 {vdd}",
@@ -336,7 +336,7 @@ def seed_deck(header, timing, shape, vdd):
     lines += [
         "Xmux vdd 0 clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out outmux",
         "Cmacro_clk_out clk_out 0 {10*wire_cap}",
-        "Cload clk_out 0 {20f*cap_scale} $ the next stage, the specification's load",
+        "Cload clk_out 0 {20f*cap_scale} $ next stage, the 20 fF that the mux drives",
         ".control",
         "save " + " ".join(SAVED) + " v(o3p) v(o3n)",
         f"tran 1p {timing['stop']:.6e} 0 {STEP_LIMIT:g}",
@@ -451,7 +451,7 @@ def main():
 
     runs = mismatch.run_seeds(make, mismatch.SEEDS, folder, WORKERS, name="mux", timeout_minutes=SEED_MINUTES)
     results = {}
-    for seed, (log_text, raw_path) in sorted(runs.items()):
+    for seed, (_, raw_path) in sorted(runs.items()):
         try:
             result = judge_seed(raw_path, timings[seed], vdd)
         except (ValueError, KeyError, SpiceReadException) as error:
