@@ -49,6 +49,10 @@ PLL_RUN = 3
 PARK_CHECK = 0.3e-9
 PARK_LEVEL = 0.1
 
+# The pin must keep the ring's levels within 10% of its swing and its rise within 30%
+PIN_LEVELS = 0.1
+PIN_EDGE = 0.3
+
 SAVED = ["v(clk_pll)", "v(clk_ref)", "v(clk_out)", "v(xmux.en_pll)", "v(xmux.en_ref)"]
 
 # An output edge follows its input edge by the mux delay, about 40 ps at tt
@@ -185,14 +189,57 @@ def clock_pwl(edges, low, high, start, ramp, stop):
     return points
 
 
-def pll_pwl(timing, low, high, ramp):
-    """Both sides of the PLL source, which starts at its middle level and stops at timing['pll_stop']."""
-    count = int(round(timing["pll_stop"] / (PLL_PERIOD / 2)))
-    edges = [(index * PLL_PERIOD / 2, index % 2 == 0) for index in range(1, count + 1)]
-    middle = (low + high) / 2
-    positive = [(0.0, middle), (ramp / 2, high)] + clock_pwl(edges, low, high, high, ramp, timing["stop"])[1:]
-    negative = [(moment, low + high - value) for moment, value in positive]
-    return positive, negative
+def edge_shape(edge):
+    """("asin", beta) or ("tanh", k) of a smooth clock whose 20 to 80% rise at PLL_FREQUENCY is edge.
+
+    A sine gives 54.6 ps at 3.75 GHz. asin(beta sin x) / asin(beta) slows it toward a triangle
+    (80 ps), and tanh(k sin x) / tanh(k) sharpens it toward a square.
+    """
+    omega = 2 * np.pi * PLL_FREQUENCY
+    sine = 2 * np.arcsin(0.6) / omega
+    if not np.isfinite(edge) or not 0.05 * sine < edge < 0.6 * PLL_PERIOD / 2:
+        raise ValueError(f"no smooth clock at {PLL_FREQUENCY / 1e9} GHz has a {edge * 1e12:.1f} ps rise")
+
+    def rise(kind, value):
+        if kind == "asin":
+            return 2 * np.arcsin(np.sin(0.6 * np.arcsin(value)) / value) / omega
+        return 2 * np.arcsin(np.arctanh(0.6 * np.tanh(value)) / value) / omega
+
+    # Bisect the parameter, whose rise falls monotonically with it for tanh and rises for asin
+    kind = "asin" if edge >= sine else "tanh"
+    low, high = (1e-6, 1 - 1e-9) if kind == "asin" else (1e-6, 50.0)
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if (rise(kind, middle) < edge) == (kind == "asin"):
+            low = middle
+        else:
+            high = middle
+    return kind, 0.5 * (low + high)
+
+
+def pll_hold(timing):
+    """Time from which the PLL source holds, a quarter period after its last crossing, at its peak."""
+    return timing["pll_stop"] + PLL_PERIOD / 4
+
+
+def pll_wave(t, timing, low, high, edge):
+    """Positive side of the PLL source; the negative side mirrors it about the middle level."""
+    kind, value = edge_shape(edge)
+    angle = np.sin(2 * np.pi * PLL_FREQUENCY * np.minimum(t, pll_hold(timing)))
+    if kind == "asin":
+        shape = np.arcsin(value * angle) / np.arcsin(value)
+    else:
+        shape = np.tanh(value * angle) / np.tanh(value)
+    return (low + high) / 2 + (high - low) / 2 * shape
+
+
+def pll_expressions(timing, low, high, edge):
+    """B-source expressions of both sides of pll_wave, which has no breakpoints to shorten the step."""
+    kind, value = edge_shape(edge)
+    angle = f"sin({2 * np.pi * PLL_FREQUENCY:.10g}*min(time,{pll_hold(timing):.10g}))"
+    shape = f"{kind}({value:.10g}*{angle})/{kind}({value:.10g})"
+    middle, half = (low + high) / 2, (high - low) / 2
+    return f"{middle:.6g}+{half:.6g}*{shape}", f"{middle:.6g}-{half:.6g}*{shape}"
 
 
 def ref_pwl(timing, vdd):
@@ -308,8 +355,8 @@ def ring_shape(t, positive, negative, current):
 
 
 def seed_deck(header, timing, shape, vdd):
-    positive, negative = pll_pwl(timing, shape["level_low_v"], shape["level_high_v"],
-                                 shape["ring_edge_ps"] * 1e-12 / 0.6)
+    positive, negative = pll_expressions(timing, shape["level_low_v"], shape["level_high_v"],
+                                         shape["ring_edge_ps"] * 1e-12)
     lines = [
         "* mux bench seed",
         header,
@@ -318,8 +365,8 @@ def seed_deck(header, timing, shape, vdd):
         ".options rshunt=1e9",
         "",
         "vsupply vdd 0 {vdd}",
-        f"vpll_p pll_p 0 pwl({pwl_text(positive)})",
-        f"vpll_n pll_n 0 pwl({pwl_text(negative)})",
+        f"Bpll_p pll_p 0 V = {positive}",
+        f"Bpll_n pll_n 0 V = {negative}",
         f"Rpll_p pll_p o3p {shape['source_ohm']:.4g} $ measured at the corner, so not scaled again",
         f"Rpll_n pll_n o3n {shape['source_ohm']:.4g} $ measured at the corner, so not scaled again",
         "Cbetween_o3p o3p 0 {4*wire_cap}",
@@ -373,12 +420,37 @@ def enable_edges(spans):
     return sorted([(on, True) for on, _, _ in spans] + [(off, False) for _, off, _ in spans])
 
 
-def judge_seed(raw_path, timing, vdd):
-    """judge_waves on the vectors of one seed's raw file."""
-    wave = read_raw(raw_path, SAVED)
+def pin_edge(t, pin, timing, shape):
+    """20 to 80% rise at the buffer's pin while the PLL clock runs; raises when the pin's levels or
+    rise stray from the ring's."""
+    inside = (t >= PLL_PERIOD) & (t <= timing["pll_stop"])
+    times, side = t[inside], np.asarray(pin, dtype=float)[inside]
+    high, low = float(side.max()), float(side.min())
+    swing = shape["level_high_v"] - shape["level_low_v"]
+    if max(abs(high - shape["level_high_v"]), abs(low - shape["level_low_v"])) > PIN_LEVELS * swing:
+        raise ValueError(f"the buffer's pin swings from {low:.3f} to {high:.3f} V, not as the ring")
+    start = crossings(times, side, low + 0.2 * (high - low), "rise")
+    end = crossings(times, side, low + 0.8 * (high - low), "rise")
+    if start.size < 2:
+        raise ValueError("the buffer's pin has no whole rising edge")
+    end = end[end > start[0]]
+    count = min(start.size, end.size)
+    edge = float(np.mean(end[:count] - start[:count]))
+    if abs(edge / (shape["ring_edge_ps"] * 1e-12) - 1) > PIN_EDGE:
+        raise ValueError(f"the buffer's pin rises in {edge * 1e12:.1f} ps against the ring's "
+                         f"{shape['ring_edge_ps']:.1f} ps")
+    return edge
+
+
+def judge_seed(raw_path, timing, vdd, shape):
+    """judge_waves on the vectors of one seed's raw file, after a check of the buffer's pin."""
+    wave = read_raw(raw_path, SAVED + ["v(o3p)"])
     if wave["time"][-1] < timing["stop"] * (1 - 1e-6):
         raise ngspice.SimulationError(f"{raw_path} stops at {wave['time'][-1]:.4g} s")
-    return judge_waves(wave, timing, vdd)
+    edge = pin_edge(wave["time"], wave["v(o3p)"], timing, shape)
+    result = judge_waves(wave, timing, vdd)
+    result["pin_edge"] = edge
+    return result
 
 
 def judge_waves(wave, timing, vdd):
@@ -409,12 +481,12 @@ def judge_waves(wave, timing, vdd):
 # Bench
 
 def write_table(path, results):
-    lines = ["seed  pll_stops  min_pulse_pct  at_ns  level  edges  max_delay_ps"]
+    lines = ["seed  pll_stops  min_pulse_pct  at_ns  level  edges  max_delay_ps  pin_edge_ps"]
     for seed in sorted(results):
         result = results[seed]
         lines.append(f"{seed:4d}  {'high' if result['stops_high'] else 'low':9s}  {100 * result['share']:13.2f}  "
                      f"{result['start'] * 1e9:5.3f}  {'high' if result['high'] else 'low':5s}  "
-                     f"{result['edges']:5d}  {result['delay'] * 1e12:12.1f}")
+                     f"{result['edges']:5d}  {result['delay'] * 1e12:12.1f}  {result['pin_edge'] * 1e12:11.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -453,7 +525,7 @@ def main():
     results = {}
     for seed, (_, raw_path) in sorted(runs.items()):
         try:
-            result = judge_seed(raw_path, timings[seed], vdd)
+            result = judge_seed(raw_path, timings[seed], vdd, shape)
         except (ValueError, KeyError, SpiceReadException) as error:
             raise BenchError(f"seed {seed}: {error}") from None
         result["stops_high"] = timings[seed]["pll_stops_high"]
@@ -467,6 +539,7 @@ def main():
     seed, share = worst_seed({seed: result["share"] for seed, result in results.items()})
     figures = {"min_pulse_pct": 100 * share, "worst_seed": seed,
                "max_delay_ps": 1e12 * max(result["delay"] for result in results.values()),
+               "pin_edge_ps": 1e12 * float(np.mean([result["pin_edge"] for result in results.values()])),
                "sigma_mv": mismatch.SIGMA * 1e3}
     figures.update(shape)
     figures["cpu_minutes"] = ngspice.cpu_minutes()

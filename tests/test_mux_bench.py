@@ -11,6 +11,7 @@ STEP = 0.5e-12
 SYNC_DELAY = 20e-12
 MUX_DELAY = 40e-12
 BUFFER_DELAY = 30e-12
+SHAPE = {"level_low_v": 0.01, "level_high_v": 0.25, "ring_edge_ps": 61.5, "source_ohm": 700.0}
 
 
 def square(t, edges, start=False):
@@ -178,17 +179,17 @@ def test_missing_and_garbled_raw_files_fail(tmp_path):
     print("a missing, garbled or incomplete raw file raises")
     timing = mux_bench.plan(1)
     with pytest.raises(FileNotFoundError):
-        mux_bench.judge_seed(tmp_path / "none.raw", timing, VDD)
+        mux_bench.judge_seed(tmp_path / "none.raw", timing, VDD, SHAPE)
     garbled = tmp_path / "garbled.raw"
     garbled.write_bytes(b"Title: mux\nNo. Variables: x\n\x00\x17garbage")
     with pytest.raises(ValueError):
-        mux_bench.judge_seed(garbled, timing, VDD)
+        mux_bench.judge_seed(garbled, timing, VDD, SHAPE)
 
     # A real raw file that lacks the enables
     deck = "* two nets\nv1 clk_out 0 pulse(0 0.7 0 10p 10p 1n 2n)\nr1 clk_out 0 1k\n.tran 10p 3n\n.end\n"
     _, raw_path = ngspice.run(deck, tmp_path, "short", timeout_minutes=1)
     with pytest.raises(KeyError):
-        mux_bench.judge_seed(raw_path, timing, VDD)
+        mux_bench.judge_seed(raw_path, timing, VDD, SHAPE)
 
 
 def test_plan_keeps_its_margins():
@@ -209,26 +210,65 @@ def test_plan_keeps_its_margins():
     assert mux_bench.plan(1) != mux_bench.plan(2)
 
 
+@pytest.mark.parametrize("edge", [40e-12, 61.5e-12, 75e-12])
+def test_pll_source_has_the_ring_edge(edge):
+    print(f"the smooth PLL source rises 20 to 80% in {edge * 1e12:.1f} ps between its levels")
+    timing = mux_bench.plan(1)
+    t = np.arange(0, 3e-9, 0.1e-12)
+    wave = mux_bench.pll_wave(t, timing, 0.01, 0.25, edge)
+    assert wave.max() == pytest.approx(0.25, abs=1e-6) and wave.min() == pytest.approx(0.01, abs=1e-6)
+    start = mux_bench.crossings(t, wave, 0.058, "rise")
+    end = mux_bench.crossings(t, wave, 0.202, "rise")
+    end = end[end > start[0]]
+    assert end[:3] - start[:3] == pytest.approx(np.full(3, edge), abs=0.05e-12)
+
+
+def test_edge_shape_limits():
+    print("a sine sits between both families, and an impossible rise raises")
+    assert mux_bench.edge_shape(54.5e-12)[0] == "tanh" and mux_bench.edge_shape(54.7e-12)[0] == "asin"
+    assert mux_bench.edge_shape(54.5e-12)[1] < 0.1
+    with pytest.raises(ValueError):
+        mux_bench.edge_shape(90e-12)
+    with pytest.raises(ValueError):
+        mux_bench.edge_shape(float("nan"))
+
+
 @pytest.mark.parametrize("seed", [1, 2])
 def test_sources_follow_the_plan(seed):
     print(f"seed {seed}: the PLL source crosses on its edges and holds its level after the stop")
     timing = mux_bench.plan(seed)
-    positive, negative = mux_bench.pll_pwl(timing, 0.01, 0.25, 100e-12)
     t = np.arange(0, timing["stop"], STEP)
-    difference = np.interp(t, *zip(*positive)) - np.interp(t, *zip(*negative))
+    difference = mux_bench.pll_wave(t, timing, 0.01, 0.25, 61.5e-12) - 0.13
     falls = mux_bench.crossings(t, difference, 0.0, "fall")
     rises = mux_bench.crossings(t, difference, 0.0, "rise")
     assert falls == pytest.approx(mux_bench.source_falls(falls.size), abs=1e-12)
     assert rises == pytest.approx(PLL_PERIOD * np.arange(1, rises.size + 1), abs=1e-12)
     assert max(rises[-1], falls[-1]) == pytest.approx(timing["pll_stop"], abs=1e-12)
-    held = difference[t > timing["pll_stop"] + 100e-12]
-    assert np.all(held > 0.2) if timing["pll_stops_high"] else np.all(held < -0.2)
+    held = difference[t > timing["pll_stop"] + PLL_PERIOD / 4]
+    assert np.all(held > 0.1199) if timing["pll_stops_high"] else np.all(held < -0.1199)
+    positive, negative = mux_bench.pll_expressions(timing, 0.01, 0.25, 61.5e-12)
+    assert f"min(time,{mux_bench.pll_hold(timing):.10g})" in positive and positive.replace("+", "-", 1) == negative
+
+    # Check the reference
     reference = mux_bench.ref_pwl(timing, VDD)
     level = np.interp(t, *zip(*reference))
     assert mux_bench.crossings(t, level, VDD / 2, "fall")[-1] == pytest.approx(
         timing["ref_fall"] + 2 * mux_bench.REF_PERIOD, abs=1e-12)
     end = level[t > timing["ref_stop"] + 20e-12]
     assert np.all(end == VDD) if timing["pll_stops_high"] else np.all(end == 0.0)
+
+
+def test_pin_edge_against_the_ring():
+    print("the pin's rise is measured, and a pin off the ring's levels or rise raises")
+    timing = mux_bench.plan(1)
+    t = np.arange(0, timing["stop"], STEP)
+    shape = {"level_low_v": 0.01, "level_high_v": 0.25, "ring_edge_ps": 61.5}
+    pin = mux_bench.pll_wave(t, timing, 0.01, 0.25, 61.5e-12)
+    assert mux_bench.pin_edge(t, pin, timing, shape) == pytest.approx(61.5e-12, abs=0.1e-12)
+    with pytest.raises(ValueError):
+        mux_bench.pin_edge(t, mux_bench.pll_wave(t, timing, 0.01, 0.15, 61.5e-12), timing, shape)
+    with pytest.raises(ValueError):
+        mux_bench.pin_edge(t, mux_bench.pll_wave(t, timing, 0.01, 0.25, 30e-12), timing, shape)
 
 
 def test_ring_shape_of_a_known_trapezoid():
@@ -260,8 +300,7 @@ def test_seed_deck_has_mismatch_on_every_transistor(tmp_path):
     print("the seed deck carries a seeded offset on every transistor instance")
     root = mux_bench.ROOT / "spice"
     header = "\n".join(f".include {root / name}.sp" for name in ("cml2cmos", "outmux"))
-    shape = {"level_low_v": 0.01, "level_high_v": 0.25, "ring_edge_ps": 60.0, "source_ohm": 700.0}
-    deck = mismatch.add_mismatch(mismatch.inline_includes(mux_bench.seed_deck(header, mux_bench.plan(3), shape,
+    deck = mismatch.add_mismatch(mismatch.inline_includes(mux_bench.seed_deck(header, mux_bench.plan(3), SHAPE,
                                                                                 VDD)))
     devices = [line for line in deck.split("\n") if line[:1].lower() == "n"]
     assert len(devices) > 40
