@@ -794,8 +794,12 @@ and V-to-I near 3.75 GHz (band 1 and vtune 0.289 V at tt, band 0 and 0.262 V at 
 0.298 V at ff) with ``cml2cmos_tap`` on every stage. It measures the levels of o3p and its 20 to
 80% rise over the last periods, and the source resistance as the swing over a fifth of the ring's
 current. The bench fails when the ring lands more than 10% from 3.75 GHz. Each seed then drives
-``cml2cmos`` from two antiphase trapezoids at exactly 3.75 GHz between those levels, behind that
-resistance, starting at the middle level so that the coupling capacitors start at their bias. The
+``cml2cmos`` from two antiphase waves at exactly 3.75 GHz between those levels, behind that
+resistance, starting at the middle level so that the coupling capacitors start at their bias. Each
+side is asin(beta sin x) / asin(beta), with beta set for the ring's rise (tanh(k sin x) / tanh(k)
+for a rise faster than a sine's), so the source has no breakpoints to shorten the time step. A
+stopped clock holds its peak or trough. The bench fails when the pin's levels stray by more than
+10% of the swing or its rise by more than 30% from the ring's. The
 reference is a 250 MHz square with 20 ps edges behind 100 ohm · res_scale. ``clk_out`` carries
 20 fF · cap_scale for the next stage and 10·wire_cap. The reference, the selects and the dead flags
 cross the macro with 10·wire_cap each, and the buffer's pins and output carry 4·wire_cap.
@@ -835,7 +839,8 @@ the 3.75 GHz period, over every seed. The seed decks run with a 4 ps step limit 
 ``rshunt=1e9``.
 
 The figures below are from the schematic, made by the command above at each corner on commit
-bd23880, one corner after another with two seeds at a time.
+832e56c, one corner after another with two seeds at a time, on a machine shared with other
+simulation jobs.
 
 .. list-table::
    :header-rows: 1
@@ -846,17 +851,17 @@ bd23880, one corner after another with two seeds at a time.
      - ss_0v665_125c
      - ff_0v735_m40c
    * - ``min_pulse_pct`` (at least 45)
-     - 46.23
-     - 45.62
-     - 46.22
+     - 46.36
+     - 45.59
+     - 46.63
    * - Worst seed
      - 6
      - 6
-     - 6
+     - 15, and 6 within 0.01
    * - Shortest pulse after the return to the PLL
-     - 47.11%
-     - 46.42%
-     - 47.34%
+     - 47.08%
+     - 46.40%
+     - 47.15%
    * - Largest delay behind a due edge
      - 46.6 ps
      - 61.9 ps
@@ -865,20 +870,21 @@ bd23880, one corner after another with two seeds at a time.
      - 3.692 GHz, 0.004 to 0.246 V
      - 3.753 GHz, 0.014 to 0.230 V
      - 3.678 GHz, 0.002 to 0.246 V
-   * - Ring rise, source resistance
-     - 61.5 ps, 672 ohm
-     - 61.3 ps, 718 ohm
-     - 60.8 ps, 576 ohm
+   * - Ring rise, mean rise at the pin, source resistance
+     - 61.5 ps, 61.9 ps, 672 ohm
+     - 61.3 ps, 61.5 ps, 718 ohm
+     - 60.8 ps, 61.3 ps, 576 ohm
    * - CPU (bench's own figure)
-     - 1.37 minutes
-     - 1.44 minutes
-     - 1.43 minutes
+     - 1.41 minutes
+     - 1.40 minutes
+     - 1.55 minutes
 
 No seed shows a runt. The shortest pulse is set by the duty cycle of ``cml2cmos`` under mismatch,
-and seed 6 is the worst at every corner. In 18 seeds of 20 it is the first high pulse after
-the release at 0.6 ns, while the buffer's coupling capacitors still settle from the operating
-point, so the figure reads about 0.8 to 1.1% of a period below the settled pulses after the return
-to the PLL (computed from the same runs).
+and seed 6 is at or within 0.01% of the worst at every corner. In 18 seeds of 20 it is a high pulse
+of the first PLL span, while the buffer's coupling capacitors still settle from the operating
+point, so the figure reads about 0.5 to 0.8% of a period below the settled pulses after the return
+to the PLL (computed from the same runs). The CPU time moves by about 10% with the load of the
+machine, and an earlier ff run of the same commit took 1.65 minutes.
 
 Closed loop
 -----------
