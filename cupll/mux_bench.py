@@ -30,8 +30,8 @@ RING_POINTS = {
     "ff_0v735_m40c": (2, 0.298),
 }
 RING_TOLERANCE = 0.1
-RING_SETTLE = 1.8e-9
-RING_STOP = 3.3e-9
+RING_SETTLE = 1.0e-9
+RING_STOP = 2.6e-9
 RING_PERIODS = 5
 RING_STEP = 4e-12
 SWING_DRIFT = 0.03
@@ -42,9 +42,9 @@ STAGES = 5
 # from any falling reference edge, so that the synchroniser's decision is known and a missing or
 # extra output edge can be told from a late one.
 SELECT_WINDOW = (0.3, 0.8)
-REF_AHEAD = (0.4, 1.4)
+REF_AHEAD = (0.4, 1.0)
 REF_AFTER = (0.3, 3.5)
-FLAG_DELAY = (0.3e-9, 0.5e-9)
+FLAG_DELAY = (0.25e-9, 0.4e-9)
 PLL_RUN = 3
 PARK_CHECK = 0.3e-9
 PARK_LEVEL = 0.1

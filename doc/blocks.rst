@@ -815,17 +815,17 @@ Every seed switches in this order, with the times drawn from its seed:
    * - PLL
      - Both dead flags fall, ``sel_pll`` is high from the start.
    * - PLL to reference
-     - ``sel_pll`` falls and ``sel_ref`` rises, 0.4 to 1.4 ns before a falling reference edge.
+     - ``sel_pll`` falls and ``sel_ref`` rises, 0.4 to 1.0 ns before a falling reference edge.
    * - Reference to park
      - ``sel_ref`` falls, so the reference passes exactly one pulse.
    * - Park to PLL
      - ``sel_pll`` rises after the reference enable has cleared.
    * - Away from a dead PLL clock
-     - After three periods the PLL clock stops, high in odd seeds and low in even ones. 0.3 to
-       0.5 ns later ``dead_pll`` rises, ``sel_pll`` falls and ``sel_ref`` rises.
+     - After three periods the PLL clock stops, high in odd seeds and low in even ones. 0.25 to
+       0.4 ns later ``dead_pll`` rises, ``sel_pll`` falls and ``sel_ref`` rises.
    * - Away from a dead reference
      - The reference stops with the PLL clock's level, high on its next rise or low on the falling
-       edge that enables it. 0.3 to 0.5 ns later ``dead_ref`` rises and ``sel_ref`` falls, and
+       edge that enables it. 0.25 to 0.4 ns later ``dead_ref`` rises and ``sel_ref`` falls, and
        ``clk_out`` must be low 0.15 ns on.
 
 Each select edge comes 0.3 to 0.8 of a PLL period after a falling edge of the PLL source and at

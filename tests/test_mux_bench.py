@@ -291,9 +291,9 @@ def test_ring_shape_of_a_known_trapezoid():
     with pytest.raises(ValueError):
         mux_bench.ring_shape(t, positive, negative, -current)
     with pytest.raises(ValueError):
-        mux_bench.ring_shape(t, np.where(t > 3e-9, np.nan, positive), negative, current)
+        mux_bench.ring_shape(t, np.where(t > 2e-9, np.nan, positive), negative, current)
     with pytest.raises(ValueError):
-        mux_bench.ring_shape(t[t < 1.5e-9], positive[t < 1.5e-9], negative[t < 1.5e-9], current[t < 1.5e-9])
+        mux_bench.ring_shape(t[t < 1.2e-9], positive[t < 1.2e-9], negative[t < 1.2e-9], current[t < 1.2e-9])
 
 
 def test_seed_deck_has_mismatch_on_every_transistor(tmp_path):
