@@ -839,7 +839,7 @@ the 3.75 GHz period, over every seed. The seed decks run with a 4 ps step limit 
 ``rshunt=1e9``.
 
 The figures below are from the schematic, made by the command above at each corner on commit
-832e56c, one corner after another with two seeds at a time, on a machine shared with other
+95aeee8, one corner after another with two seeds at a time, on a machine shared with other
 simulation jobs.
 
 .. list-table::
@@ -872,19 +872,23 @@ simulation jobs.
      - 3.678 GHz, 0.002 to 0.246 V
    * - Ring rise, mean rise at the pin, source resistance
      - 61.5 ps, 61.9 ps, 672 ohm
-     - 61.3 ps, 61.5 ps, 718 ohm
+     - 61.3 ps, 61.6 ps, 718 ohm
      - 60.8 ps, 61.3 ps, 576 ohm
    * - CPU (bench's own figure)
-     - 1.41 minutes
-     - 1.40 minutes
-     - 1.55 minutes
+     - 1.44 minutes
+     - 1.44 minutes
+     - 1.64 minutes
 
 No seed shows a runt. The shortest pulse is set by the duty cycle of ``cml2cmos`` under mismatch,
 and seed 6 is at or within 0.01% of the worst at every corner. In 18 seeds of 20 it is a high pulse
 of the first PLL span, while the buffer's coupling capacitors still settle from the operating
 point, so the figure reads about 0.5 to 0.8% of a period below the settled pulses after the return
-to the PLL (computed from the same runs). The CPU time moves by about 10% with the load of the
-machine, and an earlier ff run of the same commit took 1.65 minutes.
+to the PLL (computed from the same runs).
+
+The CPU time follows the load of the machine more than the bench's own work. At ff the 20 seeds
+take 57394 time points, 1.58 ms of CPU each in this run, and the same decks took 1.1 to 1.8 ms a
+point in single runs at other times. The bench stays near the 1.5 CPU minutes that it is allowed
+on a quiet machine and exceeds it under load.
 
 Closed loop
 -----------

@@ -443,7 +443,9 @@ Mux bench step limit
    with trap or gear, ``xmu`` down to 0.4 or 20 fF more on the pin. A deck of the buffer alone
    runs through at 8 ps with no delvtrand or with delvtrand=0, and stops with a constant 10 mV on
    any group of its transistors (the input halves, the inverters or the cross-coupled pair alone),
-   even from a source with no series resistor. The cause is not found. The bench keeps 4 ps, which
+   even from a source with no series resistor. A source without breakpoints stops as well, and
+   at the failing point Newton runs about 3000 iterations whatever ``itl4`` is. The cause is not
+   found. The bench keeps 4 ps, which
    moved the shortest pulse of one seed at tt by 0.1% of a period against 2 ps.
 
 Park check too early at ss
