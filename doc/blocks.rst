@@ -887,8 +887,8 @@ to the PLL (computed from the same runs).
 
 The CPU time follows the load of the machine more than the bench's own work. At ff the 20 seeds
 take 57394 time points, 1.58 ms of CPU each in this run, and the same decks took 1.1 to 1.8 ms a
-point in single runs at other times. The bench stays near the 1.5 CPU minutes that it is allowed
-on a quiet machine and exceeds it under load.
+point in single runs at other times. At 1.1 ms a point the bench would take about 1.2 CPU minutes
+at ff, and at 1.8 ms about 1.9 (estimate from these counts).
 
 Closed loop
 -----------
