@@ -130,7 +130,7 @@ def expected_edges(windows):
 def match_edges(expected, seen, delay_range=DELAY_RANGE):
     """Largest delay of the seen edges behind the expected ones; raises on a missing, extra or late edge."""
     if len(seen) != len(expected):
-        raise ValueError(f"{len(seen)} output edges where {len(expected)} are expected")
+        raise ValueError(f"{len(seen)} edges where {len(expected)} are expected")
     delays = []
     for (want, want_rising), (got, got_rising) in zip(expected, seen):
         delay = got - want
