@@ -799,8 +799,9 @@ resistance, starting at the middle level so that the coupling capacitors start a
 side is asin(beta sin x) / asin(beta), with beta set for the ring's rise (tanh(k sin x) / tanh(k)
 for a rise faster than a sine's), so the source has no breakpoints to shorten the time step. A
 stopped clock holds its peak or trough. The bench fails when the pin's levels stray by more than
-10% of the swing or its rise by more than 30% from the ring's. The
-reference is a 250 MHz square with 20 ps edges behind 100 ohm · res_scale. ``clk_out`` carries
+10% of the swing or its rise by more than 30% from the ring's.
+
+The reference is a 250 MHz square with 20 ps edges behind 100 ohm · res_scale. ``clk_out`` carries
 20 fF · cap_scale for the next stage and 10·wire_cap. The reference, the selects and the dead flags
 cross the macro with 10·wire_cap each, and the buffer's pins and output carry 4·wire_cap.
 
