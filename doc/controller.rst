@@ -417,15 +417,15 @@ constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and
 controller needs no knowledge of ib or res_scale.
 
 P scales with the window (P at 128 cycles is half of P at 256) and is centred on the spread of D.
-Over N = 8 to 15 and the three corners of the ring runs, the band that the calibration keeps has D
-from 47 (ss, N = 15) to 76 (ff, N = 13 and 15), so
+Over N = 8 to 15 and the three corners of the ring runs of commit f4d8749, the band that the
+calibration keeps has D from 46 to 77, so
 
-P = sqrt(6 * 13 * 47 * 76) = 528,
+P = sqrt(6 * 13 * 46 * 77) = 526,
 
-which puts the unit count P / D at 6.95 to 11.23, 16% and 14% inside the two ends of 6 to 13. The
+which puts the unit count P / D at 6.83 to 11.43, 14% inside each end of 6 to 13. The
 code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
 6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
-The logic can hold the seven thresholds floor(2 * P / (2k + 13)), which are 81, 70, 62, 55, 50, 45
+The logic can hold the seven thresholds floor(2 * P / (2k + 13)), which are 80, 70, 61, 55, 50, 45
 and 42:
 
 .. list-table::
@@ -434,33 +434,33 @@ and 42:
    * - D
      - code
      - P / D
-   * - 82 and above
+   * - 81 and above
      - 0
-     - 6.44 and below, clamped from D = 97 (P / D under 5.5)
-   * - 71 to 81
+     - 6.49 and below, clamped from D = 96 (P / D under 5.5)
+   * - 71 to 80
      - 1
-     - 6.52 to 7.44
-   * - 63 to 70
+     - 6.58 to 7.41
+   * - 62 to 70
      - 2
-     - 7.54 to 8.38
-   * - 56 to 62
+     - 7.51 to 8.48
+   * - 56 to 61
      - 3
-     - 8.52 to 9.43
+     - 8.62 to 9.39
    * - 51 to 55
      - 4
-     - 9.60 to 10.35
+     - 9.56 to 10.31
    * - 46 to 50
      - 5
-     - 10.56 to 11.48
+     - 10.52 to 11.43
    * - 43 to 45
      - 6
-     - 11.73 to 12.28
+     - 11.69 to 12.23
    * - 42 and below
      - 7
-     - 12.57 and above, clamped from D = 39 down (P / D of 13.5 or more)
+     - 12.52 and above, clamped from D = 38 down (P / D of 13.5 or more)
 
-Between D = 40 and 96 the product (6 + code) * D stays within 9.1% of P, and over the recorded
-spread of 47 to 76 within 6.1%. Outside it the code stops at 0 or 7 and the calibration flags the
+Between D = 39 and 95 the product (6 + code) * D stays within 8.4% of P, and over the recorded
+spread of 46 to 77 within 6.5%. Outside it the code stops at 0 or 7 and the calibration flags the
 clamp.
 
 Recentring P
