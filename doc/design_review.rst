@@ -61,26 +61,32 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - In LOCKED, dn still high at the falling clk_div edge twice raises lor. Gray-count watch in
        other states, and a window with no reference movement goes to NOREF.
-     - ``cupll:spec:loss_of_reference``, ``cupll:spec:logic_bench`` and ``controller`` (pending).
+     - Logic bench (rows logic_bench and loss_of_reference, a214b74): the cases loss_typical and
+       loss_slow lose the reference in LOCKED (2.51 and 2.54 cycles), BAND, PUMP and LOCKWAIT,
+       each ending in NOREF and locking after the restore. ``tests/test_rtl_sequence.py`` in
+       Icarus.
    * - DR-7
      - Each mux enable cleared only on its own clock, so a reference stopped high left clk_out
        high, and a dead PLL clock blocked bypass.
      - serious
      - Dead flags clear the enables asynchronously. The ring keeps running in bypass.
-     - ``tests/test_outmux.py`` at the typical corner. Mux bench with clocks stopped high and low:
-       ``cupll:spec:mux_pulse`` and ``mux_bench`` (pending).
+     - Mux bench (row mux_pulse, every corner, 20 seeds): every seed switches away from a dead
+       PLL clock and a dead reference, stopped high in odd seeds and low in even ones, and checks
+       each enable's edges. ``tests/test_outmux.py``.
    * - DR-8
      - Entering DIVRST on a rising clk_div edge cut that high pulse to a few tens of ps.
      - serious
      - div_rst is launched on a falling edge of clk_div with the retiming flop reset to 0, and
        released on a reference edge.
      - ``divider`` bench enters and leaves the reset and counts a short clk_div pulse as a miscount
-       (row divider_modulus, every corner).
+       (row divider_modulus, every corner). ``rtl/ctrl_divreset.sv`` launches on the falling edge;
+       every cold start of the logic bench passes DIVRST.
    * - DR-9
      - The Gray count sampled on the rising clk_div edge could read 31, 32 or 33 in lock.
      - minor
      - Sample on the falling edge of clk_div, half a period from the aligned edges.
-     - ``controller`` and ``cupll:spec:logic_bench`` (pending).
+     - Logic bench cases cold_n8, cold_n11 and cold_n15 lock with clk_div 1 ns after, at and 1 ns
+       before the reference (row logic_bench).
    * - DR-10
      - No block owned the selection of v_lo, v_mid and v_hi.
      - minor
@@ -102,12 +108,14 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - LOCKWAIT had no exit but lock, and the divider was tested only at the three corners.
      - minor
      - LOCKWAIT timeout. The divider row runs at every corner with the fast passive spread.
-     - Row divider_modulus. The LOCKWAIT case is in ``controller`` (pending).
+     - Row divider_modulus. Logic bench case lockwait_timeout: manual mode, band 7 at N = 15,
+       ends in LOCKWAIT with lol and error.
    * - DR-14
      - DIVN had 4 bits for a 3-bit divider, and settings could change while running.
      - minor
      - DIVN holds N - 8 in 3 bits, and writes while enabled are ignored and flagged.
-     - ``controller`` (pending).
+     - Logic bench case cold_n11 writes DIVN, BAND, CODE and the manual bit in LOCKED: they are
+       ignored and STATUS bit 6 is set.
    * - DR-15
      - The worst of 20 seeds stands near 2.1 sigma, and the systematic up/down difference was
        left out of the static phase error.
@@ -130,7 +138,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - Lock on four windows of exactly M, lol on any difference. The cold-start time also needs
        the phase error settled within 10 ps.
-     - ``controller`` and ``cupll:spec:logic_bench`` (pending).
+     - Logic bench case off_target: the ring held 2% off never raises lock; the planted fault
+       ``tests/faults/ctrl_lock_window.patch`` fails it. Row cold_start.
    * - DR-18
      - With the reference dead at power-up, BIAS waits for a Gray count that never moves and lor
        stays low. A reference lost during DIVRST leaves the divider in reset, which stops clk_div,
@@ -138,21 +147,24 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - Watch the Gray count from BIAS on. Time the divider reset with a few flops on a ring clock
        rather than a reference edge, so clk_div always returns.
-     - ``controller_ref_loss_start`` (pending): logic bench cases with the reference dead at
-       power-up and lost during DIVRST.
+     - Logic bench cases loss_typical and loss_slow: the reference dead at power-up raises lor
+       and the controller waits in NOREF, and a loss in DIVRST reaches NOREF because the watch's
+       flag releases the divider reset.
    * - DR-19
      - lor can be read only through STATUS, whose port is clocked by the reference that was lost.
      - serious
      - Bring lor out as a pin driven from the divided-clock domain, and measure ref_loss_cycles at
        that pin with ref_clk stopped.
-     - ``controller_lor_pin`` (pending).
+     - lor is a pin driven by ring-clock flops (``rtl/ctrl_watchdog.sv``), and the logic bench
+       measures ref_loss_cycles there (row loss_of_reference, 6.84 cycles worst).
    * - DR-20
      - Outside LOCKED at ss, clk_div near 198 MHz, two periods of synchroniser and five unmoved
        periods take 35 ns, 8.9 reference cycles, before the flag's own register.
      - serious
      - Clock the watch from a fixed divide-by-four of the ring with a limit of eight counts, and
        test reference loss in bypass and BAND with the slow-corner model.
-     - ``controller_watchdog_slow`` (pending).
+     - Logic bench with the slow set at N = 8: losses in BAND (6.80 cycles), bypass (6.40) and
+       every other state, all within 8 (row loss_of_reference).
    * - DR-21
      - The control path (bias, V-to-I with the five tails as load, filter resistor) gave about
        527 Hz/√Hz of white frequency noise at 3.75 GHz, tt, in a .noise estimate with an ideal ib.
