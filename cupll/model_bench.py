@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from cupll import calibration, loopgain, measure, model_params, ngspice, ring_bench, tuning
+from cupll import calibration, icarus, loopgain, measure, model_params, ngspice, ring_bench, tuning
 from cupll.corners import CORNERS
 from cupll.loop_constants import DIVIDE
 from cupll.loop_settle import divider_timing
@@ -477,35 +477,40 @@ def write_table(path, rows):
 
 # pump calibration logic in Icarus
 
-PUMPCAL_RTL = ROOT / "rtl" / "ctrl_pumpcal.sv"
-PUMPCAL_BENCH = ROOT / "benches" / "ctrl_pumpcal_tb.sv"
-PUMPCAL_LINE = re.compile(r"^pumpcal (\d+) (\d+) ([0-3]) ([0-7]) ([01])$")
-PUMPCAL_END = re.compile(r"^pumpcal pairs (\d+)$")
+PUMPCAL_BENCH = icarus.BENCHES / "ctrl_pumpcal_tb.sv"
+PUMPCAL_LINE = re.compile(r"^pair (\d+) (\d+) ([0-3]) ([0-7]) ([01])$")
+PUMPCAL_END = re.compile(r"^done (\d+)$")
+FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at")
 
 
-def read_pumpcal(text, pairs):
+def read_pumpcal(lines, pairs):
     """(verdict, code, clamped) for each (count_lo, count_hi) pair, from the testbench's lines in order."""
-    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("pumpcal")]
-    if not lines or not PUMPCAL_END.match(lines[-1]):
-        raise BenchError("the pump calibration testbench did not finish its list")
-    if int(PUMPCAL_END.match(lines[-1]).group(1)) != len(pairs) or len(lines) - 1 != len(pairs):
-        raise BenchError(f"the testbench answered {len(lines) - 1} of {len(pairs)} count pairs")
-    decisions = []
-    for line, (low, high) in zip(lines[:-1], pairs):
-        match = PUMPCAL_LINE.match(line)
-        if not match:
+    answers, done = [], None
+    for line in (line.strip() for line in lines):
+        if not line or FINISH_LINE.match(line):
+            continue
+        if PUMPCAL_END.match(line):
+            done = int(line.split()[1])
+        elif PUMPCAL_LINE.match(line):
+            answers.append(PUMPCAL_LINE.match(line).groups())
+        else:
             raise BenchError(f"unreadable testbench line {line!r}")
-        if (int(match.group(1)), int(match.group(2))) != (low, high):
-            raise BenchError(f"the testbench answered {line!r} for the pair {low}, {high}")
-        decisions.append((int(match.group(3)), int(match.group(4)), match.group(5) == "1"))
+    if done is None:
+        raise BenchError("the pump calibration testbench did not finish its list")
+    if done != len(pairs) or len(answers) != len(pairs):
+        raise BenchError(f"the testbench answered {len(answers)} of {len(pairs)} count pairs")
+    decisions = []
+    for answer, (low, high) in zip(answers, pairs):
+        if (int(answer[0]), int(answer[1])) != (low, high):
+            raise BenchError(f"the testbench answered {' '.join(answer)} for the pair {low}, {high}")
+        decisions.append((int(answer[2]), int(answer[3]), answer[4] == "1"))
     return decisions
 
 
-def pumpcal_decisions(pairs, folder, rtl=PUMPCAL_RTL, bench=PUMPCAL_BENCH):
-    """Run the controller's pump calibration RTL on the count pairs."""
-    for path in (rtl, bench):
-        if not Path(path).is_file():
-            raise BenchError(f"{path} is missing")
+def pumpcal_decisions(pairs, folder, rtl=icarus.RTL):
+    """Verdict, code and clamp flag of the controller's pump calibration RTL for each count pair."""
+    if not pairs:
+        raise BenchError("no count pairs to calibrate")
     for low, high in pairs:
         for value in (low, high):
             calibration.check_count(value)
@@ -513,20 +518,44 @@ def pumpcal_decisions(pairs, folder, rtl=PUMPCAL_RTL, bench=PUMPCAL_BENCH):
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "pumpcal_pairs.txt"
     listing.write_text("".join(f"{low} {high}\n" for low, high in pairs))
-    image = folder / "pumpcal.vvp"
-    steps = [["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(rtl)],
-             ["vvp", "-n", str(image), f"+pairs={listing}"]]
-    output = ""
-    for command in steps:
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise BenchError(f"{command[0]} failed: {error}") from None
-        output = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise BenchError(f"{command[0]} exited with {result.returncode}:\n{output}")
-    (folder / "pumpcal.log").write_text(output)
-    return read_pumpcal(output, pairs)
+    try:
+        lines = icarus.run([PUMPCAL_BENCH, Path(rtl) / "ctrl_pumpcal.sv"], "ctrl_pumpcal_tb", folder, "pumpcal",
+                           [f"+pairs={listing}"])
+    except icarus.IcarusError as error:
+        raise BenchError(str(error)) from None
+    return read_pumpcal(lines, pairs)
+
+
+# cold start on the model with the controller
+
+COLD_N = (8, 12, 15)
+
+
+def state_times(entries, lock_us):
+    """Time spent in each visited state, from its first entry to the next state's, the last until lock_us."""
+    order = sorted(entries.items(), key=lambda item: item[1])
+    ends = [time for _, time in order[1:]] + [lock_us * 1e-6]
+    return [(name, end - start) for (name, start), end in zip(order, ends)]
+
+
+def cold_starts(params, folder, numbers=COLD_N):
+    """lock_us of each N, with the time of every state, from the controller in the behavioural loop."""
+    from cupll import model_ctrl
+
+    osdi = model_ctrl.compile_oscillator(Path(folder) / "cold")
+    results = {}
+    for n in numbers:
+        result = model_ctrl.cold_start(params, n, Path(folder) / f"cold_n{n}", osdi=osdi)
+        if result["lock_us"] is None:
+            raise BenchError(f"N = {n}: the model did not lock and settle within {model_ctrl.STOP * 1e6:g} us "
+                             f"(lock flag {result['lock']}, settled {result['settled']})")
+        spans = state_times(result["states"], result["lock_us"])
+        print(f"  cold start N = {n}: lock flag {result['lock'] * 1e6:.3f} us, phase within "
+              f"{model_ctrl.SETTLE_BAND * 1e12:g} ps at {result['settled'] * 1e6:.3f} us, lock_us "
+              f"{result['lock_us']:.3f}; " + ", ".join(f"{name} {span * 1e6:.3f}" for name, span in spans) + " us",
+              flush=True)
+        results[n] = result
+    return results
 
 
 # bench
@@ -598,17 +627,25 @@ def main():
     decisions = pumpcal_decisions([(low, high) for _, _, low, high in pairs], folder)
     rows = loop_rows(params, pairs, decisions)
     write_table(folder / TABLE_NAME, rows)
-    print(f"every bracketing band, counts of {calibration.PUMP_WINDOW} cycles, code from {PUMPCAL_RTL.name} "
+    print(f"every bracketing band, counts of {calibration.PUMP_WINDOW} cycles, code from ctrl_pumpcal.sv "
           "(* clamped):", flush=True)
     print_rows(rows)
     extremes = worst(rows)
     for label, row in extremes.items():
         print(f"  {label}: N {row['n']}, band {row['band']}, code {row['code']}", flush=True)
 
+    # Start from power-up on the model with the controller
+    start = ngspice.cpu_minutes()
+    starts = cold_starts(params, folder)
+    cpu["cold_start"] = ngspice.cpu_minutes() - start
+    slowest = max(starts, key=lambda n: starts[n]["lock_us"])
+
     figures = {
         "bw_min_mhz": extremes["bw_min"]["f3db"] / 1e6,
         "bw_max_mhz": extremes["bw_max"]["f3db"] / 1e6,
         "pm_min_deg": extremes["pm_min"]["phase_margin"],
+        "lock_us": starts[slowest]["lock_us"],
+        "lock_n": slowest,
         "pfd_reset_ps": params.reset_delay * 1e12,
         "divider_delay_ps": params.divider_delay * 1e12,
     }
