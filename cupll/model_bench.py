@@ -23,18 +23,24 @@ REF_PERIOD = 1 / F_REF
 REF_EDGE = 20e-12
 SOURCE_OHMS = 100
 
-# ring runs: each level is held for a few settling periods and two measured ones
+# ring runs at one vtune level, the bank stepped through the bands. Each band is held for a few
+# settling periods and two measured ones, because the frequency follows the bank within two periods
+# while a vtune step takes the V-to-I about 3 ns at ss.
 FIRST_SETTLE = 1.0e-9
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 2
+FAST_BANDS = [0, 1, 2, 3]
+# Under band 0 by 20 to 35% at every corner, as FIRST_GUESS of the ring bench is at its floor
+LOWER_BOUND = 2.2e9
+LOWER_SHARE = 0.6
 GUESS_SHARE = 0.85
-STEPS_PER_PERIOD = 72
-# Band 0 is sized from a lower bound that can lie at half its frequency, so its step is capped
-FIRST_STEP = 2e-12
+STEPS_PER_PERIOD = 60
+# At 8 ps half of the trial runs aborted, at the start from the kick or at a step
+STEP_CAP = 6e-12
 
 # divider run at the loop bench's N, 15 unless set, clocked at N * f_ref
 DIVIDER_N = DIVIDE
-DIVIDER_SKIP = 3e-9
+DIVIDER_SKIP = 2e-9
 DIVIDER_STOP = DIVIDER_SKIP + 2.1 * REF_PERIOD
 DIVIDER_STEP = 1.5e-12
 
@@ -119,22 +125,22 @@ def preset_levels(folder, vdd):
 
 # band frequencies at the three levels
 
-def band_guesses(levels, band, reference=None):
-    """Frequencies a little under the band's curve, which size its windows.
+def lower_bounds(level, bands):
+    """Frequencies under each band's curve at this level, before anything is measured."""
+    ratios = np.array([ring_bench.band_guess(1.0, band) for band in bands])
+    return LOWER_BOUND * (1 + 5 * (level - ring_bench.FLOOR)) * ratios
 
-    Without a reference the guesses are the ring bench's lower bound. With band 0's measured
-    frequencies they follow its curve, scaled down by the bank's node capacitance.
-    """
-    points = np.asarray(levels, dtype=float)
-    if reference is None:
-        return ring_bench.band_guess(ring_bench.FIRST_GUESS * (1 + 5 * (points - ring_bench.FLOOR)), band)
-    scale = ring_bench.band_guess(1.0, band)
-    return GUESS_SHARE * scale * np.asarray(reference, dtype=float)
+
+def scaled_guesses(band0, bands):
+    """Frequencies a little under each band's curve, from band 0's measured frequency at the level.
+    The bank's node capacitance ratio is taken low, so these stay under the curve."""
+    ratios = np.array([ring_bench.band_guess(1.0, band) for band in bands])
+    return GUESS_SHARE * band0 * ratios
 
 
 def band_windows(guesses, stretch=1.0):
-    """(begin, end) of each level's measured periods: the first waits for the ring to start, the
-    others for a few periods after the vtune step."""
+    """(begin, end) of each band's measured periods: the first waits for the ring to start, the
+    others for a few periods after the band switch."""
     windows = []
     end = 0.0
     for index, guess in enumerate(guesses):
@@ -145,10 +151,32 @@ def band_windows(guesses, stretch=1.0):
     return windows
 
 
-def band_step(guesses, first):
-    top = max(guesses) / GUESS_SHARE
-    step = min(1 / (STEPS_PER_PERIOD * top), ring_bench.STEP_LIMIT)
-    return min(step, FIRST_STEP) if first else step
+def band_bits(bands, windows, vdd):
+    """Sources of the three bank bits that step through the bands, each switched at the end of the
+    previous band's window."""
+    lines = []
+    for bit in range(3):
+        levels = [vdd if (band >> bit) & 1 else 0.0 for band in bands]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(bands)):
+            if levels[index] != levels[index - 1]:
+                edge = windows[index - 1][1]
+                points += [(edge, levels[index - 1]), (edge + REF_EDGE, levels[index])]
+        lines.append(f"vb{bit} b{bit} 0 {pwl(points)}")
+    return lines
+
+
+def scan_deck(vdd, level, bands, windows, step, tag):
+    """The ring bench's deck at one vtune level, with the bank stepped through the bands."""
+    text = ring_bench.deck(vdd, bands[0], [level] * len(bands), windows, step, tag)
+    fixed = [f"vb{bit} b{bit} 0 {vdd if (bands[0] >> bit) & 1 else 0}" for bit in range(3)]
+    lines = text.split("\n")
+    places = [lines.index(line) if line in lines else None for line in fixed]
+    if None in places:
+        raise BenchError("the ring bench's deck no longer holds its three bank sources")
+    for place, line in zip(places, band_bits(bands, windows, vdd)):
+        lines[place] = line
+    return "\n".join(lines)
 
 
 def window_frequencies(t, difference, windows):
@@ -165,15 +193,16 @@ def window_frequencies(t, difference, windows):
     return values
 
 
-def run_levels(folder, vdd, band, levels, guesses, first=False):
-    """Frequency of one band at each level, from one transient, its windows stretched until they settle."""
-    step = band_step(guesses, first)
+def run_scan(folder, vdd, level, bands, guesses, top, tag):
+    """Frequency of each band at one level, from one transient, rerun with half the step after an
+    abort and with longer windows when a window has not settled."""
+    step = min(1 / (STEPS_PER_PERIOD * top), STEP_CAP)
     stretch = 1.0
-    for attempt in range(3):
+    for attempt in range(4):
         windows = band_windows(guesses, stretch)
-        name = f"band{band}_try{attempt}"
-        text = ring_bench.deck(vdd, band, list(levels), windows, step, name)
-        log_text = ring_bench.ngspice_run(text, folder, name, ngspice.BACKGROUND)
+        name = f"{tag}_try{attempt}"
+        log_text = ring_bench.ngspice_run(scan_deck(vdd, level, bands, windows, step, name), folder, name,
+                                          ngspice.BACKGROUND)
         if ring_bench.aborted(log_text):
             print(f"  {name}: transient aborted, rerun with half the step", flush=True)
             step /= 2
@@ -181,25 +210,28 @@ def run_levels(folder, vdd, band, levels, guesses, first=False):
         waves = measure.read_raw(Path(folder) / f"{name}.raw", ["v(o3p)", "v(o3n)"])
         try:
             return window_frequencies(waves["time"], waves["v(o3p)"] - waves["v(o3n)"], windows)
-        except ValueError as error:
+        except (ValueError, BenchError) as error:
             print(f"  {name}: not settled ({error}), rerun with longer windows", flush=True)
             stretch *= 1.6
-    raise BenchError(f"band {band}: no settled result after three runs")
+    raise BenchError(f"{tag}: no settled result after four runs")
+
+
+def level_frequencies(folder, vdd, level, index):
+    """Every band at one level: the fast bands from lower bounds, then the slow ones from band 0."""
+    fast, slow = FAST_BANDS, [band for band in range(BANDS) if band not in FAST_BANDS]
+    bounds = lower_bounds(level, fast)
+    found = run_scan(folder, vdd, level, fast, bounds, bounds[0] / LOWER_SHARE, f"level{index}_fast")
+    guesses = scaled_guesses(found[0], slow)
+    found += run_scan(folder, vdd, level, slow, guesses, guesses[0] / GUESS_SHARE, f"level{index}_slow")
+    print(f"  vtune {level:.4f} V: " + " ".join(f"{value / 1e9:.4f}" for value in found) + " GHz", flush=True)
+    return found
 
 
 def band_frequencies(folder, vdd, levels):
-    """Frequency of every band at v_lo, v_mid and v_hi, band 0 first to size the others."""
-    def report(band, row):
-        print(f"  band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in row) + " GHz", flush=True)
-        return tuple(float(value) for value in row)
-
-    first = report(0, run_levels(folder, vdd, 0, levels, band_guesses(levels, 0), first=True))
-
-    def one(band):
-        return report(band, run_levels(folder, vdd, band, levels, band_guesses(levels, band, first)))
-
+    """Frequency of every band at v_lo, v_mid and v_hi, as rows (f at v_lo, f at v_mid, f at v_hi)."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return [first] + list(pool.map(one, range(1, BANDS)))
+        columns = list(pool.map(lambda item: level_frequencies(folder, vdd, item[1], item[0]), enumerate(levels)))
+    return [tuple(float(column[band]) for column in columns) for band in range(BANDS)]
 
 
 # pump current by code
@@ -531,11 +563,15 @@ def pumpcal_decisions(pairs, folder, rtl=icarus.RTL):
 COLD_N = (8, 12, 15)
 
 
-def state_times(entries, lock_us):
-    """Time spent in each visited state, from its first entry to the next state's, the last until lock_us."""
+def state_times(entries):
+    """Time from each visited state's first entry to the next state's, up to LOCKED."""
     order = sorted(entries.items(), key=lambda item: item[1])
-    ends = [time for _, time in order[1:]] + [lock_us * 1e-6]
-    return [(name, end - start) for (name, start), end in zip(order, ends)]
+    spans = []
+    for (name, start), (_, end) in zip(order, order[1:]):
+        spans.append((name, end - start))
+        if order[len(spans)][0] == "LOCKED":
+            break
+    return spans
 
 
 def cold_starts(params, folder, numbers=COLD_N):
@@ -549,7 +585,7 @@ def cold_starts(params, folder, numbers=COLD_N):
         if result["lock_us"] is None:
             raise BenchError(f"N = {n}: the model did not lock and settle within {model_ctrl.STOP * 1e6:g} us "
                              f"(lock flag {result['lock']}, settled {result['settled']})")
-        spans = state_times(result["states"], result["lock_us"])
+        spans = state_times(result["states"])
         print(f"  cold start N = {n}: lock flag {result['lock'] * 1e6:.3f} us, phase within "
               f"{model_ctrl.SETTLE_BAND * 1e12:g} ps at {result['settled'] * 1e6:.3f} us, lock_us "
               f"{result['lock_us']:.3f}; " + ", ".join(f"{name} {span * 1e6:.3f}" for name, span in spans) + " us",
