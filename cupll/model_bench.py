@@ -35,7 +35,8 @@ LOWER_BOUND = 2.2e9
 LOWER_SHARE = 0.6
 GUESS_SHARE = 0.85
 STEPS_PER_PERIOD = 60
-# At 8 ps half of the trial runs aborted, at the start from the kick or at a step
+# At 8 ps half of the trial runs aborted, at the start from the kick or at a step. At ff, -40 C
+# 6 ps aborts at the start too, and the rerun takes the ring bench's 4 ps.
 STEP_CAP = 6e-12
 
 # divider run at the loop bench's N, 15 unless set, clocked at N * f_ref
@@ -194,7 +195,7 @@ def window_frequencies(t, difference, windows):
 
 
 def run_scan(folder, vdd, level, bands, guesses, top, tag):
-    """Frequency of each band at one level, from one transient, rerun with half the step after an
+    """Frequency of each band at one level, from one transient, rerun with a shorter step after an
     abort and with longer windows when a window has not settled."""
     step = min(1 / (STEPS_PER_PERIOD * top), STEP_CAP)
     stretch = 1.0
@@ -204,8 +205,8 @@ def run_scan(folder, vdd, level, bands, guesses, top, tag):
         log_text = ring_bench.ngspice_run(scan_deck(vdd, level, bands, windows, step, name), folder, name,
                                           ngspice.BACKGROUND)
         if ring_bench.aborted(log_text):
-            print(f"  {name}: transient aborted, rerun with half the step", flush=True)
-            step /= 2
+            print(f"  {name}: transient aborted, rerun with two thirds of the step", flush=True)
+            step *= 2 / 3
             continue
         waves = measure.read_raw(Path(folder) / f"{name}.raw", ["v(o3p)", "v(o3n)"])
         try:
