@@ -638,3 +638,18 @@ Longer steps at ff with the present circuit
    through the pre-run with 2960 time points against 3467 at 3 ps, but took as much CPU (1.22 and
    1.25 against 1.15 CPU minutes), because the step shrank on every edge. It also read the ring
    0.05% slower. The transistor runs at ff keep 3 ps and ``trtol=1``.
+
+Model bench
+-----------
+
+Ring read before it settled at ss
+   The first model bench held v_lo, v_mid and v_hi in turn in one run a band, as the ring bench
+   does. At ss a 40 mV step of vtune took the V-to-I about 3 ns to follow, so two of the eight
+   bands were rerun with longer windows, and those that passed read up to 0.4% low (band 0 at
+   v_mid 3.798 against 3.812 GHz). Each level now has its own run, and the bank steps through the
+   bands at a fixed vtune, which the ring follows within two periods.
+
+Aborts at long steps
+   Ring runs at an 8 ps limit stopped with "timestep too small" in two of four trials, at the
+   start from the kick or at a vtune step, and at ff, -40 C a 6 ps limit stopped at the start. The
+   slow bands run at 6 ps, and an aborted run is repeated at two thirds of its step.

@@ -104,6 +104,22 @@ def test_band_bits_switch_at_the_window_ends():
     assert lines[2] == "vb2 b2 0 PWL(0.000000e+00 0 2.000000e-09 0 2.020000e-09 0.7)"
 
 
+def test_scan_deck_steps_the_bank(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    windows = model_bench.band_windows([2e9] * 4)
+    text = model_bench.scan_deck(0.7, 0.29, [4, 5, 6, 7], windows, 4e-12, "scan")
+    assert "vb2 b2 0 PWL(0.000000e+00 0.7)" in text
+    assert "vb0 b0 0 PWL(0.000000e+00 0 " in text
+    assert "vb0 b0 0 0\n" not in text and "vb2 b2 0 0.7\n" not in text
+    assert "vt vtune 0 pwl(0 0.29 " in text
+
+    # a ring deck without its bank sources must not pass
+    monkeypatch.setattr(model_bench.ring_bench, "deck", lambda *arguments: "* ring\n.end\n")
+    with pytest.raises(BenchError):
+        model_bench.scan_deck(0.7, 0.29, [4, 5, 6, 7], windows, 4e-12, "scan")
+
+
 # pump, PFD and filter
 
 def test_pump_from_log():
