@@ -30,8 +30,8 @@ FIRST_SETTLE = 1.0e-9
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 2
 FAST_BANDS = [0, 1, 2, 3]
-# Under band 0 by 20 to 35% at every corner, as FIRST_GUESS of the ring bench is at its floor
-LOWER_BOUND = 2.2e9
+# Under band 0 by 13 to 28% at the three corners, as FIRST_GUESS of the ring bench is at its floor
+LOWER_BOUND = 2.4e9
 LOWER_SHARE = 0.6
 GUESS_SHARE = 0.85
 STEPS_PER_PERIOD = 60
@@ -562,6 +562,8 @@ def pumpcal_decisions(pairs, folder, rtl=icarus.RTL):
 # cold start on the model with the controller
 
 COLD_N = (8, 12, 15)
+# Each start runs 1 us past the limit, so a start that misses it still prints its time
+COLD_STOP = 6e-6
 
 
 def state_times(entries):
@@ -582,9 +584,9 @@ def cold_starts(params, folder, numbers=COLD_N):
     osdi = model_ctrl.compile_oscillator(Path(folder) / "cold")
     results = {}
     for n in numbers:
-        result = model_ctrl.cold_start(params, n, Path(folder) / f"cold_n{n}", osdi=osdi)
+        result = model_ctrl.cold_start(params, n, Path(folder) / f"cold_n{n}", osdi=osdi, stop=COLD_STOP)
         if result["lock_us"] is None:
-            raise BenchError(f"N = {n}: the model did not lock and settle within {model_ctrl.STOP * 1e6:g} us "
+            raise BenchError(f"N = {n}: the model did not lock and settle within {COLD_STOP * 1e6:g} us "
                              f"(lock flag {result['lock']}, settled {result['settled']})")
         spans = state_times(result["states"])
         print(f"  cold start N = {n}: lock flag {result['lock'] * 1e6:.3f} us, phase within "

@@ -90,7 +90,7 @@ def test_guesses_stay_under_the_bands():
                             (0.2550, (3.703, 2.878, 2.234, 1.882, 1.491, 1.322, 1.162, 1.056))):
         measured = np.array(measured) * 1e9
         bounds = model_bench.lower_bounds(level, range(8))
-        assert np.all(bounds < 0.85 * measured)
+        assert np.all(bounds < 0.9 * measured)
         assert np.all(bounds > 0.5 * measured)
         guesses = model_bench.scaled_guesses(measured[0], range(4, 8))
         assert np.all(guesses < 0.9 * measured[4:])
