@@ -30,7 +30,9 @@ FIRST_SETTLE = 1.0e-9
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 2
 FAST_BANDS = [0, 1, 2, 3]
-# Under band 0 by 13 to 28% at the three corners, as FIRST_GUESS of the ring bench is at its floor
+# Lower bound of band 0 at the floor, raised with vtune as the ring bench's FIRST_GUESS is. Band 0
+# runs 15 to 40% above it at the three corners, so the fast bands' step is set as if band 0 ran at
+# the bound over LOWER_SHARE.
 LOWER_BOUND = 2.4e9
 LOWER_SHARE = 0.6
 GUESS_SHARE = 0.85
@@ -43,9 +45,10 @@ STEP_CAP = 6e-12
 DIVIDER_N = DIVIDE
 DIVIDER_SKIP = 2e-9
 DIVIDER_STOP = DIVIDER_SKIP + 2.1 * REF_PERIOD
+# The reset release aborts the transient at ff, -40 C with 5 ps steps, as in the loop bench
 DIVIDER_STEP = 1.5e-12
 
-# PFD run: both inputs on the same edges, at 1 GHz to keep it short
+# PFD run with both inputs on the same edges, at 1 GHz to keep it short
 PFD_START = 1e-9
 PFD_CYCLES = 3
 PFD_PERIOD = 1e-9
@@ -140,7 +143,7 @@ def scaled_guesses(band0, bands):
 
 
 def band_windows(guesses, stretch=1.0):
-    """(begin, end) of each band's measured periods: the first waits for the ring to start, the
+    """(begin, end) of each band's measured periods. The first waits for the ring to start, the
     others for a few periods after the band switch."""
     windows = []
     end = 0.0
@@ -218,7 +221,7 @@ def run_scan(folder, vdd, level, bands, guesses, top, tag):
 
 
 def level_frequencies(folder, vdd, level, index):
-    """Every band at one level: the fast bands from lower bounds, then the slow ones from band 0."""
+    """Every band at one level, the fast bands from lower bounds and then the slow ones from band 0."""
     fast, slow = FAST_BANDS, [band for band in range(BANDS) if band not in FAST_BANDS]
     bounds = lower_bounds(level, fast)
     found = run_scan(folder, vdd, level, fast, bounds, bounds[0] / LOWER_SHARE, f"level{index}_fast")
@@ -393,7 +396,7 @@ def divider_deck(vdd):
 def divider_delay(folder, vdd):
     _, raw = ngspice.run(divider_deck(vdd), folder, "divider_delay", timeout_minutes=5, niceness=ngspice.BACKGROUND)
     waves = measure.read_raw(raw, ["v(clk)", "v(clk_div)"])
-    delay, _ = divider_timing(waves["time"], waves["v(clk)"], waves["v(clk_div)"], vdd)
+    delay, _ = divider_timing(waves["time"], waves["v(clk)"], waves["v(clk_div)"], vdd, skip=DIVIDER_SKIP)
     return delay
 
 
