@@ -30,11 +30,12 @@ FIRST_SETTLE = 1.0e-9
 SETTLE_PERIODS = 2
 MEASURED_PERIODS = 2
 FAST_BANDS = [0, 1, 2, 3]
-# Lower bound of band 0 at the floor, raised with vtune as the ring bench's FIRST_GUESS is. Band 0
-# runs 15 to 40% above it at the three corners, so the fast bands' step is set as if band 0 ran at
-# the bound over LOWER_SHARE.
-LOWER_BOUND = 2.4e9
-LOWER_SHARE = 0.6
+# Lower bound of band 0 at v_lo with unit passives, and its rise to v_mid and v_hi. The ring runs
+# at 1/(R C), so the bound is divided by res_scale * cap_scale, and band 0 then lies 12 to 37% above
+# it at the three corners. The fast bands' step is set as if band 0 ran at the bound over LOWER_SHARE.
+LOWER_BOUND = 3.2e9
+LEVEL_RISE = (1.0, 1.2, 1.4)
+LOWER_SHARE = 0.75
 GUESS_SHARE = 0.85
 STEPS_PER_PERIOD = 60
 # At 8 ps half of the trial runs aborted, at the start from the kick or at a step. At ff, -40 C
@@ -43,8 +44,10 @@ STEP_CAP = 6e-12
 
 # divider run at the loop bench's N, 15 unless set, clocked at N * f_ref
 DIVIDER_N = DIVIDE
-DIVIDER_SKIP = 2e-9
-DIVIDER_STOP = DIVIDER_SKIP + 2.1 * REF_PERIOD
+# The reset is released at 1.02 ns and the first divided edge follows 0.6 ns later with the same
+# delay as the next, so the run holds two divided edges and stops.
+DIVIDER_SKIP = 1.2e-9
+DIVIDER_STOP = DIVIDER_SKIP + 1.3 * REF_PERIOD
 # The reset release aborts the transient at ff, -40 C with 5 ps steps, as in the loop bench
 DIVIDER_STEP = 1.5e-12
 
@@ -129,10 +132,11 @@ def preset_levels(folder, vdd):
 
 # band frequencies at the three levels
 
-def lower_bounds(level, bands):
-    """Frequencies under each band's curve at this level, before anything is measured."""
+def lower_bounds(index, bands, passives):
+    """Frequencies under each band's curve at level index (0 v_lo, 1 v_mid, 2 v_hi), before anything
+    is measured. passives is res_scale * cap_scale."""
     ratios = np.array([ring_bench.band_guess(1.0, band) for band in bands])
-    return LOWER_BOUND * (1 + 5 * (level - ring_bench.FLOOR)) * ratios
+    return LOWER_BOUND * LEVEL_RISE[index] / passives * ratios
 
 
 def scaled_guesses(band0, bands):
@@ -220,10 +224,10 @@ def run_scan(folder, vdd, level, bands, guesses, top, tag):
     raise BenchError(f"{tag}: no settled result after four runs")
 
 
-def level_frequencies(folder, vdd, level, index):
+def level_frequencies(folder, vdd, level, index, passives):
     """Every band at one level, the fast bands from lower bounds and then the slow ones from band 0."""
     fast, slow = FAST_BANDS, [band for band in range(BANDS) if band not in FAST_BANDS]
-    bounds = lower_bounds(level, fast)
+    bounds = lower_bounds(index, fast, passives)
     found = run_scan(folder, vdd, level, fast, bounds, bounds[0] / LOWER_SHARE, f"level{index}_fast")
     guesses = scaled_guesses(found[0], slow)
     found += run_scan(folder, vdd, level, slow, guesses, guesses[0] / GUESS_SHARE, f"level{index}_slow")
@@ -231,10 +235,11 @@ def level_frequencies(folder, vdd, level, index):
     return found
 
 
-def band_frequencies(folder, vdd, levels):
+def band_frequencies(folder, vdd, levels, passives):
     """Frequency of every band at v_lo, v_mid and v_hi, as rows (f at v_lo, f at v_mid, f at v_hi)."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        columns = list(pool.map(lambda item: level_frequencies(folder, vdd, item[1], item[0]), enumerate(levels)))
+        columns = list(pool.map(lambda item: level_frequencies(folder, vdd, item[1], item[0], passives),
+                                enumerate(levels)))
     return [tuple(float(column[band]) for column in columns) for band in range(BANDS)]
 
 
@@ -624,7 +629,7 @@ def measure_blocks(corner, folder, vdd):
 
     levels = timed("levels", lambda: preset_levels(folder, vdd))
     print(f"  preset levels {levels[0]:.4f}, {levels[1]:.4f} and {levels[2]:.4f} V", flush=True)
-    bands = timed("bands", lambda: band_frequencies(folder, vdd, levels))
+    bands = timed("bands", lambda: band_frequencies(folder, vdd, levels, res_scale * cap_scale))
     pump = timed("pump", lambda: pump_currents(folder, vdd, levels[1]))
     reset = timed("pfd", lambda: pfd_reset_delay(folder, vdd))
     print(f"  PFD reset pulse {reset * 1e12:.1f} ps", flush=True)

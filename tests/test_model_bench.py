@@ -85,15 +85,23 @@ def test_band_windows_grow_as_the_guess_falls_and_wait_at_the_start():
 
 
 def test_guesses_stay_under_the_bands():
-    # ring runs at ss and tt, GHz of bands 0 to 7 at v_lo
-    for level, measured in ((0.2256, (3.100, 2.400, 1.860, 1.566, 1.239, 1.098, 0.964, 0.876)),
-                            (0.2550, (3.703, 2.878, 2.234, 1.882, 1.491, 1.322, 1.162, 1.056))):
-        measured = np.array(measured) * 1e9
-        bounds = model_bench.lower_bounds(level, range(8))
-        assert np.all(bounds < 0.9 * measured)
-        assert np.all(bounds > 0.5 * measured)
-        guesses = model_bench.scaled_guesses(measured[0], range(4, 8))
-        assert np.all(guesses < 0.9 * measured[4:])
+    # ring runs of bands 0 to 3 at v_lo, v_mid and v_hi, and bands 4 to 7 at v_lo, in GHz
+    runs = {
+        1.15 * 1.10: ((3.099, 2.400, 1.860, 1.565), (3.812, 2.992, 2.330, 1.964), (4.480, 3.559, 2.784, 2.349),
+                      (1.238, 1.098, 0.964, 0.876)),
+        1.0: ((3.700, 2.877, 2.234, 1.882), (4.860, 3.840, 2.999, 2.531), (5.950, 4.764, 3.741, 3.164),
+              (1.490, 1.322, 1.161, 1.056)),
+        0.85 * 0.90: ((4.711, 3.719, 2.917, 2.470), (6.412, 5.149, 4.066, 3.452), (7.982, 6.499, 5.164, 4.395),
+                      (1.965, 1.747, 1.537, 1.399)),
+    }
+    for passives, (*fast, slow) in runs.items():
+        for index, measured in enumerate(fast):
+            measured = np.array(measured) * 1e9
+            bounds = model_bench.lower_bounds(index, range(4), passives)
+            assert np.all(bounds < 0.95 * measured)
+            assert np.all(bounds > 0.6 * measured)
+        guesses = model_bench.scaled_guesses(fast[0][0] * 1e9, range(4, 8))
+        assert np.all(guesses < 0.9 * np.array(slow) * 1e9)
 
 
 def test_band_bits_switch_at_the_window_ends():
