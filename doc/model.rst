@@ -1,0 +1,277 @@
+Model bench
+===========
+
+The model bench measures the analog blocks on transistors at one corner, turns the results into
+the parameters of the behavioural loop, and judges the loop rows of the specification on that
+model: the closed-loop bandwidth and phase margin after pump calibration, and the cold start to
+lock. The band and code come from the controller's own RTL, and the cold start runs the whole
+controller in the behavioural loop. Every figure comes from the bench's own runs at the corner,
+so nothing is shared with the ring or loop benches.
+
+Running the bench
+-----------------
+
+Run one corner at a time from the root of the tree::
+
+   CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner ss_0v665_125c
+
+``CUPLL_WORKERS`` sets how many ngspice runs the bench keeps going at once (2 unless set). The run
+folder holds the parameter set ``model_params.toml``, the table ``model_table.csv`` of every
+(N, band) pair, each block deck with its log, and one folder for each cold start
+(``cold_n8``, ``cold_n12``, ``cold_n15``). The bench exits non-zero when a run fails, when a window
+has not settled after four runs, or when an N is left without an accepted band or a lock.
+
+Block runs
+----------
+
+Each block is measured through the netlists that signoff gives, with its next stage as load and
+its clocks fed through 100 ohm with 20 ps edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Parameter
+     - Run
+     - Load
+   * - ``levels``
+     - Operating point of bias, pump sink and preset with each of sel_lo, sel_mid and sel_hi
+       high in turn, vctrl held at 0.3 V
+     - V-to-I, ring and five taps
+   * - ``bands``
+     - One ring run at each level, the bank stepped through bands 0 to 3 and then 4 to 7. Each
+       band is held for two settling periods and read over two more.
+     - taps on all five stages
+   * - ``pump_up``, ``pump_down``
+     - Every code, up and dn together and then dn alone, into vctrl held at v_mid
+     - bias block and the V-to-I's diode
+   * - ``reset_delay``
+     - Width of up and dn at half supply with ref and div on the same edges
+     - pump at code 7 and the loop filter
+   * - ``divider_delay``
+     - Divider at N = 15 clocked at 3.75 GHz, from the clock edge to the divided edge
+     - PFD input and 10 wire loads
+   * - ``r1``, ``c1``, ``c2``
+     - Read from the loop filter netlist and scaled by res_scale and cap_scale
+     -
+
+The ring follows a bank switch within two periods but takes about 3 ns at ss to follow a step of
+vtune, so each level has its own run. The first four bands are sized from a lower bound of their
+frequency and the last four from band 0 as measured, with 60 steps a period and at most 6 ps.
+
+Calibration and loop
+--------------------
+
+For every N from 8 to 15, every band whose frequencies at v_lo and v_hi lie on both sides of
+N * 250 MHz is calibrated as the controller would do it. The bench forms the two counts of
+128 reference cycles from the measured frequencies and passes every pair to ``ctrl_pumpcal``
+through ``benches/ctrl_pumpcal_tb.sv`` in Icarus, which returns the verdict, the code and the clamp
+flag. For each accepted pair the loop function is taken at the lock point:
+
+- I_cp is the mean of the up and down currents of that code.
+- K_VCO is the slope of the band's parabola through its three levels, at the vtune that gives
+  N * 250 MHz.
+- R1, C1 and C2 are those of the corner, and the PFD adds its sampling delay of half a reference
+  period.
+
+The bench prints the closed-loop -3 dB frequency and the phase margin of every accepted pair. A
+pair that the logic refuses stays in the table with its verdict and without loop figures, because
+the controller would step to the neighbouring band there. A count at exactly 128 is such a case
+(N = 10, band 4 at tt), although the frequency brackets the target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Figure
+     - Row
+     - Meaning
+   * - ``bw_min_mhz``
+     - bandwidth_low
+     - least -3 dB frequency of the accepted pairs
+   * - ``bw_max_mhz``
+     - bandwidth_high
+     - greatest -3 dB frequency of the accepted pairs
+   * - ``pm_min_deg``
+     - phase_margin
+     - least phase margin of the accepted pairs
+   * - ``lock_us``
+     - cold_start
+     - slowest cold start of N = 8, 12 and 15
+   * - ``lock_n``
+     -
+     - the N of that cold start
+   * - ``pfd_reset_ps``, ``divider_delay_ps``
+     -
+     - the delays of the parameter set
+   * - ``cpu_minutes``
+     -
+     - CPU of the bench and its runs, with ``cpu_*_minutes`` for each part
+
+The jitter rows have no figure yet.
+
+Cold start
+----------
+
+Each cold start runs the controller RTL through d_cosim in the behavioural loop with the corner's
+parameter set, from power-up with a reset release, a write of DIVN and a write of CTRL with
+enable. The start ends when the lock flag is set and the phase error stays within 10 ps of its
+final value, whichever is later. The bench prints the time of every state beside it.
+
+The budget below is the model's at ss, from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model
+--corner ss_0v665_125c`` on commit cd558e7 (model with transistor-measured blocks). Each state's time
+runs from its entry to the next state's, and BIAS starts at power-up, so it holds the reset release
+and the two register writes as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - State
+     - N = 8
+     - N = 12
+     - N = 15
+     - Budget of the controller guide
+   * - BIAS
+     - 0.157 us
+     - 0.158 us
+     - 0.156 us
+     - 0.13 us
+   * - DIVRST
+     - 0.022 us
+     - 0.023 us
+     - 0.027 us
+     - 0.02 us
+   * - BAND
+     - 1.087 us
+     - 0.554 us
+     - 0.555 us
+     - 0.78 us, 1.04 us with four counts
+   * - PUMP
+     - 1.055 us
+     - 1.060 us
+     - 1.053 us
+     - 1.03 us
+   * - CLOSE
+     - 0.004 us
+     - 0.004 us
+     - 0.004 us
+     - one reference cycle
+   * - LOCKWAIT
+     - 0.524 us
+     - 0.526 us
+     - 0.651 us
+     - pull-in plus 0.51 us
+   * - lock flag
+     - 2.850 us
+     - 2.326 us
+     - 2.446 us
+     -
+   * - phase within 10 ps
+     - 2.778 us
+     - 2.282 us
+     - 2.242 us
+     -
+   * - lock_us
+     - 2.850 us
+     - 2.326 us
+     - 2.446 us
+     - 5 us
+
+At ss the pull-in takes less than one lock window. LOCKWAIT holds four windows of 32 cycles, or five
+when the first window still reads off by a count, so the precharge offset costs at most 0.13 us
+there. BAND at N = 8 takes 1.09 us at ss and 2.16 us at ff, more than the 1.04 us of the controller
+guide, and it sets the slowest start at every corner.
+
+At ff every start passes through NOREF for 0.14 us right after BIAS, before DIVRST, and then
+proceeds normally. The reference watch is the controller's, and the visit is counted in the
+cold start.
+
+Results
+-------
+
+The figures below come from the model with transistor-measured blocks, each from
+``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit cd558e7. The case
+of each extreme is given as N, band and code, and the CPU minutes are those that the bench prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 19 19 16 14 8 8
+
+   * - Corner
+     - bw_min_mhz
+     - bw_max_mhz
+     - pm_min_deg
+     - lock_us
+     - Pairs
+     - CPU (min)
+   * - tt_0v70_25c
+     - 6.721 (11, 2, 1)
+     - 7.685 (15, 0, 1)
+     - 62.60 (11, 2, 1)
+     - 3.106 (N = 8)
+     - 20
+     - 2.93
+   * - ss_0v665_125c
+     - 6.335 (14, 1, 6)
+     - 7.485 (13, 0, 4)
+     - 64.59 (14, 1, 6)
+     - 2.850 (N = 8)
+     - 14
+     - 3.09
+   * - ff_0v735_m40c
+     - 6.855 (10, 6, 2)
+     - 8.553 (10, 3, 0)
+     - 58.89 (10, 6, 2)
+     - 4.046 (N = 8)
+     - 27
+     - 3.44
+
+Every row holds at every corner against 5.6 to 10.4 MHz, 55 deg and 5 us. The count difference of
+the accepted pairs runs from 54 to 85 at tt, 43 to 60 at ss and 58 to 99 at ff. At ff three pairs
+(N = 8, 10 and 12, each locked within 3 mV of v_lo) read D = 97 to 99 and take code 0 clamped, which
+gives the greatest bandwidth of 8.55 MHz. The ring runs take half of the CPU, and the three cold
+starts a quarter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - v_lo, v_mid, v_hi
+     - Band 0 at v_lo and v_hi
+     - PFD reset
+     - Divider delay
+   * - tt_0v70_25c
+     - 0.2550, 0.2950, 0.3349 V
+     - 3.697, 5.947 GHz
+     - 33.6 ps
+     - 65.3 ps
+   * - ss_0v665_125c
+     - 0.2256, 0.2652, 0.3049 V
+     - 3.097, 4.478 GHz
+     - 45.7 ps
+     - 78.7 ps
+   * - ff_0v735_m40c
+     - 0.2714, 0.3114, 0.3515 V
+     - 4.712, 7.986 GHz
+     - 25.9 ps
+     - 57.0 ps
+
+Planted fault
+-------------
+
+``tests/faults/chargepump_fixed_units_dummy.patch`` puts the drains of three of the six fixed pump
+units on the dummy node. The preset's string still follows the whole unit, so the logic keeps its
+codes while every loop runs with three units less, and ``bandwidth_low`` must fail at every corner.
+
+RESULTS_FAULT
+
+Tests
+-----
+
+``tests/test_model_bench.py`` checks each measurement on signals with a known answer, the worst
+cases in both orders, and the failures on missing or garbled input. The pump calibration cases run
+the RTL in Icarus. Run them with::
+
+   python3 -m pytest -q tests/test_model_bench.py
