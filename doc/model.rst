@@ -15,10 +15,10 @@ Run one corner at a time from the root of the tree::
 
    CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner ss_0v665_125c
 
-``CUPLL_WORKERS`` sets how many ngspice runs the bench keeps going at once (2 unless set). The run
-folder holds the parameter set ``model_params.toml``, the table ``model_table.csv`` of every
-(N, band) pair, each block deck with its log, and one folder for each cold start
-(``cold_n8``, ``cold_n12``, ``cold_n15``). The bench exits non-zero when a run fails, when a window
+``CUPLL_WORKERS`` sets how many ngspice runs the bench keeps going at once (2 unless set). In the
+run folder you find the parameter set ``model_params.toml``, which the behavioural loop reads, the
+table ``model_table.csv`` of every (N, band) pair, each block deck with its log, and one folder for
+each cold start (``cold_n8``, ``cold_n12``, ``cold_n15``). The bench exits non-zero when a run fails, when a window
 has not settled after four runs, or when an N is left without an accepted band or a lock.
 
 Block runs
@@ -265,7 +265,30 @@ Planted fault
 units on the dummy node. The preset's string still follows the whole unit, so the logic keeps its
 codes while every loop runs with three units less, and ``bandwidth_low`` must fail at every corner.
 
-RESULTS_FAULT
+The fault was applied to a copy of the tree of commit cd558e7 and the bench run there at each corner
+with ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` (model with
+transistor-measured blocks). The same tree without the patch gives the figures of the results above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - bw_min_mhz with the fault
+     - pm_min_deg with the fault
+     - CPU (min)
+   * - tt_0v70_25c
+     - 3.772, missed
+     - 54.04, missed
+     - 3.03
+   * - ss_0v665_125c
+     - 4.754, missed
+     - 62.30
+     - 2.75
+   * - ff_0v735_m40c
+     - 4.102, missed
+     - 49.23, missed
+     - 3.29
 
 Tests
 -----
