@@ -657,6 +657,11 @@ def print_rows(rows):
               f"{row['code']:4d}{'*' if row['clamped'] else ' '} {loop}", flush=True)
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
 def main():
     corner, folder = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_DIR")
     if corner not in CORNERS or not folder:
@@ -681,30 +686,29 @@ def main():
     for label, row in extremes.items():
         print(f"  {label}: N {row['n']}, band {row['band']}, code {row['code']}", flush=True)
 
-    # Start from power-up on the model with the controller
-    start = ngspice.cpu_minutes()
-    starts = cold_starts(params, folder)
-    cpu["cold_start"] = ngspice.cpu_minutes() - start
-    slowest = max(starts, key=lambda n: starts[n]["lock_us"])
-
-    figures = {
+    print_figures({
         "bw_min_mhz": extremes["bw_min"]["f3db"] / 1e6,
         "bw_max_mhz": extremes["bw_max"]["f3db"] / 1e6,
         "pm_min_deg": extremes["pm_min"]["phase_margin"],
-        "lock_us": starts[slowest]["lock_us"],
-        "lock_n": slowest,
         "pfd_reset_ps": params.reset_delay * 1e12,
         "divider_delay_ps": params.divider_delay * 1e12,
-    }
-    figures.update({f"cpu_{label}_minutes": value for label, value in cpu.items()})
-    figures["cpu_minutes"] = ngspice.cpu_minutes()
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    })
+
+    # Start from power-up on the model with the controller, with the CPU printed even if a start fails
+    start = ngspice.cpu_minutes()
+    try:
+        starts = cold_starts(params, folder)
+    finally:
+        cpu["cold_start"] = ngspice.cpu_minutes() - start
+        print_figures({**{f"cpu_{label}_minutes": value for label, value in cpu.items()},
+                       "cpu_minutes": ngspice.cpu_minutes()})
+    slowest = max(starts, key=lambda n: starts[n]["lock_us"])
+    print_figures({"lock_us": starts[slowest]["lock_us"], "lock_n": slowest})
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, BenchError, ValueError, KeyError, OSError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
