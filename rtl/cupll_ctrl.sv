@@ -67,6 +67,7 @@ module cupll_ctrl (
     ctrl_refcount reference_counter (
         .ref_clk(ref_clk),
         .rst_n(ref_rst_n),
+        .toggle_rst_n(rst_n),
         .gray(ref_gray),
         .toggle(ref_toggle)
     );
@@ -102,7 +103,8 @@ module cupll_ctrl (
         .lost(dead_pll)
     );
 
-    // Mode bits into the divided-clock domain; DIVN, BAND, CODE and manual are static while enabled
+    // Mode bits into the divided-clock domain. DIVN, BAND, CODE and manual need no synchroniser,
+    // because they cannot change while enable is high.
     ctrl_sync #(.Width(2)) mode_synchroniser (
         .clk(clk_div),
         .rst_n(div_rst_n),
