@@ -35,6 +35,12 @@ TUNE_ABOVE = 0.05
 
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
+
+# Every cosim output, ref_clk and clk_div alike, leaves this late. It must exceed the longest time
+# step (MAX_STEP) with margin, because an output that Icarus makes further back than the delay
+# truncates the step, and d_cosim then drops the inputs queued after it, which lost reference edges.
+COSIM_DELAY = 150e-12
+MAX_STEP = 100e-12
 BRIDGE = 1e-12
 RAMP = 2e-12
 
@@ -116,7 +122,7 @@ def reference_pwl(changes, vdd, edge=REF_EDGE):
         points.append((time, level * vdd))
         points.append((time + edge, new * vdd))
         level = new
-    return " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+    return " ".join(f"{time:.9g} {value:.4g}" for time, value in points)
 
 
 def cut_lines(cuts):
@@ -154,7 +160,7 @@ def source_lines(case):
     for time, reset, strobe, address, data in rows:
         bits = [reset, strobe, *[(address >> bit) & 1 for bit in (2, 1, 0)],
                 *[(data >> bit) & 1 for bit in range(7, -1, -1)]]
-        lines.append(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits))
+        lines.append(f"{time:.9e} " + " ".join(f"{bit}s" for bit in bits))
     return lines
 
 
@@ -191,7 +197,7 @@ def oscillator_model(params, scale=1.0, hold=0.0):
     values = [f"v_lo={v_lo:.6g} v_mid={v_mid:.6g} v_hi={v_hi:.6g} v_min={TUNE_LOW:.4g} v_max={v_hi + TUNE_ABOVE:.6g}"]
     for band, (f_lo, f_mid, f_hi) in enumerate(params.bands):
         values.append(f"f_lo{band}={f_lo:.6g} f_mid{band}={f_mid:.6g} f_hi{band}={f_hi:.6g}")
-    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g}")
+    values.append(f"scale={scale:.6g} f_hold={hold:.6g} threshold={params.vdd / 2:.4g} step_max={MAX_STEP:.3g}")
     return ".model ring_model vco_bands " + "\n+ ".join(values)
 
 
@@ -226,10 +232,10 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "",
         "* controller and divider",
         "Actrl [" + " ".join(INPUTS) + "] [" + " ".join(OUTPUTS) + "] controller",
-        f".model controller d_cosim(simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay={GATE:.3g})",
+        f".model controller d_cosim(simulation=\"ivlng\" sim_args=[\"{COSIM}\"] delay={COSIM_DELAY:.3g})",
         "Adivider clk_div_core clk_div divider_delay",
-        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g} "
-        f"fall_delay={max(params.divider_delay - BRIDGE - GATE, GATE):.4g})",
+        f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE, GATE):.4g} "
+        f"fall_delay={max(params.divider_delay - BRIDGE, GATE):.4g})",
         "Awatch ring clk_watch watch_divider",
         f".model watch_divider d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
         "",
@@ -274,7 +280,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         ".control",
         f"pre_osdi {osdi}",
         "save v(vctrl) v(vtune)",
-        f"tran 0.5n {case.stop:.6g} 0 100p uic",
+        f"tran 0.5n {case.stop:.6g} 0 {MAX_STEP:.3g} uic",
         f"write {raw_name}",
         "eprvcd " + " ".join(EVENTS) + f" > {vcd_name}",
         "quit",
@@ -431,6 +437,14 @@ def compile_model(folder, rtl=RTL):
     return folder / COSIM
 
 
+def read_waves(raw):
+    """vctrl and vtune of a run; a raw file that is missing or cannot be read fails."""
+    try:
+        return measure.read_raw(raw, ["v(vctrl)", "v(vtune)"])
+    except Exception as error:
+        raise ModelError(f"raw file {raw} cannot be read: {error}") from None
+
+
 def netlist_path(netlist=None):
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
@@ -454,7 +468,7 @@ def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model
     log, raw = ngspice.run(text, folder, "model", timeout_minutes=20)
     if "Unable to open input file" in log or f"cupll_model: {len(case.cuts)} reference cuts" not in log:
         raise ModelError(f"the cosim did not start as set (log in {folder / 'model.log'})")
-    waves = measure.read_raw(raw, ["v(vctrl)", "v(vtune)"])
+    waves = read_waves(raw)
     events = read_vcd(folder / "events.vcd")
     return events, waves
 

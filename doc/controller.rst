@@ -616,6 +616,99 @@ The sequence tests run the RTL in Icarus around a behavioural ring with the typi
 frequencies, an ideal loop and a simple PFD (``python3 -m pytest -s tests/test_rtl_sequence.py`` on
 commit 71e48d4, 4.2 CPU seconds for the whole file). They are not the model, and the model's
 figures come from the logic bench. The reference stops 0 to 500 ns after the state is entered:
+The logic bench must lose the reference in BIAS, DIVRST, BAND, PUMP, LOCKWAIT, LOCKED and bypass,
+with the slow-corner model as well as the typical one, and restore it.
+
+Logic bench
+-----------
+
+The logic bench runs the controller from ``rtl/`` inside the behavioural loop and checks the state
+and outputs that each case must end in. The oscillator is ``model/vco_bands.va``, whose frequency in
+each band is the parabola through the three preset levels of the parameter set, held at the ends of
+the ring bench's tuning range (0.2 V to 50 mV above v_hi). Icarus runs the controller through
+d_cosim, together with the divider (modulus 8 + divn, cleared by div_rst) and the testbench's
+reference cuts, all in ``model/cupll_model.sv``. The PFD, the pump by code and cp_en, the preset
+select with the vctrl precharge and a divide-by-four for clk_watch are XSPICE and behavioural
+sources. The loop filter is the ``loopfilter`` subcircuit of the netlist that signoff supplies,
+scaled to the parameter set. The reference is a 250 MHz source with 20 ps edges behind 100 ohm.
+
+You run it with::
+
+   CUPLL_WORKERS=2 signoff sim signoff/cupll.toml logic
+
+The bench first runs the Icarus reset test of ``cupll/logic_reset.py``, then the cases below, two at
+a time. It prints ``failures`` (failed checks), ``ref_loss_cycles`` (the worst loss, in reference
+cycles from the last reference edge to lor at the pin) and ``reset_unknowns``, and writes
+``logic_cases.csv`` with every case, its expected and seen end and each failed check.
+
+Parameter sets
+~~~~~~~~~~~~~~
+
+``tests/cases/model_typical.toml``, ``model_slow.toml`` and ``model_fast.toml`` hold the model at
+the three corners. The bands and preset levels come from the ring bench runs of commit f4d8749, the
+pump from ``PUMP_UNIT`` in ``cupll/loopgain.py`` with current = unit * (6 + code), the filter from
+``spice/loopfilter.sp`` at the corner's scales, and the reset delay from the PFD figures of the
+blocks guide. The divider delay of 60 ps is an estimate, because no run records it. The bench uses
+the typical and slow sets.
+
+Cases
+~~~~~
+
+A reference cut is made by the wrapper once the controller has been in the named state for the
+given number of reference cycles. The reference then holds its level (high or low, alternating from
+one cut to the next) for 16 cycles and returns on a rising edge. Every loss must raise lor within 8
+cycles and reach NOREF with the mux parked and the pump off before the reference returns. The
+``loss`` cases chain the cuts in one run and must end locked after the last one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 26 20
+
+   * - Case
+     - Start
+     - End state and outputs
+     - Last passed
+   * - cold_n8, cold_n11, cold_n15
+     - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
+       before the reference (DR-9)
+     - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
+     - e277b43
+   * - cold_n11 writes
+     - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
+     - LOCKED, STATUS bit 6 set, divn unchanged
+     - e277b43
+   * - noband
+     - cold start at N = 15 with every band at half frequency
+     - NOBAND, noband, mux parked, pump off
+     - e277b43
+   * - off_target
+     - manual mode, ring held 2% above N * f_ref (DR-17)
+     - LOCKWAIT, lock never raised
+     - e277b43
+   * - lockwait_timeout
+     - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
+     - LOCKWAIT, lol, error, mux parked
+     - e277b43
+   * - loss_bypass_typical, loss_bypass_slow
+     - bypass, reference cut in BIAS (DR-20)
+     - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
+     - e277b43
+   * - loss_typical (N = 15)
+     - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
+       (DR-6, DR-18, DR-19)
+     - NOREF in each cut, LOCKED at the end
+     - e277b43
+   * - loss_slow (N = 8)
+     - as loss_typical with the slow set (DR-20)
+     - NOREF in each cut, LOCKED at the end
+     - listed miss, see below
+
+Results
+~~~~~~~
+
+The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
+logic`` on commit e277b43. The bench took 1.44 CPU minutes as it prints them (1.46 by ``time``,
+50 s of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -717,3 +810,57 @@ runs it before pytest. The tests are:
 
 ``python3 -m cupll.logic_reset`` runs the reset test alone and prints ``reset_unknowns = N``, the
 number of outputs left unknown after reset.
+   * - Figure
+     - Value
+   * - failures
+     - 1
+   * - ref_loss_cycles
+     - 6.85 (slow set, BIAS)
+   * - reset_unknowns
+     - 0
+   * - lock flag after power-up, typical set
+     - 2.31 us (N = 8), 2.31 us (N = 11), 2.43 us (N = 15)
+
+.. list-table:: Loss of reference, cycles from the last reference edge to lor
+   :header-rows: 1
+
+   * - Loss
+     - typical, N = 15
+     - slow, N = 8
+   * - dead at power-up (from the reset release)
+     - 2.64
+     - 3.21
+   * - BIAS
+     - 2.86
+     - 6.85
+   * - DIVRST
+     - 2.77
+     - 6.68
+   * - BAND
+     - 2.84
+     - 6.38
+   * - PUMP
+     - 3.78
+     - 6.84
+   * - LOCKWAIT
+     - 2.84
+     - 5.54
+   * - LOCKED
+     - 2.56
+     - 2.58
+   * - bypass
+     - 2.96
+     - 6.58
+
+Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows the ring. The slow
+set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.5 to 6.9 cycles, against 2.6 to 3.8
+with the typical set at N = 15.
+
+The one failed check is the DIVRST cut of the slow set. lor rises after 6.68 cycles and the mux
+stays parked, but the controller stays in DIVRST until the reference returns, because the divider
+reset is released by the ring only after 32 edges of clk_watch (about 81 ns here), which is longer
+than the 16-cycle cut. It then leaves for BAND and locks at the end of the run.
+
+The planted fault ``tests/faults/ctrl_lock_window.patch`` lets a lock window pass at 31 or 33. On a
+copy of commit e277b43 with the patch applied, the same command reports 2 failed checks (1.23 CPU
+minutes). off_target raises lock twice, and the DIVRST check above fails as before.
