@@ -119,7 +119,7 @@ enable. The start ends when the lock flag is set and the phase error stays withi
 final value, whichever is later. The bench prints the time of every state beside it.
 
 The budget below is the model's at ss, from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model
---corner ss_0v665_125c`` on commit cd558e7 (model with transistor-measured blocks). Each state's time
+--corner ss_0v665_125c`` on commit 8ea684b (model with transistor-measured blocks). Each state's time
 runs from its entry to the next state's, and BIAS starts at power-up, so it holds the reset release
 and the two register writes as well.
 
@@ -133,24 +133,24 @@ and the two register writes as well.
      - N = 15
      - Budget of the controller guide
    * - BIAS
-     - 0.157 us
-     - 0.158 us
-     - 0.156 us
+     - 0.162 us
+     - 0.164 us
+     - 0.161 us
      - 0.13 us
    * - DIVRST
-     - 0.022 us
-     - 0.023 us
      - 0.027 us
+     - 0.026 us
+     - 0.028 us
      - 0.02 us
    * - BAND
-     - 1.087 us
+     - 0.826 us
      - 0.554 us
-     - 0.555 us
+     - 0.556 us
      - 0.78 us, 1.04 us with four counts
    * - PUMP
-     - 1.055 us
      - 1.060 us
-     - 1.053 us
+     - 1.054 us
+     - 1.051 us
      - 1.03 us
    * - CLOSE
      - 0.004 us
@@ -158,40 +158,35 @@ and the two register writes as well.
      - 0.004 us
      - one reference cycle
    * - LOCKWAIT
-     - 0.524 us
-     - 0.526 us
-     - 0.651 us
+     - 0.527 us
+     - 0.525 us
+     - 0.525 us
      - pull-in plus 0.51 us
    * - lock flag
-     - 2.850 us
+     - 2.606 us
      - 2.326 us
-     - 2.446 us
+     - 2.326 us
      -
    * - phase within 10 ps
-     - 2.778 us
-     - 2.282 us
-     - 2.242 us
+     - 2.706 us
+     - 2.470 us
+     - 1.994 us
      -
    * - lock_us
-     - 2.850 us
+     - 2.706 us
+     - 2.470 us
      - 2.326 us
-     - 2.446 us
      - 5 us
 
-At ss the pull-in takes less than one lock window. LOCKWAIT holds four windows of 32 cycles, or five
-when the first window still reads off by a count, so the precharge offset costs at most 0.13 us
-there. BAND at N = 8 takes 1.09 us at ss and 2.16 us at ff, more than the 1.04 us of the controller
-guide, and it sets the slowest start at every corner.
-
-At ff every start passes through NOREF for 0.14 us right after BIAS, before DIVRST, and then
-proceeds normally. The reference watch is the controller's, and the visit is counted in the
-cold start.
+At ss the pull-in fits inside LOCKWAIT's four windows of 32 cycles, so the precharge offset costs
+no extra window there. At N = 8 and 12 the phase settles within 10 ps only after the lock flag, by
+up to 0.14 us, and that sets lock_us.
 
 Results
 -------
 
 The figures below come from the model with transistor-measured blocks, each from
-``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit cd558e7. The case
+``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit 8ea684b. The case
 of each extreme is given as N, band and code, and the CPU minutes are those that the bench prints.
 
 .. list-table::
@@ -209,29 +204,29 @@ of each extreme is given as N, band and code, and the CPU minutes are those that
      - 6.721 (11, 2, 1)
      - 7.685 (15, 0, 1)
      - 62.60 (11, 2, 1)
-     - 3.106 (N = 8)
+     - 2.446 (N = 8)
      - 20
-     - 2.93
+     - 3.07
    * - ss_0v665_125c
      - 6.335 (14, 1, 6)
      - 7.485 (13, 0, 4)
      - 64.59 (14, 1, 6)
-     - 2.850 (N = 8)
+     - 2.706 (N = 8)
      - 14
-     - 3.09
+     - 2.48
    * - ff_0v735_m40c
      - 6.855 (10, 6, 2)
      - 8.553 (10, 3, 0)
      - 58.89 (10, 6, 2)
-     - 4.046 (N = 8)
+     - 2.850 (N = 8)
      - 27
-     - 3.44
+     - 3.20
 
 Every row holds at every corner against 5.6 to 10.4 MHz, 55 deg and 5 us. The count difference of
 the accepted pairs runs from 54 to 85 at tt, 43 to 60 at ss and 58 to 99 at ff. At ff three pairs
 (N = 8, 10 and 12, each locked within 3 mV of v_lo) read D = 97 to 99 and take code 0 clamped, which
 gives the greatest bandwidth of 8.55 MHz. The ring runs take half of the CPU, and the three cold
-starts a quarter.
+starts a fifth. At ff each slow-band run aborts at 6 ps and is repeated at 4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +262,9 @@ codes while every loop runs with three units less, and ``bandwidth_low`` must fa
 
 The fault was applied to a copy of the tree of commit cd558e7 and the bench run there at each corner
 with ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` (model with
-transistor-measured blocks). The same tree without the patch gives the figures of the results above.
+transistor-measured blocks). Without the patch that tree gave the same bandwidths and margins as
+the results above, and the later commits change neither the block runs nor the pump calibration
+logic.
 
 .. list-table::
    :header-rows: 1
