@@ -570,6 +570,9 @@ def pumpcal_decisions(pairs, folder, rtl=icarus.RTL):
 # cold start on the model with the controller
 
 COLD_N = (8, 12, 15)
+# The precharge buffer's 3-sigma offset (tests/test_preset.py), alternating in sign, so that each
+# cold start pulls in from the frequency error that the offset gives at CLOSE
+PRECHARGE_SIGN = {8: 1, 12: -1, 15: 1}
 # Each start runs 1 us past the limit, so a start that misses it still prints its time
 COLD_STOP = 6e-6
 
@@ -592,12 +595,14 @@ def cold_starts(params, folder, numbers=COLD_N):
     osdi = model_ctrl.compile_oscillator(Path(folder) / "cold")
     results = {}
     for n in numbers:
-        result = model_ctrl.cold_start(params, n, Path(folder) / f"cold_n{n}", osdi=osdi, stop=COLD_STOP)
+        offset = PRECHARGE_SIGN[n] * loopgain.PRECHARGE_OFFSET[params.corner]
+        result = model_ctrl.cold_start(params, n, Path(folder) / f"cold_n{n}", osdi=osdi, stop=COLD_STOP,
+                                       offset=offset)
         if result["lock_us"] is None:
             raise BenchError(f"N = {n}: the model did not lock and settle within {COLD_STOP * 1e6:g} us "
                              f"(lock flag {result['lock']}, settled {result['settled']})")
         spans = state_times(result["states"])
-        print(f"  cold start N = {n}: lock flag {result['lock'] * 1e6:.3f} us, phase within "
+        print(f"  cold start N = {n}, precharge {offset * 1e3:+.1f} mV off v_mid: lock flag {result['lock'] * 1e6:.3f} us, phase within "
               f"{model_ctrl.SETTLE_BAND * 1e12:g} ps at {result['settled'] * 1e6:.3f} us, lock_us "
               f"{result['lock_us']:.3f}; " + ", ".join(f"{name} {span * 1e6:.3f}" for name, span in spans) + " us",
               flush=True)

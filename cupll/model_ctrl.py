@@ -38,10 +38,11 @@ GATE = 1e-12
 
 # Every cosim output, ref_clk and clk_div alike, leaves this late, so the PFD sees no skew. An
 # output that Icarus makes further back than the delay truncates the step, and d_cosim then drops
-# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500, so the
-# delay is a whole nanosecond, under the half period of clk_div at which dn is sampled. A case
-# that still loses one is rerun once with RETRY_STEP.
-COSIM_DELAY = 1e-9
+# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500. At 1 ns
+# the edges reached the PFD on the grid of the step limit, 50 ps apart, and the loop never settled
+# within 10 ps, so the delay is 400 ps. A case that still loses an edge is rerun once with
+# RETRY_STEP.
+COSIM_DELAY = 400e-12
 MAX_STEP = 50e-12
 RETRY_STEP = 40e-12
 BRIDGE = 1e-12
@@ -95,6 +96,7 @@ class Case:
     scale: float = 1.0
     hold: float = 0.0
     step: float = MAX_STEP
+    precharge_offset: float = 0.0
 
 
 def cold_writes(n, control=ENABLE):
@@ -277,7 +279,7 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         f"+ v(s_loop)*v(vctrl))/{vdd:.4g}",
         f"Rpreset vtune_in vtune {{{PRESET_OHM:.6g}*res_scale}}",
         f"Cpreset vtune 0 {{{PRESET_CAP:.6g}*cap_scale}}",
-        f"Bprecharge vctrl 0 I = v(s_pre)/{vdd:.4g}*(v(vctrl) - {v_mid:.6g})/{PRECHARGE_OHM}",
+        f"Bprecharge vctrl 0 I = v(s_pre)/{vdd:.4g}*(v(vctrl) - {v_mid + case.precharge_offset:.6g})/{PRECHARGE_OHM}",
         "",
         f".ic v(vctrl)={v_mid:.6f} v(xfilter.mid)={v_mid:.6f} v(vtune)={v_mid:.6f}",
         ".options method=trap interp",
@@ -486,10 +488,11 @@ def lock_time(events):
     return float(times[falls[-1] + 1]) if falls.size else float(times[0])
 
 
-def cold_start(params, n, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, stop=STOP, phase=0.0):
+def cold_start(params, n, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, stop=STOP, phase=0.0, offset=0.0):
     """Cold start at N from power-up: state entry times, lock flag time, phase settle time and
-    lock_us (the later of the two), all in s from power-up except lock_us."""
-    case = Case(n=n, stop=stop, phase=phase)
+    lock_us (the later of the two), all in s from power-up except lock_us. offset is the error of
+    the vctrl precharge, which the loop must pull in after CLOSE."""
+    case = Case(n=n, stop=stop, phase=phase, precharge_offset=offset)
     events, _ = run_case(params, case, folder, netlist, rtl, osdi)
     times, codes = state_trace(events)
     entries = state_entries(times, codes)
