@@ -38,10 +38,10 @@ GATE = 1e-12
 
 # Every cosim output, ref_clk and clk_div alike, leaves this late, so the PFD sees no skew. An
 # output that Icarus makes further back than the delay truncates the step, and d_cosim then drops
-# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500. At 1 ns
-# the edges reached the PFD on the grid of the step limit, 50 ps apart, and the loop never settled
-# within 10 ps, so the delay is 400 ps. A case that still loses an edge is rerun once with
-# RETRY_STEP.
+# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500. The
+# oscillator refines only the edges that fine flags, and fine comes through the same delay, so the
+# wrapper raises it three ring edges ahead (733 ps at 3.75 GHz). A case that still loses an edge
+# is rerun once with RETRY_STEP.
 COSIM_DELAY = 400e-12
 MAX_STEP = 50e-12
 RETRY_STEP = 40e-12

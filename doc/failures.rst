@@ -728,8 +728,11 @@ Reference edges dropped by the cosim
    now leave 150 ps late against steps of at most 100 ps, and ref_clk and clk_div both pass through
    it, so the PFD sees no skew. The bench now fails any case in which a reference edge goes missing
    outside a cut. It then still lost one edge in about 2500 in the long loss runs, at different places
-   from run to run. The outputs now leave 1 ns late, under the half period of clk_div at which dn is
-   sampled, with a 50 ps step, and a case that loses an edge is rerun once with a 40 ps step.
+   from run to run. With the outputs 1 ns late no edge was lost, but the cold starts of the model
+   bench never settled within 10 ps, because their edges fell on the 50 ps grid of the step limit.
+   The flag that makes the oscillator refine the edge which raises clk_div came through the same
+   delay, a ring period too late. The outputs now leave 400 ps late with a 50 ps step, the flag is
+   raised three ring edges ahead, and a case that loses an edge is rerun once with a 40 ps step.
 
 Reference lost in DIVRST with the slow set
    With the slow set at N = 8 a 16-cycle loss in DIVRST raises lor after 6.7 cycles, but the

@@ -120,8 +120,9 @@ module cupll_model(
             level <= 1'b0;
         end
 
-    // flag the ring edge that raises clk_div
-    assign fine = count == modulus - 4'd1 && !div_rst;
+    // Flag the ring edge that raises clk_div from three edges ahead, because fine reaches the
+    // oscillator through the cosim's output delay, which is longer than a ring period
+    assign fine = count >= modulus - 4'd3 && !div_rst;
 
     // divide the ring by 8 + p, high for the first half
     always @(posedge ring or posedge div_rst)

@@ -69,8 +69,9 @@ module vco_bands(vtune, b0, b1, b2, fine, out);
         V(out) <+ amplitude*tanh(sharpness*wave)/tanh(sharpness);
 
         // Halve the step on the way into a rising zero crossing while fine is high, so that the
-        // bridge on out fires within step_min of the edge that times the divided clock. The
-        // divider merely counts the other edges, which take cycle_steps steps a cycle.
+        // bridge on out fires within step_min of the edge that times the divided clock and of the
+        // two before it. The divider merely counts the other edges, which take cycle_steps steps
+        // a cycle.
         lead = min(step_max, 1/(cycle_steps*frequency));
         if (V(fine) > threshold && wave < 0 && cos(2*`M_PI*cycle) > 0)
             lead = 0.5*abs(wave)/(2*`M_PI*frequency + 1.0);
