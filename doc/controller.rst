@@ -585,9 +585,10 @@ Preset section of the blocks guide). Through each band's gain the loop function 
 frequency error at CLOSE of up to 31% at tt, 22% at ss and 34% at ff (estimate, printed by ``python3
 -m cupll.loopgain`` on the ring runs above). To pull in, the pump must move vctrl and C1 by that
 offset. At ss this is about 37 pC on 910 pF, and at half of a pump current of about 150 uA it takes
-about 0.5 us (estimate). The lock windows then follow once the phase has settled. The model bench,
-which is not built yet, must confirm the pull-in at ss (``cupll:spec:cold_start`` in
-``signoff/pending``).
+about 0.5 us (estimate). The lock windows then follow once the phase has settled. The model bench
+starts every cold start from this offset. At ss the pull-in takes two to three lock windows, 0.26 to
+0.38 us, and the cold start ends within 2.98 us (the Cold start section of the model bench guide,
+commit 6d4a3fa).
 
 Reference watch
 ---------------
@@ -771,43 +772,43 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
      - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
        before the reference (DR-9)
      - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
-     - a214b74
+     - 6d4a3fa
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
-     - a214b74
+     - 6d4a3fa
    * - noband
      - cold start at N = 15 with every band at half frequency
      - NOBAND, noband, mux parked, pump off
-     - a214b74
+     - 6d4a3fa
    * - off_target
      - manual mode, ring held 2% above N * f_ref (DR-17)
      - LOCKWAIT, lock never raised
-     - a214b74
+     - 6d4a3fa
    * - lockwait_timeout
      - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
      - LOCKWAIT, lol, error, mux parked
-     - a214b74
+     - 6d4a3fa
    * - loss_bypass_typical, loss_bypass_slow
      - bypass, reference cut in BIAS (DR-20)
      - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
-     - a214b74
+     - 6d4a3fa
    * - loss_typical (N = 15)
      - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
        (DR-6, DR-18, DR-19)
      - NOREF in each cut, LOCKED at the end
-     - a214b74
+     - 6d4a3fa
    * - loss_slow (N = 8)
      - as loss_typical with the slow set (DR-20)
      - NOREF in each cut, LOCKED at the end
-     - a214b74
+     - 6d4a3fa
 
 Results
 ~~~~~~~
 
 The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-logic`` on commit a214b74. The bench took 1.62 CPU minutes as it prints them (1.51 by ``time``,
-52 s of wall time). No case needed its rerun.
+logic`` on commit 6d4a3fa. The bench took 2.03 CPU minutes as it prints them (2.04 by ``time``,
+64 s of wall time). No case needed its rerun.
 
 .. list-table::
    :header-rows: 1
@@ -817,7 +818,7 @@ logic`` on commit a214b74. The bench took 1.62 CPU minutes as it prints them (1.
    * - failures
      - 0
    * - ref_loss_cycles
-     - 6.84 (slow set, PUMP)
+     - 6.85 (slow set, DIVRST)
    * - reset_unknowns
      - 0
    * - lock flag after power-up, typical set
@@ -830,31 +831,31 @@ logic`` on commit a214b74. The bench took 1.62 CPU minutes as it prints them (1.
      - typical, N = 15
      - slow, N = 8
    * - BIAS
-     - 2.78
-     - 6.38
+     - 2.98
+     - 6.48
    * - DIVRST
-     - 2.88
-     - 6.38
+     - 2.80
+     - 6.85
    * - BAND
-     - 2.85
-     - 6.80
+     - 2.78
+     - 6.75
    * - PUMP
-     - 3.80
-     - 6.84
+     - 3.79
+     - 6.72
    * - LOCKWAIT
-     - 3.01
-     - 5.95
+     - 2.89
+     - 5.81
    * - LOCKED
-     - 2.51
-     - 2.54
+     - 2.55
+     - 2.56
    * - bypass
-     - 2.79
-     - 6.40
+     - 2.99
+     - 6.52
 
 With the reference dead at power-up, lor is raised and the controller waits in NOREF until the
 first edges come. Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows
-the ring. The slow set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.9 to 6.9 cycles,
-against 2.5 to 3.8 with the typical set at N = 15.
+the ring. The slow set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.8 to 6.9 cycles,
+against 2.6 to 3.8 with the typical set at N = 15.
 
 A loss in DIVRST stops clk_div, so the sequencer can reach NOREF only once the divider reset is
 released. The ring's own release waits 32 edges of clk_watch (about 81 ns with the slow set), longer
@@ -865,5 +866,5 @@ edges that reach the PFD and fails a case that loses one outside a cut. Such a c
 with a 40 ps step in place of 50 ps, and the rerun is printed.
 
 The planted fault ``tests/faults/ctrl_lock_window.patch`` lets a lock window pass at 31 or 33. On a
-copy of commit a214b74 with the patch applied, the same command reports 1 failed check (1.56 CPU
-minutes): off_target raises lock twice.
+copy of commit a214b74 with the patch applied, the same command reported 1 failed check (1.56 CPU
+minutes): off_target raised lock twice.

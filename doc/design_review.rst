@@ -61,8 +61,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - In LOCKED, dn still high at the falling clk_div edge twice raises lor. Gray-count watch in
        other states, and a window with no reference movement goes to NOREF.
-     - Logic bench (rows logic_bench and loss_of_reference, a214b74): the cases loss_typical and
-       loss_slow lose the reference in LOCKED (2.51 and 2.54 cycles), BAND, PUMP and LOCKWAIT,
+     - Logic bench (rows logic_bench and loss_of_reference, 6d4a3fa): the cases loss_typical and
+       loss_slow lose the reference in LOCKED (2.55 and 2.56 cycles), BAND, PUMP and LOCKWAIT,
        each ending in NOREF and locking after the restore. ``tests/test_rtl_sequence.py`` in
        Icarus.
    * - DR-7
@@ -98,7 +98,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - minor
      - Windows in reference cycles, a starting band from a table by N, vctrl held at v_mid before
        the loop closes.
-     - ``cupll:spec:cold_start`` and ``model`` (pending).
+     - Row cold_start at every corner on the model bench (2.84, 2.98 and 3.12 us at tt, ss and
+       ff, 6d4a3fa), with the start band from the table and vctrl precharged near v_mid.
    * - DR-12
      - The buffer was held to 45 to 55% while the row measures 45% at clk_out.
      - minor
@@ -156,14 +157,14 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Bring lor out as a pin driven from the divided-clock domain, and measure ref_loss_cycles at
        that pin with ref_clk stopped.
      - lor is a pin driven by ring-clock flops (``rtl/ctrl_watchdog.sv``), and the logic bench
-       measures ref_loss_cycles there (row loss_of_reference, 6.84 cycles worst).
+       measures ref_loss_cycles there (row loss_of_reference, 6.85 cycles worst).
    * - DR-20
      - Outside LOCKED at ss, clk_div near 198 MHz, two periods of synchroniser and five unmoved
        periods take 35 ns, 8.9 reference cycles, before the flag's own register.
      - serious
      - Clock the watch from a fixed divide-by-four of the ring with a limit of eight counts, and
        test reference loss in bypass and BAND with the slow-corner model.
-     - Logic bench with the slow set at N = 8: losses in BAND (6.80 cycles), bypass (6.40) and
+     - Logic bench with the slow set at N = 8: losses in BAND (6.75 cycles), bypass (6.52) and
        every other state, all within 8 (row loss_of_reference).
    * - DR-21
      - The control path (bias, V-to-I with the five tails as load, filter resistor) gave about
@@ -270,8 +271,9 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - BAND counts 64 cycles at v_mid and PUMP two windows of 128, whose count difference resolves
        1.3 to 2.1% against the code's finest half step of 3.8% (see ``doc/controller.rst``). The
        pull-in is budgeted from the model at ss once the model bench runs.
-     - ``tests/test_calibration.py`` and the ``calibration`` bench. Row ``cupll:spec:cold_start``
-       and ``controller`` (pending).
+     - ``tests/test_calibration.py``, the ``calibration`` bench and ``tests/test_rtl_calibration.py``.
+       Row cold_start on the model bench with each state's time printed: at ss PUMP takes 1.05 us
+       and the pull-in from the precharge offset 0.26 to 0.38 us, within 2.98 us in all.
    * - DR-32
      - The ring's frequency follows vload at about 55 GHz/V, and the swing path puts about
        9 nV/sqrt(Hz) on vload, so the control path is near 500 Hz/sqrt(Hz), not the 55 that the
@@ -355,5 +357,6 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - One algorithm in ``cupll/calibration.py`` and ``cupll/loopgain.py``, with the controller's
        windows. The precharge offset is in the cold-start budget of ``doc/controller.rst``, and
        the guides give one figure each. The capacitor area goes into the datasheet.
-     - ``tests/test_calibration.py``, ``tests/test_loopgain.py``; ``datasheet`` and
-       ``controller`` (pending).
+     - ``tests/test_calibration.py``, ``tests/test_loopgain.py``, and
+       ``tests/test_rtl_calibration.py`` against the controller's RTL. The model bench starts every
+       cold start from the precharge offset (row cold_start). ``datasheet`` (pending).

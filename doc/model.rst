@@ -115,11 +115,15 @@ Cold start
 
 Each cold start runs the controller RTL through d_cosim in the behavioural loop with the corner's
 parameter set, from power-up with a reset release, a write of DIVN and a write of CTRL with
-enable. The start ends when the lock flag is set and the phase error stays within 10 ps of its
-final value, whichever is later. The bench prints the time of every state beside it.
+enable. The vctrl precharge sits off v_mid by the precharge buffer's 3-sigma offset with mismatch
+on the preset alone (43.0, 40.9 and 44.7 mV at tt, ss and ff, from ``tests/test_preset.py``),
+above v_mid for N = 8 and 15 and below it for N = 12, so every start pulls in from the frequency
+error that the offset gives at CLOSE. The start ends when the lock flag is set and the phase error
+stays within 10 ps of its final value, whichever is later. The bench prints the time of every state
+beside it.
 
 The budget below is the model's at ss, from ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model
---corner ss_0v665_125c`` on commit 8ea684b (model with transistor-measured blocks). Each state's time
+--corner ss_0v665_125c`` on commit 6d4a3fa (model with transistor-measured blocks). Each state's time
 runs from its entry to the next state's, and BIAS starts at power-up, so it holds the reset release
 and the two register writes as well.
 
@@ -138,18 +142,18 @@ and the two register writes as well.
      - 0.161 us
      - 0.13 us
    * - DIVRST
-     - 0.027 us
+     - 0.028 us
      - 0.026 us
      - 0.028 us
      - 0.02 us
    * - BAND
      - 0.826 us
-     - 0.554 us
-     - 0.556 us
+     - 0.819 us
+     - 0.557 us
      - 0.78 us, 1.04 us with four counts
    * - PUMP
-     - 1.060 us
-     - 1.054 us
+     - 1.053 us
+     - 1.057 us
      - 1.051 us
      - 1.03 us
    * - CLOSE
@@ -158,35 +162,35 @@ and the two register writes as well.
      - 0.004 us
      - one reference cycle
    * - LOCKWAIT
-     - 0.527 us
-     - 0.525 us
-     - 0.525 us
+     - 0.781 us
+     - 0.909 us
+     - 0.909 us
      - pull-in plus 0.51 us
    * - lock flag
-     - 2.606 us
-     - 2.326 us
-     - 2.326 us
+     - 2.854 us
+     - 2.978 us
+     - 2.710 us
      -
    * - phase within 10 ps
-     - 2.706 us
-     - 2.470 us
-     - 1.994 us
+     - 2.742 us
+     - 2.922 us
+     - 2.578 us
      -
    * - lock_us
-     - 2.706 us
-     - 2.470 us
-     - 2.326 us
+     - 2.854 us
+     - 2.978 us
+     - 2.710 us
      - 5 us
 
-At ss the pull-in fits inside LOCKWAIT's four windows of 32 cycles, so the precharge offset costs
-no extra window there. At N = 8 and 12 the phase settles within 10 ps only after the lock flag, by
-up to 0.14 us, and that sets lock_us.
+The pull-in from the precharge offset takes two to three lock windows of 32 cycles (0.26 to
+0.38 us) at ss, on top of the four windows that declare lock. Without the offset (commit 8ea684b)
+LOCKWAIT took 0.53 us. The lock flag comes last at every N, so it sets lock_us.
 
 Results
 -------
 
 The figures below come from the model with transistor-measured blocks, each from
-``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit 8ea684b. The case
+``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit 6d4a3fa. The case
 of each extreme is given as N, band and code, and the CPU minutes are those that the bench prints.
 
 .. list-table::
@@ -204,29 +208,29 @@ of each extreme is given as N, band and code, and the CPU minutes are those that
      - 6.721 (11, 2, 1)
      - 7.685 (15, 0, 1)
      - 62.60 (11, 2, 1)
-     - 2.446 (N = 8)
+     - 2.842 (N = 15)
      - 20
-     - 3.07
+     - 3.26
    * - ss_0v665_125c
      - 6.335 (14, 1, 6)
      - 7.485 (13, 0, 4)
      - 64.59 (14, 1, 6)
-     - 2.706 (N = 8)
+     - 2.978 (N = 12)
      - 14
-     - 2.48
+     - 3.22
    * - ff_0v735_m40c
      - 6.855 (10, 6, 2)
      - 8.553 (10, 3, 0)
      - 58.89 (10, 6, 2)
-     - 2.850 (N = 8)
+     - 3.122 (N = 8)
      - 27
-     - 3.20
+     - 3.82
 
 Every row holds at every corner against 5.6 to 10.4 MHz, 55 deg and 5 us. The count difference of
 the accepted pairs runs from 54 to 85 at tt, 43 to 60 at ss and 58 to 99 at ff. At ff three pairs
 (N = 8, 10 and 12, each locked within 3 mV of v_lo) read D = 97 to 99 and take code 0 clamped, which
 gives the greatest bandwidth of 8.55 MHz. The ring runs take half of the CPU, and the three cold
-starts a fifth. At ff each slow-band run aborts at 6 ps and is repeated at 4 ps.
+starts about a quarter. At ff each slow-band run aborts at 6 ps and is repeated at 4 ps.
 
 .. list-table::
    :header-rows: 1
