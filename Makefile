@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux model-bench logic signoff pending clean
 
 all: model
 
@@ -44,8 +44,16 @@ lock-plot:
 lock-full:
 	signoff sim $(CONFIG) loop_full --corner tt_0v70_25c
 
-ring divider loop vtoi_noise:
+ring divider loop vtoi_noise mux:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# model bench, named apart from the oscillator build
+model-bench:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# controller in the behavioural loop, no corner
+logic:
+	signoff sim $(CONFIG) logic
 
 # loop bench at another division ratio, for example make loop-n DIVIDE=8
 DIVIDE ?= 15
