@@ -14,7 +14,7 @@ from cupll import model_ctrl, model_params, ngspice
 from cupll.model_ctrl import BYPASS, ENABLE, MANUAL, REF_PERIOD, Case, Cut
 
 ROOT = Path(__file__).resolve().parent.parent
-SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.toml" for name in ("typical", "slow")}
+SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.toml" for name in ("typical", "slow", "fast")}
 WORKERS = 2
 LOSS_LIMIT = 8
 IGNORED_BIT = 6
@@ -239,6 +239,10 @@ def build_cases():
             check = writes_ignored
             start += ", then DIVN, BAND, CODE and manual written in LOCKED"
         cases.append(LogicCase(name, start, "LOCKED, lock, mux on the PLL", "typical", case, [check]))
+
+    # Cold start with the fast set, whose band search at N = 8 runs to the end of the bank
+    cases.append(LogicCase("cold_n8_fast", "power-up, N = 8, fast set", "LOCKED, lock, mux on the PLL", "fast",
+                           cold_case(8, 0.0, 4.0e-6), [cold]))
 
     cases.append(LogicCase("noband", "power-up, N = 15, every band at half frequency", "NOBAND, noband, mux parked",
                            "typical", Case(n=15, stop=2.3e-6, scale=0.5), [noband]))

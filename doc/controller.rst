@@ -749,7 +749,7 @@ the three corners. The bands and preset levels come from the ring bench runs of 
 pump from ``PUMP_UNIT`` in ``cupll/loopgain.py`` with current = unit * (6 + code), the filter from
 ``spice/loopfilter.sp`` at the corner's scales, and the reset delay from the PFD figures of the
 blocks guide. The divider delay of 60 ps is an estimate, because no run records it. The bench uses
-the typical and slow sets.
+all three sets, the fast one for one cold start.
 
 Cases
 ~~~~~
@@ -773,6 +773,11 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
        before the reference (DR-9)
      - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
      - 6d4a3fa
+   * - cold_n8_fast
+     - power-up and a cold start at N = 8 with the fast set, whose band search runs to the end of
+       the bank
+     - LOCKED, lock, calibrated, mux on the PLL
+     - 2c8c0de
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
