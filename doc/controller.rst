@@ -777,7 +777,7 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
      - power-up and a cold start at N = 8 with the fast set, whose band search runs to the end of
        the bank
      - LOCKED, lock, calibrated, mux on the PLL
-     - 2c8c0de
+     - 72cd6c1
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
