@@ -207,8 +207,9 @@ because the pull-in from v_mid, then 19.8% above 3.75 GHz, took about 1.05 us.
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45 with OSDI, OpenVAF, GNU make, Python 3.11 and
-the ASAP7 kit under `$PDK_ROOT`. The project's sign-off tool, `signoff`, must be installed too.
+You need the tools of this machine's image: ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus
+Verilog 13, Verilator 5.046, Yosys 0.69 (with read_slang built in), GNU make, Python 3.11 and the
+ASAP7 kit under `$PDK_ROOT`. The project's sign-off tool, `signoff`, must be installed too.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/cupll.toml` is signed off, and
 `SIGNOFF OPEN` means that every failed item is on the pending list.
 
@@ -224,9 +225,11 @@ Run the tests that continuous integration runs:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`.ci/run` runs the tests, prints `signoff/pending` and then runs `signoff run signoff/cupll.toml`
-whole. Other targets: `make ring CORNER=ss_0v665_125c`, `make divider`, `make loop`,
-`make loop-n DIVIDE=8`, `make lock-full`, `make lock-plot`, `make vtoi_noise`, `make pending`.
+`make test` first reads the controller's RTL with Verilator and Yosys (`make lint`), which must give
+no warning. `.ci/run` runs the tests, prints `signoff/pending` and then runs
+`signoff run signoff/cupll.toml` whole. Other targets: `make ring CORNER=ss_0v665_125c`,
+`make divider`, `make loop`, `make loop-n DIVIDE=8`, `make lock-full`, `make lock-plot`,
+`make vtoi_noise`, `make mux`, `make model-bench`, `make logic`, `make pending`.
 
 ## Blocks
 
@@ -247,18 +250,22 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 | loopfilter | vctrl vss | R1 in series with C1, and C2. |
 | outmux | vdd vss clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out | Glitch-free mux with falling-edge synchronised selects and asynchronous dead flags. |
 
-The controller, the model bench and the jitter budget are not built yet. Until the controller
-exists, the loop bench drives its outputs from the testbench at the moments that the controller
-would change them (see `doc/controller.rst`).
+The controller is synthesisable SystemVerilog in `rtl/`, one module a file, clocked mainly by
+clk_div with a register port on ref_clk and a reference watch on the ring divided by four. Its
+sequencer, calibration, lock detector, watchdog and registers are described in `doc/controller.rst`.
+The macro's netlist has no pins yet for the two controller inputs that the model provides (dn and
+the ring divided by four), and the loop bench still drives the controller's outputs from the
+testbench at the moments that the controller would change them. Both stand in `signoff/pending`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top |
-| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `vtoi_noise`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`) and the post script of the divider deck (`divider_bench`) |
-| model/ | the behavioural loop: Verilog-A oscillator and the XSPICE deck |
-| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`) |
+| rtl/ | the controller, one SystemVerilog module a file, top `cupll_ctrl` |
+| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `vtoi_noise`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`, `model_bench`, `logic_bench` with `model_ctrl` and `logic_reset`, `mux_bench`), the model parameters (`model_params`) and the post script of the divider deck (`divider_bench`) |
+| model/ | the behavioural loops: Verilog-A oscillators, the XSPICE deck and the controller's cosim wrapper |
+| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`), and the Icarus testbenches of the controller |
 | tests/ | pytest files, decks in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, oscillator range, controller rules, design failures |
@@ -274,6 +281,15 @@ delay is set in the deck. `make model` compiles the oscillator into `build/model
 `tests/test_model_loop.py` runs 1 µs of loop time (about 6 s of CPU) and checks the lock and the
 response to a 100 ps phase step. The loop bench fits its oscillator, divider delay and pump
 current to transistor runs at each corner (`cupll/loop_settle.py`).
+
+The model with the controller (`cupll/model_ctrl.py`) adds a banded oscillator, `model/vco_bands.va`,
+whose frequency in each band is the parabola through its three preset levels, the preset select and
+vctrl precharge, and a pump whose current follows the code. The controller's RTL runs in Icarus
+through d_cosim, with the divider and the reference cuts in the wrapper `model/cupll_model.sv`. Its
+parameters are a `cupll.model_params.ModelParams`: the model bench measures them at each corner on
+transistors (`doc/model.rst`), and the logic bench reads three recorded sets from `tests/cases/`.
+Every cosim output leaves 400 ps late and the step limit is 50 ps, because d_cosim drops an output
+from the past and the inputs queued after it; the failure notes give the details.
 
 ## Packages
 
