@@ -27,15 +27,12 @@ def tool(name):
     return path
 
 
-def run(sources, top, folder, name, arguments=(), timeout=300):
-    """Compile the sources with iverilog -g2012 and run top in vvp; returns the printed lines."""
+def compile_sources(sources, top, folder, name, timeout=300):
+    """Compile the sources with iverilog -g2012 into folder/name, with top as the root module."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / name
-    compiler, simulator = tool("iverilog"), tool("vvp")
-
-    # Compile
-    command = [compiler, "-g2012", "-Wall", "-o", str(image), "-s", top] + [str(source) for source in sources]
+    command = [tool("iverilog"), "-g2012", "-Wall", "-o", str(image), "-s", top] + [str(source) for source in sources]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -43,9 +40,16 @@ def run(sources, top, folder, name, arguments=(), timeout=300):
     (folder / f"{name}.compile.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not image.exists():
         raise IcarusError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def run(sources, top, folder, name, arguments=(), timeout=300):
+    """Compile the sources with iverilog -g2012 and run top in vvp; returns the printed lines."""
+    folder = Path(folder).resolve()
+    image = compile_sources(sources, top, folder, name, timeout)
 
     # Simulate
-    command = [simulator, "-n", str(image)] + [str(argument) for argument in arguments]
+    command = [tool("vvp"), "-n", str(image)] + [str(argument) for argument in arguments]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
     except subprocess.TimeoutExpired:

@@ -2,7 +2,6 @@
 
 import csv
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -232,12 +231,7 @@ def pump_current(folder, vdd, code, vctrl):
 
 
 def compile_oscillator(folder):
-    osdi = Path(folder) / "vco.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "vco.va"), "-o", str(osdi)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not osdi.is_file():
-        raise ngspice.SimulationError(f"openvaf failed on model/vco.va:\n{result.stdout}{result.stderr}")
-    return osdi
+    return ngspice.compile_verilog_a(ROOT / "model" / "vco.va", folder)
 
 
 def oscillator_model(fit, phase0=-0.25, fine_offset=0, divide=1, window=0.0, name="vco_model", step_min=10e-15,

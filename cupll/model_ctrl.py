@@ -3,13 +3,12 @@
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from cupll import measure, ngspice
+from cupll import icarus, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -420,27 +419,20 @@ def settle_time(times, errors, band=SETTLE_BAND, tail=SETTLE_TAIL):
 # runs
 
 def compile_oscillator(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "vco_bands.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "vco_bands.va"), "-o", str(osdi)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not osdi.is_file():
-        raise ModelError(f"openvaf failed on model/vco_bands.va:\n{result.stdout}{result.stderr}")
-    return osdi
+    try:
+        return ngspice.compile_verilog_a(ROOT / "model" / "vco_bands.va", folder)
+    except ngspice.SimulationError as error:
+        raise ModelError(str(error)) from None
 
 
 def compile_model(folder, rtl=RTL):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     sources = sorted(Path(rtl).glob("*.sv")) + sorted(Path(rtl).glob("*.v"))
     if not sources:
         raise ModelError(f"{rtl} holds no RTL")
-    result = subprocess.run(["iverilog", "-g2012", "-o", COSIM, str(WRAPPER), *map(str, sources)], cwd=folder,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog failed: {result.stderr.strip()}")
-    return folder / COSIM
+    try:
+        return icarus.compile_sources([WRAPPER, *sources], "cupll_model", folder, COSIM)
+    except icarus.IcarusError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_waves(raw):

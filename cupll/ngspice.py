@@ -158,3 +158,15 @@ def analysis_minutes(log_text, runs):
     if len(seconds) != runs or not all(math.isfinite(value) and value > 0 for value in seconds):
         raise SimulationError(f"the log gives {len(seconds)} usable analysis times, not {runs}")
     return sum(seconds) / 60
+
+
+def compile_verilog_a(source, folder):
+    """Compile a Verilog-A file with OpenVAF into folder; returns the .osdi path."""
+    source = Path(source)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / f"{source.stem}.osdi"
+    result = subprocess.run(["openvaf", str(source), "-o", str(osdi)], capture_output=True, text=True)
+    if result.returncode != 0 or not osdi.is_file():
+        raise SimulationError(f"openvaf failed on {source.name}:\n{result.stdout}{result.stderr}")
+    return osdi
