@@ -17,7 +17,7 @@ RING = ROOT / "spice" / "ring.sp"
 FLOOR = 0.20
 TOP_MARGIN = 0.05
 LEVEL_WINDOW = (0.15, 0.50)
-INTERVALS = 5
+INTERVALS = 2
 BANDS = range(8)
 TARGET = 3.75e9
 SUPPLY_STEP_PCT = 1.0
@@ -32,7 +32,7 @@ FIRST_GUESS = 1.5e9
 # the guess stays under the band (band 7 runs at 0.31 of band 0 at tt, the guess at 0.27)
 NODE_FF = 30.0
 BANK_STEP_FF = 11.4
-WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
+WORKERS = int(os.environ.get("CUPLL_WORKERS", "2"))
 
 
 def sweep_top(v_hi):

@@ -11,7 +11,7 @@ LEVEL_LOG = "Note: no compatibility mode selected!\nlevel_lo = 2.52864e-01\nleve
 def test_sweep_points_around_the_lock_range():
     print("sweep points from the floor through the lock range to the top")
     points = ring_bench.sweep_points(0.25, 0.40)
-    assert np.allclose(points, [0.20, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40, 0.45])
+    assert np.allclose(points, [0.20, 0.25, 0.325, 0.40, 0.45])
 
 
 def test_levels_from_a_known_log():
