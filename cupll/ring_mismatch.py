@@ -24,7 +24,7 @@ OUTPUT_LEVEL = 0.3
 # Start vload and the preset's input near their levels, or some seeds find no operating point at
 # ff, -40 C
 START_NODESET = ".nodeset v(vload)=0.3 v(ib_pre)=0.31"
-WORKERS = int(os.environ.get("CUPLL_WORKERS", "2"))
+WORKERS = int(os.environ.get("CUPLL_WORKERS", "3"))
 BLOCKS = os.environ.get("CUPLL_MISMATCH_BLOCKS", "")
 
 SELECTS = ("sel_lo", "sel_mid", "sel_hi", "sel_loop")

@@ -43,12 +43,17 @@ not built yet and stand in `signoff/pending`.
 | model_agreement | at most 20% | 7.86% (tt 2.96, ff 2.68) | ss_0v665_125c | model against schematic | loop bench |
 | loop_gain_agreement (project) | 0.9 to 1.1 | 1.155, missed (tt 1.057, ff 1.057) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
-| bandwidth_low, bandwidth_high, phase_margin | 5.6 to 10.4 MHz, 55 deg | not built (model bench); the loop function gives 6.64 to 7.87 MHz and at least 59.3 deg over every N and corner (estimate, `python3 -m cupll.loopgain` on ring runs of f4d8749 with the pump unit of c4219d3) | | | |
+| bandwidth_low | at least 5.6 MHz | 6.34 MHz (tt 6.72, ff 6.85) | ss_0v665_125c | model with transistor-measured blocks, code from the controller's RTL | model bench |
+| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 7.68, ss 7.48) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
+| phase_margin | at least 55 deg | 58.9 deg (tt 62.6, ss 64.6) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
-| cold_start | 5 us | not built (model with controller) | | | |
-| mux_pulse | at least 45% | not built (mux bench) | | | |
-| logic_bench, logic_reset, loss_of_reference, flow_* | | not built (controller) | | | |
+| cold_start | at most 5 us | 3.12 us at N = 8 (tt 2.84, ss 2.98), from the precharge buffer's 3-sigma offset | ff_0v735_m40c | model with the controller's RTL through d_cosim | model bench |
+| mux_pulse | at least 45% | 45.59%, worst of 20 mismatch seeds (tt 46.36, ff 46.63) | ss_0v665_125c | schematic | mux bench |
+| logic_bench | 0 failed checks | 0 | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
+| logic_reset | 0 unknown outputs | 0 | tt_0v70_25c (no corner) | RTL in Icarus | logic bench |
+| loss_of_reference | at most 8 cycles | 6.85 cycles (slow set, N = 8) | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
+| flow_routing, flow_setup, flow_hold | | not built (flow) | | | |
 
 Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.065 V at ss). No
 seed stops at tt or ss, but two seeds at ff run at half the mean frequency and do not settle
