@@ -23,8 +23,9 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
-ec7c882 (`signoff run signoff/cupll.toml`), unless the Value column says otherwise. Commits after
-it change documents and how one bias test sets its supply. The
+14ac050 (`signoff run signoff/cupll.toml`), unless the Value column or the Source column says
+otherwise. The commits after it set three workers again in the ring mismatch bench and change
+documents. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
 so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
 not built yet and stand in `signoff/pending`.
@@ -32,8 +33,8 @@ not built yet and stand in `signoff/pending`.
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | output_low | at most 2.0 GHz | 1.399 GHz (tt 1.056, ss 0.876) | ff_0v735_m40c | schematic | ring bench |
-| output_high | at least 3.75 GHz | 4.476 GHz (tt 5.939, ff 7.954) | ss_0v665_125c | schematic | ring bench |
-| band_overlap | at least 10% | 39.7% (tt 56.6, ff 64.2) | ss_0v665_125c | schematic | ring bench |
+| output_high | at least 3.75 GHz | 4.476 GHz (tt 5.939, ff 7.955) | ss_0v665_125c | schematic | ring bench |
+| band_overlap | at least 10% | 39.6% (tt 56.6, ff 64.2) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.596%/% (tt 0.456, ff 0.338), missed | ss_0v665_125c | schematic | ring bench |
 | divider_modulus | 0 miscounts | 0 at every corner, clocked 10% above the ring at band 0 with vtune at vdd (tt 10.63, ss 7.93, ff 13.18 GHz); shortest clk_div pulse 300 ps at ff (tt 375, ss 502) | every corner, fast passives | schematic | divider bench |
 | lock_typical | at most 5 ps | 0.942 ps (settling run 0.877) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
@@ -173,27 +174,39 @@ quarters of the bench at ff.
 
 ### CI time
 
-A clean-clone run of `.ci/run` on commit ec7c882, beside a copy of the shared folder and with an
-empty HOME, ended `SIGNOFF OPEN` after 33.1 minutes on 8 cores and took 204.6 CPU minutes (user
-204.0, system 0.6, as `time` printed them), against 45 minutes and 240 CPU minutes. The table gives
-the CPU minutes of every bench at every corner in that run, as each bench prints them (user and
-system time of the bench and its ngspice runs, or ngspice's analysis time for the decks). Every
-bench ran at every corner at once, so each figure carries the load of the others.
+A clean-clone run of `.ci/run` on commit 14ac050, beside a copy of the shared folder and with an
+empty HOME, ended `SIGNOFF OPEN` after 43.6 minutes on 8 cores and took 267.9 CPU minutes (user
+263.2, system 4.7, as `time` printed them), against 45 minutes and 240 CPU minutes. The CPU budget
+is missed, and `ci_cpu` in `signoff/pending` records the attempts. The table gives the CPU minutes
+of every bench at every corner in that run, as each bench prints them (user and system time of the
+bench and its runs, or ngspice's analysis time for the decks). Every bench ran at every corner at
+once, so each figure carries the load of the others, and the planted faults ran afterwards, two
+corners at a time.
 
 | Bench (CPU minutes) | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| ring | 14.19 | 16.94 | 24.41 | 55.5 |
-| ring_mismatch | 23.94 | 24.16 | 27.04 | 75.1 |
-| divider (a deck of two runs) | 2.25 | 2.61 | 2.18 | 7.1 |
-| divider with the planted fault | 2.30 | 2.61 | 2.24 | 7.2 |
-| loop | 13.31 | 14.10 | 19.88 | 47.3 |
-| vtoi_noise (row at tt only) | 0.97 | | | 1.0 |
-| tests and build (the rest of the run) | | | | 11.5 |
+| ring (five sweep points, two workers) | 14.40 | 13.22 | 18.10 | 45.7 |
+| ring_mismatch (two workers) | 29.01 | 28.41 | 30.84 | 88.3 |
+| divider (a deck of two runs) | 2.90 | 3.19 | 3.03 | 9.1 |
+| divider with the planted fault | 2.86 | 3.36 | 2.73 | 9.0 |
+| loop | 17.21 | 18.99 | 24.98 | 61.2 |
+| model | 3.93 | 3.77 | 4.50 | 12.2 |
+| model with the planted pump fault | 4.13 | 4.06 | 4.31 | 12.5 |
+| mux | 1.73 | 1.61 | 1.98 | 5.3 |
+| logic (no corner) | 2.66 | | | 2.7 |
+| logic with the planted lock-window fault | 2.48 | | | 2.5 |
+| vtoi_noise (row at tt only) | 1.27 | | | 1.3 |
+| tests and build (the rest of the run) | | | | 18.2 |
 
 The tests are not timed apart in the run, so their figure is the run's total less the benches.
-The benches calibration and loop_full carry no row, so signoff does not run them in CI. Against the
-run of a729be8 the ring bench grew from 47.1 to 55.5 CPU minutes with the full-scale replica and
-the tails' source resistors, while the ring mismatch bench ran through at ff, where it had stopped.
+The benches calibration and loop_full carry no row, so signoff does not run them in CI.
+
+The first clean-clone run with the model, mux and logic benches (commit 6d4a3fa) took 44.2 minutes
+and 278.8 CPU minutes. Its ring bench swept eight points a band and took 67.9 CPU minutes, its ring
+mismatch bench ran three workers and took 84.5, and every older bench took 10 to 25% more CPU than
+in the run of ec7c882 (204.6 CPU minutes before these benches), because more runs shared the
+cores. Two workers in the ring mismatch bench saved no CPU and lengthened its wall time, so commit
+6b1b9e0 sets three again.
 
 Two changes brought CI down from 52.9 minutes and 381 CPU minutes (4f0340a):
 
