@@ -24,7 +24,8 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
 14ac050 (`signoff run signoff/cupll.toml`), unless the Value column or the Source column says
-otherwise. The commits after it set three workers again in the ring mismatch bench and change
+otherwise. The commits after it set three workers again in the ring mismatch bench, which a
+second clean-clone run on 6b1b9e0 confirmed with the same value for every row, and change
 documents. The
 settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
 so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
@@ -206,7 +207,9 @@ and 278.8 CPU minutes. Its ring bench swept eight points a band and took 67.9 CP
 mismatch bench ran three workers and took 84.5, and every older bench took 10 to 25% more CPU than
 in the run of ec7c882 (204.6 CPU minutes before these benches), because more runs shared the
 cores. Two workers in the ring mismatch bench saved no CPU and lengthened its wall time, so commit
-6b1b9e0 sets three again.
+6b1b9e0 sets three again. A clean-clone run of commit 6b1b9e0 in the same way then ended `SIGNOFF OPEN`
+after 41.2 minutes and took 264.3 CPU minutes (user 259.6, system 4.7), with the same value for
+every row. Its ring mismatch bench took 27.2, 26.5 and 30.3 CPU minutes at tt, ss and ff.
 
 Two changes brought CI down from 52.9 minutes and 381 CPU minutes (4f0340a):
 
