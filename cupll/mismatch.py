@@ -93,6 +93,37 @@ def inline_includes(text):
     return "\n".join(result)
 
 
+def blocks_mismatch(text, blocks):
+    """Mismatch on the transistors of the subcircuits whose names start with one of blocks.
+
+    An empty list puts it on every transistor. A block that names no subcircuit raises.
+    """
+    text = inline_includes(text)
+    if not blocks:
+        return add_mismatch(text)
+    lines = text.split("\n")
+    result, chunk, name, found = [], [], None, set()
+    for line in lines:
+        words = line.split()
+        if name is None and words[:1] and words[0].lower() == ".subckt":
+            name, chunk = words[1].lower(), []
+        if name is None:
+            result.append(line)
+            continue
+        chunk.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            chosen = [block for block in blocks if name.startswith(block.lower())]
+            found.update(chosen)
+            result.append(add_mismatch("\n".join(chunk)) if chosen else "\n".join(chunk))
+            name = None
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    missing = sorted(set(blocks) - found)
+    if missing:
+        raise ValueError(f"no subcircuit starts with {', '.join(missing)}")
+    return "\n".join(result)
+
+
 def startup_text(seed):
     return f"set num_threads=1\nosdi {OSDI_MODEL}\nset rndseed={int(seed)}\n"
 

@@ -153,44 +153,13 @@ def bias_figures(runs):
 
 # Decks
 
-def blocks_mismatch(text, blocks):
-    """Mismatch on the transistors of the subcircuits whose names start with one of blocks.
-
-    An empty list puts it on every transistor. A block that names no subcircuit raises.
-    """
-    text = mismatch.inline_includes(text)
-    if not blocks:
-        return mismatch.add_mismatch(text)
-    lines = text.split("\n")
-    result, chunk, name, found = [], [], None, set()
-    for line in lines:
-        words = line.split()
-        if name is None and words[:1] and words[0].lower() == ".subckt":
-            name, chunk = words[1].lower(), []
-        if name is None:
-            result.append(line)
-            continue
-        chunk.append(line)
-        if words[:1] and words[0].lower() == ".ends":
-            chosen = [block for block in blocks if name.startswith(block.lower())]
-            found.update(chosen)
-            result.append(mismatch.add_mismatch("\n".join(chunk)) if chosen else "\n".join(chunk))
-            name = None
-    if name is not None:
-        raise ValueError(f"subcircuit {name} has no .ends")
-    missing = sorted(set(blocks) - found)
-    if missing:
-        raise ValueError(f"no subcircuit starts with {', '.join(missing)}")
-    return "\n".join(result)
-
-
 def chosen_blocks():
     return [block.strip() for block in BLOCKS.split(",") if block.strip()]
 
 
 def bias_deck(header, seed=None):
     """Bias alone, outputs held at a typical consumer level, with mismatch unless seed is None."""
-    text = mismatch.inline_includes(header) if seed is None else blocks_mismatch(header, chosen_blocks())
+    text = mismatch.inline_includes(header) if seed is None else mismatch.blocks_mismatch(header, chosen_blocks())
     lines = [
         "* bias mismatch run",
         text,
@@ -235,7 +204,7 @@ def point_deck(vdd, band, select, vctrl, stop, step, tag, seed=None):
     lines.insert(1, START_NODESET)
     text = "\n".join(lines)
     if seed is not None:
-        text = blocks_mismatch(text, chosen_blocks())
+        text = mismatch.blocks_mismatch(text, chosen_blocks())
     return text
 
 

@@ -154,3 +154,18 @@ def test_aborted_seed_raises(tmp_path):
     print("failure:", caught.value)
     assert list(caught.value.failures) == [2]
     assert list(caught.value.results) == [1]
+
+
+def test_mismatch_limited_to_blocks():
+    print("offsets only inside the chosen subcircuits")
+    text = ("* deck\n.subckt ring_stage a b\nNtail a b a a pmos_slvt l=40n nfin=40\n.ends ring_stage\n"
+            ".subckt vtoi a b\nNin a b a a nmos_slvt l=40n nfin=4\n.ends vtoi\nXr a b ring_stage\n")
+    limited = mismatch.blocks_mismatch(text, ["ring"])
+    assert "nfin=40 delvtrand" in limited
+    assert "nfin=4 delvtrand" not in limited
+    every = mismatch.blocks_mismatch(text, [])
+    assert every.count("delvtrand") == 2
+    with pytest.raises(ValueError):
+        mismatch.blocks_mismatch(text, ["ring", "preset"])
+    with pytest.raises(ValueError):
+        mismatch.blocks_mismatch(text.replace(".ends vtoi\n", ""), ["vtoi"])

@@ -210,21 +210,6 @@ def test_switching_check_sees_a_dead_tap(tmp_path):
     assert not switching(t, v, vdd, FASTEST[corner])
 
 
-def test_mismatch_limited_to_blocks():
-    print("offsets only inside the chosen subcircuits")
-    text = ("* deck\n.subckt ring_stage a b\nNtail a b a a pmos_slvt l=40n nfin=40\n.ends ring_stage\n"
-            ".subckt vtoi a b\nNin a b a a nmos_slvt l=40n nfin=4\n.ends vtoi\nXr a b ring_stage\n")
-    limited = ring_mismatch.blocks_mismatch(text, ["ring"])
-    assert "nfin=40 delvtrand" in limited
-    assert "nfin=4 delvtrand" not in limited
-    every = ring_mismatch.blocks_mismatch(text, [])
-    assert every.count("delvtrand") == 2
-    with pytest.raises(ValueError):
-        ring_mismatch.blocks_mismatch(text, ["ring", "preset"])
-    with pytest.raises(ValueError):
-        ring_mismatch.blocks_mismatch(text.replace(".ends vtoi\n", ""), ["vtoi"])
-
-
 def stage_gain(corner, vtune, band, folder, load_step=0.0):
     """Differential gain of a ring stage at balance and the widest gap between up and down DC sweeps."""
     settings = CORNERS[corner]
