@@ -1,7 +1,5 @@
 * charge pump calibrated current mismatch testbench
-.include $models
-.param vdd=$vdd res_scale=$res_scale cap_scale=$cap_scale wire_cap=$wire_cap
-.temp $temp
+$header
 
 $blocks
 

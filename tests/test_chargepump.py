@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cupll import loopgain, measure, mismatch, ngspice  # noqa: E402
+from cupll import loopgain, measure, mismatch, ngspice, pump_spread  # noqa: E402
 from cupll.corners import CORNERS, TYPICAL  # noqa: E402
 from cupll.loopgain import read_filter  # noqa: E402
 
@@ -289,8 +289,6 @@ def test_enable_low_holds(corner, tmp_path):
 # Pump current after calibration under mismatch, at the typical corner's N = 15 point (band 1,
 # code 3). K_VCO is band 1's secant over the lock range in the ring bench at tt.
 MISMATCH_CORNER = "tt_0v70_25c"
-MISMATCH_BLOCKS = ("bias", "chargepump", "preset")
-MISMATCH_CODES = (0, 3, 7)
 CALIBRATED_CODE = 3
 OPERATING_N = 15
 OPERATING_KVCO = 23.2e9
@@ -303,25 +301,6 @@ CALIBRATED_LIMIT = 0.18
 CALIBRATED_BUDGET = 0.05
 
 
-def calibrated_figures(log_text):
-    """Down current and v_hi - v_lo at each code, from one run of the mismatch deck."""
-    names = [f"{kind}_c{code}" for code in MISMATCH_CODES for kind in ("down", "step")]
-    values = ngspice.printed(log_text, names)
-    for name, value in values.items():
-        if not np.isfinite(value) or value <= 0:
-            raise ngspice.SimulationError(f"{name} = {value} is not a positive level")
-    return {code: (values[f"down_c{code}"], values[f"step_c{code}"]) for code in MISMATCH_CODES}
-
-
-def calibrated_spread(samples, code):
-    """Sample sigma and its 95% upper bound of I_cp / (v_hi - v_lo), relative to its mean."""
-    if len(samples) < 2:
-        raise ValueError("the spread needs at least two samples")
-    ratio = np.array([sample[code][0] / sample[code][1] for sample in samples])
-    ratio = ratio / np.mean(ratio)
-    return float(np.std(ratio, ddof=1)), mismatch.upper_sigma(ratio)
-
-
 def operating_bandwidth(current):
     filter_values = read_filter((ROOT / "spice/loopfilter.sp").read_text())
     band = loopgain.Band(f_lo=1.0, f_hi=2.0, kvco=OPERATING_KVCO)
@@ -329,43 +308,73 @@ def operating_bandwidth(current):
 
 
 def mismatch_deck(with_mismatch):
+    settings = CORNERS[MISMATCH_CORNER]
+    header = (f".include {settings['models']}\n.param vdd={settings['vdd']} res_scale={settings['res_scale']} "
+              f"cap_scale={settings['cap_scale']} wire_cap=0.15f\n.temp {settings['temp']}")
     blocks = []
-    for name in MISMATCH_BLOCKS:
+    for name in pump_spread.BLOCKS:
         text = mismatch.inline_includes(f".include {ROOT / 'spice' / name}.sp")
         blocks.append(mismatch.add_mismatch(text) if with_mismatch else text)
-    return deck("chargepump_mismatch.sp", MISMATCH_CORNER, blocks="\n".join(blocks))
+    return pump_spread.deck(header, "\n".join(blocks), settings["vdd"], VCTRL["mid"])
 
 
 def test_calibrated_figures_known_log():
-    log = "".join(f"down_c{code} = {(6 + code) * 17e-6:e}\nstep_c{code} = 8.0e-02\n" for code in MISMATCH_CODES)
-    figures = calibrated_figures(log)
+    log = "".join(f"down_c{code} = {(6 + code) * 17e-6:e}\nstep_c{code} = 8.0e-02\n" for code in pump_spread.CODES)
+    figures = pump_spread.figures(log)
     assert figures[3] == (pytest.approx(153e-6), pytest.approx(0.08))
     assert figures[7][0] / figures[0][0] == pytest.approx(13 / 6)
     with pytest.raises(ngspice.SimulationError):
-        calibrated_figures(log.replace("step_c3 = 8.0e-02\n", ""))
+        pump_spread.figures(log.replace("step_c3 = 8.0e-02\n", ""))
     with pytest.raises(ngspice.SimulationError):
-        calibrated_figures(log.replace("down_c7 = ", "down_c7 = -"))
+        pump_spread.figures(log.replace("down_c7 = ", "down_c7 = -"))
     with pytest.raises(ngspice.SimulationError):
-        calibrated_figures(log.replace("step_c0 = 8.0e-02", "step_c0 = garbled"))
+        pump_spread.figures(log.replace("step_c0 = 8.0e-02", "step_c0 = garbled"))
 
 
 def test_calibrated_spread_known_samples():
     # A die whose step grows with its current calibrates back to the mean
     offsets = np.array([1, -1] * 10, dtype=float)
     tracking = [{3: (150e-6 * (1 + 0.1 * offset), 0.08 * (1 + 0.1 * offset))} for offset in offsets]
-    assert calibrated_spread(tracking, 3)[0] == pytest.approx(0, abs=1e-12)
+    assert pump_spread.spread(tracking, 3)[0] == pytest.approx(0, abs=1e-12)
 
     # A current that moves alone spreads by its own sigma, and the step divides it
     moving = [{3: (150e-6 * (1 + 0.05 * offset), 0.08)} for offset in offsets]
-    sigma, upper = calibrated_spread(moving, 3)
+    sigma, upper = pump_spread.spread(moving, 3)
     assert sigma == pytest.approx(0.05 * np.sqrt(20 / 19), rel=1e-6)
     assert upper == pytest.approx(sigma * 1.3704, rel=1e-3)
     stepping = [{3: (150e-6, 0.08 / (1 + 0.05 * offset))} for offset in offsets]
-    assert calibrated_spread(stepping, 3)[0] == pytest.approx(sigma, rel=1e-6)
+    assert pump_spread.spread(stepping, 3)[0] == pytest.approx(sigma, rel=1e-6)
     with pytest.raises(ValueError):
-        calibrated_spread(moving[:1], 3)
+        pump_spread.spread(moving[:1], 3)
     with pytest.raises(ValueError):
-        calibrated_spread(moving[:5] + [{3: (np.nan, 0.08)}], 3)
+        pump_spread.spread(moving[:5] + [{3: (np.nan, 0.08)}], 3)
+
+
+def test_three_sigma_picks_the_widest_code():
+    offsets = np.array([1, -1] * 10, dtype=float)
+
+    def samples(widths):
+        return [{code: (150e-6 * (1 + width * offset), 0.08) for code, width in widths.items()} for offset in offsets]
+
+    upper = pump_spread.spread(samples({3: 0.05}), 3)[1]
+    assert pump_spread.three_sigma(samples({0: 0.02, 3: 0.05, 7: 0.03})) == (pytest.approx(3 * upper), 3)
+    assert pump_spread.three_sigma(samples({0: 0.05, 3: 0.02, 7: 0.03})) == (pytest.approx(3 * upper), 0)
+    assert pump_spread.three_sigma(samples({0: 0.03, 3: 0.02, 7: 0.05})) == (pytest.approx(3 * upper), 7)
+    with pytest.raises(ValueError):
+        pump_spread.three_sigma(samples({0: 0.02, 3: 0.05}))
+    with pytest.raises(ValueError):
+        pump_spread.three_sigma(samples({0: 0.02, 3: 0.05, 7: 0.03}), codes=())
+
+
+def test_mismatch_deck_fills_every_field():
+    text = pump_spread.deck(".include nokit.pm", "* blocks", 0.665, 0.2652)
+    assert "$" not in text
+    assert "Vctrl vctrl 0 0.26520" in text
+    assert "alter vc2 dc=0.665" in text
+    assert text.startswith("* charge pump calibrated current mismatch testbench\n.include nokit.pm\n")
+    for vctrl in (0.0, -0.3, float("nan"), "0.3", None):
+        with pytest.raises(ValueError):
+            pump_spread.deck(".include nokit.pm", "* blocks", 0.665, vctrl)
 
 
 def test_operating_bandwidth_follows_current():
@@ -385,16 +394,16 @@ def mismatch_runs(folder):
         print(f"\n{MISMATCH_CORNER}: pump, bias and preset over {len(mismatch.SEEDS)} seeds, "
               f"sigma {mismatch.SIGMA * 1e3:.0f} mV on every transistor")
         log, _ = ngspice.run(mismatch_deck(False), folder / "nominal", "chargepump_mismatch", timeout_minutes=2)
-        MISMATCH_RUNS["nominal"] = calibrated_figures(log)
+        MISMATCH_RUNS["nominal"] = pump_spread.figures(log)
         runs = mismatch.run_seeds(lambda seed: mismatch_deck(True), mismatch.SEEDS, folder / "seeds",
                                   MISMATCH_WORKERS, name="chargepump_mismatch", timeout_minutes=2)
-        MISMATCH_RUNS["seeds"] = [calibrated_figures(runs[seed][0]) for seed in mismatch.SEEDS]
+        MISMATCH_RUNS["seeds"] = [pump_spread.figures(runs[seed][0]) for seed in mismatch.SEEDS]
     return MISMATCH_RUNS["nominal"], MISMATCH_RUNS["seeds"]
 
 
 def test_calibrated_current_mismatch(tmp_path):
     nominal, samples = mismatch_runs(tmp_path)
-    for code in MISMATCH_CODES:
+    for code in pump_spread.CODES:
         down, step = nominal[code]
         print(f"{MISMATCH_CORNER}: nominal code {code}: down {down * 1e6:.2f} uA, v_hi - v_lo {step * 1e3:.2f} mV")
     unit = nominal[0][0] / 6
@@ -402,10 +411,10 @@ def test_calibrated_current_mismatch(tmp_path):
 
     # Spread of the raw current, the step and the calibrated current at each code
     spreads = {}
-    for code in MISMATCH_CODES:
+    for code in pump_spread.CODES:
         down = np.array([sample[code][0] for sample in samples])
         step = np.array([sample[code][1] for sample in samples])
-        spreads[code] = calibrated_spread(samples, code)
+        spreads[code] = pump_spread.spread(samples, code)
         print(f"{MISMATCH_CORNER}: code {code}: I_cp sigma {100 * np.std(down, ddof=1) / np.mean(down):.2f}%, "
               f"v_hi - v_lo sigma {100 * np.std(step, ddof=1) / np.mean(step):.2f}%, after calibration "
               f"sigma {100 * spreads[code][0]:.2f}%, upper bound {100 * spreads[code][1]:.2f}%, "
@@ -430,7 +439,7 @@ BUDGET_MISS = pytest.mark.xfail(
 @BUDGET_MISS
 def test_calibrated_current_budget(tmp_path):
     _, samples = mismatch_runs(tmp_path)
-    _, upper = calibrated_spread(samples, CALIBRATED_CODE)
+    _, upper = pump_spread.spread(samples, CALIBRATED_CODE)
     print(f"{MISMATCH_CORNER}: calibrated current at code {CALIBRATED_CODE}, 3 sigma {300 * upper:.1f}% "
           f"against {100 * CALIBRATED_BUDGET:.0f}%")
     assert 3 * upper < CALIBRATED_BUDGET
