@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from cupll import calibration, icarus, loopgain, measure, model_params, ngspice, ring_bench, tuning
+from cupll import (calibration, icarus, loopgain, measure, mismatch, model_params, ngspice, pump_spread, ring_bench,
+                   tuning)
 from cupll.corners import CORNERS
 from cupll.loop_constants import DIVIDE
 from cupll.loop_settle import divider_timing
@@ -60,6 +61,9 @@ PFD_STEP = 2e-12
 # pump run, both sources into vctrl, then the down source alone
 PUMP_STOP = 3.8e-9
 PUMP_STEP = 5e-12
+
+# Seed runs of the calibrated pump current go three at most at once, because CI runs every corner together
+SPREAD_WORKERS = min(WORKERS, 3)
 
 N_RANGE = calibration.N_RANGE
 BANDS = calibration.BANDS
@@ -450,9 +454,9 @@ def pump_current(params, code):
     return 0.5 * (params.pump_up[code] + params.pump_down[code])
 
 
-def loop_at(params, n, band, code, delay=None):
+def loop_at(params, n, band, code, delay=None, scale=1.0):
     v_lock = lock_voltage(params, band, n * F_REF)
-    loop = loopgain.Loop(icp=pump_current(params, code), r1=params.r1, c1=params.c1, c2=params.c2,
+    loop = loopgain.Loop(icp=scale * pump_current(params, code), r1=params.r1, c1=params.c1, c2=params.c2,
                          kvco=params.gain(band, v_lock), n=n, f_ref=F_REF, delay=delay)
     return v_lock, loop
 
@@ -502,6 +506,34 @@ def worst(rows):
         "bw_max": max(accepted, key=lambda row: row["f3db"]),
         "pm_min": min(accepted, key=lambda row: row["phase_margin"]),
     }
+
+
+def spread_extremes(params, rows, three_sigma):
+    """Least bandwidth with every accepted pair's current times 1 - three_sigma and greatest with
+    1 + three_sigma, each with its row, the code held."""
+    if isinstance(three_sigma, bool) or not isinstance(three_sigma, (int, float)) \
+            or not math.isfinite(three_sigma) or not 0 < three_sigma < 1:
+        raise BenchError(f"3 sigma of the pump current must lie between 0 and 1, not {three_sigma!r}")
+    extremes = worst(rows)
+    accepted = [row for row in rows if row["verdict"] == 0]
+    low = [(loop_at(params, row["n"], row["band"], row["code"], scale=1 - three_sigma)[1].f3db(), index)
+           for index, row in enumerate(accepted)]
+    high = [(loop_at(params, row["n"], row["band"], row["code"], scale=1 + three_sigma)[1].f3db(), index)
+            for index, row in enumerate(accepted)]
+    least, greatest = min(low), max(high)
+    if not extremes["bw_min"]["f3db"] > least[0] or not greatest[0] > extremes["bw_max"]["f3db"]:
+        raise BenchError("the bandwidth does not follow the pump current")
+    return {"bw_min_3sigma": (accepted[least[1]], least[0]), "bw_max_3sigma": (accepted[greatest[1]], greatest[0])}
+
+
+def pump_three_sigma(folder, vdd, vctrl):
+    """3 sigma of the calibrated pump current over the fixed seeds, and the code that gives it."""
+    samples = pump_spread.seed_runs(Path(folder) / "pump_spread", vdd, vctrl, SPREAD_WORKERS)
+    for code in pump_spread.CODES:
+        sigma, upper = pump_spread.spread(samples, code)
+        print(f"  pump current after calibration, code {code}: sigma {100 * sigma:.2f}%, upper bound "
+              f"{100 * upper:.2f}%, 3 sigma {300 * upper:.1f}%", flush=True)
+    return pump_spread.three_sigma(samples)
 
 
 def write_table(path, rows):
@@ -636,6 +668,7 @@ def measure_blocks(corner, folder, vdd):
     print(f"  preset levels {levels[0]:.4f}, {levels[1]:.4f} and {levels[2]:.4f} V", flush=True)
     bands = timed("bands", lambda: band_frequencies(folder, vdd, levels, res_scale * cap_scale))
     pump = timed("pump", lambda: pump_currents(folder, vdd, levels[1]))
+    spread = timed("pump_spread", lambda: pump_three_sigma(folder, vdd, levels[1]))
     reset = timed("pfd", lambda: pfd_reset_delay(folder, vdd))
     print(f"  PFD reset pulse {reset * 1e12:.1f} ps", flush=True)
     divider = timed("divider", lambda: divider_delay(folder, vdd))
@@ -645,7 +678,7 @@ def measure_blocks(corner, folder, vdd):
           flush=True)
     run = f"signoff sim signoff/cupll.toml model --corner {corner} on {git_commit()}"
     params = build_params(corner, vdd, run, levels, bands, pump, filter_values, divider, reset)
-    return params, cpu
+    return params, spread, cpu
 
 
 def print_rows(rows):
@@ -676,7 +709,7 @@ def main():
     print(f"model bench at {corner}: blocks measured on transistors", flush=True)
 
     # Measure the blocks and keep them as model parameters
-    params, cpu = measure_blocks(corner, folder, vdd)
+    params, (three_sigma, spread_code), cpu = measure_blocks(corner, folder, vdd)
     (folder / "model_params.toml").write_text(model_params.dumps(params))
 
     # Calibrate every bracketing band with the controller's logic and close the loop there
@@ -691,9 +724,19 @@ def main():
     for label, row in extremes.items():
         print(f"  {label}: N {row['n']}, band {row['band']}, code {row['code']}", flush=True)
 
+    # The same pairs with the pump current 3 sigma off, the code held
+    spread = spread_extremes(params, rows, three_sigma)
+    print(f"pump current after calibration {100 * three_sigma:.1f}% at 3 sigma (code {spread_code}, "
+          f"{len(mismatch.SEEDS)} seeds):", flush=True)
+    for label, (row, f3db) in spread.items():
+        print(f"  {label}: N {row['n']}, band {row['band']}, code {row['code']}, {f3db / 1e6:.3f} MHz", flush=True)
+
     print_figures({
         "bw_min_mhz": extremes["bw_min"]["f3db"] / 1e6,
         "bw_max_mhz": extremes["bw_max"]["f3db"] / 1e6,
+        "pump_3sigma_pct": 100 * three_sigma,
+        "bw_min_3sigma_mhz": spread["bw_min_3sigma"][1] / 1e6,
+        "bw_max_3sigma_mhz": spread["bw_max_3sigma"][1] / 1e6,
         "pm_min_deg": extremes["pm_min"]["phase_margin"],
         "pfd_reset_ps": params.reset_delay * 1e12,
         "divider_delay_ps": params.divider_delay * 1e12,

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from cupll import calibration, model_bench, model_params, ngspice
+from cupll import calibration, loopgain, model_bench, model_params, ngspice
 from cupll.model_bench import BenchError
 
 LEVELS = (0.25, 0.29, 0.33)
@@ -289,6 +289,53 @@ def test_loop_rows_need_one_decision_per_pair():
     pairs = model_bench.count_pairs(model)
     with pytest.raises(BenchError):
         model_bench.loop_rows(model, pairs, [(0, 2, False)] * (len(pairs) - 1))
+
+
+def spread_model():
+    """Linear bands of one gain, and every pair accepted at a code that varies with the pair."""
+    model = params(linear_bands(20e9, [4.0e9 - 0.4e9 * band for band in range(8)]))
+    pairs = model_bench.count_pairs(model)
+    rows = model_bench.loop_rows(model, pairs, [(0, index % 8, False) for index in range(len(pairs))])
+    return model, rows
+
+
+def independent_f3db(row, scale):
+    return loopgain.Loop(icp=scale * 18e-6 * (6 + row["code"]), r1=130.0, c1=800e-12, c2=27e-12, kvco=20e9,
+                         n=row["n"]).f3db()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_extremes_known_answer_in_either_order(order):
+    model, rows = spread_model()
+    found = model_bench.spread_extremes(model, rows[::order], 0.15)
+    least = min(rows, key=lambda entry: independent_f3db(entry, 0.85))
+    greatest = max(rows, key=lambda entry: independent_f3db(entry, 1.15))
+    row, f3db = found["bw_min_3sigma"]
+    assert (row["n"], row["band"], row["code"]) == (least["n"], least["band"], least["code"])
+    assert f3db == pytest.approx(independent_f3db(least, 0.85), rel=1e-3)
+    row, f3db = found["bw_max_3sigma"]
+    assert (row["n"], row["band"], row["code"]) == (greatest["n"], greatest["band"], greatest["code"])
+    assert f3db == pytest.approx(independent_f3db(greatest, 1.15), rel=1e-3)
+
+    # Nearly in proportion with the current, below the nominal least and above the nominal greatest
+    nominal = model_bench.worst(rows)
+    assert 0.8 < found["bw_min_3sigma"][1] / nominal["bw_min"]["f3db"] < 0.9
+    assert 1.1 < found["bw_max_3sigma"][1] / nominal["bw_max"]["f3db"] < 1.2
+
+
+@pytest.mark.parametrize("three_sigma", [0.0, -0.15, 1.0, math.nan, math.inf, "0.15", None, True])
+def test_spread_extremes_reject_a_garbled_spread(three_sigma):
+    model, rows = spread_model()
+    with pytest.raises(BenchError):
+        model_bench.spread_extremes(model, rows, three_sigma)
+
+
+def test_spread_extremes_need_accepted_bands():
+    model, rows = spread_model()
+    with pytest.raises(BenchError):
+        model_bench.spread_extremes(model, [dict(entry, verdict=2) for entry in rows], 0.15)
+    with pytest.raises(BenchError):
+        model_bench.spread_extremes(model, [entry for entry in rows if entry["n"] != 11], 0.15)
 
 
 # pump calibration logic
