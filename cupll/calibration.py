@@ -21,9 +21,10 @@ CODE_MAX = 7
 
 DESIGN_N = 15
 
-# Written by python3 -m cupll.loopgain RING --write-product, from the ring bench runs of tt, ss and ff
-# Centred on count differences of 46 to 77 in 128 cycles
-PRODUCT = 526
+# Written by python3 -m cupll.loopgain MODEL --model --write-product from the model bench runs of tt, ss
+# and ff, as the product with the widest margin to both bandwidth limits at 3 sigma of the pump current
+# Bandwidths of 6.05 to 9.60 MHz with the pump current 3 sigma off
+PRODUCT = 560
 
 
 def thresholds(product):

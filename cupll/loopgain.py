@@ -472,19 +472,148 @@ def start_table(ring):
 
 
 CALIBRATION_SOURCE = Path(calibration.__file__)
-PRODUCT_LINES = re.compile(r"^# Centred on count differences of \d+ to \d+ in \d+ cycles\nPRODUCT = \d+$",
-                           re.MULTILINE)
+PRODUCT_LINES = re.compile(r"^# Bandwidths of \d+\.\d+ to \d+\.\d+ MHz with the pump current 3 sigma off\n"
+                           r"PRODUCT = \d+$", re.MULTILINE)
 
 
 def write_product(path, product, low, high):
-    """Put a new product and the count differences it is centred on into the calibration source."""
+    """Put a new product and the 3-sigma bandwidths it gives into the calibration source."""
     text = Path(path).read_text()
     found = PRODUCT_LINES.findall(text)
     if len(found) != 1:
         raise ValueError(f"{path} holds {len(found)} product lines, not one")
-    lines = (f"# Centred on count differences of {low} to {high} in {calibration.PUMP_WINDOW} cycles\n"
+    lines = (f"# Bandwidths of {low / 1e6:.2f} to {high / 1e6:.2f} MHz with the pump current 3 sigma off\n"
              f"PRODUCT = {product}")
     Path(path).write_text(PRODUCT_LINES.sub(lines, text))
+
+
+# centring on the model bench
+
+SPREAD_LINE = re.compile(r"^pump_3sigma_pct = (\S+)\s*$", re.MULTILINE)
+PRODUCTS = range(300, 1001)
+
+
+def read_model_runs(folders, corners=CORNERS):
+    """Parameter set and 3 sigma of the calibrated pump current of every corner, from the model bench's
+    CORNER/model_params.toml and CORNER/command.log."""
+    from cupll import model_params
+
+    runs = {}
+    for corner, folder in corner_folders(folders, corners).items():
+        params = model_params.load(folder / "model_params.toml")
+        if params.corner != corner:
+            raise ValueError(f"{folder} holds the parameter set of {params.corner}")
+        found = SPREAD_LINE.findall((folder / "command.log").read_text())
+        if len(found) != 1:
+            raise ValueError(f"{folder / 'command.log'} prints pump_3sigma_pct {len(found)} times, not once")
+        try:
+            spread = float(found[0]) / 100
+        except ValueError:
+            raise ValueError(f"unreadable pump_3sigma_pct {found[0]!r} in {folder / 'command.log'}") from None
+        if not 0 < spread < 1:
+            raise ValueError(f"{corner}: 3 sigma of {100 * spread}% is not a spread of the pump current")
+        runs[corner] = (params, spread)
+    return runs
+
+
+def model_cases(runs):
+    """Every accepted pair of every corner as (N, band, count at v_lo, count at v_hi, loops), where loops
+    holds for each code the bandwidth 3 sigma low, nominal and 3 sigma high, and the nominal margin."""
+    from cupll import model_bench
+
+    cases = {}
+    for corner, (params, spread) in runs.items():
+        entries = []
+        for n, band, low, high in model_bench.count_pairs(params):
+            if calibration.bracket_step(low, high) != 0:
+                continue
+            loops = {}
+            for code in range(calibration.CODE_MAX + 1):
+                nominal = model_bench.loop_at(params, n, band, code)[1]
+                loops[code] = (model_bench.loop_at(params, n, band, code, scale=1 - spread)[1].f3db(), nominal.f3db(),
+                               model_bench.loop_at(params, n, band, code, scale=1 + spread)[1].f3db(),
+                               nominal.phase_margin())
+            entries.append((n, band, low, high, loops))
+        missing = sorted(set(calibration.N_RANGE) - {entry[0] for entry in entries})
+        if missing:
+            raise ValueError(f"{corner}: no band is accepted at N = {', '.join(str(n) for n in missing)}")
+        cases[corner] = entries
+    return cases
+
+
+def product_figures(cases, product):
+    """Least and greatest bandwidth, nominal and 3 sigma off, and the least margin of every corner."""
+    if not cases:
+        raise ValueError("no corner to judge")
+    figures = {}
+    for corner, entries in cases.items():
+        chosen = [loops[calibration.pump_code(low, high, product)[0]] for _, _, low, high, loops in entries]
+        if not chosen:
+            raise ValueError(f"{corner} has no accepted pair")
+        figures[corner] = {"bw_min_3sigma": min(entry[0] for entry in chosen),
+                           "bw_min": min(entry[1] for entry in chosen),
+                           "bw_max": max(entry[1] for entry in chosen),
+                           "bw_max_3sigma": max(entry[2] for entry in chosen),
+                           "pm_min": min(entry[3] for entry in chosen)}
+    return figures
+
+
+def bandwidth_margin(figures):
+    """Least ratio, as a logarithm, of a 3-sigma bandwidth to its limit over every corner and both ends."""
+    low, high = BANDWIDTH_LIMITS
+    return min(min(math.log(entry["bw_min_3sigma"] / low), math.log(high / entry["bw_max_3sigma"]))
+               for entry in figures.values())
+
+
+def margin_product(cases, products=PRODUCTS):
+    """Product with the widest bandwidth margin at 3 sigma, among those that keep the nominal margin.
+
+    Products that give the same codes tie, and the middle one of the tied products is kept.
+    """
+    scored = []
+    for product in products:
+        figures = product_figures(cases, product)
+        if min(entry["pm_min"] for entry in figures.values()) < PHASE_MARGIN_MIN:
+            continue
+        scored.append((round(bandwidth_margin(figures), 12), product))
+    if not scored:
+        raise ValueError(f"no product keeps {PHASE_MARGIN_MIN} deg at every corner")
+    best = max(score for score, _ in scored)
+    tied = [product for score, product in scored if score == best]
+    return tied[len(tied) // 2]
+
+
+def print_model_figures(cases, products):
+    print(f"{'P':>5} {'corner':15} {'bw_min':>8} {'bw_max':>8} {'-3 sigma':>9} {'+3 sigma':>9} {'margin':>7}")
+    for product in products:
+        figures = product_figures(cases, product)
+        for corner, entry in figures.items():
+            print(f"{product:5d} {corner:15} {entry['bw_min'] / 1e6:8.3f} {entry['bw_max'] / 1e6:8.3f} "
+                  f"{entry['bw_min_3sigma'] / 1e6:9.3f} {entry['bw_max_3sigma'] / 1e6:9.3f} "
+                  f"{entry['pm_min']:7.2f}", flush=True)
+        print(f"      least distance to a limit at 3 sigma {100 * (math.exp(bandwidth_margin(figures)) - 1):.2f}%",
+              flush=True)
+
+
+def model_main(arguments):
+    runs = read_model_runs(arguments.folders)
+    for corner, (params, spread) in runs.items():
+        print(f"  {corner}: {params.run}, pump current {100 * spread:.1f}% at 3 sigma", flush=True)
+    cases = model_cases(runs)
+    product = margin_product(cases)
+    shown = sorted({arguments.product, product})
+    print_model_figures(cases, shown)
+    figures = product_figures(cases, product)
+    low = min(entry["bw_min_3sigma"] for entry in figures.values())
+    high = max(entry["bw_max_3sigma"] for entry in figures.values())
+    print(f"widest margin at 3 sigma with P = {product}: {low / 1e6:.3f} to {high / 1e6:.3f} MHz, thresholds "
+          f"{', '.join(str(value) for value in calibration.thresholds(product))}", flush=True)
+
+    # Write the product with the widest margin into the calibration source
+    if arguments.write_product:
+        write_product(CALIBRATION_SOURCE, product, low, high)
+        print(f"wrote P = {product} into {CALIBRATION_SOURCE}", flush=True)
+    return 0 if bandwidth_margin(figures) >= 0 else 1
 
 
 def unit_factor(ring, filter_values, unit_current, product, target=TARGET_F3DB):
@@ -518,35 +647,37 @@ def start_offsets(rows, ring, offsets):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop bandwidth and margin for every N and corner of a ring run.")
-    parser.add_argument("ring", nargs="+",
-                        help="ring bench run folders that hold CORNER/command.log and CORNER/tuning.csv between them")
+    parser = argparse.ArgumentParser(description="Loop bandwidth and margin for every N and corner of a ring run, "
+                                                 "or the product P that the model bench runs ask for.")
+    parser.add_argument("folders", nargs="+",
+                        help="ring bench run folders that hold CORNER/command.log and CORNER/tuning.csv between them, "
+                             "or with --model model bench run folders that hold CORNER/model_params.toml")
+    parser.add_argument("--model", action="store_true",
+                        help="choose P by its bandwidth margin with the 3-sigma pump current on model bench runs")
     parser.add_argument("--filter", default=str(Path(__file__).resolve().parent.parent / "spice" / "loopfilter.sp"),
                         help="loop filter netlist")
     parser.add_argument("--product", type=int, default=calibration.PRODUCT, help="product P of the code rule")
     parser.add_argument("--write-product", action="store_true",
-                        help="centre P on this ring run, write it into cupll/calibration.py and use it")
+                        help="with --model, write the chosen P into cupll/calibration.py")
     parser.add_argument("--range-follows-pump", action="store_true",
                         help="set each corner's lock range in proportion to the pump unit times res_scale, "
                              "as the preset makes it, in place of the ring run's own")
     arguments = parser.parse_args(argv)
+    if arguments.write_product and not arguments.model:
+        parser.error("--write-product needs --model, because P is chosen with the pump current's 3-sigma spread")
+    if arguments.model:
+        print(f"model bench runs {' '.join(arguments.folders)}, P {arguments.product} at "
+              f"{calibration.PUMP_WINDOW} cycles", flush=True)
+        return model_main(arguments)
 
     if arguments.range_follows_pump:
-        ring = ranges_following_pump(arguments.ring, PUMP_UNIT)
+        ring = ranges_following_pump(arguments.folders, PUMP_UNIT)
     else:
-        ring = read_ring_runs(arguments.ring)
+        ring = read_ring_runs(arguments.folders)
     filter_values = read_filter(Path(arguments.filter).read_text())
     product = arguments.product
 
-    # Centre P on this run and write it into the calibration source
-    if arguments.write_product:
-        low, high = difference_range(ring)
-        product = centred_product(ring)
-        write_product(CALIBRATION_SOURCE, product, low, high)
-        print(f"wrote P = {product} into {CALIBRATION_SOURCE} (D from {low} to {high}), thresholds "
-              f"{', '.join(str(value) for value in calibration.thresholds(product))}", flush=True)
-
-    print(f"ring runs {' '.join(arguments.ring)}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
+    print(f"ring runs {' '.join(arguments.folders)}, R1 {filter_values.r1:.0f} ohm, C1 {filter_values.c1 * 1e12:.1f} pF, "
           f"C2 {filter_values.c2 * 1e12:.2f} pF, P {product} at {calibration.PUMP_WINDOW} cycles", flush=True)
     for corner, bands in ring.items():
         print(f"  {corner}: unit {PUMP_UNIT[corner] * 1e6:.2f} uA, lock range {bands[0].lock_range * 1e3:.1f} mV, "
@@ -581,10 +712,10 @@ def main(argv=None):
         print(f"  {corner}: a precharge offset of {PRECHARGE_OFFSET[corner] * 1e3:.1f} mV starts LOCKWAIT "
               f"{min(mine):.1f} to {max(mine):.1f}% off frequency")
 
-    # Product and unit current that centre the code range and the bandwidth
+    # Product that centres the code range, and unit current that centres the bandwidth
     centred = centred_product(ring)
     factor = unit_factor(ring, filter_values, PUMP_UNIT, centred)
-    print(f"centred product P = {centred}, unit current times {factor:.3f} "
+    print(f"P that centres the unit count in 6 to 13 = {centred}, unit current times {factor:.3f} "
           f"({PUMP_UNIT['tt_0v70_25c'] * factor * 1e6:.2f} uA at tt)")
     ok = within_limits(rows)
     print(f"bw_min_mhz = {min(row.f3db for row in rows) / 1e6:.3f}")

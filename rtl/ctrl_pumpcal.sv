@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module ctrl_pumpcal #(
-    parameter int Product = 526,
+    parameter int Product = 560,
     parameter int Window = 128
 ) (
     input  logic [9:0] count_lo,

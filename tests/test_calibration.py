@@ -1,12 +1,11 @@
 # band and pump calibration tests
 
-import math
 import re
 from pathlib import Path
 
 import pytest
 
-from cupll import calibration
+from cupll import calibration, loopgain
 from cupll.calibration import CountError
 
 # Ring bench at tt_0v70_25c, GHz at v_lo = 0.2538, v_mid = 0.2933 and v_hi = 0.3327 V
@@ -204,15 +203,19 @@ def test_thresholds_at_the_pump_window():
     assert calibration.THRESHOLDS == calibration.thresholds(calibration.PRODUCT)
 
 
-def test_product_is_centred_on_its_recorded_spread():
-    print("product against the count differences written beside it")
+def test_product_record_lies_within_the_bandwidth_limits():
+    print("product against the 3-sigma bandwidths written beside it")
     source = Path(calibration.__file__).read_text()
-    low, high, window = (int(value) for value in re.search(
-        r"^# Centred on count differences of (\d+) to (\d+) in (\d+) cycles\nPRODUCT = ", source, re.MULTILINE).groups())
-    print(f"  D {low} to {high} at {window} cycles, P {calibration.PRODUCT}")
-    assert window == calibration.PUMP_WINDOW
-    assert calibration.PRODUCT == round(math.sqrt(6 * 13 * low * high))
-    assert calibration.PRODUCT / high / 6 == pytest.approx(13 / (calibration.PRODUCT / low), rel=0.02)
+    found = re.findall(r"^# Bandwidths of (\d+\.\d+) to (\d+\.\d+) MHz with the pump current 3 sigma off\n"
+                       r"PRODUCT = (\d+)$", source, re.MULTILINE)
+    assert len(found) == 1
+    low, high, product = float(found[0][0]) * 1e6, float(found[0][1]) * 1e6, int(found[0][2])
+    print(f"  {low / 1e6:.2f} to {high / 1e6:.2f} MHz at 3 sigma, P {product}")
+    assert product == calibration.PRODUCT
+    assert loopgain.BANDWIDTH_LIMITS[0] < low < high < loopgain.BANDWIDTH_LIMITS[1]
+
+    # The written record is what write_product reads back
+    assert loopgain.PRODUCT_LINES.search(source)
 
 
 def test_code_known_answers_at_128_cycles():

@@ -440,27 +440,166 @@ def test_ranges_following_pump(tmp_path):
 
 def test_write_product_replaces_both_lines(tmp_path):
     source = tmp_path / "calibration.py"
-    source.write_text("F_REF = 250e6\n\n# Centred on count differences of 47 to 76 in 128 cycles\nPRODUCT = 528\n\nX = 1\n")
-    loopgain.write_product(source, 512, 45, 75)
+    source.write_text("F_REF = 250e6\n\n# Bandwidths of 5.61 to 9.90 MHz with the pump current 3 sigma off\n"
+                      "PRODUCT = 528\n\nX = 1\n")
+    loopgain.write_product(source, 512, 5.954e6, 9.8261e6)
     text = source.read_text()
-    assert "# Centred on count differences of 45 to 75 in 128 cycles\nPRODUCT = 512\n\nX = 1\n" in text
+    assert "# Bandwidths of 5.95 to 9.83 MHz with the pump current 3 sigma off\nPRODUCT = 512\n\nX = 1\n" in text
     assert text.count("PRODUCT") == 1
     source.write_text("PRODUCT = 528\n")
     with pytest.raises(ValueError, match="0 product lines"):
-        loopgain.write_product(source, 512, 45, 75)
+        loopgain.write_product(source, 512, 5.954e6, 9.8261e6)
 
 
-def test_main_writes_the_centred_product(tmp_path, capsys, monkeypatch):
-    write_run(tmp_path, CORNERS)
+def synthetic_case(difference, megahertz_per_unit, margins=None):
+    """One accepted pair whose bandwidth is proportional to the unit count, 15% off at 3 sigma."""
+    loops = {}
+    for code in range(8):
+        f3db = megahertz_per_unit * 1e6 * (6 + code)
+        loops[code] = (0.85 * f3db, f3db, 1.15 * f3db, (margins or {}).get(code, 60.0))
+    return [(15, 1, 100, 100 + difference, loops)]
+
+
+def test_margin_product_known_answer():
+    # 10 units (code 4) balances the two ends best, and D = 50 takes code 4 for P from 475 to 524
+    cases = {"tt_0v70_25c": synthetic_case(50, 0.8)}
+    assert loopgain.margin_product(cases) == 500
+    figures = loopgain.product_figures(cases, 500)["tt_0v70_25c"]
+    assert figures["bw_min_3sigma"] == pytest.approx(6.8e6)
+    assert figures["bw_max_3sigma"] == pytest.approx(9.2e6)
+    assert math.exp(loopgain.bandwidth_margin({"tt": figures})) == pytest.approx(10.4 / 9.2)
+
+    # Without the phase margin at code 4, 9 units (P from 425 to 474) beat 11
+    cases = {"tt_0v70_25c": synthetic_case(50, 0.8, {4: 54.9})}
+    assert loopgain.margin_product(cases) == 450
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_product_weighs_every_corner_in_either_order(order):
+    # A fast corner alone would take 9 units, a slow one 11, and together they share the room
+    items = [("ff_0v735_m40c", synthetic_case(50, 0.88)), ("ss_0v665_125c", synthetic_case(50, 0.72))]
+    cases = dict(items[::order])
+    product = loopgain.margin_product(cases)
+    assert loopgain.margin_product({"ff_0v735_m40c": items[0][1]}) < product
+    assert product < loopgain.margin_product({"ss_0v665_125c": items[1][1]})
+    figures = loopgain.product_figures(cases, product)
+    assert figures["ss_0v665_125c"]["bw_min_3sigma"] == pytest.approx(0.85 * 0.72e6 * 10)
+    assert figures["ff_0v735_m40c"]["bw_max_3sigma"] == pytest.approx(1.15 * 0.88e6 * 10)
+
+
+def test_margin_product_fails_without_cases_or_margin():
+    with pytest.raises(ValueError):
+        loopgain.margin_product({})
+    with pytest.raises(ValueError):
+        loopgain.margin_product({"tt_0v70_25c": []})
+    with pytest.raises(ValueError):
+        loopgain.margin_product({"tt_0v70_25c": synthetic_case(50, 0.8, {code: 50.0 for code in range(8)})})
+
+
+def model_set(corner):
+    """The typical ring's bands with an 18 uA unit, as the model bench writes them."""
+    from cupll import model_params
+
+    bands = [tuple(value * 1e9 for value in row) for row in RING_GHZ]
+    pump = [18e-6 * (6 + code) for code in range(8)]
+    return model_params.ModelParams(corner=corner, vdd=0.7, run="test", levels=(0.25, 0.29, 0.33), bands=bands,
+                                    pump_up=pump, pump_down=pump, r1=130.0, c1=800e-12, c2=27e-12,
+                                    divider_delay=65e-12, reset_delay=34e-12)
+
+
+RING_GHZ = [(3.435, 4.513, 5.567), (2.746, 3.660, 4.575), (2.181, 2.924, 3.677), (1.861, 2.501, 3.152),
+            (1.494, 2.010, 2.535), (1.334, 1.795, 2.265), (1.178, 1.586, 2.002), (1.075, 1.448, 1.827)]
+
+
+def write_model_run(folder, corners, spread="14.5"):
+    from cupll import model_params
+
+    for corner in corners:
+        place = folder / corner
+        place.mkdir(parents=True)
+        (place / "model_params.toml").write_text(model_params.dumps(model_set(corner)))
+        (place / "command.log").write_text(f"bw_min_mhz = 6.7\npump_3sigma_pct = {spread}\nbw_max_mhz = 7.7\n")
+
+
+def test_model_cases_agree_with_the_model_bench(tmp_path):
+    from cupll import model_bench
+
+    write_model_run(tmp_path, ["tt_0v70_25c"])
+    runs = loopgain.read_model_runs(tmp_path, corners=["tt_0v70_25c"])
+    params, spread = runs["tt_0v70_25c"]
+    assert spread == pytest.approx(0.145)
+    figures = loopgain.product_figures(loopgain.model_cases(runs), 526)["tt_0v70_25c"]
+
+    # The bench's rows with the codes of the calibration function
+    pairs = model_bench.count_pairs(params)
+    decisions = []
+    for _, _, low, high in pairs:
+        step = calibration_step(low, high)
+        decisions.append((step, loopgain.calibration.pump_code(low, high, 526)[0] if step == 0 else 0, False))
+    rows = model_bench.loop_rows(params, pairs, decisions)
+    nominal = model_bench.worst(rows)
+    spread_rows = model_bench.spread_extremes(params, rows, 0.145)
+    assert figures["bw_min"] == pytest.approx(nominal["bw_min"]["f3db"], rel=1e-9)
+    assert figures["bw_max"] == pytest.approx(nominal["bw_max"]["f3db"], rel=1e-9)
+    assert figures["pm_min"] == pytest.approx(nominal["pm_min"]["phase_margin"], rel=1e-9)
+    assert figures["bw_min_3sigma"] == pytest.approx(spread_rows["bw_min_3sigma"][1], rel=1e-9)
+    assert figures["bw_max_3sigma"] == pytest.approx(spread_rows["bw_max_3sigma"][1], rel=1e-9)
+
+
+def calibration_step(low, high):
+    return {0: 0, 1: 1, -1: 2, None: 3}[loopgain.calibration.bracket_step(low, high)]
+
+
+@pytest.mark.parametrize("damage", ["missing", "twice", "garbled", "zero", "whole"])
+def test_read_model_runs_fails_on_a_missing_or_garbled_spread(tmp_path, damage):
+    write_model_run(tmp_path, ["tt_0v70_25c"])
+    log = tmp_path / "tt_0v70_25c" / "command.log"
+    text = log.read_text()
+    log.write_text({"missing": text.replace("pump_3sigma_pct = 14.5\n", ""),
+                    "twice": text + "pump_3sigma_pct = 14.5\n",
+                    "garbled": text.replace("14.5", "14,5"),
+                    "zero": text.replace("14.5", "0"),
+                    "whole": text.replace("14.5", "145")}[damage])
+    with pytest.raises(ValueError):
+        loopgain.read_model_runs(tmp_path, corners=["tt_0v70_25c"])
+
+
+def test_read_model_runs_fails_on_a_missing_or_foreign_set(tmp_path):
+    write_model_run(tmp_path, ["tt_0v70_25c"])
+    with pytest.raises(FileNotFoundError):
+        loopgain.read_model_runs(tmp_path, corners=["tt_0v70_25c", "ss_0v665_125c"])
+    (tmp_path / "tt_0v70_25c" / "model_params.toml").write_text(
+        (tmp_path / "tt_0v70_25c" / "model_params.toml").read_text().replace('"tt_0v70_25c"', '"ss_0v665_125c"'))
+    with pytest.raises(ValueError):
+        loopgain.read_model_runs(tmp_path, corners=["tt_0v70_25c"])
+    (tmp_path / "tt_0v70_25c" / "model_params.toml").unlink()
+    with pytest.raises(ValueError):
+        loopgain.read_model_runs(tmp_path, corners=["tt_0v70_25c"])
+
+
+def test_main_writes_the_product_with_the_widest_margin(tmp_path, capsys, monkeypatch):
+    write_model_run(tmp_path, list(CORNERS))
     source = tmp_path / "calibration.py"
-    source.write_text("# Centred on count differences of 1 to 2 in 128 cycles\nPRODUCT = 11\n")
+    source.write_text("# Bandwidths of 1.00 to 2.00 MHz with the pump current 3 sigma off\nPRODUCT = 11\n")
     monkeypatch.setattr(loopgain, "CALIBRATION_SOURCE", source)
-    assert loopgain.main([str(tmp_path), "--write-product"]) in (0, 1)
+    assert loopgain.main([str(tmp_path), "--model", "--write-product"]) in (0, 1)
     printed = capsys.readouterr().out
-    low, high = loopgain.difference_range(loopgain.read_ring_runs(tmp_path))
-    product = round(math.sqrt(78 * low * high))
+    product = loopgain.margin_product(loopgain.model_cases(loopgain.read_model_runs(tmp_path)))
     assert f"PRODUCT = {product}\n" in source.read_text()
-    assert f"P {product} at 128 cycles" in printed
+    assert f"widest margin at 3 sigma with P = {product}:" in printed
+
+
+def test_main_writes_no_product_from_ring_runs(tmp_path):
+    write_run(tmp_path, CORNERS)
+    with pytest.raises(SystemExit):
+        loopgain.main([str(tmp_path), "--write-product"])
+
+
+def test_main_prints_the_ring_table(tmp_path, capsys):
+    write_run(tmp_path, CORNERS)
+    assert loopgain.main([str(tmp_path)]) in (0, 1)
+    printed = capsys.readouterr().out
+    assert f"P {loopgain.calibration.PRODUCT} at 128 cycles" in printed
     assert "bw_min_mhz = " in printed and "pm_min_deg = " in printed and "starts LOCKWAIT" in printed
     assert printed.count("tt_0v70_25c ") == 8
 
