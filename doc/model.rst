@@ -3,8 +3,8 @@ Model bench
 
 The model bench measures the analog blocks on transistors at one corner, turns the results into
 the parameters of the behavioural loop, and judges the loop rows of the specification on that
-model: the closed-loop bandwidth and phase margin after pump calibration, and the cold start to
-lock. The band and code come from the controller's own RTL, and the cold start runs the whole
+model: the closed-loop bandwidth and phase margin after pump calibration, the same bandwidth with
+the calibrated pump current 3 sigma off, and the cold start to lock. The band and code come from the controller's own RTL, and the cold start runs the whole
 controller in the behavioural loop. Every figure comes from the bench's own runs at the corner,
 so nothing is shared with the ring or loop benches.
 
@@ -54,10 +54,24 @@ its clocks fed through 100 ohm with 20 ps edges.
    * - ``r1``, ``c1``, ``c2``
      - Read from the loop filter netlist and scaled by res_scale and cap_scale
      -
+   * - 3 sigma of the calibrated pump current
+     - Operating point of the bias block, the pump with dn held high and the preset at codes 0, 3
+       and 7, vctrl held at v_mid, over the 20 fixed seeds of the mismatch module
+       (``benches/chargepump_mismatch.sp``)
+     - the V-to-I's diode and wire loads
 
 The ring follows a bank switch within two periods but takes about 3 ns at ss to follow a step of
 vtune, so each level has its own run. The first four bands are sized from a lower bound of their
 frequency and the last four from band 0 as measured, with 60 steps a period and at most 6 ps.
+
+The seed runs put 15 mV sigma of threshold offset on every transistor of the bias block, the pump
+and the preset in the netlists that signoff gives. Each seed gives the down current I_cp and
+v_hi - v_lo, and the pump current after calibration is their ratio over its mean, as in the pump
+tests (see Charge pump in the blocks guide). The bench takes three times the 95% upper bound of its
+sigma at the code that spreads most. The seeds run at most three at once (two unless
+``CUPLL_WORKERS`` says otherwise), each in its own folder under ``pump_spread`` with one thread.
+Note that signoff's netlist holds the blocks in another order than the pump test's deck, so its
+seeds draw other offsets and the two 20-seed figures differ by their sampling spread.
 
 Calibration and loop
 --------------------
@@ -74,7 +88,10 @@ flag. For each accepted pair the loop function is taken at the lock point:
 - R1, C1 and C2 are those of the corner, and the PFD adds its sampling delay of half a reference
   period.
 
-The bench prints the closed-loop -3 dB frequency and the phase margin of every accepted pair. A
+The bench prints the closed-loop -3 dB frequency and the phase margin of every accepted pair. It
+then holds each accepted pair's code and scales I_cp by 1 - 3 sigma and by 1 + 3 sigma, because a
+die whose calibrated current lies off the nominal keeps the code that its counts give. The least
+bandwidth at the low current and the greatest at the high current are the two 3-sigma rows. A
 pair that the logic refuses stays in the table with its verdict and without loop figures, because
 the controller would step to the neighbouring band there. A count at exactly 128 is such a case
 (N = 10, band 4 at tt), although the frequency brackets the target.
@@ -92,6 +109,15 @@ the controller would step to the neighbouring band there. A count at exactly 128
    * - ``bw_max_mhz``
      - bandwidth_high
      - greatest -3 dB frequency of the accepted pairs
+   * - ``pump_3sigma_pct``
+     -
+     - 3 sigma of the calibrated pump current, in percent
+   * - ``bw_min_3sigma_mhz``
+     - bandwidth_low_3sigma
+     - least -3 dB frequency of the accepted pairs with I_cp times 1 - 3 sigma
+   * - ``bw_max_3sigma_mhz``
+     - bandwidth_high_3sigma
+     - greatest -3 dB frequency of the accepted pairs with I_cp times 1 + 3 sigma
    * - ``pm_min_deg``
      - phase_margin
      - least phase margin of the accepted pairs
@@ -189,48 +215,62 @@ LOCKWAIT took 0.53 us. The lock flag comes last at every N, so it sets lock_us.
 Results
 -------
 
-The figures below come from the model with transistor-measured blocks, each from
-``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` on commit 6d4a3fa. The case
-of each extreme is given as N, band and code, and the CPU minutes are those that the bench prints.
+The figures below come from the model with transistor-measured blocks, each from ``signoff sim
+signoff/cupll.toml model --corner CORNER`` on commit 5753c6f (P = 560, two workers). The case of
+each extreme is given as N, band and code, and the CPU minutes are those that the bench prints.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 19 19 16 14 8 8
+   :widths: 16 14 14 10 14 14 14 12 8
 
    * - Corner
      - bw_min_mhz
      - bw_max_mhz
+     - 3 sigma
+     - bw_min_3sigma_mhz
+     - bw_max_3sigma_mhz
      - pm_min_deg
      - lock_us
-     - Pairs
      - CPU (min)
    * - tt_0v70_25c
-     - 6.721 (11, 2, 1)
-     - 7.685 (15, 0, 1)
-     - 62.60 (11, 2, 1)
-     - 2.842 (N = 15)
-     - 20
-     - 3.26
+     - 7.160 (13, 2, 3)
+     - 8.315 (9, 2, 1)
+     - 12.3%
+     - 6.324
+     - 9.385
+     - 63.07
+     - 2.714 (N = 15)
+     - 4.30
    * - ss_0v665_125c
-     - 6.335 (14, 1, 6)
-     - 7.485 (13, 0, 4)
-     - 64.59 (14, 1, 6)
+     - 6.854 (14, 1, 7)
+     - 7.592 (9, 2, 5)
+     - 11.8%
+     - 6.053
+     - 8.550
+     - 64.91
      - 2.978 (N = 12)
-     - 14
-     - 3.22
+     - 3.73
    * - ff_0v735_m40c
-     - 6.855 (10, 6, 2)
+     - 7.286 (12, 4, 2)
      - 8.553 (10, 3, 0)
-     - 58.89 (10, 6, 2)
+     - 12.7%
+     - 6.476
+     - 9.604
+     - 59.65
      - 3.122 (N = 8)
-     - 27
-     - 3.82
+     - 5.05
 
-Every row holds at every corner against 5.6 to 10.4 MHz, 55 deg and 5 us. The count difference of
-the accepted pairs runs from 54 to 85 at tt, 43 to 60 at ss and 58 to 99 at ff. At ff three pairs
-(N = 8, 10 and 12, each locked within 3 mV of v_lo) read D = 97 to 99 and take code 0 clamped, which
-gives the greatest bandwidth of 8.55 MHz. The ring runs take half of the CPU, and the three cold
-starts about a quarter. At ff each slow-band run aborts at 6 ps and is repeated at 4 ps.
+Every row holds at every corner against 5.6 to 10.4 MHz, 55 deg and 5 us. The bench takes 20, 14
+and 27 pairs at tt, ss and ff, and the count difference of the accepted pairs runs from 54 to 85
+at tt, 43 to 60 at ss and 58 to 99 at ff. The 3-sigma extremes fall on the same pairs as the
+nominal ones. The seed runs of the pump take 0.74, 0.52 and 0.79 CPU minutes, the ring runs about
+half of the rest, and the three cold starts about a quarter. At ff each slow-band run aborts at
+6 ps and is repeated at 4 ps.
+
+The spread of D over every bracketing band (43 to 99) is wider than the code's range of 6 to 13
+units, so both ends of the bandwidth sit at an end of the code. The least bandwidth is the ss case
+at code 7 (D = 43, P / D = 13.02) and the greatest the ff case at code 0 (D = 99, P / D = 5.66),
+and no code is clamped.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +297,33 @@ starts about a quarter. At ff each slow-band run aborts at 6 ps and is repeated 
      - 25.9 ps
      - 57.0 ps
 
+Choosing P
+----------
+
+The product P of the code rule is chosen on the three corners of the model bench. The block runs
+do not depend on P, so the loop function can judge every candidate from one set of runs. Run the
+bench at each corner into its own folder, and then the loop function on the three runs::
+
+   for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do
+       signoff sim signoff/cupll.toml model --corner $corner --out build/model_runs/$corner
+   done
+   python3 -m cupll.loopgain build/model_runs/*/spec/model --model --write-product
+
+For every P from 300 to 1000 the command codes each accepted pair as ``ctrl_pumpcal`` does and
+takes the least bandwidth with I_cp at 1 - 3 sigma and the greatest at 1 + 3 sigma, at each corner.
+It keeps the P whose nearer limit lies farthest away, as a ratio, over both ends and the three
+corners, among those that leave 55 deg of margin. Products that give the same codes tie, and the
+middle one of the tied products is kept. The command writes P and its 3-sigma bandwidths into
+``cupll/calibration.py`` and takes about 4 s of CPU. Then set the ``Product`` parameter of
+``rtl/ctrl_pumpcal.sv`` to the same value, because ``tests/test_rtl_calibration.py`` compares the
+RTL with the calibration function.
+
+On the runs above, every P from 550 to 569 gives the widest margin, and the command keeps 560.
+The 3-sigma bandwidths then run from 6.053 MHz (ss, 8.1% above 5.6 MHz) to 9.604 MHz (ff, 7.7%
+under 10.4 MHz). P = 526, which centred the unit count on the ring bench's count differences, gives
+6.335 to 8.553 MHz nominal and 5.614 to 9.604 MHz at 3 sigma on the same runs (``--product 526``
+prints it beside the chosen P), so its ss case at code 6 lay 0.2% above the limit.
+
 Planted fault
 -------------
 
@@ -267,8 +334,7 @@ codes while every loop runs with three units less, and ``bandwidth_low`` must fa
 The fault was applied to a copy of the tree of commit cd558e7 and the bench run there at each corner
 with ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml model --corner CORNER`` (model with
 transistor-measured blocks). Without the patch that tree gave the same bandwidths and margins as
-the results above, and the later commits change neither the block runs nor the pump calibration
-logic.
+the bench gave on commit 6d4a3fa with P = 526.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +356,12 @@ logic.
      - 4.102, missed
      - 49.23, missed
      - 3.29
+
+With P = 560 the fault was applied to a copy of the tree of commit 5753c6f and the bench run there
+at tt with ``signoff sim signoff/cupll.toml model --corner tt_0v70_25c``. It gave bw_min_mhz 4.516
+and bw_min_3sigma_mhz 3.819, both missed, while pm_min_deg (57.53) and lock_us (3.234) held, in
+4.40 CPU minutes. The higher P gives each pair more coded units, so the three lost units take a
+smaller share than with P = 526.
 
 Tests
 -----
