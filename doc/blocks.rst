@@ -377,7 +377,7 @@ tests/test_chargepump.py -k "test_power and 7"`` (1.0 CPU minute).
 
 The pump current after calibration is taken over the 20 fixed seeds of the mismatch module, with
 15 mV sigma on every transistor of the bias block, the pump and the preset
-(``tests/cases/chargepump_mismatch.sp``, in the same test file). Each seed gives the down current at
+(``benches/chargepump_mismatch.sp``, which the model bench runs as well). Each seed gives the down current at
 vctrl = 0.31 V and v_hi - v_lo, and I_cp after calibration is their ratio, normalised to its mean
 over the seeds. The bandwidth rows put I_cp at 3 sigma, sigma at its 95% upper bound, into the
 loop function at the N = 15 operating point of tt (band 1, code 3, K_VCO 23.2 GHz/V), so they are
@@ -497,21 +497,91 @@ every corner, and the added instances are BSIM-CMG devices, at about 1.2 us per 
      - 14.5%
      - 25
      - yes
+   * - 5, the design of commit 5753c6f, with the rebuilt bias block
+     - 3.00%
+     - 12.3%
+     - 0
+     - yes
+   * - 6, preset mirror units at twice the fins (4 and 64) with 183 mV of degeneration
+     - 2.92%
+     - 12.0%
+     - 0
+     - no, 0.1 points at 3 sigma for twice the mirror's fins
+   * - 7, down halves, sinks and down diode at l = 80 nm
+     - 2.92%
+     - 12.0%
+     - 0
+     - no, v_hi - v_lo fell 0.8% (tt) and 1.5% (ss)
+   * - 8, 32 preset input units of one fin at half the current
+     - 5.02%
+     - 20.6%
+     - 16
+     - no, the seeds drew other offsets and the figure rose
+
+Row 5 is ``test_calibrated_current_mismatch`` on commit 5753c6f (``python3 -m pytest -q -rA -s
+tests/test_chargepump.py -k calibrated_current``, 0.9 CPU minutes). The bias block was rebuilt
+after commit 7ee9e69 and holds other devices, so the seeds draw other offsets there, and the
+figure moved from 14.5% to 12.3% without a change in the pump or the preset. Attempts 6 to 8 were
+run on copies of the schematics of commit 5753c6f with the same deck and were not committed.
+Attempts 6 and 7 keep every instance in its place, so each seed draws the same offsets as row 5
+and the difference is the attempt's own. Attempt 6 keeps v_lo, v_hi and v_hi - v_lo within 0.2%
+at every corner and attempt 8 within 0.01%, while attempt 7 misses the 0.3% bound.
+
+The gain of each attempt is clearer from the change of the calibrated current for a 15 mV offset
+on every unit of one group (nominal deck at tt, schematic). Summed over the groups as one over the
+unit count, these give the sigma of the design without the sampling spread of 20 seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - 15 mV on every unit of
+     - Commit 5753c6f
+     - Attempt 6
+     - Attempt 7
+   * - preset input units
+     - +7.50%
+     - +6.43%
+     - +7.50%
+   * - preset top units
+     - -6.80%
+     - -5.94%
+     - -6.80%
+   * - sink units and down diode
+     - -9.25%
+     - -9.25%
+     - -8.89%
+   * - down units
+     - +9.40%
+     - +9.40%
+     - +9.04%
+   * - sigma at code 3, summed (estimate)
+     - 3.78%
+     - 3.58%
+     - 3.70%
+
+The units sit near weak inversion, so their current error follows the offset over the source drop
+plus 40 to 60 mV, and neither more fins nor a longer channel changes it much. Attempt 6 takes
+5% off sigma, and more fins would take more, but the input's gate then moves with temperature and
+``ib_pre`` leaves the sinks' operating point (attempt 6 with 8 fins moved v_hi - v_lo by 1.1% at
+ss). Attempt 8 halves the variance of the input group (3.54% summed) but adds 16 instances, and
+the 20-seed figure of record rose by chance. The cheap ways are therefore spent, and the model
+bench now judges the bandwidth with the pump current 3 sigma off at each corner (see the model
+bench guide).
 
 The bandwidth budget allows the pump current after calibration 5% at 3 sigma, and the pump misses
 it (``test_calibrated_current_budget``, a listed miss). The 18 down halves of code 3, the 24 sink
 units and the preset's 16 and 20 mirror units each carry 15 mV of offset whatever their size, and
 degeneration can no longer grow where the down units keep their headroom at vctrl = 0.22 V.
-Meeting the budget would take about 8 times as many units in every group (estimate, with sigma
-falling as one over the square root of the count). At the lowest nominal bandwidth that
-``python3 -m cupll.loopgain build/ring/*/spec/ring`` gives on commit 7ee9e69 (6.82 MHz at ss,
-N = 15), 14.5% less current leaves about 5.9 MHz against the 5.6 MHz limit (estimate, scaled from
-the tt point).
+Meeting the budget would take about 6 times as many units in every group (estimate, with sigma
+falling as one over the square root of the count). With P = 560 the model bench gives 6.053 MHz
+at ss and 9.604 MHz at ff with the current 3 sigma off, against 5.6 and 10.4 MHz.
 
-Note that D now spreads with the pump current (10.8% sigma at tt), and the code range must absorb
-it. At the extreme cases the rule's unit count sits 16% (ff, N = 13 and 15) and 14% (ss, N = 15)
-inside the ends of 6 to 13, so a die about one sigma out clamps there and keeps the rest of its
-spread.
+Note that D spreads with the pump current (12.4% sigma at tt on commit 5753c6f), and the code range
+must absorb it. Over every bracketing band of the model bench, the least bandwidth (ss, D = 43)
+already takes code 7 and the greatest (ff, D = 99) code 0, at P / D of 13.02 and 5.66. A die whose
+D lies 4% beyond either case clamps there and keeps the rest of its raw current spread (13.6% sigma
+at tt), which the 3-sigma rows do not see, because they hold the code.
 
 A one-sided up pulse lets the dummy node sag by up to 30 mV, and the servo moves the up current
 while the pulse lasts. In lock both sources switch together for the reset pulse, so the dummy node
@@ -568,12 +638,13 @@ range, and the loop delay is half a reference period (2 ns). The PFD and the pum
    python3 -m cupll.loopgain build/ring/*/spec/ring
 
 The command prints the table below, the worst cases, the unit count P / D that the rule aims at,
-the product P that centres it in 6 to 13, and the factor on I_unit that centres the bandwidths on
-7.63 MHz (the geometric mean of 5.6 and 10.4 MHz). It exits with 1 when a row is out of limits or
+the product P that would centre it in 6 to 13, and the factor on I_unit that centres the bandwidths
+on 7.63 MHz (the geometric mean of 5.6 and 10.4 MHz). It exits with 1 when a row is out of limits or
 clamped. It takes about 3 s of CPU, so you can rerun it whenever the ring bench or the V-to-I
-changes. With ``--write-product`` it also writes the centred P into ``cupll/calibration.py`` (see
-Recentring P in the controller guide). Copy a new I_unit into ``PUMP_UNIT`` of
-``cupll/loopgain.py``.
+changes. The P of the code rule is not written from ring runs. It is chosen with ``--model`` on
+the model bench runs of the three corners, for the widest margin to both bandwidth limits with the
+pump current 3 sigma off (see Choosing P in the model bench guide). Copy a new I_unit into
+``PUMP_UNIT`` of ``cupll/loopgain.py``.
 
 The ring bench takes v_lo and v_hi from the preset, so the counts are those that the controller
 will see. The option ``--range-follows-pump`` is kept for ring runs made with another lock range. It

@@ -683,7 +683,8 @@ RTL files
    * - ``rtl/ctrl_sync.sv``, ``rtl/ctrl_reset_sync.sv``
      - two-flop synchroniser and reset synchroniser
 
-The pump rule holds P = 526 as a parameter of ``ctrl_pumpcal``, the value in
+The pump rule holds P = 560 as a parameter of ``ctrl_pumpcal``, the value that ``python3 -m
+cupll.loopgain MODEL --model --write-product`` chose on the model bench runs and wrote into
 ``cupll/calibration.py``. When you recentre P, set the parameter too, because
 ``tests/test_rtl_calibration.py`` compares the RTL with the calibration function and fails until
 they agree.

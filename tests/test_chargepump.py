@@ -295,8 +295,8 @@ OPERATING_KVCO = 23.2e9
 MISMATCH_WORKERS = 2
 
 # Limits on 3 sigma of the calibrated current, sigma at its 95% upper bound. The design gives about
-# 15%, against the 5% of the bandwidth budget. The lowest nominal bandwidth (6.82 MHz, ss, N = 15)
-# reaches 5.6 MHz at about 0.81 times the current.
+# 12%, against the 5% of the bandwidth budget. The model bench judges the bandwidth with its own
+# 3-sigma figure at each corner.
 CALIBRATED_LIMIT = 0.18
 CALIBRATED_BUDGET = 0.05
 
@@ -432,7 +432,7 @@ def test_calibrated_current_mismatch(tmp_path):
 
 
 BUDGET_MISS = pytest.mark.xfail(
-    strict=True, reason="3 sigma of the calibrated pump current is about 15% against the 5% budget line: the "
+    strict=True, reason="3 sigma of the calibrated pump current is about 12% against the 5% budget line: the "
     "18 down halves of code 3, the 24 preset sink units and the preset's 36 mirror units each carry 15 mV")
 
 
