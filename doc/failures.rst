@@ -191,6 +191,23 @@ Preset string 2% low from the pump's sink
    78.9 mV at tt, because the preset's input sits about 70 mV under the down diode. 140 kohm brings
    it back within 0.6% at every corner.
 
+Preset step moved by longer down devices
+   Down halves, sinks and the down diode at l = 80 nm in place of 40 nm took only 3% off the
+   calibrated spread and lowered v_hi - v_lo by 0.8% (tt) and 1.5% (ss), past the 0.3% bound. The
+   devices stay at 40 nm.
+
+Preset step moved by a wider mirror
+   Preset mirror units at four times the fins with 190 mV of degeneration still let ``ib_pre`` rise
+   13 mV at tt and 32 mV at ss, because the gate falls further at 125 C, and the sinks' higher drain
+   voltage raised v_hi - v_lo by 1.1% at ss. At twice the fins and 183 mV the shift stays within
+   0.2%, but the gain is 5% of sigma, so the mirror is unchanged.
+
+Seed figure that follows the instance count
+   32 preset input units of one fin at half the current should have taken sigma from 3.78 to 3.54%
+   (summed from each group's response to a 15 mV offset), but the 20-seed figure rose from 3.00 to
+   5.02%. The 16 new instances shift the draws of every later device, so the seeds compare other
+   dies. Attempts that add instances are now judged by each group's response as well.
+
 Oscillator
 ----------
 
@@ -581,6 +598,13 @@ Lock range twice the sizing
    so v_hi - v_lo is 8k * ib (78.9 mV at tt), and the calibration, divider and loop settling
    benches take the preset's levels as the ring bench does.
 
+Code rule centred low for the 3-sigma pump
+   P = 526 centred the unit count in 6 to 13 on the ring bench's count differences, which put the
+   model bench's bandwidths at 6.34 (ss) to 8.55 MHz (ff), near 7.4 MHz. With the calibrated pump
+   current 3 sigma low (11.8% at ss) the ss case fell to 5.61 MHz against 5.6. P is now chosen on
+   the model bench runs for the widest margin to both limits at 3 sigma, and 560 leaves 6.05 to
+   9.60 MHz.
+
 Loop bench
 ----------
 
@@ -754,3 +778,10 @@ Aborts at long steps
    Ring runs at an 8 ps limit stopped with "timestep too small" in two of four trials, at the
    start from the kick or at a vtune step, and at ff, -40 C a 6 ps limit stopped at the start. The
    slow bands run at 6 ps, and an aborted run is repeated at two thirds of its step.
+
+3-sigma figure apart from the pump test's
+   The bench's seed runs gave 12.2% at 3 sigma for code 3 at tt, and the pump test on the same
+   commit 12.3%. Both are 20-seed estimates of the same design, but signoff's netlist holds the
+   blocks in another order, so each seed draws other offsets, and with the rebuilt bias block the
+   test's own figure had already moved from 14.5%. The bench prints its own figure and takes no
+   number from the test.
