@@ -416,17 +416,17 @@ the same kind as R1, so v_hi - v_lo follows I_unit * R1 on every die and holding
 constant P holds I_cp * K_VCO * R1 / N at its design value for every band, N and corner. The
 controller needs no knowledge of ib or res_scale.
 
-P scales with the window (P at 128 cycles is half of P at 256) and is centred on the spread of D.
-Over N = 8 to 15 and the three corners of the ring runs of commit f4d8749, the band that the
-calibration keeps has D from 46 to 77, so
+P scales with the window (P at 128 cycles is half of P at 256). It is chosen on the model bench
+runs of the three corners, as the product that leaves the widest margin to both bandwidth rows with
+the calibrated pump current 3 sigma off (the Choosing P section of the model guide). On the runs
+of commit 5753c6f that is
 
-P = sqrt(6 * 13 * 46 * 77) = 526,
+P = 560,
 
-which puts the unit count P / D at 6.83 to 11.43, 14% inside each end of 6 to 13. The
-code is the number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count
-6 + code nearest P / D, with halves rounded up, using only constants and one comparison per code.
-The logic can hold the seven thresholds floor(2 * P / (2k + 13)), which are 80, 70, 61, 55, 50, 45
-and 42:
+which gives 6.05 to 9.60 MHz with the pump current 3 sigma low and high (model). The code is the
+number of k from 0 to 6 for which (2k + 13) * D <= 2 * P. This picks the unit count 6 + code
+nearest P / D, with halves rounded up, using only constants and one comparison per code. The logic
+can hold the seven thresholds floor(2 * P / (2k + 13)), which are 86, 74, 65, 58, 53, 48 and 44:
 
 .. list-table::
    :header-rows: 1
@@ -434,55 +434,53 @@ and 42:
    * - D
      - code
      - P / D
-   * - 81 and above
+   * - 87 and above
      - 0
-     - 6.49 and below, clamped from D = 96 (P / D under 5.5)
-   * - 71 to 80
+     - 6.44 and below, clamped from D = 102 (P / D under 5.5)
+   * - 75 to 86
      - 1
-     - 6.58 to 7.41
-   * - 62 to 70
+     - 6.51 to 7.47
+   * - 66 to 74
      - 2
-     - 7.51 to 8.48
-   * - 56 to 61
+     - 7.57 to 8.48
+   * - 59 to 65
      - 3
-     - 8.62 to 9.39
-   * - 51 to 55
+     - 8.62 to 9.49
+   * - 54 to 58
      - 4
-     - 9.56 to 10.31
-   * - 46 to 50
+     - 9.66 to 10.37
+   * - 49 to 53
      - 5
-     - 10.52 to 11.43
-   * - 43 to 45
+     - 10.57 to 11.43
+   * - 45 to 48
      - 6
-     - 11.69 to 12.23
-   * - 42 and below
+     - 11.67 to 12.44
+   * - 44 and below
      - 7
-     - 12.52 and above, clamped from D = 38 down (P / D of 13.5 or more)
+     - 12.73 and above, clamped from D = 41 down (P / D of 13.66 or more)
 
-Between D = 39 and 95 the product (6 + code) * D stays within 8.4% of P, and over the recorded
-spread of 46 to 77 within 6.5%. Outside it the code stops at 0 or 7 and the calibration flags the
-clamp.
+Over the accepted pairs of those runs D runs from 43 to 99, and the product (6 + code) * D stays
+within 7.5% of P. Note that this spread is wider than the unit range of 6 to 13, so the lowest
+bandwidth (ss) already takes code 7 and the highest (ff) code 0. A die whose D lies a few percent
+beyond those cases clamps, the calibration flags it, and its pump current keeps its raw spread.
 
 Recentring P
 ~~~~~~~~~~~~
 
 P must be recomputed whenever the loop filter, the pump unit or the lock range changes. Run the
-ring bench at the three corners, each into its own folder, and then the loop function on the
+model bench at the three corners, each into its own folder, and then the loop function on the
 three runs::
 
    for corner in tt_0v70_25c ss_0v665_125c ff_0v735_m40c; do
-       CUPLL_WORKERS=2 signoff sim signoff/cupll.toml ring --corner $corner --out build/ring/$corner
+       signoff sim signoff/cupll.toml model --corner $corner --out build/model_runs/$corner
    done
-   python3 -m cupll.loopgain build/ring/*/spec/ring --write-product
+   python3 -m cupll.loopgain build/model_runs/*/spec/model --model --write-product
 
 Each ``signoff sim`` empties its output folder, so the three corners must not share one. The last
-command centres P on the new spread of D, writes it and that spread into ``cupll/calibration.py``,
-and prints the table of every N and corner with the new P, the start table and the figures below.
-It takes about 3 s of CPU. Then copy the start table into ``START_BAND`` if it has changed, and the
-thresholds and figures into this page. ``tests/test_calibration.py`` checks P against the spread
-that is written beside it. The ring bench takes v_lo and v_hi from the preset, and the loop function
-reads each band at v_mid from the bench's tuning curves, so its counts are those that the
-controller will see.
+command writes P and its 3-sigma bandwidths into ``cupll/calibration.py`` and takes about 4 s of
+CPU. Then set the ``Product`` parameter of ``rtl/ctrl_pumpcal.sv`` to the same value, and copy the
+thresholds into this page. The start table is still printed by ``python3 -m cupll.loopgain`` on
+the ring bench runs (``build/ring/*/spec/ring``). Copy it into ``START_BAND`` if it has changed.
 
 Results
 ~~~~~~~
@@ -492,7 +490,8 @@ preset string is fed from the pump's unit chain (``CUPLL_WORKERS=2 signoff sim s
 ring --corner CORNER --out build/ring/CORNER``, 13.4, 13.9 and 17.9 CPU minutes at tt, ss and ff),
 gives the figures below with P = 528. The same runs centre P on 528 again, as the runs of commit
 4f0340a did before the string was moved. All are estimates from the loop function with the ring's
-measured gains.
+measured gains. They predate P = 560, whose figures at every corner are those of the
+model bench (the Results section of the model guide).
 
 .. list-table::
    :header-rows: 1
