@@ -83,14 +83,22 @@ Noff_drive drive en vdd vdd pmos_lvt l=20n nfin=2 $ followers and their swing co
 Noff_core core en vdd vdd pmos_lvt l=20n nfin=2 $ core devices and their copies off despite the followers' leakage at 125 C
 
 * filter bypass timer
-* The swing filter holds its node for tens of microseconds, so it is bypassed while en is low and
-* for about 100 ns after en rises (80 to 130 ns over the corners), and the node starts from the
-* settled swing.
-Rtimer en timer {1.5meg*res_scale}
-Ctimer timer vss {100f*cap_scale}
+* The swing filter holds its node for tens of microseconds, so it is bypassed while en is low, while
+* the core is off and while the supply rises, and for about 200 ns after all three end, by which
+* time the swing node has settled.
+Rtimer en timer {3meg*res_scale} $ with Ctimer, 300 ns
+Ctimer timer vss {100f*cap_scale} $ with Rtimer, 300 ns
 Ntimer_reset timer enb vss vss nmos_lvt l=20n nfin=1 $ restarts the timer at once
+Ntimer_start timer sense vss vss nmos_lvt l=20n nfin=1 $ holds the timer while the kick is on
+Ntimer_rise timer rise vss vss nmos_lvt l=20n nfin=1 $ holds the timer while rise is above about 0.2 V
 Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
+
+* supply rise detector
+* rise carries Crise times the supply's slope into Rrise, so it stays above the timer's hold level for
+* ramps faster than about 40 mV/us and decays within 10 us once the supply stops.
+Crise vdd rise {1p*cap_scale}
+Rrise rise vss {8meg*res_scale}
 
 * outputs, 8 units of 1.25 uA each
 * Each unit is a mirror unit, and ib_cp still sinks 95% of ib_vtoi at 0.2 V at ss.
@@ -139,6 +147,7 @@ Cw_nbias nbias vss {wire_cap}
 Cw_sense sense vss {wire_cap}
 Cw_suen suen vss {wire_cap}
 Cw_timer timer vss {wire_cap}
+Cw_rise rise vss {wire_cap}
 Cw_bypass bypass vss {wire_cap}
 Cw_swing swing vss {wire_cap}
 Cw_ib_vtoi ib_vtoi vss {wire_cap}

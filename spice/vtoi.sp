@@ -56,14 +56,24 @@ Nfloor_s vtail flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, 80 uA in each tail,
 Npre deg flf vss vss nmos_lvt l=40n nfin=256 $ 640 uA, sized with the floor for a straight tuning curve
 
 * bypass timer
-* alive goes high as soon as ib flows, and timer follows it with a 200 ns time constant, so a restart
-* of the bias block bypasses the filter again.
+* alive goes high as soon as ib flows, and idle clears the timer while it is low. The timer charges
+* from vdd, not from alive, because loading alive closed a latch through idle that held the timer low
+* (no operating point at ff). A rise detector holds the timer while the supply ramps, so the filter
+* is bypassed until the supply has stopped and then for about 150 ns.
 Nalive alive ib vdd vdd pmos_lvt l=40n nfin=1 $ about 5 uA into Ralive while ib flows
-Ralive alive vss {200k*res_scale} $ pulls alive low within a few ns once ib stops
-Rtimer alive timer {200k*res_scale} $ with Ctimer, 200 ns
+Ralive alive vss {200k*res_scale} $ pulls alive under half the supply within 20 ns once ib stops
+Nidle_p idle alive vdd vdd pmos_lvt l=20n nfin=1 $ logic only
+Nidle_n idle alive vss vss nmos_lvt l=20n nfin=1 $ logic only
+Rtimer vdd timer {200k*res_scale} $ with Ctimer, 200 ns
 Ctimer timer vss {1p*cap_scale} $ with Rtimer, 200 ns
+Ntimer_reset timer idle vss vss nmos_lvt l=20n nfin=1 $ clears the timer once ib stops
+Ntimer_rise timer rise vss vss nmos_lvt l=20n nfin=4 $ against Rtimer's 15 times larger pull-up current than in the bias block
 Nby_p bypass timer vdd vdd pmos_lvt l=20n nfin=1 $ logic only
 Nby_n bypass timer vss vss nmos_lvt l=20n nfin=1 $ logic only
+
+* supply rise detector
+Crise vdd rise {1p*cap_scale} $ as in the bias block
+Rrise rise vss {8meg*res_scale} $ as in the bias block
 
 * replica stage at full scale
 * The tail, the on side and its loads are the ring's own units, so the ratio of every ring tail
@@ -117,7 +127,9 @@ Cw_vtail vtail vss {wire_cap}
 Cw_fl fl vss {wire_cap}
 Cw_flf flf vss {wire_cap}
 Cw_alive alive vss {wire_cap}
+Cw_idle idle vss {wire_cap}
 Cw_timer timer vss {wire_cap}
+Cw_rise rise vss {wire_cap}
 Cw_bypass bypass vss {wire_cap}
 Cw_ib ib vss {wire_cap}
 Cw_rs rs vss {wire_cap}

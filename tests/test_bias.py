@@ -45,6 +45,16 @@ ENABLE_LOW = 150e-9
 ENABLE_HIGH = 250e-9
 STOP = 400e-9
 AVERAGE_SPAN = 1e-9
+RAMP_SUPPLY = "PWL(0 0 10n {vdd})"
+RAMP_ENABLE = "PWL(0 0 10n {vdd} 150n {vdd} 150.02n 0 250n 0 250.02n {vdd})"
+RAMP_ANALYSIS = ".tran 20p 400n 0 200p"
+
+# With the supply up, en rises late and the swing filter's bypass opens about 200 ns later.
+LATE_ENABLE_RISE = 50e-9
+LATE_STOP = 700e-9
+LATE_ENABLE = "PWL(0 0 50n 0 50.02n {vdd})"
+LATE_ANALYSIS = ".tran 20p 700n 0 1n"
+BYPASS_SHARE = 0.1
 
 
 def window_mean(t, values, start, stop):
@@ -131,8 +141,9 @@ def test_settle_time_known_exponential():
 def test_bias_startup(corner, tmp_path):
     vdd = CORNERS[corner]["vdd"]
     print(f"\n{corner}: running the start-up deck")
-    log, raw = ngspice.run(corner_deck(corner), tmp_path, "bias_startup", timeout_minutes=2)
-    names = ["i(vs_vtoi)", "i(vs_cp)", "vswing", "v(x1.swing)", "i(vdd)"]
+    deck = corner_deck(corner, supply=RAMP_SUPPLY, enable=RAMP_ENABLE, analysis=RAMP_ANALYSIS)
+    log, raw = ngspice.run(deck, tmp_path, "bias_startup", timeout_minutes=2)
+    names = ["i(vs_vtoi)", "i(vs_cp)", "vswing", "v(x1.swing)", "i(vdd)", "v(x1.bypass)"]
     wave = measure.read_raw(raw, names)
     t = wave["time"]
 
@@ -145,9 +156,9 @@ def test_bias_startup(corner, tmp_path):
     print(f"{corner}: ib_vtoi {ib_vtoi * 1e6:.2f} uA, "
           f"ib_cp at 0.2 V {ib_cp * 1e6:.2f} uA, vswing {vswing:.3f} V, power {power * 1e6:.1f} uW")
 
-    # Compare the held vswing with its unfiltered source at the end
-    held = wave["vswing"][-1] / wave["v(x1.swing)"][-1] - 1
-    print(f"{corner}: vswing held {100 * held:+.3f}% from its source")
+    # Check that the supply step still holds the bypass closed at the end
+    bypass = wave["v(x1.bypass)"][-1] / vdd
+    print(f"{corner}: bypass gate at {100 * bypass:.1f}% of the supply {STOP * 1e9:.0f} ns after the supply step")
 
     # Time the start from 0 V and the restart after the enable
     starts = []
@@ -173,6 +184,34 @@ def test_bias_startup(corner, tmp_path):
     assert power < POWER_LIMIT
     assert off_current < OFF_CURRENT
     assert abs(off_vswing) < OFF_VSWING
+    assert bypass > 1 - BYPASS_SHARE
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_bias_late_enable(corner, tmp_path):
+    vdd = CORNERS[corner]["vdd"]
+    print(f"\n{corner}: running the start-up deck with the supply up and en rising at "
+          f"{LATE_ENABLE_RISE * 1e9:.0f} ns")
+    deck = corner_deck(corner, supply="{vdd}", enable=LATE_ENABLE, analysis=LATE_ANALYSIS)
+    log, raw = ngspice.run(deck, tmp_path, "bias_late", timeout_minutes=2)
+    wave = measure.read_raw(raw, ["vswing", "v(x1.swing)", "v(x1.bypass)"])
+    t = wave["time"]
+
+    # Time the start and find the opening of the bypass
+    source = window_mean(t, wave["v(x1.swing)"], LATE_STOP - 40e-9, LATE_STOP - 5e-9)
+    grid, mean = moving_mean(t, wave["vswing"], AVERAGE_SPAN)
+    start = settle_time(grid, mean, source, SETTLE_BAND, LATE_ENABLE_RISE, LATE_STOP)
+    opened = measure.crossings(t, wave["v(x1.bypass)"], vdd / 2, "fall")
+    opened = opened[opened > LATE_ENABLE_RISE]
+
+    # Compare the held vswing with its unfiltered source at the end
+    held = wave["vswing"][-1] / wave["v(x1.swing)"][-1] - 1
+    print(f"{corner}: start {start * 1e9:.1f} ns, bypass opens "
+          f"{(opened[0] - LATE_ENABLE_RISE) * 1e9 if opened.size else float('nan'):.0f} ns after en, "
+          f"vswing held {100 * held:+.3f}% from its source")
+    assert start < START_LIMIT
+    assert opened.size == 1
+    assert wave["v(x1.bypass)"][-1] < BYPASS_SHARE * vdd
     assert abs(held) < HOLD_ERROR
 
 
@@ -251,10 +290,11 @@ def vtoi_startup_decks(corner):
     first, second = TAIL_ENABLES
     enable = (f"PWL(0 0 {first:.4g} 0 {first + 20e-12:.6g} {{vdd}} {TAIL_DISABLE:.4g} {{vdd}} "
               f"{TAIL_DISABLE + 20e-12:.6g} 0 {second:.4g} 0 {second + 20e-12:.6g} {{vdd}})")
-    transient = corner_deck(corner, "vtoi_startup", supply="PWL(0 0 10n {vdd})", enable=enable,
-                            analysis=f".tran 0.2n {TAIL_STOP:.4g} 0 1n")
     # Start vtail near its level, because gmin and source stepping find no operating point at ff
-    # from 0 V with the degenerated diode and the full-scale replica
+    # from 0 V with the degenerated diode and the full-scale replica. The supply is up from the start,
+    # because a supply step holds the filter bypass closed for microseconds.
+    transient = corner_deck(corner, "vtoi_startup", supply="{vdd}", enable=enable,
+                            analysis=f".nodeset v(vtail)=0.38\n.tran 0.2n {TAIL_STOP:.4g} 0 1n")
     settled = corner_deck(corner, "vtoi_startup", supply="{vdd}", enable="{vdd}",
                           analysis=".nodeset v(vtail)=0.38\n"
                                    ".control\nop\nlet tail_dc = i(vtail_sense)\nprint tail_dc\nquit\n.endc")

@@ -7,11 +7,8 @@
 * step control sees the fast edges; with the defaults ff at -40 C aborts on the enable edge.
 .options method=trap chgtol=1e-16 reltol=1e-4
 
-* supply ramp from 0 V
-Vdd vdd 0 PWL(0 0 10n {vdd})
-
-* enable follows the supply, drops at 150 ns, returns at 250 ns
-Ven en_drive 0 PWL(0 0 10n {vdd} 150n {vdd} 150.02n 0 250n 0 250.02n {vdd})
+Vdd vdd 0 $supply
+Ven en_drive 0 $enable
 
 * drive the enable through two inverters
 Ndrive1_p en_mid en_drive vdd vdd pmos_lvt l=20n nfin=2
@@ -30,7 +27,7 @@ Cw_ib_cp ib_cp 0 {4*wire_cap}
 Cw_vswing vswing 0 {4*wire_cap}
 
 * consumer diodes on their own supply
-Vload vload 0 PWL(0 0 10n {vdd})
+Vload vload 0 $supply
 Vs_vtoi load_vtoi ib_vtoi 0
 Nd_vtoi load_vtoi load_vtoi vload vload pmos_lvt l=40n nfin=2
 
@@ -41,5 +38,5 @@ Vlow low_cp 0 0.2
 * vswing drives gates only
 Ng_swing 0 vswing 0 0 nmos_lvt l=20n nfin=4
 
-.tran 20p 400n 0 200p
+$analysis
 .end
