@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux model-bench logic signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic signoff pending clean
 
 all: model
 
@@ -44,7 +44,7 @@ lock-plot:
 lock-full:
 	signoff sim $(CONFIG) loop_full --corner tt_0v70_25c
 
-ring divider loop vtoi_noise mux:
+ring divider loop vtoi_noise mux startup:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # model bench, named apart from the oscillator build
