@@ -70,10 +70,10 @@ failures).
 
 A detector on the mirror's diode node pulls the followers' gates down through a weak kick (l = 200 nm)
 while the core is off. With ``en`` low, the followers' gates and ``core`` are clamped to vdd and
-the mirror to vss. The swing filter (4 Mohm * res_scale, 7.5 pF * cap_scale) is bypassed while
-``en`` is low and for about 100 ns after it rises, so vswing starts from the settled swing. Its
-pole at 5.3 kHz keeps the filter resistor's own noise at vswing under 1.5 nV/sqrt(Hz) from 1 to
-10 MHz. The block holds 69 transistor instances.
+the mirror to vss. The swing filter (4 Mohm * res_scale, 7.5 pF * cap_scale) is bypassed during
+start-up, so vswing starts from the settled swing (see Start-up below). Its pole at 5.3 kHz keeps
+the filter resistor's own noise at vswing under 1.5 nV/sqrt(Hz) from 1 to 10 MHz. The block holds
+71 transistor instances.
 
 Figures from ``python3 -m pytest -q -s -p no:xdist tests/test_bias.py`` on commit 5a2acc7
 (schematic, 0.7 CPU minutes). The start-up deck loads ``ib_vtoi`` with a PMOS diode, holds
@@ -156,6 +156,74 @@ units against the mirror's twelve give about 4.3% on their own, and the 1x devic
 1x side add about 3%. More units would exceed the block's instance count, which every transient
 pays for. The ratio of vswing to ib, which sets the ring's frequency, spreads less, because the
 core's own offsets cancel in it.
+
+Start-up
+~~~~~~~~
+
+The swing filter of the bias block (30 us) and the fixed-current filter of the V-to-I (40 us) hold
+their nodes far longer than any state of the controller, so each is shorted by an NMOS switch until
+its input has settled. The switch opens on a timer that is held at zero by any of three conditions:
+
+* ``en`` low (bias block) or no ``ib`` flowing (V-to-I, through ``alive`` and the inverter ``idle``)
+* the start-up kick still on (bias block, node ``sense``), so the core runs before the timer starts
+* the supply still rising, detected by ``rise``
+
+The rise detector is 1 pF * cap_scale from vdd into 8 Mohm * res_scale, so ``rise`` carries the
+supply's slope times 8 us. It holds the timer for ramps faster than about 40 mV/us and decays within
+about 10 us once the supply stops. Once all three conditions clear, the timer opens the switch
+about 150 ns later (300 ns of RC in the bias block, 200 ns in the V-to-I). While the switch is on,
+vswing and the fixed-current gate (``flf``) follow their sources directly, so a bypass that lasts
+longer than needed costs only a little noise during start-up. A supply step of 5% moves ``rise`` by
+35 mV, far under the level that holds the timer, so the filters stay in place in lock.
+
+In the product ``en`` comes from a flop of the controller that is low in reset and rises on a
+reference edge, so the bias starts on a steady supply. The controller's BIAS state then waits 128
+reference cycles (0.512 us) before the divider reset, which covers the settling below with margin.
+
+The start-up bench (``benches/startup.sp`` with ``cupll/startup_bench.py``) runs the bias block
+and the V-to-I, with the five ring stages' tails and loads on vtail and vload (static inputs, so
+nothing oscillates) and the pump's input diodes on ``ib_cp``. Its first run ramps the supply from
+0 V in 10 us with ``en`` tied to it. Its second holds the supply and drives ``en`` through two
+inverters, rising at 0.2 us, falling at 1.7 us and rising again at 2 us. The settled values come
+from an operating point of each run's own circuit. The bench prints the time at which vswing and
+``flf`` come within 1% of their settled values and stay there to the end of the run, from the end of
+the ramp or from the rise of ``en``, and row bias_startup holds the worst of the three cases under
+the BIAS wait. The figures are schematic, from ``signoff sim signoff/cupll.toml startup --corner
+CORNER`` (or ``make startup CORNER=...``) on commit 41c75ec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settling within 1%
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - vswing and ``flf`` after the 10 us ramp
+     - 0, 0 us
+     - 0, 0 us
+     - 0, 0 us
+   * - vswing and ``flf`` after ``en`` rises late
+     - 0.076, 0.057 us
+     - 0.097, 0.082 us
+     - 0.058, 0.039 us
+   * - vswing and ``flf`` after ``en`` drops for 300 ns
+     - 0.076, 0.049 us
+     - 0.097, 0.078 us
+     - 0.058, 0.030 us
+   * - settle_us, worst case (row bias_startup, at most 0.512 us)
+     - 0.076 us
+     - 0.097 us
+     - 0.058 us
+   * - vswing, ``flf`` settled
+     - 0.304, 0.323 V
+     - 0.302, 0.311 V
+     - 0.301, 0.326 V
+
+After the ramp both switches are still on when the supply stops, so both nodes are already within
+1%. At ff the swing switch opens 3.3 us after the end of the ramp and the fixed-current switch 2.4 us
+after it, and the opening moves neither node by more than 0.03%. The two runs take 17 s of ngspice
+analysis time at ff (about 0.3 CPU minutes a corner with the post script).
 
 Preset
 ------

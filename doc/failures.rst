@@ -21,6 +21,20 @@ Timestep too small at ff, -40 C
    node charge, so step control never saw the fast edges. The bias decks run with
    ``chgtol=1e-16 reltol=1e-4``.
 
+Swing filter left holding a slow supply ramp
+   The swing filter was bypassed for about 100 ns after en rose, timed by an RC on en. With en tied
+   to a supply that ramped in 2 us the timer followed en, the bypass never opened far, and vswing
+   was 0.073 V at 4 us against 0.304 V (tt). The V-to-I's fixed-current gate, bypassed for about
+   200 ns after ib started, was 47 mV low at 3 us. Both timers are now held while the supply rises
+   (a 1 pF and 8 Mohm slope detector), while en is low or no ib flows, and, in the bias block, while
+   the start-up kick is on. The start-up bench ramps the supply over 10 us at every corner.
+
+Operating point lost at ff with the V-to-I's timer on alive
+   The first held timer of the V-to-I charged from ``alive`` and was cleared through ``idle``, the
+   inverter on ``alive``. The extra load on ``alive`` closed a loop through ``idle`` that could hold
+   the timer low, and ngspice found no operating point at ff. The timer now charges from vdd, and
+   ``idle`` only clears it.
+
 Threshold step held constant by the models
    The first bias took its currents from the step between rvt or sram reference units and slvt
    cells. The kit gives every flavour the same work function at each corner, so the corner runs

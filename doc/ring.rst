@@ -93,11 +93,13 @@ curve and the lock range are unchanged.
 The gates of the floor and pre-bias devices are taken from their 10 uA mirror through 2 MΩ ·
 res_scale with 20 pF · cap_scale to vss, a corner at 4 kHz. The fixed currents then carry no noise
 of ``ib`` or its mirrors above a few tens of kHz. An NMOS switch shorts the filter resistor while
-``ib`` starts. A PMOS copy of ``ib`` lifts the node ``alive`` as soon as ``ib`` flows, ``timer``
-follows it through 200 kΩ and 1 pF, and an inverter on ``timer`` opens the switch 160 to 280 ns
-later. If the bias block is disabled, ``alive`` falls, ``timer`` discharges and the next start is
-bypassed again (for about 120 ns after 0.5 us off). The 10 uA reference of the fixed currents is
-copied 16 times (160 uA) so that it charges 20 pF within the bypass.
+``ib`` starts and while the supply rises. A PMOS copy of ``ib`` lifts the node ``alive`` as soon
+as ``ib`` flows, and ``timer`` then charges from vdd through 200 kΩ and 1 pF, so an inverter on
+``timer`` opens the switch about 150 ns later. If the bias block is disabled, ``alive`` falls and
+the inverter ``idle`` clears ``timer``, so the next start is bypassed again. The supply detector and
+the start-up bench are described in the Start-up part of the bias section of the blocks guide. The
+10 uA reference of the fixed currents is copied 16 times (160 uA) so that it charges 20 pF within
+the bypass.
 
 The replica is a whole stage with its pair fully switched, built from the ring's own units so that
 its current and its load follow the ring's under mismatch. The V-to-I holds its own copies of the
