@@ -4,7 +4,9 @@ Design review
 The plan of cupll was reviewed before design work by readers who had only the requirements and the
 plan, and the plan was changed where a failing case could be shown. Cases DR-18 to DR-20 come from a
 second reading of the plan, DR-21 to DR-30 from a reading of the first transistor loop, its
-netlists and its benches, and DR-31 to DR-39 from a reading of the tuning path and the two-run loop. The table keeps each case, the fix, and the test or run that covers it.
+netlists and its benches, DR-31 to DR-39 from a reading of the tuning path and the two-run loop,
+and DR-40 to DR-42 from a reading of the controller, the model with the controller and their
+benches. The table keeps each case, the fix, and the test or run that covers it.
 Where that test is not built yet, the column names the entry of ``signoff/pending`` that stands for it.
 
 .. list-table::
@@ -30,16 +32,19 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - serious
      - Count windows in reference cycles, and linear tuning, so the v_lo to v_hi secant equals the
        local slope.
-     - ``ring`` bench prints kvco_dev_pct at every corner. Bandwidth rows: ``cupll:spec:bandwidth_low``
-       and ``cupll:spec:bandwidth_high`` (pending, model not built).
+     - ``ring`` bench prints kvco_dev_pct at every corner. Rows bandwidth_low and bandwidth_high on
+       the model bench at every corner, over every bracketing N and band with the code from the
+       controller's rule: 6.85 to 8.55 MHz (ss and ff, ``signoff sim signoff/cupll.toml model``
+       on commit 5753c6f, model with transistor-measured blocks).
    * - DR-3
      - The open-loop crossover was placed at 8 MHz, which gives a closed-loop -3 dB bandwidth of
        about 13 MHz once the zero, pole and T_ref/2 delay are counted.
      - serious
      - Crossover near 5.1 MHz, zero near 1 MHz, pole near 25 MHz. The loop function computes the
        closed-loop -3 dB frequency with the delay included.
-     - ``tests/test_loopgain.py`` against a loop with a known -3 dB frequency. Rows
-       ``cupll:spec:bandwidth_low``, ``cupll:spec:phase_margin`` (pending, model not built).
+     - ``tests/test_loopgain.py`` against a loop with a known -3 dB frequency. Rows bandwidth_low,
+       bandwidth_high and phase_margin on the model bench at every corner (least phase margin
+       59.65 deg at ff, commit 5753c6f).
    * - DR-4
      - Presets through resistors into vctrl and C1 settled with a 0.3 us time constant at ss, so
        the v_lo and v_hi counts read 13 to 40% short.
@@ -104,7 +109,8 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - The buffer was held to 45 to 55% while the row measures 45% at clk_out.
      - minor
      - cml2cmos 47 to 53%, mux path at most 1.5%.
-     - ``cupll:spec:mux_pulse`` and ``mux_bench`` (pending).
+     - Row mux_pulse on the mux bench at every corner, worst of 20 mismatch seeds: 45.59% at ss
+       (clean-clone CI run of commit 14ac050, schematic).
    * - DR-13
      - LOCKWAIT had no exit but lock, and the divider was tested only at the three corners.
      - minor
@@ -221,7 +227,7 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - With 460 Ω, 338 pF, 14.1 pF and I_cp = (6 + code)·I_unit, code 0 already gave more loop gain
        than several (N, band) pairs need at tt and ff.
      - serious
-     - R1 130 Ω, C1 800 pF, C2 27 pF and I_unit 11/6 of ib, with the code rule's product P = 1176,
+     - R1 130 Ω, C1 800 pF, C2 27 pF and I_unit 11/6 of ib, with the code rule's product P = 1176 (at 256-cycle windows, now P = 560 at 128, see DR-42),
        sized by ``python3 -m cupll.loopgain`` from the ring bench's gains for every (N, corner).
      - ``tests/test_loopgain.py``, ``tests/test_calibration.py``, ``tests/test_chargepump.py``;
        rows bandwidth_low, bandwidth_high and phase_margin once the model bench is built.
@@ -360,3 +366,30 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - ``tests/test_calibration.py``, ``tests/test_loopgain.py``, and
        ``tests/test_rtl_calibration.py`` against the controller's RTL. The model bench starts every
        cold start from the precharge offset (row cold_start). ``datasheet`` (pending).
+   * - DR-40
+     - The controller tied bias_en high, so en rose with the supply, and the bias block bypassed its
+       30 us swing filter only on a 150 ns timer that followed en. With a 2 us supply ramp the
+       bypass never opened, vswing was 0.073 V at 4 us against 0.304 V, and the V-to-I's
+       fixed-current gate was 47 mV low at 3 us (tt). Every start-up test ramped the supply in
+       10 ns.
+     - serious
+     - bias_en comes from a flop on ref_clk that is low in reset. The bias block's and the V-to-I's
+       bypass timers are held while the supply rises (slope detector), while en is low or no ib
+       flows, and while the start-up kick is on. BIAS waits 128 reference cycles (0.512 us), which
+       the model's cold start includes.
+     - Start-up bench at every corner (10 us ramp with en tied to the supply, en rising late, en
+       dropped for 300 ns), row bias_startup: at most 0.097 us against 0.512 us (ss,
+       ``signoff sim signoff/cupll.toml startup`` on commit 41c75ec, schematic). Row cold_start.
+   * - DR-42
+     - The code rule centred the bandwidth spread near 7.4 MHz (6.34 MHz at ss to 8.55 MHz at ff),
+       and the pump current after calibration spreads by about 12 to 15% at 3 sigma, which the
+       count never sees, so a 3-sigma die at ss would fall to about 5.4 MHz against 5.6 MHz.
+     - moderate
+     - P chosen on the model bench runs for the widest margin to both limits at 3 sigma of the pump
+       current (P = 560 in ``cupll/calibration.py`` and ``ctrl_pumpcal``). Three cheap attempts to
+       narrow the pump's spread gained at most 3% of sigma and were not kept (blocks guide, pump
+       section).
+     - Rows bandwidth_low_3sigma and bandwidth_high_3sigma on the model bench at every corner, 3
+       sigma from 20 seeds of the pump, its bias chain and the preset run by the bench itself:
+       6.05 MHz (ss) and 9.60 MHz (ff) (``signoff sim signoff/cupll.toml model`` on commit
+       5753c6f, model with transistor-measured blocks). ``tests/test_rtl_calibration.py``.
