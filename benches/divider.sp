@@ -110,6 +110,17 @@ Cmacro_clk_div clk_div 0 {10*wire_cap}
 Cmacro_rst rst 0 {10*wire_cap}
 Cpin_clk_div clk_div 0 {0.5f*cap_scale} $ the controller's clock buffer, BUFx2 at 0.53 fF in the kit's library
 
+* watch divider behind a buffer of its own, fed from the source through its own resistors
+Rwatch_p source_p w1p {source_ohm} $ measured at the corner, so not scaled again
+Rwatch_n source_n w1n {source_ohm} $ measured at the corner, so not scaled again
+Xbufwatch vdd 0 w1p w1n clk_tap1 cml2cmos
+Xwatch vdd 0 clk_tap1 clk_watch watchdiv
+Cbetween_w1p w1p 0 {4*wire_cap}
+Cbetween_w1n w1n 0 {4*wire_cap}
+Cbetween_clk_tap1 clk_tap1 0 {4*wire_cap}
+Cmacro_clk_watch clk_watch 0 {10*wire_cap}
+Cpin_clk_watch clk_watch 0 {0.5f*cap_scale} $ the controller's clock buffer, as on clk_div
+
 * divisor bits
 * 8 from the start, then 9, 10 and 11 on the fly, 12 while in reset, then 13, 14 and 15 on the fly.
 vp0 p0 0 pwl(0 0 {change9*clock_period} 0 {change9*clock_period + 20e-12} {vdd}
@@ -191,7 +202,7 @@ alterparam level_low=$&ring_low_v
 alterparam edge=$&edge
 alterparam source_ohm=$&source_ohm
 reset
-save v(o5p) v(o5n) v(clk) v(clk_div) v(rst) v(p0) v(p1) v(p2) v(request) v(ref)
+save v(o5p) v(o5n) v(clk) v(clk_div) v(rst) v(p0) v(p1) v(p2) v(request) v(ref) v(clk_watch)
 tran 1.5p $&tran1.stop 0 1.5p
 rusage time
 

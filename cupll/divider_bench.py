@@ -13,7 +13,8 @@ from cupll.measure import crossings, read_raw
 
 RAW_NAME = "divider.raw"
 LOG_NAME = "run.log"
-SAVED = ["v(o5p)", "v(o5n)", "v(clk_div)", "v(rst)", "v(p0)", "v(p1)", "v(p2)", "v(request)", "v(ref)"]
+SAVED = ["v(o5p)", "v(o5n)", "v(clk_div)", "v(rst)", "v(p0)", "v(p1)", "v(p2)", "v(request)", "v(ref)",
+         "v(clk_watch)"]
 DECK_VALUES = ["ring_ghz", "clock_ghz", "ring_edge_ps", "pin_edge_ps"]
 RUNS = 2
 
@@ -29,6 +30,10 @@ SHORTEST_STEP = 100e-12
 LEAST_MARGIN = 1.05
 CLOCK_TOLERANCE = 0.002
 EDGE_TOLERANCE = 0.3
+
+# watch clock, the ring by two, free-running from the start of the run
+WATCH_DIVIDE = 2
+WATCH_SKIPPED = 2
 
 
 class PlanError(ValueError):
@@ -205,6 +210,39 @@ def evaluate(data, vdd):
     return miscounts, shortest, clock_period, lines
 
 
+def watch_miscounts(clock_rises, watch_rises, watch_falls):
+    """Watch periods that are not WATCH_DIVIDE clock periods, pulses under MIN_PULSE_SHARE of the
+    watch period and missing periods, after the first WATCH_SKIPPED watch periods of the record.
+    Returns (miscounts, periods counted)."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if clock_rises.size < 3:
+        raise ValueError("too few input clock edges to count the watch clock")
+    clock_period = float(np.median(np.diff(clock_rises)))
+    start = clock_rises[0] + WATCH_SKIPPED * WATCH_DIVIDE * clock_period
+    end = clock_rises[-1]
+    watch_rises = np.asarray(watch_rises, dtype=float)
+    watch_falls = np.asarray(watch_falls, dtype=float)
+    rises = watch_rises[(watch_rises > start) & (watch_rises <= end)]
+    falls = watch_falls[(watch_falls > start) & (watch_falls <= end)]
+    counts = period_counts(clock_rises, rises)
+    wrong = int(np.sum(counts != WATCH_DIVIDE))
+
+    # A stopped clock counts every period it missed; two are left for the ends of the record
+    expected = int((end - start) // (WATCH_DIVIDE * clock_period)) - 2
+    missing = max(0, expected - counts.size)
+    widths = pulse_widths(rises, falls)
+    short = int(np.sum(widths < MIN_PULSE_SHARE * WATCH_DIVIDE * clock_period))
+    return wrong + missing + short, int(counts.size)
+
+
+def evaluate_watch(data, vdd):
+    """Miscounts of the watch clock against the source clock of the divider run."""
+    t = data["time"]
+    clock_rises = crossings(t, data["v(o5p)"] - data["v(o5n)"], 0.0, "rise")
+    watch = data["v(clk_watch)"]
+    return watch_miscounts(clock_rises, crossings(t, watch, vdd / 2, "rise"), crossings(t, watch, vdd / 2, "fall"))
+
+
 def check_source(values, clock_period):
     """Raise ValueError unless the clock runs at the stated margin over the ring and keeps its edge."""
     for name in DECK_VALUES:
@@ -236,10 +274,13 @@ def judge_run(folder, vdd, corner):
         raise ValueError(f"raw file {folder / RAW_NAME} is garbled: {error}") from None
     miscounts, shortest, clock_period, lines = evaluate(data, vdd)
     margin = check_source(values, clock_period)
+    watch, periods = evaluate_watch(data, vdd)
     print("\n".join(lines))
+    print(f"watch clock: {periods} periods counted, {watch} wrong, short or missing")
     print(f"clock {(margin - 1) * 100:.1f}% over the ring, {minutes:.2f} CPU minutes in the two runs")
     print(f"miscounts = {miscounts}")
     print(f"min_pulse_ps = {shortest * 1e12:.2f}")
+    print(f"watch_miscounts = {watch}")
     print(f"cpu_minutes = {minutes:.3f}")
 
 

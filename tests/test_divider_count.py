@@ -158,6 +158,47 @@ def test_garbled_plans_fail():
         print(f"{name}: rejected")
 
 
+# watch clock
+
+def watch_edges(divide, count, delay, width=0.5):
+    """Rises and falls of a clock that divides the test clock by divide."""
+    rises = np.arange(count) * divide * PERIOD + delay
+    return rises, rises + width * divide * PERIOD
+
+
+def test_watch_counts_a_clean_divide_by_two():
+    rises, falls = watch_edges(2, 60, 0.3 * PERIOD)
+    miscounts, periods = bench.watch_miscounts(clock(124), rises, falls)
+    print(f"divide by two: {periods} periods, {miscounts} miscounts")
+    assert miscounts == 0 and periods >= 55
+
+
+def test_watch_catches_a_slip_a_wrong_ratio_a_runt_and_a_stop():
+    rises, falls = watch_edges(2, 60, 0.3 * PERIOD)
+    rises[30:] += PERIOD
+    falls[30:] += PERIOD
+    assert bench.watch_miscounts(clock(124), rises, falls)[0] == 1
+    rises, falls = watch_edges(4, 30, 0.3 * PERIOD)
+    miscounts, periods = bench.watch_miscounts(clock(124), rises, falls)
+    print(f"divide by four: {periods} periods, {miscounts} miscounts")
+    assert miscounts >= 25
+    rises, falls = watch_edges(2, 60, 0.3 * PERIOD)
+    falls[20] = rises[20] + 0.2 * PERIOD
+    assert bench.watch_miscounts(clock(124), rises, falls)[0] == 1
+    rises, falls = watch_edges(2, 10, 0.3 * PERIOD)
+    miscounts, periods = bench.watch_miscounts(clock(124), rises, falls)
+    print(f"stopped after 10 periods: {periods} periods, {miscounts} miscounts")
+    assert miscounts >= 45
+
+
+def test_watch_needs_a_clock_record():
+    rises, falls = watch_edges(2, 60, 0.3 * PERIOD)
+    with pytest.raises(ValueError):
+        bench.watch_miscounts([], rises, falls)
+    with pytest.raises(ValueError):
+        bench.watch_miscounts(clock(124), rises, falls + PERIOD * 2)
+
+
 # judging a whole record
 
 # The deck's plan in clock periods
@@ -238,6 +279,9 @@ def record(vdd=0.7, skip=None, runt=False, high_launch=False, keep_reset=False, 
             break
     data["v(clk_div)"] = divided
     data["v(rst)"] = reset
+
+    # Watch clock, the clock by two, 25 ps behind it
+    data["v(clk_watch)"] = np.where(np.floor((t - 25e-12) / CLOCK) % 2 == 0, vdd, 0.0)
     return data
 
 
@@ -334,6 +378,7 @@ def test_script_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert "miscounts = 0\n" in printed
     assert "min_pulse_ps = 399" in printed or "min_pulse_ps = 400" in printed
     assert "cpu_minutes = 2.000\n" in printed
+    assert "watch_miscounts = 0\n" in printed
 
 
 def test_script_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):
@@ -346,6 +391,9 @@ def test_script_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys)
         "no ring frequency": (LOG.replace("ring_ghz", "ring"), good.read_bytes(), "ring_ghz"),
         "clock too close": (LOG.replace("9.0909090909e+00", "9.8e+00"), good.read_bytes(), "over the ring"),
     }
+    watchless = tmp_path / "watchless.raw"
+    write_raw(watchless, {name: values for name, values in record().items() if name != "v(clk_watch)"})
+    cases["no watch clock"] = (LOG, watchless.read_bytes(), "v(clk_watch)")
     errors = {}
     for name, (log, raw, reason) in cases.items():
         folder = tmp_path / name.replace(" ", "_")
