@@ -30,7 +30,7 @@ MAX_STEP = 4e-12
 # At ff, -40 C the run stops at a 4 ps limit on a ring clock edge just after the divider's release.
 STEP_LIMITS = {"ff_0v735_m40c": 3e-12}
 SAVED = ["v(ref_clk)", "v(clk_div)", "v(clk_out)", "v(xpll.clk_ring)", "v(xpll.vctrl)", "i(vdd)"]
-PROBED = SAVED + ["v(xpll.up)", "v(xpll.dn)"]
+PROBED = SAVED + ["v(xpll.up)", "v(dn)"]
 
 # The divider's first edge comes about 2 ring periods after its release (2.3 at N = 15, 2.0 at
 # N = 8), so the first pre-run probes the PFD PROBE_CYCLES ring periods after the release. A later
@@ -127,7 +127,7 @@ def hold_deck(preset, vdd, vtune, stop, edges=None, max_step=MAX_STEP, probe=Non
     # macro and its output load
     lines += ["xpll vdd 0 ref_clk bias_en band0 band1 band2 code0 code1 code2 cp_en",
               "+ sel_lo sel_mid sel_hi sel_loop pre_en div_rst p0 p1 p2 sel_pll sel_ref dead_pll dead_ref",
-              "+ clk_div clk_out cupll",
+              "+ clk_div clk_out dn clk_watch cupll",
               f"cload clk_out 0 {LOAD:.3g}", ""]
 
     # start the ring with a differential kick on its first stage
@@ -173,7 +173,7 @@ def pfd_delays(t, waves, vdd, first):
     """Delays from the divider's first edge to dn and from the next reference edge to up."""
     reference = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
     up = measure.crossings(t, waves["v(xpll.up)"], vdd / 2, "rise")
-    down = measure.crossings(t, waves["v(xpll.dn)"], vdd / 2, "rise")
+    down = measure.crossings(t, waves["v(dn)"], vdd / 2, "rise")
     reference = reference[reference > first]
     if not reference.size:
         raise ValueError("no probe reference edge after the divider's first edge")

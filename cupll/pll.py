@@ -62,7 +62,7 @@ def loop_deck(preset, vdd):
     # macro and its output load
     lines += ["xpll vdd 0 ref_clk bias_en band0 band1 band2 code0 code1 code2 cp_en",
               "+ sel_lo sel_mid sel_hi sel_loop pre_en div_rst p0 p1 p2 sel_pll sel_ref dead_pll dead_ref",
-              "+ clk_div clk_out cupll",
+              "+ clk_div clk_out dn clk_watch cupll",
               f"cload clk_out 0 {LOAD:.3g}", ""]
 
     # Shunt every node, because stacked TSPC nodes leave the operating point singular at ff, -40 C.

@@ -180,7 +180,7 @@ def probe_waves(first, probe, to_down, to_up):
     """Probe reference edge and PFD outputs, with first the divider edge's mid-level crossing."""
     t = np.arange(0.0, 6e-9, GRID)
     return t, {"v(ref_clk)": clock(t, [probe], 2e-9), "v(xpll.up)": clock(t, [probe + to_up], 40e-12),
-               "v(xpll.dn)": clock(t, [first + to_down - EDGE / 2], 40e-12 + probe + to_up - first - to_down)}
+               "v(dn)": clock(t, [first + to_down - EDGE / 2], 40e-12 + probe + to_up - first - to_down)}
 
 
 def test_pfd_delays_known():
