@@ -26,7 +26,7 @@ module ctrl_sequence_tb;
 
     cupll_ctrl dut (.*);
 
-    int n = 15, stop_state = -1, watch_count = 0, divide_count = 0;
+    int n = 15, stop_state = -1, divide_count = 0;
     real scale = 1.0, offset = 0.0, phase = 100.0, pull_in = 300000.0, stop_delay = 0.0;
     real stop_length = 300000.0, run_length = 12000000.0, loop_since = 0.0, last_ref = 0.0;
     logic aligned = 1'b0, stopped_once = 1'b0;
@@ -55,6 +55,11 @@ module ctrl_sequence_tb;
     endfunction
 
     initial forever begin
+        // The ring runs only with the bias on
+        if (bias_en !== 1'b1) begin
+            ring = 1'b0;
+            wait (bias_en === 1'b1);
+        end
         if (sel_loop && !aligned && $realtime - loop_since >= pull_in) begin
             // Pull-in done: put the divided edge a fixed phase after a reference edge
             if (offset == 0.0) begin
@@ -75,7 +80,7 @@ module ctrl_sequence_tb;
     always @(posedge sel_loop) loop_since = $realtime;
     always @(negedge sel_loop) aligned = 1'b0;
 
-    // Divider, held low in reset, and the ring by four
+    // Divider, held low in reset, and the ring by two
     always @(posedge ring or posedge div_rst) begin
         if (div_rst) begin
             divide_count = 0;
@@ -86,10 +91,7 @@ module ctrl_sequence_tb;
         end
     end
 
-    always @(posedge ring) begin
-        watch_count = (watch_count + 1) % 2;
-        if (watch_count == 0) clk_watch = ~clk_watch;
-    end
+    always @(posedge ring) clk_watch = ~clk_watch;
 
     // Phase detector with a 30 ps reset
     always @(posedge ref_clk) up = 1'b1;
@@ -116,6 +118,7 @@ module ctrl_sequence_tb;
     always @(lock) $display("flag %0.0f lock %0d", $realtime, lock);
     always @(lol) $display("flag %0.0f lol %0d", $realtime, lol);
     always @(lor) $display("flag %0.0f lor %0d %0.0f", $realtime, lor, last_ref);
+    always @(bias_en) $display("flag %0.0f bias_en %0d", $realtime, bias_en);
     always @(noband) $display("flag %0.0f noband %0d", $realtime, noband);
     always @(error) $display("flag %0.0f error %0d", $realtime, error);
     always @(sel_pll or sel_ref) $display("mux %0.0f %0d %0d", $realtime, sel_pll, sel_ref);

@@ -6,7 +6,7 @@ module logic_reset_tb;
 
     localparam int RefHalf = 2000;
     localparam int DivHalf = 1850;
-    localparam int WatchHalf = 480;
+    localparam int WatchHalf = 240;
 
     logic rst_n = 1'b1;
     logic ref_clk = 1'b0, clk_div = 1'b0, clk_watch = 1'b0;

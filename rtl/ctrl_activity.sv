@@ -12,7 +12,7 @@ module ctrl_activity #(
 );
 
     logic toggle_sync, toggle_last, moved;
-    logic [3:0] idle;
+    logic [Limit-1:0] idle;
 
     ctrl_sync toggle_synchroniser (
         .clk(clk),
@@ -23,23 +23,18 @@ module ctrl_activity #(
 
     assign moved = toggle_sync != toggle_last;
 
-    // Count clock edges since the toggle last moved
+    // Shift a one in on every edge since the toggle last moved. A thermometer in place of a
+    // counter leaves one gate before each flop, because the watch clock runs at several GHz.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             toggle_last <= 1'b0;
             idle <= '0;
-            lost <= 1'b0;
         end else begin
             toggle_last <= toggle_sync;
-            if (moved) begin
-                idle <= '0;
-                lost <= 1'b0;
-            end else if (idle != 4'(Limit - 1)) begin
-                idle <= idle + 4'd1;
-            end else begin
-                lost <= 1'b1;
-            end
+            idle <= moved ? '0 : {idle[Limit-2:0], 1'b1};
         end
     end
+
+    assign lost = idle[Limit-1];
 
 endmodule

@@ -17,7 +17,7 @@ module ctrl_divreset (
 
     logic launch, launch_ref, launch_watch;
     logic release_ref, release_watch;
-    logic [4:0] fallback;
+    logic [5:0] fallback;
 
     // Launch on a falling edge, when the retimed clock is already low
     always_ff @(negedge clk_div or negedge div_rst_n) begin
@@ -38,8 +38,10 @@ module ctrl_divreset (
         else release_ref <= launch_ref;
     end
 
-    // Release after 32 ring-by-four edges when no reference edge comes, or at once when the
-    // watch has flagged the reference, so that clk_div returns and the sequencer reaches NOREF
+    // Release after 64 ring-by-two edges when no reference edge comes, or at once when the
+    // watch has flagged the reference, so that clk_div returns and the sequencer reaches NOREF.
+    // The 128 ring periods keep the fallback behind the reference's release at the fastest ring
+    // of DIVRST.
     ctrl_sync launch_to_watch (
         .clk(clk_watch),
         .rst_n(watch_rst_n),
@@ -54,8 +56,8 @@ module ctrl_divreset (
         end else if (!launch_watch) begin
             fallback <= '0;
             release_watch <= 1'b0;
-        end else if (fallback != 5'd31 && !ref_lost) begin
-            fallback <= fallback + 5'd1;
+        end else if (fallback != 6'd63 && !ref_lost) begin
+            fallback <= fallback + 6'd1;
         end else begin
             release_watch <= 1'b1;
         end

@@ -3,7 +3,7 @@
 `timescale 1ps/1ps
 
 module ctrl_sequencer #(
-    parameter int BiasCycles = 32,
+    parameter int BiasCycles = 128,
     parameter int LockTimeout = 512
 ) (
     input  logic       clk_div,

@@ -2,11 +2,14 @@
 
 `timescale 1ps/1ps
 
-module ctrl_watchdog (
+module ctrl_watchdog #(
+    parameter int Limit = 12
+) (
     input  logic clk_watch,
     input  logic watch_rst_n,
     input  logic clk_div,
     input  logic div_rst_n,
+    input  logic ref_seen,
     input  logic ref_toggle,
     input  logic dn,
     input  logic locked,
@@ -20,8 +23,8 @@ module ctrl_watchdog (
 
     logic dn_last;
 
-    // Eight ring-by-four edges with no reference movement, in every state
-    ctrl_activity #(.Limit(8)) reference_check (
+    // Twelve ring-by-two edges with no reference movement, in every state
+    ctrl_activity #(.Limit(Limit)) reference_check (
         .clk(clk_watch),
         .rst_n(watch_rst_n),
         .toggle(ref_toggle),
@@ -47,8 +50,10 @@ module ctrl_watchdog (
         .out(ref_idle_div)
     );
 
-    // Both flags come from ring clocks, so they rise with the reference stopped
-    assign lor = ref_idle | dn_stuck;
+    // The watch and dn flags come from ring clocks, so they rise with the reference stopped. Before
+    // the first reference edges the bias is off and no ring clock runs, so lor shows the reference
+    // not yet seen.
+    assign lor = ~ref_seen | ref_idle | dn_stuck;
     assign dead_ref = lor;
 
 endmodule

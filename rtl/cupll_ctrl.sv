@@ -55,13 +55,17 @@ module cupll_ctrl (
     logic unused_data;
     assign unused_data = ^cfg_wdata[7:3];
 
-    // The bias stays on, because the reference watch runs from the ring
-    assign bias_en = 1'b1;
-
     // Reset release in each clock domain
     ctrl_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
     ctrl_reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_n_sync(div_rst_n));
     ctrl_reset_sync watch_reset (.clk(clk_watch), .rst_n(rst_n), .rst_n_sync(watch_rst_n));
+
+    // Start the bias on the first reference edge after the reset, once the supply is good. It
+    // then stays on until rst_n, because the reference watch runs from the ring.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) bias_en <= 1'b0;
+        else bias_en <= 1'b1;
+    end
 
     // Reference domain
     ctrl_refcount reference_counter (
@@ -117,6 +121,7 @@ module cupll_ctrl (
         .watch_rst_n(watch_rst_n),
         .clk_div(clk_div),
         .div_rst_n(div_rst_n),
+        .ref_seen(bias_en),
         .ref_toggle(ref_toggle),
         .dn(dn),
         .locked(state == 4'd6),

@@ -8,7 +8,7 @@ from cupll import icarus, logic_reset
 from cupll.logic_reset import ResetTestError, count_unknowns
 
 OUTPUTS = logic_reset.output_ports(icarus.RTL / "cupll_ctrl.sv")
-BIAS_LINE = "assign bias_en = 1'b1;"
+PUMP_LINE = "assign cp_en = pump_on & ~dn_stuck;"
 
 
 def full_log(values=None):
@@ -40,14 +40,14 @@ def test_every_output_known_after_reset(tmp_path):
 
 
 def test_unreset_output_is_counted(tmp_path):
-    print("copy of the top with bias_en from a flop that has no reset")
-    rtl = copy_rtl(tmp_path, BIAS_LINE,
-                   "logic held;\n    always_ff @(posedge ref_clk) held <= held;\n    assign bias_en = held;")
+    print("copy of the top with cp_en from a flop that has no reset")
+    rtl = copy_rtl(tmp_path, PUMP_LINE,
+                   "logic held;\n    always_ff @(posedge ref_clk) held <= held;\n    assign cp_en = held;")
     assert logic_reset.reset_unknowns(tmp_path / "run", rtl) == 1
 
 
 def test_compile_error_fails(tmp_path):
-    rtl = copy_rtl(tmp_path, BIAS_LINE, "assign bias_en = ;")
+    rtl = copy_rtl(tmp_path, PUMP_LINE, "assign cp_en = ;")
     with pytest.raises(ResetTestError, match="iverilog failed"):
         logic_reset.reset_unknowns(tmp_path / "run", rtl)
 

@@ -24,6 +24,8 @@ class Run:
     states: list = field(default_factory=list)
     flags: list = field(default_factory=list)
     stops: list = field(default_factory=list)
+    restarts: list = field(default_factory=list)
+    mux: list = field(default_factory=list)
     reads: list = field(default_factory=list)
     starts: dict = field(default_factory=dict)
     end: dict = field(default_factory=dict)
@@ -39,6 +41,9 @@ class Run:
 
     def rises(self, name):
         return [(time, extra) for time, flag, value, extra in self.flags if flag == name and value == 1]
+
+    def falls(self, name):
+        return [time for time, flag, value, _ in self.flags if flag == name and value == 0]
 
 
 def parse(lines):
@@ -63,6 +68,10 @@ def parse_line(run, line):
         run.flags.append((float(fields[1]), fields[2], value, extra))
     elif kind == "stop" and len(fields) == 3:
         run.stops.append((float(fields[1]), float(fields[2])))
+    elif kind == "restart" and len(fields) == 2:
+        run.restarts.append(float(fields[1]))
+    elif kind == "mux" and len(fields) == 4 and fields[2] in ("0", "1", "x") and fields[3] in ("0", "1", "x"):
+        run.mux.append((float(fields[1]), fields[2], fields[3]))
     elif kind == "start" and len(fields) == 3:
         run.starts[int(fields[1])] = int(fields[2])
     elif kind == "read":
@@ -70,7 +79,7 @@ def parse_line(run, line):
     elif kind == "end" and len(fields) == 14:
         run.end = dict(zip(END_FIELDS, (int(value) for value in fields[1:13])))
         run.status = fields[13]
-    elif kind not in ("mux", "restart") and not re.match(r"^\S+:\d+: \$finish called at", line):
+    elif not re.match(r"^\S+:\d+: \$finish called at", line):
         raise ValueError(line)
 
 
@@ -112,7 +121,7 @@ def test_start_band_table(simulate):
 
 @pytest.mark.parametrize("phase", [100, 1500, 3000])
 def test_lock_at_fixed_phase(simulate, phase):
-    run = simulate(n=12, phase=phase, run=3500000)
+    run = simulate(n=12, phase=phase, run=4000000)
     assert run.end["state"] == LOCKED and run.end["lock"] == 1
     assert not run.rises("lol")
 
@@ -135,11 +144,22 @@ def test_reference_loss_and_return(simulate, n, state, delay, level, most, noref
     assert run.end["state"] == LOCKED and run.end["lor"] == 0
 
 
+# With no reference the bias stays off, so no ring clock runs and the sequencer stays in reset
 def test_dead_reference_at_power_up(simulate):
     run = simulate(scenario="dead_start", run=5000000)
-    assert run.rises("lor")[0][0] < 8 * REF_PS
-    assert run.order()[:3] == [BIAS, NOREF, BIAS]
-    assert run.end["state"] == LOCKED
+    (restart,) = run.restarts
+    assert run.rises("lor")[0][0] < REF_PS
+    assert not [time for time in run.falls("lor") if time < restart]
+    assert not [time for time, _ in run.rises("bias_en") if time < restart]
+    assert not [time for time, _ in run.states if time < restart and _ != BIAS]
+    assert all((pll, ref) == ("0", "0") for time, pll, ref in run.mux if time < restart)
+
+    # The bias starts on the third edge, and lor falls with it
+    (started, _), = run.rises("bias_en")
+    assert restart < started < restart + 4 * REF_PS
+    assert min(time for time in run.falls("lor") if time > restart) == pytest.approx(started, abs=1)
+    assert run.order() == [BIAS, DIVRST, BAND, PUMP, CLOSE, LOCKWAIT, LOCKED]
+    assert run.end["state"] == LOCKED and run.end["lor"] == 0
 
 
 def test_bypass_selects_reference_and_parks_on_loss(simulate):
