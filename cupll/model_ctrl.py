@@ -35,12 +35,14 @@ TUNE_ABOVE = 0.05
 # gate, bridge and cosim delays, every one set because XSPICE defaults to 1 ns
 GATE = 1e-12
 
-# Every cosim output, ref_clk and clk_div alike, leaves this late, so the PFD sees no skew. An
-# output that Icarus makes further back than the delay truncates the step, and d_cosim then drops
-# the inputs queued after it. With 150 ps this still lost about one reference edge in 2500. The
-# oscillator refines only the edges that fine flags, and fine comes through the same delay, so the
-# wrapper raises it three ring edges ahead (733 ps at 3.75 GHz). A case that still loses an edge
-# is rerun once with RETRY_STEP.
+# watch clock, the ring divided in the macro
+WATCH_DIVIDE = 2
+
+# Every cosim output leaves this late, and the PFD's reference is delayed alike, so the PFD sees no
+# skew. An output that Icarus makes further back than the delay truncates the step, and d_cosim
+# then drops the inputs queued after it. The oscillator refines only the edges that fine flags,
+# and fine comes through the same delay, so the wrapper raises it three ring edges ahead (733 ps at
+# 3.75 GHz). A case that still loses an edge is rerun once with RETRY_STEP.
 COSIM_DELAY = 400e-12
 MAX_STEP = 50e-12
 RETRY_STEP = 40e-12
@@ -63,12 +65,13 @@ ENABLE, MANUAL, BYPASS = 1, 2, 4
 # controller ports in the wrapper's order
 INPUTS = ["rst_n", "ref_source", "ring", "clk_watch", "dn", "cfg_we", "cfg_addr2", "cfg_addr1", "cfg_addr0",
           *[f"cfg_wdata{bit}" for bit in range(7, -1, -1)]]
-OUTPUTS = ["clk_div_core", "fine", "ref_clk", "cut", *[f"cfg_rdata{bit}" for bit in range(7, -1, -1)], "bias_en",
-           "band2", "band1", "band0", "code2", "code1", "code0", "cp_en",
-           "sel_lo", "sel_mid", "sel_hi", "sel_loop", "pre_en", "div_rst", "divn2", "divn1", "divn0",
-           "sel_pll", "sel_ref", "dead_pll", "dead_ref", "lock", "lol", "lor", "noband", "calibrated",
-           "error", "state3", "state2", "state1", "state0"]
-EVENTS = ["ref_clk", "cut", "clk_div", "rst_n", "up", "dn", "cfg_we", *OUTPUTS[4:]]
+CONTROLLER_OUTPUTS = [*[f"cfg_rdata{bit}" for bit in range(7, -1, -1)], "bias_en",
+                      "band2", "band1", "band0", "code2", "code1", "code0", "cp_en",
+                      "sel_lo", "sel_mid", "sel_hi", "sel_loop", "pre_en", "div_rst", "divn2", "divn1", "divn0",
+                      "sel_pll", "sel_ref", "dead_pll", "dead_ref", "lock", "lol", "lor", "noband", "calibrated",
+                      "error", "state3", "state2", "state1", "state0"]
+OUTPUTS = ["clk_div_core", "fine", "hold_high", "hold_low", "cut", *CONTROLLER_OUTPUTS]
+EVENTS = ["ref_clk", "cut", "clk_div", "rst_n", "up", "dn", "cfg_we", *CONTROLLER_OUTPUTS]
 
 
 class ModelError(RuntimeError):
@@ -231,6 +234,16 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         "Aref [ref_pin] [ref_source] ref_bridge",
         f".model ref_bridge adc_bridge(in_low={half:.4g} in_high={half:.4g} {bridge})",
         "",
+        "* reference at the PFD, held high or low by the wrapper's cuts",
+        "* The delayed edge passes two gates and meets the hold flags, which change on the same",
+        "* source edge, 2 ps ahead of them, so a cut or a restore leaves no glitch.",
+        "Aref_delay ref_source ref_late ref_delay",
+        f".model ref_delay d_buffer(rise_delay={COSIM_DELAY - 2 * GATE:.4g} fall_delay={COSIM_DELAY - 2 * GATE:.4g})",
+        "Aref_high [ref_late hold_high] ref_held ref_or",
+        f".model ref_or d_or(rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
+        "Aref_low [ref_held ~hold_low] ref_clk ref_and",
+        f".model ref_and d_and(rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
+        "",
         "* reset and register writes",
         "Aport [" + " ".join(INPUTS[:1] + INPUTS[5:]) + "] port_source",
         ".model port_source d_source(input_file=\"port.txt\")",
@@ -242,7 +255,8 @@ def deck(params, case, netlist, osdi, raw_name, vcd_name):
         f".model divider_delay d_buffer(rise_delay={max(params.divider_delay - BRIDGE, GATE):.4g} "
         f"fall_delay={max(params.divider_delay - BRIDGE, GATE):.4g})",
         "Awatch ring clk_watch watch_divider",
-        f".model watch_divider d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
+        f".model watch_divider d_fdiv(div_factor={WATCH_DIVIDE} high_cycles={WATCH_DIVIDE // 2} i_count=0 "
+        f"rise_delay={GATE:.3g} fall_delay={GATE:.3g})",
         "",
         "* oscillator",
         "Aband [band0 band1 band2 fine] [b0 b1 b2 fine_a] band_bridge",

@@ -12,7 +12,8 @@ module cupll_model(
     input [7:0] cfg_wdata,
     output reg clk_div = 1'b0,
     output fine,
-    output ref_clk,
+    output hold_high,
+    output hold_low,
     output reg cut = 1'b0,
     output [7:0] cfg_rdata,
     output bias_en,
@@ -56,6 +57,11 @@ module cupll_model(
     wire [3:0] state;
     wire [3:0] modulus = 4'd8 + {1'b0, divn};
 
+    // The ring runs only with the bias on. Gate it here, because a gate in the deck made d_cosim
+    // drop about one reference edge in 200.
+    wire ring_on = ring & bias_en;
+    wire watch_on = clk_watch & bias_en;
+
     // read the reference cuts, one a row: state (15 for any), cycles after it, cycles held, level
     initial begin
         file = $fopen("cuts.txt", "r");
@@ -87,7 +93,12 @@ module cupll_model(
     // Cut the reference once the controller has been in the row's state for its cycles: high
     // on a rising source edge, low on a falling one, so the pin holds without a glitch. Restore
     // it on a rising source edge.
-    assign ref_clk = cut ? level : ref_source;
+    wire ref_clk = cut ? level : ref_source;
+
+    // The deck applies the cuts to the PFD's reference itself, because d_cosim can drop an output
+    // that follows another by a few ps, and it did so with about one reference edge in 1000.
+    assign hold_high = cut & level;
+    assign hold_low = cut & ~level;
 
     always @(posedge ref_source) begin
         if (cut) begin
@@ -125,7 +136,7 @@ module cupll_model(
     assign fine = count >= modulus - 4'd3 && !div_rst;
 
     // divide the ring by 8 + p, high for the first half
-    always @(posedge ring or posedge div_rst)
+    always @(posedge ring_on or posedge div_rst)
         if (div_rst) begin
             count <= 4'd0;
             clk_div <= 1'b0;
@@ -139,7 +150,7 @@ module cupll_model(
         end
 
     cupll_ctrl controller(
-        .rst_n(rst_n), .ref_clk(ref_clk), .clk_div(clk_div), .clk_watch(clk_watch), .dn(dn),
+        .rst_n(rst_n), .ref_clk(ref_clk), .clk_div(clk_div), .clk_watch(watch_on), .dn(dn),
         .cfg_we(cfg_we), .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_rdata(cfg_rdata),
         .bias_en(bias_en), .band(band), .code(code), .cp_en(cp_en),
         .sel_lo(sel_lo), .sel_mid(sel_mid), .sel_hi(sel_hi), .sel_loop(sel_loop), .pre_en(pre_en),

@@ -221,12 +221,23 @@ def test_cold_case_passes_and_fails(tmp_path):
 def test_short_run_leaves_bias(tmp_path):
     params = model_params.load(TYPICAL)
     osdi = model_ctrl.compile_oscillator(tmp_path)
-    case = Case(n=15, stop=0.3e-6)
+    case = Case(n=15, stop=0.65e-6)
     events, waves = model_ctrl.run_case(params, case, tmp_path / "run", netlist=ROOT / "spice" / "loopfilter.sp",
                                         osdi=osdi)
     entries = model_ctrl.state_entries(*model_ctrl.state_trace(events))
     print(f"short run: states {entries}")
     assert list(entries)[:3] == ["BIAS", "DIVRST", "BAND"]
+
+    # The ring starts with the bias, a few reference edges after the reset release. The flops are
+    # unknown until the reset pulse, so edges before it do not count.
+    started = model_ctrl.rising_edges(events, "bias_en")
+    started = started[started > model_ctrl.RESET_START]
+    assert started.size == 1 and case.release < started[0] < case.release + 4 * REF_PERIOD
+    divided = model_ctrl.rising_edges(events, "clk_div")
+    assert divided[divided > model_ctrl.RESET_START][0] > started[0]
+    waited = (entries["DIVRST"] - started[0]) / REF_PERIOD
+    print(f"short run: BIAS held for {waited:.2f} reference cycles after bias_en")
+    assert 128 <= waited <= 132
     assert model_ctrl.level_at(events, "sel_pll", case.stop) == 0
     assert abs(waves["v(vctrl)"][-1] - params.levels[1]) < 5e-3
 
