@@ -11,10 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from cupll import model_ctrl, model_params, ngspice
+from cupll.loopgain import PRECHARGE_OFFSET
 from cupll.model_ctrl import BYPASS, ENABLE, MANUAL, REF_PERIOD, Case, Cut
 
 ROOT = Path(__file__).resolve().parent.parent
 SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.toml" for name in ("typical", "slow", "fast")}
+SET_CORNERS = {"typical": "tt_0v70_25c", "slow": "ss_0v665_125c", "fast": "ff_0v735_m40c"}
 WORKERS = 2
 LOSS_LIMIT = 8
 IGNORED_BIT = 6
@@ -132,7 +134,9 @@ def loss_cycles(events, start, stop, release):
 
 def check_losses(result, events, losses, stop, release):
     """Each loss: the state it cut, lor within LOSS_LIMIT cycles, NOREF with the mux parked and the
-    pump off before the reference returns. Returns the loss figures in reference cycles."""
+    pump off before the reference returns. A reference dead from power-up must instead leave the
+    bias off, no ring clock, the sequencer in BIAS, lor set, the mux parked and the pump off.
+    Returns (label, cycles) for every loss timed from a reference edge."""
     windows = cut_windows(events)
     figures = []
     for index, (label, state) in enumerate(losses):
@@ -148,11 +152,22 @@ def check_losses(result, events, losses, stop, release):
         result.check(f"{label}: lor within {LOSS_LIMIT} cycles", cycles is not None and cycles <= LOSS_LIMIT,
                      "never" if cycles is None else f"{cycles:.2f} cycles")
         if cycles is not None and from_edge:
-            figures.append(cycles)
-        seen = describe(events, end - 2e-12)
-        result.check(f"{label}: NOREF, mux parked, pump off", state_at(events, end - 2e-12) == "NOREF"
-                     and value(events, "sel_pll", end - 2e-12) == 0 and value(events, "sel_ref", end - 2e-12) == 0
-                     and value(events, "cp_en", end - 2e-12) == 0, seen)
+            figures.append((label, cycles))
+
+        # Judge the outputs just before the reference returns
+        at = end - 2e-12
+        parked = value(events, "sel_pll", at) == 0 and value(events, "sel_ref", at) == 0 \
+            and value(events, "cp_en", at) == 0
+        if state is None:
+            divided = model_ctrl.rising_edges(events, "clk_div")
+            ring_edges = int(np.count_nonzero((divided > release) & (divided < end)))
+            seen = f"{describe(events, at)}, bias_en {value(events, 'bias_en', at)}, {ring_edges} clk_div edges"
+            result.check(f"{label}: BIAS with the bias off, no ring clock, lor, mux parked, pump off",
+                         state_at(events, at) == "BIAS" and value(events, "bias_en", at) == 0
+                         and value(events, "lor", at) == 1 and parked and ring_edges == 0, seen)
+        else:
+            result.check(f"{label}: NOREF, mux parked, pump off", state_at(events, at) == "NOREF" and parked,
+                         describe(events, at))
     return figures
 
 
@@ -245,15 +260,15 @@ def build_cases():
                            cold_case(8, 0.0, 4.0e-6), [cold]))
 
     cases.append(LogicCase("noband", "power-up, N = 15, every band at half frequency", "NOBAND, noband, mux parked",
-                           "typical", Case(n=15, stop=2.3e-6, scale=0.5), [noband]))
+                           "typical", Case(n=15, stop=2.7e-6, scale=0.5), [noband]))
 
     manual = [(6, "BAND", 1), (8, "CODE", 3), (10, "DIVN", 7), (12, "CTRL", ENABLE | MANUAL)]
     cases.append(LogicCase("off_target", "manual, ring held 2% above N * f_ref", "LOCKWAIT, no lock",
-                           "typical", Case(n=15, stop=1.6e-6, writes=manual, hold=TARGET_OFF * 15 / REF_PERIOD),
+                           "typical", Case(n=15, stop=2.0e-6, writes=manual, hold=TARGET_OFF * 15 / REF_PERIOD),
                            [off_target]))
     manual_slow = [(6, "BAND", 7), (8, "CODE", 0), (10, "DIVN", 7), (12, "CTRL", ENABLE | MANUAL)]
     cases.append(LogicCase("lockwait_timeout", "manual, band 7 at N = 15, which cannot reach 3.75 GHz",
-                           "LOCKWAIT, lol, error", "typical", Case(n=15, stop=2.6e-6, writes=manual_slow), [timeout]))
+                           "LOCKWAIT, lol, error", "typical", Case(n=15, stop=3.0e-6, writes=manual_slow), [timeout]))
 
     for params, n, level in (("typical", 15, 0), ("slow", 8, 1)):
         writes = [(6, "DIVN", n - 8), (8, "CTRL", ENABLE | BYPASS)]
@@ -271,7 +286,19 @@ def build_cases():
         writes = [(24, "DIVN", n - 8), (26, "CTRL", ENABLE)]
         cases.append(LogicCase(f"loss_{params}", f"reference dead at power-up, then cut for 16 cycles in each state, "
                                f"N = {n}", "LOCKED after the last restore", params,
-                               Case(n=n, stop=10.4e-6, writes=writes, cuts=cuts), [chain], losses))
+                               Case(n=n, stop=13.4e-6, writes=writes, cuts=cuts), [chain], losses))
+
+    # At N = 8 the ring runs slowest in PUMP at v_lo, and at the start of LOCKWAIT from the precharge
+    # buffer's -3 sigma offset, where the pump also drains vctrl while dn sticks high.
+    for params in ("typical", "slow", "fast"):
+        losses = [("PUMP v_lo, high", "PUMP"), ("PUMP v_lo, low", "PUMP"), ("LOCKWAIT, high", "LOCKWAIT"),
+                  ("LOCKWAIT, low", "LOCKWAIT")]
+        cuts = [Cut("PUMP", 40, 16, 1), Cut("PUMP", 40, 16, 0), Cut("LOCKWAIT", 0, 16, 1), Cut("LOCKWAIT", 0, 16, 0)]
+        offset = -PRECHARGE_OFFSET[SET_CORNERS[params]]
+        cases.append(LogicCase(f"loss_n8_{params}", f"N = 8, vctrl precharged {offset * 1e3:.1f} mV off v_mid, "
+                               "reference cut for 16 cycles high and low in the v_lo count of PUMP and at the start "
+                               "of LOCKWAIT", "LOCKED after the last restore", params,
+                               Case(n=8, stop=13.6e-6, cuts=cuts, precharge_offset=offset), [chain], losses))
     return cases
 
 
@@ -300,9 +327,10 @@ def judge(logic_case, events):
             check(result, events, stop, logic_case.case)
         except (ValueError, KeyError, IndexError) as error:
             result.check(check.__name__, False, f"unreadable: {error}")
-    result.figures = []
+    result.losses = []
     if logic_case.losses:
-        result.figures = check_losses(result, events, logic_case.losses, stop, logic_case.case.release)
+        result.losses = check_losses(result, events, logic_case.losses, stop, logic_case.case.release)
+    result.figures = [cycles for _, cycles in result.losses]
     result.end = describe(events, stop)
     return result
 
@@ -325,7 +353,7 @@ def run_one(logic_case, folder, model, osdi, netlist, params):
     except (ngspice.SimulationError, model_ctrl.ModelError, ValueError, OSError, KeyError) as error:
         result = Result(logic_case.name)
         result.check("simulation", False, str(error))
-        result.end, result.figures, result.crashed = "no run", [], True
+        result.end, result.figures, result.losses, result.crashed = "no run", [], [], True
         print(f"  {logic_case.name}: simulation failed: {error}", flush=True)
         return result
     result = judge(logic_case, events)
@@ -344,11 +372,13 @@ def worst_loss(figures):
 def write_table(path, cases, results):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["case", "start", "expected end", "seen end", "pass", "failed checks"])
+        writer.writerow(["case", "start", "expected end", "seen end", "pass", "lor after the last edge (cycles)",
+                         "failed checks"])
         for logic_case, result in zip(cases, results):
             failed = "; ".join(f"{label} ({seen})" for label, passed, seen in result.rows if not passed)
+            losses = "; ".join(f"{label} {cycles:.2f}" for label, cycles in result.losses)
             writer.writerow([logic_case.name, logic_case.start, logic_case.end, result.end,
-                             "yes" if result.failures == 0 else "no", failed])
+                             "yes" if result.failures == 0 else "no", losses, failed])
 
 
 def reset_test(folder):
@@ -383,6 +413,9 @@ def main():
 
     failures = sum(result.failures for result in results)
     figures = [cycles for result in results for cycles in result.figures]
+    for logic_case, result in zip(cases, results):
+        for label, cycles in result.losses:
+            print(f"  loss {logic_case.name}, {label}: lor {cycles:.2f} cycles after the last edge")
     for logic_case, result in zip(cases, results):
         for label, passed, seen in result.rows:
             if not passed:
