@@ -15,11 +15,12 @@ Nn3 y x n3 vss nmos_lvt l=20n nfin=3 $ stacked, evaluates within the high phase
 Nn4 n3 clk vss vss nmos_lvt l=20n nfin=3 $ stacked with the x device
 
 * qb follows y while clk is high
+* qb has no keeper, because with no reset and clk at mid-rail a keeper latch inside the toggle loop
+* leaves the operating point without a solution. qb holds its charge through the low phase of the
+* slowest ring.
 Np5 qb y vdd vdd pmos_lvt l=20n nfin=2 $ pulls qb up when y falls
 Nn5 qb y n5 vss nmos_lvt l=20n nfin=3 $ stacked, sized to match the pmos
 Nn6 n5 clk vss vss nmos_lvt l=20n nfin=3 $ stacked with the y device
-Npk qb out vdd vdd pmos_rvt l=20n nfin=1 $ weak keeper, qb floats while clk is low
-Nnk qb out vss vss nmos_rvt l=20n nfin=1 $ weak keeper, qb floats while clk is low
 
 * drive the watch clock
 Npo out qb vdd vdd pmos_lvt l=20n nfin=4 $ drives clk_watch across the macro
