@@ -49,11 +49,12 @@ Xvtoi vdd 0 vtune ib vswing vtail vload vtoi
 
 * ring at band 0 with the top's taps
 Xring ringvdd 0 vtail vload 0 0 0 o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n ring
-Xtap1 vdd 0 o1p o1n cml2cmos_tap
 Xtap2 vdd 0 o2p o2n cml2cmos_tap
 Xtap4 vdd 0 o4p o4n cml2cmos_tap
 Xbufout vdd 0 o3p o3n clk_pll cml2cmos
 Xbufdiv vdd 0 o5p o5n clk_ring cml2cmos
+Xbufwatch vdd 0 o1p o1n clk_tap1 cml2cmos
+Xwatch vdd 0 clk_tap1 clk_watch watchdiv
 
 * next stages of the buffers
 Nout_p clk_pll_b clk_pll vdd vdd pmos_lvt l=20n nfin=4 $ stands in for the mux input
@@ -81,6 +82,9 @@ Cbetween_o5p o5p 0 {4*wire_cap}
 Cbetween_o5n o5n 0 {4*wire_cap}
 Cbetween_clk_pll clk_pll 0 {4*wire_cap}
 Cbetween_clk_ring clk_ring 0 {4*wire_cap}
+Cbetween_clk_tap1 clk_tap1 0 {4*wire_cap}
+Cmacro_clk_watch clk_watch 0 {10*wire_cap}
+Cpin_clk_watch clk_watch 0 {0.5f*cap_scale} $ the controller's clock buffer, as on clk_div
 
 * start from an unbalanced first stage
 .ic v(o1p)=0.3 v(o1n)=0
