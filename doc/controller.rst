@@ -6,7 +6,8 @@ at the top. It settles the bias, resets the divider, finds the band by counting,
 closes the loop and then watches lock and the reference. The main logic runs on the divided clock
 clk_div, which the architecture constrains to a 1.0 ns period. The register port, a 10-bit Gray
 counter of reference edges and the flop that releases the divider reset run on ref_clk. The
-reference watch runs on clk_watch, the ring divided by four, which runs whenever the ring runs.
+reference watch runs on clk_watch, the ring divided by two in a divider of its own, which runs
+whenever the ring runs.
 
 Every wait and count window is measured in reference cycles on the Gray count, so each state takes
 the same time at every corner. clk_div samples the Gray count on its falling edge, half a period
@@ -38,11 +39,11 @@ Ports
    * - clk_watch
      - in
      - 1
-     - ring divided by four, clocks the reference watch
+     - ring divided by two by the watch divider, clocks the reference watch
    * - dn
      - in
      - 1
-     - PFD down output, sampled on the falling edge of clk_div in LOCKED
+     - PFD down output from the macro, sampled on the falling edge of clk_div in LOCKED
    * - cfg_we, cfg_addr, cfg_wdata
      - in
      - 1, 3, 8
@@ -54,7 +55,8 @@ Ports
    * - bias_en
      - out
      - 1
-     - bias on, held high because the watch needs the ring
+     - bias on, from a flop on ref_clk that is low in reset and rises on the third reference
+       edge after rst_n, then stays high until the next reset
    * - band
      - out
      - 3
@@ -103,10 +105,12 @@ Ports
 Sequence
 --------
 
-After rst_n every flop is in its reset state: the sequencer sits in BIAS with the bias on, vtune on
-v_mid, vctrl precharged, the band taken from the start table by N, the pump off and the output mux
-parked low. The watch runs from the reset on. A cold start is three steps: release rst_n, write
-DIVN, and write CTRL with enable set.
+After rst_n every flop is in its reset state: the sequencer sits in BIAS with the bias off, vtune
+on v_mid, vctrl precharged, the band taken from the start table by N, the pump off and the output
+mux parked low. bias_en rises on the third reference edge after rst_n is released, so the bias
+starts on a steady supply, and it stays high until the next reset because the reference watch runs
+from the ring. A cold start is three steps: release rst_n, write DIVN, and write CTRL with enable
+set.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +122,9 @@ DIVN, and write CTRL with enable set.
      - Ends
    * - BIAS
      - 0
-     - bias on, vtune on v_mid, vctrl precharged, pump off, band from the start table
-     - after 32 reference cycles in the state, once enable is set, bypass is clear and the last
+     - bias on from the third reference edge, vtune on v_mid, vctrl precharged, pump off, band
+       from the start table
+     - after 128 reference cycles in the state, once enable is set, bypass is clear and the last
        divider reset has been acknowledged away; goes to DIVRST
    * - DIVRST
      - 1
@@ -155,11 +160,20 @@ DIVN, and write CTRL with enable set.
      - reference lost: pump off, vtune on v_mid, vctrl precharged, mux parked low
      - when the watch sees edges again and the Gray count has moved by two; goes to BIAS
 
-A lost reference sends the sequencer to NOREF from every state, BIAS included, so with the
-reference dead at power-up it ends in NOREF with lor set, and the cold start begins once the
-reference returns and CTRL can be written. A count window that fills its counter (1023) without the
-reference moving by its span also ends in NOREF, never in NOBAND. Clearing enable returns every
-state but NOREF to BIAS and clears lol, noband, calibrated and error.
+The BIAS wait of 128 reference cycles (0.512 us) holds the divider reset back until the bias and the
+V-to-I have settled. In the bias and V-to-I start-up bench, vswing and the fixed currents come within
+1% at most 0.097 us after bias_en rises, at ss (schematic, from the command
+``signoff sim signoff/cupll.toml startup --corner ss_0v665_125c`` on commit 41c75ec).
+
+Once the bias is on, a lost reference sends the sequencer to NOREF from every state, BIAS included.
+With the reference dead at power-up the bias stays off, so neither clk_div nor clk_watch runs. You
+then see the sequencer in BIAS with bias_en low, lor set because the reference has not been seen,
+the mux parked low and the pump off. When the reference starts, bias_en rises on its third edge and
+lor falls with it, and the cold start begins once CTRL is written.
+
+A count window that fills its counter (1023) without the reference moving by its span also ends in
+NOREF, never in NOBAND. Clearing enable returns every state but NOREF to BIAS and clears lol,
+noband, calibrated and error.
 
 Every window opens only after the Gray count has moved by two since the last change of band or of
 the vtune select, which gives at least one whole reference cycle of settling. Each count is the
@@ -226,7 +240,13 @@ release comes from two other flops:
 
 - a reference-domain flop on the third reference edge after the launch, which aligns the divided
   clock to the reference;
-- a fallback after 32 edges of clk_watch, so that clk_div returns even with no reference.
+- a fallback after 64 edges of clk_watch (128 ring periods), or at once when the watch has flagged
+  the reference, so that clk_div returns even with no reference.
+
+The fallback must come after the reference's release, or it would end a reset that the reference
+was about to align. At the fastest ring that DIVRST sees, band 1 at v_mid (4.93 GHz in the fast
+parameter set), 128 ring periods last 26 ns, against at most three reference cycles (12 ns) for the
+reference's release.
 
 div_rst is the launch flop gated by the two release flops. Each side of this handshake changes only
 while the other is steady, so the gate cannot glitch. The sequencer leaves DIVRST when the release
@@ -547,7 +567,7 @@ two codes, so the two runs differ by less than the count's own resolution.
 Cold start
 ----------
 
-The budget below runs from the release of the bias to the lock flag. Each state's time is fixed by
+The budget below runs from the rise of bias_en to the lock flag. Each state's time is fixed by
 its reference cycles, except BAND, the PUMP step and the pull-in.
 
 .. list-table::
@@ -558,8 +578,8 @@ its reference cycles, except BAND, the PUMP step and the pull-in.
      - Time
      - Basis
    * - BIAS
-     - 0.13 us
-     - 32 reference cycles
+     - 0.51 us
+     - 128 reference cycles
    * - DIVRST
      - 0.02 us
      - reset released on a reference edge
@@ -576,7 +596,7 @@ its reference cycles, except BAND, the PUMP step and the pull-in.
      - pull-in plus 0.51 us
      - four windows of exactly 32
    * - left for the pull-in
-     - 2.52 us, 1.23 us in the worst case
+     - 2.14 us, 0.85 us in the worst case
      - 5 us less the rest, with 4 BAND counts and a PUMP step in the worst case
 
 The precharge buffer's offset starts LOCKWAIT off frequency. With mismatch on the preset alone its
@@ -588,34 +608,74 @@ offset. At ss this is about 37 pC on 910 pF, and at half of a pump current of ab
 about 0.5 us (estimate). The lock windows then follow once the phase has settled. The model bench
 starts every cold start from this offset. At ss the pull-in takes two to three lock windows, 0.26 to
 0.38 us, and the cold start ends within 2.98 us (the Cold start section of the model bench guide,
-commit 6d4a3fa).
+commit 6d4a3fa). That run had a BIAS wait of 32 reference cycles, and the present wait adds
+0.384 us.
 
 Reference watch
 ---------------
 
-The watch covers the cases DR-6, DR-18, DR-19 and DR-20 of the design review.
+The watch covers the cases DR-6, DR-18, DR-19, DR-20 and DR-41 of the design review.
 
 - A toggle flop on ref_clk changes on every reference edge. The watch samples it on clk_watch
-  through two flops and raises lor after eight clk_watch edges with no change. It runs in every
-  state, BIAS and DIVRST included, from the reset on, and is the only check outside LOCKED.
+  through two flops and shifts a one into a 12-bit thermometer register on every clk_watch edge
+  with no change, so its last bit raises lor after 12 edges. A thermometer in place of a counter
+  leaves one gate before each flop, because clk_watch runs at up to 2.6 GHz in a cold start. The
+  watch runs in every state once the bias is on, BIAS and DIVRST included, and is the only check
+  outside LOCKED.
 - In LOCKED, dn still high at the falling edge of clk_div on two samples raises lor and drops cp_en
   at once, about 2.5 reference cycles after the last edge.
-- lor is the OR of these two flops, one on clk_watch and one on clk_div, so it rises with ref_clk
-  stopped. dead_ref is lor, and parks the mux low. The sequencer takes the watch's flag through a
-  two-flop synchroniser into clk_div and goes to NOREF.
+- lor is the OR of the watch's flag, the dn check and bias_en inverted. The first two come from
+  ring clocks, so lor rises with ref_clk stopped. The third holds lor until the reference has been
+  seen, because no ring clock runs before the bias starts. dead_ref is lor, and parks the mux low.
+  The sequencer takes the watch's flag through a two-flop synchroniser into clk_div and goes to
+  NOREF.
 - dead_pll is raised by the same kind of check on ref_clk when clk_div has not moved for eight
   reference cycles.
 
-The watch flags within 11 clk_watch periods of the last edge, two to three for the synchroniser and
-eight for the count. That is 44 ring periods, so it meets 8 reference cycles while the ring runs
-above 1.375 GHz. It must also not flag a running reference. Eight clk_watch periods must then exceed
-a reference period and one period of synchroniser jitter, which holds while the ring runs below
-7.0 GHz. The ring stays between these rates in every state of a normal cold start, but a manual band
-can leave them.
+The watch flags within 16 clk_watch periods of the last edge: up to three for the synchroniser with
+a metastable first sample, one to see the change and twelve for the count. That is 32 ring periods,
+so it meets 8 reference cycles while the ring gives at least 32 periods in them (1.0 GHz on
+average). It must also not flag a running reference. Eleven clk_watch periods must then span a
+reference period, the twelfth being lost to synchroniser jitter, which holds while the ring runs
+below 5.5 GHz.
+
+``python3 -m cupll.watch_bounds`` checks both bounds against the model's three parameter sets. It
+runs the calibration function at N = 8 to 15 and takes every ring that a cold start reaches: BAND
+at v_mid in each band that it counts, PUMP at v_lo and v_hi, and the start of LOCKWAIT from the
+precharge buffer's 3-sigma offset on either side of v_mid. The pump runs in LOCKWAIT, and a lost
+reference leaves dn high, so for those rings the script drains vctrl through the loop filter with
+the down current of the calibrated code and counts the ring periods over the 8 reference cycles.
+The figures below are from the model's parameter sets, made by that command on commit c36ee5e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 36 26
+
+   * - Set
+     - Slowest, pump off (ring periods in 8 cycles)
+     - Slowest, drained (ring periods in 8 cycles)
+     - Fastest
+   * - typical
+     - PUMP, band 4 at v_lo, N = 8: 47.8
+     - LOCKWAIT, band 4 from v_mid - 43.0 mV, N = 8: 1.449 GHz, drained to 1.155 GHz: 38.8
+     - LOCKWAIT, band 1 from v_mid + 43.0 mV, N = 15: 4.659 GHz
+   * - slow
+     - PUMP, band 3 at v_lo, N = 8: 49.8
+     - LOCKWAIT, band 3 from v_mid - 40.9 mV, N = 8: 1.546 GHz, drained to 1.296 GHz: 42.7
+     - LOCKWAIT, band 0 from v_mid + 40.9 mV, N = 15: 4.282 GHz
+   * - fast
+     - PUMP, band 7 at v_lo, N = 8: 45.7
+     - LOCKWAIT, band 7 from v_mid - 44.7 mV, N = 8: 1.351 GHz, drained to 1.042 GHz: 35.4
+     - LOCKWAIT, band 2 from v_mid + 44.7 mV, N = 15: 5.238 GHz
+
+Both bounds are set by the fast set. The slow margin is 10.5% (35.4 ring periods against 32) and
+the fast margin 5.0% (5.238 GHz against 5.5 GHz). The script prints them as ``slow_margin_pct`` and
+``fast_margin_pct`` and fails on a missing or garbled parameter set. The ring stays within the
+bounds in every state of a normal cold start, but a manual band can leave them.
 
 The sequence tests run the RTL in Icarus around a behavioural ring with the typical ring bench's
 frequencies, an ideal loop and a simple PFD (``python3 -m pytest -s tests/test_rtl_sequence.py`` on
-commit 71e48d4, 4.2 CPU seconds for the whole file). They are not the model, and the model's
+commit 7f3e40a, 7.1 CPU seconds for the whole file). They are not the model, and the model's
 figures come from the logic bench. The reference stops 0 to 500 ns after the state is entered:
 
 .. list-table::
@@ -626,28 +686,30 @@ figures come from the logic bench. The reference stops 0 to 500 ns after the sta
      - lor after the last edge (reference cycles)
    * - BIAS
      - 15
-     - 2.92
+     - 1.91
    * - DIVRST
      - 15
-     - 2.79
+     - 1.96
    * - BAND
      - 15
-     - 2.83
+     - 2.05
    * - PUMP
      - 15
-     - 3.77
+     - 2.72
    * - PUMP (v_lo, 1.49 GHz of ring)
      - 8
-     - 7.32
+     - 4.85
    * - LOCKWAIT
      - 15
-     - 3.93
+     - 3.01
    * - LOCKED, stopped high or low
      - 15
-     - 2.59
+     - 1.92
 
 In every case the sequencer goes to NOREF and locks again after the reference returns. With the
-reference lost in DIVRST, NOREF follows the fallback release of the divider reset.
+reference lost in DIVRST, NOREF follows the fallback release of the divider reset. With the
+reference dead at power-up the sequencer stays in BIAS with lor set and the mux parked, and
+bias_en rises within four reference cycles once the reference starts.
 
 RTL files
 ---------
@@ -659,7 +721,7 @@ RTL files
    * - File
      - Contents
    * - ``rtl/cupll_ctrl.sv``
-     - top: clock domains, reset synchronisers, the clk_div activity check, cp_en
+     - top: clock domains, reset synchronisers, the bias_en flop, the clk_div activity check, cp_en
    * - ``rtl/ctrl_sequencer.sv``
      - states, start band table, timeouts, flags and the registered controls
    * - ``rtl/ctrl_calibrate.sv``
@@ -673,9 +735,9 @@ RTL files
    * - ``rtl/ctrl_lockdet.sv``
      - four windows of exactly 32 for lock, and the miss of any other
    * - ``rtl/ctrl_watchdog.sv``
-     - reference watch on clk_watch and the dn check in LOCKED
+     - reference watch on clk_watch (limit 12), the dn check in LOCKED, and lor
    * - ``rtl/ctrl_activity.sv``
-     - clock activity check, used by the watch and for dead_pll
+     - clock activity check as a thermometer register, used by the watch and for dead_pll
    * - ``rtl/ctrl_divreset.sv``
      - divider reset launch, release and acknowledge
    * - ``rtl/ctrl_regs.sv``
@@ -713,8 +775,16 @@ runs it before pytest. The tests are:
      - ``ctrl_pumpcal`` over 50,625 count pairs from 0 to 1023 and ``ctrl_calibrate`` over 329
        count tables, against ``bracket_step``, ``pump_code`` and ``calibrate_counts``
    * - ``tests/test_rtl_sequence.py``
-     - cold starts, lock at three phases, reference loss in every state, 2% off frequency (no
-       lock), the manual timeout, NOBAND, refused writes and the start band table
+     - cold starts, lock at three phases, reference loss in every state, the reference dead at
+       power-up, 2% off frequency (no lock), the manual timeout, NOBAND, refused writes and the
+       start band table
+   * - ``tests/test_watch_bounds.py``
+     - the watch bounds script: known detection and top rates, the drain of vctrl against its
+       closed form, the worst ring and set taken in either order, the margins of the three sets,
+       and missing or garbled sets
+   * - ``tests/test_macro_pins.py``
+     - every controller port that faces the macro has its pins on ``spice/cupll.sp``, and a
+       missing pin or a garbled netlist fails
 
 ``python3 -m cupll.logic_reset`` runs the reset test alone and prints ``reset_unknowns = N``, the
 number of outputs left unknown after reset.
@@ -727,19 +797,23 @@ and outputs that each case must end in. The oscillator is ``model/vco_bands.va``
 each band is the parabola through the three preset levels of the parameter set, held at the ends of
 the ring bench's tuning range (0.2 V to 50 mV above v_hi). Icarus runs the controller through
 d_cosim, together with the divider (modulus 8 + divn, cleared by div_rst) and the testbench's
-reference cuts, all in ``model/cupll_model.sv``. The PFD, the pump by code and cp_en, the preset
-select with the vctrl precharge and a divide-by-four for clk_watch are XSPICE and behavioural
-sources. The loop filter is the ``loopfilter`` subcircuit of the netlist that signoff supplies,
-scaled to the parameter set. The reference is a 250 MHz source with 20 ps edges behind 100 ohm.
+reference cuts, all in ``model/cupll_model.sv``. The wrapper passes the ring and clk_watch only
+while bias_en is high, so no divided clock runs before the bias starts. The PFD, the pump by code
+and cp_en, the preset select with the vctrl precharge and a divide-by-two for clk_watch are XSPICE
+and behavioural sources. The deck applies the cuts to the PFD's reference itself, from two hold
+flags of the wrapper, because d_cosim can drop an output that follows another by a few ps. The
+loop filter is the ``loopfilter`` subcircuit of the netlist that signoff supplies, scaled to the
+parameter set. The reference is a 250 MHz source with 20 ps edges behind 100 ohm.
 
 You run it with::
 
-   CUPLL_WORKERS=2 signoff sim signoff/cupll.toml logic
+   signoff sim signoff/cupll.toml logic
 
 The bench first runs the Icarus reset test of ``cupll/logic_reset.py``, then the cases below, two at
-a time. It prints ``failures`` (failed checks), ``ref_loss_cycles`` (the worst loss, in reference
-cycles from the last reference edge to lor at the pin) and ``reset_unknowns``, and writes
-``logic_cases.csv`` with every case, its expected and seen end and each failed check.
+a time (set ``CUPLL_WORKERS`` for another number). It prints each loss figure, then ``failures``
+(failed checks), ``ref_loss_cycles`` (the worst loss, in reference cycles from the last reference
+edge to lor at the pin) and ``reset_unknowns``. It writes ``logic_cases.csv`` with every case, its
+expected and seen end, the figure of each loss and each failed check.
 
 Parameter sets
 ~~~~~~~~~~~~~~
@@ -749,7 +823,7 @@ the three corners. The bands and preset levels come from the ring bench runs of 
 pump from ``PUMP_UNIT`` in ``cupll/loopgain.py`` with current = unit * (6 + code), the filter from
 ``spice/loopfilter.sp`` at the corner's scales, and the reset delay from the PFD figures of the
 blocks guide. The divider delay of 60 ps is an estimate, because no run records it. The bench uses
-all three sets, the fast one for one cold start.
+all three sets.
 
 Cases
 ~~~~~
@@ -758,7 +832,9 @@ A reference cut is made by the wrapper once the controller has been in the named
 given number of reference cycles. The reference then holds its level (high or low, alternating from
 one cut to the next) for 16 cycles and returns on a rising edge. Every loss must raise lor within 8
 cycles and reach NOREF with the mux parked and the pump off before the reference returns. The
-``loss`` cases chain the cuts in one run and must end locked after the last one.
+``loss`` cases chain the cuts in one run and must end locked after the last one. With the reference
+dead at power-up, the case must instead stay in BIAS with bias_en low, no clk_div edge, lor set, the
+mux parked and the pump off until the reference starts.
 
 .. list-table::
    :header-rows: 1
@@ -772,48 +848,56 @@ cycles and reach NOREF with the mux parked and the pump off before the reference
      - power-up and a cold start at N = 8, 11 and 15, locked with clk_div 1 ns after, at and 1 ns
        before the reference (DR-9)
      - LOCKED, lock, calibrated, mux on the PLL, states in order, divn = N - 8
-     - 6d4a3fa
+     - c36ee5e
    * - cold_n8_fast
      - power-up and a cold start at N = 8 with the fast set, whose band search runs to the end of
        the bank
      - LOCKED, lock, calibrated, mux on the PLL
-     - 72cd6c1
+     - c36ee5e
    * - cold_n11 writes
      - in LOCKED, writes to DIVN, BAND, CODE and the manual bit, then STATUS read
      - LOCKED, STATUS bit 6 set, divn unchanged
-     - 6d4a3fa
+     - c36ee5e
    * - noband
      - cold start at N = 15 with every band at half frequency
      - NOBAND, noband, mux parked, pump off
-     - 6d4a3fa
+     - c36ee5e
    * - off_target
      - manual mode, ring held 2% above N * f_ref (DR-17)
      - LOCKWAIT, lock never raised
-     - 6d4a3fa
+     - c36ee5e
    * - lockwait_timeout
      - manual mode, band 7 at N = 15, which cannot reach 3.75 GHz (DR-13)
      - LOCKWAIT, lol, error, mux parked
-     - 6d4a3fa
+     - c36ee5e
    * - loss_bypass_typical, loss_bypass_slow
      - bypass, reference cut in BIAS (DR-20)
      - NOREF with the mux parked during the cut, then BIAS with the mux on the reference
-     - 6d4a3fa
+     - c36ee5e
    * - loss_typical (N = 15)
      - reference dead at power-up, then cut in BIAS, DIVRST, BAND, PUMP, LOCKWAIT and LOCKED
-       (DR-6, DR-18, DR-19)
-     - NOREF in each cut, LOCKED at the end
-     - 6d4a3fa
+       (DR-6, DR-18, DR-19, DR-40)
+     - BIAS with the bias off until the reference starts, NOREF in each cut, LOCKED at the end
+     - c36ee5e
    * - loss_slow (N = 8)
      - as loss_typical with the slow set (DR-20)
+     - as loss_typical
+     - c36ee5e
+   * - loss_n8_typical, loss_n8_slow, loss_n8_fast
+     - N = 8 with vctrl precharged to v_mid less the set's 3-sigma offset (43.0, 40.9 and 44.7 mV),
+       cut high and then low 40 cycles into PUMP, in its v_lo count, and high and then low at the
+       start of LOCKWAIT, where dn sticks high and the pump drains vctrl (DR-41)
      - NOREF in each cut, LOCKED at the end
-     - 6d4a3fa
+     - c36ee5e
 
 Results
 ~~~~~~~
 
-The figures below are from the model, made by ``CUPLL_WORKERS=2 signoff sim signoff/cupll.toml
-logic`` on commit 6d4a3fa. The bench took 2.03 CPU minutes as it prints them (2.04 by ``time``,
-64 s of wall time). No case needed its rerun.
+The figures below are from the model, made by ``signoff sim signoff/cupll.toml logic`` (two runs at
+a time) on commit c36ee5e. The bench took 7.17 CPU minutes as it prints them (7.21 by ``time``,
+258 s of wall time), against 2.66 in the clean-clone CI run of commit 14ac050, before the N = 8
+loss cases and the longer BIAS wait. Each N = 8 loss case takes about 65 s, because every cut ends
+in NOREF and a new cold start. No case needed its rerun.
 
 .. list-table::
    :header-rows: 1
@@ -823,47 +907,74 @@ logic`` on commit 6d4a3fa. The bench took 2.03 CPU minutes as it prints them (2.
    * - failures
      - 0
    * - ref_loss_cycles
-     - 6.85 (slow set, DIVRST)
+     - 6.54 (fast set, N = 8, cut high at the start of LOCKWAIT)
    * - reset_unknowns
      - 0
-   * - lock flag after power-up, typical set
-     - 2.32 us at N = 8, 11 and 15
+   * - lock flag after power-up
+     - 2.70 us at N = 8, 11 and 15 with the typical set, 3.24 us at N = 8 with the fast set
 
-.. list-table:: Loss of reference, cycles from the last reference edge to lor
+.. list-table:: Loss of reference in the chained cases, cycles from the last reference edge to lor
    :header-rows: 1
 
    * - Loss
      - typical, N = 15
      - slow, N = 8
    * - BIAS
-     - 2.98
-     - 6.48
+     - 1.92
+     - 4.59
    * - DIVRST
-     - 2.80
-     - 6.85
+     - 2.05
+     - 4.58
    * - BAND
-     - 2.78
-     - 6.75
+     - 1.92
+     - 4.47
    * - PUMP
-     - 3.79
-     - 6.72
+     - 2.69
+     - 4.65
    * - LOCKWAIT
-     - 2.89
-     - 5.81
+     - 1.93
+     - 3.69
    * - LOCKED
-     - 2.55
+     - 1.95
      - 2.56
    * - bypass
-     - 2.99
-     - 6.52
+     - 2.04
+     - 4.65
 
-With the reference dead at power-up, lor is raised and the controller waits in NOREF until the
-first edges come. Outside LOCKED the watch counts eight edges of clk_watch, so its answer follows
-the ring. The slow set at N = 8 runs the ring near 1.6 GHz at v_mid and takes 5.8 to 6.9 cycles,
-against 2.6 to 3.8 with the typical set at N = 15.
+.. list-table:: Loss of reference at N = 8 from the 3-sigma precharge offset, cycles to lor
+   :header-rows: 1
+
+   * - Loss
+     - typical
+     - slow
+     - fast
+   * - PUMP at v_lo, held high
+     - 4.90
+     - 4.63
+     - 5.02
+   * - PUMP at v_lo, held low
+     - 4.72
+     - 4.82
+     - 5.21
+   * - start of LOCKWAIT, held high
+     - 5.32
+     - 5.23
+     - 6.54
+   * - start of LOCKWAIT, held low
+     - 5.13
+     - 5.24
+     - 6.34
+
+With the reference dead at power-up, both chained cases stay in BIAS with the bias off, no clk_div
+edge and lor set until the first edges come. Outside LOCKED the watch counts twelve edges of
+clk_watch, so its answer follows the ring. The slow set at N = 8 takes 3.7 to 4.7 cycles in the
+chained case, against 1.9 to 2.7 with the typical set at N = 15. The worst case is the fast set at
+the start of LOCKWAIT, where the ring starts near 1.35 GHz and the pump drains vctrl while dn sticks
+high. The watch bounds above give 35.4 ring periods there against the 32 that the watch needs, and
+the run raised lor after 6.54 of the 8 cycles.
 
 A loss in DIVRST stops clk_div, so the sequencer can reach NOREF only once the divider reset is
-released. The ring's own release waits 32 edges of clk_watch (about 81 ns with the slow set), longer
+released. The ring's own release waits 64 edges of clk_watch (about 81 ns with the slow set), longer
 than a 16-cycle loss, so the watch's flag releases the divider reset at once as well.
 
 d_cosim can drop a cosim output, and with it a reference edge, so the bench counts the reference
