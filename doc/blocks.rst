@@ -6,7 +6,7 @@ V-to-I and the pump and sets the ring's swing. The preset puts v_lo, v_mid, v_hi
 and precharges vctrl to v_mid. The PFD drives the charge pump, which steers its current into the
 loop filter or into a dummy node held at vctrl. The output mux picks the PLL clock or the
 reference for ``clk_out`` without a short pulse. The divider counts the ring clock down to
-``clk_div`` for the PFD.
+``clk_div`` for the PFD, and the watch divider halves it for the controller's reference watch.
 
 Every figure below is from the schematic at the corner named, made by the command given with each
 table. The tests print each figure as they run. The decks in ``tests/cases`` load each block with
@@ -1146,6 +1146,56 @@ stays high for 40 to 50% of its period from N = 12 up. ``rst`` clears every cell
 flop. The controller launches the reset on a falling ``clk_div`` edge and releases it on a reference
 edge.
 
+Watch divider
+~~~~~~~~~~~~~
+
+The controller's reference watch counts edges of ``clk_watch``, the ring divided by two. The cell
+``watchdiv`` (``vdd vss clk out``, in ``spice/watchdiv.sp``) is one TSPC flop with its inverted
+output fed back, so ``out`` toggles on every rising edge of ``clk``. It has no reset, so it keeps
+running through ``div_rst`` and the watch never loses its clock while the divider is held. qb has no
+keeper either. With no reset and ``clk`` at mid-rail, a keeper latch inside the toggle loop left the
+operating point without a solution at ff, -40 C, while a bare qb holds its charge through the low
+phase of the slowest ring. The output stage drives ``clk_watch`` across the macro to the controller.
+
+``clk_watch`` comes from stage 1 of the ring through a ``cml2cmos`` buffer of its own, in place of
+the dummy tap that stage had. ``cml2cmos_tap`` is the front end of ``cml2cmos`` drawn flat, so the
+buffer loads stage 1 as the tap did and the five stages stay balanced. The divider keeps
+``clk_ring`` on stage 5 to itself, with the same load and edge as before. ``dn`` and ``clk_watch``
+are pins of the macro, and ``tests/test_macro_pins.py`` checks that every controller port facing
+the macro has its pin.
+
+Row watch_divider holds the watch clock to no miscount in the divider bench, at the ring's fastest
+setting with the fast passives. Every watch period after the first two must span exactly two
+periods of the source, and a period of the wrong length, a missing period and a pulse shorter than
+30% of the watch period each count as one miscount (``watch_miscounts``).
+
+The loop bench runs the whole macro, so it carries the watch buffer and divider on stage 1 and the
+new pins. Its rows still hold at tt, from the schematic, made by ``signoff sim signoff/cupll.toml
+loop --corner tt_0v70_25c`` on commit 7f3e40a (16.6 CPU minutes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``lock_pp_ps`` (settling run, transistor run 0.490)
+     - 0.877 ps
+     - at most 5 ps
+   * - ``spur_dbc``
+     - -85.6 dBc
+     - at most -35 dBc
+   * - ``power_mw``
+     - 4.479 mW
+     - at most 20 mW
+   * - ``step_error_pct``
+     - 4.22%
+     - at most 20%
+   * - ``loop_gain_ratio``
+     - 1.082
+     - 0.9 to 1.1
+
 Divider bench
 ~~~~~~~~~~~~~
 
@@ -1156,19 +1206,22 @@ cap_scale 0.90). You run one corner with::
    signoff sim signoff/cupll.toml divider --corner tt_0v70_25c
 
 The deck makes two runs. The first holds the ring at band 0 with vtune at vdd, its bias and V-to-I,
-and the loads that the top gives it: ``cml2cmos`` on stages 3 and 5 and ``cml2cmos_tap`` on the
-others. No preset level or pump excursion can take vtune above the rail, so this is the fastest
-clock that the divider can see. The run lasts 3 ns, and the ring's frequency, the levels
-of o5p and its 20 to 80% edge are measured over 8 periods from 1.5 ns.
+and the loads that the top gives it: ``cml2cmos`` on stages 1, 3 and 5, with the watch divider
+behind the buffer on stage 1, and ``cml2cmos_tap`` on stages 2 and 4. No preset level or pump
+excursion can take vtune above the rail, so this is the fastest clock that the divider can see. The
+run lasts 3 ns, and the ring's frequency, the levels of o5p and its 20 to 80% edge are measured over
+8 periods from 1.5 ns.
 
-The second run holds only ``cml2cmos`` and the divider, because every transistor of a circuit is
-evaluated at every time point. The deck starts with the parameter phase at 0, and the control block
+The second run holds only the two buffers, the divider and the watch divider, because every
+transistor of a circuit is evaluated at every time point. Each buffer is fed from the source through
+resistors of its own. The deck starts with the parameter phase at 0, and the control block
 sets it to 1 with the figures of the first run and resets, so that the netlist swaps in the second
 circuit. A differential source clocks the buffer at 10% above the ring's frequency. Each side is a
 trapezoid between the ring's levels, with the ramp that gives the ring's 20 to 80% edge, behind the
 stage's output resistance (its swing over its share of the five tails). The waveform starts at the
 middle level, so the buffer's coupling capacitors need no time to settle. ``clk_div`` carries
 10·wire_cap and a 0.5 fF pin for the controller's clock buffer, and the buffer output 4·wire_cap.
+``clk_watch`` carries the same loads as ``clk_div``.
 
 Testbench XSPICE flops stand in for the controller, each with its delays set. One samples the
 request on a falling ``clk_div`` edge and enters the reset, and the other is cleared by the request
@@ -1231,6 +1284,8 @@ prints these figures:
      - miscounts over every window, judged by the row
    * - ``min_pulse_ps``
      - shortest high or low ``clk_div`` pulse that was judged
+   * - ``watch_miscounts``
+     - miscounts of ``clk_watch``, judged by row watch_divider
    * - ``cpu_minutes``
      - sum of the two runs' "Total analysis time" from ``rusage time`` in the log
 
@@ -1307,3 +1362,37 @@ With the planted fault ``tests/faults/tspc23_swallow_phase.patch`` applied to a 
 commit b8fce1d, ``signoff sim signoff/cupll.toml divider --corner ss_0v665_125c`` reads 100
 miscounts in 2.40 CPU minutes. No cell divides by three, so N = 9 to 11 count 8 and N = 12 and 13
 count 4, and the reset requested at N = 15 is never launched.
+
+The runs below carry the watch divider. They are from the schematic, made by ``signoff sim
+signoff/cupll.toml divider --corner CORNER`` on commit 7f3e40a, ff and then ss, each run alone. The
+ring's top is lower than in the first table, which predates later changes to the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - ``ring_ghz``, ``clock_ghz``
+     - 7.211, 7.932
+     - 11.986, 13.184
+   * - ``miscounts``
+     - 0
+     - 0
+   * - ``min_pulse_ps``
+     - 502.07
+     - 299.89
+   * - watch periods judged
+     - 265
+     - 265
+   * - ``watch_miscounts`` (row watch_divider)
+     - 0
+     - 0
+   * - ``cpu_minutes``
+     - 3.81
+     - 3.23
+
+The watch divider toggles cleanly at 13.2 GHz, the fastest clock that the ring could give it. The
+bench took 3.19 and 3.03 CPU minutes at ss and ff in the clean-clone CI run of commit 14ac050, with
+other benches beside it, so the watch divider adds at most about 0.6 CPU minutes a corner.

@@ -28,8 +28,9 @@ Ports
      - ``vdd vss vtune ib vswing vtail vload``. ``ib`` must sink about 10 uA from the diode at that
        pin, and ``vswing`` (about 0.3 V) drives gates only.
 
-In the top and in every bench the taps load each stage alike: ``cml2cmos`` on stage 5 for the
-divider, ``cml2cmos`` on stage 3 for ``clk_out``, and ``cml2cmos_tap`` on stages 1, 2 and 4.
+In the top the taps load each stage alike: ``cml2cmos`` on stage 5 for the divider, on stage 3 for
+``clk_out`` and on stage 1 for the watch divider, and ``cml2cmos_tap`` on stages 2 and 4. The ring
+benches keep ``cml2cmos_tap`` on stage 1, because its input is that of ``cml2cmos``.
 
 Ring stage
 ----------
