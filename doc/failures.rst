@@ -398,6 +398,15 @@ cml2cmos_tap missing from the cell netlist
    only that cell's own tree, so decks stopped on an unknown subcircuit. The dummy is now its own
    cell in its own file.
 
+No operating point with the watch divider at ff
+   The first watch divider had a weak keeper on qb, as the divider's retiming flop does. With no
+   reset and its buffer at mid-rail in the operating point, the keeper latch sat inside the toggle
+   loop, and the divider bench at ff, -40 C and both loop decks at ff failed gmin and source
+   stepping. An initial condition on qb helped at ff but not in the whole-loop deck at tt. Without
+   the keeper every deck converged at every corner. In a run of the cell alone at ss, 125 C, qb
+   then drooped by 130 mV in a 1 ns low phase, twice the half period of the slowest ring, and the
+   output stayed at the rails. The keeper is gone.
+
 PFD
 ---
 
@@ -689,6 +698,28 @@ Half-period paths at ss
    retimes the dn flag on the rising edge, since cp_en and lor take it directly, and the sampled
    Gray count passes one rising-edge flop before its conversion. The worst path is then +103 ps.
 
+Bias enabled with the supply
+   bias_en was tied high, so the bias started with the supply. With a 2 us supply ramp the swing
+   filter's bypass never opened, and vswing sat at 0.056 V at 2 us against 0.304 V at tt (DR-40 in
+   the design review). bias_en now comes from a flop on ref_clk that is low in reset and rises on the
+   third reference edge after rst_n, and BIAS waits 128 reference cycles (0.512 us) for the bias and
+   the V-to-I to settle.
+
+No lor with the reference dead at power-up
+   Once bias_en came from a flop, a reference dead at power-up left the bias off, so no ring clock
+   ran and the watch could not count. lor then stayed low, so the dead reference went unreported.
+   lor now also holds while bias_en is low, that is until the reference has been seen.
+
+Reference loss flagged late at the slowest ring
+   The watch counted eight edges of the ring divided by four, 44 ring periods, which meets 8
+   reference cycles only above 1.375 GHz. At N = 8 with the fast set, LOCKWAIT starts near 1.35 GHz
+   from the precharge buffer's -3 sigma offset, and a lost reference leaves dn high, so the pump
+   drains vctrl and slows the ring further. The model with the controller raised lor 9.35 cycles
+   after such a loss (DR-41 in the design review). The watch now counts twelve edges of the ring
+   divided by two, from a free-running divider on stage 1, which needs 32 ring periods and leaves a
+   10.5% margin at the slowest state (model). A 12-bit thermometer register takes the place of the
+   counter, because clk_watch runs at up to 2.6 GHz.
+
 Model with the controller
 -------------------------
 
@@ -739,6 +770,17 @@ Reference lost in DIVRST with the slow set
    controller stays in DIVRST, because the ring releases the divider reset only after 32 edges of
    clk_watch (about 81 ns), longer than the loss. The watch's flag now releases the divider reset at
    once, so clk_div returns and the controller reaches NOREF within the loss.
+
+Reference edges lost at the ring gate
+   The model's ring was first gated by bias_en in the deck, and d_cosim then dropped about one
+   reference edge in 200. The gate now sits in the wrapper, on the ring and clk_watch that enter
+   the controller.
+
+Reference edges lost after a cut
+   With the cut reference as a wrapper output beside clk_div, d_cosim dropped an output that
+   followed another by a few ps, about one reference edge in 1000. The wrapper now raises two hold
+   flags on the same source edge as a cut, and the deck holds the PFD's reference high or low from
+   them, so the reference at the PFD no longer passes through the cosim.
 
 Model bench
 -----------
