@@ -1,7 +1,6 @@
 # divider bench
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -285,15 +284,7 @@ def judge_run(folder, vdd, corner):
 
 
 def main():
-    try:
-        if not os.environ.get("SIGNOFF_DIR") or "SIGNOFF_VDD" not in os.environ:
-            raise ValueError("SIGNOFF_DIR or SIGNOFF_VDD is not set; run this through signoff sim")
-        judge_run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                  os.environ.get("SIGNOFF_CORNER", ""))
-    except (ngspice.SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ngspice.post_main("divider", judge_run)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 from cupll.corners import OSDI_MODEL
@@ -170,3 +171,16 @@ def compile_verilog_a(source, folder):
     if result.returncode != 0 or not osdi.is_file():
         raise SimulationError(f"openvaf failed on {source.name}:\n{result.stdout}{result.stderr}")
     return osdi
+
+
+def post_main(label, judge_run):
+    """Entry point of a post script: judge the run that signoff left in SIGNOFF_DIR, 1 on failure."""
+    try:
+        if not os.environ.get("SIGNOFF_DIR") or "SIGNOFF_VDD" not in os.environ:
+            raise ValueError("SIGNOFF_DIR or SIGNOFF_VDD is not set; run this through signoff sim")
+        judge_run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                  os.environ.get("SIGNOFF_CORNER", ""))
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"{label} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0

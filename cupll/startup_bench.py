@@ -1,6 +1,5 @@
 # start-up bench
 
-import os
 import sys
 from pathlib import Path
 
@@ -153,15 +152,7 @@ def judge_run(folder, vdd, corner):
 
 
 def main():
-    try:
-        if not os.environ.get("SIGNOFF_DIR") or "SIGNOFF_VDD" not in os.environ:
-            raise ValueError("SIGNOFF_DIR or SIGNOFF_VDD is not set; run this through signoff sim")
-        judge_run(Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                  os.environ.get("SIGNOFF_CORNER", ""))
-    except (ngspice.SimulationError, ValueError, KeyError, OSError) as error:
-        print(f"startup bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ngspice.post_main("startup", judge_run)
 
 
 if __name__ == "__main__":

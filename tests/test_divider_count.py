@@ -5,6 +5,8 @@ import pytest
 
 from cupll import divider_bench as bench
 
+import post_script
+
 PERIOD = 1 / 6.5e9
 
 
@@ -353,20 +355,11 @@ Total analysis time (seconds) = 108
 
 
 def write_raw(path, data):
-    """An ngspice binary raw file of data, time first."""
-    names = ["time"] + [name for name in data if name != "time"]
-    rows = np.column_stack([data[name] for name in names]).astype("<f8")
-    header = ["Title: divider test record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + rows.tobytes())
+    post_script.write_raw(path, data, "divider test record")
 
 
 def run_script(folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CORNER", "test")
-    return bench.main()
+    return post_script.run_script(bench, folder, monkeypatch, 0.7)
 
 
 def test_script_prints_the_figures(tmp_path, monkeypatch, capsys):
@@ -384,28 +377,17 @@ def test_script_prints_the_figures(tmp_path, monkeypatch, capsys):
 def test_script_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys):
     good = tmp_path / "good.raw"
     write_raw(good, record())
+    raw = good.read_bytes()
     cases = {
-        "no raw file": (LOG, None, "does not exist"),
-        "cut raw file": (LOG, good.read_bytes()[:200000], "garbled"),
-        "no log times": (LOG.replace("Total analysis", "Analysis"), good.read_bytes(), "analysis times"),
-        "no ring frequency": (LOG.replace("ring_ghz", "ring"), good.read_bytes(), "ring_ghz"),
-        "clock too close": (LOG.replace("9.0909090909e+00", "9.8e+00"), good.read_bytes(), "over the ring"),
+        "no raw file": ({bench.LOG_NAME: LOG}, "does not exist"),
+        "cut raw file": ({bench.LOG_NAME: LOG, bench.RAW_NAME: raw[:200000]}, "garbled"),
+        "no log times": ({bench.LOG_NAME: LOG.replace("Total analysis", "Analysis"), bench.RAW_NAME: raw},
+                         "analysis times"),
+        "no ring frequency": ({bench.LOG_NAME: LOG.replace("ring_ghz", "ring"), bench.RAW_NAME: raw}, "ring_ghz"),
+        "clock too close": ({bench.LOG_NAME: LOG.replace("9.0909090909e+00", "9.8e+00"), bench.RAW_NAME: raw},
+                            "over the ring"),
     }
     watchless = tmp_path / "watchless.raw"
     write_raw(watchless, {name: values for name, values in record().items() if name != "v(clk_watch)"})
-    cases["no watch clock"] = (LOG, watchless.read_bytes(), "v(clk_watch)")
-    errors = {}
-    for name, (log, raw, reason) in cases.items():
-        folder = tmp_path / name.replace(" ", "_")
-        folder.mkdir()
-        (folder / bench.LOG_NAME).write_text(log)
-        if raw is not None:
-            (folder / bench.RAW_NAME).write_bytes(raw)
-        assert run_script(folder, monkeypatch) == 1
-        errors[name] = capsys.readouterr().err.strip()
-        assert reason in errors[name]
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main() == 1
-    with capsys.disabled():
-        for name, error in errors.items():
-            print(f"{name}: {error}")
+    cases["no watch clock"] = ({bench.LOG_NAME: LOG, bench.RAW_NAME: watchless.read_bytes()}, "v(clk_watch)")
+    post_script.expect_failures(bench, cases, tmp_path, monkeypatch, capsys, 0.7)

@@ -7,6 +7,8 @@ import pytest
 
 from cupll import startup_bench as bench
 
+import post_script
+
 TAU = 20e-9
 VDD = 0.7
 
@@ -112,13 +114,7 @@ steady_flf_dc = 3.2e-01
 
 
 def write_raw(path, data):
-    """An ngspice binary raw file of data, time first."""
-    names = ["time"] + [name for name in data if name != "time"]
-    rows = np.column_stack([data[name] for name in names]).astype("<f8")
-    header = ["Title: start-up test record", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {rows.shape[0]}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header + ["Binary:"]) + "\n").encode() + rows.tobytes())
+    post_script.write_raw(path, data, "start-up test record")
 
 
 def ramp_record():
@@ -143,10 +139,7 @@ def steady_record():
 
 
 def run_script(folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_CORNER", "test")
-    return bench.main()
+    return post_script.run_script(bench, folder, monkeypatch, VDD)
 
 
 def printed_figures(text):
@@ -183,25 +176,11 @@ def test_script_fails_on_missing_or_garbled_files(tmp_path, monkeypatch, capsys)
     never["v(vswing)"] = 0.95 * never["v(vswing)"]
     write_raw(good / "never.raw", never)
     ramp, steady = (good / bench.RAMP_RAW).read_bytes(), (good / bench.STEADY_RAW).read_bytes()
+    files = {bench.LOG_NAME: LOG, bench.RAMP_RAW: ramp, bench.STEADY_RAW: steady}
     cases = {
-        "no ramp raw file": (LOG, None, steady, "does not exist"),
-        "cut steady raw file": (LOG, ramp, steady[:100000], "garbled"),
-        "no settled flf": (LOG.replace("ramp_flf_dc", "ramp_flf"), ramp, steady, "ramp_flf_dc"),
-        "vswing never settles": (LOG, ramp, (good / "never.raw").read_bytes(), "end of its window"),
+        "no ramp raw file": ({bench.LOG_NAME: LOG, bench.STEADY_RAW: steady}, "does not exist"),
+        "cut steady raw file": ({**files, bench.STEADY_RAW: steady[:100000]}, "garbled"),
+        "no settled flf": ({**files, bench.LOG_NAME: LOG.replace("ramp_flf_dc", "ramp_flf")}, "ramp_flf_dc"),
+        "vswing never settles": ({**files, bench.STEADY_RAW: (good / "never.raw").read_bytes()}, "end of its window"),
     }
-    errors = {}
-    for name, (log, ramp_bytes, steady_bytes, reason) in cases.items():
-        folder = tmp_path / name.replace(" ", "_")
-        folder.mkdir()
-        (folder / bench.LOG_NAME).write_text(log)
-        if ramp_bytes is not None:
-            (folder / bench.RAMP_RAW).write_bytes(ramp_bytes)
-        (folder / bench.STEADY_RAW).write_bytes(steady_bytes)
-        assert run_script(folder, monkeypatch) == 1
-        errors[name] = capsys.readouterr().err.strip()
-        assert reason in errors[name]
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main() == 1
-    with capsys.disabled():
-        for name, error in errors.items():
-            print(f"{name}: {error}")
+    post_script.expect_failures(bench, cases, tmp_path, monkeypatch, capsys, VDD)
