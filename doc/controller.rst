@@ -644,7 +644,8 @@ at v_mid in each band that it counts, PUMP at v_lo and v_hi, and the start of LO
 precharge buffer's 3-sigma offset on either side of v_mid. The pump runs in LOCKWAIT, and a lost
 reference leaves dn high, so for those rings the script drains vctrl through the loop filter with
 the down current of the calibrated code and counts the ring periods over the 8 reference cycles.
-The figures below are from the model's parameter sets, made by that command on commit c36ee5e.
+The figures below are from the model's parameter sets, made by that command on commit 1ff8a27,
+with the codes of P = 560.
 
 .. list-table::
    :header-rows: 1
@@ -664,10 +665,10 @@ The figures below are from the model's parameter sets, made by that command on c
      - LOCKWAIT, band 0 from v_mid + 40.9 mV, N = 15: 4.282 GHz
    * - fast
      - PUMP, band 7 at v_lo, N = 8: 45.7
-     - LOCKWAIT, band 7 from v_mid - 44.7 mV, N = 8: 1.351 GHz, drained to 1.042 GHz: 35.4
+     - LOCKWAIT, band 7 from v_mid - 44.7 mV, N = 8: 1.351 GHz, drained to 0.998 GHz: 34.2
      - LOCKWAIT, band 2 from v_mid + 44.7 mV, N = 15: 5.238 GHz
 
-Both bounds are set by the fast set. The slow margin is 10.5% (35.4 ring periods against 32) and
+Both bounds are set by the fast set. The slow margin is 7.0% (34.2 ring periods against 32) and
 the fast margin 5.0% (5.238 GHz against 5.5 GHz). The script prints them as ``slow_margin_pct`` and
 ``fast_margin_pct`` and fails on a missing or garbled parameter set. The ring stays within the
 bounds in every state of a normal cold start, but a manual band can leave them.
@@ -970,7 +971,7 @@ edge and lor set until the first edges come. Outside LOCKED the watch counts twe
 clk_watch, so its answer follows the ring. The slow set at N = 8 takes 3.7 to 4.7 cycles in the
 chained case, against 1.9 to 2.7 with the typical set at N = 15. The worst case is the fast set at
 the start of LOCKWAIT, where the ring starts near 1.35 GHz and the pump drains vctrl while dn sticks
-high. The watch bounds above give 35.4 ring periods there against the 32 that the watch needs, and
+high. The watch bounds above give 34.2 ring periods there against the 32 that the watch needs, and
 the run raised lor after 6.54 of the 8 cycles.
 
 A loss in DIVRST stops clk_div, so the sequencer can reach NOREF only once the divider reset is

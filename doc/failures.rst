@@ -755,7 +755,7 @@ Reference loss flagged late at the slowest ring
    drains vctrl and slows the ring further. The model with the controller raised lor 9.35 cycles
    after such a loss (DR-41 in the design review). The watch now counts twelve edges of the ring
    divided by two, from a free-running divider on stage 1, which needs 32 ring periods and leaves a
-   10.5% margin at the slowest state (model). A 12-bit thermometer register takes the place of the
+   7.0% margin at the slowest state (model). A 12-bit thermometer register takes the place of the
    counter, because clk_watch runs at up to 2.6 GHz.
 
 Model with the controller

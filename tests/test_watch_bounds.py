@@ -94,9 +94,9 @@ def test_margins_of_the_three_sets(capsys):
     slow, fast = watch_bounds.bounds()
     printed = capsys.readouterr().out
     print(printed)
-    assert slow == pytest.approx(35.4 / 32 - 1, abs=0.003)
+    assert slow == pytest.approx(34.2 / 32 - 1, abs=0.003)
     assert fast == pytest.approx(5.5 / 5.238 - 1, abs=0.001)
-    assert "slow_margin_pct = 10.5" in printed and "fast_margin_pct = 5.0" in printed
+    assert "slow_margin_pct = 7.0" in printed and "fast_margin_pct = 5.0" in printed
 
     # A longer limit flags later and trips less
     longer = watch_bounds.bounds(limit=14)
@@ -114,7 +114,7 @@ def test_worst_set_in_either_order():
 
 def test_script_prints_and_fails(tmp_path, capsys):
     assert watch_bounds.main([str(FAST)]) == 0
-    assert "slow_margin_pct = 10.5" in capsys.readouterr().out
+    assert "slow_margin_pct = 7.0" in capsys.readouterr().out
 
     # A garbled set, a missing one and a corner with no precharge offset
     garbled = tmp_path / "model_bad.toml"
