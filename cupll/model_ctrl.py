@@ -3,7 +3,7 @@
 import os
 import re
 import shutil
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +46,7 @@ WATCH_DIVIDE = 2
 COSIM_DELAY = 400e-12
 MAX_STEP = 50e-12
 RETRY_STEP = 40e-12
+EXIT_SHIFT = REF_PERIOD / 4
 BRIDGE = 1e-12
 RAMP = 2e-12
 
@@ -464,7 +465,7 @@ def netlist_path(netlist=None):
     return Path(netlist)
 
 
-def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model=None):
+def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model=None, rerun=True):
     """Run one case in its own folder and return (events, waves)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -477,7 +478,18 @@ def run_case(params, case, folder, netlist=None, rtl=RTL, osdi=OSCILLATOR, model
     (folder / "port.txt").write_text("\n".join(source_lines(case)) + "\n")
     (folder / "cuts.txt").write_text("".join(line + "\n" for line in cut_lines(case.cuts)))
     text, _ = deck(params, case, netlist_path(netlist), Path(osdi).resolve(), "model.raw", "events.vcd")
-    log, raw = ngspice.run(text, folder, "model", timeout_minutes=20)
+    try:
+        log, raw = ngspice.run(text, folder, "model", timeout_minutes=20)
+    except ngspice.SimulationCrash as error:
+        if not rerun:
+            raise
+
+        # Rerun once, ending a quarter reference period later. Icarus's shim can crash while ngspice
+        # exits, when an output event is still queued in vvp, and the queue at the end follows the
+        # stop time.
+        print(f"{folder.name}: {error}; rerun ending {EXIT_SHIFT * 1e9:.1f} ns later", flush=True)
+        return run_case(params, replace(case, stop=case.stop + EXIT_SHIFT), folder / "exit_rerun", netlist,
+                        rtl, osdi, model=folder / COSIM, rerun=False)
     if "Unable to open input file" in log or f"cupll_model: {len(case.cuts)} reference cuts" not in log:
         raise ModelError(f"the cosim did not start as set (log in {folder / 'model.log'})")
     waves = read_waves(raw)

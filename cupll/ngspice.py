@@ -31,6 +31,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class SimulationCrash(SimulationError):
+    """ngspice was stopped by a signal."""
+
+
 def header_and_netlist():
     lines = []
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -109,6 +113,8 @@ def run(deck_text, folder, name, timeout_minutes=30, niceness=0):
     log_path.write_text(log_text)
 
     # Check exit code and log
+    if process.returncode < 0:
+        raise SimulationCrash(f"ngspice stopped by signal {-process.returncode} on {deck_path}; log in {log_path}")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited with {process.returncode} on {deck_path}; log in {log_path}")
     failures = log_failures(log_text)

@@ -163,15 +163,17 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Bring lor out as a pin driven from the divided-clock domain, and measure ref_loss_cycles at
        that pin with ref_clk stopped.
      - lor is a pin driven by ring-clock flops (``rtl/ctrl_watchdog.sv``), and the logic bench
-       measures ref_loss_cycles there (row loss_of_reference, 6.85 cycles worst).
+       measures ref_loss_cycles there (row loss_of_reference, 6.54 cycles worst, see DR-41).
    * - DR-20
      - Outside LOCKED at ss, clk_div near 198 MHz, two periods of synchroniser and five unmoved
        periods take 35 ns, 8.9 reference cycles, before the flag's own register.
      - serious
      - Clock the watch from a fixed divide-by-four of the ring with a limit of eight counts, and
        test reference loss in bypass and BAND with the slow-corner model.
-     - Logic bench with the slow set at N = 8: losses in BAND (6.75 cycles), bypass (6.52) and
-       every other state, all within 8 (row loss_of_reference).
+     - The watch now counts the ring divided by two against a limit of twelve (DR-41). Logic bench
+       with the slow set at N = 8: losses in BAND (4.47 cycles), bypass (4.65) and every other
+       state, at most 4.65 (row loss_of_reference, ``signoff sim signoff/cupll.toml logic`` on the
+       working tree after commit 0ee8aec, model with the controller's RTL).
    * - DR-21
      - The control path (bias, V-to-I with the five tails as load, filter resistor) gave about
        527 Hz/√Hz of white frequency noise at 3.75 GHz, tt, in a .noise estimate with an ideal ib.
@@ -380,6 +382,23 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
      - Start-up bench at every corner (10 us ramp with en tied to the supply, en rising late, en
        dropped for 300 ns), row bias_startup: at most 0.097 us against 0.512 us (ss,
        ``signoff sim signoff/cupll.toml startup`` on commit 41c75ec, schematic). Row cold_start.
+   * - DR-41
+     - The watch counted the ring divided by four against a limit of eight, which meets 8 reference
+       cycles only above about 1.375 GHz. At ff, N = 8, PUMP at v_lo and the start of LOCKWAIT from
+       the precharge buffer's -3 sigma offset run the ring near 1.35 to 1.43 GHz, and cuts there
+       raised lor after 7.43 and 9.35 cycles. The macro had no watch clock or dn pin.
+     - serious
+     - A free-running TSPC divide-by-two of the ring (``spice/watchdiv.sp``, its own CML-to-CMOS
+       buffer, no reset) clocks a thermometer watch with a limit of twelve. The limit is bounded by
+       ``cupll/watch_bounds.py``: the slowest ring any state reaches needs 34.2 ring periods of the
+       8-cycle budget against the 32 that flag (7.0% margin, ff, LOCKWAIT at -44.7 mV with the codes
+       of P = 560), and the fastest ring that must not flag runs 5.0% below its bound (5.238 against
+       5.5 GHz). dn and clk_watch are pins of the macro.
+     - Logic bench loss cases at N = 8 with all three sets, 16-cycle cuts high and low in PUMP's v_lo
+       count and at the start of LOCKWAIT from the -3 sigma precharge offset: at most 6.54 cycles
+       (fast, LOCKWAIT, high; row loss_of_reference, same run as DR-20). Divider bench
+       watch_miscounts 0 at ff and ss (row watch_divider). ``tests/test_macro_pins.py``,
+       ``tests/test_watch_bounds.py``.
    * - DR-42
      - The code rule centred the bandwidth spread near 7.4 MHz (6.34 MHz at ss to 8.55 MHz at ff),
        and the pump current after calibration spreads by about 12 to 15% at 3 sigma, which the

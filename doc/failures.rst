@@ -820,6 +820,14 @@ Reference edges lost after a cut
    flags on the same source edge as a cut, and the deck holds the PFD's reference high or low from
    them, so the reference at the PFD no longer passes through the cosim.
 
+Crash as ngspice exits
+   The slow loss case at N = 8, stopped at 13.4 us, ended with a segmentation fault (exit 139) on
+   every run, after all its results were written; at 13.399 or 13.401 us it did not. The fault is
+   in Icarus's shim for d_cosim, which removes its callbacks while ngspice exits and crashes when an
+   output event is still queued in vvp. Removing the circuit before quitting did not help. A run
+   stopped by a signal is now told apart from one that failed, and such a case is rerun once in its
+   own folder, ending a quarter reference period later; a second crash fails the bench.
+
 Model bench
 -----------
 

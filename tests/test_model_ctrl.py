@@ -258,3 +258,43 @@ def test_lost_reference_edge_found(tmp_path):
     cut = {"ref_clk": edges, "cut": [(41e-9, 1), (46e-9, 0)]}
     events = model_ctrl.read_vcd(write_vcd(tmp_path / "cut.vcd", cut))
     assert logic_bench.reference_gaps(events, 80e-9) == 0
+
+
+def test_crash_on_exit_reruns_once(tmp_path, monkeypatch):
+    stops = []
+
+    def deck(params, case, netlist, osdi, raw_name, vcd_name):
+        stops.append(case.stop)
+        return "* stand-in deck\n", None
+
+    def run(text, folder, name, timeout_minutes):
+        folder.mkdir(parents=True, exist_ok=True)
+        if len(stops) <= crashes:
+            raise model_ctrl.ngspice.SimulationCrash(f"ngspice stopped by signal 11 in {folder}")
+        return "cupll_model: 0 reference cuts\n", folder / "model.raw"
+
+    osdi = tmp_path / "vco_bands.osdi"
+    osdi.write_text("stand-in")
+    (tmp_path / "cupll_model").write_text("stand-in")
+    monkeypatch.setattr(model_ctrl, "deck", deck)
+    monkeypatch.setattr(model_ctrl.ngspice, "run", run)
+    monkeypatch.setattr(model_ctrl, "read_waves", lambda raw: {"raw": raw})
+    monkeypatch.setattr(model_ctrl, "read_vcd", lambda path: {"vcd": path})
+    params = model_params.load(TYPICAL)
+
+    # One crash: the rerun ends a quarter reference period later, in a folder of its own
+    crashes = 1
+    events, waves = model_ctrl.run_case(params, Case(n=15, stop=2e-6), tmp_path / "once",
+                                        netlist=ROOT / "spice" / "loopfilter.sp", osdi=osdi,
+                                        model=tmp_path / "cupll_model")
+    assert stops == [2e-6, pytest.approx(2e-6 + REF_PERIOD / 4)]
+    assert events["vcd"] == tmp_path / "once" / "exit_rerun" / "events.vcd"
+    assert waves["raw"] == tmp_path / "once" / "exit_rerun" / "model.raw"
+
+    # Two crashes fail the case
+    stops.clear()
+    crashes = 2
+    with pytest.raises(model_ctrl.ngspice.SimulationCrash):
+        model_ctrl.run_case(params, Case(n=15, stop=2e-6), tmp_path / "twice",
+                            netlist=ROOT / "spice" / "loopfilter.sp", osdi=osdi, model=tmp_path / "cupll_model")
+    assert len(stops) == 2

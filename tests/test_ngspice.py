@@ -142,3 +142,23 @@ def test_cpu_minutes_counts_a_waited_child():
     after = ngspice.cpu_minutes()
     print(f"child took {(after - before) * 60:.3f} s")
     assert after > before
+
+
+def test_run_tells_a_crash_from_an_error(tmp_path, monkeypatch):
+    # A stand-in ngspice that stops itself with SIGSEGV, and one that exits with 1
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    for name, body in (("crash", "kill -SEGV $$"), ("fail", "exit 1")):
+        folder = bin_folder / name
+        folder.mkdir()
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\n{body}\n")
+        script.chmod(0o755)
+    path = os.environ["PATH"]
+    monkeypatch.setenv("PATH", f"{bin_folder / 'crash'}:{path}")
+    with pytest.raises(ngspice.SimulationCrash, match="signal 11"):
+        ngspice.run(RC_DECK, tmp_path / "crash", "rc")
+    monkeypatch.setenv("PATH", f"{bin_folder / 'fail'}:{path}")
+    with pytest.raises(ngspice.SimulationError, match="exited with 1") as caught:
+        ngspice.run(RC_DECK, tmp_path / "fail", "rc")
+    assert not isinstance(caught.value, ngspice.SimulationCrash)

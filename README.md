@@ -16,7 +16,7 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
                 |                                             precharge of vctrl)                 | stage 5     | stage 3
                 |                                                                                 v             v
                 +---------- clk_div <---- divider (3 x tspc23) <---- cml2cmos         cml2cmos --> outmux --> clk_out
-   bias (beta multiplier) feeds vtoi and chargepump, the pump's unit chain feeds the preset; cml2cmos_tap loads stages 1, 2 and 4
+   bias (beta multiplier) feeds vtoi and chargepump, the pump's unit chain feeds the preset; cml2cmos_tap loads stages 2 and 4; stage 1's own cml2cmos drives watchdiv, the ring by two (clk_watch)
 ```
 
 ## Results
@@ -250,7 +250,7 @@ python3 -m pip install -r requirements.txt && make test
 no warning. `.ci/run` runs the tests, prints `signoff/pending` and then runs
 `signoff run signoff/cupll.toml` whole. Other targets: `make ring CORNER=ss_0v665_125c`,
 `make divider`, `make loop`, `make loop-n DIVIDE=8`, `make lock-full`, `make lock-plot`,
-`make vtoi_noise`, `make mux`, `make model-bench`, `make logic`, `make pending`.
+`make vtoi_noise`, `make mux`, `make startup`, `make model-bench`, `make logic`, `make pending`.
 
 ## Blocks
 
@@ -259,24 +259,25 @@ top `cupll.sp`) hold no `.include`, so a deck includes the leaf cells first and 
 
 | Block | Ports | Design |
 |---|---|---|
-| bias | vdd vss en ib_vtoi ib_cp vswing | Beta multiplier of one flavour with a start-up kick. A complementary current, the 1x device's source-gate voltage over a second resistor, is added to its current, so that each ib sinks about 10 µA times 1/res_scale and vswing, 15 ib through 2 kΩ, stays at 0.30 V over the corners. |
+| bias | vdd vss en ib_vtoi ib_cp vswing | Beta multiplier of one flavour with a start-up kick. A complementary current, the 1x device's source-gate voltage over a second resistor, is added to its current, so that each ib sinks about 10 µA times 1/res_scale and vswing, 15 ib through 2 kΩ, stays at 0.30 V over the corners. Its swing filter is bypassed until the supply has stopped rising and the core runs. |
 | preset | vdd vss ib vctrl sel_lo sel_mid sel_hi sel_loop pre_en vtune | Replica of the V-to-I input plus I_bias·R steps give v_lo, v_mid and v_hi, with ib taken from the pump's ib_pre. Transmission gates select vtune, and a buffer precharges vctrl to v_mid. |
-| vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into a degenerated tail mirror diode, with a filtered floor current, and a replica stage of the ring's own units at full scale whose swing amplifier (four input units a side) sets vload. |
+| vtoi | vdd vss vtune ib vswing vtail vload | Degenerated NMOS input into a degenerated tail mirror diode, with a filtered floor current, and a replica stage of the ring's own units at full scale whose swing amplifier (four input units a side) sets vload. The fixed-current filter is bypassed until the supply has stopped rising and ib flows. |
 | ring_stage | vdd vss inp inn outp outn vtail vload b0 b1 b2 | PMOS tail of eight source-degenerated units, pair units with one cross-coupled unit a side, resistor and triode NMOS unit loads, 3-bit switched bank. |
 | ring | vdd vss vtail vload b0 b1 b2 o1p ... o5n | Five stages with one crossed connection. |
 | cml2cmos, cml2cmos_tap | vdd vss inp inn [out] | Self-biased buffer to full swing, and a dummy with its input load. |
 | tspc23, divider | vdd vss clk rst ... clk_div | Three TSPC 2/3 cells, N = 8 + 4·p2 + 2·p1 + p0, and a retiming flop reset to 0. |
+| watchdiv | vdd vss clk out | Free-running TSPC divide-by-two with no reset, the controller's watch clock. |
 | pfd | vdd vss ref div en up upb dn dnb | Tri-state PFD of TSPC flops with a NAND reset, 45 ps reset pulse at ss. |
 | chargepump | vdd vss up upb dn dnb c0 c1 c2 en ib vctrl ib_pre | Current steering into vctrl or a dummy node, I_cp = I_unit·(6 + code). A replica amplifier holds the dummy node at vctrl by trimming the up-source bias. ib_pre sinks the preset's input current (about 10 µA) through units of the down source, whatever en is. |
 | loopfilter | vctrl vss | R1 in series with C1, and C2. |
 | outmux | vdd vss clk_pll clk_ref sel_pll sel_ref dead_pll dead_ref clk_out | Glitch-free mux with falling-edge synchronised selects and asynchronous dead flags. |
 
 The controller is synthesisable SystemVerilog in `rtl/`, one module a file, clocked mainly by
-clk_div with a register port on ref_clk and a reference watch on the ring divided by four. Its
-sequencer, calibration, lock detector, watchdog and registers are described in `doc/controller.rst`.
-The macro's netlist has no pins yet for the two controller inputs that the model provides (dn and
-the ring divided by four), and the loop bench still drives the controller's outputs from the
-testbench at the moments that the controller would change them. Both stand in `signoff/pending`.
+clk_div with a register port on ref_clk and a reference watch on the ring divided by two. bias_en
+comes from a flop on ref_clk that is low in reset. Its sequencer, calibration, lock detector,
+watchdog and registers are described in `doc/controller.rst`. The macro brings out every net that
+the controller reads or drives, dn and clk_watch included. The loop bench drives the controller's
+outputs from the testbench at the moments that the controller would change them.
 
 ## Repository
 
@@ -284,9 +285,9 @@ testbench at the moments that the controller would change them. Both stand in `s
 |---|---|
 | spice/ | one subcircuit a file, and the top |
 | rtl/ | the controller, one SystemVerilog module a file, top `cupll_ctrl` |
-| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `vtoi_noise`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`, `model_bench`, `logic_bench` with `model_ctrl` and `logic_reset`, `mux_bench`), the model parameters (`model_params`) and the post script of the divider deck (`divider_bench`) |
+| cupll/ | measurements, the loop function, the calibration function, the bench scripts (`ring_bench`, `vtoi_noise`, `pll` with `loop_constants`, `loop_settle`, `loop_hold` and `loop_fit`, `model_bench` with `pump_spread`, `logic_bench` with `model_ctrl` and `logic_reset`, `mux_bench`), the model parameters (`model_params`), the watch's bounds (`watch_bounds`) and the post scripts of the divider and start-up decks (`divider_bench`, `startup_bench`) |
 | model/ | the behavioural loops: Verilog-A oscillators, the XSPICE deck and the controller's cosim wrapper |
-| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`), and the Icarus testbenches of the controller |
+| benches/ | plain ngspice decks of the benches that need no Python driver (`divider.sp`, `startup.sp`), the pump's mismatch deck (`chargepump_mismatch.sp`), and the Icarus testbenches of the controller |
 | tests/ | pytest files, decks in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review, oscillator range, controller rules, design failures |
