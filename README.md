@@ -23,13 +23,11 @@ ref_clk ---->| pfd |------>| chargepump |--+-- loopfilter   +------------>| vtoi
 
 Every figure below comes from a transistor-level schematic simulation in ngspice, with ideal scaled
 resistors and capacitors and estimated wire loads, in the clean-clone run of `.ci/run` on commit
-14ac050 (`signoff run signoff/cupll.toml`), unless the Value column or the Source column says
-otherwise. The commits after it set three workers again in the ring mismatch bench, which a
-second clean-clone run on 6b1b9e0 confirmed with the same value for every row, and change
-documents. The
-settling run of the loop bench has a fitted behavioural oscillator and divider, and its rows say
-so. No figure comes from an extracted layout, and nothing analog is drawn. Rows without a value are
-not built yet and stand in `signoff/pending`.
+a558de7 (`signoff run signoff/cupll.toml`), unless the Value column or the Source column says
+otherwise. The model bench measures every block on transistors at its corner and fits the model to
+them, and the settling run of the loop bench has a fitted behavioural oscillator and divider, and
+its rows say so. No figure comes from an extracted layout, and nothing analog is drawn. Rows
+without a value are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -37,31 +35,35 @@ not built yet and stand in `signoff/pending`.
 | output_high | at least 3.75 GHz | 4.476 GHz (tt 5.939, ff 7.955) | ss_0v665_125c | schematic | ring bench |
 | band_overlap | at least 10% | 39.6% (tt 56.6, ff 64.2) | ss_0v665_125c | schematic | ring bench |
 | supply_pushing (stretch) | at most 0.2%/% | 0.596%/% (tt 0.456, ff 0.338), missed | ss_0v665_125c | schematic | ring bench |
-| divider_modulus | 0 miscounts | 0 at every corner, clocked 10% above the ring at band 0 with vtune at vdd (tt 10.63, ss 7.93, ff 13.18 GHz); shortest clk_div pulse 300 ps at ff (tt 375, ss 502) | every corner, fast passives | schematic | divider bench |
-| lock_typical | at most 5 ps | 0.942 ps (settling run 0.877) | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
-| lock | at most 5 ps | 2.81 ps at ss (tt 0.942, ff 1.36); settling runs 0.062 to 0.877 ps | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
-| reference_spur | at most -35 dBc | -66.3 dBc (ss -66.5, ff -86.2) | tt_0v70_25c | schematic | loop bench, transistor run |
-| power | at most 20 mW | 4.46 mW | tt_0v70_25c | schematic | loop bench, transistor run |
-| model_agreement | at most 20% | 7.86% (tt 2.96, ff 2.68) | ss_0v665_125c | model against schematic | loop bench |
-| loop_gain_agreement (project) | 0.9 to 1.1 | 1.155, missed (tt 1.057, ff 1.057) | ss_0v665_125c | model against schematic | loop bench |
-| static_phase_error | at most 30 ps | not built: the transistor run starts at the settling run's mean phase (input_start_phase_ps, about 4 ps), and the pump's 3-sigma term is missing | | | |
-| bandwidth_low | at least 5.6 MHz | 6.34 MHz (tt 6.72, ff 6.85) | ss_0v665_125c | model with transistor-measured blocks, code from the controller's RTL | model bench |
-| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 7.68, ss 7.48) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
-| phase_margin | at least 55 deg | 58.9 deg (tt 62.6, ss 64.6) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
+| divider_modulus | 0 miscounts | 0 at every corner, clocked 10% above the ring at band 0 with vtune at vdd | every corner, fast passives | schematic | divider bench |
+| watch_divider (project) | 0 wrong watch periods | 0 at every corner, in the same run as divider_modulus | every corner, fast passives | schematic | divider bench |
+| lock_typical | at most 5 ps | 0.275 ps | tt_0v70_25c | schematic; settling run with fitted oscillator and divider | loop bench |
+| lock | at most 5 ps | 3.02 ps (tt 0.275, ff 0.283) | ss_0v665_125c | schematic; settling run with fitted oscillator and divider | loop bench |
+| reference_spur | at most -35 dBc | -64.7 dBc (ss -66.5, ff -84.4) | tt_0v70_25c | schematic | loop bench, transistor run |
+| power | at most 20 mW | 4.49 mW | tt_0v70_25c | schematic | loop bench, transistor run |
+| model_agreement | at most 20% | 10.1% (tt 4.66, ff 4.00) | ss_0v665_125c | model against schematic | loop bench |
+| loop_gain_agreement (project) | 0.9 to 1.1 | 1.198, missed (tt 1.083, ff 1.083) | ss_0v665_125c | model against schematic | loop bench |
+| static_phase_error | at most 30 ps | not built: the pump's 3-sigma term is missing | | | |
+| bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, code from the controller's RTL | model bench |
+| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
+| bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.82 MHz (tt 6.01, ff 6.13), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks | model bench |
+| bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.08 MHz (tt 9.81, ss 8.85), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks | model bench |
+| phase_margin | at least 55 deg | 59.7 deg (tt 63.1, ss 64.9) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
 | control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
-| cold_start | at most 5 us | 3.12 us at N = 8 (tt 2.84, ss 2.98), from the precharge buffer's 3-sigma offset | ff_0v735_m40c | model with the controller's RTL through d_cosim | model bench |
+| cold_start | at most 5 us | 3.61 us at N = 8 (tt 3.10, ss 3.37), from the precharge buffer's 3-sigma offset, BIAS wait of 0.512 us included | ff_0v735_m40c | model with the controller's RTL through d_cosim | model bench |
+| bias_startup (project) | at most 0.512 us | 0.097 us (tt 0.076, ff 0.058), supply ramped over 10 us | ss_0v665_125c | schematic | start-up bench |
 | mux_pulse | at least 45% | 45.59%, worst of 20 mismatch seeds (tt 46.36, ff 46.63) | ss_0v665_125c | schematic | mux bench |
 | logic_bench | 0 failed checks | 0 | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
 | logic_reset | 0 unknown outputs | 0 | tt_0v70_25c (no corner) | RTL in Icarus | logic bench |
-| loss_of_reference | at most 8 cycles | 6.85 cycles (slow set, N = 8) | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
+| loss_of_reference | at most 8 cycles | 6.54 cycles (fast set, N = 8, cut at the start of LOCKWAIT) | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
 | flow_routing, flow_setup, flow_hold | | not built (flow) | | | |
 
-Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.065 V at ss). No
-seed stops at tt or ss, but two seeds at ff run at half the mean frequency and do not settle
-(ring_mismatch_stopped), and the 3-sigma range rows are far from their limits (band 0 top 1.63 GHz
-at ss against 3.94). The V-to-I's single diode, input and fixed-current devices and the bias
-block's vswing set the spread, and these rows stand in `signoff/pending`.
+Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.164 V at ss) and no
+seed of 20 stops or fails to settle at any corner (ring_mismatch_stopped). The 3-sigma range rows
+are far from their limits (band 0 top 1.49 GHz at ff against 3.94, band 7 bottom 3.22 GHz at ff
+against 1.905). The V-to-I's single diode, input and fixed-current devices and the bias block's
+vswing set the spread, and these rows stand in `signoff/pending`.
 
 ## Loop bench
 
@@ -175,29 +177,31 @@ quarters of the bench at ff.
 
 ### CI time
 
-A clean-clone run of `.ci/run` on commit 14ac050, beside a copy of the shared folder and with an
-empty HOME, ended `SIGNOFF OPEN` after 43.6 minutes on 8 cores and took 267.9 CPU minutes (user
-263.2, system 4.7, as `time` printed them), against 45 minutes and 240 CPU minutes. The CPU budget
-is missed, and `ci_cpu` in `signoff/pending` records the attempts. The table gives the CPU minutes
-of every bench at every corner in that run, as each bench prints them (user and system time of the
-bench and its runs, or ngspice's analysis time for the decks). Every bench ran at every corner at
-once, so each figure carries the load of the others, and the planted faults ran afterwards, two
-corners at a time.
+A clean-clone run of `.ci/run` on commit a558de7, beside a copy of the shared folder and with an
+empty HOME, ended `SIGNOFF OPEN` after 54.0 minutes on 8 cores and took 307.5 CPU minutes (user
+300.1, system 7.4, as `time` printed them), against 45 minutes and 240 CPU minutes. Other
+simulations ran on the machine at the lowest priority during that run, and the run of 0ee8aec
+without them took 44.4 minutes and 294.7 CPU minutes. The CPU budget is missed, and `ci_cpu` in
+`signoff/pending` records the attempts. The table gives the CPU minutes of every bench at every
+corner in the run of a558de7, as each bench prints them (user and system time of the bench and its
+runs, or ngspice's analysis time for the decks). Every bench ran at every corner at once, so each
+figure carries the load of the others, and the planted faults ran afterwards.
 
 | Bench (CPU minutes) | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| ring (five sweep points, two workers) | 14.40 | 13.22 | 18.10 | 45.7 |
-| ring_mismatch (two workers) | 29.01 | 28.41 | 30.84 | 88.3 |
-| divider (a deck of two runs) | 2.90 | 3.19 | 3.03 | 9.1 |
-| divider with the planted fault | 2.86 | 3.36 | 2.73 | 9.0 |
-| loop | 17.21 | 18.99 | 24.98 | 61.2 |
-| model | 3.93 | 3.77 | 4.50 | 12.2 |
-| model with the planted pump fault | 4.13 | 4.06 | 4.31 | 12.5 |
-| mux | 1.73 | 1.61 | 1.98 | 5.3 |
-| logic (no corner) | 2.66 | | | 2.7 |
-| logic with the planted lock-window fault | 2.48 | | | 2.5 |
-| vtoi_noise (row at tt only) | 1.27 | | | 1.3 |
-| tests and build (the rest of the run) | | | | 18.2 |
+| ring (five sweep points, two workers) | 15.23 | 13.04 | 19.33 | 47.6 |
+| ring_mismatch (three workers) | 33.33 | 31.49 | 34.71 | 99.5 |
+| divider (a deck of two runs) | 4.18 | 4.81 | 3.75 | 12.7 |
+| divider with the planted fault | 4.64 | 4.82 | 3.09 | 12.5 |
+| loop | 19.94 | 20.86 | 29.17 | 70.0 |
+| model | 4.78 | 4.27 | 5.50 | 14.6 |
+| model with the planted pump fault | 5.06 | 5.62 | 5.69 | 16.4 |
+| mux | 1.82 | 1.46 | 1.68 | 5.0 |
+| logic (no corner) | 5.89 | | | 5.9 |
+| logic with the planted lock-window fault | 6.49 | | | 6.5 |
+| vtoi_noise (row at tt only) | 1.17 | | | 1.2 |
+| startup (a deck of three runs) | about 0.3 | about 0.3 | about 0.3 | 0.9 |
+| tests and build (the rest of the run) | | | | 14.7 |
 
 The tests are not timed apart in the run, so their figure is the run's total less the benches.
 The benches calibration and loop_full carry no row, so signoff does not run them in CI.
