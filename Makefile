@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic pair-tail signoff pending clean
 
 all: model
 
@@ -60,6 +60,10 @@ DIVIDE ?= 15
 
 loop-n:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at divide=$(DIVIDE)
+
+# pair-to-tail strength sweep at typical, the model bench with the jitter estimate at each ratio
+pair-tail:
+	$(PYTHON) -m cupll.pair_tail
 
 pending:
 	@cat signoff/pending
