@@ -158,7 +158,7 @@ def print_figures(title, figures):
 
 def run_loop():
     """The two-run loop: settling run with the fitted oscillator and divider, then transistors in lock."""
-    from cupll import loop_fit, loop_hold, loop_settle
+    from cupll import loop_fit, loop_hold, loop_settle, static_phase
 
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -181,10 +181,17 @@ def run_loop():
         lock, cpu["cpu_search_minutes"] = searching[0].result()
     cpu.update({name: settle.pop(name) for name in ("cpu_fit_minutes", "cpu_settle_minutes", "cpu_model_minutes")})
 
-    # transistor run, started at the phase that the settling run held
+    # Run the PFD and pump seeds at the lock voltage in a process of their own beside the
+    # transistor run, which starts at the phase that the settling run held
     start = ngspice.cpu_minutes()
-    hold = loop_hold.run_hold(corner, vdd, folder, preset, settle["settle_mean_ps"] * 1e-12, lock)
-    cpu["cpu_hold_minutes"] = ngspice.cpu_minutes() - start
+    with ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("fork")) as pool:
+        seeds = pool.submit(static_phase.run, folder / "static_phase", vdd, preset["code"], lock.vtune)
+        hold = loop_hold.run_hold(corner, vdd, folder, preset, settle["settle_mean_ps"] * 1e-12, lock)
+        cpu["cpu_hold_minutes"] = ngspice.cpu_minutes() - start
+        try:
+            static, static_error = seeds.result(), None
+        except (ngspice.SimulationError, ValueError) as error:
+            static, static_error = None, error
 
     # fitted model against transistors after the same step, each from its own lock baseline
     transistor = [(row["since_step_ns"], row["error_ps"] - hold["step_baseline_ps"])
@@ -210,7 +217,18 @@ def run_loop():
                       "lock_pp_ps": max(settle["settle_pp_ps"], hold["hold_pp_ps"]),
                       "step_error_pct": step_error,
                   })
+    if static is not None:
+        cpu["cpu_static_minutes"] = static.pop("cpu_static_minutes")
     print_figures("CPU minutes of the bench and its ngspice runs:", {**cpu, "cpu_minutes": ngspice.cpu_minutes()})
+
+    # static phase error last, so that a failed seed run leaves the other figures printed
+    if static_error is not None:
+        raise RuntimeError(f"the static phase seeds failed: {static_error}")
+    spread = static["static_mismatch_3sigma_ps"]
+    print_figures("static phase error (the transistor run's held mean phase, clk_div behind ref_clk, plus "
+                  "3 sigma of the PFD and pump seeds):", {
+                      **static, "static_mean_phase_ps": hold["hold_mean_phase_ps"],
+                      "static_phase_ps": static_phase.static_phase(hold["hold_mean_phase_ps"], spread)})
 
 
 def run_full():
