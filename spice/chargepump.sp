@@ -81,26 +81,50 @@ Xsink24 vss vbn ib_pre chargepump_sink res=140k
 * grows, so a 1 ns up pulse at code 7 carries 3% (ss) to 23% (ff) more than the steady charge.
 * Only the vctrl input is filtered, so the servo ignores the step that each pulse puts on C2.
 * The dummy input closes the loop and stays unfiltered.
+* The followers, pair, loads and servo device are four unit instances each, so that their
+* offsets average. The servo's offset puts the dummy node off vctrl, and each pulse then shares
+* the drain nodes' charge with vctrl, which set most of the static phase spread.
 Rsmooth vctrl smooth {200k*res_scale}
 Csmooth smooth vss {100f*cap_scale}
-Nfollow_out vdd smooth sense_out vss nmos_slvt l=20n nfin=12 $ low density, so the pair keeps its drain headroom at vctrl = 0.22 V
+Nfollow_out1 vdd smooth sense_out vss nmos_slvt l=20n nfin=3 $ one of four, low density keeps the pair's drain headroom at vctrl = 0.22 V
+Nfollow_out2 vdd smooth sense_out vss nmos_slvt l=20n nfin=3 $ one of four, low density keeps the pair's drain headroom at vctrl = 0.22 V
+Nfollow_out3 vdd smooth sense_out vss nmos_slvt l=20n nfin=3 $ one of four, low density keeps the pair's drain headroom at vctrl = 0.22 V
+Nfollow_out4 vdd smooth sense_out vss nmos_slvt l=20n nfin=3 $ one of four, low density keeps the pair's drain headroom at vctrl = 0.22 V
 Rfollow_out sense_out vss {150k*res_scale}
-Nfollow_dummy vdd dummy sense_dummy vss nmos_slvt l=20n nfin=12 $ matches Nfollow_out
+Nfollow_dummy1 vdd dummy sense_dummy vss nmos_slvt l=20n nfin=3 $ one of four, matches Nfollow_out1
+Nfollow_dummy2 vdd dummy sense_dummy vss nmos_slvt l=20n nfin=3 $ one of four, matches Nfollow_out2
+Nfollow_dummy3 vdd dummy sense_dummy vss nmos_slvt l=20n nfin=3 $ one of four, matches Nfollow_out3
+Nfollow_dummy4 vdd dummy sense_dummy vss nmos_slvt l=20n nfin=3 $ one of four, matches Nfollow_out4
 Rfollow_dummy sense_dummy vss {150k*res_scale}
 Ntail tail ib tail_source vdd pmos_lvt l=40n nfin=2 $ about 2/3 ib with little degeneration, for headroom at the top of vctrl
 Rtail vdd tail_source {1.5k*res_scale}
-Npair_out servo_ref sense_out tail vdd pmos_slvt l=40n nfin=8 $ low vsg keeps the tail saturated at the top of vctrl
-Npair_dummy servo sense_dummy tail vdd pmos_slvt l=40n nfin=8 $ matches Npair_out
-Nload_ref servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=4 $ half of Nservo at its current density
+Npair_out1 servo_ref sense_out tail vdd pmos_slvt l=40n nfin=2 $ one of four, low vsg keeps the tail saturated at the top of vctrl
+Npair_out2 servo_ref sense_out tail vdd pmos_slvt l=40n nfin=2 $ one of four, low vsg keeps the tail saturated at the top of vctrl
+Npair_out3 servo_ref sense_out tail vdd pmos_slvt l=40n nfin=2 $ one of four, low vsg keeps the tail saturated at the top of vctrl
+Npair_out4 servo_ref sense_out tail vdd pmos_slvt l=40n nfin=2 $ one of four, low vsg keeps the tail saturated at the top of vctrl
+Npair_dummy1 servo sense_dummy tail vdd pmos_slvt l=40n nfin=2 $ one of four, matches Npair_out1
+Npair_dummy2 servo sense_dummy tail vdd pmos_slvt l=40n nfin=2 $ one of four, matches Npair_out2
+Npair_dummy3 servo sense_dummy tail vdd pmos_slvt l=40n nfin=2 $ one of four, matches Npair_out3
+Npair_dummy4 servo sense_dummy tail vdd pmos_slvt l=40n nfin=2 $ one of four, matches Npair_out4
+Nload_ref1 servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=1 $ one of four, together half of Nservo at its current density
+Nload_ref2 servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=1 $ one of four, together half of Nservo at its current density
+Nload_ref3 servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=1 $ one of four, together half of Nservo at its current density
+Nload_ref4 servo_ref servo_ref load_ref_source vss nmos_slvt l=40n nfin=1 $ one of four, together half of Nservo at its current density
 Rload_ref load_ref_source vss {3k*res_scale} $ light, keeps servo_ref low for the pair's headroom
-Nload servo servo_ref load_source vss nmos_slvt l=40n nfin=4 $ matches Nload_ref
+Nload1 servo servo_ref load_source vss nmos_slvt l=40n nfin=1 $ one of four, matches Nload_ref1
+Nload2 servo servo_ref load_source vss nmos_slvt l=40n nfin=1 $ one of four, matches Nload_ref2
+Nload3 servo servo_ref load_source vss nmos_slvt l=40n nfin=1 $ one of four, matches Nload_ref3
+Nload4 servo servo_ref load_source vss nmos_slvt l=40n nfin=1 $ one of four, matches Nload_ref4
 Rload load_source vss {3k*res_scale}
 * The network across the load sets the servo gain: 1 Mohm at dc holds the dummy node within 3 mV of
 * vctrl, and 100 kohm above about 5 MHz keeps a 1 ns one-sided pulse from pulling the up current far.
 Rgain servo gain_mid {100k*res_scale}
 Rgain_dc gain_mid servo_ref {900k*res_scale}
 Cgain gain_mid servo_ref {30f*cap_scale}
-Nservo vbp servo servo_source vss nmos_slvt l=40n nfin=8 $ low vgs leaves the pair its drain headroom
+Nservo1 vbp servo servo_source vss nmos_slvt l=40n nfin=2 $ one of four, low vgs leaves the pair its drain headroom
+Nservo2 vbp servo servo_source vss nmos_slvt l=40n nfin=2 $ one of four, low vgs leaves the pair its drain headroom
+Nservo3 vbp servo servo_source vss nmos_slvt l=40n nfin=2 $ one of four, low vgs leaves the pair its drain headroom
+Nservo4 vbp servo servo_source vss nmos_slvt l=40n nfin=2 $ one of four, low vgs leaves the pair its drain headroom
 Rservo_source servo_source vss {4k*res_scale} $ matches the servo to servo_ref at the present ib
 Nbias_p vbp vbp pbias_source vdd pmos_lvt l=40n nfin=8 $ the up unit scaled by 8/22
 Rbias_p vdd pbias_source {1.5k*res_scale}
