@@ -38,9 +38,10 @@ Xcp vdd 0 up upb dn dnb c0 c1 c2 en ib_cp vctrl vdd chargepump
 Cw_ib_cp ib_cp 0 {4*wire_cap}
 Vhold vctrl 0 $vctrl
 
-* Shunt every node, because at ff, -40 C some seeds find no operating point and others stop at the
-* enable edge. The shunt on vctrl takes about 1e-18 C a cycle from the held source.
-.options klu chgtol=1e-16 rshunt=1e9
+* Shunt every node and tighten the truncation tolerance, because at ff, -40 C some seeds find no
+* operating point and others stop at the enable edge, and at ss the default let the aligned
+* cycles of one seed differ by 0.28 ps. The shunt on vctrl takes about 1e-18 C a cycle.
+.options klu chgtol=1e-16 rshunt=1e9 trtol=1
 .save i(vhold) v(up) v(dn) v(xcp.dummy)
 .tran 1p {first+4.5*period} 0 $max_step
 

@@ -222,6 +222,17 @@ Seed figure that follows the instance count
    5.02%. The 16 new instances shift the draws of every later device, so the seeds compare other
    dies. Attempts that add instances are now judged by each group's response as well.
 
+Static phase spread from the servo's offset
+   Over the 20 seeds of the PFD and pump, the static phase offset spread by 7.07 ps sigma at tt
+   (29.1 ps at 3 sigma with sigma at its upper bound, 33.7 ps with the held mean, against 30 ps),
+   9.73 ps at ss and 7.33 ps at ff. The servo's single followers, pair, loads and servo device let
+   the dummy node sit up to 97 mV off vctrl, and each pulse then shares the charge of the source
+   drains between the dummy level and vctrl. The seed with the largest offset (-93 mV) moved 3.9 fC
+   a cycle, about 20 ps, and in another the PFD's pulse widths differed by 4.9 ps. Each servo device is
+   now four unit instances of a quarter of its fins, which leaves the nominal circuit as it was,
+   and sigma fell to 3.44 ps at tt and 4.49 ps at ss. The new instances shift the draws of every
+   later device in the other mismatch runs that hold the pump.
+
 Oscillator
 ----------
 
@@ -707,6 +718,18 @@ Longer steps at ff with the present circuit
    through the pre-run with 2960 time points against 3467 at 3 ps, but took as much CPU (1.22 and
    1.25 against 1.15 CPU minutes), because the step shrank on every edge. It also read the ring
    0.05% slower. The transistor runs at ff keep 3 ps and ``trtol=1``.
+
+Static phase deck stopped at the clock edges
+   The deck of the PFD and pump seeds stopped with "timestep too small" at the first PFD event with
+   any step limit of 10 ps or more, and at the enable and falling edges at ss and ff, while a 6 ps
+   limit misread the aligned charge by 14% and a 2 ps limit took 24 CPU seconds a run. Each edge
+   now carries breakpoints every 8 ps, the rest of the cycle runs in steps up to 50 ps, and
+   ``chgtol=1e-16`` lets the step control see the edges. The aligned charge then lies within 1% of
+   a 1 ps run. With the servo from unit instances, two ff seeds still stopped, one in the operating
+   point and one at the enable edge, and ``rshunt=1e9`` passed both, but then a third ff seed
+   stopped at the enable edge and the aligned cycles of an ss seed differed by 0.28 ps, over the
+   bench's 0.25 ps. ``trtol=1``, as in the loop's transistor runs, passes both, and the two cycles
+   of that seed then agree within 0.01 ps.
 
 Controller
 ----------
