@@ -380,7 +380,9 @@ tt, and it follows 1/res_scale as ib does. The down source is two 11-fin halves,
 source resistor, so that two offsets average in every unit. The unit was raised from 8 fins when R1
 went from 460 to 130 ohm, so that I_cp * R1 and the loop bandwidth stay where they were. The
 steering switches went from 32 to 64 fins to keep their drop under 35 mV at code 7, and the dummy
-capacitor from 16 to 44 pF, so the dummy node sags no faster during a one-sided pulse. The switch
+capacitor from 16 to 44 pF, so the dummy node sags no faster during a one-sided pulse. Each servo
+device (followers, pair, loads and the servo transistor) is four unit instances, so that the offset
+that holds the dummy node off vctrl averages (see Static phase error). The switch
 drivers were kept at their former size, because doubled drivers loaded the PFD enough to skew upb
 from up by 2.2 ps at ss.
 
@@ -1071,7 +1073,8 @@ The reference edges are placed at the settling run's mean phase ahead of that ed
 pump's switches put charge on vctrl at every PFD event and the loop holds the phase offset that
 balances it. Figures whose names begin with ``input_`` are inputs of the transistor run, and those
 that begin with ``prerun_`` come from its lock search. hold_mean_phase_ps starts from
-input_start_phase_ps and is not a static phase error.
+input_start_phase_ps, the offset at which the settling run's loop came to rest, and the run
+without mismatch of the static phase deck checks it (see Static phase error).
 
 Loop fit
 ~~~~~~~~
@@ -1089,6 +1092,96 @@ both runs have the same filter, and over 15 cycles a free zero trades against th
 error in the baseline before the step moves a free fit's gain by 8% and a held fit's by 2.6%, and
 0.5 ps rms of noise by 4.7% and 0.4%. The free fits and their ratios are printed as well.
 step_error_pct alone passes loop gains from 0.65 to 1.45 times the model's.
+
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+Row static_phase_error reads static_phase_ps, the magnitude of the transistor run's held mean
+phase (static_mean_phase_ps, equal to hold_mean_phase_ps) plus three times the 95% upper bound of
+sigma of the PFD and pump's phase offset over the 20 fixed seeds of the mismatch module
+(static_mismatch_3sigma_ps). Every phase of the loop bench is the rising edge of ``clk_div`` less
+that of ``ref_clk``, both taken at the PFD's inputs at half the supply, so a positive figure means
+that the reference edge leads. The seeds put 15 mV sigma on every transistor of ``pfd`` and
+``chargepump`` and of the cells that they instantiate.
+
+The seeds run ``benches/static_phase.sp``. It holds vctrl at the transistor run's lock voltage
+with the calibrated code, feeds the pump from the bias block, and drives both PFD inputs through
+100 ohm with 20 ps edges, with the macro's wire loads on the clocks and on up, dn and their
+complements. The two clocks are aligned for three cycles, then the divided clock comes 20 ps late
+for one cycle and 20 ps early for the next. The deck integrates the current of the vctrl source
+over each cycle, centred on its edge (q_start, q_aligned, q_late and q_early).
+
+A late divided clock lengthens the up pulse, so the loop comes to rest where the net charge of a
+cycle is zero. When q_aligned is negative, the offset is -q_aligned / I_up, with I_up = (q_late -
+q_aligned) / 20 ps, and when it is positive the dn side's current is used in the same way. Each
+seed's currents come from its own run, so they include the excess charge of a one-sided pulse. A
+seed fails the bench when its first two aligned cycles differ by more than 0.25 ps, when its
+charge does not rise with the phase, or when its up and dn currents differ by more than two times.
+
+The run without mismatch (folder ``seed00``) gives the systematic offset (static_systematic_ps).
+The mean term already holds it, and it is printed as a check. static_pump_ua is that run's current
+on the correcting side.
+
+The 21 runs go in a process of their own beside the transistor run, at most ``CUPLL_WORKERS`` at a
+time (2 when it is not set), each in its own folder under ``static_phase``. A failed seed fails the
+bench after its other figures are printed. You can run the seeds alone at one corner from a loop
+bench folder, which holds signoff's header and cell netlist::
+
+   python3 -m cupll.static_phase --corner ss_0v665_125c --code 5 --vctrl 0.262 \
+      --netlists build/signoff/cupll.sim.loop/spec/loop/ss_0v665_125c --folder build/static_phase_ss
+
+The figures below are schematic. The tt column is the loop bench, ``CUPLL_WORKERS=1 signoff sim
+signoff/cupll.toml loop --corner tt_0v70_25c`` on commit d44a23a. The ss and ff columns are the
+seeds alone on the same commit, two at a time, at the code that the loop bench's calibration took
+on commit a729be8 and at the vtune where the ring alone runs at 3.75 GHz (see Mux bench). Their
+totals take the systematic offset in place of the held mean, so they are estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_0v70_25c
+     - ss_0v665_125c
+     - ff_0v735_m40c
+   * - code, vctrl
+     - 3, 0.2914 V
+     - 5, 0.262 V
+     - 1, 0.298 V
+   * - static_mean_phase_ps
+     - 4.61
+     - not run
+     - not run
+   * - static_systematic_ps
+     - 4.37
+     - 5.77
+     - 4.42
+   * - static_seed_sigma_ps (sample)
+     - 3.43
+     - 4.46
+     - 3.41
+   * - static_mismatch_3sigma_ps
+     - 14.10
+     - 18.34
+     - 14.04
+   * - static_phase_ps
+     - 18.71
+     - 24.1 (estimate)
+     - 18.5 (estimate)
+   * - static_pump_ua
+     - 200.9
+     - 213.4
+     - 180.8
+   * - CPU minutes of the 21 runs
+     - 2.70 (one worker)
+     - 2.39
+     - 3.25
+
+The CPU minutes were taken with the machine loaded by other runs. Beside the transistor run the
+seeds add no wall time to the bench.
+
+Most of the spread comes from the pump's servo. Its offset holds the dummy node off vctrl, and
+each pulse then shares the charge of the source drains with vctrl (see the design failures).
 
 Figures
 ~~~~~~~

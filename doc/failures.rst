@@ -230,7 +230,7 @@ Static phase spread from the servo's offset
    drains between the dummy level and vctrl. The seed with the largest offset (-93 mV) moved 3.9 fC
    a cycle, about 20 ps, and in another the PFD's pulse widths differed by 4.9 ps. Each servo device is
    now four unit instances of a quarter of its fins, which leaves the nominal circuit as it was,
-   and sigma fell to 3.44 ps at tt and 4.49 ps at ss. The new instances shift the draws of every
+   and sigma fell to 3.43 ps at tt, 4.46 ps at ss and 3.41 ps at ff. The new instances shift the draws of every
    later device in the other mismatch runs that hold the pump.
 
 Oscillator
