@@ -227,10 +227,10 @@ Static phase spread from the servo's offset
    (29.1 ps at 3 sigma with sigma at its upper bound, 33.7 ps with the held mean, against 30 ps),
    9.73 ps at ss and 7.33 ps at ff. The servo's single followers, pair, loads and servo device let
    the dummy node sit up to 97 mV off vctrl, and each pulse then shares the charge of the source
-   drains between the dummy level and vctrl. The seed with the largest offset (-93 mV) moved 3.9 fC
-   a cycle, about 20 ps, and in another the PFD's pulse widths differed by 4.9 ps. Each servo device is
-   now four unit instances of a quarter of its fins, which leaves the nominal circuit as it was,
-   and sigma fell to 3.43 ps at tt, 4.46 ps at ss and 3.41 ps at ff. The new instances shift the draws of every
+   drains between the dummy level and vctrl. The seed at -93 mV moved 3.9 fC a cycle, about
+   20 ps, and in another the PFD's pulse widths differed by 4.9 ps. Each servo device is now four
+   unit instances of a quarter of its fins, which leaves the nominal circuit as it was, and sigma
+   fell to 3.43 ps at tt, 4.46 ps at ss and 3.41 ps at ff. The new instances shift the draws of every
    later device in the other mismatch runs that hold the pump.
 
 Oscillator
