@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot phase-noise-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic signoff pending clean
 
 all: model
 
@@ -39,6 +39,12 @@ LOCK_RUN ?= build/signoff/cupll.sim.loop/spec/loop/tt_0v70_25c
 
 lock-plot:
 	$(PYTHON) -m cupll.pll plot $(LOCK_RUN) doc/img/lock_tt.png --corner tt_0v70_25c
+
+# phase noise estimate of the last typical model bench run
+MODEL_RUN ?= build/signoff/cupll.sim.model/spec/model/tt_0v70_25c
+
+phase-noise-plot:
+	$(PYTHON) -m cupll.jitter_budget plot $(MODEL_RUN) doc/img/phase_noise_tt.png
 
 # typical closed loop, 1 us on transistors
 lock-full:

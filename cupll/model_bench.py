@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from cupll import (calibration, icarus, loopgain, measure, mismatch, model_params, ngspice, pump_spread, ring_bench,
-                   tuning)
+from cupll import (calibration, icarus, jitter_budget, loopgain, measure, mismatch, model_params, ngspice, pump_spread,
+                   ring_bench, tuning)
 from cupll.corners import CORNERS
 from cupll.loop_constants import DIVIDE
 from cupll.loop_settle import divider_timing
@@ -599,6 +599,42 @@ def pumpcal_decisions(pairs, folder, rtl=icarus.RTL):
     return read_pumpcal(lines, pairs)
 
 
+# jitter estimate at the lock point
+
+JITTER_CORNER = "tt_0v70_25c"
+
+
+def lock_case(params, rows, n=calibration.DESIGN_N):
+    """Band that the calibration function takes at N and the code that the RTL gave it."""
+    def count_mid(band):
+        return calibration.count_edges(params.bands[band][1], n, calibration.BAND_WINDOW)
+
+    def count_pump(band):
+        return tuple(calibration.count_edges(params.bands[band][index], n, calibration.PUMP_WINDOW) for index in (0, 2))
+
+    result = calibration.calibrate_counts(n, count_mid, count_pump)
+    if result.band is None:
+        raise BenchError(f"no band is calibrated at N = {n}")
+    row = next((row for row in rows if row["n"] == n and row["band"] == result.band), None)
+    if row is None or row["verdict"] != 0 or row["code"] != result.code:
+        raise BenchError(f"N = {n}, band {result.band}: the RTL's verdict and code differ from the calibration function's")
+    return result.band, row["code"]
+
+
+def jitter_estimate(params, rows, folder, vdd, cpu):
+    band, code = lock_case(params, rows)
+    v_lock, loop = loop_at(params, calibration.DESIGN_N, band, code)
+    print(f"jitter estimate at N = {calibration.DESIGN_N}, band {band}, code {code}, vtune {v_lock:.4f} V:", flush=True)
+    start = ngspice.cpu_minutes()
+    try:
+        figures, parts = jitter_budget.estimate(Path(folder) / "jitter", vdd, band, code, v_lock, loop,
+                                                params.reset_delay, params.run, WORKERS)
+    finally:
+        cpu["jitter"] = ngspice.cpu_minutes() - start
+    cpu.update({f"jitter_{label}": value for label, value in parts.items()})
+    print_figures(figures)
+
+
 # cold start on the model with the controller
 
 COLD_N = (8, 12, 15)
@@ -741,6 +777,10 @@ def main():
         "pfd_reset_ps": params.reset_delay * 1e12,
         "divider_delay_ps": params.divider_delay * 1e12,
     })
+
+    # Estimate the jitter at typical only
+    if corner == JITTER_CORNER:
+        jitter_estimate(params, rows, folder, vdd, cpu)
 
     # Start from power-up on the model with the controller, with the CPU printed even if a start fails
     start = ngspice.cpu_minutes()
