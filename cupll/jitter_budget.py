@@ -421,6 +421,140 @@ def pump_noise(folder, vdd, code, vctrl):
     return freq, total ** 2, vbp, current
 
 
+# PFD edge timing
+
+PFD_PATHS = {"up": ("xref_clkb", "xref_ck", "xref_b", "xref_bpass", "up"),
+             "dn": ("xdiv_clkb", "xdiv_ck", "xdiv_b", "xdiv_bpass", "dn")}
+PFD_PORTS = ("ref", "div", "en", "up", "upb", "dn", "dnb")
+PFD_LINE = "Xpfd vdd 0 ref div en up upb dn dnb pfd"
+PFD_SWEEP = "lin 3 10meg 1g"
+
+
+def subcircuits(netlist_text):
+    """{name: (ports, body lines)} of the plain subcircuits of a netlist."""
+    found, current = {}, None
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            current = fields[1].lower()
+            found[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line.split("$")[0].strip())
+    return found
+
+
+def flatten(cells, name, nets, prefix=""):
+    """Device lines of subcircuit name with its ports on nets and its own nets as prefix + net."""
+    if name not in cells:
+        raise BudgetError(f"the netlist has no subcircuit {name}")
+    ports, body = cells[name]
+    if len(ports) != len(nets):
+        raise BudgetError(f"{name} has {len(ports)} ports, not {len(nets)}")
+    mapping = dict(zip(ports, nets))
+
+    def net(local):
+        local = local.lower()
+        return mapping.get(local, "0" if local == "0" else f"{prefix}{local}")
+
+    lines = []
+    for line in body:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "x":
+            lines += flatten(cells, fields[-1].lower(), [net(field) for field in fields[1:-1]],
+                             f"{prefix}{fields[0].lower()}_")
+        elif kind == "n":
+            lines.append(" ".join([f"N{prefix}{fields[0][1:]}"] + [net(field) for field in fields[1:5]] + fields[5:]))
+        elif kind in "rc":
+            lines.append(" ".join([f"{fields[0][0]}{prefix}{fields[0][1:]}"] + [net(field) for field in fields[1:3]]
+                                  + fields[3:]))
+        else:
+            raise BudgetError(f"{name} holds a line that cannot be flattened: {line}")
+    return lines
+
+
+def pfd_nets(lines):
+    """Every net of the flattened PFD but the supplies."""
+    nets = set()
+    for line in lines:
+        fields = line.split()
+        nets.update(fields[1:5] if fields[0][0] in "Nn" else fields[1:3])
+    return sorted(nets - {"0", "vdd"})
+
+
+def flat_pfd(deck_text, netlist_text):
+    """The model bench's PFD deck with the PFD flattened and every node saved, and the PFD's nets."""
+    lines = flatten(subcircuits(netlist_text), "pfd", ["vdd", "0", "ref", "div", "en", "up", "upb", "dn", "dnb"])
+    if PFD_LINE not in deck_text.splitlines():
+        raise BudgetError("the PFD deck no longer holds its PFD instance")
+    text = deck_text.replace(PFD_LINE, "\n".join(lines))
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(".save"))
+    return text + "\n", pfd_nets(lines)
+
+
+def held_pfd_deck(vdd, lines, values, node):
+    """The flattened PFD with every net held at values, and a .noise of the current into node."""
+    deck = [f"* pfd held at {node}", ngspice.header_and_netlist(), ".options sparse", "", f"vdd vdd 0 {vdd}", *lines]
+    for net, value in values.items():
+        extra = " ac 1" if net == node else ""
+        deck.append(f"vhold_{net} {net} 0 dc {value:.6f}{extra}")
+    deck += [f"Hsense sense 0 vhold_{node} 1", ".control", "op", f"let node_current = i(vhold_{node})",
+             "print node_current", f"noise v(sense) vhold_{node} {PFD_SWEEP}", "setplot previous",
+             "let node_white = onoise_spectrum[1]", "print node_white", "quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def edge_timing(t, wave, edge, vdd, span):
+    """Time of a node's first mid-supply crossing after edge, and the time it took from 10% of its swing."""
+    found = []
+    for direction, start_level in (("rise", 0.1 * vdd), ("fall", 0.9 * vdd)):
+        mids = measure.crossings(t, wave, vdd / 2, direction)
+        mids = mids[(mids > edge) & (mids < edge + span)]
+        if mids.size:
+            starts = measure.crossings(t, wave, start_level, direction)
+            starts = starts[starts < mids[0]]
+            if not starts.size or starts[-1] < edge - span:
+                raise BudgetError(f"a node crosses mid-supply at {mids[0] * 1e9:.4f} ns without leaving its rail")
+            found.append((float(mids[0]), float(mids[0] - starts[-1])))
+    if not found:
+        raise BudgetError(f"a node does not switch within {span * 1e12:.0f} ps of the edge at {edge * 1e9:.3f} ns")
+    return min(found)
+
+
+def node_jitter(white, current, duration):
+    """rms timing error of a node charged by current, with white noise white (A^2/Hz) over duration."""
+    if not (current > 0 and white >= 0 and duration > 0):
+        raise BudgetError(f"a node's current {current:g} A or its time {duration:g} s is not positive")
+    return math.sqrt(white * duration / 2) / current
+
+
+def pfd_timing(folder, vdd, deck):
+    """rms timing noise of one comparison, up path and dn path together, and each node's part."""
+    folder = Path(folder)
+    deck_text, edges = deck
+    netlist = Path(ngspice.header_and_netlist().splitlines()[1].split(None, 1)[1]).read_text()
+    lines = flatten(subcircuits(netlist), "pfd", ["vdd", "0", "ref", "div", "en", "up", "upb", "dn", "dnb"])
+    text, nets = flat_pfd(deck_text, netlist)
+    _, raw = ngspice.run(text, folder, "pfd_edges", timeout_minutes=5, niceness=ngspice.BACKGROUND)
+    waves = measure.read_raw(raw, [f"v({net})" for net in nets])
+    t = waves["time"]
+    edge = edges[1]
+    parts = {}
+    for path, nodes in PFD_PATHS.items():
+        for node in nodes:
+            when, duration = edge_timing(t, waves[f"v({node})"], edge, vdd, 0.25 / 1e9)
+            values = {net: float(np.interp(when, t, waves[f"v({net})"])) for net in nets}
+            log_text, _ = ngspice.run(held_pfd_deck(vdd, lines, values, node), folder, f"pfd_{node}",
+                                      timeout_minutes=5, niceness=ngspice.BACKGROUND)
+            found = ngspice.printed(log_text, ["node_current", "node_white"])
+            parts[node] = node_jitter(found["node_white"] ** 2, abs(found["node_current"]), duration)
+    return math.sqrt(sum(value ** 2 for value in parts.values())), parts
+
+
 # one cell at balance for the closed form
 
 def cell_op_deck(vdd, band, level_in, level_out, vtail, vload):
@@ -532,6 +666,7 @@ SOURCE_LABELS = {
     "switch": "preset switch",
     "r1": "filter resistor R1",
     "pump": "pump, both halves on",
+    "pfd": "PFD edges",
 }
 
 
@@ -589,7 +724,7 @@ def plot(folder, image_path):
     plt.close(figure)
 
 
-def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, run, workers=2):
+def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, pfd_deck, run, workers=2):
     """Jitter figures at the lock point, each an estimate, and the CPU minutes of every part."""
     from cupll import isf
 
@@ -640,12 +775,17 @@ def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, run, workers=2)
     print(f"  pump both on: {np.sqrt(np.interp(1e6, pump_freq, pump_density)) * 1e12:.2f} pA/sqrt(Hz) at 1 MHz, "
           f"net {net * 1e9:+.2f} nA, scaled by the reset pulse's share {100 * duty:.3f}%", flush=True)
 
+    sigma_pfd, pfd_parts = timed("pfd", lambda: pfd_timing(folder / "pfd", vdd, pfd_deck))
+    print(f"  PFD timing noise {sigma_pfd * 1e15:.0f} fs rms a comparison, up and dn paths: "
+          + ", ".join(f"{node} {value * 1e15:.0f}" for node, value in pfd_parts.items()) + " fs", flush=True)
+
     # Shape every source through the loop and integrate
     ring_phase = {"ring_white": lambda f: phase_density(white_total, 0.0, f),
                   "ring_flicker": lambda f: phase_density(0.0, flicker_total, f)}
     control_density = {name: loglog(freq, values) for name, values in control.items()}
     pump_density_at = loglog(pump_freq, pump_density * duty)
-    sources = shaped_sources(loop, ring_phase, control_density, pump_density_at, None)
+    sources = shaped_sources(loop, ring_phase, control_density, pump_density_at,
+                             lambda f: np.full_like(np.asarray(f, dtype=float), sampled_phase_density(sigma_pfd, loop.f_ref)))
     jitters, total, parts = budget(sources)
     write_spectra(folder.parent / SPECTRA_NAME, sources, run)
 
@@ -659,6 +799,7 @@ def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, run, workers=2)
         "ring_white_estimate_dbc_1mhz": float(10 * np.log10(phase_density(white_total, 0.0, 1e6) / 2)),
         "ring_flicker_corner_estimate_khz": flicker_total / white_total / 1e3,
         "control_white_estimate_hz": control_figures["control_white_hz"],
+        "pfd_timing_estimate_fs": sigma_pfd * 1e15,
     })
     return figures, cpu
 

@@ -628,7 +628,7 @@ def jitter_estimate(params, rows, folder, vdd, cpu):
     start = ngspice.cpu_minutes()
     try:
         figures, parts = jitter_budget.estimate(Path(folder) / "jitter", vdd, band, code, v_lock, loop,
-                                                params.reset_delay, params.run, WORKERS)
+                                                params.reset_delay, pfd_deck(vdd), params.run, WORKERS)
     finally:
         cpu["jitter"] = ngspice.cpu_minutes() - start
     cpu.update({f"jitter_{label}": value for label, value in parts.items()})

@@ -318,3 +318,62 @@ def test_garbled_spectra_fail(tmp_path):
     (tmp_path / "bad.csv").write_text("# estimate, run\nfreq_hz,total_dbc_per_hz\n1e4,nope\n")
     with pytest.raises(ValueError):
         budget.read_spectra(tmp_path / "bad.csv")
+
+
+# PFD edges
+
+CELLS = """.subckt inv vdd vss a y
+Np y a vdd vdd pmos_lvt l=20n nfin=1 $ pull-up
+Nn y a vss vss nmos_lvt l=20n nfin=1
+Cw_y y vss {wire_cap}
+.ends inv
+.subckt chain vdd vss in out
+Xone vdd vss in mid inv
+Xtwo vdd vss mid out inv
+.ends chain
+"""
+
+
+def test_flatten_keeps_ports_and_prefixes_own_nets():
+    lines = budget.flatten(budget.subcircuits(CELLS), "chain", ["vdd", "0", "ref", "up"])
+    assert lines == [
+        "Nxone_p mid ref vdd vdd pmos_lvt l=20n nfin=1",
+        "Nxone_n mid ref 0 0 nmos_lvt l=20n nfin=1",
+        "Cxone_w_y mid 0 {wire_cap}",
+        "Nxtwo_p up mid vdd vdd pmos_lvt l=20n nfin=1",
+        "Nxtwo_n up mid 0 0 nmos_lvt l=20n nfin=1",
+        "Cxtwo_w_y up 0 {wire_cap}",
+    ]
+    assert budget.pfd_nets(lines) == ["mid", "ref", "up"]
+
+
+def test_flatten_refuses_unknown_cells_and_port_counts():
+    cells = budget.subcircuits(CELLS)
+    with pytest.raises(budget.BudgetError):
+        budget.flatten(cells, "pfd", ["vdd", "0"])
+    with pytest.raises(budget.BudgetError):
+        budget.flatten(cells, "chain", ["vdd", "0", "ref"])
+
+
+def test_edge_timing_of_a_ramp():
+    t = np.linspace(0, 1e-9, 10001)
+    rise = np.clip((t - 0.5e-9) / 20e-12, 0, 1) * 0.7
+    fall = 0.7 - rise
+    when, duration = budget.edge_timing(t, rise, 0.49e-9, 0.7, 0.25e-9)
+    assert when == pytest.approx(0.51e-9, abs=1e-14)
+    assert duration == pytest.approx(8e-12, abs=1e-14)
+    assert budget.edge_timing(t, fall, 0.49e-9, 0.7, 0.25e-9) == pytest.approx((when, duration), abs=1e-14)
+    with pytest.raises(budget.BudgetError):
+        budget.edge_timing(t, rise, 0.6e-9, 0.7, 0.25e-9)
+
+
+def test_node_jitter():
+    # Charge noise sqrt(S tau / 2) over the current
+    assert budget.node_jitter(8e-24, 20e-6, 5e-12) == pytest.approx(math.sqrt(8e-24 * 5e-12 / 2) / 20e-6)
+    with pytest.raises(budget.BudgetError):
+        budget.node_jitter(8e-24, 0.0, 5e-12)
+
+
+def test_flatten_prefixes_nets_below_the_top():
+    lines = budget.flatten(budget.subcircuits(CELLS), "chain", ["vdd", "0", "ref", "up"], "xc_")
+    assert lines[0] == "Nxc_xone_p xc_mid ref vdd vdd pmos_lvt l=20n nfin=1"
