@@ -138,9 +138,13 @@ def ring_cycle(folder, vdd, band, vtune, phases=PHASES):
 
 # held ring .noise
 
-def held_deck(vdd, band, points, phase):
+def held_deck(vdd, band, points, phase, weights=None):
     """The ring alone with every output, vtail and vload held at one phase, and a .noise of the
-    current through each output's source."""
+    current through each output's source.
+
+    With weights (rad/C for each node) a last run takes the weighted sum of the node currents, so
+    that the noise of a device feeding several nodes adds with its correlation.
+    """
     lines = [f"* held ring, phase {phase}", ngspice.header_and_netlist(), f".include {RING}", ".options sparse", "",
              f"vosc vosc 0 {vdd}",
              f"vtail_held vtail 0 {points['vtail'][phase]:.6f}",
@@ -150,10 +154,18 @@ def held_deck(vdd, band, points, phase):
     for node in RING_NODES:
         lines += [f"vhold_{node} {node} 0 dc {points[node][phase]:.6f} ac 1",
                   f"Hsense_{node} sense_{node} 0 vhold_{node} 1"]
+    if weights is not None:
+        below = "0"
+        for node in RING_NODES:
+            lines.append(f"Eweight_{node} weight_{node} {below} sense_{node} 0 {weights[node]:.9e}")
+            below = f"weight_{node}"
     lines += [".control", "op"]
     for node in RING_NODES:
         lines += [f"noise v(sense_{node}) vhold_{node} {NOISE_SWEEP}", "setplot previous",
                   f"write {held_name(phase, node)}.raw", "destroy all"]
+    if weights is not None:
+        lines += [f"noise v(weight_{RING_NODES[-1]}) vhold_{RING_NODES[0]} {NOISE_SWEEP}", "setplot previous",
+                  f"write {held_name(phase, 'weighted')}.raw", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -188,14 +200,22 @@ def span_mean(freq, values, span):
     return float(np.mean(values[inside]))
 
 
-def held_noise(folder, vdd, band, theta, points, workers=2):
-    """NodeNoise of every ring node, and the white level by device group, from one held run a phase."""
+def held_noise(folder, vdd, band, theta, points, isfs=None, workers=2):
+    """NodeNoise of every ring node, the white level by device group, and with isfs the white level
+    of the weighted sum at each phase (rad^2/s^2/Hz), from one held run a phase."""
     folder = Path(folder)
 
     def one(phase):
-        ngspice.run(held_deck(vdd, band, points, phase), folder, f"held{phase:02d}", timeout_minutes=5,
+        weights = None
+        if isfs is not None:
+            weights = {node: float(periodic(isfs[node].theta, isfs[node].gamma, theta[phase:phase + 1])[0])
+                       / isfs[node].q_max for node in RING_NODES}
+        ngspice.run(held_deck(vdd, band, points, phase, weights), folder, f"held{phase:02d}", timeout_minutes=5,
                     niceness=ngspice.BACKGROUND)
-        return {node: node_noise_levels(folder / f"{held_name(phase, node)}.raw") for node in RING_NODES}
+        row = {node: node_noise_levels(folder / f"{held_name(phase, node)}.raw") for node in RING_NODES}
+        if weights is not None:
+            row["weighted"] = node_noise_levels(folder / f"{held_name(phase, 'weighted')}.raw")
+        return row
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         table = list(pool.map(one, range(theta.size)))
@@ -204,7 +224,8 @@ def held_noise(folder, vdd, band, theta, points, workers=2):
     names = sorted({name for row in table for node in RING_NODES for name in row[node][2]})
     groups = {name: {node: np.array([row[node][2].get(name, 0.0) for row in table]) for node in RING_NODES}
               for name in names}
-    return noise, groups
+    weighted = np.array([row["weighted"][0] for row in table]) if isfs is not None else None
+    return noise, groups, weighted
 
 
 # cyclostationary combination
@@ -748,12 +769,16 @@ def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, pfd_deck, run, 
     isfs, isf_period = timed("isf", lambda: isf.ring_isf(folder / "isf", band, v_lock, workers=workers))
     if abs(isf_period / period - 1) > FREQUENCY_TOLERANCE:
         raise BudgetError(f"the ISF run's period {isf_period * 1e12:.2f} ps is not the cycle's {period * 1e12:.2f} ps")
-    noise, groups = timed("held", lambda: held_noise(folder / "held", vdd, band, theta, points, workers))
+    noise, groups, weighted = timed("held", lambda: held_noise(folder / "held", vdd, band, theta, points, isfs,
+                                                              workers))
     white, flicker = ring_coefficients(noise, isfs)
+    correlation = float(np.mean(weighted)) / sum(ring_coefficients(noise, isfs, theta)[0].values())
     white_total, flicker_total = sum(white.values()), sum(flicker.values())
     shares = {name: sum(ring_coefficients({node: NodeNoise(node, theta, levels[node], np.zeros_like(theta))
                                            for node in RING_NODES}, isfs)[0].values()) / white_total
               for name, levels in groups.items()}
+    print(f"  ring white noise with each device's correlation over the nodes: {correlation:.3f} of the node-by-node sum "
+          f"on the same phases", flush=True)
     print("  ring white noise by group: " + ", ".join(f"{name} {100 * share:.1f}%"
                                                       for name, share in sorted(shares.items(), key=lambda item: -item[1])),
           flush=True)
@@ -796,6 +821,7 @@ def estimate(folder, vdd, band, code, v_lock, loop, reset_delay, pfd_deck, run, 
         "period_jitter_estimate_fs": sigma_ring * 1e15,
         "period_jitter_closed_form_fs": cell["sigma_t"] * 1e15,
         "period_jitter_ratio": sigma_ring / cell["sigma_t"],
+        "ring_correlation_ratio_estimate": correlation,
         "ring_white_estimate_dbc_1mhz": float(10 * np.log10(phase_density(white_total, 0.0, 1e6) / 2)),
         "ring_flicker_corner_estimate_khz": flicker_total / white_total / 1e3,
         "control_white_estimate_hz": control_figures["control_white_hz"],

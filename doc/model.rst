@@ -5,7 +5,7 @@ The model bench measures the analog blocks on transistors at one corner, turns t
 the parameters of the behavioural loop, and judges the loop rows of the specification on that
 model: the closed-loop bandwidth and phase margin after pump calibration, the same bandwidth with
 the calibrated pump current 3 sigma off, and the cold start to lock. The band and code come from the controller's own RTL, and the cold start runs the whole
-controller in the behavioural loop. Every figure comes from the bench's own runs at the corner,
+controller in the behavioural loop. At the typical corner it also estimates the jitter at 3.75 GHz. Every figure comes from the bench's own runs at the corner,
 so nothing is shared with the ring or loop benches.
 
 Running the bench
@@ -130,11 +130,18 @@ the controller would step to the neighbouring band there. A count at exactly 128
    * - ``pfd_reset_ps``, ``divider_delay_ps``
      -
      - the delays of the parameter set
+   * - ``jitter_ps``
+     - jitter, jitter_stretch
+     - integrated jitter from 1 to 125 MHz at 3.75 GHz, tt only (estimate)
+   * - ``jitter_estimate_*_ps``, ``share_estimate_*_pct``
+     -
+     - each source's part of it and its share of the variance (estimate)
+   * - ``period_jitter_ratio``
+     -
+     - period jitter of the ring's white noise over the closed form of one cell (estimate)
    * - ``cpu_minutes``
      -
      - CPU of the bench and its runs, with ``cpu_*_minutes`` for each part
-
-The jitter rows have no figure yet.
 
 Cold start
 ----------
@@ -296,6 +303,91 @@ and no code is clamped.
      - 4.712, 7.986 GHz
      - 25.9 ps
      - 57.0 ps
+
+Jitter budget
+-------------
+
+At tt the bench estimates the random jitter of the clock in lock at 3.75 GHz. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so every figure of this section
+is an estimate from simulated sensitivities and device noise. The lock point is the one that the
+controller takes at N = 15: the band from the calibration function, the code that ``ctrl_pumpcal``
+gives it, and the vtune at which the band's parabola gives 3.75 GHz. The loop function is the one
+of the calibration section at that point. The budget is in ``cupll/jitter_budget.py``.
+
+Each source is found on its own and then shaped by the loop, and the densities are added in power:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Source
+     - How it is found
+     - Path to the output
+   * - ``ring_white``, ``ring_flicker``
+     - A transient of bias, V-to-I and ring with all five taps at the lock point gives the voltage of
+       every ring node, vtail and vload at 24 phases of one period. At each phase the ring alone is
+       held at those voltages by sources, and ``.noise`` reads the current that its devices put
+       into each node. The white level is read from 10 MHz to 1 GHz and the flicker coefficient
+       (S times f) from 1 to 100 kHz. Each node's noise is weighted by its impulse sensitivity
+       function from ``cupll/isf.py``, white as the mean of (Gamma / q_max)^2 S and flicker as the
+       square of the mean of (Gamma / q_max) sqrt(K), and the nodes are added.
+     - 1 / (1 + G)
+   * - ``control``
+     - The vtoi_noise bench's own runs (its functions, run again by this bench): bias, V-to-I with
+       its swing path, the preset and unknown devices, through the tail current and vload
+     - frequency noise over f^2, times 1 / (1 + G)
+   * - ``switch``
+     - the preset's loop switch, from the same ``.noise`` run
+     - as control
+   * - ``r1``
+     - R1 from the same run, which holds the loop filter. The bench prints it beside 4kT R1 taken
+       through C1 and C2 to vctrl and K_VCO.
+     - as control
+   * - ``pump``
+     - ``.noise`` of the pump's output current at the code, with up and dn both high and vctrl at
+       the lock point, scaled by the reset pulse's share of the reference period
+     - (2 pi / I_cp)^2 times the reference transfer
+   * - ``pfd``
+     - The PFD is flattened and its edges run as in the reset run. At the mid-supply crossing of
+       each node on the ref-to-up and div-to-dn paths, every PFD node is held at its voltage, and the
+       node's timing noise is sqrt(S tau / 2) / I, with S its white noise current, I its charging
+       current and tau the time it took from 10% of the swing. The nodes add in power.
+     - sampled white reference phase, times the reference transfer
+
+Note that the pump's noise deck holds the servo's output vbp at its idle level, because with both
+halves on the dummy node floats and the servo would run to a rail in an operating point. The
+servo's own noise is left out, which is small beside a pulse of a few tens of ps.
+
+The ring's noise is treated node by node as in the specification's impulse sensitivity method, so a
+device that feeds both sides of a stage (a tail) counts once on each side and its correlation is
+lost. The estimate is high by about that much where a tail's noise is common mode at the crossing.
+
+Results
+~~~~~~~
+
+RESULTS_TABLE
+
+Cross-check
+~~~~~~~~~~~
+
+The period jitter of the ring's white noise, sqrt(W T / 2) / omega_0 with W the summed white
+coefficient, is compared with Eqn. (4) of 1/f and White Noise in RF MOSFET Oscillators under
+Low-Level Signal Injection (section Delay Line Phase Noise Modeling). Eqn. (4) is read for the
+ring's own bias at balance: one stage with both inputs at the ring's crossing level and both
+outputs held there gives I_SS (the eight tail units), and the white drain noise of a tail unit and
+of a pair unit with every terminal held gives gamma g_m as S / (4 k T), for the eight tails and
+for the four units of one pair side. The swing V_os is that of o1p in the transient, R_eff is
+V_os / I_SS and C_eff is t_d / R_eff with t_d a tenth of the period, as the paper's delay model
+has it.
+
+CROSS_CHECK
+
+Phase noise
+~~~~~~~~~~~
+
+.. image:: img/phase_noise_tt.png
+
+PLOT_TEXT
 
 Choosing P
 ----------

@@ -377,3 +377,15 @@ def test_node_jitter():
 def test_flatten_prefixes_nets_below_the_top():
     lines = budget.flatten(budget.subcircuits(CELLS), "chain", ["vdd", "0", "ref", "up"], "xc_")
     assert lines[0] == "Nxc_xone_p xc_mid ref vdd vdd pmos_lvt l=20n nfin=1"
+
+
+def test_weighted_sum_in_the_held_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    points = {name: np.full(4, 0.1) for name in budget.RING_NODES + ("vtail", "vload")}
+    weights = {node: 1e13 * (index + 1) for index, node in enumerate(budget.RING_NODES)}
+    text = budget.held_deck(0.7, 1, points, 2, weights)
+    assert "Eweight_o1p weight_o1p 0 sense_o1p 0 1.000000000e+13" in text
+    assert "Eweight_o5n weight_o5n weight_o5p sense_o5n 0 1.000000000e+14" in text
+    assert "noise v(weight_o5n) vhold_o1p" in text
+    assert "weight_" not in budget.held_deck(0.7, 1, points, 2)
