@@ -387,3 +387,39 @@ def test_state_times_known_trace():
     assert "LOCKED" not in spans
     assert sum(spans.values()) == pytest.approx(2.6e-6)
     assert dict(model_bench.state_times({**entries, "NOREF": 3e-6})) == spans
+
+
+# jitter lock case
+
+def rule_rows(model):
+    """Rows with the calibration function's verdict and code for every pair, as the RTL gives them."""
+    pairs = model_bench.count_pairs(model)
+    decisions = []
+    for n, band, low, high in pairs:
+        step = calibration.bracket_step(low, high)
+        code, clamped = calibration.pump_code(low, high) if step == 0 else (0, False)
+        decisions.append((0 if step == 0 else 1, code, clamped))
+    return model_bench.loop_rows(model, pairs, decisions)
+
+
+def test_lock_case_is_the_calibrated_band_at_n15():
+    model = params()
+    rows = rule_rows(model)
+    band, code = model_bench.lock_case(model, rows)
+    expected = calibration.calibrate_counts(
+        15, lambda index: calibration.count_edges(model.bands[index][1], 15, calibration.BAND_WINDOW),
+        lambda index: tuple(calibration.count_edges(model.bands[index][place], 15, calibration.PUMP_WINDOW)
+                            for place in (0, 2)))
+    assert (band, code) == (expected.band, expected.code)
+    assert band in model_bench.bracketing(model, 15)
+
+
+def test_lock_case_fails_when_the_rtl_disagrees():
+    model = params()
+    rows = rule_rows(model)
+    band, code = model_bench.lock_case(model, rows)
+    for row in rows:
+        if row["n"] == 15 and row["band"] == band:
+            row["code"] = (code + 1) % 8
+    with pytest.raises(BenchError):
+        model_bench.lock_case(model, rows)
