@@ -28,9 +28,9 @@ INTEGRATION_POINTS = 4000
 PHASES = 24
 
 # ring transient at the lock point
-SETTLE = 6e-9
+SETTLE = 3e-9
 CYCLE_PERIODS = 3
-TRAN_STEP = 1e-12
+TRAN_STEP = 2e-12
 FREQUENCY_TOLERANCE = 0.01
 
 # held ring .noise sweep

@@ -849,3 +849,18 @@ Aborts at long steps
    blocks in another order, so each seed draws other offsets, and with the rebuilt bias block the
    test's own figure had already moved from 14.5%. The bench prints its own figure and takes no
    number from the test.
+
+Jitter budget
+-------------
+
+Noise tables without device parts
+   The first held-ring runs wrote only the total density of each node, so white and flicker noise
+   could not be told apart. ngspice keeps the contribution of each device only when the ``noise``
+   line ends with a points-per-summary count. Every noise sweep of the budget now ends with 1, and a
+   table without device parts fails the bench.
+
+Pump operating point with both halves on
+   With up and dn both high the pump's dummy node has only off switches on it, so in an operating
+   point it floats and the servo drives the up bias toward a rail, while in the loop the servo holds
+   its idle bias through a reset pulse of about 34 ps. The noise deck now reads vbp in an idle run
+   and holds it there in a copy of the pump with vbp as a port. The servo's own noise is left out.
