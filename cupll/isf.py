@@ -9,6 +9,7 @@ from pathlib import Path
 from struct import error as struct_error
 
 import numpy as np
+from spicelib.raw.raw_classes import SpiceReadException
 
 from cupll import ngspice
 from cupll.measure import crossings, read_raw
@@ -25,7 +26,7 @@ KICKS = 20
 # About 4% of a node's charge swing at tt
 CHARGE = 0.2e-15
 SPACING = 2
-SETTLE_PERIODS = 1.0
+SETTLE_PERIODS = 0.9
 LEAD_PERIODS = 2
 PILOT_PERIODS = 4
 # The ring's period holds within 0.05 ps from about 0.7 ns after the start kick
@@ -108,23 +109,60 @@ def _checked(waves, label):
     return time, arrays[0], arrays[1]
 
 
+def fine_crossings(time, values, edge="rise"):
+    """Zero crossings from a cubic through the two samples on each side.
+
+    A straight line between 4 ps samples misplaces a ring crossing by up to about 30 fs, and by a
+    different amount in a run whose crossings sit elsewhere on the time grid, which is as much as
+    a small kick moves it.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    coarse = crossings(time, values, 0.0, edge)
+    if edge == "rise":
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    else:
+        index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
+    fine = coarse.copy()
+    for number, sample in enumerate(index):
+        if sample < 1 or sample > time.size - 3:
+            continue
+        origin, scale = time[sample], time[sample + 1] - time[sample]
+        if scale <= 0:
+            continue
+        cubic = np.polyfit((time[sample - 1:sample + 3] - origin) / scale, values[sample - 1:sample + 3], 3)
+        slope = np.polyder(cubic)
+
+        # Refine the straight-line root, and keep it where Newton leaves the interval
+        root = (coarse[number] - origin) / scale
+        for _ in range(6):
+            root -= np.polyval(cubic, root) / np.polyval(slope, root)
+        if 0 <= root <= 1:
+            fine[number] = origin + root * scale
+    return fine
+
+
 def _edges(time, reference):
-    rises = crossings(time, reference, 0.0, "rise")
-    falls = crossings(time, reference, 0.0, "fall")
+    rises = fine_crossings(time, reference, "rise")
+    falls = fine_crossings(time, reference, "fall")
     return rises, np.sort(np.concatenate((rises, falls)))
 
 
 def _delays(free_edges, kicked_edges, start, stop, period):
-    """Kicked minus free time of each crossing between start and stop."""
-    free = free_edges[(free_edges > start) & (free_edges < stop)]
-    if free.size < 2:
-        raise ValueError(f"the reference crosses zero {free.size} times between {start:.6g} and {stop:.6g} s, "
-                         "too few to read a phase")
-    nearest = np.clip(np.searchsorted(kicked_edges, free), 1, kicked_edges.size - 1)
-    before = kicked_edges[nearest - 1]
-    after = kicked_edges[nearest]
-    matched = np.where(np.abs(before - free) < np.abs(after - free), before, after)
-    delays = matched - free
+    """Kicked minus free time of each crossing that lies between start and stop in both runs."""
+    free = free_edges[(free_edges > start - SMALL_SHIFT * period) & (free_edges < stop + SMALL_SHIFT * period)]
+    if free.size and kicked_edges.size >= 2:
+        nearest = np.clip(np.searchsorted(kicked_edges, free), 1, kicked_edges.size - 1)
+        before = kicked_edges[nearest - 1]
+        after = kicked_edges[nearest]
+        matched = np.where(np.abs(before - free) < np.abs(after - free), before, after)
+    else:
+        matched = np.full_like(free, np.inf)
+    inside = (free > start) & (free < stop) & (matched > start) & (matched < stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"the reference crosses zero {np.count_nonzero(inside)} times in both runs between "
+                         f"{start:.6g} and {stop:.6g} s, too few to read a phase")
+    delays = matched[inside] - free[inside]
     if np.max(np.abs(delays)) > SMALL_SHIFT * period:
         raise ValueError(f"a crossing moved by {np.max(np.abs(delays)) / period:.2f} of a period, so the "
                          "kicks are not small or the runs differ")
@@ -165,7 +203,7 @@ def isf_from_waves(node, free, kicked, kicks, charge, settle=SETTLE_PERIODS, wid
         raise ValueError("the kicked run does not cross zero before the first kick")
 
     # Phase before the first kick and after each kick, advance positive
-    stops = np.append(kicks[1:], end) - width
+    stops = np.append(kicks[1:] - width / 2, end)
     starts = kicks + settle * period
     before = _delays(free_edges, kicked_edges, kicks[0] - LEAD_PERIODS * period, kicks[0] - width, period)
     shifts = [np.mean(_delays(free_edges, kicked_edges, start, stop, period))
@@ -286,7 +324,7 @@ def read_waves(raw_path, reference, node):
         names.append(f"v({node})")
     try:
         data = read_raw(raw_path, names)
-    except (KeyError, IndexError, struct_error) as error:
+    except (KeyError, IndexError, struct_error, SpiceReadException) as error:
         raise ValueError(f"{raw_path} cannot be read: {error}") from None
     difference = data[f"v({positive})"] - (0.0 if negative == "0" else data[f"v({negative})"])
     return Waves(time=data["time"], reference=difference, node=data[f"v({node})"])
