@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25c
 CONFIG := signoff/cupll.toml
 PYTHON ?= python3
 
-.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench logic signoff pending clean
+.PHONY: all model lint test lock lock-full lock-plot ring divider loop loop-n vtoi_noise mux startup model-bench isf logic signoff pending clean
 
 all: model
 
@@ -50,6 +50,16 @@ ring divider loop vtoi_noise mux startup:
 # model bench, named apart from the oscillator build
 model-bench:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# ring ISF at both kick sizes
+# The netlists come from a model bench run at tt, and band 1 at 0.29127 V is its N = 15 lock point.
+ISF_RUN ?= build/signoff/cupll.sim.model/spec/model/tt_0v70_25c
+ISF_BAND ?= 1
+ISF_VTUNE ?= 0.29127
+
+isf:
+	SIGNOFF_HEADER=$(abspath $(ISF_RUN))/header.spice SIGNOFF_NETLIST=$(abspath $(ISF_RUN))/cells.spice \
+		nice -n 19 $(PYTHON) -m cupll.isf build/isf --band $(ISF_BAND) --vtune $(ISF_VTUNE) --linearity
 
 # controller in the behavioural loop, no corner
 logic:

@@ -23,7 +23,7 @@ REFERENCE = ("o1p", "o1n")
 TARGET = 3.75e9
 
 KICKS = 20
-# About 4% of a node's charge swing at tt
+# About 4.5% of a ring node's q_max at tt
 CHARGE = 0.2e-15
 SPACING = 2
 SETTLE_PERIODS = 0.9
@@ -42,6 +42,7 @@ PERIOD_SPREAD = 0.005
 SMALL_SHIFT = 0.25
 
 
+# theta in rad from the reference's rising crossing, q_max in C, and gamma / q_max in rad/C
 @dataclass(frozen=True)
 class NodeIsf:
     node: str

@@ -849,3 +849,28 @@ Aborts at long steps
    blocks in another order, so each seed draws other offsets, and with the rebuilt bias block the
    test's own figure had already moved from 14.5%. The bench prints its own figure and takes no
    number from the test.
+
+Impulse sensitivity
+-------------------
+
+LC tank stopped with a cubic written as a power
+   The LC test's B source first read ``g3*v(tank)**3``. ngspice takes a power of a negative base
+   through its logarithm, so the tank stopped with "timestep too small" at 33 us in every run,
+   whatever the step. The cubic is now written as a product.
+
+Node capacitance 10% high in the LC test
+   The kick's step on the node was read against the free run moved by the phase so far. The LC
+   tank keeps the swing that earlier kicks left for about 20 periods, which changed the free run's
+   slope across the next pulse, so q_max came out at 1.105 nC against 1 nC. The free run is now
+   also scaled to the kicked run over the period before each kick, which gives 1.002 nC.
+
+Crossings misplaced by the straight line
+   With zero crossings interpolated linearly between 4 ps samples, two crossings of one window
+   differed by up to 31 fs, and the ring's ISF at 0.1 and 0.2 fC differed by up to 6.4% rms. A
+   cubic through two samples on each side brings the pairs within a few fs and the difference to
+   3.6%.
+
+Pilot stopped at a 5 ps step
+   The first pilot run with a 5 ps limit stopped with "timestep too small" on the bias block's
+   enable node at 1.1 ns at tt. The ring decks run at 4 ps, and an abort reruns every deck at two
+   thirds of the step, so that the free run and the kicked runs keep one step.

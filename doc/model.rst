@@ -134,7 +134,8 @@ the controller would step to the neighbouring band there. A count at exactly 128
      -
      - CPU of the bench and its runs, with ``cpu_*_minutes`` for each part
 
-The jitter rows have no figure yet.
+The jitter rows have no figure yet. The impulse sensitivity of the ring, which the jitter estimate
+needs, is described below.
 
 Cold start
 ----------
@@ -362,6 +363,207 @@ at tt with ``signoff sim signoff/cupll.toml model --corner tt_0v70_25c``. It gav
 and bw_min_3sigma_mhz 3.819, both missed, while pm_min_deg (57.53) and lock_us (3.234) held, in
 4.40 CPU minutes. The higher P gives each pair more coded units, so the three lost units take a
 smaller share than with P = 526.
+
+Impulse sensitivity of the ring
+-------------------------------
+
+The jitter estimate needs the impulse sensitivity function (ISF) of every ring output, as defined
+in Monolithic Low Phase Noise Oscillators for Moderate Frequency Applications, Chapter 2.3.
+``cupll/isf.py`` finds it by injecting small charges into one node at a time and reading how far
+the ring's phase has moved a period later. ``ring_isf(folder, band, vtune)`` returns a ``NodeIsf``
+for each of o1p to o5n and the ring's period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field
+     - Meaning
+   * - ``node``
+     - the kicked node, for example ``o3p``
+   * - ``theta``
+     - phase of each kick in rad, 0 to 2 pi, sorted, with 0 at the rising zero crossing of
+       v(o1p) - v(o1n) for every node
+   * - ``gamma``
+     - the dimensionless ISF at each theta, positive where added charge advances the ring
+   * - ``q_max``
+     - the node's capacitance times half its peak-to-peak swing, in C
+
+The phase moves by gamma / q_max radians for each coulomb injected, so that product does not
+depend on how q_max is defined. ``isf_rms`` and ``isf_dc`` take the root mean square and the mean
+over one cycle with the trapezoid rule, so unevenly spaced phases are weighted correctly.
+``isf_from_waves`` does the measurement on the arrays of one kicked run and one free run, and
+``extract`` runs any oscillator deck the same way.
+
+Ring deck
+~~~~~~~~~
+
+The deck holds the bias block, the V-to-I and the ring from the netlists that signoff gives, with
+vtune held by a source at the lock point and the bank bits set for the band. Stages 2 and 4 carry
+``cml2cmos_tap``, and stages 1, 3 and 5 carry ``cml2cmos`` with a 4-fin inverter on each output,
+as in the top. Every net between blocks carries its wire load. The ring is started by a
+differential kick on stage 1, and its period holds within 0.05 ps from about 0.7 ns, so the first
+0.8 ns are skipped. The step limit is 4 ps, about 67 points a period at 3.75 GHz. A pilot run
+stopped on the bias block's enable node with a 5 ps limit, so an aborted transient reruns every
+deck at two thirds of the step.
+
+Placing and reading the kicks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pilot run without kicks gives the period and the first rising crossing after the start-up. The
+kicks then follow at intervals of 2 + 1/20 periods, so each lands 1/20 of a cycle later than the
+one before and 20 kicks cover the cycle once. Each kick is a trapezoid of current 2% of the period
+wide, ramps included, that carries 0.2 fC, which is about 4.5% of q_max. It comes from an ideal
+source of the bench, which is a stimulus and not part of the macro.
+
+A free run carries the same source with no charge, because its corners then force the same time
+points in both runs and the crossings before the first kick agree exactly. Every node has a run of
+its own, and the runs go in parallel, each in its own folder with one ngspice thread
+(``CUPLL_WORKERS``, 2 unless set). The phase after each kick is the mean delay of the kicked run's
+zero crossings against the free run's, rising and falling, from 0.9 period after the kick to the
+start of the next one. The step of that mean from one kick to the next, in radians, times
+q_max / charge, is gamma at that kick. Note that the crossings are found from a cubic through two
+samples on each side, because a straight line between 4 ps samples misplaces them by up to about
+30 fs, which is as much as the 0.1 fC kick moves them. The kick's phase is read from the kicked
+run's own last rising crossing.
+
+The node capacitance is the charge over the step that the kick leaves on the node against the
+free run. The free run is first moved by the phase so far and scaled to the kicked run over the
+period before the kick, because a high-Q tank keeps the swing that earlier kicks left. The median
+over the kicks is taken.
+
+A run fails when the reference does not cross zero, when a raw file is missing or cannot be read,
+when a kick lies outside the run or too near its end to settle, when a window holds fewer than two
+crossings in both runs, when a crossing moves by more than a quarter period, or when a kick does
+not push its node the way the charge does.
+
+Linearity and the LC test
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make isf`` extracts every node at 0.2 fC and again at 0.1 fC, and fails when the two differ by
+more than 5% rms of the first, on any node. It reads the netlists of a model bench run at tt,
+which you start first::
+
+   signoff sim signoff/cupll.toml model --corner tt_0v70_25c
+   make isf
+
+``ISF_BAND`` and ``ISF_VTUNE`` set the lock point (band 1 and 0.29127 V, the N = 15 row of that
+run's ``model_table.csv``). The command is ``python3 -m cupll.isf FOLDER --band B --vtune V
+--linearity``, with ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` set.
+
+``tests/test_isf.py`` runs the extractor on an ideal LC tank (``tests/cases/isf_lc.sp``). A
+van der Pol conductance made of a B source holds it at 1 V and 1 MHz with 1 nF, and it starts at
+its amplitude. For v = V cos(phi) the ISF is -sin(phi) with q_max = C V, and the rising crossing
+sits at phi = -pi/2, so on the extractor's axis gamma is cos(theta). The test takes 20 kicks of
+20 pC and checks the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Limit
+     - Result
+   * - rms of gamma against 1/sqrt(2)
+     - within 5%
+     - 0.7055
+   * - amplitude of the fitted first harmonic
+     - within 5% of 1
+     - 0.996
+   * - phase of the fitted first harmonic
+     - within 5 deg of 0
+     - -0.28 deg
+   * - mean of gamma
+     - under 0.05
+     - 0.017
+   * - each point against cos(theta)
+     - within 0.1
+     - 0.066
+   * - q_max against 1 nC
+     - within 2%
+     - 1.0019 nC
+   * - 20 pC against 10 pC
+     - within 3% rms
+     - 2.3%
+
+The same file checks synthetic runs of known gamma and q_max, the sign of a kick that advances the
+phase, a reference inverted by half a cycle, the crossing finder against exact roots, and the
+failures above. It takes about 2 s::
+
+   python3 -m pytest -q tests/test_isf.py
+
+Ring results
+~~~~~~~~~~~~
+
+The figures below are schematic, from ``make isf`` on commit 530bad5 (band 1, vtune 0.29127 V,
+three workers). The ring ran at 266.905 ps, that is 3.747 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Node
+     - q_max (fC)
+     - Gamma rms
+     - Gamma dc
+     - 0.1 against 0.2 fC
+   * - o1p
+     - 4.485
+     - 0.1473
+     - -0.0394
+     - 3.60%
+   * - o1n
+     - 4.509
+     - 0.1479
+     - -0.0392
+     - 1.29%
+   * - o2p
+     - 4.464
+     - 0.1469
+     - -0.0392
+     - 3.17%
+   * - o2n
+     - 4.517
+     - 0.1489
+     - -0.0397
+     - 1.44%
+   * - o3p
+     - 4.465
+     - 0.1467
+     - -0.0389
+     - 1.70%
+   * - o3n
+     - 4.468
+     - 0.1474
+     - -0.0390
+     - 1.98%
+   * - o4p
+     - 4.465
+     - 0.1476
+     - -0.0387
+     - 1.72%
+   * - o4n
+     - 4.484
+     - 0.1473
+     - -0.0394
+     - 2.15%
+   * - o5p
+     - 4.465
+     - 0.1469
+     - -0.0389
+     - 1.97%
+   * - o5n
+     - 4.502
+     - 0.1478
+     - -0.0394
+     - 2.48%
+
+The ten nodes agree within 1.5% in rms, as the ring's symmetry predicts. The mean of gamma is
+negative at every node, so added charge delays the ring on average. The differences at half charge
+are numerical. A kicked run takes other time steps than the free run after its first kick, and
+the crossings of one window still scatter by a few fs. One extraction of all ten nodes at 0.2 fC
+took 6.33 CPU minutes while other runs shared the machine, about 0.5 minutes for each of its
+eleven runs of 12.4 ns, and the half-charge pass as much again.
 
 Tests
 -----

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 import post_script
 from cupll import isf, ngspice
@@ -177,6 +178,27 @@ def test_linearity_error_both_orders():
     assert isf.linearity_error(second, first) == pytest.approx(0.1 / 0.9, rel=1e-9)
     with pytest.raises(ValueError, match="compares"):
         isf.linearity_error(first, isf.NodeIsf("o4n", theta, np.cos(theta), 1e-15))
+
+
+# crossings
+
+def test_fine_crossings_against_exact_roots():
+    # A skewed wave on a 4 ps grid, as a ring output is sampled
+    omega = 2 * np.pi / 0.27e-9
+
+    def wave(t):
+        return np.sin(omega * t) + 0.3 * np.sin(2 * omega * t + 0.4)
+
+    t = np.arange(0, 3e-9, 4e-12) + 1.3e-12
+    for edge in ("rise", "fall"):
+        coarse = crossings(t, wave(t), 0.0, edge)
+        fine = isf.fine_crossings(t, wave(t), edge)
+        exact = np.array([brentq(wave, time - 4e-12, time + 4e-12, xtol=1e-20) for time in fine])
+        assert fine.size == coarse.size == 11
+        assert np.max(np.abs(fine - exact)) < 1e-15
+        assert np.max(np.abs(coarse - exact)) > 5e-15
+        assert np.all(np.sign(omega * np.cos(omega * exact) + 0.6 * omega * np.cos(2 * omega * exact + 0.4))
+                      == (1 if edge == "rise" else -1))
 
 
 # kick placement
