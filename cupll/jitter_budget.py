@@ -737,7 +737,7 @@ def plot(folder, image_path):
     axes.axvspan(*JITTER_BAND, color="0.92", zorder=0)
     axes.set_xlabel("offset from 3.75 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz), estimate")
-    axes.set_title(f"Phase noise at 3.75 GHz in lock, estimate\n{run}", fontsize=8)
+    axes.set_title(f"Phase noise at 3.75 GHz in lock, estimate (schematic noise, model loop)\n{run}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -889,3 +889,10 @@ Pump operating point with both halves on
    point it floats and the servo drives the up bias toward a rail, while in the loop the servo holds
    its idle bias through a reset pulse of about 34 ps. The noise deck now reads vbp in an idle run
    and holds it there in a copy of the pump with vbp as a port. The servo's own noise is left out.
+
+Jitter estimate over the row
+   The first whole budget at tt gave 5.68 ps rms from 1 to 125 MHz (estimate, model bench on
+   963ec4c) against 4 ps. The control path's 185 Hz/sqrt(Hz), most of it from the replica and swing
+   amplifier through vload, gives 4.42 ps alone, and the ring's own white noise 3.39 ps, more than
+   half of it from the triode loads. This is still open: the swing path must come down toward
+   75 Hz/sqrt(Hz), and the loads' triode share toward that of their resistors.

@@ -306,91 +306,6 @@ and no code is clamped.
      - 25.9 ps
      - 57.0 ps
 
-Jitter budget
--------------
-
-At tt the bench estimates the random jitter of the clock in lock at 3.75 GHz. ngspice has no
-periodic noise analysis and its devices are silent in a transient, so every figure of this section
-is an estimate from simulated sensitivities and device noise. The lock point is the one that the
-controller takes at N = 15: the band from the calibration function, the code that ``ctrl_pumpcal``
-gives it, and the vtune at which the band's parabola gives 3.75 GHz. The loop function is the one
-of the calibration section at that point. The budget is in ``cupll/jitter_budget.py``.
-
-Each source is found on its own and then shaped by the loop, and the densities are added in power:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 52 30
-
-   * - Source
-     - How it is found
-     - Path to the output
-   * - ``ring_white``, ``ring_flicker``
-     - A transient of bias, V-to-I and ring with all five taps at the lock point gives the voltage of
-       every ring node, vtail and vload at 24 phases of one period. At each phase the ring alone is
-       held at those voltages by sources, and ``.noise`` reads the current that its devices put
-       into each node. The white level is read from 10 MHz to 1 GHz and the flicker coefficient
-       (S times f) from 1 to 100 kHz. Each node's noise is weighted by its impulse sensitivity
-       function from ``cupll/isf.py``, white as the mean of (Gamma / q_max)^2 S and flicker as the
-       square of the mean of (Gamma / q_max) sqrt(K), and the nodes are added.
-     - 1 / (1 + G)
-   * - ``control``
-     - The vtoi_noise bench's own runs (its functions, run again by this bench): bias, V-to-I with
-       its swing path, the preset and unknown devices, through the tail current and vload
-     - frequency noise over f^2, times 1 / (1 + G)
-   * - ``switch``
-     - the preset's loop switch, from the same ``.noise`` run
-     - as control
-   * - ``r1``
-     - R1 from the same run, which holds the loop filter. The bench prints it beside 4kT R1 taken
-       through C1 and C2 to vctrl and K_VCO.
-     - as control
-   * - ``pump``
-     - ``.noise`` of the pump's output current at the code, with up and dn both high and vctrl at
-       the lock point, scaled by the reset pulse's share of the reference period
-     - (2 pi / I_cp)^2 times the reference transfer
-   * - ``pfd``
-     - The PFD is flattened and its edges run as in the reset run. At the mid-supply crossing of
-       each node on the ref-to-up and div-to-dn paths, every PFD node is held at its voltage, and the
-       node's timing noise is sqrt(S tau / 2) / I, with S its white noise current, I its charging
-       current and tau the time it took from 10% of the swing. The nodes add in power.
-     - sampled white reference phase, times the reference transfer
-
-Note that the pump's noise deck holds the servo's output vbp at its idle level, because with both
-halves on the dummy node floats and the servo would run to a rail in an operating point. The
-servo's own noise is left out, which is small beside a pulse of a few tens of ps.
-
-The ring's noise is treated node by node as in the specification's impulse sensitivity method, so a
-device that feeds both sides of a stage (a tail) counts once on each side and its correlation is
-lost. The estimate is high by about that much where a tail's noise is common mode at the crossing.
-
-Results
-~~~~~~~
-
-RESULTS_TABLE
-
-Cross-check
-~~~~~~~~~~~
-
-The period jitter of the ring's white noise, sqrt(W T / 2) / omega_0 with W the summed white
-coefficient, is compared with Eqn. (4) of 1/f and White Noise in RF MOSFET Oscillators under
-Low-Level Signal Injection (section Delay Line Phase Noise Modeling). Eqn. (4) is read for the
-ring's own bias at balance: one stage with both inputs at the ring's crossing level and both
-outputs held there gives I_SS (the eight tail units), and the white drain noise of a tail unit and
-of a pair unit with every terminal held gives gamma g_m as S / (4 k T), for the eight tails and
-for the four units of one pair side. The swing V_os is that of o1p in the transient, R_eff is
-V_os / I_SS and C_eff is t_d / R_eff with t_d a tenth of the period, as the paper's delay model
-has it.
-
-CROSS_CHECK
-
-Phase noise
-~~~~~~~~~~~
-
-.. image:: img/phase_noise_tt.png
-
-PLOT_TEXT
-
 Choosing P
 ----------
 
@@ -658,11 +573,162 @@ the crossings of one window still scatter by a few fs. One extraction of all ten
 took 6.33 CPU minutes while other runs shared the machine, about 0.5 minutes for each of its
 eleven runs of 12.4 ns, and the half-charge pass as much again.
 
+Jitter budget
+-------------
+
+At tt the bench estimates the random jitter of the clock in lock at 3.75 GHz. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so every figure of this section
+is an estimate from simulated sensitivities and device noise. The lock point is the one that the
+controller takes at N = 15: the band from the calibration function, the code that ``ctrl_pumpcal``
+gives it, and the vtune at which the band's parabola gives 3.75 GHz. The loop function is the one
+of the calibration section at that point. The budget is in ``cupll/jitter_budget.py``.
+
+Each source is found on its own and then shaped by the loop, and the densities are added in power:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Source
+     - How it is found
+     - Path to the output
+   * - ``ring_white``, ``ring_flicker``
+     - A transient of bias, V-to-I and ring with all five taps at the lock point gives the voltage of
+       every ring node, vtail and vload at 24 phases of one period. At each phase the ring alone is
+       held at those voltages by sources, and ``.noise`` reads the current that its devices put
+       into each node. The white level is read from 10 MHz to 1 GHz and the flicker coefficient
+       (S times f) from 1 to 100 kHz. Each node's noise is weighted by its impulse sensitivity
+       function from ``cupll/isf.py``, white as the mean of (Gamma / q_max)^2 S and flicker as the
+       square of the mean of (Gamma / q_max) sqrt(K), and the nodes are added.
+     - 1 / (1 + G)
+   * - ``control``
+     - The vtoi_noise bench's own runs (its functions, run again by this bench): bias, V-to-I with
+       its swing path, the preset and unknown devices, through the tail current and vload
+     - frequency noise over f^2, times 1 / (1 + G)
+   * - ``switch``
+     - the preset's loop switch, from the same ``.noise`` run
+     - as control
+   * - ``r1``
+     - R1 from the same run, which holds the loop filter. The bench prints it beside 4kT R1 taken
+       through C1 and C2 to vctrl and K_VCO.
+     - as control
+   * - ``pump``
+     - ``.noise`` of the pump's output current at the code, with up and dn both high and vctrl at
+       the lock point, scaled by the reset pulse's share of the reference period
+     - (2 pi / I_cp)^2 times the reference transfer
+   * - ``pfd``
+     - The PFD is flattened and its edges run as in the reset run. At the mid-supply crossing of
+       each node on the ref-to-up and div-to-dn paths, every PFD node is held at its voltage, and the
+       node's timing noise is sqrt(S tau / 2) / I, with S its white noise current, I its charging
+       current and tau the time it took from 10% of the swing. The nodes add in power.
+     - sampled white reference phase, times the reference transfer
+
+Note that the pump's noise deck holds the servo's output vbp at its idle level, because with both
+halves on the dummy node floats and the servo would run to a rail in an operating point. The
+servo's own noise is left out, which is small beside a pulse of a few tens of ps.
+
+The ring's noise is added node by node, so a device that feeds more than one node counts once on
+each and its correlation is lost. To show how much that matters, each held run also takes the
+ISF-weighted sum of all ten node currents in one ``.noise`` run, and the bench prints the ratio of
+the two (``ring_correlation_ratio_estimate``). The budget itself uses the node-by-node sum.
+
+Budget results
+~~~~~~~~~~~~~~
+
+The figures below are estimates from schematic noise runs and the model's loop function, from
+``signoff sim signoff/cupll.toml model --corner tt_0v70_25c`` on commit 963ec4c (band 1, code 3,
+vtune 0.2913 V, I_cp 161.0 uA, K_VCO 23.69 GHz/V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Jitter, 1 to 125 MHz (ps rms)
+     - Share of the variance
+   * - bias, V-to-I and preset (``control``)
+     - 4.42
+     - 60.6%
+   * - ring devices, white
+     - 3.39
+     - 35.5%
+   * - filter resistor R1
+     - 0.84
+     - 2.2%
+   * - ring devices, flicker
+     - 0.49
+     - 0.75%
+   * - preset switch
+     - 0.44
+     - 0.60%
+   * - pump, both halves on
+     - 0.30
+     - 0.27%
+   * - PFD edges
+     - 0.10
+     - 0.03%
+   * - total (``jitter_ps``)
+     - 5.68
+     -
+
+The total misses the 4 ps row and the 3 ps stretch row. The control path gives 185 Hz/sqrt(Hz) of
+white frequency noise, mostly from the swing path through vload, and alone exceeds 4 ps. The preset
+switch is not negligible but small, and R1 reads 33.9 Hz/sqrt(Hz) at 1 MHz in the noise run against
+33.8 from 4kT R1 through the filter. Of the ring's white noise, the triode loads give 55%, the tail
+units 16%, the load resistors 13%, the pairs 10% and the cross-coupled units 6%. The ring alone
+gives -80.7 dBc/Hz at 1 MHz without the loop, with its flicker corner at 103 kHz. The PFD's nodes
+add to 361 fs rms a comparison. Taken with each device's correlation over the nodes (the weighted
+sum of the node currents in one ``.noise`` run a phase), the ring's white noise is 1.077 times the
+node-by-node sum, so the tail's common-mode share cancels less than the pair noise adds across
+each stage.
+
+The jitter step took 8.42 CPU minutes, of which 6.61 were the ISF extraction, 1.15 the control
+path's runs, 0.31 the held ring, 0.21 the cycle run, 0.11 the PFD and 0.04 the pump. The bench took
+13.54 CPU minutes in all at tt.
+
+Cross-check
+~~~~~~~~~~~
+
+The period jitter of the ring's white noise, sqrt(W T / 2) / omega_0 with W the summed white
+coefficient, is compared with Eqn. (4) of 1/f and White Noise in RF MOSFET Oscillators under
+Low-Level Signal Injection (section Delay Line Phase Noise Modeling). Eqn. (4) is read for the
+ring's own bias at balance: one stage with both inputs at the ring's crossing level and both
+outputs held there gives I_SS (the eight tail units), and the white drain noise of a tail unit and
+of a pair unit with every terminal held gives gamma g_m as S / (4 k T), for the eight tails and
+for the four units of one pair side. The swing V_os is that of o1p in the transient, R_eff is
+V_os / I_SS and C_eff is t_d / R_eff with t_d a tenth of the period, as the paper's delay model
+has it.
+
+The budget gives 402 fs of period jitter and Eqn. (4) 244 fs, so ``period_jitter_ratio`` is 1.65
+(estimate). The cell at balance carried I_SS = 365 uA with V_os = 0.242 V, so R_eff = 664 ohm and
+C_eff = 40.2 fF, and gamma g_m read 2.15 mS for the tails and 1.89 mS for a pair side. Eqn. (4)
+takes the load as a resistor R_eff, whose noise is 2kT / C_eff, while the ring's loads are resistors
+in parallel with triode NMOS, whose channel noise is several times that of a resistor of the same
+conductance. The held runs put 55% of the ring's white noise in those triode units. Eqn. (4) also
+fixes the weight of the tail and pair noise to the transition with factors of 2 / pi and 3 / 2,
+leaves out the cross-coupled units, and takes the load as linear. The budget weights every device
+by the ISF at its own phase, so the two agree in order of magnitude and differ mainly by the
+loads' excess noise.
+
+Phase noise
+~~~~~~~~~~~
+
+.. image:: img/phase_noise_tt.png
+
+The figure shows L(f) of each source at the output in lock and the total, estimates from the run
+above, drawn by ``make phase-noise-plot MODEL_RUN=FOLDER`` from the ``phase_noise.csv`` that the
+bench writes into its run folder. The grey band is the integration band. Sources on the ring side
+rise inside the loop's bandwidth and fall as 1 / f^2 outside it, and the pump and PFD are flat in
+band.
+
 Tests
 -----
 
 ``tests/test_model_bench.py`` checks each measurement on signals with a known answer, the worst
 cases in both orders, and the failures on missing or garbled input. The pump calibration cases run
-the RTL in Icarus. Run them with::
+the RTL in Icarus. ``tests/test_jitter_budget.py`` integrates white frequency noise through a
+first-order loop against its closed form, checks the node-by-node combination on hand-computed
+cases with the noise in both halves of the cycle, reads a held node of two resistors whose white
+and flicker levels are known, and fails on a missing, cut or garbled noise table. Run them with::
 
-   python3 -m pytest -q tests/test_model_bench.py
+   python3 -m pytest -q tests/test_model_bench.py tests/test_jitter_budget.py
