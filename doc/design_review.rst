@@ -128,8 +128,14 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        left out of the static phase error.
      - minor
      - 3 sigma from the 95% upper bound of sigma (1.37 times the sample sigma for 20 seeds), and
-       the systematic term budgeted.
-     - ``cupll:spec:static_phase_error`` and ``pump_mismatch`` (pending).
+       the systematic term budgeted. The loop bench adds the held mean phase of its transistor
+       run, which holds the systematic up/down difference, to 3 sigma of the PFD and pump from
+       20 seeds on every one of their transistors, run beside the hold run
+       (``benches/static_phase.sp``). The pump's servo devices became four units each, because
+       their single devices let the dummy node sit up to 97 mV off vctrl in some seeds.
+     - Row static_phase_error at every corner: 17.93 ps at ff (held mean 4.05, 3 sigma 13.89) and
+       23.20 ps at ss (5.10, 18.10) from ``signoff sim signoff/cupll.toml loop`` on commit 16827b7,
+       schematic. ``tests/test_static_phase.py``.
    * - DR-16
      - The CI estimate was 45 minutes, and a circuit fault on a loop row would rerun three loop
        corners.
@@ -187,7 +193,13 @@ Where that test is not built yet, the column names the entry of ``signoff/pendin
        gave 55.1 Hz/√Hz at tt against a budget of about 75 (schematic, former ``vtoi_noise``
        bench). With vload counted it is 464 Hz/√Hz (DR-32).
      - ``vtoi_noise`` bench (white frequency noise, flicker corner, shares) at every corner, and
-       the V-to-I start-up test in ``tests/test_bias.py``. Row jitter.
+       the V-to-I start-up test in ``tests/test_bias.py``. Row jitter: the model bench's budget at
+       tt (ISF by charge kicks on every ring node, .noise along the cycle, control path, R1, pump
+       and PFD through the loop) gives 5.68 ps rms, of which the control path gives 4.42 and the
+       ring's white noise 3.39 (``signoff sim signoff/cupll.toml model --corner tt_0v70_25c`` on
+       commit 963ec4c, model with schematic noise runs, estimate). The pair-to-tail sweep
+       (``make pair-tail``) and its attempts are in the ring guide. Both rows stand in
+       ``signoff/pending``.
    * - DR-22
      - One 80-fin replica tail sets the load of all five stages. At tt, band 1, +12 mV on it raises
        vload enough to stop the ring, and −15 mV drops the ring to 2.46 GHz.

@@ -54,8 +54,9 @@ of eight tail units, for example, spreads in current as one unit over the square
        the same degeneration, so their ratios to every tail hold.
    * - Switching pair
      - 4 × ``ring_pair_unit`` a side, pmos_slvt, l = 20 nm, 36 fins each
-     - Pair to tail strength 0.9 in fins/l, near the jitter optimum of section 4.1 of the thesis.
-       The ratio is a starting point for the jitter sweep.
+     - Pair to tail strength 0.9 in fins/l. The pair-to-tail sweep below finds less jitter at
+       1.5 and 2.0, but both broke rows that 0.9 meets. The V-to-I's replica pair unit has the
+       same fins.
    * - Cross-coupled pair
      - 1 × ``ring_pair_unit`` a side, gate on the other output
      - Adds gain near balance and shares the tail, so a switched stage still sends the whole tail
@@ -150,6 +151,128 @@ faster than the PLL.
 
 Note that the ring swing itself stays under vswing (about 0.2 V at tt), because a node never
 settles fully within half a period.
+
+Pair-to-tail sweep
+------------------
+
+Section 4.1 of Monolithic Low Phase Noise Oscillators for Moderate Frequency Applications treats
+the resistor-loaded pair with piecewise-constant noise: a stronger pair switches harder and sheds
+the tail's noise, while its own noise grows, so the jitter has a minimum in the ratio of pair to
+tail strength. ``make pair-tail`` (``cupll/pair_tail.py``) copies the schematics with every pair
+unit, the ring's and the replica's, at 40 times the ratio in fins, and runs the model bench at tt on
+each copy. The range is band 7 at v_lo and band 0 at v_hi, and the jitter is the bench's estimate
+(model with schematic noise runs, see the model guide).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - Ratio
+     - Fins a unit
+     - Lowest, band 7 at v_lo (GHz)
+     - Highest, band 0 at v_hi (GHz)
+     - Jitter, estimate (ps rms)
+   * - 0.4
+     - 16
+     - 1.045
+     - 6.578
+     - 6.26
+   * - 0.6
+     - 24
+     - 1.059
+     - 6.376
+     - 6.08
+   * - 0.8
+     - 32
+     - 1.058
+     - 6.092
+     - 5.71
+   * - 0.9
+     - 36
+     - 1.056
+     - 5.947
+     - 5.68
+   * - 1.0
+     - 40
+     - 1.052
+     - 5.805
+     - 5.64
+   * - 1.2
+     - 48
+     - 1.044
+     - 5.534
+     - 5.57
+   * - 1.5
+     - 60
+     - 1.029
+     - 5.168
+     - 5.20
+   * - 2.0
+     - 80
+     - 1.005
+     - 4.659
+     - 4.78
+
+These come from ``make pair-tail`` on commit 16827b7 with ``CUPLL_WORKERS=2``. The jitter falls
+over the whole sweep, so its minimum is at 2.0, the end of the range. Most of the gain is not the
+pair's own switching: the slower ring takes band 0 for 3.75 GHz at a higher vtune and tail current,
+where K_VCO is 18.7 GHz/V against 23.9 at 0.9, and both the control path (3.71 against 4.42 ps)
+and the ring's white noise (2.87 against 3.39 ps) fall.
+
+Within the range rows the minimum is at 2.0, where the ring bench at ss on the sweep's copy gave
+output_high 3.860 GHz against 3.75. That ratio broke two rows that 0.9 meets, both on the sweep's
+copy of the schematics at ss: bandwidth_low_3sigma fell to 5.34 MHz (at least 5.6), because the code
+rule's product was centred on the former bands and the nominal bandwidth dropped from 6.85 to
+6.33 MHz, and the mux bench found only four ring periods in its window at band 0. At 1.5 the rows
+below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - 1.5
+     - 0.9
+     - Corner
+   * - output_high (GHz)
+     - 4.131
+     - 4.476
+     - ss
+   * - output_low (GHz)
+     - 1.308
+     - 1.399
+     - ff
+   * - band_overlap (%)
+     - 47.0
+     - 39.6
+     - ss
+   * - supply_pushing, stretch (%/%)
+     - 0.500
+     - 0.596
+     - ss
+   * - bandwidth_low_3sigma (MHz)
+     - 5.80
+     - 5.82
+     - ss
+   * - bandwidth_high_3sigma (MHz)
+     - 10.26
+     - 10.08
+     - ff
+   * - mux_pulse (%)
+     - 45.39
+     - 45.59
+     - ss
+
+The 1.5 column comes from ``signoff sim`` of the ring, model and mux benches with
+``-D spice_dir=build/pair_tail/ratio_1.50/spice`` on commit 16827b7, the 0.9 column from the
+clean-clone CI run of a558de7. Both are schematic, and the bandwidth rows come from the model with
+transistor-measured blocks. The ring mismatch bench at ff then stopped on seed 7 at band 7 and
+v_lo, which aborted in every retry, so rows ring_mismatch_stopped and ring_swing_min could not be
+measured there (at ss it met both, 0 seeds and 0.114 V). The V-to-I start-up test at ff and seed 10
+of the preset mismatch test at ff found no operating point either. The wider replica pair is the
+cause: with 36 fins the same seed converges in 4 s. The ratio therefore stays at 0.9 until the
+operating points of the wider pair are solved and the code rule is centred again for 2.0, and the
+sweep's minimum stands in ``signoff/pending``.
 
 Lock range
 ----------

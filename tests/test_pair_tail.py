@@ -30,13 +30,14 @@ def test_fins_follow_the_ratio():
 
 def test_patch_sets_ring_and_replica(tmp_path):
     print("patch the ring's and the replica's pair units")
+    before = (ROOT / "spice" / "ring_stage.sp").read_text()
     pair_tail.patched_spice(ROOT / "spice", tmp_path / "spice", 24)
     ring = (tmp_path / "spice" / "ring_stage.sp").read_text()
     replica = (tmp_path / "spice" / "vtoi.sp").read_text()
     assert "pmos_slvt l=20n nfin=24 $ quarter of a pair side" in ring
     assert "pmos_slvt l=20n nfin=24 $ the ring's pair unit" in replica
-    assert "nfin=36 $ quarter of a pair side" not in ring
-    assert (ROOT / "spice" / "ring_stage.sp").read_text().count("nfin=36 $ quarter of a pair side") == 1
+    assert ring.count("$ quarter of a pair side") == 1
+    assert (ROOT / "spice" / "ring_stage.sp").read_text() == before
 
 
 def test_patch_fails_without_the_line(tmp_path):
