@@ -106,6 +106,12 @@ Idle leakage of wider selects
    16-fin lvt selects leaked 0.87 nA into vctrl at ss, 125 C, against 0.5 nA. 8-fin rvt selects
    leak 0.44 nA.
 
+No operating point in the preset mismatch test at ff
+   After the pump's servo devices became four unit instances each, the seeds drew other offsets,
+   and seed 17 of the preset mismatch test at ff found no operating point (gmin and source stepping
+   both failed, and 100 more iterations did not help). A 1 Tohm shunt on every node
+   (``rshunt=1e12``) lets it converge, and 0.7 pA a node moves no level that the test reads.
+
 Charge pump
 -----------
 

@@ -3,6 +3,11 @@
 .param vdd=$vdd res_scale=$res_scale cap_scale=$cap_scale wire_cap=$wire_cap
 .temp $temp
 
+* shunt every node by 1 Tohm
+* Some seeds at ff find no operating point without it since the pump's servo became unit
+* instances, and 0.7 pA a node moves no level that the test reads.
+.options rshunt=1e12
+
 $blocks
 
 Vdd vdd 0 {vdd}
