@@ -43,13 +43,13 @@ without a value are not built yet and stand in `signoff/pending`.
 | power | at most 20 mW | 4.49 mW | tt_0v70_25c | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 10.1% (tt 4.66, ff 4.00) | ss_0v665_125c | model against schematic | loop bench |
 | loop_gain_agreement (project) | 0.9 to 1.1 | 1.198, missed (tt 1.083, ff 1.083) | ss_0v665_125c | model against schematic | loop bench |
-| static_phase_error | at most 30 ps | not built: the pump's 3-sigma term is missing | | | |
+| static_phase_error | at most 30 ps | 23.2 ps (tt 18.7, ff 17.9): held mean phase 5.10 ps plus 3 sigma of 20 PFD and pump seeds 18.10 ps | ss_0v665_125c | schematic | loop bench, transistor run and its seeds (run of 7617c8c) |
 | bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.82 MHz (tt 6.01, ff 6.13), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks | model bench |
 | bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.08 MHz (tt 9.81, ss 8.85), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks | model bench |
 | phase_margin | at least 55 deg | 59.7 deg (tt 63.1, ss 64.9) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
-| jitter, jitter_stretch | 4 ps, 3 ps rms | not built (model estimate) | | | |
+| jitter, jitter_stretch | 4 ps, 3 ps rms | 5.68 ps, both missed (estimate): control path 4.42, ring devices white 3.39, R1 0.84, ring flicker 0.49, preset switch 0.44, pump 0.30, PFD 0.10 | tt_0v70_25c | model with schematic noise runs and the ring's ISF | model bench (run of 7617c8c) |
 | control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
 | cold_start | at most 5 us | 3.61 us at N = 8 (tt 3.10, ss 3.37), from the precharge buffer's 3-sigma offset, BIAS wait of 0.512 us included | ff_0v735_m40c | model with the controller's RTL through d_cosim | model bench |
 | bias_startup (project) | at most 0.512 us | 0.097 us (tt 0.076, ff 0.058), supply ramped over 10 us | ss_0v665_125c | schematic | start-up bench |
@@ -100,6 +100,12 @@ inputs of the transistor run, and those that begin with `prerun_` come from its 
 `make lock` runs the bench at typical, `make loop-n DIVIDE=8` runs it at another N (signoff's
 `divide` parameter, 15 by default), and `make lock-full` runs the old 1 us acquisition on
 transistors at typical.
+
+![Phase noise by source at tt, estimate](doc/img/phase_noise_tt.png)
+
+The phase noise plot is an estimate from the model bench's jitter budget at tt on commit 963ec4c
+(`make phase-noise-plot`), described in the model guide. The pair-to-tail sweep (`make pair-tail`)
+and why the ratio stays at 0.9 are in the ring guide.
 
 ![Lock transient of the typical settling run](doc/img/lock_tt.png)
 
@@ -176,6 +182,11 @@ steps stop the runs or cost as much CPU (see the design failures). Together they
 quarters of the bench at ff.
 
 ### CI time
+
+The clean-clone run of commit 7617c8c, with the jitter budget in the model bench at tt and the PFD
+and pump seeds in the loop bench, took 14.99 CPU minutes for the model bench at tt (4.78 before),
+and 23.45, 24.82 and 33.12 for the loop bench at tt, ss and ff, of which the seeds took 2.6 to 2.8
+a corner beside the hold run.
 
 A clean-clone run of `.ci/run` on commit a558de7, beside a copy of the shared folder and with an
 empty HOME, ended `SIGNOFF OPEN` after 54.0 minutes on 8 cores and took 307.5 CPU minutes (user
