@@ -183,7 +183,7 @@ quarters of the bench at ff.
 
 ### CI time
 
-The clean-clone run of commit 7617c8c, with the jitter budget in the model bench at tt and the PFD
+The clean-clone run of commit 7617c8c ended `SIGNOFF FAIL` after 52.1 minutes and 353.3 CPU minutes (user 346.5, system 6.8), because the planted pump fault lost an operating point at ff (see `signoff/pending`). That run, with the jitter budget in the model bench at tt and the PFD
 and pump seeds in the loop bench, took 14.99 CPU minutes for the model bench at tt (4.78 before),
 and 23.45, 24.82 and 33.12 for the loop bench at tt, ss and ff, of which the seeds took 2.6 to 2.8
 a corner beside the hold run.
