@@ -700,8 +700,9 @@ frequencies at v_mid, v_lo and v_hi into the controller's counts, lets the calib
 and the code as described in the controller guide, and evaluates the loop with I_cp = (6 + code) *
 I_unit. I_unit is a sixth of the pump's code 0 current at 0.31 V (17.68, 15.48 and 20.73 uA at tt,
 ss and ff), R1, C1 and C2 carry the corner's scale factors, K_VCO is the band's secant over its lock
-range, and the loop delay is half a reference period (2 ns). The PFD and the pump switches add under
-100 ps, which would take about 0.2 deg more.
+range, and the loop delay is half a reference period (2 ns). The PFD and the pump deliver more charge
+per unit of phase error than this steady current, and the transistor loop runs at up to 1.2 times
+this loop gain (row loop_gain_agreement).
 
 .. code-block:: text
 
@@ -1302,8 +1303,9 @@ the machine at once.
 At ss the transistor response runs ahead of the model's from the fourth cycle after the step and
 stays about 5 ps ahead from the tenth. A free fit describes it only to 1.2% of the step (rms) and
 gives it 1.6 times the model's gain and zero, while the gain with the zero held reads 1.098, just
-inside the row. The model's pump carries the steady current at the code, and where the difference
-comes from is not yet known. At tt and ff the free fits stay within 14% and the held ones within 6%.
+inside the row. The model's pump carries the steady current at the code, which is less charge per
+unit of phase error than the PFD and the pump deliver (see Sizing under Loop filter). At tt and ff
+the free fits stay within 14% and the held ones within 6%.
 
 CPU time
 ~~~~~~~~

@@ -82,7 +82,8 @@ N * 250 MHz is calibrated as the controller would do it. The bench forms the two
 through ``benches/ctrl_pumpcal_tb.sv`` in Icarus, which returns the verdict, the code and the clamp
 flag. For each accepted pair the loop function is taken at the lock point:
 
-- I_cp is the mean of the up and down currents of that code.
+- I_cp is the mean of the up and down currents of that code. The PFD and the pump deliver more
+  charge per unit of phase error than this, up to 1.2 times on transistors (row loop_gain_agreement).
 - K_VCO is the slope of the band's parabola through its three levels, at the vtune that gives
   N * 250 MHz.
 - R1, C1 and C2 are those of the corner, and the PFD adds its sampling delay of half a reference

@@ -44,10 +44,10 @@ without a value are not built yet and stand in `signoff/pending`.
 | model_agreement | at most 20% | 10.1% (tt 4.66, ff 4.00) | ss_0v665_125c | model against schematic | loop bench |
 | loop_gain_agreement (project) | 0.9 to 1.1 | 1.198, missed (tt 1.083, ff 1.083) | ss_0v665_125c | model against schematic | loop bench |
 | static_phase_error | at most 30 ps | 23.2 ps (tt 18.7, ff 17.9): held mean phase 5.10 ps plus 3 sigma of 20 PFD and pump seeds 18.10 ps | ss_0v665_125c | schematic | loop bench, transistor run and its seeds (run of 7617c8c) |
-| bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, code from the controller's RTL | model bench |
-| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
-| bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.82 MHz (tt 6.01, ff 6.13), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks | model bench |
-| bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.08 MHz (tt 9.81, ss 8.85), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks | model bench |
+| bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench |
+| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench |
+| bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.82 MHz (tt 6.01, ff 6.13), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks, steady pump current | model bench |
+| bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.08 MHz (tt 9.81, ss 8.85), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks, steady pump current | model bench |
 | phase_margin | at least 55 deg | 59.7 deg (tt 63.1, ss 64.9) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | 5.68 ps, both missed (estimate): control path 4.42, ring devices white 3.39, R1 0.84, ring flicker 0.49, preset switch 0.44, pump 0.30, PFD 0.10 | tt_0v70_25c | model with schematic noise runs and the ring's ISF | model bench (run of 7617c8c) |
 | control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
@@ -58,6 +58,11 @@ without a value are not built yet and stand in `signoff/pending`.
 | logic_reset | 0 unknown outputs | 0 | tt_0v70_25c (no corner) | RTL in Icarus | logic bench |
 | loss_of_reference | at most 8 cycles | 6.54 cycles (fast set, N = 8, cut at the start of LOCKWAIT) | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
 | flow_routing, flow_setup, flow_hold | | not built (flow) | | | |
+
+In the same run the loop bench's loop_gain_ratio was 1.083 at tt, 1.198 at ss and 1.083 at ff,
+because the PFD and the pump deliver more charge per unit of phase error than the steady current
+that the four bandwidth rows take. The transistor loop's bandwidth lies about that factor above
+them, which would take bandwidth_high_3sigma at ff (10.08 MHz) over its 10.4 MHz limit.
 
 Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.164 V at ss) and no
 seed of 20 stops or fails to settle at any corner (ring_mismatch_stopped). The 3-sigma range rows
@@ -149,8 +154,8 @@ from the loop bench in the clean-clone run of `.ci/run` on commit a729be8, with 
 on the machine at once. The power is that of the whole macro, and the V-to-I at 128 times its first
 reference accounts for most of the rise from 1.85 mW. At ss the transistor run's response runs
 ahead of the model's by up to 5 ps, so its gain fitted with the model's zero reads 1.098, just
-inside loop_gain_agreement. The cause is not yet known (see the Closed loop section of
-`doc/blocks.rst`).
+inside loop_gain_agreement. Why it runs ahead is given under the results table and in Sizing in the
+blocks guide.
 
 At N = 8 (`make loop-n DIVIDE=8 CORNER=tt_0v70_25c`, that is `signoff sim signoff/cupll.toml loop
 --corner tt_0v70_25c --at divide=8`, on commit c1cec83) the bench took band 4 and code 2 and met
