@@ -925,3 +925,10 @@ Jitter estimate over the row
    amplifier through vload, gives 4.42 ps alone, and the ring's own white noise 3.39 ps, more than
    half of it from the triode loads. This is still open: the swing path must come down toward
    75 Hz/sqrt(Hz), and the loads' triode share toward that of their resistors.
+
+Model bench time-out in a whole run
+   With the jitter budget the model bench at tt takes about 15 CPU minutes. In the clean-clone run of
+   ``.ci/run`` on 200361c it ran beside the loop and ring benches at a load of about nine on eight
+   cores, reached its cold start runs after 20 minutes and was stopped by its 20-minute time-out, so
+   every model row at tt gave no value. The bench's time-out in ``signoff/cupll.toml`` is now 40
+   minutes.
