@@ -42,12 +42,12 @@ without a value are not built yet and stand in `signoff/pending`.
 | reference_spur | at most -35 dBc | -64.7 dBc (ss -66.5, ff -84.4) | tt_0v70_25c | schematic | loop bench, transistor run |
 | power | at most 20 mW | 4.49 mW | tt_0v70_25c | schematic | loop bench, transistor run |
 | model_agreement | at most 20% | 10.1% (tt 4.66, ff 4.00) | ss_0v665_125c | model against schematic | loop bench |
-| loop_gain_agreement (project) | 0.9 to 1.1 | 1.198, missed (tt 1.083, ff 1.083) | ss_0v665_125c | model against schematic | loop bench |
+| loop_gain_agreement (project) | 0.9 to 1.1 | 1.198, missed (tt 1.082, ff 1.084) | ss_0v665_125c | model against schematic | loop bench (run of 19c14c5) |
 | static_phase_error | at most 30 ps | 23.2 ps (tt 18.7, ff 17.9): held mean phase 5.10 ps plus 3 sigma of 20 PFD and pump seeds 18.10 ps | ss_0v665_125c | schematic | loop bench, transistor run and its seeds (run of 7617c8c) |
-| bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench |
-| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench |
-| bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.82 MHz (tt 6.01, ff 6.13), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks, steady pump current | model bench |
-| bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.08 MHz (tt 9.81, ss 8.85), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks, steady pump current | model bench |
+| bandwidth_low | at least 5.6 MHz | 6.85 MHz (tt 7.16, ff 7.29) | ss_0v665_125c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench (run of 19c14c5) |
+| bandwidth_high | at most 10.4 MHz | 8.55 MHz (tt 8.32, ss 7.59) | ff_0v735_m40c | model with transistor-measured blocks, steady pump current, code from the controller's RTL | model bench (run of 19c14c5) |
+| bandwidth_low_3sigma (project) | at least 5.6 MHz | 5.76 MHz (tt 5.94, ff 6.05), pump current 3 sigma low from the bench's own 20 seeds | ss_0v665_125c | model with transistor-measured blocks, steady pump current | model bench (run of 19c14c5) |
+| bandwidth_high_3sigma (project) | at most 10.4 MHz | 10.18 MHz (tt 9.91, ss 8.92), pump current 3 sigma high | ff_0v735_m40c | model with transistor-measured blocks, steady pump current | model bench (run of 19c14c5) |
 | phase_margin | at least 55 deg | 59.7 deg (tt 63.1, ss 64.9) | ff_0v735_m40c | model with transistor-measured blocks, code from the controller's RTL | model bench |
 | jitter, jitter_stretch | 4 ps, 3 ps rms | 5.68 ps, both missed (estimate): control path 4.42, ring devices white 3.39, R1 0.84, ring flicker 0.49, preset switch 0.44, pump 0.30, PFD 0.10 | tt_0v70_25c | model with schematic noise runs and the ring's ISF | model bench (run of 7617c8c) |
 | control_path_noise (project) | at most 75 Hz/sqrt(Hz) | 185 Hz/sqrt(Hz), missed, 90% from the replica and swing amplifier through vload (estimate) | tt_0v70_25c | schematic | vtoi_noise bench |
@@ -59,10 +59,10 @@ without a value are not built yet and stand in `signoff/pending`.
 | loss_of_reference | at most 8 cycles | 6.54 cycles (fast set, N = 8, cut at the start of LOCKWAIT) | tt_0v70_25c (no corner) | model with the controller's RTL through d_cosim | logic bench |
 | flow_routing, flow_setup, flow_hold | | not built (flow) | | | |
 
-In the same run the loop bench's loop_gain_ratio was 1.083 at tt, 1.198 at ss and 1.083 at ff,
-because the PFD and the pump deliver more charge per unit of phase error than the steady current
-that the four bandwidth rows take. The transistor loop's bandwidth lies about that factor above
-them, which would take bandwidth_high_3sigma at ff (10.08 MHz) over its 10.4 MHz limit.
+In the clean-clone run of 19c14c5 the loop bench's loop_gain_ratio was 1.082 at tt, 1.198 at ss
+and 1.084 at ff, because the PFD and the pump deliver more charge per unit of phase error than the
+steady current that the four bandwidth rows take. The transistor loop's bandwidth lies about that
+factor above them, which would take bandwidth_high_3sigma at ff (10.18 MHz) over its 10.4 MHz limit.
 
 Of the project's own rows on the ring under mismatch, ring_swing_min is met (0.164 V at ss) and no
 seed of 20 stops or fails to settle at any corner (ring_mismatch_stopped). The 3-sigma range rows
@@ -187,6 +187,13 @@ steps stop the runs or cost as much CPU (see the design failures). Together they
 quarters of the bench at ff.
 
 ### CI time
+
+The clean-clone run of commit 19c14c5 (empty HOME, beside a copy of the shared folder) ended
+`SIGNOFF OPEN` after 46.7 minutes and 321.0 CPU minutes (user 315.7, system 5.3). The model bench
+took 13.26, 4.41 and 5.72 CPU minutes at tt, ss and ff, and the loop bench 20.83, 21.66 and 27.76.
+The run before it, of 200361c, took 78.7 minutes and 522.9 CPU minutes under a load of about nine
+on eight cores, and ended `SIGNOFF FAIL` because the model bench at tt outran its 20-minute time-out
+(see the design failures).
 
 The clean-clone run of commit 7617c8c ended `SIGNOFF FAIL` after 52.1 minutes and 353.3 CPU minutes (user 346.5, system 6.8), because the planted pump fault lost an operating point at ff (see `signoff/pending`). That run, with the jitter budget in the model bench at tt and the PFD
 and pump seeds in the loop bench, took 14.99 CPU minutes for the model bench at tt (4.78 before),
