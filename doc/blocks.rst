@@ -702,7 +702,8 @@ I_unit. I_unit is a sixth of the pump's code 0 current at 0.31 V (17.68, 15.48 a
 ss and ff), R1, C1 and C2 carry the corner's scale factors, K_VCO is the band's secant over its lock
 range, and the loop delay is half a reference period (2 ns). The PFD and the pump deliver more charge
 per unit of phase error than this steady current, and the transistor loop runs at up to 1.2 times
-this loop gain (row loop_gain_agreement).
+this loop gain (row loop_gain_agreement, 1.198 at ss in the clean-clone CI run of 19c14c5, schematic
+against model).
 
 .. code-block:: text
 

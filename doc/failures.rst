@@ -928,7 +928,8 @@ Jitter estimate over the row
 
 Model bench time-out in a whole run
    With the jitter budget the model bench at tt takes about 15 CPU minutes. In the clean-clone run of
-   ``.ci/run`` on 200361c it ran beside the loop and ring benches at a load of about nine on eight
-   cores, reached its cold start runs after 20 minutes and was stopped by its 20-minute time-out, so
-   every model row at tt gave no value. The bench's time-out in ``signoff/cupll.toml`` is now 40
+   ``.ci/run`` on 200361c it ran beside the loop and ring benches, reached its cold start runs after
+   20 minutes and was stopped by its 20-minute time-out, so every model row at tt gave no value. That
+   run took 522.9 CPU minutes against 321.0 for the next one with the same benches and load, for a
+   reason not found. The bench's time-out in ``signoff/cupll.toml`` is now 40
    minutes.

@@ -83,7 +83,8 @@ through ``benches/ctrl_pumpcal_tb.sv`` in Icarus, which returns the verdict, the
 flag. For each accepted pair the loop function is taken at the lock point:
 
 - I_cp is the mean of the up and down currents of that code. The PFD and the pump deliver more
-  charge per unit of phase error than this, up to 1.2 times on transistors (row loop_gain_agreement).
+  charge per unit of phase error than this, up to 1.2 times on transistors (row loop_gain_agreement,
+  clean-clone CI run of 19c14c5).
 - K_VCO is the slope of the band's parabola through its three levels, at the vtune that gives
   N * 250 MHz.
 - R1, C1 and C2 are those of the corner, and the PFD adds its sampling delay of half a reference

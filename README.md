@@ -191,9 +191,9 @@ quarters of the bench at ff.
 The clean-clone run of commit 19c14c5 (empty HOME, beside a copy of the shared folder) ended
 `SIGNOFF OPEN` after 46.7 minutes and 321.0 CPU minutes (user 315.7, system 5.3). The model bench
 took 13.26, 4.41 and 5.72 CPU minutes at tt, ss and ff, and the loop bench 20.83, 21.66 and 27.76.
-The run before it, of 200361c, took 78.7 minutes and 522.9 CPU minutes under a load of about nine
-on eight cores, and ended `SIGNOFF FAIL` because the model bench at tt outran its 20-minute time-out
-(see the design failures).
+The run before it, of 200361c, with the same benches and a load of about nine on eight cores in
+both runs, took 78.7 minutes and 522.9 CPU minutes for a reason not found, and ended `SIGNOFF FAIL`
+because the model bench at tt outran its 20-minute time-out (see the design failures).
 
 The clean-clone run of commit 7617c8c ended `SIGNOFF FAIL` after 52.1 minutes and 353.3 CPU minutes (user 346.5, system 6.8), because the planted pump fault lost an operating point at ff (see `signoff/pending`). That run, with the jitter budget in the model bench at tt and the PFD
 and pump seeds in the loop bench, took 14.99 CPU minutes for the model bench at tt (4.78 before),
