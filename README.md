@@ -188,6 +188,11 @@ quarters of the bench at ff.
 
 ### CI time
 
+The clean-clone run of commit e0f2d31, whose changes from 19c14c5 are text only, ended
+`SIGNOFF OPEN` after 50.9 minutes and 341.0 CPU minutes (user 335.2, system 5.9) with the same
+figures. The model bench took 14.43, 4.75 and 6.24 CPU minutes at tt, ss and ff, and the loop bench
+22.64, 23.66 and 30.69.
+
 The clean-clone run of commit 19c14c5 (empty HOME, beside a copy of the shared folder) ended
 `SIGNOFF OPEN` after 46.7 minutes and 321.0 CPU minutes (user 315.7, system 5.3). The model bench
 took 13.26, 4.41 and 5.72 CPU minutes at tt, ss and ff, and the loop bench 20.83, 21.66 and 27.76.
